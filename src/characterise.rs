@@ -1,0 +1,643 @@
+use std::path::{Path, PathBuf};
+
+use crate::deck::{self, fill, spice};
+use crate::kit::{self, Direction, Grid, Header, Kit};
+use crate::liberty::{self, InputPin, InternalPower, Leakage, OutputPin, Sense, Table, Timing};
+use crate::logic::{self, PinArcs, SideState, TruthTable};
+use crate::netlist::{self, CellNetlist};
+use crate::pool::{Job, Outcome, Pool};
+use crate::tables::{self, EdgeTables};
+use crate::{fail, Error, Result};
+
+/// Output settling allowed for the largest load of the cell's grid, scaled down with the load.
+/// The kit's grids end near a 450 ps output slew, so this is about ten time constants there.
+const SETTLE_AT_LARGEST_LOAD: f64 = 2.0e-9;
+const SETTLE_FLOOR: f64 = 50e-12;
+const START: f64 = 10e-12;
+/// An output must be within this share of the supply of its rail before the next edge and at the end.
+const SETTLED_SHARE: f64 = 0.01;
+
+/// One cell of one flavour, with everything read from the kit.
+#[derive(Debug, Clone)]
+pub struct CellSetup {
+    pub cell: String,
+    pub kit: Kit,
+    pub header: Header,
+    pub grid: Grid,
+    pub area: f64,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub netlist: CellNetlist,
+    /// the netlist file written for this view, which decks include
+    pub netlist_path: PathBuf,
+}
+
+pub fn setup(cell: &str, kit: &Kit, view_dir: &Path) -> Result<CellSetup> {
+    let liberty_path = kit::liberty_for(kit, cell)?;
+    let header = kit::read_header(&liberty_path)?;
+    let grid = kit::read_grid(&liberty_path, cell)?;
+    let abstract_view = kit::read_abstract(&kit.lef, cell)?;
+    let netlist = netlist::read(&kit.netlist, cell)?;
+
+    let is_supply = |name: &str| name == "VDD" || name == "VSS";
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for port in &netlist.ports {
+        if is_supply(port) {
+            continue;
+        }
+        let Some((_, direction)) = abstract_view.pins.iter().find(|(name, _)| name == port) else {
+            fail!("{}: cell {} has no pin {} that its netlist has", kit.lef.display(), cell, port);
+        };
+        match direction {
+            Direction::Input => inputs.push(port.clone()),
+            Direction::Output => outputs.push(port.clone()),
+            Direction::Inout => fail!("{}: cell {} pin {} is inout", kit.lef.display(), cell, port),
+        }
+    }
+    if outputs.len() != 1 {
+        fail!("{}: cell {} has {} outputs, and one is supported", kit.lef.display(), cell, outputs.len());
+    }
+    for (pin, _) in &abstract_view.pins {
+        if !netlist.ports.contains(pin) {
+            fail!("{}: cell {} pin {} is not a port of its netlist", kit.netlist.display(), cell, pin);
+        }
+    }
+
+    let netlist_path = view_dir.join(format!("{cell}.sp"));
+    crate::error::write_atomic(&netlist_path, netlist.render(&kit.netlist).as_bytes())?;
+    crate::error::write_atomic(&view_dir.join(format!("{cell}.devices.tsv")), netlist.device_map().as_bytes())?;
+
+    Ok(CellSetup {
+        cell: cell.to_string(),
+        kit: kit.clone(),
+        header,
+        grid,
+        area: abstract_view.area(),
+        inputs,
+        output: outputs.remove(0),
+        netlist,
+        netlist_path,
+    })
+}
+
+impl CellSetup {
+    fn includes(&self) -> Vec<PathBuf> {
+        vec![self.kit.models.clone(), self.kit.osdi.clone(), self.netlist_path.clone()]
+    }
+
+    fn ports(&self) -> String {
+        self.netlist.ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" ")
+    }
+
+    fn common(&self) -> Vec<(&'static str, String)> {
+        vec![
+            ("cell", self.cell.clone()),
+            ("temp", format!("{}", self.header.temperature)),
+            ("models", self.kit.models.display().to_string()),
+            ("netlist", self.netlist_path.display().to_string()),
+            ("vdd", format!("{}", self.header.voltage)),
+            ("ports", self.ports()),
+        ]
+    }
+
+    fn vdd(&self) -> f64 {
+        self.header.voltage
+    }
+
+    /// Seconds of input ramp from rail to rail for a table slew.
+    fn ramp(&self, slew: f64) -> f64 {
+        let h = &self.header;
+        let share = (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0;
+        slew * h.time_unit * h.slew_derate_from_library / share
+    }
+
+    fn settle(&self, load: f64, ramp: f64) -> f64 {
+        let largest = self.grid.index_2.iter().cloned().fold(f64::MIN, f64::max);
+        SETTLE_FLOOR + 0.5 * ramp + SETTLE_AT_LARGEST_LOAD * load / largest
+    }
+
+    pub fn truth_job(&self) -> Result<Job> {
+        let width = self.inputs.len();
+        let sources = self
+            .inputs
+            .iter()
+            .map(|pin| format!("V{pin} {} 0 dc 0", pin.to_lowercase()))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let mut vectors = String::new();
+        let mut measures = Vec::new();
+        for vector in 0..(1usize << width) {
+            let levels = self
+                .inputs
+                .iter()
+                .enumerate()
+                .map(|(bit, pin)| {
+                    let level = if vector & (1 << bit) != 0 { self.vdd() } else { 0.0 };
+                    format!("alter v{} dc={}", pin.to_lowercase(), level)
+                })
+                .collect::<Vec<_>>()
+                .join("\n");
+            vectors.push_str(&fill(
+                deck::TRUTH_VECTOR,
+                &[
+                    ("levels", levels),
+                    ("vector", vector.to_string()),
+                    ("output", self.output.to_lowercase()),
+                    ("vdd", format!("{}", self.vdd())),
+                ],
+            )?);
+            measures.push(format!("out_{vector}"));
+            measures.push(format!("leakage_{vector}"));
+        }
+        let mut values = self.common();
+        values.push(("sources", sources));
+        values.push(("vectors", vectors));
+        Ok(Job {
+            label: format!("{} truth table", self.cell),
+            deck: fill(deck::TRUTH, &values)?,
+            includes: self.includes(),
+            measures,
+            outputs: vec![],
+        })
+    }
+
+    pub fn truth_table(&self, outcome: &Outcome) -> Result<(TruthTable, Vec<Leakage>)> {
+        let width = self.inputs.len();
+        let mut rows = Vec::new();
+        let mut leakage = Vec::new();
+        for vector in 0..(1usize << width) {
+            let what = format!("{} truth table, vector {}", self.cell, self.vector_name(vector));
+            rows.push(logic::level(outcome.measures[&format!("out_{vector}")], self.vdd(), &what)?);
+            let watts = outcome.measures[&format!("leakage_{vector}")];
+            leakage.push((vector, watts));
+        }
+        let table = TruthTable { inputs: self.inputs.clone(), output: self.output.clone(), rows };
+        let mut written = Vec::new();
+        let mut total = 0.0;
+        for (vector, watts) in &leakage {
+            let levels: Vec<(String, bool)> = self
+                .inputs
+                .iter()
+                .enumerate()
+                .map(|(bit, pin)| (pin.clone(), vector & (1 << bit) != 0))
+                .collect();
+            let value = watts / self.header.leakage_power_unit;
+            total += value;
+            written.push(Leakage { when: Some(logic::condition(&levels)), value });
+        }
+        written.push(Leakage { when: None, value: total / leakage.len() as f64 });
+        Ok((table, written))
+    }
+
+    fn vector_name(&self, vector: usize) -> String {
+        self.inputs
+            .iter()
+            .enumerate()
+            .map(|(bit, pin)| format!("{pin}={}", (vector >> bit) & 1))
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+
+    fn side_sources(&self, pin: &str, state: &SideState) -> String {
+        state
+            .levels
+            .iter()
+            .filter(|(name, _)| name != pin)
+            .map(|(name, high)| {
+                format!("V{name} {} 0 dc {}", name.to_lowercase(), if *high { self.vdd() } else { 0.0 })
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+
+    fn delay_label(&self, pin: &str, state_index: usize, slew: f64) -> String {
+        format!("{} delay {} state {} slew {}", self.cell, pin, state_index, slew)
+    }
+
+    pub fn delay_job(&self, pin: &str, state_index: usize, state: &SideState, slew: f64) -> Result<Job> {
+        let h = &self.header;
+        let vdd = self.vdd();
+        let ramp = self.ramp(slew);
+        let rising = |pct: f64| vdd * pct / 100.0;
+        let (edge_a, edge_b) = match state.sense {
+            Sense::PositiveUnate => ("rise", "fall"),
+            Sense::NegativeUnate => ("fall", "rise"),
+        };
+        let output_mid = |edge: &str| {
+            if edge == "rise" {
+                rising(h.output_threshold_pct_rise)
+            } else {
+                rising(h.output_threshold_pct_fall)
+            }
+        };
+        let slew_points = |edge: &str| {
+            if edge == "rise" {
+                (rising(h.slew_lower_threshold_pct_rise), rising(h.slew_upper_threshold_pct_rise))
+            } else {
+                (rising(h.slew_upper_threshold_pct_fall), rising(h.slew_lower_threshold_pct_fall))
+            }
+        };
+
+        let mut loads = String::new();
+        let mut measures = Vec::new();
+        for (index, load) in self.grid.index_2.iter().enumerate() {
+            let farads = load * h.capacitive_load_unit;
+            let settle = self.settle(*load, ramp);
+            let t2 = START + ramp + settle;
+            let stop = t2 + ramp + settle;
+            let max_step = (ramp / 16.0).min(settle / 250.0).max(0.05e-12);
+            let (slew_a_start, slew_a_end) = slew_points(edge_a);
+            let (slew_b_start, slew_b_end) = slew_points(edge_b);
+            loads.push_str(&fill(
+                deck::DELAY_LOAD,
+                &[
+                    ("load", spice(farads)),
+                    ("t1", spice(START)),
+                    ("t2", spice(t2)),
+                    ("t2_before", spice(t2 - 0.01e-12)),
+                    ("stop", spice(stop)),
+                    ("max_step", spice(max_step)),
+                    ("index", index.to_string()),
+                    ("pin", pin.to_lowercase()),
+                    ("output", self.output.to_lowercase()),
+                    ("input_rise", spice(rising(h.input_threshold_pct_rise))),
+                    ("input_fall", spice(rising(h.input_threshold_pct_fall))),
+                    ("output_a", spice(output_mid(edge_a))),
+                    ("output_b", spice(output_mid(edge_b))),
+                    ("edge_a", edge_a.into()),
+                    ("edge_b", edge_b.into()),
+                    ("slew_a_start", spice(slew_a_start)),
+                    ("slew_a_end", spice(slew_a_end)),
+                    ("slew_b_start", spice(slew_b_start)),
+                    ("slew_b_end", spice(slew_b_end)),
+                ],
+            )?);
+            for name in ["delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b"] {
+                measures.push(format!("{name}_{index}"));
+            }
+            for name in ["settled_a", "settled_b", "current_a", "current_b"] {
+                measures.push(format!("{name}_{index}"));
+            }
+        }
+        let mut values = self.common();
+        values.extend([
+            ("pin", pin.to_lowercase()),
+            ("output", self.output.to_lowercase()),
+            ("state", logic::condition(&state.levels)),
+            ("slew", format!("{slew}")),
+            ("t1", spice(START)),
+            ("t1_end", spice(START + ramp)),
+            ("ramp", spice(ramp)),
+            ("sources", self.side_sources(pin, state)),
+            ("loads", loads),
+        ]);
+        Ok(Job {
+            label: self.delay_label(pin, state_index, slew),
+            deck: fill(deck::DELAY, &values)?,
+            includes: self.includes(),
+            measures,
+            outputs: vec![],
+        })
+    }
+
+    pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
+        let slew = self.grid.index_1[0];
+        let load = self.grid.index_2[0];
+        let ramp = self.ramp(slew);
+        let settle = self.settle(load, ramp);
+        let t2 = START + ramp + settle;
+        let stop = t2 + ramp + settle;
+        let mut values = self.common();
+        values.extend([
+            ("pin", pin.to_lowercase()),
+            ("output", self.output.to_lowercase()),
+            ("state", logic::condition(&state.levels)),
+            ("slew", format!("{slew}")),
+            ("t1", spice(START)),
+            ("t1_end", spice(START + ramp)),
+            ("t2", spice(t2)),
+            ("t2_end", spice(t2 + ramp)),
+            ("stop", spice(stop)),
+            ("max_step", spice((ramp / 16.0).max(0.05e-12))),
+            ("load", spice(load * self.header.capacitive_load_unit)),
+            ("sources", self.side_sources(pin, state)),
+        ]);
+        Ok(Job {
+            label: format!("{} capacitance {}", self.cell, pin),
+            deck: fill(deck::CAPACITANCE, &values)?,
+            includes: self.includes(),
+            measures: vec!["charge_rise".into(), "charge_fall".into()],
+            outputs: vec![],
+        })
+    }
+}
+
+/// Measured tables of one side state: both output edges and the internal energy of each.
+#[derive(Debug, Clone)]
+pub struct StateTables {
+    pub rise: EdgeTables,
+    pub fall: EdgeTables,
+    pub rise_energy: Vec<Vec<f64>>,
+    pub fall_energy: Vec<Vec<f64>>,
+}
+
+impl CellSetup {
+    /// Reads one slew row of a side state from its delay run, checking that the output settled.
+    pub fn delay_row(
+        &self,
+        outcome: &Outcome,
+        label: &str,
+        state: &SideState,
+        slew: f64,
+    ) -> Result<(Vec<[f64; 2]>, Vec<[f64; 2]>, Vec<[f64; 2]>)> {
+        let h = &self.header;
+        let vdd = self.vdd();
+        let ramp = self.ramp(slew);
+        let get = |name: &str| -> Result<f64> {
+            outcome
+                .measures
+                .get(name)
+                .copied()
+                .ok_or_else(|| Error(format!("{label}: measurement {name} did not come back")))
+        };
+        let (rail_a, rail_b) = match state.sense {
+            Sense::PositiveUnate => (vdd, 0.0),
+            Sense::NegativeUnate => (0.0, vdd),
+        };
+        let mut delays = Vec::new();
+        let mut slews = Vec::new();
+        let mut energies = Vec::new();
+        for (index, load) in self.grid.index_2.iter().enumerate() {
+            let settle = self.settle(*load, ramp);
+            let t2 = START + ramp + settle;
+            let stop = t2 + ramp + settle;
+            for (which, rail, at) in [("a", rail_a, t2), ("b", rail_b, stop)] {
+                let settled = get(&format!("settled_{which}_{index}"))?;
+                if (settled - rail).abs() > SETTLED_SHARE * vdd {
+                    fail!(
+                        "{label}: output is at {settled:.4} V at {:.1} ps with load {load}, not settled to {rail} V",
+                        at / 1e-12
+                    );
+                }
+            }
+            let delay_a = get(&format!("delay_a_{index}"))?;
+            let delay_b = get(&format!("delay_b_{index}"))?;
+            let slew_a = get(&format!("slew_a_{index}"))?;
+            let slew_b = get(&format!("slew_b_{index}"))?;
+            for (name, value, window) in [("delay_a", delay_a, settle), ("delay_b", delay_b, settle), ("slew_a", slew_a, settle), ("slew_b", slew_b, settle)] {
+                if !(value > -ramp && value < ramp + window) {
+                    fail!("{label}: {name}_{index} = {value:e} s lies outside the run's window");
+                }
+                if name.starts_with("slew") && value <= 0.0 {
+                    fail!("{label}: {name}_{index} = {value:e} s is not a slew");
+                }
+            }
+            let to_time = |seconds: f64| seconds / h.time_unit;
+            let to_slew = |seconds: f64| seconds / h.time_unit / h.slew_derate_from_library;
+            // energy in capacitive_load_unit times a volt squared, fJ for the kit's units
+            let energy_unit = h.capacitive_load_unit;
+            let energy = |which: &str, window: f64, charges_load: bool| -> Result<f64> {
+                let supplied = -vdd * get(&format!("charge_{which}_{index}"))?;
+                let leakage = -vdd * get(&format!("current_{which}_{index}"))? * window;
+                let load_energy = if charges_load { load * h.capacitive_load_unit * vdd * vdd } else { 0.0 };
+                Ok((supplied - leakage - load_energy) / energy_unit)
+            };
+            let window_a = t2 - START;
+            let window_b = stop - t2;
+            // [rise, fall] of the output
+            let (delay, slew_pair, energy_pair) = match state.sense {
+                Sense::PositiveUnate => (
+                    [to_time(delay_a), to_time(delay_b)],
+                    [to_slew(slew_a), to_slew(slew_b)],
+                    [energy("a", window_a, true)?, energy("b", window_b, false)?],
+                ),
+                Sense::NegativeUnate => (
+                    [to_time(delay_b), to_time(delay_a)],
+                    [to_slew(slew_b), to_slew(slew_a)],
+                    [energy("b", window_b, true)?, energy("a", window_a, false)?],
+                ),
+            };
+            delays.push(delay);
+            slews.push(slew_pair);
+            energies.push(energy_pair);
+        }
+        Ok((delays, slews, energies))
+    }
+
+    pub fn capacitance(&self, outcome: &Outcome, label: &str) -> Result<(f64, f64)> {
+        let vdd = self.vdd();
+        // the source delivers charge into the pin on the rising edge, so its current is negative then
+        let rise = -outcome.measures["charge_rise"] / vdd / self.header.capacitive_load_unit;
+        let fall = outcome.measures["charge_fall"] / vdd / self.header.capacitive_load_unit;
+        for (name, value) in [("rise", rise), ("fall", fall)] {
+            if !(value > 0.0 && value.is_finite()) {
+                fail!("{label}: {name} capacitance {value} fF is not a positive number");
+            }
+        }
+        Ok((rise, fall))
+    }
+}
+
+/// Plan of one cell's arc runs, in the order the jobs were listed.
+pub struct ArcPlan {
+    pub arcs: Vec<PinArcs>,
+    /// (pin index, state index, slew index) of each delay job
+    pub delay_jobs: Vec<(usize, usize, usize)>,
+    pub capacitance_jobs: Vec<usize>,
+}
+
+pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> Result<ArcPlan> {
+    let arcs = table.arcs();
+    let mut delay_jobs = Vec::new();
+    let mut capacitance_jobs = Vec::new();
+    for (pin_index, arc) in arcs.iter().enumerate() {
+        for (state_index, state) in arc.states.iter().enumerate() {
+            for (slew_index, slew) in setup.grid.index_1.iter().enumerate() {
+                jobs.push(setup.delay_job(&arc.pin, state_index, state, *slew)?);
+                delay_jobs.push((pin_index, state_index, slew_index));
+            }
+        }
+    }
+    for (pin_index, arc) in arcs.iter().enumerate() {
+        jobs.push(setup.capacitance_job(&arc.pin, &arc.states[0])?);
+        capacitance_jobs.push(pin_index);
+    }
+    for pin in &setup.inputs {
+        if !arcs.iter().any(|arc| &arc.pin == pin) {
+            fail!("{}: input {} has no side state in which the output follows it", setup.cell, pin);
+        }
+    }
+    Ok(ArcPlan { arcs, delay_jobs, capacitance_jobs })
+}
+
+fn table(grid: &Grid, values: Vec<Vec<f64>>) -> Table {
+    Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
+}
+
+/// Builds the Liberty cell from the outcomes of its planned jobs.
+pub fn assemble(
+    setup: &CellSetup,
+    table_of_truth: &TruthTable,
+    leakage: Vec<Leakage>,
+    plan: &ArcPlan,
+    jobs: &[Job],
+    outcomes: &[Outcome],
+) -> Result<liberty::Cell> {
+    let rows = setup.grid.index_1.len();
+    let mut states: Vec<Vec<Option<StateTables>>> =
+        plan.arcs.iter().map(|arc| vec![None; arc.states.len()]).collect();
+    let mut partial: Vec<Vec<Vec<Option<(Vec<[f64; 2]>, Vec<[f64; 2]>, Vec<[f64; 2]>)>>>> =
+        plan.arcs.iter().map(|arc| vec![vec![None; rows]; arc.states.len()]).collect();
+
+    let delay_count = plan.delay_jobs.len();
+    for (position, (pin_index, state_index, slew_index)) in plan.delay_jobs.iter().enumerate() {
+        let state = &plan.arcs[*pin_index].states[*state_index];
+        let slew = setup.grid.index_1[*slew_index];
+        partial[*pin_index][*state_index][*slew_index] =
+            Some(setup.delay_row(&outcomes[position], &jobs[position].label, state, slew)?);
+    }
+    for (pin_index, arc) in plan.arcs.iter().enumerate() {
+        for state_index in 0..arc.states.len() {
+            let mut tables_of_state = StateTables {
+                rise: EdgeTables { delay: vec![], transition: vec![] },
+                fall: EdgeTables { delay: vec![], transition: vec![] },
+                rise_energy: vec![],
+                fall_energy: vec![],
+            };
+            for slew_index in 0..rows {
+                let (delays, slews, energies) = partial[pin_index][state_index][slew_index].take().expect("planned");
+                tables_of_state.rise.delay.push(delays.iter().map(|d| d[0]).collect());
+                tables_of_state.fall.delay.push(delays.iter().map(|d| d[1]).collect());
+                tables_of_state.rise.transition.push(slews.iter().map(|d| d[0]).collect());
+                tables_of_state.fall.transition.push(slews.iter().map(|d| d[1]).collect());
+                tables_of_state.rise_energy.push(energies.iter().map(|d| d[0]).collect());
+                tables_of_state.fall_energy.push(energies.iter().map(|d| d[1]).collect());
+            }
+            states[pin_index][state_index] = Some(tables_of_state);
+        }
+    }
+
+    let mut timing = Vec::new();
+    let mut internal_power = Vec::new();
+    for (pin_index, arc) in plan.arcs.iter().enumerate() {
+        let measured: Vec<StateTables> = states[pin_index].iter().map(|s| s.clone().expect("assembled")).collect();
+        let senses: Vec<Sense> = {
+            let mut list = Vec::new();
+            for state in &arc.states {
+                if !list.contains(&state.sense) {
+                    list.push(state.sense);
+                }
+            }
+            list
+        };
+        for sense in &senses {
+            let members: Vec<usize> = (0..arc.states.len()).filter(|&i| arc.states[i].sense == *sense).collect();
+            let rise: Vec<EdgeTables> = members.iter().map(|&i| measured[i].rise.clone()).collect();
+            let fall: Vec<EdgeTables> = members.iter().map(|&i| measured[i].fall.clone()).collect();
+            let label = |edge: &str| format!("{} pin {} output {}", setup.cell, arc.pin, edge);
+            let (rise, _) = tables::slowest(&rise).map_err(|e| Error(format!("{}: {}", label("rise"), e)))?;
+            let (fall, _) = tables::slowest(&fall).map_err(|e| Error(format!("{}: {}", label("fall"), e)))?;
+            let when = if senses.len() > 1 {
+                Some(
+                    members
+                        .iter()
+                        .map(|&i| {
+                            let condition = logic::condition(&arc.states[i].levels);
+                            if members.len() > 1 { format!("({condition})") } else { condition }
+                        })
+                        .collect::<Vec<_>>()
+                        .join(" | "),
+                )
+            } else {
+                None
+            };
+            timing.push(Timing {
+                related_pin: arc.pin.clone(),
+                sense: *sense,
+                when,
+                cell_rise: table(&setup.grid, rise.delay),
+                cell_fall: table(&setup.grid, fall.delay),
+                rise_transition: table(&setup.grid, rise.transition),
+                fall_transition: table(&setup.grid, fall.transition),
+            });
+        }
+        let rise_energy: Vec<Vec<Vec<f64>>> = measured.iter().map(|m| m.rise_energy.clone()).collect();
+        let fall_energy: Vec<Vec<Vec<f64>>> = measured.iter().map(|m| m.fall_energy.clone()).collect();
+        internal_power.push(InternalPower {
+            related_pin: arc.pin.clone(),
+            rise_power: table(&setup.grid, tables::largest(&rise_energy)?),
+            fall_power: table(&setup.grid, tables::largest(&fall_energy)?),
+        });
+    }
+
+    let mut inputs = Vec::new();
+    for pin in &setup.inputs {
+        let position = plan
+            .capacitance_jobs
+            .iter()
+            .position(|&p| &plan.arcs[p].pin == pin)
+            .ok_or_else(|| Error(format!("{}: no capacitance run for pin {}", setup.cell, pin)))?;
+        let index = delay_count + position;
+        let (rise, fall) = setup.capacitance(&outcomes[index], &jobs[index].label)?;
+        inputs.push(InputPin {
+            name: pin.clone(),
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+            max_transition: *setup.grid.index_1.last().expect("grid"),
+        });
+    }
+
+    Ok(liberty::Cell {
+        name: setup.cell.clone(),
+        area: setup.area,
+        inputs,
+        output: OutputPin {
+            name: setup.output.clone(),
+            function: table_of_truth.function(),
+            max_capacitance: *setup.grid.index_2.last().expect("grid"),
+            timing,
+            internal_power,
+        },
+        leakage,
+    })
+}
+
+/// Runs every cell of one flavour at the fresh view and returns the Liberty cells.
+pub fn characterise_view(
+    cells: &[String],
+    kit: &Kit,
+    view_dir: &Path,
+    pool: &Pool,
+) -> Result<(Vec<liberty::Cell>, Vec<CellSetup>, crate::pool::Counts)> {
+    let mut setups = Vec::new();
+    for cell in cells {
+        setups.push(setup(cell, kit, view_dir)?);
+    }
+
+    let truth_jobs: Vec<Job> = setups.iter().map(|s| s.truth_job()).collect::<Result<_>>()?;
+    let (truth_outcomes, first_counts) = pool.run(&truth_jobs)?;
+    let mut truths = Vec::new();
+    for (setup, outcome) in setups.iter().zip(&truth_outcomes) {
+        truths.push(setup.truth_table(outcome)?);
+    }
+
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for (setup, (truth, _)) in setups.iter().zip(&truths) {
+        let start = jobs.len();
+        let plan = plan_arcs(setup, truth, &mut jobs)?;
+        plans.push((start, jobs.len(), plan));
+    }
+    let (outcomes, counts) = pool.run(&jobs)?;
+
+    let mut library_cells = Vec::new();
+    for ((setup, (truth, leakage)), (start, end, plan)) in setups.iter().zip(truths).zip(&plans) {
+        library_cells.push(assemble(setup, &truth, leakage, plan, &jobs[*start..*end], &outcomes[*start..*end])?);
+    }
+    let total = crate::pool::Counts {
+        started: first_counts.started + counts.started,
+        cached: first_counts.cached + counts.cached,
+    };
+    Ok((library_cells, setups, total))
+}

@@ -1,0 +1,35 @@
+use std::fmt;
+
+/// Every failure names the file or deck and the cell it concerns.
+#[derive(Debug)]
+pub struct Error(pub String);
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+#[macro_export]
+macro_rules! fail {
+    ($($arg:tt)*) => { return Err($crate::Error(format!($($arg)*))) };
+}
+
+pub fn io_error(path: &std::path::Path, error: std::io::Error) -> Error {
+    Error(format!("{}: {}", path.display(), error))
+}
+
+/// Writes through a temporary file and a rename, so a partial result never replaces a whole one.
+pub fn write_atomic(path: &std::path::Path, bytes: &[u8]) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| io_error(parent, e))?;
+    }
+    let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("out");
+    let temporary = path.with_file_name(format!(".{}.{}.tmp", name, std::process::id()));
+    std::fs::write(&temporary, bytes).map_err(|e| io_error(&temporary, e))?;
+    std::fs::rename(&temporary, path).map_err(|e| io_error(path, e))
+}

@@ -1,0 +1,11 @@
+pub mod characterise;
+pub mod deck;
+pub mod error;
+pub mod kit;
+pub mod liberty;
+pub mod logic;
+pub mod netlist;
+pub mod pool;
+pub mod tables;
+
+pub use error::{Error, Result};

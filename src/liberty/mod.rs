@@ -1,0 +1,83 @@
+mod writer;
+
+pub use writer::write_library;
+
+use crate::kit::Header;
+
+/// A 2-D NLDM table: rows follow `index_1` (input slew), columns `index_2` (load).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub sense: Sense,
+    /// `when` and `sdf_cond`, only for a non-unate pin
+    pub when: Option<String>,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+}
+
+/// Internal energy per transition, in the library's energy unit (fJ).
+#[derive(Debug, Clone, PartialEq)]
+pub struct InternalPower {
+    pub related_pin: String,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    /// in library units (fF)
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub max_transition: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    pub timing: Vec<Timing>,
+    pub internal_power: Vec<InternalPower>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    /// `None` for the cell's average
+    pub when: Option<String>,
+    /// in the library's leakage power unit (pW)
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub inputs: Vec<InputPin>,
+    pub output: OutputPin,
+    pub leakage: Vec<Leakage>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub name: String,
+    /// units, thresholds and conditions, as read from the kit header
+    pub header: Header,
+    pub comment: String,
+    pub cells: Vec<Cell>,
+}

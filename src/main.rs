@@ -1,0 +1,141 @@
+use std::path::PathBuf;
+use std::time::Instant;
+
+use clap::{Parser, Subcommand};
+use serde::Deserialize;
+
+use ubage::characterise::characterise_view;
+use ubage::error::write_atomic;
+use ubage::liberty::{write_library, Library};
+use ubage::pool::Pool;
+use ubage::{kit, Error, Result};
+
+#[derive(Parser)]
+#[command(name = "ubage", about = "Fresh and end-of-life Liberty for ASAP7 cells")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise every cell, flavour and view of the project file
+    Build {
+        #[arg(long, default_value = "ubage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// ngspice runs at a time
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// only these cells (base names, such as NAND3xp33)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long)]
+        quiet: bool,
+    },
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Project {
+    build: BuildSection,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BuildSection {
+    flavours: Vec<String>,
+    views: Vec<String>,
+    cells: Vec<String>,
+}
+
+fn main() {
+    if let Err(error) = run(Cli::parse()) {
+        eprintln!("ubage: {error}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Build { config, out, jobs, cells, quiet } => build(&config, &out, jobs, &cells, quiet),
+    }
+}
+
+fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool) -> Result<()> {
+    let text = std::fs::read_to_string(config).map_err(|e| ubage::error::io_error(config, e))?;
+    let project: Project = toml::from_str(&text).map_err(|e| Error(format!("{}: {}", config.display(), e)))?;
+    for name in only {
+        if !project.build.cells.contains(name) {
+            return Err(Error(format!("{}: no cell {} in [build] cells", config.display(), name)));
+        }
+    }
+    let chosen: Vec<&String> = project.build.cells.iter().filter(|c| only.is_empty() || only.contains(c)).collect();
+    if jobs == 0 {
+        return Err(Error("--jobs must be at least 1".into()));
+    }
+
+    for view in &project.build.views {
+        if view != "tt" {
+            return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
+        }
+        for flavour in &project.build.flavours {
+            let kit = kit::locate(flavour)?;
+            let cells: Vec<String> = chosen.iter().map(|c| format!("{c}_ASAP7_75t_{flavour}")).collect();
+            let pool = Pool {
+                jobs,
+                cache: out.join("cache"),
+                runs: out.join("runs"),
+                osdi: kit.osdi.clone(),
+                progress: !quiet,
+            };
+            let started = Instant::now();
+            let (library_cells, setups, counts) = characterise_view(&cells, &kit, &out.join("netlists").join(view), &pool)?;
+            let seconds = started.elapsed().as_secs_f64();
+            let header = setups[0].header.clone();
+            for setup in &setups[1..] {
+                if setup.header != header {
+                    return Err(Error(format!(
+                        "kit Liberty headers differ between {} and {}",
+                        setups[0].cell, setup.cell
+                    )));
+                }
+            }
+            let name = format!("ubage_asap7_{flavour}_{view}");
+            let library = Library {
+                name: name.clone(),
+                header,
+                comment: format!(
+                    "fresh {view} view of ASAP7 {flavour} cells, characterised by ubage in ngspice on the kit's extracted netlists; index grids from the kit's own tables"
+                ),
+                cells: library_cells,
+            };
+            let path = out.join("lib").join(view).join(format!("{name}.lib"));
+            write_library(&library, &path)?;
+            let summary = serde_json::json!({
+                "view": view,
+                "flavour": flavour,
+                "cells": cells,
+                "jobs": jobs,
+                "ngspice_runs": counts.started,
+                "cached_runs": counts.cached,
+                "seconds": seconds,
+            });
+            write_atomic(
+                &out.join("reports").join(format!("build_{view}_{flavour}.json")),
+                serde_json::to_string_pretty(&summary).expect("json").as_bytes(),
+            )?;
+            println!(
+                "{}: {} cells, {} ngspice runs, {} from the cache, {:.1} s on {} workers",
+                path.display(),
+                cells.len(),
+                counts.started,
+                counts.cached,
+                seconds,
+                jobs
+            );
+        }
+    }
+    Ok(())
+}

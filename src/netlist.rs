@@ -1,0 +1,195 @@
+use std::path::Path;
+
+use crate::error::io_error;
+use crate::{fail, Result};
+
+/// A transistor as the characteriser renames it, with its kit name kept.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kit_name: String,
+    pub model: String,
+    pub fins: u32,
+    pub length: String,
+    /// drain, gate, source and bulk nodes as the kit labels them
+    pub terminals: [String; 4],
+}
+
+#[derive(Debug, Clone)]
+pub struct CellNetlist {
+    pub cell: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+    /// the `PM_*` parasitic subcircuits, as in the kit
+    pub parasitics: Vec<String>,
+    /// every other line of the cell subcircuit (R, C, X), as in the kit
+    pub body: Vec<String>,
+}
+
+/// Joins `+` continuation lines and keeps the line number of each statement.
+fn statements(text: &str) -> Vec<(usize, String)> {
+    let mut joined: Vec<(usize, String)> = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        if let Some(rest) = line.strip_prefix('+') {
+            if let Some(last) = joined.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(rest.trim());
+                continue;
+            }
+        }
+        joined.push((number + 1, line.trim_end().to_string()));
+    }
+    joined
+}
+
+fn strip_annotations(line: &str) -> &str {
+    match line.find('$') {
+        Some(at) => line[..at].trim_end(),
+        None => line,
+    }
+}
+
+pub fn read(path: &Path, cell: &str) -> Result<CellNetlist> {
+    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
+    parse(&text, path, cell)
+}
+
+pub fn parse(text: &str, path: &Path, cell: &str) -> Result<CellNetlist> {
+    let prefix = format!("PM_{cell}%");
+    let mut parasitics = Vec::new();
+    let mut found: Option<CellNetlist> = None;
+    let mut current: Option<(String, Vec<String>)> = None;
+    let mut inside_cell = false;
+
+    for (number, line) in statements(text) {
+        let trimmed = line.trim();
+        let lower = trimmed.to_ascii_lowercase();
+        if lower.starts_with(".subckt") {
+            let words: Vec<&str> = trimmed.split_whitespace().collect();
+            let Some(name) = words.get(1) else {
+                fail!("{}:{}: .subckt with no name", path.display(), number);
+            };
+            if *name == cell {
+                inside_cell = true;
+                found = Some(CellNetlist {
+                    cell: cell.to_string(),
+                    ports: words[2..].iter().map(|w| w.to_string()).collect(),
+                    devices: Vec::new(),
+                    parasitics: Vec::new(),
+                    body: Vec::new(),
+                });
+            } else if name.starts_with(&prefix) {
+                current = Some((name.to_string(), vec![strip_annotations(trimmed).to_string()]));
+            }
+            continue;
+        }
+        if lower.starts_with(".ends") {
+            if let Some((_, mut lines)) = current.take() {
+                lines.push(".ends".to_string());
+                parasitics.push(lines.join("\n"));
+            }
+            inside_cell = false;
+            continue;
+        }
+        if let Some((_, lines)) = current.as_mut() {
+            if !(trimmed.is_empty() || trimmed.starts_with('*')) {
+                lines.push(strip_annotations(trimmed).to_string());
+            }
+            continue;
+        }
+        if !inside_cell || trimmed.is_empty() || trimmed.starts_with('*') {
+            continue;
+        }
+        let netlist = found.as_mut().expect("inside the cell");
+        match trimmed.chars().next().map(|c| c.to_ascii_lowercase()) {
+            Some('m') => netlist.devices.push(device(trimmed, path, number, cell)?),
+            Some('r') | Some('c') | Some('x') => netlist.body.push(strip_annotations(trimmed).to_string()),
+            _ => fail!("{}:{}: cell {}: cannot parse line '{}'", path.display(), number, cell, trimmed),
+        }
+    }
+
+    let Some(mut netlist) = found else {
+        fail!("{}: no subcircuit {}", path.display(), cell);
+    };
+    if netlist.devices.is_empty() {
+        fail!("{}: cell {} has no transistor", path.display(), cell);
+    }
+    netlist.parasitics = parasitics;
+    Ok(netlist)
+}
+
+fn device(line: &str, path: &Path, number: usize, cell: &str) -> Result<Device> {
+    let words: Vec<&str> = strip_annotations(line).split_whitespace().collect();
+    let garbled = || crate::Error(format!("{}:{}: cell {}: cannot parse device line '{}'", path.display(), number, cell, line));
+    if words.len() < 6 {
+        return Err(garbled());
+    }
+    let mut fins = None;
+    let mut length = None;
+    for word in &words[6..] {
+        let Some((key, value)) = word.split_once('=') else {
+            return Err(garbled());
+        };
+        match key.to_ascii_lowercase().as_str() {
+            "nfin" => fins = Some(value.parse::<u32>().map_err(|_| garbled())?),
+            "l" => length = Some(value.to_string()),
+            "w" => {}
+            _ => return Err(garbled()),
+        }
+    }
+    let (Some(fins), Some(length)) = (fins, length) else {
+        return Err(garbled());
+    };
+    let kit_name = words[0].to_string();
+    Ok(Device {
+        name: format!("N{}", &kit_name[1..]),
+        kit_name,
+        model: words[5].to_string(),
+        fins,
+        length,
+        terminals: [words[1], words[2], words[3], words[4]].map(String::from),
+    })
+}
+
+impl CellNetlist {
+    /// The netlist that is characterised and that `signoff` simulates. Devices start with N so that
+    /// ngspice binds the OSDI model, and carry no `W=`, which the OSDI model refuses.
+    pub fn render(&self, source: &Path) -> String {
+        let mut out = String::new();
+        out.push_str(&format!("* {} from {}, devices renamed M to N, W dropped\n", self.cell, source.display()));
+        for block in &self.parasitics {
+            out.push_str(block);
+            out.push_str("\n\n");
+        }
+        out.push_str(&format!(".subckt {} {}\n", self.cell, self.ports.join(" ")));
+        for device in &self.devices {
+            let [drain, gate, source, bulk] = &device.terminals;
+            out.push_str(&format!(
+                "{} {} {} {} {} {} L={} nfin={}\n",
+                device.name, drain, gate, source, bulk, device.model, device.length, device.fins
+            ));
+        }
+        for line in &self.body {
+            out.push_str(line);
+            out.push('\n');
+        }
+        out.push_str(".ends\n");
+        out
+    }
+
+    /// Kit name, model, fins and terminals of every device, one per line.
+    pub fn device_map(&self) -> String {
+        let mut out = String::from("name\tkit_name\tmodel\tnfin\tdrain\tgate\tsource\tbulk\n");
+        for d in &self.devices {
+            out.push_str(&format!(
+                "{}\t{}\t{}\t{}\t{}\n",
+                d.name,
+                d.kit_name,
+                d.model,
+                d.fins,
+                d.terminals.join("\t")
+            ));
+        }
+        out
+    }
+}

@@ -1,0 +1,114 @@
+use crate::{fail, Result};
+
+/// Delay and output slew of one side state over the table, `[slew][load]`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeTables {
+    pub delay: Vec<Vec<f64>>,
+    pub transition: Vec<Vec<f64>>,
+}
+
+/// At every point, the delay of the slowest side state, and that same state's output slew.
+/// Returns also which state was taken at each point.
+pub fn slowest(states: &[EdgeTables]) -> Result<(EdgeTables, Vec<Vec<usize>>)> {
+    let Some(first) = states.first() else {
+        fail!("no side state to choose from");
+    };
+    let rows = first.delay.len();
+    let columns = first.delay.first().map_or(0, |r| r.len());
+    for state in states {
+        let shape_ok = state.delay.len() == rows
+            && state.transition.len() == rows
+            && state.delay.iter().chain(&state.transition).all(|r| r.len() == columns);
+        if !shape_ok {
+            fail!("side states have tables of different shapes");
+        }
+    }
+    let mut result = EdgeTables { delay: vec![vec![0.0; columns]; rows], transition: vec![vec![0.0; columns]; rows] };
+    let mut taken = vec![vec![0usize; columns]; rows];
+    for i in 0..rows {
+        for j in 0..columns {
+            let mut best = 0;
+            for (index, state) in states.iter().enumerate() {
+                let delay = state.delay[i][j];
+                if !delay.is_finite() || !state.transition[i][j].is_finite() {
+                    fail!("side state {index} has no value at point ({i}, {j})");
+                }
+                if delay > states[best].delay[i][j] {
+                    best = index;
+                }
+            }
+            result.delay[i][j] = states[best].delay[i][j];
+            result.transition[i][j] = states[best].transition[i][j];
+            taken[i][j] = best;
+        }
+    }
+    Ok((result, taken))
+}
+
+/// Element-wise largest value over side states, for internal energy.
+pub fn largest(tables: &[Vec<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+    let Some(first) = tables.first() else {
+        fail!("no side state to choose from");
+    };
+    let mut result = first.clone();
+    for table in &tables[1..] {
+        if table.len() != result.len() || table.iter().zip(&result).any(|(a, b)| a.len() != b.len()) {
+            fail!("side states have tables of different shapes");
+        }
+        for (row, other) in result.iter_mut().zip(table) {
+            for (value, candidate) in row.iter_mut().zip(other) {
+                if !candidate.is_finite() {
+                    fail!("a side state has a value that is not a number");
+                }
+                if *candidate > *value {
+                    *value = *candidate;
+                }
+            }
+        }
+    }
+    Ok(result)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn edge(delay: [[f64; 2]; 2], transition: [[f64; 2]; 2]) -> EdgeTables {
+        EdgeTables {
+            delay: delay.iter().map(|r| r.to_vec()).collect(),
+            transition: transition.iter().map(|r| r.to_vec()).collect(),
+        }
+    }
+
+    #[test]
+    fn slowest_takes_each_point_from_its_own_state_in_both_orders() {
+        let a = edge([[10.0, 21.0], [30.0, 40.0]], [[1.0, 2.0], [3.0, 4.0]]);
+        let b = edge([[11.0, 20.0], [30.5, 39.0]], [[5.0, 6.0], [7.0, 8.0]]);
+        for (states, flip) in [(vec![a.clone(), b.clone()], false), (vec![b.clone(), a.clone()], true)] {
+            let (picked, taken) = slowest(&states).unwrap();
+            assert_eq!(picked.delay, vec![vec![11.0, 21.0], vec![30.5, 40.0]]);
+            assert_eq!(picked.transition, vec![vec![5.0, 2.0], vec![7.0, 4.0]]);
+            let b_index = if flip { 0 } else { 1 };
+            assert_eq!(taken[0][0], b_index);
+            assert_eq!(taken[0][1], 1 - b_index);
+        }
+    }
+
+    #[test]
+    fn slowest_fails_on_missing_value_and_shape() {
+        let a = edge([[1.0, f64::NAN], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]);
+        assert!(slowest(&[a]).is_err());
+        let short = EdgeTables { delay: vec![vec![1.0]], transition: vec![vec![1.0]] };
+        let full = edge([[1.0, 1.0], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]);
+        assert!(slowest(&[full, short]).is_err());
+        assert!(slowest(&[]).is_err());
+    }
+
+    #[test]
+    fn largest_in_both_orders() {
+        let a = vec![vec![1.0, -2.0]];
+        let b = vec![vec![0.5, -1.0]];
+        assert_eq!(largest(&[a.clone(), b.clone()]).unwrap(), vec![vec![1.0, -1.0]]);
+        assert_eq!(largest(&[b, a]).unwrap(), vec![vec![1.0, -1.0]]);
+    }
+}

@@ -1,0 +1,278 @@
+use std::io::Write;
+use std::path::{Path, PathBuf};
+
+use ubage::kit::{self, Direction, Kit};
+
+const SLEWS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(name)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("ubage-kit-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder.join(name)
+}
+
+fn gzip(source: &Path, name: &str) -> PathBuf {
+    let target = scratch(name);
+    let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
+    encoder.write_all(&std::fs::read(source).unwrap()).unwrap();
+    std::fs::write(&target, encoder.finish().unwrap()).unwrap();
+    target
+}
+
+/// The small case Liberty with one line replaced.
+fn edited(name: &str, from: &str, to: &str) -> PathBuf {
+    let text = std::fs::read_to_string(case("kit_small.lib")).unwrap();
+    assert!(text.contains(from), "{from} not in kit_small.lib");
+    let target = scratch(name);
+    std::fs::write(&target, text.replace(from, to)).unwrap();
+    target
+}
+
+fn error<T: std::fmt::Debug>(result: ubage::Result<T>) -> String {
+    result.expect_err("expected an error").to_string()
+}
+
+fn small_kit(liberty: Vec<PathBuf>) -> Kit {
+    Kit {
+        flavour: "R".to_string(),
+        netlist: PathBuf::new(),
+        models: PathBuf::new(),
+        osdi: PathBuf::new(),
+        lef: PathBuf::new(),
+        liberty,
+    }
+}
+
+// Kit files
+
+#[test]
+fn kit_grids_of_nand3_and_bufx8() {
+    let kit = kit::locate("R").unwrap();
+    assert_eq!(kit.liberty.len(), 4);
+
+    let nand3 = "NAND3xp33_ASAP7_75t_R";
+    let grid = kit::read_grid(&kit::liberty_for(&kit, nand3).unwrap(), nand3).unwrap();
+    assert_eq!(grid.template, "delay_template_7x7_x1");
+    assert_eq!(grid.index_1, SLEWS);
+    assert_eq!(grid.index_2, [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]);
+
+    let bufx8 = "BUFx8_ASAP7_75t_R";
+    let grid = kit::read_grid(&kit::liberty_for(&kit, bufx8).unwrap(), bufx8).unwrap();
+    assert_eq!(grid.index_1, SLEWS);
+    assert_eq!(
+        grid.index_2,
+        [5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64]
+    );
+}
+
+#[test]
+fn invx1_reads_despite_unclosed_area() {
+    let kit = kit::locate("R").unwrap();
+    let liberty = kit::liberty_for(&kit, "INVx1_ASAP7_75t_R").unwrap();
+    assert!(liberty.to_string_lossy().contains("INVBUF"));
+    let grid = kit::read_grid(&liberty, "INVx1_ASAP7_75t_R").unwrap();
+    assert_eq!(grid.index_1, SLEWS);
+    assert_eq!(grid.index_2, [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]);
+}
+
+#[test]
+fn header_of_simple_tt() {
+    let kit = kit::locate("R").unwrap();
+    let liberty = kit
+        .liberty
+        .iter()
+        .find(|p| p.to_string_lossy().contains("_SIMPLE_RVT_TT_"))
+        .unwrap();
+    let header = kit::read_header(liberty).unwrap();
+    assert_eq!(header.library, "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120");
+    assert_eq!(header.time_unit, 1e-12);
+    assert_eq!(header.capacitive_load_unit, 1e-15);
+    assert_eq!(header.leakage_power_unit, 1e-12);
+    assert_eq!(header.voltage, 0.7);
+    assert_eq!(header.temperature, 25.0);
+    assert_eq!(header.input_threshold_pct_rise, 50.0);
+    assert_eq!(header.output_threshold_pct_fall, 50.0);
+    assert_eq!(header.slew_lower_threshold_pct_rise, 10.0);
+    assert_eq!(header.slew_upper_threshold_pct_fall, 90.0);
+    assert_eq!(header.slew_derate_from_library, 1.0);
+}
+
+#[test]
+fn missing_kit_file_is_named() {
+    let message = error(kit::locate_in(
+        Path::new("/nokit/pdk"),
+        Path::new("/nokit/flow"),
+        "R",
+    ));
+    assert!(
+        message.contains("/nokit/pdk/asap7/netlist/asap7sc7p5t_28_R.sp"),
+        "{message}"
+    );
+}
+
+#[test]
+fn unknown_flavour_fails() {
+    let message = error(kit::locate_in(
+        Path::new("/nokit/pdk"),
+        Path::new("/nokit/flow"),
+        "X",
+    ));
+    assert!(message.contains("\"X\""), "{message}");
+}
+
+// Liberty of our own
+
+#[test]
+fn cell_not_in_liberty_is_named() {
+    let plain = case("kit_small.lib");
+    let packed = gzip(&plain, "kit_small.lib.gz");
+
+    let message = error(kit::read_grid(&packed, "NAND3xp33_ASAP7_75t_R"));
+    assert!(message.contains("NAND3xp33_ASAP7_75t_R"), "{message}");
+    assert!(message.contains("kit_small.lib.gz"), "{message}");
+
+    let message = error(kit::liberty_for(
+        &small_kit(vec![plain, packed]),
+        "NAND3xp33_ASAP7_75t_R",
+    ));
+    assert!(message.contains("NAND3xp33_ASAP7_75t_R"), "{message}");
+    assert!(message.contains("kit_small.lib, "), "{message}");
+    assert!(message.contains("kit_small.lib.gz"), "{message}");
+}
+
+#[test]
+fn cell_in_two_liberty_files_fails() {
+    let plain = case("kit_small.lib");
+    let packed = gzip(&plain, "kit_twice.lib.gz");
+    let message = error(kit::liberty_for(
+        &small_kit(vec![plain, packed]),
+        "SMALLINV",
+    ));
+    assert!(message.contains("more than one"), "{message}");
+}
+
+#[test]
+fn small_header_reads_gzip_and_plain() {
+    let plain = kit::read_header(&case("kit_small.lib")).unwrap();
+    let packed = kit::read_header(&gzip(&case("kit_small.lib"), "kit_header.lib.gz")).unwrap();
+    assert_eq!(plain, packed);
+    assert_eq!(plain.leakage_power_unit, 1e-9);
+}
+
+#[test]
+fn garbled_time_unit_is_named() {
+    let liberty = edited(
+        "kit_parsec.lib",
+        "time_unit : \"1ps\";",
+        "time_unit : \"1 parsec\";",
+    );
+    let message = error(kit::read_header(&liberty));
+    assert!(
+        message.contains("garbled header") && message.contains("time_unit"),
+        "{message}"
+    );
+}
+
+#[test]
+fn missing_nom_voltage_is_named() {
+    let liberty = edited("kit_novoltage.lib", "nom_voltage : 0.7;", "");
+    let message = error(kit::read_header(&liberty));
+    assert!(message.contains("nom_voltage"), "{message}");
+}
+
+#[test]
+fn nom_voltage_not_a_number_fails() {
+    let liberty = edited(
+        "kit_voltage_word.lib",
+        "nom_voltage : 0.7;",
+        "nom_voltage : nominal;",
+    );
+    let message = error(kit::read_header(&liberty));
+    assert!(message.contains("nom_voltage"), "{message}");
+}
+
+#[test]
+fn index_2_falls_back_to_template() {
+    let grid = kit::read_grid(&case("kit_small.lib"), "SMALLINV").unwrap();
+    assert_eq!(grid.template, "delay_template_3x3");
+    assert_eq!(grid.index_1, [10.0, 30.0, 90.0]);
+    assert_eq!(grid.index_2, [1.0, 4.0, 16.0]);
+}
+
+#[test]
+fn index_not_ascending_fails() {
+    let message = error(kit::read_grid(&case("kit_small.lib"), "SMALLBUF"));
+    assert!(
+        message.contains("SMALLBUF") && message.contains("index_2"),
+        "{message}"
+    );
+}
+
+#[test]
+fn template_with_swapped_variables_fails() {
+    let liberty = edited(
+        "kit_swapped.lib",
+        "variable_1 : input_net_transition;",
+        "variable_1 : total_output_net_capacitance;",
+    );
+    let message = error(kit::read_grid(&liberty, "SMALLINV"));
+    assert!(message.contains("variable_1"), "{message}");
+}
+
+// LEF
+
+#[test]
+fn nand3_abstract() {
+    let kit = kit::locate("R").unwrap();
+    let cell = kit::read_abstract(&kit.lef, "NAND3xp33_ASAP7_75t_R").unwrap();
+    let direction = |pin: &str| {
+        cell.pins
+            .iter()
+            .find(|(name, _)| name == pin)
+            .map(|(_, d)| *d)
+    };
+    for pin in ["A", "B", "C"] {
+        assert_eq!(direction(pin), Some(Direction::Input));
+    }
+    assert_eq!(direction("Y"), Some(Direction::Output));
+    assert_eq!(direction("VDD"), Some(Direction::Inout));
+    assert_eq!(cell.pins.len(), 6);
+    assert_eq!((cell.width, cell.height), (0.27, 0.27));
+    assert!((cell.area() - 0.0729).abs() < 1e-12);
+}
+
+#[test]
+fn lef_pin_without_direction_fails() {
+    let message = error(kit::read_abstract(&case("kit_nodir.lef"), "NODIR"));
+    assert!(
+        message.contains("NODIR") && message.contains("pin Y"),
+        "{message}"
+    );
+}
+
+#[test]
+fn lef_macro_without_size_fails() {
+    let message = error(kit::read_abstract(&case("kit_nodir.lef"), "NOSIZE"));
+    assert!(
+        message.contains("NOSIZE") && message.contains("SIZE"),
+        "{message}"
+    );
+}
+
+#[test]
+fn lef_missing_macro_fails() {
+    let message = error(kit::read_abstract(
+        &case("kit_nodir.lef"),
+        "NAND3xp33_ASAP7_75t_R",
+    ));
+    assert!(
+        message.contains("NAND3xp33_ASAP7_75t_R") && message.contains("kit_nodir.lef"),
+        "{message}"
+    );
+}
