@@ -9,9 +9,9 @@ meas tran slew_b_{index} trig v({output}) val={slew_b_start} td={t2_before} {edg
 meas tran charge_a_{index} integ i(vdd) from={t1} to={t2}
 meas tran charge_b_{index} integ i(vdd) from={t2} to={stop}
 meas tran settled_a_{index} find v({output}) at={t2}
-meas tran settled_b_{index} find v({output}) at={stop}
+meas tran settled_b_{index} find v({output}) at={stop_before}
 meas tran current_a_{index} find i(vdd) at={t2}
-meas tran current_b_{index} find i(vdd) at={stop}
+meas tran current_b_{index} find i(vdd) at={stop_before}
 echo "ubage delay_a_{index} $&delay_a_{index}"
 echo "ubage slew_a_{index} $&slew_a_{index}"
 echo "ubage delay_b_{index} $&delay_b_{index}"

@@ -67,6 +67,8 @@ pub fn setup(cell: &str, kit: &Kit, view_dir: &Path) -> Result<CellSetup> {
     let netlist_path = view_dir.join(format!("{cell}.sp"));
     crate::error::write_atomic(&netlist_path, netlist.render(&kit.netlist).as_bytes())?;
     crate::error::write_atomic(&view_dir.join(format!("{cell}.devices.tsv")), netlist.device_map().as_bytes())?;
+    // decks run in their own folders, so they include the netlist by its absolute path
+    let netlist_path = std::fs::canonicalize(&netlist_path).map_err(|e| crate::error::io_error(&netlist_path, e))?;
 
     Ok(CellSetup {
         cell: cell.to_string(),
@@ -105,11 +107,20 @@ impl CellSetup {
         self.header.voltage
     }
 
-    /// Seconds of input ramp from rail to rail for a table slew.
-    fn ramp(&self, slew: f64) -> f64 {
+    /// Seconds of input ramp from rail to rail for a table slew, by the thresholds of that edge.
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
         let h = &self.header;
-        let share = (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0;
+        let share = if rising {
+            (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0
+        } else {
+            (h.slew_upper_threshold_pct_fall - h.slew_lower_threshold_pct_fall) / 100.0
+        };
         slew * h.time_unit * h.slew_derate_from_library / share
+    }
+
+    /// The longer of the two input ramps, which sets the run's windows.
+    fn longest_ramp(&self, slew: f64) -> f64 {
+        self.ramp(slew, true).max(self.ramp(slew, false))
     }
 
     fn settle(&self, load: f64, ramp: f64) -> f64 {
@@ -218,7 +229,7 @@ impl CellSetup {
     pub fn delay_job(&self, pin: &str, state_index: usize, state: &SideState, slew: f64) -> Result<Job> {
         let h = &self.header;
         let vdd = self.vdd();
-        let ramp = self.ramp(slew);
+        let ramp = self.longest_ramp(slew);
         let rising = |pct: f64| vdd * pct / 100.0;
         let (edge_a, edge_b) = match state.sense {
             Sense::PositiveUnate => ("rise", "fall"),
@@ -257,6 +268,7 @@ impl CellSetup {
                     ("t2", spice(t2)),
                     ("t2_before", spice(t2 - 0.01e-12)),
                     ("stop", spice(stop)),
+                    ("stop_before", spice(stop - 0.01e-12)),
                     ("max_step", spice(max_step)),
                     ("index", index.to_string()),
                     ("pin", pin.to_lowercase()),
@@ -287,8 +299,8 @@ impl CellSetup {
             ("state", logic::condition(&state.levels)),
             ("slew", format!("{slew}")),
             ("t1", spice(START)),
-            ("t1_end", spice(START + ramp)),
-            ("ramp", spice(ramp)),
+            ("t1_end", spice(START + self.ramp(slew, true))),
+            ("ramp_fall", spice(self.ramp(slew, false))),
             ("sources", self.side_sources(pin, state)),
             ("loads", loads),
         ]);
@@ -304,7 +316,7 @@ impl CellSetup {
     pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
         let slew = self.grid.index_1[0];
         let load = self.grid.index_2[0];
-        let ramp = self.ramp(slew);
+        let ramp = self.longest_ramp(slew);
         let settle = self.settle(load, ramp);
         let t2 = START + ramp + settle;
         let stop = t2 + ramp + settle;
@@ -315,9 +327,9 @@ impl CellSetup {
             ("state", logic::condition(&state.levels)),
             ("slew", format!("{slew}")),
             ("t1", spice(START)),
-            ("t1_end", spice(START + ramp)),
+            ("t1_end", spice(START + self.ramp(slew, true))),
             ("t2", spice(t2)),
-            ("t2_end", spice(t2 + ramp)),
+            ("t2_end", spice(t2 + self.ramp(slew, false))),
             ("stop", spice(stop)),
             ("max_step", spice((ramp / 16.0).max(0.05e-12))),
             ("load", spice(load * self.header.capacitive_load_unit)),
@@ -353,7 +365,7 @@ impl CellSetup {
     ) -> Result<(Vec<[f64; 2]>, Vec<[f64; 2]>, Vec<[f64; 2]>)> {
         let h = &self.header;
         let vdd = self.vdd();
-        let ramp = self.ramp(slew);
+        let ramp = self.longest_ramp(slew);
         let get = |name: &str| -> Result<f64> {
             outcome
                 .measures
@@ -613,6 +625,19 @@ pub fn characterise_view(
     let mut setups = Vec::new();
     for cell in cells {
         setups.push(setup(cell, kit, view_dir)?);
+    }
+    // one library holds cells from several kit files, whose headers must agree but for their names
+    for other in setups.iter().skip(1) {
+        let same = Header { library: setups[0].header.library.clone(), ..other.header.clone() };
+        if same != setups[0].header {
+            fail!(
+                "kit Liberty headers of {} ({}) and {} ({}) differ in units, thresholds or conditions",
+                setups[0].cell,
+                setups[0].header.library,
+                other.cell,
+                other.header.library
+            );
+        }
     }
 
     let truth_jobs: Vec<Job> = setups.iter().map(|s| s.truth_job()).collect::<Result<_>>()?;

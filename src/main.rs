@@ -93,16 +93,8 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
             let started = Instant::now();
             let (library_cells, setups, counts) = characterise_view(&cells, &kit, &out.join("netlists").join(view), &pool)?;
             let seconds = started.elapsed().as_secs_f64();
-            let header = setups[0].header.clone();
-            for setup in &setups[1..] {
-                if setup.header != header {
-                    return Err(Error(format!(
-                        "kit Liberty headers differ between {} and {}",
-                        setups[0].cell, setup.cell
-                    )));
-                }
-            }
             let name = format!("ubage_asap7_{flavour}_{view}");
+            let header = kit::Header { library: name.clone(), ..setups[0].header.clone() };
             let library = Library {
                 name: name.clone(),
                 header,

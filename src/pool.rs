@@ -1,7 +1,17 @@
-use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::fs::File;
+use std::os::unix::process::ExitStatusExt;
+use std::path::{Component, Path, PathBuf};
+use std::process::{Command, ExitStatus, Stdio};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::mpsc;
+use std::time::Instant;
 
-use crate::Result;
+use indicatif::{ProgressBar, ProgressStyle};
+use sha2::{Digest, Sha256};
+
+use crate::error::{io_error, write_atomic};
+use crate::{fail, Error, Result};
 
 /// One ngspice run: a filled deck, the files it includes, and what it must give back.
 #[derive(Debug, Clone)]
@@ -23,6 +33,12 @@ pub struct Outcome {
     pub log: String,
     pub files: BTreeMap<String, Vec<u8>>,
     pub cached: bool,
+    /// user and system time of the ngspice process, 0 for a cache hit
+    pub cpu_seconds: f64,
+    /// from spawn to reap, 0 for a cache hit
+    pub wall_seconds: f64,
+    /// cache key in hex, which is also the name of the entry folder
+    pub key: String,
 }
 
 #[derive(Debug, Clone)]
@@ -40,9 +56,561 @@ pub struct Counts {
     pub cached: usize,
 }
 
+/// Lines of the log quoted in an error.
+const LOG_TAIL: usize = 20;
+
+/// Numbers run folders and temporary cache folders within this process.
+static SEQUENCE: AtomicUsize = AtomicUsize::new(0);
+
 impl Pool {
     /// Runs every job, `jobs` at a time, and returns outcomes in the order given.
     pub fn run(&self, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
-        todo!()
+        self.run_with_ngspice(Path::new("ngspice"), jobs)
+    }
+
+    /// As `run`, with the ngspice executable named explicitly.
+    pub fn run_with_ngspice(&self, ngspice: &Path, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
+        if self.jobs == 0 {
+            fail!("pool: the number of parallel ngspice runs must be at least 1");
+        }
+        if jobs.is_empty() {
+            return Ok((Vec::new(), Counts::default()));
+        }
+
+        // Settings shared by every run
+        let version = ngspice_version(ngspice)?;
+        let osdi = std::path::absolute(&self.osdi).map_err(|e| io_error(&self.osdi, e))?;
+        if osdi.to_string_lossy().chars().any(char::is_whitespace) {
+            fail!("OSDI library {}: the path holds white space, which the osdi command cannot take", osdi.display());
+        }
+        let spiceinit = format!("set num_threads=1\nosdi {}\n", osdi.display());
+        let mut digests = HashMap::new();
+        let osdi_digest = file_digest(&mut digests, &osdi).map_err(|e| io_error(&osdi, e))?;
+
+        let mut keys = Vec::with_capacity(jobs.len());
+        for job in jobs {
+            check_outputs(job)?;
+            keys.push(cache_key(job, &version, &spiceinit, &osdi_digest, &mut digests)?);
+        }
+
+        let bar = if self.progress {
+            let bar = ProgressBar::new(jobs.len() as u64);
+            if let Ok(style) = ProgressStyle::with_template("{wide_bar} {pos}/{len} decks {elapsed}") {
+                bar.set_style(style);
+            }
+            bar
+        } else {
+            ProgressBar::hidden()
+        };
+
+        // Cache lookup
+        let mut counts = Counts::default();
+        let mut outcomes: Vec<Option<Outcome>> = vec![None; jobs.len()];
+        let mut pending = Vec::new();
+        for (index, job) in jobs.iter().enumerate() {
+            let entry = self.entry(&keys[index]);
+            match load_entry(&entry, job) {
+                Lookup::Missing => pending.push(index),
+                Lookup::Hit(mut outcome) => {
+                    outcome.key = keys[index].clone();
+                    outcomes[index] = Some(outcome);
+                    counts.cached += 1;
+                    bar.inc(1);
+                }
+                Lookup::Damaged(reason) => {
+                    bar.suspend(|| {
+                        eprintln!(
+                            "warning: {}: cache entry {} is damaged ({}), running the deck again",
+                            job.label,
+                            entry.display(),
+                            reason
+                        )
+                    });
+                    std::fs::remove_dir_all(&entry).map_err(|e| io_error(&entry, e))?;
+                    pending.push(index);
+                }
+            }
+        }
+
+        // Workers take pending jobs in order and stop taking new ones after a failure
+        let next = AtomicUsize::new(0);
+        let started = AtomicUsize::new(0);
+        let failed = AtomicBool::new(false);
+        let mut errors: Vec<(usize, Error)> = Vec::new();
+        let workers = self.jobs.min(pending.len());
+        std::thread::scope(|scope| {
+            let (sender, receiver) = mpsc::channel();
+            for _ in 0..workers {
+                let sender = sender.clone();
+                let (next, started, failed, pending, keys) = (&next, &started, &failed, &pending, &keys);
+                let spiceinit = spiceinit.as_str();
+                scope.spawn(move || loop {
+                    if failed.load(Ordering::SeqCst) {
+                        break;
+                    }
+                    let Some(&index) = pending.get(next.fetch_add(1, Ordering::SeqCst)) else {
+                        break;
+                    };
+                    let result = self.execute(ngspice, &jobs[index], &keys[index], spiceinit, started);
+                    if result.is_err() {
+                        failed.store(true, Ordering::SeqCst);
+                    }
+                    if sender.send((index, result)).is_err() {
+                        break;
+                    }
+                });
+            }
+            drop(sender);
+            for (index, result) in receiver {
+                bar.inc(1);
+                match result {
+                    Ok(outcome) => outcomes[index] = Some(outcome),
+                    Err(error) => errors.push((index, error)),
+                }
+            }
+        });
+        counts.started = started.load(Ordering::SeqCst);
+
+        if let Some((_, error)) = errors.into_iter().min_by_key(|(index, _)| *index) {
+            bar.abandon();
+            return Err(error);
+        }
+        bar.finish();
+
+        let mut finished = Vec::with_capacity(jobs.len());
+        for (outcome, job) in outcomes.into_iter().zip(jobs) {
+            match outcome {
+                Some(outcome) => finished.push(outcome),
+                None => fail!("{}: the pool returned no outcome", job.label),
+            }
+        }
+        Ok((finished, counts))
+    }
+
+    fn entry(&self, key: &str) -> PathBuf {
+        self.cache.join(&key[..2]).join(key)
+    }
+
+    /// Runs one deck in a fresh folder of its own, checks it, and stores it in the cache.
+    fn execute(&self, ngspice: &Path, job: &Job, key: &str, spiceinit: &str, started: &AtomicUsize) -> Result<Outcome> {
+        let folder = self
+            .runs
+            .join(format!("{}-{}", std::process::id(), SEQUENCE.fetch_add(1, Ordering::SeqCst)));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).map_err(|e| io_error(&folder, e))?;
+        }
+        std::fs::create_dir_all(&folder).map_err(|e| io_error(&folder, e))?;
+        write_atomic(&folder.join("deck.sp"), job.deck.as_bytes())?;
+        write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes())?;
+
+        // Both streams go to one file so that messages keep their order
+        let log_path = folder.join("log.txt");
+        let log_file = File::create(&log_path).map_err(|e| io_error(&log_path, e))?;
+        let log_copy = log_file.try_clone().map_err(|e| io_error(&log_path, e))?;
+        let clock = Instant::now();
+        let child = Command::new(ngspice)
+            .arg("-b")
+            .arg("deck.sp")
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(Stdio::from(log_file))
+            .stderr(Stdio::from(log_copy))
+            .spawn()
+            .map_err(|e| Error(format!("{}: cannot start {} in {}: {}", job.label, ngspice.display(), folder.display(), e)))?;
+        started.fetch_add(1, Ordering::SeqCst);
+        let (status, cpu_seconds) = wait_with_usage(child.id())
+            .map_err(|e| Error(format!("{}: waiting for ngspice in {}: {}", job.label, folder.display(), e)))?;
+        let wall_seconds = clock.elapsed().as_secs_f64();
+
+        let bytes = std::fs::read(&log_path).map_err(|e| io_error(&log_path, e))?;
+        let log = String::from_utf8_lossy(&bytes).into_owned();
+        let failure = |reason: String| Error(format!("{}: {}, run folder {}\n{}", job.label, reason, folder.display(), log_tail(&log)));
+
+        if let Some(reason) = abort_reason(status, &log) {
+            return Err(failure(reason));
+        }
+        let measures = parse_measures(&log, &job.measures).map_err(failure)?;
+        let mut files = BTreeMap::new();
+        for name in &job.outputs {
+            let path = folder.join(name);
+            match std::fs::read(&path) {
+                Ok(bytes) => {
+                    files.insert(name.clone(), bytes);
+                }
+                Err(e) => return Err(failure(format!("declared output {} cannot be read ({})", name, e))),
+            }
+        }
+
+        let outcome = Outcome {
+            measures,
+            log,
+            files,
+            cached: false,
+            cpu_seconds,
+            wall_seconds,
+            key: key.to_string(),
+        };
+        self.store(key, job, &outcome)?;
+        std::fs::remove_dir_all(&folder).map_err(|e| io_error(&folder, e))?;
+        Ok(outcome)
+    }
+
+    /// Writes the entry in a temporary folder, manifest last, and renames it into place.
+    fn store(&self, key: &str, job: &Job, outcome: &Outcome) -> Result<()> {
+        let entry = self.entry(key);
+        let shard = entry.parent().unwrap_or(&self.cache);
+        let temporary = shard.join(format!(
+            ".{}.{}-{}.tmp",
+            key,
+            std::process::id(),
+            SEQUENCE.fetch_add(1, Ordering::SeqCst)
+        ));
+        std::fs::create_dir_all(&temporary).map_err(|e| io_error(&temporary, e))?;
+
+        let measures = serde_json::to_vec_pretty(&outcome.measures)
+            .map_err(|e| Error(format!("{}: cannot encode measurements: {}", job.label, e)))?;
+        let mut contents: Vec<(String, &[u8])> = vec![
+            ("measures.json".to_string(), &measures),
+            ("log.txt".to_string(), outcome.log.as_bytes()),
+            ("deck.sp".to_string(), job.deck.as_bytes()),
+        ];
+        for (name, bytes) in &outcome.files {
+            contents.push((format!("files/{}", name), bytes));
+        }
+        let mut sums = String::new();
+        for (name, bytes) in &contents {
+            write_atomic(&temporary.join(name), bytes)?;
+            sums.push_str(&format!("{}  {}\n", hex(&Sha256::digest(bytes)), name));
+        }
+        write_atomic(&temporary.join("sha256sums"), sums.as_bytes())?;
+
+        // Another process may have stored the same deck meanwhile, and its entry serves as well
+        if let Err(error) = std::fs::rename(&temporary, &entry) {
+            let _ = std::fs::remove_dir_all(&temporary);
+            if !entry.join("sha256sums").is_file() {
+                return Err(io_error(&entry, error));
+            }
+        }
+        Ok(())
+    }
+}
+
+enum Lookup {
+    Missing,
+    Hit(Outcome),
+    Damaged(String),
+}
+
+/// Reads a cache entry and checks every file against its manifest.
+fn load_entry(entry: &Path, job: &Job) -> Lookup {
+    match std::fs::symlink_metadata(entry) {
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Lookup::Missing,
+        Err(e) => return Lookup::Damaged(e.to_string()),
+        Ok(_) => {}
+    }
+    let manifest = match std::fs::read_to_string(entry.join("sha256sums")) {
+        Ok(text) => text,
+        Err(e) => return Lookup::Damaged(format!("sha256sums: {}", e)),
+    };
+
+    let mut contents: BTreeMap<String, Vec<u8>> = BTreeMap::new();
+    for line in manifest.lines() {
+        let Some((sum, name)) = line.split_once("  ") else {
+            return Lookup::Damaged(format!("sha256sums: garbled line `{}`", line));
+        };
+        let path = entry.join(name);
+        let bytes = match std::fs::read(&path) {
+            Ok(bytes) => bytes,
+            Err(e) => return Lookup::Damaged(format!("{}: {}", name, e)),
+        };
+        if hex(&Sha256::digest(&bytes)) != sum {
+            return Lookup::Damaged(format!("{} does not match its checksum", name));
+        }
+        contents.insert(name.to_string(), bytes);
+    }
+
+    let Some(encoded) = contents.get("measures.json") else {
+        return Lookup::Damaged("measures.json is not in the manifest".into());
+    };
+    let measures: BTreeMap<String, f64> = match serde_json::from_slice(encoded) {
+        Ok(measures) => measures,
+        Err(e) => return Lookup::Damaged(format!("measures.json: {}", e)),
+    };
+    let stored: BTreeSet<&String> = measures.keys().collect();
+    let declared: BTreeSet<&String> = job.measures.iter().collect();
+    if stored != declared {
+        return Lookup::Damaged("measures.json does not hold exactly the declared measurements".into());
+    }
+    if let Some((name, _)) = measures.iter().find(|(_, value)| !value.is_finite()) {
+        return Lookup::Damaged(format!("measurement {} is not a finite number", name));
+    }
+    let Some(log) = contents.get("log.txt") else {
+        return Lookup::Damaged("log.txt is not in the manifest".into());
+    };
+    let log = String::from_utf8_lossy(log).into_owned();
+
+    let mut files = BTreeMap::new();
+    for name in &job.outputs {
+        match contents.remove(&format!("files/{}", name)) {
+            Some(bytes) => {
+                files.insert(name.clone(), bytes);
+            }
+            None => return Lookup::Damaged(format!("declared output {} is not in the manifest", name)),
+        }
+    }
+
+    Lookup::Hit(Outcome {
+        measures,
+        log,
+        files,
+        cached: true,
+        ..Outcome::default()
+    })
+}
+
+/// The first line of `ngspice -v` that names ngspice, such as `** ngspice-45 : Circuit level simulation program`.
+fn ngspice_version(ngspice: &Path) -> Result<String> {
+    let output = Command::new(ngspice)
+        .arg("-v")
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| Error(format!("cannot run {} -v: {}", ngspice.display(), e)))?;
+    if !output.status.success() {
+        fail!("{} -v failed with {}", ngspice.display(), output.status);
+    }
+    let text = String::from_utf8_lossy(&output.stdout);
+    match text.lines().find(|line| line.contains("ngspice")) {
+        Some(line) => Ok(line.trim().to_string()),
+        None => fail!("{} -v printed no line naming ngspice", ngspice.display()),
+    }
+}
+
+/// Declared outputs must stay inside the run folder.
+fn check_outputs(job: &Job) -> Result<()> {
+    for name in &job.outputs {
+        let path = Path::new(name);
+        let plain = !name.is_empty() && path.components().all(|c| matches!(c, Component::Normal(_)));
+        if !plain {
+            fail!("{}: declared output `{}` is not a plain path inside the run folder", job.label, name);
+        }
+    }
+    Ok(())
+}
+
+/// SHA-256 over the deck, each include (path and content), the ngspice version, the `.spiceinit`
+/// and the OSDI library. Every field is preceded by its length so that no two inputs run together.
+fn cache_key(
+    job: &Job,
+    version: &str,
+    spiceinit: &str,
+    osdi_digest: &[u8; 32],
+    digests: &mut HashMap<PathBuf, [u8; 32]>,
+) -> Result<String> {
+    let mut hasher = Sha256::new();
+    let mut field = |bytes: &[u8]| {
+        hasher.update((bytes.len() as u64).to_le_bytes());
+        hasher.update(bytes);
+    };
+    field(job.deck.as_bytes());
+    for path in &job.includes {
+        let digest = file_digest(digests, path)
+            .map_err(|e| Error(format!("{}: include {} cannot be read: {}", job.label, path.display(), e)))?;
+        field(path.to_string_lossy().as_bytes());
+        field(&digest);
+    }
+    field(version.as_bytes());
+    field(spiceinit.as_bytes());
+    field(osdi_digest);
+    Ok(hex(&hasher.finalize()))
+}
+
+/// Hashes each file once per pool run, because every deck of a cell includes the same netlist.
+fn file_digest(digests: &mut HashMap<PathBuf, [u8; 32]>, path: &Path) -> std::io::Result<[u8; 32]> {
+    if let Some(digest) = digests.get(path) {
+        return Ok(*digest);
+    }
+    let digest: [u8; 32] = Sha256::digest(std::fs::read(path)?).into();
+    digests.insert(path.to_path_buf(), digest);
+    Ok(digest)
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{:02x}", byte)).collect()
+}
+
+/// Reaps the child with `wait4`, which also gives its resource usage.
+fn wait_with_usage(pid: u32) -> std::io::Result<(ExitStatus, f64)> {
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data, and zero is a valid value for every field
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        // SAFETY: both pointers refer to live locals, and pid is our own unreaped child
+        let reaped = unsafe { libc::wait4(pid as libc::pid_t, &mut status, 0, &mut usage) };
+        if reaped == pid as libc::pid_t {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    Ok((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
+}
+
+/// Why ngspice's run counts as aborted, if it does.
+fn abort_reason(status: ExitStatus, log: &str) -> Option<String> {
+    let abort = log.lines().find(|line| {
+        let lower = line.to_ascii_lowercase();
+        lower.contains("aborted") || lower.contains("timestep too small")
+    });
+    match (status.success(), abort) {
+        (true, None) => None,
+        (true, Some(line)) => Some(format!("ngspice aborted a simulation (`{}`)", line.trim())),
+        (false, None) => Some(format!("ngspice ended with {}", status)),
+        (false, Some(line)) => Some(format!("ngspice ended with {} (`{}`)", status, line.trim())),
+    }
+}
+
+/// Collects the `ubage NAME VALUE` lines and checks them against the declared names.
+fn parse_measures(log: &str, declared: &[String]) -> std::result::Result<BTreeMap<String, f64>, String> {
+    let mut measures = BTreeMap::new();
+    for line in log.lines() {
+        let mut words = line.split_whitespace();
+        if words.next() != Some("ubage") {
+            continue;
+        }
+        let Some(name) = words.next() else {
+            return Err(format!("line `{}` names no measurement", line.trim()));
+        };
+        if !declared.iter().any(|d| d == name) {
+            return Err(format!("measurement {} is printed by the deck but not declared", name));
+        }
+        let Some(text) = words.next() else {
+            return Err(format!("measurement {} has no value, so its meas failed", name));
+        };
+        if words.next().is_some() {
+            return Err(format!("measurement {} is garbled (`{}`)", name, line.trim()));
+        }
+        let value: f64 = match text.parse() {
+            Ok(value) if f64::is_finite(value) => value,
+            _ => return Err(format!("measurement {} has the value `{}`, which is not a finite number", name, text)),
+        };
+        if measures.insert(name.to_string(), value).is_some() {
+            return Err(format!("measurement {} is printed twice", name));
+        }
+    }
+    for name in declared {
+        if !measures.contains_key(name) {
+            return Err(format!("measurement {} is missing", name));
+        }
+    }
+    Ok(measures)
+}
+
+fn log_tail(log: &str) -> String {
+    let lines: Vec<&str> = log.lines().filter(|line| !line.trim().is_empty()).collect();
+    let start = lines.len().saturating_sub(LOG_TAIL);
+    let mut tail = String::from("last lines of log.txt:\n");
+    for line in &lines[start..] {
+        tail.push_str("  ");
+        tail.push_str(line);
+        tail.push('\n');
+    }
+    tail
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn measures_parse() {
+        let log = "tfall = 9.4e-12\nubage tfall 9.40808E-12\nubage vmin 0.0632203\nNote: done\n";
+        let measures = parse_measures(log, &names(&["tfall", "vmin"])).unwrap();
+        assert_eq!(measures["tfall"], 9.40808e-12);
+        assert_eq!(measures["vmin"], 0.0632203);
+    }
+
+    #[test]
+    fn failed_meas_is_an_error() {
+        let error = parse_measures("ubage d9 \n", &names(&["d9"])).unwrap_err();
+        assert!(error.contains("d9") && error.contains("no value"), "{}", error);
+    }
+
+    #[test]
+    fn missing_measure_is_an_error() {
+        let error = parse_measures("ubage a 1\n", &names(&["a", "b"])).unwrap_err();
+        assert!(error.contains("measurement b is missing"), "{}", error);
+    }
+
+    #[test]
+    fn undeclared_measure_is_an_error() {
+        let error = parse_measures("ubage a 1\nubage c 2\n", &names(&["a"])).unwrap_err();
+        assert!(error.contains("c is printed by the deck but not declared"), "{}", error);
+    }
+
+    #[test]
+    fn garbled_values_are_errors() {
+        for text in ["1.2.3", "nan", "inf", "-inf", "1e999", "12ps", "1 2"] {
+            let log = format!("ubage a {}\n", text);
+            let error = parse_measures(&log, &names(&["a"])).unwrap_err();
+            assert!(error.contains("measurement a"), "{}: {}", text, error);
+        }
+    }
+
+    #[test]
+    fn repeated_measure_is_an_error() {
+        let error = parse_measures("ubage a 1\nubage a 1\n", &names(&["a"])).unwrap_err();
+        assert!(error.contains("printed twice"), "{}", error);
+    }
+
+    #[test]
+    fn bare_prefix_is_an_error() {
+        assert!(parse_measures("ubage\n", &names(&["a"])).is_err());
+    }
+
+    #[test]
+    fn aborts_are_recognised() {
+        let clean = ExitStatus::from_raw(0);
+        assert_eq!(abort_reason(clean, "ubage a 1\n"), None);
+        assert!(abort_reason(ExitStatus::from_raw(1 << 8), "").is_some());
+        assert!(abort_reason(ExitStatus::from_raw(9), "").is_some());
+        for line in [
+            "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+            "Error: Transient op failed, timestep too small",
+            "run simulation(s) aborted",
+        ] {
+            assert!(abort_reason(clean, line).is_some(), "{}", line);
+        }
+    }
+
+    #[test]
+    fn outputs_stay_in_the_run_folder() {
+        let job = |output: &str| Job {
+            label: "INVx1 test".into(),
+            deck: String::new(),
+            includes: Vec::new(),
+            measures: Vec::new(),
+            outputs: vec![output.to_string()],
+        };
+        assert!(check_outputs(&job("stress.tsv")).is_ok());
+        assert!(check_outputs(&job("wave/out.txt")).is_ok());
+        for bad in ["", "/tmp/out.txt", "../out.txt", "./out.txt"] {
+            assert!(check_outputs(&job(bad)).is_err(), "{}", bad);
+        }
+    }
+
+    #[test]
+    fn tail_keeps_the_last_lines() {
+        let log: String = (0..50).map(|n| format!("line {}\n\n", n)).collect();
+        let tail = log_tail(&log);
+        assert!(tail.contains("line 49") && tail.contains("line 30"));
+        assert!(!tail.contains("line 29\n"));
     }
 }

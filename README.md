@@ -1,0 +1,40 @@
+# ubage
+
+ubage characterises ASAP7 standard cells in ngspice and writes Liberty for them: a fresh view that is compared with the kit's own tables, and end-of-life views aged with the MOSFET aging model of "An Accurate and Scalable MOSFET Aging Model for Circuit Simulation". It is written for an SRAM macro team that has to ship aged timing it can defend.
+
+Every table comes from our own ngspice runs on the kit's extracted `.sp` netlists. Only the header conventions (units, thresholds, conditions) and each cell's index grid are read from the kit's Liberty.
+
+## Set-up
+
+On a fresh machine with the tools below, from a clone of this repository:
+
+| what | command |
+|---|---|
+| the main job: characterise and write every library | `make build` |
+| the tests, as CI runs them | `.ci/run` |
+
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests, builds every library, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` from its report.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| Rust (cargo) | builds `ubage` |
+| ngspice 45 with the kit's `bsimcmg.osdi` | every simulation |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in tests |
+| `signoff` | the project's sign-off of the written libraries |
+| the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's platform in `$FLOW_HOME/platforms/asap7` | netlists, models, LEF and the kit's TT Liberty |
+
+`signoff run signoff/ubage.toml` ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+## Outputs
+
+| path | contents |
+|---|---|
+| `build/lib/VIEW/ubage_asap7_FLAVOUR_VIEW.lib` | one library per flavour and view |
+| `build/netlists/VIEW/CELL.sp` | the exact netlist characterised, which `signoff` simulates |
+| `build/netlists/VIEW/CELL.devices.tsv` | device map: our name, kit name, model, fins and terminals |
+| `build/reports/build_VIEW_FLAVOUR.json` | run counts and wall time of a build |
+| `reports/` | short committed reports, each naming the command and commit that made it |
+
+The cache under `build/cache/` is keyed by the deck, every included file and the ngspice version, so a rerun starts no ngspice run that has already finished.
