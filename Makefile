@@ -10,7 +10,7 @@ $(UBAGE): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 	cargo build --release --locked
 
 build: $(UBAGE)
-	$(UBAGE) build --jobs $(JOBS) --quiet
+	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/first.json
 
 unit:
 	cargo test --release --locked
@@ -18,9 +18,11 @@ unit:
 signoff: build
 	signoff run signoff/ubage.toml
 
+# the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
 test: unit build
-	signoff run signoff/ubage.toml 2>&1 | tee build/signoff.out
-	$(UBAGE) report fresh --signoff build/signoff/ubage/report.json --out reports/fresh_tt_R.md
+	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
+	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status
+	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod pool;
+pub mod report;
 pub mod tables;
 
 pub use error::{Error, Result};

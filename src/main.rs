@@ -33,6 +33,34 @@ enum Command {
         cells: Vec<String>,
         #[arg(long)]
         quiet: bool,
+        /// run counts and wall time of this build, as JSON
+        #[arg(long, default_value = "build/reports/build.json")]
+        summary: PathBuf,
+    },
+    /// Write a short report from a signoff run and two build summaries
+    Report {
+        #[command(subcommand)]
+        report: ReportCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum ReportCommand {
+    /// Fresh view of one flavour: arcs and reference items per cell, kit median, build times
+    Fresh {
+        /// the signoff output folder, holding report.json and models/reference.tt.csv
+        #[arg(long, default_value = "build/signoff/ubage")]
+        signoff: PathBuf,
+        /// summary of the first (cold) build
+        #[arg(long)]
+        first: PathBuf,
+        /// summary of the rerun (warm) build
+        #[arg(long)]
+        rerun: PathBuf,
+        #[arg(long, default_value = "R")]
+        flavour: String,
+        #[arg(long)]
+        out: PathBuf,
     },
 }
 
@@ -59,11 +87,15 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, quiet } => build(&config, &out, jobs, &cells, quiet),
+        Command::Build { config, out, jobs, cells, quiet, summary } => build(&config, &out, jobs, &cells, quiet, &summary),
+        Command::Report { report: ReportCommand::Fresh { signoff, first, rerun, flavour, out } } => {
+            let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour)?;
+            write_atomic(&out, text.as_bytes())
+        }
     }
 }
 
-fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool) -> Result<()> {
+fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary_path: &PathBuf) -> Result<()> {
     let text = std::fs::read_to_string(config).map_err(|e| ubage::error::io_error(config, e))?;
     let project: Project = toml::from_str(&text).map_err(|e| Error(format!("{}: {}", config.display(), e)))?;
     for name in only {
@@ -76,6 +108,7 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
         return Err(Error("--jobs must be at least 1".into()));
     }
 
+    let mut summaries = Vec::new();
     for view in &project.build.views {
         if view != "tt" {
             return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
@@ -105,19 +138,15 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
             };
             let path = out.join("lib").join(view).join(format!("{name}.lib"));
             write_library(&library, &path)?;
-            let summary = serde_json::json!({
-                "view": view,
-                "flavour": flavour,
-                "cells": cells,
-                "jobs": jobs,
-                "ngspice_runs": counts.started,
-                "cached_runs": counts.cached,
-                "seconds": seconds,
+            summaries.push(ubage::report::BuildSummary {
+                view: view.clone(),
+                flavour: flavour.clone(),
+                cells: cells.clone(),
+                jobs,
+                ngspice_runs: counts.started,
+                cached_runs: counts.cached,
+                seconds,
             });
-            write_atomic(
-                &out.join("reports").join(format!("build_{view}_{flavour}.json")),
-                serde_json::to_string_pretty(&summary).expect("json").as_bytes(),
-            )?;
             println!(
                 "{}: {} cells, {} ngspice runs, {} from the cache, {:.1} s on {} workers",
                 path.display(),
@@ -129,5 +158,5 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
             );
         }
     }
-    Ok(())
+    write_atomic(summary_path, serde_json::to_string_pretty(&summaries).expect("json").as_bytes())
 }
