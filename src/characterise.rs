@@ -663,6 +663,7 @@ pub fn characterise_view(
     let total = crate::pool::Counts {
         started: first_counts.started + counts.started,
         cached: first_counts.cached + counts.cached,
+        cpu_seconds: first_counts.cpu_seconds + counts.cpu_seconds,
     };
     Ok((library_cells, setups, total))
 }

@@ -33,9 +33,9 @@ enum Command {
         cells: Vec<String>,
         #[arg(long)]
         quiet: bool,
-        /// run counts and wall time of this build, as JSON
-        #[arg(long, default_value = "build/reports/build.json")]
-        summary: PathBuf,
+        /// run counts and wall time of this build, as JSON (default: OUT/reports/build.json)
+        #[arg(long)]
+        summary: Option<PathBuf>,
     },
     /// Write a short report from a signoff run and two build summaries
     Report {
@@ -95,7 +95,8 @@ fn run(cli: Cli) -> Result<()> {
     }
 }
 
-fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary_path: &PathBuf) -> Result<()> {
+fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary: &Option<PathBuf>) -> Result<()> {
+    let summary_path = summary.clone().unwrap_or_else(|| out.join("reports").join("build.json"));
     let text = std::fs::read_to_string(config).map_err(|e| ubage::error::io_error(config, e))?;
     let project: Project = toml::from_str(&text).map_err(|e| Error(format!("{}: {}", config.display(), e)))?;
     for name in only {
@@ -145,6 +146,7 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 jobs,
                 ngspice_runs: counts.started,
                 cached_runs: counts.cached,
+                cpu_seconds: counts.cpu_seconds,
                 seconds,
             });
             println!(
@@ -158,5 +160,5 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
             );
         }
     }
-    write_atomic(summary_path, serde_json::to_string_pretty(&summaries).expect("json").as_bytes())
+    write_atomic(&summary_path, serde_json::to_string_pretty(&summaries).expect("json").as_bytes())
 }

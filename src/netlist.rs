@@ -111,6 +111,13 @@ pub fn parse(text: &str, path: &Path, cell: &str) -> Result<CellNetlist> {
     let Some(mut netlist) = found else {
         fail!("{}: no subcircuit {}", path.display(), cell);
     };
+    // a file cut off inside the cell would otherwise give a cell with devices missing
+    if inside_cell {
+        fail!("{}: cell {}: subcircuit has no .ends", path.display(), cell);
+    }
+    if let Some((name, _)) = current {
+        fail!("{}: cell {}: subcircuit {} has no .ends", path.display(), cell, name);
+    }
     if netlist.devices.is_empty() {
         fail!("{}: cell {} has no transistor", path.display(), cell);
     }

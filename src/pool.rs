@@ -54,6 +54,8 @@ pub struct Pool {
 pub struct Counts {
     pub started: usize,
     pub cached: usize,
+    /// CPU time of the runs started, summed
+    pub cpu_seconds: f64,
 }
 
 /// Lines of the log quoted in an error.
@@ -164,7 +166,10 @@ impl Pool {
             for (index, result) in receiver {
                 bar.inc(1);
                 match result {
-                    Ok(outcome) => outcomes[index] = Some(outcome),
+                    Ok(outcome) => {
+                        counts.cpu_seconds += outcome.cpu_seconds;
+                        outcomes[index] = Some(outcome);
+                    }
                     Err(error) => errors.push((index, error)),
                 }
             }

@@ -16,6 +16,8 @@ pub struct BuildSummary {
     pub jobs: usize,
     pub ngspice_runs: usize,
     pub cached_runs: usize,
+    /// CPU time of the ngspice runs started
+    pub cpu_seconds: f64,
     pub seconds: f64,
 }
 
@@ -266,11 +268,19 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
     }
 
     out.push_str("\n## Build time\n\n");
-    out.push_str("| run | workers | ngspice runs started | from the cache | wall time |\n|---|---|---|---|---|\n");
+    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |\n|---|---|---|---|---|---|\n");
     for (name, summary) in [("first", &first), ("rerun", &rerun)] {
         out.push_str(&format!(
-            "| {} | {} | {} | {} | {:.1} s |\n",
-            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.seconds
+            "| {} | {} | {} | {} | {:.1} s | {:.1} s |\n",
+            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.cpu_seconds, summary.seconds
+        ));
+    }
+    if first.ngspice_runs > 0 {
+        let mean = first.cpu_seconds / first.ngspice_runs as f64;
+        out.push_str(&format!(
+            "\nA delay run sweeps the seven loads of one arc, side state and slew, and gives the rise and fall tables of one row. \
+             The mean CPU time per ngspice run of the first build, truth-table and capacitance runs included, is {mean:.2} s, so one arc and side state (both 7 x 7 tables, seven runs) costs about {:.1} s on one worker against the plan's 4 s for one table.\n",
+            7.0 * mean
         ));
     }
     out.push_str(

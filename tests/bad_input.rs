@@ -1,0 +1,237 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use std::sync::{Mutex, MutexGuard, OnceLock};
+
+const LIBERTY: &str = "lib/tt/ubage_asap7_R_tt.lib";
+
+fn scratch() -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("ubage-bad-input-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// A project file in the scratch folder.
+fn config(name: &str, cells: &[&str], extra: &str) -> PathBuf {
+    let quoted: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
+    let path = scratch().join(name);
+    std::fs::write(
+        &path,
+        format!("[build]\nflavours = [\"R\"]\nviews = [\"tt\"]\ncells = [{}]\n{extra}", quoted.join(", ")),
+    )
+    .unwrap();
+    path
+}
+
+/// Runs a build from the scratch folder, so that no default path lands in the checkout.
+fn build(config: &Path, out: &Path, environment: &[(&str, &Path)]) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_ubage"));
+    command.current_dir(scratch()).arg("build").arg("--config").arg(config).arg("--out").arg(out);
+    command.arg("--summary").arg(out.join("reports/build.json")).arg("--jobs").arg("2").arg("--quiet");
+    for (name, value) in environment {
+        command.env(name, value);
+    }
+    command.output().expect("ubage did not start")
+}
+
+fn stdout(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+fn assert_failed(output: &Output) {
+    assert!(
+        !output.status.success(),
+        "ubage succeeded where it must fail\nstdout:\n{}\nstderr:\n{}",
+        stdout(output),
+        stderr(output)
+    );
+}
+
+fn assert_succeeded(output: &Output) {
+    assert!(output.status.success(), "ubage failed\nstdout:\n{}\nstderr:\n{}", stdout(output), stderr(output));
+}
+
+/// Cells, ngspice runs and cache hits from the summary line of a build.
+fn summary(output: &Output) -> (usize, usize, usize) {
+    let text = stdout(output);
+    let line = text
+        .lines()
+        .find(|l| l.contains(" ngspice runs, "))
+        .unwrap_or_else(|| panic!("no summary line in:\n{text}"));
+    let (_, counts) = line.rsplit_once(".lib: ").unwrap_or_else(|| panic!("garbled summary: {line}"));
+    let numbers: Vec<usize> = counts
+        .split(", ")
+        .take(3)
+        .map(|part| {
+            part.split_whitespace()
+                .next()
+                .and_then(|n| n.parse().ok())
+                .unwrap_or_else(|| panic!("garbled summary: {line}"))
+        })
+        .collect();
+    assert!(counts.contains(" cells, ") && counts.contains(" from the cache, "), "garbled summary: {line}");
+    (numbers[0], numbers[1], numbers[2])
+}
+
+// Shared one-cell build
+
+/// A good build of NAND3xp33 whose output folder and cache the rerun tests share.
+struct Warm {
+    config: PathBuf,
+    out: PathBuf,
+    liberty: Vec<u8>,
+    runs: usize,
+}
+
+static WARM: OnceLock<Warm> = OnceLock::new();
+static SHARED: Mutex<()> = Mutex::new(());
+
+/// The shared build, held by one test at a time because the tests rerun into it and damage its cache.
+fn warm() -> (&'static Warm, MutexGuard<'static, ()>) {
+    let guard = SHARED.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let warm = WARM.get_or_init(|| {
+        let config = config("warm.toml", &["NAND3xp33"], "");
+        let out = scratch().join("warm");
+        let output = build(&config, &out, &[]);
+        assert_succeeded(&output);
+        let (cells, runs, cached) = summary(&output);
+        assert_eq!(cells, 1);
+        assert!(runs > 0);
+        assert_eq!(cached, 0, "a fresh output folder has no cache");
+        let liberty = std::fs::read(out.join(LIBERTY)).unwrap();
+        Warm { config, out, liberty, runs }
+    });
+    (warm, guard)
+}
+
+fn cache_entries(out: &Path) -> Vec<PathBuf> {
+    let mut entries = Vec::new();
+    for shard in std::fs::read_dir(out.join("cache")).unwrap() {
+        let shard = shard.unwrap().path();
+        if !shard.is_dir() {
+            continue;
+        }
+        for entry in std::fs::read_dir(&shard).unwrap() {
+            let entry = entry.unwrap().path();
+            if entry.join("measures.json").is_file() && entry.join("sha256sums").is_file() {
+                entries.push(entry);
+            }
+        }
+    }
+    entries.sort();
+    entries
+}
+
+// Kit and project file
+
+#[test]
+fn wrong_kit_root_fails_naming_the_missing_file() {
+    let root = scratch().join("nokit");
+    std::fs::create_dir_all(&root).unwrap();
+    let config = config("nokit.toml", &["NAND3xp33"], "");
+    let out = scratch().join("out-nokit");
+
+    let output = build(&config, &out, &[("PDK_ROOT", &root)]);
+    assert_failed(&output);
+    let message = stderr(&output);
+    assert!(message.contains("nokit/asap7/netlist/asap7sc7p5t_28_R.sp"), "{message}");
+    assert!(!out.join(LIBERTY).exists());
+}
+
+#[test]
+fn cell_missing_from_kit_liberty_fails_naming_it() {
+    let config = config("nocell.toml", &["NOCELLxp5"], "");
+    let out = scratch().join("out-nocell");
+
+    let output = build(&config, &out, &[]);
+    assert_failed(&output);
+    let message = stderr(&output);
+    assert!(message.contains("NOCELLxp5"), "{message}");
+    assert!(!out.join(LIBERTY).exists());
+}
+
+#[test]
+fn unknown_key_fails_naming_the_file() {
+    let config = config("unknown_key.toml", &["NAND3xp33"], "corners = [\"ss\"]\n");
+    let out = scratch().join("out-unknown-key");
+
+    let output = build(&config, &out, &[]);
+    assert_failed(&output);
+    let message = stderr(&output);
+    assert!(message.contains(&config.display().to_string()), "{message}");
+    assert!(message.contains("corners"), "{message}");
+    assert!(!out.join(LIBERTY).exists());
+}
+
+#[test]
+fn missing_project_file_fails_naming_it() {
+    let config = scratch().join("absent.toml");
+    let output = build(&config, &scratch().join("out-absent"), &[]);
+    assert_failed(&output);
+    let message = stderr(&output);
+    assert!(message.contains(&config.display().to_string()), "{message}");
+}
+
+// Reruns into a written output folder
+
+#[test]
+fn failing_run_overwrites_nothing() {
+    let (warm, _guard) = warm();
+    let report = warm.out.join("reports/build.json");
+    let report_before = std::fs::read(&report).unwrap();
+    let config = config("half_bad.toml", &["NAND3xp33", "NOCELLxp5"], "");
+
+    let output = build(&config, &warm.out, &[]);
+    assert_failed(&output);
+    assert!(stderr(&output).contains("NOCELLxp5"), "{}", stderr(&output));
+
+    assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty, "the Liberty file changed");
+    assert!(std::fs::read(&report).unwrap() == report_before, "the build report changed");
+    let mut names: Vec<String> = std::fs::read_dir(warm.out.join("lib/tt"))
+        .unwrap()
+        .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    names.sort();
+    assert_eq!(names, ["ubage_asap7_R_tt.lib"], "files left in lib/tt");
+}
+
+#[test]
+fn rerun_takes_every_run_from_the_cache() {
+    let (warm, _guard) = warm();
+
+    let output = build(&warm.config, &warm.out, &[]);
+    assert_succeeded(&output);
+    assert!(stdout(&output).contains(": 1 cells, 0 ngspice runs, "), "{}", stdout(&output));
+    assert_eq!(summary(&output), (1, 0, warm.runs));
+    assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty, "the Liberty file changed");
+}
+
+#[test]
+fn damaged_cache_entry_is_run_again() {
+    let (warm, _guard) = warm();
+    let entries = cache_entries(&warm.out);
+    assert_eq!(entries.len(), warm.runs, "one cache entry per ngspice run");
+
+    // cut measures.json to half its length, as a crash in mid-write would
+    let damaged = &entries[0];
+    let measures = damaged.join("measures.json");
+    let length = std::fs::metadata(&measures).unwrap().len();
+    assert!(length > 1);
+    std::fs::OpenOptions::new().write(true).open(&measures).unwrap().set_len(length / 2).unwrap();
+
+    let output = build(&warm.config, &warm.out, &[]);
+    assert_succeeded(&output);
+    assert!(stdout(&output).contains(": 1 cells, 1 ngspice runs, "), "{}", stdout(&output));
+    assert_eq!(summary(&output), (1, 1, warm.runs - 1));
+    let key = damaged.file_name().unwrap().to_string_lossy().into_owned();
+    assert!(stderr(&output).contains(&key), "no warning names entry {key}:\n{}", stderr(&output));
+    assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty, "the Liberty file changed");
+
+    // the entry is stored whole again
+    let restored = std::fs::read(&measures).unwrap();
+    assert!(restored.len() as u64 == length);
+    serde_json::from_slice::<serde_json::Value>(&restored).unwrap();
+}
