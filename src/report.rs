@@ -141,16 +141,22 @@ pub fn arc_items(report: &serde_json::Value, cell: &str, corner: &str, path: &Pa
         }
         let table = item.get("table_ps").and_then(|v| v.as_f64());
         let simulated = item.get("ngspice_ps").and_then(|v| v.as_array());
+        // signoff lists the side states' range, and a table without `when` holds the slowest of them
         if let (Some(table), Some(simulated)) = (table, simulated) {
+            let mut slowest: Option<f64> = None;
             for value in simulated {
-                let Some(value) = value.as_f64() else {
+                let Some(value) = value.as_f64().filter(|v| v.is_finite()) else {
                     fail!("{}: arcs item {} has a garbled ngspice_ps", path.display(), name);
                 };
-                let error = (table - value).abs() / value.abs() * 100.0;
-                if counts.worst_pct.is_none_or(|worst| error > worst) {
-                    counts.worst_pct = Some(error);
-                    counts.worst_item = name[prefix.len()..].to_string();
-                }
+                slowest = Some(slowest.map_or(value, |s: f64| s.max(value)));
+            }
+            let Some(value) = slowest else {
+                fail!("{}: arcs item {} has an empty ngspice_ps", path.display(), name);
+            };
+            let error = (table - value).abs() / value.abs() * 100.0;
+            if counts.worst_pct.is_none_or(|worst| error > worst) {
+                counts.worst_pct = Some(error);
+                counts.worst_item = name[prefix.len()..].to_string();
             }
         }
     }
@@ -228,7 +234,7 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
     out.push_str(&format!("The signoff verdict of that run was {verdict}, and its reference items were: {}.\n\n", reference_status.join(", ")));
 
     out.push_str("## Cells\n\n");
-    out.push_str("| cell | arcs items passed | failed | worst table error against ngspice | kit entries | kit median error | least delay |\n");
+    out.push_str("| cell | arcs items passed | failed | worst table error against ngspice's slowest side state | kit entries | kit median error | least delay |\n");
     out.push_str("|---|---|---|---|---|---|---|\n");
     for cell in &first.cells {
         let counts = arc_items(&report, cell, "tt", &report_path)?;
@@ -341,6 +347,13 @@ mod tests {
             assert_eq!(counts.worst_item, "delay/A-Y/rise");
             assert!((counts.worst_pct.unwrap() - 0.8 / 20.8 * 100.0).abs() < 1e-9);
         }
+        let states = serde_json::json!({"name": "X/tt/delay/B-Y/rise", "status": "pass", "table_ps": 55.0, "ngspice_ps": [40.0, 55.5]});
+        let report = serde_json::json!({"checks": {"arcs": {"items": [states]}}});
+        let counts = arc_items(&report, "X", "tt", Path::new("report.json")).unwrap();
+        assert!((counts.worst_pct.unwrap() - 0.5 / 55.5 * 100.0).abs() < 1e-9);
+        let empty = serde_json::json!({"name": "X/tt/delay/B-Y/rise", "status": "pass", "table_ps": 55.0, "ngspice_ps": []});
+        let report = serde_json::json!({"checks": {"arcs": {"items": [empty]}}});
+        assert!(arc_items(&report, "X", "tt", Path::new("report.json")).is_err());
         let report = serde_json::json!({"checks": {"arcs": {"items": []}}});
         assert!(arc_items(&report, "X", "tt", Path::new("report.json")).is_err());
         assert!(arc_items(&serde_json::json!({}), "X", "tt", Path::new("report.json")).is_err());
