@@ -76,6 +76,8 @@ struct BuildSection {
     flavours: Vec<String>,
     views: Vec<String>,
     cells: Vec<String>,
+    /// the cell written alone to OUT/libs as the committed sample of each view
+    sample: String,
 }
 
 fn main() {
@@ -103,6 +105,9 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
         if !project.build.cells.contains(name) {
             return Err(Error(format!("{}: no cell {} in [build] cells", config.display(), name)));
         }
+    }
+    if !project.build.cells.contains(&project.build.sample) {
+        return Err(Error(format!("{}: sample {} is not in [build] cells", config.display(), project.build.sample)));
     }
     let chosen: Vec<&String> = project.build.cells.iter().filter(|c| only.is_empty() || only.contains(c)).collect();
     if jobs == 0 {
@@ -133,12 +138,17 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 name: name.clone(),
                 header,
                 comment: format!(
-                    "fresh {view} view of ASAP7 {flavour} cells, characterised by ubage in ngspice on the kit's extracted netlists; index grids from the kit's own tables"
+                    "written by ubage build: fresh {view} view of ASAP7 {flavour} cells, characterised in ngspice on the kit's extracted netlists, with index grids from the kit's own tables"
                 ),
                 cells: library_cells,
             };
             let path = out.join("lib").join(view).join(format!("{name}.lib"));
             write_library(&library, &path)?;
+            let sample_cell = format!("{}_ASAP7_75t_{flavour}", project.build.sample);
+            if let Some(cell) = library.cells.iter().find(|c| c.name == sample_cell) {
+                let sample = Library { cells: vec![cell.clone()], ..library.clone() };
+                write_library(&sample, &out.join("libs").join(format!("{name}_{}.lib", project.build.sample)))?;
+            }
             summaries.push(ubage::report::BuildSummary {
                 view: view.clone(),
                 flavour: flavour.clone(),

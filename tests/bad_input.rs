@@ -16,7 +16,11 @@ fn config(name: &str, cells: &[&str], extra: &str) -> PathBuf {
     let path = scratch().join(name);
     std::fs::write(
         &path,
-        format!("[build]\nflavours = [\"R\"]\nviews = [\"tt\"]\ncells = [{}]\n{extra}", quoted.join(", ")),
+        format!(
+            "[build]\nflavours = [\"R\"]\nviews = [\"tt\"]\ncells = [{}]\nsample = {}\n{extra}",
+            quoted.join(", "),
+            quoted[0]
+        ),
     )
     .unwrap();
     path
@@ -234,4 +238,21 @@ fn damaged_cache_entry_is_run_again() {
     let restored = std::fs::read(&measures).unwrap();
     assert!(restored.len() as u64 == length);
     serde_json::from_slice::<serde_json::Value>(&restored).unwrap();
+}
+
+#[test]
+fn sample_outside_the_cell_list_fails() {
+    let path = scratch().join("bad_sample.toml");
+    std::fs::write(
+        &path,
+        "[build]\nflavours = [\"R\"]\nviews = [\"tt\"]\ncells = [\"NAND3xp33\"]\nsample = \"BUFx8\"\n",
+    )
+    .unwrap();
+    let out = scratch().join("out-bad-sample");
+
+    let output = build(&path, &out, &[]);
+    assert_failed(&output);
+    let message = stderr(&output);
+    assert!(message.contains("sample BUFx8"), "{message}");
+    assert!(!out.join(LIBERTY).exists());
 }

@@ -38,3 +38,15 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `reports/` | short committed reports, each naming the command and commit that made it |
 
 The cache under `build/cache/` is keyed by the deck, every included file and the ngspice version, so a rerun starts no ngspice run that has already finished.
+
+## Pending list
+
+`signoff/pending` holds every part of the specification that is not built yet and every figure not yet met, a row each with its reason, and CI prints it. A row is one of three kinds, and `scripts/pending_accuracy.sh` fails CI on any other row.
+
+| key | meaning |
+|---|---|
+| `ubage:liberty:CELL/VIEW/present`, `ubage:liberty:VIEW/present` | a cell or view not in the written library, with the reason (for a model that misses its bound, the measured error) |
+| `ubage-build:PART` | a part of the specification not built yet |
+| `ubage-budget:ITEM` | a budget figure not met, with the measured figure |
+
+An accuracy check (signoff's `arcs` and `reference`, the path bench, the derate) never stands on the list: where one misses, the cell, arc or view is left out of the written library under its `present` row, and the check still runs on what is written.
