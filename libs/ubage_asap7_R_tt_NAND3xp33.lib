@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 31.1559;
+    cell_leakage_power : 32.2966;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -63,42 +63,42 @@ library (ubage_asap7_R_tt) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 17.8261;
+      value : 17.8292;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 18.4627;
+      value : 19.419;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 30.8773;
+      value : 30.8907;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 18.4627;
+      value : 19.6207;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 31.8323;
+      value : 32.9943;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 38.5171;
+      value : 40.833;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 75.4426;
+      value : 78.9599;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 31.1559;
+      value : 32.2966;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -136,6 +136,12 @@ impl CellSetup {
             .map(|pin| format!("V{pin} {} 0 dc 0", pin.to_lowercase()))
             .collect::<Vec<_>>()
             .join("\n");
+        // leakage is the power of every source, the input drivers' gate leakage included
+        let input_power: String = self
+            .inputs
+            .iter()
+            .map(|pin| format!(" - i(v{0}) * v({0})", pin.to_lowercase()))
+            .collect();
         let mut vectors = String::new();
         let mut measures = Vec::new();
         for vector in 0..(1usize << width) {
@@ -156,6 +162,7 @@ impl CellSetup {
                     ("vector", vector.to_string()),
                     ("output", self.output.to_lowercase()),
                     ("vdd", format!("{}", self.vdd())),
+                    ("input_power", input_power.clone()),
                 ],
             )?);
             measures.push(format!("out_{vector}"));

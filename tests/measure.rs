@@ -144,3 +144,21 @@ fn pin_capacitance_of_a_plain_capacitor() {
     assert!((rise - 2.0).abs() < 0.005 * 2.0, "rise capacitance {rise} fF");
     assert!((fall - 2.0).abs() < 0.005 * 2.0, "fall capacitance {fall} fF");
 }
+
+#[test]
+fn leakage_counts_every_source_and_function_follows_the_output() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("LEAKY", &root);
+    let job = setup.truth_job().expect("deck");
+    let (outcomes, _) = pool("leaky").run(std::slice::from_ref(&job)).expect("run");
+    let (table, leakage) = setup.truth_table(&outcomes[0]).expect("truth table");
+    assert_eq!(table.function(), "A");
+    // hand figures in pW: 0.7 V over 7 kohm from VDD, and 0.7 V over 70 kohm from the driver of A
+    let supply = 0.49 / 7e3 * 1e12;
+    let input = 0.49 / 70e3 * 1e12;
+    let by_state = |when: &str| leakage.iter().find(|l| l.when.as_deref() == Some(when)).expect(when).value;
+    assert!((by_state("!A") - supply).abs() < 1e-3 * supply, "!A: {} pW", by_state("!A"));
+    assert!((by_state("A") - (supply + input)).abs() < 1e-3 * supply, "A: {} pW", by_state("A"));
+    let mean = leakage.iter().find(|l| l.when.is_none()).expect("mean").value;
+    assert!((mean - (supply + input / 2.0)).abs() < 1e-3 * supply, "mean: {mean} pW");
+}

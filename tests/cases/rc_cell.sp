@@ -1,4 +1,4 @@
-* first-order cells for measurement tests: a follower and an inverter, each through 10 kohm into 5 fF
+* cells of plain elements for measurement tests: first-order followers and inverters, a capacitor, a leaking follower
 .subckt RC_FOLLOW VSS VDD A Y
 R1 A Y 10k
 C1 Y VSS 5f
@@ -13,4 +13,10 @@ C1 Y VSS 5f
 .subckt PLAIN_CAP VSS VDD A Y
 C1 A VSS 2f
 R1 Y VSS 1k
+.ends
+
+.subckt LEAKY VSS VDD A Y
+R1 VDD VSS 7k
+R2 A VSS 70k
+R3 A Y 1k
 .ends
