@@ -17,6 +17,14 @@ const START: f64 = 10e-12;
 /// An output must be within this share of the supply of its rail before the next edge and at the end.
 const SETTLED_SHARE: f64 = 0.01;
 
+#[derive(Debug, Clone, Copy)]
+struct Window {
+    ramp: f64,
+    settle: f64,
+    t2: f64,
+    stop: f64,
+}
+
 /// One cell of one flavour, with everything read from the kit.
 #[derive(Debug, Clone)]
 pub struct CellSetup {
@@ -123,9 +131,14 @@ impl CellSetup {
         self.ramp(slew, true).max(self.ramp(slew, false))
     }
 
-    fn settle(&self, load: f64, ramp: f64) -> f64 {
+    /// Times of one transient: the input rises at START, falls at `t2`, and the run ends at `stop`.
+    /// Decks and the reading of their results both take them from here.
+    fn window(&self, load: f64, slew: f64) -> Window {
+        let ramp = self.longest_ramp(slew);
         let largest = self.grid.index_2.iter().cloned().fold(f64::MIN, f64::max);
-        SETTLE_FLOOR + 0.5 * ramp + SETTLE_AT_LARGEST_LOAD * load / largest
+        let settle = SETTLE_FLOOR + 0.5 * ramp + SETTLE_AT_LARGEST_LOAD * load / largest;
+        let t2 = START + ramp + settle;
+        Window { ramp, settle, t2, stop: t2 + ramp + settle }
     }
 
     pub fn truth_job(&self) -> Result<Job> {
@@ -236,7 +249,6 @@ impl CellSetup {
     pub fn delay_job(&self, pin: &str, state_index: usize, state: &SideState, slew: f64) -> Result<Job> {
         let h = &self.header;
         let vdd = self.vdd();
-        let ramp = self.longest_ramp(slew);
         let rising = |pct: f64| vdd * pct / 100.0;
         let (edge_a, edge_b) = match state.sense {
             Sense::PositiveUnate => ("rise", "fall"),
@@ -261,9 +273,7 @@ impl CellSetup {
         let mut measures = Vec::new();
         for (index, load) in self.grid.index_2.iter().enumerate() {
             let farads = load * h.capacitive_load_unit;
-            let settle = self.settle(*load, ramp);
-            let t2 = START + ramp + settle;
-            let stop = t2 + ramp + settle;
+            let Window { ramp, settle, t2, stop } = self.window(*load, slew);
             let max_step = (ramp / 16.0).min(settle / 250.0).max(0.05e-12);
             let (slew_a_start, slew_a_end) = slew_points(edge_a);
             let (slew_b_start, slew_b_end) = slew_points(edge_b);
@@ -323,10 +333,7 @@ impl CellSetup {
     pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
         let slew = self.grid.index_1[0];
         let load = self.grid.index_2[0];
-        let ramp = self.longest_ramp(slew);
-        let settle = self.settle(load, ramp);
-        let t2 = START + ramp + settle;
-        let stop = t2 + ramp + settle;
+        let Window { ramp, t2, stop, .. } = self.window(load, slew);
         let mut values = self.common();
         values.extend([
             ("pin", pin.to_lowercase()),
@@ -372,7 +379,6 @@ impl CellSetup {
     ) -> Result<(Vec<[f64; 2]>, Vec<[f64; 2]>, Vec<[f64; 2]>)> {
         let h = &self.header;
         let vdd = self.vdd();
-        let ramp = self.longest_ramp(slew);
         let get = |name: &str| -> Result<f64> {
             outcome
                 .measures
@@ -388,9 +394,7 @@ impl CellSetup {
         let mut slews = Vec::new();
         let mut energies = Vec::new();
         for (index, load) in self.grid.index_2.iter().enumerate() {
-            let settle = self.settle(*load, ramp);
-            let t2 = START + ramp + settle;
-            let stop = t2 + ramp + settle;
+            let Window { ramp, settle, t2, stop } = self.window(*load, slew);
             for (which, rail, at) in [("a", rail_a, t2), ("b", rail_b, stop)] {
                 let settled = get(&format!("settled_{which}_{index}"))?;
                 if (settled - rail).abs() > SETTLED_SHARE * vdd {
@@ -404,8 +408,8 @@ impl CellSetup {
             let delay_b = get(&format!("delay_b_{index}"))?;
             let slew_a = get(&format!("slew_a_{index}"))?;
             let slew_b = get(&format!("slew_b_{index}"))?;
-            for (name, value, window) in [("delay_a", delay_a, settle), ("delay_b", delay_b, settle), ("slew_a", slew_a, settle), ("slew_b", slew_b, settle)] {
-                if !(value > -ramp && value < ramp + window) {
+            for (name, value) in [("delay_a", delay_a), ("delay_b", delay_b), ("slew_a", slew_a), ("slew_b", slew_b)] {
+                if !(value > -ramp && value < ramp + settle) {
                     fail!("{label}: {name}_{index} = {value:e} s lies outside the run's window");
                 }
                 if name.starts_with("slew") && value <= 0.0 {
@@ -503,44 +507,37 @@ pub fn assemble(
     jobs: &[Job],
     outcomes: &[Outcome],
 ) -> Result<liberty::Cell> {
-    let rows = setup.grid.index_1.len();
-    let mut states: Vec<Vec<Option<StateTables>>> =
-        plan.arcs.iter().map(|arc| vec![None; arc.states.len()]).collect();
-    let mut partial: Vec<Vec<Vec<Option<(Vec<[f64; 2]>, Vec<[f64; 2]>, Vec<[f64; 2]>)>>>> =
-        plan.arcs.iter().map(|arc| vec![vec![None; rows]; arc.states.len()]).collect();
+    let empty = || StateTables {
+        rise: EdgeTables { delay: vec![], transition: vec![] },
+        fall: EdgeTables { delay: vec![], transition: vec![] },
+        rise_energy: vec![],
+        fall_energy: vec![],
+    };
+    let mut states: Vec<Vec<StateTables>> =
+        plan.arcs.iter().map(|arc| arc.states.iter().map(|_| empty()).collect()).collect();
 
+    // plan_arcs lists each state's slews in index order, so rows are appended in table order
     let delay_count = plan.delay_jobs.len();
     for (position, (pin_index, state_index, slew_index)) in plan.delay_jobs.iter().enumerate() {
         let state = &plan.arcs[*pin_index].states[*state_index];
         let slew = setup.grid.index_1[*slew_index];
-        partial[*pin_index][*state_index][*slew_index] =
-            Some(setup.delay_row(&outcomes[position], &jobs[position].label, state, slew)?);
-    }
-    for (pin_index, arc) in plan.arcs.iter().enumerate() {
-        for state_index in 0..arc.states.len() {
-            let mut tables_of_state = StateTables {
-                rise: EdgeTables { delay: vec![], transition: vec![] },
-                fall: EdgeTables { delay: vec![], transition: vec![] },
-                rise_energy: vec![],
-                fall_energy: vec![],
-            };
-            for slew_index in 0..rows {
-                let (delays, slews, energies) = partial[pin_index][state_index][slew_index].take().expect("planned");
-                tables_of_state.rise.delay.push(delays.iter().map(|d| d[0]).collect());
-                tables_of_state.fall.delay.push(delays.iter().map(|d| d[1]).collect());
-                tables_of_state.rise.transition.push(slews.iter().map(|d| d[0]).collect());
-                tables_of_state.fall.transition.push(slews.iter().map(|d| d[1]).collect());
-                tables_of_state.rise_energy.push(energies.iter().map(|d| d[0]).collect());
-                tables_of_state.fall_energy.push(energies.iter().map(|d| d[1]).collect());
-            }
-            states[pin_index][state_index] = Some(tables_of_state);
+        let (delays, slews, energies) = setup.delay_row(&outcomes[position], &jobs[position].label, state, slew)?;
+        let tables_of_state = &mut states[*pin_index][*state_index];
+        if tables_of_state.rise.delay.len() != *slew_index {
+            fail!("{}: delay runs of pin {} are out of slew order", setup.cell, plan.arcs[*pin_index].pin);
         }
+        tables_of_state.rise.delay.push(delays.iter().map(|d| d[0]).collect());
+        tables_of_state.fall.delay.push(delays.iter().map(|d| d[1]).collect());
+        tables_of_state.rise.transition.push(slews.iter().map(|d| d[0]).collect());
+        tables_of_state.fall.transition.push(slews.iter().map(|d| d[1]).collect());
+        tables_of_state.rise_energy.push(energies.iter().map(|d| d[0]).collect());
+        tables_of_state.fall_energy.push(energies.iter().map(|d| d[1]).collect());
     }
 
     let mut timing = Vec::new();
     let mut internal_power = Vec::new();
     for (pin_index, arc) in plan.arcs.iter().enumerate() {
-        let measured: Vec<StateTables> = states[pin_index].iter().map(|s| s.clone().expect("assembled")).collect();
+        let measured = &states[pin_index];
         let senses: Vec<Sense> = {
             let mut list = Vec::new();
             for state in &arc.states {
