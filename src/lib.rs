@@ -8,5 +8,6 @@ pub mod netlist;
 pub mod pool;
 pub mod report;
 pub mod tables;
+pub mod threshold;
 
 pub use error::{Error, Result};
