@@ -1,5 +1,7 @@
+use std::collections::BTreeMap;
 use std::path::Path;
 
+use crate::deck::spice;
 use crate::error::io_error;
 use crate::{fail, Result};
 
@@ -24,6 +26,32 @@ pub struct CellNetlist {
     pub parasitics: Vec<String>,
     /// every other line of the cell subcircuit (R, C, X), as in the kit
     pub body: Vec<String>,
+}
+
+/// What an aged view changes on each device, keyed by the kit's device name (M0, M1, ...).
+#[derive(Debug, Clone, PartialEq)]
+pub enum Knob {
+    /// Threshold shift ΔVth in volts, positive where the device gets slower. It is written as
+    /// `delvtrand=-ΔVth` because a positive DELVTRAND lowers |Vth| in BSIM-CMG.
+    Threshold(BTreeMap<String, f64>),
+    /// Drain-current scale, written as `ids0mult=SCALE`.
+    Current(BTreeMap<String, f64>),
+}
+
+impl Knob {
+    /// The instance parameter written on each device line.
+    pub fn parameter(&self) -> &'static str {
+        match self {
+            Knob::Threshold(_) => "delvtrand",
+            Knob::Current(_) => "ids0mult",
+        }
+    }
+
+    fn table(&self) -> &BTreeMap<String, f64> {
+        match self {
+            Knob::Threshold(table) | Knob::Current(table) => table,
+        }
+    }
 }
 
 /// Joins `+` continuation lines and keeps the line number of each statement.
@@ -162,8 +190,48 @@ impl CellNetlist {
     /// The netlist that is characterised and that `signoff` simulates. Devices start with N so that
     /// ngspice binds the OSDI model, and carry no `W=`, which the OSDI model refuses.
     pub fn render(&self, source: &Path) -> String {
+        self.write(source, "", |_| String::new())
+    }
+
+    /// As `render`, with the knob's instance parameter on every device line.
+    pub fn render_aged(&self, source: &Path, knob: &Knob) -> Result<String> {
+        let parameter = knob.parameter();
+        let table = knob.table();
+        let place = format!("{}: cell {}", source.display(), self.cell);
+
+        // one value per device
+        let mut written: BTreeMap<&str, String> = BTreeMap::new();
+        for device in &self.devices {
+            let name = device.kit_name.as_str();
+            let Some(&value) = table.get(name) else {
+                fail!("{place}: device {name} has no {parameter} value");
+            };
+            if !value.is_finite() {
+                fail!("{place}: device {name}: {parameter} value {value} is not a finite number");
+            }
+            let value = match knob {
+                // negating a zero shift gives -0, which would be written as -0.000000e0
+                Knob::Threshold(_) if value == 0.0 => 0.0,
+                Knob::Threshold(_) => -value,
+                Knob::Current(_) if value <= 0.0 => {
+                    fail!("{place}: device {name}: current scale {value} is not above zero");
+                }
+                Knob::Current(_) => value,
+            };
+            written.insert(name, spice(value));
+        }
+        if let Some(name) = table.keys().find(|name| !written.contains_key(name.as_str())) {
+            fail!("{place}: {parameter} table names {name}, which is not a device of the cell");
+        }
+
+        Ok(self.write(source, &format!(", {parameter} per device"), |device| {
+            format!(" {parameter}={}", written[device.kit_name.as_str()])
+        }))
+    }
+
+    fn write(&self, source: &Path, note: &str, parameter: impl Fn(&Device) -> String) -> String {
         let mut out = String::new();
-        out.push_str(&format!("* {} from {}, devices renamed M to N, W dropped\n", self.cell, source.display()));
+        out.push_str(&format!("* {} from {}, devices renamed M to N, W dropped{}\n", self.cell, source.display(), note));
         for block in &self.parasitics {
             out.push_str(block);
             out.push_str("\n\n");
@@ -172,8 +240,8 @@ impl CellNetlist {
         for device in &self.devices {
             let [drain, gate, source, bulk] = &device.terminals;
             out.push_str(&format!(
-                "{} {} {} {} {} {} L={} nfin={}\n",
-                device.name, drain, gate, source, bulk, device.model, device.length, device.fins
+                "{} {} {} {} {} {} L={} nfin={}{}\n",
+                device.name, drain, gate, source, bulk, device.model, device.length, device.fins, parameter(device)
             ));
         }
         for line in &self.body {

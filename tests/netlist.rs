@@ -1,6 +1,7 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use ubage::netlist::{self, CellNetlist};
+use ubage::netlist::{self, CellNetlist, Knob};
 
 const NAND3: &str = "NAND3xp33_ASAP7_75t_R";
 
@@ -19,6 +20,34 @@ fn error<T: std::fmt::Debug>(result: ubage::Result<T>) -> String {
 
 fn nand3() -> CellNetlist {
     netlist::read(&kit_netlist(), NAND3).unwrap()
+}
+
+/// One value per NAND3 device, M0 to M5 in order.
+fn table(values: [f64; 6]) -> BTreeMap<String, f64> {
+    values.iter().enumerate().map(|(index, value)| (format!("M{index}"), *value)).collect()
+}
+
+/// The knob value on each device line, keyed by kit name.
+fn written(text: &str, parameter: &str) -> BTreeMap<String, f64> {
+    let mut values = BTreeMap::new();
+    for line in text.lines().filter(|l| l.starts_with('N') && l.contains("nfin=")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let found: Vec<&str> = words.iter().filter_map(|w| w.strip_prefix(&format!("{parameter}="))).collect();
+        assert_eq!(found.len(), 1, "{parameter} not written once on: {line}");
+        let value: f64 = found[0].parse().unwrap_or_else(|_| panic!("unreadable {parameter} on: {line}"));
+        values.insert(format!("M{}", &words[0][1..]), value);
+    }
+    values
+}
+
+fn aged_error(knob: Knob) -> String {
+    error(nand3().render_aged(&kit_netlist(), &knob))
+}
+
+fn assert_names(message: &str, device: &str) {
+    assert!(message.contains(device), "{device} not named: {message}");
+    assert!(message.contains(NAND3), "cell not named: {message}");
+    assert!(message.contains(&kit_netlist().display().to_string()), "file not named: {message}");
 }
 
 // Kit cells
@@ -153,6 +182,123 @@ fn project_cells_read_in_every_flavour() {
                 );
             }
         }
+    }
+}
+
+// Aged netlists
+
+#[test]
+fn threshold_table_writes_each_device_its_shift_negated() {
+    let shifts = table([0.03012345, -0.01234567, 0.0, 0.04550012, 0.007100034, -0.02030001]);
+    let text = nand3().render_aged(&kit_netlist(), &Knob::Threshold(shifts.clone())).unwrap();
+
+    let header = text.lines().next().unwrap();
+    assert!(header.ends_with("devices renamed M to N, W dropped, delvtrand per device"), "{header}");
+
+    let values = written(&text, "delvtrand");
+    assert_eq!(values.len(), 6, "{text}");
+    for (name, shift) in &shifts {
+        let value = values[name];
+        assert!((value + shift).abs() < 1e-9, "{name}: shift {shift}, delvtrand {value}");
+    }
+
+    // M2 has a zero shift, whose negation is -0
+    let m2 = text.lines().find(|l| l.starts_with("N2 ")).unwrap();
+    assert!(m2.ends_with(" delvtrand=0.000000e0"), "{m2}");
+    assert!(!text.contains("=-0"), "{text}");
+}
+
+#[test]
+fn negative_zero_shift_is_written_as_zero() {
+    let shifts = table([-0.0, 0.0, -0.0, 0.0, -0.0, 0.0]);
+    let text = nand3().render_aged(&kit_netlist(), &Knob::Threshold(shifts)).unwrap();
+    assert_eq!(text.matches("delvtrand=0.000000e0\n").count(), 6, "{text}");
+    assert!(!text.contains("=-0"), "{text}");
+}
+
+#[test]
+fn current_table_writes_each_device_its_scale() {
+    let scales = table([1.0, 0.9512345, 1e-6, 0.8754321, 1.0, 0.8125001]);
+    let text = nand3().render_aged(&kit_netlist(), &Knob::Current(scales.clone())).unwrap();
+
+    let header = text.lines().next().unwrap();
+    assert!(header.ends_with(", ids0mult per device"), "{header}");
+    assert!(!text.contains("delvtrand"), "{text}");
+
+    let values = written(&text, "ids0mult");
+    assert_eq!(values.len(), 6, "{text}");
+    for (name, scale) in &scales {
+        let value = values[name];
+        assert!((value - scale).abs() <= 1e-9 * scale, "{name}: scale {scale}, ids0mult {value}");
+    }
+}
+
+#[test]
+fn fresh_render_is_unchanged() {
+    let expected = std::fs::read_to_string(case("netlist_nand3_fresh.sp")).unwrap();
+    assert_eq!(nand3().render(Path::new("asap7sc7p5t_28_R.sp")), expected);
+}
+
+#[test]
+fn unaged_tables_differ_from_fresh_render_only_by_the_knob() {
+    let source = kit_netlist();
+    let cell = nand3();
+    let fresh = cell.render(&source);
+    let knobs = [
+        (Knob::Threshold(table([0.0; 6])), " delvtrand=0.000000e0"),
+        (Knob::Current(table([1.0; 6])), " ids0mult=1.000000e0"),
+    ];
+    for (knob, written) in knobs {
+        let aged = cell.render_aged(&source, &knob).unwrap();
+        assert_eq!(aged.matches(written).count(), 6, "{aged}");
+
+        let header = format!("{}, {} per device", fresh.lines().next().unwrap(), knob.parameter());
+        assert_eq!(aged.lines().next().unwrap(), header);
+
+        let stripped: Vec<String> = aged.lines().skip(1).map(|l| l.replace(written, "")).collect();
+        let fresh_lines: Vec<&str> = fresh.lines().skip(1).collect();
+        assert_eq!(stripped, fresh_lines);
+        assert!(aged.ends_with(".ends\n"));
+    }
+}
+
+#[test]
+fn table_missing_a_device_fails_naming_it() {
+    for mut knob in [Knob::Threshold(table([0.0; 6])), Knob::Current(table([1.0; 6]))] {
+        let (Knob::Threshold(values) | Knob::Current(values)) = &mut knob;
+        values.remove("M4");
+        assert_names(&aged_error(knob), "M4");
+    }
+}
+
+#[test]
+fn table_with_a_name_not_in_the_cell_fails_naming_it() {
+    for mut knob in [Knob::Threshold(table([0.0; 6])), Knob::Current(table([1.0; 6]))] {
+        let (Knob::Threshold(values) | Knob::Current(values)) = &mut knob;
+        values.insert("M9".to_string(), 0.5);
+        assert_names(&aged_error(knob), "M9");
+    }
+}
+
+#[test]
+fn value_that_is_not_finite_fails_naming_the_device() {
+    for (device, value) in [("M1", f64::NAN), ("M3", f64::INFINITY), ("M5", f64::NEG_INFINITY)] {
+        let mut shifts = table([0.01; 6]);
+        shifts.insert(device.to_string(), value);
+        assert_names(&aged_error(Knob::Threshold(shifts)), device);
+
+        let mut scales = table([1.0; 6]);
+        scales.insert(device.to_string(), value);
+        assert_names(&aged_error(Knob::Current(scales)), device);
+    }
+}
+
+#[test]
+fn current_scale_at_or_below_zero_fails_naming_the_device() {
+    for (device, value) in [("M2", 0.0), ("M3", -0.0), ("M4", -0.5)] {
+        let mut scales = table([1.0; 6]);
+        scales.insert(device.to_string(), value);
+        assert_names(&aged_error(Knob::Current(scales)), device);
     }
 }
 
