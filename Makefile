@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build test unit signoff clean
+.PHONY: all build test unit proof signoff clean
 
 all: build
 
@@ -15,11 +15,16 @@ build: $(UBAGE)
 unit:
 	cargo test --release --locked
 
+# the threshold-shift knob on the six device models, and the impact-ionisation probe that HCI depends on
+proof: $(UBAGE)
+	$(UBAGE) shift-proof --jobs $(JOBS) --quiet --report reports/shift_proof.md
+	$(UBAGE) probe-iii --jobs $(JOBS) --quiet
+
 signoff: build
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
-test: unit build
+test: unit proof build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status
 	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md

@@ -92,8 +92,7 @@ pub fn locate_in(pdk_root: &Path, flow_home: &Path, flavour: &str) -> Result<Kit
     let asap7 = pdk_root.join("asap7");
     let platform = flow_home.join("platforms/asap7");
     let netlist = asap7.join(format!("netlist/asap7sc7p5t_28_{flavour}.sp"));
-    let models = asap7.join("models/ngspice/7nm_TT.pm");
-    let osdi = asap7.join("models/osdi/bsimcmg.osdi");
+    let (models, osdi) = device_models_in(pdk_root);
     let lef = platform.join(format!("lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef"));
     for file in [&netlist, &models, &osdi, &lef] {
         if !file.is_file() {
@@ -133,6 +132,23 @@ pub fn locate_in(pdk_root: &Path, flow_home: &Path, flavour: &str) -> Result<Kit
         lef,
         liberty,
     })
+}
+
+/// The TT model file and the compiled model under `$PDK_ROOT`, which every flavour shares.
+pub fn device_models() -> Result<(PathBuf, PathBuf)> {
+    let (models, osdi) = device_models_in(&environment("PDK_ROOT")?);
+    for file in [&models, &osdi] {
+        if !file.is_file() {
+            fail!("{}: kit file not found", file.display());
+        }
+    }
+    Ok((models, osdi))
+}
+
+fn device_models_in(pdk_root: &Path) -> (PathBuf, PathBuf) {
+    let models = pdk_root.join("asap7/models/ngspice/7nm_TT.pm");
+    let osdi = pdk_root.join("asap7/models/osdi/bsimcmg.osdi");
+    (models, osdi)
 }
 
 fn environment(variable: &str) -> Result<PathBuf> {

@@ -2,6 +2,7 @@ pub mod characterise;
 pub mod deck;
 pub mod error;
 pub mod kit;
+pub mod knob;
 pub mod liberty;
 pub mod logic;
 pub mod netlist;

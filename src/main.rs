@@ -1,4 +1,4 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use clap::{Parser, Subcommand};
@@ -8,7 +8,7 @@ use ubage::characterise::characterise_view;
 use ubage::error::write_atomic;
 use ubage::liberty::{write_library, Library};
 use ubage::pool::Pool;
-use ubage::{kit, Error, Result};
+use ubage::{kit, knob, Error, Result};
 
 #[derive(Parser)]
 #[command(name = "ubage", about = "Fresh and end-of-life Liberty for ASAP7 cells")]
@@ -36,6 +36,26 @@ enum Command {
         /// run counts and wall time of this build, as JSON (default: OUT/reports/build.json)
         #[arg(long)]
         summary: Option<PathBuf>,
+    },
+    /// Prove the threshold-shift knob on the six device models and write its report
+    ShiftProof {
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "reports/shift_proof.md")]
+        report: PathBuf,
+        #[arg(long)]
+        quiet: bool,
+    },
+    /// Read the impact-ionisation current iii of each device model at full bias
+    ProbeIii {
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long)]
+        quiet: bool,
     },
     /// Write a short report from a signoff run and two build summaries
     Report {
@@ -90,11 +110,73 @@ fn main() {
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Build { config, out, jobs, cells, quiet, summary } => build(&config, &out, jobs, &cells, quiet, &summary),
+        Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
+        Command::ProbeIii { out, jobs, quiet } => {
+            let (bench, pool) = knob_bench(&out, jobs, quiet)?;
+            let rows = knob::probe_iii(&bench, &pool)?;
+            for row in &rows {
+                println!(
+                    "{}: iii = {:e} A at ids = {:e} A ({})",
+                    row.model,
+                    row.iii,
+                    row.ids,
+                    if row.is_zero() { "zero" } else { "nonzero" }
+                );
+            }
+            Ok(())
+        }
         Command::Report { report: ReportCommand::Fresh { signoff, first, rerun, flavour, out } } => {
             let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour)?;
             write_atomic(&out, text.as_bytes())
         }
     }
+}
+
+fn knob_bench(out: &Path, jobs: usize, quiet: bool) -> Result<(knob::Bench, Pool)> {
+    if jobs == 0 {
+        return Err(Error("--jobs must be at least 1".into()));
+    }
+    let (models, osdi) = kit::device_models()?;
+    let folder = out.join("shift_proof");
+    let pool = Pool { jobs, cache: out.join("cache"), runs: out.join("runs"), osdi, progress: !quiet };
+    Ok((knob::Bench { models, folder }, pool))
+}
+
+fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()> {
+    let (bench, pool) = knob_bench(out, jobs, quiet)?;
+    let discovery = knob::discover(&bench, &pool, "delvtrand")?;
+    let proof = knob::prove(&bench, &pool)?;
+    let probe = knob::probe_iii(&bench, &pool)?;
+    let text = knob::report(&proof, &discovery, &probe, &ubage::report::commit_stamp()?);
+    write_atomic(report, text.as_bytes())?;
+
+    for (model, error) in proof.worst_by_model() {
+        println!("{model}: largest shift error {:+.3} mV over {} requests", error * 1e3, knob::REQUESTS_MV.len());
+    }
+    let failed: Vec<String> = proof
+        .rows
+        .iter()
+        .filter(|row| !row.passes())
+        .map(|row| format!("{} {:.0} mV ({:+.3} mV)", row.model, row.request * 1e3, row.error() * 1e3))
+        .collect();
+    if !failed.is_empty() {
+        return Err(Error(format!(
+            "shift proof: {} of {} requests miss the {} mV bound: {}; see {}",
+            failed.len(),
+            proof.rows.len(),
+            ubage::threshold::SHIFT_BOUND * 1e3,
+            failed.join(", "),
+            report.display()
+        )));
+    }
+    println!(
+        "{}: {} requests within {} mV, {} ngspice runs",
+        report.display(),
+        proof.rows.len(),
+        ubage::threshold::SHIFT_BOUND * 1e3,
+        proof.counts.started
+    );
+    Ok(())
 }
 
 fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary: &Option<PathBuf>) -> Result<()> {

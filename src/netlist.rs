@@ -195,32 +195,42 @@ impl CellNetlist {
 
     /// As `render`, with the knob's instance parameter on every device line.
     pub fn render_aged(&self, source: &Path, knob: &Knob) -> Result<String> {
-        let parameter = knob.parameter();
-        let table = knob.table();
+        let mut values = BTreeMap::new();
+        for (name, &value) in knob.table() {
+            if !value.is_finite() {
+                fail!("{}: cell {}: device {name}: {} value {value} is not a finite number", source.display(), self.cell, knob.parameter());
+            }
+            let value = match knob {
+                Knob::Threshold(_) => -value,
+                Knob::Current(_) if value <= 0.0 => {
+                    fail!("{}: cell {}: device {name}: current scale {value} is not above zero", source.display(), self.cell);
+                }
+                Knob::Current(_) => value,
+            };
+            values.insert(name.clone(), value);
+        }
+        self.render_parameter(source, knob.parameter(), &values)
+    }
+
+    /// As `render`, with `parameter=VALUE` on every device line as given. Knob discovery uses it to try an
+    /// instance parameter of the model before that parameter serves as a knob.
+    pub fn render_parameter(&self, source: &Path, parameter: &str, values: &BTreeMap<String, f64>) -> Result<String> {
         let place = format!("{}: cell {}", source.display(), self.cell);
 
         // one value per device
         let mut written: BTreeMap<&str, String> = BTreeMap::new();
         for device in &self.devices {
             let name = device.kit_name.as_str();
-            let Some(&value) = table.get(name) else {
+            let Some(&value) = values.get(name) else {
                 fail!("{place}: device {name} has no {parameter} value");
             };
             if !value.is_finite() {
                 fail!("{place}: device {name}: {parameter} value {value} is not a finite number");
             }
-            let value = match knob {
-                // negating a zero shift gives -0, which would be written as -0.000000e0
-                Knob::Threshold(_) if value == 0.0 => 0.0,
-                Knob::Threshold(_) => -value,
-                Knob::Current(_) if value <= 0.0 => {
-                    fail!("{place}: device {name}: current scale {value} is not above zero");
-                }
-                Knob::Current(_) => value,
-            };
-            written.insert(name, spice(value));
+            // a negated zero shift is -0, which would be written as -0.000000e0
+            written.insert(name, spice(if value == 0.0 { 0.0 } else { value }));
         }
-        if let Some(name) = table.keys().find(|name| !written.contains_key(name.as_str())) {
+        if let Some(name) = values.keys().find(|name| !written.contains_key(name.as_str())) {
             fail!("{place}: {parameter} table names {name}, which is not a device of the cell");
         }
 

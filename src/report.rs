@@ -177,6 +177,14 @@ fn git(arguments: &[&str]) -> Result<String> {
     Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
 }
 
+/// The short commit, and whether tracked files outside `reports/` differ from it. Reports are left out
+/// because a test run rewrites them before the last one is written.
+pub fn commit_stamp() -> Result<String> {
+    let commit = git(&["rev-parse", "--short", "HEAD"])?;
+    let dirty = !git(&["status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"])?.is_empty();
+    Ok(if dirty { format!("{commit} with uncommitted changes") } else { commit })
+}
+
 /// `reports/fresh_tt_FLAVOUR.md` from a signoff run and the summaries of a first build and its rerun.
 pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Result<String> {
     let report_path = signoff.join("report.json");
@@ -222,14 +230,12 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
         by_cell.entry(entry.cell.as_str()).or_default().push(entry.error_pct());
     }
 
-    let commit = git(&["rev-parse", "--short", "HEAD"])?;
-    let dirty = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    let stamp = commit_stamp()?;
     let mut out = String::new();
     out.push_str(&format!("# Fresh tt view, {flavour} cells\n\n"));
     out.push_str(&format!(
-        "Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit {commit}{}. \
-         Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.\n\n",
-        if dirty { " with uncommitted changes" } else { "" }
+        "Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit {stamp}. \
+         Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.\n\n"
     ));
     out.push_str(&format!("The signoff verdict of that run was {verdict}, and its reference items were: {}.\n\n", reference_status.join(", ")));
 

@@ -423,3 +423,21 @@ fn missing_file_fails_naming_it() {
     let message = error(netlist::read(&path, NAND3));
     assert!(message.contains(&path.display().to_string()), "{message}");
 }
+
+// Knob discovery writes a parameter as given, with no sign change
+#[test]
+fn parameter_table_is_written_as_given() {
+    let cell = nand3();
+    let values: BTreeMap<String, f64> = (0..6).map(|i| (format!("M{i}"), if i == 2 { -0.0 } else { 0.01 * i as f64 })).collect();
+    let text = cell.render_parameter(&kit_netlist(), "nrs", &values).unwrap();
+    assert!(text.lines().next().unwrap().ends_with(", nrs per device"));
+    assert!(text.contains(" nfin=3 nrs=1.000000e-2\n"), "{text}");
+    assert!(text.contains(" nrs=0.000000e0\n") && !text.contains("=-0"), "{text}");
+
+    let mut short = values.clone();
+    short.remove("M5");
+    assert!(error(cell.render_parameter(&kit_netlist(), "nrs", &short)).contains("M5"));
+    let mut bad = values;
+    bad.insert("M1".into(), f64::NAN);
+    assert!(error(cell.render_parameter(&kit_netlist(), "nrs", &bad)).contains("M1"));
+}

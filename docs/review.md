@@ -1,6 +1,6 @@
 # Review findings and where they are covered
 
-The design review of the first plan found twelve faults (R1 to R12), and a second review of the plan raised five cases. This table names, for each, the part of ubage it concerns and the test or run that covers it, or the pending row that holds it until the part is built. A row says "covered" only where the named test or run exists and passes.
+The design review of the first plan found twelve faults (R1 to R12), a second review of the plan raised five cases, and a third review of the aging, the methods, the derate and CI found five more (T1 to T5). This table names, for each, the part of ubage it concerns and the test or run that covers it, or the pending row that holds it until the part is built. A row says "covered" only where the named test or run exists and passes.
 
 ## Design review
 
@@ -8,7 +8,7 @@ The design review of the first plan found twelve faults (R1 to R12), and a secon
 |---|---|---|---|
 | R1 | load grids taken from the header template | kit reader | `tests/kit.rs`: NAND3xp33 reads 0.36 to 23.04 fF and BUFx8 5.76 to 368.64 fF from their own first delay tables, and a cell with no `index_2` of its own falls back to its template |
 | R2 | drain and source labels do not follow the current | stress integration | not built yet; pending row `ubage-build:aging-model` |
-| R3 | current per width mixes per-fin and per-device values | shift proof, HCI | not built yet; pending rows `ubage-build:shift-proof` and `ubage-build:aging-model` |
+| R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm; HCI is not built yet, pending row `ubage-build:aging-model` |
 | R4 | oxide-trap term diverges at Ed <= 0, and S = 0 gives 0/0 | aging model | not built yet; pending row `ubage-build:aging-model` |
 | R5 | CI fails with an empty HOME | `.ci/run` | `.ci/run` sets `RUSTUP_HOME` and its own `CARGO_HOME`; the committed `reports/fresh_tt_R.md` was written by `.ci/run` on a fresh clone under an empty temporary HOME |
 | R6 | a cell whose model misses cannot be left out | Liberty writer, derate | not built yet; pending row `ubage-build:left-out-cells` |
@@ -30,3 +30,13 @@ Each case was read against the design as it stands. Where a short simulation cou
 | 3 | the derate is a ratio of delays that can be near zero | not built yet. The least written delay of each built cell is in `reports/fresh_tt_R.md` (7.66 ps for NAND3xp33_ASAP7_75t_R, at 5 ps slew and 0.36 fF), so no written delay of the three R cells is near zero or negative; single side states and the other cells are not measured yet. The derate must be computed over a declared slew and load range where every fresh delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. Pending row `ubage-build:tcl/derate.tcl` carries the rule. |
 | 4 | a cell left out for a miss blocks the path gate and cannot be measured again | held for the plan. Not built yet: every cell is written and measured in a candidate library, the path gate runs on it, and the pending rows only drop cells from the delivered library. Pending row `ubage-build:left-out-cells` carries the rule. |
 | 5 | the corners that block a release do not fit in the planned CI | still open. The CI plan must keep all TT views, add a fixed sample of cells at FF and SS, and require a whole `signoff run` for each release. Pending row `ubage-build:corners-ff-ss`. |
+
+## Third review
+
+| # | finding | part | covered by |
+|---|---|---|---|
+| T1 | BTI counted off devices in stacks as stressed | aging model | not built yet; pending row `ubage-build:aging-model` carries the signed gate drive and the NAND3xp33 state with zero stress in both implementations |
+| T2 | calibrated prefactors had no independent check, and one-shot calibration misses under the stepped reference | calibration | not built yet; pending row `ubage-build:calibration` carries the declared split and the numpy recomputation of the reference device within 1 % |
+| T3 | the derate and comparison figures could not catch a factor of 2 or a swapped edge | derate, method comparison | not built yet; pending rows `ubage-build:tcl/derate.tcl` (direct runs of the setting arc within 0.5 %) and `ubage-build:method-comparison` (one point of each comparison from two direct runs) |
+| T4 | the step cap as first written gave no speed-up | delay decks | not built yet; budget row `ubage-budget:delay-table` holds the measured cost until the cap follows the previous load's output slew |
+| T5 | a left-out mapping cell leaves its library unmappable | Liberty writer | not built yet; pending row `ubage-build:left-out-cells` carries the rule that a flavour and view losing INVx1 or NAND2xp5 is left out whole |
