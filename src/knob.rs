@@ -405,25 +405,28 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
     out.push_str("| device | request | measured shift | error | verdict | shift of the model's vth |\n|---|---|---|---|---|---|\n");
     for row in &proof.rows {
         out.push_str(&format!(
-            "| {} | {:.0} mV | {:.4} mV | {:+.2} µV | {} | {:.4} mV |\n",
+            "| {} | {:.0} mV | {:.4} mV | {:+.2e} V | {} | {:.4} mV |\n",
             row.model,
             row.request * 1e3,
             row.shift * 1e3,
-            row.error() * 1e6,
+            row.error(),
             if row.passes() { "pass" } else { "FAIL" },
             row.vth_shift * 1e3
         ));
     }
     out.push_str("\n| device | largest error over its six requests |\n|---|---|\n");
     for (model, error) in proof.worst_by_model() {
-        out.push_str(&format!("| {model} | {:+.2} µV |\n", error * 1e6));
+        out.push_str(&format!("| {model} | {:+.2e} V |\n", error));
     }
     let failed = proof.rows.iter().filter(|r| !r.passes()).count();
     out.push_str(&format!(
-        "\n{} of {} requests are within {} mV.\n",
+        "\n{} of {} requests are within {} mV. The proof's sweeps took {} ngspice runs ({} from the cache) and {:.2} s of ngspice CPU time.\n",
         proof.rows.len() - failed,
         proof.rows.len(),
-        SHIFT_BOUND * 1e3
+        SHIFT_BOUND * 1e3,
+        proof.counts.started + proof.counts.cached,
+        proof.counts.cached,
+        proof.counts.cpu_seconds
     ));
 
     out.push_str("\n## Impact-ionisation probe\n\n");

@@ -151,7 +151,7 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
     write_atomic(report, text.as_bytes())?;
 
     for (model, error) in proof.worst_by_model() {
-        println!("{model}: largest shift error {:+.3} mV over {} requests", error * 1e3, knob::REQUESTS_MV.len());
+        println!("{model}: largest shift error {:+.2e} V over {} requests", error, knob::REQUESTS_MV.len());
     }
     let failed: Vec<String> = proof
         .rows
