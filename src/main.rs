@@ -115,13 +115,11 @@ fn run(cli: Cli) -> Result<()> {
             let (bench, pool) = knob_bench(&out, jobs, quiet)?;
             let rows = knob::probe_iii(&bench, &pool)?;
             for row in &rows {
-                println!(
-                    "{}: iii = {:e} A at ids = {:e} A ({})",
-                    row.model,
-                    row.iii,
-                    row.ids,
-                    if row.is_zero() { "zero" } else { "nonzero" }
-                );
+                if row.is_zero() {
+                    println!("{}: iii is zero at ids = {:e} A", row.model, row.ids);
+                } else {
+                    println!("{}: iii = {:e} A at ids = {:e} A", row.model, row.iii, row.ids);
+                }
             }
             Ok(())
         }
