@@ -155,13 +155,23 @@ impl Bench {
         vec![self.models.clone(), pool.osdi.clone(), netlist.to_path_buf()]
     }
 
-    fn sweep_job(&self, pool: &Pool, model: &str, label: &str, stem: &str, text: &str) -> Result<Job> {
+    /// The deck and netlist are named by the parameter that the netlist writer put on the device, so
+    /// the fresh sweep of discovery and of the proof is one deck and runs once.
+    fn sweep_job(&self, pool: &Pool, model: &str, text: &str) -> Result<Job> {
         let polarity = Polarity::of_model(model)?;
         let sign = match polarity {
             Polarity::N => 1.0,
             Polarity::P => -1.0,
         };
-        let netlist = self.write_netlist(stem, text)?;
+        let Some(label) = text
+            .lines()
+            .find(|line| line.starts_with("N1 "))
+            .and_then(|line| line.split_whitespace().last())
+            .filter(|word| word.contains('='))
+        else {
+            fail!("shift proof {model}: the device netlist has no N1 line with a parameter");
+        };
+        let netlist = self.write_netlist(&format!("{model}_{}", label.replace('=', "_")), text)?;
         let deck = fill(
             IDVG,
             &[
@@ -221,8 +231,7 @@ pub fn prove(bench: &Bench, pool: &Pool) -> Result<Proof> {
             let request = request_mv as f64 * 1e-3;
             let table = BTreeMap::from([("M1".to_string(), request)]);
             let text = cell.render_aged(&bench.models, &Knob::Threshold(table))?;
-            let label = format!("request {request_mv} mV");
-            jobs.push(bench.sweep_job(pool, model, &label, &format!("{model}_{request_mv}mV"), &text)?);
+            jobs.push(bench.sweep_job(pool, model, &text)?);
             plan.push((model, request));
         }
     }
@@ -278,9 +287,7 @@ pub fn discover(bench: &Bench, pool: &Pool, parameter: &str) -> Result<Discovery
         for setting in [0.0, DISCOVERY_SETTING] {
             let values = BTreeMap::from([("M1".to_string(), setting)]);
             let text = cell.render_parameter(&bench.models, parameter, &values)?;
-            let label = format!("{parameter}={}", spice(setting));
-            let stem = format!("discover_{model}_{parameter}_{}", if setting == 0.0 { "unset" } else { "set" });
-            jobs.push(bench.sweep_job(pool, model, &label, &stem, &text)?);
+            jobs.push(bench.sweep_job(pool, model, &text)?);
         }
     }
     let (outcomes, _) = pool.run(&jobs)?;

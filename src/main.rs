@@ -131,9 +131,6 @@ fn run(cli: Cli) -> Result<()> {
 }
 
 fn knob_bench(out: &Path, jobs: usize, quiet: bool) -> Result<(knob::Bench, Pool)> {
-    if jobs == 0 {
-        return Err(Error("--jobs must be at least 1".into()));
-    }
     let (models, osdi) = kit::device_models()?;
     let folder = out.join("shift_proof");
     let pool = Pool { jobs, cache: out.join("cache"), runs: out.join("runs"), osdi, progress: !quiet };
