@@ -1,6 +1,6 @@
 # Fresh tt view, R cells
 
-Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 839f75a. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
+Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 61288cb. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
 
 The signoff verdict of that run was OPEN, and its reference items were: tt/plain pass.
 
@@ -18,9 +18,9 @@ The kit median error of the library is 2.72 % over 1568 delay and slew entries (
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |
 |---|---|---|---|---|---|
-| first | 2 | 123 | 0 | 192.2 s | 98.6 s |
-| rerun | 2 | 0 | 123 | 0.0 s | 1.2 s |
+| first | 2 | 123 | 0 | 145.0 s | 74.2 s |
+| rerun | 2 | 0 | 123 | 0.0 s | 0.9 s |
 
-A delay run sweeps the seven loads of one arc, side state and slew, and gives the rise and fall tables of one row. The mean CPU time per ngspice run of the first build, truth-table and capacitance runs included, is 1.56 s, so one arc and side state (both 7 x 7 tables, seven runs) costs about 10.9 s on one worker against the plan's 4 s for one table.
+A delay run sweeps the seven loads of one arc, side state and slew, and gives the rise and fall tables of one row. The mean CPU time per ngspice run of the first build, truth-table and capacitance runs included, is 1.18 s, so one arc and side state (both 7 x 7 tables, seven runs) costs about 8.3 s on one worker against the plan's 4 s for one table.
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show. Capacitance, leakage and internal energy are written so that signoff's rough comparisons have true figures, and they are not the subject of this study.
