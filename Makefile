@@ -28,6 +28,7 @@ test: unit proof build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status
 	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md
+	$(UBAGE) report kit --first build/reports/first.json --rerun build/reports/rerun.json --out reports/kit_tt_R.md --plots build/reports
 
 clean:
 	rm -rf build

@@ -82,6 +82,28 @@ enum ReportCommand {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Kit error histograms per arc class, library median against signoff's, arcs verdict per cell, build times
+    Kit {
+        /// the signoff output folder, holding report.json and models/reference.tt.csv
+        #[arg(long, default_value = "build/signoff/ubage")]
+        signoff: PathBuf,
+        /// our Liberty of the flavour's tt view (default: build/lib/tt/ubage_asap7_FLAVOUR_tt.lib)
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        /// summary of the first (cold) build
+        #[arg(long)]
+        first: PathBuf,
+        /// summary of the rerun (warm) build
+        #[arg(long)]
+        rerun: PathBuf,
+        #[arg(long, default_value = "R")]
+        flavour: String,
+        #[arg(long)]
+        out: PathBuf,
+        /// folder of the SVG bar plots, one per arc class
+        #[arg(long, default_value = "build/reports")]
+        plots: PathBuf,
+    },
 }
 
 #[derive(Deserialize)]
@@ -126,6 +148,27 @@ fn run(cli: Cli) -> Result<()> {
         Command::Report { report: ReportCommand::Fresh { signoff, first, rerun, flavour, out } } => {
             let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour)?;
             write_atomic(&out, text.as_bytes())
+        }
+        Command::Report { report: ReportCommand::Kit { signoff, liberty, first, rerun, flavour, out, plots } } => {
+            let liberty = liberty.unwrap_or_else(|| PathBuf::from(format!("build/lib/tt/ubage_asap7_{flavour}_tt.lib")));
+            let inputs = ubage::report::KitInputs { signoff, liberty, first, rerun, flavour, out, plots };
+            let report = ubage::report::kit(&inputs)?;
+            for (path, svg) in &report.plots {
+                write_atomic(path, svg.as_bytes())?;
+            }
+            write_atomic(&inputs.out, report.text.as_bytes())?;
+            println!(
+                "{}: library median {:.2} % over {} entries, bound {} %, {} plots in {}",
+                inputs.out.display(),
+                report.median_pct,
+                report.entries,
+                ubage::report::KIT_MEDIAN_BOUND_PCT,
+                report.plots.len(),
+                inputs.plots.display()
+            );
+
+            // the report is written first, so a library above the bound can still be read
+            report.check_bound()
         }
     }
 }

@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
@@ -300,6 +300,507 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
          Capacitance, leakage and internal energy are written so that signoff's rough comparisons have true figures, and they are not the subject of this study.\n",
     );
     Ok(out)
+}
+
+/// Upper edges of the kit error bins in percent. Every bin holds its lower edge and not its upper
+/// one, and the last bin has no upper edge.
+pub const KIT_BIN_EDGES_PCT: [f64; 5] = [1.0, 2.0, 5.0, 10.0, 25.0];
+
+/// Bound on the library median of the kit errors for extracted netlists, in percent.
+pub const KIT_MEDIAN_BOUND_PCT: f64 = 10.0;
+
+/// Largest difference between our library median and signoff's, in percentage points.
+pub const KIT_MEDIAN_TOLERANCE_PCT: f64 = 1e-6;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Quantity {
+    Delay,
+    Slew,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+/// Sense of an arc in our Liberty. A non-unate arc is an input pin whose timing groups to the
+/// output carry both senses.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum ArcSense {
+    Inverting,
+    NonInverting,
+    NonUnate,
+}
+
+/// Quantity, output edge and sense of a table entry.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub struct ArcClass {
+    pub quantity: Quantity,
+    pub edge: Edge,
+    pub sense: ArcSense,
+}
+
+impl ArcClass {
+    pub fn all() -> Vec<ArcClass> {
+        let mut classes = Vec::new();
+        for quantity in [Quantity::Delay, Quantity::Slew] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for sense in [ArcSense::Inverting, ArcSense::NonInverting, ArcSense::NonUnate] {
+                    classes.push(ArcClass { quantity, edge, sense });
+                }
+            }
+        }
+        classes
+    }
+
+    fn words(&self) -> [&'static str; 3] {
+        let quantity = match self.quantity {
+            Quantity::Delay => "delay",
+            Quantity::Slew => "slew",
+        };
+        let edge = match self.edge {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        };
+        let sense = match self.sense {
+            ArcSense::Inverting => "inverting",
+            ArcSense::NonInverting => "non-inverting",
+            ArcSense::NonUnate => "non-unate",
+        };
+        [quantity, edge, sense]
+    }
+
+    /// `delay, rise, inverting`
+    pub fn label(&self) -> String {
+        self.words().join(", ")
+    }
+
+    /// `delay_rise_inverting`, for file names
+    pub fn slug(&self) -> String {
+        self.words().map(|word| word.replace('-', "_")).join("_")
+    }
+}
+
+/// Quantity and output edge of a Liberty table name.
+pub fn table_kind(table: &str) -> Option<(Quantity, Edge)> {
+    match table {
+        "cell_rise" => Some((Quantity::Delay, Edge::Rise)),
+        "cell_fall" => Some((Quantity::Delay, Edge::Fall)),
+        "rise_transition" => Some((Quantity::Slew, Edge::Rise)),
+        "fall_transition" => Some((Quantity::Slew, Edge::Fall)),
+        _ => None,
+    }
+}
+
+/// Cell, related pin and output pin of a timing arc.
+pub type ArcKey = (String, String, String);
+
+fn text_value(value: &liberty_parse::Value) -> Option<&str> {
+    match value {
+        liberty_parse::Value::String(text) | liberty_parse::Value::Expression(text) => Some(text.as_str()),
+        _ => None,
+    }
+}
+
+/// The sense of every timing arc of our own Liberty, and the cells it holds.
+#[derive(Debug, Clone, Default)]
+pub struct Senses {
+    pub arcs: BTreeMap<ArcKey, ArcSense>,
+    pub cells: Vec<String>,
+    pub path: PathBuf,
+}
+
+pub fn read_senses(text: &str, path: &Path) -> Result<Senses> {
+    let parsed = liberty_parse::parse_lib(text).map_err(|e| {
+        let report = e.to_string();
+        let report: Vec<&str> = report.lines().take(12).collect();
+        Error(format!("{}: Liberty does not parse:\n{}", path.display(), report.join("\n")))
+    })?;
+    let Some(library) = parsed.0.first() else {
+        fail!("{}: no library group", path.display());
+    };
+
+    let mut found: BTreeMap<ArcKey, (bool, bool)> = BTreeMap::new();
+    for (cell_name, cell) in &library.cells {
+        for (pin_name, pin) in &cell.pins {
+            for timing in pin.groups.iter().filter(|g| g.type_ == "timing") {
+                let context = format!("{}: cell {cell_name}, pin {pin_name}", path.display());
+                let Some(related) = timing.simple_attributes.get("related_pin").and_then(text_value) else {
+                    fail!("{context}: timing group without related_pin");
+                };
+                let Some(sense) = timing.simple_attributes.get("timing_sense").and_then(text_value) else {
+                    fail!("{context}: timing group from {related} without timing_sense");
+                };
+                let (positive, negative) = match sense {
+                    "positive_unate" => (true, false),
+                    "negative_unate" => (false, true),
+                    "non_unate" => (true, true),
+                    other => fail!("{context}: timing group from {related} has timing_sense {other}"),
+                };
+                if related.split_whitespace().next().is_none() {
+                    fail!("{context}: timing group with an empty related_pin");
+                }
+                for related_pin in related.split_whitespace() {
+                    let seen = found.entry((cell_name.clone(), related_pin.to_string(), pin_name.clone())).or_default();
+                    seen.0 |= positive;
+                    seen.1 |= negative;
+                }
+            }
+        }
+    }
+
+    let arcs = found
+        .into_iter()
+        .map(|(key, seen)| {
+            let sense = match seen {
+                (true, true) => ArcSense::NonUnate,
+                (true, false) => ArcSense::NonInverting,
+                _ => ArcSense::Inverting,
+            };
+            (key, sense)
+        })
+        .collect();
+    let mut cells: Vec<String> = library.cells.keys().cloned().collect();
+    cells.sort();
+    Ok(Senses { arcs, cells, path: path.to_path_buf() })
+}
+
+/// The arc class of one entry of signoff's reference CSV (`arc` as `A-Y`).
+pub fn classify(entry: &ReferenceEntry, senses: &Senses) -> Result<ArcClass> {
+    let Some((quantity, edge)) = table_kind(&entry.table) else {
+        fail!("{} {}: table {} is not a delay or slew table", entry.cell, entry.arc, entry.table);
+    };
+    let pins = entry.arc.split_once('-').filter(|(from, to)| !from.is_empty() && !to.is_empty() && !to.contains('-'));
+    let Some((related, output)) = pins else {
+        fail!("{}: arc {} is not of the form INPUT-OUTPUT", entry.cell, entry.arc);
+    };
+    if !senses.cells.contains(&entry.cell) {
+        fail!("{}: no cell {}", senses.path.display(), entry.cell);
+    }
+    let key = (entry.cell.clone(), related.to_string(), output.to_string());
+    let Some(sense) = senses.arcs.get(&key) else {
+        fail!("{}: cell {} has no timing group from {} to {}", senses.path.display(), entry.cell, related, output);
+    };
+    Ok(ArcClass { quantity, edge, sense: *sense })
+}
+
+pub fn errors_by_class(entries: &[ReferenceEntry], senses: &Senses) -> Result<BTreeMap<ArcClass, Vec<f64>>> {
+    let mut by_class: BTreeMap<ArcClass, Vec<f64>> = BTreeMap::new();
+    for entry in entries {
+        by_class.entry(classify(entry, senses)?).or_default().push(entry.error_pct());
+    }
+    Ok(by_class)
+}
+
+/// Error counts per bin of `KIT_BIN_EDGES_PCT`, with the count and median of all.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Histogram {
+    pub counts: [usize; KIT_BIN_EDGES_PCT.len() + 1],
+    pub entries: usize,
+    pub median: Option<f64>,
+}
+
+pub fn bin_of(error_pct: f64) -> usize {
+    KIT_BIN_EDGES_PCT.iter().take_while(|edge| error_pct >= **edge).count()
+}
+
+pub fn histogram(errors: &[f64]) -> Result<Histogram> {
+    if let Some(bad) = errors.iter().find(|e| !e.is_finite() || **e < 0.0) {
+        fail!("error {bad} % cannot be binned");
+    }
+    let mut counts = [0; KIT_BIN_EDGES_PCT.len() + 1];
+    for error in errors {
+        counts[bin_of(*error)] += 1;
+    }
+    Ok(Histogram { counts, entries: errors.len(), median: median(errors) })
+}
+
+/// Bin names, from `0 to 1 %` to `25 % and over`.
+pub fn bin_labels() -> Vec<String> {
+    let mut labels = Vec::new();
+    let mut lower = 0.0;
+    for edge in KIT_BIN_EDGES_PCT {
+        labels.push(format!("{lower} to {edge} %"));
+        lower = edge;
+    }
+    labels.push(format!("{lower} % and over"));
+    labels
+}
+
+/// Signoff's `kit_median_error_tt_plain_pct`, once it agrees with our own median.
+pub fn check_kit_median(own_pct: f64, report: &serde_json::Value, path: &Path) -> Result<f64> {
+    let Some(figure) = report.pointer("/figures/kit_median_error_tt_plain_pct") else {
+        fail!("{}: no figure kit_median_error_tt_plain_pct", path.display());
+    };
+    let Some(signoff_pct) = figure.as_f64().filter(|v| v.is_finite()) else {
+        fail!("{}: figure kit_median_error_tt_plain_pct is not a number: {}", path.display(), figure);
+    };
+    if !((own_pct - signoff_pct).abs() <= KIT_MEDIAN_TOLERANCE_PCT) {
+        fail!(
+            "{}: our median of the kit errors, {own_pct} %, differs from signoff's {signoff_pct} % by more than {KIT_MEDIAN_TOLERANCE_PCT} percentage points",
+            path.display()
+        );
+    }
+    Ok(signoff_pct)
+}
+
+/// One arc class's histogram as a bar plot.
+pub fn bar_plot(title: &str, histogram: &Histogram) -> String {
+    let (width, height) = (600.0, 320.0);
+    let (left, right, top, bottom) = (60.0, 580.0, 50.0, 260.0);
+    let tallest = histogram.counts.iter().copied().max().unwrap_or(0).max(1) as f64;
+    let slot = (right - left) / histogram.counts.len() as f64;
+    let mut svg = String::new();
+    svg.push_str(&format!(
+        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{width}\" height=\"{height}\" viewBox=\"0 0 {width} {height}\" font-family=\"sans-serif\" font-size=\"12\">\n"
+    ));
+    svg.push_str(&format!("<title>{}</title>\n", escape(title)));
+    svg.push_str(&format!("<rect width=\"{width}\" height=\"{height}\" fill=\"white\"/>\n"));
+    svg.push_str(&format!("<text x=\"{}\" y=\"24\" text-anchor=\"middle\" font-size=\"14\">{}</text>\n", width / 2.0, escape(title)));
+
+    for (bin, (count, label)) in histogram.counts.iter().zip(bin_labels()).enumerate() {
+        let bar = (bottom - top) * *count as f64 / tallest;
+        let x = left + slot * bin as f64;
+        let middle = x + slot / 2.0;
+        svg.push_str(&format!(
+            "<rect x=\"{:.1}\" y=\"{:.1}\" width=\"{:.1}\" height=\"{:.1}\" fill=\"#4a78a8\"/>\n",
+            x + 0.1 * slot,
+            bottom - bar,
+            0.8 * slot,
+            bar
+        ));
+        svg.push_str(&format!("<text x=\"{middle:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{count}</text>\n", bottom - bar - 4.0));
+        svg.push_str(&format!("<text x=\"{middle:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{}</text>\n", bottom + 16.0, escape(&label)));
+    }
+
+    svg.push_str(&format!("<line x1=\"{left}\" y1=\"{bottom}\" x2=\"{right}\" y2=\"{bottom}\" stroke=\"black\"/>\n"));
+    svg.push_str(&format!("<line x1=\"{left}\" y1=\"{top}\" x2=\"{left}\" y2=\"{bottom}\" stroke=\"black\"/>\n"));
+    svg.push_str(&format!(
+        "<text x=\"{}\" y=\"{}\" text-anchor=\"middle\">error against the kit's table entry</text>\n",
+        (left + right) / 2.0,
+        bottom + 40.0
+    ));
+    svg.push_str(&format!(
+        "<text transform=\"translate(24 {}) rotate(-90)\" text-anchor=\"middle\">entries</text>\n",
+        (top + bottom) / 2.0
+    ));
+    svg.push_str("</svg>\n");
+    svg
+}
+
+fn escape(text: &str) -> String {
+    text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;")
+}
+
+/// Where `ubage report kit` reads and writes.
+#[derive(Debug, Clone)]
+pub struct KitInputs {
+    pub signoff: PathBuf,
+    pub liberty: PathBuf,
+    pub first: PathBuf,
+    pub rerun: PathBuf,
+    pub flavour: String,
+    pub out: PathBuf,
+    pub plots: PathBuf,
+}
+
+impl KitInputs {
+    pub fn command(&self) -> String {
+        format!(
+            "ubage report kit --signoff {} --liberty {} --first {} --rerun {} --flavour {} --out {} --plots {}",
+            self.signoff.display(),
+            self.liberty.display(),
+            self.first.display(),
+            self.rerun.display(),
+            self.flavour,
+            self.out.display(),
+            self.plots.display()
+        )
+    }
+}
+
+/// The kit report's text and plots, and the library median it states.
+#[derive(Debug, Clone)]
+pub struct KitReport {
+    pub text: String,
+    pub plots: Vec<(PathBuf, String)>,
+    pub median_pct: f64,
+    pub entries: usize,
+}
+
+impl KitReport {
+    pub fn check_bound(&self) -> Result<()> {
+        if !(self.median_pct <= KIT_MEDIAN_BOUND_PCT) {
+            fail!(
+                "library median of the kit errors is {:.4} %, above the bound of {KIT_MEDIAN_BOUND_PCT} %",
+                self.median_pct
+            );
+        }
+        Ok(())
+    }
+}
+
+fn pick_summary(path: &Path, flavour: &str) -> Result<BuildSummary> {
+    read_summaries(path)?
+        .into_iter()
+        .find(|s| s.view == "tt" && s.flavour == flavour)
+        .ok_or_else(|| Error(format!("{}: no tt build of flavour {flavour}", path.display())))
+}
+
+fn histogram_row(histogram: &Histogram) -> String {
+    let counts: Vec<String> = histogram.counts.iter().map(usize::to_string).collect();
+    let median = match histogram.median {
+        Some(value) => format!("{value:.2} %"),
+        None => "none".into(),
+    };
+    format!("{} | {} | {} |", counts.join(" | "), histogram.entries, median)
+}
+
+/// `reports/kit_tt_FLAVOUR.md` and its plots, from a signoff run, our Liberty and two build summaries.
+pub fn kit(inputs: &KitInputs) -> Result<KitReport> {
+    let flavour = inputs.flavour.as_str();
+    let report_path = inputs.signoff.join("report.json");
+    let report = read_json(&report_path)?;
+    let csv_path = inputs.signoff.join("models").join("reference.tt.csv");
+    let csv = std::fs::read_to_string(&csv_path).map_err(|e| io_error(&csv_path, e))?;
+    let entries = parse_reference(&csv, &csv_path)?;
+    let liberty = std::fs::read_to_string(&inputs.liberty).map_err(|e| io_error(&inputs.liberty, e))?;
+    let senses = read_senses(&liberty, &inputs.liberty)?;
+    let first = pick_summary(&inputs.first, flavour)?;
+    let rerun = pick_summary(&inputs.rerun, flavour)?;
+    let Some(verdict) = report.get("verdict").and_then(|v| v.as_str()) else {
+        fail!("{}: no verdict", report_path.display());
+    };
+
+    // classes and medians
+    let mut by_cell: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
+    for entry in &entries {
+        if !first.cells.contains(&entry.cell) {
+            fail!(
+                "{}: cell {} is not a tt cell of flavour {flavour} in {}",
+                csv_path.display(),
+                entry.cell,
+                inputs.first.display()
+            );
+        }
+        by_cell.entry(entry.cell.as_str()).or_default().push(entry.error_pct());
+    }
+    let by_class = errors_by_class(&entries, &senses).map_err(|e| Error(format!("{}: {}", csv_path.display(), e)))?;
+    let all: Vec<f64> = entries.iter().map(ReferenceEntry::error_pct).collect();
+    let library = histogram(&all)?;
+    let own_median = library.median.expect("entries");
+    let signoff_median = check_kit_median(own_median, &report, &report_path)?;
+    let holds = own_median <= KIT_MEDIAN_BOUND_PCT;
+
+    // cells
+    let mut cell_rows = Vec::new();
+    for cell in &first.cells {
+        let counts = arc_items(&report, cell, "tt", &report_path)?;
+        let Some(errors) = by_cell.get(cell.as_str()) else {
+            fail!("{}: no kit entry for {}", csv_path.display(), cell);
+        };
+        cell_rows.push(format!(
+            "| {} | {} | {} | {} | {:.2} % |\n",
+            cell,
+            counts.passed,
+            counts.failed,
+            errors.len(),
+            median(errors).expect("entries")
+        ));
+    }
+    let Some(arcs_status) = report.pointer("/checks/arcs/status").and_then(|v| v.as_str()) else {
+        fail!("{}: no status of the arcs check", report_path.display());
+    };
+
+    // histograms and plots
+    let mut plots = Vec::new();
+    let mut class_rows = Vec::new();
+    for class in ArcClass::all() {
+        let errors = by_class.get(&class).map(Vec::as_slice).unwrap_or_default();
+        let counts = histogram(errors)?;
+        let [quantity, edge, sense] = class.words();
+        class_rows.push(format!("| {quantity} | {edge} | {sense} | {}\n", histogram_row(&counts)));
+        if counts.entries > 0 {
+            let title = format!(
+                "{} ({flavour}, tt): {} entries, median {:.2} %",
+                class.label(),
+                counts.entries,
+                counts.median.expect("entries")
+            );
+            let path = inputs.plots.join(format!("kit_tt_{flavour}_{}.svg", class.slug()));
+            plots.push((path, bar_plot(&title, &counts)));
+        }
+    }
+
+    let stamp = commit_stamp()?;
+    let labels = bin_labels();
+    let mut out = String::new();
+    out.push_str(&format!("# Kit comparison of the tt view, {flavour} cells\n\n"));
+    out.push_str(&format!(
+        "Written by `ubage report kit` at commit {stamp} from the signoff run in `{}`, with the command\n\n    {}\n\n",
+        inputs.signoff.display(),
+        inputs.command()
+    ));
+    out.push_str(&format!(
+        "Each entry of signoff's `models/reference.tt.csv` is one value of a delay or slew table of `{}` next to the same entry of the kit's Liberty, and its error is |own - kit| / |kit| in percent. \
+         The signoff verdict of that run was {verdict}.\n\n",
+        inputs.liberty.display()
+    ));
+
+    out.push_str("## Library median\n\n");
+    out.push_str("| figure | value |\n|---|---|\n");
+    out.push_str(&format!("| entries | {} |\n", library.entries));
+    out.push_str(&format!("| median, our count | {own_median:.6} % |\n"));
+    out.push_str(&format!("| median, signoff's `kit_median_error_tt_plain_pct` | {signoff_median:.6} % |\n"));
+    out.push_str(&format!("| bound for extracted netlists | {KIT_MEDIAN_BOUND_PCT} % |\n\n"));
+    out.push_str(&format!(
+        "The two medians differ by {:.1e} percentage points, within the {KIT_MEDIAN_TOLERANCE_PCT:.0e} allowed. {}\n\n",
+        (own_median - signoff_median).abs(),
+        if holds {
+            format!("The library median is within the bound of {KIT_MEDIAN_BOUND_PCT} %, so the bound holds.")
+        } else {
+            format!("The library median is above the bound of {KIT_MEDIAN_BOUND_PCT} %, so the bound does not hold.")
+        }
+    ));
+
+    out.push_str("## Error by arc class\n\n");
+    out.push_str(
+        "An entry's class is its quantity (delay from `cell_rise` and `cell_fall`, slew from `rise_transition` and `fall_transition`), its output edge and the sense of its arc in our Liberty. \
+         An arc is inverting for `negative_unate`, non-inverting for `positive_unate`, and non-unate where the input pin's timing groups to the output carry both senses. \
+         Every bin holds its lower edge and not its upper one (an error of exactly 2 % is counted from 2 to 5 %).\n\n",
+    );
+    out.push_str(&format!("| quantity | output edge | sense | {} | entries | median |\n", labels.join(" | ")));
+    out.push_str(&format!("|---|---|---|{}---|---|\n", "---|".repeat(labels.len())));
+    for row in &class_rows {
+        out.push_str(row);
+    }
+    out.push_str(&format!("| library | | | {}\n\n", histogram_row(&library)));
+    out.push_str("Each class with entries has a bar plot of the same bins:\n\n");
+    for (path, _) in &plots {
+        out.push_str(&format!("- `{}`\n", path.display()));
+    }
+
+    out.push_str("\n## Arcs verdict per cell\n\n");
+    out.push_str(&format!(
+        "The table counts signoff's arcs items (delay, slew, capacitance, leakage and energy) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was {arcs_status}.\n\n"
+    ));
+    out.push_str("| cell | arcs items passed | failed | kit entries | kit median error |\n|---|---|---|---|---|\n");
+    for row in &cell_rows {
+        out.push_str(row);
+    }
+
+    out.push_str("\n## Build time\n\n");
+    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |\n|---|---|---|---|---|---|\n");
+    for (name, summary) in [("first (cold)", &first), ("rerun (warm)", &rerun)] {
+        out.push_str(&format!(
+            "| {} | {} | {} | {} | {:.1} s | {:.1} s |\n",
+            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.cpu_seconds, summary.seconds
+        ));
+    }
+    out.push_str("\nThe first build is cold only where `build/cache` was empty, which the started and cached counts show.\n");
+
+    Ok(KitReport { text: out, plots, median_pct: own_median, entries: library.entries })
 }
 
 #[cfg(test)]

@@ -1,0 +1,318 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use ubage::report::{
+    bin_of, check_kit_median, classify, errors_by_class, histogram, parse_reference, read_senses, ArcClass, ArcSense,
+    Edge, Histogram, KitInputs, Quantity, ReferenceEntry, Senses, KIT_BIN_EDGES_PCT,
+};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("ubage-report-kit-{}", std::process::id())).join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn error<T: std::fmt::Debug>(result: ubage::Result<T>) -> String {
+    result.expect_err("expected an error").to_string()
+}
+
+fn small_csv() -> String {
+    std::fs::read_to_string(case("kit_small.csv")).unwrap()
+}
+
+fn entries(text: &str) -> Vec<ReferenceEntry> {
+    parse_reference(text, Path::new("kit_small.csv")).unwrap()
+}
+
+fn senses() -> Senses {
+    let path = case("kit_senses.lib");
+    read_senses(&std::fs::read_to_string(&path).unwrap(), &path).unwrap()
+}
+
+fn class(quantity: Quantity, edge: Edge, sense: ArcSense) -> ArcClass {
+    ArcClass { quantity, edge, sense }
+}
+
+fn close(value: Option<f64>, expected: f64) -> bool {
+    value.is_some_and(|v| (v - expected).abs() < 1e-9)
+}
+
+#[test]
+fn bins_and_median_by_hand() {
+    let entries = entries(&small_csv());
+    let all: Vec<f64> = entries.iter().map(ReferenceEntry::error_pct).collect();
+
+    // hand count: 0.2 0.5 | 1 | 2 3 4.5 | 6 8 | 12 | 30, an even count
+    let library = histogram(&all).unwrap();
+    assert_eq!(library.counts, [2, 1, 3, 2, 1, 1]);
+    assert_eq!(library.entries, 10);
+    assert!(close(library.median, 3.75));
+
+    let by_class = errors_by_class(&entries, &senses()).unwrap();
+    let expected: [(ArcClass, [usize; 6], f64); 6] = [
+        (class(Quantity::Delay, Edge::Rise, ArcSense::Inverting), [1, 1, 1, 0, 0, 0], 1.0),
+        (class(Quantity::Delay, Edge::Fall, ArcSense::Inverting), [0, 0, 0, 1, 0, 0], 8.0),
+        (class(Quantity::Slew, Edge::Rise, ArcSense::Inverting), [0, 0, 0, 0, 0, 1], 30.0),
+        (class(Quantity::Delay, Edge::Rise, ArcSense::NonInverting), [0, 0, 1, 0, 1, 0], 7.0),
+        (class(Quantity::Slew, Edge::Fall, ArcSense::NonInverting), [0, 0, 1, 0, 0, 0], 4.5),
+        (class(Quantity::Delay, Edge::Fall, ArcSense::NonUnate), [1, 0, 0, 1, 0, 0], 3.1),
+    ];
+    assert_eq!(by_class.len(), expected.len());
+    for (arc_class, counts, middle) in expected {
+        let found = histogram(&by_class[&arc_class]).unwrap();
+        assert_eq!(found.counts, counts, "{}", arc_class.label());
+        assert!(close(found.median, middle), "{}: median {:?}", arc_class.label(), found.median);
+    }
+}
+
+#[test]
+fn bin_edges_and_either_side() {
+    assert_eq!(bin_of(0.0), 0);
+    for (index, edge) in KIT_BIN_EDGES_PCT.iter().enumerate() {
+        assert_eq!(bin_of(edge.next_down()), index, "just below {edge}");
+        assert_eq!(bin_of(*edge), index + 1, "on {edge}");
+        assert_eq!(bin_of(edge.next_up()), index + 1, "just above {edge}");
+    }
+    assert_eq!(bin_of(1e6), KIT_BIN_EDGES_PCT.len());
+
+    let below = 2.0f64.next_down();
+    let above = 2.0f64.next_up();
+    let found = histogram(&[below, 2.0, above]).unwrap();
+    assert_eq!(found.counts, [0, 1, 2, 0, 0, 0]);
+    assert_eq!(found.median, Some(2.0));
+
+    assert!(histogram(&[1.0, f64::NAN]).is_err());
+    assert!(histogram(&[-1.0]).is_err());
+    let empty = histogram(&[]).unwrap();
+    assert_eq!(empty, Histogram { counts: [0; 6], entries: 0, median: None });
+}
+
+#[test]
+fn both_orders_give_the_same_bins_and_median() {
+    let values = [0.3, 26.0, 4.0, 1.5, 12.0];
+    let mut reversed = values;
+    reversed.reverse();
+    let forward = histogram(&values).unwrap();
+    assert_eq!(forward, histogram(&reversed).unwrap());
+    assert_eq!(forward.median, Some(4.0));
+    assert_eq!(forward.counts, [1, 1, 1, 0, 1, 1]);
+
+    let even = [9.0, 0.5];
+    assert_eq!(histogram(&even).unwrap(), histogram(&[0.5, 9.0]).unwrap());
+    assert_eq!(histogram(&even).unwrap().median, Some(4.75));
+
+    let text = small_csv();
+    let mut lines: Vec<&str> = text.lines().collect();
+    lines[1..].reverse();
+    let backwards = entries(&lines.join("\n"));
+    let senses = senses();
+    let forward = errors_by_class(&entries(&text), &senses).unwrap();
+    let backward = errors_by_class(&backwards, &senses).unwrap();
+    assert_eq!(forward.keys().collect::<Vec<_>>(), backward.keys().collect::<Vec<_>>());
+    for (arc_class, errors) in &forward {
+        assert_eq!(histogram(errors).unwrap(), histogram(&backward[arc_class]).unwrap(), "{}", arc_class.label());
+    }
+}
+
+#[test]
+fn bad_csv_fails() {
+    let path = Path::new("reference.tt.csv");
+    let text = small_csv();
+    let header = text.lines().next().unwrap();
+
+    let missing = text.replace("own_ps,kit_ps", "own_ps,kit");
+    assert!(error(parse_reference(&missing, path)).contains("no column kit_ps"));
+    let non_numeric = text.replace("INVx1_test,A-Y,combinational,cell_fall,0 0,92,100", "INVx1_test,A-Y,combinational,cell_fall,0 0,ninety,100");
+    assert!(error(parse_reference(&non_numeric, path)).contains(":5:"));
+    let short = text.replace("BUFx2_test,A-Y,combinational,cell_rise,0 0,98,100", "BUFx2_test,A-Y,combinational,cell_rise,98,100");
+    assert!(error(parse_reference(&short, path)).contains(":7:"));
+    let long = text.replace("XNOR2_test,B-Y,combinational,cell_fall,0 0,106,100", "XNOR2_test,B-Y,combinational,cell_fall,0 0,106,100,3");
+    assert!(error(parse_reference(&long, path)).contains(":11:"));
+    assert!(error(parse_reference("", path)).contains("empty file"));
+    assert!(error(parse_reference(&format!("{header}\n"), path)).contains("no entries"));
+}
+
+#[test]
+fn entry_outside_the_liberty_fails() {
+    let senses = senses();
+    let entry = |cell: &str, arc: &str, table: &str| ReferenceEntry {
+        cell: cell.into(),
+        arc: arc.into(),
+        table: table.into(),
+        index: "0 0".into(),
+        own_ps: 10.0,
+        kit_ps: 10.0,
+    };
+    assert!(error(classify(&entry("INVx1_test", "B-Y", "cell_rise"), &senses)).contains("no timing group from B to Y"));
+    assert!(error(classify(&entry("INVx1_test", "A-Z", "cell_rise"), &senses)).contains("no timing group from A to Z"));
+    assert!(error(classify(&entry("NAND2_test", "A-Y", "cell_rise"), &senses)).contains("no cell NAND2_test"));
+    assert!(error(classify(&entry("INVx1_test", "AY", "cell_rise"), &senses)).contains("not of the form"));
+    assert!(error(classify(&entry("INVx1_test", "A-Y", "rise_power"), &senses)).contains("not a delay or slew table"));
+
+    let mut rows = entries(&small_csv());
+    rows.push(entry("BUFx2_test", "B-Y", "cell_fall"));
+    assert!(error(errors_by_class(&rows, &senses)).contains("BUFx2_test has no timing group from B to Y"));
+}
+
+#[test]
+fn liberty_without_a_sense_fails() {
+    let path = case("kit_senses.lib");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let unsensed = text.replacen("        timing_sense : positive_unate;\n", "", 1);
+    assert!(error(read_senses(&unsensed, &path)).contains("without timing_sense"));
+    let unknown = text.replacen("timing_sense : positive_unate;", "timing_sense : sideways;", 1);
+    assert!(error(read_senses(&unknown, &path)).contains("timing_sense sideways"));
+    let unrelated = text.replacen("        related_pin : \"A\";\n        timing_sense : negative_unate;", "        timing_sense : negative_unate;", 1);
+    assert!(error(read_senses(&unrelated, &path)).contains("without related_pin"));
+    assert!(error(read_senses("library (broken) { cell (X) {", &path)).contains("does not parse"));
+}
+
+#[test]
+fn classes_catch_a_swapped_edge_or_sense() {
+    let senses = senses();
+    let by_arc = |cell: &str, related: &str| senses.arcs[&(cell.to_string(), related.to_string(), "Y".to_string())];
+    assert_eq!(by_arc("XNOR2_test", "A"), ArcSense::NonUnate);
+    assert_eq!(by_arc("XNOR2_test", "B"), ArcSense::NonUnate);
+    assert_eq!(by_arc("INVx1_test", "A"), ArcSense::Inverting);
+    assert_eq!(by_arc("BUFx2_test", "A"), ArcSense::NonInverting);
+
+    let entries = entries(&small_csv());
+    let classes: Vec<ArcClass> = entries.iter().map(|e| classify(e, &senses).unwrap()).collect();
+    assert_eq!((entries[0].table.as_str(), classes[0]), ("cell_rise", class(Quantity::Delay, Edge::Rise, ArcSense::Inverting)));
+    assert_eq!((entries[3].table.as_str(), classes[3]), ("cell_fall", class(Quantity::Delay, Edge::Fall, ArcSense::Inverting)));
+    assert_eq!(
+        (entries[4].table.as_str(), classes[4]),
+        ("rise_transition", class(Quantity::Slew, Edge::Rise, ArcSense::Inverting))
+    );
+    assert_eq!(
+        (entries[7].table.as_str(), classes[7]),
+        ("fall_transition", class(Quantity::Slew, Edge::Fall, ArcSense::NonInverting))
+    );
+    assert_eq!((entries[9].arc.as_str(), classes[9]), ("B-Y", class(Quantity::Delay, Edge::Fall, ArcSense::NonUnate)));
+    assert_eq!(class(Quantity::Slew, Edge::Fall, ArcSense::NonUnate).slug(), "slew_fall_non_unate");
+    assert_eq!(ArcClass::all().len(), 12);
+}
+
+#[test]
+fn median_must_agree_with_signoff() {
+    let path = Path::new("report.json");
+    let report = |figure: serde_json::Value| serde_json::json!({"figures": {"kit_median_error_tt_plain_pct": figure}});
+    assert_eq!(check_kit_median(3.75, &report(serde_json::json!(3.75)), path).unwrap(), 3.75);
+    assert!(check_kit_median(3.75, &report(serde_json::json!(3.75 + 5e-7)), path).is_ok());
+    assert!(error(check_kit_median(3.75, &report(serde_json::json!(3.75 + 2e-6)), path)).contains("differs from signoff's"));
+    assert!(error(check_kit_median(3.75, &report(serde_json::json!(3.75 - 2e-6)), path)).contains("differs from signoff's"));
+    assert!(error(check_kit_median(3.75, &report(serde_json::json!("3.75")), path)).contains("not a number"));
+    assert!(error(check_kit_median(3.75, &serde_json::json!({"figures": {}}), path)).contains("no figure"));
+    assert!(error(check_kit_median(3.75, &serde_json::json!({}), path)).contains("no figure"));
+}
+
+/// A signoff folder, Liberty and build summaries for the three cells of the small case.
+fn signoff_run(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&str]) -> KitInputs {
+    let folder = scratch(name);
+    std::fs::create_dir_all(folder.join("signoff/models")).unwrap();
+    std::fs::write(folder.join("signoff/models/reference.tt.csv"), csv).unwrap();
+
+    let mut items = Vec::new();
+    for cell in cells_with_items {
+        items.push(serde_json::json!({"name": format!("{cell}/tt/delay/A-Y/rise"), "status": "pass", "table_ps": 10.0, "ngspice_ps": [10.1]}));
+        items.push(serde_json::json!({"name": format!("{cell}/tt/leakage/mean"), "status": "fail"}));
+    }
+    let mut figures = BTreeMap::new();
+    if let Some(value) = figure {
+        figures.insert("kit_median_error_tt_plain_pct", value);
+    }
+    let report = serde_json::json!({
+        "verdict": "OPEN",
+        "figures": figures,
+        "checks": {"arcs": {"status": "pass", "items": items}},
+    });
+    std::fs::write(folder.join("signoff/report.json"), report.to_string()).unwrap();
+
+    let summary = |runs: usize, cached: usize| {
+        serde_json::json!([{
+            "view": "tt", "flavour": "R", "cells": ["INVx1_test", "BUFx2_test", "XNOR2_test"],
+            "jobs": 2, "ngspice_runs": runs, "cached_runs": cached, "cpu_seconds": 3.5 * runs as f64, "seconds": 0.5 + runs as f64,
+        }])
+        .to_string()
+    };
+    std::fs::write(folder.join("first.json"), summary(12, 0)).unwrap();
+    std::fs::write(folder.join("rerun.json"), summary(0, 12)).unwrap();
+
+    KitInputs {
+        signoff: folder.join("signoff"),
+        liberty: case("kit_senses.lib"),
+        first: folder.join("first.json"),
+        rerun: folder.join("rerun.json"),
+        flavour: "R".into(),
+        out: folder.join("kit_tt_R.md"),
+        plots: folder.join("plots"),
+    }
+}
+
+const CELLS: [&str; 3] = ["INVx1_test", "BUFx2_test", "XNOR2_test"];
+
+#[test]
+fn report_from_a_small_run() {
+    let inputs = signoff_run("whole", &small_csv(), Some(3.75), &CELLS);
+    let report = ubage::report::kit(&inputs).unwrap();
+    assert!(close(Some(report.median_pct), 3.75));
+    assert_eq!(report.entries, 10);
+    report.check_bound().unwrap();
+    assert!(report.text.contains("| library | | | 2 | 1 | 3 | 2 | 1 | 1 | 10 | 3.75 % |"), "{}", report.text);
+    assert!(report.text.contains("| delay | rise | non-inverting | 0 | 0 | 1 | 0 | 1 | 0 | 2 | 7.00 % |"));
+    assert!(report.text.contains("| delay | fall | non-unate | 1 | 0 | 0 | 1 | 0 | 0 | 2 | 3.10 % |"));
+    assert!(report.text.contains("| slew | rise | non-unate | 0 | 0 | 0 | 0 | 0 | 0 | 0 | none |"));
+    assert!(report.text.contains("| INVx1_test | 1 | 1 | 5 | 3.00 % |"));
+    assert!(report.text.contains("| first (cold) | 2 | 12 | 0 | 42.0 s | 12.5 s |"));
+    assert!(report.text.contains("| rerun (warm) | 2 | 0 | 12 | 0.0 s | 0.5 s |"));
+    assert!(report.text.contains("so the bound holds"));
+    assert!(report.text.contains(&inputs.command()));
+    assert!(report.text.contains(&inputs.signoff.display().to_string()));
+
+    let names: Vec<String> =
+        report.plots.iter().map(|(path, _)| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
+    assert_eq!(names.len(), 6);
+    assert!(names.contains(&"kit_tt_R_delay_fall_non_unate.svg".to_string()));
+    assert!(report.plots.iter().all(|(path, _)| path.starts_with(&inputs.plots)));
+    let (_, svg) = &report.plots[0];
+    assert!(svg.starts_with("<svg ") && svg.trim_end().ends_with("</svg>"));
+    assert_eq!(svg.matches("fill=\"#4a78a8\"").count(), 6);
+}
+
+#[test]
+fn report_fails_on_a_signoff_figure_that_disagrees_or_is_missing() {
+    let inputs = signoff_run("disagrees", &small_csv(), Some(3.75 + 1e-5), &CELLS);
+    assert!(error(ubage::report::kit(&inputs)).contains("differs from signoff's"));
+    let inputs = signoff_run("no-figure", &small_csv(), None, &CELLS);
+    assert!(error(ubage::report::kit(&inputs)).contains("no figure kit_median_error_tt_plain_pct"));
+}
+
+#[test]
+fn report_fails_on_a_cell_without_arcs_items_or_build() {
+    let inputs = signoff_run("no-items", &small_csv(), Some(3.75), &CELLS[..2]);
+    assert!(error(ubage::report::kit(&inputs)).contains("no arcs item for XNOR2_test"));
+
+    let stranger = format!("{}NAND2_test,A-Y,combinational,cell_rise,0 0,101,100\n", small_csv());
+    let inputs = signoff_run("stranger", &stranger, Some(3.0), &CELLS);
+    assert!(error(ubage::report::kit(&inputs)).contains("cell NAND2_test is not a tt cell of flavour R"));
+
+    let mut inputs = signoff_run("flavour", &small_csv(), Some(3.75), &CELLS);
+    inputs.flavour = "SL".into();
+    assert!(error(ubage::report::kit(&inputs)).contains("no tt build of flavour SL"));
+}
+
+#[test]
+fn library_above_the_bound_is_written_and_fails() {
+    let csv = "cell,arc,timing_type,table,index,own_ps,kit_ps\n\
+               INVx1_test,A-Y,combinational,cell_rise,0 0,112,100\n\
+               BUFx2_test,A-Y,combinational,cell_fall,0 0,89,100\n\
+               XNOR2_test,A-Y,combinational,cell_rise,0 0,130,100\n";
+    let inputs = signoff_run("above", csv, Some(12.0), &CELLS);
+    let report = ubage::report::kit(&inputs).unwrap();
+    assert!(report.text.contains("so the bound does not hold"));
+    assert!(error(report.check_bound()).contains("above the bound of 10 %"));
+}
