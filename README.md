@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: characterise and write every library | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests, proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), builds every library, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests, proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), builds every library, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` and `reports/kit_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a library median of the kit errors above 10 % or one that differs from signoff's own figure.
 
 ## Tools the project needs
 
@@ -35,6 +35,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/netlists/VIEW/CELL.sp` | the exact netlist characterised, which `signoff` simulates |
 | `build/netlists/VIEW/CELL.devices.tsv` | device map: our name, kit name, model, fins and terminals |
 | `build/reports/build_VIEW_FLAVOUR.json` | run counts and wall time of a build |
+| `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 

@@ -17,7 +17,7 @@ The design review of the first plan found twelve faults (R1 to R12), a second re
 | R9 | ngspice runs on two threads | worker pool | `tests/pool.rs`: a run's CPU time is at most its wall time with two ASAP7 runs on two workers |
 | R10 | the CI sample could not shrink, and the budget left out half of CI | CI, budget | CI builds every cell in `ubage.toml` and runs `signoff` whole; `reports/fresh_tt_R.md` gives the measured cold and warm build times |
 | R11 | a cache hit returned no stress waveform | worker pool | `tests/pool.rs`: a warm rerun starts no ngspice run and returns the declared output files byte for byte; the per-step waveform files wait on pending row `ubage-build:stress-waveforms` |
-| R12 | kit histograms read a report that did not exist yet | `ubage report kit` | not built yet; pending row `ubage-build:report-kit`; `ubage report fresh` already runs only after `signoff run` in `make test` |
+| R12 | kit histograms read a report that did not exist yet | `ubage report kit` | `ubage report kit` runs after `signoff run` in `make test` and reads that run's `report.json` and `models/reference.tt.csv`. `tests/report_kit.rs` checks the bins, medians and arc classes on small cases, and a median that differs from signoff's fails |
 
 ## Second review of the plan
 
