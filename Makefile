@@ -26,6 +26,7 @@ signoff: build
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
 test: unit proof build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
+	tests/mapping.sh build/lib/*/*.lib
 	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status
 	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md
 

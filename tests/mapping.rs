@@ -1,0 +1,109 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(name)
+}
+
+/// Exit code and console text of `tests/mapping.sh`. Every run gets a work folder of its own
+/// because cargo runs the tests in parallel.
+fn mapping(run: &str, libraries: &[&Path]) -> (i32, String) {
+    let work = std::env::temp_dir().join(format!("ubage-mapping-{}-{run}", std::process::id()));
+    let output = Command::new(root().join("tests/mapping.sh"))
+        .args(libraries)
+        .env("MAPPING_DIR", &work)
+        .output()
+        .expect("mapping.sh runs");
+    let _ = std::fs::remove_dir_all(&work);
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    (output.status.code().expect("exit code"), text)
+}
+
+#[test]
+fn small_library_maps() {
+    let (status, text) = mapping("small", &[&case("mapping_small.lib")]);
+    assert_eq!(status, 0, "{text}");
+    assert!(text.contains("mapping_small.lib: PASS"), "{text}");
+    assert!(text.contains("INVx1_SMALL"), "{text}");
+    assert!(!text.contains("$_"), "{text}");
+}
+
+#[test]
+fn library_without_inverter_fails() {
+    let (status, text) = mapping("no-inverter", &[&case("mapping_no_inverter.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("mapping_no_inverter.lib: FAIL"), "{text}");
+    assert!(text.contains("no inverter in the library"), "{text}");
+}
+
+#[test]
+fn missing_library_fails() {
+    let (status, text) = mapping("missing", &[&case("no_such_library.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("cannot read the Liberty file"), "{text}");
+}
+
+#[test]
+fn garbled_library_fails() {
+    let (status, text) = mapping("garbled", &[&case("mapping_garbled.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("mapping_garbled.lib: FAIL"), "{text}");
+    assert!(text.contains("Syntax error in liberty file"), "{text}");
+}
+
+#[test]
+fn cell_without_area_fails() {
+    let (status, text) = mapping("no-area", &[&case("mapping_no_area.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(
+        text.contains("Area for cell type \\INVx1_SMALL is unknown"),
+        "{text}"
+    );
+}
+
+#[test]
+fn one_failing_library_fails_the_run() {
+    let (status, text) = mapping(
+        "mixed",
+        &[&case("mapping_small.lib"), &case("mapping_no_inverter.lib")],
+    );
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("mapping_small.lib: PASS"), "{text}");
+    assert!(text.contains("1 of 2 libraries pass"), "{text}");
+}
+
+#[test]
+fn missing_yosys_fails() {
+    let bash = std::env::split_paths(&std::env::var_os("PATH").expect("PATH is set"))
+        .map(|folder| folder.join("bash"))
+        .find(|path| path.is_file())
+        .expect("bash is on PATH");
+    let empty = std::env::temp_dir().join(format!("ubage-mapping-{}-path", std::process::id()));
+    std::fs::create_dir_all(&empty).unwrap();
+    let output = Command::new(bash)
+        .arg(root().join("tests/mapping.sh"))
+        .arg(case("mapping_small.lib"))
+        .env("PATH", &empty)
+        .env("MAPPING_DIR", empty.join("work"))
+        .output()
+        .expect("mapping.sh runs");
+    std::fs::remove_dir_all(&empty).unwrap();
+    let text = String::from_utf8_lossy(&output.stderr);
+    assert_ne!(output.status.code(), Some(0), "{text}");
+    assert!(text.contains("yosys is not installed"), "{text}");
+}
+
+#[test]
+fn no_library_fails() {
+    let (status, text) = mapping("none", &[]);
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("usage"), "{text}");
+}

@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: characterise and write every library | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests, proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), builds every library, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests, proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), builds every library, maps a small design onto each written library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`.
 
 ## Tools the project needs
 
@@ -35,10 +35,15 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/netlists/VIEW/CELL.sp` | the exact netlist characterised, which `signoff` simulates |
 | `build/netlists/VIEW/CELL.devices.tsv` | device map: our name, kit name, model, fins and terminals |
 | `build/reports/build_VIEW_FLAVOUR.json` | run counts and wall time of a build |
+| `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 
 The cache under `build/cache/` is keyed by the deck, every included file and the ngspice version, so a rerun starts no ngspice run that has already finished.
+
+## Mapping check
+
+`tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
 
 ## Pending list
 
