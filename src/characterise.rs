@@ -494,6 +494,42 @@ pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> 
     Ok(ArcPlan { arcs, delay_jobs, capacitance_jobs })
 }
 
+/// One timing group of a pin: the side states of one sense, and its `when` where the pin has both senses.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub sense: Sense,
+    pub members: Vec<usize>,
+    pub when: Option<String>,
+}
+
+/// Groups a pin's side states by sense. A pin of one sense gets one group with no `when`, whose
+/// tables take the slowest state at each point; a non-unate pin gets a group per sense with its `when`.
+pub fn timing_groups(arc: &PinArcs) -> Vec<TimingGroup> {
+    let mut senses: Vec<Sense> = Vec::new();
+    for state in &arc.states {
+        if !senses.contains(&state.sense) {
+            senses.push(state.sense);
+        }
+    }
+    senses
+        .iter()
+        .map(|sense| {
+            let members: Vec<usize> = (0..arc.states.len()).filter(|&i| arc.states[i].sense == *sense).collect();
+            let when = (senses.len() > 1).then(|| {
+                members
+                    .iter()
+                    .map(|&i| {
+                        let condition = logic::condition(&arc.states[i].levels);
+                        if members.len() > 1 { format!("({condition})") } else { condition }
+                    })
+                    .collect::<Vec<_>>()
+                    .join(" | ")
+            });
+            TimingGroup { sense: *sense, members, when }
+        })
+        .collect()
+}
+
 fn table(grid: &Grid, values: Vec<Vec<f64>>) -> Table {
     Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
 }
@@ -538,40 +574,16 @@ pub fn assemble(
     let mut internal_power = Vec::new();
     for (pin_index, arc) in plan.arcs.iter().enumerate() {
         let measured = &states[pin_index];
-        let senses: Vec<Sense> = {
-            let mut list = Vec::new();
-            for state in &arc.states {
-                if !list.contains(&state.sense) {
-                    list.push(state.sense);
-                }
-            }
-            list
-        };
-        for sense in &senses {
-            let members: Vec<usize> = (0..arc.states.len()).filter(|&i| arc.states[i].sense == *sense).collect();
-            let rise: Vec<EdgeTables> = members.iter().map(|&i| measured[i].rise.clone()).collect();
-            let fall: Vec<EdgeTables> = members.iter().map(|&i| measured[i].fall.clone()).collect();
+        for group in timing_groups(arc) {
+            let rise: Vec<EdgeTables> = group.members.iter().map(|&i| measured[i].rise.clone()).collect();
+            let fall: Vec<EdgeTables> = group.members.iter().map(|&i| measured[i].fall.clone()).collect();
             let label = |edge: &str| format!("{} pin {} output {}", setup.cell, arc.pin, edge);
             let (rise, _) = tables::slowest(&rise).map_err(|e| Error(format!("{}: {}", label("rise"), e)))?;
             let (fall, _) = tables::slowest(&fall).map_err(|e| Error(format!("{}: {}", label("fall"), e)))?;
-            let when = if senses.len() > 1 {
-                Some(
-                    members
-                        .iter()
-                        .map(|&i| {
-                            let condition = logic::condition(&arc.states[i].levels);
-                            if members.len() > 1 { format!("({condition})") } else { condition }
-                        })
-                        .collect::<Vec<_>>()
-                        .join(" | "),
-                )
-            } else {
-                None
-            };
             timing.push(Timing {
                 related_pin: arc.pin.clone(),
-                sense: *sense,
-                when,
+                sense: group.sense,
+                when: group.when,
                 cell_rise: table(&setup.grid, rise.delay),
                 cell_fall: table(&setup.grid, fall.delay),
                 rise_transition: table(&setup.grid, rise.transition),
@@ -670,4 +682,64 @@ pub fn characterise_view(
         cpu_seconds: first_counts.cpu_seconds + counts.cpu_seconds,
     };
     Ok((library_cells, setups, total))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(inputs: &[&str], f: impl Fn(&dyn Fn(usize) -> bool) -> bool) -> TruthTable {
+        TruthTable {
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            output: "Y".into(),
+            rows: (0..(1usize << inputs.len())).map(|v| f(&|bit: usize| v & (1 << bit) != 0)).collect(),
+        }
+    }
+
+    #[test]
+    fn xnor_gets_a_group_per_sense_with_its_when() {
+        let xnor = table(&["A", "B"], |bit| bit(0) == bit(1));
+        let arcs = xnor.arcs();
+        let groups = timing_groups(&arcs[0]);
+        assert_eq!(groups.len(), 2);
+        assert_eq!(groups[0], TimingGroup { sense: Sense::NegativeUnate, members: vec![0], when: Some("!B".into()) });
+        assert_eq!(groups[1], TimingGroup { sense: Sense::PositiveUnate, members: vec![1], when: Some("B".into()) });
+        let groups = timing_groups(&arcs[1]);
+        assert_eq!(groups[0].when.as_deref(), Some("!A"));
+        assert_eq!(groups[1].when.as_deref(), Some("A"));
+    }
+
+    #[test]
+    fn unate_pins_with_several_states_get_one_group_without_when() {
+        let maji = table(&["A", "B", "C"], |bit| {
+            let ones = (0..3).filter(|&i| bit(i)).count();
+            ones < 2
+        });
+        for arc in maji.arcs() {
+            let groups = timing_groups(&arc);
+            assert_eq!(groups, vec![TimingGroup { sense: Sense::NegativeUnate, members: vec![0, 1], when: None }]);
+        }
+
+        let oai21 = table(&["A1", "A2", "B"], |bit| !((bit(0) || bit(1)) && bit(2)));
+        let arcs = oai21.arcs();
+        let b = arcs.iter().find(|a| a.pin == "B").unwrap();
+        assert_eq!(timing_groups(b), vec![TimingGroup { sense: Sense::NegativeUnate, members: vec![0, 1, 2], when: None }]);
+        let a1 = arcs.iter().find(|a| a.pin == "A1").unwrap();
+        assert_eq!(timing_groups(a1)[0].members, vec![0]);
+    }
+
+    #[test]
+    fn mixed_group_of_several_states_brackets_each_condition() {
+        let arc = PinArcs {
+            pin: "A".into(),
+            states: vec![
+                SideState { levels: vec![("B".into(), false), ("C".into(), false)], sense: Sense::NegativeUnate },
+                SideState { levels: vec![("B".into(), true), ("C".into(), false)], sense: Sense::PositiveUnate },
+                SideState { levels: vec![("B".into(), false), ("C".into(), true)], sense: Sense::NegativeUnate },
+            ],
+        };
+        let groups = timing_groups(&arc);
+        assert_eq!(groups[0].when.as_deref(), Some("(!B & !C) | (!B & C)"));
+        assert_eq!(groups[1].when.as_deref(), Some("B & !C"));
+    }
 }

@@ -111,4 +111,23 @@ mod tests {
         assert_eq!(largest(&[a.clone(), b.clone()]).unwrap(), vec![vec![1.0, -1.0]]);
         assert_eq!(largest(&[b, a]).unwrap(), vec![vec![1.0, -1.0]]);
     }
+
+    #[test]
+    fn slowest_of_three_states_in_every_order() {
+        // each state is the slowest at one point, as for OAI21xp5 pin B
+        let a = edge([[30.0, 10.0], [10.0, 12.0]], [[1.0, 1.5], [1.7, 1.9]]);
+        let b = edge([[20.0, 31.0], [11.0, 10.0]], [[2.0, 2.5], [2.7, 2.9]]);
+        let c = edge([[10.0, 20.0], [32.0, 11.0]], [[3.0, 3.5], [3.7, 3.9]]);
+        let orders = [[0, 1, 2], [0, 2, 1], [1, 0, 2], [1, 2, 0], [2, 0, 1], [2, 1, 0]];
+        let all = [a, b, c];
+        for order in orders {
+            let states: Vec<EdgeTables> = order.iter().map(|&i| all[i].clone()).collect();
+            let (picked, taken) = slowest(&states).unwrap();
+            assert_eq!(picked.delay, vec![vec![30.0, 31.0], vec![32.0, 12.0]]);
+            assert_eq!(picked.transition, vec![vec![1.0, 2.5], vec![3.7, 1.9]]);
+            assert_eq!(order[taken[0][0]], 0);
+            assert_eq!(order[taken[0][1]], 1);
+            assert_eq!(order[taken[1][0]], 2);
+        }
+    }
 }
