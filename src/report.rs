@@ -291,7 +291,7 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
         let mean = first.cpu_seconds / first.ngspice_runs as f64;
         out.push_str(&format!(
             "\nA delay run sweeps the seven loads of one arc, side state and slew, and gives the rise and fall tables of one row. \
-             The mean CPU time per ngspice run of the first build, truth-table and capacitance runs included, is {mean:.2} s, so one arc and side state (both 7 x 7 tables, seven runs) costs about {:.1} s on one worker against the plan's 4 s for one table.\n",
+             The mean CPU time per ngspice run of the first build, truth-table and capacitance runs included, is {mean:.2} s, so one arc and side state (both 7 x 7 tables, seven runs) costs about {:.1} s on one worker against the budget of 5 s.\n",
             7.0 * mean
         ));
     }
@@ -407,6 +407,8 @@ fn text_value(value: &liberty_parse::Value) -> Option<&str> {
 #[derive(Debug, Clone, Default)]
 pub struct Senses {
     pub arcs: BTreeMap<ArcKey, ArcSense>,
+    /// the `when` of each conditional timing group, by arc
+    pub whens: BTreeMap<ArcKey, Vec<String>>,
     pub cells: Vec<String>,
     pub path: PathBuf,
 }
@@ -422,6 +424,7 @@ pub fn read_senses(text: &str, path: &Path) -> Result<Senses> {
     };
 
     let mut found: BTreeMap<ArcKey, (bool, bool)> = BTreeMap::new();
+    let mut whens: BTreeMap<ArcKey, Vec<String>> = BTreeMap::new();
     for (cell_name, cell) in &library.cells {
         for (pin_name, pin) in &cell.pins {
             for timing in pin.groups.iter().filter(|g| g.type_ == "timing") {
@@ -441,8 +444,13 @@ pub fn read_senses(text: &str, path: &Path) -> Result<Senses> {
                 if related.split_whitespace().next().is_none() {
                     fail!("{context}: timing group with an empty related_pin");
                 }
+                let when = timing.simple_attributes.get("when").and_then(text_value);
                 for related_pin in related.split_whitespace() {
-                    let seen = found.entry((cell_name.clone(), related_pin.to_string(), pin_name.clone())).or_default();
+                    let key = (cell_name.clone(), related_pin.to_string(), pin_name.clone());
+                    if let Some(when) = when {
+                        whens.entry(key.clone()).or_default().push(when.to_string());
+                    }
+                    let seen = found.entry(key).or_default();
                     seen.0 |= positive;
                     seen.1 |= negative;
                 }
@@ -463,17 +471,22 @@ pub fn read_senses(text: &str, path: &Path) -> Result<Senses> {
         .collect();
     let mut cells: Vec<String> = library.cells.keys().cloned().collect();
     cells.sort();
-    Ok(Senses { arcs, cells, path: path.to_path_buf() })
+    Ok(Senses { arcs, whens, cells, path: path.to_path_buf() })
 }
 
-/// The arc class of one entry of signoff's reference CSV (`arc` as `A-Y`).
+/// The arc class of one entry of signoff's reference CSV (`arc` as `A-Y`, or `A-Y@!B` for a group with a `when`).
+/// A conditional entry takes the class of its pin, so both groups of an XNOR2 pin count as non-unate.
 pub fn classify(entry: &ReferenceEntry, senses: &Senses) -> Result<ArcClass> {
     let Some((quantity, edge)) = table_kind(&entry.table) else {
         fail!("{} {}: table {} is not a delay or slew table", entry.cell, entry.arc, entry.table);
     };
-    let pins = entry.arc.split_once('-').filter(|(from, to)| !from.is_empty() && !to.is_empty() && !to.contains('-'));
-    let Some((related, output)) = pins else {
-        fail!("{}: arc {} is not of the form INPUT-OUTPUT", entry.cell, entry.arc);
+    let (pins, when) = match entry.arc.split_once('@') {
+        Some((pins, when)) => (pins, Some(when)),
+        None => (entry.arc.as_str(), None),
+    };
+    let pins = pins.split_once('-').filter(|(from, to)| !from.is_empty() && !to.is_empty() && !to.contains('-'));
+    let (Some((related, output)), true) = (pins, when.map_or(true, |w| !w.is_empty())) else {
+        fail!("{}: arc {} is not of the form INPUT-OUTPUT or INPUT-OUTPUT@WHEN", entry.cell, entry.arc);
     };
     if !senses.cells.contains(&entry.cell) {
         fail!("{}: no cell {}", senses.path.display(), entry.cell);
@@ -482,6 +495,18 @@ pub fn classify(entry: &ReferenceEntry, senses: &Senses) -> Result<ArcClass> {
     let Some(sense) = senses.arcs.get(&key) else {
         fail!("{}: cell {} has no timing group from {} to {}", senses.path.display(), entry.cell, related, output);
     };
+    if let Some(when) = when {
+        if !senses.whens.get(&key).is_some_and(|listed| listed.iter().any(|w| w == when)) {
+            fail!(
+                "{}: cell {} has no timing group from {} to {} when \"{}\"",
+                senses.path.display(),
+                entry.cell,
+                related,
+                output,
+                when
+            );
+        }
+    }
     Ok(ArcClass { quantity, edge, sense: *sense })
 }
 

@@ -130,7 +130,7 @@ fn bad_csv_fails() {
     assert!(error(parse_reference(&non_numeric, path)).contains(":5:"));
     let short = text.replace("BUFx2_test,A-Y,combinational,cell_rise,0 0,98,100", "BUFx2_test,A-Y,combinational,cell_rise,98,100");
     assert!(error(parse_reference(&short, path)).contains(":7:"));
-    let long = text.replace("XNOR2_test,B-Y,combinational,cell_fall,0 0,106,100", "XNOR2_test,B-Y,combinational,cell_fall,0 0,106,100,3");
+    let long = text.replace("XNOR2_test,B-Y@A,combinational,cell_fall,0 0,106,100", "XNOR2_test,B-Y@A,combinational,cell_fall,0 0,106,100,3");
     assert!(error(parse_reference(&long, path)).contains(":11:"));
     assert!(error(parse_reference("", path)).contains("empty file"));
     assert!(error(parse_reference(&format!("{header}\n"), path)).contains("no entries"));
@@ -151,6 +151,12 @@ fn entry_outside_the_liberty_fails() {
     assert!(error(classify(&entry("INVx1_test", "A-Z", "cell_rise"), &senses)).contains("no timing group from A to Z"));
     assert!(error(classify(&entry("NAND2_test", "A-Y", "cell_rise"), &senses)).contains("no cell NAND2_test"));
     assert!(error(classify(&entry("INVx1_test", "AY", "cell_rise"), &senses)).contains("not of the form"));
+    assert!(error(classify(&entry("XNOR2_test", "A-Y@", "cell_rise"), &senses)).contains("not of the form"));
+    assert!(error(classify(&entry("XNOR2_test", "A-Y@!A", "cell_rise"), &senses)).contains("when \"!A\""));
+    assert!(error(classify(&entry("INVx1_test", "A-Y@B", "cell_rise"), &senses)).contains("when \"B\""));
+    for arc in ["A-Y@B", "A-Y@!B", "B-Y@A", "B-Y@!A"] {
+        assert!(classify(&entry("XNOR2_test", arc, "cell_rise"), &senses).is_ok(), "{arc}");
+    }
     assert!(error(classify(&entry("INVx1_test", "A-Y", "rise_power"), &senses)).contains("not a delay or slew table"));
 
     let mut rows = entries(&small_csv());
@@ -192,7 +198,7 @@ fn classes_catch_a_swapped_edge_or_sense() {
         (entries[7].table.as_str(), classes[7]),
         ("fall_transition", class(Quantity::Slew, Edge::Fall, ArcSense::NonInverting))
     );
-    assert_eq!((entries[9].arc.as_str(), classes[9]), ("B-Y", class(Quantity::Delay, Edge::Fall, ArcSense::NonUnate)));
+    assert_eq!((entries[9].arc.as_str(), classes[9]), ("B-Y@A", class(Quantity::Delay, Edge::Fall, ArcSense::NonUnate)));
     assert_eq!(class(Quantity::Slew, Edge::Fall, ArcSense::NonUnate).slug(), "slew_fall_non_unate");
     assert_eq!(ArcClass::all().len(), 12);
 }
