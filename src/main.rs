@@ -68,42 +68,38 @@ enum Command {
 enum ReportCommand {
     /// Fresh view of one flavour: arcs and reference items per cell, kit median, build times
     Fresh {
-        /// the signoff output folder, holding report.json and models/reference.tt.csv
-        #[arg(long, default_value = "build/signoff/ubage")]
-        signoff: PathBuf,
-        /// summary of the first (cold) build
-        #[arg(long)]
-        first: PathBuf,
-        /// summary of the rerun (warm) build
-        #[arg(long)]
-        rerun: PathBuf,
-        #[arg(long, default_value = "R")]
-        flavour: String,
-        #[arg(long)]
-        out: PathBuf,
+        #[command(flatten)]
+        run: RunArgs,
     },
     /// Kit error histograms per arc class, library median against signoff's, arcs verdict per cell, build times
     Kit {
-        /// the signoff output folder, holding report.json and models/reference.tt.csv
-        #[arg(long, default_value = "build/signoff/ubage")]
-        signoff: PathBuf,
+        #[command(flatten)]
+        run: RunArgs,
         /// our Liberty of the flavour's tt view (default: build/lib/tt/ubage_asap7_FLAVOUR_tt.lib)
         #[arg(long)]
         liberty: Option<PathBuf>,
-        /// summary of the first (cold) build
-        #[arg(long)]
-        first: PathBuf,
-        /// summary of the rerun (warm) build
-        #[arg(long)]
-        rerun: PathBuf,
-        #[arg(long, default_value = "R")]
-        flavour: String,
-        #[arg(long)]
-        out: PathBuf,
         /// folder of the SVG bar plots, one per arc class
         #[arg(long, default_value = "build/reports")]
         plots: PathBuf,
     },
+}
+
+/// The signoff run and the two builds that a report is written from
+#[derive(clap::Args)]
+struct RunArgs {
+        /// the signoff output folder, holding report.json and models/reference.tt.csv
+        #[arg(long, default_value = "build/signoff/ubage")]
+        signoff: PathBuf,
+        /// summary of the first (cold) build
+        #[arg(long)]
+        first: PathBuf,
+        /// summary of the rerun (warm) build
+        #[arg(long)]
+        rerun: PathBuf,
+        #[arg(long, default_value = "R")]
+        flavour: String,
+        #[arg(long)]
+        out: PathBuf,
 }
 
 #[derive(Deserialize)]
@@ -145,11 +141,11 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Report { report: ReportCommand::Fresh { signoff, first, rerun, flavour, out } } => {
+        Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out } } } => {
             let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour)?;
             write_atomic(&out, text.as_bytes())
         }
-        Command::Report { report: ReportCommand::Kit { signoff, liberty, first, rerun, flavour, out, plots } } => {
+        Command::Report { report: ReportCommand::Kit { run: RunArgs { signoff, first, rerun, flavour, out }, liberty, plots } } => {
             let liberty = liberty.unwrap_or_else(|| PathBuf::from(format!("build/lib/tt/ubage_asap7_{flavour}_tt.lib")));
             let inputs = ubage::report::KitInputs { signoff, liberty, first, rerun, flavour, out, plots };
             let report = ubage::report::kit(&inputs)?;

@@ -179,6 +179,19 @@ fn git(arguments: &[&str]) -> Result<String> {
 
 /// The short commit, and whether tracked files outside `reports/` differ from it. Reports are left out
 /// because a test run rewrites them before the last one is written.
+/// Build time section: run counts, CPU and wall time of the cold build and its warm rerun.
+fn build_time_table(first: &BuildSummary, rerun: &BuildSummary) -> String {
+    let mut out = String::from("\n## Build time\n\n");
+    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |\n|---|---|---|---|---|---|\n");
+    for (name, summary) in [("first (cold)", first), ("rerun (warm)", rerun)] {
+        out.push_str(&format!(
+            "| {} | {} | {} | {} | {:.1} s | {:.1} s |\n",
+            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.cpu_seconds, summary.seconds
+        ));
+    }
+    out
+}
+
 pub fn commit_stamp() -> Result<String> {
     let commit = git(&["rev-parse", "--short", "HEAD"])?;
     let dirty = !git(&["status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"])?.is_empty();
@@ -279,14 +292,7 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
         );
     }
 
-    out.push_str("\n## Build time\n\n");
-    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |\n|---|---|---|---|---|---|\n");
-    for (name, summary) in [("first", &first), ("rerun", &rerun)] {
-        out.push_str(&format!(
-            "| {} | {} | {} | {} | {:.1} s | {:.1} s |\n",
-            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.cpu_seconds, summary.seconds
-        ));
-    }
+    out.push_str(&build_time_table(&first, &rerun));
     if first.ngspice_runs > 0 {
         let mean = first.cpu_seconds / first.ngspice_runs as f64;
         out.push_str(&format!(
@@ -815,14 +821,7 @@ pub fn kit(inputs: &KitInputs) -> Result<KitReport> {
         out.push_str(row);
     }
 
-    out.push_str("\n## Build time\n\n");
-    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |\n|---|---|---|---|---|---|\n");
-    for (name, summary) in [("first (cold)", &first), ("rerun (warm)", &rerun)] {
-        out.push_str(&format!(
-            "| {} | {} | {} | {} | {:.1} s | {:.1} s |\n",
-            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.cpu_seconds, summary.seconds
-        ));
-    }
+    out.push_str(&build_time_table(&first, &rerun));
     out.push_str("\nThe first build is cold only where `build/cache` was empty, which the started and cached counts show.\n");
 
     Ok(KitReport { text: out, plots, median_pct: own_median, entries: library.entries })
