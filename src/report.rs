@@ -177,8 +177,6 @@ fn git(arguments: &[&str]) -> Result<String> {
     Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
 }
 
-/// The short commit, and whether tracked files outside `reports/` differ from it. Reports are left out
-/// because a test run rewrites them before the last one is written.
 /// Build time section: run counts, CPU and wall time of the cold build and its warm rerun.
 fn build_time_table(first: &BuildSummary, rerun: &BuildSummary) -> String {
     let mut out = String::from("\n## Build time\n\n");
@@ -192,6 +190,8 @@ fn build_time_table(first: &BuildSummary, rerun: &BuildSummary) -> String {
     out
 }
 
+/// The short commit, and whether tracked files outside `reports/` differ from it. Reports are left out
+/// because a test run rewrites them before the last one is written.
 pub fn commit_stamp() -> Result<String> {
     let commit = git(&["rev-parse", "--short", "HEAD"])?;
     let dirty = !git(&["status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"])?.is_empty();
@@ -205,19 +205,8 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
     let csv_path = signoff.join("models").join("reference.tt.csv");
     let csv = std::fs::read_to_string(&csv_path).map_err(|e| io_error(&csv_path, e))?;
     let entries = parse_reference(&csv, &csv_path)?;
-    let first = read_summaries(first)?;
-    let rerun = read_summaries(rerun)?;
-    let pick = |list: &[BuildSummary], path: &str| -> Result<BuildSummary> {
-        list.iter()
-            .find(|s| s.view == "tt" && s.flavour == flavour)
-            .cloned()
-            .ok_or_else(|| Error(format!("{path}: no tt build of flavour {flavour}")))
-    };
-    let first = pick(&first, "first build summary")?;
-    let rerun = pick(&rerun, "rerun summary")?;
-    let Some(signoff_median) = report.pointer("/figures/kit_median_error_tt_plain_pct").and_then(|v| v.as_f64()) else {
-        fail!("{}: no figure kit_median_error_tt_plain_pct", report_path.display());
-    };
+    let first = pick_summary(first, flavour)?;
+    let rerun = pick_summary(rerun, flavour)?;
     let Some(verdict) = report.get("verdict").and_then(|v| v.as_str()) else {
         fail!("{}: no verdict", report_path.display());
     };
@@ -238,6 +227,7 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
 
     let all: Vec<f64> = entries.iter().map(ReferenceEntry::error_pct).collect();
     let own_median = median(&all).expect("entries");
+    let signoff_median = check_kit_median(own_median, &report, &report_path)?;
     let mut by_cell: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     for entry in &entries {
         by_cell.entry(entry.cell.as_str()).or_default().push(entry.error_pct());
@@ -285,12 +275,6 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
          The least delay is the smallest `cell_rise` or `cell_fall` entry, with its slew and load indices counted from 0.\n",
         entries.len()
     ));
-    if (own_median - signoff_median).abs() > 1e-6 * signoff_median.max(1.0) {
-        fail!(
-            "{}: our median of the kit errors, {own_median} %, differs from signoff's {signoff_median} %",
-            csv_path.display()
-        );
-    }
 
     out.push_str(&build_time_table(&first, &rerun));
     if first.ngspice_runs > 0 {

@@ -27,7 +27,7 @@ Each case was read against the design as it stands. Where a short simulation cou
 |---|---|---|
 | 1 | no check ties the aged netlists to the shifts that were proved | held for the plan. Not built yet: the recomputation must also read every aged and step netlist and compare each device's `delvtrand` or `ids0mult` with its own value, sign included, for all three methods. Pending row `ubage-build:recompute-shifts` carries the rule. |
 | 2 | BUFx8 is aged at a load below its own grid | held. `scripts/probe_bufx8_stress.sh` on the fresh BUFx8_ASAP7_75t_R netlist gives an output fall time (10 to 90 %) of 10.8 ps at 2.88 fF and 49.6 ps at 46.08 fF, and a rise time of 10.7 ps and 60.6 ps, so the switching time, and with it the HCI stress time, is about five times longer at the middle of its own grid. Not built yet: the workload must load each cell at the middle of its own grid, and pending row `ubage-build:stress-load` carries the rule. |
-| 3 | the derate is a ratio of delays that can be near zero | not built yet. `reports/fresh_tt_R.md` gives the least written delay of each of the eight R cells, from 6.03 ps (INVx1_ASAP7_75t_R, 5 ps slew and 0.72 fF) to 23.60 ps (BUFx8_ASAP7_75t_R), so no written fresh delay at `tt` is near zero or negative. A group with no `when` carries the slowest side state, so the faster states' delays are measured but not written. The derate must be computed over a declared slew and load range where every fresh delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. Pending row `ubage-build:tcl/derate.tcl` carries the rule. |
+| 3 | the derate is a ratio of delays that can be near zero | not built yet. `reports/fresh_tt_R.md`, from the CI run at 6d2a51f, gives the least written delay of each of the eight R cells, from 6.03 ps (INVx1_ASAP7_75t_R, 5 ps slew and 0.72 fF) to 23.60 ps (BUFx8_ASAP7_75t_R), so no written fresh delay at `tt` is near zero or negative. A group with no `when` carries the slowest side state, so the faster states' delays are measured but not written. The derate must be computed over a declared slew and load range where every fresh delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. Pending row `ubage-build:tcl/derate.tcl` carries the rule. |
 | 4 | a cell left out for a miss blocks the path gate and cannot be measured again | held for the plan. Not built yet: every cell is written and measured in a candidate library, the path gate runs on it, and the pending rows only drop cells from the delivered library. Pending row `ubage-build:left-out-cells` carries the rule. |
 | 5 | the corners that block a release do not fit in the planned CI | still open. The CI plan must keep all TT views, add a fixed sample of cells at FF and SS, and require a whole `signoff run` for each release. Pending row `ubage-build:corners-ff-ss`. |
 
