@@ -10,19 +10,34 @@ use crate::tables::{self, EdgeTables};
 use crate::{fail, Error, Result};
 
 /// Output settling allowed for the largest load of the cell's grid, scaled down with the load.
-/// The kit's grids end near a 450 ps output slew, so this is about ten time constants there.
+/// Only the first load of a sweep uses it, because later loads follow the measured slew.
 const SETTLE_AT_LARGEST_LOAD: f64 = 2.0e-9;
 const SETTLE_FLOOR: f64 = 50e-12;
+/// Settling after an edge in output slews, counted on the previous load's slew scaled by the load ratio.
+/// A first-order output needs about 2.1 slews (10 to 90 %) to come within 1 % of its rail.
+const SETTLE_SLEWS: f64 = 4.0;
+/// Steps per output slew, which sets the step cap of every load after the first.
+const STEPS_PER_SLEW: f64 = 16.0;
 const START: f64 = 10e-12;
 /// An output must be within this share of the supply of its rail before the next edge and at the end.
 const SETTLED_SHARE: f64 = 0.01;
+/// Largest relative difference between a window the deck computed and the one we compute from its slews.
+/// The deck prints six significant digits.
+const WINDOW_AGREEMENT: f64 = 1e-4;
 
-#[derive(Debug, Clone, Copy)]
-struct Window {
-    ramp: f64,
-    settle: f64,
-    t2: f64,
-    stop: f64,
+/// What a delay deck prints for each load: the window it ran, then its results.
+const WINDOW_MEASURES: [&str; 4] = ["cap", "settle", "t2", "stop"];
+const RESULT_MEASURES: [&str; 10] = [
+    "delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b", "settled_a", "settled_b", "current_a", "current_b",
+];
+
+/// Step cap and times of one load's transient: the input rises at START, falls at `t2`, and the run ends at `stop`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LoadWindow {
+    pub cap: f64,
+    pub settle: f64,
+    pub t2: f64,
+    pub stop: f64,
 }
 
 /// One cell of one flavour, with everything read from the kit.
@@ -131,14 +146,29 @@ impl CellSetup {
         self.ramp(slew, true).max(self.ramp(slew, false))
     }
 
-    /// Times of one transient: the input rises at START, falls at `t2`, and the run ends at `stop`.
-    /// Decks and the reading of their results both take them from here.
-    fn window(&self, load: f64, slew: f64) -> Window {
+    fn times(&self, slew: f64, cap: f64, settle: f64) -> LoadWindow {
         let ramp = self.longest_ramp(slew);
+        let t2 = START + ramp + settle;
+        LoadWindow { cap, settle, t2, stop: t2 + ramp + settle }
+    }
+
+    /// Window of the first, lightest load of a sweep, from the input ramp and the load.
+    pub fn first_window(&self, slew: f64) -> LoadWindow {
+        let ramp = self.longest_ramp(slew);
+        let load = self.grid.index_2[0];
         let largest = self.grid.index_2.iter().cloned().fold(f64::MIN, f64::max);
         let settle = SETTLE_FLOOR + 0.5 * ramp + SETTLE_AT_LARGEST_LOAD * load / largest;
-        let t2 = START + ramp + settle;
-        Window { ramp, settle, t2, stop: t2 + ramp + settle }
+        let cap = (ramp / 16.0).min(settle / 250.0).max(0.05e-12);
+        self.times(slew, cap, settle)
+    }
+
+    /// Window of a later load from the output slews `[a, b]` measured at the previous load.
+    /// The cap takes the smaller slew and the settling the larger.
+    pub fn next_window(&self, slew: f64, previous: [f64; 2], load_ratio: f64) -> LoadWindow {
+        let ramp = self.longest_ramp(slew);
+        let cap = previous[0].min(previous[1]) / STEPS_PER_SLEW;
+        let settle = SETTLE_FLOOR + 0.5 * ramp + SETTLE_SLEWS * previous[0].max(previous[1]) * load_ratio;
+        self.times(slew, cap, settle)
     }
 
     pub fn truth_job(&self) -> Result<Job> {
@@ -269,24 +299,40 @@ impl CellSetup {
             }
         };
 
+        let ramp = self.longest_ramp(slew);
+        let (slew_a_start, slew_a_end) = slew_points(edge_a);
+        let (slew_b_start, slew_b_end) = slew_points(edge_b);
         let mut loads = String::new();
         let mut measures = Vec::new();
         for (index, load) in self.grid.index_2.iter().enumerate() {
-            let farads = load * h.capacitive_load_unit;
-            let Window { ramp, settle, t2, stop } = self.window(*load, slew);
-            let max_step = (ramp / 16.0).min(settle / 250.0).max(0.05e-12);
-            let (slew_a_start, slew_a_end) = slew_points(edge_a);
-            let (slew_b_start, slew_b_end) = slew_points(edge_b);
+            // the first load's window comes from the input ramp, later ones from the slews just measured
+            let window = if index == 0 {
+                let first = self.first_window(slew);
+                fill(
+                    deck::DELAY_WINDOW_FIRST,
+                    &[("index", "0".into()), ("max_step", spice(first.cap)), ("settle", spice(first.settle))],
+                )?
+            } else {
+                fill(
+                    deck::DELAY_WINDOW_NEXT,
+                    &[
+                        ("index", index.to_string()),
+                        ("previous", (index - 1).to_string()),
+                        ("steps_per_slew", format!("{STEPS_PER_SLEW}")),
+                        ("settle_base", spice(SETTLE_FLOOR + 0.5 * ramp)),
+                        ("settle_slews", format!("{SETTLE_SLEWS}")),
+                        ("load_ratio", spice(load / self.grid.index_2[index - 1])),
+                    ],
+                )?
+            };
             loads.push_str(&fill(
                 deck::DELAY_LOAD,
                 &[
-                    ("load", spice(farads)),
+                    ("window", window.trim_end().to_string()),
+                    ("edge_end", spice(START + ramp)),
+                    ("ramp", spice(ramp)),
+                    ("load", spice(load * h.capacitive_load_unit)),
                     ("t1", spice(START)),
-                    ("t2", spice(t2)),
-                    ("t2_before", spice(t2 - 0.01e-12)),
-                    ("stop", spice(stop)),
-                    ("stop_before", spice(stop - 0.01e-12)),
-                    ("max_step", spice(max_step)),
                     ("index", index.to_string()),
                     ("pin", pin.to_lowercase()),
                     ("output", self.output.to_lowercase()),
@@ -302,10 +348,7 @@ impl CellSetup {
                     ("slew_b_end", spice(slew_b_end)),
                 ],
             )?);
-            for name in ["delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b"] {
-                measures.push(format!("{name}_{index}"));
-            }
-            for name in ["settled_a", "settled_b", "current_a", "current_b"] {
+            for name in WINDOW_MEASURES.iter().chain(&RESULT_MEASURES) {
                 measures.push(format!("{name}_{index}"));
             }
         }
@@ -333,7 +376,8 @@ impl CellSetup {
     pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
         let slew = self.grid.index_1[0];
         let load = self.grid.index_2[0];
-        let Window { ramp, t2, stop, .. } = self.window(load, slew);
+        let ramp = self.longest_ramp(slew);
+        let LoadWindow { t2, stop, .. } = self.first_window(slew);
         let mut values = self.common();
         values.extend([
             ("pin", pin.to_lowercase()),
@@ -393,8 +437,22 @@ impl CellSetup {
         let mut delays = Vec::new();
         let mut slews = Vec::new();
         let mut energies = Vec::new();
+        let ramp = self.longest_ramp(slew);
+        let mut previous: Option<[f64; 2]> = None;
         for (index, load) in self.grid.index_2.iter().enumerate() {
-            let Window { ramp, settle, t2, stop } = self.window(*load, slew);
+            let ran = LoadWindow {
+                cap: get(&format!("cap_{index}"))?,
+                settle: get(&format!("settle_{index}"))?,
+                t2: get(&format!("t2_{index}"))?,
+                stop: get(&format!("stop_{index}"))?,
+            };
+            let expected = match previous {
+                None => self.first_window(slew),
+                Some(slews) => self.next_window(slew, slews, load / self.grid.index_2[index - 1]),
+            };
+            check_window(&ran, &expected).map_err(|e| Error(format!("{label}: load {load}: {e}")))?;
+            let LoadWindow { settle, t2, stop, .. } = ran;
+
             for (which, rail, at) in [("a", rail_a, t2), ("b", rail_b, stop)] {
                 let settled = get(&format!("settled_{which}_{index}"))?;
                 if (settled - rail).abs() > SETTLED_SHARE * vdd {
@@ -416,6 +474,8 @@ impl CellSetup {
                     fail!("{label}: {name}_{index} = {value:e} s is not a slew");
                 }
             }
+            previous = Some([slew_a, slew_b]);
+
             let to_time = |seconds: f64| seconds / h.time_unit;
             let to_slew = |seconds: f64| seconds / h.time_unit / h.slew_derate_from_library;
             // energy in capacitive_load_unit times a volt squared, fJ for the kit's units
@@ -460,6 +520,21 @@ impl CellSetup {
         }
         Ok((rise, fall))
     }
+}
+
+/// Compares the window a deck ran with the one its previous load's slews give.
+pub fn check_window(ran: &LoadWindow, expected: &LoadWindow) -> std::result::Result<(), String> {
+    for (name, ran, expected) in [
+        ("step cap", ran.cap, expected.cap),
+        ("settling time", ran.settle, expected.settle),
+        ("second edge", ran.t2, expected.t2),
+        ("stop time", ran.stop, expected.stop),
+    ] {
+        if !(ran.is_finite() && ran > 0.0) || (ran - expected).abs() > WINDOW_AGREEMENT * expected.abs() {
+            return Err(format!("the deck ran a {name} of {ran:e} s, and its previous load gives {expected:e} s"));
+        }
+    }
+    Ok(())
 }
 
 /// Plan of one cell's arc runs, in the order the jobs were listed.

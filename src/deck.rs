@@ -4,6 +4,8 @@ pub const TRUTH: &str = include_str!("../decks/truth.sp");
 pub const TRUTH_VECTOR: &str = include_str!("../decks/truth_vector.sp");
 pub const DELAY: &str = include_str!("../decks/delay.sp");
 pub const DELAY_LOAD: &str = include_str!("../decks/delay_load.sp");
+pub const DELAY_WINDOW_FIRST: &str = include_str!("../decks/delay_window_first.sp");
+pub const DELAY_WINDOW_NEXT: &str = include_str!("../decks/delay_window_next.sp");
 pub const CAPACITANCE: &str = include_str!("../decks/capacitance.sp");
 
 /// Fills every `{name}` of a template. A placeholder with no value, or a value with no placeholder, is an error.

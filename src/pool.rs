@@ -230,7 +230,10 @@ impl Pool {
 
         let bytes = std::fs::read(&log_path).map_err(|e| io_error(&log_path, e))?;
         let log = String::from_utf8_lossy(&bytes).into_owned();
-        let failure = |reason: String| Error(format!("{}: {}, run folder {}\n{}", job.label, reason, folder.display(), log_tail(&log)));
+        let failure = |reason: String| {
+            let first = first_error(&log).map(|line| format!("first error of log.txt: {line}\n")).unwrap_or_default();
+            Error(format!("{}: {}, run folder {}\n{}{}", job.label, reason, folder.display(), first, log_tail(&log)))
+        };
 
         if let Some(reason) = abort_reason(status, &log) {
             return Err(failure(reason));
@@ -514,6 +517,11 @@ fn parse_measures(log: &str, declared: &[String]) -> std::result::Result<BTreeMa
     Ok(measures)
 }
 
+/// The first error ngspice printed, which later errors often only follow from.
+fn first_error(log: &str) -> Option<&str> {
+    log.lines().map(str::trim).find(|line| line.starts_with("Error"))
+}
+
 fn log_tail(log: &str) -> String {
     let lines: Vec<&str> = log.lines().filter(|line| !line.trim().is_empty()).collect();
     let start = lines.len().saturating_sub(LOG_TAIL);
@@ -532,6 +540,13 @@ mod tests {
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn first_error_is_the_earliest() {
+        let log = "Note: start\nError: &cap_1: no such variable.\nubage a 1\nError: &t2_1: no such variable.\n";
+        assert_eq!(first_error(log), Some("Error: &cap_1: no such variable."));
+        assert_eq!(first_error("Note: start\nubage a 1\n"), None);
     }
 
     #[test]

@@ -1,11 +1,11 @@
 use std::path::PathBuf;
 
-use ubage::characterise::CellSetup;
+use ubage::characterise::{check_window, CellSetup, LoadWindow};
 use ubage::kit::{self, Grid, Header};
 use ubage::liberty::Sense;
 use ubage::logic::SideState;
 use ubage::netlist::CellNetlist;
-use ubage::pool::Pool;
+use ubage::pool::{Job, Pool};
 
 fn header() -> Header {
     // rise and fall thresholds differ so that a swapped edge moves every figure
@@ -30,12 +30,16 @@ fn header() -> Header {
 }
 
 fn setup(cell: &str, root: &PathBuf) -> CellSetup {
+    setup_with_loads(cell, root, vec![1.0, 2.0, 5.0])
+}
+
+fn setup_with_loads(cell: &str, root: &PathBuf, loads: Vec<f64>) -> CellSetup {
     let kit = kit::locate("R").expect("kit");
     CellSetup {
         cell: cell.into(),
         kit,
         header: header(),
-        grid: Grid { template: "t".into(), index_1: vec![2.0, 100.0], index_2: vec![1.0, 5.0] },
+        grid: Grid { template: "t".into(), index_1: vec![2.0, 100.0], index_2: loads },
         area: 1.0,
         inputs: vec!["A".into()],
         output: "Y".into(),
@@ -108,7 +112,7 @@ fn check(cell: &str, sense: Sense) {
         let job = setup.delay_job("A", 0, &state, slew).expect("deck");
         let (outcomes, _) = pool.run(std::slice::from_ref(&job)).expect("run");
         let (delays, slews, _) = setup.delay_row(&outcomes[0], &job.label, &state, slew).expect("row");
-        for (index, load) in [1.0, 5.0].iter().enumerate() {
+        for (index, load) in [1.0, 2.0, 5.0].iter().enumerate() {
             // [rise, fall] of the output; a follower's output rises on the input's rising edge
             for (edge, output_rising) in [(0, true), (1, false)] {
                 let input_rising = (sense == Sense::PositiveUnate) == output_rising;
@@ -161,4 +165,140 @@ fn leakage_counts_every_source_and_function_follows_the_output() {
     assert!((by_state("A") - (supply + input)).abs() < 1e-3 * supply, "A: {} pW", by_state("A"));
     let mean = leakage.iter().find(|l| l.when.is_none()).expect("mean").value;
     assert!((mean - (supply + input / 2.0)).abs() < 1e-3 * supply, "mean: {mean} pW");
+}
+
+/// Step cap of every load after the first is a sixteenth of the smaller output slew of the load before.
+/// The follower measures its rising output as slew a and the inverter as slew b, and the falling
+/// output's 20 to 80 % slew is the smaller in both, so each order of the two is taken once.
+fn check_cap_takes_the_smaller_slew(cell: &str, sense: Sense) {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup(cell, &root);
+    let state = SideState { levels: vec![], sense };
+    let slew = 2.0;
+    let job = setup.delay_job("A", 0, &state, slew).expect("deck");
+    let (outcomes, _) = pool(&format!("{cell}-cap")).run(std::slice::from_ref(&job)).expect("run");
+    let measures = &outcomes[0].measures;
+    let derate = header().slew_derate_from_library;
+    for (index, load) in [1.0, 2.0].iter().enumerate() {
+        let (_, rise) = expected(slew, *load, true, sense == Sense::PositiveUnate);
+        let (_, fall) = expected(slew, *load, false, sense == Sense::NegativeUnate);
+        let (rise, fall) = (rise * derate * 1e-12, fall * derate * 1e-12);
+        assert!(fall < 0.7 * rise, "{cell} load {load}: the two slews must differ ({rise:e}, {fall:e})");
+        let cap = measures[&format!("cap_{}", index + 1)];
+        assert!((cap - fall / 16.0).abs() < 0.01 * fall / 16.0, "{cell} load {load}: cap {cap:e} s, hand {:e} s", fall / 16.0);
+    }
+    let (slew_a, slew_b) = (measures["slew_a_0"], measures["slew_b_0"]);
+    match sense {
+        Sense::PositiveUnate => assert!(slew_a > slew_b, "{cell}: slew a {slew_a:e} s, slew b {slew_b:e} s"),
+        Sense::NegativeUnate => assert!(slew_a < slew_b, "{cell}: slew a {slew_a:e} s, slew b {slew_b:e} s"),
+    }
+}
+
+#[test]
+fn step_cap_takes_the_smaller_slew_as_slew_b() {
+    check_cap_takes_the_smaller_slew("RC_FOLLOW", Sense::PositiveUnate);
+}
+
+#[test]
+fn step_cap_takes_the_smaller_slew_as_slew_a() {
+    check_cap_takes_the_smaller_slew("RC_INVERT", Sense::NegativeUnate);
+}
+
+#[test]
+fn next_window_against_hand_figures_in_both_orders() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_FOLLOW", &root);
+    // 100 ps table slew at a derate of 0.5 is a 62.5 ps rise ramp (10-90) and an 83.3 ps fall ramp (20-80)
+    let ramp = 100e-12 * 0.5 / 0.6;
+    let settle = 50e-12 + 0.5 * ramp + 4.0 * 30e-12 * 2.0;
+    let hand = LoadWindow { cap: 20e-12 / 16.0, settle, t2: 10e-12 + ramp + settle, stop: 10e-12 + 2.0 * (ramp + settle) };
+    for previous in [[30e-12, 20e-12], [20e-12, 30e-12]] {
+        let window = setup.next_window(100.0, previous, 2.0);
+        for (name, got, want) in [
+            ("cap", window.cap, hand.cap),
+            ("settle", window.settle, hand.settle),
+            ("t2", window.t2, hand.t2),
+            ("stop", window.stop, hand.stop),
+        ] {
+            assert!((got - want).abs() < 1e-9 * want, "{previous:?}: {name} {got:e}, hand {want:e}");
+        }
+    }
+}
+
+#[test]
+fn first_window_keeps_the_ramp_cap() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_FOLLOW", &root);
+    // 2 ps slew: 1.67 ps ramp, settling 50 ps + 0.83 ps + 2 ns / 5, cap ramp / 16
+    let ramp = 2e-12 * 0.5 / 0.6;
+    let window = setup.first_window(2.0);
+    assert!((window.settle - (50e-12 + 0.5 * ramp + 400e-12)).abs() < 1e-18, "settle {:e}", window.settle);
+    assert!((window.cap - ramp / 16.0).abs() < 1e-20, "cap {:e}", window.cap);
+}
+
+#[test]
+fn window_agreement_limit() {
+    let expected = LoadWindow { cap: 1e-12, settle: 2e-10, t2: 3e-10, stop: 6e-10 };
+    assert!(check_window(&expected, &expected).is_ok());
+    for share in [0.99e-4, -0.99e-4] {
+        let ran = LoadWindow { cap: 1e-12 * (1.0 + share), ..expected };
+        assert!(check_window(&ran, &expected).is_ok(), "share {share}");
+    }
+    for share in [1.01e-4, -1.01e-4] {
+        let ran = LoadWindow { stop: 6e-10 * (1.0 + share), ..expected };
+        let error = check_window(&ran, &expected).unwrap_err();
+        assert!(error.contains("stop time"), "{error}");
+        let ran = LoadWindow { cap: 1e-12 * (1.0 + share), ..expected };
+        assert!(check_window(&ran, &expected).unwrap_err().contains("step cap"));
+    }
+    for bad in [f64::NAN, 0.0, -1e-12, f64::INFINITY] {
+        let ran = LoadWindow { cap: bad, ..expected };
+        assert!(check_window(&ran, &expected).is_err(), "cap {bad}");
+    }
+}
+
+#[test]
+fn output_that_has_not_settled_names_the_deck() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_SLOW", &root);
+    let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
+    let job = setup.delay_job("A", 0, &state, 2.0).expect("deck");
+    let (outcomes, _) = pool("slow").run(std::slice::from_ref(&job)).expect("run");
+    let error = setup.delay_row(&outcomes[0], &job.label, &state, 2.0).unwrap_err().to_string();
+    assert!(error.contains(&job.label) && error.contains("not settled"), "{error}");
+}
+
+/// Runs a copy of the follower's 2 ps deck with one text change, and returns the error it ends with.
+fn broken_deck(name: &str, edit: impl Fn(&mut Job)) -> String {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_FOLLOW", &root);
+    let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
+    let mut job = setup.delay_job("A", 0, &state, 2.0).expect("deck");
+    edit(&mut job);
+    match pool(name).run(std::slice::from_ref(&job)) {
+        Err(error) => error.to_string(),
+        Ok((outcomes, _)) => setup.delay_row(&outcomes[0], &job.label, &state, 2.0).expect_err("a broken deck must fail").to_string(),
+    }
+}
+
+#[test]
+fn missing_previous_slew_fails() {
+    // deliberate deck fault: the first load's fall slew is never measured, so the second load has no step cap
+    let error = broken_deck("noslew", |job| {
+        let measured = |line: &&str| line.starts_with("meas tran slew_b_0 ") || line.starts_with("echo \"ubage slew_b_0 ");
+        assert_eq!(job.deck.lines().filter(measured).count(), 2);
+        job.deck = job.deck.lines().filter(|line| !measured(line)).collect::<Vec<_>>().join("\n");
+        job.measures.retain(|name| name != "slew_b_0");
+    });
+    assert!(error.contains("first error of log.txt: Error: RHS \"min(slew_a_0, slew_b_0) / 16\" invalid"), "{error}");
+}
+
+#[test]
+fn deck_whose_cap_differs_from_ours_fails() {
+    // deliberate deck fault: eight steps per slew in the deck, sixteen in the code
+    let error = broken_deck("eighth", |job| {
+        assert!(job.deck.contains(") / 16\n"));
+        job.deck = job.deck.replace(") / 16\n", ") / 8\n");
+    });
+    assert!(error.contains("step cap") && error.contains("load 2"), "{error}");
 }

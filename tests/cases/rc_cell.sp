@@ -10,6 +10,12 @@ R1 X Y 10k
 C1 Y VSS 5f
 .ends
 
+* a follower whose 10 to 90 % rise (about 330 ps at 1 fF) fits in the first load's 450 ps of settling and whose 1 % tail does not
+.subckt RC_SLOW VSS VDD A Y
+R1 A Y 25k
+C1 Y VSS 5f
+.ends
+
 .subckt PLAIN_CAP VSS VDD A Y
 C1 A VSS 2f
 R1 Y VSS 1k

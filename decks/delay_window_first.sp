@@ -1,0 +1,2 @@
+let cap_{index} = {max_step}
+let settle_{index} = {settle}
