@@ -364,6 +364,18 @@ impl CellSetup {
             ("sources", self.side_sources(pin, state)),
             ("loads", loads),
         ]);
+        let (ramp_rise, ramp_fall) = (self.ramp(slew, true), self.ramp(slew, false));
+        values.extend([
+            ("rise_1", spice(START + 0.25 * ramp_rise)),
+            ("rise_2", spice(START + 0.5 * ramp_rise)),
+            ("rise_3", spice(START + 0.75 * ramp_rise)),
+            ("fall_1", spice(0.25 * ramp_fall)),
+            ("fall_2", spice(0.5 * ramp_fall)),
+            ("fall_3", spice(0.75 * ramp_fall)),
+            ("level_1", spice(0.25 * vdd)),
+            ("level_2", spice(0.5 * vdd)),
+            ("level_3", spice(0.75 * vdd)),
+        ]);
         Ok(Job {
             label: self.delay_label(pin, state_index, slew),
             deck: fill(deck::DELAY, &values)?,
