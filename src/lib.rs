@@ -1,4 +1,5 @@
 pub mod characterise;
+pub mod compare;
 pub mod deck;
 pub mod error;
 pub mod kit;

@@ -57,6 +57,28 @@ enum Command {
         #[arg(long)]
         quiet: bool,
     },
+    /// Compare every table entry of two Liberty files of the same cells and write the worst differences
+    Compare {
+        #[arg(long)]
+        old: PathBuf,
+        #[arg(long)]
+        new: PathBuf,
+        /// the markdown report
+        #[arg(long)]
+        out: PathBuf,
+        /// the worst figures as JSON, for other reports to quote
+        #[arg(long)]
+        summary: PathBuf,
+        /// commit of the ubage that wrote OLD
+        #[arg(long)]
+        old_commit: Option<String>,
+        /// commit of the ubage that wrote NEW
+        #[arg(long)]
+        new_commit: Option<String>,
+        /// the command that built both libraries, quoted in the report
+        #[arg(long)]
+        command: Option<String>,
+    },
     /// Write a short report from a signoff run and two build summaries
     Report {
         #[command(subcommand)]
@@ -139,6 +161,24 @@ fn run(cli: Cli) -> Result<()> {
                     println!("{}: iii = {:e} A at ids = {:e} A", row.model, row.iii, row.ids);
                 }
             }
+            Ok(())
+        }
+        Command::Compare { old, new, out, summary, old_commit, new_commit, command } => {
+            let inputs = ubage::compare::Inputs { old, new, out, summary, old_commit, new_commit, command };
+            let written = ubage::compare::report(&inputs)?;
+            let json = serde_json::to_string_pretty(&written.summary).expect("json");
+            write_atomic(&inputs.summary, json.as_bytes())?;
+            write_atomic(&inputs.out, written.text.as_bytes())?;
+            let summary = &written.summary;
+            println!(
+                "{}: {} entries, worst delay or slew {:.3} % ({}) and {:.3} ps ({})",
+                inputs.out.display(),
+                summary.entries,
+                summary.worst_delay_slew_pct,
+                summary.worst_delay_slew_pct_entry,
+                summary.worst_delay_slew_ps,
+                summary.worst_delay_slew_ps_entry
+            );
             Ok(())
         }
         Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out } } } => {
