@@ -38,6 +38,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
 | `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
+| `build/compare/` | the old and new builds of `scripts/compare_decks.sh` |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 
 The cache under `build/cache/` is keyed by the deck, every included file and the ngspice version, so a rerun starts no ngspice run that has already finished.
@@ -45,6 +46,27 @@ The cache under `build/cache/` is keyed by the deck, every included file and the
 ## Mapping check
 
 `tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
+
+## Deck comparison
+
+When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then does the same with the working tree into `build/compare/new`. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
+
+The last step is `ubage compare`, which writes `reports/deck_comparison.md` and `reports/deck_comparison.json`:
+
+```
+ubage compare --old OLD.lib --new NEW.lib --out REPORT.md --summary SUMMARY.json \
+    [--old-commit HASH] [--new-commit HASH] [--command TEXT]
+```
+
+Timing groups are matched by `related_pin`, `timing_sense` and `when`, internal_power groups by `related_pin` (and `when`, where given), and tables by name. Every entry of `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, `rise_power` and `fall_power` is compared, and so are the input pins' `rise_capacitance` and `fall_capacitance`. The difference in percent is taken of the old value, so 10.0 ps against 10.5 ps is 5 % and 0.5 ps. The command fails, naming the file and the cell, pin, group or table, when a part is in one file only, when the index values of matched tables differ, when a value is not finite, or when an old value is zero and its new value is not. It also fails on a group it does not read, so nothing is skipped silently.
+
+| figure | per cell and quantity | in the JSON summary |
+|---|---|---|
+| entries compared | yes | total |
+| worst percent, with its entry | yes | delay and slew together, energy, capacitance |
+| worst absolute difference, with its entry | yes (ps for delay and slew) | delay and slew together, in ps |
+
+Other reports quote the summary through `ubage::compare::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
 
 ## Pending list
 
