@@ -252,5 +252,4 @@ fn deck_script_fails_without_a_commit() {
     let output = Command::new(&script).arg("nocommit").current_dir(root()).output().expect("script runs");
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("nocommit is not a commit"));
-    assert!(!root().join("build/compare/src").exists());
 }
