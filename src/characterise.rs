@@ -718,13 +718,23 @@ pub fn assemble(
     })
 }
 
+/// Run counts of one view: every run, and the delay runs alone, whose cost the budget is set on.
+#[derive(Debug, Clone, Default)]
+pub struct ViewCounts {
+    pub all: crate::pool::Counts,
+    pub delay: crate::pool::Counts,
+    /// arcs and side states, each a delay run per input slew
+    pub arc_states: usize,
+    pub slews: usize,
+}
+
 /// Runs every cell of one flavour at the fresh view and returns the Liberty cells.
 pub fn characterise_view(
     cells: &[String],
     kit: &Kit,
     view_dir: &Path,
     pool: &Pool,
-) -> Result<(Vec<liberty::Cell>, Vec<CellSetup>, crate::pool::Counts)> {
+) -> Result<(Vec<liberty::Cell>, Vec<CellSetup>, ViewCounts)> {
     let mut setups = Vec::new();
     for cell in cells {
         setups.push(setup(cell, kit, view_dir)?);
@@ -759,16 +769,31 @@ pub fn characterise_view(
     }
     let (outcomes, counts) = pool.run(&jobs)?;
 
+    let mut delay = crate::pool::Counts::default();
+    let mut arc_states = 0;
+    for (setup, (start, _, plan)) in setups.iter().zip(&plans) {
+        for outcome in &outcomes[*start..*start + plan.delay_jobs.len()] {
+            if outcome.cached {
+                delay.cached += 1;
+            } else {
+                delay.started += 1;
+                delay.cpu_seconds += outcome.cpu_seconds;
+            }
+        }
+        arc_states += plan.delay_jobs.len() / setup.grid.index_1.len();
+    }
+
     let mut library_cells = Vec::new();
     for ((setup, (truth, leakage)), (start, end, plan)) in setups.iter().zip(truths).zip(&plans) {
         library_cells.push(assemble(setup, &truth, leakage, plan, &jobs[*start..*end], &outcomes[*start..*end])?);
     }
-    let total = crate::pool::Counts {
+    let all = crate::pool::Counts {
         started: first_counts.started + counts.started,
         cached: first_counts.cached + counts.cached,
         cpu_seconds: first_counts.cpu_seconds + counts.cpu_seconds,
     };
-    Ok((library_cells, setups, total))
+    let slews = setups.first().map_or(0, |s| s.grid.index_1.len());
+    Ok((library_cells, setups, ViewCounts { all, delay, arc_states, slews }))
 }
 
 #[cfg(test)]

@@ -92,6 +92,9 @@ enum ReportCommand {
     Fresh {
         #[command(flatten)]
         run: RunArgs,
+        /// summary of the comparison of the previous decks with the present ones
+        #[arg(long, default_value = "reports/deck_comparison.json")]
+        comparison: PathBuf,
     },
     /// Kit error histograms per arc class, library median against signoff's, arcs verdict per cell, build times
     Kit {
@@ -181,8 +184,8 @@ fn run(cli: Cli) -> Result<()> {
             );
             Ok(())
         }
-        Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out } } } => {
-            let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour)?;
+        Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out }, comparison } } => {
+            let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour, &comparison)?;
             write_atomic(&out, text.as_bytes())
         }
         Command::Report { report: ReportCommand::Kit { run: RunArgs { signoff, first, rerun, flavour, out }, liberty, plots } } => {
@@ -310,17 +313,22 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 flavour: flavour.clone(),
                 cells: cells.clone(),
                 jobs,
-                ngspice_runs: counts.started,
-                cached_runs: counts.cached,
-                cpu_seconds: counts.cpu_seconds,
+                ngspice_runs: counts.all.started,
+                cached_runs: counts.all.cached,
+                cpu_seconds: counts.all.cpu_seconds,
                 seconds,
+                delay_runs: counts.delay.started,
+                delay_cached_runs: counts.delay.cached,
+                delay_cpu_seconds: counts.delay.cpu_seconds,
+                arc_states: counts.arc_states,
+                slews: counts.slews,
             });
             println!(
                 "{}: {} cells, {} ngspice runs, {} from the cache, {:.1} s on {} workers",
                 path.display(),
                 cells.len(),
-                counts.started,
-                counts.cached,
+                counts.all.started,
+                counts.all.cached,
                 seconds,
                 jobs
             );

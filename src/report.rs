@@ -19,6 +19,28 @@ pub struct BuildSummary {
     /// CPU time of the ngspice runs started
     pub cpu_seconds: f64,
     pub seconds: f64,
+    /// delay runs started and taken from the cache, and the CPU time of those started
+    pub delay_runs: usize,
+    pub delay_cached_runs: usize,
+    pub delay_cpu_seconds: f64,
+    pub arc_states: usize,
+    /// delay runs of one arc and side state, one per input slew
+    pub slews: usize,
+}
+
+/// Budget of one arc and side state (rise and fall tables, a delay run per slew), CPU seconds on one worker.
+pub const ARC_STATE_BUDGET_SECONDS: f64 = 5.0;
+
+impl BuildSummary {
+    /// Mean CPU seconds of a delay run started, if any was.
+    pub fn delay_run_seconds(&self) -> Option<f64> {
+        (self.delay_runs > 0).then(|| self.delay_cpu_seconds / self.delay_runs as f64)
+    }
+
+    /// CPU seconds of one arc and side state: a delay run per slew at the mean cost of a delay run.
+    pub fn arc_state_seconds(&self) -> Option<f64> {
+        self.delay_run_seconds().map(|run| run * self.slews as f64)
+    }
 }
 
 /// One row of signoff's `models/reference.CORNER.csv`: our table entry and the kit's.
@@ -180,14 +202,81 @@ fn git(arguments: &[&str]) -> Result<String> {
 /// Build time section: run counts, CPU and wall time of the cold build and its warm rerun.
 fn build_time_table(first: &BuildSummary, rerun: &BuildSummary) -> String {
     let mut out = String::from("\n## Build time\n\n");
-    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |\n|---|---|---|---|---|---|\n");
+    out.push_str("| run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |\n");
+    out.push_str("|---|---|---|---|---|---|---|---|\n");
     for (name, summary) in [("first (cold)", first), ("rerun (warm)", rerun)] {
         out.push_str(&format!(
-            "| {} | {} | {} | {} | {:.1} s | {:.1} s |\n",
-            name, summary.jobs, summary.ngspice_runs, summary.cached_runs, summary.cpu_seconds, summary.seconds
+            "| {} | {} | {} | {} | {:.1} s | {} | {:.1} s | {:.1} s |\n",
+            name,
+            summary.jobs,
+            summary.ngspice_runs,
+            summary.cached_runs,
+            summary.cpu_seconds,
+            summary.delay_runs,
+            summary.delay_cpu_seconds,
+            summary.seconds
         ));
     }
     out
+}
+
+/// CPU time per ngspice run and per arc and side state, cold and warm, against the budget.
+pub fn cost_text(first: &BuildSummary, rerun: &BuildSummary) -> String {
+    let mut out = format!(
+        "\nA delay run sweeps the {} loads of one arc, side state and input slew, and gives one row of its rise and fall tables, \
+         so one arc and side state is {} delay runs. The {} arcs and side states of this view make {} delay runs.\n\n",
+        LOADS_PER_RUN,
+        first.slews,
+        first.arc_states,
+        first.arc_states * first.slews
+    );
+    out.push_str("| run | CPU per ngspice run | CPU per delay run | CPU per arc and side state | budget |\n|---|---|---|---|---|\n");
+    for (name, summary) in [("first (cold)", first), ("rerun (warm)", rerun)] {
+        let per_run = match summary.ngspice_runs {
+            0 => "no run started".to_string(),
+            runs => format!("{:.2} s", summary.cpu_seconds / runs as f64),
+        };
+        let (per_delay, per_arc_state, verdict) = match (summary.delay_run_seconds(), summary.arc_state_seconds()) {
+            (Some(run), Some(arc_state)) => (
+                format!("{run:.2} s"),
+                format!("{arc_state:.1} s"),
+                if arc_state < ARC_STATE_BUDGET_SECONDS { "met" } else { "missed" }.to_string(),
+            ),
+            _ => ("no run started".into(), "0.0 s from the cache".into(), "no run to judge".into()),
+        };
+        out.push_str(&format!(
+            "| {name} | {per_run} | {per_delay} | {per_arc_state} | {verdict} (under {ARC_STATE_BUDGET_SECONDS} s) |\n"
+        ));
+    }
+    out
+}
+
+/// Loads swept by one delay run, as the kit's grids have them.
+const LOADS_PER_RUN: usize = 7;
+
+/// Comparison with the previous decks, quoted from the summary of `ubage compare`.
+pub fn comparison_text(path: &Path) -> Result<String> {
+    let summary = crate::compare::read_summary(path)?;
+    let command = summary.command.as_deref().unwrap_or("a command it does not name");
+    let commit = |commit: &Option<String>| commit.clone().unwrap_or_else(|| "an unnamed commit".into());
+    Ok(format!(
+        "\n## Comparison with the previous decks\n\n\
+         `{command}` characterised this view with the decks of {} and of {}, and `ubage compare` compared {} entries of the two libraries (`{}`). \
+         The largest delay or slew difference is {:.2} % ({}), and the largest in time is {:.2} ps ({}). \
+         Internal energy moved by up to {:.2} % ({}) and pin capacitance by up to {:.2} % ({}).\n",
+        commit(&summary.old_commit),
+        commit(&summary.new_commit),
+        summary.entries,
+        path.with_extension("md").display(),
+        summary.worst_delay_slew_pct,
+        summary.worst_delay_slew_pct_entry,
+        summary.worst_delay_slew_ps,
+        summary.worst_delay_slew_ps_entry,
+        summary.worst_energy_pct,
+        summary.worst_energy_pct_entry,
+        summary.worst_capacitance_pct,
+        summary.worst_capacitance_pct_entry,
+    ))
 }
 
 /// The short commit, and whether tracked files outside `reports/` differ from it. Reports are left out
@@ -199,7 +288,7 @@ pub fn commit_stamp() -> Result<String> {
 }
 
 /// `reports/fresh_tt_FLAVOUR.md` from a signoff run and the summaries of a first build and its rerun.
-pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Result<String> {
+pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str, comparison: &Path) -> Result<String> {
     let report_path = signoff.join("report.json");
     let report = read_json(&report_path)?;
     let csv_path = signoff.join("models").join("reference.tt.csv");
@@ -277,14 +366,8 @@ pub fn fresh(signoff: &Path, first: &Path, rerun: &Path, flavour: &str) -> Resul
     ));
 
     out.push_str(&build_time_table(&first, &rerun));
-    if first.ngspice_runs > 0 {
-        let mean = first.cpu_seconds / first.ngspice_runs as f64;
-        out.push_str(&format!(
-            "\nA delay run sweeps the seven loads of one arc, side state and slew, and gives the rise and fall tables of one row. \
-             The mean CPU time per ngspice run of the first build, truth-table and capacitance runs included, is {mean:.2} s, so one arc and side state (both 7 x 7 tables, seven runs) costs about {:.1} s on one worker against the budget of 5 s.\n",
-            7.0 * mean
-        ));
-    }
+    out.push_str(&cost_text(&first, &rerun));
+    out.push_str(&comparison_text(comparison)?);
     out.push_str(
         "\nThe first build is cold only where `build/cache` was empty, which the started and cached counts show. \
          Capacitance, leakage and internal energy are written so that signoff's rough comparisons have true figures, and they are not the subject of this study.\n",

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use ubage::report::{
-    bin_of, check_kit_median, classify, errors_by_class, histogram, parse_reference, read_senses, ArcClass, ArcSense,
+    bin_of, check_kit_median, comparison_text, cost_text, BuildSummary, classify, errors_by_class, histogram, parse_reference, read_senses, ArcClass, ArcSense,
     Edge, Histogram, KitInputs, Quantity, ReferenceEntry, Senses, KIT_BIN_EDGES_PCT,
 };
 
@@ -242,6 +242,8 @@ fn signoff_run(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&
         serde_json::json!([{
             "view": "tt", "flavour": "R", "cells": ["INVx1_test", "BUFx2_test", "XNOR2_test"],
             "jobs": 2, "ngspice_runs": runs, "cached_runs": cached, "cpu_seconds": 3.5 * runs as f64, "seconds": 0.5 + runs as f64,
+            "delay_runs": runs / 2, "delay_cached_runs": cached / 2, "delay_cpu_seconds": 3.0 * (runs / 2) as f64,
+            "arc_states": 3, "slews": 2,
         }])
         .to_string()
     };
@@ -273,8 +275,8 @@ fn report_from_a_small_run() {
     assert!(report.text.contains("| delay | fall | non-unate | 1 | 0 | 0 | 1 | 0 | 0 | 2 | 3.10 % |"));
     assert!(report.text.contains("| slew | rise | non-unate | 0 | 0 | 0 | 0 | 0 | 0 | 0 | none |"));
     assert!(report.text.contains("| INVx1_test | 1 | 1 | 5 | 3.00 % |"));
-    assert!(report.text.contains("| first (cold) | 2 | 12 | 0 | 42.0 s | 12.5 s |"));
-    assert!(report.text.contains("| rerun (warm) | 2 | 0 | 12 | 0.0 s | 0.5 s |"));
+    assert!(report.text.contains("| first (cold) | 2 | 12 | 0 | 42.0 s | 6 | 18.0 s | 12.5 s |"), "{}", report.text);
+    assert!(report.text.contains("| rerun (warm) | 2 | 0 | 12 | 0.0 s | 0 | 0.0 s | 0.5 s |"));
     assert!(report.text.contains("so the bound holds"));
     assert!(report.text.contains(&inputs.command()));
     assert!(report.text.contains(&inputs.signoff.display().to_string()));
@@ -321,4 +323,58 @@ fn library_above_the_bound_is_written_and_fails() {
     let report = ubage::report::kit(&inputs).unwrap();
     assert!(report.text.contains("so the bound does not hold"));
     assert!(error(report.check_bound()).contains("above the bound of 10 %"));
+}
+
+fn summary(runs: usize, delay_runs: usize, delay_cpu: f64) -> BuildSummary {
+    BuildSummary {
+        view: "tt".into(),
+        flavour: "R".into(),
+        cells: vec!["INVx1_test".into()],
+        jobs: 2,
+        ngspice_runs: runs,
+        cached_runs: 0,
+        cpu_seconds: 2.0 * runs as f64,
+        seconds: 1.0,
+        delay_runs,
+        delay_cached_runs: 0,
+        delay_cpu_seconds: delay_cpu,
+        arc_states: 3,
+        slews: 7,
+    }
+}
+
+#[test]
+fn cost_per_arc_and_side_state_by_hand() {
+    // 21 delay runs of 3 arcs and side states at 7 slews, 84 s: 4 s a run, 28 s an arc and side state
+    let first = summary(25, 21, 84.0);
+    assert_eq!(first.delay_run_seconds(), Some(4.0));
+    assert_eq!(first.arc_state_seconds(), Some(28.0));
+    let warm = summary(0, 0, 0.0);
+    assert_eq!(warm.arc_state_seconds(), None);
+    let text = cost_text(&first, &warm);
+    assert!(text.contains("| first (cold) | 2.00 s | 4.00 s | 28.0 s | missed (under 5 s) |"), "{text}");
+    assert!(text.contains("| rerun (warm) | no run started | no run started | 0.0 s from the cache | no run to judge (under 5 s) |"), "{text}");
+}
+
+#[test]
+fn cost_budget_limit() {
+    // 5 s an arc and side state is not under the budget, and one step below it is
+    let at = summary(7, 7, 5.0);
+    assert!(cost_text(&at, &at).contains("| 5.0 s | missed"), "{}", cost_text(&at, &at));
+    let below = summary(7, 7, 4.99);
+    assert!(cost_text(&below, &below).contains("| 5.0 s | met"), "{}", cost_text(&below, &below));
+}
+
+#[test]
+fn comparison_quotes_the_summary() {
+    let text = comparison_text(&case("compare_summary.json")).unwrap();
+    assert!(text.contains("`scripts/compare_decks.sh 1111111 4` characterised this view with the decks of 1111111 and of 2222222"), "{text}");
+    assert!(text.contains("compared 46 entries"));
+    assert!(text.contains("5.00 % (INVx1_test A-Y negative_unate cell_rise (5, 0.36))"));
+    assert!(text.contains("4.00 ps (INVx1_test A-Y negative_unate cell_rise (10, 0.72))"));
+    assert!(text.contains("12.50 %") && text.contains("2.00 %"));
+    for broken in ["compare_summary_no_field.json", "compare_summary_garbled.json", "compare_summary_absent.json"] {
+        let error = error(comparison_text(&case(broken)));
+        assert!(error.contains(broken), "{broken}: {error}");
+    }
 }
