@@ -24,8 +24,6 @@ meas tran charge_a_{index} integ i(vdd) from={t1} to=$run_t2
 meas tran charge_b_{index} integ i(vdd) from=$run_t2 to=$run_stop
 meas tran settled_a_{index} find v({output}) at=$run_t2
 meas tran settled_b_{index} find v({output}) at=$run_stop_before
-meas tran current_a_{index} find i(vdd) at=$run_t2
-meas tran current_b_{index} find i(vdd) at=$run_stop_before
 echo "ubage delay_a_{index} $&delay_a_{index}"
 echo "ubage slew_a_{index} $&slew_a_{index}"
 echo "ubage delay_b_{index} $&delay_b_{index}"
@@ -34,5 +32,3 @@ echo "ubage charge_a_{index} $&charge_a_{index}"
 echo "ubage charge_b_{index} $&charge_b_{index}"
 echo "ubage settled_a_{index} $&settled_a_{index}"
 echo "ubage settled_b_{index} $&settled_b_{index}"
-echo "ubage current_a_{index} $&current_a_{index}"
-echo "ubage current_b_{index} $&current_b_{index}"

@@ -27,9 +27,7 @@ const WINDOW_AGREEMENT: f64 = 1e-4;
 
 /// What a delay deck prints for each load: the window it ran, then its results.
 const WINDOW_MEASURES: [&str; 4] = ["cap", "settle", "t2", "stop"];
-const RESULT_MEASURES: [&str; 10] = [
-    "delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b", "settled_a", "settled_b", "current_a", "current_b",
-];
+const RESULT_MEASURES: [&str; 8] = ["delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b", "settled_a", "settled_b"];
 
 /// Step cap and times of one load's transient: the input rises at START, falls at `t2`, and the run ends at `stop`.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -38,6 +36,15 @@ pub struct LoadWindow {
     pub settle: f64,
     pub t2: f64,
     pub stop: f64,
+}
+
+/// Truth table of a cell with its leakage, and the DC current drawn from VDD in each input vector.
+#[derive(Debug, Clone)]
+pub struct TruthRun {
+    pub table: TruthTable,
+    pub leakage: Vec<Leakage>,
+    /// amperes, indexed by input vector with the first input as the lowest bit
+    pub supply: Vec<f64>,
 }
 
 /// One cell of one flavour, with everything read from the kit.
@@ -210,6 +217,7 @@ impl CellSetup {
             )?);
             measures.push(format!("out_{vector}"));
             measures.push(format!("leakage_{vector}"));
+            measures.push(format!("supply_{vector}"));
         }
         let mut values = self.common();
         values.push(("sources", sources));
@@ -223,15 +231,17 @@ impl CellSetup {
         })
     }
 
-    pub fn truth_table(&self, outcome: &Outcome) -> Result<(TruthTable, Vec<Leakage>)> {
+    pub fn truth_table(&self, outcome: &Outcome) -> Result<TruthRun> {
         let width = self.inputs.len();
         let mut rows = Vec::new();
         let mut leakage = Vec::new();
+        let mut supply = Vec::new();
         for vector in 0..(1usize << width) {
             let what = format!("{} truth table, vector {}", self.cell, self.vector_name(vector));
             rows.push(logic::level(outcome.measures[&format!("out_{vector}")], self.vdd(), &what)?);
             let watts = outcome.measures[&format!("leakage_{vector}")];
             leakage.push((vector, watts));
+            supply.push(outcome.measures[&format!("supply_{vector}")]);
         }
         let table = TruthTable { inputs: self.inputs.clone(), output: self.output.clone(), rows };
         let mut written = Vec::new();
@@ -248,7 +258,29 @@ impl CellSetup {
             written.push(Leakage { when: Some(logic::condition(&levels)), value });
         }
         written.push(Leakage { when: None, value: total / leakage.len() as f64 });
-        Ok((table, written))
+        Ok(TruthRun { table, leakage: written, supply })
+    }
+
+    /// DC current drawn from VDD with `pin` at a level and the other inputs in a side state.
+    pub fn supply_current(&self, supply: &[f64], pin: &str, pin_high: bool, state: &SideState) -> Result<f64> {
+        let mut vector = 0;
+        for (bit, input) in self.inputs.iter().enumerate() {
+            let high = if input == pin {
+                pin_high
+            } else {
+                match state.levels.iter().find(|(name, _)| name == input) {
+                    Some((_, level)) => *level,
+                    None => fail!("{}: side state {} sets no level on input {}", self.cell, logic::condition(&state.levels), input),
+                }
+            };
+            if high {
+                vector |= 1 << bit;
+            }
+        }
+        supply
+            .get(vector)
+            .copied()
+            .ok_or_else(|| Error(format!("{}: no supply current of vector {}", self.cell, self.vector_name(vector))))
     }
 
     fn vector_name(&self, vector: usize) -> String {
@@ -430,8 +462,10 @@ impl CellSetup {
         &self,
         outcome: &Outcome,
         label: &str,
+        pin: &str,
         state: &SideState,
         slew: f64,
+        supply: &[f64],
     ) -> Result<(Vec<[f64; 2]>, Vec<[f64; 2]>, Vec<[f64; 2]>)> {
         let h = &self.header;
         let vdd = self.vdd();
@@ -449,6 +483,9 @@ impl CellSetup {
         let mut delays = Vec::new();
         let mut slews = Vec::new();
         let mut energies = Vec::new();
+        // the input is high through window a and low through window b
+        let leakage_a = self.supply_current(supply, pin, true, state)?;
+        let leakage_b = self.supply_current(supply, pin, false, state)?;
         let ramp = self.longest_ramp(slew);
         let mut previous: Option<[f64; 2]> = None;
         for (index, load) in self.grid.index_2.iter().enumerate() {
@@ -492,9 +529,11 @@ impl CellSetup {
             let to_slew = |seconds: f64| seconds / h.time_unit / h.slew_derate_from_library;
             // energy in capacitive_load_unit times a volt squared, fJ for the kit's units
             let energy_unit = h.capacitive_load_unit;
+            // leakage comes from the DC run of the same state, because the supply current at the end of
+            // a window still carries the tail of the edge at heavy loads
             let energy = |which: &str, window: f64, charges_load: bool| -> Result<f64> {
                 let supplied = -vdd * get(&format!("charge_{which}_{index}"))?;
-                let leakage = -vdd * get(&format!("current_{which}_{index}"))? * window;
+                let leakage = vdd * if which == "a" { leakage_a } else { leakage_b } * window;
                 let load_energy = if charges_load { load * h.capacitive_load_unit * vdd * vdd } else { 0.0 };
                 Ok((supplied - leakage - load_energy) / energy_unit)
             };
@@ -624,8 +663,7 @@ fn table(grid: &Grid, values: Vec<Vec<f64>>) -> Table {
 /// Builds the Liberty cell from the outcomes of its planned jobs.
 pub fn assemble(
     setup: &CellSetup,
-    table_of_truth: &TruthTable,
-    leakage: Vec<Leakage>,
+    truth: TruthRun,
     plan: &ArcPlan,
     jobs: &[Job],
     outcomes: &[Outcome],
@@ -644,7 +682,9 @@ pub fn assemble(
     for (position, (pin_index, state_index, slew_index)) in plan.delay_jobs.iter().enumerate() {
         let state = &plan.arcs[*pin_index].states[*state_index];
         let slew = setup.grid.index_1[*slew_index];
-        let (delays, slews, energies) = setup.delay_row(&outcomes[position], &jobs[position].label, state, slew)?;
+        let pin = &plan.arcs[*pin_index].pin;
+        let (delays, slews, energies) =
+            setup.delay_row(&outcomes[position], &jobs[position].label, pin, state, slew, &truth.supply)?;
         let tables_of_state = &mut states[*pin_index][*state_index];
         if tables_of_state.rise.delay.len() != *slew_index {
             fail!("{}: delay runs of pin {} are out of slew order", setup.cell, plan.arcs[*pin_index].pin);
@@ -709,12 +749,12 @@ pub fn assemble(
         inputs,
         output: OutputPin {
             name: setup.output.clone(),
-            function: table_of_truth.function(),
+            function: truth.table.function(),
             max_capacitance: *setup.grid.index_2.last().expect("grid"),
             timing,
             internal_power,
         },
-        leakage,
+        leakage: truth.leakage,
     })
 }
 
@@ -762,9 +802,9 @@ pub fn characterise_view(
 
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
-    for (setup, (truth, _)) in setups.iter().zip(&truths) {
+    for (setup, truth) in setups.iter().zip(&truths) {
         let start = jobs.len();
-        let plan = plan_arcs(setup, truth, &mut jobs)?;
+        let plan = plan_arcs(setup, &truth.table, &mut jobs)?;
         plans.push((start, jobs.len(), plan));
     }
     let (outcomes, counts) = pool.run(&jobs)?;
@@ -784,8 +824,8 @@ pub fn characterise_view(
     }
 
     let mut library_cells = Vec::new();
-    for ((setup, (truth, leakage)), (start, end, plan)) in setups.iter().zip(truths).zip(&plans) {
-        library_cells.push(assemble(setup, &truth, leakage, plan, &jobs[*start..*end], &outcomes[*start..*end])?);
+    for ((setup, truth), (start, end, plan)) in setups.iter().zip(truths).zip(&plans) {
+        library_cells.push(assemble(setup, truth, plan, &jobs[*start..*end], &outcomes[*start..*end])?);
     }
     let all = crate::pool::Counts {
         started: first_counts.started + counts.started,

@@ -111,7 +111,7 @@ fn check(cell: &str, sense: Sense) {
     for slew in [2.0, 100.0] {
         let job = setup.delay_job("A", 0, &state, slew).expect("deck");
         let (outcomes, _) = pool.run(std::slice::from_ref(&job)).expect("run");
-        let (delays, slews, _) = setup.delay_row(&outcomes[0], &job.label, &state, slew).expect("row");
+        let (delays, slews, _) = setup.delay_row(&outcomes[0], &job.label, "A", &state, slew, &[0.0, 0.0]).expect("row");
         for (index, load) in [1.0, 2.0, 5.0].iter().enumerate() {
             // [rise, fall] of the output; a follower's output rises on the input's rising edge
             for (edge, output_rising) in [(0, true), (1, false)] {
@@ -155,7 +155,8 @@ fn leakage_counts_every_source_and_function_follows_the_output() {
     let setup = setup("LEAKY", &root);
     let job = setup.truth_job().expect("deck");
     let (outcomes, _) = pool("leaky").run(std::slice::from_ref(&job)).expect("run");
-    let (table, leakage) = setup.truth_table(&outcomes[0]).expect("truth table");
+    let run = setup.truth_table(&outcomes[0]).expect("truth table");
+    let (table, leakage) = (run.table, run.leakage);
     assert_eq!(table.function(), "A");
     // hand figures in pW: 0.7 V over 7 kohm from VDD, and 0.7 V over 70 kohm from the driver of A
     let supply = 0.49 / 7e3 * 1e12;
@@ -264,7 +265,7 @@ fn output_that_has_not_settled_names_the_deck() {
     let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
     let job = setup.delay_job("A", 0, &state, 2.0).expect("deck");
     let (outcomes, _) = pool("slow").run(std::slice::from_ref(&job)).expect("run");
-    let error = setup.delay_row(&outcomes[0], &job.label, &state, 2.0).unwrap_err().to_string();
+    let error = setup.delay_row(&outcomes[0], &job.label, "A", &state, 2.0, &[0.0, 0.0]).unwrap_err().to_string();
     assert!(error.contains(&job.label) && error.contains("not settled"), "{error}");
 }
 
@@ -277,7 +278,10 @@ fn broken_deck(name: &str, edit: impl Fn(&mut Job)) -> String {
     edit(&mut job);
     match pool(name).run(std::slice::from_ref(&job)) {
         Err(error) => error.to_string(),
-        Ok((outcomes, _)) => setup.delay_row(&outcomes[0], &job.label, &state, 2.0).expect_err("a broken deck must fail").to_string(),
+        Ok((outcomes, _)) => setup
+            .delay_row(&outcomes[0], &job.label, "A", &state, 2.0, &[0.0, 0.0])
+            .expect_err("a broken deck must fail")
+            .to_string(),
     }
 }
 
@@ -301,4 +305,72 @@ fn deck_whose_cap_differs_from_ours_fails() {
         job.deck = job.deck.replace(") / 16\n", ") / 8\n");
     });
     assert!(error.contains("step cap") && error.contains("load 2"), "{error}");
+}
+
+/// Internal energy of a cell that charges its output from VDD. The supply gives (5f + load) x 0.7 V on
+/// the output's rising edge, and the load's share is taken off, so the rising edge is 5f x 0.49 V^2 =
+/// 2.45 fJ at every load and slew, and the falling edge draws nothing. Leakage is taken off at the DC
+/// current of the state after each input edge, 3 uA after the rise and 1 uA after the fall. It switches
+/// at the input's 50 % point, so the window of the input's rise loses 0.7 V x 2 uA x half its ramp and
+/// the window of its fall gains as much on its own ramp.
+fn check_energy(cell: &str, sense: Sense) {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup(cell, &root);
+    let pool = pool(cell);
+    let truth_job = setup.truth_job().expect("truth deck");
+    let (outcomes, _) = pool.run(std::slice::from_ref(&truth_job)).expect("truth run");
+    let truth = setup.truth_table(&outcomes[0]).expect("truth table");
+    for (vector, hand) in [(0, 1e-6), (1, 3e-6)] {
+        let current = truth.supply[vector];
+        assert!((current - hand).abs() < 1e-4 * hand, "{cell}: supply {current:e} A with A={vector}, hand {hand:e} A");
+    }
+
+    let state = SideState { levels: vec![], sense };
+    for slew in [2.0, 100.0] {
+        // fJ taken off the window of the input's rise and added to that of its fall
+        let edge = |share: f64| 0.7 * 2e-6 * 0.5 * slew * 1e-12 * 0.5 / share / 1e-15;
+        let (input_rise, input_fall) = (-edge(0.8), edge(0.6));
+        let (rise, fall) = match sense {
+            Sense::PositiveUnate => (2.45 + input_rise, input_fall),
+            Sense::NegativeUnate => (2.45 + input_fall, input_rise),
+        };
+        let job = setup.delay_job("A", 0, &state, slew).expect("deck");
+        let (outcomes, _) = pool.run(std::slice::from_ref(&job)).expect("run");
+        let (_, _, energies) = setup.delay_row(&outcomes[0], &job.label, "A", &state, slew, &truth.supply).expect("row");
+        for (index, measured) in energies.iter().enumerate() {
+            let what = format!("{cell} slew {slew} load index {index}");
+            assert!((measured[0] - rise).abs() < 0.005, "{what}: rising energy {} fJ, hand {rise} fJ", measured[0]);
+            assert!((measured[1] - fall).abs() < 0.005, "{what}: falling energy {} fJ, hand {fall} fJ", measured[1]);
+        }
+    }
+}
+
+#[test]
+fn follower_internal_energy_by_hand() {
+    check_energy("SUPPLIED_FOLLOW", Sense::PositiveUnate);
+}
+
+#[test]
+fn inverter_internal_energy_by_hand() {
+    check_energy("SUPPLIED_INVERT", Sense::NegativeUnate);
+}
+
+#[test]
+fn supply_current_of_a_state_by_vector() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let mut setup = setup("RC_FOLLOW", &root);
+    setup.inputs = vec!["A".into(), "B".into(), "C".into()];
+    // the vector's value is its own current, so the index can be read back
+    let supply: Vec<f64> = (0..8).map(f64::from).collect();
+    let state = SideState { levels: vec![("A".into(), true), ("C".into(), false)], sense: Sense::NegativeUnate };
+    assert_eq!(setup.supply_current(&supply, "B", true, &state).unwrap(), 3.0);
+    assert_eq!(setup.supply_current(&supply, "B", false, &state).unwrap(), 1.0);
+    let state = SideState { levels: vec![("A".into(), false), ("C".into(), true)], sense: Sense::NegativeUnate };
+    assert_eq!(setup.supply_current(&supply, "B", true, &state).unwrap(), 6.0);
+
+    let partial = SideState { levels: vec![("A".into(), true)], sense: Sense::NegativeUnate };
+    let error = setup.supply_current(&supply, "B", true, &partial).unwrap_err().to_string();
+    assert!(error.contains("no level on input C"), "{error}");
+    let error = setup.supply_current(&supply[..4], "B", true, &state).unwrap_err().to_string();
+    assert!(error.contains("no supply current"), "{error}");
 }

@@ -16,6 +16,22 @@ R1 A Y 25k
 C1 Y VSS 5f
 .ends
 
+* followers and inverters that draw their pull-up current from VDD through a 10k conductance, with 5f of
+* internal capacitance at the output, and a leakage across the supply of 1 uA with A low and 3 uA with A high
+.subckt SUPPLIED_FOLLOW VSS VDD A Y
+B1 VDD Y I = max(V(A) - V(Y), 0) / 1e4
+B2 Y VSS I = max(V(Y) - V(A), 0) / 1e4
+C1 Y VSS 5f
+B3 VDD VSS I = V(A) > 0.35 ? 3e-6 : 1e-6
+.ends
+
+.subckt SUPPLIED_INVERT VSS VDD A Y
+B1 VDD Y I = max(V(VDD) - V(A) - V(Y), 0) / 1e4
+B2 Y VSS I = max(V(Y) - V(VDD) + V(A), 0) / 1e4
+C1 Y VSS 5f
+B3 VDD VSS I = V(A) > 0.35 ? 3e-6 : 1e-6
+.ends
+
 .subckt PLAIN_CAP VSS VDD A Y
 C1 A VSS 2f
 R1 Y VSS 1k
