@@ -12,7 +12,9 @@ V{pin} {pin} 0 pwl(0 0 {t1} 0 {rise_1} {level_1} {rise_2} {level_2} {rise_3} {le
 + 't2' {vdd} 't2+{fall_1}' {level_3} 't2+{fall_2}' {level_2} 't2+{fall_3}' {level_1} 't2+{ramp_fall}' 0)
 {sources}
 X1 {ports} {cell}
-CLOAD {output} 0 'load'
+* the load's current is read through VLOAD, so that the internal charge is integrated on its own
+VLOAD {output} {output}_load 0
+CLOAD {output}_load 0 'load'
 .control
 {loads}
 .endc

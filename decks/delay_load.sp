@@ -20,8 +20,11 @@ meas tran delay_a_{index} trig v({pin}) val={input_rise} rise=1 targ v({output})
 meas tran slew_a_{index} trig v({output}) val={slew_a_start} {edge_a}=1 targ v({output}) val={slew_a_end} {edge_a}=1
 meas tran delay_b_{index} trig v({pin}) val={input_fall} td=$run_t2_before fall=1 targ v({output}) val={output_b} td=$run_t2_before {edge_b}=1
 meas tran slew_b_{index} trig v({output}) val={slew_b_start} td=$run_t2_before {edge_b}=1 targ v({output}) val={slew_b_end} td=$run_t2_before {edge_b}=1
+let internal = i(vdd) + i(vload)
 meas tran charge_a_{index} integ i(vdd) from={t1} to=$run_t2
 meas tran charge_b_{index} integ i(vdd) from=$run_t2 to=$run_stop
+meas tran internal_a_{index} integ internal from={t1} to=$run_t2
+meas tran internal_b_{index} integ internal from=$run_t2 to=$run_stop
 meas tran settled_a_{index} find v({output}) at=$run_t2
 meas tran settled_b_{index} find v({output}) at=$run_stop_before
 echo "ubage delay_a_{index} $&delay_a_{index}"
@@ -30,5 +33,7 @@ echo "ubage delay_b_{index} $&delay_b_{index}"
 echo "ubage slew_b_{index} $&slew_b_{index}"
 echo "ubage charge_a_{index} $&charge_a_{index}"
 echo "ubage charge_b_{index} $&charge_b_{index}"
+echo "ubage internal_a_{index} $&internal_a_{index}"
+echo "ubage internal_b_{index} $&internal_b_{index}"
 echo "ubage settled_a_{index} $&settled_a_{index}"
 echo "ubage settled_b_{index} $&settled_b_{index}"

@@ -27,7 +27,9 @@ const WINDOW_AGREEMENT: f64 = 1e-4;
 
 /// What a delay deck prints for each load: the window it ran, then its results.
 const WINDOW_MEASURES: [&str; 4] = ["cap", "settle", "t2", "stop"];
-const RESULT_MEASURES: [&str; 8] = ["delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b", "settled_a", "settled_b"];
+const RESULT_MEASURES: [&str; 10] = [
+    "delay_a", "slew_a", "delay_b", "slew_b", "charge_a", "charge_b", "internal_a", "internal_b", "settled_a", "settled_b",
+];
 
 /// Step cap and times of one load's transient: the input rises at START, falls at `t2`, and the run ends at `stop`.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -529,13 +531,15 @@ impl CellSetup {
             let to_slew = |seconds: f64| seconds / h.time_unit / h.slew_derate_from_library;
             // energy in capacitive_load_unit times a volt squared, fJ for the kit's units
             let energy_unit = h.capacitive_load_unit;
-            // leakage comes from the DC run of the same state, because the supply current at the end of
-            // a window still carries the tail of the edge at heavy loads
+            // On the edge that charges the load, the load's current is taken off the supply's at every
+            // time point. Taking C V^2 off the integral instead left the integration error of the whole
+            // load current in a small difference. Leakage comes from the DC run of the state after the
+            // edge, because the supply current at the end of a window still carries the edge's tail.
             let energy = |which: &str, window: f64, charges_load: bool| -> Result<f64> {
-                let supplied = -vdd * get(&format!("charge_{which}_{index}"))?;
+                let charge = if charges_load { "internal" } else { "charge" };
+                let supplied = -vdd * get(&format!("{charge}_{which}_{index}"))?;
                 let leakage = vdd * if which == "a" { leakage_a } else { leakage_b } * window;
-                let load_energy = if charges_load { load * h.capacitive_load_unit * vdd * vdd } else { 0.0 };
-                Ok((supplied - leakage - load_energy) / energy_unit)
+                Ok((supplied - leakage) / energy_unit)
             };
             let window_a = t2 - START;
             let window_b = stop - t2;
