@@ -584,6 +584,9 @@ pub struct Summary {
     pub worst_delay_slew_ps_entry: String,
     pub worst_energy_pct: f64,
     pub worst_energy_pct_entry: String,
+    /// in the library's energy unit (capacitive_load_unit times a volt squared)
+    pub worst_energy: f64,
+    pub worst_energy_entry: String,
     pub worst_capacitance_pct: f64,
     pub worst_capacitance_pct_entry: String,
 }
@@ -595,6 +598,7 @@ pub fn read_summary(path: &Path) -> Result<Summary> {
         summary.worst_delay_slew_pct,
         summary.worst_delay_slew_ps,
         summary.worst_energy_pct,
+        summary.worst_energy,
         summary.worst_capacitance_pct,
     ];
     if figures.iter().any(|v| !v.is_finite() || *v < 0.0) || summary.entries == 0 {
@@ -620,7 +624,7 @@ pub fn report(inputs: &Inputs) -> Result<Written> {
     let comparison = compare(&inputs.old, &inputs.new)?;
     let timing = [Quantity::Delay, Quantity::Slew];
     let (timing_pct, timing_ps) = worst_of(&comparison, &timing);
-    let (energy_pct, _) = worst_of(&comparison, &[Quantity::Energy]);
+    let (energy_pct, energy) = worst_of(&comparison, &[Quantity::Energy]);
     let (capacitance_pct, _) = worst_of(&comparison, &[Quantity::Capacitance]);
     let timing_entries = comparison.worst(&timing).entries;
 
@@ -637,6 +641,8 @@ pub fn report(inputs: &Inputs) -> Result<Written> {
         worst_delay_slew_ps_entry: timing_ps.entry.text(),
         worst_energy_pct: energy_pct.value,
         worst_energy_pct_entry: energy_pct.entry.text(),
+        worst_energy: energy.value,
+        worst_energy_entry: energy.entry.text(),
         worst_capacitance_pct: capacitance_pct.value,
         worst_capacitance_pct_entry: capacitance_pct.entry.text(),
     };

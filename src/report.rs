@@ -263,7 +263,8 @@ pub fn comparison_text(path: &Path) -> Result<String> {
         "\n## Comparison with the previous decks\n\n\
          `{command}` characterised this view with the decks of {} and of {}, and `ubage compare` compared {} entries of the two libraries (`{}`). \
          The largest delay or slew difference is {:.2} % ({}), and the largest in time is {:.2} ps ({}). \
-         Internal energy moved by up to {:.2} % ({}) and pin capacitance by up to {:.2} % ({}).\n",
+         Internal energy moved by up to {:.4} in the library's energy unit ({}), and by up to {:.2} % of an entry ({}), where entries near zero weigh most. \
+         Pin capacitance moved by up to {:.2} % ({}).\n",
         commit(&summary.old_commit),
         commit(&summary.new_commit),
         summary.entries,
@@ -272,6 +273,8 @@ pub fn comparison_text(path: &Path) -> Result<String> {
         summary.worst_delay_slew_pct_entry,
         summary.worst_delay_slew_ps,
         summary.worst_delay_slew_ps_entry,
+        summary.worst_energy,
+        summary.worst_energy_entry,
         summary.worst_energy_pct,
         summary.worst_energy_pct_entry,
         summary.worst_capacitance_pct,

@@ -192,6 +192,8 @@ fn report_names_its_files_and_command() {
     assert_eq!(summary.worst_delay_slew_pct_entry, "INVx1_test A-Y negative_unate cell_rise (5, 0.36)");
     assert_eq!(summary.worst_delay_slew_ps_entry, "INVx1_test A-Y negative_unate cell_rise (10, 0.72)");
     assert!(close(summary.worst_energy_pct, 10.0) && close(summary.worst_capacitance_pct, 2.0));
+    assert!(close(summary.worst_energy, 0.001), "{}", summary.worst_energy);
+    assert_eq!(summary.worst_energy_entry, summary.worst_energy_pct_entry);
 }
 
 #[test]

@@ -372,6 +372,7 @@ fn comparison_quotes_the_summary() {
     assert!(text.contains("compared 46 entries"));
     assert!(text.contains("5.00 % (INVx1_test A-Y negative_unate cell_rise (5, 0.36))"));
     assert!(text.contains("4.00 ps (INVx1_test A-Y negative_unate cell_rise (10, 0.72))"));
+    assert!(text.contains("0.0010 in the library's energy unit (INVx1_test A-Y fall_power (10, 0.72))"), "{text}");
     assert!(text.contains("12.50 %") && text.contains("2.00 %"));
     for broken in ["compare_summary_no_field.json", "compare_summary_garbled.json", "compare_summary_absent.json"] {
         let error = error(comparison_text(&case(broken)));
