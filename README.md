@@ -47,6 +47,19 @@ The cache under `build/cache/` is keyed by the deck, every included file and the
 
 `tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
 
+## Delay decks
+
+One delay deck covers an arc, a side state and an input slew, and sweeps the seven loads of the cell's grid in one ngspice run. The input rises at 10 ps and falls at `t2`, and the run ends at `stop`. Each load's window is worked out in the deck's `.control` block from what the previous, lighter load measured:
+
+| load | step cap | settling after each input edge |
+|---|---|---|
+| first | a sixteenth of the input ramp, and at most the settling time over 250 | 50 ps, half the ramp, and 2 ns scaled by the load over the grid's largest |
+| every later one | a sixteenth of the smaller output slew (rise or fall) of the previous load | 50 ps, half the ramp, and four times the larger output slew of the previous load scaled by the load ratio |
+
+Slews grow with load, so the previous load's slew is a safe bound. Each input edge is split in four by collinear PWL corners, because ngspice restarts its step at every corner and a step cap from the output slew could otherwise span a fast input edge. The deck prints the cap, settling time, `t2` and `stop` it ran, and `ubage` recomputes them from the printed slews and fails the deck on a difference above 1e-4. An output that is more than 1 % of the supply away from its rail at `t2` or at `stop` fails the deck with its name.
+
+Internal energy on the edge that charges the load integrates the supply current less the load's current (read through `VLOAD`) at every time point. Leakage is taken off at the DC supply current of the state after the edge, from the truth-table run of the same cell.
+
 ## Deck comparison
 
 When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then does the same with the working tree into `build/compare/new`. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
@@ -65,6 +78,8 @@ Timing groups are matched by `related_pin`, `timing_sense` and `when`, internal_
 | entries compared | yes | total |
 | worst percent, with its entry | yes | delay and slew together, energy, capacitance |
 | worst absolute difference, with its entry | yes (ps for delay and slew) | delay and slew together, in ps |
+
+The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.sh 064ce70 4` at 7a06f26. Its largest delay or slew difference, 5.46 % on the MAJIxp5 C to Y `rise_transition` at (20, 0.72), is a change of side state and not of a measured value. That group keeps the slew of the side state with the slowest delay. The two side states of C have rise delays within 0.02 ps of each other there, and the new decks made the other one the slower, while each state's own rise slew at that point moved by 0.02 %. Internal energy changed both its decks and its method over that range, and it moved most on BUFx8 at its largest load (0.16 fJ on `fall_power` at (40, 368.64)), where the new decks take far longer steps.
 
 Other reports quote the summary through `ubage::compare::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
 
