@@ -142,52 +142,52 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.65717, 9.98487, 14.486, 23.3178, 40.8511, 75.8356, 145.758", \
-            "9.11897, 11.4655, 16.0041, 24.8832, 42.4515, 77.4578, 147.392", \
-            "12.1656, 14.5305, 19.0916, 28.0161, 45.633, 80.6743, 150.63", \
-            "16.7316, 20.121, 25.3861, 34.3489, 52.0225, 87.1068, 157.096", \
-            "23.0866, 28.0285, 35.6638, 46.9446, 64.8645, 100.017, 170.038", \
-            "31.7308, 38.8969, 50.0637, 66.4945, 89.9336, 125.892, 196.014", \
-            "43.5022, 53.6512, 69.7336, 93.754, 128.005, 175.856, 247.954" \
+            "7.65662, 9.98343, 14.4827, 23.3139, 40.8497, 75.8248, 145.765", \
+            "9.11896, 11.4633, 16.006, 24.8781, 42.4423, 77.4537, 147.382", \
+            "12.1655, 14.5318, 19.0917, 28.0193, 45.6275, 80.6601, 150.62", \
+            "16.7316, 20.1209, 25.3859, 34.3467, 52.0186, 87.0983, 157.053", \
+            "23.0863, 28.0257, 35.66, 46.9456, 64.8582, 100.019, 170.038", \
+            "31.7306, 38.8872, 50.0634, 66.4851, 89.9295, 125.906, 196.019", \
+            "43.5013, 53.6331, 69.7196, 93.7454, 127.986, 175.853, 247.975" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.58847, 14.3608, 23.9079, 43.0083, 81.209, 157.612, 310.422", \
-            "9.77895, 14.3885, 23.9135, 43.0085, 81.209, 157.613, 310.421", \
-            "11.4695, 15.6207, 24.4876, 43.0766, 81.2164, 157.617, 310.423", \
-            "16.4143, 19.8799, 27.7454, 45.0096, 81.698, 157.611, 310.421", \
-            "24.2367, 29.1748, 37.0161, 52.3187, 86.254, 158.976, 310.444", \
-            "36.0785, 43.2167, 54.3514, 71.3276, 101.664, 168.937, 313.654", \
-            "53.8871, 64.2475, 80.3988, 104.384, 139.636, 200.43, 334.334" \
+            "9.58719, 14.36, 23.9106, 43.0218, 81.2232, 157.653, 310.426", \
+            "9.77664, 14.388, 23.9097, 43.0074, 81.2289, 157.652, 310.478", \
+            "11.4694, 15.6192, 24.4958, 43.0858, 81.2309, 157.654, 310.526", \
+            "16.4092, 19.9089, 27.7453, 45.0334, 81.7171, 157.614, 310.51", \
+            "24.2411, 29.2283, 37.0853, 52.3354, 86.2884, 159.025, 310.478", \
+            "36.0773, 43.3177, 54.4794, 71.4065, 101.76, 168.945, 313.606", \
+            "53.8976, 64.3805, 80.5253, 104.601, 139.939, 200.59, 334.302" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.74819, 12.9917, 19.327, 31.8453, 56.7663, 106.536, 206.034", \
-            "10.907, 14.1844, 20.5714, 33.1396, 58.0974, 107.889, 207.399", \
-            "13.4905, 16.7524, 23.1682, 35.7883, 60.7953, 110.623, 210.154", \
-            "17.7344, 21.8646, 28.566, 41.1986, 66.2513, 116.115, 215.679", \
-            "23.381, 29.0984, 38.2085, 52.2547, 77.2961, 127.181, 226.757", \
-            "30.6728, 38.6013, 51.3034, 70.6873, 99.6456, 149.509, 249.055", \
-            "39.8718, 50.7431, 68.3013, 95.3541, 135.505, 194.35, 293.931" \
+            "9.74787, 12.99, 19.3261, 31.8382, 56.7648, 106.536, 206.048", \
+            "10.907, 14.1852, 20.5716, 33.139, 58.082, 107.884, 207.401", \
+            "13.4904, 16.7546, 23.1686, 35.7891, 60.7902, 110.595, 210.143", \
+            "17.734, 21.8636, 28.5689, 41.1988, 66.2475, 116.101, 215.636", \
+            "23.3818, 29.0938, 38.203, 52.2566, 77.2946, 127.179, 226.727", \
+            "30.673, 38.5871, 51.2963, 70.6713, 99.6437, 149.508, 249.055", \
+            "39.8736, 50.7174, 68.2748, 95.323, 135.493, 194.346, 293.917" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4746, 20.9827, 34.0006, 60.0432, 112.133, 216.316, 424.684", \
-            "14.5203, 20.9678, 34.0034, 60.0445, 112.133, 216.316, 424.684", \
-            "16.0167, 21.9221, 34.3213, 60.0428, 112.136, 216.317, 424.684", \
-            "20.3579, 25.6801, 37.0787, 61.3641, 112.245, 216.333, 424.692", \
-            "27.2112, 34.104, 45.2017, 67.6189, 115.611, 216.744, 424.71", \
-            "37.8226, 46.2475, 60.5139, 84.1765, 128.852, 224.17, 425.857", \
-            "55.1907, 66.1424, 84.2398, 113.625, 161.987, 251.343, 441.278" \
+            "14.4741, 20.9883, 34.0098, 60.0494, 112.153, 216.359, 424.707", \
+            "14.522, 20.9716, 34.0067, 60.0565, 112.136, 216.338, 424.745", \
+            "16.0167, 21.9336, 34.3344, 60.0472, 112.152, 216.358, 424.761", \
+            "20.3597, 25.6966, 37.0913, 61.391, 112.252, 216.358, 424.741", \
+            "27.211, 34.1397, 45.2406, 67.6512, 115.641, 216.763, 424.74", \
+            "37.8252, 46.3206, 60.5646, 84.2722, 128.893, 224.207, 425.881", \
+            "55.1928, 66.3538, 84.3179, 113.862, 162.166, 251.489, 441.42" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.51863, 10.7848, 15.2356, 24.042, 41.5756, 76.5864, 146.573", \
-            "10.0163, 12.3051, 16.7825, 25.6182, 43.1722, 78.1959, 148.19", \
-            "13.1201, 15.4189, 19.924, 28.7921, 46.3727, 81.4188, 151.426", \
-            "18.3144, 21.3577, 26.2816, 35.187, 52.8091, 87.8755, 157.9", \
-            "25.6184, 30.0378, 37.1267, 47.9342, 65.715, 100.83, 170.868", \
-            "35.6581, 42.0749, 52.4318, 68.1257, 91.0006, 126.783, 196.888", \
-            "49.4789, 58.5733, 73.4861, 96.4041, 129.758, 176.985, 248.888" \
+            "8.51901, 10.7838, 15.2299, 24.0381, 41.5761, 76.583, 146.584", \
+            "10.0163, 12.3038, 16.7823, 25.6157, 43.1584, 78.1962, 148.194", \
+            "13.12, 15.4187, 19.9241, 28.7925, 46.371, 81.4127, 151.426", \
+            "18.3149, 21.3545, 26.2829, 35.1843, 52.8025, 87.8686, 157.869", \
+            "25.619, 30.0347, 37.1243, 47.9345, 65.7183, 100.836, 170.854", \
+            "35.6583, 42.0737, 52.4211, 68.1161, 90.9924, 126.789, 196.897", \
+            "49.478, 58.5519, 73.461, 96.3793, 129.75, 176.976, 248.919" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.0077, 15.7935, 25.37, 44.5346, 82.8588, 159.491, 312.728", \
-            "11.1916, 15.8462, 25.3772, 44.5378, 82.86, 159.491, 312.729", \
-            "12.7019, 16.9875, 25.9667, 44.6401, 82.8637, 159.495, 312.73", \
-            "17.2636, 21.0025, 29.1114, 46.5503, 83.362, 159.511, 312.737", \
-            "25.46, 30.242, 38.0816, 53.7243, 87.9445, 160.904, 312.751", \
-            "37.7929, 44.6305, 55.5222, 72.3651, 103.152, 170.791, 315.996", \
-            "56.1741, 66.1308, 81.8904, 105.605, 140.81, 202.117, 336.642" \
+            "11.0093, 15.8001, 25.3818, 44.5508, 82.8766, 159.522, 312.797", \
+            "11.1903, 15.86, 25.3801, 44.5377, 82.8879, 159.504, 312.801", \
+            "12.7019, 16.9998, 25.9831, 44.6567, 82.8689, 159.544, 312.823", \
+            "17.2619, 21.0269, 29.1225, 46.5815, 83.4092, 159.542, 312.833", \
+            "25.4621, 30.2924, 38.1231, 53.7823, 87.9781, 160.952, 312.739", \
+            "37.7848, 44.7165, 55.6484, 72.4395, 103.211, 170.836, 315.946", \
+            "56.1698, 66.1985, 82.0296, 105.71, 141.01, 202.316, 336.625" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7185, 13.8959, 20.1758, 32.6557, 57.5539, 107.311, 206.802", \
-            "11.8762, 15.0805, 21.3936, 33.9014, 58.8198, 108.589, 208.087", \
-            "14.0794, 17.2948, 23.6354, 36.182, 61.1317, 110.922, 210.432", \
-            "17.628, 21.4234, 28.114, 40.6978, 65.6914, 115.516, 215.048", \
-            "22.7974, 27.737, 35.9244, 49.7534, 74.8312, 124.71, 224.274", \
-            "29.2722, 36.2827, 47.4677, 64.868, 92.9536, 143.132, 242.751", \
-            "36.9745, 46.8482, 62.6273, 86.6919, 122.759, 179.455, 279.779" \
+            "10.7175, 13.8989, 20.1717, 32.6543, 57.5575, 107.314, 206.815", \
+            "11.8769, 15.0827, 21.3975, 33.9071, 58.8155, 108.598, 208.092", \
+            "14.0796, 17.2979, 23.6336, 36.1796, 61.1292, 110.905, 210.419", \
+            "17.6281, 21.4253, 28.1139, 40.6965, 65.6921, 115.501, 215.024", \
+            "22.7973, 27.7329, 35.9248, 49.7547, 74.831, 124.705, 224.263", \
+            "29.2722, 36.2744, 47.4577, 64.8636, 92.9551, 143.137, 242.752", \
+            "36.9742, 46.8319, 62.6086, 86.6658, 122.753, 179.463, 279.78" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4833, 20.9862, 34.0009, 60.0429, 112.133, 216.316, 424.684", \
-            "14.5231, 20.9985, 34.0031, 60.0451, 112.134, 216.316, 424.684", \
-            "15.4309, 21.6467, 34.3066, 60.0621, 112.138, 216.318, 424.683", \
-            "18.3626, 24.0556, 36.112, 61.105, 112.337, 216.33, 424.689", \
-            "24.1819, 30.5685, 42.0028, 65.401, 114.761, 216.875, 424.712", \
-            "34.5567, 41.8174, 54.8229, 78.2761, 124.301, 222.14, 425.938", \
-            "52.6422, 61.5177, 76.9346, 103.535, 150.751, 242.213, 437.022" \
+            "14.4817, 20.9913, 34.0117, 60.0486, 112.158, 216.351, 424.758", \
+            "14.5227, 21.0032, 34.0119, 60.0581, 112.154, 216.357, 424.749", \
+            "15.4309, 21.6581, 34.3147, 60.0603, 112.145, 216.345, 424.714", \
+            "18.3649, 24.0657, 36.1208, 61.1124, 112.341, 216.361, 424.725", \
+            "24.1818, 30.6075, 42.0379, 65.444, 114.791, 216.932, 424.718", \
+            "34.5561, 41.8734, 54.9083, 78.3566, 124.343, 222.162, 426.008", \
+            "52.6385, 61.6689, 77.1424, 103.693, 150.915, 242.44, 437.117" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.2436, 11.5447, 16.0382, 24.888, 42.4577, 77.4949, 147.499", \
-            "10.7753, 13.0927, 17.6012, 26.4659, 44.0458, 79.0899, 149.099", \
-            "13.9204, 16.2494, 20.7812, 29.6649, 47.2587, 82.3137, 152.329", \
-            "19.5959, 22.4431, 27.1905, 36.106, 53.7221, 88.7848, 158.813", \
-            "27.708, 31.8027, 38.5168, 48.9689, 66.691, 101.786, 171.792", \
-            "38.9659, 44.8895, 54.6538, 69.7635, 92.1524, 127.79, 197.85", \
-            "54.6006, 62.9755, 77.0037, 99.0165, 131.585, 178.22, 249.917" \
+            "9.24399, 11.5423, 16.034, 24.8821, 42.4579, 77.4929, 147.507", \
+            "10.7754, 13.0903, 17.5984, 26.4624, 44.0311, 79.0904, 149.093", \
+            "13.9204, 16.2486, 20.7798, 29.6643, 47.2566, 82.2869, 152.329", \
+            "19.5964, 22.4427, 27.19, 36.1078, 53.7213, 88.782, 158.766", \
+            "27.7083, 31.7957, 38.5095, 48.967, 66.6926, 101.783, 171.786", \
+            "38.9654, 44.8762, 54.6391, 69.7628, 92.1473, 127.79, 197.864", \
+            "54.603, 62.9695, 76.991, 98.9995, 131.576, 178.205, 249.951" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5322, 17.285, 26.8209, 45.9487, 84.2599, 160.899, 314.158", \
-            "12.6814, 17.3288, 26.8289, 45.9516, 84.2608, 160.899, 314.158", \
-            "14.0418, 18.3808, 27.3962, 46.0683, 84.2598, 160.901, 314.159", \
-            "18.2904, 22.1699, 30.4037, 47.9284, 84.7915, 160.903, 314.16", \
-            "26.7292, 31.343, 39.0988, 54.9385, 89.2844, 162.284, 314.198", \
-            "39.4887, 46.0438, 56.6644, 73.2971, 104.358, 172.182, 317.415", \
-            "58.4675, 68.0072, 83.342, 106.732, 141.703, 203.311, 337.98" \
+            "12.5338, 17.2877, 26.8346, 45.9594, 84.2834, 160.91, 314.251", \
+            "12.6822, 17.3409, 26.8366, 45.9642, 84.2617, 160.95, 314.256", \
+            "14.0418, 18.4052, 27.4203, 46.0908, 84.2916, 160.899, 314.221", \
+            "18.2891, 22.1995, 30.4246, 47.9507, 84.825, 160.957, 314.251", \
+            "26.7288, 31.3929, 39.1275, 55.0242, 89.3377, 162.353, 314.218", \
+            "39.4874, 46.1245, 56.7124, 73.3381, 104.462, 172.189, 317.429", \
+            "58.4561, 68.1576, 83.4792, 106.882, 141.905, 203.52, 337.998" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.1757, 14.3532, 20.6315, 33.1102, 58.0077, 107.764, 207.256", \
-            "12.2568, 15.4589, 21.7714, 34.2803, 59.1974, 108.966, 208.464", \
-            "14.1464, 17.3573, 23.6945, 36.2427, 61.1973, 110.986, 210.496", \
-            "17.0363, 20.5997, 27.2011, 39.7725, 64.7686, 114.592, 214.122", \
-            "21.353, 25.5805, 33.0718, 46.5566, 71.6757, 121.543, 221.11", \
-            "26.9047, 32.6824, 42.1493, 57.849, 85.153, 135.414, 235.02", \
-            "32.707, 41.1669, 54.5358, 75.0298, 107.399, 162.409, 262.918" \
+            "11.177, 14.3642, 20.6468, 33.1192, 58.0176, 107.783, 207.272", \
+            "12.2566, 15.4606, 21.7714, 34.2876, 59.185, 108.959, 208.461", \
+            "14.1464, 17.3557, 23.6949, 36.2294, 61.1744, 110.924, 210.484", \
+            "17.0373, 20.6041, 27.2038, 39.778, 64.7693, 114.62, 214.065", \
+            "21.3539, 25.5816, 33.0764, 46.5634, 71.68, 121.559, 221.158", \
+            "26.9057, 32.6821, 42.1499, 57.8498, 85.1597, 135.414, 235.02", \
+            "32.708, 41.1599, 54.5228, 75.0263, 107.399, 162.428, 262.938" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4832, 20.9858, 34.0016, 60.0433, 112.133, 216.316, 424.684", \
-            "14.501, 20.9905, 34.0076, 60.047, 112.134, 216.316, 424.683", \
-            "15.0182, 21.3632, 34.1765, 60.0589, 112.139, 216.318, 424.683", \
-            "16.8499, 22.837, 35.314, 60.7707, 112.3, 216.318, 424.687", \
-            "21.008, 27.2746, 39.2587, 63.5897, 114.051, 216.86, 424.703", \
-            "29.6987, 36.3588, 48.885, 72.8693, 120.599, 220.729, 425.937", \
-            "46.7523, 54.2675, 67.9175, 92.925, 140.276, 234.857, 434.207" \
+            "14.4842, 20.9852, 34.0134, 60.0593, 112.153, 216.327, 424.699", \
+            "14.5007, 20.993, 34.0129, 60.0598, 112.159, 216.351, 424.711", \
+            "15.0181, 21.3739, 34.1844, 60.0607, 112.159, 216.336, 424.766", \
+            "16.8494, 22.8594, 35.3305, 60.7715, 112.308, 216.359, 424.761", \
+            "21.0103, 27.2896, 39.2841, 63.6324, 114.034, 216.879, 424.74", \
+            "29.6968, 36.3947, 48.9507, 72.9346, 120.663, 220.77, 426.032", \
+            "46.7507, 54.3592, 68.0015, 93.0249, 140.444, 235.138, 434.248" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.274909, 0.280678, 0.286493, 0.290558, 0.292903, 0.294062, 0.294618", \
-            "0.266145, 0.273183, 0.280223, 0.286425, 0.290842, 0.293481, 0.294819", \
-            "0.257547, 0.26399, 0.272375, 0.280212, 0.286137, 0.290354, 0.293024", \
-            "0.25396, 0.257472, 0.263853, 0.272679, 0.28071, 0.285969, 0.289633", \
-            "0.26007, 0.259936, 0.261778, 0.266659, 0.274566, 0.281554, 0.285517", \
-            "0.284275, 0.280228, 0.275756, 0.273008, 0.274035, 0.278875, 0.282672", \
-            "0.343241, 0.334901, 0.323283, 0.309543, 0.297126, 0.289664, 0.287654" \
+            "0.274965, 0.281383, 0.286848, 0.290524, 0.29256, 0.293806, 0.300223", \
+            "0.266575, 0.273615, 0.28159, 0.286809, 0.291498, 0.293492, 0.29516", \
+            "0.257948, 0.264538, 0.273217, 0.281504, 0.288297, 0.289985, 0.293971", \
+            "0.253946, 0.257651, 0.264376, 0.27371, 0.282174, 0.289134, 0.290326", \
+            "0.260073, 0.259995, 0.261694, 0.267198, 0.275207, 0.28369, 0.2885", \
+            "0.284278, 0.280181, 0.275814, 0.273095, 0.27434, 0.279698, 0.286397", \
+            "0.343258, 0.334922, 0.323272, 0.309502, 0.297103, 0.290063, 0.289218" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0336783, -0.029858, -0.0267072, -0.0244885, -0.0231553, -0.0224303, -0.0220575", \
-            "-0.0402777, -0.0354879, -0.0304439, -0.0268165, -0.0245109, -0.0231414, -0.0224015", \
-            "-0.0466255, -0.0421227, -0.0363238, -0.0306732, -0.0265439, -0.0242901, -0.0230813", \
-            "-0.0492215, -0.0466805, -0.0421, -0.0361374, -0.0303679, -0.026208, -0.0238831", \
-            "-0.0435981, -0.0440157, -0.043096, -0.0397757, -0.0346672, -0.0294946, -0.0257343", \
-            "-0.0220926, -0.0262545, -0.0307184, -0.0338213, -0.0338574, -0.0311239, -0.0275932", \
-            "0.0322811, 0.0229755, 0.0108426, -0.00248287, -0.014143, -0.021303, -0.023705" \
+            "-0.0336292, -0.0298726, -0.0266407, -0.0243309, -0.022996, -0.0221535, -0.0221001", \
+            "-0.040309, -0.0355557, -0.0307275, -0.0269225, -0.0243979, -0.0229669, -0.0222303", \
+            "-0.0466804, -0.0421957, -0.0364998, -0.0309771, -0.0269607, -0.0243525, -0.0229374", \
+            "-0.0492359, -0.0467078, -0.0422186, -0.036411, -0.0307734, -0.026747, -0.0243777", \
+            "-0.0436138, -0.0440242, -0.0431388, -0.0399627, -0.0349157, -0.0299302, -0.0262361", \
+            "-0.022115, -0.0262526, -0.030723, -0.0338594, -0.033996, -0.0313334, -0.0279293", \
+            "0.0322513, 0.0229702, 0.0108451, -0.00246094, -0.0141345, -0.0213778, -0.0238495" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.322584, 0.325669, 0.328849, 0.331479, 0.333583, 0.335303, 0.336757", \
-            "0.316463, 0.320262, 0.324003, 0.328212, 0.331815, 0.334311, 0.336176", \
-            "0.309556, 0.313669, 0.318805, 0.323511, 0.327645, 0.331561, 0.334659", \
-            "0.306715, 0.309134, 0.313466, 0.319195, 0.324436, 0.328066, 0.331323", \
-            "0.31276, 0.312761, 0.313985, 0.31689, 0.321816, 0.326207, 0.328717", \
-            "0.336736, 0.33337, 0.329325, 0.326167, 0.3253, 0.32718, 0.328469", \
-            "0.396211, 0.388868, 0.378081, 0.364718, 0.351733, 0.342221, 0.33713" \
+            "0.325325, 0.32918, 0.33142, 0.333204, 0.335813, 0.338119, 0.338008", \
+            "0.319128, 0.323776, 0.328043, 0.331742, 0.334566, 0.336535, 0.340901", \
+            "0.312483, 0.317351, 0.322413, 0.327888, 0.332331, 0.335338, 0.336374", \
+            "0.309574, 0.313106, 0.31714, 0.322824, 0.328441, 0.333422, 0.335612", \
+            "0.316015, 0.316984, 0.317641, 0.320492, 0.325552, 0.330378, 0.334566", \
+            "0.340457, 0.338231, 0.333629, 0.32985, 0.328815, 0.330726, 0.334478", \
+            "0.400355, 0.394304, 0.383031, 0.369069, 0.355386, 0.3457, 0.341324" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.027985, -0.0258606, -0.0243543, -0.0233446, -0.0227689, -0.0224958, -0.0223968", \
-            "-0.0317871, -0.0291688, -0.0264055, -0.0244679, -0.0232541, -0.0225647, -0.0222064", \
-            "-0.0362033, -0.0334194, -0.0299992, -0.0267386, -0.0244908, -0.0231573, -0.0224685", \
-            "-0.0394456, -0.0373241, -0.0341407, -0.0303648, -0.0268575, -0.0242275, -0.0228461", \
-            "-0.0384958, -0.0377154, -0.0360623, -0.0332514, -0.0297442, -0.0263731, -0.0242035", \
-            "-0.0252853, -0.0271774, -0.0289374, -0.0297876, -0.0291106, -0.0271798, -0.0249984", \
-            "0.0213408, 0.0137458, 0.0044199, -0.00514475, -0.0131779, -0.018385, -0.0207301" \
+            "-0.0278869, -0.0259817, -0.0243391, -0.0232853, -0.0223469, -0.0219967, -0.0217968", \
+            "-0.0318145, -0.0292868, -0.0266496, -0.0247116, -0.0231968, -0.0223929, -0.0219947", \
+            "-0.0362332, -0.0334644, -0.0301253, -0.0269449, -0.0247244, -0.0232058, -0.0224014", \
+            "-0.0394606, -0.0373463, -0.0341718, -0.0305189, -0.0270924, -0.0247377, -0.0233568", \
+            "-0.0384943, -0.0377204, -0.0361278, -0.033326, -0.0298875, -0.0267347, -0.0245772", \
+            "-0.0252902, -0.0271466, -0.0289273, -0.0297921, -0.0291891, -0.0273072, -0.0252905", \
+            "0.0213221, 0.0137395, 0.00442437, -0.00511724, -0.0131893, -0.0184601, -0.0208688" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.371091, 0.37366, 0.376612, 0.379531, 0.382351, 0.385039, 0.387601", \
-            "0.366934, 0.369803, 0.372703, 0.376482, 0.380231, 0.383392, 0.386249", \
-            "0.362368, 0.365574, 0.369461, 0.373033, 0.376649, 0.380731, 0.384491", \
-            "0.361072, 0.363147, 0.366633, 0.370954, 0.375032, 0.378137, 0.381473", \
-            "0.367969, 0.368193, 0.369214, 0.371282, 0.374807, 0.378035, 0.380002", \
-            "0.392469, 0.38958, 0.385969, 0.382805, 0.381069, 0.381471, 0.381398", \
-            "0.453461, 0.446582, 0.436289, 0.423238, 0.41006, 0.399479, 0.392694" \
+            "0.376806, 0.380839, 0.382691, 0.384622, 0.38692, 0.389107, 0.396443", \
+            "0.372614, 0.376806, 0.379584, 0.382615, 0.385404, 0.388032, 0.390295", \
+            "0.368392, 0.373038, 0.376286, 0.379866, 0.383642, 0.386929, 0.388762", \
+            "0.367293, 0.371253, 0.373638, 0.377448, 0.381564, 0.385613, 0.389187", \
+            "0.374673, 0.377035, 0.376812, 0.377878, 0.380808, 0.384417, 0.388023", \
+            "0.399825, 0.399391, 0.394736, 0.390178, 0.38746, 0.387512, 0.389406", \
+            "0.461453, 0.457164, 0.446092, 0.431901, 0.417352, 0.405797, 0.399339" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0279641, -0.0255185, -0.024474, -0.0242272, -0.0245156, -0.0252675, -0.0262855", \
-            "-0.0315796, -0.0289768, -0.026306, -0.0245422, -0.0234036, -0.0225957, -0.0221314", \
-            "-0.0359296, -0.0332192, -0.0298587, -0.0267914, -0.0241974, -0.0230917, -0.0225719", \
-            "-0.0393956, -0.0372372, -0.0340411, -0.0302618, -0.0266795, -0.0244756, -0.0231438", \
-            "-0.0396292, -0.0385577, -0.0366075, -0.0335224, -0.029767, -0.0264985, -0.0241858", \
-            "-0.0297592, -0.0307453, -0.0314763, -0.0313552, -0.0299313, -0.0274253, -0.0252822", \
-            "0.011251, 0.00536876, -0.00187819, -0.00928877, -0.015435, -0.0192753, -0.0209473" \
+            "-0.0277408, -0.0258684, -0.0242558, -0.0230456, -0.0223648, -0.0219894, -0.0215119", \
+            "-0.0315842, -0.028954, -0.0265308, -0.024517, -0.0231442, -0.0223752, -0.0220542", \
+            "-0.0359493, -0.0332634, -0.0299556, -0.0268249, -0.0246586, -0.0232001, -0.022384", \
+            "-0.0394075, -0.0372581, -0.0340985, -0.0304131, -0.0270075, -0.0246954, -0.0233345", \
+            "-0.0396468, -0.0385801, -0.0366413, -0.0336156, -0.0300078, -0.0267204, -0.0245975", \
+            "-0.0297869, -0.0307597, -0.031487, -0.0313793, -0.0299858, -0.027646, -0.0254417", \
+            "0.0112086, 0.00535724, -0.00189776, -0.00929777, -0.0154273, -0.0192499, -0.0209546" \
           );
         }
       }
