@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, R cells
 
-Written by `ubage report kit` at commit 6d2a51f from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report kit` at commit 5b6a361 from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report kit --signoff build/signoff/ubage --liberty build/lib/tt/ubage_asap7_R_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --out reports/kit_tt_R.md --plots build/reports
 
@@ -11,11 +11,11 @@ Each entry of signoff's `models/reference.tt.csv` is one value of a delay or sle
 | figure | value |
 |---|---|
 | entries | 4116 |
-| median, our count | 2.752450 % |
-| median, signoff's `kit_median_error_tt_plain_pct` | 2.752450 % |
+| median, our count | 2.737214 % |
+| median, signoff's `kit_median_error_tt_plain_pct` | 2.737214 % |
 | bound for extracted netlists | 10 % |
 
-The two medians differ by 3.1e-15 percentage points, within the 1e-6 allowed. The library median is within the bound of 10 %, so the bound holds.
+The two medians differ by 8.9e-16 percentage points, within the 1e-6 allowed. The library median is within the bound of 10 %, so the bound holds.
 
 ## Error by arc class
 
@@ -23,19 +23,19 @@ An entry's class is its quantity (delay from `cell_rise` and `cell_fall`, slew f
 
 | quantity | output edge | sense | 0 to 1 % | 1 to 2 % | 2 to 5 % | 5 to 10 % | 10 to 25 % | 25 % and over | entries | median |
 |---|---|---|---|---|---|---|---|---|---|---|
-| delay | rise | inverting | 185 | 194 | 368 | 37 | 0 | 0 | 784 | 2.05 % |
-| delay | rise | non-inverting | 6 | 6 | 28 | 8 | 1 | 0 | 49 | 2.76 % |
-| delay | rise | non-unate | 25 | 42 | 89 | 23 | 17 | 0 | 196 | 2.88 % |
-| delay | fall | inverting | 71 | 76 | 313 | 227 | 95 | 2 | 784 | 4.58 % |
-| delay | fall | non-inverting | 6 | 11 | 32 | 0 | 0 | 0 | 49 | 3.27 % |
-| delay | fall | non-unate | 11 | 12 | 112 | 45 | 15 | 1 | 196 | 4.24 % |
-| slew | rise | inverting | 107 | 173 | 330 | 142 | 32 | 0 | 784 | 2.18 % |
-| slew | rise | non-inverting | 5 | 27 | 16 | 1 | 0 | 0 | 49 | 1.93 % |
-| slew | rise | non-unate | 39 | 55 | 93 | 9 | 0 | 0 | 196 | 2.04 % |
-| slew | fall | inverting | 88 | 103 | 480 | 99 | 14 | 0 | 784 | 3.66 % |
-| slew | fall | non-inverting | 3 | 6 | 38 | 2 | 0 | 0 | 49 | 3.47 % |
-| slew | fall | non-unate | 26 | 22 | 148 | 0 | 0 | 0 | 196 | 3.64 % |
-| library | | | 572 | 727 | 2047 | 593 | 174 | 3 | 4116 | 2.75 % |
+| delay | rise | inverting | 184 | 198 | 364 | 38 | 0 | 0 | 784 | 2.04 % |
+| delay | rise | non-inverting | 6 | 6 | 28 | 8 | 1 | 0 | 49 | 2.79 % |
+| delay | rise | non-unate | 26 | 41 | 89 | 23 | 17 | 0 | 196 | 2.91 % |
+| delay | fall | inverting | 71 | 75 | 315 | 226 | 95 | 2 | 784 | 4.58 % |
+| delay | fall | non-inverting | 6 | 11 | 32 | 0 | 0 | 0 | 49 | 3.26 % |
+| delay | fall | non-unate | 11 | 12 | 111 | 46 | 15 | 1 | 196 | 4.25 % |
+| slew | rise | inverting | 102 | 178 | 332 | 141 | 31 | 0 | 784 | 2.19 % |
+| slew | rise | non-inverting | 5 | 26 | 17 | 1 | 0 | 0 | 49 | 1.94 % |
+| slew | rise | non-unate | 39 | 56 | 92 | 9 | 0 | 0 | 196 | 2.05 % |
+| slew | fall | inverting | 87 | 106 | 480 | 97 | 14 | 0 | 784 | 3.64 % |
+| slew | fall | non-inverting | 3 | 5 | 39 | 2 | 0 | 0 | 49 | 3.50 % |
+| slew | fall | non-unate | 25 | 23 | 148 | 0 | 0 | 0 | 196 | 3.57 % |
+| library | | | 565 | 737 | 2047 | 591 | 173 | 3 | 4116 | 2.74 % |
 
 Each class with entries has a bar plot of the same bins:
 
@@ -58,20 +58,20 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | cell | arcs items passed | failed | kit entries | kit median error |
 |---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 784 | 2.50 % |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 588 | 2.63 % |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 588 | 2.76 % |
-| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 784 | 2.87 % |
-| NAND3xp33_ASAP7_75t_R | 32 | 0 | 588 | 3.12 % |
-| BUFx8_ASAP7_75t_R | 13 | 0 | 196 | 2.69 % |
-| INVx1_ASAP7_75t_R | 13 | 0 | 196 | 2.65 % |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 784 | 2.49 % |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 588 | 2.61 % |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 588 | 2.75 % |
+| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 784 | 2.88 % |
+| NAND3xp33_ASAP7_75t_R | 32 | 0 | 588 | 3.11 % |
+| BUFx8_ASAP7_75t_R | 13 | 0 | 196 | 2.73 % |
+| INVx1_ASAP7_75t_R | 13 | 0 | 196 | 2.64 % |
 | NAND2xp5_ASAP7_75t_R | 22 | 0 | 392 | 2.90 % |
 
 ## Build time
 
-| run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time |
-|---|---|---|---|---|---|
-| first (cold) | 2 | 265 | 0 | 386.7 s | 196.2 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.3 s |
+| run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
+|---|---|---|---|---|---|---|---|
+| first (cold) | 2 | 265 | 0 | 167.1 s | 238 | 165.0 s | 86.0 s |
+| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 2.8 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.
