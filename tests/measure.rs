@@ -5,7 +5,7 @@ use ubage::kit::{self, Grid, Header};
 use ubage::liberty::Sense;
 use ubage::logic::SideState;
 use ubage::netlist::CellNetlist;
-use ubage::pool::{Job, Pool};
+use ubage::pool::{Job, Outcome, Pool};
 
 fn header() -> Header {
     // rise and fall thresholds differ so that a swapped edge moves every figure
@@ -373,4 +373,73 @@ fn supply_current_of_a_state_by_vector() {
     assert!(error.contains("no level on input C"), "{error}");
     let error = setup.supply_current(&supply[..4], "B", true, &state).unwrap_err().to_string();
     assert!(error.contains("no supply current"), "{error}");
+}
+
+/// Measurements of the follower's 2 ps deck as its three loads would print them, with every window
+/// consistent with the slews before it and each output on its rail.
+fn printed(setup: &CellSetup) -> Outcome {
+    let mut measures = std::collections::BTreeMap::new();
+    let mut previous: Option<[f64; 2]> = None;
+    for (index, load) in setup.grid.index_2.iter().enumerate() {
+        let window = match previous {
+            None => setup.first_window(2.0),
+            Some(slews) => setup.next_window(2.0, slews, load / setup.grid.index_2[index - 1]),
+        };
+        let slews = [20e-12 * load, 15e-12 * load];
+        for (name, value) in [
+            ("cap", window.cap),
+            ("settle", window.settle),
+            ("t2", window.t2),
+            ("stop", window.stop),
+            ("delay_a", 10e-12 * load),
+            ("delay_b", 12e-12 * load),
+            ("slew_a", slews[0]),
+            ("slew_b", slews[1]),
+            ("charge_a", 0.0),
+            ("charge_b", 0.0),
+            ("internal_a", 0.0),
+            ("internal_b", 0.0),
+            ("settled_a", 0.7),
+            ("settled_b", 0.0),
+        ] {
+            measures.insert(format!("{name}_{index}"), value);
+        }
+        previous = Some(slews);
+    }
+    Outcome { measures, ..Outcome::default() }
+}
+
+#[test]
+fn settling_limit_is_one_percent_of_the_supply() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_FOLLOW", &root);
+    let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
+    let row = |outcome: &Outcome| setup.delay_row(outcome, "printed", "A", &state, 2.0, &[0.0, 0.0]);
+    assert!(row(&printed(&setup)).is_ok());
+    // 1 % of 0.7 V is 7 mV, on the rising output at t2 and on the falling one at the end
+    for (name, inside, outside) in [("settled_a_1", 0.7 - 0.0069, 0.7 - 0.0071), ("settled_b_2", 0.0069, 0.0071)] {
+        let mut outcome = printed(&setup);
+        outcome.measures.insert(name.into(), inside);
+        assert!(row(&outcome).is_ok(), "{name} = {inside}");
+        outcome.measures.insert(name.into(), outside);
+        let error = row(&outcome).unwrap_err().to_string();
+        assert!(error.contains("not settled"), "{name} = {outside}: {error}");
+    }
+}
+
+#[test]
+fn missing_or_garbled_window_fails() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_FOLLOW", &root);
+    let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
+    let mut outcome = printed(&setup);
+    outcome.measures.remove("t2_1");
+    let error = setup.delay_row(&outcome, "printed", "A", &state, 2.0, &[0.0, 0.0]).unwrap_err().to_string();
+    assert!(error.contains("t2_1 did not come back"), "{error}");
+
+    // a window printed for the larger slew instead of the smaller
+    let mut outcome = printed(&setup);
+    outcome.measures.insert("cap_2".into(), 20e-12 * 2.0 / 16.0);
+    let error = setup.delay_row(&outcome, "printed", "A", &state, 2.0, &[0.0, 0.0]).unwrap_err().to_string();
+    assert!(error.contains("load 5: the deck ran a step cap"), "{error}");
 }
