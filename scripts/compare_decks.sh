@@ -49,12 +49,12 @@ CARGO_TARGET_DIR=$work/target cargo build --release --locked --manifest-path "$s
     --summary "$work/old.json" "${only[@]}"
 )
 
-# new: the working tree
+# new: the working tree, built where make build puts it, so its cache serves both
 cargo build --release --locked
-target/release/ubage build --out "$work/new" --jobs "$jobs" --quiet --summary "$work/new.json" "${only[@]}"
+target/release/ubage build --out build --jobs "$jobs" --quiet --summary "$work/new.json" "${only[@]}"
 
 target/release/ubage compare \
   --old build/compare/old/lib/tt/ubage_asap7_R_tt.lib \
-  --new build/compare/new/lib/tt/ubage_asap7_R_tt.lib \
+  --new build/lib/tt/ubage_asap7_R_tt.lib \
   --out reports/deck_comparison.md --summary reports/deck_comparison.json \
   --old-commit "$old_short" --new-commit "$new_short" --command "$command"

@@ -333,7 +333,8 @@ impl CellSetup {
             }
         };
 
-        let ramp = self.longest_ramp(slew);
+        let (ramp_rise, ramp_fall) = (self.ramp(slew, true), self.ramp(slew, false));
+        let ramp = ramp_rise.max(ramp_fall);
         let (slew_a_start, slew_a_end) = slew_points(edge_a);
         let (slew_b_start, slew_b_end) = slew_points(edge_b);
         let mut loads = String::new();
@@ -393,12 +394,11 @@ impl CellSetup {
             ("state", logic::condition(&state.levels)),
             ("slew", format!("{slew}")),
             ("t1", spice(START)),
-            ("t1_end", spice(START + self.ramp(slew, true))),
-            ("ramp_fall", spice(self.ramp(slew, false))),
+            ("t1_end", spice(START + ramp_rise)),
+            ("ramp_fall", spice(ramp_fall)),
             ("sources", self.side_sources(pin, state)),
             ("loads", loads),
         ]);
-        let (ramp_rise, ramp_fall) = (self.ramp(slew, true), self.ramp(slew, false));
         values.extend([
             ("rise_1", spice(START + 0.25 * ramp_rise)),
             ("rise_2", spice(START + 0.5 * ramp_rise)),

@@ -1,12 +1,12 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use liberty_parse::ast::{GroupItem, LibertyAst};
 use liberty_parse::liberty::Group;
 use liberty_parse::Value;
 use serde::{Deserialize, Serialize};
 
 use crate::error::io_error;
+use crate::liberty::text_value;
 use crate::{fail, Error, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -341,13 +341,6 @@ struct Library {
     cells: BTreeMap<String, Cell>,
 }
 
-fn text_value(value: &Value) -> Option<&str> {
-    match value {
-        Value::String(text) | Value::Expression(text) => Some(text.as_str()),
-        _ => None,
-    }
-}
-
 fn value_text(value: &Value) -> String {
     match value {
         Value::Bool(flag) => flag.to_string(),
@@ -359,36 +352,16 @@ fn value_text(value: &Value) -> String {
 
 fn read_library(path: &Path) -> Result<Library> {
     let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-    let ast = LibertyAst::from_string(&text).map_err(|e| {
-        let report = e.to_string();
-        let report: Vec<&str> = report.lines().take(12).collect();
-        Error(format!("{}: Liberty does not parse:\n{}", path.display(), report.join("\n")))
-    })?;
-    let mut libraries = ast.0.into_iter().filter(|item| matches!(item, GroupItem::Group(kind, _, _) if kind == "library"));
-    let (Some(library), None) = (libraries.next(), libraries.next()) else {
-        fail!("{}: not exactly one library group", path.display());
-    };
-    let library = Group::from_group_item(library);
+    let library = crate::kit::parse(path, &text)?;
 
     // units
     let time_unit = match library.simple_attributes.get("time_unit").and_then(text_value) {
         Some(text) => text.to_string(),
         None => fail!("{}: no time_unit", path.display()),
     };
-    let time_unit_ps = match time_unit.find(|c: char| c.is_ascii_alphabetic()) {
-        Some(split) => {
-            let scale = match &time_unit[split..] {
-                "ps" => 1.0,
-                "ns" => 1e3,
-                _ => 0.0,
-            };
-            time_unit[..split].trim().parse::<f64>().map_or(0.0, |number| number * scale)
-        }
-        None => 0.0,
-    };
-    if !(time_unit_ps.is_finite() && time_unit_ps > 0.0) {
+    let Some(time_unit_ps) = crate::kit::scaled(&time_unit, &[("ps", 1.0), ("ns", 1e3)]) else {
         fail!("{}: time_unit \"{time_unit}\" is not a number of ps or ns", path.display());
-    }
+    };
     let Some(load_unit) = library.complex_attributes.get("capacitive_load_unit") else {
         fail!("{}: no capacitive_load_unit", path.display());
     };

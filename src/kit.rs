@@ -281,7 +281,7 @@ fn number_attribute(liberty: &Path, library: &Group, name: &str) -> Result<f64> 
 }
 
 /// `"1ps"` with units `[("ps", 1e-12)]` gives 1e-12.
-fn scaled(text: &str, units: &[(&str, f64)]) -> Option<f64> {
+pub(crate) fn scaled(text: &str, units: &[(&str, f64)]) -> Option<f64> {
     let split = text.find(|c: char| c.is_ascii_alphabetic())?;
     let scale: f64 = text[..split].parse().ok()?;
     let suffix = text[split..].to_ascii_lowercase();
@@ -423,8 +423,8 @@ fn load(path: &Path) -> Result<String> {
     Ok(text)
 }
 
-/// The library group of the text, with cells and pins kept in file order.
-fn parse(path: &Path, text: &str) -> Result<Group> {
+/// The one library group of the text, with cells and pins kept in file order.
+pub(crate) fn parse(path: &Path, text: &str) -> Result<Group> {
     let text = close_area_lines(text);
     let ast = LibertyAst::from_string(&text).map_err(|e| {
         let report = e.to_string();
@@ -439,9 +439,9 @@ fn parse(path: &Path, text: &str) -> Result<Group> {
         .0
         .into_iter()
         .filter(|item| matches!(item, GroupItem::Group(kind, _, _) if kind == "library"));
-    match libraries.next() {
-        Some(library) => Ok(Group::from_group_item(library)),
-        None => fail!("{}: no library group", path.display()),
+    match (libraries.next(), libraries.next()) {
+        (Some(library), None) => Ok(Group::from_group_item(library)),
+        _ => fail!("{}: not exactly one library group", path.display()),
     }
 }
 

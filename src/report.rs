@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::error::io_error;
+use crate::liberty::text_value;
 use crate::{fail, Error, Result};
 
 /// Run counts and wall time of one flavour and view of a build.
@@ -223,9 +224,8 @@ fn build_time_table(first: &BuildSummary, rerun: &BuildSummary) -> String {
 /// CPU time per ngspice run and per arc and side state, cold and warm, against the budget.
 pub fn cost_text(first: &BuildSummary, rerun: &BuildSummary) -> String {
     let mut out = format!(
-        "\nA delay run sweeps the {} loads of one arc, side state and input slew, and gives one row of its rise and fall tables, \
+        "\nA delay run sweeps every load of one arc, side state and input slew, and gives one row of its rise and fall tables, \
          so one arc and side state is {} delay runs. The {} arcs and side states of this view make {} delay runs.\n\n",
-        LOADS_PER_RUN,
         first.slews,
         first.arc_states,
         first.arc_states * first.slews
@@ -250,9 +250,6 @@ pub fn cost_text(first: &BuildSummary, rerun: &BuildSummary) -> String {
     }
     out
 }
-
-/// Loads swept by one delay run, as the kit's grids have them.
-const LOADS_PER_RUN: usize = 7;
 
 /// Comparison with the previous decks, quoted from the summary of `ubage compare`.
 pub fn comparison_text(path: &Path) -> Result<String> {
@@ -471,13 +468,6 @@ pub fn table_kind(table: &str) -> Option<(Quantity, Edge)> {
 
 /// Cell, related pin and output pin of a timing arc.
 pub type ArcKey = (String, String, String);
-
-fn text_value(value: &liberty_parse::Value) -> Option<&str> {
-    match value {
-        liberty_parse::Value::String(text) | liberty_parse::Value::Expression(text) => Some(text.as_str()),
-        _ => None,
-    }
-}
 
 /// The sense of every timing arc of our own Liberty, and the cells it holds.
 #[derive(Debug, Clone, Default)]

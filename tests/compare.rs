@@ -134,6 +134,13 @@ fn unreadable_files_fail_naming_the_file() {
     assert!(message.contains("compare_nofile.lib"), "{message}");
     let message = error(compare(&case("compare_old.lib"), &case("compare_garbled.lib")));
     assert!(message.contains("compare_garbled.lib") && message.contains("does not parse"), "{message}");
+
+    // two library groups in one file, where one is expected
+    let text = std::fs::read_to_string(case("compare_old.lib")).unwrap();
+    let doubled = scratch("doubled").join("two_libraries.lib");
+    std::fs::write(&doubled, format!("{text}\n{text}")).unwrap();
+    let message = error(compare(&doubled, &case("compare_new.lib")));
+    assert!(message.contains("two_libraries.lib") && message.contains("not exactly one library"), "{message}");
 }
 
 #[test]

@@ -81,3 +81,11 @@ pub struct Library {
     pub comment: String,
     pub cells: Vec<Cell>,
 }
+
+/// A Liberty attribute given as a quoted string or a bare word.
+pub fn text_value(value: &liberty_parse::Value) -> Option<&str> {
+    match value {
+        liberty_parse::Value::String(text) | liberty_parse::Value::Expression(text) => Some(text.as_str()),
+        _ => None,
+    }
+}

@@ -38,7 +38,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
 | `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
-| `build/compare/` | the old and new builds of `scripts/compare_decks.sh` |
+| `build/compare/` | the old build of `scripts/compare_decks.sh`, its source and target folders, and both build summaries |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 
 The cache under `build/cache/` is keyed by the deck, every included file and the ngspice version, so a rerun starts no ngspice run that has already finished.
@@ -62,7 +62,7 @@ Internal energy on the edge that charges the load integrates the supply current 
 
 ## Deck comparison
 
-When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then does the same with the working tree into `build/compare/new`. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
+When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then builds the working tree's library into `build`, as `make build` does, so that a build already made is read from its cache. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
 
 The last step is `ubage compare`, which writes `reports/deck_comparison.md` and `reports/deck_comparison.json`:
 
