@@ -79,7 +79,7 @@ Timing groups are matched by `related_pin`, `timing_sense` and `when`, internal_
 | worst percent, with its entry | yes | delay and slew together, energy, capacitance |
 | worst absolute difference, with its entry | yes (ps for delay and slew) | delay and slew together, in ps |
 
-The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.sh 064ce70 4` at 7a06f26. Its largest delay or slew difference, 5.46 % on the MAJIxp5 C to Y `rise_transition` at (20, 0.72), is a change of side state and not of a measured value. That group keeps the slew of the side state with the slowest delay. The two side states of C have rise delays within 0.02 ps of each other there, and the new decks made the other one the slower, while each state's own rise slew at that point moved by 0.02 %. Internal energy changed both its decks and its method over that range, and it moved most on BUFx8 at its largest load (0.16 fJ on `fall_power` at (40, 368.64)), where the new decks take far longer steps.
+The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.sh 064ce70 4` at 624a318. Its largest delay or slew difference, 5.46 % on the MAJIxp5 C to Y `rise_transition` at (20, 0.72), is a change of side state and not of a measured value. That group keeps the slew of the side state with the slowest delay. The two side states of C have rise delays within 0.02 ps of each other there, and the new decks made the other one the slower, while each state's own rise slew at that point moved by 0.02 %. Internal energy changed both its decks and its method over that range, and it moved most on BUFx8 at its largest load (0.16 fJ on `fall_power` at (40, 368.64)), where the new decks take far longer steps.
 
 Other reports quote the summary through `ubage::compare::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
 

@@ -1,10 +1,10 @@
 # Liberty comparison of ubage_asap7_R_tt
 
-Written by `ubage compare` from the old Liberty `build/compare/old/lib/tt/ubage_asap7_R_tt.lib` (ubage at 064ce70) and the new Liberty `build/compare/new/lib/tt/ubage_asap7_R_tt.lib` (ubage at 7a06f26).
+Written by `ubage compare` from the old Liberty `build/compare/old/lib/tt/ubage_asap7_R_tt.lib` (ubage at 064ce70) and the new Liberty `build/lib/tt/ubage_asap7_R_tt.lib` (ubage at 624a318).
 
 Both libraries were built by `scripts/compare_decks.sh 064ce70 4`, and this report by
 
-    ubage compare --old build/compare/old/lib/tt/ubage_asap7_R_tt.lib --new build/compare/new/lib/tt/ubage_asap7_R_tt.lib --out reports/deck_comparison.md --summary reports/deck_comparison.json --old-commit '064ce70' --new-commit '7a06f26' --command 'scripts/compare_decks.sh 064ce70 4'
+    ubage compare --old build/compare/old/lib/tt/ubage_asap7_R_tt.lib --new build/lib/tt/ubage_asap7_R_tt.lib --out reports/deck_comparison.md --summary reports/deck_comparison.json --old-commit '064ce70' --new-commit '624a318' --command 'scripts/compare_decks.sh 064ce70 4'
 
 Every entry of the matched tables and every input pin capacitance is compared, 6016 in all, and leakage, area and max_capacitance are not. A difference in percent is |new - old| / |old| × 100, and the absolute difference is in ps for delay and slew (the library's time_unit is 1ps) and in the library's own unit for energy and capacitance. An entry is named by its arc or pin, its table and its index_1 and index_2 values.
 
