@@ -1,6 +1,6 @@
 # Fresh tt view, R cells
 
-Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 5b6a361. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
+Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 692379b. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
 
 The signoff verdict of that run was OPEN, and its reference items were: tt/plain pass.
 
@@ -23,18 +23,18 @@ The kit median error of the library is 2.74 % over 4116 delay and slew entries (
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 265 | 0 | 167.1 s | 238 | 165.0 s | 86.0 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 2.8 s |
+| first (cold) | 2 | 265 | 0 | 198.2 s | 238 | 195.5 s | 102.3 s |
+| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 2.4 s |
 
-A delay run sweeps the 7 loads of one arc, side state and input slew, and gives one row of its rise and fall tables, so one arc and side state is 7 delay runs. The 34 arcs and side states of this view make 238 delay runs.
+A delay run sweeps every load of one arc, side state and input slew, and gives one row of its rise and fall tables, so one arc and side state is 7 delay runs. The 34 arcs and side states of this view make 238 delay runs.
 
 | run | CPU per ngspice run | CPU per delay run | CPU per arc and side state | budget |
 |---|---|---|---|---|
-| first (cold) | 0.63 s | 0.69 s | 4.9 s | met (under 5 s) |
+| first (cold) | 0.75 s | 0.82 s | 5.8 s | missed (under 5 s) |
 | rerun (warm) | no run started | no run started | 0.0 s from the cache | no run to judge (under 5 s) |
 
 ## Comparison with the previous decks
 
-`scripts/compare_decks.sh 064ce70 4` characterised this view with the decks of 064ce70 and of 7a06f26, and `ubage compare` compared 6016 entries of the two libraries (`reports/deck_comparison.md`). The largest delay or slew difference is 5.46 % (MAJIxp5_ASAP7_75t_R C-Y negative_unate rise_transition (20, 0.72)), and the largest in time is 1.26 ps (MAJIxp5_ASAP7_75t_R C-Y negative_unate rise_transition (20, 0.72)). Internal energy moved by up to 0.1612 in the library's energy unit (BUFx8_ASAP7_75t_R A-Y fall_power (40, 368.64)), and by up to 18.16 % of an entry (NAND3xp33_ASAP7_75t_R C-Y fall_power (5, 23.04)), where entries near zero weigh most. Pin capacitance moved by up to 0.00 % (AOI22xp5_ASAP7_75t_R A1 fall_capacitance).
+`scripts/compare_decks.sh 064ce70 4` characterised this view with the decks of 064ce70 and of 624a318, and `ubage compare` compared 6016 entries of the two libraries (`reports/deck_comparison.md`). The largest delay or slew difference is 5.46 % (MAJIxp5_ASAP7_75t_R C-Y negative_unate rise_transition (20, 0.72)), and the largest in time is 1.26 ps (MAJIxp5_ASAP7_75t_R C-Y negative_unate rise_transition (20, 0.72)). Internal energy moved by up to 0.1612 in the library's energy unit (BUFx8_ASAP7_75t_R A-Y fall_power (40, 368.64)), and by up to 18.16 % of an entry (NAND3xp33_ASAP7_75t_R C-Y fall_power (5, 23.04)), where entries near zero weigh most. Pin capacitance moved by up to 0.00 % (AOI22xp5_ASAP7_75t_R A1 fall_capacitance).
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show. Capacitance, leakage and internal energy are written so that signoff's rough comparisons have true figures, and they are not the subject of this study.
