@@ -144,6 +144,24 @@ fn unreadable_files_fail_naming_the_file() {
 }
 
 #[test]
+fn groups_and_tables_not_read_fail() {
+    let text = std::fs::read_to_string(case("compare_old.lib")).unwrap();
+    let folder = scratch("not_read");
+    for (name, from, to, expected) in [
+        // a cell group, a pin group and a timing table that the comparison does not read
+        ("cell_group.lib", "      direction : output;", "      direction : output;\n    }\n    ff (IQ, IQN) {\n      next_state : \"A\";\n    }\n    pin (Z) {\n      direction : output;", "group ff (IQ,IQN) is not read"),
+        ("pin_group.lib", "      direction : output;", "      direction : output;\n      tlatch (A) {\n        enable : \"A\";\n      }", "group tlatch is not read"),
+        ("timing_table.lib", "        cell_rise (delay_2x2) {", "        rise_constraint (delay_2x2) {", "table rise_constraint is not read"),
+    ] {
+        assert!(text.contains(from), "{name}");
+        let path = folder.join(name);
+        std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+        let message = error(compare(&path, &case("compare_new.lib")));
+        assert!(message.contains(name) && message.contains(expected), "{name}: {message}");
+    }
+}
+
+#[test]
 fn unmatched_parts_fail_naming_them() {
     for (old, new) in [("compare_old.lib", "compare_missing_cell.lib"), ("compare_missing_cell.lib", "compare_old.lib")] {
         let message = error(compare(&case(old), &case(new)));
