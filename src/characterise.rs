@@ -4,7 +4,7 @@ use crate::deck::{self, fill, spice};
 use crate::kit::{self, Direction, Grid, Header, Kit};
 use crate::liberty::{self, InputPin, InternalPower, Leakage, OutputPin, Sense, Table, Timing};
 use crate::logic::{self, PinArcs, SideState, TruthTable};
-use crate::netlist::{self, CellNetlist};
+use crate::kit::netlist::{self, CellNetlist};
 use crate::pool::{Job, Outcome, Pool};
 use crate::tables::{self, EdgeTables};
 use crate::{fail, Error, Result};

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use crate::deck::{fill, spice};
 use crate::error::{io_error, write_atomic};
-use crate::netlist::{CellNetlist, Device, Knob};
+use crate::kit::netlist::{CellNetlist, Device, Knob};
 use crate::pool::{Counts, Job, Outcome, Pool};
 use crate::threshold::{self, Polarity, Sweep, SHIFT_BOUND};
 use crate::{fail, Error, Result};

@@ -1,12 +1,10 @@
 pub mod characterise;
-pub mod compare;
 pub mod deck;
 pub mod error;
 pub mod kit;
 pub mod knob;
 pub mod liberty;
 pub mod logic;
-pub mod netlist;
 pub mod pool;
 pub mod report;
 pub mod tables;

@@ -167,8 +167,8 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Compare { old, new, out, summary, old_commit, new_commit, command } => {
-            let inputs = ubage::compare::Inputs { old, new, out, summary, old_commit, new_commit, command };
-            let written = ubage::compare::report(&inputs)?;
+            let inputs = ubage::report::comparison::Inputs { old, new, out, summary, old_commit, new_commit, command };
+            let written = ubage::report::comparison::report(&inputs)?;
             let json = serde_json::to_string_pretty(&written.summary).expect("json");
             write_atomic(&inputs.summary, json.as_bytes())?;
             write_atomic(&inputs.out, written.text.as_bytes())?;

@@ -1,7 +1,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use ubage::compare::{compare, read_summary, report, Comparison, Figures, Inputs, Quantity};
+use ubage::liberty::compare::{compare, Comparison, Figures, Quantity};
+use ubage::report::comparison::{read_summary, report, Inputs};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))

@@ -4,7 +4,7 @@ use ubage::characterise::{check_window, CellSetup, LoadWindow};
 use ubage::kit::{self, Grid, Header};
 use ubage::liberty::Sense;
 use ubage::logic::SideState;
-use ubage::netlist::CellNetlist;
+use ubage::kit::netlist::CellNetlist;
 use ubage::pool::{Job, Outcome, Pool};
 
 fn header() -> Header {

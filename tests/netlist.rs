@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use ubage::netlist::{self, CellNetlist, Knob};
+use ubage::kit::netlist::{self, CellNetlist, Knob};
 
 const NAND3: &str = "NAND3xp33_ASAP7_75t_R";
 

@@ -1,3 +1,5 @@
+pub mod compare;
+pub mod read;
 mod writer;
 
 pub use writer::write_library;
@@ -80,12 +82,4 @@ pub struct Library {
     pub header: Header,
     pub comment: String,
     pub cells: Vec<Cell>,
-}
-
-/// A Liberty attribute given as a quoted string or a bare word.
-pub fn text_value(value: &liberty_parse::Value) -> Option<&str> {
-    match value {
-        liberty_parse::Value::String(text) | liberty_parse::Value::Expression(text) => Some(text.as_str()),
-        _ => None,
-    }
 }

@@ -4,8 +4,10 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::error::io_error;
-use crate::liberty::text_value;
+use crate::liberty::read::text_value;
 use crate::{fail, Error, Result};
+
+pub mod comparison;
 
 /// Run counts and wall time of one flavour and view of a build.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -253,7 +255,7 @@ pub fn cost_text(first: &BuildSummary, rerun: &BuildSummary) -> String {
 
 /// Comparison with the previous decks, quoted from the summary of `ubage compare`.
 pub fn comparison_text(path: &Path) -> Result<String> {
-    let summary = crate::compare::read_summary(path)?;
+    let summary = comparison::read_summary(path)?;
     let command = summary.command.as_deref().unwrap_or("a command it does not name");
     let commit = |commit: &Option<String>| commit.clone().unwrap_or_else(|| "an unnamed commit".into());
     Ok(format!(
