@@ -4,10 +4,8 @@ pub mod error;
 pub mod kit;
 pub mod knob;
 pub mod liberty;
-pub mod logic;
 pub mod pool;
 pub mod report;
-pub mod tables;
 pub mod threshold;
 
 pub use error::{Error, Result};

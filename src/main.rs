@@ -4,7 +4,7 @@ use std::time::Instant;
 use clap::{Parser, Subcommand};
 use serde::Deserialize;
 
-use ubage::characterise::characterise_view;
+use ubage::characterise::view::characterise_view;
 use ubage::error::write_atomic;
 use ubage::liberty::{write_library, Library};
 use ubage::pool::Pool;

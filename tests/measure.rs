@@ -1,10 +1,11 @@
 use std::path::PathBuf;
 
-use ubage::characterise::{check_window, CellSetup, LoadWindow};
+use ubage::characterise::delay::{check_window, LoadWindow};
+use ubage::characterise::logic::SideState;
+use ubage::characterise::setup::CellSetup;
+use ubage::kit::netlist::CellNetlist;
 use ubage::kit::{self, Grid, Header};
 use ubage::liberty::Sense;
-use ubage::logic::SideState;
-use ubage::kit::netlist::CellNetlist;
 use ubage::pool::{Job, Outcome, Pool};
 
 fn header() -> Header {

@@ -1,4 +1,11 @@
-use crate::{fail, Result};
+use crate::kit::Grid;
+use crate::liberty::{self, InputPin, InternalPower, OutputPin, Table, Timing};
+use crate::pool::{Job, Outcome};
+use crate::{fail, Error, Result};
+
+use super::arcs::{timing_groups, ArcPlan};
+use super::setup::CellSetup;
+use super::truth::TruthRun;
 
 /// Delay and output slew of one side state over the table, `[slew][load]`.
 #[derive(Debug, Clone, PartialEq)]
@@ -67,6 +74,117 @@ pub fn largest(tables: &[Vec<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
         }
     }
     Ok(result)
+}
+
+/// Measured tables of one side state: both output edges and the internal energy of each.
+#[derive(Debug, Clone)]
+pub struct StateTables {
+    pub rise: EdgeTables,
+    pub fall: EdgeTables,
+    pub rise_energy: Vec<Vec<f64>>,
+    pub fall_energy: Vec<Vec<f64>>,
+}
+
+fn table(grid: &Grid, values: Vec<Vec<f64>>) -> Table {
+    Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
+}
+
+/// Builds the Liberty cell from the outcomes of its planned jobs.
+pub fn assemble(
+    setup: &CellSetup,
+    truth: TruthRun,
+    plan: &ArcPlan,
+    jobs: &[Job],
+    outcomes: &[Outcome],
+) -> Result<liberty::Cell> {
+    let empty = || StateTables {
+        rise: EdgeTables { delay: vec![], transition: vec![] },
+        fall: EdgeTables { delay: vec![], transition: vec![] },
+        rise_energy: vec![],
+        fall_energy: vec![],
+    };
+    let mut states: Vec<Vec<StateTables>> =
+        plan.arcs.iter().map(|arc| arc.states.iter().map(|_| empty()).collect()).collect();
+
+    // plan_arcs lists each state's slews in index order, so rows are appended in table order
+    let delay_count = plan.delay_jobs.len();
+    for (position, (pin_index, state_index, slew_index)) in plan.delay_jobs.iter().enumerate() {
+        let state = &plan.arcs[*pin_index].states[*state_index];
+        let slew = setup.grid.index_1[*slew_index];
+        let pin = &plan.arcs[*pin_index].pin;
+        let (delays, slews, energies) =
+            setup.delay_row(&outcomes[position], &jobs[position].label, pin, state, slew, &truth.supply)?;
+        let tables_of_state = &mut states[*pin_index][*state_index];
+        if tables_of_state.rise.delay.len() != *slew_index {
+            fail!("{}: delay runs of pin {} are out of slew order", setup.cell, plan.arcs[*pin_index].pin);
+        }
+        tables_of_state.rise.delay.push(delays.iter().map(|d| d[0]).collect());
+        tables_of_state.fall.delay.push(delays.iter().map(|d| d[1]).collect());
+        tables_of_state.rise.transition.push(slews.iter().map(|d| d[0]).collect());
+        tables_of_state.fall.transition.push(slews.iter().map(|d| d[1]).collect());
+        tables_of_state.rise_energy.push(energies.iter().map(|d| d[0]).collect());
+        tables_of_state.fall_energy.push(energies.iter().map(|d| d[1]).collect());
+    }
+
+    let mut timing = Vec::new();
+    let mut internal_power = Vec::new();
+    for (pin_index, arc) in plan.arcs.iter().enumerate() {
+        let measured = &states[pin_index];
+        for group in timing_groups(arc) {
+            let rise: Vec<EdgeTables> = group.members.iter().map(|&i| measured[i].rise.clone()).collect();
+            let fall: Vec<EdgeTables> = group.members.iter().map(|&i| measured[i].fall.clone()).collect();
+            let label = |edge: &str| format!("{} pin {} output {}", setup.cell, arc.pin, edge);
+            let (rise, _) = slowest(&rise).map_err(|e| Error(format!("{}: {}", label("rise"), e)))?;
+            let (fall, _) = slowest(&fall).map_err(|e| Error(format!("{}: {}", label("fall"), e)))?;
+            timing.push(Timing {
+                related_pin: arc.pin.clone(),
+                sense: group.sense,
+                when: group.when,
+                cell_rise: table(&setup.grid, rise.delay),
+                cell_fall: table(&setup.grid, fall.delay),
+                rise_transition: table(&setup.grid, rise.transition),
+                fall_transition: table(&setup.grid, fall.transition),
+            });
+        }
+        let rise_energy: Vec<Vec<Vec<f64>>> = measured.iter().map(|m| m.rise_energy.clone()).collect();
+        let fall_energy: Vec<Vec<Vec<f64>>> = measured.iter().map(|m| m.fall_energy.clone()).collect();
+        internal_power.push(InternalPower {
+            related_pin: arc.pin.clone(),
+            rise_power: table(&setup.grid, largest(&rise_energy)?),
+            fall_power: table(&setup.grid, largest(&fall_energy)?),
+        });
+    }
+
+    let mut inputs = Vec::new();
+    for pin in &setup.inputs {
+        let position = plan
+            .capacitance_jobs
+            .iter()
+            .position(|&p| &plan.arcs[p].pin == pin)
+            .ok_or_else(|| Error(format!("{}: no capacitance run for pin {}", setup.cell, pin)))?;
+        let index = delay_count + position;
+        let (rise, fall) = setup.capacitance(&outcomes[index], &jobs[index].label)?;
+        inputs.push(InputPin {
+            name: pin.clone(),
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+            max_transition: *setup.grid.index_1.last().expect("grid"),
+        });
+    }
+
+    Ok(liberty::Cell {
+        name: setup.cell.clone(),
+        area: setup.area,
+        inputs,
+        output: OutputPin {
+            name: setup.output.clone(),
+            function: truth.table.function(),
+            max_capacitance: *setup.grid.index_2.last().expect("grid"),
+            timing,
+            internal_power,
+        },
+        leakage: truth.leakage,
+    })
 }
 
 #[cfg(test)]

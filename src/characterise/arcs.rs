@@ -1,0 +1,135 @@
+use crate::liberty::Sense;
+use crate::pool::Job;
+use crate::{fail, Result};
+
+use super::logic::{self, PinArcs, TruthTable};
+use super::setup::CellSetup;
+
+/// Plan of one cell's arc runs, in the order the jobs were listed.
+pub struct ArcPlan {
+    pub arcs: Vec<PinArcs>,
+    /// (pin index, state index, slew index) of each delay job
+    pub delay_jobs: Vec<(usize, usize, usize)>,
+    pub capacitance_jobs: Vec<usize>,
+}
+
+pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> Result<ArcPlan> {
+    let arcs = table.arcs();
+    let mut delay_jobs = Vec::new();
+    let mut capacitance_jobs = Vec::new();
+    for (pin_index, arc) in arcs.iter().enumerate() {
+        for (state_index, state) in arc.states.iter().enumerate() {
+            for (slew_index, slew) in setup.grid.index_1.iter().enumerate() {
+                jobs.push(setup.delay_job(&arc.pin, state_index, state, *slew)?);
+                delay_jobs.push((pin_index, state_index, slew_index));
+            }
+        }
+    }
+    for (pin_index, arc) in arcs.iter().enumerate() {
+        jobs.push(setup.capacitance_job(&arc.pin, &arc.states[0])?);
+        capacitance_jobs.push(pin_index);
+    }
+    for pin in &setup.inputs {
+        if !arcs.iter().any(|arc| &arc.pin == pin) {
+            fail!("{}: input {} has no side state in which the output follows it", setup.cell, pin);
+        }
+    }
+    Ok(ArcPlan { arcs, delay_jobs, capacitance_jobs })
+}
+
+/// One timing group of a pin: the side states of one sense, and its `when` where the pin has both senses.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub sense: Sense,
+    pub members: Vec<usize>,
+    pub when: Option<String>,
+}
+
+/// Groups a pin's side states by sense. A pin of one sense gets one group with no `when`, whose
+/// tables take the slowest state at each point; a non-unate pin gets a group per sense with its `when`.
+pub fn timing_groups(arc: &PinArcs) -> Vec<TimingGroup> {
+    let mut senses: Vec<Sense> = Vec::new();
+    for state in &arc.states {
+        if !senses.contains(&state.sense) {
+            senses.push(state.sense);
+        }
+    }
+    senses
+        .iter()
+        .map(|sense| {
+            let members: Vec<usize> = (0..arc.states.len()).filter(|&i| arc.states[i].sense == *sense).collect();
+            let when = (senses.len() > 1).then(|| {
+                members
+                    .iter()
+                    .map(|&i| {
+                        let condition = logic::condition(&arc.states[i].levels);
+                        if members.len() > 1 { format!("({condition})") } else { condition }
+                    })
+                    .collect::<Vec<_>>()
+                    .join(" | ")
+            });
+            TimingGroup { sense: *sense, members, when }
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::logic::SideState;
+
+    fn table(inputs: &[&str], f: impl Fn(&dyn Fn(usize) -> bool) -> bool) -> TruthTable {
+        TruthTable {
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            output: "Y".into(),
+            rows: (0..(1usize << inputs.len())).map(|v| f(&|bit: usize| v & (1 << bit) != 0)).collect(),
+        }
+    }
+
+    #[test]
+    fn xnor_gets_a_group_per_sense_with_its_when() {
+        let xnor = table(&["A", "B"], |bit| bit(0) == bit(1));
+        let arcs = xnor.arcs();
+        let groups = timing_groups(&arcs[0]);
+        assert_eq!(groups.len(), 2);
+        assert_eq!(groups[0], TimingGroup { sense: Sense::NegativeUnate, members: vec![0], when: Some("!B".into()) });
+        assert_eq!(groups[1], TimingGroup { sense: Sense::PositiveUnate, members: vec![1], when: Some("B".into()) });
+        let groups = timing_groups(&arcs[1]);
+        assert_eq!(groups[0].when.as_deref(), Some("!A"));
+        assert_eq!(groups[1].when.as_deref(), Some("A"));
+    }
+
+    #[test]
+    fn unate_pins_with_several_states_get_one_group_without_when() {
+        let maji = table(&["A", "B", "C"], |bit| {
+            let ones = (0..3).filter(|&i| bit(i)).count();
+            ones < 2
+        });
+        for arc in maji.arcs() {
+            let groups = timing_groups(&arc);
+            assert_eq!(groups, vec![TimingGroup { sense: Sense::NegativeUnate, members: vec![0, 1], when: None }]);
+        }
+
+        let oai21 = table(&["A1", "A2", "B"], |bit| !((bit(0) || bit(1)) && bit(2)));
+        let arcs = oai21.arcs();
+        let b = arcs.iter().find(|a| a.pin == "B").unwrap();
+        assert_eq!(timing_groups(b), vec![TimingGroup { sense: Sense::NegativeUnate, members: vec![0, 1, 2], when: None }]);
+        let a1 = arcs.iter().find(|a| a.pin == "A1").unwrap();
+        assert_eq!(timing_groups(a1)[0].members, vec![0]);
+    }
+
+    #[test]
+    fn mixed_group_of_several_states_brackets_each_condition() {
+        let arc = PinArcs {
+            pin: "A".into(),
+            states: vec![
+                SideState { levels: vec![("B".into(), false), ("C".into(), false)], sense: Sense::NegativeUnate },
+                SideState { levels: vec![("B".into(), true), ("C".into(), false)], sense: Sense::PositiveUnate },
+                SideState { levels: vec![("B".into(), false), ("C".into(), true)], sense: Sense::NegativeUnate },
+            ],
+        };
+        let groups = timing_groups(&arc);
+        assert_eq!(groups[0].when.as_deref(), Some("(!B & !C) | (!B & C)"));
+        assert_eq!(groups[1].when.as_deref(), Some("B & !C"));
+    }
+}

@@ -1,0 +1,51 @@
+use crate::deck::{self, fill, spice};
+use crate::pool::{Job, Outcome};
+use crate::{fail, Result};
+
+use super::delay::{LoadWindow, START};
+use super::logic::{self, SideState};
+use super::setup::CellSetup;
+
+impl CellSetup {
+    pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
+        let slew = self.grid.index_1[0];
+        let load = self.grid.index_2[0];
+        let ramp = self.longest_ramp(slew);
+        let LoadWindow { t2, stop, .. } = self.first_window(slew);
+        let mut values = self.common();
+        values.extend([
+            ("pin", pin.to_lowercase()),
+            ("output", self.output.to_lowercase()),
+            ("state", logic::condition(&state.levels)),
+            ("slew", format!("{slew}")),
+            ("t1", spice(START)),
+            ("t1_end", spice(START + self.ramp(slew, true))),
+            ("t2", spice(t2)),
+            ("t2_end", spice(t2 + self.ramp(slew, false))),
+            ("stop", spice(stop)),
+            ("max_step", spice((ramp / 16.0).max(0.05e-12))),
+            ("load", spice(load * self.header.capacitive_load_unit)),
+            ("sources", self.side_sources(pin, state)),
+        ]);
+        Ok(Job {
+            label: format!("{} capacitance {}", self.cell, pin),
+            deck: fill(deck::CAPACITANCE, &values)?,
+            includes: self.includes(),
+            measures: vec!["charge_rise".into(), "charge_fall".into()],
+            outputs: vec![],
+        })
+    }
+
+    pub fn capacitance(&self, outcome: &Outcome, label: &str) -> Result<(f64, f64)> {
+        let vdd = self.vdd();
+        // the source delivers charge into the pin on the rising edge, so its current is negative then
+        let rise = -outcome.measures["charge_rise"] / vdd / self.header.capacitive_load_unit;
+        let fall = outcome.measures["charge_fall"] / vdd / self.header.capacitive_load_unit;
+        for (name, value) in [("rise", rise), ("fall", fall)] {
+            if !(value > 0.0 && value.is_finite()) {
+                fail!("{label}: {name} capacitance {value} fF is not a positive number");
+            }
+        }
+        Ok((rise, fall))
+    }
+}

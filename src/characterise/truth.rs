@@ -1,0 +1,132 @@
+use crate::deck::{self, fill};
+use crate::liberty::Leakage;
+use crate::pool::{Job, Outcome};
+use crate::{fail, Error, Result};
+
+use super::logic::{self, SideState, TruthTable};
+use super::setup::CellSetup;
+
+/// Truth table of a cell with its leakage, and the DC current drawn from VDD in each input vector.
+#[derive(Debug, Clone)]
+pub struct TruthRun {
+    pub table: TruthTable,
+    pub leakage: Vec<Leakage>,
+    /// amperes, indexed by input vector with the first input as the lowest bit
+    pub supply: Vec<f64>,
+}
+
+impl CellSetup {
+    pub fn truth_job(&self) -> Result<Job> {
+        let width = self.inputs.len();
+        let sources = self
+            .inputs
+            .iter()
+            .map(|pin| format!("V{pin} {} 0 dc 0", pin.to_lowercase()))
+            .collect::<Vec<_>>()
+            .join("\n");
+        // leakage is the power of every source, the input drivers' gate leakage included
+        let input_power: String = self
+            .inputs
+            .iter()
+            .map(|pin| format!(" - i(v{0}) * v({0})", pin.to_lowercase()))
+            .collect();
+        let mut vectors = String::new();
+        let mut measures = Vec::new();
+        for vector in 0..(1usize << width) {
+            let levels = self
+                .inputs
+                .iter()
+                .enumerate()
+                .map(|(bit, pin)| {
+                    let level = if vector & (1 << bit) != 0 { self.vdd() } else { 0.0 };
+                    format!("alter v{} dc={}", pin.to_lowercase(), level)
+                })
+                .collect::<Vec<_>>()
+                .join("\n");
+            vectors.push_str(&fill(
+                deck::TRUTH_VECTOR,
+                &[
+                    ("levels", levels),
+                    ("vector", vector.to_string()),
+                    ("output", self.output.to_lowercase()),
+                    ("vdd", format!("{}", self.vdd())),
+                    ("input_power", input_power.clone()),
+                ],
+            )?);
+            measures.push(format!("out_{vector}"));
+            measures.push(format!("leakage_{vector}"));
+            measures.push(format!("supply_{vector}"));
+        }
+        let mut values = self.common();
+        values.push(("sources", sources));
+        values.push(("vectors", vectors));
+        Ok(Job {
+            label: format!("{} truth table", self.cell),
+            deck: fill(deck::TRUTH, &values)?,
+            includes: self.includes(),
+            measures,
+            outputs: vec![],
+        })
+    }
+
+    pub fn truth_table(&self, outcome: &Outcome) -> Result<TruthRun> {
+        let width = self.inputs.len();
+        let mut rows = Vec::new();
+        let mut leakage = Vec::new();
+        let mut supply = Vec::new();
+        for vector in 0..(1usize << width) {
+            let what = format!("{} truth table, vector {}", self.cell, self.vector_name(vector));
+            rows.push(logic::level(outcome.measures[&format!("out_{vector}")], self.vdd(), &what)?);
+            let watts = outcome.measures[&format!("leakage_{vector}")];
+            leakage.push((vector, watts));
+            supply.push(outcome.measures[&format!("supply_{vector}")]);
+        }
+        let table = TruthTable { inputs: self.inputs.clone(), output: self.output.clone(), rows };
+        let mut written = Vec::new();
+        let mut total = 0.0;
+        for (vector, watts) in &leakage {
+            let levels: Vec<(String, bool)> = self
+                .inputs
+                .iter()
+                .enumerate()
+                .map(|(bit, pin)| (pin.clone(), vector & (1 << bit) != 0))
+                .collect();
+            let value = watts / self.header.leakage_power_unit;
+            total += value;
+            written.push(Leakage { when: Some(logic::condition(&levels)), value });
+        }
+        written.push(Leakage { when: None, value: total / leakage.len() as f64 });
+        Ok(TruthRun { table, leakage: written, supply })
+    }
+
+    /// DC current drawn from VDD with `pin` at a level and the other inputs in a side state.
+    pub fn supply_current(&self, supply: &[f64], pin: &str, pin_high: bool, state: &SideState) -> Result<f64> {
+        let mut vector = 0;
+        for (bit, input) in self.inputs.iter().enumerate() {
+            let high = if input == pin {
+                pin_high
+            } else {
+                match state.levels.iter().find(|(name, _)| name == input) {
+                    Some((_, level)) => *level,
+                    None => fail!("{}: side state {} sets no level on input {}", self.cell, logic::condition(&state.levels), input),
+                }
+            };
+            if high {
+                vector |= 1 << bit;
+            }
+        }
+        supply
+            .get(vector)
+            .copied()
+            .ok_or_else(|| Error(format!("{}: no supply current of vector {}", self.cell, self.vector_name(vector))))
+    }
+
+    fn vector_name(&self, vector: usize) -> String {
+        self.inputs
+            .iter()
+            .enumerate()
+            .map(|(bit, pin)| format!("{pin}={}", (vector >> bit) & 1))
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+}
