@@ -185,13 +185,13 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out }, comparison } } => {
-            let text = ubage::report::fresh(&signoff, &first, &rerun, &flavour, &comparison)?;
+            let text = ubage::report::fresh::report(&signoff, &first, &rerun, &flavour, &comparison)?;
             write_atomic(&out, text.as_bytes())
         }
         Command::Report { report: ReportCommand::Kit { run: RunArgs { signoff, first, rerun, flavour, out }, liberty, plots } } => {
             let liberty = liberty.unwrap_or_else(|| PathBuf::from(format!("build/lib/tt/ubage_asap7_{flavour}_tt.lib")));
-            let inputs = ubage::report::KitInputs { signoff, liberty, first, rerun, flavour, out, plots };
-            let report = ubage::report::kit(&inputs)?;
+            let inputs = ubage::report::kit::KitInputs { signoff, liberty, first, rerun, flavour, out, plots };
+            let report = ubage::report::kit::report(&inputs)?;
             for (path, svg) in &report.plots {
                 write_atomic(path, svg.as_bytes())?;
             }
@@ -201,7 +201,7 @@ fn run(cli: Cli) -> Result<()> {
                 inputs.out.display(),
                 report.median_pct,
                 report.entries,
-                ubage::report::KIT_MEDIAN_BOUND_PCT,
+                ubage::report::kit::KIT_MEDIAN_BOUND_PCT,
                 report.plots.len(),
                 inputs.plots.display()
             );
@@ -308,7 +308,7 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 let sample = Library { cells: vec![cell.clone()], ..library.clone() };
                 write_library(&sample, &out.join("libs").join(format!("{name}_{}.lib", project.build.sample)))?;
             }
-            summaries.push(ubage::report::BuildSummary {
+            summaries.push(ubage::report::build::BuildSummary {
                 view: view.clone(),
                 flavour: flavour.clone(),
                 cells: cells.clone(),

@@ -1,10 +1,12 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use ubage::report::{
-    bin_of, check_kit_median, comparison_text, cost_text, BuildSummary, classify, errors_by_class, histogram, parse_reference, read_senses, ArcClass, ArcSense,
-    Edge, Histogram, KitInputs, Quantity, ReferenceEntry, Senses, KIT_BIN_EDGES_PCT,
-};
+use ubage::report::build::{cost_text, BuildSummary};
+use ubage::report::classes::{classify, errors_by_class, read_senses, ArcClass, ArcSense, Edge, Quantity, Senses};
+use ubage::report::fresh::comparison_text;
+use ubage::report::histogram::{bin_of, histogram, Histogram, KIT_BIN_EDGES_PCT};
+use ubage::report::kit::KitInputs;
+use ubage::report::signoff::{check_kit_median, parse_reference, ReferenceEntry};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -266,7 +268,7 @@ const CELLS: [&str; 3] = ["INVx1_test", "BUFx2_test", "XNOR2_test"];
 #[test]
 fn report_from_a_small_run() {
     let inputs = signoff_run("whole", &small_csv(), Some(3.75), &CELLS);
-    let report = ubage::report::kit(&inputs).unwrap();
+    let report = ubage::report::kit::report(&inputs).unwrap();
     assert!(close(Some(report.median_pct), 3.75));
     assert_eq!(report.entries, 10);
     report.check_bound().unwrap();
@@ -294,23 +296,23 @@ fn report_from_a_small_run() {
 #[test]
 fn report_fails_on_a_signoff_figure_that_disagrees_or_is_missing() {
     let inputs = signoff_run("disagrees", &small_csv(), Some(3.75 + 1e-5), &CELLS);
-    assert!(error(ubage::report::kit(&inputs)).contains("differs from signoff's"));
+    assert!(error(ubage::report::kit::report(&inputs)).contains("differs from signoff's"));
     let inputs = signoff_run("no-figure", &small_csv(), None, &CELLS);
-    assert!(error(ubage::report::kit(&inputs)).contains("no figure kit_median_error_tt_plain_pct"));
+    assert!(error(ubage::report::kit::report(&inputs)).contains("no figure kit_median_error_tt_plain_pct"));
 }
 
 #[test]
 fn report_fails_on_a_cell_without_arcs_items_or_build() {
     let inputs = signoff_run("no-items", &small_csv(), Some(3.75), &CELLS[..2]);
-    assert!(error(ubage::report::kit(&inputs)).contains("no arcs item for XNOR2_test"));
+    assert!(error(ubage::report::kit::report(&inputs)).contains("no arcs item for XNOR2_test"));
 
     let stranger = format!("{}NAND2_test,A-Y,combinational,cell_rise,0 0,101,100\n", small_csv());
     let inputs = signoff_run("stranger", &stranger, Some(3.0), &CELLS);
-    assert!(error(ubage::report::kit(&inputs)).contains("cell NAND2_test is not a tt cell of flavour R"));
+    assert!(error(ubage::report::kit::report(&inputs)).contains("cell NAND2_test is not a tt cell of flavour R"));
 
     let mut inputs = signoff_run("flavour", &small_csv(), Some(3.75), &CELLS);
     inputs.flavour = "SL".into();
-    assert!(error(ubage::report::kit(&inputs)).contains("no tt build of flavour SL"));
+    assert!(error(ubage::report::kit::report(&inputs)).contains("no tt build of flavour SL"));
 }
 
 #[test]
@@ -320,7 +322,7 @@ fn library_above_the_bound_is_written_and_fails() {
                BUFx2_test,A-Y,combinational,cell_fall,0 0,89,100\n\
                XNOR2_test,A-Y,combinational,cell_rise,0 0,130,100\n";
     let inputs = signoff_run("above", csv, Some(12.0), &CELLS);
-    let report = ubage::report::kit(&inputs).unwrap();
+    let report = ubage::report::kit::report(&inputs).unwrap();
     assert!(report.text.contains("so the bound does not hold"));
     assert!(error(report.check_bound()).contains("above the bound of 10 %"));
 }

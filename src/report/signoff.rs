@@ -1,0 +1,208 @@
+use std::path::Path;
+
+use crate::error::io_error;
+use crate::{fail, Error, Result};
+
+/// One row of signoff's `models/reference.CORNER.csv`: our table entry and the kit's.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReferenceEntry {
+    pub cell: String,
+    pub arc: String,
+    pub table: String,
+    pub index: String,
+    pub own_ps: f64,
+    pub kit_ps: f64,
+}
+
+impl ReferenceEntry {
+    /// Error against the kit in percent of the kit's value.
+    pub fn error_pct(&self) -> f64 {
+        (self.own_ps - self.kit_ps).abs() / self.kit_ps.abs() * 100.0
+    }
+}
+
+pub fn parse_reference(text: &str, path: &Path) -> Result<Vec<ReferenceEntry>> {
+    let mut lines = text.lines().enumerate();
+    let Some((_, header)) = lines.next() else {
+        fail!("{}: empty file", path.display());
+    };
+    let columns: Vec<&str> = header.split(',').map(str::trim).collect();
+    let column = |name: &str| -> Result<usize> {
+        columns
+            .iter()
+            .position(|c| *c == name)
+            .ok_or_else(|| Error(format!("{}: no column {}", path.display(), name)))
+    };
+    let (cell, arc, table, index, own, kit) =
+        (column("cell")?, column("arc")?, column("table")?, column("index")?, column("own_ps")?, column("kit_ps")?);
+    let mut entries = Vec::new();
+    for (number, line) in lines {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        let garbled = || Error(format!("{}:{}: cannot read row '{}'", path.display(), number + 1, line));
+        if fields.len() != columns.len() {
+            return Err(garbled());
+        }
+        let number_at = |index: usize| fields[index].parse::<f64>().ok().filter(|v| v.is_finite());
+        let (Some(own_ps), Some(kit_ps)) = (number_at(own), number_at(kit)) else {
+            return Err(garbled());
+        };
+        if kit_ps == 0.0 {
+            return Err(garbled());
+        }
+        entries.push(ReferenceEntry {
+            cell: fields[cell].to_string(),
+            arc: fields[arc].to_string(),
+            table: fields[table].to_string(),
+            index: fields[index].to_string(),
+            own_ps,
+            kit_ps,
+        });
+    }
+    if entries.is_empty() {
+        fail!("{}: no entries", path.display());
+    }
+    Ok(entries)
+}
+
+/// The least delay (`cell_rise` or `cell_fall` entry) of one cell.
+pub fn least_delay<'a>(entries: &'a [ReferenceEntry], cell: &str) -> Option<&'a ReferenceEntry> {
+    entries
+        .iter()
+        .filter(|e| e.cell == cell && e.table.starts_with("cell_"))
+        .min_by(|a, b| a.own_ps.partial_cmp(&b.own_ps).expect("finite"))
+}
+
+pub(super) fn read_json(path: &Path) -> Result<serde_json::Value> {
+    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
+    serde_json::from_str(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
+}
+
+/// Counts of one cell's items in a signoff check, with the worst table error among gated timing items.
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct ItemCounts {
+    pub passed: usize,
+    pub failed: usize,
+    pub worst_pct: Option<f64>,
+    pub worst_item: String,
+}
+
+pub fn arc_items(report: &serde_json::Value, cell: &str, corner: &str, path: &Path) -> Result<ItemCounts> {
+    let Some(items) = report.pointer("/checks/arcs/items").and_then(|v| v.as_array()) else {
+        fail!("{}: no arcs items", path.display());
+    };
+    let prefix = format!("{cell}/{corner}/");
+    let mut counts = ItemCounts::default();
+    for item in items {
+        let name = item.get("name").and_then(|v| v.as_str()).unwrap_or_default();
+        if !name.starts_with(&prefix) {
+            continue;
+        }
+        match item.get("status").and_then(|v| v.as_str()) {
+            Some("pass") => counts.passed += 1,
+            Some(_) => counts.failed += 1,
+            None => fail!("{}: arcs item {} has no status", path.display(), name),
+        }
+        let table = item.get("table_ps").and_then(|v| v.as_f64());
+        let simulated = item.get("ngspice_ps").and_then(|v| v.as_array());
+        // signoff lists the side states' range, and a table without `when` holds the slowest of them
+        if let (Some(table), Some(simulated)) = (table, simulated) {
+            let mut slowest: Option<f64> = None;
+            for value in simulated {
+                let Some(value) = value.as_f64().filter(|v| v.is_finite()) else {
+                    fail!("{}: arcs item {} has a garbled ngspice_ps", path.display(), name);
+                };
+                slowest = Some(slowest.map_or(value, |s: f64| s.max(value)));
+            }
+            let Some(value) = slowest else {
+                fail!("{}: arcs item {} has an empty ngspice_ps", path.display(), name);
+            };
+            let error = (table - value).abs() / value.abs() * 100.0;
+            if counts.worst_pct.is_none_or(|worst| error > worst) {
+                counts.worst_pct = Some(error);
+                counts.worst_item = name[prefix.len()..].to_string();
+            }
+        }
+    }
+    if counts.passed + counts.failed == 0 {
+        fail!("{}: no arcs item for {} at {}", path.display(), cell, corner);
+    }
+    Ok(counts)
+}
+
+/// Largest difference between our library median and signoff's, in percentage points.
+pub const KIT_MEDIAN_TOLERANCE_PCT: f64 = 1e-6;
+
+/// Signoff's `kit_median_error_tt_plain_pct`, once it agrees with our own median.
+pub fn check_kit_median(own_pct: f64, report: &serde_json::Value, path: &Path) -> Result<f64> {
+    let Some(figure) = report.pointer("/figures/kit_median_error_tt_plain_pct") else {
+        fail!("{}: no figure kit_median_error_tt_plain_pct", path.display());
+    };
+    let Some(signoff_pct) = figure.as_f64().filter(|v| v.is_finite()) else {
+        fail!("{}: figure kit_median_error_tt_plain_pct is not a number: {}", path.display(), figure);
+    };
+    if !((own_pct - signoff_pct).abs() <= KIT_MEDIAN_TOLERANCE_PCT) {
+        fail!(
+            "{}: our median of the kit errors, {own_pct} %, differs from signoff's {signoff_pct} % by more than {KIT_MEDIAN_TOLERANCE_PCT} percentage points",
+            path.display()
+        );
+    }
+    Ok(signoff_pct)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::report::histogram::median;
+
+    #[test]
+    fn reference_rows_read_and_fail() {
+        let path = Path::new("reference.tt.csv");
+        let text = "cell,arc,timing_type,table,index,own_ps,kit_ps\nX,A-Y,combinational,cell_fall,0 0,11,10\nX,A-Y,combinational,cell_rise,0 1,9,10\nX,A-Y,combinational,cell_rise,0 2,10,8\n";
+        let entries = parse_reference(text, path).unwrap();
+        let errors: Vec<f64> = entries.iter().map(ReferenceEntry::error_pct).collect();
+        // hand count: 10 %, 10 %, 25 %
+        assert!((errors[0] - 10.0).abs() < 1e-9 && (errors[1] - 10.0).abs() < 1e-9 && (errors[2] - 25.0).abs() < 1e-9);
+        assert_eq!(median(&errors), Some(errors[0]));
+        assert_eq!(least_delay(&entries, "X").unwrap().own_ps, 9.0);
+        let reversed: Vec<ReferenceEntry> = entries.iter().rev().cloned().collect();
+        assert_eq!(least_delay(&reversed, "X").unwrap().index, "0 1");
+        assert!(least_delay(&entries, "Y").is_none());
+
+        let missing = "cell,arc,timing_type,table,index,own_ps\nX,A-Y,combinational,cell_fall,0 0,11\n";
+        assert!(parse_reference(missing, path).unwrap_err().0.contains("kit_ps"));
+        let garbled = "cell,arc,timing_type,table,index,own_ps,kit_ps\nX,A-Y,combinational,cell_fall,0 0,eleven,10\n";
+        assert!(parse_reference(garbled, path).unwrap_err().0.contains(":2:"));
+        let short = "cell,arc,timing_type,table,index,own_ps,kit_ps\nX,A-Y,combinational,cell_fall\n";
+        assert!(parse_reference(short, path).is_err());
+        assert!(parse_reference("", path).is_err());
+    }
+
+    #[test]
+    fn worst_arc_item_in_both_orders() {
+        let item = |name: &str, table: f64, simulated: f64| {
+            serde_json::json!({"name": name, "status": "pass", "table_ps": table, "ngspice_ps": [simulated]})
+        };
+        let a = item("X/tt/delay/A-Y/fall", 10.2, 10.0);
+        let b = item("X/tt/delay/A-Y/rise", 20.0, 20.8);
+        for items in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let report = serde_json::json!({"checks": {"arcs": {"items": items}}});
+            let counts = arc_items(&report, "X", "tt", Path::new("report.json")).unwrap();
+            assert_eq!(counts.passed, 2);
+            assert_eq!(counts.worst_item, "delay/A-Y/rise");
+            assert!((counts.worst_pct.unwrap() - 0.8 / 20.8 * 100.0).abs() < 1e-9);
+        }
+        let states = serde_json::json!({"name": "X/tt/delay/B-Y/rise", "status": "pass", "table_ps": 55.0, "ngspice_ps": [40.0, 55.5]});
+        let report = serde_json::json!({"checks": {"arcs": {"items": [states]}}});
+        let counts = arc_items(&report, "X", "tt", Path::new("report.json")).unwrap();
+        assert!((counts.worst_pct.unwrap() - 0.5 / 55.5 * 100.0).abs() < 1e-9);
+        let empty = serde_json::json!({"name": "X/tt/delay/B-Y/rise", "status": "pass", "table_ps": 55.0, "ngspice_ps": []});
+        let report = serde_json::json!({"checks": {"arcs": {"items": [empty]}}});
+        assert!(arc_items(&report, "X", "tt", Path::new("report.json")).is_err());
+        let report = serde_json::json!({"checks": {"arcs": {"items": []}}});
+        assert!(arc_items(&report, "X", "tt", Path::new("report.json")).is_err());
+        assert!(arc_items(&serde_json::json!({}), "X", "tt", Path::new("report.json")).is_err());
+    }
+}
