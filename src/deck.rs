@@ -7,6 +7,8 @@ pub const DELAY_LOAD: &str = include_str!("../decks/delay_load.sp");
 pub const DELAY_WINDOW_FIRST: &str = include_str!("../decks/delay_window_first.sp");
 pub const DELAY_WINDOW_NEXT: &str = include_str!("../decks/delay_window_next.sp");
 pub const CAPACITANCE: &str = include_str!("../decks/capacitance.sp");
+pub const IDVG: &str = include_str!("../decks/idvg.sp");
+pub const III: &str = include_str!("../decks/iii.sp");
 
 /// Fills every `{name}` of a template. A placeholder with no value, or a value with no placeholder, is an error.
 pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {

@@ -2,12 +2,11 @@ pub mod characterise;
 pub mod deck;
 pub mod error;
 pub mod kit;
-pub mod knob;
 pub mod liberty;
 pub mod logic;
 pub mod pool;
+pub mod proof;
 pub mod report;
 pub mod tables;
-pub mod threshold;
 
 pub use error::{Error, Result};

@@ -8,7 +8,8 @@ use ubage::characterise::characterise_view;
 use ubage::error::write_atomic;
 use ubage::liberty::{write_library, Library};
 use ubage::pool::Pool;
-use ubage::{kit, knob, Error, Result};
+use ubage::proof::{bench, iii, knob, shift};
+use ubage::{kit, Error, Result};
 
 #[derive(Parser)]
 #[command(name = "ubage", about = "Fresh and end-of-life Liberty for ASAP7 cells")]
@@ -156,7 +157,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
             let (bench, pool) = knob_bench(&out, jobs, quiet)?;
-            let rows = knob::probe_iii(&bench, &pool)?;
+            let rows = iii::probe_iii(&bench, &pool)?;
             for row in &rows {
                 if row.is_zero() {
                     println!("{}: iii is zero at ids = {:e} A", row.model, row.ids);
@@ -212,23 +213,23 @@ fn run(cli: Cli) -> Result<()> {
     }
 }
 
-fn knob_bench(out: &Path, jobs: usize, quiet: bool) -> Result<(knob::Bench, Pool)> {
+fn knob_bench(out: &Path, jobs: usize, quiet: bool) -> Result<(bench::Bench, Pool)> {
     let (models, osdi) = kit::device_models()?;
     let folder = out.join("shift_proof");
     let pool = Pool { jobs, cache: out.join("cache"), runs: out.join("runs"), osdi, progress: !quiet };
-    Ok((knob::Bench { models, folder }, pool))
+    Ok((bench::Bench { models, folder }, pool))
 }
 
 fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()> {
     let (bench, pool) = knob_bench(out, jobs, quiet)?;
     let discovery = knob::discover(&bench, &pool, "delvtrand")?;
-    let proof = knob::prove(&bench, &pool)?;
-    let probe = knob::probe_iii(&bench, &pool)?;
-    let text = knob::report(&proof, &discovery, &probe, &ubage::report::commit_stamp()?);
+    let proof = shift::prove(&bench, &pool)?;
+    let probe = iii::probe_iii(&bench, &pool)?;
+    let text = ubage::report::shift_proof::report(&proof, &discovery, &probe, &ubage::report::commit_stamp()?);
     write_atomic(report, text.as_bytes())?;
 
     for (model, error) in proof.worst_by_model() {
-        println!("{model}: largest shift error {:+.2e} V over {} requests", error, knob::REQUESTS_MV.len());
+        println!("{model}: largest shift error {:+.2e} V over {} requests", error, shift::REQUESTS_MV.len());
     }
     let failed: Vec<String> = proof
         .rows
@@ -241,7 +242,7 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
             "shift proof: {} of {} requests miss the {} mV bound: {}; see {}",
             failed.len(),
             proof.rows.len(),
-            ubage::threshold::SHIFT_BOUND * 1e3,
+            ubage::proof::threshold::SHIFT_BOUND * 1e3,
             failed.join(", "),
             report.display()
         )));
@@ -250,7 +251,7 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
         "{}: {} requests within {} mV, {} ngspice runs",
         report.display(),
         proof.rows.len(),
-        ubage::threshold::SHIFT_BOUND * 1e3,
+        ubage::proof::threshold::SHIFT_BOUND * 1e3,
         proof.counts.started
     );
     Ok(())

@@ -2,9 +2,12 @@ use std::path::PathBuf;
 use std::sync::OnceLock;
 
 use ubage::kit;
-use ubage::knob::{self, Bench, Proof};
 use ubage::pool::Pool;
-use ubage::threshold::Sweep;
+use ubage::proof::bench::{Bench, MODELS};
+use ubage::proof::shift::{self, Proof};
+use ubage::proof::threshold::Sweep;
+use ubage::proof::{iii, knob};
+use ubage::report::shift_proof;
 
 fn scratch(name: &str) -> PathBuf {
     std::env::temp_dir().join(format!("ubage-shift-proof-{}-{}", std::process::id(), name))
@@ -21,7 +24,7 @@ fn proof() -> &'static Proof {
     static PROOF: OnceLock<Proof> = OnceLock::new();
     PROOF.get_or_init(|| {
         let (bench, pool) = bench_and_pool("proof", None);
-        knob::prove(&bench, &pool).expect("shift proof")
+        shift::prove(&bench, &pool).expect("shift proof")
     })
 }
 
@@ -125,7 +128,7 @@ fn discovery_fails_on_a_parameter_the_model_lacks() {
 #[test]
 fn kit_models_read_no_impact_ionisation() {
     let (bench, pool) = bench_and_pool("probe", None);
-    let rows = knob::probe_iii(&bench, &pool).expect("probe");
+    let rows = iii::probe_iii(&bench, &pool).expect("probe");
     assert_eq!(rows.len(), 6);
     for row in &rows {
         assert!(row.is_zero(), "{}: iii = {}", row.model, row.iii);
@@ -152,7 +155,7 @@ fn probe_reads_impact_ionisation_where_the_model_has_it() {
     std::fs::write(&path, copy).unwrap();
 
     let (bench, pool) = bench_and_pool("iimod", Some(path));
-    let rows = knob::probe_iii(&bench, &pool).expect("probe");
+    let rows = iii::probe_iii(&bench, &pool).expect("probe");
     for row in &rows {
         let on = row.model.ends_with("_rvt");
         assert_eq!(!row.is_zero(), on, "{}: iii = {}", row.model, row.iii);
@@ -163,10 +166,10 @@ fn probe_reads_impact_ionisation_where_the_model_has_it() {
 fn report_names_every_request_and_the_probe() {
     let (bench, pool) = bench_and_pool("report", None);
     let discovery = knob::discover(&bench, &pool, "delvtrand").unwrap();
-    let probe = knob::probe_iii(&bench, &pool).unwrap();
-    let text = knob::report(proof(), &discovery, &probe, "0000000");
+    let probe = iii::probe_iii(&bench, &pool).unwrap();
+    let text = shift_proof::report(proof(), &discovery, &probe, "0000000");
     assert!(text.contains("at commit 0000000"));
-    for model in knob::MODELS {
+    for model in MODELS {
         assert_eq!(text.matches(&format!("| {model} | ")).count(), 1 + 1 + 6 + 1 + 1, "{model}");
     }
     assert!(text.contains("Every model reads zero"));

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use ubage::threshold::{criterion_current, read_sweep, threshold, Polarity};
+use ubage::proof::threshold::{criterion_current, read_sweep, threshold, Polarity};
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)

@@ -8,6 +8,7 @@ use crate::liberty::read::text_value;
 use crate::{fail, Error, Result};
 
 pub mod comparison;
+pub mod shift_proof;
 
 /// Run counts and wall time of one flavour and view of a build.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

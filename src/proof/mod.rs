@@ -1,0 +1,5 @@
+pub mod bench;
+pub mod iii;
+pub mod knob;
+pub mod shift;
+pub mod threshold;

@@ -1,0 +1,97 @@
+use crate::proof::bench::{DRAIN_BIAS, FINS, GATE_STEP, MODELS, SUPPLY, TEMPERATURE};
+use crate::proof::iii::ProbeRow;
+use crate::proof::knob::Discovery;
+use crate::proof::shift::Proof;
+use crate::proof::threshold::SHIFT_BOUND;
+
+/// `reports/shift_proof.md` from a proof, a discovery and a probe.
+pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &str) -> String {
+    let mut out = String::from("# Threshold-shift knob\n\n");
+    out.push_str(&format!(
+        "Written by `ubage shift-proof` at commit {stamp}. An aged device gets `delvtrand = -ΔVth`, which BSIM-CMG takes as an instance parameter. \
+         Each device model below is a lone device of {FINS} fins at L = 20 nm, written by the netlist writer with each requested shift and swept in ngspice \
+         from Vgs = 0 to {SUPPLY} V in {} mV steps at |Vds| = {} mV and {TEMPERATURE} °C. Its threshold is the gate voltage where the drain current reaches \
+         100 nA × nfin × Weff / Leff, with Weff (per fin) and Leff from the model's operating point, found by linear interpolation between samples. \
+         The measured shift must equal the request within {} mV.\n\n",
+        GATE_STEP * 1e3,
+        DRAIN_BIAS * 1e3,
+        SHIFT_BOUND * 1e3
+    ));
+
+    out.push_str("## Knob discovery\n\n");
+    out.push_str(&format!(
+        "Before the proof, `{}` is set to {} on each model and must move the threshold by more than {} mV.\n\n",
+        discovery.parameter,
+        discovery.setting,
+        SHIFT_BOUND * 1e3
+    ));
+    out.push_str("| device | threshold moved by |\n|---|---|\n");
+    for (model, shift) in &discovery.moved {
+        out.push_str(&format!("| {model} | {:+.3} mV |\n", shift * 1e3));
+    }
+
+    out.push_str("\n## Criterion current\n\n| device | Weff per fin | Leff | criterion current | fresh threshold |\n|---|---|---|---|---|\n");
+    for model in MODELS {
+        let (Some(row), Some(fresh)) = (proof.rows.iter().find(|r| r.model == model), proof.measured(model, 0)) else {
+            continue;
+        };
+        out.push_str(&format!(
+            "| {model} | {:.1} nm | {:.1} nm | {:.1} nA | {:.2} mV |\n",
+            fresh.weff * 1e9,
+            fresh.leff * 1e9,
+            row.criterion * 1e9,
+            row.fresh_threshold * 1e3
+        ));
+    }
+
+    out.push_str("\n## Shifts\n\nThe last column is the shift of the model's own `vth` at Vgs = 0 and the same |Vds|, a second reading of the same knob.\n\n");
+    out.push_str("| device | request | measured shift | error | verdict | shift of the model's vth |\n|---|---|---|---|---|---|\n");
+    for row in &proof.rows {
+        out.push_str(&format!(
+            "| {} | {:.0} mV | {:.4} mV | {:+.2e} V | {} | {:.4} mV |\n",
+            row.model,
+            row.request * 1e3,
+            row.shift * 1e3,
+            row.error(),
+            if row.passes() { "pass" } else { "FAIL" },
+            row.vth_shift * 1e3
+        ));
+    }
+    out.push_str("\n| device | largest error over its six requests |\n|---|---|\n");
+    for (model, error) in proof.worst_by_model() {
+        out.push_str(&format!("| {model} | {:+.2e} V |\n", error));
+    }
+    let failed = proof.rows.iter().filter(|r| !r.passes()).count();
+    out.push_str(&format!(
+        "\n{} of {} requests are within {} mV. The proof's sweeps took {} ngspice runs ({} from the cache) and {:.2} s of ngspice CPU time.\n",
+        proof.rows.len() - failed,
+        proof.rows.len(),
+        SHIFT_BOUND * 1e3,
+        proof.counts.started + proof.counts.cached,
+        proof.counts.cached,
+        proof.counts.cpu_seconds
+    ));
+
+    out.push_str("\n## Impact-ionisation probe\n\n");
+    out.push_str(&format!(
+        "`ubage probe-iii` reads the model's operating-point value `iii` of each model at |Vgs| = |Vds| = {SUPPLY} V.\n\n"
+    ));
+    out.push_str("| device | iii | ids | iii is zero |\n|---|---|---|---|\n");
+    for row in probe {
+        out.push_str(&format!(
+            "| {} | {:.3e} A | {:.3e} A | {} |\n",
+            row.model,
+            // the model gives a PMOS -0
+            if row.is_zero() { 0.0 } else { row.iii },
+            row.ids,
+            if row.is_zero() { "yes" } else { "no" }
+        ));
+    }
+    let zero = probe.iter().all(ProbeRow::is_zero);
+    out.push_str(if zero {
+        "\nEvery model reads zero. The HCI model therefore drops the THCI1 term, which needs the substrate current, and uses the THCI2 term alone.\n"
+    } else {
+        "\nAt least one model reads a nonzero `iii`, so the HCI model can use the THCI1 term for it.\n"
+    });
+    out
+}
