@@ -7,6 +7,7 @@ pub mod fresh;
 pub mod histogram;
 pub mod kit;
 pub mod plot;
+pub mod shift_proof;
 pub mod signoff;
 
 fn git(arguments: &[&str]) -> Result<String> {
