@@ -191,7 +191,11 @@ impl Pool {
         }
         Ok((finished, counts))
     }
+}
 
+// one run and its cache entry
+
+impl Pool {
     fn entry(&self, key: &str) -> PathBuf {
         self.cache.join(&key[..2]).join(key)
     }

@@ -81,7 +81,20 @@ Timing groups are matched by `related_pin`, `timing_sense` and `when`, internal_
 
 The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.sh 064ce70 4` at 624a318. Its largest delay or slew difference, 5.46 % on the MAJIxp5 C to Y `rise_transition` at (20, 0.72), is a change of side state and not of a measured value. That group keeps the slew of the side state with the slowest delay. The two side states of C have rise delays within 0.02 ps of each other there, and the new decks made the other one the slower, while each state's own rise slew at that point moved by 0.02 %. Internal energy changed both its decks and its method over that range, and it moved most on BUFx8 at its largest load (0.16 fJ on `fall_power` at (40, 368.64)), where the new decks take far longer steps.
 
-Other reports quote the summary through `ubage::compare::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
+Other reports quote the summary through `ubage::report::comparison::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
+
+## Source layout
+
+Each folder of `src/` holds one concept, and a new measurement or report is one new file in its folder.
+
+| folder | contents |
+|---|---|
+| `src/kit/` | the kit files of a flavour (`mod.rs`), the kit Liberty's header (`header.rs`) and index grids (`grid.rs`), the scan that finds a cell in a large kit Liberty (`spans.rs`), the LEF abstracts (`lef.rs`), and the netlist reader and writer (`netlist.rs`) |
+| `src/characterise/` | the cell set-up that every measurement shares (`setup.rs`), one file per measurement (`truth.rs`, `delay.rs` with the load windows and internal energy, `capacitance.rs`), the cell's logic (`logic.rs`), arcs and timing groups (`arcs.rs`), table assembly (`tables.rs`) and the run of one view (`view.rs`) |
+| `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`) |
+| `src/proof/` | the lone-device bench (`bench.rs`), knob discovery (`knob.rs`), the shift proof (`shift.rs`), the impact-ionisation probe (`iii.rs`) and the constant-current threshold (`threshold.rs`) |
+| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
+| `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
 
 ## Pending list
 

@@ -8,7 +8,7 @@ The design review of the first plan found twelve faults (R1 to R12), a second re
 |---|---|---|---|
 | R1 | load grids taken from the header template | kit reader | `tests/kit.rs`: NAND3xp33 reads 0.36 to 23.04 fF and BUFx8 5.76 to 368.64 fF from their own first delay tables, and a cell with no `index_2` of its own falls back to its template |
 | R2 | drain and source labels do not follow the current | stress integration | not built yet; pending row `ubage-build:aging-model` |
-| R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm; HCI is not built yet, pending row `ubage-build:aging-model` |
+| R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `proof::threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm; HCI is not built yet, pending row `ubage-build:aging-model` |
 | R4 | oxide-trap term diverges at Ed <= 0, and S = 0 gives 0/0 | aging model | not built yet; pending row `ubage-build:aging-model` |
 | R5 | CI fails with an empty HOME | `.ci/run` | `.ci/run` sets `RUSTUP_HOME` and its own `CARGO_HOME`; the committed `reports/fresh_tt_R.md` was written by `.ci/run` on a fresh clone under an empty temporary HOME |
 | R6 | a cell whose model misses cannot be left out | Liberty writer, derate | not built yet; pending row `ubage-build:left-out-cells` |
