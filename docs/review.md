@@ -38,5 +38,5 @@ Each case was read against the design as it stands. Where a short simulation cou
 | T1 | BTI counted off devices in stacks as stressed | aging model | not built yet; pending row `ubage-build:aging-model` carries the signed gate drive and the NAND3xp33 state with zero stress in both implementations |
 | T2 | calibrated prefactors had no independent check, and one-shot calibration misses under the stepped reference | calibration | not built yet; pending row `ubage-build:calibration` carries the declared split and the numpy recomputation of the reference device within 1 % |
 | T3 | the derate and comparison figures could not catch a factor of 2 or a swapped edge | derate, method comparison | not built yet; pending rows `ubage-build:tcl/derate.tcl` (direct runs of the setting arc within 0.5 %) and `ubage-build:method-comparison` (one point of each comparison from two direct runs) |
-| T4 | the step cap as first written gave no speed-up | delay decks | `tests/measure.rs`: the cap of each later load is a sixteenth of the previous load's smaller output slew and matches the first-order hand figure within 1 %, with the smaller slew measured second on the follower and first on the inverter; a deck that loses the previous slew fails on its first error, and a deck whose cap differs from the code's fails. One arc and side state cost 4.9 s of ngspice CPU in the `.ci/run` at 5b6a361, 4.5 s at 35919f3 and 5.8 s at 692379b (`reports/fresh_tt_R.md`) against 5 s, so budget row `ubage-budget:delay-table` stays. The FF and SS sample waits on pending row `ubage-build:corners-ff-ss` |
+| T4 | the step cap as first written gave no speed-up | delay decks | `tests/measure.rs`: the cap of each later load is a sixteenth of the previous load's smaller output slew and matches the first-order hand figure within 1 %, with the smaller slew measured second on the follower and first on the inverter; a deck that loses the previous slew fails on its first error, and a deck whose cap differs from the code's fails. One arc and side state cost 4.9 s of ngspice CPU in the `.ci/run` at 5b6a361, 4.5 s at 35919f3, 5.8 s at 692379b, 8.9 s at 4e04e0c and 9.0 s at 77d7c14 (`reports/fresh_tt_R.md`) against 5 s, so budget row `ubage-budget:delay-table` stays. The FF and SS sample waits on pending row `ubage-build:corners-ff-ss` |
 | T5 | a left-out mapping cell leaves its library unmappable | Liberty writer | not built yet; pending row `ubage-build:left-out-cells` carries the rule that a flavour and view losing INVx1 or NAND2xp5 is left out whole |
