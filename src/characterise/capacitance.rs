@@ -2,8 +2,8 @@ use crate::deck::{self, fill, spice};
 use crate::pool::{Job, Outcome};
 use crate::{fail, Result};
 
-use super::delay::{LoadWindow, START};
-use super::logic::{self, SideState};
+use super::delay::LoadWindow;
+use super::logic::SideState;
 use super::setup::CellSetup;
 
 impl CellSetup {
@@ -12,20 +12,13 @@ impl CellSetup {
         let load = self.grid.index_2[0];
         let ramp = self.longest_ramp(slew);
         let LoadWindow { t2, stop, .. } = self.first_window(slew);
-        let mut values = self.common();
+        let mut values = self.pin_values(pin, state, slew);
         values.extend([
-            ("pin", pin.to_lowercase()),
-            ("output", self.output.to_lowercase()),
-            ("state", logic::condition(&state.levels)),
-            ("slew", format!("{slew}")),
-            ("t1", spice(START)),
-            ("t1_end", spice(START + self.ramp(slew, true))),
             ("t2", spice(t2)),
             ("t2_end", spice(t2 + self.ramp(slew, false))),
             ("stop", spice(stop)),
             ("max_step", spice((ramp / 16.0).max(0.05e-12))),
             ("load", spice(load * self.header.capacitive_load_unit)),
-            ("sources", self.side_sources(pin, state)),
         ]);
         Ok(Job {
             label: format!("{} capacitance {}", self.cell, pin),

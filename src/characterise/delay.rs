@@ -3,7 +3,7 @@ use crate::liberty::Sense;
 use crate::pool::{Job, Outcome};
 use crate::{fail, Error, Result};
 
-use super::logic::{self, SideState};
+use super::logic::SideState;
 use super::setup::CellSetup;
 
 /// Output settling allowed for the largest load of the cell's grid, scaled down with the load.
@@ -150,18 +150,8 @@ impl CellSetup {
                 measures.push(format!("{name}_{index}"));
             }
         }
-        let mut values = self.common();
-        values.extend([
-            ("pin", pin.to_lowercase()),
-            ("output", self.output.to_lowercase()),
-            ("state", logic::condition(&state.levels)),
-            ("slew", format!("{slew}")),
-            ("t1", spice(START)),
-            ("t1_end", spice(START + ramp_rise)),
-            ("ramp_fall", spice(ramp_fall)),
-            ("sources", self.side_sources(pin, state)),
-            ("loads", loads),
-        ]);
+        let mut values = self.pin_values(pin, state, slew);
+        values.extend([("ramp_fall", spice(ramp_fall)), ("loads", loads)]);
         values.extend([
             ("rise_1", spice(START + 0.25 * ramp_rise)),
             ("rise_2", spice(START + 0.5 * ramp_rise)),

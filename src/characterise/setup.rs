@@ -4,7 +4,10 @@ use crate::kit::netlist::{self, CellNetlist};
 use crate::kit::{self, Direction, Grid, Header, Kit};
 use crate::{fail, Result};
 
-use super::logic::SideState;
+use crate::deck::spice;
+
+use super::delay::START;
+use super::logic::{self, SideState};
 
 /// One cell of one flavour, with everything read from the kit.
 #[derive(Debug, Clone)]
@@ -112,7 +115,22 @@ impl CellSetup {
         self.ramp(slew, true).max(self.ramp(slew, false))
     }
 
-    pub(super) fn side_sources(&self, pin: &str, state: &SideState) -> String {
+    /// Values of a deck that drives `pin` with a ramp from START in one side state.
+    pub(super) fn pin_values(&self, pin: &str, state: &SideState, slew: f64) -> Vec<(&'static str, String)> {
+        let mut values = self.common();
+        values.extend([
+            ("pin", pin.to_lowercase()),
+            ("output", self.output.to_lowercase()),
+            ("state", logic::condition(&state.levels)),
+            ("slew", format!("{slew}")),
+            ("t1", spice(START)),
+            ("t1_end", spice(START + self.ramp(slew, true))),
+            ("sources", self.side_sources(pin, state)),
+        ]);
+        values
+    }
+
+    fn side_sources(&self, pin: &str, state: &SideState) -> String {
         state
             .levels
             .iter()
