@@ -1,6 +1,6 @@
 # Review findings and where they are covered
 
-The design review of the first plan found twelve faults (R1 to R12), a second review of the plan raised five cases, and a third review of the aging, the methods, the derate and CI found five more (T1 to T5). This table names, for each, the part of ubage it concerns and the test or run that covers it, or the pending row that holds it until the part is built. A row says "covered" only where the named test or run exists and passes.
+The design review of the first plan found twelve faults (R1 to R12), a second review of the plan raised five cases, a third review of the aging, the methods, the derate and CI found five more (T1 to T5), and a fourth review of release 3 found five (U1 to U5). This table names, for each, the part of ubage it concerns and the test or run that covers it, or the pending row that holds it until the part is built. A row says "covered" only where the named test or run exists and passes.
 
 ## Design review
 
@@ -37,6 +37,16 @@ Each case was read against the design as it stands. Where a short simulation cou
 |---|---|---|---|
 | T1 | BTI counted off devices in stacks as stressed | aging model | not built yet; pending row `ubage-build:aging-model` carries the signed gate drive and the NAND3xp33 state with zero stress in both implementations |
 | T2 | calibrated prefactors had no independent check, and one-shot calibration misses under the stepped reference | calibration | not built yet; pending row `ubage-build:calibration` carries the declared split and the numpy recomputation of the reference device within 1 % |
-| T3 | the derate and comparison figures could not catch a factor of 2 or a swapped edge | derate, method comparison | not built yet; pending rows `ubage-build:tcl/derate.tcl` (direct runs of the setting arc within 0.5 %) and `ubage-build:method-comparison` (one point of each comparison from two direct runs) |
+| T3 | the derate and comparison figures could not catch a factor of 2 or a swapped edge | derate, method comparison | not built yet; pending rows `ubage-build:tcl/derate.tcl` (direct runs of the setting arc within 0.5 %) and `ubage-build:method-comparison` (one point of each comparison from direct runs of every netlist it uses) |
 | T4 | the step cap as first written gave no speed-up | delay decks | `tests/measure.rs`: the cap of each later load is a sixteenth of the previous load's smaller output slew and matches the first-order hand figure within 1 %, with the smaller slew measured second on the follower and first on the inverter; a deck that loses the previous slew fails on its first error, and a deck whose cap differs from the code's fails. One arc and side state cost 4.9 s of ngspice CPU in the `.ci/run` at 5b6a361, 4.5 s at 35919f3, 5.8 s at 692379b, 8.9 s at 4e04e0c and 9.0 s at 77d7c14 (`reports/fresh_tt_R.md`) against 5 s, so budget row `ubage-budget:delay-table` stays. The FF and SS sample waits on pending row `ubage-build:corners-ff-ss` |
 | T5 | a left-out mapping cell leaves its library unmappable | Liberty writer | not built yet; pending row `ubage-build:left-out-cells` carries the rule that a flavour and view losing INVx1 or NAND2xp5 is left out whole |
+
+## Fourth review
+
+| # | finding | part | covered by |
+|---|---|---|---|
+| U1 | the 5 ps floor fails the SL derate for any range that an SDC can enforce | derate | not built yet; pending row `ubage-build:tcl/derate.tcl` carries the upper slew bound only and the (D - 1) x 5 ps limit on entries under 5 ps |
+| U2 | grid points added in one view break the comparison, the derate and the drift | characteriser | not built yet; pending row `ubage-build:union-grid` |
+| U3 | a left-out cell or library breaks the derate check and the comparison | derate, path check, method comparison | not built yet; pending row `ubage-build:left-out-cells` |
+| U4 | the whole TT study does not fit CI on two workers | CI | not built yet; pending row `ubage-build:ci-sample`, and the L and SL rows `ubage:liberty:CELL/tt/present` |
+| U5 | the drift check point cannot catch a swapped fresh edge | method comparison | not built yet; pending row `ubage-build:method-comparison` carries the runs of all four netlists of a drift and three of a distance |
