@@ -9,6 +9,8 @@ pub const DELAY_WINDOW_NEXT: &str = include_str!("../decks/delay_window_next.sp"
 pub const CAPACITANCE: &str = include_str!("../decks/capacitance.sp");
 pub const IDVG: &str = include_str!("../decks/idvg.sp");
 pub const III: &str = include_str!("../decks/iii.sp");
+pub const STRESS: &str = include_str!("../decks/stress.sp");
+pub const IDSAT: &str = include_str!("../decks/idsat.sp");
 
 /// Fills every `{name}` of a template. A placeholder with no value, or a value with no placeholder, is an error.
 pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
@@ -56,7 +58,7 @@ mod tests {
 
     #[test]
     fn every_template_has_a_title_line() {
-        for template in [TRUTH, DELAY, CAPACITANCE] {
+        for template in [TRUTH, TRUTH_VECTOR, DELAY, DELAY_LOAD, CAPACITANCE, IDVG, III, STRESS, IDSAT] {
             assert!(template.starts_with("* ubage "));
         }
     }

@@ -1,3 +1,4 @@
+pub mod aging;
 pub mod characterise;
 pub mod deck;
 pub mod error;

@@ -58,6 +58,25 @@ enum Command {
         #[arg(long)]
         quiet: bool,
     },
+    /// Calibrate the aging model's scale on the reference device and write aging/calibration.toml
+    Calibrate {
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "aging/coefficients.toml")]
+        coefficients: PathBuf,
+        #[arg(long, default_value = "aging/calibration.toml")]
+        calibration: PathBuf,
+        /// rerun and compare with the committed file instead of writing it
+        #[arg(long)]
+        check: bool,
+        /// run counts, CPU and wall time of the calibration, as JSON
+        #[arg(long, default_value = "build/reports/calibration.json")]
+        summary: PathBuf,
+        #[arg(long)]
+        quiet: bool,
+    },
     /// Compare every table entry of two Liberty files of the same cells and write the worst differences
     Compare {
         #[arg(long)]
@@ -167,6 +186,9 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
+        Command::Calibrate { out, jobs, coefficients, calibration, check, summary, quiet } => {
+            calibrate(&out, jobs, &coefficients, &calibration, check, &summary, quiet)
+        }
         Command::Compare { old, new, out, summary, old_commit, new_commit, command } => {
             let inputs = ubage::report::comparison::Inputs { old, new, out, summary, old_commit, new_commit, command };
             let written = ubage::report::comparison::report(&inputs)?;
@@ -218,6 +240,64 @@ fn knob_bench(out: &Path, jobs: usize, quiet: bool) -> Result<(bench::Bench, Poo
     let folder = out.join("shift_proof");
     let pool = Pool { jobs, cache: out.join("cache"), runs: out.join("runs"), osdi, progress: !quiet };
     Ok((bench::Bench { models, folder }, pool))
+}
+
+fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, check: bool, summary: &Path, quiet: bool) -> Result<()> {
+    use ubage::aging::calibrate::{differences, render, Calibrator};
+    use ubage::aging::coefficients::{Calibration, Coefficients};
+
+    let set = Coefficients::load(coefficients)?;
+    let started = Instant::now();
+    let (bench, pool) = knob_bench(out, jobs, quiet)?;
+    let probe = iii::probe_iii(&bench, &pool)?;
+    let iii_zero = probe.iter().all(|row| row.is_zero());
+    let dielectric = kit::card::dielectric(&bench.models, &set.reference.model)?;
+    let mut calibrator = Calibrator {
+        coefficients: &set,
+        models: bench.models.clone(),
+        folder: out.join("calibration"),
+        stress_folder: out.join("stress").join("calibration"),
+        pool: &pool,
+        dielectric,
+        counts: Default::default(),
+    };
+    let (result, _) = calibrator.calibrate(iii_zero)?;
+    let seconds = started.elapsed().as_secs_f64();
+    let counts = calibrator.counts.clone();
+    let figures = serde_json::json!({
+        "ngspice_runs": counts.started,
+        "cached_runs": counts.cached,
+        "cpu_seconds": counts.cpu_seconds,
+        "seconds": seconds,
+        "jobs": jobs,
+        "commit": ubage::report::commit_stamp()?,
+        "iii_zero_models": probe.iter().filter(|row| row.is_zero()).map(|row| row.model.clone()).collect::<Vec<_>>(),
+    });
+    write_atomic(summary, serde_json::to_string_pretty(&figures).expect("json").as_bytes())?;
+
+    let line = format!(
+        "bisected shift {:.4} mV (loss {:.4} %), scale {:.4} mV, ten years one-shot {:.4} mV and stepped {:.4} mV; {} ngspice runs, {} cached, {:.1} s CPU",
+        result.calibration.bisected_shift * 1e3,
+        result.calibration.loss_at_bisected * 1e2,
+        result.calibration.scale * 1e3,
+        result.calibration.one_shot_shift * 1e3,
+        result.calibration.stepped_shift * 1e3,
+        counts.started,
+        counts.cached,
+        counts.cpu_seconds
+    );
+    if check {
+        let committed = Calibration::load(calibration)?;
+        let found = differences(&committed, &result);
+        if !found.is_empty() {
+            return Err(Error(format!("{}: a rerun does not reproduce the committed calibration: {}", calibration.display(), found.join("; "))));
+        }
+        println!("{}: reproduced, {line}", calibration.display());
+        return Ok(());
+    }
+    write_atomic(calibration, render(&result, &ubage::report::commit_stamp()?)?.as_bytes())?;
+    println!("{}: {line}", calibration.display());
+    Ok(())
 }
 
 fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()> {

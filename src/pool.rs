@@ -58,6 +58,14 @@ pub struct Counts {
     pub cpu_seconds: f64,
 }
 
+impl Counts {
+    pub fn add(&mut self, other: &Counts) {
+        self.started += other.started;
+        self.cached += other.cached;
+        self.cpu_seconds += other.cpu_seconds;
+    }
+}
+
 /// Lines of the log quoted in an error.
 const LOG_TAIL: usize = 20;
 

@@ -4,6 +4,7 @@ use crate::error::io_error;
 use crate::liberty::read::load;
 use crate::{fail, Result};
 
+pub mod card;
 mod grid;
 mod header;
 mod lef;

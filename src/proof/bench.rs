@@ -39,16 +39,21 @@ pub struct Measured {
 
 /// A lone device of the proof as a subcircuit, so that the netlist writer writes its knob.
 pub fn device_cell(model: &str) -> CellNetlist {
+    lone_device(&format!("ubage_{model}"), model, FINS, LENGTH)
+}
+
+/// One device `N1` (kit name `M1`) with ports d, g, s and b.
+pub fn lone_device(cell: &str, model: &str, fins: u32, length: &str) -> CellNetlist {
     let ports: Vec<String> = ["d", "g", "s", "b"].map(String::from).to_vec();
     CellNetlist {
-        cell: format!("ubage_{model}"),
+        cell: cell.to_string(),
         ports: ports.clone(),
         devices: vec![Device {
             name: "N1".into(),
             kit_name: "M1".into(),
             model: model.to_string(),
-            fins: FINS,
-            length: LENGTH.into(),
+            fins,
+            length: length.to_string(),
             terminals: [0, 1, 2, 3].map(|i| ports[i].clone()),
         }],
         parasitics: Vec::new(),

@@ -1,0 +1,413 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::aging::bti::Dielectric;
+use crate::aging::coefficients::{BtiPrefactors, Calibrated, Calibration, Coefficients, HciPrefactorPair, HciPrefactors, Method2Point, Polarity};
+use crate::aging::extrapolate::{one_shot, step_times, stepped, Shift, Stress};
+use crate::aging::idsat::IdsatBench;
+use crate::aging::stress::{kelvin, rates, Model};
+use crate::aging::waveform::{from_wrdata, vectors, Probe, Waveform};
+use crate::deck::{fill, spice, STRESS};
+use crate::error::{io_error, write_atomic};
+use crate::kit::netlist::{CellNetlist, Knob};
+use crate::pool::{Counts, Job, Pool};
+use crate::proof::bench::lone_device;
+use crate::{fail, Error, Result};
+
+/// The method-2 point that the hand deck checks: another polarity, model and fin count than the reference.
+pub const METHOD2_MODEL: &str = "nmos_lvt";
+pub const METHOD2_FINS: u32 = 2;
+
+/// One period of the reference device's DC stress, and its step cap.
+const STRESS_PERIOD: f64 = 1e-9;
+const STRESS_STEP: f64 = 1e-11;
+
+pub struct Calibrator<'a> {
+    pub coefficients: &'a Coefficients,
+    pub models: PathBuf,
+    pub folder: PathBuf,
+    pub stress_folder: PathBuf,
+    pub pool: &'a Pool,
+    pub dielectric: Dielectric,
+    pub counts: Counts,
+}
+
+/// The reference device's stepped run at one scale.
+#[derive(Debug, Clone)]
+pub struct SteppedRun {
+    pub history: Vec<Vec<Shift>>,
+    pub waveforms: Vec<Waveform>,
+}
+
+impl SteppedRun {
+    pub fn reached(&self) -> Shift {
+        self.history.last().expect("at least two steps")[0]
+    }
+}
+
+/// Bisection with a fixed count of halvings on a rising function, after checking the bracket.
+pub fn bisect<F>(what: &str, low: f64, high: f64, target: f64, steps: u32, mut value: F) -> Result<f64>
+where
+    F: FnMut(f64) -> Result<f64>,
+{
+    let (at_low, at_high) = (value(low)?, value(high)?);
+    if !(at_low <= target && target <= at_high) {
+        fail!("{what}: the bracket [{low}, {high}] gives [{at_low}, {at_high}], which does not hold the target {target}");
+    }
+    let (mut low, mut high) = (low, high);
+    for _ in 0..steps {
+        let middle = 0.5 * (low + high);
+        if value(middle)? < target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
+}
+
+/// Absolute prefactors at a common scale in volts. The NBTI pair is normalised so that, at the reference
+/// device's fresh bias, each term alone gives its declared share of the scale one-shot at the age.
+pub fn prefactors(set: &Coefficients, scale: f64, unit: &Shift) -> (BtiPrefactors, BtiPrefactors, HciPrefactorPair) {
+    let nbti = BtiPrefactors { TIT0: scale * set.nbti.tit0 / unit.interface_ac(), TOT0: scale * set.nbti.tot0 / unit.oxide_ac() };
+    let pbti = BtiPrefactors { TIT0: set.pbti.tit0 * nbti.TIT0, TOT0: set.pbti.tot0 * nbti.TOT0 };
+    let hci = HciPrefactorPair {
+        nmos: HciPrefactors { THCI1: scale * set.hci.nmos.thci1, THCI2: scale * set.hci.nmos.thci2 },
+        pmos: HciPrefactors { THCI1: scale * set.hci.pmos.thci1, THCI2: scale * set.hci.pmos.thci2 },
+    };
+    (nbti, pbti, hci)
+}
+
+impl<'a> Calibrator<'a> {
+    fn reference_cell(&self) -> CellNetlist {
+        let reference = &self.coefficients.reference;
+        lone_device(&format!("ubage_{}", reference.model), &reference.model, reference.fins, &spice(reference.length))
+    }
+
+    fn idsat_bench(&self) -> IdsatBench {
+        let reference = &self.coefficients.reference;
+        IdsatBench {
+            models: self.models.clone(),
+            folder: self.folder.clone(),
+            temperature: reference.temperature,
+            bias: reference.idsat_bias,
+        }
+    }
+
+    fn threshold_knob(shift: f64) -> Knob {
+        Knob::Threshold(BTreeMap::from([("M1".to_string(), shift)]))
+    }
+
+    /// Idsat loss of the reference device at a shift.
+    pub fn reference_loss(&mut self, shift: f64) -> Result<f64> {
+        let reference = &self.coefficients.reference;
+        let (model, fins, length) = (reference.model.clone(), reference.fins, reference.length);
+        let bench = self.idsat_bench();
+        Ok(bench.loss(self.pool, &mut self.counts, &model, fins, length, &Self::threshold_knob(shift))?.loss)
+    }
+
+    /// The shift that costs the reference device its declared loss of Idsat, by bisection on delvtrand.
+    pub fn bisect_shift(&mut self) -> Result<f64> {
+        let reference = self.coefficients.reference.clone();
+        bisect("shift bisection", 0.0, reference.shift_bracket, reference.idsat_loss, reference.shift_steps, |shift| {
+            self.reference_loss(shift)
+        })
+    }
+
+    fn stress_job(&self, step: usize, shift: f64) -> Result<(Job, Probe)> {
+        let reference = &self.coefficients.reference;
+        let cell = self.reference_cell();
+
+        // the first step's netlist carries no shift at all
+        let text = if step == 0 { cell.render(&self.models) } else { cell.render_aged(&self.models, &Self::threshold_knob(shift))? };
+        let path = self.folder.join("netlists").join(format!("{}.{}.sp", cell.cell, step + 1));
+        write_atomic(&path, text.as_bytes())?;
+        let netlist = std::fs::canonicalize(&path).map_err(|e| io_error(&path, e))?;
+
+        let probe = Probe { device: cell.devices[0].clone(), nodes: ["v(d)", "v(g)", "0", "0"].map(String::from), path: "n.x1.n1".into() };
+        let written = vectors(std::slice::from_ref(&probe));
+        let saved: Vec<&str> = written.iter().map(String::as_str).filter(|v| *v != "0").collect();
+        let deck = fill(
+            STRESS,
+            &[
+                ("cell", cell.cell.clone()),
+                ("label", format!("DC stress at Vgs = {} V and Vds = {} V, step {}", reference.vgs, reference.vds, step + 1)),
+                ("temp", format!("{}", reference.temperature)),
+                ("models", self.models.display().to_string()),
+                ("netlist", netlist.display().to_string()),
+                ("sources", format!("VG g 0 {}\nVD d 0 {}", spice(reference.vgs), spice(reference.vds))),
+                ("nets", "d g 0 0".into()),
+                ("saved", saved.join(" ")),
+                ("step", spice(STRESS_STEP)),
+                ("stop", spice(STRESS_PERIOD)),
+                ("vectors", written.join(" ")),
+            ],
+        )?;
+        let job = Job {
+            label: format!("stress {} step {}", cell.cell, step + 1),
+            deck,
+            includes: vec![self.models.clone(), self.pool.osdi.clone(), netlist],
+            measures: Vec::new(),
+            outputs: vec!["stress.txt".into()],
+        };
+        Ok((job, probe))
+    }
+
+    /// Runs the stress transient of one step and writes its waveform file.
+    pub fn stress_waveform(&mut self, step: usize, shift: f64) -> Result<Waveform> {
+        let (job, probe) = self.stress_job(step, shift)?;
+        let (outcomes, run) = self.pool.run(std::slice::from_ref(&job))?;
+        self.counts.add(&run);
+        let Some(bytes) = outcomes[0].files.get("stress.txt") else {
+            fail!("{}: the run gave no stress.txt", job.label);
+        };
+        let steps = self.coefficients.extrapolation.steps;
+        let title = format!("ubage stress waveform of {}, step {} of {}, {}", self.reference_cell().cell, step + 1, steps, job.label);
+        let waveform = from_wrdata(&String::from_utf8_lossy(bytes), Path::new(&job.label), &[probe], &title)?;
+        let path = self.stress_folder.join(format!("{}.{}.tsv", self.reference_cell().cell, step + 1));
+        write_atomic(&path, waveform.to_tsv().as_bytes())?;
+        Ok(waveform)
+    }
+
+    fn stress(&self, waveform: &Waveform, nbti: BtiPrefactors) -> Result<Stress> {
+        let set = self.coefficients;
+        let polarity = Polarity::of_model(&set.reference.model)?;
+        let model = Model {
+            bti: set.bti(polarity),
+            bti_prefactors: nbti,
+            hci: set.hci(polarity),
+            hci_prefactors: HciPrefactors { THCI1: 0.0, THCI2: 0.0 },
+            dielectric: self.dielectric,
+            kelvin: kelvin(set.reference.temperature),
+        };
+        let rates = rates(&waveform.traces[0], &model)?;
+        Ok(Stress::new(rates, model.bti, model.hci))
+    }
+
+    /// One-shot shift of each NBTI term at unit prefactors, from the fresh waveform.
+    pub fn unit_shift(&self, fresh: &Waveform) -> Result<Shift> {
+        let unit = one_shot(&self.stress(fresh, BtiPrefactors { TIT0: 1.0, TOT0: 1.0 })?, self.coefficients.age());
+        if !(unit.interface_ac() > 0.0 && unit.oxide_ac() > 0.0) {
+            fail!("the reference device under its stress bias gives unit shifts {:?}, so the split cannot be set", unit);
+        }
+        Ok(unit)
+    }
+
+    /// The stepped reference of the reference device at a common scale, run through the cells' own code.
+    pub fn stepped_run(&mut self, scale: f64, fresh: &Waveform, unit: &Shift) -> Result<SteppedRun> {
+        let (nbti, _, _) = prefactors(self.coefficients, scale, unit);
+        let extrapolation = self.coefficients.extrapolation.clone();
+        let times = step_times(self.coefficients.age(), extrapolation.first, extrapolation.steps);
+        let mut waveforms = Vec::new();
+        let history = stepped(&times, 1, |step, shifts| {
+            let waveform = if step == 0 { fresh.clone() } else { self.stress_waveform(step, shifts[0].total())? };
+            let stress = self.stress(&waveform, nbti)?;
+            waveforms.push(waveform);
+            Ok(vec![stress])
+        })?;
+        Ok(SteppedRun { history, waveforms })
+    }
+
+    pub fn calibrate(&mut self, iii_zero: bool) -> Result<(Calibration, SteppedRun)> {
+        if !iii_zero {
+            fail!("the model's iii reads nonzero, so THCI1 would need the substrate current, which the stress waveform does not carry");
+        }
+        let set = self.coefficients;
+        let target = self.bisect_shift()?;
+        let loss_at_bisected = self.reference_loss(target)?;
+
+        let fresh = self.stress_waveform(0, 0.0)?;
+        let unit = self.unit_shift(&fresh)?;
+        let [low, high] = set.reference.scale_bracket;
+        let steps = set.reference.scale_steps;
+        let scale = bisect("scale bisection", low * target, high * target, target, steps, |scale| {
+            Ok(self.stepped_run(scale, &fresh, &unit)?.reached().total())
+        })?;
+
+        // the final run writes the step waveforms that the numpy check reads
+        let run = self.stepped_run(scale, &fresh, &unit)?;
+        let (nbti, pbti, hci) = prefactors(set, scale, &unit);
+        let once = one_shot(&self.stress(&fresh, nbti)?, set.age());
+        let reached = run.reached();
+
+        let bench = self.idsat_bench();
+        let knob = Self::threshold_knob(once.total());
+        let method2 = bench.loss(self.pool, &mut self.counts, METHOD2_MODEL, METHOD2_FINS, set.reference.length, &knob)?;
+
+        let calibration = Calibration {
+            calibration: Calibrated {
+                bisected_shift: target,
+                loss_at_bisected,
+                scale,
+                one_shot_shift: once.total(),
+                stepped_shift: reached.total(),
+                stepped_interface: reached.interface_ac(),
+                stepped_oxide: reached.oxide_ac(),
+                iii_zero,
+            },
+            nbti,
+            pbti,
+            hci,
+            method2: Method2Point {
+                model: METHOD2_MODEL.into(),
+                fins: METHOD2_FINS,
+                shift: once.total(),
+                loss: method2.loss,
+                ids0mult: 1.0 - method2.loss,
+            },
+        };
+        Ok((calibration, run))
+    }
+}
+
+/// The calibration file's text, with a header naming its generator. Numbers are written in exponent form, in
+/// the shortest digits that read back exactly.
+pub fn render(calibration: &Calibration, commit: &str) -> Result<String> {
+    let c = &calibration.calibration;
+    let m = &calibration.method2;
+    let mut text = format!(
+        "# Generated by `ubage calibrate` at {commit} from aging/coefficients.toml, an assumed set. Do not edit.\n# Shifts in volts, losses as fractions of Idsat, prefactors absolute.\n"
+    );
+    text.push_str(&format!(
+        "\n[calibration]\nbisected_shift = {:e}\nloss_at_bisected = {:e}\nscale = {:e}\none_shot_shift = {:e}\nstepped_shift = {:e}\nstepped_interface = {:e}\nstepped_oxide = {:e}\niii_zero = {}\n",
+        c.bisected_shift, c.loss_at_bisected, c.scale, c.one_shot_shift, c.stepped_shift, c.stepped_interface, c.stepped_oxide, c.iii_zero
+    ));
+    for (table, pair) in [("nbti", calibration.nbti), ("pbti", calibration.pbti)] {
+        text.push_str(&format!("\n[{table}]\nTIT0 = {:e}\nTOT0 = {:e}\n", pair.TIT0, pair.TOT0));
+    }
+    for (table, pair) in [("hci.nmos", calibration.hci.nmos), ("hci.pmos", calibration.hci.pmos)] {
+        text.push_str(&format!("\n[{table}]\nTHCI1 = {:e}\nTHCI2 = {:e}\n", pair.THCI1, pair.THCI2));
+    }
+    text.push_str(&format!(
+        "\n[method2]\nmodel = \"{}\"\nfins = {}\nshift = {:e}\nloss = {:e}\nids0mult = {:e}\n",
+        m.model, m.fins, m.shift, m.loss, m.ids0mult
+    ));
+    let again: Calibration = toml::from_str(&text).map_err(|e| Error(format!("calibration text does not read back: {e}")))?;
+    if again != *calibration {
+        fail!("calibration text does not read back to the same figures");
+    }
+    Ok(text)
+}
+
+/// Relative difference allowed between a committed calibration and a rerun.
+pub const CHECK_TOLERANCE: f64 = 1e-6;
+
+fn close(a: f64, b: f64) -> bool {
+    a.is_finite() && b.is_finite() && (a - b).abs() <= CHECK_TOLERANCE * a.abs().max(b.abs())
+}
+
+/// Every figure of `committed` that a rerun does not reproduce.
+pub fn differences(committed: &Calibration, rerun: &Calibration) -> Vec<String> {
+    let (a, b) = (&committed.calibration, &rerun.calibration);
+    let mut figures = vec![
+        ("calibration.bisected_shift", a.bisected_shift, b.bisected_shift),
+        ("calibration.loss_at_bisected", a.loss_at_bisected, b.loss_at_bisected),
+        ("calibration.scale", a.scale, b.scale),
+        ("calibration.one_shot_shift", a.one_shot_shift, b.one_shot_shift),
+        ("calibration.stepped_shift", a.stepped_shift, b.stepped_shift),
+        ("calibration.stepped_interface", a.stepped_interface, b.stepped_interface),
+        ("calibration.stepped_oxide", a.stepped_oxide, b.stepped_oxide),
+        ("nbti.TIT0", committed.nbti.TIT0, rerun.nbti.TIT0),
+        ("nbti.TOT0", committed.nbti.TOT0, rerun.nbti.TOT0),
+        ("pbti.TIT0", committed.pbti.TIT0, rerun.pbti.TIT0),
+        ("pbti.TOT0", committed.pbti.TOT0, rerun.pbti.TOT0),
+        ("hci.nmos.THCI1", committed.hci.nmos.THCI1, rerun.hci.nmos.THCI1),
+        ("hci.nmos.THCI2", committed.hci.nmos.THCI2, rerun.hci.nmos.THCI2),
+        ("hci.pmos.THCI1", committed.hci.pmos.THCI1, rerun.hci.pmos.THCI1),
+        ("hci.pmos.THCI2", committed.hci.pmos.THCI2, rerun.hci.pmos.THCI2),
+        ("method2.shift", committed.method2.shift, rerun.method2.shift),
+        ("method2.loss", committed.method2.loss, rerun.method2.loss),
+        ("method2.ids0mult", committed.method2.ids0mult, rerun.method2.ids0mult),
+    ]
+    .into_iter()
+    .filter(|(_, old, new)| !close(*old, *new))
+    .map(|(name, old, new)| format!("{name}: committed {old:e}, rerun {new:e}"))
+    .collect::<Vec<_>>();
+    if a.iii_zero != b.iii_zero {
+        figures.push(format!("calibration.iii_zero: committed {}, rerun {}", a.iii_zero, b.iii_zero));
+    }
+    if committed.method2.model != rerun.method2.model || committed.method2.fins != rerun.method2.fins {
+        figures.push(format!(
+            "method2 device: committed {} with {} fins, rerun {} with {} fins",
+            committed.method2.model, committed.method2.fins, rerun.method2.model, rerun.method2.fins
+        ));
+    }
+    figures
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bisection_finds_a_root_and_checks_its_bracket() {
+        let root = bisect("x", 0.0, 1.0, 0.3, 40, |x| Ok(x * x)).unwrap();
+        assert!((root - 0.3f64.sqrt()).abs() < 1e-9);
+        assert!(bisect("x", 0.6, 1.0, 0.3, 40, |x| Ok(x * x)).unwrap_err().0.contains("bracket"));
+        assert!(bisect("x", 0.0, 0.5, 0.3, 40, |x| Ok(x * x)).is_err());
+        assert!(bisect("x", 0.0, 1.0, 0.3, 40, |x| if x > 0.9 { Err(Error("run failed".into())) } else { Ok(x) }).is_err());
+    }
+
+    #[test]
+    fn bisection_count_is_fixed() {
+        let mut calls = 0;
+        bisect("x", 0.0, 1.0, 0.5, 7, |x| {
+            calls += 1;
+            Ok(x)
+        })
+        .unwrap();
+        assert_eq!(calls, 2 + 7);
+    }
+
+    fn declared() -> Coefficients {
+        Coefficients::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/aging/coefficients.toml"))).unwrap()
+    }
+
+    // third review, T2: each NBTI term gets its share of the scale, not the whole of it
+    #[test]
+    fn split_gives_each_term_its_share() {
+        let set = declared();
+        let unit = Shift { interface: 2.0, oxide: 5.0, hci: 0.0, recovery: 0.8 };
+        let (nbti, pbti, hci) = prefactors(&set, 0.03, &unit);
+        assert!((nbti.TIT0 * unit.interface_ac() - 0.6 * 0.03).abs() < 1e-15);
+        assert!((nbti.TOT0 * unit.oxide_ac() - 0.4 * 0.03).abs() < 1e-15);
+        assert!((nbti.TIT0 * unit.interface_ac() + nbti.TOT0 * unit.oxide_ac() - 0.03).abs() < 1e-15);
+        assert_eq!(pbti.TIT0, 0.5 * nbti.TIT0);
+        assert_eq!(hci.nmos.THCI2, 0.03 * 1.0e-15);
+    }
+
+    fn calibration() -> Calibration {
+        let text = "[calibration]\nbisected_shift = 0.0317\nloss_at_bisected = 0.1\nscale = 0.034\none_shot_shift = 0.034\nstepped_shift = 0.0317\nstepped_interface = 0.019\nstepped_oxide = 0.0127\niii_zero = true\n[nbti]\nTIT0 = 1.0\nTOT0 = 2.0\n[pbti]\nTIT0 = 0.5\nTOT0 = 1.0\n[hci.nmos]\nTHCI1 = 1e-14\nTHCI2 = 3e-17\n[hci.pmos]\nTHCI1 = 1e-14\nTHCI2 = 1e-17\n[method2]\nmodel = \"nmos_lvt\"\nfins = 2\nshift = 0.034\nloss = 0.07\nids0mult = 0.93\n";
+        toml::from_str(text).unwrap()
+    }
+
+    #[test]
+    fn check_allows_only_the_tolerance() {
+        let committed = calibration();
+        assert!(differences(&committed, &committed).is_empty());
+        for factor in [1.0 + 0.9e-6, 1.0 - 0.9e-6] {
+            let mut rerun = committed.clone();
+            rerun.calibration.scale *= factor;
+            assert!(differences(&committed, &rerun).is_empty());
+        }
+        for factor in [1.0 + 1.1e-6, 1.0 - 1.1e-6] {
+            let mut rerun = committed.clone();
+            rerun.calibration.scale *= factor;
+            assert_eq!(differences(&committed, &rerun).len(), 1);
+        }
+        let mut rerun = committed.clone();
+        rerun.nbti.TOT0 = f64::NAN;
+        rerun.calibration.iii_zero = false;
+        rerun.method2.fins = 3;
+        let found = differences(&committed, &rerun);
+        assert_eq!(found.len(), 3, "{found:?}");
+    }
+
+    #[test]
+    fn rendered_file_reads_back() {
+        let text = render(&calibration(), "abc1234").unwrap();
+        assert!(text.starts_with("# Generated by `ubage calibrate` at abc1234"));
+        let again: Calibration = toml::from_str(&text).unwrap();
+        assert_eq!(again, calibration());
+    }
+}
