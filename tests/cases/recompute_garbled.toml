@@ -1,0 +1,4 @@
+# Test coefficient set cut off in the middle of a table name
+[reference]
+model = "pmos_rvt"
+[extrapol
