@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build test unit proof signoff clean
+.PHONY: all build test unit proof calibrate signoff clean
 
 all: build
 
@@ -14,17 +14,26 @@ build: $(UBAGE)
 
 unit:
 	cargo test --release --locked
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # the threshold-shift knob on the six device models, and the impact-ionisation probe that HCI depends on
 proof: $(UBAGE)
 	$(UBAGE) shift-proof --jobs $(JOBS) --quiet --report reports/shift_proof.md
 	$(UBAGE) probe-iii --jobs $(JOBS) --quiet
 
+# the aging model's scale on the reference device, rerun against the committed file and checked by numpy and by
+# hand-written decks
+calibrate: $(UBAGE)
+	$(UBAGE) calibrate --check --jobs $(JOBS) --quiet
+	scripts/recompute_shifts.py reference --summary build/reports/recompute_reference.json
+	tests/hand_decks.py --summary build/reports/hand_decks.json
+	$(UBAGE) report calibration --out reports/calibration.md
+
 signoff: build
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
-test: unit proof build
+test: unit proof calibrate build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	tests/mapping.sh build/lib/*/*.lib
 	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status

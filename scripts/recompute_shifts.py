@@ -2,6 +2,7 @@
 # Threshold shifts of the aging model, recomputed from the stress waveforms apart from ubage
 
 import argparse
+import json
 import math
 import os
 import re
@@ -528,17 +529,29 @@ def reference(arguments):
         print(f"{label:10}{shift.total:14.6e}{parts}")
 
     failures = []
+    checks = []
     for label, shift, key in (("stepped", aged, "bisected_shift"), ("stepped", aged, "stepped_shift"),
                               ("one-shot", fresh, "one_shot_shift")):
         target = targets[key]
         deviation = 100.0 * (shift.total / target - 1.0)
         verdict = "within" if within(shift.total, target) else "past"
         print(f"{label} against {key} {target:.6e} V is {deviation:+.3f} %, {verdict} the 1 % limit")
+        checks.append({"extrapolation": label, "key": key, "target": target, "value": shift.total,
+                       "deviation_pct": deviation, "passed": verdict == "within"})
         if verdict == "past":
             failures.append(
                 f"{label} shift {shift.total:.6e} V is {deviation:+.3f} % off {key} {target:.6e} V "
                 f"of {arguments.calibration}, past the 1 % limit"
             )
+    if arguments.summary:
+        summary = {
+            "one_shot": {"total": fresh.total, **{c: fresh.applied[c] for c in COMPONENTS}},
+            "stepped": {"total": aged.total, **{c: aged.applied[c] for c in COMPONENTS}},
+            "checks": checks,
+            "passed": not failures,
+        }
+        Path(arguments.summary).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.summary).write_text(json.dumps(summary, indent=2) + "\n")
     if failures:
         raise RecomputeError("\n".join(failures))
 
@@ -551,6 +564,7 @@ def main(argv=None):
     command.add_argument("--calibration", default="aging/calibration.toml")
     command.add_argument("--stress", default="build/stress/calibration")
     command.add_argument("--pdk-root", default=None)
+    command.add_argument("--summary", default=None, help="the figures and checks as JSON")
     arguments = parser.parse_args(argv)
 
     try:

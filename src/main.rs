@@ -108,6 +108,21 @@ enum Command {
 
 #[derive(Subcommand)]
 enum ReportCommand {
+    /// The calibration of the aging model, from its run, the numpy recomputation and the hand decks
+    Calibration {
+        #[arg(long, default_value = "aging/coefficients.toml")]
+        coefficients: PathBuf,
+        #[arg(long, default_value = "aging/calibration.toml")]
+        calibration: PathBuf,
+        #[arg(long, default_value = "build/reports/calibration.json")]
+        run: PathBuf,
+        #[arg(long, default_value = "build/reports/recompute_reference.json")]
+        recompute: PathBuf,
+        #[arg(long, default_value = "build/reports/hand_decks.json")]
+        hand: PathBuf,
+        #[arg(long, default_value = "reports/calibration.md")]
+        out: PathBuf,
+    },
     /// Fresh view of one flavour: arcs and reference items per cell, kit median, build times
     Fresh {
         #[command(flatten)]
@@ -205,6 +220,12 @@ fn run(cli: Cli) -> Result<()> {
                 summary.worst_delay_slew_ps,
                 summary.worst_delay_slew_ps_entry
             );
+            Ok(())
+        }
+        Command::Report { report: ReportCommand::Calibration { coefficients, calibration, run, recompute, hand, out } } => {
+            let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand };
+            write_atomic(&out, ubage::report::calibration::report(&inputs)?.as_bytes())?;
+            println!("{}: written", out.display());
             Ok(())
         }
         Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out }, comparison } } => {

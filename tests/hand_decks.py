@@ -2,6 +2,8 @@
 # Checks aging/calibration.toml with hand-written ngspice decks that do not go through ubage
 
 import argparse
+import dataclasses
+import json
 import math
 import os
 import shutil
@@ -310,6 +312,7 @@ def check_device(deck_model, deck_fins, calibration, source=METHOD2_DECK.name):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Check the calibration with hand-written ngspice decks.")
     parser.add_argument("--calibration", type=Path, default=ROOT / "aging" / "calibration.toml")
+    parser.add_argument("--summary", type=Path, default=None, help="the figures and currents as JSON")
     options = parser.parse_args(arguments)
 
     try:
@@ -321,9 +324,11 @@ def main(arguments=None):
 
     figures = [check_device(deck_model, deck_fins, calibration)]
     errors = []
+    measured = {}
 
     try:
         currents = run_deck(REFERENCE_DECK, {"shift": calibration["stepped_shift"]}, REFERENCE_NAMES)
+        measured["reference"] = {"shift": calibration["stepped_shift"], **currents, "loss": loss_of(currents)}
         figures += check_reference(currents)
     except HandCheckError as error:
         errors.append(str(error))
@@ -331,6 +336,7 @@ def main(arguments=None):
     try:
         parameters = {"shift": calibration["shift"], "ids0mult": calibration["ids0mult"]}
         currents = run_deck(METHOD2_DECK, parameters, METHOD2_NAMES)
+        measured["method2"] = {**parameters, **currents, "loss": loss_of(currents)}
         figures += check_method2(currents, calibration)
     except HandCheckError as error:
         errors.append(str(error))
@@ -342,6 +348,15 @@ def main(arguments=None):
         print(f"hand decks: {error}", file=sys.stderr)
 
     misses = sum(not figure.passed for figure in figures) + len(errors)
+    if options.summary:
+        summary = {
+            "figures": [dataclasses.asdict(figure) for figure in figures],
+            "measured": measured,
+            "errors": errors,
+            "passed": misses == 0,
+        }
+        options.summary.parent.mkdir(parents=True, exist_ok=True)
+        options.summary.write_text(json.dumps(summary, indent=2) + "\n")
     print("hand decks: all checks pass" if misses == 0 else f"hand decks: {misses} check(s) failed")
     return 0 if misses == 0 else 1
 

@@ -1,6 +1,7 @@
 use crate::{fail, Error, Result};
 
 pub mod build;
+pub mod calibration;
 pub mod classes;
 pub mod comparison;
 pub mod fresh;
