@@ -58,7 +58,7 @@ mod tests {
 
     #[test]
     fn every_template_has_a_title_line() {
-        for template in [TRUTH, TRUTH_VECTOR, DELAY, DELAY_LOAD, CAPACITANCE, IDVG, III, STRESS, IDSAT] {
+        for template in [TRUTH, DELAY, CAPACITANCE, IDVG, III, STRESS, IDSAT] {
             assert!(template.starts_with("* ubage "));
         }
     }

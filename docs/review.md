@@ -7,12 +7,12 @@ The design review of the first plan found twelve faults (R1 to R12), a second re
 | # | finding | part | covered by |
 |---|---|---|---|
 | R1 | load grids taken from the header template | kit reader | `tests/kit.rs`: NAND3xp33 reads 0.36 to 23.04 fF and BUFx8 5.76 to 368.64 fF from their own first delay tables, and a cell with no `index_2` of its own falls back to its template |
-| R2 | drain and source labels do not follow the current | stress integration | not built yet; pending row `ubage-build:aging-model` |
-| R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `proof::threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm; HCI is not built yet, pending row `ubage-build:aging-model` |
-| R4 | oxide-trap term diverges at Ed <= 0, and S = 0 gives 0/0 | aging model | not built yet; pending row `ubage-build:aging-model` |
+| R2 | drain and source labels do not follow the current | stress integration | `aging::stress::orient` takes the source as the lower channel node of an NMOS and the higher of a PMOS at every time point, and the numpy script orients on its own. `tests/aging.rs` (`swapped_drain_and_source_give_the_same_rates`) and `tests/test_recompute_shifts.py` (`test_swapped_drain_and_source`) exchange the drain and source columns of the same waveform files in `tests/cases/` and get the same rates. The model's own `ids` and `vth` keep their values when the labels of a lone device are swapped in the netlist (one operating point of each polarity at full bias, run by hand and not kept as a test). The test that swaps the labels in a copied cell netlist comes with the cells, pending row `ubage-build:cell-aging` |
+| R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `proof::threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm. HCI: `aging::hci` takes Ids / (nfin · Weff), checked against a hand figure for three fins of 70.5 nm (`thci2_term_at_one_point_by_hand`), and two and three fins at the same current per fin give the same prefactor (`per_fin_width_scales_with_fins`); `test_hci_thci2_by_hand` checks the numpy side |
+| R4 | oxide-trap term diverges at Ed <= 0, and S = 0 gives 0/0 | aging model | `aging::bti` (`oxide_is_zero_at_and_below_zero_field`) and `test_oxide_at_zero_field` give zero at Ed = 0 and just below and a finite value just above. `aging::extrapolate` (`zero_rate_keeps_its_value`) and `test_device_never_on_keeps_its_shift` keep a component with S = 0 through a step with no 0/0 |
 | R5 | CI fails with an empty HOME | `.ci/run` | `.ci/run` sets `RUSTUP_HOME` and its own `CARGO_HOME`; the committed `reports/fresh_tt_R.md` was written by `.ci/run` on a fresh clone under an empty temporary HOME |
 | R6 | a cell whose model misses cannot be left out | Liberty writer, derate | not built yet; pending row `ubage-build:left-out-cells` |
-| R7 | calibration and stepped reference checked only against themselves | calibration | not built yet; pending row `ubage-build:calibration` |
+| R7 | calibration and stepped reference checked only against themselves | calibration | `make calibrate` in `.ci/run`: `tests/cases/hand_reference_loss.sp` applies the stepped ten-year shift of `aging/calibration.toml` to the reference device and must show 10 ± 0.1 %, and `tests/cases/hand_method2_loss.sp` checks the method-2 loss within 0.1 points (`reports/calibration.md` gives both). The loss is taken as 1 - aged / fresh (`aging::idsat`, `loss_is_taken_of_the_fresh_current`). With S held fixed the stepped result equals one-shot within 0.1 % (`fixed_rate_stepped_equals_one_shot`, `stepped_on_one_waveform_equals_one_shot`, `test_stepped_equals_one_shot_under_fixed_stress`), and the equivalent time is taken on the DC value (`equivalent_time_is_taken_on_the_dc_value`) |
 | R8 | the plain-netlist kit bound applied to extracted netlists | `signoff/ubage.toml` | `[limits] reference_plain_pct = 10`; the reference item of `make test` passes, and `reports/fresh_tt_R.md` gives the median |
 | R9 | ngspice runs on two threads | worker pool | `tests/pool.rs`: a run's CPU time is at most its wall time with two ASAP7 runs on two workers |
 | R10 | the CI sample could not shrink, and the budget left out half of CI | CI, budget | CI builds every cell in `ubage.toml` and runs `signoff` whole; `reports/fresh_tt_R.md` gives the measured cold and warm build times |
@@ -35,8 +35,8 @@ Each case was read against the design as it stands. Where a short simulation cou
 
 | # | finding | part | covered by |
 |---|---|---|---|
-| T1 | BTI counted off devices in stacks as stressed | aging model | not built yet; pending row `ubage-build:aging-model` carries the signed gate drive and the NAND3xp33 state with zero stress in both implementations |
-| T2 | calibrated prefactors had no independent check, and one-shot calibration misses under the stepped reference | calibration | not built yet; pending row `ubage-build:calibration` carries the declared split and the numpy recomputation of the reference device within 1 % |
+| T1 | BTI counted off devices in stacks as stressed | aging model | the gate drive is signed after orientation for A, Ed and the duty alike. `tests/cases/recompute_nand3_a.tsv` holds the NAND3xp33 state (A at 0 V, Y at 0.7 V, the node between the A and B devices at 0.46 V, Vth 0.36 V), labelled as the kit labels that device. `tests/aging.rs` (`nand3_a_device_gets_no_bti`) and `test_nand3_a_device_is_not_stressed` give it zero BTI rates and zero duty in both labellings, and both first check that magnitudes would have stressed it. With B and C on, that node settles towards 0 V, so 0.46 V is a value it passes through, and the drive is negative at either value |
+| T2 | calibrated prefactors had no independent check, and one-shot calibration misses under the stepped reference | calibration | the split is declared in `aging/coefficients.toml` and each NBTI term gets its share of the common scale (`split_gives_each_term_its_share`). The stepped extrapolation defines end of life, and `scripts/recompute_shifts.py reference` in `make calibrate` recomputes the reference device's stepped ten-year shift from the coefficient and calibration files and must match the bisected shift within 1 %. TIT0 and TOT0 each doubled fail it (`test_doubled_prefactors_fail`) |
 | T3 | the derate and comparison figures could not catch a factor of 2 or a swapped edge | derate, method comparison | not built yet; pending rows `ubage-build:tcl/derate.tcl` (direct runs of the setting arc within 0.5 %) and `ubage-build:method-comparison` (one point of each comparison from direct runs of every netlist it uses) |
 | T4 | the step cap as first written gave no speed-up | delay decks | `tests/measure.rs`: the cap of each later load is a sixteenth of the previous load's smaller output slew and matches the first-order hand figure within 1 %, with the smaller slew measured second on the follower and first on the inverter; a deck that loses the previous slew fails on its first error, and a deck whose cap differs from the code's fails. One arc and side state cost 4.9 s of ngspice CPU in the `.ci/run` at 5b6a361, 4.5 s at 35919f3, 5.8 s at 692379b, 8.9 s at 4e04e0c and 9.0 s at 77d7c14 (`reports/fresh_tt_R.md`) against 5 s, so budget row `ubage-budget:delay-table` stays. The FF and SS sample waits on pending row `ubage-build:corners-ff-ss` |
 | T5 | a left-out mapping cell leaves its library unmappable | Liberty writer | not built yet; pending row `ubage-build:left-out-cells` carries the rule that a flavour and view losing INVx1 or NAND2xp5 is left out whole |
