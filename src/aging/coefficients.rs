@@ -293,6 +293,17 @@ mod tests {
     }
 
     #[test]
+    fn calibration_key_missing_names_file_and_key() {
+        let committed = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/aging/calibration.toml")).unwrap();
+        assert!(Calibration::load(&written("calibration.toml", &committed)).is_ok());
+        let text: String = committed.lines().filter(|line| !line.starts_with("TOT0")).map(|line| format!("{line}\n")).collect();
+        let error = Calibration::load(&written("calibration_no_tot0.toml", &text)).unwrap_err();
+        assert!(error.0.contains("calibration_no_tot0.toml") && error.0.contains("TOT0"), "{}", error.0);
+        let error = Calibration::load(&written("calibration_garbled.toml", &committed.replacen("scale = ", "scale == ", 1))).unwrap_err();
+        assert!(error.0.contains("calibration_garbled.toml"), "{}", error.0);
+    }
+
+    #[test]
     fn split_must_add_up() {
         let path = written("split.toml", &declared().replace("TIT0 = 0.6", "TIT0 = 0.61"));
         let error = Coefficients::load(&path).unwrap_err();

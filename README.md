@@ -13,13 +13,14 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: characterise and write every library | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests, proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), builds every library, maps a small design onto each written library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` and `reports/kit_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), builds every library, maps a small design onto each written library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` and `reports/kit_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
 
 ## Tools the project needs
 
 | tool | use |
 |---|---|
 | Rust (cargo) | builds `ubage` |
+| Python 3 with NumPy | `scripts/recompute_shifts.py`, `tests/hand_decks.py` and their tests |
 | ngspice 45 with the kit's `bsimcmg.osdi` | every simulation |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in tests |
 | `signoff` | the project's sign-off of the written libraries |
@@ -37,6 +38,8 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/reports/build_VIEW_FLAVOUR.json` | run counts and wall time of a build |
 | `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
 | `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
+| `build/stress/calibration/ubage_pmos_rvt.STEP.tsv` | the reference device's stress waveform at each step of the calibration |
+| `build/calibration/netlists/` | the netlists of the calibration's Idsat decks and of each stress step |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
 | `build/compare/` | the old build of `scripts/compare_decks.sh`, its source and target folders, and both build summaries |
 | `reports/` | short committed reports, each naming the command and commit that made it |
@@ -83,17 +86,26 @@ The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.
 
 Other reports quote the summary through `ubage::report::comparison::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
 
+## Aging model
+
+The aging model is that of the MOSRA paper: an interface-trap and an oxide-trap BTI term (NBTI on PMOS, PBTI on NMOS) and an HCI term, each a prefactor A with ΔVth = A · t^n under constant bias. At every time point of a stress waveform each device is oriented by potential, with the source the lower channel node of an NMOS and the higher of a PMOS, and its gate drive is signed, so an off device in a stack is never counted as stressed. The stress rate S = (1/P) ∫ A^(1/n) dt is taken by the trapezoidal rule on the simulator's own time points. Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g), where g is the share of the period out of BTI stress. The one-shot extrapolation evaluates (S · t)^n once at ten years. The stepped one, which is the reference, reruns the stress transient at six log-spaced steps with the shifts reached so far and advances each term by its equivalent time.
+
+There is no aging data for ASAP7, so `aging/coefficients.toml` declares an assumed set under the paper's names. `ubage calibrate` fixes its scale. It finds by bisection on `delvtrand` the shift that costs `pmos_rvt` (3 fins, L = 20 nm) 10 % of its Idsat, then scales the BTI prefactors by one common factor until the stepped extrapolation of that device under DC stress reaches that shift at ten years. The NBTI split between the two terms is declared, PBTI and HCI are declared as ratios, and the result goes to `aging/calibration.toml`, a generated file. `ubage calibrate --check` reruns it and fails when a figure moves by more than one part in a million. The model's `iii` reads zero on every kit model, so the THCI1 term, which needs the substrate current, is dropped and THCI2 stands alone.
+
+Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show 10 ± 0.1 % loss, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
+
 ## Source layout
 
 Each folder of `src/` holds one concept, and a new measurement or report is one new file in its folder.
 
 | folder | contents |
 |---|---|
-| `src/kit/` | the kit files of a flavour (`mod.rs`), the kit Liberty's header (`header.rs`) and index grids (`grid.rs`), the scan that finds a cell in a large kit Liberty (`spans.rs`), the LEF abstracts (`lef.rs`), and the netlist reader and writer (`netlist.rs`) |
+| `src/kit/` | the kit files of a flavour (`mod.rs`), the kit Liberty's header (`header.rs`) and index grids (`grid.rs`), the scan that finds a cell in a large kit Liberty (`spans.rs`), the LEF abstracts (`lef.rs`), the gate dielectric of a model card (`card.rs`), and the netlist reader and writer (`netlist.rs`) |
 | `src/characterise/` | the cell set-up that every measurement shares (`setup.rs`), one file per measurement (`truth.rs`, `delay.rs` with the load windows and internal energy, `capacitance.rs`), the cell's logic (`logic.rs`), arcs and timing groups (`arcs.rs`), table assembly (`tables.rs`) and the run of one view (`view.rs`) |
 | `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`) |
+| `src/aging/` | the coefficient and calibration files (`coefficients.rs`), the BTI and HCI prefactors (`bti.rs`, `hci.rs`), orientation and stress rates (`stress.rs`), one-shot and stepped extrapolation (`extrapolate.rs`), the stress waveform file (`waveform.rs`), the Idsat loss of a shift (`idsat.rs`) and the calibration (`calibrate.rs`) |
 | `src/proof/` | the lone-device bench (`bench.rs`), knob discovery (`knob.rs`), the shift proof (`shift.rs`), the impact-ionisation probe (`iii.rs`) and the constant-current threshold (`threshold.rs`) |
-| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
+| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
 | `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
 
 ## Pending list
