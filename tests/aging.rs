@@ -96,3 +96,73 @@ fn bad_waveform_files_fail_with_their_name() {
         assert!(error.0.contains(name), "{name}: {}", error.0);
     }
 }
+
+fn kit() -> std::path::PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root");
+    Path::new(&root).join("asap7")
+}
+
+/// One stress transient of a lone device at full bias, written with its kit labels as given.
+fn lone_waveform(folder: &Path, model: &str, terminals: [&str; 4], nodes: [&str; 4]) -> Waveform {
+    use ubage::aging::waveform::{from_wrdata, vectors, Probe};
+    use ubage::deck::{fill, STRESS};
+    use ubage::pool::{Job, Pool};
+
+    let models = kit().join("models/ngspice/7nm_TT.pm");
+    let mut cell = ubage::proof::bench::lone_device("ubage_lone", model, 2, "2e-08");
+    cell.devices[0].terminals = terminals.map(String::from);
+    let netlist = folder.join(format!("{model}_{}.sp", terminals[0]));
+    std::fs::write(&netlist, cell.render(&models)).unwrap();
+
+    let bias = if model.starts_with("pmos") { -0.7 } else { 0.7 };
+    let probe = Probe { device: cell.devices[0].clone(), nodes: nodes.map(String::from), path: "n.x1.n1".into() };
+    let written = vectors(std::slice::from_ref(&probe));
+    let saved: Vec<&str> = written.iter().map(String::as_str).filter(|v| *v != "0").collect();
+    let deck = fill(
+        STRESS,
+        &[
+            ("cell", cell.cell.clone()),
+            ("label", format!("labels {}", terminals.join(" "))),
+            ("temp", "25".into()),
+            ("models", models.display().to_string()),
+            ("netlist", netlist.display().to_string()),
+            ("sources", format!("VG g 0 {bias}\nVD d 0 {bias}")),
+            ("nets", "d g 0 0".into()),
+            ("saved", saved.join(" ")),
+            ("step", "1e-11".into()),
+            ("stop", "1e-10".into()),
+            ("vectors", written.join(" ")),
+        ],
+    )
+    .unwrap();
+    let pool = Pool { jobs: 1, cache: folder.join("cache"), runs: folder.join("runs"), osdi: kit().join("models/osdi/bsimcmg.osdi"), progress: false };
+    let job = Job { label: format!("lone {model}"), deck, includes: vec![models, pool.osdi.clone(), netlist], measures: Vec::new(), outputs: vec!["stress.txt".into()] };
+    let (outcomes, _) = pool.run(std::slice::from_ref(&job)).unwrap();
+    from_wrdata(&String::from_utf8_lossy(&outcomes[0].files["stress.txt"]), Path::new("stress.txt"), &[probe], "lone").unwrap()
+}
+
+// design review R2 on a lone device: the model's ids and vth do not follow the labels, and our orientation
+// gives the same rates
+#[test]
+fn device_written_with_swapped_labels_gives_the_same_rates() {
+    let folder = std::env::temp_dir().join(format!("ubage-aging-swap-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    for model in ["nmos_rvt", "pmos_rvt"] {
+        let labelled = lone_waveform(&folder, model, ["d", "g", "s", "b"], ["v(d)", "v(g)", "0", "0"]);
+        let swapped = lone_waveform(&folder, model, ["s", "g", "d", "b"], ["0", "v(g)", "v(d)", "0"]);
+        let (a, b) = (&labelled.traces[0], &swapped.traces[0]);
+        assert_eq!(a.points.len(), b.points.len());
+        for (p, q) in a.points.iter().zip(&b.points) {
+            assert!((p.ids - q.ids).abs() <= 1e-9 * p.ids.abs() && (p.vth - q.vth).abs() < 1e-9, "{model}: {p:?} against {q:?}");
+            assert_eq!((p.vd, p.vs), (q.vs, q.vd));
+        }
+        let rates = device_rates(&declared(), a);
+        // at full drain bias Ed is below zero, so only the interface and HCI terms are stressed
+        assert!(rates.interface > 0.0 && rates.hci > 0.0, "{model}: {rates:?}");
+        let other = device_rates(&declared(), b);
+        for (x, y) in [(rates.interface, other.interface), (rates.oxide, other.oxide), (rates.hci, other.hci)] {
+            assert!((x - y).abs() <= 1e-9 * x.abs(), "{model}: {rates:?} against {other:?}");
+        }
+    }
+    let _ = std::fs::remove_dir_all(&folder);
+}

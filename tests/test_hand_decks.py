@@ -235,7 +235,7 @@ class Output(unittest.TestCase):
 
 
 class ReferenceDeckInNgspice(unittest.TestCase):
-    # Hand calculation. A lone op run of one pmos_rvt, nfin=3, l=20n, with vd = vg = -0.7 V, `set numdgt=9`
+    # Second simulation. A lone op run of one pmos_rvt, nfin=3, l=20n, with vd = vg = -0.7 V, `set numdgt=9`
     # and `print i(vd)`, gave 9.557876649e-05 A with delvtrand=0 and 8.602083028e-05 A with delvtrand=-0.03168.
     HAND_SHIFT = 0.03168
     HAND_LOSS = 1.0 - 8.602083028e-05 / 9.557876649e-05
@@ -254,7 +254,7 @@ class ReferenceDeckInNgspice(unittest.TestCase):
             hand_decks.REFERENCE_DECK, {"shift": self.HAND_SHIFT}, hand_decks.REFERENCE_NAMES
         )
         loss = hand_decks.loss_of(shifted)
-        self.assertLessEqual(abs(loss - self.HAND_LOSS), self.HAND_TOLERANCE, f"loss {loss}, by hand {self.HAND_LOSS}")
+        self.assertLessEqual(abs(loss - self.HAND_LOSS), self.HAND_TOLERANCE, f"loss {loss}, second run {self.HAND_LOSS}")
         self.assertTrue(passed(hand_decks.check_reference(shifted)))
 
 

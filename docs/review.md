@@ -7,7 +7,7 @@ The design review of the first plan found twelve faults (R1 to R12), a second re
 | # | finding | part | covered by |
 |---|---|---|---|
 | R1 | load grids taken from the header template | kit reader | `tests/kit.rs`: NAND3xp33 reads 0.36 to 23.04 fF and BUFx8 5.76 to 368.64 fF from their own first delay tables, and a cell with no `index_2` of its own falls back to its template |
-| R2 | drain and source labels do not follow the current | stress integration | `aging::stress::orient` takes the source as the lower channel node of an NMOS and the higher of a PMOS at every time point, and the numpy script orients on its own. `tests/aging.rs` (`swapped_drain_and_source_give_the_same_rates`) and `tests/test_recompute_shifts.py` (`test_swapped_drain_and_source`) exchange the drain and source columns of the same waveform files in `tests/cases/` and get the same rates. The model's own `ids` and `vth` keep their values when the labels of a lone device are swapped in the netlist (one operating point of each polarity at full bias, run by hand and not kept as a test). The test that swaps the labels in a copied cell netlist comes with the cells, pending row `ubage-build:cell-aging` |
+| R2 | drain and source labels do not follow the current | stress integration | `aging::stress::orient` takes the source as the lower channel node of an NMOS and the higher of a PMOS at every time point, and the numpy script orients on its own. `tests/aging.rs` (`swapped_drain_and_source_give_the_same_rates`) and `tests/test_recompute_shifts.py` (`test_swapped_drain_and_source`) exchange the drain and source columns of the same waveform files in `tests/cases/` and get the same rates. `device_written_with_swapped_labels_gives_the_same_rates` runs the stress deck on a lone `nmos_rvt` and `pmos_rvt` written with drain and source swapped in the netlist: the model's own `ids` and `vth` keep their values and the rates are the same. The test that swaps the labels in a copied cell netlist comes with the cells, pending row `ubage-build:cell-aging` |
 | R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `proof::threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm. HCI: `aging::hci` takes Ids / (nfin · Weff), checked against a hand figure for three fins of 70.5 nm (`thci2_term_at_one_point_by_hand`), and two and three fins at the same current per fin give the same prefactor (`per_fin_width_scales_with_fins`); `test_hci_thci2_by_hand` checks the numpy side |
 | R4 | oxide-trap term diverges at Ed <= 0, and S = 0 gives 0/0 | aging model | `aging::bti` (`oxide_is_zero_at_and_below_zero_field`) and `test_oxide_at_zero_field` give zero at Ed = 0 and just below and a finite value just above. `aging::extrapolate` (`zero_rate_keeps_its_value`) and `test_device_never_on_keeps_its_shift` keep a component with S = 0 through a step with no 0/0 |
 | R5 | CI fails with an empty HOME | `.ci/run` | `.ci/run` sets `RUSTUP_HOME` and its own `CARGO_HOME`; the committed `reports/fresh_tt_R.md` was written by `.ci/run` on a fresh clone under an empty temporary HOME |
