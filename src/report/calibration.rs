@@ -216,10 +216,11 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     );
 
     out.push_str(&format!(
-        "\nThe one-shot shift is larger than the stepped one because a degraded device sees less overdrive. A calibration on the one-shot law would leave the \
-         stepped reference device at {:.1} % of the bisected shift. The reference device carries no HCI, because no current flows at Vds = 0, so this calibration \
+        "\nThe one-shot shift is larger than the stepped one because a degraded device sees less overdrive. At this scale the stepped \
+         shift is {:.1} % of the one-shot one, so a calibration on the one-shot law would leave the stepped reference device about {:.1} % short of its shift. The reference device carries no HCI, because no current flows at Vds = 0, so this calibration \
          does not exercise the HCI or PBTI prefactors.\n",
-        c.stepped_shift / c.one_shot_shift * 1e2
+        c.stepped_shift / c.one_shot_shift * 1e2,
+        (1.0 - c.stepped_shift / c.one_shot_shift) * 1e2
     ));
     Ok(out)
 }
@@ -228,8 +229,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
 mod tests {
     use super::*;
 
-    fn folder() -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("ubage-calibration-report-{}", std::process::id()));
+    fn folder(test: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("ubage-calibration-report-{}-{test}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         folder
     }
@@ -238,8 +239,8 @@ mod tests {
     const RECOMPUTE: &str = r#"{"one_shot": {"total": 0.0334, "interface": 0.02, "oxide": 0.0134, "hci": 0.0}, "stepped": {"total": 0.0317, "interface": 0.0186, "oxide": 0.0131, "hci": 0.0}, "checks": [{"extrapolation": "stepped", "key": "bisected_shift", "target": 0.0317, "value": 0.0317, "deviation_pct": 0.0, "passed": true}, {"extrapolation": "one-shot", "key": "one_shot_shift", "target": 0.0334, "value": 0.0334, "deviation_pct": 0.0, "passed": true}], "passed": true}"#;
     const HAND: &str = r#"{"figures": [{"name": "loss", "value": "10.0000 %", "bound": "10.0 ± 0.1 %", "passed": true, "note": "", "relation": "bound"}], "measured": {"reference": {"shift": 0.0317, "idsat_fresh": 9.5e-5, "idsat_shifted": 8.55e-5, "loss": 0.1}, "method2": {"shift": 0.0334, "ids0mult": 0.92, "idsat_fresh": 8.0e-5, "idsat_shifted": 7.36e-5, "idsat_ids0mult": 7.36e-5, "loss": 0.08}}, "errors": [], "passed": true}"#;
 
-    fn inputs(run: &str, recompute: &str, hand: &str) -> Inputs {
-        let folder = folder();
+    fn inputs(test: &str, run: &str, recompute: &str, hand: &str) -> Inputs {
+        let folder = folder(test);
         let write = |name: &str, text: &str| {
             let path = folder.join(name);
             std::fs::write(&path, text).unwrap();
@@ -257,7 +258,7 @@ mod tests {
 
     #[test]
     fn report_names_its_run_and_says_the_set_is_assumed() {
-        let text = report(&inputs(RUN, RECOMPUTE, HAND)).unwrap();
+        let text = report(&inputs("named", RUN, RECOMPUTE, HAND)).unwrap();
         assert!(text.contains("is assumed"));
         assert!(text.contains("commit abc1234"));
         assert!(text.contains("THCI1 term is dropped"));
@@ -268,17 +269,17 @@ mod tests {
     fn failed_or_unreadable_inputs_fail() {
         let failed = RECOMPUTE.replace("\"passed\": true}], \"passed\": true", "\"passed\": false}], \"passed\": false");
         assert_ne!(failed, RECOMPUTE);
-        assert!(report(&inputs(RUN, &failed, HAND)).is_err());
+        assert!(report(&inputs("failed", RUN, &failed, HAND)).is_err());
         let missed = HAND.replace("\"errors\": [], \"passed\": true", "\"errors\": [\"deck aborted\"], \"passed\": false");
         assert_ne!(missed, HAND);
-        assert!(report(&inputs(RUN, RECOMPUTE, &missed)).is_err());
+        assert!(report(&inputs("failed", RUN, RECOMPUTE, &missed)).is_err());
         let no_field = RUN.replace("\"jobs\": 2, ", "");
-        assert!(report(&inputs(&no_field, RECOMPUTE, HAND)).unwrap_err().0.contains("jobs"));
-        assert!(report(&inputs(RUN, "{", HAND)).is_err());
-        let mut missing = inputs(RUN, RECOMPUTE, HAND);
+        assert!(report(&inputs("failed", &no_field, RECOMPUTE, HAND)).unwrap_err().0.contains("jobs"));
+        assert!(report(&inputs("failed", RUN, "{", HAND)).is_err());
+        let mut missing = inputs("failed", RUN, RECOMPUTE, HAND);
         missing.hand = PathBuf::from("/nonexistent/hand.json");
         assert!(report(&missing).unwrap_err().0.contains("/nonexistent/hand.json"));
         let no_check = RECOMPUTE.replace("bisected_shift", "stepped_shift");
-        assert!(report(&inputs(RUN, &no_check, HAND)).unwrap_err().0.contains("bisected_shift"));
+        assert!(report(&inputs("failed", RUN, &no_check, HAND)).unwrap_err().0.contains("bisected_shift"));
     }
 }

@@ -19,4 +19,4 @@ The figures below come from one run at commit 0e7d1c0 with uncommitted changes: 
 | method-2 loss, nmos_lvt with 2 fins at the one-shot shift | 7.6561 % (`ids0mult` 0.923439); hand deck 7.6561 % | `ubage calibrate`, `decks/idsat.sp`; `tests/cases/hand_method2_loss.sp` |
 | HCI | `iii` reads zero on nmos_rvt, nmos_lvt, nmos_slvt, pmos_rvt, pmos_lvt, pmos_slvt, so the THCI1 term is dropped and THCI2 is used alone | `ubage calibrate`, `decks/iii.sp` |
 
-The one-shot shift is larger than the stepped one because a degraded device sees less overdrive. A calibration on the one-shot law would leave the stepped reference device at 94.8 % of the bisected shift. The reference device carries no HCI, because no current flows at Vds = 0, so this calibration does not exercise the HCI or PBTI prefactors.
+The one-shot shift is larger than the stepped one because a degraded device sees less overdrive. At this scale the stepped shift is 94.8 % of the one-shot one, so a calibration on the one-shot law would leave the stepped reference device about 5.2 % short of its shift. The reference device carries no HCI, because no current flows at Vds = 0, so this calibration does not exercise the HCI or PBTI prefactors.
