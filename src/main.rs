@@ -191,7 +191,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
             let (bench, pool) = knob_bench(&out, jobs, quiet)?;
-            let rows = iii::probe_iii(&bench, &pool)?;
+            let (rows, _) = iii::probe_iii(&bench, &pool)?;
             for row in &rows {
                 if row.is_zero() {
                     println!("{}: iii is zero at ids = {:e} A", row.model, row.ids);
@@ -270,19 +270,18 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
     let set = Coefficients::load(coefficients)?;
     let started = Instant::now();
     let (bench, pool) = knob_bench(out, jobs, quiet)?;
-    let probe = iii::probe_iii(&bench, &pool)?;
+    let (probe, probe_counts) = iii::probe_iii(&bench, &pool)?;
     let iii_zero = probe.iter().all(|row| row.is_zero());
     let dielectric = kit::card::dielectric(&bench.models, &set.reference.model)?;
     let mut calibrator = Calibrator {
         coefficients: &set,
-        models: bench.models.clone(),
-        folder: out.join("calibration"),
+        bench: bench::Bench { models: bench.models.clone(), folder: out.join("calibration") },
         stress_folder: out.join("stress").join("calibration"),
         pool: &pool,
         dielectric,
-        counts: Default::default(),
+        counts: probe_counts,
     };
-    let (result, _) = calibrator.calibrate(iii_zero)?;
+    let result = calibrator.calibrate(iii_zero)?;
     let seconds = started.elapsed().as_secs_f64();
     let counts = calibrator.counts.clone();
     let figures = serde_json::json!({
@@ -325,7 +324,7 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
     let (bench, pool) = knob_bench(out, jobs, quiet)?;
     let discovery = knob::discover(&bench, &pool, "delvtrand")?;
     let proof = shift::prove(&bench, &pool)?;
-    let probe = iii::probe_iii(&bench, &pool)?;
+    let (probe, _) = iii::probe_iii(&bench, &pool)?;
     let text = ubage::report::shift_proof::report(&proof, &discovery, &probe, &ubage::report::commit_stamp()?);
     write_atomic(report, text.as_bytes())?;
 

@@ -128,7 +128,7 @@ fn discovery_fails_on_a_parameter_the_model_lacks() {
 #[test]
 fn kit_models_read_no_impact_ionisation() {
     let (bench, pool) = bench_and_pool("probe", None);
-    let rows = iii::probe_iii(&bench, &pool).expect("probe");
+    let (rows, _) = iii::probe_iii(&bench, &pool).expect("probe");
     assert_eq!(rows.len(), 6);
     for row in &rows {
         assert!(row.is_zero(), "{}: iii = {}", row.model, row.iii);
@@ -155,7 +155,7 @@ fn probe_reads_impact_ionisation_where_the_model_has_it() {
     std::fs::write(&path, copy).unwrap();
 
     let (bench, pool) = bench_and_pool("iimod", Some(path));
-    let rows = iii::probe_iii(&bench, &pool).expect("probe");
+    let (rows, _) = iii::probe_iii(&bench, &pool).expect("probe");
     for row in &rows {
         let on = row.model.ends_with("_rvt");
         assert_eq!(!row.is_zero(), on, "{}: iii = {}", row.model, row.iii);
@@ -166,7 +166,7 @@ fn probe_reads_impact_ionisation_where_the_model_has_it() {
 fn report_names_every_request_and_the_probe() {
     let (bench, pool) = bench_and_pool("report", None);
     let discovery = knob::discover(&bench, &pool, "delvtrand").unwrap();
-    let probe = iii::probe_iii(&bench, &pool).unwrap();
+    let (probe, _) = iii::probe_iii(&bench, &pool).unwrap();
     let text = shift_proof::report(proof(), &discovery, &probe, "0000000");
     assert!(text.contains("at commit 0000000"));
     for model in MODELS {

@@ -8,10 +8,10 @@ use crate::aging::idsat::IdsatBench;
 use crate::aging::stress::{kelvin, rates, Model};
 use crate::aging::waveform::{from_wrdata, vectors, Probe, Waveform};
 use crate::deck::{fill, spice, STRESS};
-use crate::error::{io_error, write_atomic};
+use crate::error::write_atomic;
 use crate::kit::netlist::{CellNetlist, Knob};
 use crate::pool::{Counts, Job, Pool};
-use crate::proof::bench::lone_device;
+use crate::proof::bench::{lone_device, Bench};
 use crate::{fail, Error, Result};
 
 /// The method-2 point that the hand deck checks: another polarity, model and fin count than the reference.
@@ -24,25 +24,12 @@ const STRESS_STEP: f64 = 1e-11;
 
 pub struct Calibrator<'a> {
     pub coefficients: &'a Coefficients,
-    pub models: PathBuf,
-    pub folder: PathBuf,
+    /// the kit's models, and the folder of the calibration's netlists
+    pub bench: Bench,
     pub stress_folder: PathBuf,
     pub pool: &'a Pool,
     pub dielectric: Dielectric,
     pub counts: Counts,
-}
-
-/// The reference device's stepped run at one scale.
-#[derive(Debug, Clone)]
-pub struct SteppedRun {
-    pub history: Vec<Vec<Shift>>,
-    pub waveforms: Vec<Waveform>,
-}
-
-impl SteppedRun {
-    pub fn reached(&self) -> Shift {
-        self.history.last().expect("at least two steps")[0]
-    }
 }
 
 /// Bisection with a fixed count of halvings on a rising function, after checking the bracket.
@@ -87,8 +74,7 @@ impl<'a> Calibrator<'a> {
     fn idsat_bench(&self) -> IdsatBench {
         let reference = &self.coefficients.reference;
         IdsatBench {
-            models: self.models.clone(),
-            folder: self.folder.clone(),
+            bench: self.bench.clone(),
             temperature: reference.temperature,
             bias: reference.idsat_bias,
         }
@@ -119,10 +105,9 @@ impl<'a> Calibrator<'a> {
         let cell = self.reference_cell();
 
         // the first step's netlist carries no shift at all
-        let text = if step == 0 { cell.render(&self.models) } else { cell.render_aged(&self.models, &Self::threshold_knob(shift))? };
-        let path = self.folder.join("netlists").join(format!("{}.{}.sp", cell.cell, step + 1));
-        write_atomic(&path, text.as_bytes())?;
-        let netlist = std::fs::canonicalize(&path).map_err(|e| io_error(&path, e))?;
+        let models = &self.bench.models;
+        let text = if step == 0 { cell.render(models) } else { cell.render_aged(models, &Self::threshold_knob(shift))? };
+        let netlist = self.bench.write_netlist(&format!("{}.{}", cell.cell, step + 1), &text)?;
 
         let probe = Probe { device: cell.devices[0].clone(), nodes: ["v(d)", "v(g)", "0", "0"].map(String::from), path: "n.x1.n1".into() };
         let written = vectors(std::slice::from_ref(&probe));
@@ -133,7 +118,7 @@ impl<'a> Calibrator<'a> {
                 ("cell", cell.cell.clone()),
                 ("label", format!("DC stress at Vgs = {} V and Vds = {} V, step {}", reference.vgs, reference.vds, step + 1)),
                 ("temp", format!("{}", reference.temperature)),
-                ("models", self.models.display().to_string()),
+                ("models", models.display().to_string()),
                 ("netlist", netlist.display().to_string()),
                 ("sources", format!("VG g 0 {}\nVD d 0 {}", spice(reference.vgs), spice(reference.vds))),
                 ("nets", "d g 0 0".into()),
@@ -146,7 +131,7 @@ impl<'a> Calibrator<'a> {
         let job = Job {
             label: format!("stress {} step {}", cell.cell, step + 1),
             deck,
-            includes: vec![self.models.clone(), self.pool.osdi.clone(), netlist],
+            includes: vec![models.clone(), self.pool.osdi.clone(), netlist],
             measures: Vec::new(),
             outputs: vec!["stress.txt".into()],
         };
@@ -162,9 +147,10 @@ impl<'a> Calibrator<'a> {
             fail!("{}: the run gave no stress.txt", job.label);
         };
         let steps = self.coefficients.extrapolation.steps;
-        let title = format!("ubage stress waveform of {}, step {} of {}, {}", self.reference_cell().cell, step + 1, steps, job.label);
+        let cell = self.reference_cell().cell;
+        let title = format!("ubage stress waveform of {cell}, step {} of {steps}, {}", step + 1, job.label);
+        let path = self.stress_folder.join(format!("{cell}.{}.tsv", step + 1));
         let waveform = from_wrdata(&String::from_utf8_lossy(bytes), Path::new(&job.label), &[probe], &title)?;
-        let path = self.stress_folder.join(format!("{}.{}.tsv", self.reference_cell().cell, step + 1));
         write_atomic(&path, waveform.to_tsv().as_bytes())?;
         Ok(waveform)
     }
@@ -193,22 +179,23 @@ impl<'a> Calibrator<'a> {
         Ok(unit)
     }
 
-    /// The stepped reference of the reference device at a common scale, run through the cells' own code.
-    pub fn stepped_run(&mut self, scale: f64, fresh: &Waveform, unit: &Shift) -> Result<SteppedRun> {
+    /// The stepped reference of the reference device at a common scale, run through the cells' own code. Returns
+    /// the shift reached at the age.
+    pub fn stepped_run(&mut self, scale: f64, fresh: &Waveform, unit: &Shift) -> Result<Shift> {
         let (nbti, _, _) = prefactors(self.coefficients, scale, unit);
         let extrapolation = self.coefficients.extrapolation.clone();
         let times = step_times(self.coefficients.age(), extrapolation.first, extrapolation.steps);
-        let mut waveforms = Vec::new();
         let history = stepped(&times, 1, |step, shifts| {
-            let waveform = if step == 0 { fresh.clone() } else { self.stress_waveform(step, shifts[0].total())? };
-            let stress = self.stress(&waveform, nbti)?;
-            waveforms.push(waveform);
-            Ok(vec![stress])
+            if step == 0 {
+                return Ok(vec![self.stress(fresh, nbti)?]);
+            }
+            let waveform = self.stress_waveform(step, shifts[0].total())?;
+            Ok(vec![self.stress(&waveform, nbti)?])
         })?;
-        Ok(SteppedRun { history, waveforms })
+        Ok(history.last().expect("at least two steps")[0])
     }
 
-    pub fn calibrate(&mut self, iii_zero: bool) -> Result<(Calibration, SteppedRun)> {
+    pub fn calibrate(&mut self, iii_zero: bool) -> Result<Calibration> {
         if !iii_zero {
             fail!("the model's iii reads nonzero, so THCI1 would need the substrate current, which the stress waveform does not carry");
         }
@@ -221,14 +208,13 @@ impl<'a> Calibrator<'a> {
         let [low, high] = set.reference.scale_bracket;
         let steps = set.reference.scale_steps;
         let scale = bisect("scale bisection", low * target, high * target, target, steps, |scale| {
-            Ok(self.stepped_run(scale, &fresh, &unit)?.reached().total())
+            Ok(self.stepped_run(scale, &fresh, &unit)?.total())
         })?;
 
         // the final run writes the step waveforms that the numpy check reads
-        let run = self.stepped_run(scale, &fresh, &unit)?;
+        let reached = self.stepped_run(scale, &fresh, &unit)?;
         let (nbti, pbti, hci) = prefactors(set, scale, &unit);
         let once = one_shot(&self.stress(&fresh, nbti)?, set.age());
-        let reached = run.reached();
 
         let bench = self.idsat_bench();
         let knob = Self::threshold_knob(once.total());
@@ -256,7 +242,7 @@ impl<'a> Calibrator<'a> {
                 ids0mult: 1.0 - method2.loss,
             },
         };
-        Ok((calibration, run))
+        Ok(calibration)
     }
 }
 

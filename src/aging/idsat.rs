@@ -1,22 +1,20 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use crate::deck::{fill, spice, IDSAT};
-use crate::error::{io_error, write_atomic};
 use crate::kit::netlist::{CellNetlist, Knob};
 use crate::pool::{Counts, Job, Outcome, Pool};
-use crate::proof::bench::lone_device;
+use crate::proof::bench::{lone_device, Bench};
 use crate::proof::threshold::Polarity;
 use crate::{fail, Error, Result};
 
 /// A drain current below this at full bias means the deck did not turn the device on.
 const LEAST_CURRENT: f64 = 1e-6;
 
-/// Where the Idsat decks find the kit and write their device netlists.
+/// Where the Idsat decks find the kit and write their device netlists, and their bias.
 #[derive(Debug, Clone)]
 pub struct IdsatBench {
-    pub models: PathBuf,
-    pub folder: PathBuf,
+    pub bench: Bench,
     pub temperature: f64,
     /// |Vgs| = |Vds| at which Idsat is read
     pub bias: f64,
@@ -43,23 +41,15 @@ fn knob_label(knob: &Knob) -> Result<String> {
 }
 
 impl IdsatBench {
-    fn write_netlist(&self, stem: &str, text: &str) -> Result<PathBuf> {
-        let path = self.folder.join("netlists").join(format!("{stem}.sp"));
-        write_atomic(&path, text.as_bytes())?;
-        std::fs::canonicalize(&path).map_err(|e| io_error(&path, e))
-    }
-
     pub fn job(&self, pool: &Pool, model: &str, fins: u32, length: f64, knob: &Knob) -> Result<Job> {
-        let sign = match Polarity::of_model(model)? {
-            Polarity::N => 1.0,
-            Polarity::P => -1.0,
-        };
+        let sign = Polarity::of_model(model)?.sign();
+        let models = &self.bench.models;
         let label = knob_label(knob)?;
         let stem = format!("{model}_{fins}f");
         let fresh: CellNetlist = lone_device(&format!("ubage_{stem}"), model, fins, &spice(length));
         let aged = CellNetlist { cell: format!("ubage_{stem}_aged"), ..fresh.clone() };
-        let fresh_path = self.write_netlist(&stem, &fresh.render(&self.models))?;
-        let aged_path = self.write_netlist(&format!("{stem}_{label}"), &aged.render_aged(&self.models, knob)?)?;
+        let fresh_path = self.bench.write_netlist(&stem, &fresh.render(models))?;
+        let aged_path = self.bench.write_netlist(&format!("{stem}_{label}"), &aged.render_aged(models, knob)?)?;
         let deck = fill(
             IDSAT,
             &[
@@ -68,7 +58,7 @@ impl IdsatBench {
                 ("length", spice(length)),
                 ("label", label.clone()),
                 ("temp", format!("{}", self.temperature)),
-                ("models", self.models.display().to_string()),
+                ("models", models.display().to_string()),
                 ("fresh_netlist", fresh_path.display().to_string()),
                 ("aged_netlist", aged_path.display().to_string()),
                 ("gate", spice(sign * self.bias)),
@@ -80,7 +70,7 @@ impl IdsatBench {
         Ok(Job {
             label: format!("idsat {stem} {label}"),
             deck,
-            includes: vec![self.models.clone(), pool.osdi.clone(), fresh_path, aged_path],
+            includes: vec![models.clone(), pool.osdi.clone(), fresh_path, aged_path],
             measures: Vec::new(),
             outputs: vec!["idsat.txt".into()],
         })

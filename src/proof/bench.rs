@@ -77,10 +77,7 @@ impl Bench {
     /// the fresh sweep of discovery and of the proof is one deck and runs once.
     pub fn sweep_job(&self, pool: &Pool, model: &str, text: &str) -> Result<Job> {
         let polarity = Polarity::of_model(model)?;
-        let sign = match polarity {
-            Polarity::N => 1.0,
-            Polarity::P => -1.0,
-        };
+        let sign = polarity.sign();
         let Some(label) = text
             .lines()
             .find(|line| line.starts_with("N1 "))

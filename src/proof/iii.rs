@@ -1,5 +1,5 @@
 use crate::deck::{fill, spice, III};
-use crate::pool::{Job, Pool};
+use crate::pool::{Counts, Job, Pool};
 use crate::proof::bench::{device_cell, Bench, FINS, MODELS, SUPPLY, TEMPERATURE};
 use crate::proof::threshold::Polarity;
 use crate::{fail, Result};
@@ -20,14 +20,11 @@ impl ProbeRow {
     }
 }
 
-/// Reads the model's impact-ionisation current at |Vgs| = |Vds| = 0.7 V for every model.
-pub fn probe_iii(bench: &Bench, pool: &Pool) -> Result<Vec<ProbeRow>> {
+/// Reads the model's impact-ionisation current at |Vgs| = |Vds| = 0.7 V for every model, with the runs' counts.
+pub fn probe_iii(bench: &Bench, pool: &Pool) -> Result<(Vec<ProbeRow>, Counts)> {
     let mut jobs = Vec::new();
     for model in MODELS {
-        let sign = match Polarity::of_model(model)? {
-            Polarity::N => 1.0,
-            Polarity::P => -1.0,
-        };
+        let sign = Polarity::of_model(model)?.sign();
         let cell = device_cell(model);
         let netlist = bench.write_netlist(&format!("probe_{model}"), &cell.render(&bench.models))?;
         let deck = fill(
@@ -51,13 +48,13 @@ pub fn probe_iii(bench: &Bench, pool: &Pool) -> Result<Vec<ProbeRow>> {
             outputs: Vec::new(),
         });
     }
-    let (outcomes, _) = pool.run(&jobs)?;
+    let (outcomes, counts) = pool.run(&jobs)?;
 
     let mut rows = Vec::new();
     for ((job, outcome), model) in jobs.iter().zip(&outcomes).zip(MODELS) {
         rows.push(probe_row(&job.label, model, outcome.measures["iii"], outcome.measures["ids"])?);
     }
-    Ok(rows)
+    Ok((rows, counts))
 }
 
 fn probe_row(label: &str, model: &str, iii: f64, ids: f64) -> Result<ProbeRow> {

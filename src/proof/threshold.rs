@@ -22,6 +22,14 @@ impl Polarity {
         }
     }
 
+    /// +1 for an NMOS and -1 for a PMOS, the sign of the biases that turn the device on.
+    pub fn sign(self) -> f64 {
+        match self {
+            Polarity::N => 1.0,
+            Polarity::P => -1.0,
+        }
+    }
+
     /// The deck's i(vd) flows into the drain of a PMOS and out of the drain of an NMOS.
     fn drain_current(self, source_current: f64) -> f64 {
         match self {
