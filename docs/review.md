@@ -38,7 +38,7 @@ Each case was read against the design as it stands. Where a short simulation cou
 | T1 | BTI counted off devices in stacks as stressed | aging model | the gate drive is signed after orientation for A, Ed and the duty alike. `tests/cases/recompute_nand3_a.tsv` holds the NAND3xp33 state (A at 0 V, Y at 0.7 V, the node between the A and B devices at 0.46 V, Vth 0.36 V), labelled as the kit labels that device. `tests/aging.rs` (`nand3_a_device_gets_no_bti`) and `test_nand3_a_device_is_not_stressed` give it zero BTI rates and zero duty in both labellings, and both first check that magnitudes would have stressed it. With B and C on, that node settles towards 0 V, so 0.46 V is a value it passes through, and the drive is negative at either value |
 | T2 | calibrated prefactors had no independent check, and one-shot calibration misses under the stepped reference | calibration | the split is declared in `aging/coefficients.toml` and each NBTI term gets its share of the common scale (`split_gives_each_term_its_share`). The stepped extrapolation defines end of life, and `scripts/recompute_shifts.py reference` in `make calibrate` recomputes the reference device's stepped ten-year shift from the coefficient and calibration files and must match the bisected shift within 1 %. TIT0 and TOT0 each doubled fail it (`test_doubled_prefactors_fail`) |
 | T3 | the derate and comparison figures could not catch a factor of 2 or a swapped edge | derate, method comparison | not built yet; pending rows `ubage-build:tcl/derate.tcl` (direct runs of the setting arc within 0.5 %) and `ubage-build:method-comparison` (one point of each comparison from direct runs of every netlist it uses) |
-| T4 | the step cap as first written gave no speed-up | delay decks | `tests/measure.rs`: the cap of each later load is a sixteenth of the previous load's smaller output slew and matches the first-order hand figure within 1 %, with the smaller slew measured second on the follower and first on the inverter; a deck that loses the previous slew fails on its first error, and a deck whose cap differs from the code's fails. One arc and side state cost 4.9 s of ngspice CPU in the `.ci/run` at 5b6a361, 4.5 s at 35919f3, 5.8 s at 692379b, 8.9 s at 4e04e0c, 9.0 s at 77d7c14 and 9.5 s at 7f5bf57 (`reports/fresh_tt_R.md`) against 5 s, so budget row `ubage-budget:delay-table` stays. The FF and SS sample waits on pending row `ubage-build:corners-ff-ss` |
+| T4 | the step cap as first written gave no speed-up | delay decks | `tests/measure.rs`: the cap of each later load is a sixteenth of the previous load's smaller output slew and matches the first-order hand figure within 1 %, with the smaller slew measured second on the follower and first on the inverter; a deck that loses the previous slew fails on its first error, and a deck whose cap differs from the code's fails. One arc and side state cost 4.9 s of ngspice CPU in the `.ci/run` at 5b6a361, 4.5 s at 35919f3, 5.8 s at 692379b, 8.9 s at 4e04e0c, 9.0 s at 77d7c14, 9.5 s at 7f5bf57 and 9.4 s at dca49b3 (`reports/fresh_tt_R.md`) against 5 s, so budget row `ubage-budget:delay-table` stays. The FF and SS sample waits on pending row `ubage-build:corners-ff-ss` |
 | T5 | a left-out mapping cell leaves its library unmappable | Liberty writer | not built yet; pending row `ubage-build:left-out-cells` carries the rule that a flavour and view losing INVx1 or NAND2xp5 is left out whole |
 
 ## Fourth review
