@@ -9,7 +9,7 @@ X1 {nets} {cell}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran {step} {stop}
+tran {step} {stop} {start}
 wrdata stress.txt {vectors}
 .endc
 .end

@@ -77,6 +77,30 @@ enum Command {
         #[arg(long)]
         quiet: bool,
     },
+    /// Stress every cell under the declared workload and write its four end-of-life views: waveforms, step
+    /// netlists, aged netlists and shift tables
+    Age {
+        #[arg(long, default_value = "ubage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// only these cells (base names, such as NAND3xp33)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long, default_value = "aging/workload.toml")]
+        workload: PathBuf,
+        #[arg(long, default_value = "aging/coefficients.toml")]
+        coefficients: PathBuf,
+        #[arg(long, default_value = "aging/calibration.toml")]
+        calibration: PathBuf,
+        /// run counts, CPU and wall time of the stress and Idsat runs, as JSON
+        #[arg(long, default_value = "build/reports/age.json")]
+        summary: PathBuf,
+        #[arg(long)]
+        quiet: bool,
+    },
     /// Compare every table entry of two Liberty files of the same cells and write the worst differences
     Compare {
         #[arg(long)]
@@ -204,6 +228,10 @@ fn run(cli: Cli) -> Result<()> {
         Command::Calibrate { out, jobs, coefficients, calibration, check, summary, quiet } => {
             calibrate(&out, jobs, &coefficients, &calibration, check, &summary, quiet)
         }
+        Command::Age { config, out, jobs, cells, workload, coefficients, calibration, summary, quiet } => {
+            let files = AgingFiles { workload, coefficients, calibration };
+            age(&config, &out, jobs, &cells, &files, &summary, quiet)
+        }
         Command::Compare { old, new, out, summary, old_commit, new_commit, command } => {
             let inputs = ubage::report::comparison::Inputs { old, new, out, summary, old_commit, new_commit, command };
             let written = ubage::report::comparison::report(&inputs)?;
@@ -318,6 +346,108 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
     write_atomic(calibration, render(&result, &ubage::report::commit_stamp()?)?.as_bytes())?;
     println!("{}: {line}", calibration.display());
     Ok(())
+}
+
+/// The declared workload and coefficient set, and the calibration, that `ubage age` reads.
+struct AgingFiles {
+    workload: PathBuf,
+    coefficients: PathBuf,
+    calibration: PathBuf,
+}
+
+fn read_project(config: &Path, only: &[String]) -> Result<(Project, Vec<String>)> {
+    let text = std::fs::read_to_string(config).map_err(|e| ubage::error::io_error(config, e))?;
+    let project: Project = toml::from_str(&text).map_err(|e| Error(format!("{}: {}", config.display(), e)))?;
+    for name in only {
+        if !project.build.cells.contains(name) {
+            return Err(Error(format!("{}: no cell {} in [build] cells", config.display(), name)));
+        }
+    }
+    let chosen = project.build.cells.iter().filter(|c| only.is_empty() || only.contains(c)).cloned().collect();
+    Ok((project, chosen))
+}
+
+fn age(config: &Path, out: &Path, jobs: usize, only: &[String], files: &AgingFiles, summary: &Path, quiet: bool) -> Result<()> {
+    use ubage::aging::cell::{Ager, AgingCounts};
+    use ubage::aging::coefficients::{Calibration, Coefficients};
+    use ubage::aging::workload::Workload;
+
+    if jobs == 0 {
+        return Err(Error("--jobs must be at least 1".into()));
+    }
+    let (project, chosen) = read_project(config, only)?;
+    let set = Coefficients::load(&files.coefficients)?;
+    let calibration = Calibration::load(&files.calibration)?;
+    let workload = Workload::load(&files.workload)?;
+    let started = Instant::now();
+
+    let mut cells_summary = Vec::new();
+    let mut counts = AgingCounts::default();
+    for flavour in &project.build.flavours {
+        let kit = kit::locate(flavour)?;
+        let pool = Pool { jobs, cache: out.join("cache"), runs: out.join("runs"), osdi: kit.osdi.clone(), progress: !quiet };
+        let mut setups = Vec::new();
+        for cell in &chosen {
+            setups.push(ubage::characterise::setup::setup(&format!("{cell}_ASAP7_75t_{flavour}"), &kit, &out.join("netlists").join("tt"))?);
+        }
+        let mut dielectrics = std::collections::BTreeMap::new();
+        for setup in &setups {
+            for device in &setup.netlist.devices {
+                if !dielectrics.contains_key(&device.model) {
+                    dielectrics.insert(device.model.clone(), kit::card::dielectric(&kit.models, &device.model)?);
+                }
+            }
+        }
+        let mut ager = Ager {
+            coefficients: &set,
+            calibration: &calibration,
+            workload: &workload,
+            pool: &pool,
+            out: out.to_path_buf(),
+            dielectrics,
+            counts: AgingCounts::default(),
+        };
+        let agings = ager.age(&setups)?;
+        counts.stress.add(&ager.counts.stress);
+        counts.idsat.add(&ager.counts.idsat);
+        counts.stress_seconds += ager.counts.stress_seconds;
+        for aging in &agings {
+            cells_summary.push(serde_json::json!({
+                "cell": aging.cell,
+                "devices": aging.views.values().next().map_or(0, Vec::len),
+                "inputs": aging.inputs.iter().map(|(pin, period)| serde_json::json!({"pin": pin, "period": period})).collect::<Vec<_>>(),
+                "load": aging.load,
+            }));
+        }
+        println!(
+            "{flavour}: {} cells aged in 4 views, {} stress runs ({} cached, {:.1} s CPU, {:.1} s), {} Idsat runs ({} cached)",
+            agings.len(),
+            ager.counts.stress.started,
+            ager.counts.stress.cached,
+            ager.counts.stress.cpu_seconds,
+            ager.counts.stress_seconds,
+            ager.counts.idsat.started,
+            ager.counts.idsat.cached
+        );
+    }
+    let figures = serde_json::json!({
+        "commit": ubage::report::commit_stamp()?,
+        "jobs": jobs,
+        "seconds": started.elapsed().as_secs_f64(),
+        "stress": {
+            "ngspice_runs": counts.stress.started,
+            "cached_runs": counts.stress.cached,
+            "cpu_seconds": counts.stress.cpu_seconds,
+            "seconds": counts.stress_seconds,
+        },
+        "idsat": {
+            "ngspice_runs": counts.idsat.started,
+            "cached_runs": counts.idsat.cached,
+            "cpu_seconds": counts.idsat.cpu_seconds,
+        },
+        "cells": cells_summary,
+    });
+    write_atomic(summary, serde_json::to_string_pretty(&figures).expect("json").as_bytes())
 }
 
 fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()> {

@@ -125,6 +125,7 @@ impl<'a> Calibrator<'a> {
                 ("saved", saved.join(" ")),
                 ("step", spice(STRESS_STEP)),
                 ("stop", spice(STRESS_PERIOD)),
+                ("start", spice(0.0)),
                 ("vectors", written.join(" ")),
             ],
         )?;

@@ -84,7 +84,7 @@ impl IdsatBench {
     }
 }
 
-fn read_outcome(job: &Job, outcome: &Outcome) -> Result<IdsatLoss> {
+pub fn read_outcome(job: &Job, outcome: &Outcome) -> Result<IdsatLoss> {
     let Some(bytes) = outcome.files.get("idsat.txt") else {
         fail!("{}: the run gave no idsat.txt", job.label);
     };

@@ -6,3 +6,5 @@ pub mod stress;
 pub mod extrapolate;
 pub mod idsat;
 pub mod calibrate;
+pub mod workload;
+pub mod cell;
