@@ -553,3 +553,77 @@ pub fn shift_table(title: &str, rows: &[DeviceShift]) -> String {
     }
     text
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::proof::bench::lone_device;
+
+    fn netlist() -> CellNetlist {
+        let mut cell = lone_device("NAND", "nmos_rvt", 3, "2e-08");
+        cell.ports = ["VSS", "VDD", "A", "Y"].map(String::from).to_vec();
+        cell.devices[0].terminals = ["Y", "N_M1_g", "VSS", "VSS"].map(String::from);
+        let mut pmos = cell.devices[0].clone();
+        pmos.name = "N2".into();
+        pmos.kit_name = "M2".into();
+        pmos.model = "pmos_rvt".into();
+        pmos.terminals = ["VDD", "A", "Y", "VDD"].map(String::from);
+        cell.devices.push(pmos);
+        cell
+    }
+
+    #[test]
+    fn ports_are_deck_nets_and_other_nodes_lie_inside_the_cell() {
+        let found = probes(&netlist());
+        assert_eq!(found[0].nodes, ["v(y)", "v(x1.n_m1_g)", "v(vss)", "v(vss)"].map(String::from));
+        assert_eq!(found[1].nodes, ["v(vdd)", "v(a)", "v(y)", "v(vdd)"].map(String::from));
+        assert_eq!(found[1].path, "n.x1.n2");
+    }
+
+    #[test]
+    fn dc_bench_holds_each_device_at_its_own_gate_drive() {
+        let dc = dc_netlist(&netlist()).unwrap();
+        assert_eq!(dc.devices[0].terminals, ["d", "gn", "0", "0"].map(String::from));
+        assert_eq!(dc.devices[1].terminals, ["d", "gp", "0", "0"].map(String::from));
+        assert_eq!((dc.devices[1].name.as_str(), dc.devices[1].fins), ("N2", 3));
+        let probes = dc_probes(&dc);
+        assert_eq!(probes[1].nodes, ["v(d)", "v(gp)", "0", "0"].map(String::from));
+
+        let mut unknown = netlist();
+        unknown.devices[1].model = "resistor".into();
+        assert!(dc_netlist(&unknown).is_err());
+    }
+
+    #[test]
+    fn shift_table_has_a_field_per_column() {
+        let cell = netlist();
+        let rows: Vec<DeviceShift> = cell
+            .devices
+            .iter()
+            .map(|device| DeviceShift {
+                device: device.clone(),
+                rates: Rates { interface: 1e-17, oxide: 2e-20, hci: 0.0, duty: 0.5 },
+                shift: Shift { interface: 0.01, oxide: 0.005, hci: 1e-4, recovery: 0.8 },
+                loss: 0.03,
+                knob: "delvtrand",
+                value: -0.0121,
+            })
+            .collect();
+        let text = shift_table("NAND in tt_eol_vth", &rows);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "# NAND in tt_eol_vth");
+        assert_eq!(lines[1].split('\t').collect::<Vec<_>>(), SHIFT_COLUMNS);
+        for line in &lines[2..] {
+            assert_eq!(line.split('\t').count(), SHIFT_COLUMNS.len());
+        }
+        // shift = 0.8 x (0.01 + 0.005) + 1e-4
+        assert!(lines[2].contains("\t1.210000000e-2\t3.000000000e-2\tdelvtrand\t"), "{}", lines[2]);
+    }
+
+    #[test]
+    fn views_are_named_once() {
+        let views: std::collections::BTreeSet<&str> = Method::ALL.iter().map(|m| m.view()).collect();
+        assert_eq!(views.len(), 4);
+        assert_eq!(Method::Stepped.view(), "tt_eol_step");
+    }
+}

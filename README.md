@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: characterise and write every library | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), builds every library, maps a small design onto each written library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` and writes `reports/fresh_tt_R.md` and `reports/kit_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), builds every library, ages every cell into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), maps a small design onto each written library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml`, with the three planted faults of the aging model, and writes `reports/fresh_tt_R.md`, `reports/kit_tt_R.md` and `reports/shifts_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
 
 ## Tools the project needs
 
@@ -38,6 +38,10 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/reports/build_VIEW_FLAVOUR.json` | run counts and wall time of a build |
 | `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
 | `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
+| `build/stress/VIEW/CELL.STEP.tsv` | the stress waveform of a cell: every step of `tt_eol_step` (step 1 on the fresh netlist), the fresh transient again under `tt_eol_vth`, and the DC bench of method 3 under `tt_eol_dc` |
+| `build/stress/tt_eol_step/CELL.STEP.sp`, `build/stress/tt_eol_dc/CELL.1.sp` | the netlist each of those transients ran on |
+| `build/netlists/VIEW/CELL.sp` for the aged views | the aged netlist of each end-of-life view, with `delvtrand` or `ids0mult` on every device |
+| `build/shifts/VIEW/CELL.tsv` | per device: duty, stress rates, shift components, recovery factor, total shift, Idsat loss and the knob written |
 | `build/stress/calibration/ubage_pmos_rvt.STEP.tsv` | the reference device's stress waveform at each step of the calibration |
 | `build/calibration/netlists/` | the netlists of the calibration's Idsat decks and of each stress step |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
@@ -94,6 +98,21 @@ There is no aging data for ASAP7, so `aging/coefficients.toml` declares an assum
 
 Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show 10 ± 0.1 % loss, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
 
+### Ageing the cells
+
+`ubage age` stresses every cell of `ubage.toml` under the workload of `aging/workload.toml`, which is assumed like the coefficient set. The first input of a cell's port list is a 1 GHz square wave, each further input runs at half the rate of the one before, edges have the 40 ps table slew, and the output is loaded by the middle of the cell's own load grid (2.88 fF for the xp5 and xp33 cells, 46.08 fF for BUFx8). `decks/stress.sp` simulates one period of the slowest input, starting a quarter of the fastest period in so that both ends of the window fall where every input is low, and saves the four terminal voltages, `ids`, `vth`, `weff` and `leff` of every device at every time point, with the step capped at 2 ps.
+
+| view | method | what each device of the aged netlist carries |
+|---|---|---|
+| `tt_eol_vth` | 1, one-shot | `delvtrand` of the ten-year shift from the fresh transient |
+| `tt_eol_step` | the reference | `delvtrand` of the stepped shift, the transient rerun at six log-spaced steps, each on a netlist with the shifts reached so far |
+| `tt_eol_ids` | 2 | `ids0mult = 1 − loss`, the Idsat loss of its one-shot shift |
+| `tt_eol_dc` | 3 | `delvtrand` of the BTI shift of DC stress at full gate drive for ten years with no recovery, plus the one-shot HCI shift |
+
+The DC stress of method 3 comes from a bench that holds every device of the cell alone at |Vgs| = 0.7 V and Vds = 0. Every Idsat loss is read at |Vgs| = |Vds| = 0.7 V with `decks/idsat.sp`, as in the calibration.
+
+`scripts/recompute_shifts.py cells` recomputes every device's one-shot, stepped and method-3 shift from the waveform files with its own numpy code and must match the shift tables within 1 % (0.01 mV below 1 mV). It also parses every aged and step netlist and compares each device's `delvtrand` with minus its own shift, sign included, and each `ids0mult` with one less the Idsat loss of the table, because it cannot simulate Idsat itself. The first step netlist must carry no shift. Three planted faults in `signoff/ubage.toml` (patches under `tests/faults/`) check that the recomputation catches NBTI given to the NMOS, a flipped sign of the recovery exponent and a time exponent used as a multiplier. `reports/shifts_tt_R.md` gives the figures of the last CI run.
+
 ## Source layout
 
 Each folder of `src/` holds one concept, and a new measurement or report is one new file in its folder.
@@ -103,7 +122,7 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `src/kit/` | the kit files of a flavour (`mod.rs`), the kit Liberty's header (`header.rs`) and index grids (`grid.rs`), the scan that finds a cell in a large kit Liberty (`spans.rs`), the LEF abstracts (`lef.rs`), the gate dielectric of a model card (`card.rs`), and the netlist reader and writer (`netlist.rs`) |
 | `src/characterise/` | the cell set-up that every measurement shares (`setup.rs`), one file per measurement (`truth.rs`, `delay.rs` with the load windows and internal energy, `capacitance.rs`), the cell's logic (`logic.rs`), arcs and timing groups (`arcs.rs`), table assembly (`tables.rs`) and the run of one view (`view.rs`) |
 | `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`) |
-| `src/aging/` | the coefficient and calibration files (`coefficients.rs`), the BTI and HCI prefactors (`bti.rs`, `hci.rs`), orientation and stress rates (`stress.rs`), one-shot and stepped extrapolation (`extrapolate.rs`), the stress waveform file (`waveform.rs`), the Idsat loss of a shift (`idsat.rs`) and the calibration (`calibrate.rs`) |
+| `src/aging/` | the coefficient and calibration files (`coefficients.rs`), the BTI and HCI prefactors (`bti.rs`, `hci.rs`), orientation and stress rates (`stress.rs`), one-shot and stepped extrapolation (`extrapolate.rs`), the stress waveform file (`waveform.rs`), the Idsat loss of a shift (`idsat.rs`), the calibration (`calibrate.rs`), the workload (`workload.rs`) and the ageing of cells in the four end-of-life views (`cell.rs`) |
 | `src/proof/` | the lone-device bench (`bench.rs`), knob discovery (`knob.rs`), the shift proof (`shift.rs`), the impact-ionisation probe (`iii.rs`) and the constant-current threshold (`threshold.rs`) |
 | `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
 | `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |

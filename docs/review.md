@@ -7,7 +7,7 @@ The design review of the first plan found twelve faults (R1 to R12), a second re
 | # | finding | part | covered by |
 |---|---|---|---|
 | R1 | load grids taken from the header template | kit reader | `tests/kit.rs`: NAND3xp33 reads 0.36 to 23.04 fF and BUFx8 5.76 to 368.64 fF from their own first delay tables, and a cell with no `index_2` of its own falls back to its template |
-| R2 | drain and source labels do not follow the current | stress integration | `aging::stress::orient` takes the source as the lower channel node of an NMOS and the higher of a PMOS at every time point, and the numpy script orients on its own. `tests/aging.rs` (`swapped_drain_and_source_give_the_same_rates`) and `tests/test_recompute_shifts.py` (`test_swapped_drain_and_source`) exchange the drain and source columns of the same waveform files in `tests/cases/` and get the same rates. `device_written_with_swapped_labels_gives_the_same_rates` runs the stress deck on a lone `nmos_rvt` and `pmos_rvt` written with drain and source swapped in the netlist: the model's own `ids` and `vth` keep their values and the rates are the same. The test that swaps the labels in a copied cell netlist comes with the cells, pending row `ubage-build:cell-aging` |
+| R2 | drain and source labels do not follow the current | stress integration | `aging::stress::orient` takes the source as the lower channel node of an NMOS and the higher of a PMOS at every time point, and the numpy script orients on its own. `tests/aging.rs` (`swapped_drain_and_source_give_the_same_rates`) and `tests/test_recompute_shifts.py` (`test_swapped_drain_and_source`) exchange the drain and source columns of the same waveform files in `tests/cases/` and get the same rates. `device_written_with_swapped_labels_gives_the_same_rates` runs the stress deck on a lone `nmos_rvt` and `pmos_rvt` written with drain and source swapped in the netlist: the model's own `ids` and `vth` keep their values and the rates are the same. The test that swaps the labels in a copied cell netlist comes with the cells, pending row `ubage-build:cell-aging`. On a whole cell, `tests/aging_cells.rs` (`nand3_with_drain_and_source_swapped_ages_the_same`) ages a copy of NAND3xp33_ASAP7_75t_R with the drain and source of every device swapped, so the bottom NMOS has its source label on the rail, and every device's shift in all four views must match the labelled netlist within 1e-4 |
 | R3 | current per width mixes per-fin and per-device values | shift proof, HCI | shift proof: `tests/shift_proof.rs` (`criterion_counts_every_fin`) reads a Weff of 70.5 nm per fin from the operating point of a three-fin `nmos_rvt` and checks the criterion 3 × 100 nA × Weff / Leff, and `proof::threshold::criterion_current` gives 846 nA for 3 fins, 70.5 nm and 25 nm. HCI: `aging::hci` takes Ids / (nfin · Weff), checked against a hand figure for three fins of 70.5 nm (`thci2_term_at_one_point_by_hand`), and two and three fins at the same current per fin give the same prefactor (`per_fin_width_scales_with_fins`); `test_hci_thci2_by_hand` checks the numpy side |
 | R4 | oxide-trap term diverges at Ed <= 0, and S = 0 gives 0/0 | aging model | `aging::bti` (`oxide_is_zero_at_and_below_zero_field`) and `test_oxide_at_zero_field` give zero at Ed = 0 and just below and a finite value just above. `aging::extrapolate` (`zero_rate_keeps_its_value`) and `test_device_never_on_keeps_its_shift` keep a component with S = 0 through a step with no 0/0 |
 | R5 | CI fails with an empty HOME | `.ci/run` | `.ci/run` sets `RUSTUP_HOME` and its own `CARGO_HOME`; the committed `reports/fresh_tt_R.md` was written by `.ci/run` on a fresh clone under an empty temporary HOME |
@@ -16,7 +16,7 @@ The design review of the first plan found twelve faults (R1 to R12), a second re
 | R8 | the plain-netlist kit bound applied to extracted netlists | `signoff/ubage.toml` | `[limits] reference_plain_pct = 10`; the reference item of `make test` passes, and `reports/fresh_tt_R.md` gives the median |
 | R9 | ngspice runs on two threads | worker pool | `tests/pool.rs`: a run's CPU time is at most its wall time with two ASAP7 runs on two workers |
 | R10 | the CI sample could not shrink, and the budget left out half of CI | CI, budget | CI builds every cell in `ubage.toml` and runs `signoff` whole; `reports/fresh_tt_R.md` gives the measured cold and warm build times |
-| R11 | a cache hit returned no stress waveform | worker pool | `tests/pool.rs`: a warm rerun starts no ngspice run and returns the declared output files byte for byte; the per-step waveform files wait on pending row `ubage-build:stress-waveforms` |
+| R11 | a cache hit returned no stress waveform | worker pool, `ubage age` | `tests/pool.rs`: a warm rerun starts no ngspice run and returns the declared output files byte for byte. `tests/aging_cells.rs` (`nand3_steps_rerun_and_dc_bench`) ages NAND3xp33_ASAP7_75t_R twice in one folder, and the rerun starts no stress or Idsat run and writes every waveform file, step netlist and shift table byte for byte. Each step has its own file, `build/stress/tt_eol_step/CELL.STEP.tsv`, and `make test` reruns `ubage age` warm (`reports/shifts_tt_R.md` gives its counts) |
 | R12 | kit histograms read a report that did not exist yet | `ubage report kit` | `ubage report kit` runs after `signoff run` in `make test` and reads that run's `report.json` and `models/reference.tt.csv`. `tests/report_kit.rs` checks the bins, medians and arc classes on small cases, and a median that differs from signoff's fails |
 
 ## Second review of the plan
@@ -25,8 +25,8 @@ Each case was read against the design as it stands. Where a short simulation cou
 
 | case | what it says | status |
 |---|---|---|
-| 1 | no check ties the aged netlists to the shifts that were proved | held for the plan. Not built yet: the recomputation must also read every aged and step netlist and compare each device's `delvtrand` or `ids0mult` with its own value, sign included, for all three methods. Pending row `ubage-build:recompute-shifts` carries the rule. |
-| 2 | BUFx8 is aged at a load below its own grid | held. `scripts/probe_bufx8_stress.sh` on the fresh BUFx8_ASAP7_75t_R netlist gives an output fall time (10 to 90 %) of 10.8 ps at 2.88 fF and 49.6 ps at 46.08 fF, and a rise time of 10.7 ps and 60.6 ps, so the switching time, and with it the HCI stress time, is about five times longer at the middle of its own grid. Not built yet: the workload must load each cell at the middle of its own grid, and pending row `ubage-build:stress-load` carries the rule. |
+| 1 | no check ties the aged netlists to the shifts that were proved | built. `scripts/recompute_shifts.py cells` in `make age` parses every aged netlist and every step netlist of every cell and compares each device's `delvtrand` with minus its own recomputed shift, sign included, and each `ids0mult` with one less the table's Idsat loss; the first step netlist must carry none. `tests/test_recompute_shifts.py` holds a netlist with one PMOS given its neighbour's shift and one with a sign flipped (`tests/cases/recompute_cells_*.sp`), and both fail. `tests/aging_cells.rs` checks that each step netlist carries exactly the shifts reached at the end of the previous step |
+| 2 | BUFx8 is aged at a load below its own grid | held. `scripts/probe_bufx8_stress.sh` on the fresh BUFx8_ASAP7_75t_R netlist gives an output fall time (10 to 90 %) of 10.8 ps at 2.88 fF and 49.6 ps at 46.08 fF, and a rise time of 10.7 ps and 60.6 ps, so the switching time, and with it the HCI stress time, is about five times longer at the middle of its own grid. Built: `aging/workload.toml` loads each cell by the middle of its own load grid, and `aging::workload` (`load_is_the_middle_of_the_cells_own_grid`) gives 2.88 fF for the small cells' grid and 46.08 fF for BUFx8's. `reports/shifts_tt_R.md` gives each cell's stress load |
 | 3 | the derate is a ratio of delays that can be near zero | not built yet. `reports/fresh_tt_R.md`, from the CI run at 6d2a51f, gives the least written delay of each of the eight R cells, from 6.03 ps (INVx1_ASAP7_75t_R, 5 ps slew and 0.72 fF) to 23.60 ps (BUFx8_ASAP7_75t_R), so no written fresh delay at `tt` is near zero or negative. A group with no `when` carries the slowest side state, so the faster states' delays are measured but not written. The derate must be computed over a declared slew and load range where every fresh delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. Pending row `ubage-build:tcl/derate.tcl` carries the rule. |
 | 4 | a cell left out for a miss blocks the path gate and cannot be measured again | held for the plan. Not built yet: every cell is written and measured in a candidate library, the path gate runs on it, and the pending rows only drop cells from the delivered library. Pending row `ubage-build:left-out-cells` carries the rule. |
 | 5 | the corners that block a release do not fit in the planned CI | still open. The CI plan must keep all TT views, add a fixed sample of cells at FF and SS, and require a whole `signoff run` for each release. Pending row `ubage-build:corners-ff-ss`. |
