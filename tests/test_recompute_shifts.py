@@ -2,6 +2,7 @@
 
 import dataclasses
 import importlib.util
+import json
 import math
 import shutil
 import subprocess
@@ -397,6 +398,564 @@ class Reference(unittest.TestCase):
         result = run_reference(stress, calibration, pdk_root=self.folder / "pdk")
         self.assertEqual(result.returncode, 1)
         self.assertIn(str(self.folder / "pdk" / "asap7" / "models" / "ngspice" / "7nm_TT.pm"), result.stderr)
+
+
+# cells command on a made-up inverter, N0 (M0, nmos_rvt, 3 fins) and N1 (M1, pmos_rvt, 2 fins)
+
+CELL = "TESTINVx1_ASAP7_75t_R"
+WORKLOAD = CASES / "recompute_cells_workload.toml"
+DEVICE_LINES = {
+    "N0": "N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3",
+    "N1": "N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=2",
+}
+LABELS = {"N0": "N0 (M0, nmos_rvt)", "N1": "N1 (M1, pmos_rvt)"}
+
+
+def rust_e(value):
+    # Rust's {:.6e}: no plus sign and no leading zero in the exponent
+    mantissa, exponent = f"{value:.6e}".split("e")
+    return f"{mantissa}e{int(exponent)}"
+
+
+def stand_in_loss(shift):
+    # a stand-in for the Idsat loss that ubage simulates and these tests do not
+    return rust_e(3.0 * shift)
+
+
+def cell_workload():
+    return recompute.load_workload(WORKLOAD)
+
+
+def write_stress_waveforms(stress, cell=CELL, steps=6):
+    for view in recompute.VIEWS[:3]:
+        (stress / view).mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "recompute_cells_fresh.tsv", stress / "tt_eol_vth" / f"{cell}.1.tsv")
+    shutil.copy(CASES / "recompute_cells_fresh.tsv", stress / "tt_eol_step" / f"{cell}.1.tsv")
+    for step in range(2, steps + 1):
+        shutil.copy(CASES / f"recompute_cells_step{step}.tsv", stress / "tt_eol_step" / f"{cell}.{step}.tsv")
+    shutil.copy(CASES / "recompute_cells_dc.tsv", stress / "tt_eol_dc" / f"{cell}.1.tsv")
+
+
+def recomputed(stress, cell=CELL):
+    return recompute.recompute_cell(cell, stress, coefficients(), cell_workload(), {}, PDK)[0]
+
+
+def view_stress(item, view):
+    if view == "tt_eol_step":
+        return item.last.duty, item.last.rate
+    if view == "tt_eol_dc":
+        return item.dc.duty, dict(item.dc.rate, hci=item.fresh.rate["hci"])
+    return item.fresh.duty, item.fresh.rate
+
+
+def view_result(item, view):
+    if view == "tt_eol_step":
+        return item.steps[-1]
+    if view == "tt_eol_dc":
+        return item.method3
+    return item.one_shot
+
+
+def table_text(aged, view, cell=CELL, shifts=None):
+    # shifts: device name to a shift written at full precision in place of the recomputed one
+    lines = [f"# {cell} shifts of {view}", "\t".join(recompute.TABLE_COLUMNS)]
+    for name, item in aged.items():
+        device = item.device
+        duty, rate = view_stress(item, view)
+        result = view_result(item, view)
+        bti = result.direct["interface"] + result.direct["oxide"]
+        recovery = (result.applied["interface"] + result.applied["oxide"]) / bti
+        if shifts and name in shifts:
+            shift = repr(shifts[name])
+            value = repr(-shifts[name])
+        else:
+            shift = rust_e(result.total)
+            value = rust_e(-result.total)
+        loss = stand_in_loss(float(shift))
+        knob = "delvtrand"
+        if view == "tt_eol_ids":
+            knob, value = "ids0mult", rust_e(1.0 - float(loss))
+        numbers = [rust_e(number) for number in (duty, rate["interface"], rate["oxide"], rate["hci"],
+                                                 result.direct["interface"], result.direct["oxide"],
+                                                 result.direct["hci"], recovery)]
+        lines.append("\t".join([name, device.kit_name, device.model, str(device.nfin), *numbers, shift, loss, knob,
+                                value]))
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(title, knobs, cell=CELL):
+    # knobs: device name to its knob text; N1 carries it on a continuation line
+    lines = [f"* {cell} {title}", f".subckt PM_{cell}%Y vss 3 1", "c1 1 vss 0.00189f", "r1 3 1 0.268519", ".ends", "",
+             f".subckt {cell} VSS VDD A Y"]
+    for name, body in DEVICE_LINES.items():
+        if name not in knobs:
+            lines.append(f"{name} {body}")
+        elif name == "N1":
+            lines.extend([f"{name} {body}", f"+ {knobs[name]}"])
+        else:
+            lines.append(f"{name} {body} {knobs[name]}")
+    lines.extend([f"x_PM_{cell}%Y vss Y N_M1_d N_Y_1 PM_{cell}%Y", "cc_1 N_Y_1 N_M0_g 0.0170139f", ".ends"])
+    return "\n".join(lines) + "\n"
+
+
+def delvtrand(shifts):
+    return {name: f"delvtrand={rust_e(-shift)}" for name, shift in shifts.items()}
+
+
+def clean_netlists(aged, cell=CELL):
+    netlists = {}
+    for view in ("tt_eol_vth", "tt_eol_step", "tt_eol_dc"):
+        shifts = {name: recompute.view_shift(item, view) for name, item in aged.items()}
+        netlists[view] = netlist_text(f"aged netlist of {view}", delvtrand(shifts), cell)
+    losses = {name: stand_in_loss(item.one_shot.total) for name, item in aged.items()}
+    netlists["tt_eol_ids"] = netlist_text(
+        "aged netlist of tt_eol_ids", {name: f"ids0mult={rust_e(1.0 - float(loss))}" for name, loss in losses.items()},
+        cell)
+    return netlists
+
+
+def step_netlist(aged, step, cell=CELL):
+    if step == 1:
+        return netlist_text("step 1, fresh", {}, cell)
+    return netlist_text(f"step {step}", delvtrand({name: item.steps[step - 2].total for name, item in aged.items()}),
+                        cell)
+
+
+def write_cell(folder, cell=CELL):
+    stress = folder / "stress"
+    write_stress_waveforms(stress, cell)
+    aged = recomputed(stress, cell)
+    for step in range(1, 7):
+        (stress / "tt_eol_step" / f"{cell}.{step}.sp").write_text(step_netlist(aged, step, cell))
+    for view, text in clean_netlists(aged, cell).items():
+        (folder / "netlists" / view).mkdir(parents=True, exist_ok=True)
+        (folder / "netlists" / view / f"{cell}.sp").write_text(text)
+        (folder / "shifts" / view).mkdir(parents=True, exist_ok=True)
+        (folder / "shifts" / view / f"{cell}.tsv").write_text(table_text(aged, view, cell))
+    return aged
+
+
+def run_cells(folder, *extra, workload=WORKLOAD):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), "cells", "--coefficients", str(COEFFICIENTS), "--calibration", str(CALIBRATION),
+         "--workload", str(workload), "--stress", str(folder / "stress"), "--shifts", str(folder / "shifts"),
+         "--netlists", str(folder / "netlists"), "--pdk-root", str(PDK), *extra],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+def knob_values(path, cell=CELL):
+    return {device.name: device.parameters for device in recompute.read_netlist(path, cell)}
+
+
+class Cells(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="recompute_cells_"))
+        self.aged = write_cell(self.folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def table(self, view):
+        return self.folder / "shifts" / view / f"{CELL}.tsv"
+
+    def netlist(self, view):
+        return self.folder / "netlists" / view / f"{CELL}.sp"
+
+    def step(self, step):
+        return self.folder / "stress" / "tt_eol_step" / f"{CELL}.{step}.sp"
+
+    def assertFails(self, result, *words):
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        for word in words:
+            self.assertIn(str(word), result.stderr)
+
+    def failure_lines(self, result):
+        prefix = "recompute_shifts: "
+        lines = result.stderr.splitlines()
+        self.assertTrue(all(line.startswith(prefix) for line in lines), result.stderr)
+        return [line[len(prefix):] for line in lines]
+
+    def device_lines(self, result, view):
+        return [line for line in self.failure_lines(result) if line.startswith(f"{CELL} N")
+                and f") {view}: " in line]
+
+    def test_clean_cell_passes(self):
+        summary = self.folder / "summary.json"
+        result = run_cells(self.folder, "--summary", str(summary))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stderr, "")
+        lines = result.stdout.splitlines()
+        self.assertEqual([line.split(":")[0] for line in lines], [f"{CELL} {view}" for view in recompute.VIEWS])
+        for line in lines:
+            self.assertIn("2 devices within the limit", line)
+        self.assertIn("7 netlists checked", lines[1])
+
+        found = json.loads(summary.read_text())
+        self.assertIs(found["passed"], True)
+        cell = found["cells"][CELL]
+        self.assertIs(cell["passed"], True)
+        self.assertEqual(cell["netlists_checked"], 4 + 6)
+        self.assertEqual(sorted(cell["views"]), sorted(recompute.VIEWS))
+        for view in cell["views"].values():
+            self.assertEqual((view["devices"], view["stressed"], view["failed"]), (2, 2, []))
+            self.assertIn(view["worst_device"], ("N0", "N1"))
+            self.assertLess(abs(view["worst_mv"]), 1e-3)
+
+    def test_fixture_devices_straddle_one_millivolt(self):
+        # N0 is measured against the 0.01 mV floor in every view and N1 against 1 %
+        for view in recompute.VIEWS:
+            self.assertLess(recompute.view_shift(self.aged["N0"], view), 1e-3)
+            self.assertGreater(recompute.view_shift(self.aged["N0"], view), 5e-5)
+            self.assertGreater(recompute.view_shift(self.aged["N1"], view), 1e-2)
+
+    def test_cells_named_comma_separated_or_repeated(self):
+        other = "TESTINVx2_ASAP7_75t_R"
+        write_cell(self.folder, other)
+        for extra in (["--cells", f"{CELL},{other}"], ["--cells", CELL, "--cells", other], []):
+            result = run_cells(self.folder, *extra)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(len(result.stdout.splitlines()), 8, extra)
+            self.assertIn(other, result.stdout)
+        result = run_cells(self.folder, "--cells", other)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertNotIn(CELL, result.stdout)
+
+    def test_no_tables_fails(self):
+        shutil.rmtree(self.folder / "shifts" / "tt_eol_step")
+        result = run_cells(self.folder)
+        self.assertFails(result, self.folder / "shifts" / "tt_eol_step", "no shift table")
+
+    def test_unknown_cell_fails(self):
+        result = run_cells(self.folder, "--cells", "NOSUCHx1_ASAP7_75t_R")
+        self.assertFails(result, "NOSUCHx1_ASAP7_75t_R: cannot read",
+                         self.folder / "stress" / "tt_eol_vth" / "NOSUCHx1_ASAP7_75t_R.1.tsv")
+
+    def test_workload_missing_key_fails(self):
+        path = CASES / "recompute_cells_workload_no_age.toml"
+        summary = self.folder / "summary.json"
+        self.assertFails(run_cells(self.folder, "--summary", str(summary), workload=path), path, "age_years")
+        self.assertIs(json.loads(summary.read_text())["passed"], False)
+
+    def test_workload_garbled_key_fails(self):
+        path = CASES / "recompute_cells_workload_garbled.toml"
+        self.assertFails(run_cells(self.folder, workload=path), path, "temperature")
+
+    # netlists
+
+    def test_pmos_with_its_neighbours_shift_fails(self):
+        case = CASES / "recompute_cells_neighbour.sp"
+        clean = knob_values(self.netlist("tt_eol_vth"))
+        bad = knob_values(case)
+        self.assertEqual(bad["N1"]["delvtrand"], clean["N0"]["delvtrand"])
+        self.assertEqual(bad["N0"], clean["N0"])
+        shutil.copy(case, self.netlist("tt_eol_vth"))
+
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_vth: netlist {self.netlist('tt_eol_vth')} line")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_vth")), 1)
+        self.assertIn(f"{CELL} tt_eol_vth: 0 of 2 stressed devices past the limit", self.failure_lines(result))
+
+    def test_flipped_sign_fails(self):
+        case = CASES / "recompute_cells_sign.sp"
+        clean = knob_values(self.netlist("tt_eol_vth"))
+        bad = knob_values(case)
+        self.assertEqual(float(bad["N1"]["delvtrand"][0]), -float(clean["N1"]["delvtrand"][0]))
+        self.assertLess(float(clean["N1"]["delvtrand"][0]), 0)
+        self.assertEqual(bad["N0"], clean["N0"])
+        shutil.copy(case, self.netlist("tt_eol_vth"))
+
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_vth: netlist {self.netlist('tt_eol_vth')} line",
+                         "is positive")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_vth")), 1)
+
+    def test_flipped_sign_below_one_millivolt_fails(self):
+        text = self.netlist("tt_eol_dc").read_text()
+        value = rust_e(-self.aged["N0"].method3.total)
+        self.assertIn(f"delvtrand={value}", text)
+        self.netlist("tt_eol_dc").write_text(text.replace(f"delvtrand={value}", f"delvtrand={value[1:]}"))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_dc: netlist", "is positive")
+
+    def test_step_netlist_with_its_own_steps_shift_fails(self):
+        case = CASES / "recompute_cells_step3_own.sp"
+        for name, parameters in knob_values(case).items():
+            self.assertEqual(parameters["delvtrand"], [rust_e(-self.aged[name].steps[2].total)])
+        shutil.copy(case, self.step(3))
+
+        result = run_cells(self.folder)
+        for label in LABELS.values():
+            self.assertFails(result, f"{CELL} {label} tt_eol_step: netlist {self.step(3)} line",
+                             "after step 2")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_step")), 2)
+
+    def test_step_netlist_one_with_delvtrand_fails(self):
+        case = CASES / "recompute_cells_step1_knob.sp"
+        shutil.copy(case, self.step(1))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_step: netlist {self.step(1)} line",
+                         "carries no knob")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_step")), 1)
+
+    def test_step_netlist_without_delvtrand_fails(self):
+        self.step(4).write_text(step_netlist(self.aged, 1))
+        result = run_cells(self.folder)
+        for label in LABELS.values():
+            self.assertFails(result, f"{CELL} {label} tt_eol_step: netlist {self.step(4)} line", "no knob")
+
+    def test_keys_in_any_case_pass(self):
+        path = self.netlist("tt_eol_vth")
+        path.write_text(path.read_text().replace("delvtrand=", "DELVTRAND = ").replace("nfin=", "NFin="))
+        self.assertEqual(run_cells(self.folder).returncode, 0)
+
+    def test_device_lines_outside_the_cell_do_not_count(self):
+        path = self.netlist("tt_eol_vth")
+        path.write_text(path.read_text().replace("c1 1 vss 0.00189f", "c1 1 vss 0.00189f\nN7 1 2 3 4 nmos_rvt nfin=1")
+                        + "N8 1 2 3 4 nmos_rvt nfin=1\n")
+        self.assertEqual(run_cells(self.folder).returncode, 0)
+
+    def test_missing_netlist_fails(self):
+        self.netlist("tt_eol_ids").unlink()
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} tt_eol_ids: cannot read {self.netlist('tt_eol_ids')}")
+
+    def test_missing_step_netlist_fails(self):
+        self.step(6).unlink()
+        self.assertFails(run_cells(self.folder), f"{CELL} tt_eol_step: cannot read {self.step(6)}")
+
+    def test_device_missing_from_netlist_fails(self):
+        shutil.copy(CASES / "recompute_cells_netlist_missing.sp", self.netlist("tt_eol_dc"))
+        result = run_cells(self.folder)
+        self.assertFails(result,
+                         f"{CELL} N0 (M0, nmos_rvt) tt_eol_dc: missing from netlist {self.netlist('tt_eol_dc')}")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_dc")), 1)
+
+    def test_extra_device_in_netlist_fails(self):
+        shutil.copy(CASES / "recompute_cells_netlist_extra.sp", self.netlist("tt_eol_step"))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N2 (no kit name, nmos_rvt) tt_eol_step: netlist "
+                                 f"{self.netlist('tt_eol_step')} line", "not in the waveform")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_step")), 1)
+
+    def test_no_knob_and_two_knobs_fail(self):
+        shutil.copy(CASES / "recompute_cells_knobs.sp", self.netlist("tt_eol_ids"))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: netlist", "no knob",
+                         f"{CELL} N1 (M1, pmos_rvt) tt_eol_ids: netlist", "2 knobs")
+
+    def test_ids0mult_off_the_table_loss_fails(self):
+        text = self.netlist("tt_eol_ids").read_text()
+        value = knob_values(self.netlist("tt_eol_ids"))["N1"]["ids0mult"][0]
+        self.netlist("tt_eol_ids").write_text(text.replace(f"ids0mult={value}", f"ids0mult={float(value) + 2e-6!r}"))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_ids: netlist", "1 - idsat_loss")
+
+    def test_ids0mult_of_one_on_a_stressed_device_fails(self):
+        text = self.netlist("tt_eol_ids").read_text()
+        value = knob_values(self.netlist("tt_eol_ids"))["N0"]["ids0mult"][0]
+        self.netlist("tt_eol_ids").write_text(text.replace(f"ids0mult={value}", "ids0mult=1.000000e0"))
+        table = self.table("tt_eol_ids")
+        lines = table.read_text().splitlines()
+        fields = lines[2].split("\t")
+        self.assertEqual(fields[0], "N0")
+        fields[13:] = ["0.000000e0", "ids0mult", "1.000000e0"]
+        lines[2] = "\t".join(fields)
+        table.write_text("\n".join(lines) + "\n")
+
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: table {table} line 3: ids0mult 1.000000e+00 is "
+                                 "not below 1",
+                         f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: netlist", "is not below 1")
+
+    # shift tables
+
+    def run_with_table_shift(self, view, name, shift):
+        self.table(view).write_text(table_text(self.aged, view, shifts={name: shift}))
+        return run_cells(self.folder)
+
+    def test_table_percent_limit(self):
+        shift = self.aged["N1"].one_shot.total
+        for factor, passes in ((1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)):
+            result = self.run_with_table_shift("tt_eol_vth", "N1", shift * factor)
+            self.assertEqual(result.returncode, 0 if passes else 1, f"{factor}: {result.stderr}")
+            if not passes:
+                self.assertRegex(result.stderr, rf"{CELL} N1 \(M1, pmos_rvt\) tt_eol_vth: table shift "
+                                                rf"\S+ V against \S+ V recomputed, [+-]1\.010 %, past the 1 % limit")
+
+    def test_table_floor_limit(self):
+        shift = self.aged["N0"].steps[-1].total
+        for offset, passes in ((0.99e-5, True), (1.01e-5, False), (-0.99e-5, True), (-1.01e-5, False)):
+            result = self.run_with_table_shift("tt_eol_step", "N0", shift + offset)
+            self.assertEqual(result.returncode, 0 if passes else 1, f"{offset}: {result.stderr}")
+            if not passes:
+                self.assertRegex(result.stderr, rf"{CELL} N0 \(M0, nmos_rvt\) tt_eol_step: table shift "
+                                                rf"\S+ V against \S+ V recomputed, [+-]0\.0101 mV, past the 0\.01 mV "
+                                                rf"limit")
+
+    def test_count_of_stressed_devices_past_the_limit(self):
+        shifts = {name: 1.05 * item.one_shot.total for name, item in self.aged.items()}
+        self.table("tt_eol_vth").write_text(table_text(self.aged, "tt_eol_vth", shifts={"N1": shifts["N1"]}))
+        summary = self.folder / "summary.json"
+        result = run_cells(self.folder, "--summary", str(summary))
+        lines = self.failure_lines(result)
+        self.assertEqual(lines[-1], f"{CELL} tt_eol_vth: 1 of 2 stressed devices past the limit")
+        self.assertEqual(len(lines), 2)
+        found = json.loads(summary.read_text())
+        self.assertIs(found["passed"], False)
+        view = found["cells"][CELL]["views"]["tt_eol_vth"]
+        self.assertEqual(view["failed"], ["N1"])
+        self.assertEqual(view["worst_device"], "N1")
+        self.assertAlmostEqual(view["worst_pct"], 5.0, delta=1e-9)
+        self.assertAlmostEqual(view["worst_mv"], 50.0 * self.aged["N1"].one_shot.total, delta=1e-9)
+        self.assertEqual(found["cells"][CELL]["views"]["tt_eol_dc"]["failed"], [])
+
+        self.table("tt_eol_vth").write_text(table_text(self.aged, "tt_eol_vth", shifts=shifts))
+        lines = self.failure_lines(run_cells(self.folder))
+        self.assertEqual(lines[-1], f"{CELL} tt_eol_vth: 2 of 2 stressed devices past the limit")
+        self.assertEqual(len(lines), 3)
+
+    def test_table_value_not_minus_the_shift_fails(self):
+        text = table_text(self.aged, "tt_eol_dc")
+        value = rust_e(-self.aged["N1"].method3.total)
+        self.table("tt_eol_dc").write_text(text.replace(f"delvtrand\t{value}", f"delvtrand\t{value[1:]}"))
+        self.assertFails(run_cells(self.folder), f"{CELL} N1 (M1, pmos_rvt) tt_eol_dc: table {self.table('tt_eol_dc')} "
+                                                 "line 4: value", "minus the table shift")
+
+    def test_missing_table_fails(self):
+        self.table("tt_eol_dc").unlink()
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} tt_eol_dc: cannot read {self.table('tt_eol_dc')}",
+                         f"{CELL} tt_eol_dc: 2 of 2 stressed devices past the limit")
+
+    def test_device_missing_from_table_fails(self):
+        shutil.copy(CASES / "recompute_cells_table_missing.tsv", self.table("tt_eol_vth"))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_vth: missing from table {self.table('tt_eol_vth')}",
+                         f"{CELL} tt_eol_vth: 1 of 2 stressed devices past the limit")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_vth")), 1)
+
+    def test_extra_device_in_table_fails(self):
+        shutil.copy(CASES / "recompute_cells_table_extra.tsv", self.table("tt_eol_ids"))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N2 (M2, nmos_rvt) tt_eol_ids: in table {self.table('tt_eol_ids')} line 5",
+                         "not in the waveform")
+        self.assertEqual(len(self.device_lines(result, "tt_eol_ids")), 1)
+
+    def test_devices_in_another_order_pass(self):
+        lines = self.table("tt_eol_step").read_text().splitlines()
+        self.table("tt_eol_step").write_text("\n".join(lines[:2] + lines[:1:-1]) + "\n")
+        self.assertEqual(run_cells(self.folder).returncode, 0)
+
+    def test_garbled_tables_fail_naming_file_and_line(self):
+        path = self.table("tt_eol_vth")
+        lines = path.read_text().splitlines()
+        cases = (
+            (1, lines[1].replace("\trecovery", ""), "the header on line 2"),
+            (1, lines[1].replace("shift", "Shift"), "the header on line 2"),
+            (3, lines[3].replace("\tdelvtrand\t", "\tdelvtrand\tminus "), "line 4: value 'minus "),
+            (2, "\t".join(lines[2].split("\t")[:9]), "line 3 has 9 fields"),
+        )
+        for index, text, where in cases:
+            path.write_text("\n".join(lines[:index] + [text] + lines[index + 1:]) + "\n")
+            self.assertFails(run_cells(self.folder), f"{CELL} tt_eol_vth: {path}: {where}")
+
+    # waveforms
+
+    def test_waveform_with_a_missing_column_fails(self):
+        path = self.folder / "stress" / "tt_eol_vth" / f"{CELL}.1.tsv"
+        shutil.copy(CASES / "recompute_cells_missing_column.tsv", path)
+        self.assertFails(run_cells(self.folder), f"{CELL}: {path}: the header on line 2 has no column vth")
+
+    def test_waveform_with_a_truncated_row_fails(self):
+        path = self.folder / "stress" / "tt_eol_step" / f"{CELL}.4.tsv"
+        shutil.copy(CASES / "recompute_cells_truncated.tsv", path)
+        self.assertFails(run_cells(self.folder), f"{CELL}: {path}: line 6 has 9 fields")
+
+    def test_dc_duty_below_one_fails(self):
+        path = self.folder / "stress" / "tt_eol_dc" / f"{CELL}.1.tsv"
+        shutil.copy(CASES / "recompute_cells_dc_duty.tsv", path)
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_dc: duty 0.750000 in {path}, where method 3 needs 1")
+        self.assertIn(f"{CELL} tt_eol_dc: 1 of 2 stressed devices past the limit", self.failure_lines(result))
+
+    def test_waveform_step_without_a_device_fails(self):
+        path = self.folder / "stress" / "tt_eol_step" / f"{CELL}.5.tsv"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(line for line in lines if not line.startswith("N0\t")) + "\n")
+        self.assertFails(run_cells(self.folder), f"{CELL}: {path} has no device N0")
+
+
+class CellShifts(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="recompute_cells_"))
+        write_stress_waveforms(self.folder)
+        self.aged = recomputed(self.folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_method3_by_hand(self):
+        # N1 of the DC file: Vov 0.7 - 0.45 V, Vds 0, at 85 C for 7 years from the workload, not [reference]
+        kt = BOLTZMANN * (85.0 + 273.15)
+        age = 7.0 * 3.15576e7
+        vov = 0.25
+        ed = vov / 1e-9
+        interface = 2.0 * math.exp(-0.08 / kt) * (3.9 * EPS0 * vov / 1e-9) ** 1.5 * math.exp(2.0e-9 * ed)
+        oxide = 3.0e-3 * math.exp(-(5.0e7 + 1.2e10 / (85.0 + 273.15)) / ed)
+
+        # HCI from the fresh transient: Ion 5e-6 A and Vds 0.5 V at 0.7 ns only, so the trapezoid over the 1 ns span
+        # gives S = A^(1/0.4) x (0.3 ns + 0.2 ns) / 2 / 1 ns
+        hci = (1.0 / 2.1e-8) * 1.2e-14 * 0.5 ** 2.5 * (5e-6 / (2 * 7.05e-8)) ** 1.2
+        hci_shift = (hci ** (1 / 0.4) * 0.25 * age) ** 0.4
+
+        expected = 0.9 * (interface * age ** 0.25 + oxide * age ** 0.2) + hci_shift
+        found = self.aged["N1"].method3
+        self.assertLess(relative(found.total, expected), 1e-9)
+        self.assertLess(relative(found.applied["interface"], 0.9 * interface * age ** 0.25), 1e-9)
+        self.assertLess(relative(found.applied["oxide"], 0.9 * oxide * age ** 0.2), 1e-9)
+        self.assertLess(relative(found.applied["hci"], hci_shift), 1e-9)
+        self.assertEqual(self.aged["N1"].dc.duty, 1.0)
+
+    def test_stepped_shifts_end_at_the_stepped_result(self):
+        tables = coefficients()
+        bti = tables.tables["nbti"]
+        item = self.aged["N1"]
+        self.assertEqual(len(item.steps), 6)
+        self.assertTrue(all(a.total < b.total for a, b in zip(item.steps, item.steps[1:])))
+        stresses = [stress_of_at(self.folder / "tt_eol_step" / f"{CELL}.{step}.tsv", "N1") for step in range(1, 7)]
+        aged = recompute.stepped(stresses, bti, 7.0 * 3.15576e7, 1e-4)
+        self.assertEqual(aged.total, item.steps[-1].total)
+
+        # after step 1 the shift is the one-shot shift of step 1's stress at the first step time
+        first = recompute.one_shot(stresses[0], bti, 7.0 * 3.15576e7 * 1e-4)
+        self.assertLess(relative(item.steps[0].total, first.total), 1e-12)
+
+    def test_shift_after_step_two_by_hand(self):
+        # N1 is on at 0.2 ns in step 2 only, so step 2 recovers with its own duty of 0.5 and the last step with 0.25
+        stresses = [stress_of_at(self.folder / "tt_eol_step" / f"{CELL}.{step}.tsv", "N1") for step in (1, 2, 6)]
+        self.assertAlmostEqual(stresses[1].duty, 0.5, delta=1e-12)
+        self.assertAlmostEqual(stresses[2].duty, 0.25, delta=1e-12)
+
+        age = 7.0 * 3.15576e7
+        ends = (age * 1e-4, age * 1e-4 ** 0.8)
+        direct = {}
+        for component in recompute.COMPONENTS:
+            exponent = stresses[0].exponent[component]
+            first, second = stresses[0].rate[component], stresses[1].rate[component]
+            self.assertGreater(first, 0)
+            after_first = (first * ends[0]) ** exponent
+            equivalent = after_first ** (1 / exponent) / second
+            direct[component] = (second * (equivalent + ends[1] - ends[0])) ** exponent
+        expected = 0.9 * math.exp(-0.5 * 0.5) * (direct["interface"] + direct["oxide"]) + direct["hci"]
+        self.assertLess(relative(self.aged["N1"].steps[1].total, expected), 1e-12)
+
+
+def stress_of_at(path, name):
+    device = next(device for device in recompute.read_waveform(path) if device.name == name)
+    bti, hci_table = recompute.tables_for(coefficients(), device.model)
+    card = recompute.read_card(recompute.card_path(PDK), device.model)
+    return recompute.stress(device, bti, hci_table, 85.0 + 273.15, card)
 
 
 if __name__ == "__main__":
