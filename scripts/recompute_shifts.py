@@ -584,6 +584,7 @@ KNOBS = ("delvtrand", "ids0mult")
 FLOOR = 1e-3
 FLOOR_LIMIT = 1e-5
 VALUE_LIMIT = 1e-6
+DUTY_LIMIT = 1e-6
 
 # a trace that is stressed at every point gives a duty that differs from 1 only by the rounding of the trapezoid
 DUTY_TOLERANCE = 1e-9
@@ -735,6 +736,14 @@ def recompute_cell(cell, stress_root, coefficients, workload, cards, pdk_root):
             method3=method3(dc_stress, fresh_stress, bti, age),
         )
     return aged, dc_file[0].path
+
+
+def view_duty(aged, view):
+    if view == "tt_eol_step":
+        return aged.last.duty
+    if view == "tt_eol_dc":
+        return aged.dc.duty
+    return aged.fresh.duty
 
 
 def view_shift(aged, view):
@@ -957,6 +966,11 @@ def check_table(check, path, waveform_path):
         if not difference.passed:
             check.fail(name, f"table shift {shift:.3e} V against {target:.3e} V recomputed, "
                              f"{difference.deviation()}, past the {difference.limit()} limit", table=True)
+
+        duty_target = view_duty(aged, check.view)
+        if abs(row.values["duty"] - duty_target) > DUTY_LIMIT:
+            check.fail(name, f"table duty {row.values['duty']:.7f} against {duty_target:.7f} recomputed, "
+                             f"past the 1e-6 limit", table=True)
 
         value = row.values["value"]
         where = f"table {path} line {row.line}"

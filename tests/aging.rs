@@ -131,6 +131,7 @@ fn lone_waveform(folder: &Path, model: &str, terminals: [&str; 4], nodes: [&str;
             ("saved", saved.join(" ")),
             ("step", "1e-11".into()),
             ("stop", "1e-10".into()),
+            ("start", "0".into()),
             ("vectors", written.join(" ")),
         ],
     )

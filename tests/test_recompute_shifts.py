@@ -456,12 +456,14 @@ def view_result(item, view):
     return item.one_shot
 
 
-def table_text(aged, view, cell=CELL, shifts=None):
-    # shifts: device name to a shift written at full precision in place of the recomputed one
+def table_text(aged, view, cell=CELL, shifts=None, duties=None):
+    # shifts and duties: device name to a value written at full precision in place of the recomputed one
     lines = [f"# {cell} shifts of {view}", "\t".join(recompute.TABLE_COLUMNS)]
     for name, item in aged.items():
         device = item.device
         duty, rate = view_stress(item, view)
+        if duties and name in duties:
+            duty = duties[name]
         result = view_result(item, view)
         bti = result.direct["interface"] + result.direct["oxide"]
         recovery = (result.applied["interface"] + result.applied["oxide"]) / bti
@@ -782,6 +784,15 @@ class Cells(unittest.TestCase):
             if not passes:
                 self.assertRegex(result.stderr, rf"{CELL} N1 \(M1, pmos_rvt\) tt_eol_vth: table shift "
                                                 rf"\S+ V against \S+ V recomputed, [+-]1\.010 %, past the 1 % limit")
+
+    def test_table_duty_limit(self):
+        duty = self.aged["N1"].last.duty
+        for offset, passes in ((0.9e-6, True), (1.1e-6, False), (-0.9e-6, True), (-1.1e-6, False)):
+            self.table("tt_eol_step").write_text(table_text(self.aged, "tt_eol_step", duties={"N1": duty + offset}))
+            result = run_cells(self.folder)
+            self.assertEqual(result.returncode, 0 if passes else 1, f"{offset}: {result.stderr}")
+            if not passes:
+                self.assertIn(f"{CELL} N1 (M1, pmos_rvt) tt_eol_step: table duty", result.stderr)
 
     def test_table_floor_limit(self):
         shift = self.aged["N0"].steps[-1].total

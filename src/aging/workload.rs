@@ -90,7 +90,7 @@ mod tests {
 
     #[test]
     fn declared_workload_reads() {
-        let workload = Workload::load(&written("workload.toml", &declared())).unwrap();
+        let workload = Workload::load(&written("declared.toml", &declared())).unwrap();
         assert_eq!(workload.frequency, 1e9);
         assert_eq!(workload.period(0), 1e-9);
         assert_eq!(workload.period(3), 8e-9);
@@ -100,7 +100,7 @@ mod tests {
     // second review, case 2: each cell is loaded by the middle of its own grid
     #[test]
     fn load_is_the_middle_of_the_cells_own_grid() {
-        let workload = Workload::load(&written("workload.toml", &declared())).unwrap();
+        let workload = Workload::load(&written("loads.toml", &declared())).unwrap();
         let small = grid(&[0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]);
         let bufx8 = grid(&[5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64]);
         assert_eq!(workload.stress_load(&small).unwrap(), 2.88);
