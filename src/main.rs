@@ -166,6 +166,32 @@ enum ReportCommand {
         #[arg(long, default_value = "build/reports")]
         plots: PathBuf,
     },
+    /// Device shifts of one flavour's aged cells, the numpy check, the planted faults and the cost of the stress runs
+    Shifts {
+        #[arg(long, default_value = "R")]
+        flavour: String,
+        /// folder of the shift tables, one subfolder per view
+        #[arg(long, default_value = "build/shifts")]
+        shifts: PathBuf,
+        /// summary of the cold `ubage age` run
+        #[arg(long, default_value = "build/reports/age.json")]
+        run: PathBuf,
+        /// summary of its warm rerun
+        #[arg(long, default_value = "build/reports/age_rerun.json")]
+        rerun: PathBuf,
+        /// summary of `scripts/recompute_shifts.py cells`
+        #[arg(long, default_value = "build/reports/recompute_cells.json")]
+        recompute: PathBuf,
+        #[arg(long, default_value = "build/signoff/ubage/report.json")]
+        signoff: PathBuf,
+        /// the signoff configuration that lists the faults
+        #[arg(long, default_value = "signoff/ubage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "aging/workload.toml")]
+        workload: PathBuf,
+        #[arg(long, default_value = "reports/shifts_tt_R.md")]
+        out: PathBuf,
+    },
 }
 
 /// The signoff run and the two builds that a report is written from
@@ -280,6 +306,14 @@ fn run(cli: Cli) -> Result<()> {
 
             // the report is written first, so a library above the bound can still be read
             report.check_bound()
+        }
+        Command::Report {
+            report: ReportCommand::Shifts { flavour, shifts, run, rerun, recompute, signoff, config, workload, out },
+        } => {
+            let inputs = ubage::report::shifts::Inputs { flavour, shifts, run, rerun, recompute, signoff, config, workload, out };
+            write_atomic(&inputs.out, ubage::report::shifts::report(&inputs)?.as_bytes())?;
+            println!("{}: written", inputs.out.display());
+            Ok(())
         }
     }
 }

@@ -9,6 +9,7 @@ pub mod histogram;
 pub mod kit;
 pub mod plot;
 pub mod shift_proof;
+pub mod shifts;
 pub mod signoff;
 
 fn git(arguments: &[&str]) -> Result<String> {
