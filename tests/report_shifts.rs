@@ -85,13 +85,13 @@ fn reference_figures_by_hand() {
     assert_eq!(inverter[1][3], "90.625 %");
     assert_eq!(inverter[1][4], "57.100 mV N0 (M0)");
     assert_eq!(inverter[1][5], "0.950000 N1 (M1)");
-    assert_eq!(inverter[1][6], "-0.003 % (-0.000 mV) in tt_eol_vth at N0");
+    assert_eq!(inverter[1][6], "-3.0e-3 % (-4.5e-4 mV) in tt_eol_vth at N0");
 
     let stack = rows(&text, "STACK3_ASAP7_75t_R");
     assert_eq!(stack[0][3], "20.000 mV N2 (M2)");
     assert_eq!(stack[0][5], "0.400 mV N0 (M0)");
     assert_eq!(stack[0][6], "12.500 % to 50.000 %");
-    assert_eq!(stack[1][6], "-0.004 % (-0.002 mV) in tt_eol_dc at N2");
+    assert_eq!(stack[1][6], "-4.0e-3 % (-2.2e-3 mV) in tt_eol_dc at N2");
     assert!(text.contains("read 20 aged and step netlists"));
 }
 

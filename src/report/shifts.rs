@@ -451,6 +451,10 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         }
     }
     let loads: Vec<String> = loads.iter().map(|(load, cells)| format!("{load} for {}", cells.join(", "))).collect();
+    let loads = match loads.split_last() {
+        Some((last, rest)) if !rest.is_empty() => format!("{}, and {last}", rest.join("; ")),
+        _ => loads.join(""),
+    };
     out.push_str(&format!(
         "The coefficient set in `aging/coefficients.toml` and the workload in `{}` are assumed, because there is no aging data for ASAP7 and \
          no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at {} GHz \
@@ -464,7 +468,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         plain(workload.temperature),
         plain(workload.age_years),
         workload.load,
-        loads.join(" and ")
+        loads
     ));
     out.push_str(&format!(
         "The figures come from one cold run of `ubage age` at commit {} on {} workers and its warm rerun, the shift tables in `{}`, \
@@ -534,7 +538,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         let ((method, worst), _) = largest(&views, |(_, view)| view.worst_pct.abs());
         netlists += check.netlists_checked;
         out.push_str(&format!(
-            "| {} | {} {} | {} {} | {} | {} {} | {:.6} {} | {:+.3} % ({:+.3} mV) in {} at {} |\n",
+            "| {} | {} {} | {} {} | {} | {} {} | {:.6} {} | {:+.1e} % ({:+.1e} mV) in {} at {} |\n",
             cell.cell,
             mv(once),
             once_row.label(),

@@ -100,7 +100,7 @@ Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recompute
 
 ### Ageing the cells
 
-`ubage age` stresses every cell of `ubage.toml` under the workload of `aging/workload.toml`, which is assumed like the coefficient set. The first input of a cell's port list is a 1 GHz square wave, each further input runs at half the rate of the one before, edges have the 40 ps table slew, and the output is loaded by the middle of the cell's own load grid (2.88 fF for the xp5 and xp33 cells, 46.08 fF for BUFx8). `decks/stress.sp` simulates one period of the slowest input, starting a quarter of the fastest period in so that both ends of the window fall where every input is low, and saves the four terminal voltages, `ids`, `vth`, `weff` and `leff` of every device at every time point, with the step capped at 2 ps.
+`ubage age` stresses every cell of `ubage.toml` under the workload of `aging/workload.toml`, which is assumed like the coefficient set. The first input of a cell's port list is a 1 GHz square wave, each further input runs at half the rate of the one before, edges have the 40 ps table slew, and the output is loaded by the middle of the cell's own load grid (2.88 fF for the xp5 and xp33 cells, 5.76 fF for INVx1, 46.08 fF for BUFx8). `decks/stress.sp` simulates one period of the slowest input, starting a quarter of the fastest period in so that both ends of the window fall where every input is low, and saves the four terminal voltages, `ids`, `vth`, `weff` and `leff` of every device at every time point, with the step capped at 2 ps.
 
 | view | method | what each device of the aged netlist carries |
 |---|---|---|
