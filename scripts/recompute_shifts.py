@@ -289,8 +289,8 @@ def method3(dc, fresh, bti, age):
 
 # waveform files
 
-def read_waveform(path):
-    path = str(path)
+def read_titled(path):
+    # a '# ' title line and a header line, as both the waveform files and the shift tables begin
     try:
         lines = Path(path).read_text(encoding="utf-8").splitlines()
     except OSError as error:
@@ -302,6 +302,12 @@ def read_waveform(path):
         raise RecomputeError(f"{path}: line 1 is not a comment starting with '# '")
     if len(lines) < 2:
         raise RecomputeError(f"{path} has no header line")
+    return lines
+
+
+def read_waveform(path):
+    path = str(path)
+    lines = read_titled(path)
     header = lines[1].split("\t")
     missing = [column for column in COLUMNS if column not in header]
     if missing:
@@ -758,17 +764,7 @@ def view_shift(aged, view):
 
 def read_table(path):
     path = str(path)
-    try:
-        lines = Path(path).read_text(encoding="utf-8").splitlines()
-    except OSError as error:
-        raise RecomputeError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise RecomputeError(f"{path} is not UTF-8 text")
-
-    if not lines or not lines[0].startswith("# "):
-        raise RecomputeError(f"{path}: line 1 is not a comment starting with '# '")
-    if len(lines) < 2:
-        raise RecomputeError(f"{path} has no header line")
+    lines = read_titled(path)
     if lines[1].split("\t") != list(TABLE_COLUMNS):
         raise RecomputeError(f"{path}: the header on line 2 is not the {len(TABLE_COLUMNS)} columns "
                              f"{' '.join(TABLE_COLUMNS)}")

@@ -6,8 +6,8 @@ use crate::aging::coefficients::{BtiPrefactors, Calibrated, Calibration, Coeffic
 use crate::aging::extrapolate::{one_shot, step_times, stepped, Shift, Stress};
 use crate::aging::idsat::IdsatBench;
 use crate::aging::stress::{kelvin, rates, Model};
-use crate::aging::waveform::{from_wrdata, vectors, Probe, Waveform};
-use crate::deck::{fill, spice, STRESS};
+use crate::aging::waveform::{from_wrdata, stress_job, Probe, StressRun, Waveform};
+use crate::deck::spice;
 use crate::error::write_atomic;
 use crate::kit::netlist::{CellNetlist, Knob};
 use crate::pool::{Counts, Job, Pool};
@@ -110,32 +110,21 @@ impl<'a> Calibrator<'a> {
         let netlist = self.bench.write_netlist(&format!("{}.{}", cell.cell, step + 1), &text)?;
 
         let probe = Probe { device: cell.devices[0].clone(), nodes: ["v(d)", "v(g)", "0", "0"].map(String::from), path: "n.x1.n1".into() };
-        let written = vectors(std::slice::from_ref(&probe));
-        let saved: Vec<&str> = written.iter().map(String::as_str).filter(|v| *v != "0").collect();
-        let deck = fill(
-            STRESS,
-            &[
-                ("cell", cell.cell.clone()),
-                ("label", format!("DC stress at Vgs = {} V and Vds = {} V, step {}", reference.vgs, reference.vds, step + 1)),
-                ("temp", format!("{}", reference.temperature)),
-                ("models", models.display().to_string()),
-                ("netlist", netlist.display().to_string()),
-                ("sources", format!("VG g 0 {}\nVD d 0 {}", spice(reference.vgs), spice(reference.vds))),
-                ("nets", "d g 0 0".into()),
-                ("saved", saved.join(" ")),
-                ("step", spice(STRESS_STEP)),
-                ("stop", spice(STRESS_PERIOD)),
-                ("start", spice(0.0)),
-                ("vectors", written.join(" ")),
-            ],
-        )?;
-        let job = Job {
+        let run = StressRun {
+            cell: &cell.cell,
+            title: format!("DC stress at Vgs = {} V and Vds = {} V, step {}", reference.vgs, reference.vds, step + 1),
             label: format!("stress {} step {}", cell.cell, step + 1),
-            deck,
-            includes: vec![models.clone(), self.pool.osdi.clone(), netlist],
-            measures: Vec::new(),
-            outputs: vec!["stress.txt".into()],
+            temperature: reference.temperature,
+            models,
+            osdi: &self.pool.osdi,
+            netlist: &netlist,
+            sources: format!("VG g 0 {}\nVD d 0 {}", spice(reference.vgs), spice(reference.vds)),
+            nets: "d g 0 0".into(),
+            step: STRESS_STEP,
+            start: 0.0,
+            stop: STRESS_PERIOD,
         };
+        let job = stress_job(&run, std::slice::from_ref(&probe))?;
         Ok((job, probe))
     }
 

@@ -6,10 +6,10 @@ use crate::aging::coefficients::{Calibration, Coefficients, Polarity};
 use crate::aging::extrapolate::{one_shot, step_times, stepped, Shift, Stress};
 use crate::aging::idsat::IdsatBench;
 use crate::aging::stress::{kelvin, rates, Model, Rates};
-use crate::aging::waveform::{from_wrdata, vectors, Probe, Waveform};
+use crate::aging::waveform::{from_wrdata, stress_job, Probe, StressRun, Waveform};
 use crate::aging::workload::Workload;
 use crate::characterise::setup::CellSetup;
-use crate::deck::{fill, spice, STRESS};
+use crate::deck::spice;
 use crate::error::{io_error, write_atomic};
 use crate::kit::netlist::{CellNetlist, Device, Knob};
 use crate::pool::{Counts, Job, Outcome, Pool};
@@ -231,65 +231,44 @@ impl<'a> Ager<'a> {
 
     fn stress_job(&self, bench: &StressBench, step: usize, netlist: &Path) -> Result<Job> {
         let setup = &bench.setup;
-        let written = vectors(&bench.probes);
         let (start, stop) = bench.window;
-        let deck = fill(
-            STRESS,
-            &[
-                ("cell", setup.cell.clone()),
-                ("label", format!("step {} of the reference, one period of the slowest input", step + 1)),
-                ("temp", format!("{}", self.workload.temperature)),
-                ("models", setup.kit.models.display().to_string()),
-                ("netlist", netlist.display().to_string()),
-                ("sources", bench.sources.clone()),
-                ("nets", setup.netlist.ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" ")),
-                ("saved", written.iter().filter(|v| *v != "0").cloned().collect::<Vec<_>>().join(" ")),
-                ("step", spice(STRESS_STEP)),
-                ("stop", spice(stop)),
-                ("start", spice(start)),
-                ("vectors", written.join(" ")),
-            ],
-        )?;
-        Ok(Job {
+        let run = StressRun {
+            cell: &setup.cell,
+            title: format!("step {} of the reference, one period of the slowest input", step + 1),
             label: format!("stress {} step {}", setup.cell, step + 1),
-            deck,
-            includes: vec![setup.kit.models.clone(), self.pool.osdi.clone(), netlist.to_path_buf()],
-            measures: Vec::new(),
-            outputs: vec!["stress.txt".into()],
-        })
+            temperature: self.workload.temperature,
+            models: &setup.kit.models,
+            osdi: &self.pool.osdi,
+            netlist,
+            sources: bench.sources.clone(),
+            nets: setup.netlist.ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" "),
+            step: STRESS_STEP,
+            start,
+            stop,
+        };
+        stress_job(&run, &bench.probes)
     }
 
     fn dc_job(&self, setup: &CellSetup) -> Result<(Job, Vec<Probe>)> {
         let dc = dc_netlist(&setup.netlist)?;
         let path = self.write_netlist(&self.folder(Method::Dc).join(format!("{}.1.sp", setup.cell)), &dc.render(&setup.kit.netlist))?;
         let probes = dc_probes(&dc);
-        let written = vectors(&probes);
         let supply = self.workload.supply;
-        let deck = fill(
-            STRESS,
-            &[
-                ("cell", dc.cell.clone()),
-                ("label", format!("every device alone at |Vgs| = {supply} V and Vds = 0")),
-                ("temp", format!("{}", self.workload.temperature)),
-                ("models", setup.kit.models.display().to_string()),
-                ("netlist", path.display().to_string()),
-                ("sources", format!("VD d 0 0\nVGN gn 0 {supply}\nVGP gp 0 {}", -supply)),
-                ("nets", dc.ports.join(" ")),
-                ("saved", written.iter().filter(|v| *v != "0").cloned().collect::<Vec<_>>().join(" ")),
-                ("step", spice(DC_STEP)),
-                ("stop", spice(DC_SPAN)),
-                ("start", spice(0.0)),
-                ("vectors", written.join(" ")),
-            ],
-        )?;
-        let job = Job {
+        let run = StressRun {
+            cell: &dc.cell,
+            title: format!("every device alone at |Vgs| = {supply} V and Vds = 0"),
             label: format!("stress {} DC", setup.cell),
-            deck,
-            includes: vec![setup.kit.models.clone(), self.pool.osdi.clone(), path],
-            measures: Vec::new(),
-            outputs: vec!["stress.txt".into()],
+            temperature: self.workload.temperature,
+            models: &setup.kit.models,
+            osdi: &self.pool.osdi,
+            netlist: &path,
+            sources: format!("VD d 0 0\nVGN gn 0 {supply}\nVGP gp 0 {}", -supply),
+            nets: dc.ports.join(" "),
+            step: DC_STEP,
+            start: 0.0,
+            stop: DC_SPAN,
         };
-        Ok((job, probes))
+        Ok((stress_job(&run, &probes)?, probes))
     }
 
     fn model(&self, device: &str) -> Result<Model<'a>> {

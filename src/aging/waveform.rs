@@ -1,7 +1,9 @@
 use std::path::Path;
 
+use crate::deck::{fill, spice, STRESS};
 use crate::error::io_error;
 use crate::kit::netlist::Device;
+use crate::pool::Job;
 use crate::{fail, Result};
 
 pub const COLUMNS: [&str; 13] = ["device", "kit_name", "model", "nfin", "time", "vd", "vg", "vs", "vb", "ids", "vth", "weff", "leff"];
@@ -59,6 +61,55 @@ impl Probe {
 /// The vectors that the stress deck saves and writes, device after device.
 pub fn vectors(probes: &[Probe]) -> Vec<String> {
     probes.iter().flat_map(Probe::vectors).collect()
+}
+
+/// One transient of `decks/stress.sp` on subcircuit X1, saved from `start` to `stop`.
+pub struct StressRun<'a> {
+    pub cell: &'a str,
+    /// the deck's title after the cell name
+    pub title: String,
+    /// the job's label in messages
+    pub label: String,
+    pub temperature: f64,
+    pub models: &'a Path,
+    pub osdi: &'a Path,
+    pub netlist: &'a Path,
+    pub sources: String,
+    pub nets: String,
+    pub step: f64,
+    pub start: f64,
+    pub stop: f64,
+}
+
+/// The job of a stress transient that writes every probe's vectors to `stress.txt`.
+pub fn stress_job(run: &StressRun, probes: &[Probe]) -> Result<Job> {
+    let written = vectors(probes);
+    // `.save` cannot take the ground node, which wrdata writes as a vector of zeros
+    let saved: Vec<&str> = written.iter().map(String::as_str).filter(|v| *v != "0").collect();
+    let deck = fill(
+        STRESS,
+        &[
+            ("cell", run.cell.to_string()),
+            ("label", run.title.clone()),
+            ("temp", format!("{}", run.temperature)),
+            ("models", run.models.display().to_string()),
+            ("netlist", run.netlist.display().to_string()),
+            ("sources", run.sources.clone()),
+            ("nets", run.nets.clone()),
+            ("saved", saved.join(" ")),
+            ("step", spice(run.step)),
+            ("stop", spice(run.stop)),
+            ("start", spice(run.start)),
+            ("vectors", written.join(" ")),
+        ],
+    )?;
+    Ok(Job {
+        label: run.label.clone(),
+        deck,
+        includes: vec![run.models.to_path_buf(), run.osdi.to_path_buf(), run.netlist.to_path_buf()],
+        measures: Vec::new(),
+        outputs: vec!["stress.txt".into()],
+    })
 }
 
 fn number(text: &str, path: &Path, line: usize, column: &str) -> Result<f64> {
