@@ -387,12 +387,17 @@ impl<'a> Ager<'a> {
 
         // shifts of every method
         let reached = history.last().expect("at least two steps");
+        let devices: Vec<&Device> = benches.iter().flat_map(|bench| bench.setup.netlist.devices.iter()).collect();
+        let cell_of = |index: usize| {
+            let position = offsets.iter().rposition(|&offset| offset <= index).expect("offsets start at zero");
+            benches[position].setup.cell.clone()
+        };
         let mut shifts: BTreeMap<Method, Vec<(Rates, Shift)>> = BTreeMap::new();
         for index in 0..total {
             let once = one_shot(&fresh[index], age);
             let dc_stress = &dc[index];
             if dc_stress.rates.duty < 1.0 - 1e-9 {
-                fail!("device {} of the DC bench is under stress for only {} of its span", index, dc_stress.rates.duty);
+                fail!("device {} of the DC bench of {} is under stress for only {} of its span", devices[index].name, cell_of(index), dc_stress.rates.duty);
             }
             let mut held = *dc_stress;
             held.rates.hci = fresh[index].rates.hci;
@@ -410,7 +415,6 @@ impl<'a> Ager<'a> {
             temperature: self.coefficients.reference.temperature,
             bias: self.coefficients.reference.idsat_bias,
         };
-        let devices: Vec<&Device> = benches.iter().flat_map(|bench| bench.setup.netlist.devices.iter()).collect();
         let mut jobs: Vec<Job> = Vec::new();
         let mut slots: BTreeMap<(Method, usize), usize> = BTreeMap::new();
         for method in [Method::OneShot, Method::Stepped, Method::Dc] {
