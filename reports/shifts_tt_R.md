@@ -1,0 +1,62 @@
+# Device shifts of the R cells
+
+The coefficient set in `aging/coefficients.toml` and the workload in `aging/workload.toml` are assumed, because there is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at 1 GHz and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. Edges have a table slew of 40 ps, the supply is 0.7 V, the temperature is 25 °C and the age is 10 years. The output is loaded by the rule `grid middle`, the middle point of the cell's own load grid, which gives 2.88 fF for AOI22xp5_ASAP7_75t_R, OAI21xp5_ASAP7_75t_R, MAJIxp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; 46.08 fF for BUFx8_ASAP7_75t_R, and 5.76 fF for INVx1_ASAP7_75t_R.
+
+The figures come from one cold run of `ubage age` at commit 4ea4876 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
+
+    ubage report shifts --flavour R --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --out reports/shifts_tt_R.md
+
+## Reference view
+
+In the reference view (`tt_eol_step`) each device's shift is the sum of its interface-trap and oxide-trap BTI terms, each after recovery (the DC value times the device's recovery factor), and its HCI term. The table gives the largest of each term over the cell's devices, with the device that has it, and the range of the BTI duty of the last step's stress transient.
+
+| cell | devices | stress load | interface traps | oxide traps | HCI | duty |
+|---|---|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | 8 | 2.88 fF | 12.364 mV N5 (M5) | 8.854 mV N5 (M5) | 0.200 mV N1 (M1) | 31.127 % to 50.197 % |
+| OAI21xp5_ASAP7_75t_R | 6 | 2.88 fF | 12.430 mV N5 (M5) | 8.885 mV N5 (M5) | 0.260 mV N0 (M0) | 24.953 % to 50.293 % |
+| MAJIxp5_ASAP7_75t_R | 10 | 2.88 fF | 12.378 mV N6 (M6) | 8.862 mV N6 (M6) | 0.313 mV N3 (M3) | 36.605 % to 50.293 % |
+| XNOR2xp5_ASAP7_75t_R | 10 | 2.88 fF | 12.369 mV N6 (M6) | 8.860 mV N6 (M6) | 0.331 mV N9 (M9) | 24.907 % to 50.514 % |
+| NAND3xp33_ASAP7_75t_R | 6 | 2.88 fF | 12.435 mV N5 (M5) | 8.889 mV N5 (M5) | 0.157 mV N0 (M0) | 12.452 % to 50.193 % |
+| BUFx8_ASAP7_75t_R | 20 | 46.08 fF | 12.169 mV N10 (M10) | 8.721 mV N11 (M11) | 1.749 mV N8 (M8) | 49.672 % to 50.448 % |
+| INVx1_ASAP7_75t_R | 2 | 5.76 fF | 12.092 mV N1 (M1) | 8.642 mV N1 (M1) | 1.971 mV N0 (M0) | 49.828 % to 50.172 % |
+| NAND2xp5_ASAP7_75t_R | 4 | 2.88 fF | 12.354 mV N3 (M3) | 8.840 mV N3 (M3) | 0.214 mV N1 (M1) | 24.807 % to 50.186 % |
+
+## Methods against the reference
+
+Each shift is the largest over the cell's devices in its view: one-shot (`tt_eol_vth`), stepped (`tt_eol_step`) and method 3 (`tt_eol_dc`). The ratio is the stepped shift of the device with the largest stepped shift over its own one-shot shift. Method 2 (`tt_eol_ids`) writes `ids0mult` and not a shift, so its least value is given. The last column is the worst difference between a shift that `ubage` wrote and the one numpy recomputed, over the four views, with the view and device.
+
+| cell | one-shot | stepped | stepped / one-shot | method 3 | least `ids0mult` | numpy difference |
+|---|---|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | 21.986 mV N5 (M5) | 21.220 mV N5 (M5) | 96.516 % | 33.477 mV N6 (M6) | 0.931001 N5 (M5) | +4.3e-8 % (+4.4e-9 mV) in tt_eol_vth at N3 |
+| OAI21xp5_ASAP7_75t_R | 22.216 mV N5 (M5) | 21.447 mV N5 (M5) | 96.538 % | 33.536 mV N5 (M5) | 0.930268 N5 (M5) | -2.5e-8 % (-3.8e-9 mV) in tt_eol_dc at N2 |
+| MAJIxp5_ASAP7_75t_R | 22.003 mV N6 (M6) | 21.243 mV N6 (M6) | 96.544 % | 33.465 mV N9 (M9) | 0.930945 N6 (M6) | +2.6e-8 % (+4.0e-9 mV) in tt_eol_dc at N4 |
+| XNOR2xp5_ASAP7_75t_R | 22.038 mV N6 (M6) | 21.271 mV N6 (M6) | 96.520 % | 33.742 mV N9 (M9) | 0.930835 N6 (M6) | +3.5e-8 % (+3.5e-9 mV) in tt_eol_vth at N2 |
+| NAND3xp33_ASAP7_75t_R | 22.180 mV N5 (M5) | 21.412 mV N5 (M5) | 96.537 % | 33.493 mV N3 (M3) | 0.930382 N5 (M5) | +3.0e-8 % (+4.6e-9 mV) in tt_eol_dc at N0 |
+| BUFx8_ASAP7_75t_R | 22.077 mV N18 (M18) | 21.301 mV N18 (M18) | 96.485 % | 33.897 mV N18 (M18) | 0.930711 N18 (M18) | -4.1e-8 % (-4.7e-9 mV) in tt_eol_vth at N7 |
+| INVx1_ASAP7_75t_R | 22.042 mV N1 (M1) | 21.238 mV N1 (M1) | 96.355 % | 33.914 mV N1 (M1) | 0.930824 N1 (M1) | +2.9e-8 % (+3.5e-9 mV) in tt_eol_vth at N0 |
+| NAND2xp5_ASAP7_75t_R | 22.141 mV N3 (M3) | 21.360 mV N3 (M3) | 96.472 % | 33.570 mV N3 (M3) | 0.930508 N3 (M3) | -2.4e-8 % (-3.6e-9 mV) in tt_eol_dc at N0 |
+
+The numpy check passed on every cell. Besides the shift tables it read 80 aged and step netlists of these cells, and the knob of every device in them agreed with its recomputed value.
+
+## Faults
+
+Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signoff applies it to a copy of the project, runs the fault's build and command there, and records a passing item when the command fails and prints what `says` names, so a passing item means that the fault was caught.
+
+| fault | patch | caught | must print | signoff's item |
+|---|---|---|---|---|
+| nbti_on_nmos | `tests/faults/nbti_on_nmos.patch` | yes | NAND3xp33_ASAP7_75t_R N3 (M3, pmos_rvt) tt_eol_vth | nbti_on_nmos: the command exited with 1 and printed 'NAND3xp33_ASAP7_75t_R N3 (M3, pmos_rvt) tt_eol_vth' |
+| duty_sign | `tests/faults/duty_sign.patch` | yes | AOI22xp5_ASAP7_75t_R N4 (M4, pmos_rvt) tt_eol_vth | duty_sign: the command exited with 1 and printed 'AOI22xp5_ASAP7_75t_R N4 (M4, pmos_rvt) tt_eol_vth' |
+| time_exponent | `tests/faults/time_exponent.patch` | yes | NAND2xp5_ASAP7_75t_R tt_eol_vth: 4 of 4 stressed devices past the limit | time_exponent: the command exited with 1 and printed 'NAND2xp5_ASAP7_75t_R tt_eol_vth: 4 of 4 stressed devices past the limit' |
+
+3 of 3 faults were caught.
+
+## Cost
+
+| run | workers | stress runs started | from the cache | their CPU time | their wall time | Idsat runs started | from the cache | their CPU time | whole run |
+|---|---|---|---|---|---|---|---|---|---|
+| cold | 2 | 56 | 0 | 27.8 s | 15.2 s | 195 | 0 | 2.9 s | 24.7 s |
+| warm rerun | 2 | 0 | 56 | 0.0 s | 1.1 s | 0 | 195 | 0.0 s | 8.7 s |
+
+The stress transients of the cold run took 15.2 s of wall time on 2 workers. The budget is under 60 s on 2 workers for the 8 R cells, so the budget is met. The Idsat runs are not part of this budget.
+
+The warm rerun must start no run, and it started none. It took its 56 stress runs and 195 Idsat runs from the cache.
