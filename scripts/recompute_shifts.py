@@ -305,6 +305,25 @@ def read_titled(path):
     return lines
 
 
+def row_fins(row, path, number):
+    try:
+        return int(row["nfin"])
+    except ValueError:
+        raise RecomputeError(f"{path}: line {number}: nfin '{row['nfin']}' is not an integer")
+
+
+def row_numbers(row, columns, path, number):
+    values = {}
+    for column in columns:
+        try:
+            values[column] = float(row[column])
+        except ValueError:
+            raise RecomputeError(f"{path}: line {number}: {column} '{row[column]}' is not a number")
+        if not math.isfinite(values[column]):
+            raise RecomputeError(f"{path}: line {number}: {column} '{row[column]}' is not finite")
+    return values
+
+
 def read_waveform(path):
     path = str(path)
     lines = read_titled(path)
@@ -327,21 +346,10 @@ def read_waveform(path):
             if not row[column].strip():
                 raise RecomputeError(f"{path}: line {number} has an empty {column}")
 
-        try:
-            nfin = int(row["nfin"])
-        except ValueError:
-            raise RecomputeError(f"{path}: line {number}: nfin '{row['nfin']}' is not an integer")
+        nfin = row_fins(row, path, number)
         if nfin < 1:
             raise RecomputeError(f"{path}: line {number}: nfin {nfin} is below 1")
-
-        values = {}
-        for column in FLOAT_COLUMNS:
-            try:
-                values[column] = float(row[column])
-            except ValueError:
-                raise RecomputeError(f"{path}: line {number}: {column} '{row[column]}' is not a number")
-            if not math.isfinite(values[column]):
-                raise RecomputeError(f"{path}: line {number}: {column} '{row[column]}' is not finite")
+        values = row_numbers(row, FLOAT_COLUMNS, path, number)
 
         identity = (row["kit_name"], row["model"], nfin)
         if not groups or groups[-1]["name"] != row["device"]:
@@ -780,18 +788,8 @@ def read_table(path):
         for column in ("device", "kit_name", "model", "knob"):
             if not row[column].strip():
                 raise RecomputeError(f"{path}: line {number} has an empty {column}")
-        try:
-            nfin = int(row["nfin"])
-        except ValueError:
-            raise RecomputeError(f"{path}: line {number}: nfin '{row['nfin']}' is not an integer")
-        values = {}
-        for column in TABLE_NUMBERS:
-            try:
-                values[column] = float(row[column])
-            except ValueError:
-                raise RecomputeError(f"{path}: line {number}: {column} '{row[column]}' is not a number")
-            if not math.isfinite(values[column]):
-                raise RecomputeError(f"{path}: line {number}: {column} '{row[column]}' is not finite")
+        nfin = row_fins(row, path, number)
+        values = row_numbers(row, TABLE_NUMBERS, path, number)
         if any(other.device == row["device"] for other in rows):
             raise RecomputeError(f"{path}: line {number}: device {row['device']} is in the table twice")
         rows.append(TableRow(line=number, device=row["device"], kit_name=row["kit_name"], model=row["model"],

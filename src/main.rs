@@ -523,17 +523,10 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
 
 fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary: &Option<PathBuf>) -> Result<()> {
     let summary_path = summary.clone().unwrap_or_else(|| out.join("reports").join("build.json"));
-    let text = std::fs::read_to_string(config).map_err(|e| ubage::error::io_error(config, e))?;
-    let project: Project = toml::from_str(&text).map_err(|e| Error(format!("{}: {}", config.display(), e)))?;
-    for name in only {
-        if !project.build.cells.contains(name) {
-            return Err(Error(format!("{}: no cell {} in [build] cells", config.display(), name)));
-        }
-    }
+    let (project, chosen) = read_project(config, only)?;
     if !project.build.cells.contains(&project.build.sample) {
         return Err(Error(format!("{}: sample {} is not in [build] cells", config.display(), project.build.sample)));
     }
-    let chosen: Vec<&String> = project.build.cells.iter().filter(|c| only.is_empty() || only.contains(c)).collect();
     if jobs == 0 {
         return Err(Error("--jobs must be at least 1".into()));
     }
