@@ -1,8 +1,8 @@
 {levels}
 op
 let out_{vector} = v({output})
-let leakage_{vector} = -i(vdd) * {vdd}{input_power}
-let supply_{vector} = -i(vdd)
+let supply_{vector} = i(vss){input_current}
+let leakage_{vector} = supply_{vector} * {vdd}{input_power}
 echo "ubage out_{vector} $&out_{vector}"
 echo "ubage leakage_{vector} $&leakage_{vector}"
 echo "ubage supply_{vector} $&supply_{vector}"

@@ -532,6 +532,7 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
     }
 
     let mut summaries = Vec::new();
+    let mut failed = Vec::new();
     for view in &project.build.views {
         if view != "tt" {
             return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
@@ -547,25 +548,12 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 progress: !quiet,
             };
             let started = Instant::now();
-            let (library_cells, setups, counts) = characterise_view(&cells, &kit, &out.join("netlists").join(view), &pool)?;
+            let built = characterise_view(&cells, &kit, &out.join("netlists").join(view), &pool)?;
             let seconds = started.elapsed().as_secs_f64();
+            let counts = &built.counts;
             let name = format!("ubage_asap7_{flavour}_{view}");
-            let header = kit::Header { library: name.clone(), ..setups[0].header.clone() };
-            let library = Library {
-                name: name.clone(),
-                header,
-                comment: format!(
-                    "written by ubage build: fresh {view} view of ASAP7 {flavour} cells, characterised in ngspice on the kit's extracted netlists, with index grids from the kit's own tables"
-                ),
-                cells: library_cells,
-            };
             let path = out.join("lib").join(view).join(format!("{name}.lib"));
-            write_library(&library, &path)?;
-            let sample_cell = format!("{}_ASAP7_75t_{flavour}", project.build.sample);
-            if let Some(cell) = library.cells.iter().find(|c| c.name == sample_cell) {
-                let sample = Library { cells: vec![cell.clone()], ..library.clone() };
-                write_library(&sample, &out.join("libs").join(format!("{name}_{}.lib", project.build.sample)))?;
-            }
+            let sample_path = out.join("libs").join(format!("{name}_{}.lib", project.build.sample));
             summaries.push(ubage::report::build::BuildSummary {
                 view: view.clone(),
                 flavour: flavour.clone(),
@@ -580,17 +568,57 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 delay_cpu_seconds: counts.delay.cpu_seconds,
                 arc_states: counts.arc_states,
                 slews: counts.slews,
+                retried_decks: built.retried.clone(),
+                failed_decks: built.failures.clone(),
             });
+
+            // a flavour and view with a failed cell gets no library, and none from an earlier build stays
+            if !built.failures.is_empty() {
+                for stale in [&path, &sample_path] {
+                    if stale.exists() {
+                        std::fs::remove_file(stale).map_err(|e| ubage::error::io_error(stale, e))?;
+                    }
+                }
+                println!(
+                    "{flavour} {view}: {} of {} cells measured, {} failed decks or cells, no library written",
+                    built.cells.len(),
+                    cells.len(),
+                    built.failures.len()
+                );
+                failed.extend(built.failures.iter().map(|line| format!("{flavour} {view}: {line}")));
+                continue;
+            }
+
+            let header = kit::Header { library: name.clone(), ..built.setups[0].header.clone() };
+            let library = Library {
+                name: name.clone(),
+                header,
+                comment: format!(
+                    "written by ubage build: fresh {view} view of ASAP7 {flavour} cells, characterised in ngspice on the kit's extracted netlists, with index grids from the kit's own tables"
+                ),
+                cells: built.cells,
+            };
+            write_library(&library, &path)?;
+            let sample_cell = format!("{}_ASAP7_75t_{flavour}", project.build.sample);
+            if let Some(cell) = library.cells.iter().find(|c| c.name == sample_cell) {
+                let sample = Library { cells: vec![cell.clone()], ..library.clone() };
+                write_library(&sample, &sample_path)?;
+            }
             println!(
-                "{}: {} cells, {} ngspice runs, {} from the cache, {:.1} s on {} workers",
+                "{}: {} cells, {} ngspice runs, {} from the cache, {} decks retried, {:.1} s on {} workers",
                 path.display(),
                 cells.len(),
                 counts.all.started,
                 counts.all.cached,
+                built.retried.len(),
                 seconds,
                 jobs
             );
         }
     }
-    write_atomic(&summary_path, serde_json::to_string_pretty(&summaries).expect("json").as_bytes())
+    write_atomic(&summary_path, serde_json::to_string_pretty(&summaries).expect("json").as_bytes())?;
+    if !failed.is_empty() {
+        return Err(Error(format!("{} decks or cells failed:\n  {}", failed.len(), failed.join("\n  "))));
+    }
+    Ok(())
 }

@@ -3,7 +3,7 @@ use std::fs::File;
 use std::os::unix::process::ExitStatusExt;
 use std::path::{Component, Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
-use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::mpsc;
 use std::time::Instant;
 
@@ -25,6 +25,8 @@ pub struct Job {
     pub measures: Vec<String>,
     /// files the deck writes in its run folder, kept in the cache entry
     pub outputs: Vec<String>,
+    /// deck run once in place of this one when ngspice stops it with a timestep too small
+    pub retry: Option<String>,
 }
 
 #[derive(Debug, Clone, Default)]
@@ -39,6 +41,63 @@ pub struct Outcome {
     pub wall_seconds: f64,
     /// cache key in hex, which is also the name of the entry folder
     pub key: String,
+    /// the job's retry deck gave this outcome, because the job's own deck stopped with a timestep too small
+    pub retried: bool,
+}
+
+/// A deck that gave no outcome, with what its log says.
+#[derive(Debug, Clone)]
+pub struct Failure {
+    pub label: String,
+    pub reason: String,
+    /// the first line of the log that starts with `Error`
+    pub first_error: Option<String>,
+    /// the run folder, kept for a look at the deck and its log
+    pub folder: Option<PathBuf>,
+    pub tail: String,
+    /// ngspice stopped the run with a timestep too small
+    pub timestep: bool,
+    /// user and system time of the runs that failed
+    pub cpu_seconds: f64,
+}
+
+impl Failure {
+    fn plain(label: &str, error: Error) -> Failure {
+        Failure {
+            label: label.to_string(),
+            reason: error.0,
+            first_error: None,
+            folder: None,
+            tail: String::new(),
+            timestep: false,
+            cpu_seconds: 0.0,
+        }
+    }
+
+    /// One line for a list of failed decks: the label, the reason and the log's first error.
+    pub fn brief(&self) -> String {
+        let reason = self.reason.lines().next().unwrap_or_default();
+        match &self.first_error {
+            Some(line) => format!("{}: {}; first error: {}", self.label, reason, line),
+            None => format!("{}: {}", self.label, reason),
+        }
+    }
+}
+
+impl std::fmt::Display for Failure {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{}: {}", self.label, self.reason)?;
+        if let Some(folder) = &self.folder {
+            write!(f, ", run folder {}", folder.display())?;
+        }
+        if let Some(line) = &self.first_error {
+            write!(f, "\nfirst error of log.txt: {line}")?;
+        }
+        if !self.tail.is_empty() {
+            write!(f, "\n{}", self.tail)?;
+        }
+        Ok(())
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -56,6 +115,8 @@ pub struct Counts {
     pub cached: usize,
     /// CPU time of the runs started, summed
     pub cpu_seconds: f64,
+    /// jobs whose outcome came from their retry deck, run now or taken from the cache
+    pub retried: usize,
 }
 
 impl Counts {
@@ -63,7 +124,17 @@ impl Counts {
         self.started += other.started;
         self.cached += other.cached;
         self.cpu_seconds += other.cpu_seconds;
+        self.retried += other.retried;
     }
+}
+
+/// ngspice settings of every run. Every operating point starts with gmin stepping, because a failed
+/// first Newton solve left NAND4xp25 with all inputs low where no stepping recovered it. The transient
+/// operating point, which ngspice tries after gmin and source stepping have failed, has no count of its
+/// own and ran for minutes there, so its zero step switches it off and a deck that cannot find its
+/// operating point fails.
+fn spiceinit(osdi: &Path) -> String {
+    format!("set num_threads=1\noptran 0 1 1 0 1n 0\nosdi {}\n", osdi.display())
 }
 
 /// Lines of the log quoted in an error.
@@ -73,13 +144,49 @@ const LOG_TAIL: usize = 20;
 static SEQUENCE: AtomicUsize = AtomicUsize::new(0);
 
 impl Pool {
-    /// Runs every job, `jobs` at a time, and returns outcomes in the order given.
+    /// Runs every job, `jobs` at a time, and returns outcomes in the order given. A failed deck does
+    /// not stop the others, and the error lists every failed deck.
     pub fn run(&self, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
-        self.run_with_ngspice(Path::new("ngspice"), jobs)
+        let (results, counts) = self.run_all(jobs)?;
+        let mut outcomes = Vec::with_capacity(results.len());
+        let mut failures = Vec::new();
+        for result in results {
+            match result {
+                Ok(outcome) => outcomes.push(outcome),
+                Err(failure) => failures.push(failure),
+            }
+        }
+        match failures.len() {
+            0 => Ok((outcomes, counts)),
+            1 => Err(Error(failures[0].to_string())),
+            count => {
+                let list: Vec<String> = failures.iter().map(|f| format!("  {}", f.brief())).collect();
+                Err(Error(format!("{count} of {} decks failed:\n{}\n{}", jobs.len(), list.join("\n"), failures[0])))
+            }
+        }
+    }
+
+    /// Runs every job and returns each one's outcome or failure, in the order given.
+    pub fn run_all(&self, jobs: &[Job]) -> Result<(Vec<std::result::Result<Outcome, Failure>>, Counts)> {
+        self.run_all_with_ngspice(Path::new("ngspice"), jobs)
     }
 
     /// As `run`, with the ngspice executable named explicitly.
     pub fn run_with_ngspice(&self, ngspice: &Path, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
+        let (results, counts) = self.run_all_with_ngspice(ngspice, jobs)?;
+        let mut outcomes = Vec::with_capacity(results.len());
+        for result in results {
+            outcomes.push(result.map_err(|failure| Error(failure.to_string()))?);
+        }
+        Ok((outcomes, counts))
+    }
+
+    /// As `run_all`, with the ngspice executable named explicitly.
+    pub fn run_all_with_ngspice(
+        &self,
+        ngspice: &Path,
+        jobs: &[Job],
+    ) -> Result<(Vec<std::result::Result<Outcome, Failure>>, Counts)> {
         if self.jobs == 0 {
             fail!("pool: the number of parallel ngspice runs must be at least 1");
         }
@@ -93,14 +200,19 @@ impl Pool {
         if osdi.to_string_lossy().chars().any(char::is_whitespace) {
             fail!("OSDI library {}: the path holds white space, which the osdi command cannot take", osdi.display());
         }
-        let spiceinit = format!("set num_threads=1\nosdi {}\n", osdi.display());
+        let spiceinit = spiceinit(&osdi);
         let mut digests = HashMap::new();
         let osdi_digest = file_digest(&mut digests, &osdi).map_err(|e| io_error(&osdi, e))?;
 
         let mut keys = Vec::with_capacity(jobs.len());
+        let mut retry_keys = Vec::with_capacity(jobs.len());
         for job in jobs {
             check_outputs(job)?;
-            keys.push(cache_key(job, &version, &spiceinit, &osdi_digest, &mut digests)?);
+            keys.push(cache_key(job, &job.deck, &version, &spiceinit, &osdi_digest, &mut digests)?);
+            retry_keys.push(match &job.retry {
+                Some(deck) => Some(cache_key(job, deck, &version, &spiceinit, &osdi_digest, &mut digests)?),
+                None => None,
+            });
         }
 
         let bar = if self.progress {
@@ -113,57 +225,86 @@ impl Pool {
             ProgressBar::hidden()
         };
 
-        // Cache lookup
+        // Cache lookup. A job's own deck comes first; its retry deck is only ever stored after the own
+        // deck stopped with a timestep too small, so a stored retry stands for that failure.
         let mut counts = Counts::default();
-        let mut outcomes: Vec<Option<Outcome>> = vec![None; jobs.len()];
+        let mut results: Vec<Option<std::result::Result<Outcome, Failure>>> = (0..jobs.len()).map(|_| None).collect();
         let mut pending = Vec::new();
         for (index, job) in jobs.iter().enumerate() {
-            let entry = self.entry(&keys[index]);
-            match load_entry(&entry, job) {
-                Lookup::Missing => pending.push(index),
-                Lookup::Hit(mut outcome) => {
-                    outcome.key = keys[index].clone();
-                    outcomes[index] = Some(outcome);
+            let mut found = None;
+            let candidates = [Some((&keys[index], false)), retry_keys[index].as_ref().map(|key| (key, true))];
+            for (key, retried) in candidates.into_iter().flatten() {
+                let entry = self.entry(key);
+                match load_entry(&entry, job) {
+                    Lookup::Missing => {}
+                    Lookup::Hit(mut outcome) => {
+                        outcome.key = key.clone();
+                        outcome.retried = retried;
+                        found = Some(outcome);
+                        break;
+                    }
+                    Lookup::Damaged(reason) => {
+                        bar.suspend(|| {
+                            eprintln!(
+                                "warning: {}: cache entry {} is damaged ({}), running the deck again",
+                                job.label,
+                                entry.display(),
+                                reason
+                            )
+                        });
+                        std::fs::remove_dir_all(&entry).map_err(|e| io_error(&entry, e))?;
+                    }
+                }
+            }
+            match found {
+                Some(outcome) => {
                     counts.cached += 1;
+                    if outcome.retried {
+                        counts.retried += 1;
+                    }
+                    results[index] = Some(Ok(outcome));
                     bar.inc(1);
                 }
-                Lookup::Damaged(reason) => {
-                    bar.suspend(|| {
-                        eprintln!(
-                            "warning: {}: cache entry {} is damaged ({}), running the deck again",
-                            job.label,
-                            entry.display(),
-                            reason
-                        )
-                    });
-                    std::fs::remove_dir_all(&entry).map_err(|e| io_error(&entry, e))?;
-                    pending.push(index);
-                }
+                None => pending.push(index),
             }
         }
 
-        // Workers take pending jobs in order and stop taking new ones after a failure
+        // Workers take pending jobs in order, and a failed deck does not stop the others
         let next = AtomicUsize::new(0);
         let started = AtomicUsize::new(0);
-        let failed = AtomicBool::new(false);
-        let mut errors: Vec<(usize, Error)> = Vec::new();
         let workers = self.jobs.min(pending.len());
         std::thread::scope(|scope| {
             let (sender, receiver) = mpsc::channel();
             for _ in 0..workers {
                 let sender = sender.clone();
-                let (next, started, failed, pending, keys) = (&next, &started, &failed, &pending, &keys);
+                let (next, started, pending, keys, retry_keys) = (&next, &started, &pending, &keys, &retry_keys);
                 let spiceinit = spiceinit.as_str();
                 scope.spawn(move || loop {
-                    if failed.load(Ordering::SeqCst) {
-                        break;
-                    }
                     let Some(&index) = pending.get(next.fetch_add(1, Ordering::SeqCst)) else {
                         break;
                     };
-                    let result = self.execute(ngspice, &jobs[index], &keys[index], spiceinit, started);
-                    if result.is_err() {
-                        failed.store(true, Ordering::SeqCst);
+                    let job = &jobs[index];
+                    let mut result = self.execute(ngspice, job, &job.deck, &keys[index], spiceinit, started);
+                    if let (Err(failure), Some(deck), Some(key)) = (&result, &job.retry, &retry_keys[index]) {
+                        if failure.timestep {
+                            // the retry's cost includes the run it replaces
+                            let spent = failure.cpu_seconds;
+                            if let Some(folder) = &failure.folder {
+                                let _ = std::fs::remove_dir_all(folder);
+                            }
+                            result = match self.execute(ngspice, job, deck, key, spiceinit, started) {
+                                Ok(mut outcome) => {
+                                    outcome.retried = true;
+                                    outcome.cpu_seconds += spent;
+                                    Ok(outcome)
+                                }
+                                Err(mut again) => {
+                                    again.reason = format!("{}, after a retry with a finer step", again.reason);
+                                    again.cpu_seconds += spent;
+                                    Err(again)
+                                }
+                            };
+                        }
                     }
                     if sender.send((index, result)).is_err() {
                         break;
@@ -173,27 +314,25 @@ impl Pool {
             drop(sender);
             for (index, result) in receiver {
                 bar.inc(1);
-                match result {
+                match &result {
                     Ok(outcome) => {
                         counts.cpu_seconds += outcome.cpu_seconds;
-                        outcomes[index] = Some(outcome);
+                        if outcome.retried {
+                            counts.retried += 1;
+                        }
                     }
-                    Err(error) => errors.push((index, error)),
+                    Err(failure) => counts.cpu_seconds += failure.cpu_seconds,
                 }
+                results[index] = Some(result);
             }
         });
         counts.started = started.load(Ordering::SeqCst);
-
-        if let Some((_, error)) = errors.into_iter().min_by_key(|(index, _)| *index) {
-            bar.abandon();
-            return Err(error);
-        }
         bar.finish();
 
         let mut finished = Vec::with_capacity(jobs.len());
-        for (outcome, job) in outcomes.into_iter().zip(jobs) {
-            match outcome {
-                Some(outcome) => finished.push(outcome),
+        for (result, job) in results.into_iter().zip(jobs) {
+            match result {
+                Some(result) => finished.push(result),
                 None => fail!("{}: the pool returned no outcome", job.label),
             }
         }
@@ -209,21 +348,30 @@ impl Pool {
     }
 
     /// Runs one deck in a fresh folder of its own, checks it, and stores it in the cache.
-    fn execute(&self, ngspice: &Path, job: &Job, key: &str, spiceinit: &str, started: &AtomicUsize) -> Result<Outcome> {
+    fn execute(
+        &self,
+        ngspice: &Path,
+        job: &Job,
+        deck: &str,
+        key: &str,
+        spiceinit: &str,
+        started: &AtomicUsize,
+    ) -> std::result::Result<Outcome, Failure> {
+        let plain = |error: Error| Failure::plain(&job.label, error);
         let folder = self
             .runs
             .join(format!("{}-{}", std::process::id(), SEQUENCE.fetch_add(1, Ordering::SeqCst)));
         if folder.exists() {
-            std::fs::remove_dir_all(&folder).map_err(|e| io_error(&folder, e))?;
+            std::fs::remove_dir_all(&folder).map_err(|e| plain(io_error(&folder, e)))?;
         }
-        std::fs::create_dir_all(&folder).map_err(|e| io_error(&folder, e))?;
-        write_atomic(&folder.join("deck.sp"), job.deck.as_bytes())?;
-        write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes())?;
+        std::fs::create_dir_all(&folder).map_err(|e| plain(io_error(&folder, e)))?;
+        write_atomic(&folder.join("deck.sp"), deck.as_bytes()).map_err(plain)?;
+        write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes()).map_err(plain)?;
 
         // Both streams go to one file so that messages keep their order
         let log_path = folder.join("log.txt");
-        let log_file = File::create(&log_path).map_err(|e| io_error(&log_path, e))?;
-        let log_copy = log_file.try_clone().map_err(|e| io_error(&log_path, e))?;
+        let log_file = File::create(&log_path).map_err(|e| plain(io_error(&log_path, e)))?;
+        let log_copy = log_file.try_clone().map_err(|e| plain(io_error(&log_path, e)))?;
         let clock = Instant::now();
         let child = Command::new(ngspice)
             .arg("-b")
@@ -234,23 +382,28 @@ impl Pool {
             .stdout(Stdio::from(log_file))
             .stderr(Stdio::from(log_copy))
             .spawn()
-            .map_err(|e| Error(format!("{}: cannot start {} in {}: {}", job.label, ngspice.display(), folder.display(), e)))?;
+            .map_err(|e| plain(Error(format!("cannot start {} in {}: {}", ngspice.display(), folder.display(), e))))?;
         started.fetch_add(1, Ordering::SeqCst);
         let (status, cpu_seconds) = wait_with_usage(child.id())
-            .map_err(|e| Error(format!("{}: waiting for ngspice in {}: {}", job.label, folder.display(), e)))?;
+            .map_err(|e| plain(Error(format!("waiting for ngspice in {}: {}", folder.display(), e))))?;
         let wall_seconds = clock.elapsed().as_secs_f64();
 
-        let bytes = std::fs::read(&log_path).map_err(|e| io_error(&log_path, e))?;
+        let bytes = std::fs::read(&log_path).map_err(|e| plain(io_error(&log_path, e)))?;
         let log = String::from_utf8_lossy(&bytes).into_owned();
-        let failure = |reason: String| {
-            let first = first_error(&log).map(|line| format!("first error of log.txt: {line}\n")).unwrap_or_default();
-            Error(format!("{}: {}, run folder {}\n{}{}", job.label, reason, folder.display(), first, log_tail(&log)))
+        let failure = |reason: String, timestep: bool| Failure {
+            label: job.label.clone(),
+            reason,
+            first_error: first_error(&log).map(str::to_string),
+            folder: Some(folder.clone()),
+            tail: log_tail(&log),
+            timestep,
+            cpu_seconds,
         };
 
-        if let Some(reason) = abort_reason(status, &log) {
-            return Err(failure(reason));
+        if let Some((reason, timestep)) = abort_reason(status, &log) {
+            return Err(failure(reason, timestep));
         }
-        let measures = parse_measures(&log, &job.measures).map_err(failure)?;
+        let measures = parse_measures(&log, &job.measures).map_err(|reason| failure(reason, false))?;
         let mut files = BTreeMap::new();
         for name in &job.outputs {
             let path = folder.join(name);
@@ -258,7 +411,7 @@ impl Pool {
                 Ok(bytes) => {
                     files.insert(name.clone(), bytes);
                 }
-                Err(e) => return Err(failure(format!("declared output {} cannot be read ({})", name, e))),
+                Err(e) => return Err(failure(format!("declared output {} cannot be read ({})", name, e), false)),
             }
         }
 
@@ -270,14 +423,15 @@ impl Pool {
             cpu_seconds,
             wall_seconds,
             key: key.to_string(),
+            retried: false,
         };
-        self.store(key, job, &outcome)?;
-        std::fs::remove_dir_all(&folder).map_err(|e| io_error(&folder, e))?;
+        self.store(key, job, deck, &outcome).map_err(plain)?;
+        std::fs::remove_dir_all(&folder).map_err(|e| plain(io_error(&folder, e)))?;
         Ok(outcome)
     }
 
     /// Writes the entry in a temporary folder, manifest last, and renames it into place.
-    fn store(&self, key: &str, job: &Job, outcome: &Outcome) -> Result<()> {
+    fn store(&self, key: &str, job: &Job, deck: &str, outcome: &Outcome) -> Result<()> {
         let entry = self.entry(key);
         let shard = entry.parent().unwrap_or(&self.cache);
         let temporary = shard.join(format!(
@@ -293,7 +447,7 @@ impl Pool {
         let mut contents: Vec<(String, &[u8])> = vec![
             ("measures.json".to_string(), &measures),
             ("log.txt".to_string(), outcome.log.as_bytes()),
-            ("deck.sp".to_string(), job.deck.as_bytes()),
+            ("deck.sp".to_string(), deck.as_bytes()),
         ];
         for (name, bytes) in &outcome.files {
             contents.push((format!("files/{}", name), bytes));
@@ -422,6 +576,7 @@ fn check_outputs(job: &Job) -> Result<()> {
 /// and the OSDI library. Every field is preceded by its length so that no two inputs run together.
 fn cache_key(
     job: &Job,
+    deck: &str,
     version: &str,
     spiceinit: &str,
     osdi_digest: &[u8; 32],
@@ -432,7 +587,7 @@ fn cache_key(
         hasher.update((bytes.len() as u64).to_le_bytes());
         hasher.update(bytes);
     };
-    field(job.deck.as_bytes());
+    field(deck.as_bytes());
     for path in &job.includes {
         let digest = file_digest(digests, path)
             .map_err(|e| Error(format!("{}: include {} cannot be read: {}", job.label, path.display(), e)))?;
@@ -479,18 +634,20 @@ fn wait_with_usage(pid: u32) -> std::io::Result<(ExitStatus, f64)> {
     Ok((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
 }
 
-/// Why ngspice's run counts as aborted, if it does.
-fn abort_reason(status: ExitStatus, log: &str) -> Option<String> {
+/// Why ngspice's run counts as aborted, if it does, and whether a timestep too small stopped it.
+fn abort_reason(status: ExitStatus, log: &str) -> Option<(String, bool)> {
     let abort = log.lines().find(|line| {
         let lower = line.to_ascii_lowercase();
-        lower.contains("aborted") || lower.contains("timestep too small")
+        lower.contains("aborted") || lower.contains("timestep too small") || lower.contains("could not be simulated")
     });
-    match (status.success(), abort) {
-        (true, None) => None,
-        (true, Some(line)) => Some(format!("ngspice aborted a simulation (`{}`)", line.trim())),
-        (false, None) => Some(format!("ngspice ended with {}", status)),
-        (false, Some(line)) => Some(format!("ngspice ended with {} (`{}`)", status, line.trim())),
-    }
+    let timestep = log.lines().any(|line| line.to_ascii_lowercase().contains("timestep too small"));
+    let reason = match (status.success(), abort) {
+        (true, None) => return None,
+        (true, Some(line)) => format!("ngspice aborted a simulation (`{}`)", line.trim()),
+        (false, None) => format!("ngspice ended with {}", status),
+        (false, Some(line)) => format!("ngspice ended with {} (`{}`)", status, line.trim()),
+    };
+    Some((reason, timestep))
 }
 
 /// Collects the `ubage NAME VALUE` lines and checks them against the declared names.
@@ -613,13 +770,23 @@ mod tests {
         assert_eq!(abort_reason(clean, "ubage a 1\n"), None);
         assert!(abort_reason(ExitStatus::from_raw(1 << 8), "").is_some());
         assert!(abort_reason(ExitStatus::from_raw(9), "").is_some());
-        for line in [
-            "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
-            "Error: Transient op failed, timestep too small",
-            "run simulation(s) aborted",
+        for (line, timestep) in [
+            ("doAnalyses: TRAN:  Timestep too small; time = 1e-09", true),
+            ("Error: Transient op failed, timestep too small", true),
+            ("run simulation(s) aborted", false),
+            ("Error: The operating point could not be simulated successfully.", false),
         ] {
-            assert!(abort_reason(clean, line).is_some(), "{}", line);
+            let (_, found) = abort_reason(clean, line).expect(line);
+            assert_eq!(found, timestep, "{}", line);
         }
+    }
+
+    #[test]
+    fn brief_names_deck_reason_and_first_error() {
+        let mut failure = Failure::plain("AO21x1 delay B state 2 slew 160", Error("ngspice ended with exit status: 1\nmore".into()));
+        assert_eq!(failure.brief(), "AO21x1 delay B state 2 slew 160: ngspice ended with exit status: 1");
+        failure.first_error = Some("Error: measure delay_a_6 out of interval".into());
+        assert!(failure.brief().ends_with("; first error: Error: measure delay_a_6 out of interval"), "{}", failure.brief());
     }
 
     #[test]
@@ -630,6 +797,7 @@ mod tests {
             includes: Vec::new(),
             measures: Vec::new(),
             outputs: vec![output.to_string()],
+            retry: None,
         };
         assert!(check_outputs(&job("stress.tsv")).is_ok());
         assert!(check_outputs(&job("wave/out.txt")).is_ok());

@@ -137,7 +137,7 @@ fn lone_waveform(folder: &Path, model: &str, terminals: [&str; 4], nodes: [&str;
     )
     .unwrap();
     let pool = Pool { jobs: 1, cache: folder.join("cache"), runs: folder.join("runs"), osdi: kit().join("models/osdi/bsimcmg.osdi"), progress: false };
-    let job = Job { label: format!("lone {model}"), deck, includes: vec![models, pool.osdi.clone(), netlist], measures: Vec::new(), outputs: vec!["stress.txt".into()] };
+    let job = Job { label: format!("lone {model}"), deck, includes: vec![models, pool.osdi.clone(), netlist], measures: Vec::new(), outputs: vec!["stress.txt".into()], retry: None };
     let (outcomes, _) = pool.run(std::slice::from_ref(&job)).unwrap();
     from_wrdata(&String::from_utf8_lossy(&outcomes[0].files["stress.txt"]), Path::new("stress.txt"), &[probe], "lone").unwrap()
 }

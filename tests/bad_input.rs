@@ -58,8 +58,8 @@ fn assert_succeeded(output: &Output) {
     assert!(output.status.success(), "ubage failed\nstdout:\n{}\nstderr:\n{}", stdout(output), stderr(output));
 }
 
-/// Cells, ngspice runs and cache hits from the summary line of a build.
-fn summary(output: &Output) -> (usize, usize, usize) {
+/// Cells, ngspice runs, cache hits and retried decks from the summary line of a build.
+fn summary(output: &Output) -> (usize, usize, usize, usize) {
     let text = stdout(output);
     let line = text
         .lines()
@@ -68,7 +68,7 @@ fn summary(output: &Output) -> (usize, usize, usize) {
     let (_, counts) = line.rsplit_once(".lib: ").unwrap_or_else(|| panic!("garbled summary: {line}"));
     let numbers: Vec<usize> = counts
         .split(", ")
-        .take(3)
+        .take(4)
         .map(|part| {
             part.split_whitespace()
                 .next()
@@ -76,8 +76,11 @@ fn summary(output: &Output) -> (usize, usize, usize) {
                 .unwrap_or_else(|| panic!("garbled summary: {line}"))
         })
         .collect();
-    assert!(counts.contains(" cells, ") && counts.contains(" from the cache, "), "garbled summary: {line}");
-    (numbers[0], numbers[1], numbers[2])
+    assert!(
+        counts.contains(" cells, ") && counts.contains(" from the cache, ") && counts.contains(" decks retried, "),
+        "garbled summary: {line}"
+    );
+    (numbers[0], numbers[1], numbers[2], numbers[3])
 }
 
 // Shared one-cell build
@@ -87,7 +90,9 @@ struct Warm {
     config: PathBuf,
     out: PathBuf,
     liberty: Vec<u8>,
-    runs: usize,
+    /// decks of the build, each with one cache entry; a retried deck ran twice
+    decks: usize,
+    retried: usize,
 }
 
 static WARM: OnceLock<Warm> = OnceLock::new();
@@ -101,12 +106,12 @@ fn warm() -> (&'static Warm, MutexGuard<'static, ()>) {
         let out = scratch().join("warm");
         let output = build(&config, &out, &[]);
         assert_succeeded(&output);
-        let (cells, runs, cached) = summary(&output);
+        let (cells, runs, cached, retried) = summary(&output);
         assert_eq!(cells, 1);
-        assert!(runs > 0);
+        assert!(runs > retried);
         assert_eq!(cached, 0, "a fresh output folder has no cache");
         let liberty = std::fs::read(out.join(LIBERTY)).unwrap();
-        Warm { config, out, liberty, runs }
+        Warm { config, out, liberty, decks: runs - retried, retried }
     });
     (warm, guard)
 }
@@ -209,7 +214,7 @@ fn rerun_takes_every_run_from_the_cache() {
     let output = build(&warm.config, &warm.out, &[]);
     assert_succeeded(&output);
     assert!(stdout(&output).contains(": 1 cells, 0 ngspice runs, "), "{}", stdout(&output));
-    assert_eq!(summary(&output), (1, 0, warm.runs));
+    assert_eq!(summary(&output), (1, 0, warm.decks, warm.retried));
     assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty, "the Liberty file changed");
 }
 
@@ -217,10 +222,14 @@ fn rerun_takes_every_run_from_the_cache() {
 fn damaged_cache_entry_is_run_again() {
     let (warm, _guard) = warm();
     let entries = cache_entries(&warm.out);
-    assert_eq!(entries.len(), warm.runs, "one cache entry per ngspice run");
+    assert_eq!(entries.len(), warm.decks, "one cache entry per deck");
 
-    // cut measures.json to half its length, as a crash in mid-write would
-    let damaged = &entries[0];
+    // cut measures.json to half its length, as a crash in mid-write would; the truth table has no retry,
+    // so it is one run again
+    let damaged = entries
+        .iter()
+        .find(|entry| std::fs::read_to_string(entry.join("deck.sp")).unwrap().starts_with("* ubage truth table"))
+        .expect("a truth table entry");
     let measures = damaged.join("measures.json");
     let length = std::fs::metadata(&measures).unwrap().len();
     assert!(length > 1);
@@ -229,7 +238,7 @@ fn damaged_cache_entry_is_run_again() {
     let output = build(&warm.config, &warm.out, &[]);
     assert_succeeded(&output);
     assert!(stdout(&output).contains(": 1 cells, 1 ngspice runs, "), "{}", stdout(&output));
-    assert_eq!(summary(&output), (1, 1, warm.runs - 1));
+    assert_eq!(summary(&output), (1, 1, warm.decks - 1, warm.retried));
     let key = damaged.file_name().unwrap().to_string_lossy().into_owned();
     assert!(stderr(&output).contains(&key), "no warning names entry {key}:\n{}", stderr(&output));
     assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty, "the Liberty file changed");

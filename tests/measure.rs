@@ -215,7 +215,7 @@ fn next_window_against_hand_figures_in_both_orders() {
     let settle = 50e-12 + 0.5 * ramp + 4.0 * 30e-12 * 2.0;
     let hand = LoadWindow { cap: 20e-12 / 16.0, settle, t2: 10e-12 + ramp + settle, stop: 10e-12 + 2.0 * (ramp + settle) };
     for previous in [[30e-12, 20e-12], [20e-12, 30e-12]] {
-        let window = setup.next_window(100.0, previous, 2.0);
+        let window = setup.next_window(100.0, previous, 2.0, 1.0);
         for (name, got, want) in [
             ("cap", window.cap, hand.cap),
             ("settle", window.settle, hand.settle),
@@ -233,7 +233,7 @@ fn first_window_keeps_the_ramp_cap() {
     let setup = setup("RC_FOLLOW", &root);
     // 2 ps slew: 1.67 ps ramp, settling 50 ps + 0.83 ps + 2 ns / 5, cap ramp / 16
     let ramp = 2e-12 * 0.5 / 0.6;
-    let window = setup.first_window(2.0);
+    let window = setup.first_window(2.0, 1.0);
     assert!((window.settle - (50e-12 + 0.5 * ramp + 400e-12)).abs() < 1e-18, "settle {:e}", window.settle);
     assert!((window.cap - ramp / 16.0).abs() < 1e-20, "cap {:e}", window.cap);
 }
@@ -383,8 +383,8 @@ fn printed(setup: &CellSetup) -> Outcome {
     let mut previous: Option<[f64; 2]> = None;
     for (index, load) in setup.grid.index_2.iter().enumerate() {
         let window = match previous {
-            None => setup.first_window(2.0),
-            Some(slews) => setup.next_window(2.0, slews, load / setup.grid.index_2[index - 1]),
+            None => setup.first_window(2.0, 1.0),
+            Some(slews) => setup.next_window(2.0, slews, load / setup.grid.index_2[index - 1], 1.0),
         };
         let slews = [20e-12 * load, 15e-12 * load];
         for (name, value) in [

@@ -51,6 +51,7 @@ fn job(label: &str, deck: String, measures: &[&str], outputs: &[&str]) -> Job {
         includes: Vec::new(),
         measures: measures.iter().map(|name| name.to_string()).collect(),
         outputs: outputs.iter().map(|name| name.to_string()).collect(),
+        retry: None,
     }
 }
 

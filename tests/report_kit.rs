@@ -245,7 +245,7 @@ fn signoff_run(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&
             "view": "tt", "flavour": "R", "cells": ["INVx1_test", "BUFx2_test", "XNOR2_test"],
             "jobs": 2, "ngspice_runs": runs, "cached_runs": cached, "cpu_seconds": 3.5 * runs as f64, "seconds": 0.5 + runs as f64,
             "delay_runs": runs / 2, "delay_cached_runs": cached / 2, "delay_cpu_seconds": 3.0 * (runs / 2) as f64,
-            "arc_states": 3, "slews": 2,
+            "arc_states": 3, "slews": 2, "retried_decks": [], "failed_decks": [],
         }])
         .to_string()
     };
@@ -342,6 +342,8 @@ fn summary(runs: usize, delay_runs: usize, delay_cpu: f64) -> BuildSummary {
         delay_cpu_seconds: delay_cpu,
         arc_states: 3,
         slews: 7,
+        retried_decks: vec![],
+        failed_decks: vec![],
     }
 }
 

@@ -73,6 +73,7 @@ impl IdsatBench {
             includes: vec![models.clone(), pool.osdi.clone(), fresh_path, aged_path],
             measures: Vec::new(),
             outputs: vec!["idsat.txt".into()],
+            retry: None,
         })
     }
 

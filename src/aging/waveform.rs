@@ -109,6 +109,7 @@ pub fn stress_job(run: &StressRun, probes: &[Probe]) -> Result<Job> {
         includes: vec![run.models.to_path_buf(), run.osdi.to_path_buf(), run.netlist.to_path_buf()],
         measures: Vec::new(),
         outputs: vec!["stress.txt".into()],
+        retry: None,
     })
 }
 

@@ -2,7 +2,7 @@ use crate::deck::{self, fill, spice};
 use crate::pool::{Job, Outcome};
 use crate::{fail, Result};
 
-use super::delay::LoadWindow;
+use super::delay::{LoadWindow, RETRY_REFINE};
 use super::logic::SideState;
 use super::setup::CellSetup;
 
@@ -11,21 +11,25 @@ impl CellSetup {
         let slew = self.grid.index_1[0];
         let load = self.grid.index_2[0];
         let ramp = self.longest_ramp(slew);
-        let LoadWindow { t2, stop, .. } = self.first_window(slew);
-        let mut values = self.pin_values(pin, state, slew);
-        values.extend([
-            ("t2", spice(t2)),
-            ("t2_end", spice(t2 + self.ramp(slew, false))),
-            ("stop", spice(stop)),
-            ("max_step", spice((ramp / 16.0).max(0.05e-12))),
-            ("load", spice(load * self.header.capacitive_load_unit)),
-        ]);
+        let LoadWindow { t2, stop, .. } = self.first_window(slew, 1.0);
+        let deck = |refine: f64| {
+            let mut values = self.pin_values(pin, state, slew);
+            values.extend([
+                ("t2", spice(t2)),
+                ("t2_end", spice(t2 + self.ramp(slew, false))),
+                ("stop", spice(stop)),
+                ("max_step", spice((ramp / 16.0 / refine).max(0.05e-12))),
+                ("load", spice(load * self.header.capacitive_load_unit)),
+            ]);
+            fill(deck::CAPACITANCE, &values)
+        };
         Ok(Job {
             label: format!("{} capacitance {}", self.cell, pin),
-            deck: fill(deck::CAPACITANCE, &values)?,
+            deck: deck(1.0)?,
             includes: self.includes(),
             measures: vec!["charge_rise".into(), "charge_fall".into()],
             outputs: vec![],
+            retry: Some(deck(RETRY_REFINE)?),
         })
     }
 

@@ -15,6 +15,10 @@ const SETTLE_FLOOR: f64 = 50e-12;
 const SETTLE_SLEWS: f64 = 4.0;
 /// Steps per output slew, which sets the step cap of every load after the first.
 const STEPS_PER_SLEW: f64 = 16.0;
+/// A deck that ngspice stops with a timestep too small is run once more with every step cap divided by
+/// this. Such a stop is an accident of one step sequence: the AO21x1 deck of B to Y at 160 ps stopped at
+/// its largest load, and ran cleanly with a cap of a twelfth, a twentieth or a thirty-second of the slew.
+pub const RETRY_REFINE: f64 = 2.0;
 pub(super) const START: f64 = 10e-12;
 /// An output must be within this share of the supply of its rail before the next edge and at the end.
 const SETTLED_SHARE: f64 = 0.01;
@@ -46,21 +50,22 @@ impl CellSetup {
         LoadWindow { cap, settle, t2, stop: t2 + ramp + settle }
     }
 
-    /// Window of the first, lightest load of a sweep, from the input ramp and the load.
-    pub fn first_window(&self, slew: f64) -> LoadWindow {
+    /// Window of the first, lightest load of a sweep, from the input ramp and the load. `refine`
+    /// divides the step cap, 1 for a deck's own run and RETRY_REFINE for its retry.
+    pub fn first_window(&self, slew: f64, refine: f64) -> LoadWindow {
         let ramp = self.longest_ramp(slew);
         let load = self.grid.index_2[0];
         let largest = self.grid.index_2.iter().cloned().fold(f64::MIN, f64::max);
         let settle = SETTLE_FLOOR + 0.5 * ramp + SETTLE_AT_LARGEST_LOAD * load / largest;
-        let cap = (ramp / 16.0).min(settle / 250.0).max(0.05e-12);
+        let cap = ((ramp / 16.0).min(settle / 250.0) / refine).max(0.05e-12);
         self.times(slew, cap, settle)
     }
 
     /// Window of a later load from the output slews `[a, b]` measured at the previous load.
     /// The cap takes the smaller slew and the settling the larger.
-    pub fn next_window(&self, slew: f64, previous: [f64; 2], load_ratio: f64) -> LoadWindow {
+    pub fn next_window(&self, slew: f64, previous: [f64; 2], load_ratio: f64, refine: f64) -> LoadWindow {
         let ramp = self.longest_ramp(slew);
-        let cap = previous[0].min(previous[1]) / STEPS_PER_SLEW;
+        let cap = previous[0].min(previous[1]) / (STEPS_PER_SLEW * refine);
         let settle = SETTLE_FLOOR + 0.5 * ramp + SETTLE_SLEWS * previous[0].max(previous[1]) * load_ratio;
         self.times(slew, cap, settle)
     }
@@ -74,6 +79,19 @@ impl CellSetup {
     }
 
     pub fn delay_job(&self, pin: &str, state_index: usize, state: &SideState, slew: f64) -> Result<Job> {
+        let (deck, measures) = self.delay_deck(pin, state, slew, 1.0)?;
+        let (retry, _) = self.delay_deck(pin, state, slew, RETRY_REFINE)?;
+        Ok(Job {
+            label: self.delay_label(pin, state_index, slew),
+            deck,
+            includes: self.includes(),
+            measures,
+            outputs: vec![],
+            retry: Some(retry),
+        })
+    }
+
+    fn delay_deck(&self, pin: &str, state: &SideState, slew: f64, refine: f64) -> Result<(String, Vec<String>)> {
         let h = &self.header;
         let vdd = self.vdd();
         let rising = |pct: f64| vdd * pct / 100.0;
@@ -105,7 +123,7 @@ impl CellSetup {
         for (index, load) in self.grid.index_2.iter().enumerate() {
             // the first load's window comes from the input ramp, later ones from the slews just measured
             let window = if index == 0 {
-                let first = self.first_window(slew);
+                let first = self.first_window(slew, refine);
                 fill(
                     deck::DELAY_WINDOW_FIRST,
                     &[("index", "0".into()), ("max_step", spice(first.cap)), ("settle", spice(first.settle))],
@@ -116,7 +134,7 @@ impl CellSetup {
                     &[
                         ("index", index.to_string()),
                         ("previous", (index - 1).to_string()),
-                        ("steps_per_slew", format!("{STEPS_PER_SLEW}")),
+                        ("steps_per_slew", format!("{}", STEPS_PER_SLEW * refine)),
                         ("settle_base", spice(SETTLE_FLOOR + 0.5 * ramp)),
                         ("settle_slews", format!("{SETTLE_SLEWS}")),
                         ("load_ratio", spice(load / self.grid.index_2[index - 1])),
@@ -163,13 +181,7 @@ impl CellSetup {
             ("level_2", spice(0.5 * vdd)),
             ("level_3", spice(0.75 * vdd)),
         ]);
-        Ok(Job {
-            label: self.delay_label(pin, state_index, slew),
-            deck: fill(deck::DELAY, &values)?,
-            includes: self.includes(),
-            measures,
-            outputs: vec![],
-        })
+        Ok((fill(deck::DELAY, &values)?, measures))
     }
 }
 
@@ -206,6 +218,7 @@ impl CellSetup {
         let leakage_a = self.supply_current(supply, pin, true, state)?;
         let leakage_b = self.supply_current(supply, pin, false, state)?;
         let ramp = self.longest_ramp(slew);
+        let refine = if outcome.retried { RETRY_REFINE } else { 1.0 };
         let mut previous: Option<[f64; 2]> = None;
         for (index, load) in self.grid.index_2.iter().enumerate() {
             let ran = LoadWindow {
@@ -215,8 +228,8 @@ impl CellSetup {
                 stop: get(&format!("stop_{index}"))?,
             };
             let expected = match previous {
-                None => self.first_window(slew),
-                Some(slews) => self.next_window(slew, slews, load / self.grid.index_2[index - 1]),
+                None => self.first_window(slew, refine),
+                Some(slews) => self.next_window(slew, slews, load / self.grid.index_2[index - 1], refine),
             };
             check_window(&ran, &expected).map_err(|e| Error(format!("{label}: load {load}: {e}")))?;
             let LoadWindow { settle, t2, stop, .. } = ran;

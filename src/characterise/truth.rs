@@ -11,7 +11,8 @@ use super::setup::CellSetup;
 pub struct TruthRun {
     pub table: TruthTable,
     pub leakage: Vec<Leakage>,
-    /// amperes, indexed by input vector with the first input as the lowest bit
+    /// amperes drawn from VDD, read as the current returning through VSS and the inputs, indexed by
+    /// input vector with the first input as the lowest bit
     pub supply: Vec<f64>,
 }
 
@@ -25,6 +26,7 @@ impl CellSetup {
             .collect::<Vec<_>>()
             .join("\n");
         // leakage is the power of every source, the input drivers' gate leakage included
+        let input_current: String = self.inputs.iter().map(|pin| format!(" + i(v{})", pin.to_lowercase())).collect();
         let input_power: String = self
             .inputs
             .iter()
@@ -50,6 +52,7 @@ impl CellSetup {
                     ("vector", vector.to_string()),
                     ("output", self.output.to_lowercase()),
                     ("vdd", format!("{}", self.vdd())),
+                    ("input_current", input_current.clone()),
                     ("input_power", input_power.clone()),
                 ],
             )?);
@@ -66,6 +69,7 @@ impl CellSetup {
             includes: self.includes(),
             measures,
             outputs: vec![],
+            retry: None,
         })
     }
 

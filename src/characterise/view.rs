@@ -19,13 +19,20 @@ pub struct ViewCounts {
     pub slews: usize,
 }
 
-/// Runs every cell of one flavour at the fresh view and returns the Liberty cells.
-pub fn characterise_view(
-    cells: &[String],
-    kit: &Kit,
-    view_dir: &Path,
-    pool: &Pool,
-) -> Result<(Vec<liberty::Cell>, Vec<CellSetup>, ViewCounts)> {
+/// What one flavour and view gave: the cells that every deck of theirs measured, and one line for each
+/// failed deck or cell, naming it with its first error.
+pub struct View {
+    pub cells: Vec<liberty::Cell>,
+    pub setups: Vec<CellSetup>,
+    pub counts: ViewCounts,
+    pub failures: Vec<String>,
+    /// labels of the decks whose outcome came from their retry with a finer step
+    pub retried: Vec<String>,
+}
+
+/// Runs every cell of one flavour at the fresh view. A failed deck leaves its cell out of `cells` and
+/// the other cells go on.
+pub fn characterise_view(cells: &[String], kit: &Kit, view_dir: &Path, pool: &Pool) -> Result<View> {
     let mut setups = Vec::new();
     for cell in cells {
         setups.push(setup(cell, kit, view_dir)?);
@@ -43,46 +50,91 @@ pub fn characterise_view(
             );
         }
     }
+    let mut failures = Vec::new();
 
     let truth_jobs: Vec<Job> = setups.iter().map(|s| s.truth_job()).collect::<Result<_>>()?;
-    let (truth_outcomes, first_counts) = pool.run(&truth_jobs)?;
+    let (truth_results, first_counts) = pool.run_all(&truth_jobs)?;
     let mut truths = Vec::new();
-    for (setup, outcome) in setups.iter().zip(&truth_outcomes) {
-        truths.push(setup.truth_table(outcome)?);
+    for (setup, result) in setups.iter().zip(&truth_results) {
+        let truth = match result {
+            Ok(outcome) => setup.truth_table(outcome).map_err(|e| first_line(&e.0)),
+            Err(failure) => Err(failure.brief()),
+        };
+        truths.push(truth.map_err(|line| failures.push(line)).ok());
     }
 
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
     for (setup, truth) in setups.iter().zip(&truths) {
+        let Some(truth) = truth else {
+            plans.push(None);
+            continue;
+        };
         let start = jobs.len();
-        let plan = plan_arcs(setup, &truth.table, &mut jobs)?;
-        plans.push((start, jobs.len(), plan));
+        match plan_arcs(setup, &truth.table, &mut jobs) {
+            Ok(plan) => plans.push(Some((start, jobs.len(), plan))),
+            Err(error) => {
+                jobs.truncate(start);
+                failures.push(first_line(&error.0));
+                plans.push(None);
+            }
+        }
     }
-    let (outcomes, counts) = pool.run(&jobs)?;
+    let (results, counts) = pool.run_all(&jobs)?;
 
     let mut delay = crate::pool::Counts::default();
     let mut arc_states = 0;
-    for (setup, (start, _, plan)) in setups.iter().zip(&plans) {
-        for outcome in &outcomes[*start..*start + plan.delay_jobs.len()] {
-            if outcome.cached {
-                delay.cached += 1;
-            } else {
-                delay.started += 1;
-                delay.cpu_seconds += outcome.cpu_seconds;
+    for (setup, (start, _, plan)) in setups.iter().zip(&plans).filter_map(|(s, p)| p.as_ref().map(|p| (s, p))) {
+        for result in &results[*start..*start + plan.delay_jobs.len()] {
+            match result {
+                Ok(outcome) if outcome.cached => delay.cached += 1,
+                Ok(outcome) => {
+                    delay.started += 1;
+                    delay.cpu_seconds += outcome.cpu_seconds;
+                }
+                Err(failure) => {
+                    delay.started += 1;
+                    delay.cpu_seconds += failure.cpu_seconds;
+                }
+            }
+            if matches!(result, Ok(outcome) if outcome.retried) {
+                delay.retried += 1;
             }
         }
         arc_states += plan.delay_jobs.len() / setup.grid.index_1.len();
     }
 
     let mut library_cells = Vec::new();
-    for ((setup, truth), (start, end, plan)) in setups.iter().zip(truths).zip(&plans) {
-        library_cells.push(assemble(setup, truth, plan, &jobs[*start..*end], &outcomes[*start..*end])?);
+    for ((setup, truth), plan) in setups.iter().zip(truths).zip(&plans) {
+        let (Some(truth), Some((start, end, plan))) = (truth, plan) else { continue };
+        let mut outcomes = Vec::new();
+        for result in &results[*start..*end] {
+            match result {
+                Ok(outcome) => outcomes.push(outcome.clone()),
+                Err(failure) => failures.push(failure.brief()),
+            }
+        }
+        if outcomes.len() < end - start {
+            continue;
+        }
+        match assemble(setup, truth, plan, &jobs[*start..*end], &outcomes) {
+            Ok(cell) => library_cells.push(cell),
+            Err(error) => failures.push(first_line(&error.0)),
+        }
     }
-    let all = crate::pool::Counts {
-        started: first_counts.started + counts.started,
-        cached: first_counts.cached + counts.cached,
-        cpu_seconds: first_counts.cpu_seconds + counts.cpu_seconds,
-    };
+    let retried = truth_jobs
+        .iter()
+        .zip(&truth_results)
+        .chain(jobs.iter().zip(&results))
+        .filter(|(_, result)| matches!(result, Ok(outcome) if outcome.retried))
+        .map(|(job, _)| job.label.clone())
+        .collect();
+    let mut all = first_counts;
+    all.add(&counts);
     let slews = setups.first().map_or(0, |s| s.grid.index_1.len());
-    Ok((library_cells, setups, ViewCounts { all, delay, arc_states, slews }))
+    Ok(View { cells: library_cells, setups, counts: ViewCounts { all, delay, arc_states, slews }, failures, retried })
+}
+
+fn first_line(text: &str) -> String {
+    text.lines().next().unwrap_or_default().to_string()
 }

@@ -108,6 +108,7 @@ impl Bench {
             includes: self.includes(&netlist, pool),
             measures: ["weff", "leff", "vth"].map(String::from).to_vec(),
             outputs: vec!["idvg.txt".into()],
+            retry: None,
         })
     }
 }

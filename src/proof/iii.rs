@@ -46,6 +46,7 @@ pub fn probe_iii(bench: &Bench, pool: &Pool) -> Result<(Vec<ProbeRow>, Counts)> 
             includes: bench.includes(&netlist, pool),
             measures: vec!["iii".into(), "ids".into()],
             outputs: Vec::new(),
+            retry: None,
         });
     }
     let (outcomes, counts) = pool.run(&jobs)?;

@@ -25,6 +25,10 @@ pub struct BuildSummary {
     pub arc_states: usize,
     /// delay runs of one arc and side state, one per input slew
     pub slews: usize,
+    /// decks whose outcome came from their retry with a finer step, run now or taken from the cache
+    pub retried_decks: Vec<String>,
+    /// each failed deck or cell with its first error; a view with any gets no library
+    pub failed_decks: Vec<String>,
 }
 
 /// Budget of one arc and side state (rise and fall tables, a delay run per slew), CPU seconds on one worker.
