@@ -265,3 +265,49 @@ fn sample_outside_the_cell_list_fails() {
     assert!(message.contains("sample BUFx8"), "{message}");
     assert!(!out.join(LIBERTY).exists());
 }
+
+// Failed decks
+
+#[test]
+fn build_with_two_failed_decks_names_both_and_writes_no_library() {
+    let config = config("two_failed.toml", &["INVx1"], "");
+    let out = scratch().join("out-two-failed");
+    let fake = scratch().join("fake-ngspice");
+    std::fs::create_dir_all(&fake).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice_fails_slews.sh");
+    let _ = std::fs::remove_file(fake.join("ngspice"));
+    std::os::unix::fs::symlink(&script, fake.join("ngspice")).unwrap();
+    let found = Command::new("sh").arg("-c").arg("command -v ngspice").output().unwrap();
+    let real = PathBuf::from(String::from_utf8(found.stdout).unwrap().trim());
+    assert!(real.is_file(), "no ngspice on PATH");
+    let path = format!("{}:{}", fake.display(), std::env::var("PATH").unwrap());
+
+    let planted = [
+        ("PATH", Path::new(&path)),
+        ("UBAGE_TEST_NGSPICE", real.as_path()),
+        ("UBAGE_TEST_FAIL_SLEWS", Path::new("10 20")),
+    ];
+    // a library left by an earlier build of the view goes too
+    std::fs::create_dir_all(out.join("lib/tt")).unwrap();
+    std::fs::write(out.join(LIBERTY), "library (earlier) { }\n").unwrap();
+    let output = build(&config, &out, &planted);
+    assert_failed(&output);
+    let message = stderr(&output);
+    assert!(message.contains("2 decks or cells failed"), "{message}");
+    for slew in [10, 20] {
+        let line = format!(
+            "R tt: INVx1_ASAP7_75t_R delay A state 0 slew {slew}: ngspice ended with exit status: 1; first error: Error: planted failure of the deck at {slew} ps"
+        );
+        assert!(message.contains(&line), "no line `{line}` in:\n{message}");
+    }
+    assert!(!out.join(LIBERTY).exists(), "a library was written for a view with failed decks");
+    let summary_text = std::fs::read_to_string(out.join("reports/build.json")).unwrap();
+    let written: serde_json::Value = serde_json::from_str(&summary_text).unwrap();
+    assert_eq!(written[0]["failed_decks"].as_array().unwrap().len(), 2, "{summary_text}");
+
+    // once mended, the rerun starts only the two decks that failed
+    let output = build(&config, &out, &[]);
+    assert_succeeded(&output);
+    assert_eq!(summary(&output), (1, 2, 7, 0));
+    assert!(out.join(LIBERTY).is_file());
+}

@@ -247,7 +247,7 @@ fn failed_meas_names_label_and_measurement() {
     let osdi = std::path::absolute(&pool.osdi).unwrap();
     assert_eq!(
         std::fs::read_to_string(folder.join(".spiceinit")).unwrap(),
-        format!("set num_threads=1\nosdi {}\n", osdi.display())
+        format!("set num_threads=1\noptran 0 1 1 0 1n 0\nosdi {}\n", osdi.display())
     );
     assert!(folder.join("log.txt").is_file());
     assert!(cache_files(&pool.cache).is_empty());
@@ -372,4 +372,97 @@ fn missing_ngspice_fails() {
 fn zero_workers_fails() {
     let scratch = Scratch::new("zero");
     assert!(scratch.pool(0).run(&[rc_job("rc zero", 1000.0, "1p")]).is_err());
+}
+
+#[test]
+fn operating_point_without_solution_fails_naming_the_deck() {
+    let scratch = Scratch::new("no-op");
+    let pool = scratch.pool(1);
+    let jobs = vec![job("b1 no op", case("pool_no_op.sp"), &["vn"], &[])];
+    let message = pool.run(&jobs).unwrap_err().to_string();
+    assert!(message.starts_with("b1 no op: "), "{}", message);
+    assert!(message.contains("could not be simulated"), "{}", message);
+
+    // the transient operating point, which has no count of its own, is never tried
+    let log = std::fs::read_to_string(run_folder(&message).join("log.txt")).unwrap();
+    assert!(log.contains("gmin stepping failed") && log.contains("source stepping failed"), "{}", log);
+    assert!(!log.contains("Transient op"), "{}", log);
+    assert!(cache_files(&pool.cache).is_empty());
+}
+
+#[test]
+fn timestep_abort_runs_the_retry_once() {
+    let scratch = Scratch::new("retry");
+    let pool = scratch.pool(1);
+    let mut aborting = job("rc retried", case("pool_abort.sp"), &["x"], &[]);
+    aborting.retry = Some(case("pool_retry_good.sp"));
+    let (outcomes, counts) = pool.run(std::slice::from_ref(&aborting)).unwrap();
+    assert_eq!(outcomes[0].measures["x"], 2.0);
+    assert!(outcomes[0].retried);
+    assert_eq!((counts.started, counts.retried), (2, 1));
+    // the cost of the deck includes the run that aborted
+    assert!(outcomes[0].cpu_seconds > 0.0 && (outcomes[0].cpu_seconds - counts.cpu_seconds).abs() < 1e-9);
+    assert_eq!(std::fs::read_dir(&pool.runs).unwrap().count(), 0, "the aborted run's folder stays");
+
+    // only the retry is stored, and a rerun takes it from the cache without starting the deck that aborted
+    let stored: Vec<String> = cache_files(&pool.cache)
+        .into_iter()
+        .filter(|path| path.ends_with("deck.sp"))
+        .map(|path| std::fs::read_to_string(path).unwrap())
+        .collect();
+    assert_eq!(stored, [case("pool_retry_good.sp")]);
+    let (warm, counts) = pool.run(std::slice::from_ref(&aborting)).unwrap();
+    assert_eq!((counts.started, counts.cached, counts.retried), (0, 1, 1));
+    assert!(warm[0].retried && warm[0].cached);
+    assert_eq!(warm[0].measures["x"], 2.0);
+}
+
+#[test]
+fn retry_is_tried_only_on_a_timestep_abort() {
+    let scratch = Scratch::new("no-retry");
+    let pool = scratch.pool(1);
+    let mut failing = job("rc meas retry", case("pool_meas_fail.sp"), &["t50", "t200"], &[]);
+    failing.retry = Some(case("pool_retry_good.sp"));
+    let (results, counts) = pool.run_all(std::slice::from_ref(&failing)).unwrap();
+    let failure = results[0].as_ref().unwrap_err();
+    assert!(!failure.timestep, "{}", failure);
+    assert!(failure.reason.contains("t200"), "{}", failure);
+    assert_eq!((counts.started, counts.retried), (1, 0));
+}
+
+#[test]
+fn retry_that_aborts_too_fails_once() {
+    let scratch = Scratch::new("retry-abort");
+    let pool = scratch.pool(1);
+    let mut aborting = job("rc abort twice", case("pool_abort.sp"), &["x"], &[]);
+    aborting.retry = Some(case("pool_abort.sp").replace("1 ns", "1 ns, again"));
+    let (results, counts) = pool.run_all(std::slice::from_ref(&aborting)).unwrap();
+    let failure = results[0].as_ref().unwrap_err();
+    assert!(failure.timestep && failure.reason.contains("after a retry with a finer step"), "{}", failure);
+    assert_eq!((counts.started, counts.retried), (2, 0));
+    assert!(cache_files(&pool.cache).is_empty());
+}
+
+#[test]
+fn failed_decks_do_not_stop_the_others() {
+    let scratch = Scratch::new("go-on");
+    let pool = scratch.pool(1);
+    let jobs = vec![
+        job("rc meas first", case("pool_meas_fail.sp"), &["t50", "t200"], &[]),
+        rc_job("rc 1k between", 1000.0, "1p"),
+        job("rc abort last", case("pool_abort.sp"), &["x"], &[]),
+    ];
+    let (results, counts) = pool.run_all(&jobs).unwrap();
+    assert_eq!(counts.started, 3);
+    assert!(results[0].is_err() && results[2].is_err());
+    check_rc(&jobs[1], &results[1].as_ref().unwrap().measures, 1000.0);
+
+    let message = pool.run(&jobs).unwrap_err().to_string();
+    assert!(message.starts_with("2 of 3 decks failed:"), "{}", message);
+    assert!(message.contains("  rc meas first: ") && message.contains("  rc abort last: "), "{}", message);
+    assert!(!message.contains("rc 1k between"), "{}", message);
+
+    // the good deck was kept, so the rerun starts only the two that failed
+    let (_, counts) = pool.run_all(&jobs).unwrap();
+    assert_eq!((counts.started, counts.cached), (2, 1));
 }

@@ -35,7 +35,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/lib/VIEW/ubage_asap7_FLAVOUR_VIEW.lib` | one library per flavour and view |
 | `build/netlists/VIEW/CELL.sp` | the exact netlist characterised, which `signoff` simulates |
 | `build/netlists/VIEW/CELL.devices.tsv` | device map: our name, kit name, model, fins and terminals |
-| `build/reports/build_VIEW_FLAVOUR.json` | run counts and wall time of a build |
+| `build/reports/build.json` (or the file given to `--summary`) | per flavour and view of a build: run counts, CPU and wall time, the decks that ran on their retry, and each failed deck with its first error |
 | `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
 | `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
 | `build/stress/VIEW/CELL.STEP.tsv` | the stress waveform of a cell: every step of `tt_eol_step` (step 1 on the fresh netlist), the fresh transient again under `tt_eol_vth`, and the DC bench of method 3 under `tt_eol_dc` |
@@ -67,6 +67,16 @@ Slews grow with load, so the previous load's slew is a safe bound. Each input ed
 
 Internal energy on the edge that charges the load integrates the supply current less the load's current (read through `VLOAD`) at every time point. Leakage is taken off at the DC supply current of the state after the edge, from the truth-table run of the same cell.
 
+ngspice stops a transient now and then with a timestep too small, and such a stop belongs to one step sequence rather than to the cell. The AO21x1_ASAP7_75t_R deck of B to Y at 160 ps (side state `!A1 & A2`) stopped so at its largest load, and the same deck ran cleanly with a cap of a twelfth, a twentieth or a thirty-second of the previous slew, with `gmin` anywhere from 1e-11 to 1e-16, with `reltol = 5e-4` or with Gear integration. Any setting that moves the step sequence can therefore move the stop to another deck, so no setting is changed for every deck. Instead each delay and capacitance deck carries a retry with every step cap halved, which the pool runs once when the deck's own run stops with a timestep too small. A retry that stops too fails the deck. Only the retry's outcome is cached, so a warm rerun takes it from the cache without starting the deck that stopped, and the build summary lists every deck that ran on its retry. Gear integration was not chosen because it doubled the error against a tight reference (a cap of a 128th and `reltol = 1e-4`) on the four decks tried, to 0.35 % on NAND3xp33 A to Y at 40 ps and 0.77 % on AOI22xp5 A1 to Y at 320 ps.
+
+## Operating points and leakage
+
+Every operating point starts with gmin stepping (`noopiter`), then source stepping, each solve capped at ngspice's 100 and 50 iterations (`itl1`, `itl2`). The pool's `.spiceinit` switches off the transient operating point that ngspice tries last (`optran 0 1 1 0 1n 0`), because it has no count of its own: on NAND4xp25_ASAP7_75t_R with all inputs low it ran for minutes. A deck whose operating point is not found fails with its name. Newton first was dropped because on that state a failed first solve left the stepping where it did not recover, and the fixed-count gmin and source ladders (`gminsteps` and `srcsteps` above 1) were tried and failed on some of the eight R cells in probe runs, with NaN on AOI22xp5, BUFx8 and MAJIxp5. ngspice's own gmin and source stepping adapt their step and end on their own, but their number of steps is not a count that ubage sets (pending row `ubage-build:op-step-count`).
+
+Leakage is the power of every source in each input state, and the supply current is read where it returns, through VSS and the input drivers. In a state whose output is high, the VDD branch runs through PMOS with microvolts across them, and the solver's tolerances leave its current uncertain. In probe runs of the NAND4xp25 truth deck with all inputs low (outside CI, with the decks of 0188543), four ways of solving the same operating point gave 2.1 to 3.3e-11 A from VDD, and the VDD current of a 4 ms transient from rest jumped between 2.5 and 3.8e-11 A, while the return current agreed across the four to four digits and with the settled transient (2.585e-11 A each). On the eight R cells the return current moved by at most 1.1 % between Newton first and gmin stepping first, and the VDD current by up to 39 % (NAND3xp33). `tests/unseen_cells.rs` checks the NAND4xp25 truth table in all sixteen states and compares the leakage of the all-low state with a 200 us transient from rest (`tests/cases/leakage_settle.sp`), which must agree within 1 %.
+
+A build does not stop at a failed deck. It runs every other deck, writes no library for a flavour and view that holds a failed deck or cell (and removes one left by an earlier build), lists every failed deck with its first error and exits non-zero. Every run that finished stays in the cache, so the rerun after a mend starts only the failed decks.
+
 ## Deck comparison
 
 When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then builds the working tree's library into `build`, as `make build` does, so that a build already made is read from its cache. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
@@ -86,7 +96,7 @@ Timing groups are matched by `related_pin`, `timing_sense` and `when`, internal_
 | worst percent, with its entry | yes | delay and slew together, energy, capacitance |
 | worst absolute difference, with its entry | yes (ps for delay and slew) | delay and slew together, in ps |
 
-The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.sh 064ce70 4` at 624a318. Its largest delay or slew difference, 5.46 % on the MAJIxp5 C to Y `rise_transition` at (20, 0.72), is a change of side state and not of a measured value. That group keeps the slew of the side state with the slowest delay. The two side states of C have rise delays within 0.02 ps of each other there, and the new decks made the other one the slower, while each state's own rise slew at that point moved by 0.02 %. Internal energy changed both its decks and its method over that range, and it moved most on BUFx8 at its largest load (0.16 fJ on `fall_power` at (40, 368.64)), where the new decks take far longer steps.
+The comparison in `reports/deck_comparison.md` came from `scripts/compare_decks.sh 18a71ce 3` at 0188543, which started gmin stepping at every operating point, read leakage from the return current and gave every deck a retry. Over the 4116 delay and slew entries of the eight R cells the largest difference is 0.143 % (NAND3xp33 C to Y `rise_transition` at (40, 0.72)) and 0.094 ps (its `cell_fall` at (40, 23.04)). That deck now stops with a timestep too small on its own run and is the one deck of the eight cells that ran on its retry, with half the step cap. Every other cell moved by at most 0.011 %. Internal energy moved by at most 0.67 % (BUFx8 `rise_power` at (10, 368.64), 0.0105 fJ). The comparison does not read leakage. Between the two libraries of that run it moved by 16.9 % on NAND3xp33 (`!A & !B & C`, 19.62 to 22.93 pW), where the old VDD reading was the ill-conditioned one, and by at most 1.3 % on the other cells. The delay decks cost 6.98 s of ngspice CPU per arc and side state with the old decks and 7.35 s with the new, 1.053 times as much, both measured in that run.
 
 Other reports quote the summary through `ubage::report::comparison::read_summary`, which fails on a missing file, garbled JSON, a missing field or an unknown one.
 
