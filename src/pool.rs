@@ -147,7 +147,17 @@ impl Pool {
     /// Runs every job, `jobs` at a time, and returns outcomes in the order given. A failed deck does
     /// not stop the others, and the error lists every failed deck.
     pub fn run(&self, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
-        let (results, counts) = self.run_all(jobs)?;
+        self.run_with_ngspice(Path::new("ngspice"), jobs)
+    }
+
+    /// Runs every job and returns each one's outcome or failure, in the order given.
+    pub fn run_all(&self, jobs: &[Job]) -> Result<(Vec<std::result::Result<Outcome, Failure>>, Counts)> {
+        self.run_all_with_ngspice(Path::new("ngspice"), jobs)
+    }
+
+    /// As `run`, with the ngspice executable named explicitly.
+    pub fn run_with_ngspice(&self, ngspice: &Path, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
+        let (results, counts) = self.run_all_with_ngspice(ngspice, jobs)?;
         let mut outcomes = Vec::with_capacity(results.len());
         let mut failures = Vec::new();
         for result in results {
@@ -164,21 +174,6 @@ impl Pool {
                 Err(Error(format!("{count} of {} decks failed:\n{}\n{}", jobs.len(), list.join("\n"), failures[0])))
             }
         }
-    }
-
-    /// Runs every job and returns each one's outcome or failure, in the order given.
-    pub fn run_all(&self, jobs: &[Job]) -> Result<(Vec<std::result::Result<Outcome, Failure>>, Counts)> {
-        self.run_all_with_ngspice(Path::new("ngspice"), jobs)
-    }
-
-    /// As `run`, with the ngspice executable named explicitly.
-    pub fn run_with_ngspice(&self, ngspice: &Path, jobs: &[Job]) -> Result<(Vec<Outcome>, Counts)> {
-        let (results, counts) = self.run_all_with_ngspice(ngspice, jobs)?;
-        let mut outcomes = Vec::with_capacity(results.len());
-        for result in results {
-            outcomes.push(result.map_err(|failure| Error(failure.to_string()))?);
-        }
-        Ok((outcomes, counts))
     }
 
     /// As `run_all`, with the ngspice executable named explicitly.

@@ -95,7 +95,7 @@ pub fn assemble(
     truth: TruthRun,
     plan: &ArcPlan,
     jobs: &[Job],
-    outcomes: &[Outcome],
+    outcomes: &[&Outcome],
 ) -> Result<liberty::Cell> {
     let empty = || StateTables {
         rise: EdgeTables { delay: vec![], transition: vec![] },
@@ -113,7 +113,7 @@ pub fn assemble(
         let slew = setup.grid.index_1[*slew_index];
         let pin = &plan.arcs[*pin_index].pin;
         let (delays, slews, energies) =
-            setup.delay_row(&outcomes[position], &jobs[position].label, pin, state, slew, &truth.supply)?;
+            setup.delay_row(outcomes[position], &jobs[position].label, pin, state, slew, &truth.supply)?;
         let tables_of_state = &mut states[*pin_index][*state_index];
         if tables_of_state.rise.delay.len() != *slew_index {
             fail!("{}: delay runs of pin {} are out of slew order", setup.cell, plan.arcs[*pin_index].pin);
@@ -163,7 +163,7 @@ pub fn assemble(
             .position(|&p| &plan.arcs[p].pin == pin)
             .ok_or_else(|| Error(format!("{}: no capacitance run for pin {}", setup.cell, pin)))?;
         let index = delay_count + position;
-        let (rise, fall) = setup.capacitance(&outcomes[index], &jobs[index].label)?;
+        let (rise, fall) = setup.capacitance(outcomes[index], &jobs[index].label)?;
         inputs.push(InputPin {
             name: pin.clone(),
             rise_capacitance: rise,

@@ -97,9 +97,6 @@ pub fn characterise_view(cells: &[String], kit: &Kit, view_dir: &Path, pool: &Po
                     delay.cpu_seconds += failure.cpu_seconds;
                 }
             }
-            if matches!(result, Ok(outcome) if outcome.retried) {
-                delay.retried += 1;
-            }
         }
         arc_states += plan.delay_jobs.len() / setup.grid.index_1.len();
     }
@@ -110,7 +107,7 @@ pub fn characterise_view(cells: &[String], kit: &Kit, view_dir: &Path, pool: &Po
         let mut outcomes = Vec::new();
         for result in &results[*start..*end] {
             match result {
-                Ok(outcome) => outcomes.push(outcome.clone()),
+                Ok(outcome) => outcomes.push(outcome),
                 Err(failure) => failures.push(failure.brief()),
             }
         }

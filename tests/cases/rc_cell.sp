@@ -22,6 +22,9 @@ C1 Y VSS 5f
 B1 VDD Y I = max(V(A) - V(Y), 0) / 1e4
 B2 Y VSS I = max(V(Y) - V(A), 0) / 1e4
 C1 Y VSS 5f
+* a leak such as every device has: with none, Y has no conductance at its operating point and gmin
+* stepping ends on a singular matrix; 0.7 pA is far below the hand figures' 1e-4
+R1 Y VSS 1e12
 B3 VDD VSS I = V(A) > 0.35 ? 3e-6 : 1e-6
 .ends
 
@@ -29,6 +32,9 @@ B3 VDD VSS I = V(A) > 0.35 ? 3e-6 : 1e-6
 B1 VDD Y I = max(V(VDD) - V(A) - V(Y), 0) / 1e4
 B2 Y VSS I = max(V(Y) - V(VDD) + V(A), 0) / 1e4
 C1 Y VSS 5f
+* a leak such as every device has: with none, Y has no conductance at its operating point and gmin
+* stepping ends on a singular matrix; 0.7 pA is far below the hand figures' 1e-4
+R1 Y VSS 1e12
 B3 VDD VSS I = V(A) > 0.35 ? 3e-6 : 1e-6
 .ends
 

@@ -71,7 +71,7 @@ ngspice stops a transient now and then with a timestep too small, and such a sto
 
 ## Operating points and leakage
 
-Every operating point starts with gmin stepping (`noopiter`), then source stepping, each solve capped at ngspice's 100 and 50 iterations (`itl1`, `itl2`). The pool's `.spiceinit` switches off the transient operating point that ngspice tries last (`optran 0 1 1 0 1n 0`), because it has no count of its own: on NAND4xp25_ASAP7_75t_R with all inputs low it ran for minutes. A deck whose operating point is not found fails with its name. Newton first was dropped because on that state a failed first solve left the stepping where it did not recover, and the fixed-count gmin and source ladders (`gminsteps` and `srcsteps` above 1) were tried and failed on some of the eight R cells in probe runs, with NaN on AOI22xp5, BUFx8 and MAJIxp5. ngspice's own gmin and source stepping adapt their step and end on their own, but their number of steps is not a count that ubage sets (pending row `ubage-build:op-step-count`).
+Every operating point starts with gmin stepping (`noopiter`), then source stepping, each solve capped at ngspice's 100 and 50 iterations (`itl1`, `itl2`). The pool's `.spiceinit` switches off the transient operating point that ngspice tries last (`optran 0 1 1 0 1n 0`), because it has no count of its own: on NAND4xp25_ASAP7_75t_R with all inputs low it ran for minutes. A deck whose operating point is not found fails with its name. Gmin stepping ends with the gmin taken away, so a node with no conductance at its operating point leaves a singular matrix there: the synthetic followers of `tests/cases/rc_cell.sp`, whose output is held only by `max()` sources, failed so until they were given a 1 TΩ leak, which every kit device has of its own. Newton first was dropped because on that state a failed first solve left the stepping where it did not recover, and the fixed-count gmin and source ladders (`gminsteps` and `srcsteps` above 1) were tried and failed on some of the eight R cells in probe runs, with NaN on AOI22xp5, BUFx8 and MAJIxp5. ngspice's own gmin and source stepping adapt their step and end on their own, but their number of steps is not a count that ubage sets (pending row `ubage-build:op-step-count`).
 
 Leakage is the power of every source in each input state, and the supply current is read where it returns, through VSS and the input drivers. In a state whose output is high, the VDD branch runs through PMOS with microvolts across them, and the solver's tolerances leave its current uncertain. In probe runs of the NAND4xp25 truth deck with all inputs low (outside CI, with the decks of 0188543), four ways of solving the same operating point gave 2.1 to 3.3e-11 A from VDD, and the VDD current of a 4 ms transient from rest jumped between 2.5 and 3.8e-11 A, while the return current agreed across the four to four digits and with the settled transient (2.585e-11 A each). On the eight R cells the return current moved by at most 1.1 % between Newton first and gmin stepping first, and the VDD current by up to 39 % (NAND3xp33). `tests/unseen_cells.rs` checks the NAND4xp25 truth table in all sixteen states and compares the leakage of the all-low state with a 200 us transient from rest (`tests/cases/leakage_settle.sp`), which must agree within 1 %.
 
