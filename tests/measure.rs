@@ -444,3 +444,28 @@ fn missing_or_garbled_window_fails() {
     let error = setup.delay_row(&outcome, "printed", "A", &state, 2.0, &[0.0, 0.0]).unwrap_err().to_string();
     assert!(error.contains("load 5: the deck ran a step cap"), "{error}");
 }
+
+#[test]
+fn retry_deck_halves_every_cap_and_is_read_as_a_retry() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("RC_FOLLOW", &root);
+    let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
+    let job = setup.delay_job("A", 0, &state, 2.0).expect("deck");
+    let retry = job.retry.clone().expect("a delay deck carries its retry");
+    assert!(job.deck.contains(") / 16\n") && retry.contains(") / 32\n"));
+
+    // run the retry deck as a deck of its own, then read its outcome both ways
+    let direct = Job { deck: retry, retry: None, ..job.clone() };
+    let (mut outcomes, _) = pool("retry").run(std::slice::from_ref(&direct)).expect("run");
+    let error = setup.delay_row(&outcomes[0], &job.label, "A", &state, 2.0, &[0.0, 0.0]).expect_err("read as its own run");
+    assert!(error.to_string().contains("step cap"), "{error}");
+    outcomes[0].retried = true;
+    let (delays, slews, _) = setup.delay_row(&outcomes[0], &job.label, "A", &state, 2.0, &[0.0, 0.0]).expect("read as a retry");
+    let first = setup.first_window(2.0, 1.0).cap;
+    assert!((outcomes[0].measures["cap_0"] - first / 2.0).abs() < 1e-4 * first, "first load cap {}", outcomes[0].measures["cap_0"]);
+    for (index, load) in [1.0, 2.0, 5.0].iter().enumerate() {
+        let (delay, transition) = expected(2.0, *load, true, true);
+        assert!((delays[index][0] - delay).abs() < 0.01 * delay + 0.1, "load {load}: delay {} ps, hand {delay} ps", delays[index][0]);
+        assert!((slews[index][0] - transition).abs() < 0.01 * transition, "load {load}: slew {} ps, hand {transition} ps", slews[index][0]);
+    }
+}
