@@ -1,6 +1,6 @@
 # Fresh tt view, R cells
 
-Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 4ea4876. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
+Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 11133e2. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
 
 The signoff verdict of that run was OPEN, and its reference items were: tt/plain pass.
 
@@ -10,7 +10,7 @@ The signoff verdict of that run was OPEN, and its reference items were: tt/plain
 |---|---|---|---|---|---|---|
 | AOI22xp5_ASAP7_75t_R | 41 | 0 | 2.39 % (slew/B2-Y/rise/between) | 784 | 2.49 % | 7.82 ps (B2-Y cell_fall, entry 0 0) |
 | OAI21xp5_ASAP7_75t_R | 32 | 0 | 2.30 % (slew/A1-Y/fall/between) | 588 | 2.61 % | 6.62 ps (B-Y cell_rise, entry 0 0) |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 11.57 % (slew/A-Y/rise) | 588 | 2.75 % | 8.88 ps (A-Y cell_fall, entry 0 0) |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 11.57 % (slew/A-Y/rise) | 588 | 2.74 % | 8.88 ps (A-Y cell_fall, entry 0 0) |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 2.41 % (slew/B-Y@!A/rise/between) | 784 | 2.88 % | 8.67 ps (B-Y@!A cell_fall, entry 0 0) |
 | NAND3xp33_ASAP7_75t_R | 32 | 0 | 2.54 % (slew/C-Y/rise/between) | 588 | 3.11 % | 7.66 ps (A-Y cell_rise, entry 0 0) |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 0.75 % (slew/A-Y/fall) | 196 | 2.73 % | 23.60 ps (A-Y cell_rise, entry 0 0) |
@@ -23,18 +23,18 @@ The kit median error of the library is 2.74 % over 4116 delay and slew entries (
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 265 | 0 | 291.1 s | 238 | 287.6 s | 153.6 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 4.1 s |
+| first (cold) | 2 | 266 | 0 | 217.6 s | 238 | 214.4 s | 113.3 s |
+| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 3.8 s |
 
 A delay run sweeps every load of one arc, side state and input slew, and gives one row of its rise and fall tables, so one arc and side state is 7 delay runs. The 34 arcs and side states of this view make 238 delay runs.
 
 | run | CPU per ngspice run | CPU per delay run | CPU per arc and side state | budget |
 |---|---|---|---|---|
-| first (cold) | 1.10 s | 1.21 s | 8.5 s | missed (under 5 s) |
+| first (cold) | 0.82 s | 0.90 s | 6.3 s | missed (under 5 s) |
 | rerun (warm) | no run started | no run started | 0.0 s from the cache | no run to judge (under 5 s) |
 
 ## Comparison with the previous decks
 
-`scripts/compare_decks.sh 064ce70 4` characterised this view with the decks of 064ce70 and of 624a318, and `ubage compare` compared 6016 entries of the two libraries (`reports/deck_comparison.md`). The largest delay or slew difference is 5.46 % (MAJIxp5_ASAP7_75t_R C-Y negative_unate rise_transition (20, 0.72)), and the largest in time is 1.26 ps (MAJIxp5_ASAP7_75t_R C-Y negative_unate rise_transition (20, 0.72)). Internal energy moved by up to 0.1612 in the library's energy unit (BUFx8_ASAP7_75t_R A-Y fall_power (40, 368.64)), and by up to 18.16 % of an entry (NAND3xp33_ASAP7_75t_R C-Y fall_power (5, 23.04)), where entries near zero weigh most. Pin capacitance moved by up to 0.00 % (AOI22xp5_ASAP7_75t_R A1 fall_capacitance).
+`scripts/compare_decks.sh 18a71ce 3` characterised this view with the decks of 18a71ce and of 0188543, and `ubage compare` compared 6016 entries of the two libraries (`reports/deck_comparison.md`). The largest delay or slew difference is 0.14 % (NAND3xp33_ASAP7_75t_R C-Y negative_unate rise_transition (40, 0.72)), and the largest in time is 0.09 ps (NAND3xp33_ASAP7_75t_R C-Y negative_unate cell_fall (40, 23.04)). Internal energy moved by up to 0.0105 in the library's energy unit (BUFx8_ASAP7_75t_R A-Y rise_power (10, 368.64)), and by up to 0.67 % of an entry (BUFx8_ASAP7_75t_R A-Y rise_power (10, 368.64)), where entries near zero weigh most. Pin capacitance moved by up to 0.00 % (OAI21xp5_ASAP7_75t_R B rise_capacitance).
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show. Capacitance, leakage and internal energy are written so that signoff's rough comparisons have true figures, and they are not the subject of this study.

@@ -2,7 +2,7 @@
 
 The coefficient set in `aging/coefficients.toml` and the workload in `aging/workload.toml` are assumed, because there is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at 1 GHz and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. Edges have a table slew of 40 ps, the supply is 0.7 V, the temperature is 25 °C and the age is 10 years. The output is loaded by the rule `grid middle`, the middle point of the cell's own load grid, which gives 2.88 fF for AOI22xp5_ASAP7_75t_R, OAI21xp5_ASAP7_75t_R, MAJIxp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; 46.08 fF for BUFx8_ASAP7_75t_R, and 5.76 fF for INVx1_ASAP7_75t_R.
 
-The figures come from one cold run of `ubage age` at commit 4ea4876 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
+The figures come from one cold run of `ubage age` at commit 11133e2 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
 
     ubage report shifts --flavour R --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --out reports/shifts_tt_R.md
 
@@ -28,13 +28,13 @@ Each shift is the largest over the cell's devices in its view: one-shot (`tt_eol
 | cell | one-shot | stepped | stepped / one-shot | method 3 | least `ids0mult` | numpy difference |
 |---|---|---|---|---|---|---|
 | AOI22xp5_ASAP7_75t_R | 21.986 mV N5 (M5) | 21.220 mV N5 (M5) | 96.516 % | 33.477 mV N6 (M6) | 0.931001 N5 (M5) | +4.3e-8 % (+4.4e-9 mV) in tt_eol_vth at N3 |
-| OAI21xp5_ASAP7_75t_R | 22.216 mV N5 (M5) | 21.447 mV N5 (M5) | 96.538 % | 33.536 mV N5 (M5) | 0.930268 N5 (M5) | -2.5e-8 % (-3.8e-9 mV) in tt_eol_dc at N2 |
-| MAJIxp5_ASAP7_75t_R | 22.003 mV N6 (M6) | 21.243 mV N6 (M6) | 96.544 % | 33.465 mV N9 (M9) | 0.930945 N6 (M6) | +2.6e-8 % (+4.0e-9 mV) in tt_eol_dc at N4 |
+| OAI21xp5_ASAP7_75t_R | 22.216 mV N5 (M5) | 21.447 mV N5 (M5) | 96.538 % | 33.536 mV N5 (M5) | 0.930268 N5 (M5) | -2.3e-8 % (-4.9e-9 mV) in tt_eol_step at N3 |
+| MAJIxp5_ASAP7_75t_R | 22.003 mV N6 (M6) | 21.243 mV N6 (M6) | 96.544 % | 33.465 mV N9 (M9) | 0.930945 N6 (M6) | +2.4e-8 % (+3.6e-9 mV) in tt_eol_dc at N4 |
 | XNOR2xp5_ASAP7_75t_R | 22.038 mV N6 (M6) | 21.271 mV N6 (M6) | 96.520 % | 33.742 mV N9 (M9) | 0.930835 N6 (M6) | +3.5e-8 % (+3.5e-9 mV) in tt_eol_vth at N2 |
-| NAND3xp33_ASAP7_75t_R | 22.180 mV N5 (M5) | 21.412 mV N5 (M5) | 96.537 % | 33.493 mV N3 (M3) | 0.930382 N5 (M5) | +3.0e-8 % (+4.6e-9 mV) in tt_eol_dc at N0 |
-| BUFx8_ASAP7_75t_R | 22.077 mV N18 (M18) | 21.301 mV N18 (M18) | 96.485 % | 33.897 mV N18 (M18) | 0.930711 N18 (M18) | -4.1e-8 % (-4.7e-9 mV) in tt_eol_vth at N7 |
-| INVx1_ASAP7_75t_R | 22.042 mV N1 (M1) | 21.238 mV N1 (M1) | 96.355 % | 33.914 mV N1 (M1) | 0.930824 N1 (M1) | +2.9e-8 % (+3.5e-9 mV) in tt_eol_vth at N0 |
-| NAND2xp5_ASAP7_75t_R | 22.141 mV N3 (M3) | 21.360 mV N3 (M3) | 96.472 % | 33.570 mV N3 (M3) | 0.930508 N3 (M3) | -2.4e-8 % (-3.6e-9 mV) in tt_eol_dc at N0 |
+| NAND3xp33_ASAP7_75t_R | 22.180 mV N5 (M5) | 21.412 mV N5 (M5) | 96.537 % | 33.493 mV N3 (M3) | 0.930382 N5 (M5) | +2.4e-8 % (+3.7e-9 mV) in tt_eol_dc at N1 |
+| BUFx8_ASAP7_75t_R | 22.077 mV N18 (M18) | 21.301 mV N18 (M18) | 96.485 % | 33.897 mV N18 (M18) | 0.930711 N18 (M18) | +4.3e-8 % (+4.9e-9 mV) in tt_eol_step at N9 |
+| INVx1_ASAP7_75t_R | 22.042 mV N1 (M1) | 21.238 mV N1 (M1) | 96.355 % | 33.914 mV N1 (M1) | 0.930824 N1 (M1) | +2.6e-8 % (+3.1e-9 mV) in tt_eol_step at N0 |
+| NAND2xp5_ASAP7_75t_R | 22.141 mV N3 (M3) | 21.360 mV N3 (M3) | 96.472 % | 33.570 mV N3 (M3) | 0.930508 N3 (M3) | -2.1e-8 % (-3.2e-9 mV) in tt_eol_dc at N0 |
 
 The numpy check passed on every cell. Besides the shift tables it read 80 aged and step netlists of these cells, and the knob of every device in them agreed with its recomputed value.
 
@@ -54,9 +54,9 @@ Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signo
 
 | run | workers | stress runs started | from the cache | their CPU time | their wall time | Idsat runs started | from the cache | their CPU time | whole run |
 |---|---|---|---|---|---|---|---|---|---|
-| cold | 2 | 56 | 0 | 27.8 s | 15.2 s | 195 | 0 | 2.9 s | 24.7 s |
-| warm rerun | 2 | 0 | 56 | 0.0 s | 1.1 s | 0 | 195 | 0.0 s | 8.7 s |
+| cold | 2 | 56 | 0 | 22.9 s | 12.4 s | 195 | 0 | 2.5 s | 20.7 s |
+| warm rerun | 2 | 0 | 56 | 0.0 s | 1.1 s | 0 | 195 | 0.0 s | 9.2 s |
 
-The stress transients of the cold run took 15.2 s of wall time on 2 workers. The budget is under 60 s on 2 workers for the 8 R cells, so the budget is met. The Idsat runs are not part of this budget.
+The stress transients of the cold run took 12.4 s of wall time on 2 workers. The budget is under 60 s on 2 workers for the 8 R cells, so the budget is met. The Idsat runs are not part of this budget.
 
 The warm rerun must start no run, and it started none. It took its 56 stress runs and 195 Idsat runs from the cache.
