@@ -67,7 +67,7 @@ Slews grow with load, so the previous load's slew is a safe bound. Each input ed
 
 Internal energy on the edge that charges the load integrates the supply current less the load's current (read through `VLOAD`) at every time point. Leakage is taken off at the DC supply current of the state after the edge, from the truth-table run of the same cell.
 
-ngspice stops a transient now and then with a timestep too small, and such a stop belongs to one step sequence rather than to the cell. The AO21x1_ASAP7_75t_R deck of B to Y at 160 ps (side state `!A1 & A2`) stopped so at its largest load, and the same deck ran cleanly with a cap of a twelfth, a twentieth or a thirty-second of the previous slew, with `gmin` anywhere from 1e-11 to 1e-16, with `reltol = 5e-4` or with Gear integration. Any setting that moves the step sequence can therefore move the stop to another deck, so no setting is changed for every deck. Instead each delay and capacitance deck carries a retry with every step cap halved, which the pool runs once when the deck's own run stops with a timestep too small. A retry that stops too fails the deck. Only the retry's outcome is cached, so a warm rerun takes it from the cache without starting the deck that stopped, and the build summary lists every deck that ran on its retry. Gear integration was not chosen because it doubled the error against a tight reference (a cap of a 128th and `reltol = 1e-4`) on the four decks tried, to 0.35 % on NAND3xp33 A to Y at 40 ps and 0.77 % on AOI22xp5 A1 to Y at 320 ps.
+ngspice stops a transient now and then with a timestep too small, and such a stop belongs to one step sequence rather than to the cell. The AO21x1_ASAP7_75t_R deck of B to Y at 160 ps (side state `!A1 & A2`) stopped so at its largest load, and in probe runs outside CI with the decks of 18a71ce the same deck ran cleanly with a cap of a twelfth, a twentieth or a thirty-second of the previous slew, with `gmin` anywhere from 1e-11 to 1e-16, with `reltol = 5e-4` or with Gear integration. Any setting that moves the step sequence can therefore move the stop to another deck, so no setting is changed for every deck. Instead each delay and capacitance deck carries a retry with every step cap halved, which the pool runs once when the deck's own run stops with a timestep too small. A retry that stops too fails the deck. Only the retry's outcome is cached, so a warm rerun takes it from the cache without starting the deck that stopped, and the build summary lists every deck that ran on its retry. Gear integration was not chosen because, in the same probe runs, it doubled the error against a tight reference (a cap of a 128th and `reltol = 1e-4`) on the four decks tried, to 0.35 % on NAND3xp33 A to Y at 40 ps and 0.77 % on AOI22xp5 A1 to Y at 320 ps.
 
 ## Operating points and leakage
 
