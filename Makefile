@@ -42,7 +42,7 @@ signoff: build
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
-test: unit proof calibrate build age
+test: unit proof calibrate age build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib

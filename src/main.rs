@@ -1,9 +1,11 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use clap::{Parser, Subcommand};
 use serde::Deserialize;
 
+use ubage::characterise::setup::{grid_additions, GridAddition, NetlistFile};
 use ubage::characterise::view::characterise_view;
 use ubage::error::write_atomic;
 use ubage::liberty::{write_library, Library};
@@ -37,6 +39,13 @@ enum Command {
         /// run counts and wall time of this build, as JSON (default: OUT/reports/build.json)
         #[arg(long)]
         summary: Option<PathBuf>,
+        /// the aging inputs that an aged library's comment names
+        #[arg(long, default_value = "aging/workload.toml")]
+        workload: PathBuf,
+        #[arg(long, default_value = "aging/coefficients.toml")]
+        coefficients: PathBuf,
+        #[arg(long, default_value = "aging/calibration.toml")]
+        calibration: PathBuf,
     },
     /// Prove the threshold-shift knob on the six device models and write its report
     ShiftProof {
@@ -216,7 +225,12 @@ struct RunArgs {
 #[serde(deny_unknown_fields)]
 struct Project {
     build: BuildSection,
+    /// points added to a cell's kit grid, by base cell name, for every flavour and view of it
+    #[serde(default)]
+    grid: BTreeMap<String, GridAddition>,
 }
+
+
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -237,7 +251,10 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, quiet, summary } => build(&config, &out, jobs, &cells, quiet, &summary),
+        Command::Build { config, out, jobs, cells, quiet, summary, workload, coefficients, calibration } => {
+            let files = AgingFiles { workload, coefficients, calibration };
+            build(&config, &out, jobs, &cells, quiet, &summary, &files)
+        }
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
             let (bench, pool) = knob_bench(&out, jobs, quiet)?;
@@ -521,7 +538,12 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
     Ok(())
 }
 
-fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary: &Option<PathBuf>) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary: &Option<PathBuf>, files: &AgingFiles) -> Result<()> {
+    use ubage::aging::cell::Method;
+    use ubage::aging::workload::Workload;
+    use ubage::liberty::comment::{library_comment, Aging};
+
     let summary_path = summary.clone().unwrap_or_else(|| out.join("reports").join("build.json"));
     let (project, chosen) = read_project(config, only)?;
     if !project.build.cells.contains(&project.build.sample) {
@@ -530,16 +552,29 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
     if jobs == 0 {
         return Err(Error("--jobs must be at least 1".into()));
     }
+    for view in &project.build.views {
+        if view != "tt" && Method::from_view(view).is_none() {
+            return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
+        }
+    }
+    let workload = if project.build.views.iter().any(|view| view != "tt") {
+        ubage::aging::coefficients::Coefficients::load(&files.coefficients)?;
+        ubage::aging::coefficients::Calibration::load(&files.calibration)?;
+        Some(Workload::load(&files.workload)?)
+    } else {
+        None
+    };
 
     let mut summaries = Vec::new();
     let mut failed = Vec::new();
     for view in &project.build.views {
-        if view != "tt" {
-            return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
-        }
+        let method = Method::from_view(view);
+        let file = if method.is_some() { NetlistFile::Aged } else { NetlistFile::Fresh };
         for flavour in &project.build.flavours {
             let kit = kit::locate(flavour)?;
             let cells: Vec<String> = chosen.iter().map(|c| format!("{c}_ASAP7_75t_{flavour}")).collect();
+            let (extra, notes) = grid_additions(&project.grid, &project.build.cells, &chosen, flavour)
+                .map_err(|e| Error(format!("{}: {}", config.display(), e)))?;
             let pool = Pool {
                 jobs,
                 cache: out.join("cache"),
@@ -548,10 +583,11 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 progress: !quiet,
             };
             let started = Instant::now();
-            let built = characterise_view(&cells, &kit, &out.join("netlists").join(view), &pool)?;
+            let built = characterise_view(&cells, &kit, &out.join("netlists").join(view), file, &extra, &pool)?;
             let seconds = started.elapsed().as_secs_f64();
             let counts = &built.counts;
             let name = format!("ubage_asap7_{flavour}_{view}");
+            let candidate_path = out.join("candidate").join(view).join(format!("{name}.lib"));
             let path = out.join("lib").join(view).join(format!("{name}.lib"));
             let sample_path = out.join("libs").join(format!("{name}_{}.lib", project.build.sample));
             summaries.push(ubage::report::build::BuildSummary {
@@ -574,11 +610,7 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
 
             // a flavour and view with a failed cell gets no library, and none from an earlier build stays
             if !built.failures.is_empty() {
-                for stale in [&path, &sample_path] {
-                    if stale.exists() {
-                        std::fs::remove_file(stale).map_err(|e| ubage::error::io_error(stale, e))?;
-                    }
-                }
+                remove_stale(&[&candidate_path, &path, &sample_path])?;
                 println!(
                     "{flavour} {view}: {} of {} cells measured, {} failed decks or cells, no library written",
                     built.cells.len(),
@@ -590,18 +622,28 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
             }
 
             let header = kit::Header { library: name.clone(), ..built.setups[0].header.clone() };
-            let library = Library {
+            let aging = match (method, &workload) {
+                (Some(method), Some(workload)) => Some(Aging {
+                    method,
+                    workload,
+                    workload_file: &files.workload.display().to_string(),
+                    coefficients_file: &files.coefficients.display().to_string(),
+                    calibration_file: &files.calibration.display().to_string(),
+                }),
+                _ => None,
+            };
+            let grid_notes: Vec<String> = cells.iter().filter_map(|cell| notes.get(cell).cloned()).collect();
+            let candidate = Library {
                 name: name.clone(),
                 header,
-                comment: format!(
-                    "written by ubage build: fresh {view} view of ASAP7 {flavour} cells, characterised in ngspice on the kit's extracted netlists, with index grids from the kit's own tables"
-                ),
+                comment: library_comment(flavour, view, aging.as_ref(), &grid_notes),
                 cells: built.cells,
             };
-            write_library(&library, &path)?;
+            write_library(&candidate, &candidate_path)?;
+            write_library(&candidate, &path)?;
             let sample_cell = format!("{}_ASAP7_75t_{flavour}", project.build.sample);
-            if let Some(cell) = library.cells.iter().find(|c| c.name == sample_cell) {
-                let sample = Library { cells: vec![cell.clone()], ..library.clone() };
+            if let Some(cell) = candidate.cells.iter().find(|c| c.name == sample_cell) {
+                let sample = Library { cells: vec![cell.clone()], ..candidate.clone() };
                 write_library(&sample, &sample_path)?;
             }
             println!(
@@ -619,6 +661,15 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
     write_atomic(&summary_path, serde_json::to_string_pretty(&summaries).expect("json").as_bytes())?;
     if !failed.is_empty() {
         return Err(Error(format!("{} decks or cells failed:\n  {}", failed.len(), failed.join("\n  "))));
+    }
+    Ok(())
+}
+
+fn remove_stale(paths: &[&PathBuf]) -> Result<()> {
+    for stale in paths {
+        if stale.exists() {
+            std::fs::remove_file(stale).map_err(|e| ubage::error::io_error(stale, e))?;
+        }
     }
     Ok(())
 }

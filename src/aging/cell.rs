@@ -49,6 +49,10 @@ impl Method {
         }
     }
 
+    pub fn from_view(view: &str) -> Option<Method> {
+        Method::ALL.into_iter().find(|method| method.view() == view)
+    }
+
     pub fn describe(self) -> &'static str {
         match self {
             Method::OneShot => "method 1, one-shot threshold shifts from the fresh stress transient",

@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::kit::netlist::{self, CellNetlist};
@@ -24,10 +25,113 @@ pub struct CellSetup {
     pub netlist_path: PathBuf,
 }
 
+/// Where a view's netlist comes from: the fresh view writes it from the kit's, an aged view takes the one
+/// that `ubage age` wrote.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum NetlistFile {
+    Fresh,
+    Aged,
+}
+
+/// Points added to a cell's kit grid, in library units. They apply to every view and flavour of the cell,
+/// so all of its tables share one grid.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct ExtraPoints {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+}
+
+impl ExtraPoints {
+    pub fn is_empty(&self) -> bool {
+        self.index_1.is_empty() && self.index_2.is_empty()
+    }
+}
+
+/// The kit grid with the extra points merged in. A point already on the grid, a point outside it or a
+/// point that is not a finite number is an error, because each would leave the table unchanged or
+/// extrapolated.
+pub fn merge_points(grid: &Grid, extra: &ExtraPoints, cell: &str) -> Result<Grid> {
+    let merge = |axis: &str, kit_points: &[f64], added: &[f64]| -> Result<Vec<f64>> {
+        let mut points = kit_points.to_vec();
+        for &point in added {
+            let (first, last) = (kit_points[0], kit_points[kit_points.len() - 1]);
+            if !point.is_finite() || point <= first || point >= last {
+                fail!("cell {cell}: added {axis} point {point} is not strictly inside the kit grid ({first} to {last})");
+            }
+            if points.iter().any(|&p| (p - point).abs() <= 1e-9 * p.abs().max(1.0)) {
+                fail!("cell {cell}: added {axis} point {point} is already on the grid");
+            }
+            points.push(point);
+        }
+        points.sort_by(|a, b| a.partial_cmp(b).expect("finite"));
+        Ok(points)
+    };
+    Ok(Grid {
+        template: grid.template.clone(),
+        index_1: merge("index_1", &grid.index_1, &extra.index_1)?,
+        index_2: merge("index_2", &grid.index_2, &extra.index_2)?,
+    })
+}
+
+/// Points that `ubage.toml` adds to one cell's grid (`[grid.CELL]`, by base name), with why.
+#[derive(Debug, Clone, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridAddition {
+    #[serde(default)]
+    pub index_1: Vec<f64>,
+    #[serde(default)]
+    pub index_2: Vec<f64>,
+    /// where signoff found a table outside its bound between grid points, and by how much
+    pub reason: String,
+}
+
+/// The added points of every chosen cell of one flavour, by full cell name, and a sentence for the
+/// library's `comment` on each. The view plays no part, so every view of a cell gets the same grid.
+pub fn grid_additions(
+    additions: &BTreeMap<String, GridAddition>,
+    cells: &[String],
+    chosen: &[String],
+    flavour: &str,
+) -> Result<(BTreeMap<String, ExtraPoints>, BTreeMap<String, String>)> {
+    let mut points = BTreeMap::new();
+    let mut notes = BTreeMap::new();
+    for (base, addition) in additions {
+        if !cells.contains(base) {
+            fail!("[grid.{base}] names no cell of [build] cells");
+        }
+        if addition.index_1.is_empty() && addition.index_2.is_empty() {
+            fail!("[grid.{base}] adds no point");
+        }
+        if addition.reason.trim().is_empty() {
+            fail!("[grid.{base}] gives no reason");
+        }
+        if !chosen.contains(base) {
+            continue;
+        }
+        let cell = format!("{base}_ASAP7_75t_{flavour}");
+        let list = |values: &[f64]| values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ");
+        let mut added = Vec::new();
+        if !addition.index_1.is_empty() {
+            added.push(format!("index_1 {} ps", list(&addition.index_1)));
+        }
+        if !addition.index_2.is_empty() {
+            added.push(format!("index_2 {} fF", list(&addition.index_2)));
+        }
+        let reason = addition.reason.trim().trim_end_matches('.');
+        notes.insert(cell.clone(), format!("The kit grid of {cell} gains {} in every view, because {reason}.", added.join(" and ")));
+        points.insert(cell, ExtraPoints { index_1: addition.index_1.clone(), index_2: addition.index_2.clone() });
+    }
+    Ok((points, notes))
+}
+
 pub fn setup(cell: &str, kit: &Kit, view_dir: &Path) -> Result<CellSetup> {
+    setup_view(cell, kit, view_dir, NetlistFile::Fresh, &ExtraPoints::default())
+}
+
+pub fn setup_view(cell: &str, kit: &Kit, view_dir: &Path, file: NetlistFile, extra: &ExtraPoints) -> Result<CellSetup> {
     let liberty_path = kit::liberty_for(kit, cell)?;
     let header = kit::read_header(&liberty_path)?;
-    let grid = kit::read_grid(&liberty_path, cell)?;
+    let grid = merge_points(&kit::read_grid(&liberty_path, cell)?, extra, cell)?;
     let abstract_view = kit::read_abstract(&kit.lef, cell)?;
     let netlist = netlist::read(&kit.netlist, cell)?;
 
@@ -57,8 +161,13 @@ pub fn setup(cell: &str, kit: &Kit, view_dir: &Path) -> Result<CellSetup> {
     }
 
     let netlist_path = view_dir.join(format!("{cell}.sp"));
-    crate::error::write_atomic(&netlist_path, netlist.render(&kit.netlist).as_bytes())?;
-    crate::error::write_atomic(&view_dir.join(format!("{cell}.devices.tsv")), netlist.device_map().as_bytes())?;
+    match file {
+        NetlistFile::Fresh => {
+            crate::error::write_atomic(&netlist_path, netlist.render(&kit.netlist).as_bytes())?;
+            crate::error::write_atomic(&view_dir.join(format!("{cell}.devices.tsv")), netlist.device_map().as_bytes())?;
+        }
+        NetlistFile::Aged => check_aged(&netlist_path, cell)?,
+    }
     // decks run in their own folders, so they include the netlist by its absolute path
     let netlist_path = std::fs::canonicalize(&netlist_path).map_err(|e| crate::error::io_error(&netlist_path, e))?;
 
@@ -73,6 +182,25 @@ pub fn setup(cell: &str, kit: &Kit, view_dir: &Path) -> Result<CellSetup> {
         netlist,
         netlist_path,
     })
+}
+
+/// An aged netlist must exist and be the one written for this cell; `ubage age` writes it.
+fn check_aged(path: &Path, cell: &str) -> Result<()> {
+    let text = match std::fs::read_to_string(path) {
+        Ok(text) => text,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
+            fail!("{}: no aged netlist of {cell}; ubage age writes it", path.display())
+        }
+        Err(error) => return Err(crate::error::io_error(path, error)),
+    };
+    let first = text.lines().next().unwrap_or_default();
+    if !first.starts_with(&format!("* {cell} from ")) {
+        fail!("{}: first line does not name cell {cell}: {first}", path.display());
+    }
+    if !text.contains(&format!("\n.subckt {cell} ")) {
+        fail!("{}: no subcircuit {cell}", path.display());
+    }
+    Ok(())
 }
 
 impl CellSetup {

@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::kit::{Header, Kit};
@@ -6,7 +7,7 @@ use crate::pool::{Job, Pool};
 use crate::{fail, Result};
 
 use super::arcs::plan_arcs;
-use super::setup::{setup, CellSetup};
+use super::setup::{setup_view, CellSetup, ExtraPoints, NetlistFile};
 use super::tables::assemble;
 
 /// Run counts of one view: every run, and the delay runs alone, whose cost the budget is set on.
@@ -30,12 +31,20 @@ pub struct View {
     pub retried: Vec<String>,
 }
 
-/// Runs every cell of one flavour at the fresh view. A failed deck leaves its cell out of `cells` and
-/// the other cells go on.
-pub fn characterise_view(cells: &[String], kit: &Kit, view_dir: &Path, pool: &Pool) -> Result<View> {
+/// Runs every cell of one flavour and view, on the netlists of `view_dir`. A failed deck leaves its cell out
+/// of `cells` and the other cells go on. `extra` holds the points added to a cell's grid, by full cell name.
+pub fn characterise_view(
+    cells: &[String],
+    kit: &Kit,
+    view_dir: &Path,
+    file: NetlistFile,
+    extra: &BTreeMap<String, ExtraPoints>,
+    pool: &Pool,
+) -> Result<View> {
     let mut setups = Vec::new();
     for cell in cells {
-        setups.push(setup(cell, kit, view_dir)?);
+        let points = extra.get(cell).cloned().unwrap_or_default();
+        setups.push(setup_view(cell, kit, view_dir, file, &points)?);
     }
     // one library holds cells from several kit files, whose headers must agree but for their names
     for other in setups.iter().skip(1) {

@@ -1,3 +1,4 @@
+pub mod comment;
 pub mod compare;
 pub mod read;
 mod writer;
