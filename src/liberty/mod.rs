@@ -1,4 +1,5 @@
 pub mod compare;
+pub mod pending;
 pub mod read;
 mod writer;
 

@@ -131,7 +131,7 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 |---|---|
 | `src/kit/` | the kit files of a flavour (`mod.rs`), the kit Liberty's header (`header.rs`) and index grids (`grid.rs`), the scan that finds a cell in a large kit Liberty (`spans.rs`), the LEF abstracts (`lef.rs`), the gate dielectric of a model card (`card.rs`), and the netlist reader and writer (`netlist.rs`) |
 | `src/characterise/` | the cell set-up that every measurement shares (`setup.rs`), one file per measurement (`truth.rs`, `delay.rs` with the load windows and internal energy, `capacitance.rs`), the cell's logic (`logic.rs`), arcs and timing groups (`arcs.rs`), table assembly (`tables.rs`) and the run of one view (`view.rs`) |
-| `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`) |
+| `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`), and the `present` rows of the pending list with the cells a delivered library keeps (`pending.rs`) |
 | `src/aging/` | the coefficient and calibration files (`coefficients.rs`), the BTI and HCI prefactors (`bti.rs`, `hci.rs`), orientation and stress rates (`stress.rs`), one-shot and stepped extrapolation (`extrapolate.rs`), the stress waveform file (`waveform.rs`), the Idsat loss of a shift (`idsat.rs`), the calibration (`calibrate.rs`), the workload (`workload.rs`) and the ageing of cells in the four end-of-life views (`cell.rs`) |
 | `src/proof/` | the lone-device bench (`bench.rs`), knob discovery (`knob.rs`), the shift proof (`shift.rs`), the impact-ionisation probe (`iii.rs`) and the constant-current threshold (`threshold.rs`) |
 | `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
