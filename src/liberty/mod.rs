@@ -1,5 +1,6 @@
 pub mod comment;
 pub mod compare;
+pub mod pending;
 pub mod read;
 mod writer;
 
