@@ -46,6 +46,9 @@ enum Command {
         coefficients: PathBuf,
         #[arg(long, default_value = "aging/calibration.toml")]
         calibration: PathBuf,
+        /// the pending list, whose `present` rows leave cells out of the delivered libraries
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// Prove the threshold-shift knob on the six device models and write its report
     ShiftProof {
@@ -251,9 +254,9 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, quiet, summary, workload, coefficients, calibration } => {
+        Command::Build { config, out, jobs, cells, quiet, summary, workload, coefficients, calibration, pending } => {
             let files = AgingFiles { workload, coefficients, calibration };
-            build(&config, &out, jobs, &cells, quiet, &summary, &files)
+            build(&config, &out, jobs, &cells, quiet, &summary, &files, &pending)
         }
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
@@ -399,6 +402,9 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
     Ok(())
 }
 
+/// Every flavour of the specification, whether built yet or not.
+const FLAVOURS: [&str; 3] = ["R", "L", "SL"];
+
 /// The declared workload and coefficient set, and the calibration, that `ubage age` reads.
 struct AgingFiles {
     workload: PathBuf,
@@ -539,7 +545,16 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
 }
 
 #[allow(clippy::too_many_arguments)]
-fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: bool, summary: &Option<PathBuf>, files: &AgingFiles) -> Result<()> {
+fn build(
+    config: &PathBuf,
+    out: &PathBuf,
+    jobs: usize,
+    only: &[String],
+    quiet: bool,
+    summary: &Option<PathBuf>,
+    files: &AgingFiles,
+    pending: &Path,
+) -> Result<()> {
     use ubage::aging::cell::Method;
     use ubage::aging::workload::Workload;
     use ubage::liberty::comment::{library_comment, Aging};
@@ -557,6 +572,13 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
             return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
         }
     }
+    // rows of every flavour are known, so the list can hold flavours that are not built yet
+    let known_cells: Vec<String> = FLAVOURS
+        .iter()
+        .flat_map(|flavour| project.build.cells.iter().map(move |cell| format!("{cell}_ASAP7_75t_{flavour}")))
+        .collect();
+    let rows = ubage::liberty::pending::read_present(pending, &known_cells, &project.build.views)?;
+
     let workload = if project.build.views.iter().any(|view| view != "tt") {
         ubage::aging::coefficients::Coefficients::load(&files.coefficients)?;
         ubage::aging::coefficients::Calibration::load(&files.calibration)?;
@@ -606,6 +628,8 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 slews: counts.slews,
                 retried_decks: built.retried.clone(),
                 failed_decks: built.failures.clone(),
+                left_out: Vec::new(),
+                library_left_out: None,
             });
 
             // a flavour and view with a failed cell gets no library, and none from an earlier build stays
@@ -640,15 +664,39 @@ fn build(config: &PathBuf, out: &PathBuf, jobs: usize, only: &[String], quiet: b
                 cells: built.cells,
             };
             write_library(&candidate, &candidate_path)?;
-            write_library(&candidate, &path)?;
+
+            // the delivered library keeps what the pending list does not leave out
+            let measured: Vec<String> = candidate.cells.iter().map(|cell| cell.name.clone()).collect();
+            let delivery = ubage::liberty::pending::deliver(&measured, view, &rows);
+            let summary = summaries.last_mut().expect("pushed above");
+            summary.left_out = delivery.left_out.iter().map(|(cell, reason)| format!("{cell}: {reason}")).collect();
+            summary.library_left_out = delivery.whole.clone();
+            if let Some(why) = &delivery.whole {
+                remove_stale(&[&path])?;
+                println!("{flavour} {view}: no delivered library, because {why}; its cells:");
+            } else if delivery.delivered.is_empty() {
+                remove_stale(&[&path])?;
+                println!("{flavour} {view}: no delivered library, every cell is left out:");
+            } else {
+                let delivered = Library {
+                    cells: candidate.cells.iter().filter(|cell| delivery.delivered.contains(&cell.name)).cloned().collect(),
+                    ..candidate.clone()
+                };
+                write_library(&delivered, &path)?;
+            }
+            for (cell, reason) in &delivery.left_out {
+                println!("  left out {cell}: {reason}");
+            }
+
             let sample_cell = format!("{}_ASAP7_75t_{flavour}", project.build.sample);
             if let Some(cell) = candidate.cells.iter().find(|c| c.name == sample_cell) {
                 let sample = Library { cells: vec![cell.clone()], ..candidate.clone() };
                 write_library(&sample, &sample_path)?;
             }
             println!(
-                "{}: {} cells, {} ngspice runs, {} from the cache, {} decks retried, {:.1} s on {} workers",
-                path.display(),
+                "{}: {} of {} cells delivered, {} ngspice runs, {} from the cache, {} decks retried, {:.1} s on {} workers",
+                candidate_path.display(),
+                delivery.delivered.len(),
                 cells.len(),
                 counts.all.started,
                 counts.all.cached,

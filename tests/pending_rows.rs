@@ -162,7 +162,8 @@ fn project_list_reads() {
         ["tt", "tt_eol_vth", "tt_eol_step", "tt_eol_ids", "tt_eol_dc"].iter().map(|view| view.to_string()).collect();
     let rows = read_present(&root().join("signoff/pending"), &cells, &views).unwrap();
 
-    assert_eq!(deliver(&names(&bases, "R"), "tt", &rows).delivered, names(&bases, "R"));
-    assert!(deliver(&names(&bases, "L"), "tt", &rows).whole.unwrap().starts_with("INVx1_ASAP7_75t_L"));
-    assert!(deliver(&names(&bases, "R"), "tt_eol_step", &rows).whole.unwrap().starts_with("view tt_eol_step"));
+    for view in &views {
+        assert!(deliver(&names(&bases, "L"), view, &rows).whole.unwrap().starts_with("INVx1_ASAP7_75t_L"));
+        assert!(deliver(&names(&bases, "SL"), view, &rows).whole.unwrap().starts_with("INVx1_ASAP7_75t_SL"));
+    }
 }

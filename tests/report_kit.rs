@@ -344,6 +344,8 @@ fn summary(runs: usize, delay_runs: usize, delay_cpu: f64) -> BuildSummary {
         slews: 7,
         retried_decks: vec![],
         failed_decks: vec![],
+        left_out: vec![],
+        library_left_out: None,
     }
 }
 

@@ -29,6 +29,12 @@ pub struct BuildSummary {
     pub retried_decks: Vec<String>,
     /// each failed deck or cell with its first error; a view with any gets no library
     pub failed_decks: Vec<String>,
+    /// cells of the candidate library that the delivered one leaves out, each as `CELL: reason`
+    #[serde(default)]
+    pub left_out: Vec<String>,
+    /// why the delivered library is left out whole, when it is
+    #[serde(default)]
+    pub library_left_out: Option<String>,
 }
 
 /// Budget of one arc and side state (rise and fall tables, a delay run per slew), CPU seconds on one worker.

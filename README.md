@@ -32,7 +32,9 @@ On a fresh machine with the tools below, from a clone of this repository:
 
 | path | contents |
 |---|---|
-| `build/lib/VIEW/ubage_asap7_FLAVOUR_VIEW.lib` | one library per flavour and view |
+| `build/lib/VIEW/ubage_asap7_FLAVOUR_VIEW.lib` | the delivered library of a flavour and view, without the cells that `signoff/pending` leaves out |
+| `build/candidate/VIEW/ubage_asap7_FLAVOUR_VIEW.lib` | the same library with every cell that was measured |
+| `build/libs/ubage_asap7_FLAVOUR_VIEW_CELL.lib` | the sample cell of each library alone, compared by `signoff` with the copy committed in `libs/` |
 | `build/netlists/VIEW/CELL.sp` | the exact netlist characterised, which `signoff` simulates |
 | `build/netlists/VIEW/CELL.devices.tsv` | device map: our name, kit name, model, fins and terminals |
 | `build/reports/build.json` (or the file given to `--summary`) | per flavour and view of a build: run counts, CPU and wall time, the decks that ran on their retry, and each failed deck with its first error |
@@ -53,6 +55,24 @@ The cache under `build/cache/` is keyed by the deck, every included file and the
 ## Mapping check
 
 `tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
+
+## End-of-life libraries
+
+`ubage build` characterises every view that `ubage.toml` lists. The fresh view `tt` runs on the kit's netlists, and the four end-of-life views (`tt_eol_vth`, `tt_eol_step`, `tt_eol_ids`, `tt_eol_dc`) run on the aged netlists that `ubage age` wrote to `build/netlists/VIEW/`, so `make test` ages before it builds. Nothing else changes between views. The decks, the kit grid, the thresholds and the table assembly are the same, and a view whose netlist is missing or names another cell fails. `signoff` then re-simulates each aged table on the same aged netlist, on a grid point and between grid points, within 5 % or 2 ps.
+
+Each library's `comment` says what it is. An aged one names its method, the age, the workload file with its frequency, edges, supply and temperature, and the coefficient and calibration files, and says that the coefficient set and the workload are assumed.
+
+Every measured cell goes into the candidate library. The delivered library leaves out each cell that has a row `ubage:liberty:CELL/VIEW/present` in `signoff/pending`, where the row's reason carries the error that `signoff` measured. INVx1 and NAND2xp5 are what make a library mappable, so a flavour and view that loses either of them is left out whole. The build then lists every cell of it, each with its own row's reason or with the mapping cell that took it out. A row whose cell or view the build does not know, or that cannot be read, fails the build with its line.
+
+Where `signoff` finds a table outside its bound between grid points, the cell gains points in `ubage.toml` before it is left out:
+
+```toml
+[grid.NAND2xp5]
+index_1 = [240.0]
+reason = "signoff found delay/A-Y/rise/between of tt_eol_dc 6.1 % from ngspice at 240 ps"
+```
+
+Points are given by base cell and in library units (ps for `index_1`, fF for `index_2`), and they go into every flavour and view of that cell, so its fresh, aged and reference tables always share one grid. A point must lie strictly inside the kit's grid and off its points. The written `comment` names the points and the reason. No cell needs one at present.
 
 ## Delay decks
 
