@@ -3,7 +3,7 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::error::io_error;
-use crate::{Error, Result};
+use crate::{fail, Error, Result};
 
 /// Run counts and wall time of one flavour and view of a build.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -46,16 +46,24 @@ impl BuildSummary {
     }
 }
 
-fn read_summaries(path: &Path) -> Result<Vec<BuildSummary>> {
+pub(super) fn read_summaries(path: &Path) -> Result<Vec<BuildSummary>> {
     let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
     serde_json::from_str(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
 }
 
+/// The one summary of a flavour and view among those read from `path`.
+pub(super) fn find_summary<'a>(summaries: &'a [BuildSummary], path: &Path, flavour: &str, view: &str) -> Result<&'a BuildSummary> {
+    let found: Vec<&BuildSummary> = summaries.iter().filter(|s| s.view == view && s.flavour == flavour).collect();
+    match found.as_slice() {
+        [summary] => Ok(summary),
+        [] => fail!("{}: no {view} build of flavour {flavour}", path.display()),
+        _ => fail!("{}: {} {view} builds of flavour {flavour}", path.display(), found.len()),
+    }
+}
+
 pub(super) fn pick_summary(path: &Path, flavour: &str) -> Result<BuildSummary> {
-    read_summaries(path)?
-        .into_iter()
-        .find(|s| s.view == "tt" && s.flavour == flavour)
-        .ok_or_else(|| Error(format!("{}: no tt build of flavour {flavour}", path.display())))
+    let summaries = read_summaries(path)?;
+    find_summary(&summaries, path, flavour, "tt").cloned()
 }
 
 /// Build time section: run counts, CPU and wall time of the cold build and its warm rerun.

@@ -1,5 +1,6 @@
 use crate::{fail, Error, Result};
 
+pub mod aged;
 pub mod build;
 pub mod calibration;
 pub mod classes;

@@ -89,47 +89,142 @@ pub struct ItemCounts {
     pub worst_item: String,
 }
 
-pub fn arc_items(report: &serde_json::Value, cell: &str, corner: &str, path: &Path) -> Result<ItemCounts> {
+/// One delay or slew item of a cell: the table value and the slowest of ngspice's side states.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingItem {
+    /// name after `CELL/CORNER/`
+    pub item: String,
+    pub table_ps: f64,
+    pub slowest_ps: f64,
+}
+
+impl TimingItem {
+    pub fn error_ps(&self) -> f64 {
+        (self.table_ps - self.slowest_ps).abs()
+    }
+
+    /// Error in percent of the slowest side state.
+    pub fn error_pct(&self) -> f64 {
+        self.error_ps() / self.slowest_ps.abs() * 100.0
+    }
+
+    /// Whether signoff took the point between grid points rather than on one.
+    pub fn between(&self) -> bool {
+        self.item.ends_with("/between")
+    }
+}
+
+struct CellItems {
+    passed: usize,
+    failed: usize,
+    timing: Vec<TimingItem>,
+}
+
+fn cell_items(report: &serde_json::Value, cell: &str, corner: &str, path: &Path) -> Result<CellItems> {
     let Some(items) = report.pointer("/checks/arcs/items").and_then(|v| v.as_array()) else {
         fail!("{}: no arcs items", path.display());
     };
     let prefix = format!("{cell}/{corner}/");
-    let mut counts = ItemCounts::default();
+    let mut found = CellItems { passed: 0, failed: 0, timing: Vec::new() };
     for item in items {
         let name = item.get("name").and_then(|v| v.as_str()).unwrap_or_default();
         if !name.starts_with(&prefix) {
             continue;
         }
         match item.get("status").and_then(|v| v.as_str()) {
-            Some("pass") => counts.passed += 1,
-            Some(_) => counts.failed += 1,
+            Some("pass") => found.passed += 1,
+            Some(_) => found.failed += 1,
             None => fail!("{}: arcs item {} has no status", path.display(), name),
         }
-        let table = item.get("table_ps").and_then(|v| v.as_f64());
-        let simulated = item.get("ngspice_ps").and_then(|v| v.as_array());
-        // signoff lists the side states' range, and a table without `when` holds the slowest of them
-        if let (Some(table), Some(simulated)) = (table, simulated) {
-            let mut slowest: Option<f64> = None;
-            for value in simulated {
-                let Some(value) = value.as_f64().filter(|v| v.is_finite()) else {
-                    fail!("{}: arcs item {} has a garbled ngspice_ps", path.display(), name);
-                };
-                slowest = Some(slowest.map_or(value, |s: f64| s.max(value)));
-            }
-            let Some(value) = slowest else {
-                fail!("{}: arcs item {} has an empty ngspice_ps", path.display(), name);
-            };
-            let error = (table - value).abs() / value.abs() * 100.0;
-            if counts.worst_pct.is_none_or(|worst| error > worst) {
-                counts.worst_pct = Some(error);
-                counts.worst_item = name[prefix.len()..].to_string();
-            }
+
+        // an item with either figure must carry both in full
+        let (table, simulated) = (item.get("table_ps"), item.get("ngspice_ps"));
+        if table.is_none() && simulated.is_none() {
+            continue;
         }
+        let Some(table_ps) = table.and_then(|v| v.as_f64()).filter(|v| v.is_finite()) else {
+            fail!("{}: arcs item {} has a garbled or missing table_ps", path.display(), name);
+        };
+        let Some(simulated) = simulated.and_then(|v| v.as_array()) else {
+            fail!("{}: arcs item {} has a garbled or missing ngspice_ps", path.display(), name);
+        };
+
+        // signoff lists the side states' range, and a table without `when` holds the slowest of them
+        let mut slowest: Option<f64> = None;
+        for value in simulated {
+            let Some(value) = value.as_f64().filter(|v| v.is_finite()) else {
+                fail!("{}: arcs item {} has a garbled ngspice_ps", path.display(), name);
+            };
+            slowest = Some(slowest.map_or(value, |s: f64| s.max(value)));
+        }
+        let Some(slowest_ps) = slowest else {
+            fail!("{}: arcs item {} has an empty ngspice_ps", path.display(), name);
+        };
+        if slowest_ps == 0.0 {
+            fail!("{}: arcs item {} has a slowest side state of 0 ps, so no percent error", path.display(), name);
+        }
+        found.timing.push(TimingItem { item: name[prefix.len()..].to_string(), table_ps, slowest_ps });
     }
-    if counts.passed + counts.failed == 0 {
+    if found.passed + found.failed == 0 {
         fail!("{}: no arcs item for {} at {}", path.display(), cell, corner);
     }
-    Ok(counts)
+    Ok(found)
+}
+
+pub fn arc_items(report: &serde_json::Value, cell: &str, corner: &str, path: &Path) -> Result<ItemCounts> {
+    let found = cell_items(report, cell, corner, path)?;
+    let worst = WorstError::of(found.timing.iter());
+    Ok(ItemCounts {
+        passed: found.passed,
+        failed: found.failed,
+        worst_pct: worst.pct.as_ref().map(|(pct, _)| *pct),
+        worst_item: worst.pct.map(|(_, item)| item).unwrap_or_default(),
+    })
+}
+
+/// The worst error among some timing items, in percent and in ps, each with the item that gives it.
+/// On a tie the first item listed stays.
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct WorstError {
+    pub items: usize,
+    pub pct: Option<(f64, String)>,
+    pub ps: Option<(f64, String)>,
+}
+
+impl WorstError {
+    pub fn of<'a>(items: impl Iterator<Item = &'a TimingItem>) -> WorstError {
+        let mut worst = WorstError::default();
+        for item in items {
+            worst.items += 1;
+            let (pct, ps) = (item.error_pct(), item.error_ps());
+            if worst.pct.as_ref().is_none_or(|(w, _)| pct > *w) {
+                worst.pct = Some((pct, item.item.clone()));
+            }
+            if worst.ps.as_ref().is_none_or(|(w, _)| ps > *w) {
+                worst.ps = Some((ps, item.item.clone()));
+            }
+        }
+        worst
+    }
+}
+
+/// Counts of one cell's arcs items, with the worst timing error on grid points and between them apart.
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct SplitCounts {
+    pub passed: usize,
+    pub failed: usize,
+    pub grid: WorstError,
+    pub between: WorstError,
+}
+
+pub fn arc_items_split(report: &serde_json::Value, cell: &str, corner: &str, path: &Path) -> Result<SplitCounts> {
+    let found = cell_items(report, cell, corner, path)?;
+    Ok(SplitCounts {
+        passed: found.passed,
+        failed: found.failed,
+        grid: WorstError::of(found.timing.iter().filter(|t| !t.between())),
+        between: WorstError::of(found.timing.iter().filter(|t| t.between())),
+    })
 }
 
 /// Largest difference between our library median and signoff's, in percentage points.
@@ -204,5 +299,57 @@ mod tests {
         let report = serde_json::json!({"checks": {"arcs": {"items": []}}});
         assert!(arc_items(&report, "X", "tt", Path::new("report.json")).is_err());
         assert!(arc_items(&serde_json::json!({}), "X", "tt", Path::new("report.json")).is_err());
+    }
+
+    #[test]
+    fn grid_and_between_worst_in_both_orders() {
+        let item = |name: &str, table: f64, simulated: &[f64]| {
+            serde_json::json!({"name": name, "status": "pass", "table_ps": table, "ngspice_ps": simulated})
+        };
+        // hand count: 1 ps and 5.263 % on fall, 1.5 ps and 4.762 % on rise against its slowest state 31.5 ps
+        let fall = item("X/tt_eol_vth/delay/A-Y/fall", 20.0, &[19.0]);
+        let rise = item("X/tt_eol_vth/delay/A-Y/rise", 30.0, &[28.0, 31.5]);
+        // between: 0.5 ps and 4.762 %, 3 ps and 3.093 %
+        let near = item("X/tt_eol_vth/slew/A-Y/fall/between", 10.0, &[10.5]);
+        let far = item("X/tt_eol_vth/delay/A-Y/rise/between", 100.0, &[97.0]);
+        let capacitance = serde_json::json!({"name": "X/tt_eol_vth/capacitance/A", "status": "fail", "text": "1.5 fF"});
+        let forward = vec![fall.clone(), near.clone(), capacitance.clone(), rise.clone(), far.clone()];
+        let backward = vec![far, rise, capacitance, near, fall];
+        for items in [forward, backward] {
+            let report = serde_json::json!({"checks": {"arcs": {"items": items}}});
+            let counts = arc_items_split(&report, "X", "tt_eol_vth", Path::new("report.json")).unwrap();
+            assert_eq!((counts.passed, counts.failed), (4, 1));
+            assert_eq!((counts.grid.items, counts.between.items), (2, 2));
+            let (pct, pct_item) = counts.grid.pct.clone().unwrap();
+            let (ps, ps_item) = counts.grid.ps.clone().unwrap();
+            assert!((pct - 100.0 / 19.0).abs() < 1e-9 && pct_item == "delay/A-Y/fall");
+            assert!((ps - 1.5).abs() < 1e-9 && ps_item == "delay/A-Y/rise");
+            let (pct, pct_item) = counts.between.pct.clone().unwrap();
+            let (ps, ps_item) = counts.between.ps.clone().unwrap();
+            assert!((pct - 50.0 / 10.5).abs() < 1e-9 && pct_item == "slew/A-Y/fall/between");
+            assert!((ps - 3.0).abs() < 1e-9 && ps_item == "delay/A-Y/rise/between");
+        }
+
+        let report = serde_json::json!({"checks": {"arcs": {"items": [item("X/tt_eol_vth/delay/A-Y/fall", 20.0, &[19.0])]}}});
+        let counts = arc_items_split(&report, "X", "tt_eol_vth", Path::new("report.json")).unwrap();
+        assert_eq!(counts.between, WorstError::default());
+        assert!(arc_items_split(&report, "X", "tt_eol_step", Path::new("report.json")).is_err());
+    }
+
+    #[test]
+    fn garbled_timing_figures_fail() {
+        let garbled = [
+            serde_json::json!({"name": "X/tt/delay/A-Y/fall", "status": "pass", "table_ps": 20.0, "ngspice_ps": [19.0, "fast"]}),
+            serde_json::json!({"name": "X/tt/delay/A-Y/fall", "status": "pass", "table_ps": 20.0, "ngspice_ps": "19.0"}),
+            serde_json::json!({"name": "X/tt/delay/A-Y/fall", "status": "pass", "table_ps": 20.0}),
+            serde_json::json!({"name": "X/tt/delay/A-Y/fall", "status": "pass", "ngspice_ps": [19.0]}),
+            serde_json::json!({"name": "X/tt/delay/A-Y/fall", "status": "pass", "table_ps": "20", "ngspice_ps": [19.0]}),
+            serde_json::json!({"name": "X/tt/delay/A-Y/fall", "status": "pass", "table_ps": 20.0, "ngspice_ps": [0.0]}),
+        ];
+        for item in garbled {
+            let report = serde_json::json!({"checks": {"arcs": {"items": [item.clone()]}}});
+            assert!(arc_items_split(&report, "X", "tt", Path::new("report.json")).is_err(), "{item}");
+            assert!(arc_items(&report, "X", "tt", Path::new("report.json")).is_err(), "{item}");
+        }
     }
 }
