@@ -9,7 +9,7 @@ all: build
 $(UBAGE): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 	cargo build --release --locked
 
-build: $(UBAGE)
+build: $(UBAGE) age
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/first.json
 
 unit:
@@ -50,6 +50,7 @@ test: unit proof calibrate age build
 	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md
 	$(UBAGE) report kit --first build/reports/first.json --rerun build/reports/rerun.json --out reports/kit_tt_R.md --plots build/reports
 	$(UBAGE) report shifts --out reports/shifts_tt_R.md
+	$(UBAGE) report aged --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_R.md
 
 clean:
 	rm -rf build

@@ -43,15 +43,19 @@ remove_source
 # old: that commit's ubage.toml, with its decks compiled into its own binary
 git worktree add --detach "$source" "$old_commit"
 CARGO_TARGET_DIR=$work/target cargo build --release --locked --manifest-path "$source/Cargo.toml"
+# an old ubage that knows --views may list aged views, whose netlists this folder does not hold
+old_views=()
+old_help=$("$work/target/release/ubage" build --help)
+[[ $old_help == *--views* ]] && old_views=(--views tt)
 (
   cd "$source"
   "$work/target/release/ubage" build --config ubage.toml --out "$work/old" --jobs "$jobs" --quiet \
-    --summary "$work/old.json" "${only[@]}"
+    --summary "$work/old.json" "${only[@]}" "${old_views[@]}"
 )
 
 # new: the working tree, built where make build puts it, so its cache serves both
 cargo build --release --locked
-target/release/ubage build --out build --jobs "$jobs" --quiet --summary "$work/new.json" "${only[@]}"
+target/release/ubage build --out build --jobs "$jobs" --quiet --summary "$work/new.json" --views tt "${only[@]}"
 
 target/release/ubage compare \
   --old build/compare/old/lib/tt/ubage_asap7_R_tt.lib \

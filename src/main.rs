@@ -34,6 +34,9 @@ enum Command {
         /// only these cells (base names, such as NAND3xp33)
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// only these views of [build] views
+        #[arg(long, value_delimiter = ',')]
+        views: Vec<String>,
         #[arg(long)]
         quiet: bool,
         /// run counts and wall time of this build, as JSON (default: OUT/reports/build.json)
@@ -178,6 +181,22 @@ enum ReportCommand {
         #[arg(long, default_value = "build/reports")]
         plots: PathBuf,
     },
+    /// Aged views of one flavour: arcs items per view and cell, worst table errors on and between grid points,
+    /// the cells left out and the build's cost per view
+    Aged {
+        #[arg(long, default_value = "build/signoff/ubage")]
+        signoff: PathBuf,
+        #[arg(long)]
+        first: PathBuf,
+        #[arg(long)]
+        rerun: PathBuf,
+        #[arg(long, default_value = "R")]
+        flavour: String,
+        #[arg(long, value_delimiter = ',', default_value = "tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc")]
+        views: Vec<String>,
+        #[arg(long, default_value = "reports/aged_tt_R.md")]
+        out: PathBuf,
+    },
     /// Device shifts of one flavour's aged cells, the numpy check, the planted faults and the cost of the stress runs
     Shifts {
         #[arg(long, default_value = "R")]
@@ -254,9 +273,9 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, quiet, summary, workload, coefficients, calibration, pending } => {
+        Command::Build { config, out, jobs, cells, views, quiet, summary, workload, coefficients, calibration, pending } => {
             let files = AgingFiles { workload, coefficients, calibration };
-            build(&config, &out, jobs, &cells, quiet, &summary, &files, &pending)
+            build(&config, &out, jobs, &cells, &views, quiet, &summary, &files, &pending)
         }
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
@@ -326,6 +345,12 @@ fn run(cli: Cli) -> Result<()> {
 
             // the report is written first, so a library above the bound can still be read
             report.check_bound()
+        }
+        Command::Report { report: ReportCommand::Aged { signoff, first, rerun, flavour, views, out } } => {
+            let inputs = ubage::report::aged::Inputs { signoff, first, rerun, flavour, views, out };
+            write_atomic(&inputs.out, ubage::report::aged::report(&inputs)?.as_bytes())?;
+            println!("{}: written", inputs.out.display());
+            Ok(())
         }
         Command::Report {
             report: ReportCommand::Shifts { flavour, shifts, run, rerun, recompute, signoff, config, workload, out },
@@ -550,6 +575,7 @@ fn build(
     out: &PathBuf,
     jobs: usize,
     only: &[String],
+    only_views: &[String],
     quiet: bool,
     summary: &Option<PathBuf>,
     files: &AgingFiles,
@@ -572,6 +598,10 @@ fn build(
             return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
         }
     }
+    if let Some(view) = only_views.iter().find(|view| !project.build.views.contains(view)) {
+        return Err(Error(format!("{}: no view {view} in [build] views", config.display())));
+    }
+    let views: Vec<&String> = project.build.views.iter().filter(|view| only_views.is_empty() || only_views.contains(view)).collect();
     // rows of every flavour are known, so the list can hold flavours that are not built yet
     let known_cells: Vec<String> = FLAVOURS
         .iter()
@@ -579,7 +609,7 @@ fn build(
         .collect();
     let rows = ubage::liberty::pending::read_present(pending, &known_cells, &project.build.views)?;
 
-    let workload = if project.build.views.iter().any(|view| view != "tt") {
+    let workload = if views.iter().any(|view| *view != "tt") {
         ubage::aging::coefficients::Coefficients::load(&files.coefficients)?;
         ubage::aging::coefficients::Calibration::load(&files.calibration)?;
         Some(Workload::load(&files.workload)?)
@@ -589,7 +619,7 @@ fn build(
 
     let mut summaries = Vec::new();
     let mut failed = Vec::new();
-    for view in &project.build.views {
+    for view in views {
         let method = Method::from_view(view);
         let file = if method.is_some() { NetlistFile::Aged } else { NetlistFile::Fresh };
         for flavour in &project.build.flavours {
@@ -694,13 +724,13 @@ fn build(
                 write_library(&sample, &sample_path)?;
             }
             println!(
-                "{}: {} of {} cells delivered, {} ngspice runs, {} from the cache, {} decks retried, {:.1} s on {} workers",
+                "{}: {} cells, {} ngspice runs, {} from the cache, {} decks retried, {} cells delivered, {:.1} s on {} workers",
                 candidate_path.display(),
-                delivery.delivered.len(),
                 cells.len(),
                 counts.all.started,
                 counts.all.cached,
                 built.retried.len(),
+                delivery.delivered.len(),
                 seconds,
                 jobs
             );

@@ -26,10 +26,17 @@ fn config(name: &str, cells: &[&str], extra: &str) -> PathBuf {
     path
 }
 
-/// Runs a build from the scratch folder, so that no default path lands in the checkout.
+/// Runs a build from the scratch folder, so that no default path lands in the checkout, with an empty
+/// pending list.
 fn build(config: &Path, out: &Path, environment: &[(&str, &Path)]) -> Output {
+    let pending = scratch().join("pending_empty");
+    std::fs::write(&pending, "").unwrap();
+    build_with(config, out, environment, &pending)
+}
+
+fn build_with(config: &Path, out: &Path, environment: &[(&str, &Path)], pending: &Path) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_ubage"));
-    command.current_dir(scratch()).arg("build").arg("--config").arg(config).arg("--out").arg(out);
+    command.current_dir(scratch()).arg("build").arg("--config").arg(config).arg("--out").arg(out).arg("--pending").arg(pending);
     command.arg("--summary").arg(out.join("reports/build.json")).arg("--jobs").arg("2").arg("--quiet");
     for (name, value) in environment {
         command.env(name, value);
@@ -216,6 +223,44 @@ fn rerun_takes_every_run_from_the_cache() {
     assert!(stdout(&output).contains(": 1 cells, 0 ngspice runs, "), "{}", stdout(&output));
     assert_eq!(summary(&output), (1, 0, warm.decks, warm.retried));
     assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty, "the Liberty file changed");
+}
+
+#[test]
+fn present_row_leaves_the_cell_out_of_the_delivered_library_alone() {
+    let (warm, _guard) = warm();
+    let candidate = warm.out.join("candidate/tt/ubage_asap7_R_tt.lib");
+    let pending = scratch().join("pending_nand3");
+    std::fs::write(
+        &pending,
+        "ubage-build:other    not read by the writer\nubage:liberty:NAND3xp33_ASAP7_75t_R/tt/present   delay/A-Y/rise/between 6.1 % from ngspice\n",
+    )
+    .unwrap();
+
+    let output = build_with(&warm.config, &warm.out, &[], &pending);
+    assert_succeeded(&output);
+    assert!(stdout(&output).contains("left out NAND3xp33_ASAP7_75t_R: delay/A-Y/rise/between 6.1 % from ngspice"), "{}", stdout(&output));
+    assert!(!warm.out.join(LIBERTY).exists(), "the delivered library holds the left-out cell");
+    assert!(std::fs::read(&candidate).unwrap() == warm.liberty, "the candidate library changed");
+    let summary: serde_json::Value = serde_json::from_slice(&std::fs::read(warm.out.join("reports/build.json")).unwrap()).unwrap();
+    assert_eq!(summary[0]["left_out"][0], "NAND3xp33_ASAP7_75t_R: delay/A-Y/rise/between 6.1 % from ngspice");
+
+    // with the row gone the delivered library is back
+    let output = build(&warm.config, &warm.out, &[]);
+    assert_succeeded(&output);
+    assert!(std::fs::read(warm.out.join(LIBERTY)).unwrap() == warm.liberty);
+}
+
+#[test]
+fn garbled_present_row_fails_before_any_run() {
+    let config = config("garbled_row.toml", &["NAND3xp33"], "");
+    let out = scratch().join("out-garbled-row");
+    let pending = scratch().join("pending_garbled");
+    std::fs::write(&pending, "ubage-build:other    reason\nubage:liberty:NAND3xp33_ASAP7_75t_R/tt    no present\n").unwrap();
+
+    let output = build_with(&config, &out, &[], &pending);
+    assert_failed(&output);
+    assert!(stderr(&output).contains("pending_garbled:2:"), "{}", stderr(&output));
+    assert!(!out.join("cache").exists(), "a run started before the list was read");
 }
 
 #[test]

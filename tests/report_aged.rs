@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 
+use serde_json::{json, Value};
 use ubage::report::aged::{report, Inputs};
 
 fn case(name: &str) -> PathBuf {
@@ -16,12 +17,26 @@ fn signoff_folder(name: &str, report: Option<&str>) -> PathBuf {
     folder
 }
 
+/// A copy of a summaries case, written into `folder` as `file`, with one field of the R tt_eol_step summary replaced.
+fn edited(folder: &Path, file: &str, summaries: &str, field: &str, value: Value) -> PathBuf {
+    let mut all: Value = serde_json::from_str(&std::fs::read_to_string(case(summaries)).unwrap()).unwrap();
+    let step = all
+        .as_array_mut()
+        .unwrap()
+        .iter_mut()
+        .find(|summary| summary["view"] == "tt_eol_step" && summary["flavour"] == "R")
+        .unwrap();
+    step[field] = value;
+    let path = folder.join(file);
+    std::fs::write(&path, serde_json::to_string_pretty(&all).unwrap()).unwrap();
+    path
+}
+
 fn inputs(signoff: PathBuf) -> Inputs {
     Inputs {
         signoff,
         first: case("aged_first.json"),
         rerun: case("aged_rerun.json"),
-        pending: case("aged_pending.txt"),
         flavour: "R".into(),
         views: vec!["tt_eol_vth".into(), "tt_eol_step".into()],
         out: PathBuf::from("reports/aged_tt_R.md"),
@@ -30,6 +45,14 @@ fn inputs(signoff: PathBuf) -> Inputs {
 
 fn error(inputs: &Inputs) -> String {
     report(inputs).expect_err("expected an error").to_string()
+}
+
+/// The arcs rows of one view, up to the next view or section.
+fn arcs_section<'a>(text: &'a str, view: &str) -> &'a str {
+    let start = text.find(&format!("### {view}\n")).unwrap();
+    let rest = &text[start + 4..];
+    let end = rest.find("\n#").unwrap();
+    &rest[..end]
 }
 
 #[test]
@@ -49,6 +72,10 @@ fn figures_match_a_hand_count() {
     );
     assert!(text.contains("| NAND2xp5_ASAP7_75t_R | 2 | 0 | 1 | 2.44 % (delay/A-Y/rise) | 1.00 ps (delay/A-Y/rise) | 1 | 2.33 % (delay/A-Y/rise/between) | 1.00 ps (delay/A-Y/rise/between) |"));
 
+    // NAND3xp33 at tt_eol_vth: 2/16 on grid, 0.5/20.5 between; INVx1 at tt_eol_step: 1/26 against the slowest 26 ps, 3/63 between
+    assert!(text.contains("| NAND3xp33_ASAP7_75t_R | 2 | 1 | 1 | 12.50 % (delay/A-Y/rise) | 2.00 ps (delay/A-Y/rise) | 1 | 2.44 % (delay/A-Y/rise/between) | 0.50 ps (delay/A-Y/rise/between) |"));
+    assert!(text.contains("| INVx1_ASAP7_75t_R | 2 | 0 | 1 | 3.85 % (delay/A-Y/fall) | 1.00 ps (delay/A-Y/fall) | 1 | 4.76 % (delay/A-Y/fall/between) | 3.00 ps (delay/A-Y/fall/between) |"));
+
     // 50.4 s over 56 delay runs, 7 slews; 33.6 s over 56; 7.7 s over 7
     assert!(text.contains("| tt_eol_vth | first (cold) | 2 | 70 | 0 | 63.0 s | 35.0 s | 0 | 6.3 s | missed |"), "{text}");
     assert!(text.contains("| tt_eol_vth | rerun (warm) | 2 | 0 | 70 | 0.0 s | 1.2 s | 0 | no delay run started | no run to judge |"));
@@ -57,27 +84,84 @@ fn figures_match_a_hand_count() {
 }
 
 #[test]
-fn present_row_leaves_a_cell_out_with_its_reason() {
-    let text = report(&inputs(signoff_folder("present", Some("aged_report.json")))).unwrap();
+fn left_out_cell_has_its_reason_and_no_arcs_row() {
+    let text = report(&inputs(signoff_folder("left_out", Some("aged_report.json")))).unwrap();
     assert!(text.contains(
-        "| tt_eol_step | INVx1_ASAP7_75t_R | delay 7.10 % and 3.20 ps off ngspice between grid points (delay/A-Y/fall/between) |"
+        "| tt_eol_step | NAND3xp33_ASAP7_75t_R | delay 7.10 % and 3.20 ps off ngspice between grid points (delay/A-Y/rise/between) |"
     ));
     assert!(text.contains("| tt_eol_vth | none | |"), "{text}");
+    let step = arcs_section(&text, "tt_eol_step");
+    assert!(step.contains("| INVx1_ASAP7_75t_R |") && !step.contains("NAND3xp33"), "{step}");
+    assert!(arcs_section(&text, "tt_eol_vth").contains("| NAND3xp33_ASAP7_75t_R |"));
+
+    // the other flavour's library and the fresh view's stay out
     assert!(!text.contains("INVx1_ASAP7_75t_L"));
     assert!(!text.contains("fresh view row"));
+    assert!(!text.contains("whole library is left out"));
 
-    // without the row, the cell's missing items at tt_eol_step fail the report
-    let mut without = inputs(signoff_folder("without", Some("aged_report.json")));
-    without.pending = case("aged_pending_none.txt");
-    let message = error(&without);
-    assert!(message.contains("INVx1_ASAP7_75t_R at tt_eol_step"), "{message}");
+    // with the cell kept, its missing items at tt_eol_step fail the report
+    let mut kept = inputs(signoff_folder("all_kept", Some("aged_report.json")));
+    kept.first = case("aged_first_all_kept.json");
+    kept.rerun = case("aged_rerun_all_kept.json");
+    let message = error(&kept);
+    assert!(message.contains("NAND3xp33_ASAP7_75t_R at tt_eol_step"), "{message}");
+}
 
-    // a row for the view as a whole leaves every cell out
+#[test]
+fn library_left_out_whole_lists_every_cell_and_reads_no_item() {
     let mut whole = inputs(signoff_folder("whole", Some("aged_report.json")));
-    whole.pending = case("aged_pending_whole.txt");
+    whole.first = case("aged_first_whole.json");
+    whole.rerun = case("aged_rerun_whole.json");
     let text = report(&whole).unwrap();
-    assert!(text.contains("| tt_eol_step | every R cell | not built yet: ubage age writes the aged netlists of this view |"), "{text}");
-    assert!(text.contains("Every R cell is left out of this view"));
+
+    assert!(text.contains("| tt_eol_step | INVx1_ASAP7_75t_R | slew 6.40 % off ngspice on the grid (slew/A-Y/rise) |"), "{text}");
+    assert!(text.contains(
+        "| tt_eol_step | NAND2xp5_ASAP7_75t_R | left out with the library of tt_eol_step, because INVx1_ASAP7_75t_R is left out |"
+    ));
+    assert!(text.contains(
+        "| tt_eol_step | NAND3xp33_ASAP7_75t_R | delay 7.10 % and 3.20 ps off ngspice between grid points (delay/A-Y/rise/between) |"
+    ));
+    assert!(text.contains(
+        "At tt_eol_step the whole library is left out, because INVx1_ASAP7_75t_R is left out of tt_eol_step: slew 6.40 % off ngspice on the grid (slew/A-Y/rise)."
+    ));
+
+    // report.json holds INVx1 and NAND2xp5 items at tt_eol_step, and none of them makes a row
+    let step = arcs_section(&text, "tt_eol_step");
+    assert!(step.contains("The tt_eol_step library is left out whole") && !step.contains("| INVx1") && !step.contains("| NAND2xp5"), "{step}");
+}
+
+#[test]
+fn garbled_left_out_entry_fails_naming_the_summary() {
+    let folder = signoff_folder("garbled_left_out", Some("aged_report.json"));
+    let mut garbled = inputs(folder.clone());
+    garbled.first = edited(&folder, "first_no_colon.json", "aged_first.json", "left_out", json!(["NAND3xp33_ASAP7_75t_R delay 7.10 % off"]));
+    let message = error(&garbled);
+    assert!(message.contains("first_no_colon.json: left_out entry") && message.contains("NAND3xp33_ASAP7_75t_R delay 7.10 % off"), "{message}");
+
+    // a cell of the other flavour in the rerun
+    let mut other = inputs(folder.clone());
+    other.rerun = edited(&folder, "rerun_other_cell.json", "aged_rerun.json", "left_out", json!(["NAND3xp33_ASAP7_75t_L: delay 7.10 % off"]));
+    let message = error(&other);
+    assert!(message.contains("rerun_other_cell.json: left_out entry"), "{message}");
+}
+
+#[test]
+fn first_and_rerun_disagreeing_fails() {
+    let folder = signoff_folder("disagree", Some("aged_report.json"));
+    for (first, rerun) in [("aged_first.json", "aged_rerun_all_kept.json"), ("aged_first_all_kept.json", "aged_rerun.json")] {
+        let mut disagree = inputs(folder.clone());
+        disagree.first = case(first);
+        disagree.rerun = case(rerun);
+        let message = error(&disagree);
+        assert!(message.contains("record different left-out R cells at tt_eol_step"), "{first} {rerun}: {message}");
+    }
+
+    // the same cells, but only the first leaves the library out whole
+    let mut library = inputs(folder.clone());
+    library.first = case("aged_first_whole.json");
+    library.rerun = edited(&folder, "rerun_library_kept.json", "aged_rerun_whole.json", "library_left_out", Value::Null);
+    let message = error(&library);
+    assert!(message.contains("record different left-out R cells at tt_eol_step"), "{message}");
 }
 
 #[test]
@@ -105,23 +189,23 @@ fn garbled_ngspice_figure_fails() {
 }
 
 #[test]
-fn failed_decks_fail_unless_the_view_is_left_out() {
-    let mut summaries: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(case("aged_first.json")).unwrap()).unwrap();
-    for summary in summaries.as_array_mut().unwrap() {
-        if summary["view"] == "tt_eol_step" && summary["flavour"] == "R" {
-            summary["failed_decks"] = serde_json::json!(["NAND2xp5_ASAP7_75t_R delay A state 0 slew 5: no crossing"]);
-        }
-    }
+fn failed_decks_fail_even_with_the_library_left_out() {
     let folder = signoff_folder("failed", Some("aged_report.json"));
-    let first = folder.join("first.json");
-    std::fs::write(&first, serde_json::to_string(&summaries).unwrap()).unwrap();
+    let failure = json!(["NAND2xp5_ASAP7_75t_R delay A state 0 slew 5: no crossing"]);
 
-    let mut failed = inputs(folder);
-    failed.first = first;
+    let mut failed = inputs(folder.clone());
+    failed.first = edited(&folder, "first_failed.json", "aged_first.json", "failed_decks", failure.clone());
     let message = error(&failed);
-    assert!(message.contains("tt_eol_step build of flavour R failed 1 decks"), "{message}");
+    assert!(message.contains("first_failed.json: the tt_eol_step build of flavour R failed 1 decks"), "{message}");
 
-    failed.pending = case("aged_pending_whole.txt");
-    let text = report(&failed).unwrap();
-    assert!(text.contains("| tt_eol_step | first (cold) | 2 | 70 | 0 | 42.0 s | 24.5 s | 1 | 4.2 s | met |"), "{text}");
+    let mut rerun = inputs(folder.clone());
+    rerun.rerun = edited(&folder, "rerun_failed.json", "aged_rerun.json", "failed_decks", failure.clone());
+    let message = error(&rerun);
+    assert!(message.contains("rerun_failed.json: the tt_eol_step build of flavour R failed 1 decks"), "{message}");
+
+    let mut whole = inputs(folder.clone());
+    whole.first = edited(&folder, "first_whole_failed.json", "aged_first_whole.json", "failed_decks", failure);
+    whole.rerun = case("aged_rerun_whole.json");
+    let message = error(&whole);
+    assert!(message.contains("first_whole_failed.json: the tt_eol_step build of flavour R failed 1 decks"), "{message}");
 }

@@ -24,7 +24,7 @@ pub fn library_comment(flavour: &str, view: &str, aging: Option<&Aging>, grid_no
                  Aging method: {}. \
                  Age {} years under the workload of {} (first input at {} GHz, each further input at half the one before, {} ps edges, {} V, {} C) \
                  with the coefficient set of {} scaled by {}. \
-                 The coefficient set and the workload are assumed, not measured, so this library is as good as those assumptions.",
+                 The coefficient set and the workload are assumed, not measured.",
                 aging.method.describe(),
                 workload.age_years,
                 aging.workload_file,

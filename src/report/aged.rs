@@ -3,7 +3,6 @@ use std::path::{Path, PathBuf};
 use super::build::{find_summary, read_summaries, BuildSummary, ARC_STATE_BUDGET_SECONDS};
 use super::commit_stamp;
 use super::signoff::{arc_items_split, read_json, WorstError};
-use crate::error::io_error;
 use crate::{fail, Result};
 
 /// Where `ubage report aged` reads and writes.
@@ -11,11 +10,9 @@ use crate::{fail, Result};
 pub struct Inputs {
     /// signoff output folder holding report.json
     pub signoff: PathBuf,
-    /// build summaries of the cold build and its warm rerun
+    /// build summaries of the cold build, whose left-out cells the report lists, and of its warm rerun
     pub first: PathBuf,
     pub rerun: PathBuf,
-    /// signoff's pending list, whose present rows leave cells out of a view
-    pub pending: PathBuf,
     pub flavour: String,
     /// the end-of-life views
     pub views: Vec<String>,
@@ -25,11 +22,10 @@ pub struct Inputs {
 impl Inputs {
     pub fn command(&self) -> String {
         format!(
-            "ubage report aged --signoff {} --first {} --rerun {} --pending {} --flavour {} --views {} --out {}",
+            "ubage report aged --signoff {} --first {} --rerun {} --flavour {} --views {} --out {}",
             self.signoff.display(),
             self.first.display(),
             self.rerun.display(),
-            self.pending.display(),
             self.flavour,
             self.views.join(","),
             self.out.display()
@@ -37,40 +33,50 @@ impl Inputs {
     }
 }
 
-/// A present row of the pending list: one cell, or every cell when `cell` is none.
+/// What the Liberty writer left out of one delivered library, as its build summary records it.
 #[derive(Debug, Clone, PartialEq)]
 struct LeftOut {
-    view: String,
-    cell: Option<String>,
-    reason: String,
+    /// cell and reason, in the summary's order
+    cells: Vec<(String, String)>,
+    /// why the library is left out whole, when it is
+    library: Option<String>,
 }
 
-/// The `ubage:liberty:CELL/VIEW/present` and `ubage:liberty:VIEW/present` rows of one flavour's cells at the given views.
-fn left_out(text: &str, path: &Path, flavour: &str, views: &[String]) -> Result<Vec<LeftOut>> {
-    let suffix = format!("_ASAP7_75t_{flavour}");
-    let mut rows = Vec::new();
-    for (number, line) in text.lines().enumerate() {
-        let line = line.trim();
-        let (key, reason) = match line.split_once(char::is_whitespace) {
-            Some((key, reason)) => (key, reason.trim()),
-            None => (line, ""),
+/// The `left_out` and `library_left_out` of a summary read from `path`, checked against its cells.
+fn left_out(summary: &BuildSummary, path: &Path) -> Result<LeftOut> {
+    let (view, flavour) = (&summary.view, &summary.flavour);
+    let mut cells: Vec<(String, String)> = Vec::new();
+    for entry in &summary.left_out {
+        let parsed = entry
+            .split_once(": ")
+            .map(|(cell, reason)| (cell.trim(), reason.trim()))
+            .filter(|(cell, reason)| summary.cells.iter().any(|known| known == cell) && !reason.is_empty());
+        let Some((cell, reason)) = parsed else {
+            fail!(
+                "{}: left_out entry {entry:?} of the {view} build of flavour {flavour} is not CELL: reason with a cell of that build",
+                path.display()
+            );
         };
-        let Some(part) = key.strip_prefix("ubage:liberty:").and_then(|k| k.strip_suffix("/present")) else {
-            continue;
-        };
-        let (cell, view) = match part.split_once('/') {
-            Some((cell, view)) => (Some(cell), view),
-            None => (None, part),
-        };
-        if !views.iter().any(|v| v == view) || cell.is_some_and(|c| !c.ends_with(&suffix)) {
-            continue;
+        if cells.iter().any(|(seen, _)| seen == cell) {
+            fail!("{}: the {view} build of flavour {flavour} leaves out {cell} twice", path.display());
         }
-        if reason.is_empty() {
-            fail!("{}:{}: present row {} gives no reason", path.display(), number + 1, key);
-        }
-        rows.push(LeftOut { view: view.to_string(), cell: cell.map(str::to_string), reason: reason.to_string() });
+        cells.push((cell.to_string(), reason.to_string()));
     }
-    Ok(rows)
+
+    // a library left out whole takes every cell with it
+    let library = summary.library_left_out.as_deref().map(str::trim);
+    if library == Some("") {
+        fail!("{}: the {view} build of flavour {flavour} leaves its library out whole without a reason", path.display());
+    }
+    if library.is_some() {
+        if let Some(kept) = summary.cells.iter().find(|cell| !cells.iter().any(|(left, _)| left == *cell)) {
+            fail!(
+                "{}: the {view} library of flavour {flavour} is left out whole, but left_out does not list {kept}",
+                path.display()
+            );
+        }
+    }
+    Ok(LeftOut { cells, library: library.map(str::to_string) })
 }
 
 fn worst_text(worst: &Option<(f64, String)>, unit: &str) -> String {
@@ -103,7 +109,7 @@ fn cost_row(view: &str, run: &str, summary: &BuildSummary) -> String {
     )
 }
 
-/// `reports/aged_tt_FLAVOUR.md` from a signoff run, the pending list and two build summaries.
+/// `reports/aged_tt_FLAVOUR.md` from a signoff run and the build summaries of a cold build and its rerun.
 pub fn report(inputs: &Inputs) -> Result<String> {
     let flavour = inputs.flavour.as_str();
     if inputs.views.is_empty() {
@@ -117,8 +123,6 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     let Some(arcs_status) = report.pointer("/checks/arcs/status").and_then(|v| v.as_str()) else {
         fail!("{}: no status of the arcs check", report_path.display());
     };
-    let pending_text = std::fs::read_to_string(&inputs.pending).map_err(|e| io_error(&inputs.pending, e))?;
-    let left = left_out(&pending_text, &inputs.pending, flavour, &inputs.views)?;
     let first_all = read_summaries(&inputs.first)?;
     let rerun_all = read_summaries(&inputs.rerun)?;
 
@@ -137,25 +141,36 @@ pub fn report(inputs: &Inputs) -> Result<String> {
                 inputs.rerun.display()
             );
         }
-        builds.push((view, first, rerun));
-    }
 
-    // arcs items of each view and cell
-    let mut sections = Vec::new();
-    for (view, first, rerun) in &builds {
-        let whole = left.iter().find(|row| &row.view == *view && row.cell.is_none());
+        // A build with failed decks writes no library and exits non-zero, so no left-out row can stand in for it.
         for (path, summary) in [(&inputs.first, first), (&inputs.rerun, rerun)] {
-            if whole.is_none() && !summary.failed_decks.is_empty() {
+            if !summary.failed_decks.is_empty() {
                 fail!(
-                    "{}: the {view} build of flavour {flavour} failed {} decks or cells and wrote no library, and no present row leaves the view out",
+                    "{}: the {view} build of flavour {flavour} failed {} decks or cells and wrote no library",
                     path.display(),
                     summary.failed_decks.len()
                 );
             }
         }
+
+        // left-out cells, the same in both runs
+        let left = left_out(first, &inputs.first)?;
+        if left != left_out(rerun, &inputs.rerun)? {
+            fail!(
+                "{} and {} record different left-out {flavour} cells at {view}",
+                inputs.first.display(),
+                inputs.rerun.display()
+            );
+        }
+        builds.push((view, first, rerun, left));
+    }
+
+    // arcs items of each view and kept cell
+    let mut sections = Vec::new();
+    for (view, first, _, left) in &builds {
         let mut rows = Vec::new();
         for cell in &first.cells {
-            if whole.is_some() || left.iter().any(|row| &row.view == *view && row.cell.as_deref() == Some(cell.as_str())) {
+            if left.cells.iter().any(|(left_cell, _)| left_cell == cell) {
                 continue;
             }
             let counts = arc_items_split(&report, cell, view, &report_path)?;
@@ -167,7 +182,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
                 worst_cells(&counts.between)
             ));
         }
-        sections.push((view, rows));
+        sections.push((view, left, rows));
     }
 
     let stamp = commit_stamp()?;
@@ -193,8 +208,12 @@ pub fn report(inputs: &Inputs) -> Result<String> {
          The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. \
          A cell left out of a view has no row there, and report.json was not read for it.\n",
     );
-    for (view, rows) in &sections {
+    for (view, left, rows) in &sections {
         out.push_str(&format!("\n### {view}\n\n"));
+        if left.library.is_some() {
+            out.push_str(&format!("The {view} library is left out whole, so report.json was not read for any {flavour} cell of it.\n"));
+            continue;
+        }
         if rows.is_empty() {
             out.push_str(&format!("Every {flavour} cell is left out of this view, so report.json was not read for it.\n"));
             continue;
@@ -208,18 +227,30 @@ pub fn report(inputs: &Inputs) -> Result<String> {
 
     out.push_str("\n## Cells left out\n\n");
     out.push_str(&format!(
-        "A `ubage:liberty:CELL/VIEW/present` row of `{}` leaves one cell out of the delivered library of a view, and a `ubage:liberty:VIEW/present` row leaves out the whole view.\n\n",
-        inputs.pending.display()
+        "Each view lists the cells that the Liberty writer kept out of its delivered library, as the first build summary `{}` records them. \
+         Its rerun `{}` records the same cells. \
+         The writer takes a cell's reason from its present row in the pending list. \
+         When INVx1 or NAND2xp5 is left out, or a row covers the whole view, the library is left out whole and every cell goes with it.\n\n",
+        inputs.first.display(),
+        inputs.rerun.display()
     ));
     out.push_str("| view | cell | reason |\n|---|---|---|\n");
-    for view in &inputs.views {
-        let rows: Vec<&LeftOut> = left.iter().filter(|row| &row.view == view).collect();
-        if rows.is_empty() {
+    for (view, _, _, left) in &builds {
+        if left.cells.is_empty() {
             out.push_str(&format!("| {view} | none | |\n"));
         }
-        for row in rows {
-            let cell = row.cell.clone().unwrap_or_else(|| format!("every {flavour} cell"));
-            out.push_str(&format!("| {view} | {cell} | {} |\n", row.reason));
+        for (cell, reason) in &left.cells {
+            out.push_str(&format!("| {view} | {cell} | {reason} |\n"));
+        }
+    }
+    let wholes: Vec<String> = builds
+        .iter()
+        .filter_map(|(view, _, _, left)| left.library.as_ref().map(|why| format!("At {view} the whole library is left out, because {why}.\n")))
+        .collect();
+    if !wholes.is_empty() {
+        out.push('\n');
+        for line in wholes {
+            out.push_str(&line);
         }
     }
 
@@ -233,7 +264,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     ));
     out.push_str("| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |\n");
     out.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
-    for (view, first, rerun) in &builds {
+    for (view, first, rerun, _) in &builds {
         out.push_str(&cost_row(view, "first (cold)", first));
         out.push_str(&cost_row(view, "rerun (warm)", rerun));
     }
@@ -244,41 +275,73 @@ pub fn report(inputs: &Inputs) -> Result<String> {
 mod tests {
     use super::*;
 
-    fn views() -> Vec<String> {
-        vec!["tt_eol_vth".into(), "tt_eol_step".into()]
+    fn summary(left_out: &[&str], library_left_out: Option<&str>) -> BuildSummary {
+        BuildSummary {
+            view: "tt_eol_step".into(),
+            flavour: "R".into(),
+            cells: vec!["INVx1_ASAP7_75t_R".into(), "NAND2xp5_ASAP7_75t_R".into()],
+            jobs: 2,
+            ngspice_runs: 0,
+            cached_runs: 0,
+            cpu_seconds: 0.0,
+            seconds: 0.0,
+            delay_runs: 0,
+            delay_cached_runs: 0,
+            delay_cpu_seconds: 0.0,
+            arc_states: 8,
+            slews: 7,
+            retried_decks: Vec::new(),
+            failed_decks: Vec::new(),
+            left_out: left_out.iter().map(|entry| entry.to_string()).collect(),
+            library_left_out: library_left_out.map(str::to_string),
+        }
+    }
+
+    fn error(summary: &BuildSummary) -> String {
+        left_out(summary, Path::new("first.json")).expect_err("expected an error").0
     }
 
     #[test]
-    fn present_rows_of_the_flavour_and_views() {
-        let text = "\
-ubage:liberty:INVx1_ASAP7_75t_R/tt_eol_vth/present   delay 7.10 % off ngspice between grid points
-ubage:liberty:INVx1_ASAP7_75t_L/tt_eol_vth/present   not built yet
-ubage:liberty:INVx1_ASAP7_75t_SL/tt_eol_vth/present  not built yet
-ubage:liberty:NAND2xp5_ASAP7_75t_R/tt/present        fresh view, not ours
-ubage:liberty:tt_eol_step/present                    not built yet
-ubage-build:left-out-cells                           not built yet
-";
-        let rows = left_out(text, Path::new("pending"), "R", &views()).unwrap();
-        assert_eq!(
-            rows,
-            vec![
-                LeftOut {
-                    view: "tt_eol_vth".into(),
-                    cell: Some("INVx1_ASAP7_75t_R".into()),
-                    reason: "delay 7.10 % off ngspice between grid points".into()
-                },
-                LeftOut { view: "tt_eol_step".into(), cell: None, reason: "not built yet".into() },
-            ]
+    fn entries_keep_their_reasons() {
+        let kept = left_out(&summary(&[], None), Path::new("first.json")).unwrap();
+        assert_eq!(kept, LeftOut { cells: Vec::new(), library: None });
+
+        // a reason may hold a colon of its own
+        let one = left_out(&summary(&["NAND2xp5_ASAP7_75t_R: not built yet: no aged netlist"], None), Path::new("first.json")).unwrap();
+        assert_eq!(one.cells, vec![("NAND2xp5_ASAP7_75t_R".to_string(), "not built yet: no aged netlist".to_string())]);
+
+        let whole = summary(
+            &["INVx1_ASAP7_75t_R: slew 6 % off", "NAND2xp5_ASAP7_75t_R: left out with the library of tt_eol_step, because INVx1_ASAP7_75t_R is left out"],
+            Some("INVx1_ASAP7_75t_R is left out of tt_eol_step: slew 6 % off"),
         );
-        let l_rows = left_out(text, Path::new("pending"), "L", &views()).unwrap();
-        assert_eq!(l_rows.iter().filter(|r| r.cell.is_some()).count(), 1);
-        assert!(left_out("", Path::new("pending"), "R", &views()).unwrap().is_empty());
+        let whole = left_out(&whole, Path::new("first.json")).unwrap();
+        assert_eq!(whole.cells.len(), 2);
+        assert_eq!(whole.library.as_deref(), Some("INVx1_ASAP7_75t_R is left out of tt_eol_step: slew 6 % off"));
     }
 
     #[test]
-    fn present_row_without_reason_fails() {
-        let text = "ubage:liberty:INVx1_ASAP7_75t_R/tt_eol_vth/present\n";
-        let error = left_out(text, Path::new("pending"), "R", &views()).unwrap_err();
-        assert!(error.0.contains("pending:1"), "{}", error.0);
+    fn garbled_entry_fails_naming_the_summary() {
+        for entry in [
+            "INVx1_ASAP7_75t_R slew 6 % off",
+            "INVx1_ASAP7_75t_R:slew 6 % off",
+            "INVx1_ASAP7_75t_R: ",
+            "INVx1_ASAP7_75t_L: slew 6 % off",
+            ": slew 6 % off",
+        ] {
+            let message = error(&summary(&[entry], None));
+            assert!(message.starts_with("first.json: left_out entry"), "{entry}: {message}");
+        }
+        let message = error(&summary(&["INVx1_ASAP7_75t_R: slew 6 % off", "INVx1_ASAP7_75t_R: delay 7 % off"], None));
+        assert!(message.contains("leaves out INVx1_ASAP7_75t_R twice"), "{message}");
+    }
+
+    #[test]
+    fn library_left_out_whole_lists_every_cell() {
+        let message = error(&summary(&["INVx1_ASAP7_75t_R: slew 6 % off"], Some("INVx1_ASAP7_75t_R is left out of tt_eol_step: slew 6 % off")));
+        assert!(message.contains("first.json") && message.contains("does not list NAND2xp5_ASAP7_75t_R"), "{message}");
+
+        let every = ["INVx1_ASAP7_75t_R: not built yet", "NAND2xp5_ASAP7_75t_R: not built yet"];
+        let message = error(&summary(&every, Some(" ")));
+        assert!(message.contains("first.json") && message.contains("without a reason"), "{message}");
     }
 }

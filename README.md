@@ -10,10 +10,10 @@ On a fresh machine with the tools below, from a clone of this repository:
 
 | what | command |
 |---|---|
-| the main job: characterise and write every library | `make build` |
+| the main job: age every cell, then characterise and write every library | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), builds every library, ages every cell into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), maps a small design onto each written library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml`, with the three planted faults of the aging model, and writes `reports/fresh_tt_R.md`, `reports/kit_tt_R.md` and `reports/shifts_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds the library of every view (fresh and the four aged ones), maps a small design onto each delivered library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` on all five views, with the three planted faults of the aging model, and writes `reports/fresh_tt_R.md`, `reports/kit_tt_R.md`, `reports/shifts_tt_R.md` and `reports/aged_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
 
 ## Tools the project needs
 
@@ -74,6 +74,8 @@ reason = "signoff found delay/A-Y/rise/between of tt_eol_dc 6.1 % from ngspice a
 
 Points are given by base cell and in library units (ps for `index_1`, fF for `index_2`), and they go into every flavour and view of that cell, so its fresh, aged and reference tables always share one grid. A point must lie strictly inside the kit's grid and off its points. The written `comment` names the points and the reason. No cell needs one at present.
 
+Where a library is left out whole, its corner in `signoff/ubage.toml` has no library to read. Its `lib` is then dropped and a `ubage:liberty:VIEW/present` row carries the error that took the mapping cell out, as `signoff help models` asks for a corner left out.
+
 ## Delay decks
 
 One delay deck covers an arc, a side state and an input slew, and sweeps the seven loads of the cell's grid in one ngspice run. The input rises at 10 ps and falls at `t2`, and the run ends at `stop`. Each load's window is worked out in the deck's `.control` block from what the previous, lighter load measured:
@@ -99,7 +101,7 @@ A build does not stop at a failed deck. It runs every other deck, writes no libr
 
 ## Deck comparison
 
-When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then builds the working tree's library into `build`, as `make build` does, so that a build already made is read from its cache. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
+When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then builds the working tree's tt library into `build`, where `make build` puts it, so that a build already made is read from its cache. Both builds are held to the tt view (`--views tt`, where the old ubage knows the option), because the aged views need the aged netlists of `ubage age`. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
 
 The last step is `ubage compare`, which writes `reports/deck_comparison.md` and `reports/deck_comparison.json`:
 
@@ -163,7 +165,7 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 
 | key | meaning |
 |---|---|
-| `ubage:liberty:CELL/VIEW/present`, `ubage:liberty:VIEW/present` | a cell or view not in the written library, with the reason (for a model that misses its bound, the measured error) |
+| `ubage:liberty:CELL/VIEW/present`, `ubage:liberty:VIEW/present` | a cell or view not in the delivered library, with the reason (for a model that misses its bound, the measured error); `*` in CELL or VIEW covers every name it matches, as in the rows of the L and SL cells, which are not built yet |
 | `ubage-build:PART` | a part of the specification not built yet |
 | `ubage-budget:ITEM` | a budget figure not met, with the measured figure |
 
