@@ -1,5 +1,5 @@
 library (ubage_asap7_R_tt) {
-  comment : "written by ubage build: fresh tt view of ASAP7 R cells, characterised in ngspice on the kit's extracted netlists, with index grids from the kit's own tables";
+  comment : "written by ubage build: fresh tt view of ASAP7 R cells, characterised in ngspice on the kit's extracted netlists, with index grids from the kit's own tables.";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
