@@ -81,6 +81,10 @@ fn figures_match_a_hand_count() {
     assert!(text.contains("| tt_eol_vth | rerun (warm) | 2 | 0 | 70 | 0.0 s | 1.2 s | 0 | no delay run started | no run to judge |"));
     assert!(text.contains("| tt_eol_step | first (cold) | 2 | 70 | 0 | 42.0 s | 24.5 s | 0 | 4.2 s | met |"));
     assert!(text.contains("| tt_eol_step | rerun (warm) | 2 | 14 | 56 | 10.5 s | 6.0 s | 0 | 7.7 s | missed |"));
+
+    // sums over the two views: 63 + 42 s, 35 + 24.5 s; 0 + 10.5 s, 1.2 + 6 s
+    assert!(text.contains("All 2 views, first (cold): 16 arcs and side states, 140 ngspice runs started and 0 from the cache, 105.0 s of ngspice CPU and 59.5 s of wall time."), "{text}");
+    assert!(text.contains("All 2 views, rerun (warm): 16 arcs and side states, 14 ngspice runs started and 126 from the cache, 10.5 s of ngspice CPU and 7.2 s of wall time."), "{text}");
 }
 
 #[test]

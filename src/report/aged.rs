@@ -268,6 +268,20 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         out.push_str(&cost_row(view, "first (cold)", first));
         out.push_str(&cost_row(view, "rerun (warm)", rerun));
     }
+
+    // the views together
+    for (run, pick) in [("first (cold)", 0), ("rerun (warm)", 1)] {
+        let summaries: Vec<&BuildSummary> = builds.iter().map(|(_, first, rerun, _)| if pick == 0 { *first } else { *rerun }).collect();
+        out.push_str(&format!(
+            "\nAll {} views, {run}: {} arcs and side states, {} ngspice runs started and {} from the cache, {:.1} s of ngspice CPU and {:.1} s of wall time.\n",
+            summaries.len(),
+            summaries.iter().map(|s| s.arc_states).sum::<usize>(),
+            summaries.iter().map(|s| s.ngspice_runs).sum::<usize>(),
+            summaries.iter().map(|s| s.cached_runs).sum::<usize>(),
+            summaries.iter().map(|s| s.cpu_seconds).sum::<f64>(),
+            summaries.iter().map(|s| s.seconds).sum::<f64>(),
+        ));
+    }
     Ok(out)
 }
 
