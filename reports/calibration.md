@@ -4,7 +4,7 @@ The coefficient set in `aging/coefficients.toml` is assumed. There is no aging d
 
 `ubage calibrate` first finds the shift that costs that loss, by 24 halvings of `delvtrand` in ngspice. The NBTI interface-trap and oxide-trap prefactors are then set so that, at the device's fresh bias, each term alone gives its declared share of one common scale one-shot at the age. The scale is found by 24 halvings until the stepped extrapolation (6 log-spaced steps from 1e-4 of the age, each step a stress transient of the device with the shifts reached so far) gives the bisected shift. PBTI prefactors are declared as ratios to the NBTI ones and HCI prefactors as ratios to the scale.
 
-The figures below come from one run at commit 11133e2: `ubage calibrate --check` (146 ngspice runs, 24 from the cache, 2.6 s of ngspice CPU, 5.3 s of wall time on 2 workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.
+The figures below come from one run at commit e59b517: `ubage calibrate --check` (146 ngspice runs, 24 from the cache, 3.1 s of ngspice CPU, 6.4 s of wall time on 2 workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.
 
 | figure | value | made by |
 |---|---|---|

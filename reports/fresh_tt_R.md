@@ -1,6 +1,6 @@
 # Fresh tt view, R cells
 
-Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 11133e2. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
+Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit e59b517. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
 
 The signoff verdict of that run was OPEN, and its reference items were: tt/plain pass.
 
@@ -23,14 +23,14 @@ The kit median error of the library is 2.74 % over 4116 delay and slew entries (
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 266 | 0 | 217.6 s | 238 | 214.4 s | 113.3 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 3.8 s |
+| first (cold) | 2 | 266 | 0 | 314.8 s | 238 | 311.0 s | 163.7 s |
+| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 5.1 s |
 
 A delay run sweeps every load of one arc, side state and input slew, and gives one row of its rise and fall tables, so one arc and side state is 7 delay runs. The 34 arcs and side states of this view make 238 delay runs.
 
 | run | CPU per ngspice run | CPU per delay run | CPU per arc and side state | budget |
 |---|---|---|---|---|
-| first (cold) | 0.82 s | 0.90 s | 6.3 s | missed (under 5 s) |
+| first (cold) | 1.18 s | 1.31 s | 9.1 s | missed (under 5 s) |
 | rerun (warm) | no run started | no run started | 0.0 s from the cache | no run to judge (under 5 s) |
 
 ## Comparison with the previous decks

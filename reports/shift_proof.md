@@ -1,6 +1,6 @@
 # Threshold-shift knob
 
-Written by `ubage shift-proof` at commit 11133e2. An aged device gets `delvtrand = -ΔVth`, which BSIM-CMG takes as an instance parameter. Each device model below is a lone device of 3 fins at L = 20 nm, written by the netlist writer with each requested shift and swept in ngspice from Vgs = 0 to 0.7 V in 1 mV steps at |Vds| = 50 mV and 25 °C. Its threshold is the gate voltage where the drain current reaches 100 nA × nfin × Weff / Leff, with Weff (per fin) and Leff from the model's operating point, found by linear interpolation between samples. The measured shift must equal the request within 2 mV.
+Written by `ubage shift-proof` at commit e59b517. An aged device gets `delvtrand = -ΔVth`, which BSIM-CMG takes as an instance parameter. Each device model below is a lone device of 3 fins at L = 20 nm, written by the netlist writer with each requested shift and swept in ngspice from Vgs = 0 to 0.7 V in 1 mV steps at |Vds| = 50 mV and 25 °C. Its threshold is the gate voltage where the drain current reaches 100 nA × nfin × Weff / Leff, with Weff (per fin) and Leff from the model's operating point, found by linear interpolation between samples. The measured shift must equal the request within 2 mV.
 
 ## Knob discovery
 
@@ -78,7 +78,7 @@ The last column is the shift of the model's own `vth` at Vgs = 0 and the same |V
 | pmos_lvt | +2.29e-9 V |
 | pmos_slvt | +4.10e-9 V |
 
-36 of 36 requests are within 2 mV. The proof's sweeps took 42 ngspice runs (6 from the cache) and 1.29 s of ngspice CPU time.
+36 of 36 requests are within 2 mV. The proof's sweeps took 42 ngspice runs (6 from the cache) and 1.56 s of ngspice CPU time.
 
 ## Impact-ionisation probe
 
