@@ -45,8 +45,9 @@ pub struct TimingGroup {
     pub when: Option<String>,
 }
 
-/// Groups a pin's side states by sense. A pin of one sense gets one group with no `when`, whose
-/// tables take the slowest state at each point; a non-unate pin gets a group per sense with its `when`.
+/// Groups a pin's side states by sense. A pin of one sense gets one group with no `when`, whose tables
+/// take the slowest delay and the largest slew of its states at each point; a non-unate pin gets a group
+/// per sense with its `when`.
 pub fn timing_groups(arc: &PinArcs) -> Vec<TimingGroup> {
     let mut senses: Vec<Sense> = Vec::new();
     for state in &arc.states {

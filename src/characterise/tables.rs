@@ -14,9 +14,17 @@ pub struct EdgeTables {
     pub transition: Vec<Vec<f64>>,
 }
 
-/// At every point, the delay of the slowest side state, and that same state's output slew.
-/// Returns also which state was taken at each point.
-pub fn slowest(states: &[EdgeTables]) -> Result<(EdgeTables, Vec<Vec<usize>>)> {
+/// Which side state gave each point of the delay and of the transition table.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Taken {
+    pub delay: Vec<Vec<usize>>,
+    pub transition: Vec<Vec<usize>>,
+}
+
+/// At every point, the delay of the slowest side state and the largest output slew of any state.
+/// STA reads one transition table for every state of a group, so the slew is picked on its own and
+/// may come from a state other than the one that gave the delay.
+pub fn slowest(states: &[EdgeTables]) -> Result<(EdgeTables, Taken)> {
     let Some(first) = states.first() else {
         fail!("no side state to choose from");
     };
@@ -30,23 +38,27 @@ pub fn slowest(states: &[EdgeTables]) -> Result<(EdgeTables, Vec<Vec<usize>>)> {
             fail!("side states have tables of different shapes");
         }
     }
+
     let mut result = EdgeTables { delay: vec![vec![0.0; columns]; rows], transition: vec![vec![0.0; columns]; rows] };
-    let mut taken = vec![vec![0usize; columns]; rows];
+    let mut taken = Taken { delay: vec![vec![0; columns]; rows], transition: vec![vec![0; columns]; rows] };
     for i in 0..rows {
         for j in 0..columns {
-            let mut best = 0;
+            let (mut slowest_delay, mut largest_slew) = (0, 0);
             for (index, state) in states.iter().enumerate() {
-                let delay = state.delay[i][j];
-                if !delay.is_finite() || !state.transition[i][j].is_finite() {
+                if !state.delay[i][j].is_finite() || !state.transition[i][j].is_finite() {
                     fail!("side state {index} has no value at point ({i}, {j})");
                 }
-                if delay > states[best].delay[i][j] {
-                    best = index;
+                if state.delay[i][j] > states[slowest_delay].delay[i][j] {
+                    slowest_delay = index;
+                }
+                if state.transition[i][j] > states[largest_slew].transition[i][j] {
+                    largest_slew = index;
                 }
             }
-            result.delay[i][j] = states[best].delay[i][j];
-            result.transition[i][j] = states[best].transition[i][j];
-            taken[i][j] = best;
+            result.delay[i][j] = states[slowest_delay].delay[i][j];
+            result.transition[i][j] = states[largest_slew].transition[i][j];
+            taken.delay[i][j] = slowest_delay;
+            taken.transition[i][j] = largest_slew;
         }
     }
     Ok((result, taken))
@@ -205,10 +217,10 @@ mod tests {
         for (states, flip) in [(vec![a.clone(), b.clone()], false), (vec![b.clone(), a.clone()], true)] {
             let (picked, taken) = slowest(&states).unwrap();
             assert_eq!(picked.delay, vec![vec![11.0, 21.0], vec![30.5, 40.0]]);
-            assert_eq!(picked.transition, vec![vec![5.0, 2.0], vec![7.0, 4.0]]);
+            assert_eq!(picked.transition, vec![vec![5.0, 6.0], vec![7.0, 8.0]]);
             let b_index = if flip { 0 } else { 1 };
-            assert_eq!(taken[0][0], b_index);
-            assert_eq!(taken[0][1], 1 - b_index);
+            assert_eq!(taken.delay, vec![vec![b_index, 1 - b_index], vec![b_index, 1 - b_index]]);
+            assert_eq!(taken.transition, vec![vec![b_index; 2]; 2]);
         }
     }
 
@@ -216,8 +228,11 @@ mod tests {
     fn slowest_fails_on_missing_value_and_shape() {
         let a = edge([[1.0, f64::NAN], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]);
         assert!(slowest(&[a]).is_err());
-        let short = EdgeTables { delay: vec![vec![1.0]], transition: vec![vec![1.0]] };
         let full = edge([[1.0, 1.0], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]);
+        let no_slew = edge([[2.0, 2.0], [2.0, 2.0]], [[0.5, 0.5], [f64::NAN, 0.5]]);
+        assert!(slowest(&[full.clone(), no_slew.clone()]).is_err());
+        assert!(slowest(&[no_slew, full.clone()]).is_err());
+        let short = EdgeTables { delay: vec![vec![1.0]], transition: vec![vec![1.0]] };
         assert!(slowest(&[full, short]).is_err());
         assert!(slowest(&[]).is_err());
     }
@@ -230,22 +245,53 @@ mod tests {
         assert_eq!(largest(&[b, a]).unwrap(), vec![vec![1.0, -1.0]]);
     }
 
+    fn every_order(all: &[EdgeTables; 3]) -> Vec<([usize; 3], Vec<EdgeTables>)> {
+        let orders = [[0, 1, 2], [0, 2, 1], [1, 0, 2], [1, 2, 0], [2, 0, 1], [2, 1, 0]];
+        orders.iter().map(|order| (*order, order.iter().map(|&i| all[i].clone()).collect())).collect()
+    }
+
     #[test]
     fn slowest_of_three_states_in_every_order() {
         // each state is the slowest at one point, as for OAI21xp5 pin B
         let a = edge([[30.0, 10.0], [10.0, 12.0]], [[1.0, 1.5], [1.7, 1.9]]);
         let b = edge([[20.0, 31.0], [11.0, 10.0]], [[2.0, 2.5], [2.7, 2.9]]);
         let c = edge([[10.0, 20.0], [32.0, 11.0]], [[3.0, 3.5], [3.7, 3.9]]);
-        let orders = [[0, 1, 2], [0, 2, 1], [1, 0, 2], [1, 2, 0], [2, 0, 1], [2, 1, 0]];
-        let all = [a, b, c];
-        for order in orders {
-            let states: Vec<EdgeTables> = order.iter().map(|&i| all[i].clone()).collect();
+        for (order, states) in every_order(&[a, b, c]) {
             let (picked, taken) = slowest(&states).unwrap();
             assert_eq!(picked.delay, vec![vec![30.0, 31.0], vec![32.0, 12.0]]);
-            assert_eq!(picked.transition, vec![vec![1.0, 2.5], vec![3.7, 1.9]]);
-            assert_eq!(order[taken[0][0]], 0);
-            assert_eq!(order[taken[0][1]], 1);
-            assert_eq!(order[taken[1][0]], 2);
+            assert_eq!(picked.transition, vec![vec![3.0, 3.5], vec![3.7, 3.9]]);
+            assert_eq!(order[taken.delay[0][0]], 0);
+            assert_eq!(order[taken.delay[0][1]], 1);
+            assert_eq!(order[taken.delay[1][0]], 2);
+            assert_eq!(order[taken.delay[1][1]], 0);
+            assert!(taken.transition.iter().flatten().all(|&t| order[t] == 2));
         }
+    }
+
+    #[test]
+    fn largest_slew_and_slowest_delay_come_from_different_states_in_every_order() {
+        // at every point the largest slew is not the slowest state's, and at (1, 1) it leads by 0.001 ps
+        let a = edge([[30.0, 10.0], [10.0, 12.0]], [[1.0, 2.0], [4.0, 1.0]]);
+        let b = edge([[20.0, 31.0], [11.0, 10.0]], [[3.0, 1.0], [2.0, 2.499]]);
+        let c = edge([[10.0, 20.0], [32.0, 11.0]], [[2.0, 4.0], [1.0, 2.5]]);
+        for (order, states) in every_order(&[a, b, c]) {
+            let (picked, taken) = slowest(&states).unwrap();
+            assert_eq!(picked.delay, vec![vec![30.0, 31.0], vec![32.0, 12.0]]);
+            assert_eq!(picked.transition, vec![vec![3.0, 4.0], vec![4.0, 2.5]]);
+            let delay: Vec<usize> = taken.delay.iter().flatten().map(|&t| order[t]).collect();
+            let transition: Vec<usize> = taken.transition.iter().flatten().map(|&t| order[t]).collect();
+            assert_eq!(delay, vec![0, 1, 2, 0]);
+            assert_eq!(transition, vec![1, 2, 0, 2]);
+        }
+    }
+
+    #[test]
+    fn slowest_of_one_state_keeps_its_own_tables() {
+        // a group with a `when` on a non-unate pin, as XNOR2xp5 has, holds one state
+        let a = edge([[10.0, 21.0], [30.0, 40.0]], [[5.0, 2.0], [7.0, 4.0]]);
+        let (picked, taken) = slowest(std::slice::from_ref(&a)).unwrap();
+        assert_eq!(picked, a);
+        assert_eq!(taken.delay, vec![vec![0; 2]; 2]);
+        assert_eq!(taken.transition, vec![vec![0; 2]; 2]);
     }
 }

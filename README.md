@@ -91,6 +91,19 @@ Internal energy on the edge that charges the load integrates the supply current 
 
 ngspice stops a transient now and then with a timestep too small, and such a stop belongs to one step sequence rather than to the cell. The AO21x1_ASAP7_75t_R deck of B to Y at 160 ps (side state `!A1 & A2`) stopped so at its largest load, and in probe runs outside CI with the decks of 18a71ce the same deck ran cleanly with a cap of a twelfth, a twentieth or a thirty-second of the previous slew, with `gmin` anywhere from 1e-11 to 1e-16, with `reltol = 5e-4` or with Gear integration. Any setting that moves the step sequence can therefore move the stop to another deck, so no setting is changed for every deck. Instead each delay and capacitance deck carries a retry with every step cap halved, which the pool runs once when the deck's own run stops with a timestep too small. A retry that stops too fails the deck. Only the retry's outcome is cached, so a warm rerun takes it from the cache without starting the deck that stopped, and the build summary lists every deck that ran on its retry. Gear integration was not chosen because, in the same probe runs, it doubled the error against a tight reference (a cap of a 128th and `reltol = 1e-4`) on the four decks tried, to 0.35 % on NAND3xp33 A to Y at 40 ps and 0.77 % on AOI22xp5 A1 to Y at 320 ps.
 
+A pin whose output follows it in one sense gets one timing group with no `when`, and its tables are filled point by point from every side state of the pin. The delay is that of the slowest state. STA reads the one transition table for every state, so the slew is the largest of any state at that point, which need not be the state that gave the delay. A non-unate pin gets a group per sense with its `when`, and in XNOR2xp5 each such group holds one state, whose own tables are written. Internal energy takes the largest value of all the pin's states at each point.
+
+Before this rule the slew was the slowest state's own. MAJIxp5_ASAP7_75t_R A to Y `rise_transition` at (20, 0.36) then held 16.25 ps and now holds 17.84 ps. The tt library built at 8540af1 was compared with the one built with this rule from the same cached ngspice runs. The largest rises below come from `ubage compare`, and the count of raised entries from reading both files. No slew went down, and no delay, energy or capacitance entry changed.
+
+| cell | slew entries | raised | largest rise | largest rise (ps) |
+|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | 392 | 98 | 10.14 % | 4.21 |
+| MAJIxp5_ASAP7_75t_R | 294 | 177 | 12.93 % | 4.54 |
+| OAI21xp5_ASAP7_75t_R | 294 | 50 | 11.69 % | 4.26 |
+| BUFx8, INVx1, NAND2xp5, NAND3xp33, XNOR2xp5 | 1078 | 0 | 0 | 0 |
+
+The kit median error of `signoff`'s reference check at tt, run with the tt corner alone, went from 2.74 % to 2.67 %.
+
 ## Operating points and leakage
 
 Every operating point starts with gmin stepping (`noopiter`), then source stepping, each solve capped at ngspice's 100 and 50 iterations (`itl1`, `itl2`). The pool's `.spiceinit` switches off the transient operating point that ngspice tries last (`optran 0 1 1 0 1n 0`), because it has no count of its own: on NAND4xp25_ASAP7_75t_R with all inputs low it ran for minutes. A deck whose operating point is not found fails with its name. Gmin stepping ends with the gmin taken away, so a node with no conductance at its operating point leaves a singular matrix there: the synthetic followers of `tests/cases/rc_cell.sp`, whose output is held only by `max()` sources, failed so until they were given a 1 TΩ leak, which every kit device has of its own. Newton first was dropped because on that state a failed first solve left the stepping where it did not recover, and the fixed-count gmin and source ladders (`gminsteps` and `srcsteps` above 1) were tried and failed on some of the eight R cells in probe runs, with NaN on AOI22xp5, BUFx8 and MAJIxp5. ngspice's own gmin and source stepping adapt their step and end on their own, but their number of steps is not a count that ubage sets (pending row `ubage-build:op-step-count`).

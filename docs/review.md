@@ -27,7 +27,7 @@ Each case was read against the design as it stands. Where a short simulation cou
 |---|---|---|
 | 1 | no check ties the aged netlists to the shifts that were proved | built. `scripts/recompute_shifts.py cells` in `make age` parses every aged netlist and every step netlist of every cell and compares each device's `delvtrand` with minus its own recomputed shift, sign included, and each `ids0mult` with one less the table's Idsat loss; the first step netlist must carry none. `tests/test_recompute_shifts.py` holds a netlist with one PMOS given its neighbour's shift and one with a sign flipped (`tests/cases/recompute_cells_*.sp`), and both fail. `tests/aging_cells.rs` checks that each step netlist carries exactly the shifts reached at the end of the previous step |
 | 2 | BUFx8 is aged at a load below its own grid | held. `scripts/probe_bufx8_stress.sh` on the fresh BUFx8_ASAP7_75t_R netlist gives an output fall time (10 to 90 %) of 10.8 ps at 2.88 fF and 49.6 ps at 46.08 fF, and a rise time of 10.7 ps and 60.6 ps, so the switching time, and with it the HCI stress time, is about five times longer at the middle of its own grid. Built: `aging/workload.toml` loads each cell by the middle of its own load grid, and `aging::workload` (`load_is_the_middle_of_the_cells_own_grid`) gives 2.88 fF for the small cells' grid and 46.08 fF for BUFx8's. `reports/shifts_tt_R.md` gives each cell's stress load |
-| 3 | the derate is a ratio of delays that can be near zero | not built yet. `reports/fresh_tt_R.md`, from the CI run at 6d2a51f, gives the least written delay of each of the eight R cells, from 6.03 ps (INVx1_ASAP7_75t_R, 5 ps slew and 0.72 fF) to 23.60 ps (BUFx8_ASAP7_75t_R), so no written fresh delay at `tt` is near zero or negative. A group with no `when` carries the slowest side state, so the faster states' delays are measured but not written. The derate must be computed over a declared slew and load range where every fresh delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. Pending row `ubage-build:tcl/derate.tcl` carries the rule. |
+| 3 | the derate is a ratio of delays that can be near zero | not built yet. `reports/fresh_tt_R.md`, from the CI run at 6d2a51f, gives the least written delay of each of the eight R cells, from 6.03 ps (INVx1_ASAP7_75t_R, 5 ps slew and 0.72 fF) to 23.60 ps (BUFx8_ASAP7_75t_R), so no written fresh delay at `tt` is near zero or negative. A group with no `when` carries the delay of its slowest side state at each point, so the faster states' delays are measured but not written. Its slew is the largest of any of its states. The derate must be computed over a declared slew and load range where every fresh delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. Pending row `ubage-build:tcl/derate.tcl` carries the rule. |
 | 4 | a cell left out for a miss blocks the path gate and cannot be measured again | built for the writer. Every measured cell goes into `build/candidate/VIEW/`, and the `present` rows only drop cells from the delivered library in `build/lib/VIEW/`; `tests/pending_rows.rs` (`present_row_drops_only_its_cell`, `glob_rows_cover_exactly_what_they_match`) checks what the delivered library keeps, and `tests/bad_input.rs` (`present_row_leaves_the_cell_out_of_the_delivered_library_alone`) builds NAND3xp33_ASAP7_75t_R with a row for it, which leaves the candidate library as it was and writes no delivered one, and without the row again, which brings the delivered library back. The path gate that runs on the candidate library is not built yet (pending rows `ubage-build:benches/path.sp` and `ubage-build:left-out-cells`) |
 | 5 | the corners that block a release do not fit in the planned CI | still open. The CI plan must keep all TT views, add a fixed sample of cells at FF and SS, and require a whole `signoff run` for each release. Pending row `ubage-build:corners-ff-ss`. |
 
