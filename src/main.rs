@@ -540,14 +540,24 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
     let text = ubage::report::shift_proof::report(&proof, &discovery, &probe, &ubage::report::commit_stamp()?);
     write_atomic(report, text.as_bytes())?;
 
+    let (on, off) = (proof.worst_on_grid_by_model(), proof.worst_off_grid_by_model());
     for (model, error) in proof.worst_by_model() {
-        println!("{model}: largest shift error {:+.2e} V over {} requests", error, shift::REQUESTS_MV.len());
+        let worst = |list: &[(String, f64)]| match list.iter().find(|(name, _)| *name == model) {
+            Some((_, error)) => format!("{error:+.2e} V"),
+            None => "none".to_string(),
+        };
+        println!(
+            "{model}: largest shift error {error:+.2e} V over {} requests, {} on the sweep grid and {} off it",
+            shift::REQUESTS_MV.len(),
+            worst(&on),
+            worst(&off)
+        );
     }
     let failed: Vec<String> = proof
         .rows
         .iter()
         .filter(|row| !row.passes())
-        .map(|row| format!("{} {:.0} mV ({:+.3} mV)", row.model, row.request * 1e3, row.error() * 1e3))
+        .map(|row| format!("{} {:.1} mV ({:+.3} mV)", row.model, row.request * 1e3, row.error() * 1e3))
         .collect();
     if !failed.is_empty() {
         return Err(Error(format!(

@@ -276,3 +276,30 @@ fn lef_missing_macro_fails() {
         "{message}"
     );
 }
+
+#[test]
+fn lef_direction_after_the_port_block() {
+    let cell = kit::read_abstract(&case("kit_port_first.lef"), "PORTFIRST").unwrap();
+    assert_eq!(
+        cell.pins,
+        vec![
+            ("A".to_string(), Direction::Input),
+            ("Y".to_string(), Direction::Output)
+        ]
+    );
+    assert_eq!((cell.width, cell.height), (0.162, 0.27));
+}
+
+// no VERSION or other header before the first MACRO
+#[test]
+fn lef_opening_with_its_macro() {
+    let cell = kit::read_abstract(&case("kit_macro_first.lef"), "NOHEADER").unwrap();
+    assert_eq!(
+        cell.pins,
+        vec![
+            ("A".to_string(), Direction::Input),
+            ("Y".to_string(), Direction::Output)
+        ]
+    );
+    assert_eq!((cell.width, cell.height), (0.108, 0.27));
+}

@@ -150,6 +150,33 @@ fn pin_capacitance_of_a_plain_capacitor() {
     assert!((fall - 2.0).abs() < 0.005 * 2.0, "fall capacitance {fall} fF");
 }
 
+// a charge of the wrong sign on one edge is reported under that edge's name
+#[test]
+fn capacitance_names_the_edge_that_is_not_positive() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("PLAIN_CAP", &root);
+    let outcome = |rise: f64, fall: f64| Outcome {
+        measures: [("charge_rise".to_string(), rise), ("charge_fall".to_string(), fall)].into(),
+        ..Outcome::default()
+    };
+    let charge = 2e-15 * 0.7;
+
+    let (rise, fall) = setup.capacitance(&outcome(-charge, charge), "printed").expect("2 fF on both edges");
+    assert!((rise - 2.0).abs() < 1e-12 && (fall - 2.0).abs() < 1e-12, "{rise} fF, {fall} fF");
+    assert!(setup.capacitance(&outcome(-1e-30, 1e-30), "printed").is_ok());
+
+    for (rise, fall, named, other) in [
+        (charge, charge, "rise", "fall"),
+        (0.0, charge, "rise", "fall"),
+        (-charge, -charge, "fall", "rise"),
+        (-charge, 0.0, "fall", "rise"),
+    ] {
+        let error = setup.capacitance(&outcome(rise, fall), "printed").unwrap_err().to_string();
+        assert!(error.contains(&format!("{named} capacitance")), "{error}");
+        assert!(!error.contains(&format!("{other} capacitance")), "{error}");
+    }
+}
+
 #[test]
 fn leakage_counts_every_source_and_function_follows_the_output() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));

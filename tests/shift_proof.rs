@@ -41,9 +41,25 @@ fn current_at(sweep: &Sweep, gate: f64) -> f64 {
 #[test]
 fn every_request_is_within_the_bound() {
     let proof = proof();
-    assert_eq!(proof.rows.len(), 36);
+    assert_eq!(proof.rows.len(), 54);
     for row in &proof.rows {
         assert!(row.passes(), "{} {} mV: measured {} mV", row.model, row.request * 1e3, row.shift * 1e3);
+    }
+}
+
+// A netlist writer that rounded 27.3 mV to a whole step would still pass the 2 mV bound, so the
+// shifted crossing must also sit 0.3 of a step further between its samples than the fresh one.
+#[test]
+fn off_grid_request_lands_between_sweep_points() {
+    let proof = proof();
+    for model in MODELS {
+        let row = proof.row(model, 27.3).unwrap_or_else(|| panic!("{model} 27.3 mV"));
+        assert!(!row.on_sweep_grid(), "{model}");
+        assert!(row.passes(), "{model}: measured {} mV", row.shift * 1e3);
+
+        let position = |threshold: f64| (threshold / 1e-3).fract();
+        let moved = (position(row.fresh_threshold + row.shift) - position(row.fresh_threshold)).rem_euclid(1.0);
+        assert!((moved - 0.3).abs() < 0.05, "{model}: the crossing moved {moved} of a step");
     }
 }
 
@@ -51,7 +67,7 @@ fn every_request_is_within_the_bound() {
 // A doubled shift would be 30 mV off and a swapped sign 60 mV, against 0.5 mV allowed.
 #[test]
 fn nmos_shift_agrees_with_the_model_vth() {
-    let row = proof().row("nmos_rvt", 30).expect("nmos_rvt 30 mV");
+    let row = proof().row("nmos_rvt", 30.0).expect("nmos_rvt 30 mV");
     assert!((row.shift - row.vth_shift).abs() < 0.5e-3, "criterion {} mV, vth {} mV", row.shift * 1e3, row.vth_shift * 1e3);
     assert!((row.vth_shift - 0.030).abs() < 0.5e-3, "vth moved {} mV", row.vth_shift * 1e3);
 }
@@ -61,9 +77,9 @@ fn nmos_shift_agrees_with_the_model_vth() {
 #[test]
 fn pmos_shift_agrees_with_the_subthreshold_slope() {
     let proof = proof();
-    let fresh = &proof.measured("pmos_rvt", 0).expect("fresh pmos_rvt").sweep;
-    let shifted = &proof.measured("pmos_rvt", 20).expect("pmos_rvt 20 mV").sweep;
-    let row = proof.row("pmos_rvt", 20).expect("pmos_rvt 20 mV row");
+    let fresh = &proof.measured("pmos_rvt", 0.0).expect("fresh pmos_rvt").sweep;
+    let shifted = &proof.measured("pmos_rvt", 20.0).expect("pmos_rvt 20 mV").sweep;
+    let row = proof.row("pmos_rvt", 20.0).expect("pmos_rvt 20 mV row");
 
     let (low, high) = (0.10, 0.16);
     let swing = (high - low) / (current_at(fresh, high) / current_at(fresh, low)).log10();
@@ -78,9 +94,9 @@ fn pmos_shift_agrees_with_the_subthreshold_slope() {
 #[test]
 fn criterion_counts_every_fin() {
     let proof = proof();
-    let fresh = proof.measured("nmos_rvt", 0).expect("fresh nmos_rvt");
+    let fresh = proof.measured("nmos_rvt", 0.0).expect("fresh nmos_rvt");
     assert!((fresh.weff - 70.5e-9).abs() < 1e-12, "Weff {} nm", fresh.weff * 1e9);
-    let row = proof.row("nmos_rvt", 10).expect("nmos_rvt 10 mV");
+    let row = proof.row("nmos_rvt", 10.0).expect("nmos_rvt 10 mV");
     assert!((row.criterion - 3.0 * 100e-9 * fresh.weff / fresh.leff).abs() < 1e-15);
 }
 
@@ -170,8 +186,20 @@ fn report_names_every_request_and_the_probe() {
     let text = shift_proof::report(proof(), &discovery, &probe, "0000000");
     assert!(text.contains("at commit 0000000"));
     for model in MODELS {
-        assert_eq!(text.matches(&format!("| {model} | ")).count(), 1 + 1 + 6 + 1 + 1, "{model}");
+        assert_eq!(text.matches(&format!("| {model} | ")).count(), 1 + 1 + 9 + 1 + 1, "{model}");
     }
     assert!(text.contains("Every model reads zero"));
-    assert!(text.contains("36 of 36 requests are within 2 mV"));
+    assert!(text.contains("54 of 54 requests are within 2 mV"));
+    assert!(text.contains("The requests are 10, 20, 30, 40, 50 and 60 mV, which are whole numbers of sweep steps, and 12.5, 27.3 and 48.7 mV"));
+
+    let line = |prefix: &str| text.lines().find(|line| line.starts_with(prefix)).unwrap_or_else(|| panic!("no line {prefix}"));
+    let between = line("| pmos_slvt | 27.3 mV | off | ");
+    let row = proof().row("pmos_slvt", 27.3).unwrap();
+    assert!(between.contains(&format!("| {:+.2e} V | pass |", row.error())), "{between}");
+    assert!(line("| pmos_slvt | 30.0 mV | on | ").contains("| pass |"));
+
+    let (on, off) = (proof().worst_on_grid_by_model(), proof().worst_off_grid_by_model());
+    let worst = |list: &[(String, f64)]| list.iter().find(|(model, _)| model == "pmos_slvt").expect("pmos_slvt").1;
+    let expected = format!("| pmos_slvt | {:+.2e} V | {:+.2e} V |", worst(&on), worst(&off));
+    assert!(text.lines().any(|line| line == expected), "no line {expected}");
 }

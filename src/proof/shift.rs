@@ -2,12 +2,23 @@ use std::collections::BTreeMap;
 
 use crate::kit::netlist::Knob;
 use crate::pool::{Counts, Pool};
-use crate::proof::bench::{device_cell, measure, Bench, Measured, FINS, MODELS};
+use crate::proof::bench::{device_cell, measure, Bench, Measured, FINS, GATE_STEP, MODELS};
 use crate::proof::threshold;
 use crate::{fail, Error, Result};
 
-/// Shift requests of the proof, in millivolts.
-pub const REQUESTS_MV: [u32; 6] = [10, 20, 30, 40, 50, 60];
+/// Shift requests of the proof, in millivolts. A whole number of gate steps repeats the fresh sweep's
+/// samples further along, and the interpolation error of the two thresholds cancels. 12.5, 27.3 and
+/// 48.7 mV fall between sweep points, where it does not.
+pub const REQUESTS_MV: [f64; 9] = [10.0, 12.5, 20.0, 27.3, 30.0, 40.0, 48.7, 50.0, 60.0];
+
+/// How far from a whole number of gate steps a request still counts as on the sweep grid.
+const GRID_TOLERANCE: f64 = 1e-9;
+
+/// Whether a shift in volts is a whole number of the proof's gate steps.
+pub fn on_sweep_grid(shift: f64) -> bool {
+    let steps = shift / GATE_STEP;
+    steps.is_finite() && (steps - steps.round()).abs() * GATE_STEP <= GRID_TOLERANCE
+}
 
 /// One request of the proof against its fresh device.
 #[derive(Debug, Clone)]
@@ -29,6 +40,10 @@ impl ProofRow {
     pub fn passes(&self) -> bool {
         threshold::within_bound(self.request, self.shift)
     }
+
+    pub fn on_sweep_grid(&self) -> bool {
+        on_sweep_grid(self.request)
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -41,28 +56,42 @@ pub struct Proof {
 
 impl Proof {
     /// The row of one model and request, in millivolts.
-    pub fn row(&self, model: &str, request_mv: u32) -> Option<&ProofRow> {
-        let request = request_mv as f64 * 1e-3;
+    pub fn row(&self, model: &str, request_mv: f64) -> Option<&ProofRow> {
+        let request = request_mv * 1e-3;
         self.rows.iter().find(|r| r.model == model && (r.request - request).abs() < 1e-12)
     }
 
-    pub fn measured(&self, model: &str, request_mv: u32) -> Option<&Measured> {
-        let request = request_mv as f64 * 1e-3;
+    pub fn measured(&self, model: &str, request_mv: f64) -> Option<&Measured> {
+        let request = request_mv * 1e-3;
         self.measured.iter().find(|m| m.model == model && (m.request - request).abs() < 1e-12)
     }
 
     /// Largest error in magnitude of each model, signed, in model order.
     pub fn worst_by_model(&self) -> Vec<(String, f64)> {
-        let mut worst: Vec<(String, f64)> = Vec::new();
-        for row in &self.rows {
-            match worst.iter_mut().find(|(model, _)| *model == row.model) {
-                Some((_, error)) if row.error().abs() > error.abs() => *error = row.error(),
-                Some(_) => {}
-                None => worst.push((row.model.clone(), row.error())),
-            }
-        }
-        worst
+        worst_of(self.rows.iter())
     }
+
+    /// As `worst_by_model`, over the requests that are whole sweep steps.
+    pub fn worst_on_grid_by_model(&self) -> Vec<(String, f64)> {
+        worst_of(self.rows.iter().filter(|row| row.on_sweep_grid()))
+    }
+
+    /// As `worst_by_model`, over the requests that fall between sweep points.
+    pub fn worst_off_grid_by_model(&self) -> Vec<(String, f64)> {
+        worst_of(self.rows.iter().filter(|row| !row.on_sweep_grid()))
+    }
+}
+
+fn worst_of<'a>(rows: impl Iterator<Item = &'a ProofRow>) -> Vec<(String, f64)> {
+    let mut worst: Vec<(String, f64)> = Vec::new();
+    for row in rows {
+        match worst.iter_mut().find(|(model, _)| *model == row.model) {
+            Some((_, error)) if row.error().abs() > error.abs() => *error = row.error(),
+            Some(_) => {}
+            None => worst.push((row.model.clone(), row.error())),
+        }
+    }
+    worst
 }
 
 /// Sweeps every model fresh and at every request, with the shifts written by the netlist writer.
@@ -71,8 +100,8 @@ pub fn prove(bench: &Bench, pool: &Pool) -> Result<Proof> {
     let mut plan = Vec::new();
     for model in MODELS {
         let cell = device_cell(model);
-        for request_mv in std::iter::once(0).chain(REQUESTS_MV) {
-            let request = request_mv as f64 * 1e-3;
+        for request_mv in std::iter::once(0.0).chain(REQUESTS_MV) {
+            let request = request_mv * 1e-3;
             let table = BTreeMap::from([("M1".to_string(), request)]);
             let text = cell.render_aged(&bench.models, &Knob::Threshold(table))?;
             jobs.push(bench.sweep_job(pool, model, &text)?);
@@ -99,7 +128,7 @@ pub fn prove(bench: &Bench, pool: &Pool) -> Result<Proof> {
             // the shift must come from the threshold alone, so the geometry may not move with it
             if device.weff != fresh.weff || device.leff != fresh.leff {
                 fail!(
-                    "shift proof {model} request {} mV: Weff and Leff ({}, {}) differ from the fresh device's ({}, {})",
+                    "shift proof {model} request {:.1} mV: Weff and Leff ({}, {}) differ from the fresh device's ({}, {})",
                     device.request * 1e3,
                     device.weff,
                     device.leff,
@@ -108,7 +137,7 @@ pub fn prove(bench: &Bench, pool: &Pool) -> Result<Proof> {
                 );
             }
             let shifted = threshold::threshold(&device.sweep, criterion)
-                .map_err(|e| Error(format!("shift proof {model} request {} mV: {e}", device.request * 1e3)))?;
+                .map_err(|e| Error(format!("shift proof {model} request {:.1} mV: {e}", device.request * 1e3)))?;
             rows.push(ProofRow {
                 model: model.to_string(),
                 request: device.request,
@@ -168,9 +197,49 @@ mod tests {
 
     #[test]
     fn lookups_by_millivolt() {
-        let proof = proof(vec![row("nmos_rvt", 10.0, 10.0), row("nmos_rvt", 20.0, 20.0)]);
-        assert_eq!(proof.row("nmos_rvt", 20).unwrap().request, 0.020);
-        assert!(proof.row("nmos_rvt", 30).is_none());
-        assert!(proof.row("pmos_rvt", 10).is_none());
+        let proof = proof(vec![row("nmos_rvt", 10.0, 10.0), row("nmos_rvt", 27.3, 27.3)]);
+        assert_eq!(proof.row("nmos_rvt", 10.0).unwrap().request, 0.010);
+        assert!((proof.row("nmos_rvt", 27.3).unwrap().request - 0.0273).abs() < 1e-15);
+        assert!(proof.row("nmos_rvt", 27.0).is_none());
+        assert!(proof.row("nmos_rvt", 30.0).is_none());
+        assert!(proof.row("pmos_rvt", 10.0).is_none());
+    }
+
+    // the tolerance is 1 nV either side of a whole step
+    #[test]
+    fn sweep_grid_just_either_side() {
+        for on in [0.0, 0.010, 0.030, 0.060, 0.030 + 0.9e-9, 0.030 - 0.9e-9] {
+            assert!(on_sweep_grid(on), "{on}");
+        }
+        for off in [0.0125, 0.0273, 0.0487, 0.030 + 1.1e-9, 0.030 - 1.1e-9, f64::NAN, f64::INFINITY] {
+            assert!(!on_sweep_grid(off), "{off}");
+        }
+    }
+
+    #[test]
+    fn requests_span_10_to_60_mv_with_three_off_the_grid() {
+        let off: Vec<f64> = REQUESTS_MV.into_iter().filter(|mv| !on_sweep_grid(mv * 1e-3)).collect();
+        assert_eq!(off, [12.5, 27.3, 48.7]);
+        assert!(REQUESTS_MV.windows(2).all(|pair| pair[0] < pair[1]));
+        assert_eq!((REQUESTS_MV[0], REQUESTS_MV[REQUESTS_MV.len() - 1]), (10.0, 60.0));
+    }
+
+    #[test]
+    fn worst_on_and_off_the_grid_in_both_orders() {
+        let rows = [row("nmos_rvt", 10.0, 10.9), row("nmos_rvt", 12.5, 12.4), row("nmos_rvt", 27.3, 27.6), row("pmos_rvt", 20.0, 20.1)];
+        let forward = proof(rows.to_vec());
+        let backward = proof(rows.iter().rev().cloned().collect());
+        for proof in [forward, backward] {
+            let worst = proof.worst_off_grid_by_model();
+            assert_eq!(worst.len(), 1, "{worst:?}");
+            assert_eq!(worst[0].0, "nmos_rvt");
+            assert!((worst[0].1 - 0.3e-3).abs() < 1e-12, "{}", worst[0].1);
+
+            let on = proof.worst_on_grid_by_model();
+            let error = |model: &str| on.iter().find(|(name, _)| name == model).unwrap().1;
+            assert_eq!(on.len(), 2, "{on:?}");
+            assert!((error("nmos_rvt") - 0.9e-3).abs() < 1e-12);
+            assert!((error("pmos_rvt") - 0.1e-3).abs() < 1e-12);
+        }
     }
 }

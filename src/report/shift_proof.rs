@@ -1,7 +1,7 @@
 use crate::proof::bench::{DRAIN_BIAS, FINS, GATE_STEP, MODELS, SUPPLY, TEMPERATURE};
 use crate::proof::iii::ProbeRow;
 use crate::proof::knob::Discovery;
-use crate::proof::shift::Proof;
+use crate::proof::shift::{on_sweep_grid, Proof, REQUESTS_MV};
 use crate::proof::threshold::SHIFT_BOUND;
 
 /// `reports/shift_proof.md` from a proof, a discovery and a probe.
@@ -16,6 +16,14 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
         GATE_STEP * 1e3,
         DRAIN_BIAS * 1e3,
         SHIFT_BOUND * 1e3
+    ));
+    let (on, off): (Vec<f64>, Vec<f64>) = REQUESTS_MV.into_iter().partition(|mv| on_sweep_grid(mv * 1e-3));
+    out.push_str(&format!(
+        "The requests are {} mV, which are whole numbers of sweep steps, and {} mV, which fall between sweep points. \
+         A request on the sweep grid moves the samples by whole steps, so the interpolation error of the shifted threshold \
+         cancels against the fresh one's. Off the grid it does not.\n\n",
+        millivolts(&on),
+        millivolts(&off)
     ));
 
     out.push_str("## Knob discovery\n\n");
@@ -32,7 +40,7 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
 
     out.push_str("\n## Criterion current\n\n| device | Weff per fin | Leff | criterion current | fresh threshold |\n|---|---|---|---|---|\n");
     for model in MODELS {
-        let (Some(row), Some(fresh)) = (proof.rows.iter().find(|r| r.model == model), proof.measured(model, 0)) else {
+        let (Some(row), Some(fresh)) = (proof.rows.iter().find(|r| r.model == model), proof.measured(model, 0.0)) else {
             continue;
         };
         out.push_str(&format!(
@@ -45,21 +53,31 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
     }
 
     out.push_str("\n## Shifts\n\nThe last column is the shift of the model's own `vth` at Vgs = 0 and the same |Vds|, a second reading of the same knob.\n\n");
-    out.push_str("| device | request | measured shift | error | verdict | shift of the model's vth |\n|---|---|---|---|---|---|\n");
+    out.push_str(
+        "| device | request | sweep grid | measured shift | error | verdict | shift of the model's vth |\n|---|---|---|---|---|---|---|\n",
+    );
     for row in &proof.rows {
         out.push_str(&format!(
-            "| {} | {:.0} mV | {:.4} mV | {:+.2e} V | {} | {:.4} mV |\n",
+            "| {} | {:.1} mV | {} | {:.4} mV | {:+.2e} V | {} | {:.4} mV |\n",
             row.model,
             row.request * 1e3,
+            if row.on_sweep_grid() { "on" } else { "off" },
             row.shift * 1e3,
             row.error(),
             if row.passes() { "pass" } else { "FAIL" },
             row.vth_shift * 1e3
         ));
     }
-    out.push_str("\n| device | largest error over its six requests |\n|---|---|\n");
-    for (model, error) in proof.worst_by_model() {
-        out.push_str(&format!("| {model} | {:+.2e} V |\n", error));
+    out.push_str("\n| device | largest error on the sweep grid | largest error off the sweep grid |\n|---|---|---|\n");
+    let (on, off) = (proof.worst_on_grid_by_model(), proof.worst_off_grid_by_model());
+    for model in MODELS {
+        let worst = |list: &[(String, f64)]| match list.iter().find(|(name, _)| name == model) {
+            Some((_, error)) => format!("{error:+.2e} V"),
+            None => "no request".to_string(),
+        };
+        if on.iter().chain(&off).any(|(name, _)| name == model) {
+            out.push_str(&format!("| {model} | {} | {} |\n", worst(&on), worst(&off)));
+        }
     }
     let failed = proof.rows.iter().filter(|r| !r.passes()).count();
     out.push_str(&format!(
@@ -94,4 +112,14 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
         "\nAt least one model reads a nonzero `iii`, so the HCI model can use the THCI1 term for it.\n"
     });
     out
+}
+
+/// Millivolt figures as "10, 20 and 30".
+fn millivolts(values: &[f64]) -> String {
+    let words: Vec<String> = values.iter().map(|value| format!("{value}")).collect();
+    match words.split_last() {
+        None => "no".to_string(),
+        Some((last, [])) => last.clone(),
+        Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+    }
 }
