@@ -12,10 +12,19 @@ fn case(name: &str) -> PathBuf {
 /// Exit code and console text of `tests/mapping.sh`. Every run gets a work folder of its own
 /// because cargo runs the tests in parallel.
 fn mapping(run: &str, libraries: &[&Path]) -> (i32, String) {
+    mapping_within(run, libraries, None)
+}
+
+/// As `mapping`, with `MAPPING_PROOF_SECONDS` set when a limit is given.
+fn mapping_within(run: &str, libraries: &[&Path], limit: Option<&str>) -> (i32, String) {
     let work = std::env::temp_dir().join(format!("ubage-mapping-{}-{run}", std::process::id()));
-    let output = Command::new(root().join("tests/mapping.sh"))
-        .args(libraries)
-        .env("MAPPING_DIR", &work)
+    let mut command = Command::new(root().join("tests/mapping.sh"));
+    command.args(libraries).env("MAPPING_DIR", &work);
+    match limit {
+        Some(seconds) => command.env("MAPPING_PROOF_SECONDS", seconds),
+        None => command.env_remove("MAPPING_PROOF_SECONDS"),
+    };
+    let output = command
         .output()
         .expect("mapping.sh runs");
     let _ = std::fs::remove_dir_all(&work);
@@ -33,7 +42,51 @@ fn small_library_maps() {
     assert_eq!(status, 0, "{text}");
     assert!(text.contains("mapping_small.lib: PASS"), "{text}");
     assert!(text.contains("INVx1_SMALL"), "{text}");
+    assert!(text.contains("proved equal to mapping.v"), "{text}");
     assert!(!text.contains("$_"), "{text}");
+}
+
+#[test]
+fn function_the_readers_disagree_on_fails_the_proof() {
+    let (status, text) = mapping("xor", &[&case("mapping_xor_precedence.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("mapping_xor_precedence.lib: FAIL"), "{text}");
+    assert!(
+        text.contains("equivalence proof fails, the mapped netlist differs from mapping.v at "),
+        "{text}"
+    );
+    assert!(text.contains("NAND3xp33_SMALL"), "{text}");
+}
+
+// ABC maps with the changed function and the proof reads that same function, so the proof passes.
+#[test]
+#[ignore = "listed miss: the proof cannot see a wrong function that ABC also mapped with"]
+fn changed_function_fails_the_proof() {
+    let (status, text) = mapping("nand2-and", &[&case("mapping_nand2_and.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("mapping_nand2_and.lib: FAIL"), "{text}");
+    assert!(text.contains("equivalence proof fails"), "{text}");
+}
+
+#[test]
+fn proof_past_its_limit_fails() {
+    let (status, text) = mapping_within("limit", &[&case("mapping_small.lib")], Some("0.001"));
+    assert_ne!(status, 0, "{text}");
+    assert!(text.contains("mapping_small.lib: FAIL"), "{text}");
+    assert!(text.contains("equivalence proof timed out after 0.001 s"), "{text}");
+}
+
+#[test]
+fn garbled_limit_fails() {
+    for limit in ["soon", "0", "0.0", "-5"] {
+        let (status, text) =
+            mapping_within("garbled-limit", &[&case("mapping_small.lib")], Some(limit));
+        assert_eq!(status, 2, "{limit}: {text}");
+        assert!(
+            text.contains(&format!("MAPPING_PROOF_SECONDS is {limit}, not a positive number")),
+            "{text}"
+        );
+    }
 }
 
 #[test]
@@ -42,6 +95,7 @@ fn library_without_inverter_fails() {
     assert_ne!(status, 0, "{text}");
     assert!(text.contains("mapping_no_inverter.lib: FAIL"), "{text}");
     assert!(text.contains("no inverter in the library"), "{text}");
+    assert!(text.contains("equivalence proof not run"), "{text}");
 }
 
 #[test]

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Maps tests/cases/mapping.v onto each Liberty given and passes when only that library's cells are used
+# Maps tests/cases/mapping.v onto each Liberty given and passes when only that library's cells are used and
+# Yosys proves the mapped netlist equal to the design
 set -euo pipefail
 
 [ $# -gt 0 ] || { echo "usage: mapping.sh LIB..." >&2; exit 2; }
-for tool in yosys yosys-config; do
+for tool in yosys yosys-config timeout; do
   command -v "$tool" >/dev/null || { echo "mapping: $tool is not installed" >&2; exit 2; }
 done
 abc="$(yosys-config --bindir)/yosys-abc"
@@ -11,6 +12,11 @@ abc="$(yosys-config --bindir)/yosys-abc"
 design="$(cd "$(dirname "$0")" && pwd)/cases/mapping.v"
 [ -r "$design" ] || { echo "mapping: cannot read $design" >&2; exit 2; }
 work=${MAPPING_DIR:-build/mapping}
+limit=${MAPPING_PROOF_SECONDS:-60}
+if [[ ! $limit =~ ^[0-9]*\.?[0-9]+$ ]] || [[ ! $limit =~ [1-9] ]]; then
+  echo "mapping: MAPPING_PROOF_SECONDS is $limit, not a positive number of seconds" >&2
+  exit 2
+fi
 
 # one library
 check() {
@@ -89,6 +95,45 @@ check() {
       fi
       cells="$total cells (${cells:-none})"
     fi
+  fi
+
+  # equivalence proof
+  # Without -lib, read_liberty builds every cell from its function, and sat stops on any cell it has no
+  # model for. ABC mapped with these same functions, so a wrong function in the library passes the proof.
+  if [ ! -s "$out/mapping.v" ]; then
+    reasons+=("equivalence proof not run")
+  else
+    status=0
+    timeout "$limit" yosys -q -l "$out/proof.log" -p "read_verilog \"$design\"; proc; rename mapping gold;
+      read_liberty \"$lib\"; read_verilog \"$out/mapping.v\"; rename mapping gate;
+      miter -equiv -flatten -make_outputs gold gate miter; hierarchy -top miter;
+      sat -verify -prove trigger 0 -show-ports miter" > "$out/proof.out" 2>&1 || status=$?
+    if [ "$status" -eq 124 ]; then
+      reasons+=("equivalence proof timed out after $limit s")
+    elif grep -q 'SAT proof finished - model found: FAIL!' "$out/proof.log" 2>/dev/null; then
+      line=$(awk '/model found: FAIL!/ { table = 1 }
+        table && NF == 4 && $1 ~ /^\\/ {
+          name = substr($1, 2)
+          if (name ~ /^in_/) inputs = inputs " " substr(name, 4) "=" $4
+          else if (name ~ /^gold_/) { gold[substr(name, 6)] = $4; order[++count] = substr(name, 6) }
+          else if (name ~ /^gate_/) gate[substr(name, 6)] = $4
+        }
+        END {
+          for (i = 1; i <= count; i++) if (gold[order[i]] != gate[order[i]]) outputs = outputs " " order[i]
+          if (outputs != "") print " at" outputs " for" inputs
+        }' "$out/proof.log")
+      reasons+=("equivalence proof fails, the mapped netlist differs from mapping.v$line")
+    elif [ "$status" -ne 0 ]; then
+      line=$(grep -m 1 '^ERROR:' "$out/proof.log" 2>/dev/null || true)
+      reasons+=("equivalence proof: yosys exits $status (${line:-no ERROR line in the log})")
+    elif ! grep -q 'SAT proof finished - no model found: SUCCESS!' "$out/proof.log" 2>/dev/null; then
+      reasons+=("equivalence proof undecided, no SUCCESS line in $out/proof.log")
+    else
+      cells+="${cells:+, }proved equal to mapping.v"
+    fi
+    while IFS= read -r line; do
+      reasons+=("Yosys $line (proof)")
+    done < <(grep -E '^Warning:' "$out/proof.log" 2>/dev/null | sort -u || true)
   fi
 
   if [ ${#reasons[@]} -eq 0 ]; then

@@ -39,7 +39,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/netlists/VIEW/CELL.devices.tsv` | device map: our name, kit name, model, fins and terminals |
 | `build/reports/build.json` (or the file given to `--summary`) | per flavour and view of a build: run counts, CPU and wall time, the decks that ran on their retry, and each failed deck with its first error |
 | `build/reports/kit_tt_FLAVOUR_CLASS.svg` | histogram of the kit errors of one arc class, as in `reports/kit_tt_FLAVOUR.md` |
-| `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts |
+| `build/mapping/N-LIBRARY/` | the mapping check of a library: Yosys and ABC logs, the mapped netlist and its cell counts, and the log of the equivalence proof |
 | `build/stress/VIEW/CELL.STEP.tsv` | the stress waveform of a cell: every step of `tt_eol_step` (step 1 on the fresh netlist), the fresh transient again under `tt_eol_vth`, and the DC bench of method 3 under `tt_eol_dc` |
 | `build/stress/tt_eol_step/CELL.STEP.sp`, `build/stress/tt_eol_dc/CELL.1.sp` | the netlist each of those transients ran on |
 | `build/netlists/VIEW/CELL.sp` for the aged views | the aged netlist of each end-of-life view, with `delvtrand` or `ids0mult` on every device |
@@ -55,6 +55,18 @@ The cache under `build/cache/` is keyed by the deck, every included file and the
 ## Mapping check
 
 `tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
+
+Yosys then proves the mapped netlist equal to `mapping.v`. It reads the library without `-lib`, which builds every cell from its `function`, joins the design and the netlist in a flattened miter (`miter -equiv -flatten`) and runs `sat -verify -prove trigger 0` on it. For a combinational design this is a complete proof. A counterexample fails the library with the outputs that differ and the inputs that show it. A proof that times out after `$MAPPING_PROOF_SECONDS` (60 s by default), stops on an error, ends without the SUCCESS line, or is not run because the mapping failed also fails the library.
+
+The proof reads the same functions that ABC mapped with, so it cannot see a wrong function in the library. `tests/cases/mapping_nand2_and.lib` gives NAND2xp5 the function of an AND gate, maps and proves clean, and its test is kept as an ignored miss. What the proof does catch is a netlist that does not compute the design as Yosys reads the library, for instance a function that ABC and Yosys parse differently. ABC reads `A ^ B & C` as `A ^ (B & C)` and Yosys reads it as `(A ^ B) & C`, and `tests/cases/mapping_xor_precedence.lib` fails the proof on that.
+
+The proof adds about 0.15 s per library (median of 15 runs of the script, with and without the proof):
+
+| library | cells mapped | without proof | with proof |
+|---|---|---|---|
+| `tests/cases/mapping_small.lib` | 49 | 0.50 s | 0.67 s |
+| fresh `ubage_asap7_R_tt.lib` of INVx1, NAND2xp5, NAND3xp33 and BUFx8 | 49 | 0.60 s | 0.76 s |
+| fresh `ubage_asap7_R_tt.lib` of all eight cells in `ubage.toml` | 28 | 0.56 s | 0.69 s |
 
 ## End-of-life libraries
 
