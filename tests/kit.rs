@@ -303,3 +303,17 @@ fn lef_opening_with_its_macro() {
     );
     assert_eq!((cell.width, cell.height), (0.108, 0.27));
 }
+
+#[test]
+fn rewritten_gzip_liberty_is_read_again() {
+    let path = scratch("rewritten.lib.gz");
+    let write = |text: &str| {
+        let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
+        encoder.write_all(text.as_bytes()).unwrap();
+        std::fs::write(&path, encoder.finish().unwrap()).unwrap();
+    };
+    write("library (first) { }\n");
+    assert_eq!(ubage::liberty::read::load(&path).unwrap(), "library (first) { }\n");
+    write("library (second_one) { }\n");
+    assert_eq!(ubage::liberty::read::load(&path).unwrap(), "library (second_one) { }\n");
+}

@@ -10,14 +10,26 @@ use liberty_parse::Value;
 use crate::error::io_error;
 use crate::{fail, Error, Result};
 
+type Inflated = std::sync::Mutex<std::collections::HashMap<(std::path::PathBuf, usize, Option<std::time::SystemTime>), std::sync::Arc<String>>>;
+static INFLATED: std::sync::OnceLock<Inflated> = std::sync::OnceLock::new();
+
 /// Decompressed text of a Liberty, gzip or plain.
 pub fn load(path: &Path) -> Result<String> {
     let bytes = std::fs::read(path).map_err(|e| io_error(path, e))?;
     let mut text = String::new();
     if bytes.starts_with(&[0x1f, 0x8b]) {
+        // A build reads each kit Liberty once per cell and view, and inflating them was most of a warm
+        // build's time, so the text is kept by path, size and modification time, as make would judge it.
+        let metadata = std::fs::metadata(path).map_err(|e| io_error(path, e))?;
+        let key = (path.to_path_buf(), bytes.len(), metadata.modified().ok());
+        let inflated = INFLATED.get_or_init(Default::default);
+        if let Some(text) = inflated.lock().expect("inflated texts").get(&key) {
+            return Ok(String::clone(text));
+        }
         flate2::read::GzDecoder::new(bytes.as_slice())
             .read_to_string(&mut text)
             .map_err(|e| io_error(path, e))?;
+        inflated.lock().expect("inflated texts").insert(key, std::sync::Arc::new(text.clone()));
     } else {
         text = String::from_utf8(bytes)
             .map_err(|_| Error(format!("{}: not UTF-8 text", path.display())))?;

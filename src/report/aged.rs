@@ -196,8 +196,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     out.push_str(&format!(
         "Each end-of-life view ({}) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. \
          Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. \
-         We take an item's error as its table value against the slowest of ngspice's side states, in percent of that state and in ps. \
-         Signoff holds only a delay to its slowest side state, so a slew item can pass signoff with a larger error here than its bound. \
+         We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. \
          The signoff verdict of that run was {verdict}, and its arcs check as a whole was {arcs_status}.\n",
         inputs.views.join(", ")
     ));

@@ -164,6 +164,11 @@ pub fn report(inputs: &Inputs) -> Result<String> {
          reached so far) gives the bisected shift. PBTI prefactors are declared as ratios to the NBTI ones and HCI prefactors as ratios to the scale.\n\n",
         reference.shift_steps, reference.scale_steps, set.extrapolation.steps, set.extrapolation.first
     ));
+    out.push_str(
+        "Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g). The paper calls g only a measure of the duty cycle, and we declare g = 1 − duty, \
+         the share of the period out of stress, so that DC stress keeps TTD0 and a positive TDCD lowers the degradation. The reference device is under DC stress \
+         (g = 0), so its recovery factor is TTD0.\n\n",
+    );
     out.push_str(&format!(
         "The figures below come from one run at commit {stamp}: `ubage calibrate --check` ({} ngspice runs, {} from the cache, {:.1} s of ngspice CPU, {:.1} s \
          of wall time on {} workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.\n\n",

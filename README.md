@@ -151,6 +151,17 @@ Other reports quote the summary through `ubage::report::comparison::read_summary
 
 The aging model is that of the MOSRA paper: an interface-trap and an oxide-trap BTI term (NBTI on PMOS, PBTI on NMOS) and an HCI term, each a prefactor A with ΔVth = A · t^n under constant bias. At every time point of a stress waveform each device is oriented by potential, with the source the lower channel node of an NMOS and the higher of a PMOS, and its gate drive is signed, so an off device in a stack is never counted as stressed. The stress rate S = (1/P) ∫ A^(1/n) dt is taken by the trapezoidal rule on the simulator's own time points. Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g), where g is the share of the period out of BTI stress. The one-shot extrapolation evaluates (S · t)^n once at ten years. The stepped one, which is the reference, reruns the stress transient at six log-spaced steps with the shifts reached so far and advances each term by its equivalent time.
 
+The paper leaves a few points open, and we read them as follows.
+
+| point | our reading | why |
+|---|---|---|
+| g in the recovery factor | one less the BTI duty, the share of the period out of stress | DC stress then keeps TTD0, and a positive TDCD lowers the degradation; the paper only calls g a measure of the duty cycle |
+| stress while off | a device gathers no stress rate while its gate drive is below threshold, and the recovery factor heals earlier damage on top of that | counting the off time both in S and in the recovery factor would take it twice |
+| dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; HCI reaches at most 1.971 mV at `tt_eol_step` (INVx1_ASAP7_75t_R, `reports/shifts_tt_R.md` of the CI run at e59b517) |
+| stepped against one-shot | the stepped shift is expected to be at most the one-shot shift for a lone device under fixed bias only, and no per-device check is made | in a cell a device's stress depends on its neighbours' shifts, so a device can exceed its one-shot shift |
+
+HCI takes the drain current per unit of total effective width, Ids / (nfin · Weff), because the model's `weff` is per fin.
+
 There is no aging data for ASAP7, so `aging/coefficients.toml` declares an assumed set under the paper's names. `ubage calibrate` fixes its scale. It finds by bisection on `delvtrand` the shift that costs `pmos_rvt` (3 fins, L = 20 nm) 10 % of its Idsat, then scales the BTI prefactors by one common factor until the stepped extrapolation of that device under DC stress reaches that shift at ten years. The NBTI split between the two terms is declared, PBTI and HCI are declared as ratios, and the result goes to `aging/calibration.toml`, a generated file. `ubage calibrate --check` reruns it and fails when a figure moves by more than one part in a million. The model's `iii` reads zero on every kit model, so the THCI1 term, which needs the substrate current, is dropped and THCI2 stands alone.
 
 Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show 10 ± 0.1 % loss, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
@@ -195,3 +206,5 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `ubage-budget:ITEM` | a budget figure not met, with the measured figure |
 
 An accuracy check (signoff's `arcs` and `reference`, the path bench, the derate) never stands on the list: where one misses, the cell, arc or view is left out of the written library under its `present` row, and the check still runs on what is written.
+
+`doc/design_review.rst` holds the findings of the design reviews, each with its failing case, severity and fix, and the test or run that covers it or the pending row that holds it.
