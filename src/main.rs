@@ -43,12 +43,8 @@ enum Command {
         #[arg(long)]
         summary: Option<PathBuf>,
         /// the aging inputs that an aged library's comment names
-        #[arg(long, default_value = "aging/workload.toml")]
-        workload: PathBuf,
-        #[arg(long, default_value = "aging/coefficients.toml")]
-        coefficients: PathBuf,
-        #[arg(long, default_value = "aging/calibration.toml")]
-        calibration: PathBuf,
+        #[command(flatten)]
+        files: AgingFiles,
         /// the pending list, whose `present` rows leave cells out of the delivered libraries
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
@@ -104,12 +100,8 @@ enum Command {
         /// only these cells (base names, such as NAND3xp33)
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        #[arg(long, default_value = "aging/workload.toml")]
-        workload: PathBuf,
-        #[arg(long, default_value = "aging/coefficients.toml")]
-        coefficients: PathBuf,
-        #[arg(long, default_value = "aging/calibration.toml")]
-        calibration: PathBuf,
+        #[command(flatten)]
+        files: AgingFiles,
         /// run counts, CPU and wall time of the stress and Idsat runs, as JSON
         #[arg(long, default_value = "build/reports/age.json")]
         summary: PathBuf,
@@ -184,18 +176,10 @@ enum ReportCommand {
     /// Aged views of one flavour: arcs items per view and cell, worst table errors on and between grid points,
     /// the cells left out and the build's cost per view
     Aged {
-        #[arg(long, default_value = "build/signoff/ubage")]
-        signoff: PathBuf,
-        #[arg(long)]
-        first: PathBuf,
-        #[arg(long)]
-        rerun: PathBuf,
-        #[arg(long, default_value = "R")]
-        flavour: String,
+        #[command(flatten)]
+        run: RunArgs,
         #[arg(long, value_delimiter = ',', default_value = "tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc")]
         views: Vec<String>,
-        #[arg(long, default_value = "reports/aged_tt_R.md")]
-        out: PathBuf,
     },
     /// Device shifts of one flavour's aged cells, the numpy check, the planted faults and the cost of the stress runs
     Shifts {
@@ -273,8 +257,7 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, views, quiet, summary, workload, coefficients, calibration, pending } => {
-            let files = AgingFiles { workload, coefficients, calibration };
+        Command::Build { config, out, jobs, cells, views, quiet, summary, files, pending } => {
             build(&config, &out, jobs, &cells, &views, quiet, &summary, &files, &pending)
         }
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
@@ -293,10 +276,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Calibrate { out, jobs, coefficients, calibration, check, summary, quiet } => {
             calibrate(&out, jobs, &coefficients, &calibration, check, &summary, quiet)
         }
-        Command::Age { config, out, jobs, cells, workload, coefficients, calibration, summary, quiet } => {
-            let files = AgingFiles { workload, coefficients, calibration };
-            age(&config, &out, jobs, &cells, &files, &summary, quiet)
-        }
+        Command::Age { config, out, jobs, cells, files, summary, quiet } => age(&config, &out, jobs, &cells, &files, &summary, quiet),
         Command::Compare { old, new, out, summary, old_commit, new_commit, command } => {
             let inputs = ubage::report::comparison::Inputs { old, new, out, summary, old_commit, new_commit, command };
             let written = ubage::report::comparison::report(&inputs)?;
@@ -346,7 +326,7 @@ fn run(cli: Cli) -> Result<()> {
             // the report is written first, so a library above the bound can still be read
             report.check_bound()
         }
-        Command::Report { report: ReportCommand::Aged { signoff, first, rerun, flavour, views, out } } => {
+        Command::Report { report: ReportCommand::Aged { run: RunArgs { signoff, first, rerun, flavour, out }, views } } => {
             let inputs = ubage::report::aged::Inputs { signoff, first, rerun, flavour, views, out };
             write_atomic(&inputs.out, ubage::report::aged::report(&inputs)?.as_bytes())?;
             println!("{}: written", inputs.out.display());
@@ -431,9 +411,13 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
 const FLAVOURS: [&str; 3] = ["R", "L", "SL"];
 
 /// The declared workload and coefficient set, and the calibration, that `ubage age` reads.
+#[derive(clap::Args)]
 struct AgingFiles {
+    #[arg(long, default_value = "aging/workload.toml")]
     workload: PathBuf,
+    #[arg(long, default_value = "aging/coefficients.toml")]
     coefficients: PathBuf,
+    #[arg(long, default_value = "aging/calibration.toml")]
     calibration: PathBuf,
 }
 
