@@ -317,8 +317,9 @@ The third review read the plan for the aging, the methods, the derate and CI.
        on its first error, and a deck whose cap differs from the code's fails.
 
        One arc and side state cost 4.9 s of ngspice CPU in the ``.ci/run`` at 5b6a361, 4.5 s at 35919f3,
-       5.8 s at 692379b, 8.9 s at 4e04e0c, 9.0 s at 77d7c14, 9.5 s at 7f5bf57 and 9.4 s at dca49b3
-       (``reports/fresh_tt_R.md``) against 5 s, so budget row ``ubage-budget:delay-table`` stays. The FF
+       5.8 s at 692379b, 8.9 s at 4e04e0c, 9.0 s at 77d7c14, 9.5 s at 7f5bf57, 9.4 s at dca49b3 and
+       9.6 s at e8238b3 (``reports/fresh_tt_R.md``), and 9.8 to 10.1 s in the four aged views at e8238b3
+       (``reports/aged_tt_R.md``), against 5 s, so budget row ``ubage-budget:delay-table`` stays. The FF
        and SS sample waits on pending row ``ubage-build:corners-ff-ss``.
    * - T5
      - A left-out mapping cell leaves its library unmappable
@@ -522,7 +523,7 @@ today.
      - low
      - The plan states the dropped terms, and the reports are to state them. HCI is at most 2.0 mV at TT
        under the assumed set (1.971 mV on INVx1_ASAP7_75t_R in ``reports/shifts_tt_R.md``, from the run at
-       e59b517).
+       e8238b3).
      - The table of readings in the README's "Aging model" section names the dropped terms and the largest
        HCI shift. The calibration report says that THCI1 is dropped because the model's ``iii`` reads zero.
    * - W4
@@ -532,7 +533,7 @@ today.
      - low
      - The plan states it as an expectation for a lone device and not as a check on each device.
      - The table of readings in the README's "Aging model" section states it as an expectation for a lone
-       device. The calibration report of the CI run at e59b517 gives the reference device's stepped shift as 94.8 % of its one-shot
+       device. The calibration report of the CI run at e8238b3 gives the reference device's stepped shift as 94.8 % of its one-shot
        shift, and no test or script compares the two device by device.
    * - W5
      - "Current per fin" misnames Ids / (nfin · Weff)

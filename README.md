@@ -114,7 +114,7 @@ Before this rule the slew was the slowest state's own. MAJIxp5_ASAP7_75t_R A to 
 | OAI21xp5_ASAP7_75t_R | 294 | 50 | 11.69 % | 4.26 |
 | BUFx8, INVx1, NAND2xp5, NAND3xp33, XNOR2xp5 | 1078 | 0 | 0 | 0 |
 
-The kit median error of `signoff`'s reference check at tt, run with the tt corner alone, went from 2.74 % to 2.67 %.
+The kit median error of `signoff`'s reference check at tt, run with the tt corner alone on those two libraries, went from 2.74 % to 2.67 %. The CI run at e8238b3, the first with this rule, gives 2.67 % (`reports/fresh_tt_R.md`), against 2.74 % at 11133e2.
 
 ## Operating points and leakage
 
@@ -157,7 +157,7 @@ The paper leaves a few points open, and we read them as follows.
 |---|---|---|
 | g in the recovery factor | one less the BTI duty, the share of the period out of stress | DC stress then keeps TTD0, and a positive TDCD lowers the degradation; the paper only calls g a measure of the duty cycle |
 | stress while off | a device gathers no stress rate while its gate drive is below threshold, and the recovery factor heals earlier damage on top of that | counting the off time both in S and in the recovery factor would take it twice |
-| dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; HCI reaches at most 1.971 mV at `tt_eol_step` (INVx1_ASAP7_75t_R, `reports/shifts_tt_R.md` of the CI run at e59b517) |
+| dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; HCI reaches at most 1.971 mV at `tt_eol_step` (INVx1_ASAP7_75t_R, `reports/shifts_tt_R.md` of the CI run at e8238b3) |
 | stepped against one-shot | the stepped shift is expected to be at most the one-shot shift for a lone device under fixed bias only, and no per-device check is made | in a cell a device's stress depends on its neighbours' shifts, so a device can exceed its one-shot shift |
 
 HCI takes the drain current per unit of total effective width, Ids / (nfin · Weff), because the model's `weff` is per fin.

@@ -1,10 +1,10 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit e59b517 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit e8238b3 from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --out reports/aged_tt_R.md
 
-Each end-of-life view (tt_eol_vth, tt_eol_step, tt_eol_ids, tt_eol_dc) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the slowest of ngspice's side states, in percent of that state and in ps. Signoff holds only a delay to its slowest side state, so a slew item can pass signoff with a larger error here than its bound. The signoff verdict of that run was OPEN, and its arcs check as a whole was pass.
+Each end-of-life view (tt_eol_vth, tt_eol_step, tt_eol_ids, tt_eol_dc) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. The signoff verdict of that run was OPEN, and its arcs check as a whole was pass.
 
 ## Arcs items per view
 
@@ -14,9 +14,9 @@ Passed and failed count every arcs item of the cell (delay, slew, capacitance, l
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 6.86 % (slew/A2-Y/fall) | 2.16 ps (slew/A2-Y/fall) | 16 | 6.06 % (slew/A1-Y/fall/between) | 3.27 ps (slew/A1-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 10.05 % (slew/B-Y/rise) | 1.65 ps (slew/B-Y/rise) | 12 | 6.16 % (slew/B-Y/rise/between) | 2.93 ps (delay/A2-Y/rise/between) |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 8.18 % (slew/C-Y/fall) | 3.03 ps (slew/A-Y/fall) | 12 | 2.30 % (delay/C-Y/rise/between) | 1.85 ps (slew/A-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 2.37 % (delay/A2-Y/rise) | 0.91 ps (slew/A1-Y/rise) | 16 | 1.72 % (delay/A1-Y/fall/between) | 1.91 ps (delay/B2-Y/rise/between) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 1.92 % (slew/B-Y/rise) | 0.39 ps (slew/A2-Y/rise) | 12 | 2.66 % (delay/A2-Y/rise/between) | 2.93 ps (delay/A2-Y/rise/between) |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 1.88 % (delay/C-Y/rise) | 1.70 ps (slew/A-Y/rise) | 12 | 2.31 % (delay/C-Y/rise/between) | 1.02 ps (delay/C-Y/rise/between) |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.87 % (slew/B-Y@A/fall) | 0.72 ps (slew/B-Y@A/rise) | 16 | 2.12 % (slew/B-Y@!A/rise/between) | 0.97 ps (slew/B-Y@A/rise/between) |
 | NAND3xp33_ASAP7_75t_R | 31 | 0 | 12 | 0.83 % (slew/A-Y/rise) | 1.90 ps (slew/C-Y/rise) | 12 | 0.62 % (slew/A-Y/rise/between) | 0.62 ps (delay/B-Y/fall/between) |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.60 % (slew/A-Y/rise) | 0.43 ps (slew/A-Y/fall) | 4 | 1.24 % (slew/A-Y/fall/between) | 0.81 ps (delay/A-Y/rise/between) |
@@ -27,9 +27,9 @@ Passed and failed count every arcs item of the cell (delay, slew, capacitance, l
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 4.19 % (slew/A1-Y/fall) | 2.00 ps (slew/A1-Y/fall) | 16 | 7.96 % (slew/A1-Y/fall/between) | 3.67 ps (slew/A1-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 2.95 % (slew/B-Y/rise) | 0.97 ps (slew/B-Y/rise) | 12 | 2.86 % (delay/A2-Y/fall/between) | 2.62 ps (delay/A2-Y/fall/between) |
-| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 6.52 % (slew/C-Y/fall) | 2.60 ps (slew/A-Y/rise) | 12 | 9.54 % (slew/A-Y/fall/between) | 3.35 ps (slew/A-Y/fall/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 0.68 % (delay/A1-Y/rise) | 0.87 ps (slew/B2-Y/rise) | 16 | 2.61 % (slew/B2-Y/rise/between) | 2.31 ps (delay/A1-Y/rise/between) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 0.38 % (slew/B-Y/rise) | 0.26 ps (delay/A2-Y/fall) | 12 | 2.86 % (delay/A2-Y/fall/between) | 2.62 ps (delay/A2-Y/fall/between) |
+| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 0.67 % (delay/C-Y/rise) | 1.72 ps (slew/A-Y/rise) | 12 | 2.45 % (slew/A-Y/fall/between) | 1.37 ps (slew/C-Y/rise/between) |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.82 % (slew/B-Y@!A/rise) | 0.62 ps (slew/B-Y@A/rise) | 16 | 1.97 % (slew/A-Y@!B/fall/between) | 0.95 ps (delay/A-Y@!B/rise/between) |
 | NAND3xp33_ASAP7_75t_R | 32 | 0 | 12 | 0.62 % (slew/B-Y/rise) | 0.29 ps (slew/B-Y/rise) | 12 | 2.85 % (slew/A-Y/rise/between) | 1.58 ps (slew/B-Y/rise/between) |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.21 % (slew/A-Y/fall) | 0.73 ps (slew/A-Y/fall) | 4 | 0.42 % (delay/A-Y/rise/between) | 0.19 ps (delay/A-Y/fall/between) |
@@ -40,9 +40,9 @@ Passed and failed count every arcs item of the cell (delay, slew, capacitance, l
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 4.65 % (slew/A2-Y/fall) | 1.45 ps (slew/A2-Y/fall) | 16 | 2.62 % (slew/A2-Y/fall/between) | 1.15 ps (slew/A1-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_R | 31 | 0 | 12 | 3.11 % (slew/B-Y/rise) | 1.41 ps (slew/B-Y/rise) | 12 | 2.65 % (slew/A2-Y/rise/between) | 1.29 ps (slew/A2-Y/rise/between) |
-| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 12.22 % (slew/C-Y/fall) | 2.62 ps (slew/C-Y/fall) | 12 | 2.49 % (delay/B-Y/rise/between) | 2.76 ps (delay/B-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 1.22 % (delay/A2-Y/rise) | 0.32 ps (delay/A1-Y/rise) | 16 | 2.46 % (slew/B2-Y/fall/between) | 1.03 ps (slew/B2-Y/fall/between) |
+| OAI21xp5_ASAP7_75t_R | 31 | 0 | 12 | 1.15 % (slew/A1-Y/fall) | 0.58 ps (slew/A1-Y/rise) | 12 | 2.65 % (slew/A2-Y/rise/between) | 1.29 ps (slew/A2-Y/rise/between) |
+| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 0.91 % (slew/C-Y/fall) | 1.40 ps (slew/A-Y/rise) | 12 | 2.49 % (delay/B-Y/rise/between) | 2.76 ps (delay/B-Y/rise/between) |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 1.22 % (delay/A-Y@!B/rise) | 0.64 ps (slew/A-Y@B/fall) | 16 | 0.92 % (delay/A-Y@B/fall/between) | 0.81 ps (delay/A-Y@B/fall/between) |
 | NAND3xp33_ASAP7_75t_R | 32 | 0 | 12 | 1.36 % (slew/A-Y/fall) | 0.53 ps (slew/A-Y/fall) | 12 | 1.78 % (delay/B-Y/fall/between) | 1.12 ps (delay/C-Y/rise/between) |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.41 % (slew/A-Y/rise) | 1.96 ps (slew/A-Y/rise) | 4 | 1.23 % (delay/A-Y/rise/between) | 1.38 ps (delay/A-Y/fall/between) |
@@ -53,9 +53,9 @@ Passed and failed count every arcs item of the cell (delay, slew, capacitance, l
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 4.28 % (slew/A2-Y/fall) | 1.42 ps (slew/A1-Y/rise) | 16 | 5.62 % (slew/A2-Y/fall/between) | 4.45 ps (slew/A2-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 7.45 % (slew/B-Y/rise) | 1.40 ps (slew/B-Y/rise) | 12 | 6.34 % (slew/B-Y/rise/between) | 1.05 ps (slew/B-Y/rise/between) |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 4.94 % (slew/A-Y/fall) | 2.61 ps (slew/C-Y/fall) | 12 | 7.21 % (slew/A-Y/rise/between) | 5.41 ps (slew/A-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 0.70 % (delay/A2-Y/rise) | 1.42 ps (slew/A1-Y/rise) | 16 | 2.85 % (slew/A2-Y/fall/between) | 2.26 ps (slew/A2-Y/fall/between) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 1.20 % (slew/B-Y/rise) | 0.53 ps (slew/A2-Y/rise) | 12 | 2.22 % (delay/A1-Y/rise/between) | 0.44 ps (delay/B-Y/fall/between) |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 1.82 % (delay/C-Y/rise) | 1.39 ps (slew/A-Y/rise) | 12 | 3.11 % (slew/A-Y/rise/between) | 2.33 ps (slew/A-Y/rise/between) |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.88 % (slew/A-Y@B/fall) | 2.43 ps (slew/B-Y@!A/rise) | 16 | 2.02 % (delay/A-Y@!B/rise/between) | 1.35 ps (slew/B-Y@!A/rise/between) |
 | NAND3xp33_ASAP7_75t_R | 31 | 0 | 12 | 1.29 % (slew/C-Y/rise) | 2.49 ps (slew/A-Y/rise) | 12 | 2.59 % (slew/B-Y/rise/between) | 2.07 ps (delay/B-Y/fall/between) |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.44 % (slew/A-Y/fall) | 0.52 ps (slew/A-Y/rise) | 4 | 1.36 % (delay/A-Y/rise/between) | 1.21 ps (delay/A-Y/rise/between) |
@@ -79,11 +79,15 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 265 | 0 | 336.6 s | 206.6 s | 0 | 9.8 s | missed |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 5.3 s | 0 | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 319.1 s | 180.2 s | 0 | 9.3 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 4.9 s | 0 | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 265 | 0 | 357.3 s | 211.5 s | 0 | 10.4 s | missed |
-| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 4.6 s | 0 | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 265 | 0 | 365.5 s | 200.3 s | 0 | 10.6 s | missed |
-| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 5.1 s | 0 | no delay run started | no run to judge |
+| tt_eol_vth | first (cold) | 2 | 265 | 0 | 336.5 s | 172.5 s | 0 | 9.8 s | missed |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.3 s | 0 | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 348.6 s | 178.3 s | 0 | 10.1 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.8 s | 0 | no delay run started | no run to judge |
+| tt_eol_ids | first (cold) | 2 | 265 | 0 | 348.3 s | 177.8 s | 0 | 10.1 s | missed |
+| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.7 s | 0 | no delay run started | no run to judge |
+| tt_eol_dc | first (cold) | 2 | 265 | 0 | 343.3 s | 175.1 s | 0 | 10.0 s | missed |
+| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
+
+All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 1376.8 s of ngspice CPU and 703.7 s of wall time.
+
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 7.8 s of wall time.

@@ -4,7 +4,9 @@ The coefficient set in `aging/coefficients.toml` is assumed. There is no aging d
 
 `ubage calibrate` first finds the shift that costs that loss, by 24 halvings of `delvtrand` in ngspice. The NBTI interface-trap and oxide-trap prefactors are then set so that, at the device's fresh bias, each term alone gives its declared share of one common scale one-shot at the age. The scale is found by 24 halvings until the stepped extrapolation (6 log-spaced steps from 1e-4 of the age, each step a stress transient of the device with the shifts reached so far) gives the bisected shift. PBTI prefactors are declared as ratios to the NBTI ones and HCI prefactors as ratios to the scale.
 
-The figures below come from one run at commit e59b517: `ubage calibrate --check` (146 ngspice runs, 24 from the cache, 3.1 s of ngspice CPU, 6.4 s of wall time on 2 workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.
+Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g). The paper calls g only a measure of the duty cycle, and we declare g = 1 − duty, the share of the period out of stress, so that DC stress keeps TTD0 and a positive TDCD lowers the degradation. The reference device is under DC stress (g = 0), so its recovery factor is TTD0.
+
+The figures below come from one run at commit e8238b3: `ubage calibrate --check` (146 ngspice runs, 24 from the cache, 3.1 s of ngspice CPU, 6.5 s of wall time on 2 workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.
 
 | figure | value | made by |
 |---|---|---|

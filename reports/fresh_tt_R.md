@@ -1,6 +1,6 @@
 # Fresh tt view, R cells
 
-Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit e59b517. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
+Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit e8238b3. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
 
 The signoff verdict of that run was OPEN, and its reference items were: tt/plain pass.
 
@@ -8,29 +8,29 @@ The signoff verdict of that run was OPEN, and its reference items were: tt/plain
 
 | cell | arcs items passed | failed | worst table error against ngspice's slowest side state | kit entries | kit median error | least delay |
 |---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 2.39 % (slew/B2-Y/rise/between) | 784 | 2.49 % | 7.82 ps (B2-Y cell_fall, entry 0 0) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 2.30 % (slew/A1-Y/fall/between) | 588 | 2.61 % | 6.62 ps (B-Y cell_rise, entry 0 0) |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 11.57 % (slew/A-Y/rise) | 588 | 2.74 % | 8.88 ps (A-Y cell_fall, entry 0 0) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 2.39 % (slew/B2-Y/rise/between) | 784 | 2.31 % | 7.82 ps (B2-Y cell_fall, entry 0 0) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 2.30 % (slew/A1-Y/fall/between) | 588 | 2.49 % | 6.62 ps (B-Y cell_rise, entry 0 0) |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 3.17 % (delay/C-Y/rise) | 588 | 2.50 % | 8.88 ps (A-Y cell_fall, entry 0 0) |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 2.41 % (slew/B-Y@!A/rise/between) | 784 | 2.88 % | 8.67 ps (B-Y@!A cell_fall, entry 0 0) |
 | NAND3xp33_ASAP7_75t_R | 32 | 0 | 2.54 % (slew/C-Y/rise/between) | 588 | 3.11 % | 7.66 ps (A-Y cell_rise, entry 0 0) |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 0.75 % (slew/A-Y/fall) | 196 | 2.73 % | 23.60 ps (A-Y cell_rise, entry 0 0) |
 | INVx1_ASAP7_75t_R | 13 | 0 | 2.38 % (delay/A-Y/fall/between) | 196 | 2.64 % | 6.03 ps (A-Y cell_fall, entry 0 0) |
 | NAND2xp5_ASAP7_75t_R | 22 | 0 | 2.79 % (slew/A-Y/rise/between) | 392 | 2.90 % | 6.93 ps (B-Y cell_fall, entry 0 0) |
 
-The kit median error of the library is 2.74 % over 4116 delay and slew entries (signoff's figure `kit_median_error_tt_plain_pct`; bound 10 % for extracted netlists). Our own median of signoff's `models/reference.tt.csv` is 2.74 %. The least delay is the smallest `cell_rise` or `cell_fall` entry, with its slew and load indices counted from 0.
+The kit median error of the library is 2.67 % over 4116 delay and slew entries (signoff's figure `kit_median_error_tt_plain_pct`; bound 10 % for extracted netlists). Our own median of signoff's `models/reference.tt.csv` is 2.67 %. The least delay is the smallest `cell_rise` or `cell_fall` entry, with its slew and load indices counted from 0.
 
 ## Build time
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 266 | 0 | 314.8 s | 238 | 311.0 s | 163.7 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 5.1 s |
+| first (cold) | 2 | 266 | 0 | 329.0 s | 238 | 325.1 s | 168.4 s |
+| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 2.7 s |
 
 A delay run sweeps every load of one arc, side state and input slew, and gives one row of its rise and fall tables, so one arc and side state is 7 delay runs. The 34 arcs and side states of this view make 238 delay runs.
 
 | run | CPU per ngspice run | CPU per delay run | CPU per arc and side state | budget |
 |---|---|---|---|---|
-| first (cold) | 1.18 s | 1.31 s | 9.1 s | missed (under 5 s) |
+| first (cold) | 1.24 s | 1.37 s | 9.6 s | missed (under 5 s) |
 | rerun (warm) | no run started | no run started | 0.0 s from the cache | no run to judge (under 5 s) |
 
 ## Comparison with the previous decks

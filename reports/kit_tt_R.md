@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, R cells
 
-Written by `ubage report kit` at commit e59b517 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report kit` at commit e8238b3 from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report kit --signoff build/signoff/ubage --liberty build/lib/tt/ubage_asap7_R_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --out reports/kit_tt_R.md --plots build/reports
 
@@ -11,11 +11,11 @@ Each entry of signoff's `models/reference.tt.csv` is one value of a delay or sle
 | figure | value |
 |---|---|
 | entries | 4116 |
-| median, our count | 2.738388 % |
-| median, signoff's `kit_median_error_tt_plain_pct` | 2.738388 % |
+| median, our count | 2.669570 % |
+| median, signoff's `kit_median_error_tt_plain_pct` | 2.669570 % |
 | bound for extracted netlists | 10 % |
 
-The two medians differ by 8.0e-15 percentage points, within the 1e-6 allowed. The library median is within the bound of 10 %, so the bound holds.
+The two medians differ by 4.0e-15 percentage points, within the 1e-6 allowed. The library median is within the bound of 10 %, so the bound holds.
 
 ## Error by arc class
 
@@ -29,13 +29,13 @@ An entry's class is its quantity (delay from `cell_rise` and `cell_fall`, slew f
 | delay | fall | inverting | 71 | 75 | 315 | 226 | 95 | 2 | 784 | 4.58 % |
 | delay | fall | non-inverting | 6 | 11 | 32 | 0 | 0 | 0 | 49 | 3.26 % |
 | delay | fall | non-unate | 11 | 12 | 111 | 46 | 15 | 1 | 196 | 4.25 % |
-| slew | rise | inverting | 102 | 178 | 332 | 140 | 32 | 0 | 784 | 2.19 % |
+| slew | rise | inverting | 101 | 182 | 359 | 131 | 11 | 0 | 784 | 2.18 % |
 | slew | rise | non-inverting | 5 | 26 | 17 | 1 | 0 | 0 | 49 | 1.94 % |
 | slew | rise | non-unate | 39 | 56 | 92 | 9 | 0 | 0 | 196 | 2.05 % |
-| slew | fall | inverting | 87 | 106 | 480 | 97 | 14 | 0 | 784 | 3.64 % |
+| slew | fall | inverting | 92 | 119 | 516 | 57 | 0 | 0 | 784 | 3.45 % |
 | slew | fall | non-inverting | 3 | 5 | 39 | 2 | 0 | 0 | 49 | 3.50 % |
 | slew | fall | non-unate | 25 | 23 | 148 | 0 | 0 | 0 | 196 | 3.57 % |
-| library | | | 565 | 737 | 2047 | 590 | 174 | 3 | 4116 | 2.74 % |
+| library | | | 569 | 754 | 2110 | 541 | 139 | 3 | 4116 | 2.67 % |
 
 Each class with entries has a bar plot of the same bins:
 
@@ -58,9 +58,9 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | cell | arcs items passed | failed | kit entries | kit median error |
 |---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 784 | 2.49 % |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 588 | 2.61 % |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 588 | 2.74 % |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 784 | 2.31 % |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 588 | 2.49 % |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 588 | 2.50 % |
 | XNOR2xp5_ASAP7_75t_R | 39 | 0 | 784 | 2.88 % |
 | NAND3xp33_ASAP7_75t_R | 32 | 0 | 588 | 3.11 % |
 | BUFx8_ASAP7_75t_R | 13 | 0 | 196 | 2.73 % |
@@ -71,7 +71,7 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 266 | 0 | 314.8 s | 238 | 311.0 s | 163.7 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 5.1 s |
+| first (cold) | 2 | 266 | 0 | 329.0 s | 238 | 325.1 s | 168.4 s |
+| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 2.7 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.
