@@ -2,15 +2,20 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build test unit proof calibrate age fault-shifts signoff clean
+.PHONY: all build sample release test unit proof calibrate age fault-shifts signoff clean
 
 all: build
 
 $(UBAGE): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 	cargo build --release --locked
 
+# the whole TT study: every cell, flavour and view
 build: $(UBAGE) age
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/first.json
+
+# the sample that CI builds, as [ci] views of ubage.toml lists it
+sample: $(UBAGE) age
+	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/first.json
 
 unit:
 	cargo test --release --locked
@@ -42,15 +47,29 @@ signoff: build
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
-test: unit proof calibrate age build
-	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/rerun.json
+test: unit proof calibrate age sample
+	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
 	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status
+	signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; exit $$status
 	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md
 	$(UBAGE) report kit --first build/reports/first.json --rerun build/reports/rerun.json --out reports/kit_tt_R.md --plots build/reports
-	$(UBAGE) report shifts --out reports/shifts_tt_R.md
+	KIT_LSL
+	for flavour in R L SL; do $(UBAGE) report shifts --flavour $$flavour --out reports/shifts_tt_$$flavour.md || exit 1; done
 	$(UBAGE) report aged --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_R.md
+	for flavour in L SL; do $(UBAGE) report aged --signoff build/signoff/ubage-lsl --flavour $$flavour --views tt_eol_step \
+	  --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_$$flavour.md || exit 1; done
+
+# every cell in every view, with every signoff configuration run whole for a release; a configuration that
+# fails is recorded and the others still run
+release: build
+	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/release_rerun.json
+	tests/mapping.sh build/lib/*/*.lib
+	mkdir -p build/release
+	status=0; for config in ubage ubage-lsl ubage-lsl-methods; do \
+	  signoff run signoff/$$config.toml --release > build/release/$$config.out 2>&1 || status=1; \
+	  tail -n 1 build/release/$$config.out; done; exit $$status
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ list=${1:?usage: pending_accuracy.sh PENDING}
 [ -r "$list" ] || { echo "pending: cannot read $list" >&2; exit 2; }
 bad=$(grep -vE '^[[:space:]]*(#|$)' "$list" | awk '
   NF < 2 { print "no reason: " $0; next }
-  $1 ~ /^ubage:liberty:[^:]+\/present$/ { next }
+  $1 ~ /^ubage(-[a-z-]+)?:liberty:[^:]+\/present$/ { next }
   $1 ~ /^ubage-build:[^[:space:]]+$/ { next }
   $1 ~ /^ubage-budget:[^[:space:]]+$/ { next }
   { print $1 }

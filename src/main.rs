@@ -37,6 +37,9 @@ enum Command {
         /// only these views of [build] views
         #[arg(long, value_delimiter = ',')]
         views: Vec<String>,
+        /// only the views of each flavour that [ci] views lists, the sample that CI builds
+        #[arg(long)]
+        ci: bool,
         #[arg(long)]
         quiet: bool,
         /// run counts and wall time of this build, as JSON (default: OUT/reports/build.json)
@@ -234,6 +237,22 @@ struct Project {
     /// points added to a cell's kit grid, by base cell name, for every flavour and view of it
     #[serde(default)]
     grid: BTreeMap<String, GridAddition>,
+    ci: Option<CiSection>,
+}
+
+/// The sample of the study that CI builds.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CiSection {
+    /// views of each flavour
+    views: BTreeMap<String, Vec<String>>,
+}
+
+/// What one build is held to: cells and views given on the command line, and CI's sample.
+struct Only {
+    cells: Vec<String>,
+    views: Vec<String>,
+    ci: bool,
 }
 
 
@@ -257,8 +276,9 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, views, quiet, summary, files, pending } => {
-            build(&config, &out, jobs, &cells, &views, quiet, &summary, &files, &pending)
+        Command::Build { config, out, jobs, cells, views, ci, quiet, summary, files, pending } => {
+            let only = Only { cells, views, ci };
+            build(&config, &out, jobs, &only, quiet, &summary, &files, &pending)
         }
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
@@ -568,8 +588,7 @@ fn build(
     config: &PathBuf,
     out: &PathBuf,
     jobs: usize,
-    only: &[String],
-    only_views: &[String],
+    only: &Only,
     quiet: bool,
     summary: &Option<PathBuf>,
     files: &AgingFiles,
@@ -580,7 +599,7 @@ fn build(
     use ubage::liberty::comment::{library_comment, Aging};
 
     let summary_path = summary.clone().unwrap_or_else(|| out.join("reports").join("build.json"));
-    let (project, chosen) = read_project(config, only)?;
+    let (project, chosen) = read_project(config, &only.cells)?;
     if !project.build.cells.contains(&project.build.sample) {
         return Err(Error(format!("{}: sample {} is not in [build] cells", config.display(), project.build.sample)));
     }
@@ -592,10 +611,18 @@ fn build(
             return Err(Error(format!("{}: view {} is not built yet", config.display(), view)));
         }
     }
-    if let Some(view) = only_views.iter().find(|view| !project.build.views.contains(view)) {
+    if let Some(view) = only.views.iter().find(|view| !project.build.views.contains(view)) {
         return Err(Error(format!("{}: no view {view} in [build] views", config.display())));
     }
-    let views: Vec<&String> = project.build.views.iter().filter(|view| only_views.is_empty() || only_views.contains(view)).collect();
+    let sample = ci_sample(&project).map_err(|e| Error(format!("{}: {e}", config.display())))?;
+    if only.ci && sample.is_empty() {
+        return Err(Error(format!("{}: --ci, and there is no [ci] views", config.display())));
+    }
+    let built = |flavour: &str, view: &String| {
+        (only.views.is_empty() || only.views.contains(view)) && (!only.ci || sample[flavour].contains(view))
+    };
+    let views: Vec<&String> =
+        project.build.views.iter().filter(|view| project.build.flavours.iter().any(|flavour| built(flavour, view))).collect();
     // rows of every flavour are known, so the list can hold flavours that are not built yet
     let known_cells: Vec<String> = FLAVOURS
         .iter()
@@ -616,7 +643,7 @@ fn build(
     for view in views {
         let method = Method::from_view(view);
         let file = if method.is_some() { NetlistFile::Aged } else { NetlistFile::Fresh };
-        for flavour in &project.build.flavours {
+        for flavour in project.build.flavours.iter().filter(|flavour| built(flavour, view)) {
             let kit = kit::locate(flavour)?;
             let cells: Vec<String> = chosen.iter().map(|c| format!("{c}_ASAP7_75t_{flavour}")).collect();
             let (extra, notes) = grid_additions(&project.grid, &project.build.cells, &chosen, flavour)
@@ -735,6 +762,28 @@ fn build(
         return Err(Error(format!("{} decks or cells failed:\n  {}", failed.len(), failed.join("\n  "))));
     }
     Ok(())
+}
+
+/// The views of each flavour that `[ci] views` lists, each checked against [build]; empty with no [ci].
+fn ci_sample(project: &Project) -> Result<BTreeMap<String, Vec<String>>> {
+    let Some(ci) = &project.ci else {
+        return Ok(BTreeMap::new());
+    };
+    for (flavour, views) in &ci.views {
+        if !project.build.flavours.contains(flavour) {
+            return Err(Error(format!("[ci] views names flavour {flavour}, which is not in [build] flavours")));
+        }
+        if views.is_empty() {
+            return Err(Error(format!("[ci] views of flavour {flavour} is empty")));
+        }
+        if let Some(view) = views.iter().find(|view| !project.build.views.contains(view)) {
+            return Err(Error(format!("[ci] views of flavour {flavour} names view {view}, which is not in [build] views")));
+        }
+    }
+    if let Some(flavour) = project.build.flavours.iter().find(|flavour| !ci.views.contains_key(*flavour)) {
+        return Err(Error(format!("[ci] views has no entry for flavour {flavour}")));
+    }
+    Ok(ci.views.clone())
 }
 
 fn remove_stale(paths: &[&PathBuf]) -> Result<()> {

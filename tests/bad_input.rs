@@ -295,6 +295,35 @@ fn damaged_cache_entry_is_run_again() {
 }
 
 #[test]
+fn ci_sample_of_an_unknown_view_or_flavour_fails() {
+    let cases = [
+        ("ci_flavour.toml", "[ci.views]\nR = [\"tt\"]\nL = [\"tt\"]\n", "flavour L, which is not in [build] flavours"),
+        ("ci_view.toml", "[ci.views]\nR = [\"tt_eol_nokit\"]\n", "view tt_eol_nokit, which is not in [build] views"),
+        ("ci_empty.toml", "[ci.views]\nR = []\n", "[ci] views of flavour R is empty"),
+        ("ci_missing.toml", "[ci.views]\n", "no entry for flavour R"),
+    ];
+    for (name, extra, expected) in cases {
+        let config = config(name, &["NAND3xp33"], extra);
+        let out = scratch().join(format!("out-{name}"));
+        let output = build(&config, &out, &[]);
+        assert_failed(&output);
+        assert!(stderr(&output).contains(expected), "{name}: {}", stderr(&output));
+        assert!(!out.join("cache").exists(), "{name}: a run started");
+    }
+
+    // --ci needs a sample
+    let config = config("ci_none.toml", &["NAND3xp33"], "");
+    let out = scratch().join("out-ci-none");
+    let mut command = Command::new(env!("CARGO_BIN_EXE_ubage"));
+    let pending = scratch().join("pending_empty");
+    std::fs::write(&pending, "").unwrap();
+    command.current_dir(scratch()).args(["build", "--ci", "--quiet", "--config"]).arg(&config).arg("--out").arg(&out).arg("--pending").arg(&pending);
+    let output = command.output().unwrap();
+    assert_failed(&output);
+    assert!(stderr(&output).contains("--ci, and there is no [ci] views"), "{}", stderr(&output));
+}
+
+#[test]
 fn sample_outside_the_cell_list_fails() {
     let path = scratch().join("bad_sample.toml");
     std::fs::write(

@@ -30,7 +30,7 @@ pub struct Delivery {
     pub whole: Option<String>,
 }
 
-const KEY_PREFIX: &str = "ubage:liberty:";
+const LIBERTY_CHECK: &str = "liberty:";
 const MAPPING_CELLS: [&str; 2] = ["INVx1", "NAND2xp5"];
 
 /// The `present` rows of the list at `path`, checked against the known cells and views.
@@ -52,7 +52,8 @@ pub fn read_present(path: &Path, cells: &[String], views: &[String]) -> Result<V
             Some((key, reason)) => (key, reason.trim()),
             None => fail!("{}: row has no reason: {:?}", here(), text_line),
         };
-        let Some(body) = key.strip_prefix(KEY_PREFIX) else {
+        // NAME:liberty:ITEM, where NAME is any of the project's signoff configurations
+        let Some(body) = key.split_once(':').and_then(|(_, rest)| rest.strip_prefix(LIBERTY_CHECK)) else {
             continue;
         };
 

@@ -10,9 +10,9 @@ use crate::error::io_error;
 use crate::{fail, Error, Result};
 
 /// Budget of the cold run's stress transients: wall seconds on this many workers for this many cells.
-pub const STRESS_BUDGET_SECONDS: f64 = 60.0;
+pub const STRESS_BUDGET_SECONDS: f64 = 180.0;
 pub const STRESS_BUDGET_WORKERS: usize = 2;
-pub const STRESS_BUDGET_CELLS: usize = 8;
+pub const STRESS_BUDGET_CELLS: usize = 24;
 
 /// Relative difference allowed between a run's input period and the one the workload declares. The periods
 /// pass through JSON as decimals, so they are compared within a tolerance and not for equality.
@@ -411,15 +411,10 @@ pub fn report(inputs: &Inputs) -> Result<String> {
 
     // the runs
     let suffix = format!("_ASAP7_75t_{flavour}");
-    if run.cells.is_empty() {
-        fail!("{}: no cell", inputs.run.display());
-    }
-    if let Some(other) = run.cells.iter().find(|cell| !cell.cell.ends_with(&suffix)) {
-        fail!(
-            "{}: {} is not of flavour {flavour}, and the run's counts cover every cell it aged",
-            inputs.run.display(),
-            other.cell
-        );
+    // the run's counts cover every flavour it aged, and the tables this one
+    let own: Vec<&CellRun> = run.cells.iter().filter(|cell| cell.cell.ends_with(&suffix)).collect();
+    if own.is_empty() {
+        fail!("{}: no cell of flavour {flavour}", inputs.run.display());
     }
     check_workload(&run, &inputs.run, &workload)?;
     let names = |summary: &RunSummary| summary.cells.iter().map(|cell| cell.cell.clone()).collect::<Vec<_>>();
@@ -433,7 +428,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         fail!("{}: the recomputation failed, so no report is written from it", inputs.recompute.display());
     }
 
-    let cells: Vec<CellShifts> = run.cells.iter().map(|cell| cell_shifts(inputs, cell)).collect::<Result<_>>()?;
+    let cells: Vec<CellShifts> = own.iter().map(|cell| cell_shifts(inputs, cell)).collect::<Result<_>>()?;
     let mut checks = Vec::new();
     for shifts in &cells {
         checks.push(recompute_cell(&recompute, &inputs.recompute, &shifts.cell.cell, &shifts.views[&Method::Stepped])?);
@@ -443,7 +438,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
 
     // workload and sources
     let mut loads: Vec<(String, Vec<&str>)> = Vec::new();
-    for cell in &run.cells {
+    for cell in &own {
         let load = format!("{} fF", plain(cell.load * 1e15));
         match loads.iter_mut().find(|(value, _)| *value == load) {
             Some((_, cells)) => cells.push(&cell.cell),
@@ -607,8 +602,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     }
     let met = run.stress.seconds < STRESS_BUDGET_SECONDS;
     out.push_str(&format!(
-        "\nThe stress transients of the cold run took {:.1} s of wall time on {} workers. The budget is under {} s on {} workers for the \
-         {} {flavour} cells, so the budget is {}.",
+        "\nThe stress transients of the cold run, which aged the cells of every flavour, took {:.1} s of wall time on {} workers. The budget is under {} s on {} workers for the \
+         {} cells of the three flavours, so the budget is {}.",
         run.stress.seconds,
         run.jobs,
         plain(STRESS_BUDGET_SECONDS),

@@ -10,10 +10,10 @@ On a fresh machine with the tools below, from a clone of this repository:
 
 | what | command |
 |---|---|
-| the main job: age every cell, then characterise and write every library | `make build` |
+| the main job: age every cell, then characterise and write every library of the TT study | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds the library of every view (fresh and the four aged ones), maps a small design onto each delivered library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` on all five views, with the three planted faults of the aging model, and writes `reports/fresh_tt_R.md`, `reports/kit_tt_R.md`, `reports/shifts_tt_R.md` and `reports/aged_tt_R.md` from its report. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md` and `reports/aged_tt_FLAVOUR.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
 
 ## Tools the project needs
 
@@ -67,6 +67,18 @@ The proof adds about 0.15 s per library (median of 15 runs of the script, with a
 | `tests/cases/mapping_small.lib` | 49 | 0.50 s | 0.67 s |
 | fresh `ubage_asap7_R_tt.lib` of INVx1, NAND2xp5, NAND3xp33 and BUFx8 | 49 | 0.60 s | 0.76 s |
 | fresh `ubage_asap7_R_tt.lib` of all eight cells in `ubage.toml` | 28 | 0.56 s | 0.69 s |
+
+## Flavours, the CI sample and releases
+
+Every cell is built in the R, L and SL flavours, each from its own kit netlist, device models and TT Liberty grids. The whole TT study is eight cells in three flavours and five views, and it does not fit CI's hour on two cores together with stress, `signoff` and the planted faults. So CI builds a fixed sample that keeps every cell and cuts views, declared once in `[ci.views]` of `ubage.toml` and built by `ubage build --ci` (`make sample`):
+
+| flavour | views in CI | signoff configuration |
+|---|---|---|
+| R | `tt`, `tt_eol_vth`, `tt_eol_step`, `tt_eol_ids`, `tt_eol_dc` | `signoff/ubage.toml` |
+| L, SL | `tt`, `tt_eol_step` | `signoff/ubage-lsl.toml` |
+| L, SL | `tt_eol_vth`, `tt_eol_ids`, `tt_eol_dc` (`make release` only) | `signoff/ubage-lsl-methods.toml` |
+
+Every cell is aged in every view in CI, because the stress runs are cheap. `make build` builds every view of every flavour. `make release` does the same, maps every library and runs all three configurations with `--release`, which fails while `signoff/pending` holds a row. Each configuration's output is kept in `build/release/`, and a configuration that fails does not stop the others.
 
 ## End-of-life libraries
 
