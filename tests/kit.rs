@@ -19,10 +19,14 @@ fn scratch(name: &str) -> PathBuf {
 
 fn gzip(source: &Path, name: &str) -> PathBuf {
     let target = scratch(name);
+    gzip_to(source, &target);
+    target
+}
+
+fn gzip_to(source: &Path, target: &Path) {
     let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
     encoder.write_all(&std::fs::read(source).unwrap()).unwrap();
-    std::fs::write(&target, encoder.finish().unwrap()).unwrap();
-    target
+    std::fs::write(target, encoder.finish().unwrap()).unwrap();
 }
 
 /// The small case Liberty with one line replaced.
@@ -124,6 +128,149 @@ fn unknown_flavour_fails() {
         "X",
     ));
     assert!(message.contains("\"X\""), "{message}");
+}
+
+// Kit tree of our own
+
+const NOKIT_RVT: &str = "asap7sc7p5t_NOKIT_RVT_TT_nldm_nokit.lib.gz";
+const NOKIT_SLVT: &str = "asap7sc7p5t_NOKIT_SLVT_TT_nldm_nokit.lib.gz";
+const NOKIT_SLVT_FF: &str = "asap7sc7p5t_NOKIT_SLVT_FF_nldm_nokit.lib.gz";
+
+/// Roots standing for `$PDK_ROOT` and `$FLOW_HOME` of a made-up kit in the scratch folder.
+struct Nokit {
+    pdk_root: PathBuf,
+    flow_home: PathBuf,
+}
+
+impl Nokit {
+    fn build(label: &str) -> Nokit {
+        let root = scratch(&format!("nokit-{label}"));
+        let pdk_root = root.join("pdk");
+        let flow_home = root.join("flow");
+        let asap7 = pdk_root.join("asap7");
+        let platform = flow_home.join("platforms/asap7");
+
+        // `locate_in` only asks that these exist, so they are left empty.
+        let mut stand_ins = vec![
+            asap7.join("models/ngspice/7nm_TT.pm"),
+            asap7.join("models/osdi/bsimcmg.osdi"),
+        ];
+        for flavour in ["R", "L", "SL"] {
+            stand_ins.push(asap7.join(format!("netlist/asap7sc7p5t_28_{flavour}.sp")));
+            stand_ins.push(platform.join(format!("lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef")));
+        }
+        for file in &stand_ins {
+            std::fs::create_dir_all(file.parent().unwrap()).unwrap();
+            std::fs::write(file, "").unwrap();
+        }
+
+        // TT Liberty files and an FF copy of the SLVT one, which no kit may list
+        let nokit = Nokit {
+            pdk_root,
+            flow_home,
+        };
+        std::fs::create_dir_all(nokit.liberty("")).unwrap();
+        for (source, name) in [
+            ("kit_nokit_rvt.lib", NOKIT_RVT),
+            ("kit_nokit_slvt.lib", NOKIT_SLVT),
+            ("kit_nokit_slvt.lib", NOKIT_SLVT_FF),
+        ] {
+            gzip_to(&case(source), &nokit.liberty(name));
+        }
+        nokit
+    }
+
+    fn liberty(&self, name: &str) -> PathBuf {
+        self.flow_home.join("platforms/asap7/lib/NLDM").join(name)
+    }
+
+    fn locate(&self, flavour: &str) -> ubage::Result<Kit> {
+        kit::locate_in(&self.pdk_root, &self.flow_home, flavour)
+    }
+}
+
+#[test]
+fn sl_grid_comes_from_the_slvt_liberty() {
+    let nokit = Nokit::build("sl");
+    let kit = nokit.locate("SL").unwrap();
+    assert_eq!(kit.liberty, [nokit.liberty(NOKIT_SLVT)]);
+    assert!(kit.netlist.ends_with("asap7sc7p5t_28_SL.sp"));
+    assert!(kit.lef.ends_with("asap7sc7p5t_28_SL_1x_220121a.lef"));
+
+    let cell = "NOKITINV_ASAP7_75t_SL";
+    let liberty = kit::liberty_for(&kit, cell).unwrap();
+    assert_eq!(liberty, nokit.liberty(NOKIT_SLVT));
+    let grid = kit::read_grid(&liberty, cell).unwrap();
+    assert_eq!(grid.index_1, [4.0, 16.0, 64.0]);
+    assert_eq!(grid.index_2, [0.25, 1.5, 9.0]);
+}
+
+#[test]
+fn r_grid_comes_from_the_rvt_liberty() {
+    let nokit = Nokit::build("r");
+    let kit = nokit.locate("R").unwrap();
+    assert_eq!(kit.liberty, [nokit.liberty(NOKIT_RVT)]);
+    assert!(kit.netlist.ends_with("asap7sc7p5t_28_R.sp"));
+    assert!(kit.lef.ends_with("asap7sc7p5t_28_R_1x_220121a.lef"));
+
+    let cell = "NOKITINV_ASAP7_75t_R";
+    let liberty = kit::liberty_for(&kit, cell).unwrap();
+    assert_eq!(liberty, nokit.liberty(NOKIT_RVT));
+    let grid = kit::read_grid(&liberty, cell).unwrap();
+    assert_eq!(grid.index_1, [6.0, 18.0, 54.0]);
+    assert_eq!(grid.index_2, [0.5, 2.0, 8.0]);
+}
+
+#[test]
+fn cell_of_the_other_flavour_is_named() {
+    let nokit = Nokit::build("crossed");
+    for (flavour, cell, searched, other) in [
+        ("SL", "NOKITINV_ASAP7_75t_R", NOKIT_SLVT, NOKIT_RVT),
+        ("R", "NOKITINV_ASAP7_75t_SL", NOKIT_RVT, NOKIT_SLVT),
+    ] {
+        let kit = nokit.locate(flavour).unwrap();
+        let message = error(kit::liberty_for(&kit, cell));
+        assert!(message.contains(cell), "{message}");
+        assert!(message.contains(searched), "{message}");
+        assert!(!message.contains(other), "{message}");
+    }
+}
+
+#[test]
+fn lvt_kit_takes_no_slvt_liberty() {
+    let nokit = Nokit::build("l");
+    let message = error(nokit.locate("L"));
+    assert!(message.contains("_LVT_TT_"), "{message}");
+    assert!(message.contains("lib/NLDM"), "{message}");
+}
+
+#[test]
+fn sl_kit_without_its_tt_liberty_fails() {
+    let nokit = Nokit::build("no-slvt");
+    std::fs::remove_file(nokit.liberty(NOKIT_SLVT)).unwrap();
+    let message = error(nokit.locate("SL"));
+    assert!(message.contains("_SLVT_TT_"), "{message}");
+}
+
+#[test]
+fn truncated_slvt_liberty_is_named() {
+    let nokit = Nokit::build("truncated");
+    let path = nokit.liberty(NOKIT_SLVT);
+    let packed = std::fs::read(&path).unwrap();
+    std::fs::write(&path, &packed[..packed.len() / 2]).unwrap();
+
+    let kit = nokit.locate("SL").unwrap();
+    let message = error(kit::liberty_for(&kit, "NOKITINV_ASAP7_75t_SL"));
+    assert!(message.contains(NOKIT_SLVT), "{message}");
+}
+
+#[test]
+fn threshold_or_lower_case_flavour_fails() {
+    let nokit = Nokit::build("flavour");
+    for flavour in ["SLVT", "sl", "S", ""] {
+        let message = error(nokit.locate(flavour));
+        assert!(message.contains(&format!("{flavour:?}")), "{message}");
+    }
 }
 
 // Liberty of our own
