@@ -48,6 +48,8 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/calibration/netlists/` | the netlists of the calibration's Idsat decks and of each stress step |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
 | `build/compare/` | the old build of `scripts/compare_decks.sh`, its source and target folders, and both build summaries |
+| `build/signoff/CONFIG/` | each signoff configuration's report, with `report.json` and `models/reference.tt.csv` |
+| `build/release/CONFIG.out` | the output of each configuration's `signoff run --release` in `make release` |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 
 The cache under `build/cache/` is keyed by the deck, every included file and the ngspice version, so a rerun starts no ngspice run that has already finished.
