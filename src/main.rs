@@ -162,14 +162,28 @@ enum ReportCommand {
         #[arg(long, default_value = "reports/deck_comparison.json")]
         comparison: PathBuf,
     },
-    /// Kit error histograms per arc class, library median against signoff's, arcs verdict per cell, build times
+    /// Kit error histograms per arc class and flavour, each flavour's median and the whole CSV's against
+    /// signoff's, arcs verdict per cell, build times
     Kit {
-        #[command(flatten)]
-        run: RunArgs,
-        /// our Liberty of the flavour's tt view (default: build/lib/tt/ubage_asap7_FLAVOUR_tt.lib)
+        /// the signoff output folder, holding report.json and models/reference.tt.csv
+        #[arg(long, default_value = "build/signoff/ubage")]
+        signoff: PathBuf,
+        /// summary of the first (cold) build
         #[arg(long)]
-        liberty: Option<PathBuf>,
-        /// folder of the SVG bar plots, one per arc class
+        first: PathBuf,
+        /// summary of the rerun (warm) build
+        #[arg(long)]
+        rerun: PathBuf,
+        /// every flavour of the signoff run's CSV, repeated or comma-separated
+        #[arg(long = "flavour", value_name = "FLAVOUR", value_delimiter = ',', default_value = "R")]
+        flavours: Vec<String>,
+        /// one report per flavour, named with {flavour} when there are several
+        #[arg(long)]
+        out: PathBuf,
+        /// our Liberty of each flavour's tt view
+        #[arg(long, default_value = "build/lib/tt/ubage_asap7_{flavour}_tt.lib")]
+        liberty: PathBuf,
+        /// folder of the SVG bar plots, one per flavour and arc class
         #[arg(long, default_value = "build/reports")]
         plots: PathBuf,
     },
@@ -305,26 +319,30 @@ fn run(cli: Cli) -> Result<()> {
             let text = ubage::report::fresh::report(&signoff, &first, &rerun, &flavour, &comparison)?;
             write_atomic(&out, text.as_bytes())
         }
-        Command::Report { report: ReportCommand::Kit { run: RunArgs { signoff, first, rerun, flavour, out }, liberty, plots } } => {
-            let liberty = liberty.unwrap_or_else(|| PathBuf::from(format!("build/lib/tt/ubage_asap7_{flavour}_tt.lib")));
-            let inputs = ubage::report::kit::KitInputs { signoff, liberty, first, rerun, flavour, out, plots };
-            let report = ubage::report::kit::report(&inputs)?;
-            for (path, svg) in &report.plots {
-                write_atomic(path, svg.as_bytes())?;
+        Command::Report { report: ReportCommand::Kit { signoff, first, rerun, flavours, out, liberty, plots } } => {
+            let inputs = ubage::report::kit::KitInputs { signoff, liberty, first, rerun, flavours, out, plots };
+            let reports = ubage::report::kit::report(&inputs)?;
+            for report in &reports {
+                for (path, svg) in &report.plots {
+                    write_atomic(path, svg.as_bytes())?;
+                }
+                write_atomic(&report.out, report.text.as_bytes())?;
+                println!(
+                    "{}: {} median {:.2} % over {} entries, whole CSV {:.2} % over {}, bound {} %, {} plots in {}",
+                    report.out.display(),
+                    report.flavour,
+                    report.median_pct,
+                    report.entries,
+                    report.whole_median_pct,
+                    report.whole_entries,
+                    ubage::report::kit::KIT_MEDIAN_BOUND_PCT,
+                    report.plots.len(),
+                    inputs.plots.display()
+                );
             }
-            write_atomic(&inputs.out, report.text.as_bytes())?;
-            println!(
-                "{}: library median {:.2} % over {} entries, bound {} %, {} plots in {}",
-                inputs.out.display(),
-                report.median_pct,
-                report.entries,
-                ubage::report::kit::KIT_MEDIAN_BOUND_PCT,
-                report.plots.len(),
-                inputs.plots.display()
-            );
 
-            // the report is written first, so a library above the bound can still be read
-            report.check_bound()
+            // every report is written first, so a median above the bound can still be read
+            reports.iter().try_for_each(ubage::report::kit::KitReport::check_bound)
         }
         Command::Report { report: ReportCommand::Aged { run: RunArgs { signoff, first, rerun, flavour, out }, views } } => {
             let inputs = ubage::report::aged::Inputs { signoff, first, rerun, flavour, views, out };

@@ -5,7 +5,7 @@ use ubage::report::build::{cost_text, BuildSummary};
 use ubage::report::classes::{classify, errors_by_class, read_senses, ArcClass, ArcSense, Edge, Quantity, Senses};
 use ubage::report::fresh::comparison_text;
 use ubage::report::histogram::{bin_of, histogram, Histogram, KIT_BIN_EDGES_PCT};
-use ubage::report::kit::KitInputs;
+use ubage::report::kit::{KitInputs, KitReport};
 use ubage::report::signoff::{check_kit_median, parse_reference, ReferenceEntry};
 
 fn case(name: &str) -> PathBuf {
@@ -218,8 +218,8 @@ fn median_must_agree_with_signoff() {
     assert!(error(check_kit_median(3.75, &serde_json::json!({}), path)).contains("no figure"));
 }
 
-/// A signoff folder, Liberty and build summaries for the three cells of the small case.
-fn signoff_run(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&str]) -> KitInputs {
+/// A signoff folder with arcs items for some cells, and build summaries of the tt view of some flavours.
+fn run_folder(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&str], builds: &[(&str, &[&str])]) -> PathBuf {
     let folder = scratch(name);
     std::fs::create_dir_all(folder.join("signoff/models")).unwrap();
     std::fs::write(folder.join("signoff/models/reference.tt.csv"), csv).unwrap();
@@ -241,26 +241,42 @@ fn signoff_run(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&
     std::fs::write(folder.join("signoff/report.json"), report.to_string()).unwrap();
 
     let summary = |runs: usize, cached: usize| {
-        serde_json::json!([{
-            "view": "tt", "flavour": "R", "cells": ["INVx1_test", "BUFx2_test", "XNOR2_test"],
-            "jobs": 2, "ngspice_runs": runs, "cached_runs": cached, "cpu_seconds": 3.5 * runs as f64, "seconds": 0.5 + runs as f64,
-            "delay_runs": runs / 2, "delay_cached_runs": cached / 2, "delay_cpu_seconds": 3.0 * (runs / 2) as f64,
-            "arc_states": 3, "slews": 2, "retried_decks": [], "failed_decks": [],
-        }])
-        .to_string()
+        let flavours: Vec<serde_json::Value> = builds
+            .iter()
+            .map(|(flavour, cells)| {
+                serde_json::json!({
+                    "view": "tt", "flavour": flavour, "cells": cells,
+                    "jobs": 2, "ngspice_runs": runs, "cached_runs": cached, "cpu_seconds": 3.5 * runs as f64, "seconds": 0.5 + runs as f64,
+                    "delay_runs": runs / 2, "delay_cached_runs": cached / 2, "delay_cpu_seconds": 3.0 * (runs / 2) as f64,
+                    "arc_states": 3, "slews": 2, "retried_decks": [], "failed_decks": [],
+                })
+            })
+            .collect();
+        serde_json::Value::from(flavours).to_string()
     };
     std::fs::write(folder.join("first.json"), summary(12, 0)).unwrap();
     std::fs::write(folder.join("rerun.json"), summary(0, 12)).unwrap();
+    folder
+}
 
+/// A signoff folder, Liberty and build summaries for the three cells of the small case.
+fn signoff_run(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&str]) -> KitInputs {
+    let folder = run_folder(name, csv, figure, cells_with_items, &[("R", &CELLS)]);
     KitInputs {
         signoff: folder.join("signoff"),
         liberty: case("kit_senses.lib"),
         first: folder.join("first.json"),
         rerun: folder.join("rerun.json"),
-        flavour: "R".into(),
+        flavours: vec!["R".into()],
         out: folder.join("kit_tt_R.md"),
         plots: folder.join("plots"),
     }
+}
+
+fn single(inputs: &KitInputs) -> KitReport {
+    let mut reports = ubage::report::kit::report(inputs).unwrap();
+    assert_eq!(reports.len(), 1);
+    reports.remove(0)
 }
 
 const CELLS: [&str; 3] = ["INVx1_test", "BUFx2_test", "XNOR2_test"];
@@ -268,7 +284,7 @@ const CELLS: [&str; 3] = ["INVx1_test", "BUFx2_test", "XNOR2_test"];
 #[test]
 fn report_from_a_small_run() {
     let inputs = signoff_run("whole", &small_csv(), Some(3.75), &CELLS);
-    let report = ubage::report::kit::report(&inputs).unwrap();
+    let report = single(&inputs);
     assert!(close(Some(report.median_pct), 3.75));
     assert_eq!(report.entries, 10);
     report.check_bound().unwrap();
@@ -311,7 +327,7 @@ fn report_fails_on_a_cell_without_arcs_items_or_build() {
     assert!(error(ubage::report::kit::report(&inputs)).contains("cell NAND2_test is not a tt cell of flavour R"));
 
     let mut inputs = signoff_run("flavour", &small_csv(), Some(3.75), &CELLS);
-    inputs.flavour = "SL".into();
+    inputs.flavours = vec!["SL".into()];
     assert!(error(ubage::report::kit::report(&inputs)).contains("no tt build of flavour SL"));
 }
 
@@ -322,9 +338,180 @@ fn library_above_the_bound_is_written_and_fails() {
                BUFx2_test,A-Y,combinational,cell_fall,0 0,89,100\n\
                XNOR2_test,A-Y,combinational,cell_rise,0 0,130,100\n";
     let inputs = signoff_run("above", csv, Some(12.0), &CELLS);
-    let report = ubage::report::kit::report(&inputs).unwrap();
+    let report = single(&inputs);
     assert!(report.text.contains("so the bound does not hold"));
     assert!(error(report.check_bound()).contains("above the bound of 10 %"));
+}
+
+#[test]
+fn single_flavour_report_as_before() {
+    let inputs = signoff_run("as-before", &small_csv(), Some(3.75), &CELLS);
+    let run = inputs.signoff.parent().unwrap().display().to_string();
+    let text = single(&inputs)
+        .text
+        .replace(&ubage::report::commit_stamp().unwrap(), "{stamp}")
+        .replace(&run, "{run}")
+        .replace(&case("").display().to_string(), "{cases}/");
+    assert_eq!(text, std::fs::read_to_string(case("kit_small_report_R.md")).unwrap());
+}
+
+const L_CELLS: [&str; 2] = ["INVx1_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"];
+const SL_CELLS: [&str; 2] = ["INVx1_ASAP7_75t_SL", "BUFx2_ASAP7_75t_SL"];
+
+fn flavours_csv() -> String {
+    std::fs::read_to_string(case("kit_flavours.csv")).unwrap()
+}
+
+/// The L and SL case: a Liberty per flavour, reports named per flavour.
+fn flavour_run(name: &str, csv: &str, figure: f64, builds: &[(&str, &[&str])], named: &[&str]) -> KitInputs {
+    let cells: Vec<&str> = builds.iter().flat_map(|(_, cells)| cells.iter().copied()).collect();
+    let folder = run_folder(name, csv, Some(figure), &cells, builds);
+    KitInputs {
+        signoff: folder.join("signoff"),
+        liberty: case("kit_flavour_{flavour}.lib"),
+        first: folder.join("first.json"),
+        rerun: folder.join("rerun.json"),
+        flavours: named.iter().map(|flavour| flavour.to_string()).collect(),
+        out: folder.join("kit_tt_{flavour}.md"),
+        plots: folder.join("plots"),
+    }
+}
+
+#[test]
+fn two_flavours_by_hand_in_both_orders() {
+    // hand count: L 0.5 1.5 7, median 1.5; SL 2 4 20 30, median 12; all seven, median 4
+    let text = flavours_csv();
+    let mut lines: Vec<&str> = text.lines().collect();
+    lines[1..].reverse();
+    for (name, csv) in [("forward", text.clone()), ("backward", lines.join("\n"))] {
+        let inputs = flavour_run(name, &csv, 4.0, &[("L", &L_CELLS), ("SL", &SL_CELLS)], &["L", "SL"]);
+        let reports = ubage::report::kit::report(&inputs).unwrap();
+        let [l, sl] = reports.as_slice() else { panic!("{} reports", reports.len()) };
+        assert_eq!((l.flavour.as_str(), l.entries, sl.flavour.as_str(), sl.entries), ("L", 3, "SL", 4));
+        assert!(close(Some(l.median_pct), 1.5) && close(Some(sl.median_pct), 12.0), "{name}");
+        assert!(close(Some(l.whole_median_pct), 4.0) && close(Some(sl.whole_median_pct), 4.0), "{name}");
+        assert_eq!((l.whole_entries, sl.whole_entries), (7, 7));
+
+        assert!(l.text.contains("| library | | | 1 | 1 | 0 | 1 | 0 | 0 | 3 | 1.50 % |"), "{}", l.text);
+        assert!(sl.text.contains("| library | | | 0 | 0 | 2 | 0 | 1 | 1 | 4 | 12.00 % |"), "{}", sl.text);
+        assert!(sl.text.contains("| delay | rise | non-inverting | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 20.00 % |"));
+        assert!(l.text.contains("| median of L, our count | 1.500000 % |"));
+        assert!(l.text.contains("| median of the whole CSV, our count | 4.000000 % |"));
+        assert!(l.text.contains("| median of the whole CSV, signoff's `kit_median_error_tt_plain_pct` | 4.000000 % |"));
+        assert!(l.text.contains(&format!("and also 4 entries of flavour SL (reported in `{}`)", sl.out.display())), "{}", l.text);
+        assert!(sl.text.contains("and also 3 entries of flavour L"));
+        assert!(l.text.contains(&inputs.signoff.join("models/reference.tt.csv").display().to_string()));
+        assert!(sl.text.contains("| INVx1_ASAP7_75t_SL | 1 | 1 | 2 | 16.00 % |"));
+        assert!(sl.text.contains("The SL median is above the bound of 10 % and the median of the whole CSV is within it, so the bound does not hold."));
+        assert_eq!(l.out.file_name().unwrap(), "kit_tt_L.md");
+        assert_eq!(sl.out.file_name().unwrap(), "kit_tt_SL.md");
+
+        let mut plots: Vec<&PathBuf> = reports.iter().flat_map(|r| r.plots.iter().map(|(path, _)| path)).collect();
+        assert_eq!(plots.len(), 7);
+        plots.sort();
+        plots.dedup();
+        assert_eq!(plots.len(), 7);
+        assert!(sl.plots.iter().all(|(path, _)| path.file_name().unwrap().to_string_lossy().starts_with("kit_tt_SL_")));
+
+        l.check_bound().unwrap();
+        assert!(error(sl.check_bound()).contains("flavour SL is 12.0000 %"));
+    }
+}
+
+#[test]
+fn bound_on_the_flavour_and_the_whole() {
+    let inputs = flavour_run("bounds", &flavours_csv(), 4.0, &[("L", &L_CELLS), ("SL", &SL_CELLS)], &["L", "SL"]);
+    let mut report = ubage::report::kit::report(&inputs).unwrap().remove(0);
+    report.median_pct = 10.0;
+    report.whole_median_pct = 10.0;
+    report.check_bound().unwrap();
+    report.median_pct = 10f64.next_up();
+    assert!(error(report.check_bound()).contains("flavour L"));
+    report.median_pct = 10.0;
+    report.whole_median_pct = 10f64.next_up();
+    assert!(error(report.check_bound()).contains("over the whole CSV"));
+}
+
+#[test]
+fn flavour_the_invocation_does_not_name_fails() {
+    let both: [(&str, &[&str]); 2] = [("L", &L_CELLS), ("SL", &SL_CELLS)];
+    let inputs = flavour_run("unnamed", &flavours_csv(), 4.0, &both, &["L"]);
+    let message = error(ubage::report::kit::report(&inputs));
+    assert!(message.contains("cell INVx1_ASAP7_75t_SL is a tt cell of flavour SL"), "{message}");
+    assert!(message.contains("which the report does not name"));
+
+    let inputs = flavour_run("unbuilt", &flavours_csv(), 4.0, &both[..1], &["L"]);
+    assert!(error(ubage::report::kit::report(&inputs)).contains("cell INVx1_ASAP7_75t_SL is not a tt cell of flavour L in"));
+
+    let mut inputs = flavour_run("shared-out", &flavours_csv(), 4.0, &both, &["L", "SL"]);
+    inputs.out = inputs.out.with_file_name("kit_tt.md");
+    assert!(error(ubage::report::kit::report(&inputs)).contains("several flavours need {flavour}"));
+    inputs.flavours = vec!["L".into(), "L".into()];
+    assert!(error(ubage::report::kit::report(&inputs)).contains("flavour L is named twice"));
+}
+
+#[test]
+fn named_flavour_without_rows_or_a_shared_cell_fails() {
+    let l_rows: String = flavours_csv().lines().filter(|line| !line.contains("_SL,")).map(|line| format!("{line}\n")).collect();
+    let inputs = flavour_run("no-rows", &l_rows, 1.5, &[("L", &L_CELLS), ("SL", &SL_CELLS)], &["L", "SL"]);
+    assert!(error(ubage::report::kit::report(&inputs)).contains("no entry of flavour SL"));
+
+    let l_cells = ["INVx1_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_SL"];
+    let inputs = flavour_run("shared", &flavours_csv(), 4.0, &[("L", &l_cells), ("SL", &SL_CELLS)], &["L", "SL"]);
+    assert!(error(ubage::report::kit::report(&inputs)).contains("cell INVx1_ASAP7_75t_SL is a tt cell of more than one flavour"));
+}
+
+#[test]
+fn cell_missing_from_its_liberty_fails() {
+    let csv = format!("{}NAND2xp5_ASAP7_75t_L,A-Y,combinational,cell_rise,0 0,101,100\n", flavours_csv());
+    let l_cells = ["INVx1_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"];
+    let inputs = flavour_run("off-liberty", &csv, 3.0, &[("L", &l_cells), ("SL", &SL_CELLS)], &["L", "SL"]);
+    let message = error(ubage::report::kit::report(&inputs));
+    assert!(message.contains("cell NAND2xp5_ASAP7_75t_L of flavour L is not in"), "{message}");
+    assert!(message.contains("kit_flavour_L.lib"));
+}
+
+#[test]
+fn whole_median_must_agree_with_signoff() {
+    let builds: [(&str, &[&str]); 2] = [("L", &L_CELLS), ("SL", &SL_CELLS)];
+    for figure in [4.0 + 2e-6, 4.0 - 2e-6, 1.5, 12.0] {
+        let inputs = flavour_run("figure", &flavours_csv(), figure, &builds, &["L", "SL"]);
+        assert!(error(ubage::report::kit::report(&inputs)).contains("differs from signoff's"), "{figure}");
+    }
+}
+
+#[test]
+fn command_line_takes_flavours_either_way() {
+    let builds: [(&str, &[&str]); 2] = [("L", &L_CELLS), ("SL", &SL_CELLS)];
+    for (name, flavours) in [("comma", vec!["--flavour", "L,SL"]), ("repeated", vec!["--flavour", "L", "--flavour", "SL"])] {
+        let inputs = flavour_run(name, &flavours_csv(), 4.0, &builds, &["L", "SL"]);
+        let output = std::process::Command::new(env!("CARGO_BIN_EXE_ubage"))
+            .current_dir(env!("CARGO_MANIFEST_DIR"))
+            .args(["report", "kit", "--signoff"])
+            .arg(&inputs.signoff)
+            .arg("--liberty")
+            .arg(&inputs.liberty)
+            .arg("--first")
+            .arg(&inputs.first)
+            .arg("--rerun")
+            .arg(&inputs.rerun)
+            .args(&flavours)
+            .arg("--out")
+            .arg(&inputs.out)
+            .arg("--plots")
+            .arg(&inputs.plots)
+            .output()
+            .unwrap();
+
+        // SL is above the bound, so the run fails after writing both reports
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success() && stderr.contains("flavour SL is 12.0000 %"), "{name}: {stderr}");
+        for flavour in ["L", "SL"] {
+            let text = std::fs::read_to_string(inputs.out_of(flavour).unwrap()).unwrap();
+            assert!(text.contains("--flavour L,SL"), "{name}: {text}");
+        }
+        assert!(inputs.plots.join("kit_tt_SL_slew_fall_inverting.svg").is_file());
+    }
 }
 
 fn summary(runs: usize, delay_runs: usize, delay_cpu: f64) -> BuildSummary {
