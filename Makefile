@@ -51,11 +51,14 @@ test: unit proof calibrate age sample
 	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
-	signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; exit $$status
-	signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; exit $$status
+	start=$$(date +%s); signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; \
+	  echo "signoff/ubage.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
+	start=$$(date +%s); signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; \
+	  echo "signoff/ubage-lsl.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 	$(UBAGE) report fresh --first build/reports/first.json --rerun build/reports/rerun.json --out reports/fresh_tt_R.md
 	$(UBAGE) report kit --first build/reports/first.json --rerun build/reports/rerun.json --out reports/kit_tt_R.md --plots build/reports
-	KIT_LSL
+	$(UBAGE) report kit --signoff build/signoff/ubage-lsl --flavour L,SL --first build/reports/first.json \
+	  --rerun build/reports/rerun.json --out 'reports/kit_tt_{flavour}.md' --plots build/reports
 	for flavour in R L SL; do $(UBAGE) report shifts --flavour $$flavour --out reports/shifts_tt_$$flavour.md || exit 1; done
 	$(UBAGE) report aged --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_R.md
 	for flavour in L SL; do $(UBAGE) report aged --signoff build/signoff/ubage-lsl --flavour $$flavour --views tt_eol_step \

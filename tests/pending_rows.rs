@@ -162,8 +162,12 @@ fn project_list_reads() {
         ["tt", "tt_eol_vth", "tt_eol_step", "tt_eol_ids", "tt_eol_dc"].iter().map(|view| view.to_string()).collect();
     let rows = read_present(&root().join("signoff/pending"), &cells, &views).unwrap();
 
-    for view in &views {
-        assert!(deliver(&names(&bases, "L"), view, &rows).whole.unwrap().starts_with("INVx1_ASAP7_75t_L"));
-        assert!(deliver(&names(&bases, "SL"), view, &rows).whole.unwrap().starts_with("INVx1_ASAP7_75t_SL"));
+    // every cell is either delivered or listed with a reason
+    for flavour in flavours {
+        for view in &views {
+            let delivery = deliver(&names(&bases, flavour), view, &rows);
+            assert_eq!(delivery.delivered.len() + delivery.left_out.len(), bases.len(), "{flavour} {view}");
+            assert!(delivery.left_out.iter().all(|(_, reason)| !reason.is_empty()));
+        }
     }
 }
