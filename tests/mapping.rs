@@ -12,18 +12,9 @@ fn case(name: &str) -> PathBuf {
 /// Exit code and console text of `tests/mapping.sh`. Every run gets a work folder of its own
 /// because cargo runs the tests in parallel.
 fn mapping(run: &str, libraries: &[&Path]) -> (i32, String) {
-    mapping_within(run, libraries, None)
-}
-
-/// As `mapping`, with `MAPPING_PROOF_SECONDS` set when a limit is given.
-fn mapping_within(run: &str, libraries: &[&Path], limit: Option<&str>) -> (i32, String) {
     let work = std::env::temp_dir().join(format!("ubage-mapping-{}-{run}", std::process::id()));
     let mut command = Command::new(root().join("tests/mapping.sh"));
     command.args(libraries).env("MAPPING_DIR", &work);
-    match limit {
-        Some(seconds) => command.env("MAPPING_PROOF_SECONDS", seconds),
-        None => command.env_remove("MAPPING_PROOF_SECONDS"),
-    };
     let output = command
         .output()
         .expect("mapping.sh runs");
@@ -66,27 +57,6 @@ fn changed_function_fails_the_proof() {
     assert_ne!(status, 0, "{text}");
     assert!(text.contains("mapping_nand2_and.lib: FAIL"), "{text}");
     assert!(text.contains("equivalence proof fails"), "{text}");
-}
-
-#[test]
-fn proof_past_its_limit_fails() {
-    let (status, text) = mapping_within("limit", &[&case("mapping_small.lib")], Some("0.001"));
-    assert_ne!(status, 0, "{text}");
-    assert!(text.contains("mapping_small.lib: FAIL"), "{text}");
-    assert!(text.contains("equivalence proof timed out after 0.001 s"), "{text}");
-}
-
-#[test]
-fn garbled_limit_fails() {
-    for limit in ["soon", "0", "0.0", "-5"] {
-        let (status, text) =
-            mapping_within("garbled-limit", &[&case("mapping_small.lib")], Some(limit));
-        assert_eq!(status, 2, "{limit}: {text}");
-        assert!(
-            text.contains(&format!("MAPPING_PROOF_SECONDS is {limit}, not a positive number")),
-            "{text}"
-        );
-    }
 }
 
 #[test]

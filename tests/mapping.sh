@@ -4,7 +4,7 @@
 set -euo pipefail
 
 [ $# -gt 0 ] || { echo "usage: mapping.sh LIB..." >&2; exit 2; }
-for tool in yosys yosys-config timeout; do
+for tool in yosys yosys-config; do
   command -v "$tool" >/dev/null || { echo "mapping: $tool is not installed" >&2; exit 2; }
 done
 abc="$(yosys-config --bindir)/yosys-abc"
@@ -12,11 +12,6 @@ abc="$(yosys-config --bindir)/yosys-abc"
 design="$(cd "$(dirname "$0")" && pwd)/cases/mapping.v"
 [ -r "$design" ] || { echo "mapping: cannot read $design" >&2; exit 2; }
 work=${MAPPING_DIR:-build/mapping}
-limit=${MAPPING_PROOF_SECONDS:-60}
-if [[ ! $limit =~ ^[0-9]*\.?[0-9]+$ ]] || [[ ! $limit =~ [1-9] ]]; then
-  echo "mapping: MAPPING_PROOF_SECONDS is $limit, not a positive number of seconds" >&2
-  exit 2
-fi
 
 # one library
 check() {
@@ -104,13 +99,11 @@ check() {
     reasons+=("equivalence proof not run")
   else
     status=0
-    timeout "$limit" yosys -q -l "$out/proof.log" -p "read_verilog \"$design\"; proc; rename mapping gold;
+    yosys -q -l "$out/proof.log" -p "read_verilog \"$design\"; proc; rename mapping gold;
       read_liberty \"$lib\"; read_verilog \"$out/mapping.v\"; rename mapping gate;
       miter -equiv -flatten -make_outputs gold gate miter; hierarchy -top miter;
       sat -verify -prove trigger 0 -show-ports miter" > "$out/proof.out" 2>&1 || status=$?
-    if [ "$status" -eq 124 ]; then
-      reasons+=("equivalence proof timed out after $limit s")
-    elif grep -q 'SAT proof finished - model found: FAIL!' "$out/proof.log" 2>/dev/null; then
+    if grep -q 'SAT proof finished - model found: FAIL!' "$out/proof.log" 2>/dev/null; then
       line=$(awk '/model found: FAIL!/ { table = 1 }
         table && NF == 4 && $1 ~ /^\\/ {
           name = substr($1, 2)

@@ -58,11 +58,11 @@ The cache under `build/cache/` is keyed by the deck, every included file and the
 
 `tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
 
-Yosys then proves the mapped netlist equal to `mapping.v`. It reads the library without `-lib`, which builds every cell from its `function`, joins the design and the netlist in a flattened miter (`miter -equiv -flatten`) and runs `sat -verify -prove trigger 0` on it. For a combinational design this is a complete proof. A counterexample fails the library with the outputs that differ and the inputs that show it. A proof that times out after `$MAPPING_PROOF_SECONDS` (60 s by default), stops on an error, ends without the SUCCESS line, or is not run because the mapping failed also fails the library.
+Yosys then proves the mapped netlist equal to `mapping.v`. It reads the library without `-lib`, which builds every cell from its `function`, joins the design and the netlist in a flattened miter (`miter -equiv -flatten`) and runs `sat -verify -prove trigger 0` on it. For a combinational design this is a complete proof. A counterexample fails the library with the outputs that differ and the inputs that show it. A proof that stops on an error, ends without the SUCCESS line, or is not run because the mapping failed also fails the library. The proof has no time limit of its own, as no run of the project has one.
 
 The proof reads the same functions that ABC mapped with, so it cannot see a wrong function in the library. `tests/cases/mapping_nand2_and.lib` gives NAND2xp5 the function of an AND gate, maps and proves clean, and its test is kept as an ignored miss. What the proof does catch is a netlist that does not compute the design as Yosys reads the library, for instance a function that ABC and Yosys parse differently. ABC reads `A ^ B & C` as `A ^ (B & C)` and Yosys reads it as `(A ^ B) & C`, and `tests/cases/mapping_xor_precedence.lib` fails the proof on that.
 
-The proof adds about 0.15 s per library (median of 15 runs of the script, with and without the proof):
+The proof adds about 0.15 s per library (median of 15 runs of the script with and without the proof, outside CI, on libraries built at 8540af1):
 
 | library | cells mapped | without proof | with proof |
 |---|---|---|---|
