@@ -391,11 +391,15 @@ standing in for our own.
      - 510 arcs and side states at the measured 5.8 s take 25 min on two workers. With stress, ``signoff``,
        faults and cargo CI reaches 48 to 54 min, and 56 to 62 min once the FF and SS sample lands.
      - medium
-     - Not built yet. CI builds a fixed sample that keeps every cell (R in all five views, L and SL in
-       ``tt`` and ``tt_eol_step``), and ``make release`` builds the rest.
-     - Pending row ``ubage-build:ci-sample``, and the L and SL rows
-       ``ubage:liberty:*_ASAP7_75t_L/*/present`` and ``ubage:liberty:*_ASAP7_75t_SL/*/present``, which
-       leave those cells out of every view.
+     - Built. CI builds a fixed sample that keeps every cell (R in all five views, L and SL in ``tt`` and
+       ``tt_eol_step``), declared once in ``[ci.views]`` of ``ubage.toml``, and ``make release`` builds the
+       rest and runs every configuration with ``--release``.
+     - ``tests/bad_input.rs`` (``ci_sample_of_an_unknown_view_or_flavour_fails``) refuses a sample that
+       names an unknown view or flavour, leaves a flavour out or is empty. In the ``.ci/run`` at 91e1525
+       the sample took 1196.5 s of wall time on two workers (306 arcs and side states), ``signoff`` 193 s
+       for ``signoff/ubage.toml`` and 36 s for ``signoff/ubage-lsl.toml``, both SIGNOFF PASS, and CI as a
+       whole 28 min 10 s. The sample misses the 16 min it was given (budget row
+       ``ubage-budget:ci-sample``) and meets the 25 min of the plan's Budgets section.
    * - U5
      - The drift check point cannot catch a swapped fresh edge
      - Rerunning only the two aged netlists takes both fresh delays from the lookup under test, so a fresh
@@ -521,9 +525,10 @@ today.
      - The HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence have no formula in
        the paper, and HCI then has no temperature dependence at the 125 °C corners.
      - low
-     - The plan states the dropped terms, and the reports are to state them. HCI is at most 2.0 mV at TT
-       under the assumed set (1.971 mV on INVx1_ASAP7_75t_R in ``reports/shifts_tt_R.md``, from the run at
-       e8238b3).
+     - The plan states the dropped terms, and the reports are to state them. The plan puts HCI at most
+       2.0 mV at TT under the assumed set. In the CI run at 91e1525 it is 1.971 mV on INVx1_ASAP7_75t_R,
+       2.034 mV on INVx1_ASAP7_75t_L and 2.144 mV on BUFx8_ASAP7_75t_SL (``reports/shifts_tt_FLAVOUR.md``),
+       so the L and SL cells exceed the plan's figure by up to 0.144 mV.
      - The table of readings in the README's "Aging model" section names the dropped terms and the largest
        HCI shift. The calibration report says that THCI1 is dropped because the model's ``iii`` reads zero.
    * - W4

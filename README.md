@@ -80,7 +80,14 @@ Every cell is built in the R, L and SL flavours, each from its own kit netlist, 
 | L, SL | `tt`, `tt_eol_step` | `signoff/ubage-lsl.toml` |
 | L, SL | `tt_eol_vth`, `tt_eol_ids`, `tt_eol_dc` (`make release` only) | `signoff/ubage-lsl-methods.toml` |
 
-Every cell is aged in every view in CI, because the stress runs are cheap. `make build` builds every view of every flavour. `make release` does the same, maps every library and runs all three configurations with `--release`, which fails while `signoff/pending` holds a row. Each configuration's output is kept in `build/release/`, and a configuration that fails does not stop the others.
+Every cell is aged in every view in CI, because the stress runs are cheap. `make build` builds every view of every flavour. `make release` does the same, maps every library and runs all three configurations with `--release`. Each configuration's output is kept in `build/release/`, and a configuration that fails does not stop the others.
+
+| run | what it built | time | result |
+|---|---|---|---|
+| `.ci/run` at 91e1525, two workers | the sample, 306 arcs and side states in nine libraries, cold | 1196.5 s of build (2346.8 s of ngspice CPU), 28 min 10 s in all | `signoff/ubage.toml` and `signoff/ubage-lsl.toml` both SIGNOFF PASS, in 193 s and 36 s |
+| `make release JOBS=6` at 91e1525, in the same folder after that CI run | the six L and SL views of the three methods cold (1882.1 s of ngspice CPU), the sample from the cache | 12 min 36 s | `ubage` and `ubage-lsl` SIGNOFF PASS; `ubage-lsl-methods` SIGNOFF FAIL on `rebuilt` alone (no sample of its views was committed yet; liberty, logic and arcs, 1338 of 1338, passed), and SIGNOFF PASS when run again with the samples of that run committed |
+
+The whole study is 510 arcs and side states, and the two runs above spent 4228.9 s of ngspice CPU on it, about 35 min on two workers (budget row `ubage-budget:whole-study`).
 
 ## End-of-life libraries
 
@@ -171,7 +178,7 @@ The paper leaves a few points open, and we read them as follows.
 |---|---|---|
 | g in the recovery factor | one less the BTI duty, the share of the period out of stress | DC stress then keeps TTD0, and a positive TDCD lowers the degradation; the paper only calls g a measure of the duty cycle |
 | stress while off | a device gathers no stress rate while its gate drive is below threshold, and the recovery factor heals earlier damage on top of that | counting the off time both in S and in the recovery factor would take it twice |
-| dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; HCI reaches at most 1.971 mV at `tt_eol_step` (INVx1_ASAP7_75t_R, `reports/shifts_tt_R.md` of the CI run at e8238b3) |
+| dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; in the CI run at 91e1525 HCI reaches at most 1.971 mV at `tt_eol_step` in R (INVx1_ASAP7_75t_R), 2.034 mV in L (INVx1_ASAP7_75t_L) and 2.144 mV in SL (BUFx8_ASAP7_75t_SL), as `reports/shifts_tt_FLAVOUR.md` give them |
 | stepped against one-shot | the stepped shift is expected to be at most the one-shot shift for a lone device under fixed bias only, and no per-device check is made | in a cell a device's stress depends on its neighbours' shifts, so a device can exceed its one-shot shift |
 
 HCI takes the drain current per unit of total effective width, Ids / (nfin · Weff), because the model's `weff` is per fin.

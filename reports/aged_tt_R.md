@@ -1,10 +1,10 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit e8238b3 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit 91e1525 from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --out reports/aged_tt_R.md
 
-Each end-of-life view (tt_eol_vth, tt_eol_step, tt_eol_ids, tt_eol_dc) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. The signoff verdict of that run was OPEN, and its arcs check as a whole was pass.
+Each end-of-life view (tt_eol_vth, tt_eol_step, tt_eol_ids, tt_eol_dc) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. The signoff verdict of that run was PASS, and its arcs check as a whole was pass.
 
 ## Arcs items per view
 
@@ -79,15 +79,15 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 265 | 0 | 336.5 s | 172.5 s | 0 | 9.8 s | missed |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.3 s | 0 | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 348.6 s | 178.3 s | 0 | 10.1 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.8 s | 0 | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 265 | 0 | 348.3 s | 177.8 s | 0 | 10.1 s | missed |
-| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.7 s | 0 | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 265 | 0 | 343.3 s | 175.1 s | 0 | 10.0 s | missed |
+| tt_eol_vth | first (cold) | 2 | 265 | 0 | 230.7 s | 117.2 s | 0 | 6.7 s | missed |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 255.8 s | 130.0 s | 0 | 7.4 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.9 s | 0 | no delay run started | no run to judge |
+| tt_eol_ids | first (cold) | 2 | 265 | 0 | 242.1 s | 123.5 s | 0 | 7.0 s | missed |
+| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
+| tt_eol_dc | first (cold) | 2 | 265 | 0 | 244.7 s | 124.5 s | 0 | 7.1 s | missed |
 | tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
 
-All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 1376.8 s of ngspice CPU and 703.7 s of wall time.
+All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 973.4 s of ngspice CPU and 495.2 s of wall time.
 
-All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 7.8 s of wall time.
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 7.9 s of wall time.

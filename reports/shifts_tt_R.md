@@ -2,7 +2,7 @@
 
 The coefficient set in `aging/coefficients.toml` and the workload in `aging/workload.toml` are assumed, because there is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at 1 GHz and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. Edges have a table slew of 40 ps, the supply is 0.7 V, the temperature is 25 °C and the age is 10 years. The output is loaded by the rule `grid middle`, the middle point of the cell's own load grid, which gives 2.88 fF for AOI22xp5_ASAP7_75t_R, OAI21xp5_ASAP7_75t_R, MAJIxp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; 46.08 fF for BUFx8_ASAP7_75t_R, and 5.76 fF for INVx1_ASAP7_75t_R.
 
-The figures come from one cold run of `ubage age` at commit e8238b3 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
+The figures come from one cold run of `ubage age` at commit 91e1525 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
 
     ubage report shifts --flavour R --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --out reports/shifts_tt_R.md
 
@@ -54,9 +54,9 @@ Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signo
 
 | run | workers | stress runs started | from the cache | their CPU time | their wall time | Idsat runs started | from the cache | their CPU time | whole run |
 |---|---|---|---|---|---|---|---|---|---|
-| cold | 2 | 56 | 0 | 30.6 s | 16.5 s | 195 | 0 | 3.1 s | 25.1 s |
-| warm rerun | 2 | 0 | 56 | 0.0 s | 1.3 s | 0 | 195 | 0.0 s | 7.7 s |
+| cold | 2 | 168 | 0 | 76.4 s | 41.9 s | 585 | 0 | 9.7 s | 63.9 s |
+| warm rerun | 2 | 0 | 168 | 0.0 s | 3.7 s | 0 | 585 | 0.0 s | 20.9 s |
 
-The stress transients of the cold run took 16.5 s of wall time on 2 workers. The budget is under 60 s on 2 workers for the 8 R cells, so the budget is met. The Idsat runs are not part of this budget.
+The stress transients of the cold run, which aged the cells of every flavour, took 41.9 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
 
-The warm rerun must start no run, and it started none. It took its 56 stress runs and 195 Idsat runs from the cache.
+The warm rerun must start no run, and it started none. It took its 168 stress runs and 585 Idsat runs from the cache.

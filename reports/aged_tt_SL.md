@@ -1,0 +1,45 @@
+# End-of-life views, SL cells
+
+Written by `ubage report aged` at commit 91e1525 from the signoff run in `build/signoff/ubage-lsl`, with the command
+
+    ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour SL --views tt_eol_step --out reports/aged_tt_SL.md
+
+Each end-of-life view (tt_eol_step) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. The signoff verdict of that run was PASS, and its arcs check as a whole was pass.
+
+## Arcs items per view
+
+Passed and failed count every arcs item of the cell (delay, slew, capacitance, leakage and energy). The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. A cell left out of a view has no row there, and report.json was not read for it.
+
+### tt_eol_step
+
+| cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
+|---|---|---|---|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_SL | 41 | 0 | 16 | 0.97 % (slew/B2-Y/rise) | 0.50 ps (slew/B2-Y/fall) | 16 | 3.85 % (delay/B1-Y/fall/between) | 2.14 ps (delay/B2-Y/rise/between) |
+| OAI21xp5_ASAP7_75t_SL | 32 | 0 | 12 | 0.95 % (delay/A1-Y/fall) | 0.38 ps (delay/A1-Y/rise) | 12 | 2.49 % (delay/B-Y/fall/between) | 0.69 ps (slew/B-Y/fall/between) |
+| MAJIxp5_ASAP7_75t_SL | 32 | 0 | 12 | 0.88 % (slew/B-Y/fall) | 1.39 ps (slew/C-Y/rise) | 12 | 2.29 % (delay/A-Y/fall/between) | 0.96 ps (slew/A-Y/fall/between) |
+| XNOR2xp5_ASAP7_75t_SL | 39 | 0 | 16 | 0.51 % (slew/A-Y@!B/rise) | 0.82 ps (slew/A-Y@B/rise) | 16 | 1.92 % (delay/B-Y@!A/fall/between) | 0.98 ps (slew/B-Y@!A/rise/between) |
+| NAND3xp33_ASAP7_75t_SL | 31 | 0 | 12 | 0.06 % (slew/B-Y/rise) | 0.05 ps (slew/C-Y/fall) | 12 | 2.35 % (delay/A-Y/fall/between) | 0.71 ps (delay/A-Y/rise/between) |
+| BUFx8_ASAP7_75t_SL | 13 | 0 | 4 | 0.68 % (slew/A-Y/rise) | 0.35 ps (delay/A-Y/fall) | 4 | 0.42 % (delay/A-Y/fall/between) | 0.42 ps (delay/A-Y/rise/between) |
+| INVx1_ASAP7_75t_SL | 13 | 0 | 4 | 0.47 % (delay/A-Y/rise) | 0.73 ps (delay/A-Y/rise) | 4 | 2.45 % (delay/A-Y/fall/between) | 1.23 ps (slew/A-Y/fall/between) |
+| NAND2xp5_ASAP7_75t_SL | 23 | 0 | 8 | 1.09 % (slew/B-Y/rise) | 0.75 ps (slew/A-Y/rise) | 8 | 2.34 % (delay/B-Y/fall/between) | 0.69 ps (slew/B-Y/rise/between) |
+
+## Cells left out
+
+Each view lists the cells that the Liberty writer kept out of its delivered library, as the first build summary `build/reports/first.json` records them. Its rerun `build/reports/rerun.json` records the same cells. The writer takes a cell's reason from its present row in the pending list. When INVx1 or NAND2xp5 is left out, or a row covers the whole view, the library is left out whole and every cell goes with it.
+
+| view | cell | reason |
+|---|---|---|
+| tt_eol_step | none | |
+
+## Build cost
+
+The figures come from the build summaries `build/reports/first.json` (first run, cold where `build/cache` was empty) and `build/reports/rerun.json` (its rerun, warm). CPU time is that of the ngspice runs started. One arc and side state costs a delay run per input slew, at the mean CPU time of the delay runs started, against a budget of 5 s.
+
+| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 274.2 s | 139.6 s | 0 | 8.0 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.6 s | 0 | no delay run started | no run to judge |
+
+All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 274.2 s of ngspice CPU and 139.6 s of wall time.
+
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 1.6 s of wall time.
