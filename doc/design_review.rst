@@ -143,9 +143,11 @@ budgets. Twelve faults were found (R1 to R12).
      - The path bench, mapping and derate need all eight cells of a flavour, so no cell can be dropped for
        time. The budget had no line for ``signoff``, the three fault copies or cargo.
      - medium
-     - CI builds every cell in ``ubage.toml`` and runs ``signoff`` whole. The budget is rebuilt from run
-       counts and measured costs, with lines for ``signoff``, faults and cargo.
-     - ``reports/fresh_tt_R.md`` gives the measured cold and warm build times.
+     - CI builds every cell in ``ubage.toml`` (every view of R, and ``tt`` and ``tt_eol_step`` of L and SL)
+       and runs both CI configurations of ``signoff`` whole. The budget is rebuilt from run counts and
+       measured costs, with lines for ``signoff``, faults and cargo.
+     - ``reports/fresh_tt_R.md`` and ``reports/aged_tt_FLAVOUR.md`` give the measured cold and warm build
+       times, and ``make test`` prints the wall time of each ``signoff`` run.
    * - R11
      - A cache hit returned no stress waveform
      - The cache held only parsed measurements, so warm runs had no waveform for the integral or the numpy
@@ -479,8 +481,9 @@ its part.
      - Not built yet. Every CI line is stated in calibration decks and summed at the slowest deck seen
        (1.16 s), and the next release's sample is trimmed to fit 55 minutes. A constraint row is planned at
        about 35 runs with secant steps, and the arc budget is 8.5 calibration decks and 5 s, not 3 s.
-     - Budget row ``ubage-budget:delay-table`` for the arc cost and pending row ``ubage-build:ci-sample``
-       for the CI sample.
+     - Pending row ``ubage-build:calibration-deck`` for costs in calibration decks, budget row
+       ``ubage-budget:delay-table`` for the arc cost, ``ubage-budget:ci-sample`` for release 3's CI sample
+       and ``ubage-build:corners-ff-ss`` for the next release's sample.
 
 Reading of the paper
 --------------------

@@ -95,7 +95,7 @@ The whole study is 510 arcs and side states, and the two runs above spent 4228.9
 
 Each library's `comment` says what it is. An aged one names its method, the age, the workload file with its frequency, edges, supply and temperature, and the coefficient and calibration files, and says that the coefficient set and the workload are assumed.
 
-Every measured cell goes into the candidate library. The delivered library leaves out each cell that has a row `ubage:liberty:CELL/VIEW/present` in `signoff/pending`, where the row's reason carries the error that `signoff` measured. INVx1 and NAND2xp5 are what make a library mappable, so a flavour and view that loses either of them is left out whole. The build then lists every cell of it, each with its own row's reason or with the mapping cell that took it out. A row whose cell or view the build does not know, or that cannot be read, fails the build with its line.
+Every measured cell goes into the candidate library. The delivered library leaves out each cell that has a row `CONFIG:liberty:CELL/VIEW/present` in `signoff/pending` (CONFIG being `ubage` for the R cells and `ubage-lsl` or `ubage-lsl-methods` for the L and SL cells), where the row's reason carries the error that `signoff` measured. INVx1 and NAND2xp5 are what make a library mappable, so a flavour and view that loses either of them is left out whole. The build then lists every cell of it, each with its own row's reason or with the mapping cell that took it out. A row whose cell or view the build does not know, or that cannot be read, fails the build with its line.
 
 Where `signoff` finds a table outside its bound between grid points, the cell gains points in `ubage.toml` before it is left out:
 
@@ -107,7 +107,7 @@ reason = "signoff found delay/A-Y/rise/between of tt_eol_dc 6.1 % from ngspice a
 
 Points are given by base cell and in library units (ps for `index_1`, fF for `index_2`), and they go into every flavour and view of that cell, so its fresh, aged and reference tables always share one grid. A point must lie strictly inside the kit's grid and off its points. The written `comment` names the points and the reason. No cell needs one at present.
 
-Where a library is left out whole, its corner in `signoff/ubage.toml` has no library to read. Its `lib` is then dropped and a `ubage:liberty:VIEW/present` row carries the error that took the mapping cell out, as `signoff help models` asks for a corner left out.
+Where a library is left out whole, its corner in the signoff configuration has no library to read. Its file is then dropped from that corner's `lib` and a `CONFIG:liberty:VIEW/present` row carries the error that took the mapping cell out, as `signoff help models` asks for a corner left out.
 
 ## Delay decks
 
@@ -222,7 +222,7 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 
 | key | meaning |
 |---|---|
-| `ubage:liberty:CELL/VIEW/present`, `ubage:liberty:VIEW/present` | a cell or view not in the delivered library, with the reason (for a model that misses its bound, the measured error); `*` in CELL or VIEW covers every name it matches, as in the rows of the L and SL cells, which are not built yet |
+| `CONFIG:liberty:CELL/VIEW/present`, `CONFIG:liberty:VIEW/present` | a cell or view not in the delivered library, with the reason (for a model that misses its bound, the measured error); CONFIG is the signoff configuration that judges it (`ubage`, `ubage-lsl` or `ubage-lsl-methods`), and `*` in CELL or VIEW covers every name it matches |
 | `ubage-build:PART` | a part of the specification not built yet |
 | `ubage-budget:ITEM` | a budget figure not met, with the measured figure |
 
