@@ -445,9 +445,6 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
     Ok(())
 }
 
-/// Every flavour of the specification, whether built yet or not.
-const FLAVOURS: [&str; 3] = ["R", "L", "SL"];
-
 /// The declared workload and coefficient set, and the calibration, that `ubage age` reads.
 #[derive(clap::Args)]
 struct AgingFiles {
@@ -641,8 +638,9 @@ fn build(
     };
     let views: Vec<&String> =
         project.build.views.iter().filter(|view| project.build.flavours.iter().any(|flavour| built(flavour, view))).collect();
-    // rows of every flavour are known, so the list can hold flavours that are not built yet
-    let known_cells: Vec<String> = FLAVOURS
+    let known_cells: Vec<String> = project
+        .build
+        .flavours
         .iter()
         .flat_map(|flavour| project.build.cells.iter().map(move |cell| format!("{cell}_ASAP7_75t_{flavour}")))
         .collect();

@@ -77,10 +77,10 @@ fn figures_match_a_hand_count() {
     assert!(text.contains("| INVx1_ASAP7_75t_R | 2 | 0 | 1 | 3.85 % (delay/A-Y/fall) | 1.00 ps (delay/A-Y/fall) | 1 | 4.76 % (delay/A-Y/fall/between) | 3.00 ps (delay/A-Y/fall/between) |"));
 
     // 50.4 s over 56 delay runs, 7 slews; 33.6 s over 56; 7.7 s over 7
-    assert!(text.contains("| tt_eol_vth | first (cold) | 2 | 70 | 0 | 63.0 s | 35.0 s | 0 | 6.3 s | missed |"), "{text}");
-    assert!(text.contains("| tt_eol_vth | rerun (warm) | 2 | 0 | 70 | 0.0 s | 1.2 s | 0 | no delay run started | no run to judge |"));
-    assert!(text.contains("| tt_eol_step | first (cold) | 2 | 70 | 0 | 42.0 s | 24.5 s | 0 | 4.2 s | met |"));
-    assert!(text.contains("| tt_eol_step | rerun (warm) | 2 | 14 | 56 | 10.5 s | 6.0 s | 0 | 7.7 s | missed |"));
+    assert!(text.contains("| tt_eol_vth | first (cold) | 2 | 70 | 0 | 63.0 s | 35.0 s | 6.3 s | missed |"), "{text}");
+    assert!(text.contains("| tt_eol_vth | rerun (warm) | 2 | 0 | 70 | 0.0 s | 1.2 s | no delay run started | no run to judge |"));
+    assert!(text.contains("| tt_eol_step | first (cold) | 2 | 70 | 0 | 42.0 s | 24.5 s | 4.2 s | met |"));
+    assert!(text.contains("| tt_eol_step | rerun (warm) | 2 | 14 | 56 | 10.5 s | 6.0 s | 7.7 s | missed |"));
 
     // sums over the two views: 63 + 42 s, 35 + 24.5 s; 0 + 10.5 s, 1.2 + 6 s
     assert!(text.contains("All 2 views, first (cold): 16 arcs and side states, 140 ngspice runs started and 0 from the cache, 105.0 s of ngspice CPU and 59.5 s of wall time."), "{text}");

@@ -91,21 +91,17 @@ fn worst_cells(worst: &WorstError) -> String {
 }
 
 fn cost_row(view: &str, run: &str, summary: &BuildSummary) -> String {
-    let (per_arc_state, verdict) = match summary.arc_state_seconds() {
-        Some(seconds) => (
-            format!("{seconds:.1} s"),
-            if seconds < ARC_STATE_BUDGET_SECONDS { "met" } else { "missed" }.to_string(),
-        ),
-        None => ("no delay run started".into(), "no run to judge".into()),
+    let (per_arc_state, verdict) = match summary.arc_state_verdict() {
+        Some((seconds, verdict)) => (format!("{seconds:.1} s"), verdict),
+        None => ("no delay run started".into(), "no run to judge"),
     };
     format!(
-        "| {view} | {run} | {} | {} | {} | {:.1} s | {:.1} s | {} | {per_arc_state} | {verdict} |\n",
+        "| {view} | {run} | {} | {} | {} | {:.1} s | {:.1} s | {per_arc_state} | {verdict} |\n",
         summary.jobs,
         summary.ngspice_runs,
         summary.cached_runs,
         summary.cpu_seconds,
         summary.seconds,
-        summary.failed_decks.len()
     )
 }
 
@@ -261,8 +257,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         inputs.first.display(),
         inputs.rerun.display()
     ));
-    out.push_str("| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |\n");
-    out.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
+    out.push_str("| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |\n");
+    out.push_str("|---|---|---|---|---|---|---|---|---|\n");
     for (view, first, rerun, _) in &builds {
         out.push_str(&cost_row(view, "first (cold)", first));
         out.push_str(&cost_row(view, "rerun (warm)", rerun));

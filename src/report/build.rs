@@ -50,6 +50,12 @@ impl BuildSummary {
     pub fn arc_state_seconds(&self) -> Option<f64> {
         self.delay_run_seconds().map(|run| run * self.slews as f64)
     }
+
+    /// The cost of one arc and side state and whether it meets its budget, if any delay run was started.
+    pub fn arc_state_verdict(&self) -> Option<(f64, &'static str)> {
+        self.arc_state_seconds()
+            .map(|seconds| (seconds, if seconds < ARC_STATE_BUDGET_SECONDS { "met" } else { "missed" }))
+    }
 }
 
 pub(super) fn read_summaries(path: &Path) -> Result<Vec<BuildSummary>> {
@@ -108,12 +114,8 @@ pub fn cost_text(first: &BuildSummary, rerun: &BuildSummary) -> String {
             0 => "no run started".to_string(),
             runs => format!("{:.2} s", summary.cpu_seconds / runs as f64),
         };
-        let (per_delay, per_arc_state, verdict) = match (summary.delay_run_seconds(), summary.arc_state_seconds()) {
-            (Some(run), Some(arc_state)) => (
-                format!("{run:.2} s"),
-                format!("{arc_state:.1} s"),
-                if arc_state < ARC_STATE_BUDGET_SECONDS { "met" } else { "missed" }.to_string(),
-            ),
+        let (per_delay, per_arc_state, verdict) = match (summary.delay_run_seconds(), summary.arc_state_verdict()) {
+            (Some(run), Some((arc_state, verdict))) => (format!("{run:.2} s"), format!("{arc_state:.1} s"), verdict.to_string()),
             _ => ("no run started".into(), "0.0 s from the cache".into(), "no run to judge".into()),
         };
         out.push_str(&format!(
