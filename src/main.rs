@@ -656,6 +656,8 @@ fn build(
 
     let mut summaries = Vec::new();
     let mut failed = Vec::new();
+    // each cell's function and groups in the first view built, which every later view must repeat
+    let mut logic: BTreeMap<String, (String, String)> = BTreeMap::new();
     for view in views {
         let method = Method::from_view(view);
         let file = if method.is_some() { NetlistFile::Aged } else { NetlistFile::Fresh };
@@ -672,7 +674,20 @@ fn build(
                 progress: !quiet,
             };
             let started = Instant::now();
-            let built = characterise_view(&cells, &kit, &out.join("netlists").join(view), file, &extra, &pool)?;
+            let mut built = characterise_view(&cells, &kit, &out.join("netlists").join(view), file, &extra, &pool)?;
+            for cell in &built.cells {
+                match logic.get(&cell.name) {
+                    Some((first, reference)) if *reference != cell.logic() => built.failures.push(format!(
+                        "{}: function or timing groups differ from the {first} view: {} against {reference}",
+                        cell.name,
+                        cell.logic()
+                    )),
+                    Some(_) => {}
+                    None => {
+                        logic.insert(cell.name.clone(), (view.clone(), cell.logic()));
+                    }
+                }
+            }
             let seconds = started.elapsed().as_secs_f64();
             let counts = &built.counts;
             let name = format!("ubage_asap7_{flavour}_{view}");

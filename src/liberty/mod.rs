@@ -85,3 +85,61 @@ pub struct Library {
     pub comment: String,
     pub cells: Vec<Cell>,
 }
+
+impl Cell {
+    /// The output function and every timing group's pin, sense and `when`, which every view of a cell
+    /// must share, because only the netlist changes between views.
+    pub fn logic(&self) -> String {
+        let mut groups: Vec<String> = self
+            .output
+            .timing
+            .iter()
+            .map(|timing| format!("{} {:?} {}", timing.related_pin, timing.sense, timing.when.as_deref().unwrap_or("always")))
+            .collect();
+        groups.sort();
+        format!("{} = {}; {}", self.output.name, self.output.function, groups.join(", "))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table() -> Table {
+        Table { index_1: vec![1.0], index_2: vec![1.0], values: vec![vec![1.0]] }
+    }
+
+    fn timing(pin: &str, sense: Sense, when: Option<&str>) -> Timing {
+        Timing {
+            related_pin: pin.into(),
+            sense,
+            when: when.map(str::to_string),
+            cell_rise: table(),
+            cell_fall: table(),
+            rise_transition: table(),
+            fall_transition: table(),
+        }
+    }
+
+    fn cell(function: &str, timing: Vec<Timing>) -> Cell {
+        Cell {
+            name: "X".into(),
+            area: 1.0,
+            inputs: vec![],
+            output: OutputPin { name: "Y".into(), function: function.into(), max_capacitance: 1.0, timing, internal_power: vec![] },
+            leakage: vec![],
+        }
+    }
+
+    #[test]
+    fn logic_names_function_and_groups_in_any_order() {
+        let a = timing("A", Sense::NegativeUnate, None);
+        let b = timing("B", Sense::PositiveUnate, Some("!A"));
+        let reference = cell("!(A & B)", vec![a.clone(), b.clone()]);
+        assert_eq!(reference.logic(), cell("!(A & B)", vec![b.clone(), a.clone()]).logic());
+        assert_ne!(reference.logic(), cell("(A & B)", vec![a.clone(), b.clone()]).logic());
+        assert_ne!(reference.logic(), cell("!(A & B)", vec![a.clone(), timing("B", Sense::NegativeUnate, Some("!A"))]).logic());
+        assert_ne!(reference.logic(), cell("!(A & B)", vec![a.clone(), timing("B", Sense::PositiveUnate, Some("A"))]).logic());
+        assert_ne!(reference.logic(), cell("!(A & B)", vec![a]).logic());
+    }
+}

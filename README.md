@@ -91,7 +91,7 @@ The whole study is 510 arcs and side states, and the two runs above spent 4228.9
 
 ## End-of-life libraries
 
-`ubage build` characterises every view that `ubage.toml` lists. The fresh view `tt` runs on the kit's netlists, and the four end-of-life views (`tt_eol_vth`, `tt_eol_step`, `tt_eol_ids`, `tt_eol_dc`) run on the aged netlists that `ubage age` wrote to `build/netlists/VIEW/`, so `make test` ages before it builds. Nothing else changes between views. The decks, the kit grid, the thresholds and the table assembly are the same, and a view whose netlist is missing or names another cell fails. `signoff` then re-simulates each aged table on the same aged netlist, on a grid point and between grid points, within 5 % or 2 ps.
+`ubage build` characterises every view that `ubage.toml` lists. The fresh view `tt` runs on the kit's netlists, and the four end-of-life views (`tt_eol_vth`, `tt_eol_step`, `tt_eol_ids`, `tt_eol_dc`) run on the aged netlists that `ubage age` wrote to `build/netlists/VIEW/`, so `make test` ages before it builds. Nothing else changes between views. The decks, the kit grid, the thresholds and the table assembly are the same, and a view whose netlist is missing or names another cell fails. The truth table is taken again on each view's netlist, and a cell whose function or timing groups (pin, sense and `when`) differ from those of the first view built fails its flavour and view, so every view of a cell carries the same arcs. `signoff` then re-simulates each aged table on the same aged netlist, on a grid point and between grid points, within 5 % or 2 ps.
 
 Each library's `comment` says what it is. An aged one names its method, the age, the workload file with its frequency, edges, supply and temperature, and the coefficient and calibration files, and says that the coefficient set and the workload are assumed.
 
