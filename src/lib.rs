@@ -1,6 +1,7 @@
 pub mod aging;
 pub mod characterise;
 pub mod deck;
+pub mod derate;
 pub mod error;
 pub mod kit;
 pub mod liberty;

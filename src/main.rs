@@ -133,6 +133,49 @@ enum Command {
         #[arg(long)]
         command: Option<String>,
     },
+    /// Each flavour's timing derate from its fresh and reference libraries, and the SDC that carries it
+    Derate {
+        /// the slew range and the two views
+        #[arg(long, default_value = "aging/derate.toml")]
+        range: PathBuf,
+        #[arg(long, default_value = "ubage.toml")]
+        config: PathBuf,
+        /// the pending list, whose `present` rows leave cells out as the Liberty writer does
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/derate/derate.json")]
+        summary: PathBuf,
+        #[arg(long, default_value = "build/derate/aging_derate.sdc")]
+        sdc: PathBuf,
+    },
+    /// Run the arc and point that set each flavour's derate directly in ngspice, fresh and aged
+    DerateDirect {
+        #[arg(long, default_value = "build/derate/derate.json")]
+        derates: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build/derate/direct.json")]
+        summary: PathBuf,
+        #[arg(long)]
+        quiet: bool,
+    },
+    /// Time every path of the mapped test design fresh with the derate and aged without it, in OpenSTA
+    DeratePaths {
+        #[arg(long, default_value = "build/derate/derate.json")]
+        derates: PathBuf,
+        #[arg(long, default_value = "build/derate/aging_derate.sdc")]
+        sdc: PathBuf,
+        #[arg(long, default_value = "tests/cases/mapping.v")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/derate/paths")]
+        work: PathBuf,
+        #[arg(long, default_value = "build/derate/paths.json")]
+        summary: PathBuf,
+    },
     /// Write a short report from a signoff run and two build summaries
     Report {
         #[command(subcommand)]
@@ -328,6 +371,15 @@ fn run(cli: Cli) -> Result<()> {
                 summary.worst_delay_slew_ps_entry
             );
             Ok(())
+        }
+        Command::Derate { range, config, pending, out, summary, sdc } => {
+            ubage::derate::compute::run(&ubage::derate::compute::Inputs { range, project: config, pending, build: out, summary, sdc })
+        }
+        Command::DerateDirect { derates, out, jobs, summary, quiet } => {
+            ubage::derate::direct::run(&ubage::derate::direct::Inputs { derates, out, jobs, summary, quiet })
+        }
+        Command::DeratePaths { derates, sdc, design, work, summary } => {
+            ubage::derate::paths::run(&ubage::derate::paths::Inputs { derates, sdc, design, work, summary })
         }
         Command::Report { report: ReportCommand::Calibration { coefficients, calibration, run, recompute, hand, out } } => {
             let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand };
