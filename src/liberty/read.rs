@@ -100,7 +100,7 @@ pub fn text_value(value: &Value) -> Option<&str> {
     }
 }
 
-pub(super) fn points_text(points: Option<&Vec<f64>>) -> String {
+pub(crate) fn points_text(points: Option<&Vec<f64>>) -> String {
     match points {
         Some(points) => {
             let texts: Vec<String> = points.iter().map(f64::to_string).collect();
@@ -114,15 +114,15 @@ pub(super) fn points_text(points: Option<&Vec<f64>>) -> String {
 
 /// A timing or internal_power group is matched by these.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
-pub(super) struct GroupKey {
-    pub(super) related_pin: String,
-    pub(super) sense: Option<String>,
-    pub(super) when: Option<String>,
+pub(crate) struct GroupKey {
+    pub(crate) related_pin: String,
+    pub(crate) sense: Option<String>,
+    pub(crate) when: Option<String>,
 }
 
 impl GroupKey {
     /// `A-Y negative_unate when !B`
-    pub(super) fn arc(&self, pin: &str) -> String {
+    pub(crate) fn arc(&self, pin: &str) -> String {
         let mut text = format!("{}-{}", self.related_pin, pin);
         if let Some(sense) = &self.sense {
             text.push_str(&format!(" {sense}"));
@@ -135,36 +135,36 @@ impl GroupKey {
 }
 
 #[derive(Debug, Clone, PartialEq)]
-pub(super) struct Table {
-    pub(super) index_1: Vec<f64>,
+pub(crate) struct Table {
+    pub(crate) index_1: Vec<f64>,
     /// `None` for a table of one variable
-    pub(super) index_2: Option<Vec<f64>>,
+    pub(crate) index_2: Option<Vec<f64>>,
     /// rows follow index_1 and columns index_2, or one row along index_1
-    pub(super) values: Vec<Vec<f64>>,
+    pub(crate) values: Vec<Vec<f64>>,
 }
 
-pub(super) type Tables = BTreeMap<String, Table>;
+pub(crate) type Tables = BTreeMap<String, Table>;
 
 #[derive(Debug, Default)]
-pub(super) struct Pin {
-    pub(super) direction: String,
-    pub(super) capacitance: BTreeMap<&'static str, f64>,
-    pub(super) timing: BTreeMap<GroupKey, Tables>,
-    pub(super) power: BTreeMap<GroupKey, Tables>,
+pub(crate) struct Pin {
+    pub(crate) direction: String,
+    pub(crate) capacitance: BTreeMap<&'static str, f64>,
+    pub(crate) timing: BTreeMap<GroupKey, Tables>,
+    pub(crate) power: BTreeMap<GroupKey, Tables>,
 }
 
 #[derive(Debug, Default)]
-pub(super) struct Cell {
-    pub(super) pins: BTreeMap<String, Pin>,
+pub(crate) struct Cell {
+    pub(crate) pins: BTreeMap<String, Pin>,
 }
 
 #[derive(Debug)]
-pub(super) struct Library {
-    pub(super) name: String,
-    pub(super) time_unit: String,
-    pub(super) time_unit_ps: f64,
-    pub(super) load_unit: String,
-    pub(super) cells: BTreeMap<String, Cell>,
+pub(crate) struct Library {
+    pub(crate) name: String,
+    pub(crate) time_unit: String,
+    pub(crate) time_unit_ps: f64,
+    pub(crate) load_unit: String,
+    pub(crate) cells: BTreeMap<String, Cell>,
 }
 
 fn value_text(value: &Value) -> String {
@@ -176,7 +176,7 @@ fn value_text(value: &Value) -> String {
     }
 }
 
-pub(super) fn read_library(path: &Path) -> Result<Library> {
+pub(crate) fn read_library(path: &Path) -> Result<Library> {
     let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
     let library = parse(path, &text)?;
 
