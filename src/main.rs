@@ -149,6 +149,9 @@ enum Command {
         summary: PathBuf,
         #[arg(long, default_value = "build/derate/aging_derate.sdc")]
         sdc: PathBuf,
+        /// only these flavours, repeated or comma-separated
+        #[arg(long = "flavour", value_name = "FLAVOUR", value_delimiter = ',')]
+        flavours: Vec<String>,
     },
     /// Run the arc and point that set each flavour's derate directly in ngspice, fresh and aged
     DerateDirect {
@@ -372,8 +375,9 @@ fn run(cli: Cli) -> Result<()> {
             );
             Ok(())
         }
-        Command::Derate { range, config, pending, out, summary, sdc } => {
-            ubage::derate::compute::run(&ubage::derate::compute::Inputs { range, project: config, pending, build: out, summary, sdc })
+        Command::Derate { range, config, pending, out, summary, sdc, flavours } => {
+            let inputs = ubage::derate::compute::Inputs { range, project: config, pending, build: out, summary, sdc, flavours };
+            ubage::derate::compute::run(&inputs)
         }
         Command::DerateDirect { derates, out, jobs, summary, quiet } => {
             ubage::derate::direct::run(&ubage::derate::direct::Inputs { derates, out, jobs, summary, quiet })

@@ -27,6 +27,7 @@ fn setup(test: &str, aged: Option<&str>, pending: &str) -> Inputs {
         summary: build.join("derate.json"),
         sdc: build.join("aging_derate.sdc"),
         build,
+        flavours: vec![],
     }
 }
 
@@ -136,4 +137,11 @@ fn missing_or_garbled_library_fails() {
     assert!(run(&inputs).is_err());
     let inputs = setup("garbled", Some("mapping_garbled.lib"), "derate_pending_none.txt");
     assert!(run(&inputs).is_err());
+}
+
+#[test]
+fn unknown_flavour_fails() {
+    let mut inputs = setup("flavour", Some("derate_aged.lib"), "derate_pending_none.txt");
+    inputs.flavours = vec!["nokit".into()];
+    assert!(run(&inputs).unwrap_err().to_string().contains("nokit is not a flavour"));
 }

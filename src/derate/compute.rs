@@ -18,6 +18,8 @@ pub struct Inputs {
     pub build: PathBuf,
     pub summary: PathBuf,
     pub sdc: PathBuf,
+    /// only these flavours of the project, or all of them when empty
+    pub flavours: Vec<String>,
 }
 
 /// The key of the pending row that holds a flavour with no derate: `ubage-build:derate:FLAVOUR`.
@@ -58,8 +60,13 @@ pub fn run(inputs: &Inputs) -> Result<()> {
     let rows = read_present(&inputs.pending, &names, &build.views)?;
     let held = pending_flavours(&inputs.pending, &build.flavours)?;
 
+    for flavour in &inputs.flavours {
+        if !build.flavours.contains(flavour) {
+            fail!("{flavour} is not a flavour of {}", inputs.project.display());
+        }
+    }
     let mut flavours = Vec::new();
-    for flavour in &build.flavours {
+    for flavour in build.flavours.iter().filter(|flavour| inputs.flavours.is_empty() || inputs.flavours.contains(flavour)) {
         flavours.push(flavour_derate(flavour, &range, &build.cells, &rows, &inputs.build)?);
     }
     let derates = Derates {
