@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build sample release test unit proof calibrate age fault-shifts signoff clean
+.PHONY: all build sample release test unit proof calibrate age fault-shifts signoff clean path-sta
 
 all: build
 
@@ -44,6 +44,7 @@ fault-shifts: $(UBAGE)
 	$(UBAGE) age --cells $(CELLS) --jobs $(JOBS) --quiet --summary build/reports/fault_age.json
 
 signoff: build
+	$(MAKE) path-sta
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
@@ -51,6 +52,7 @@ test: unit proof calibrate age sample
 	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
+	$(MAKE) path-sta
 	start=$$(date +%s); signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; \
 	  echo "signoff/ubage.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 	start=$$(date +%s); signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; \
@@ -69,6 +71,7 @@ test: unit proof calibrate age sample
 release: build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/release_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
+	$(MAKE) path-sta
 	mkdir -p build/release
 	status=0; for config in ubage ubage-lsl ubage-lsl-methods; do \
 	  signoff run signoff/$$config.toml --release > build/release/$$config.out 2>&1 || status=1; \
@@ -76,3 +79,15 @@ release: build
 
 clean:
 	rm -rf build
+
+# OpenSTA's arrival over the path bench's chain, for every flavour and view with a candidate library; the
+# benches' post script compares it with ngspice
+path-sta:
+	rm -rf build/path && mkdir -p build/path
+	status=0; count=0; for dir in build/candidate/*/; do view=$$(basename $$dir); for flavour in R L SL; do \
+	  [ -f $$dir/ubage_asap7_$${flavour}_$$view.lib ] || continue; count=$$((count + 1)); \
+	  FLAVOUR=$$flavour VIEW=$$view sta -no_init -no_splash -exit tcl/path.tcl > build/path/$${flavour}_$$view.log 2>&1 \
+	    && tail -n 1 build/path/$${flavour}_$$view.log \
+	    || { status=1; tail -n 20 build/path/$${flavour}_$$view.log; echo "path-sta: $$flavour at $$view failed"; }; \
+	  done; done; \
+	[ $$count -gt 0 ] || { echo "path-sta: no candidate library under build/candidate"; status=1; }; exit $$status
