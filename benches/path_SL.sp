@@ -1,6 +1,5 @@
 * whole-path bench of the SL cells: INVx1 to BUFx8 through eight stages
-* Input slew 30 ps and load 50 fF: both lie between grid points, so every stage is read between points as
-* on a real path, and the slew is inside the derate's 160 ps bound.
+* slew 30 ps and load 50 fF: between grid points like every inner stage, and inside the derate's 160 ps bound
 .param slew=30p load=50f ramp='slew/0.8' start=100p second=700p
 VDD vdd 0 {vdd}
 VSS vss 0 0
