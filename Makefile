@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build sample release test unit proof calibrate age fault-shifts signoff clean path-sta
+.PHONY: all build sample release test unit proof calibrate age fault-shifts derate derate-fault signoff clean path-sta
 
 all: build
 
@@ -43,8 +43,20 @@ age: $(UBAGE)
 fault-shifts: $(UBAGE)
 	$(UBAGE) age --cells $(CELLS) --jobs $(JOBS) --quiet --summary build/reports/fault_age.json
 
+# each flavour's derate and its SDC, then the setting arc run directly in ngspice, every path of the test design
+# timed fresh with the derate and aged without it, and OpenSTA's reading of every SDC we write
+derate: $(UBAGE)
+	$(UBAGE) derate
+	$(UBAGE) derate-direct --jobs $(JOBS) --quiet
+	$(UBAGE) derate-paths
+	scripts/read_all.sh sdc/*.sdc build/derate/aging_derate.sdc
+
+# what the planted edge swap of signoff/ubage.toml remakes: the crate and the derate of R alone
+derate-fault: $(UBAGE)
+	$(UBAGE) derate --flavour R
+
 signoff: build
-	$(MAKE) path-sta
+	$(MAKE) derate path-sta
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
@@ -52,7 +64,7 @@ test: unit proof calibrate age sample
 	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
-	$(MAKE) path-sta
+	$(MAKE) derate path-sta
 	start=$$(date +%s); signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; \
 	  echo "signoff/ubage.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 	start=$$(date +%s); signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; \
@@ -71,7 +83,7 @@ test: unit proof calibrate age sample
 release: build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/release_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
-	$(MAKE) path-sta
+	$(MAKE) derate path-sta
 	mkdir -p build/release
 	status=0; for config in ubage ubage-lsl ubage-lsl-methods; do \
 	  signoff run signoff/$$config.toml --release > build/release/$$config.out 2>&1 || status=1; \
