@@ -77,6 +77,7 @@ test: unit proof calibrate age sample
 	$(UBAGE) report aged --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_R.md
 	for flavour in L SL; do $(UBAGE) report aged --signoff build/signoff/ubage-lsl --flavour $$flavour --views tt_eol_step \
 	  --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_$$flavour.md || exit 1; done
+	$(UBAGE) report derate --out reports/derate.md
 
 # every cell in every view, with every signoff configuration run whole for a release; a configuration that
 # fails is recorded and the others still run

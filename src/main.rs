@@ -203,6 +203,20 @@ enum ReportCommand {
         #[arg(long, default_value = "reports/calibration.md")]
         out: PathBuf,
     },
+    /// Each flavour's derate, its direct check and path margin, and the path benches' errors in every view
+    Derate {
+        #[arg(long, default_value = "build/derate/derate.json")]
+        derates: PathBuf,
+        #[arg(long, default_value = "build/derate/direct.json")]
+        direct: PathBuf,
+        #[arg(long, default_value = "build/derate/paths.json")]
+        paths: PathBuf,
+        /// signoff output folders holding spec/values.csv, comma-separated
+        #[arg(long, value_delimiter = ',', default_value = "build/signoff/ubage,build/signoff/ubage-lsl")]
+        signoff: Vec<PathBuf>,
+        #[arg(long, default_value = "reports/derate.md")]
+        out: PathBuf,
+    },
     /// Fresh view of one flavour: arcs and reference items per cell, kit median, build times
     Fresh {
         #[command(flatten)]
@@ -389,6 +403,12 @@ fn run(cli: Cli) -> Result<()> {
             let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand };
             write_atomic(&out, ubage::report::calibration::report(&inputs)?.as_bytes())?;
             println!("{}: written", out.display());
+            Ok(())
+        }
+        Command::Report { report: ReportCommand::Derate { derates, direct, paths, signoff, out } } => {
+            let inputs = ubage::report::derate::Inputs { derates, direct, paths, signoff, out };
+            write_atomic(&inputs.out, ubage::report::derate::report(&inputs)?.as_bytes())?;
+            println!("{}: written", inputs.out.display());
             Ok(())
         }
         Command::Report { report: ReportCommand::Fresh { run: RunArgs { signoff, first, rerun, flavour, out }, comparison } } => {

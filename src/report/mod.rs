@@ -5,6 +5,7 @@ pub mod build;
 pub mod calibration;
 pub mod classes;
 pub mod comparison;
+pub mod derate;
 pub mod fresh;
 pub mod histogram;
 pub mod kit;
