@@ -171,6 +171,9 @@ enum Command {
         sdc: PathBuf,
         #[arg(long, default_value = "tests/cases/mapping.v")]
         design: PathBuf,
+        /// the OpenSTA script that times every path
+        #[arg(long, default_value = "tcl/derate.tcl")]
+        script: PathBuf,
         #[arg(long, default_value = "build/derate/paths")]
         work: PathBuf,
         #[arg(long, default_value = "build/derate/paths.json")]
@@ -378,8 +381,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::DerateDirect { derates, out, jobs, summary, quiet } => {
             ubage::derate::direct::run(&ubage::derate::direct::Inputs { derates, out, jobs, summary, quiet })
         }
-        Command::DeratePaths { derates, sdc, design, work, summary } => {
-            ubage::derate::paths::run(&ubage::derate::paths::Inputs { derates, sdc, design, work, summary })
+        Command::DeratePaths { derates, sdc, design, script, work, summary } => {
+            ubage::derate::paths::run(&ubage::derate::paths::Inputs { derates, sdc, design, script, work, summary })
         }
         Command::Report { report: ReportCommand::Calibration { coefficients, calibration, run, recompute, hand, out } } => {
             let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand };
