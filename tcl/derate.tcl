@@ -50,6 +50,9 @@ foreach port [all_inputs] {
 }
 puts "derate-paths: paths $count"
 puts "derate-paths: slew violations [sta::max_slew_violation_count]"
+if {$sdc ne ""} {
+  puts "derate-paths: slew limit [sta::max_slew_check_limit]"
+}
 
 # every path, with the derate and then without it
 proc report_paths {count} {

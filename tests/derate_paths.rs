@@ -139,6 +139,7 @@ fn report_of_two_paths_parses() {
     let run = parse_run(&read_case("derate_sta_good.txt")).expect("parses");
     assert_eq!(run.paths, 2);
     assert_eq!(run.slew_violations, 0);
+    assert_eq!(run.slew_limit_ps, Some(160.0));
     assert_eq!(run.timed.len(), 2);
     assert_eq!(run.underated.as_ref().map(Vec::len), Some(2));
     let first = &run.timed[0];
@@ -153,7 +154,7 @@ fn report_of_two_paths_parses() {
 #[test]
 fn garbled_line_fails() {
     let error = parse_run(&read_case("derate_sta_garbled.txt")).expect_err("garbled row");
-    assert!(error.0.contains("line 14"), "{error}");
+    assert!(error.0.contains("line 15"), "{error}");
 }
 
 #[test]
@@ -376,5 +377,13 @@ fn garbled_library_fails() {
         derate_paths("garbled-library", &case("derate_small_garbled_library.json"), &case("derate_small.sdc"), None);
     assert_ne!(checked.status, 0, "{}", checked.text);
     assert!(checked.text.contains("mapping_garbled.lib"), "{}", checked.text);
+    let _ = std::fs::remove_dir_all(&checked.work);
+}
+
+#[test]
+fn sdc_with_a_slew_limit_over_the_bound_fails() {
+    let checked = derate_paths("slew-over", &case("derate_small.json"), &case("derate_small_slew_over.sdc"), None);
+    assert_ne!(checked.status, 0, "{}", checked.text);
+    assert!(checked.text.contains("slew limit is 160.100 ps, and the derate holds to 160 ps"), "{}", checked.text);
     let _ = std::fs::remove_dir_all(&checked.work);
 }

@@ -173,6 +173,8 @@ pub struct Run {
     /// paths counted on the timing graph
     pub paths: usize,
     pub slew_violations: usize,
+    /// in a run with the SDC, the slew limit of the pin nearest to it, in ps
+    pub slew_limit_ps: Option<f64>,
     pub timed: Vec<TimedPath>,
     /// the same report after `unset_timing_derate`, in a run with the SDC
     pub underated: Option<Vec<TimedPath>>,
@@ -198,6 +200,7 @@ pub fn parse_run(text: &str) -> Result<Run> {
 
     let mut paths = None;
     let mut slew_violations = None;
+    let mut slew_limit = None;
     let mut timed: Option<Vec<TimedPath>> = None;
     let mut underated: Option<Vec<TimedPath>> = None;
     let mut ended = false;
@@ -216,6 +219,9 @@ pub fn parse_run(text: &str) -> Result<Run> {
                 ["slew", "violations", count] if slew_violations.is_none() => {
                     slew_violations =
                         Some(count.parse::<usize>().map_err(|_| Error(format!("line {at}: violation count {count}")))?)
+                }
+                ["slew", "limit", limit] if slew_limit.is_none() => {
+                    slew_limit = Some(number(limit).ok_or_else(|| Error(format!("line {at}: slew limit {limit}")))?)
                 }
                 ["report", "timed"] if timed.is_none() => timed = Some(Vec::new()),
                 ["report", "underated"] if timed.is_some() && underated.is_none() => underated = Some(Vec::new()),
@@ -242,7 +248,7 @@ pub fn parse_run(text: &str) -> Result<Run> {
     let Some(timed) = timed else {
         fail!("no path report");
     };
-    Ok(Run { paths, slew_violations, timed, underated })
+    Ok(Run { paths, slew_violations, slew_limit_ps: slew_limit, timed, underated })
 }
 
 fn parse_path<'a>(first: usize, start: &str, lines: &mut impl Iterator<Item = (usize, &'a str)>) -> Result<TimedPath> {
@@ -673,6 +679,15 @@ fn check_flavour(
             failures
                 .push(format!("{count} pins of the {run} run are over their slew limit, outside the derate's range"));
         }
+    }
+
+    // The SDC's set_max_transition must be the bound that the derate holds to, and the inputs are driven at it.
+    // OpenSTA keeps the limit in single precision.
+    match fresh.slew_limit_ps {
+        Some(limit) if (limit - input_slew_ps).abs() <= 1e-3 => {}
+        Some(limit) => failures
+            .push(format!("the fresh run's slew limit is {limit:.3} ps, and the derate holds to {input_slew_ps} ps")),
+        None => failures.push("the fresh run prints no slew limit".into()),
     }
 
     // A derate that the SDC does not apply to some cell fails every path through it here, ahead of the path
