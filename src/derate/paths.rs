@@ -88,7 +88,7 @@ pub struct Margin {
 
 /// One cell arc of a path, its delay without the derate.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct Arc {
+pub struct CellArc {
     pub arc: String,
     pub delay_ps: f64,
 }
@@ -99,7 +99,7 @@ pub struct Arc {
 pub struct Hand {
     pub path: String,
     pub derate: f64,
-    pub arcs: Vec<Arc>,
+    pub arcs: Vec<CellArc>,
     pub cell_delays_ps: f64,
     /// net delays, which the derate leaves alone (zero with no parasitics)
     pub net_delays_ps: f64,
@@ -150,13 +150,13 @@ impl TimedPath {
     }
 
     /// Rows that follow a row of the same instance are its cell arcs, and the others are net delays.
-    pub fn arcs(&self) -> (Vec<Arc>, f64) {
+    pub fn arcs(&self) -> (Vec<CellArc>, f64) {
         let mut arcs = Vec::new();
         let mut nets = 0.0;
         for pair in self.rows.windows(2) {
             let (from, to) = (&pair[0], &pair[1]);
             match (from.instance(), to.instance()) {
-                (Some(first), Some(second)) if first == second => arcs.push(Arc {
+                (Some(first), Some(second)) if first == second => arcs.push(CellArc {
                     arc: format!("{} {} to {}", to.cell.as_deref().unwrap_or_default(), from.text(), to.text()),
                     delay_ps: to.increment_ps,
                 }),
@@ -173,7 +173,7 @@ pub struct Run {
     /// paths counted on the timing graph
     pub paths: usize,
     pub slew_violations: usize,
-    /// in a run with the SDC, the slew limit of the pin nearest to it, in ps
+    /// in a run with the SDC, the slew limit at the pin of least slew slack, in ps
     pub slew_limit_ps: Option<f64>,
     pub timed: Vec<TimedPath>,
     /// the same report after `unset_timing_derate`, in a run with the SDC
