@@ -364,7 +364,7 @@ fn counted_cell_missing_from_a_library_fails() {
         derate_paths("unknown-counted", &case("derate_small_unknown_counted.json"), &case("derate_small.sdc"), None);
     assert_ne!(checked.status, 0, "{}", checked.text);
     assert!(
-        checked.text.contains("counted cell AND2x2_SMALL is not in tests/cases/derate_fresh.lib"),
+        checked.text.contains("counted cell AND2x2_SMALL is not in tests/cases/derate_paths_fresh.lib"),
         "{}",
         checked.text
     );

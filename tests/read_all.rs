@@ -26,7 +26,7 @@ fn read_all(libraries: &[PathBuf], sdcs: &[PathBuf], path: Option<&Path>) -> (i3
 
 #[test]
 fn good_sdc_passes() {
-    let (status, text) = read_all(&[case("derate_fresh.lib")], &[case("derate_small.sdc")], None);
+    let (status, text) = read_all(&[case("derate_paths_fresh.lib")], &[case("derate_small.sdc")], None);
     assert_eq!(status, 0, "{text}");
     assert!(text.contains("derate_small.sdc: PASS"), "{text}");
 }
@@ -34,7 +34,7 @@ fn good_sdc_passes() {
 #[test]
 fn misspelled_command_fails() {
     let (status, text) =
-        read_all(&[case("derate_fresh.lib")], &[case("derate_small.sdc"), case("read_all_misspelled.sdc")], None);
+        read_all(&[case("derate_paths_fresh.lib")], &[case("derate_small.sdc"), case("read_all_misspelled.sdc")], None);
     assert_ne!(status, 0, "{text}");
     assert!(text.contains("derate_small.sdc: PASS"), "{text}");
     assert!(text.contains("read_all_misspelled.sdc: FAIL"), "{text}");
@@ -44,7 +44,7 @@ fn misspelled_command_fails() {
 // OpenSTA itself is silent on a pattern that matches nothing after one that matches
 #[test]
 fn misspelled_cell_fails() {
-    let (status, text) = read_all(&[case("derate_fresh.lib")], &[case("read_all_misspelled_cell.sdc")], None);
+    let (status, text) = read_all(&[case("derate_paths_fresh.lib")], &[case("read_all_misspelled_cell.sdc")], None);
     assert_ne!(status, 0, "{text}");
     assert!(text.contains("get_lib_cells pattern */INVx_SMALL matches no cell"), "{text}");
 }
@@ -63,7 +63,7 @@ fn missing_library_fails() {
 
 #[test]
 fn missing_sdc_fails() {
-    let (status, text) = read_all(&[case("derate_fresh.lib")], &[case("no_such.sdc")], None);
+    let (status, text) = read_all(&[case("derate_paths_fresh.lib")], &[case("no_such.sdc")], None);
     assert_ne!(status, 0, "{text}");
     assert!(text.contains("no_such.sdc: FAIL: cannot read the file"), "{text}");
 }
@@ -71,7 +71,7 @@ fn missing_sdc_fails() {
 #[test]
 fn missing_opensta_fails() {
     let (status, text) =
-        read_all(&[case("derate_fresh.lib")], &[case("derate_small.sdc")], Some(Path::new("/usr/bin:/bin")));
+        read_all(&[case("derate_paths_fresh.lib")], &[case("derate_small.sdc")], Some(Path::new("/usr/bin:/bin")));
     assert_ne!(status, 0, "{text}");
     assert!(text.contains("sta (OpenSTA) is not installed"), "{text}");
 }

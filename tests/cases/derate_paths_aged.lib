@@ -1,4 +1,4 @@
-/* Aged copy of derate_fresh.lib made for the path check: every delay 1.06 and every slew 1.03 times the fresh one */
+/* Aged copy of derate_paths_fresh.lib made for the path check: every delay 1.06 and every slew 1.03 times the fresh one */
 library (derate_aged) {
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
