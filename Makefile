@@ -49,7 +49,7 @@ derate: $(UBAGE)
 	$(UBAGE) derate
 	$(UBAGE) derate-direct --jobs $(JOBS) --quiet
 	$(UBAGE) derate-paths
-	scripts/read_all.sh sdc/*.sdc build/derate/aging_derate.sdc
+	scripts/read_all.sh $$(for lib in build/lib/tt/*.lib; do printf -- '-l %s ' $$lib; done) sdc/*.sdc build/derate/aging_derate.sdc
 
 # what the planted edge swap of signoff/ubage.toml remakes: the crate and the derate of R alone
 derate-fault: $(UBAGE)
