@@ -100,9 +100,10 @@ budgets. Twelve faults were found (R1 to R12).
      - high
      - The Liberty writer is built. ``ubage build`` reads the ``present`` rows of ``signoff/pending`` and
        leaves their cells out of the delivered library, and a row for an unknown cell or view, or a garbled
-       row, fails with its line. The derate's reading of the rows is not built yet.
+       row, fails with its line. ``ubage derate`` reads the same rows, so a left-out cell sets no derate.
      - ``tests/pending_rows.rs`` (``present_row_drops_only_its_cell``, ``bad_rows_fail_with_their_line``).
-       The derate waits on pending row ``ubage-build:left-out-cells``.
+       ``tests/derate.rs`` (``present_row_leaves_a_cell_out_of_the_derate_and_the_sdc``) drops XNOR2xp5,
+       whose ratio of 1.2 set the derate, and the derate falls to 1.075.
    * - R7
      - Calibration and the stepped reference checked only against themselves
      - A loss taken as fresh / aged − 1 (11.1 % for a true 10 %) would pass both ``calibrate --check`` and
@@ -218,32 +219,37 @@ and where a short simulation could show it, that run is named.
      - At 320 ps slew and light load a fresh delay can be a few picoseconds or negative, so one arc can set
        a derate of 7, or a negative ratio is ignored.
      - high
-     - Not built yet. The derate must be computed over a declared slew and load range where every fresh
-       delay is well above zero, fail on a smaller one, and write the matching limits into the SDC. The
-       fourth review (U1) narrows the range to an upper slew bound.
+     - Built. ``ubage derate`` takes ratios only over the entries under the slew bound of
+       ``aging/derate.toml`` whose fresh delay is at least 5 ps, and the SDC carries
+       ``set_max_transition`` of that bound. The fourth review (U1) replaced the failure on a smaller
+       delay by a bound on its increase.
      - ``reports/fresh_tt_R.md``, from the CI run at 6d2a51f, gives the least written delay of each of the
        eight R cells, from 6.03 ps (INVx1_ASAP7_75t_R, 5 ps slew and 0.72 fF) to 23.60 ps
        (BUFx8_ASAP7_75t_R), so no written fresh delay at ``tt`` is near zero or negative. A group with no
        ``when`` carries the delay of its slowest side state at each point, so the faster states' delays are
        measured but not written, and its slew is the largest of any of its states.
 
-       Pending row ``ubage-build:tcl/derate.tcl`` carries the rule.
+       ``src/derate/compute.rs`` (``floor_at_five_picoseconds``: 4.99 ps is not divided and 5.01 ps is;
+       ``slews_covered_by_a_bound``: a bound between grid points counts the next grid slew, and a bound
+       past the grid fails). ``tests/derate.rs`` (``hand_figure_over_every_cell``) leaves a ratio of 2 at
+       320 ps outside a 100 ps bound. ``reports/derate.md`` lists the entries under 5 ps of each flavour.
    * - 4
      - A cell left out for a miss blocks the path gate and cannot be measured again
      - The path chain needs all eight cells, and the writer that reads the ``present`` row never writes the
        cell again, so the row can never be cleared.
      - high
      - Built for the writer. Every measured cell goes into ``build/candidate/VIEW/``, and the ``present``
-       rows only drop cells from the delivered library in ``build/lib/VIEW/``. The path gate that runs on
-       the candidate library is not built yet.
+       rows only drop cells from the delivered library in ``build/lib/VIEW/``. The path benches time the
+       chain on the candidate library, so all eight cells are there.
      - ``tests/pending_rows.rs`` (``present_row_drops_only_its_cell``,
        ``glob_rows_cover_exactly_what_they_match``) checks what the delivered library keeps.
        ``tests/bad_input.rs`` (``present_row_leaves_the_cell_out_of_the_delivered_library_alone``) builds
        NAND3xp33_ASAP7_75t_R with a row for it, which leaves the candidate library as it was and writes no
        delivered one, and without the row again, which brings the delivered library back.
 
-       The path gate waits on pending rows ``ubage-build:benches/path.sp`` and
-       ``ubage-build:left-out-cells``.
+       ``make path-sta`` reads ``build/candidate/VIEW/``, and the ``[[spec]]`` rows ``path_FLAVOUR_rise``
+       and ``path_FLAVOUR_fall`` of each signoff configuration judge the chain in every view
+       (``reports/derate.md``).
    * - 5
      - The corners that block a release do not fit in the planned CI
      - Fifteen views at three corners with the first build's costs come to about 77 minutes against 60.
@@ -301,12 +307,17 @@ The third review read the plan for the aging, the methods, the derate and CI.
      - fresh × derate ≥ aged passes any overestimate, so a derate from aged rise over fresh fall (about
        1.67 on NAND3xp33 C to Y) passes. The method distances and the SL drift had no check.
      - medium
-     - Not built yet. For the derate, direct ngspice runs of the setting arc must give the unrounded derate
-       within 0.5 %. For the method comparison, one point of each figure is recomputed from direct runs,
-       sign included.
-     - Pending rows ``ubage-build:tcl/derate.tcl`` (direct runs of the setting arc within 0.5 %) and
-       ``ubage-build:method-comparison`` (one point of each comparison from direct runs of every netlist it
-       uses).
+     - Built for the derate: ``ubage derate-direct`` runs the setting arc and point in ngspice on the fresh
+       and ``tt_eol_step`` netlists with its own deck, in every side state of that edge, and the ratio of
+       the slowest states must be within 0.5 % of the unrounded derate. For the method comparison, one
+       point of each figure is recomputed from direct runs, sign included, which is not built yet.
+     - The planted fault ``derate_edge_swap`` of ``signoff/ubage.toml`` pairs each fresh ``cell_rise`` with
+       the aged ``cell_fall``; R's derate becomes 1.730 at NAND2xp5 A to Y and the direct ratio 1.096
+       fails it. ``tests/derate_direct.rs`` fails a swapped table and an aged rise over a fresh fall, and
+       ``src/derate/direct.rs`` tests the bound just inside and just past 0.5 % both ways.
+       ``reports/derate.md`` gives each flavour's direct ratio (R +0.24 %, L and SL within 0.01 %; the R
+       difference comes from the direct deck starting at the DC operating point, as the README says).
+       The comparison stands on pending row ``ubage-build:method-comparison``.
    * - T4
      - The step cap as first written gave no speed-up
      - A sixteenth of the faster of ramp and output slew is the ramp at every load of the 5 ps deck, which
@@ -358,10 +369,13 @@ standing in for our own.
        ps at 5 ps slew, and NAND2xp5 SL 4.84 ps at 10 ps and −0.44 ps at 160 ps, so every slew range fails
        the floor and no SL derate is ever written.
      - high
-     - Not built yet. The range is an upper slew bound only, ratios are taken where the fresh delay is at
-       least 5 ps, and every entry below that must satisfy aged − fresh ≤ (D − 1) × 5 ps.
-     - Pending row ``ubage-build:tcl/derate.tcl`` carries the upper slew bound only and the (D − 1) × 5 ps
-       limit on entries under 5 ps.
+     - Built. The range is an upper slew bound only, ratios are taken where the fresh delay is at least
+       5 ps, and every entry below that must satisfy aged − fresh ≤ (D − 1) × 5 ps, or ``ubage derate``
+       fails.
+     - ``src/derate/compute.rs`` (``increase_below_the_floor_against_the_allowance``: 0.249 ps passes and
+       0.251 ps fails against 0.25 ps, and a negative fresh delay counts below the floor).
+       ``reports/derate.md`` gives an SL derate, with ten SL entries under 5 ps, the tightest
+       (XNOR2xp5 B to Y at 160 ps and 0.36 fF, 3.58 ps fresh) 0.12 ps inside its allowance.
    * - U2
      - Grid points added in one view break the comparison, the derate and the drift
      - A between-point miss of NAND2xp5 SL in ``tt_eol_dc`` adds a 240 ps row to that table alone, so it is
@@ -384,10 +398,15 @@ standing in for our own.
        library fails, and the SDC derates a cell the derate never counted. A reference library left out
        whole leaves its flavour with no derate and the comparison with a missing flavour, both red in CI.
      - high
-     - Not built yet. The derate, its path check and the method comparison read the ``present`` rows. The
-       SDC derates counted cells by name, and the path check maps with ``dont_use`` on cells missing from
-       either library.
-     - Pending row ``ubage-build:left-out-cells``.
+     - Built for the derate and its path check, which read the ``present`` rows. The SDC derates counted
+       cells by name, the path check maps with ``dont_use`` on the cells not counted, and a flavour whose
+       reference library is left out whole has no derate and must stand on the pending list as
+       ``ubage-build:derate:FLAVOUR``. The method comparison is not built yet.
+     - ``tests/derate.rs`` (``present_row_leaves_a_cell_out_of_the_derate_and_the_sdc``,
+       ``reference_library_left_out_whole_stands_on_the_pending_list``, ``stale_pending_row_fails``).
+       ``tests/derate_paths.rs`` (``cell_left_out_of_counted_is_not_mapped``) maps the design without
+       XNOR2xp5 when it is not counted. The comparison
+       stands on pending row ``ubage-build:left-out-cells``.
    * - U4
      - The whole TT study does not fit CI on two workers
      - 510 arcs and side states at the measured 5.8 s take 25 min on two workers. With stress, ``signoff``,

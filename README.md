@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: age every cell, then characterise and write every library of the TT study | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md` and `reports/aged_tt_FLAVOUR.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md` and `reports/derate.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path.
 
 ## Tools the project needs
 
@@ -22,7 +22,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | Rust (cargo) | builds `ubage` |
 | Python 3 with NumPy | `scripts/recompute_shifts.py`, `tests/hand_decks.py` and their tests |
 | ngspice 45 with the kit's `bsimcmg.osdi` | every simulation |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in tests |
+| OpenSTA (`sta`) and Yosys | read the written Liberty and SDC in tests, map the test design and time its paths and the path benches' chains |
 | `signoff` | the project's sign-off of the written libraries |
 | the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's platform in `$FLOW_HOME/platforms/asap7` | netlists, models, LEF and the kit's TT Liberty |
 
@@ -48,7 +48,10 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/calibration/netlists/` | the netlists of the calibration's Idsat decks and of each stress step |
 | `build/shift_proof/netlists/` | the lone-device netlists of the shift proof and the probe, with the knob as the netlist writer wrote it |
 | `build/compare/` | the old build of `scripts/compare_decks.sh`, its source and target folders, and both build summaries |
-| `build/signoff/CONFIG/` | each signoff configuration's report, with `report.json` and `models/reference.tt.csv` |
+| `build/derate/derate.json`, `build/derate/aging_derate.sdc` | each flavour's derate with the entries it was taken over, and the SDC that carries it (committed as `sdc/aging_derate.sdc`) |
+| `build/derate/direct.json`, `build/derate/paths.json`, `build/derate/paths/FLAVOUR/` | the direct ngspice runs of each setting arc, and the path check with its mapped design, OpenSTA scripts and output |
+| `build/path/FLAVOUR_VIEW.txt` | OpenSTA's arrival over the path bench's chain on the candidate library of a flavour and view |
+| `build/signoff/CONFIG/` | each signoff configuration's report, with `report.json`, `models/reference.tt.csv` and the path benches' `spec/values.csv` |
 | `build/release/CONFIG.out` | the output of each configuration's `signoff run --release` in `make release` |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 
@@ -108,6 +111,37 @@ reason = "signoff found delay/A-Y/rise/between of tt_eol_dc 6.1 % from ngspice a
 Points are given by base cell and in library units (ps for `index_1`, fF for `index_2`), and they go into every flavour and view of that cell, so its fresh, aged and reference tables always share one grid. A point must lie strictly inside the kit's grid and off its points. The written `comment` names the points and the reason. No cell needs one at present.
 
 Where a library is left out whole, its corner in the signoff configuration has no library to read. Its file is then dropped from that corner's `lib` and a `CONFIG:liberty:VIEW/present` row carries the error that took the mapping cell out, as `signoff help models` asks for a corner left out.
+
+## Timing derate
+
+An integrator who times a macro with our fresh libraries puts one `set_timing_derate -late -cell_delay` per flavour into the SDC, so that fresh timing with the derate bounds the timing at end of life. `ubage derate` takes it from the candidate libraries of `tt` and `tt_eol_step`, as `aging/derate.toml` names them:
+
+| setting | value | meaning |
+|---|---|---|
+| `max_slew_ps` | 160 | the largest input slew over which the derate holds, for every load |
+| `fresh`, `reference` | `tt`, `tt_eol_step` | the views compared |
+
+The derate D of a flavour is the largest ratio of aged to fresh delay over every `cell_rise` and `cell_fall` entry of the cells delivered in both views, with the same timing group and edge on both sides, rounded up to the next 0.1 %. An entry counts when its slew is at most the bound, and where the bound lies between two grid slews the upper one counts too, because OpenSTA interpolates from it. Every load counts, because an SDC can cap the slew (`set_max_transition`) but cannot set a least load. A ratio of delays near zero means nothing, so an entry is divided only where its fresh delay is at least 5 ps. Below that the aged delay may exceed the fresh one by at most (D − 1) × 5 ps, and `ubage derate` fails otherwise. The tables of the two views must share their grids, or the command fails.
+
+`sdc/aging_derate.sdc` holds `set_units -time ps -capacitance fF`, `set_max_transition 160 [current_design]` and one derate line per flavour, which names each counted cell as `*/CELL`. Each line therefore needs its flavour's libraries loaded. The file is written by `ubage derate` into `build/derate/` and the committed copy is that of the CI run named in its header. `reports/derate.md` gives each flavour's derate, the arc and point that set it, the median and 95th percentile of the ratios, the entries below 5 ps with their margins, and the cells left out.
+
+The derate is checked from both sides in `make derate`:
+
+| check | what must hold |
+|---|---|
+| `ubage derate-direct` | the arc and table point that set D, run in ngspice on the `tt` and `tt_eol_step` netlists with a deck of its own (`decks/derate_direct.sp`), in every side state that moves the output with that edge, gives a ratio of the slowest states within 0.5 % of the unrounded D; a derate taken from an aged rise over a fresh fall fails here (planted fault `derate_edge_swap` of `signoff/ubage.toml`) |
+| `ubage derate-paths` (`tcl/derate.tcl`) | Yosys maps `tests/cases/mapping.v` onto each flavour's delivered `tt` library with every cell not counted set `dont_use`; OpenSTA times every path (every pin sequence and edge, 138 paths) with the `tt` library and the SDC, and with the `tt_eol_step` library and no derate, at 160 ps on every input and 2.88 fF on every output, and each derated arrival must be at least the aged one; each derated arrival must also equal D times the sum of its cell arcs within 0.01 % |
+| `scripts/read_all.sh` (`tcl/read_all.tcl`) | OpenSTA reads every SDC we write, with the fresh libraries of every flavour loaded, with no warning or error, and each `*/CELL` pattern of a derate line names a loaded cell |
+
+The direct deck starts each edge from the DC operating point, while the characteriser's `cell_rise` follows a preceding fall by a settle of about 180 ps. At the R setting arc (OAI21xp5 A1 to Y, rising, 160 ps, 0.36 fF) the direct ratio is 0.24 % above the unrounded D, about half of the 0.5 % bound, and for L and SL the two agree within 0.01 % (`reports/derate.md`). In a trial outside CI, the direct deck given the characteriser's preceding edge reproduced both R table entries within 0.003 %, so the difference is where the edge starts from and not the deck's accuracy.
+
+A `present` row of `signoff/pending` that leaves a cell out of either view leaves it out of the derate, the SDC and the mapped design. A flavour whose `tt` or `tt_eol_step` library is left out whole has no derate. It must then stand on the pending list as `ubage-build:derate:FLAVOUR` with the error that left it out, and a row of that key for a flavour that has a derate fails `ubage derate`.
+
+## Whole-path bench
+
+The specification asks that OpenSTA's delay over a whole path is within 10 % of ngspice's in every view. Each signoff configuration runs a `[[bench]]` per flavour (`benches/path_FLAVOUR.sp`): a chain of INVx1, NAND3xp33, AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND2xp5 and BUFx8 with the side inputs held where the edge goes through, a 30 ps ramp at the input and 50 fF on the BUFx8 output. Both lie between grid points, as the inner stages do. `signoff` runs the deck at every corner of the configuration on that corner's netlists. `make path-sta` first times the same chain (`benches/path_FLAVOUR.v`) in OpenSTA on every candidate library with `tcl/path.tcl`, which reads the slew and load from the deck and fails when a stage takes an arc other than the one its side inputs select. The bench's `post` script (`benches/path_post.py`) prints OpenSTA's error against ngspice in percent for the rising and the falling input, and the `[[spec]]` rows `path_FLAVOUR_rise` and `path_FLAVOUR_fall` bound each to 10 % either way. These rows are accuracy gates and never stand on the pending list. The chain uses the candidate library, so a cell left out of the delivered library can still be measured.
+
+OpenSTA is slower than ngspice on every chain, by 2 to 5 % on the rising input and by 7.2 to 7.7 % on the falling one (`reports/derate.md`). A stage-by-stage breakdown of the falling input of R at `tt`, from one run outside CI, put most of the difference in two stages. AOI22xp5's table holds its slowest side state, while the chain holds B1 and B2 low (16.4 ps in OpenSTA against 13.1 ps), and NAND2xp5's falling output took 13.4 ps in OpenSTA against 10.2 ps for a reason not found yet.
 
 ## Delay decks
 
@@ -213,8 +247,10 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`), and the `present` rows of the pending list with the cells a delivered library keeps (`pending.rs`) |
 | `src/aging/` | the coefficient and calibration files (`coefficients.rs`), the BTI and HCI prefactors (`bti.rs`, `hci.rs`), orientation and stress rates (`stress.rs`), one-shot and stepped extrapolation (`extrapolate.rs`), the stress waveform file (`waveform.rs`), the Idsat loss of a shift (`idsat.rs`), the calibration (`calibrate.rs`), the workload (`workload.rs`) and the ageing of cells in the four end-of-life views (`cell.rs`) |
 | `src/proof/` | the lone-device bench (`bench.rs`), knob discovery (`knob.rs`), the shift proof (`shift.rs`), the impact-ionisation probe (`iii.rs`) and the constant-current threshold (`threshold.rs`) |
-| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
+| `src/derate/` | the derate's range and summary (`mod.rs`), its computation and SDC (`compute.rs`), the direct ngspice check (`direct.rs`) and the path check (`paths.rs`) |
+| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`, `aged.rs`, `shifts.rs`, `derate.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
 | `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
+| `tcl/`, `benches/`, `sdc/` | OpenSTA scripts (the derate's paths, the path bench's chain, the SDC read check), the path benches with their Verilog chains and `post` script, and the committed SDC |
 
 ## Pending list
 
