@@ -313,7 +313,7 @@ The third review read the plan for the aging, the methods, the derate and CI.
        point of each figure is recomputed from direct runs, sign included, which is not built yet.
      - The planted fault ``derate_edge_swap`` of ``signoff/ubage.toml`` pairs each fresh ``cell_rise`` with
        the aged ``cell_fall``; R's derate becomes 1.730 at NAND2xp5 A to Y and the direct ratio 1.096
-       fails it. ``tests/derate_direct.rs`` fails a swapped table and an aged rise over a fresh fall, and
+       fails it, which signoff's faults check of the CI run at 4c6210a caught (4 of 4 faults). ``tests/derate_direct.rs`` fails a swapped table and an aged rise over a fresh fall, and
        ``src/derate/direct.rs`` tests the bound just inside and just past 0.5 % both ways.
        ``reports/derate.md`` gives each flavour's direct ratio (R +0.24 %, L and SL within 0.01 %; the R
        difference comes from the direct deck starting at the DC operating point, as the README says).

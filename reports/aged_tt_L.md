@@ -1,6 +1,6 @@
 # End-of-life views, L cells
 
-Written by `ubage report aged` at commit 91e1525 from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report aged` at commit 4c6210a from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour L --views tt_eol_step --out reports/aged_tt_L.md
 
@@ -35,11 +35,11 @@ Each view lists the cells that the Liberty writer kept out of its delivered libr
 
 The figures come from the build summaries `build/reports/first.json` (first run, cold where `build/cache` was empty) and `build/reports/rerun.json` (its rerun, warm). CPU time is that of the ngspice runs started. One arc and side state costs a delay run per input slew, at the mean CPU time of the delay runs started, against a budget of 5 s.
 
-| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 249.4 s | 127.0 s | 0 | 7.2 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.7 s | 0 | no delay run started | no run to judge |
+| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
+|---|---|---|---|---|---|---|---|---|
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 253.3 s | 128.7 s | 7.4 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.9 s | no delay run started | no run to judge |
 
-All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 249.4 s of ngspice CPU and 127.0 s of wall time.
+All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 253.3 s of ngspice CPU and 128.7 s of wall time.
 
-All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 1.7 s of wall time.
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 1.9 s of wall time.

@@ -1,6 +1,6 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit 91e1525 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit 4c6210a from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --out reports/aged_tt_R.md
 
@@ -77,17 +77,17 @@ Each view lists the cells that the Liberty writer kept out of its delivered libr
 
 The figures come from the build summaries `build/reports/first.json` (first run, cold where `build/cache` was empty) and `build/reports/rerun.json` (its rerun, warm). CPU time is that of the ngspice runs started. One arc and side state costs a delay run per input slew, at the mean CPU time of the delay runs started, against a budget of 5 s.
 
-| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | failed decks | CPU per arc and side state | budget |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 265 | 0 | 230.7 s | 117.2 s | 0 | 6.7 s | missed |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 255.8 s | 130.0 s | 0 | 7.4 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.9 s | 0 | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 265 | 0 | 242.1 s | 123.5 s | 0 | 7.0 s | missed |
-| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 265 | 0 | 244.7 s | 124.5 s | 0 | 7.1 s | missed |
-| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | 0 | no delay run started | no run to judge |
+| view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
+|---|---|---|---|---|---|---|---|---|
+| tt_eol_vth | first (cold) | 2 | 265 | 0 | 243.2 s | 123.7 s | 7.1 s | missed |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.8 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 209.0 s | 106.3 s | 6.1 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | no delay run started | no run to judge |
+| tt_eol_ids | first (cold) | 2 | 265 | 0 | 252.9 s | 128.6 s | 7.3 s | missed |
+| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | no delay run started | no run to judge |
+| tt_eol_dc | first (cold) | 2 | 265 | 0 | 278.9 s | 142.0 s | 8.1 s | missed |
+| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.8 s | no delay run started | no run to judge |
 
-All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 973.4 s of ngspice CPU and 495.2 s of wall time.
+All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 983.9 s of ngspice CPU and 500.6 s of wall time.
 
-All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 7.9 s of wall time.
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 7.6 s of wall time.
