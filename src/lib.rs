@@ -5,6 +5,7 @@ pub mod derate;
 pub mod error;
 pub mod kit;
 pub mod liberty;
+pub mod methods;
 pub mod pool;
 pub mod proof;
 pub mod report;

@@ -182,6 +182,39 @@ enum Command {
         #[arg(long, default_value = "build/derate/paths.json")]
         summary: PathBuf,
     },
+    /// Each method's distance from the stepped reference and each flavour's drift against R, with the check points
+    Methods {
+        #[arg(long, default_value = "aging/derate.toml")]
+        range: PathBuf,
+        #[arg(long, default_value = "ubage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// only CI's sample of views ([ci] views of the project file) must be built
+        #[arg(long)]
+        ci: bool,
+        #[arg(long, default_value = "build/methods/methods.json")]
+        summary: PathBuf,
+        #[arg(long, default_value = "build/methods/check_points.json")]
+        check_points: PathBuf,
+        #[arg(long, default_value = "build/methods/plots")]
+        plots: PathBuf,
+    },
+    /// Run the method comparison's check points directly in ngspice on every netlist each figure uses
+    MethodsDirect {
+        #[arg(long, default_value = "build/methods/check_points.json")]
+        check_points: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "build/methods/direct.json")]
+        summary: PathBuf,
+        #[arg(long)]
+        quiet: bool,
+    },
     /// Write a short report from a signoff run and two build summaries
     Report {
         #[command(subcommand)]
@@ -218,6 +251,15 @@ enum ReportCommand {
         #[arg(long, value_delimiter = ',', default_value = "build/signoff/ubage,build/signoff/ubage-lsl")]
         signoff: Vec<PathBuf>,
         #[arg(long, default_value = "reports/derate.md")]
+        out: PathBuf,
+    },
+    /// Each method's distance from the reference and each flavour's drift against R, with their check points
+    Methods {
+        #[arg(long, default_value = "build/methods/methods.json")]
+        summary: PathBuf,
+        #[arg(long, default_value = "build/methods/direct.json")]
+        direct: PathBuf,
+        #[arg(long, default_value = "reports/methods.md")]
         out: PathBuf,
     },
     /// Fresh view of one flavour: arcs and reference items per cell, kit median, build times
@@ -392,6 +434,13 @@ fn run(cli: Cli) -> Result<()> {
             );
             Ok(())
         }
+        Command::Methods { range, config, pending, out, ci, summary, check_points, plots } => {
+            let inputs = ubage::methods::compute::Inputs { range, project: config, pending, build: out, ci, summary, check_points, plots };
+            ubage::methods::compute::run(&inputs)
+        }
+        Command::MethodsDirect { check_points, out, jobs, summary, quiet } => {
+            ubage::methods::direct::run(&ubage::methods::direct::Inputs { check_points, out, jobs, summary, quiet })
+        }
         Command::Derate { range, config, pending, out, summary, sdc, flavours } => {
             let inputs = ubage::derate::compute::Inputs { range, project: config, pending, build: out, summary, sdc, flavours };
             ubage::derate::compute::run(&inputs)
@@ -411,6 +460,12 @@ fn run(cli: Cli) -> Result<()> {
         Command::Report { report: ReportCommand::Derate { derates, direct, paths, signoff, out } } => {
             let inputs = ubage::report::derate::Inputs { derates, direct, paths, signoff, out };
             write_atomic(&inputs.out, ubage::report::derate::report(&inputs)?.as_bytes())?;
+            println!("{}: written", inputs.out.display());
+            Ok(())
+        }
+        Command::Report { report: ReportCommand::Methods { summary, direct, out } } => {
+            let inputs = ubage::report::methods::Inputs { summary, direct, out };
+            write_atomic(&inputs.out, ubage::report::methods::report(&inputs)?.as_bytes())?;
             println!("{}: written", inputs.out.display());
             Ok(())
         }

@@ -9,6 +9,7 @@ pub mod derate;
 pub mod fresh;
 pub mod histogram;
 pub mod kit;
+pub mod methods;
 pub mod plot;
 pub mod shift_proof;
 pub mod shifts;
