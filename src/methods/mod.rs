@@ -101,3 +101,54 @@ impl CheckPoints {
         serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
     }
 }
+
+/// One netlist's run at a check point: the slowest side state's delay.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct NetlistRun {
+    /// what the netlist stands for in the figure: `fresh`, `method`, `reference`, `against fresh` or `against aged`
+    pub role: String,
+    pub netlist: PathBuf,
+    pub state: String,
+    pub delay_ps: f64,
+    /// the library entry the figure used
+    pub table_ps: f64,
+}
+
+/// A check point's figure from the tables and from the direct runs.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CheckResult {
+    /// `distance` or `drift`
+    pub kind: String,
+    pub flavour: String,
+    /// the method's view for a distance, the flavour compared with for a drift
+    pub other: String,
+    pub place: Place,
+    pub table_pp: f64,
+    pub direct_pp: f64,
+    /// direct_pp - table_pp
+    pub difference_pp: f64,
+    pub pass: bool,
+    pub runs: Vec<NetlistRun>,
+    /// why it failed, if it did
+    pub reasons: Vec<String>,
+}
+
+/// What `ubage methods-direct` writes to `build/methods/direct.json`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DirectSummary {
+    pub check_points: PathBuf,
+    /// the commit that check_points.json names
+    pub commit: String,
+    pub bound_pp: f64,
+    pub results: Vec<CheckResult>,
+    pub ngspice_runs: usize,
+    pub cached_runs: usize,
+    pub cpu_seconds: f64,
+}
+
+impl DirectSummary {
+    pub fn load(path: &Path) -> Result<DirectSummary> {
+        let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
+        serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+    }
+}
