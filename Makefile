@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build sample release test unit proof calibrate age fault-shifts derate derate-fault signoff clean path-sta
+.PHONY: all build sample release test unit proof calibrate age fault-shifts derate derate-fault methods methods-fault signoff clean path-sta
 
 all: build
 
@@ -55,8 +55,18 @@ derate: $(UBAGE)
 derate-fault: $(UBAGE)
 	$(UBAGE) derate --flavour R
 
+# each method's distance from the reference and each flavour's drift against R over what the build holds (CI: the
+# sample), with one point of each figure run directly in ngspice
+methods: $(UBAGE)
+	$(UBAGE) methods $(if $(CI_SAMPLE),--ci)
+	$(UBAGE) methods-direct --jobs $(JOBS) --quiet
+
+# what the planted edge swaps of the comparison remake: the crate and the check points
+methods-fault: $(UBAGE)
+	$(UBAGE) methods --ci
+
 signoff: build
-	$(MAKE) derate path-sta
+	$(MAKE) derate methods path-sta
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
@@ -64,7 +74,7 @@ test: unit proof calibrate age sample
 	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
-	$(MAKE) derate path-sta
+	$(MAKE) derate methods path-sta CI_SAMPLE=1
 	start=$$(date +%s); signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; \
 	  echo "signoff/ubage.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 	start=$$(date +%s); signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; \
@@ -78,14 +88,16 @@ test: unit proof calibrate age sample
 	for flavour in L SL; do $(UBAGE) report aged --signoff build/signoff/ubage-lsl --flavour $$flavour --views tt_eol_step \
 	  --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_$$flavour.md || exit 1; done
 	$(UBAGE) report derate --out reports/derate.md
+	$(UBAGE) report methods --out reports/methods.md
 
 # every cell in every view, with every signoff configuration run whole for a release; a configuration that
 # fails is recorded and the others still run
 release: build
 	$(UBAGE) build --jobs $(JOBS) --quiet --summary build/reports/release_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
-	$(MAKE) derate path-sta
+	$(MAKE) derate methods path-sta
 	mkdir -p build/release
+	$(UBAGE) report methods --out build/release/methods.md
 	status=0; for config in ubage ubage-lsl ubage-lsl-methods; do \
 	  signoff run signoff/$$config.toml --release > build/release/$$config.out 2>&1 || status=1; \
 	  tail -n 1 build/release/$$config.out; done; exit $$status
