@@ -37,9 +37,10 @@ const SETTLE_FLOOR: f64 = 200e-12;
 const SETTLE_DELAYS: f64 = 10.0;
 /// The output must be within this share of the supply of its rail at the ramp's start and at the end.
 const SETTLED_SHARE: f64 = 0.01;
-/// Relative agreement asked of derate.json's point with the libraries' own entries, and of its unrounded
-/// derate with the point's ratio. Both were read from the same files, so only a stale or edited file differs.
-const AGREEMENT: f64 = 1e-6;
+/// Relative agreement asked of derate.json's point (and of the method comparison's check points) with the
+/// libraries' own entries, and of the unrounded derate with the point's ratio. Both were read from the same
+/// files, so only a stale or edited file differs.
+pub const AGREEMENT: f64 = 1e-6;
 
 pub struct Inputs {
     /// `build/derate/derate.json`
@@ -709,6 +710,13 @@ impl Run {
     }
 }
 
+/// Seconds the output gets after the ramp, from the longest of a point's delays in ps, passing over any
+/// that is not a number.
+pub fn settle_time(delays_ps: &[f64]) -> f64 {
+    let longest = delays_ps.iter().copied().filter(|d| d.is_finite()).fold(0.0, f64::max);
+    SETTLE_FLOOR + SETTLE_DELAYS * longest * 1e-12
+}
+
 // the check
 
 /// One flavour's runs, listed in the job list from `first`.
@@ -875,11 +883,7 @@ fn plan(
         reasons.push(format!("the unrounded derate {unrounded} is not the point's ratio {}", point.ratio()));
     }
 
-    let longest = [fresh.table_ps, reference.table_ps, point.fresh_ps, point.aged_ps]
-        .into_iter()
-        .filter(|d| d.is_finite())
-        .fold(0.0, f64::max);
-    let settle = SETTLE_FLOOR + SETTLE_DELAYS * longest * 1e-12;
+    let settle = settle_time(&[fresh.table_ps, reference.table_ps, point.fresh_ps, point.aged_ps]);
     let first = jobs.len();
     let mut runs = Vec::new();
     let mut ports: Option<Vec<String>> = None;
