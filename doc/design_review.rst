@@ -307,17 +307,21 @@ The third review read the plan for the aging, the methods, the derate and CI.
      - fresh × derate ≥ aged passes any overestimate, so a derate from aged rise over fresh fall (about
        1.67 on NAND3xp33 C to Y) passes. The method distances and the SL drift had no check.
      - medium
-     - Built for the derate: ``ubage derate-direct`` runs the setting arc and point in ngspice on the fresh
-       and ``tt_eol_step`` netlists with its own deck, in every side state of that edge, and the ratio of
-       the slowest states must be within 0.5 % of the unrounded derate. For the method comparison, one
-       point of each figure is recomputed from direct runs, sign included, which is not built yet.
+     - Built. ``ubage derate-direct`` runs the setting arc and point in ngspice on the fresh and
+       ``tt_eol_step`` netlists with its own deck, in every side state of that edge, and the ratio of the
+       slowest states must be within 0.5 % of the unrounded derate. ``ubage methods-direct`` reruns one
+       entry of each method distance and of each drift on every netlist it uses, within 0.5 percentage
+       points, sign included.
      - The planted fault ``derate_edge_swap`` of ``signoff/ubage.toml`` pairs each fresh ``cell_rise`` with
        the aged ``cell_fall``; R's derate becomes 1.730 at NAND2xp5 A to Y and the direct ratio 1.096
        fails it, which signoff's faults check of the CI run at 4c6210a caught (4 of 4 faults). ``tests/derate_direct.rs`` fails a swapped table and an aged rise over a fresh fall, and
        ``src/derate/direct.rs`` tests the bound just inside and just past 0.5 % both ways.
        ``reports/derate.md`` gives each flavour's direct ratio (R +0.24 %, L and SL within 0.01 %; the R
        difference comes from the direct deck starting at the DC operating point, as the README says).
-       The comparison stands on pending row ``ubage-build:method-comparison``.
+       The planted faults ``methods_fresh_edge`` and ``methods_aged_edge`` take the fresh and the aged
+       delays of the comparison from the other edge, and ``ubage methods-direct`` must fail on them.
+       ``tests/methods_direct.rs`` fails a fresh rise put in place of a fresh fall, and
+       ``reports/methods.md`` gives every check point with its table and direct figures.
    * - T4
      - The step cap as first written gave no speed-up
      - A sixteenth of the faster of ramp and output slew is the ramp at every load of the 5 ps deck, which
@@ -391,22 +395,24 @@ standing in for our own.
        finite.
 
        No cell needs a point so far, because signoff passed every arcs item of the R cells in all five
-       views.
+       views. ``tests/derate.rs`` (``another_grid_fails``) and ``tests/methods.rs``
+       (``grid_unlike_the_reference_fails_naming_the_library``) fail a table pair whose grids differ.
    * - U3
      - A left-out cell or library breaks the derate check and the comparison
      - XNOR2xp5 L left out at ``tt_eol_step`` is still used by the mapped test design, so linking the aged
        library fails, and the SDC derates a cell the derate never counted. A reference library left out
        whole leaves its flavour with no derate and the comparison with a missing flavour, both red in CI.
      - high
-     - Built for the derate and its path check, which read the ``present`` rows. The SDC derates counted
-       cells by name, the path check maps with ``dont_use`` on the cells not counted, and a flavour whose
-       reference library is left out whole has no derate and must stand on the pending list as
-       ``ubage-build:derate:FLAVOUR``. The method comparison is not built yet.
+     - Built. The derate, its path check and the method comparison read the ``present`` rows. The SDC
+       derates counted cells by name, the path check maps with ``dont_use`` on the cells not counted, a
+       flavour whose reference library is left out whole has no derate and must stand on the pending list
+       as ``ubage-build:derate:FLAVOUR``, and the comparison gives such a pair no figure and names why.
      - ``tests/derate.rs`` (``present_row_leaves_a_cell_out_of_the_derate_and_the_sdc``,
        ``reference_library_left_out_whole_stands_on_the_pending_list``, ``stale_pending_row_fails``).
        ``tests/derate_paths.rs`` (``cell_left_out_of_counted_is_not_mapped``) maps the design without
-       XNOR2xp5 when it is not counted. The comparison
-       stands on pending row ``ubage-build:left-out-cells``.
+       XNOR2xp5 when it is not counted. ``tests/methods.rs``
+       (``left_out_cell_is_not_counted_and_is_named``,
+       ``reference_library_left_out_whole_has_no_drift_and_does_not_fail``).
    * - U4
      - The whole TT study does not fit CI on two workers
      - 510 arcs and side states at the measured 5.8 s take 25 min on two workers. With stress, ``signoff``,
@@ -427,10 +433,13 @@ standing in for our own.
        fall taken for a rise (about 1.67 times on NAND3xp33 C to Y) scales both ratios and the check
        reproduces the wrong drift.
      - medium
-     - Not built yet. In the method comparison each check point reruns every netlist its figure uses (four
-       for a drift, three for a method distance) on one edge, within 0.5 percentage points, sign included.
-     - Pending row ``ubage-build:method-comparison`` carries the runs of all four netlists of a drift and
-       three of a distance.
+     - Built. Each check point of ``ubage methods-direct`` reruns every netlist its figure uses (four for a
+       drift, three for a method distance) on one edge, within 0.5 percentage points, sign included, and
+       each table delay of the point must equal its library entry.
+     - The planted fault ``methods_fresh_edge`` of ``signoff/ubage.toml`` swaps the fresh edge of every
+       reading, and the direct check must fail on it. ``tests/methods_direct.rs`` fails a fresh rise put
+       in place of the fresh fall of a drift point. ``src/methods/direct.rs`` tests the bound just inside
+       and just past 0.5 pp both ways. The check points of ``reports/methods.md`` pass within 0.26 pp.
 
 Fifth review
 ------------

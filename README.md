@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: age every cell, then characterise and write every library of the TT study | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md` and `reports/derate.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`, written to `reports/calibration.md`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
 
 ## Tools the project needs
 
@@ -50,6 +50,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | `build/compare/` | the old build of `scripts/compare_decks.sh`, its source and target folders, and both build summaries |
 | `build/derate/derate.json`, `build/derate/aging_derate.sdc` | each flavour's derate with the entries it was taken over, and the SDC that carries it (committed as `sdc/aging_derate.sdc`) |
 | `build/derate/direct.json`, `build/derate/paths.json`, `build/derate/paths/FLAVOUR/` | the direct ngspice runs of each setting arc, and the path check with its mapped design, OpenSTA scripts and output |
+| `build/methods/methods.json`, `build/methods/check_points.json`, `build/methods/direct.json`, `build/methods/plots/` | the method comparison's figures, its check points and their direct runs, and one scatter plot per method and arc class |
 | `build/path/FLAVOUR_VIEW.txt` | OpenSTA's arrival over the path bench's chain on the candidate library of a flavour and view |
 | `build/signoff/CONFIG/` | each signoff configuration's report, with `report.json`, `models/reference.tt.csv` and the path benches' `spec/values.csv` |
 | `build/release/CONFIG.out` | the output of each configuration's `signoff run --release` in `make release` |
@@ -137,6 +138,14 @@ The derate is checked from both sides in `make derate`:
 The direct deck starts each edge from the DC operating point, while the characteriser's `cell_rise` follows a preceding fall by a settle of about 180 ps. At the R setting arc (OAI21xp5 A1 to Y, rising, 160 ps, 0.36 fF) the direct ratio is 0.24 % above the unrounded D, about half of the 0.5 % bound, and for L and SL the two agree within 0.01 % (`reports/derate.md`). In a trial outside CI, the direct deck given the characteriser's preceding edge reproduced both R table entries within 0.003 %, so the difference is where the edge starts from and not the deck's accuracy.
 
 A `present` row of `signoff/pending` that leaves a cell out of either view leaves it out of the derate, the SDC and the mapped design. A flavour whose `tt` or `tt_eol_step` library is left out whole has no derate. It must then stand on the pending list as `ubage-build:derate:FLAVOUR` with the error that left it out, and a row of that key for a flavour that has a derate fails `ubage derate`.
+
+## Method comparison
+
+The team has to choose which derate to ship, so `ubage methods` compares each cheaper method (`tt_eol_vth`, `tt_eol_ids`, `tt_eol_dc`) with the stepped reference `tt_eol_step`, entry by entry on the candidate libraries, and `reports/methods.md` gives the result. At each `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` entry inside the derate's slew range the distance is the method's change less the reference's, (method − fresh) − (reference − fresh), in ps and, where the fresh value is at least 5 ps, in percent of it. The report gives per flavour, method and arc class (delay or slew, rise or fall, inverting, non-inverting or non-unate), and per cell, the median, the 95th percentile and the worst entry with its place, the derate that each method would give next to the reference's, and the largest device shift of each cell under each method against the reference's. The drift of SL and of L against R is the aged-over-fresh delay ratio of the flavour less that of R at the same entry of the same base cell, in percentage points, where both fresh delays are at least 5 ps.
+
+CI builds the methods of R only, so `make test` runs `ubage methods --ci`, which expects CI's sample and says which flavour and method pairs it did not build. `make release` builds every view and writes the whole comparison to `build/release/methods.md`. An expected library that is missing, or a table whose grid differs between the libraries compared, fails the command with the library named. Cells left out by a `present` row are not counted and are named, and a library left out whole gives its pair no figure.
+
+One entry of each method's distance and of each drift is rerun in ngspice by `ubage methods-direct`, on every netlist the figure uses (fresh, method and reference for a distance, the fresh and reference netlists of both flavours for a drift), with the deck of `ubage derate-direct`. The entry is the one of largest magnitude, the figure from the direct delays must be within 0.5 percentage points of the table figure, sign included, and each table delay must equal the library's entry. The planted faults `methods_fresh_edge` and `methods_aged_edge` of `signoff/ubage.toml` take the fresh and the aged delays from the other edge, and the direct check must fail on them. A swapped fresh edge moves a distance only by the ratio of the two fresh delays, because the fresh delay cancels out of (method − fresh) − (reference − fresh), so at `tt_eol_vth`, where the distance is at most 0.7 %, the direct figure alone could not see it, and the check relies there on each table delay equalling its library entry. The drift and the other two methods see it in the direct figure as well (in a run outside CI, by 1.0 pp at `tt_eol_ids` and 4.9 pp at `tt_eol_dc`, and by 53 pp on the SL drift when SL's own fresh edge is swapped).
 
 ## Whole-path bench
 
@@ -248,8 +257,9 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `src/liberty/` | the Liberty cell model (`mod.rs`) and writer (`writer.rs`), the reading of a Liberty file (`read.rs`) and the entry-by-entry comparison of two (`compare.rs`), and the `present` rows of the pending list with the cells a delivered library keeps (`pending.rs`) |
 | `src/aging/` | the coefficient and calibration files (`coefficients.rs`), the BTI and HCI prefactors (`bti.rs`, `hci.rs`), orientation and stress rates (`stress.rs`), one-shot and stepped extrapolation (`extrapolate.rs`), the stress waveform file (`waveform.rs`), the Idsat loss of a shift (`idsat.rs`), the calibration (`calibrate.rs`), the workload (`workload.rs`) and the ageing of cells in the four end-of-life views (`cell.rs`) |
 | `src/proof/` | the lone-device bench (`bench.rs`), knob discovery (`knob.rs`), the shift proof (`shift.rs`), the impact-ionisation probe (`iii.rs`) and the constant-current threshold (`threshold.rs`) |
+| `src/methods/` | the comparison's check points and direct summary (`mod.rs`), the distances, drifts, derates and shift levels (`compute.rs`) and the direct check points (`direct.rs`) |
 | `src/derate/` | the derate's range and summary (`mod.rs`), its computation and SDC (`compute.rs`), the direct ngspice check (`direct.rs`) and the path check (`paths.rs`) |
-| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`, `aged.rs`, `shifts.rs`, `derate.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
+| `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`, `aged.rs`, `shifts.rs`, `derate.rs`, `methods.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
 | `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
 | `tcl/`, `benches/`, `sdc/` | OpenSTA scripts (the derate's paths, the path bench's chain, the SDC read check), the path benches with their Verilog chains and `post` script, and the committed SDC |
 
