@@ -51,10 +51,10 @@ impl Inputs {
 /// The flavour that every other one drifts against.
 pub const AGAINST: &str = "R";
 
-/// The method views from the cheapest to the dearest to age. One-shot shifts need the first stress transient of
-/// each cell alone, the Idsat scaling adds an Idsat run per device, and DC stress adds a DC deck per cell, while
-/// the reference reruns the stress transient at every step.
-pub const COST_ORDER: [&str; 3] = ["tt_eol_vth", "tt_eol_ids", "tt_eol_dc"];
+/// The method views by the ngspice runs each adds to the first stress transient of a cell: none for one-shot
+/// shifts, one DC deck per cell for DC stress and one Idsat run per device for the Idsat scaling. These are run
+/// counts, not measured CPU, while the reference reruns the stress transient at every step.
+pub const COST_ORDER: [&str; 3] = ["tt_eol_vth", "tt_eol_dc", "tt_eol_ids"];
 
 const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 const DELAY_TABLES: [&str; 2] = ["cell_rise", "cell_fall"];

@@ -413,7 +413,7 @@ pub fn recommendation(summary: &Summary) -> String {
     let covers = |margin: f64| margin > -1e-9;
     let order: Vec<&str> = margins.iter().map(|(method, _, _)| *method).collect();
     let mut text = format!(
-        "We take the methods from the cheapest to age ({}) and ask for a derate at least the reference's in every flavour this run compared ({}). ",
+        "We take the methods in the order of the ngspice runs each adds to the first stress transient ({}; run counts, not measured CPU) and ask for a derate at least the reference's in every flavour this run compared ({}). ",
         order.join(", then "),
         compared.join(", ")
     );
