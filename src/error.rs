@@ -33,3 +33,9 @@ pub fn write_atomic(path: &std::path::Path, bytes: &[u8]) -> Result<()> {
     std::fs::write(&temporary, bytes).map_err(|e| io_error(&temporary, e))?;
     std::fs::rename(&temporary, path).map_err(|e| io_error(path, e))
 }
+
+/// A JSON file read into `T`, failing with the file's name.
+pub fn read_json<T: serde::de::DeserializeOwned>(path: &std::path::Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
+    serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+}

@@ -23,6 +23,10 @@ fn case(name: &str) -> PathBuf {
     root().join("tests/cases").join(name)
 }
 
+fn fixture(name: &str) -> PathBuf {
+    root().join("tests/fixtures").join(name)
+}
+
 fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("ubage-derate-direct-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
@@ -36,7 +40,7 @@ fn build(folder: &Path, views: &[&str]) -> PathBuf {
     for view in views {
         let netlists = out.join("netlists").join(view);
         std::fs::create_dir_all(&netlists).unwrap();
-        std::fs::copy(case(&format!("derate_direct_INVx1_{view}.sp")), netlists.join(format!("{INVERTER}.sp"))).unwrap();
+        std::fs::copy(fixture(&format!("derate_direct_INVx1_{view}.sp")), netlists.join(format!("{INVERTER}.sp"))).unwrap();
     }
     out
 }
@@ -83,7 +87,7 @@ fn inverter_deck_matches_our_table_and_the_kit_at_20_ps_and_1_44_ff() {
     let ours = case("derate_direct_R_tt.lib");
     let theirs = root().join("tests/fixtures/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122_INVx1.lib");
     let header = read_arc(&ours, &point("cell_rise")).unwrap().header;
-    let netlist = case("derate_direct_INVx1_tt.sp");
+    let netlist = fixture("derate_direct_INVx1_tt.sp");
     let mut runs = Vec::new();
     for output_rising in [true, false] {
         runs.push(Run {

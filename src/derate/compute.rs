@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use super::{Derate, Derates, FlavourDerate, Floor, LeftOut, Point, Range, FLOOR_PS};
-use crate::error::io_error;
+use crate::error::{io_error, write_atomic};
 use crate::liberty::pending::{deliver, read_present, Present};
 use crate::liberty::read::{read_library, Library};
 use crate::{fail, Error, Result};
@@ -78,8 +78,8 @@ pub fn run(inputs: &Inputs) -> Result<()> {
     };
 
     // written before the verdict, so that a failing derate can still be read
-    write(&inputs.summary, &serde_json::to_string_pretty(&derates).expect("json"))?;
-    write(&inputs.sdc, &sdc(&derates))?;
+    write_atomic(&inputs.summary, serde_json::to_string_pretty(&derates).expect("json").as_bytes())?;
+    write_atomic(&inputs.sdc, sdc(&derates).as_bytes())?;
     for flavour in &derates.flavours {
         println!("{}", line(flavour));
     }
@@ -88,13 +88,6 @@ pub fn run(inputs: &Inputs) -> Result<()> {
 
 fn cell_name(base: &str, flavour: &str) -> String {
     format!("{base}_ASAP7_75t_{flavour}")
-}
-
-fn write(path: &Path, text: &str) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(|e| io_error(folder, e))?;
-    }
-    std::fs::write(path, text).map_err(|e| io_error(path, e))
 }
 
 /// The flavours that `ubage-build:derate:FLAVOUR` rows hold, with their reasons.

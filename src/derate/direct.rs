@@ -1044,6 +1044,10 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
     }
 
+    fn fixture(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures").join(name)
+    }
+
     /// Rise and fall thresholds differ, so that a swapped edge moves the deck.
     fn header() -> Header {
         Header {
@@ -1230,12 +1234,12 @@ mod tests {
 
     #[test]
     fn netlist_ports_are_read_and_a_missing_netlist_fails() {
-        let ports = netlist_ports(&case("derate_direct_INVx1_tt.sp"), "INVx1_ASAP7_75t_R").unwrap();
+        let ports = netlist_ports(&fixture("derate_direct_INVx1_tt.sp"), "INVx1_ASAP7_75t_R").unwrap();
         assert_eq!(ports, names(&["VSS", "VDD", "A", "Y"]));
 
         let missing = netlist_ports(&case("derate_direct_nothing.sp"), "INVx1_ASAP7_75t_R").unwrap_err();
         assert!(missing.0.contains("no netlist of INVx1_ASAP7_75t_R"), "{missing}");
-        let other = netlist_ports(&case("derate_direct_INVx1_tt.sp"), "INVx2_ASAP7_75t_R").unwrap_err();
+        let other = netlist_ports(&fixture("derate_direct_INVx1_tt.sp"), "INVx2_ASAP7_75t_R").unwrap_err();
         assert!(other.0.contains("no subcircuit INVx2_ASAP7_75t_R"), "{other}");
     }
 

@@ -152,7 +152,6 @@ pub struct Derates {
 
 impl Derates {
     pub fn load(path: &Path) -> Result<Derates> {
-        let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-        serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+        crate::error::read_json(path)
     }
 }

@@ -218,8 +218,7 @@ pub struct Summary {
 
 impl Summary {
     pub fn load(path: &Path) -> Result<Summary> {
-        let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-        serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+        crate::error::read_json(path)
     }
 }
 

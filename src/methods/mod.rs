@@ -8,8 +8,7 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
-use crate::error::io_error;
-use crate::{Error, Result};
+use crate::Result;
 
 /// Largest difference between a check point's direct figure and its table figure, in percentage points.
 pub const BOUND_PP: f64 = 0.5;
@@ -97,8 +96,7 @@ pub struct CheckPoints {
 
 impl CheckPoints {
     pub fn load(path: &Path) -> Result<CheckPoints> {
-        let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-        serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+        crate::error::read_json(path)
     }
 }
 
@@ -148,7 +146,6 @@ pub struct DirectSummary {
 
 impl DirectSummary {
     pub fn load(path: &Path) -> Result<DirectSummary> {
-        let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-        serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+        crate::error::read_json(path)
     }
 }

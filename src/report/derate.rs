@@ -1,12 +1,12 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use serde::Deserialize;
 
 use crate::derate::direct::{self, Verdict};
 use crate::derate::{Derates, FLOOR_PS};
 use crate::error::io_error;
-use crate::{fail, Error, Result};
+use crate::{fail, Result};
 
 pub struct Inputs {
     pub derates: PathBuf,
@@ -41,11 +41,6 @@ struct Margin {
     aged_ps: f64,
     margin_ps: f64,
     margin_pct: f64,
-}
-
-fn load<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
-    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-    serde_json::from_str(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
 }
 
 /// Each `path_FLAVOUR_EDGE` row of the signoff runs' `spec/values.csv`, by flavour, view and edge, with the
@@ -85,8 +80,8 @@ pub fn path_errors(folders: &[PathBuf]) -> Result<BTreeMap<(String, String, Stri
 
 pub fn report(inputs: &Inputs) -> Result<String> {
     let derates = Derates::load(&inputs.derates)?;
-    let direct: direct::Summary = load(&inputs.direct)?;
-    let paths: Paths = load(&inputs.paths)?;
+    let direct: direct::Summary = crate::error::read_json(&inputs.direct)?;
+    let paths: Paths = crate::error::read_json(&inputs.paths)?;
     let errors = path_errors(&inputs.signoff)?;
     let range = &derates.range;
 
