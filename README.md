@@ -90,6 +90,7 @@ Every cell is aged in every view in CI, because the stress runs are cheap. `make
 |---|---|---|---|
 | `.ci/run` at 91e1525, two workers | the sample, 306 arcs and side states in nine libraries, cold | 1196.5 s of build (2346.8 s of ngspice CPU), 28 min 10 s in all | `signoff/ubage.toml` and `signoff/ubage-lsl.toml` both SIGNOFF PASS, in 193 s and 36 s |
 | `.ci/run` at 4c6210a, two workers | the same sample cold, with the derate and the path benches | 1207.3 s of build (2370.3 s of ngspice CPU), 29 min 39 s in all | both SIGNOFF PASS, in 250 s (with four planted faults) and 25 s |
+| `.ci/run` at ddd3039, two workers | the same sample cold, with the method comparison and six planted faults | 1238.0 s of build (2426.2 s of ngspice CPU), 32 min 43 s in all | both SIGNOFF PASS, in 373 s (faults 6 of 6 in 347 s) and 39 s |
 | `make release JOBS=6` at 91e1525, in the same folder after that CI run | the six L and SL views of the three methods cold (1882.1 s of ngspice CPU), the sample from the cache | 12 min 36 s | `ubage` and `ubage-lsl` SIGNOFF PASS; `ubage-lsl-methods` SIGNOFF FAIL on `rebuilt` alone (no sample of its views was committed yet; liberty, logic and arcs, 1338 of 1338, passed), and SIGNOFF PASS when run again with the samples of that run committed |
 | `make release JOBS=8` at 9ea0a83, in a worktree after a build of the whole study | every view of every flavour from the cache, the derate, and the method comparison over every flavour (31 direct ngspice runs, 48.0 s of CPU) | 12 min 18 s | `ubage`, `ubage-lsl` and `ubage-lsl-methods` all SIGNOFF PASS (faults 6 of 6, arcs 1117 of 1117 and 1338 of 1338, path rows 2 of 2, 4 of 4 and 4 of 4) |
 

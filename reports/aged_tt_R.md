@@ -1,6 +1,6 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit 4c6210a from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit ddd3039 from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --out reports/aged_tt_R.md
 
@@ -79,15 +79,15 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 265 | 0 | 243.2 s | 123.7 s | 7.1 s | missed |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.8 s | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 209.0 s | 106.3 s | 6.1 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 265 | 0 | 252.9 s | 128.6 s | 7.3 s | missed |
-| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 265 | 0 | 278.9 s | 142.0 s | 8.1 s | missed |
-| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.8 s | no delay run started | no run to judge |
+| tt_eol_vth | first (cold) | 2 | 265 | 0 | 278.5 s | 141.9 s | 8.1 s | missed |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 278.7 s | 141.8 s | 8.1 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.4 s | no delay run started | no run to judge |
+| tt_eol_ids | first (cold) | 2 | 265 | 0 | 295.1 s | 150.6 s | 8.6 s | missed |
+| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
+| tt_eol_dc | first (cold) | 2 | 265 | 0 | 277.1 s | 140.9 s | 8.1 s | missed |
+| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
 
-All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 983.9 s of ngspice CPU and 500.6 s of wall time.
+All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 1129.4 s of ngspice CPU and 575.3 s of wall time.
 
-All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 7.6 s of wall time.
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 5.3 s of wall time.

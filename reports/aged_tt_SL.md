@@ -1,6 +1,6 @@
 # End-of-life views, SL cells
 
-Written by `ubage report aged` at commit 4c6210a from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report aged` at commit ddd3039 from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour SL --views tt_eol_step --out reports/aged_tt_SL.md
 
@@ -37,9 +37,9 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 258.5 s | 131.6 s | 7.5 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 2.0 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 331.2 s | 169.9 s | 9.6 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
 
-All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 258.5 s of ngspice CPU and 131.6 s of wall time.
+All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 331.2 s of ngspice CPU and 169.9 s of wall time.
 
-All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 2.0 s of wall time.
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 1.3 s of wall time.

@@ -6,7 +6,7 @@ The coefficient set in `aging/coefficients.toml` is assumed. There is no aging d
 
 Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g). The paper calls g only a measure of the duty cycle, and we declare g = 1 − duty, the share of the period out of stress, so that DC stress keeps TTD0 and a positive TDCD lowers the degradation. The reference device is under DC stress (g = 0), so its recovery factor is TTD0.
 
-The figures below come from one run at commit 4c6210a: `ubage calibrate --check` (146 ngspice runs, 24 from the cache, 2.9 s of ngspice CPU, 6.1 s of wall time on 2 workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.
+The figures below come from one run at commit ddd3039: `ubage calibrate --check` (146 ngspice runs, 24 from the cache, 2.3 s of ngspice CPU, 6.1 s of wall time on 2 workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.
 
 | figure | value | made by |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Timing derate per flavour
 
-Written by `ubage report derate` at commit 4c6210a from `ubage derate` (build/derate/derate.json, commit 4c6210a), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
+Written by `ubage report derate` at commit ddd3039 from `ubage derate` (build/derate/derate.json, commit ddd3039), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
 
     ubage report derate --derates build/derate/derate.json --direct build/derate/direct.json --paths build/derate/paths.json --signoff build/signoff/ubage,build/signoff/ubage-lsl --out reports/derate.md
 
@@ -8,7 +8,7 @@ A flavour's derate is the largest ratio of its tt_eol_step delay to its tt delay
 
 ## Derates
 
-The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 8.9 s of CPU), and must match the unrounded derate within 0.5 %.
+The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 6.3 s of CPU), and must match the unrounded derate within 0.5 %.
 
 | flavour | derate | unrounded | set by | fresh / aged table (ps) | direct fresh / aged (ps) | direct ratio | difference | median | 95th percentile | ratios | cells counted |
 |---|---|---|---|---|---|---|---|---|---|---|---|

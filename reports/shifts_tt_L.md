@@ -2,7 +2,7 @@
 
 The coefficient set in `aging/coefficients.toml` and the workload in `aging/workload.toml` are assumed, because there is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at 1 GHz and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. Edges have a table slew of 40 ps, the supply is 0.7 V, the temperature is 25 °C and the age is 10 years. The output is loaded by the rule `grid middle`, the middle point of the cell's own load grid, which gives 2.88 fF for AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_L, XNOR2xp5_ASAP7_75t_L, NAND3xp33_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L; 46.08 fF for BUFx8_ASAP7_75t_L, and 5.76 fF for INVx1_ASAP7_75t_L.
 
-The figures come from one cold run of `ubage age` at commit 4c6210a on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
+The figures come from one cold run of `ubage age` at commit ddd3039 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
 
     ubage report shifts --flavour L --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --out reports/shifts_tt_L.md
 
@@ -48,16 +48,18 @@ Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signo
 | duty_sign | `tests/faults/duty_sign.patch` | yes | AOI22xp5_ASAP7_75t_R N4 (M4, pmos_rvt) tt_eol_vth | duty_sign: the command exited with 1 and printed 'AOI22xp5_ASAP7_75t_R N4 (M4, pmos_rvt) tt_eol_vth' |
 | time_exponent | `tests/faults/time_exponent.patch` | yes | NAND2xp5_ASAP7_75t_R tt_eol_vth: 4 of 4 stressed devices past the limit | time_exponent: the command exited with 1 and printed 'NAND2xp5_ASAP7_75t_R tt_eol_vth: 4 of 4 stressed devices past the limit' |
 | derate_edge_swap | `tests/faults/derate_edge_swap.patch` | yes | differs from the unrounded derate | derate_edge_swap: the command exited with 1 and printed 'differs from the unrounded derate' |
+| methods_fresh_edge | `tests/faults/methods_fresh_edge.patch` | yes | direct check of the method comparison fails | methods_fresh_edge: the command exited with 1 and printed 'direct check of the method comparison fails' |
+| methods_aged_edge | `tests/faults/methods_aged_edge.patch` | yes | direct check of the method comparison fails | methods_aged_edge: the command exited with 1 and printed 'direct check of the method comparison fails' |
 
-4 of 4 faults were caught.
+6 of 6 faults were caught.
 
 ## Cost
 
 | run | workers | stress runs started | from the cache | their CPU time | their wall time | Idsat runs started | from the cache | their CPU time | whole run |
 |---|---|---|---|---|---|---|---|---|---|
-| cold | 2 | 168 | 0 | 81.1 s | 43.9 s | 585 | 0 | 9.1 s | 66.2 s |
-| warm rerun | 2 | 0 | 168 | 0.0 s | 4.4 s | 0 | 585 | 0.0 s | 25.7 s |
+| cold | 2 | 168 | 0 | 52.6 s | 28.9 s | 585 | 0 | 7.6 s | 45.4 s |
+| warm rerun | 2 | 0 | 168 | 0.0 s | 3.3 s | 0 | 585 | 0.0 s | 17.5 s |
 
-The stress transients of the cold run, which aged the cells of every flavour, took 43.9 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
+The stress transients of the cold run, which aged the cells of every flavour, took 28.9 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
 
 The warm rerun must start no run, and it started none. It took its 168 stress runs and 585 Idsat runs from the cache.
