@@ -738,6 +738,12 @@ enum Entry {
     NoDerate(String, String),
 }
 
+/// A view that names one folder, so that `netlists/VIEW` stays inside the build.
+pub fn folder_name(view: &str) -> bool {
+    let mut components = Path::new(view).components();
+    matches!((components.next(), components.next()), (Some(Component::Normal(_)), None))
+}
+
 pub fn run(inputs: &Inputs) -> Result<()> {
     run_with_ngspice(inputs, Path::new("ngspice"))
 }
@@ -753,8 +759,7 @@ pub fn run_with_ngspice(inputs: &Inputs, ngspice: &Path) -> Result<()> {
     let derates = Derates::load(&inputs.derates)?;
     let context = inputs.derates.display().to_string();
     for view in [&derates.range.fresh, &derates.range.reference] {
-        let mut components = Path::new(view).components();
-        if !matches!((components.next(), components.next()), (Some(Component::Normal(_)), None)) {
+        if !folder_name(view) {
             fail!("{context}: view {view:?} is not a folder name");
         }
     }

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use super::{CheckPoints, DistancePoint, DriftPoint, Place};
-use crate::aging::cell::{Method, SHIFT_COLUMNS};
+use crate::aging::cell::Method;
 use crate::derate::compute::{covered_slews, percentile, points, summarise};
 use crate::derate::{Derate, Range, FLOOR_PS};
 use crate::error::{io_error, write_atomic};
@@ -14,6 +14,7 @@ use crate::liberty::pending::{deliver, read_present, Present};
 use crate::liberty::read::{read_library, Library, Pin};
 use crate::report::classes::{table_kind, ArcClass, ArcSense, Quantity};
 use crate::report::plot::{scatter_plot, Series};
+use crate::report::shifts::read_shift_table;
 use crate::{fail, Error, Result};
 
 pub struct Inputs {
@@ -624,46 +625,17 @@ pub struct Levels {
 }
 
 pub fn read_levels(path: &Path) -> Result<Levels> {
-    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-    let mut lines = text.lines();
-    if !lines.next().is_some_and(|title| title.starts_with("# ")) {
-        fail!("{}: no title line", path.display());
-    }
-    let header: Vec<&str> = lines.next().unwrap_or_default().split('\t').collect();
-    if header != SHIFT_COLUMNS {
-        fail!("{}: the header is not `{}`", path.display(), SHIFT_COLUMNS.join(" "));
-    }
-    let column = |name: &str| SHIFT_COLUMNS.iter().position(|known| *known == name).expect("a shift column");
-    let (shift_column, loss_column) = (column("shift"), column("idsat_loss"));
-
-    let mut devices: Vec<(String, f64, f64)> = Vec::new();
-    for (index, line) in lines.enumerate() {
-        let number = index + 3;
-        let fields: Vec<&str> = line.split('\t').collect();
-        if fields.len() != SHIFT_COLUMNS.len() {
-            fail!("{}:{number}: {} fields where the header has {}", path.display(), fields.len(), SHIFT_COLUMNS.len());
-        }
-        let value = |column: usize| -> Result<f64> {
-            match fields[column].parse::<f64>() {
-                Ok(value) if value.is_finite() => Ok(value),
-                _ => fail!("{}:{number}: {} is {:?}, not a finite number", path.display(), SHIFT_COLUMNS[column], fields[column]),
-            }
-        };
-        if fields[0].is_empty() {
-            fail!("{}:{number}: no device name", path.display());
-        }
-        devices.push((fields[0].to_string(), value(shift_column)?, value(loss_column)?));
-    }
-    let shifts: Vec<f64> = devices.iter().map(|device| device.1).collect();
-    let losses: Vec<f64> = devices.iter().map(|device| device.2).collect();
+    let rows = read_shift_table(path)?;
+    let shifts: Vec<f64> = rows.iter().map(|row| row.shift).collect();
+    let losses: Vec<f64> = rows.iter().map(|row| row.idsat_loss).collect();
     let (Some(shift), Some(loss)) = (worst_index(&shifts), worst_index(&losses)) else {
         fail!("{}: no device", path.display());
     };
     Ok(Levels {
         shift: shifts[shift].abs(),
-        shift_device: devices[shift].0.clone(),
+        shift_device: rows[shift].device.clone(),
         idsat_loss: losses[loss].abs(),
-        idsat_device: devices[loss].0.clone(),
+        idsat_device: rows[loss].device.clone(),
     })
 }
 
@@ -1075,6 +1047,7 @@ fn lines(summary: &Summary) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::aging::cell::SHIFT_COLUMNS;
 
     fn place(slew: f64) -> Place {
         Place {

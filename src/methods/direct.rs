@@ -1,9 +1,10 @@
 //! The check points of the method comparison, run directly in ngspice on every netlist that each figure uses.
 
 use std::collections::HashMap;
-use std::path::{Component, Path, PathBuf};
+use std::path::{Path, PathBuf};
 
 use crate::derate::direct::{
+    folder_name,
     netlist_ports, read_arc, settle_time, side_states, slowest, LibraryArc, Run, AGREEMENT,
 };
 use crate::derate::Point;
@@ -124,11 +125,6 @@ struct Plan {
     runs: Vec<Vec<(Run, usize)>>,
     /// what makes the point fail before any run
     reasons: Vec<String>,
-}
-
-fn folder_name(view: &str) -> bool {
-    let mut components = Path::new(view).components();
-    matches!((components.next(), components.next()), (Some(Component::Normal(_)), None))
 }
 
 fn place_point(place: &Place, cell: &str) -> Point {

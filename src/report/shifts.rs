@@ -1,12 +1,11 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use serde::de::DeserializeOwned;
 use serde::Deserialize;
 
 use crate::aging::cell::{Method, SHIFT_COLUMNS};
 use crate::aging::workload::Workload;
-use crate::error::io_error;
+use crate::error::{io_error, read_json};
 use crate::{fail, Error, Result};
 
 /// Budget of the cold run's stress transients: wall seconds on this many workers for this many cells.
@@ -180,6 +179,7 @@ pub struct ShiftRow {
     pub hci: f64,
     pub recovery: f64,
     pub shift: f64,
+    pub idsat_loss: f64,
     pub knob: String,
     pub value: f64,
 }
@@ -188,11 +188,6 @@ impl ShiftRow {
     fn label(&self) -> String {
         format!("{} ({})", self.device, self.kit_name)
     }
-}
-
-fn read_json<T: DeserializeOwned>(path: &Path) -> Result<T> {
-    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-    serde_json::from_str(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
 }
 
 fn read_faults(path: &Path) -> Result<Vec<Fault>> {
@@ -252,6 +247,7 @@ pub fn read_shift_table(path: &Path) -> Result<Vec<ShiftRow>> {
             hci: value(10)?,
             recovery: value(11)?,
             shift: value(12)?,
+            idsat_loss: value(13)?,
             knob: fields[14].to_string(),
             value: value(15)?,
         });
