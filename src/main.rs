@@ -527,10 +527,11 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
     use ubage::aging::coefficients::{Calibration, Coefficients};
 
     let set = Coefficients::load(coefficients)?;
+    let digest = ubage::aging::coefficients::file_sha256(coefficients)?;
+    let committed = if check { Some(Calibration::load(calibration, coefficients)?) } else { None };
     let started = Instant::now();
     let (bench, pool) = knob_bench(out, jobs, quiet)?;
     let (probe, probe_counts) = iii::probe_iii(&bench, &pool)?;
-    let iii_zero = probe.iter().all(|row| row.is_zero());
     let dielectric = kit::card::dielectric(&bench.models, &set.reference.model)?;
     let mut calibrator = Calibrator {
         coefficients: &set,
@@ -540,7 +541,7 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
         dielectric,
         counts: probe_counts,
     };
-    let result = calibrator.calibrate(iii_zero)?;
+    let result = calibrator.calibrate(&probe, &digest)?;
     let seconds = started.elapsed().as_secs_f64();
     let counts = calibrator.counts.clone();
     let figures = serde_json::json!({
@@ -565,8 +566,7 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
         counts.cached,
         counts.cpu_seconds
     );
-    if check {
-        let committed = Calibration::load(calibration)?;
+    if let Some(committed) = committed {
         let found = differences(&committed, &result);
         if !found.is_empty() {
             return Err(Error(format!("{}: a rerun does not reproduce the committed calibration: {}", calibration.display(), found.join("; "))));
@@ -574,7 +574,7 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
         println!("{}: reproduced, {line}", calibration.display());
         return Ok(());
     }
-    write_atomic(calibration, render(&result, &ubage::report::commit_stamp()?)?.as_bytes())?;
+    write_atomic(calibration, render(&result, &ubage::report::commit_stamp()?, coefficients)?.as_bytes())?;
     println!("{}: {line}", calibration.display());
     Ok(())
 }
@@ -612,7 +612,7 @@ fn age(config: &Path, out: &Path, jobs: usize, only: &[String], files: &AgingFil
     }
     let (project, chosen) = read_project(config, only)?;
     let set = Coefficients::load(&files.coefficients)?;
-    let calibration = Calibration::load(&files.calibration)?;
+    let calibration = Calibration::load(&files.calibration, &files.coefficients)?;
     let workload = Workload::load(&files.workload)?;
     let started = Instant::now();
 
@@ -782,7 +782,7 @@ fn build(
 
     let workload = if views.iter().any(|view| *view != "tt") {
         ubage::aging::coefficients::Coefficients::load(&files.coefficients)?;
-        ubage::aging::coefficients::Calibration::load(&files.calibration)?;
+        ubage::aging::coefficients::Calibration::load(&files.calibration, &files.coefficients)?;
         Some(Workload::load(&files.workload)?)
     } else {
         None

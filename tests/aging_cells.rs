@@ -31,7 +31,7 @@ struct Inputs {
 fn inputs() -> Inputs {
     Inputs {
         coefficients: Coefficients::load(&root("aging/coefficients.toml")).unwrap(),
-        calibration: Calibration::load(&root("aging/calibration.toml")).unwrap(),
+        calibration: Calibration::load(&root("aging/calibration.toml"), &root("aging/coefficients.toml")).unwrap(),
         workload: Workload::load(&root("aging/workload.toml")).unwrap(),
     }
 }

@@ -385,3 +385,31 @@ fn build_with_two_failed_decks_names_both_and_writes_no_library() {
     assert_eq!(summary(&output), (1, 2, 7, 0));
     assert!(out.join(LIBERTY).is_file());
 }
+
+// a copied set with another NIT, aged with the committed calibration, ran to the end before
+#[test]
+fn age_refuses_a_calibration_of_another_set() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let declared = std::fs::read_to_string(root.join("aging/coefficients.toml")).unwrap();
+    let changed = declared.replacen("NIT = 0.25", "NIT = 0.30", 2);
+    assert_ne!(changed, declared);
+    let copy = scratch().join("coefficients_nit.toml");
+    std::fs::write(&copy, changed).unwrap();
+    let out = scratch().join("age_other_set");
+    for command in ["age", "build"] {
+        let mut run = Command::new(env!("CARGO_BIN_EXE_ubage"));
+        run.current_dir(scratch()).arg(command).arg("--config").arg(root.join("ubage.toml")).arg("--out").arg(&out);
+        run.arg("--cells").arg("INVx1").arg("--coefficients").arg(&copy).arg("--calibration").arg(root.join("aging/calibration.toml"));
+        run.arg("--workload").arg(root.join("aging/workload.toml")).arg("--summary").arg(out.join("summary.json")).arg("--quiet");
+        if command == "build" {
+            run.arg("--pending").arg(root.join("signoff/pending"));
+        }
+        let output = run.output().expect("ubage did not start");
+        assert_failed(&output);
+        let message = stderr(&output);
+        for part in ["coefficients_nit.toml", "aging/calibration.toml", "ubage calibrate"] {
+            assert!(message.contains(part), "{command}: {part}: {message}");
+        }
+        assert!(!out.join("netlists").exists() && !out.join("summary.json").exists(), "{command} wrote results");
+    }
+}

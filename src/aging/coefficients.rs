@@ -2,6 +2,7 @@ use std::path::Path;
 
 use serde::de::DeserializeOwned;
 use serde::Deserialize;
+use sha2::{Digest, Sha256};
 
 use crate::error::io_error;
 use crate::{fail, Error, Result};
@@ -100,6 +101,8 @@ pub struct Calibration {
 #[derive(Debug, Clone, PartialEq, serde::Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Calibrated {
+    /// SHA-256 of the coefficient file's bytes that the calibration was made from, in lowercase hex
+    pub coefficients_sha256: String,
     /// delvtrand shift that costs the reference device its declared Idsat loss, in volts
     pub bisected_shift: f64,
     pub loss_at_bisected: f64,
@@ -213,9 +216,31 @@ impl Coefficients {
     }
 }
 
+/// SHA-256 of a file's bytes in lowercase hex.
+pub fn file_sha256(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).map_err(|e| io_error(path, e))?;
+    Ok(Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect())
+}
+
 impl Calibration {
-    pub fn load(path: &Path) -> Result<Calibration> {
-        read_toml(path)
+    /// Reads a calibration and refuses it unless it was made from the bytes of `coefficients`, because
+    /// prefactors solved for one set give another set a different end of life.
+    pub fn load(path: &Path, coefficients: &Path) -> Result<Calibration> {
+        let calibration: Calibration = read_toml(path)?;
+        let recorded = &calibration.calibration.coefficients_sha256;
+        if recorded.len() != 64 || !recorded.chars().all(|c| c.is_ascii_digit() || ('a'..='f').contains(&c)) {
+            fail!("{}: coefficients_sha256 {recorded:?} is not a SHA-256 in lowercase hex", path.display());
+        }
+        let found = file_sha256(coefficients)?;
+        if *recorded != found {
+            fail!(
+                "{} was made from a coefficient set with SHA-256 {recorded}, and {} has {found}; run `ubage calibrate --coefficients {}` to calibrate this set",
+                path.display(),
+                coefficients.display(),
+                coefficients.display()
+            );
+        }
+        Ok(calibration)
     }
 
     pub fn bti(&self, polarity: Polarity) -> BtiPrefactors {
@@ -292,15 +317,83 @@ mod tests {
         assert!(error.0.contains("unknown.toml") && error.0.contains("TIT1"), "{}", error.0);
     }
 
+    fn committed_calibration() -> String {
+        std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/aging/calibration.toml")).unwrap()
+    }
+
     #[test]
     fn calibration_key_missing_names_file_and_key() {
-        let committed = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/aging/calibration.toml")).unwrap();
-        assert!(Calibration::load(&written("calibration.toml", &committed)).is_ok());
+        let committed = committed_calibration();
+        let set = written("set.toml", &declared());
+        assert!(Calibration::load(&written("calibration.toml", &committed), &set).is_ok());
         let text: String = committed.lines().filter(|line| !line.starts_with("TOT0")).map(|line| format!("{line}\n")).collect();
-        let error = Calibration::load(&written("calibration_no_tot0.toml", &text)).unwrap_err();
+        let error = Calibration::load(&written("calibration_no_tot0.toml", &text), &set).unwrap_err();
         assert!(error.0.contains("calibration_no_tot0.toml") && error.0.contains("TOT0"), "{}", error.0);
-        let error = Calibration::load(&written("calibration_garbled.toml", &committed.replacen("scale = ", "scale == ", 1))).unwrap_err();
+        let error = Calibration::load(&written("calibration_garbled.toml", &committed.replacen("scale = ", "scale == ", 1)), &set).unwrap_err();
         assert!(error.0.contains("calibration_garbled.toml"), "{}", error.0);
+    }
+
+    // a calibration of one set must not age another: NIT 0.25 to 0.30 moved a shift from 11.6 to 19.9 mV
+    #[test]
+    fn calibration_of_another_set_is_refused() {
+        let committed = committed_calibration();
+        let calibration = written("calibration_other.toml", &committed);
+        let changed = written("set_nit.toml", &declared().replacen("NIT = 0.25", "NIT = 0.30", 2));
+        let error = Calibration::load(&calibration, &changed).unwrap_err();
+        for part in ["calibration_other.toml", "set_nit.toml", "ubage calibrate", &file_sha256(&changed).unwrap()] {
+            assert!(error.0.contains(part), "{part}: {}", error.0);
+        }
+
+        // one byte more, a comment, is another set too
+        let commented = written("set_comment.toml", &format!("{}# one more line\n", declared()));
+        assert!(Calibration::load(&calibration, &commented).unwrap_err().0.contains("set_comment.toml"));
+        assert!(Calibration::load(&calibration, Path::new("/nonexistent/coefficients.toml")).unwrap_err().0.contains("/nonexistent/coefficients.toml"));
+    }
+
+    #[test]
+    fn calibration_without_a_digest_is_refused() {
+        let committed = committed_calibration();
+        let set = written("set_digest.toml", &declared());
+        let missing: String = committed.lines().filter(|line| !line.starts_with("coefficients_sha256")).map(|line| format!("{line}\n")).collect();
+        assert_ne!(missing, committed);
+        let error = Calibration::load(&written("calibration_no_digest.toml", &missing), &set).unwrap_err();
+        assert!(error.0.contains("calibration_no_digest.toml") && error.0.contains("coefficients_sha256"), "{}", error.0);
+
+        let digest = file_sha256(&set).unwrap();
+        for bad in [digest.to_uppercase(), digest[1..].to_string(), format!("{}g", &digest[1..])] {
+            let text = committed.replacen(&digest, &bad, 1);
+            assert_ne!(text, committed);
+            let error = Calibration::load(&written("calibration_bad_digest.toml", &text), &set).unwrap_err();
+            assert!(error.0.contains("calibration_bad_digest.toml"), "{bad}: {}", error.0);
+        }
+    }
+
+    #[test]
+    fn digest_is_sha256_of_the_bytes() {
+        // the SHA-256 of "abc", FIPS 180-2 appendix B.1
+        let path = written("abc.txt", "abc");
+        assert_eq!(file_sha256(&path).unwrap(), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    }
+
+    #[test]
+    fn hci_time_exponent_must_lie_inside_zero_and_one() {
+        for table in ["nmos", "pmos"] {
+            let header = format!("[hci.{table}]\n");
+            let at = declared().find(&header).unwrap();
+            for (value, refused) in [("0.0", true), ("1.0", true), ("1.5", true), ("-0.2", true), ("0.999", false), ("0.001", false)] {
+                let mut text = declared();
+                let line = text[at..].find("HN = ").unwrap() + at;
+                let end = text[line..].find('\n').unwrap() + line;
+                text.replace_range(line..end, &format!("HN = {value}"));
+                let result = Coefficients::load(&written(&format!("hn_{table}.toml"), &text));
+                if refused {
+                    let error = result.unwrap_err();
+                    assert!(error.0.contains(&format!("[hci.{table}] HN = ")), "{value}: {}", error.0);
+                } else {
+                    assert!(result.is_ok(), "{table} HN = {value}");
+                }
+            }
+        }
     }
 
     #[test]

@@ -310,4 +310,17 @@ mod tests {
         assert!(Waveform::parse("", path).is_err());
         assert!(Waveform::read(Path::new("/nonexistent/cell.1.tsv")).unwrap_err().0.contains("/nonexistent/cell.1.tsv"));
     }
+
+    // each of the three fields alone changing within one device's rows is refused
+    #[test]
+    fn device_fields_must_not_change_between_rows() {
+        let text = from_wrdata(WRDATA, Path::new("stress.txt"), &[probe()], "t").unwrap().to_tsv();
+        let last = text.trim_end().rfind('\n').unwrap() + 1;
+        for (from, to) in [("N1\tM1\t", "N1\tM7\t"), ("\tpmos_rvt\t", "\tpmos_lvt\t"), ("\tpmos_rvt\t3\t", "\tpmos_rvt\t2\t")] {
+            let changed = format!("{}{}", &text[..last], text[last..].replacen(from, to, 1));
+            assert_ne!(changed, text, "{to}");
+            let error = Waveform::parse(&changed, Path::new("cell.1.tsv")).unwrap_err();
+            assert!(error.0.contains("cell.1.tsv:4") && error.0.contains("device N1 changes"), "{to}: {}", error.0);
+        }
+    }
 }

@@ -122,7 +122,7 @@ fn recompute_check<'a>(summary: &'a RecomputeSummary, key: &str, path: &Path) ->
 
 pub fn report(inputs: &Inputs) -> Result<String> {
     let set = Coefficients::load(&inputs.coefficients)?;
-    let calibration = Calibration::load(&inputs.calibration)?;
+    let calibration = Calibration::load(&inputs.calibration, &inputs.coefficients)?;
     let run: RunSummary = read_json(&inputs.run)?;
     let recompute: RecomputeSummary = read_json(&inputs.recompute)?;
     let hand: HandSummary = read_json(&inputs.hand)?;
