@@ -164,11 +164,18 @@ pub fn report(inputs: &Inputs) -> Result<String> {
          reached so far) gives the bisected shift. PBTI prefactors are declared as ratios to the NBTI ones and HCI prefactors as ratios to the scale.\n\n",
         reference.shift_steps, reference.scale_steps, set.extrapolation.steps, set.extrapolation.first
     ));
-    out.push_str(
-        "Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g). The paper calls g only a measure of the duty cycle, and we declare g = 1 − duty, \
-         the share of the period out of stress, so that DC stress keeps TTD0 and a positive TDCD lowers the degradation. The reference device is under DC stress \
-         (g = 0), so its recovery factor is TTD0.\n\n",
-    );
+    let nbti = &set.nbti;
+    let half_duty = nbti.ttd0 * (-nbti.tdcd * 0.5).exp();
+    out.push_str(&format!(
+        "The paper leaves three points open, and our readings of them are declared choices of the same standing as the set.\n\n\
+         | point | our reading | why |\n|---|---|---|\n\
+         | g in the recovery factor TTD0 · exp(−TDCD · g) | g = 1 − duty, the share of the period out of BTI stress | the paper calls g only a measure of the duty cycle; with this reading DC stress keeps TTD0 and a positive TDCD lowers the degradation |\n\
+         | what ΔVth,DC is | the extrapolated shift of the device's actual waveform, which gathers no stress while the device is off, so the recovery factor heals earlier damage on top of the off time | for a device stressed half the time the NBTI interface term comes to 0.5^{} × {half_duty:.3} = {:.3} of its shift under continuous stress, where the other reading would give {half_duty:.3} |\n\
+         | dependences the paper names without a form | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out | the paper gives no formula for them, so HCI has no temperature dependence here |\n\n\
+         The reference device is under DC stress (g = 0), so its recovery factor is TTD0.\n\n",
+        nbti.nit,
+        0.5f64.powf(nbti.nit) * half_duty
+    ));
     out.push_str(&format!(
         "The figures below come from one run at commit {stamp}: `ubage calibrate --check` ({} ngspice runs, {} from the cache, {:.1} s of ngspice CPU, {:.1} s \
          of wall time on {} workers), then `scripts/recompute_shifts.py reference` and `tests/hand_decks.py`.\n\n",
@@ -265,6 +272,10 @@ mod tests {
     fn report_names_its_run_and_says_the_set_is_assumed() {
         let text = report(&inputs("named", RUN, RECOMPUTE, HAND)).unwrap();
         assert!(text.contains("is assumed"));
+        // the three readings, with the half-duty figures of the declared set: 0.5^0.25 e^-0.25 and e^-0.25
+        for reading in ["g = 1 − duty", "actual waveform", "Vbs term", "0.5^0.25 × 0.779 = 0.655 of its shift", "would give 0.779"] {
+            assert!(text.contains(reading), "{reading}: {text}");
+        }
         assert!(text.contains("commit abc1234"));
         assert!(text.contains("THCI1 term is dropped"));
         assert!(text.contains("numpy 31.700 mV"));

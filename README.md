@@ -220,18 +220,18 @@ Other reports quote the summary through `ubage::report::comparison::read_summary
 
 The aging model is that of the MOSRA paper: an interface-trap and an oxide-trap BTI term (NBTI on PMOS, PBTI on NMOS) and an HCI term, each a prefactor A with ΔVth = A · t^n under constant bias. At every time point of a stress waveform each device is oriented by potential, with the source the lower channel node of an NMOS and the higher of a PMOS, and its gate drive is signed, so an off device in a stack is never counted as stressed. The stress rate S = (1/P) ∫ A^(1/n) dt is taken by the trapezoidal rule on the simulator's own time points. Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g), where g is the share of the period out of BTI stress. The one-shot extrapolation evaluates (S · t)^n once at ten years. The stepped one, which is the reference, reruns the stress transient at six log-spaced steps with the shifts reached so far and advances each term by its equivalent time.
 
+There is no aging data for ASAP7, so `aging/coefficients.toml` declares an assumed set under the paper's names. `ubage calibrate` fixes its scale. It finds by bisection on `delvtrand` the shift that costs `pmos_rvt` (3 fins, L = 20 nm) 10 % of its Idsat, then scales the BTI prefactors by one common factor until the stepped extrapolation of that device under DC stress reaches that shift at ten years. The NBTI split between the two terms is declared, PBTI and HCI are declared as ratios, and the result goes to `aging/calibration.toml`, a generated file. That file records the SHA-256 of the coefficient file's bytes, and `ubage age`, `ubage build`, `ubage report calibration`, the numpy recomputation and the hand decks refuse it for any other set, naming both files, because prefactors solved for one set give another set a different end of life. `ubage calibrate --check` reruns it and fails when a figure moves by more than one part in a million. The model's `iii` reads zero on every kit model, so the THCI1 term, which needs the substrate current, is dropped and THCI2 stands alone. The set, the workload and the three readings of the paper in the first rows below are our own choices, not measurements, and `reports/calibration.md` states them with the set.
+
 The paper leaves a few points open, and we read them as follows.
 
 | point | our reading | why |
 |---|---|---|
 | g in the recovery factor | one less the BTI duty, the share of the period out of stress | DC stress then keeps TTD0, and a positive TDCD lowers the degradation; the paper only calls g a measure of the duty cycle |
-| stress while off | a device gathers no stress rate while its gate drive is below threshold, and the recovery factor heals earlier damage on top of that | counting the off time both in S and in the recovery factor would take it twice |
+| what ΔVth,DC is | the extrapolated shift of the device's actual waveform, which gathers no stress while the gate drive is below threshold, so the recovery factor heals earlier damage on top of the off time | for a device stressed half the time the interface term comes to 0.5^0.25 × e^−0.25 ≈ 0.66 of its DC shift, where reading ΔVth,DC as the shift of continuous stress would give about 0.78 (in the CI run at ddd3039 the largest one-shot shift of AOI22xp5_ASAP7_75t_R is 21.99 mV against 33.48 mV under method 3, `reports/shifts_tt_R.md`) |
 | dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; in the CI run at 91e1525 HCI reaches at most 1.971 mV at `tt_eol_step` in R (INVx1_ASAP7_75t_R), 2.034 mV in L (INVx1_ASAP7_75t_L) and 2.144 mV in SL (BUFx8_ASAP7_75t_SL), as `reports/shifts_tt_FLAVOUR.md` give them |
 | stepped against one-shot | the stepped shift is expected to be at most the one-shot shift for a lone device under fixed bias only, and no per-device check is made | in a cell a device's stress depends on its neighbours' shifts, so a device can exceed its one-shot shift |
 
 HCI takes the drain current per unit of total effective width, Ids / (nfin · Weff), because the model's `weff` is per fin.
-
-There is no aging data for ASAP7, so `aging/coefficients.toml` declares an assumed set under the paper's names. `ubage calibrate` fixes its scale. It finds by bisection on `delvtrand` the shift that costs `pmos_rvt` (3 fins, L = 20 nm) 10 % of its Idsat, then scales the BTI prefactors by one common factor until the stepped extrapolation of that device under DC stress reaches that shift at ten years. The NBTI split between the two terms is declared, PBTI and HCI are declared as ratios, and the result goes to `aging/calibration.toml`, a generated file. `ubage calibrate --check` reruns it and fails when a figure moves by more than one part in a million. The model's `iii` reads zero on every kit model, so the THCI1 term, which needs the substrate current, is dropped and THCI2 stands alone.
 
 Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show 10 ± 0.1 % loss, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
 
