@@ -537,8 +537,10 @@ today.
      - low
      - The plan states it as a declared choice with its reason (DC stress keeps TTD0, and a positive TDCD
        lowers degradation), and the calibration report is to state it.
-     - The table of readings in the README's "Aging model" section gives the choice and its reason, and
-       ``reports/calibration.md`` (written by ``ubage report calibration`` in ``make calibrate``) states it.
+     - The README's "Aging model" section and ``reports/calibration.md`` (written by ``ubage report
+       calibration`` in ``make calibrate``) give the choice and its reason in a table of readings beside the
+       statement that the set is assumed; ``report::calibration``'s test
+       ``report_names_its_run_and_says_the_set_is_assumed`` fails on a report without it.
    * - W2
      - The meaning of ΔVth,DC was undecided
      - Taking the extrapolated shift of the actual waveform counts the off time in S and again in the
@@ -547,7 +549,10 @@ today.
      - low
      - The plan states it as a declared choice. S gathers no stress while the device is off, and the
        recovery factor is healing of earlier damage on top of that.
-     - The table of readings in the README's "Aging model" section states the choice. The comment of
+     - The README's "Aging model" section and ``reports/calibration.md`` state the choice beside the
+       statement that the set is assumed, with the half-duty figures of the declared set (0.655 of the
+       continuous-stress shift for the interface term against 0.779 under the other reading), which the
+       report computes from ``aging/coefficients.toml`` and its test checks. The comment of
        ``aging::bti::interface`` says the prefactor is zero while the device is not on, and the "Reference
        view" section of ``reports/shifts_tt_R.md`` takes each BTI term as its DC value times the recovery
        factor.
@@ -560,8 +565,11 @@ today.
        2.0 mV at TT under the assumed set. In the CI run at 91e1525 it is 1.971 mV on INVx1_ASAP7_75t_R,
        2.034 mV on INVx1_ASAP7_75t_L and 2.144 mV on BUFx8_ASAP7_75t_SL (``reports/shifts_tt_FLAVOUR.md``),
        so the L and SL cells exceed the plan's figure by up to 0.144 mV.
-     - The table of readings in the README's "Aging model" section names the dropped terms and the largest
-       HCI shift. The calibration report says that THCI1 is dropped because the model's ``iii`` reads zero.
+     - The README's "Aging model" section and ``reports/calibration.md`` name the dropped terms beside the
+       statement that the set is assumed, and the README gives the largest HCI shift. The calibration report
+       says that THCI1 is dropped because the model's ``iii`` reads zero, and ``ubage calibrate`` refuses a
+       probe in which any model's ``iii`` reads nonzero, naming the model (``aging::calibrate``'s tests
+       ``nonzero_iii_is_refused_naming_the_model`` and ``calibrate_refuses_a_nonzero_probe``).
    * - W4
      - "The stepped result is at most the one-shot result" is overstated
      - In a cell a device's stress depends on its neighbours' shifts (an aged first stage of BUFx8
