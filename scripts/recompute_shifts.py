@@ -2,6 +2,7 @@
 # Threshold shifts of the aging model, recomputed from the stress waveforms apart from ubage
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -23,7 +24,8 @@ FLOAT_COLUMNS = ("time", "vd", "vg", "vs", "vb", "ids", "vth", "weff", "leff")
 COMPONENTS = ("interface", "oxide", "hci")
 BTI_KEYS = ("TITTD", "TITCE", "TITFD", "NIT", "TOTFD", "TOTTD", "TOTDD", "TOTDE", "NOT", "TTD0", "TDCD")
 HCI_KEYS = ("TDLT", "TDLE", "TDVD", "TDID", "HN")
-TARGETS = ("bisected_shift", "stepped_shift", "one_shot_shift")
+TARGETS = ("bisected_shift", "stepped_shift", "one_shot_shift", "stepped_interface", "stepped_oxide")
+DIGEST = re.compile(r"[0-9a-f]{64}")
 
 
 class RecomputeError(Exception):
@@ -422,14 +424,45 @@ def read_card(path, model):
 
 # coefficient and calibration files
 
-def load_toml(path):
+def read_bytes(path):
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
+        return Path(path).read_bytes()
     except OSError as error:
         raise RecomputeError(f"cannot read {path}: {error.strerror}")
+
+
+def parse_toml(data, path):
+    try:
+        return tomllib.loads(data.decode("utf-8"))
+    except UnicodeDecodeError:
+        raise RecomputeError(f"{path} is not UTF-8 text")
     except tomllib.TOMLDecodeError as error:
         raise RecomputeError(f"{path} is not valid TOML: {error}")
+
+
+def load_toml(path):
+    return parse_toml(read_bytes(path), path)
+
+
+def check_digest(calibration, calibration_path, coefficient_bytes, coefficients_path):
+    actual = hashlib.sha256(coefficient_bytes).hexdigest()
+    section = calibration.get("calibration")
+    recorded = section.get("coefficients_sha256") if isinstance(section, dict) else None
+    if recorded is None:
+        raise RecomputeError(
+            f"{calibration_path} has no [calibration] coefficients_sha256, so the coefficient set it was made from "
+            f"is unknown, and {coefficients_path} has SHA-256 {actual}; run ubage calibrate for this set"
+        )
+    if not isinstance(recorded, str) or not DIGEST.fullmatch(recorded):
+        raise RecomputeError(
+            f"{calibration_path}: [calibration] coefficients_sha256 {recorded!r} is not 64 lowercase hex digits, "
+            f"and {coefficients_path} has SHA-256 {actual}; run ubage calibrate for this set"
+        )
+    if recorded != actual:
+        raise RecomputeError(
+            f"{calibration_path} was made from a coefficient set with SHA-256 {recorded}, and {coefficients_path} "
+            f"has {actual}; run ubage calibrate for this set"
+        )
 
 
 def lookup(document, path, table, key):
@@ -467,8 +500,11 @@ def text(document, path, table, key):
 
 
 def load_coefficients(coefficients_path, calibration_path):
-    coefficients = load_toml(coefficients_path)
+    # the digest is taken over the bytes that are parsed, so the two cannot differ
+    coefficient_bytes = read_bytes(coefficients_path)
+    coefficients = parse_toml(coefficient_bytes, coefficients_path)
     calibration = load_toml(calibration_path)
+    check_digest(calibration, calibration_path, coefficient_bytes, coefficients_path)
 
     tables = {}
     for name in ("nbti", "pbti"):
@@ -561,17 +597,23 @@ def reference(arguments):
 
     failures = []
     checks = []
-    for label, shift, key in (("stepped", aged, "bisected_shift"), ("stepped", aged, "stepped_shift"),
-                              ("one-shot", fresh, "one_shot_shift")):
+    comparisons = (
+        ("stepped", "stepped shift", aged.total, "bisected_shift"),
+        ("stepped", "stepped shift", aged.total, "stepped_shift"),
+        ("one-shot", "one-shot shift", fresh.total, "one_shot_shift"),
+        ("stepped", "stepped interface part", aged.applied["interface"], "stepped_interface"),
+        ("stepped", "stepped oxide part", aged.applied["oxide"], "stepped_oxide"),
+    )
+    for label, what, value, key in comparisons:
         target = targets[key]
-        deviation = 100.0 * (shift.total / target - 1.0)
-        verdict = "within" if within(shift.total, target) else "past"
-        print(f"{label} against {key} {target:.6e} V is {deviation:+.3f} %, {verdict} the 1 % limit")
-        checks.append({"extrapolation": label, "key": key, "target": target, "value": shift.total,
+        deviation = 100.0 * (value / target - 1.0)
+        verdict = "within" if within(value, target) else "past"
+        print(f"{what} against {key} {target:.6e} V is {deviation:+.3f} %, {verdict} the 1 % limit")
+        checks.append({"extrapolation": label, "key": key, "target": target, "value": value,
                        "deviation_pct": deviation, "passed": verdict == "within"})
         if verdict == "past":
             failures.append(
-                f"{label} shift {shift.total:.6e} V is {deviation:+.3f} % off {key} {target:.6e} V "
+                f"{what} {value:.6e} V is {deviation:+.3f} % off {key} {target:.6e} V "
                 f"of {arguments.calibration}, past the 1 % limit"
             )
     if arguments.summary:
@@ -603,6 +645,9 @@ DUTY_LIMIT = 1e-6
 # a trace that is stressed at every point gives a duty that differs from 1 only by the rounding of the trapezoid
 DUTY_TOLERANCE = 1e-9
 NO_KIT_NAME = "no kit name"
+
+# below this loss 1 - loss prints as 1.000000, so ids0mult can read exactly 1 on a stressed device
+ROUNDED_LOSS = 5e-7
 
 
 @dataclass
@@ -713,6 +758,31 @@ def same_devices(reference_devices, devices):
             raise RecomputeError(f"{path} has no device {device.name} of {reference_path}")
 
 
+def same_samples(reference_devices, devices):
+    known = {device.name: device for device in devices}
+    path, reference_path = devices[0].path, reference_devices[0].path
+    differences = []
+    for device in reference_devices:
+        other = known[device.name]
+        if len(other.time) != len(device.time):
+            differences.append(f"{path}: device {device.name} has {len(other.time)} samples where {reference_path} "
+                               f"has {len(device.time)}")
+            continue
+        for column in FLOAT_COLUMNS:
+            found, expected = getattr(other, column), getattr(device, column)
+            unequal = np.flatnonzero(found != expected)
+            if unequal.size:
+                index = unequal[0]
+                differences.append(
+                    f"{path}: device {device.name} sample {index + 1} has {column} {float(found[index])!r} "
+                    f"where {reference_path} has {float(expected[index])!r}"
+                )
+                break
+    if differences:
+        differences.append("both files must hold the same fresh transient")
+        raise RecomputeError("\n".join(differences))
+
+
 def recompute_cell(cell, stress_root, coefficients, workload, cards, pdk_root):
     root = Path(stress_root)
     steps = coefficients.extrapolation["steps"]
@@ -721,6 +791,7 @@ def recompute_cell(cell, stress_root, coefficients, workload, cards, pdk_root):
     dc_file = read_waveform(root / "tt_eol_dc" / f"{cell}.1.tsv")
     for devices in (*stepped_files, dc_file):
         same_devices(fresh, devices)
+    same_samples(fresh, stepped_files[0])
 
     for device in fresh:
         if device.model not in cards:
@@ -760,12 +831,25 @@ def view_duty(aged, view):
     return aged.fresh.duty
 
 
-def view_shift(aged, view):
+def view_result(aged, view):
     if view == "tt_eol_step":
-        return aged.steps[-1].total
+        return aged.steps[-1]
     if view == "tt_eol_dc":
-        return aged.method3.total
-    return aged.one_shot.total
+        return aged.method3
+    return aged.one_shot
+
+
+def view_shift(aged, view):
+    return view_result(aged, view).total
+
+
+def ids0mult_sign(value, loss, stressed):
+    # what is wrong with the ids0mult of a stressed device, or None
+    if value > 1:
+        return f"ids0mult {value!r} is above 1 {stressed}"
+    if value == 1 and not abs(loss) < ROUNDED_LOSS:
+        return f"ids0mult {value:.6e} is not below 1 {stressed} and idsat_loss {loss:.3e} is not under {ROUNDED_LOSS:g}"
+    return None
 
 
 # shift tables
@@ -961,6 +1045,15 @@ def check_table(check, path, waveform_path):
             check.fail(name, f"table shift {shift:.3e} V against {target:.3e} V recomputed, "
                              f"{difference.deviation()}, past the {difference.limit()} limit", table=True)
 
+        # the table's interface and oxide columns are the values before recovery
+        recomputed = view_result(aged, check.view).direct
+        for component in ("interface", "oxide"):
+            part = Difference(row.values[component], recomputed[component])
+            if not part.passed:
+                check.fail(name, f"table {component} {row.values[component]:.3e} V against "
+                                 f"{recomputed[component]:.3e} V recomputed, {part.deviation()}, past the "
+                                 f"{part.limit()} limit", table=True)
+
         duty_target = view_duty(aged, check.view)
         if abs(row.values["duty"] - duty_target) > DUTY_LIMIT:
             check.fail(name, f"table duty {row.values['duty']:.7f} against {duty_target:.7f} recomputed, "
@@ -975,9 +1068,9 @@ def check_table(check, path, waveform_path):
             if abs(value - expected) > VALUE_LIMIT:
                 check.fail(name, f"{where}: ids0mult {value:.6e} against {expected:.6e} = 1 - idsat_loss, "
                                  f"{value - expected:+.2e}, past the 1e-6 limit", table=True)
-            if target > 0 and not value < 1:
-                check.fail(name, f"{where}: ids0mult {value:.6e} is not below 1 where the recomputed shift is "
-                                 f"{target:.3e} V", table=True)
+            sign = ids0mult_sign(value, row.values["idsat_loss"], f"where the recomputed shift is {target:.3e} V")
+            if target > 0 and sign:
+                check.fail(name, f"{where}: {sign}", table=True)
         else:
             if row.knob != "delvtrand":
                 check.fail(name, f"{where}: knob {row.knob} where delvtrand is expected", table=True)
@@ -1063,9 +1156,10 @@ def check_netlist(check, path, waveform_path, knob, target_of=None, ids_rows=Non
         if abs(value - expected) > VALUE_LIMIT:
             check.fail(device.name, f"{where}: ids0mult {value:.6e} against {expected:.6e} = 1 - idsat_loss of the "
                                     f"table, {value - expected:+.2e}, past the 1e-6 limit")
-        if aged.one_shot.total > 0 and not value < 1:
-            check.fail(device.name, f"{where}: ids0mult {value:.6e} is not below 1 where the recomputed one-shot "
-                                    f"shift is {aged.one_shot.total:.3e} V")
+        sign = ids0mult_sign(value, row.values["idsat_loss"],
+                             f"where the recomputed one-shot shift is {aged.one_shot.total:.3e} V")
+        if aged.one_shot.total > 0 and sign:
+            check.fail(device.name, f"{where}: {sign}")
 
     names = {device.name for device in devices}
     for name in check.aged:

@@ -1,6 +1,7 @@
 # Tests of scripts/recompute_shifts.py
 
 import dataclasses
+import hashlib
 import importlib.util
 import json
 import math
@@ -34,6 +35,20 @@ NMOS_CARD = recompute.Card(eot=1.2e-9, epsrox=4.1)
 
 def coefficients():
     return recompute.load_coefficients(COEFFICIENTS, CALIBRATION)
+
+
+def digest_of(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def with_digest(folder, coefficients_path, source=CALIBRATION, line=None):
+    # a copy of the calibration whose coefficients_sha256 line is that of coefficients_path, or the line given
+    line = line if line is not None else f'coefficients_sha256 = "{digest_of(coefficients_path)}"'
+    text = "\n".join(line if row.startswith("coefficients_sha256") else row
+                     for row in Path(source).read_text().splitlines())
+    path = Path(folder) / "calibration.toml"
+    path.write_text(text + "\n")
+    return path
 
 
 def relative(value, expected):
@@ -256,7 +271,9 @@ class BadInput(unittest.TestCase):
 
     def test_missing_coefficient_key(self):
         path = CASES / "recompute_missing_key.toml"
-        self.assertFailsNaming(lambda: recompute.load_coefficients(path, CALIBRATION), path, "[pbti]", "NOT")
+        with tempfile.TemporaryDirectory() as folder:
+            calibration = with_digest(folder, path)
+            self.assertFailsNaming(lambda: recompute.load_coefficients(path, calibration), path, "[pbti]", "NOT")
 
     def test_missing_calibration_key(self):
         path = CASES / "recompute_calibration_missing_key.toml"
@@ -303,13 +320,15 @@ def hand_reference():
             shift = a * ((shift / a) ** (1 / exponent) + end - previous) ** exponent
             previous = end
         parts.append(0.9 * shift)
-    return tit0, tot0, sum(parts)
+    return tit0, tot0, parts
 
 
-TIT0, TOT0, STEPPED = hand_reference()
+TIT0, TOT0, (INTERFACE, OXIDE) = hand_reference()
+STEPPED = INTERFACE + OXIDE
 
 
-def write_reference(folder, factor=1.0, bisected=STEPPED, steps=6):
+def write_reference(folder, factor=1.0, bisected=STEPPED, steps=6, interface=INTERFACE, oxide=OXIDE,
+                    digest_line=None, coefficients_path=COEFFICIENTS):
     stress = folder / "stress"
     stress.mkdir()
     for step in range(1, steps + 1):
@@ -321,11 +340,14 @@ def write_reference(folder, factor=1.0, bisected=STEPPED, steps=6):
         text = f"# pmos_rvt under constant stress, step {step}\n{HEADER}\n" + "\n".join(rows) + "\n"
         (stress / f"ubage_pmos_rvt.{step}.tsv").write_text(text)
 
+    # digest_line: the coefficients_sha256 line in place of the digest of coefficients_path, "" for none
+    if digest_line is None:
+        digest_line = f'coefficients_sha256 = "{digest_of(coefficients_path)}"'
     calibration = folder / "calibration.toml"
     calibration.write_text(
-        "[calibration]\n"
+        f"[calibration]\n{digest_line}\n"
         f"bisected_shift = {bisected!r}\nscale = 0.05\none_shot_shift = 0.03\n"
-        f"stepped_shift = {STEPPED!r}\nstepped_interface = 0.0\nstepped_oxide = 0.0\n"
+        f"stepped_shift = {STEPPED!r}\nstepped_interface = {interface!r}\nstepped_oxide = {oxide!r}\n"
         "loss_at_bisected = 0.1\niii_zero = true\n\n"
         f"[nbti]\nTIT0 = {TIT0 * factor!r}\nTOT0 = {TOT0 * factor!r}\n\n"
         "[pbti]\nTIT0 = 1.0\nTOT0 = 1.5e-3\n\n"
@@ -335,10 +357,11 @@ def write_reference(folder, factor=1.0, bisected=STEPPED, steps=6):
     return stress, calibration
 
 
-def run_reference(stress, calibration, pdk_root=PDK, program=(sys.executable, str(SCRIPT))):
+def run_reference(stress, calibration, pdk_root=PDK, program=(sys.executable, str(SCRIPT)), extra=(),
+                  coefficients_path=COEFFICIENTS):
     return subprocess.run(
-        [*program, "reference", "--coefficients", str(COEFFICIENTS), "--calibration", str(calibration),
-         "--stress", str(stress), "--pdk-root", str(pdk_root)],
+        [*program, "reference", "--coefficients", str(coefficients_path), "--calibration", str(calibration),
+         "--stress", str(stress), "--pdk-root", str(pdk_root), *extra],
         cwd=ROOT, capture_output=True, text=True,
     )
 
@@ -384,6 +407,53 @@ class Reference(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertRegex(result.stderr, r"-1\.0\d\d % off bisected_shift")
 
+    def test_parts_just_inside_and_past_the_limit(self):
+        for key, part in (("stepped_interface", INTERFACE), ("stepped_oxide", OXIDE)):
+            for factor, passes in ((1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)):
+                shutil.rmtree(self.folder)
+                self.folder.mkdir()
+                parts = {"interface": INTERFACE, "oxide": OXIDE, key.split("_")[1]: part / factor}
+                result = run_reference(*write_reference(self.folder, **parts))
+                self.assertEqual(result.returncode, 0 if passes else 1, f"{key} {factor}: {result.stderr}")
+                if not passes:
+                    sign = "+" if factor > 1 else "-"
+                    self.assertRegex(result.stderr, rf"stepped {key.split('_')[1]} part \S+ V is \{sign}1\.0\d\d % "
+                                                    rf"off {key}")
+                    self.assertEqual(len(result.stderr.splitlines()), 1, result.stderr)
+
+    def test_parts_swapped_fail(self):
+        self.assertNotAlmostEqual(INTERFACE / OXIDE, 1.0, delta=0.05)
+        result = run_reference(*write_reference(self.folder, interface=OXIDE, oxide=INTERFACE))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("off stepped_interface", result.stderr)
+        self.assertIn("off stepped_oxide", result.stderr)
+
+    def test_parts_in_the_summary(self):
+        summary = self.folder / "summary.json"
+        result = run_reference(*write_reference(self.folder), extra=("--summary", str(summary)))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        checks = {check["key"]: check for check in json.loads(summary.read_text())["checks"]}
+        self.assertEqual(sorted(checks), sorted(recompute.TARGETS))
+        self.assertEqual(checks["stepped_interface"]["target"], INTERFACE)
+        self.assertLess(relative(checks["stepped_oxide"]["value"], OXIDE), 1e-5)
+        self.assertTrue(all(check["passed"] for check in checks.values()))
+
+    def test_missing_or_garbled_part_fails(self):
+        stress, calibration = write_reference(self.folder)
+        text = calibration.read_text()
+        for old, new, words in (
+            (f"stepped_oxide = {OXIDE!r}\n", "", ("[calibration] has no key stepped_oxide",)),
+            (f"stepped_interface = {INTERFACE!r}", 'stepped_interface = "18 mV"', ("stepped_interface",
+                                                                                  "not a finite number")),
+            (f"stepped_interface = {INTERFACE!r}", "stepped_interface = 0.0", ("stepped_interface",
+                                                                              "not above zero")),
+        ):
+            calibration.write_text(text.replace(old, new))
+            result = run_reference(stress, calibration)
+            self.assertEqual(result.returncode, 1)
+            for word in (str(calibration), *words):
+                self.assertIn(word, result.stderr)
+
     def test_missing_step_fails(self):
         stress, calibration = write_reference(self.folder, steps=5)
         result = run_reference(stress, calibration)
@@ -398,6 +468,95 @@ class Reference(unittest.TestCase):
         result = run_reference(stress, calibration, pdk_root=self.folder / "pdk")
         self.assertEqual(result.returncode, 1)
         self.assertIn(str(self.folder / "pdk" / "asap7" / "models" / "ngspice" / "7nm_TT.pm"), result.stderr)
+
+
+class Digest(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="recompute_digest_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def assertRefused(self, result, calibration, coefficients_path, *words):
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        for word in (str(calibration), str(coefficients_path), "run ubage calibrate for this set", *words):
+            self.assertIn(word, result.stderr)
+
+    def changed_coefficients(self, old, new):
+        text = COEFFICIENTS.read_text()
+        self.assertEqual(text.count(old), 1)
+        path = self.folder / "coefficients.toml"
+        path.write_text(text.replace(old, new))
+        return path
+
+    def test_fixture_digest_is_that_of_the_fixture_coefficients(self):
+        document = recompute.load_toml(CALIBRATION)
+        self.assertEqual(document["calibration"]["coefficients_sha256"], digest_of(COEFFICIENTS))
+
+    def test_other_coefficient_set_is_refused(self):
+        # the calibration of the fixture set, read with a copy whose PBTI NIT was changed
+        stress, calibration = write_reference(self.folder)
+        other = self.changed_coefficients("NIT = 0.22\n", "NIT = 0.24\n")
+        result = run_reference(stress, calibration, coefficients_path=other)
+        self.assertRefused(result, calibration, other,
+                           f"{calibration} was made from a coefficient set with SHA-256 {digest_of(COEFFICIENTS)}, "
+                           f"and {other} has {digest_of(other)}")
+        self.assertEqual(result.stdout, "")
+
+    def test_changed_comment_is_refused(self):
+        stress, calibration = write_reference(self.folder)
+        other = self.changed_coefficients("[reference]\n", "[reference]\n# same values\n")
+        self.assertEqual(recompute.load_toml(other), recompute.load_toml(COEFFICIENTS))
+        self.assertRefused(run_reference(stress, calibration, coefficients_path=other), calibration, other,
+                           digest_of(other))
+
+    def test_missing_digest_is_refused(self):
+        stress, calibration = write_reference(self.folder, digest_line="")
+        self.assertRefused(run_reference(stress, calibration), calibration, COEFFICIENTS,
+                           "has no [calibration] coefficients_sha256", digest_of(COEFFICIENTS))
+
+    def test_missing_calibration_table_is_refused(self):
+        path = self.folder / "calibration.toml"
+        path.write_text(CALIBRATION.read_text().replace("[calibration]", "[calibrated]"))
+        with self.assertRaises(recompute.RecomputeError) as caught:
+            recompute.load_coefficients(COEFFICIENTS, path)
+        self.assertIn(f"{path} has no [calibration] coefficients_sha256", str(caught.exception))
+
+    def test_garbled_digests_are_refused(self):
+        digest = digest_of(COEFFICIENTS)
+        for value in (f'"{digest.upper()}"', f'"{digest[:-1]}"', f'"{digest}0"', f'"{digest[:-1]}g"', '""', "5",
+                      f'["{digest}"]'):
+            shutil.rmtree(self.folder)
+            self.folder.mkdir()
+            stress, calibration = write_reference(self.folder, digest_line=f"coefficients_sha256 = {value}")
+            self.assertRefused(run_reference(stress, calibration), calibration, COEFFICIENTS,
+                               "coefficients_sha256", "is not 64 lowercase hex digits", digest)
+
+    def test_missing_calibration_file_fails(self):
+        path = self.folder / "calibration.toml"
+        with self.assertRaisesRegex(recompute.RecomputeError, f"cannot read {path}"):
+            recompute.load_coefficients(COEFFICIENTS, path)
+
+    def test_garbled_calibration_fails(self):
+        path = with_digest(self.folder, COEFFICIENTS, line="coefficients_sha256 = 3f5a")
+        with self.assertRaisesRegex(recompute.RecomputeError, f"{path} is not valid TOML"):
+            recompute.load_coefficients(COEFFICIENTS, path)
+
+    def test_cells_command_refuses_too(self):
+        aged_folder = self.folder / "cell"
+        aged_folder.mkdir()
+        write_cell(aged_folder)
+        calibration = with_digest(self.folder, COEFFICIENTS, line="")
+        summary = self.folder / "summary.json"
+        result = run_cells(aged_folder, "--summary", str(summary), calibration=calibration)
+        self.assertRefused(result, calibration, COEFFICIENTS, "has no [calibration] coefficients_sha256")
+        self.assertEqual(result.stdout, "")
+        self.assertIs(json.loads(summary.read_text())["passed"], False)
+
+    # The committed calibration has no coefficients_sha256 yet, so this fails until ubage calibrate writes one
+    @unittest.expectedFailure
+    def test_committed_calibration_is_of_the_committed_coefficients(self):
+        recompute.load_coefficients(ROOT / "aging" / "coefficients.toml", ROOT / "aging" / "calibration.toml")
 
 
 # cells command on a made-up inverter, N0 (M0, nmos_rvt, 3 fins) and N1 (M1, pmos_rvt, 2 fins)
@@ -456,8 +615,9 @@ def view_result(item, view):
     return item.one_shot
 
 
-def table_text(aged, view, cell=CELL, shifts=None, duties=None):
-    # shifts and duties: device name to a value written at full precision in place of the recomputed one
+def table_text(aged, view, cell=CELL, shifts=None, duties=None, parts=None):
+    # shifts and duties: device name to a value written at full precision in place of the recomputed one, and
+    # parts: device name to such values of its interface and oxide columns
     lines = [f"# {cell} shifts of {view}", "\t".join(recompute.TABLE_COLUMNS)]
     for name, item in aged.items():
         device = item.device
@@ -480,6 +640,9 @@ def table_text(aged, view, cell=CELL, shifts=None, duties=None):
         numbers = [rust_e(number) for number in (duty, rate["interface"], rate["oxide"], rate["hci"],
                                                  result.direct["interface"], result.direct["oxide"],
                                                  result.direct["hci"], recovery)]
+        for index, component in ((4, "interface"), (5, "oxide")):
+            if parts and component in parts.get(name, {}):
+                numbers[index] = repr(parts[name][component])
         lines.append("\t".join([name, device.kit_name, device.model, str(device.nfin), *numbers, shift, loss, knob,
                                 value]))
     return "\n".join(lines) + "\n"
@@ -537,9 +700,9 @@ def write_cell(folder, cell=CELL):
     return aged
 
 
-def run_cells(folder, *extra, workload=WORKLOAD):
+def run_cells(folder, *extra, workload=WORKLOAD, calibration=CALIBRATION):
     return subprocess.run(
-        [sys.executable, str(SCRIPT), "cells", "--coefficients", str(COEFFICIENTS), "--calibration", str(CALIBRATION),
+        [sys.executable, str(SCRIPT), "cells", "--coefficients", str(COEFFICIENTS), "--calibration", str(calibration),
          "--workload", str(workload), "--stress", str(folder / "stress"), "--shifts", str(folder / "shifts"),
          "--netlists", str(folder / "netlists"), "--pdk-root", str(PDK), *extra],
         cwd=ROOT, capture_output=True, text=True,
@@ -753,22 +916,55 @@ class Cells(unittest.TestCase):
         result = run_cells(self.folder)
         self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_ids: netlist", "1 - idsat_loss")
 
-    def test_ids0mult_of_one_on_a_stressed_device_fails(self):
+    def write_n0_ids0mult(self, loss, value, knob="ids0mult", netlist_value=None):
+        # the table row of N0 with this loss, knob and value, and its netlist line with netlist_value or value
         text = self.netlist("tt_eol_ids").read_text()
-        value = knob_values(self.netlist("tt_eol_ids"))["N0"]["ids0mult"][0]
-        self.netlist("tt_eol_ids").write_text(text.replace(f"ids0mult={value}", "ids0mult=1.000000e0"))
+        clean = knob_values(self.netlist("tt_eol_ids"))["N0"]["ids0mult"][0]
+        written = netlist_value if netlist_value is not None else value
+        self.netlist("tt_eol_ids").write_text(text.replace(f"ids0mult={clean}", f"ids0mult={written}"))
         table = self.table("tt_eol_ids")
         lines = table.read_text().splitlines()
         fields = lines[2].split("\t")
         self.assertEqual(fields[0], "N0")
-        fields[13:] = ["0.000000e0", "ids0mult", "1.000000e0"]
+        fields[13:] = [loss, knob, value]
         lines[2] = "\t".join(fields)
         table.write_text("\n".join(lines) + "\n")
+        return table
 
+    def test_ids0mult_of_one_passes_where_the_loss_rounds_away(self):
+        for loss in ("0.000000e0", "4.9e-7", "-4.9e-7"):
+            self.write_n0_ids0mult(loss, "1.000000e0")
+            result = run_cells(self.folder)
+            self.assertEqual(result.returncode, 0, f"{loss}: {result.stderr}")
+
+    def test_ids0mult_of_one_on_a_stressed_device_fails(self):
+        for loss in ("5.1e-7", "-5.1e-7"):
+            table = self.write_n0_ids0mult(loss, "1.000000e0")
+            result = run_cells(self.folder)
+            self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: table {table} line 3: ids0mult "
+                                     "1.000000e+00 is not below 1 where the recomputed shift is",
+                             f"and idsat_loss {float(loss):.3e} is not under 5e-07",
+                             f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: netlist", "is not below 1")
+
+    def test_ids0mult_above_one_fails_where_the_loss_rounds_away(self):
+        # 1.0000005 is within 1e-6 of 1 - 4.9e-7, so the sign check alone catches it
+        table = self.write_n0_ids0mult("4.9e-7", "1.0000005")
         result = run_cells(self.folder)
-        self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: table {table} line 3: ids0mult 1.000000e+00 is "
-                                 "not below 1",
-                         f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: netlist", "is not below 1")
+        self.assertFails(result, f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: table {table} line 3: ids0mult 1.0000005 "
+                                 "is above 1", f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: netlist")
+
+    def test_wrong_knob_fails_where_the_loss_rounds_away(self):
+        table = self.write_n0_ids0mult("4.9e-7", "1.000000e0", netlist_value="9.990000e-1")
+        self.assertFails(run_cells(self.folder), f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: netlist",
+                         "ids0mult 9.990000e-01 against 9.999995e-01 = 1 - idsat_loss")
+
+        table = self.write_n0_ids0mult("4.9e-7", "9.990000e-1", netlist_value="1.000000e0")
+        self.assertFails(run_cells(self.folder), f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: table {table} line 3: "
+                                                 "ids0mult 9.990000e-01 against 9.999995e-01 = 1 - idsat_loss")
+
+        table = self.write_n0_ids0mult("4.9e-7", "1.000000e0", knob="delvtrand")
+        self.assertFails(run_cells(self.folder), f"{CELL} N0 (M0, nmos_rvt) tt_eol_ids: table {table} line 3: "
+                                                 "knob delvtrand where ids0mult is expected")
 
     # shift tables
 
@@ -803,6 +999,52 @@ class Cells(unittest.TestCase):
                 self.assertRegex(result.stderr, rf"{CELL} N0 \(M0, nmos_rvt\) tt_eol_step: table shift "
                                                 rf"\S+ V against \S+ V recomputed, [+-]0\.0101 mV, past the 0\.01 mV "
                                                 rf"limit")
+
+    def run_with_table_part(self, view, name, component, value):
+        self.table(view).write_text(table_text(self.aged, view, parts={name: {component: value}}))
+        return run_cells(self.folder)
+
+    def test_table_interface_and_oxide_percent_limit(self):
+        for component in ("interface", "oxide"):
+            value = self.aged["N1"].steps[-1].direct[component]
+            self.assertGreater(value, 1e-3)
+            for factor, passes in ((1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)):
+                result = self.run_with_table_part("tt_eol_step", "N1", component, value * factor)
+                self.assertEqual(result.returncode, 0 if passes else 1, f"{component} {factor}: {result.stderr}")
+                if not passes:
+                    self.assertRegex(result.stderr, rf"{CELL} N1 \(M1, pmos_rvt\) tt_eol_step: table {component} "
+                                                    rf"\S+ V against \S+ V recomputed, [+-]1\.010 %, past the 1 % "
+                                                    rf"limit")
+                    self.assertIn(f"{CELL} tt_eol_step: 1 of 2 stressed devices past the limit", result.stderr)
+
+    def test_table_interface_and_oxide_floor_limit(self):
+        for component in ("interface", "oxide"):
+            value = self.aged["N0"].method3.direct[component]
+            self.assertLess(value, 1e-3)
+            for offset, passes in ((0.99e-5, True), (1.01e-5, False), (-0.99e-5, True), (-1.01e-5, False)):
+                result = self.run_with_table_part("tt_eol_dc", "N0", component, value + offset)
+                self.assertEqual(result.returncode, 0 if passes else 1, f"{component} {offset}: {result.stderr}")
+                if not passes:
+                    self.assertRegex(result.stderr, rf"{CELL} N0 \(M0, nmos_rvt\) tt_eol_dc: table {component} "
+                                                    rf"\S+ V against \S+ V recomputed, [+-]0\.0101 mV, past the "
+                                                    rf"0\.01 mV limit")
+
+    def test_table_interface_and_oxide_of_every_view(self):
+        # each view's columns come from its own extrapolation, so a value of another view fails
+        for view in recompute.VIEWS:
+            for component in ("interface", "oxide"):
+                value = recompute.view_result(self.aged["N1"], view).direct[component]
+                result = self.run_with_table_part(view, "N1", component, value * 1.02)
+                self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) {view}: table {component}")
+            self.table(view).write_text(table_text(self.aged, view))
+
+    def test_table_interface_and_oxide_swapped_fail(self):
+        direct = self.aged["N1"].one_shot.direct
+        swapped = {"interface": direct["oxide"], "oxide": direct["interface"]}
+        self.table("tt_eol_vth").write_text(table_text(self.aged, "tt_eol_vth", parts={"N1": swapped}))
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_vth: table interface",
+                         f"{CELL} N1 (M1, pmos_rvt) tt_eol_vth: table oxide")
 
     def test_count_of_stressed_devices_past_the_limit(self):
         shifts = {name: 1.05 * item.one_shot.total for name, item in self.aged.items()}
@@ -889,6 +1131,63 @@ class Cells(unittest.TestCase):
         result = run_cells(self.folder)
         self.assertFails(result, f"{CELL} N1 (M1, pmos_rvt) tt_eol_dc: duty 0.750000 in {path}, where method 3 needs 1")
         self.assertIn(f"{CELL} tt_eol_dc: 1 of 2 stressed devices past the limit", self.failure_lines(result))
+
+    def fresh_waveforms(self):
+        return (self.folder / "stress" / "tt_eol_vth" / f"{CELL}.1.tsv",
+                self.folder / "stress" / "tt_eol_step" / f"{CELL}.1.tsv")
+
+    def change_sample(self, path, device, sample, column, value):
+        lines = path.read_text().splitlines()
+        header = lines[1].split("\t")
+        rows = [index for index, line in enumerate(lines) if line.startswith(f"{device}\t")]
+        fields = lines[rows[sample - 1]].split("\t")
+        fields[header.index(column)] = value
+        lines[rows[sample - 1]] = "\t".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+
+    def test_fresh_transients_that_differ_in_a_sample_fail(self):
+        vth, step = self.fresh_waveforms()
+        self.assertEqual(vth.read_text(), step.read_text())
+        for changed, other in ((step, vth), (vth, step)):
+            shutil.copy(other, changed)
+            self.change_sample(changed, "N1", 3, "vg", "6.5e-1")
+            result = run_cells(self.folder)
+            self.assertFails(result, f"{CELL}: {step}: device N1 sample 3 has vg ", f"where {vth} has ",
+                             f"{CELL}: both files must hold the same fresh transient")
+            self.assertIn("0.65", result.stderr)
+            shutil.copy(other, changed)
+
+    def test_fresh_transients_that_differ_in_every_column_fail(self):
+        vth, step = self.fresh_waveforms()
+        header = vth.read_text().splitlines()[1].split("\t")
+        row = [line.split("\t") for line in vth.read_text().splitlines() if line.startswith("N0\t")][1]
+        for column in recompute.FLOAT_COLUMNS:
+            shutil.copy(vth, step)
+            value = float(row[header.index(column)])
+            self.change_sample(step, "N0", 2, column, repr(value * (1 + 1e-9) if value else 1e-15))
+            self.assertFails(run_cells(self.folder), f"{CELL}: {step}: device N0 sample 2 has {column} ")
+
+    def test_fresh_transients_that_differ_in_both_devices_fail_naming_each(self):
+        vth, step = self.fresh_waveforms()
+        self.change_sample(step, "N0", 1, "ids", "1e-9")
+        self.change_sample(step, "N1", 2, "vd", "1e-3")
+        result = run_cells(self.folder)
+        self.assertFails(result, f"{CELL}: {step}: device N0 sample 1 has ids 1e-09",
+                         f"{CELL}: {step}: device N1 sample 2 has vd 0.001")
+
+    def test_fresh_transients_with_other_sample_counts_fail(self):
+        vth, step = self.fresh_waveforms()
+        lines = vth.read_text().splitlines()
+        last = max(index for index, line in enumerate(lines) if line.startswith("N0\t"))
+        count = sum(line.startswith("N0\t") for line in lines)
+        step.write_text("\n".join(lines[:last] + lines[last + 1:]) + "\n")
+        self.assertFails(run_cells(self.folder), f"{CELL}: {step}: device N0 has {count - 1} samples where {vth} "
+                                                 f"has {count}")
+
+        shutil.copy(step, vth)
+        shutil.copy(CASES / "recompute_cells_fresh.tsv", step)
+        self.assertFails(run_cells(self.folder), f"{CELL}: {step}: device N0 has {count} samples where {vth} "
+                                                 f"has {count - 1}")
 
     def test_waveform_step_without_a_device_fails(self):
         path = self.folder / "stress" / "tt_eol_step" / f"{CELL}.5.tsv"

@@ -1,6 +1,8 @@
 # Test calibration with absolute prefactors, for the unit tests of scripts/recompute_shifts.py
+# coefficients_sha256 is the SHA-256 of recompute_coefficients.toml and must follow every edit of that file
 
 [calibration]
+coefficients_sha256 = "bef3610311d45bd297a7ae8fcdbc249a0ca5a340a0ca23dfccfe2a5f0b867198"
 bisected_shift = 0.03
 scale = 0.05
 one_shot_shift = 0.031
