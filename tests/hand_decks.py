@@ -3,9 +3,11 @@
 
 import argparse
 import dataclasses
+import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -22,13 +24,17 @@ METHOD2_DECK = CASES / "hand_method2_loss.sp"
 REFERENCE_NAMES = ("idsat_fresh", "idsat_shifted")
 METHOD2_NAMES = ("idsat_fresh", "idsat_shifted", "idsat_ids0mult")
 
-REFERENCE_LOSS = 0.100
 REFERENCE_TOLERANCE = 0.001
 METHOD2_TOLERANCE = 0.001
 IDS0MULT_TOLERANCE = 0.001
 
 NGSPICE_SECONDS = 300
 LOG_TAIL = 6
+
+DIGEST = re.compile(r"[0-9a-f]{64}")
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?")
+SPICE_SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+                "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class HandCheckError(Exception):
@@ -64,7 +70,9 @@ def load_calibration(path):
     except OSError as error:
         raise HandCheckError(f"{path}: cannot be read ({error})")
 
+    section = document.get("calibration")
     return {
+        "coefficients_sha256": section.get("coefficients_sha256") if isinstance(section, dict) else None,
         "stepped_shift": number(document, path, "calibration", "stepped_shift"),
         "model": text(document, path, "method2", "model"),
         "fins": integer(document, path, "method2", "fins"),
@@ -72,6 +80,57 @@ def load_calibration(path):
         "loss": number(document, path, "method2", "loss"),
         "ids0mult": number(document, path, "method2", "ids0mult"),
     }
+
+
+def load_reference(path):
+    """[reference] of the coefficient file, with the SHA-256 of its bytes."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise HandCheckError(f"{path}: coefficient file is missing")
+    except OSError as error:
+        raise HandCheckError(f"{path}: cannot be read ({error})")
+    try:
+        document = tomllib.loads(data.decode("utf-8"))
+    except UnicodeDecodeError:
+        raise HandCheckError(f"{path}: not UTF-8 text")
+    except tomllib.TOMLDecodeError as error:
+        raise HandCheckError(f"{path}: not valid TOML ({error})")
+
+    reference = {
+        "sha256": hashlib.sha256(data).hexdigest(),
+        "model": text(document, path, "reference", "model"),
+        "fins": integer(document, path, "reference", "fins"),
+        "length": number(document, path, "reference", "length"),
+        "idsat_loss": number(document, path, "reference", "idsat_loss"),
+    }
+    if not reference["length"] > 0:
+        raise HandCheckError(f"{path}: key reference.length is {reference['length']!r}, not a length above zero")
+    if not 0 < reference["idsat_loss"] < 1:
+        raise HandCheckError(f"{path}: key reference.idsat_loss is {reference['idsat_loss']!r}, not a loss "
+                             f"between 0 and 1")
+    return reference
+
+
+def check_digest(calibration, calibration_path, reference, coefficients_path):
+    recorded = calibration["coefficients_sha256"]
+    actual = reference["sha256"]
+    if recorded is None:
+        raise HandCheckError(
+            f"{calibration_path} has no key calibration.coefficients_sha256, so the coefficient set it was made from "
+            f"is unknown, and {coefficients_path} has SHA-256 {actual}; run ubage calibrate for this set"
+        )
+    if not isinstance(recorded, str) or not DIGEST.fullmatch(recorded):
+        raise HandCheckError(
+            f"{calibration_path}: key calibration.coefficients_sha256 is {recorded!r}, not 64 lowercase hex digits, "
+            f"and {coefficients_path} has SHA-256 {actual}; run ubage calibrate for this set"
+        )
+    if recorded != actual:
+        raise HandCheckError(
+            f"{calibration_path} was made from a coefficient set with SHA-256 {recorded}, and {coefficients_path} "
+            f"has {actual}; run ubage calibrate for this set"
+        )
 
 
 def lookup(document, path, table, key):
@@ -108,8 +167,16 @@ def text(document, path, table, key):
 
 # hand deck devices
 
+def spice_number(word):
+    match = SPICE_NUMBER.fullmatch(word.lower())
+    if match is None:
+        return None
+    return float(match.group(1)) * SPICE_SCALES[match.group(2)]
+
+
 def deck_device(path):
-    """Model and fin count of the devices written in a hand deck, which must all agree."""
+    """Model, fin count and length (None where no device states it) of the devices in a hand deck, which must all
+    agree."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -134,14 +201,19 @@ def deck_device(path):
             fins = int(parameters["nfin"])
         except ValueError:
             raise HandCheckError(f"{path}: device {words[0]} has nfin={parameters['nfin']}, not an integer")
-        devices.append((words[0], words[5], fins))
+        length = None
+        if "l" in parameters:
+            length = spice_number(parameters["l"])
+            if length is None or not length > 0:
+                raise HandCheckError(f"{path}: device {words[0]} has l={parameters['l']}, not a length")
+        devices.append((words[0], words[5], fins, length))
 
     if not devices:
         raise HandCheckError(f"{path}: no device line (a name starting with N) before .control")
-    kinds = {(model, fins) for _, model, fins in devices}
+    kinds = {(model, fins, length) for _, model, fins, length in devices}
     if len(kinds) > 1:
-        listed = ", ".join(f"{name} {model} nfin={fins}" for name, model, fins in devices)
-        raise HandCheckError(f"{path}: the devices differ in model or fins ({listed})")
+        listed = ", ".join(f"{name} {model} nfin={fins} l={length}" for name, model, fins, length in devices)
+        raise HandCheckError(f"{path}: the devices differ in model, fins or length ({listed})")
     return kinds.pop()
 
 
@@ -260,15 +332,15 @@ def within(value, target, tolerance):
     return abs(value - target) <= tolerance
 
 
-def check_reference(currents, source=REFERENCE_DECK.name):
+def check_reference(currents, target, source=REFERENCE_DECK.name):
     positive_currents(currents, REFERENCE_NAMES, source)
     loss = loss_of(currents)
     return [
         Figure(
             f"{source} loss",
             f"{100 * loss:.4f} %",
-            f"{100 * REFERENCE_LOSS:.1f} ± {100 * REFERENCE_TOLERANCE:.1f} %",
-            within(loss, REFERENCE_LOSS, REFERENCE_TOLERANCE),
+            f"[reference] idsat_loss {100 * target:g} ± {100 * REFERENCE_TOLERANCE:.1f} %",
+            within(loss, target, REFERENCE_TOLERANCE),
             f"Idsat {currents['idsat_fresh']:.6g} A fresh, {currents['idsat_shifted']:.6g} A shifted",
         )
     ]
@@ -296,6 +368,23 @@ def check_method2(currents, calibration, source=METHOD2_DECK.name):
     ]
 
 
+def check_reference_device(deck_model, deck_fins, deck_length, reference, source=REFERENCE_DECK.name):
+    # a length the deck does not state is the model's own, which [reference] cannot be checked against
+    matches = deck_model == reference["model"] and deck_fins == reference["fins"]
+    stated = f"{deck_model} nfin={deck_fins}"
+    if deck_length is not None:
+        matches = matches and math.isclose(deck_length, reference["length"], rel_tol=1e-9)
+        stated += f" l={deck_length:g}"
+    return Figure(
+        f"{source} device",
+        f"{stated} written in the hand deck",
+        f"coefficients [reference] model {reference['model']}, fins {reference['fins']}, "
+        f"length {reference['length']:g}",
+        matches,
+        relation="must equal",
+    )
+
+
 def check_device(deck_model, deck_fins, calibration, source=METHOD2_DECK.name):
     matches = deck_model == calibration["model"] and deck_fins == calibration["fins"]
     return Figure(
@@ -312,24 +401,28 @@ def check_device(deck_model, deck_fins, calibration, source=METHOD2_DECK.name):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Check the calibration with hand-written ngspice decks.")
     parser.add_argument("--calibration", type=Path, default=ROOT / "aging" / "calibration.toml")
+    parser.add_argument("--coefficients", type=Path, default=ROOT / "aging" / "coefficients.toml")
     parser.add_argument("--summary", type=Path, default=None, help="the figures and currents as JSON")
     options = parser.parse_args(arguments)
 
     try:
         calibration = load_calibration(options.calibration)
-        deck_model, deck_fins = deck_device(METHOD2_DECK)
+        reference = load_reference(options.coefficients)
+        check_digest(calibration, options.calibration, reference, options.coefficients)
+        reference_device = deck_device(REFERENCE_DECK)
+        deck_model, deck_fins, _ = deck_device(METHOD2_DECK)
     except HandCheckError as error:
         print(f"hand decks: {error}", file=sys.stderr)
         return 1
 
-    figures = [check_device(deck_model, deck_fins, calibration)]
+    figures = [check_reference_device(*reference_device, reference), check_device(deck_model, deck_fins, calibration)]
     errors = []
     measured = {}
 
     try:
         currents = run_deck(REFERENCE_DECK, {"shift": calibration["stepped_shift"]}, REFERENCE_NAMES)
         measured["reference"] = {"shift": calibration["stepped_shift"], **currents, "loss": loss_of(currents)}
-        figures += check_reference(currents)
+        figures += check_reference(currents, reference["idsat_loss"])
     except HandCheckError as error:
         errors.append(str(error))
 
@@ -341,7 +434,7 @@ def main(arguments=None):
     except HandCheckError as error:
         errors.append(str(error))
 
-    print(f"calibration {options.calibration}")
+    print(f"calibration {options.calibration}, coefficients {options.coefficients}")
     for figure in figures:
         print(figure.line())
     for error in errors:
