@@ -418,8 +418,6 @@ class Digest(unittest.TestCase):
         self.assertEqual(status, 1, stdout + stderr)
         self.assertIn("MISS  hand_reference_loss.sp device  pmos_rvt nfin=3", stdout)
 
-    # The committed calibration has no coefficients_sha256 yet, so this fails until ubage calibrate writes one
-    @unittest.expectedFailure
     def test_committed_calibration_is_of_the_committed_coefficients(self):
         self.check(ROOT / "aging" / "calibration.toml", ROOT / "aging" / "coefficients.toml")
 

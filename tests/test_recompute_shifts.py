@@ -553,8 +553,6 @@ class Digest(unittest.TestCase):
         self.assertEqual(result.stdout, "")
         self.assertIs(json.loads(summary.read_text())["passed"], False)
 
-    # The committed calibration has no coefficients_sha256 yet, so this fails until ubage calibrate writes one
-    @unittest.expectedFailure
     def test_committed_calibration_is_of_the_committed_coefficients(self):
         recompute.load_coefficients(ROOT / "aging" / "coefficients.toml", ROOT / "aging" / "calibration.toml")
 
