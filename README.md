@@ -233,7 +233,7 @@ The paper leaves a few points open, and we read them as follows.
 
 HCI takes the drain current per unit of total effective width, Ids / (nfin · Weff), because the model's `weff` is per fin.
 
-Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show 10 ± 0.1 % loss, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
+Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %, and the stepped interface-trap and oxide-trap parts each within 1 % of the calibration's. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show the loss of `[reference] idsat_loss` (10 %) within 0.1 points, on a deck whose model, fins and length must be those of `[reference]`, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
 
 ### Ageing the cells
 
@@ -248,7 +248,7 @@ Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recompute
 
 The DC stress of method 3 comes from a bench that holds every device of the cell alone at |Vgs| = 0.7 V and Vds = 0. Every Idsat loss is read at |Vgs| = |Vds| = 0.7 V with `decks/idsat.sp`, as in the calibration.
 
-`scripts/recompute_shifts.py cells` recomputes every device's one-shot, stepped and method-3 shift from the waveform files with its own numpy code and must match the shift tables within 1 % (0.01 mV below 1 mV). It also parses every aged and step netlist and compares each device's `delvtrand` with minus its own shift, sign included, and each `ids0mult` with one less the Idsat loss of the table, because it cannot simulate Idsat itself. The first step netlist must carry no shift. Three planted faults in `signoff/ubage.toml` (patches under `tests/faults/`) check that the recomputation catches NBTI given to the NMOS, a flipped sign of the recovery exponent and a time exponent used as a multiplier. `reports/shifts_tt_R.md` gives the figures of the last CI run.
+`scripts/recompute_shifts.py cells` recomputes every device's one-shot, stepped and method-3 shift from the waveform files with its own numpy code and must match the shift tables within 1 % (0.01 mV below 1 mV). It also parses every aged and step netlist and compares each device's `delvtrand` with minus its own shift, sign included, and each `ids0mult` with one less the Idsat loss of the table, because it cannot simulate Idsat itself. An `ids0mult` of exactly 1 on a stressed device passes only where the loss is under 5e-7, which the six printed digits round away. The first step netlist must carry no shift. Each table's interface and oxide columns are checked within the same 1 % as the total, and the fresh transient written for `tt_eol_step` (`CELL.1.tsv`) must equal the one written for `tt_eol_vth` in every sample. Three planted faults in `signoff/ubage.toml` (patches under `tests/faults/`) check that the recomputation catches NBTI given to the NMOS, a flipped sign of the recovery exponent and a time exponent used as a multiplier. `reports/shifts_tt_R.md` gives the figures of the last CI run.
 
 ## Source layout
 
