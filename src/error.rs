@@ -23,15 +23,22 @@ pub fn io_error(path: &std::path::Path, error: std::io::Error) -> Error {
     Error(format!("{}: {}", path.display(), error))
 }
 
-/// Writes through a temporary file and a rename, so a partial result never replaces a whole one.
+/// Writes through a temporary file and a rename, so a partial result never replaces a whole one. Nothing is
+/// written once a signal has stopped the process.
 pub fn write_atomic(path: &std::path::Path, bytes: &[u8]) -> Result<()> {
+    crate::interrupt::check()?;
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent).map_err(|e| io_error(parent, e))?;
     }
     let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("out");
     let temporary = path.with_file_name(format!(".{}.{}.tmp", name, std::process::id()));
-    std::fs::write(&temporary, bytes).map_err(|e| io_error(&temporary, e))?;
-    std::fs::rename(&temporary, path).map_err(|e| io_error(path, e))
+    let written = std::fs::write(&temporary, bytes)
+        .map_err(|e| io_error(&temporary, e))
+        .and_then(|()| std::fs::rename(&temporary, path).map_err(|e| io_error(path, e)));
+    if written.is_err() {
+        let _ = std::fs::remove_file(&temporary);
+    }
+    written
 }
 
 /// A JSON file read into `T`, failing with the file's name.

@@ -3,6 +3,7 @@ pub mod characterise;
 pub mod deck;
 pub mod derate;
 pub mod error;
+pub mod interrupt;
 pub mod kit;
 pub mod liberty;
 pub mod methods;

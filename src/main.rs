@@ -387,7 +387,14 @@ struct BuildSection {
 }
 
 fn main() {
-    if let Err(error) = run(Cli::parse()) {
+    let result = run(Cli::parse());
+
+    // a stop by signal is the whole story, whatever error it caused on its way out
+    if let Some(stop) = ubage::interrupt::stopped() {
+        eprintln!("ubage: {stop}, nothing written after the signal");
+        std::process::exit(stop.exit_code());
+    }
+    if let Err(error) = result {
         eprintln!("ubage: {error}");
         std::process::exit(1);
     }
@@ -952,6 +959,7 @@ fn ci_sample(project: &Project) -> Result<BTreeMap<String, Vec<String>>> {
 }
 
 fn remove_stale(paths: &[&PathBuf]) -> Result<()> {
+    ubage::interrupt::check()?;
     for stale in paths {
         if stale.exists() {
             std::fs::remove_file(stale).map_err(|e| ubage::error::io_error(stale, e))?;

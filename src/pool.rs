@@ -1,17 +1,17 @@
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::fs::File;
-use std::os::unix::process::ExitStatusExt;
+use std::io::Read;
 use std::path::{Component, Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::mpsc;
+use std::sync::{mpsc, Mutex};
 use std::time::Instant;
 
 use indicatif::{ProgressBar, ProgressStyle};
 use sha2::{Digest, Sha256};
 
 use crate::error::{io_error, write_atomic};
-use crate::{fail, Error, Result};
+use crate::{fail, interrupt, Error, Result};
 
 /// One ngspice run: a filled deck, the files it includes, and what it must give back.
 #[derive(Debug, Clone)]
@@ -100,6 +100,14 @@ impl std::fmt::Display for Failure {
     }
 }
 
+/// What became of one run.
+enum Run {
+    Done(Outcome),
+    Failed(Failure),
+    /// a signal came before the run started or while it went, and nothing of it was kept
+    Stopped,
+}
+
 #[derive(Debug, Clone)]
 pub struct Pool {
     pub jobs: usize,
@@ -143,6 +151,9 @@ const LOG_TAIL: usize = 20;
 /// Numbers run folders and temporary cache folders within this process.
 static SEQUENCE: AtomicUsize = AtomicUsize::new(0);
 
+/// Marks a run folder kept after a failed deck, which the cleanup of leftovers must not remove.
+pub const KEPT: &str = "kept.txt";
+
 impl Pool {
     /// Runs every job, `jobs` at a time, and returns outcomes in the order given. A failed deck does
     /// not stop the others, and the error lists every failed deck.
@@ -177,14 +188,27 @@ impl Pool {
     }
 
     /// As `run_all`, with the ngspice executable named explicitly.
+    ///
+    /// SIGTERM and SIGINT stop the pool. Every ngspice run going is killed and reaped, its run folder is
+    /// removed and nothing of it is stored, no run starts after the signal, and the pool fails with the
+    /// signal whatever its runs gave, so that no caller takes the stop for a failed deck and goes on.
     pub fn run_all_with_ngspice(
         &self,
         ngspice: &Path,
         jobs: &[Job],
     ) -> Result<(Vec<std::result::Result<Outcome, Failure>>, Counts)> {
+        interrupt::arm()?;
+        interrupt::check()?;
+        let result = self.run_jobs(ngspice, jobs);
+        interrupt::check()?;
+        result
+    }
+
+    fn run_jobs(&self, ngspice: &Path, jobs: &[Job]) -> Result<(Vec<std::result::Result<Outcome, Failure>>, Counts)> {
         if self.jobs == 0 {
             fail!("pool: the number of parallel ngspice runs must be at least 1");
         }
+        self.clear_leftovers_once();
         if jobs.is_empty() {
             return Ok((Vec::new(), Counts::default()));
         }
@@ -275,32 +299,41 @@ impl Pool {
                 let (next, started, pending, keys, retry_keys) = (&next, &started, &pending, &keys, &retry_keys);
                 let spiceinit = spiceinit.as_str();
                 scope.spawn(move || loop {
+                    if interrupt::stopped().is_some() {
+                        break;
+                    }
                     let Some(&index) = pending.get(next.fetch_add(1, Ordering::SeqCst)) else {
                         break;
                     };
                     let job = &jobs[index];
-                    let mut result = self.execute(ngspice, job, &job.deck, &keys[index], spiceinit, started);
-                    if let (Err(failure), Some(deck), Some(key)) = (&result, &job.retry, &retry_keys[index]) {
+                    let mut run = self.execute(ngspice, job, &job.deck, &keys[index], spiceinit, started);
+                    if let (Run::Failed(failure), Some(deck), Some(key)) = (&run, &job.retry, &retry_keys[index]) {
                         if failure.timestep {
                             // the retry's cost includes the run it replaces
                             let spent = failure.cpu_seconds;
                             if let Some(folder) = &failure.folder {
                                 let _ = std::fs::remove_dir_all(folder);
                             }
-                            result = match self.execute(ngspice, job, deck, key, spiceinit, started) {
-                                Ok(mut outcome) => {
+                            run = match self.execute(ngspice, job, deck, key, spiceinit, started) {
+                                Run::Done(mut outcome) => {
                                     outcome.retried = true;
                                     outcome.cpu_seconds += spent;
-                                    Ok(outcome)
+                                    Run::Done(outcome)
                                 }
-                                Err(mut again) => {
+                                Run::Failed(mut again) => {
                                     again.reason = format!("{}, after a retry with a finer step", again.reason);
                                     again.cpu_seconds += spent;
-                                    Err(again)
+                                    Run::Failed(again)
                                 }
+                                Run::Stopped => Run::Stopped,
                             };
                         }
                     }
+                    let result = match run {
+                        Run::Done(outcome) => Ok(outcome),
+                        Run::Failed(failure) => Err(failure),
+                        Run::Stopped => break,
+                    };
                     if sender.send((index, result)).is_err() {
                         break;
                     }
@@ -322,7 +355,12 @@ impl Pool {
             }
         });
         counts.started = started.load(Ordering::SeqCst);
-        bar.finish();
+        if interrupt::stopped().is_some() {
+            bar.finish_and_clear();
+        } else {
+            bar.finish();
+        }
+        interrupt::check()?;
 
         let mut finished = Vec::with_capacity(jobs.len());
         for (result, job) in results.into_iter().zip(jobs) {
@@ -342,7 +380,8 @@ impl Pool {
         self.cache.join(&key[..2]).join(key)
     }
 
-    /// Runs one deck in a fresh folder of its own, checks it, and stores it in the cache.
+    /// Runs one deck in a fresh folder of its own, checks it, and stores it in the cache. A failed run keeps
+    /// its folder for a look at the deck and its log, marked by a `kept.txt`. A stopped run leaves nothing.
     fn execute(
         &self,
         ngspice: &Path,
@@ -351,15 +390,58 @@ impl Pool {
         key: &str,
         spiceinit: &str,
         started: &AtomicUsize,
-    ) -> std::result::Result<Outcome, Failure> {
-        let plain = |error: Error| Failure::plain(&job.label, error);
+    ) -> Run {
+        if interrupt::stopped().is_some() {
+            return Run::Stopped;
+        }
         let folder = self
             .runs
             .join(format!("{}-{}", std::process::id(), SEQUENCE.fetch_add(1, Ordering::SeqCst)));
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder).map_err(|e| plain(io_error(&folder, e)))?;
+        let mut spawned = false;
+        match self.execute_in(&folder, ngspice, job, deck, key, spiceinit, started, &mut spawned) {
+            Ok(outcome) => Run::Done(outcome),
+            Err(_) if interrupt::stopped().is_some() => {
+                let _ = std::fs::remove_dir_all(&folder);
+                if spawned {
+                    interrupt::count_run();
+                }
+                Run::Stopped
+            }
+            Err(mut failure) => {
+                match &failure.folder {
+                    Some(kept) => {
+                        let mark = kept.join(KEPT);
+                        if let Err(error) = std::fs::write(&mark, format!("kept after a failed deck: {}\n", failure.brief())) {
+                            failure.reason = format!("{} (cannot mark the run folder as kept: {})", failure.reason, io_error(&mark, error));
+                        }
+                    }
+                    // a folder that no message names is of no use
+                    None => {
+                        let _ = std::fs::remove_dir_all(&folder);
+                    }
+                }
+                Run::Failed(failure)
+            }
         }
-        std::fs::create_dir_all(&folder).map_err(|e| plain(io_error(&folder, e)))?;
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn execute_in(
+        &self,
+        folder: &Path,
+        ngspice: &Path,
+        job: &Job,
+        deck: &str,
+        key: &str,
+        spiceinit: &str,
+        started: &AtomicUsize,
+        spawned: &mut bool,
+    ) -> std::result::Result<Outcome, Failure> {
+        let plain = |error: Error| Failure::plain(&job.label, error);
+        if folder.exists() {
+            std::fs::remove_dir_all(folder).map_err(|e| plain(io_error(folder, e)))?;
+        }
+        std::fs::create_dir_all(folder).map_err(|e| plain(io_error(folder, e)))?;
         write_atomic(&folder.join("deck.sp"), deck.as_bytes()).map_err(plain)?;
         write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes()).map_err(plain)?;
 
@@ -368,19 +450,21 @@ impl Pool {
         let log_file = File::create(&log_path).map_err(|e| plain(io_error(&log_path, e)))?;
         let log_copy = log_file.try_clone().map_err(|e| plain(io_error(&log_path, e)))?;
         let clock = Instant::now();
-        let child = Command::new(ngspice)
+        let mut command = Command::new(ngspice);
+        command
             .arg("-b")
             .arg("deck.sp")
-            .current_dir(&folder)
+            .current_dir(folder)
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
             .stdout(Stdio::from(log_file))
-            .stderr(Stdio::from(log_copy))
-            .spawn()
+            .stderr(Stdio::from(log_copy));
+        let child = interrupt::spawn(&mut command)
             .map_err(|e| plain(Error(format!("cannot start {} in {}: {}", ngspice.display(), folder.display(), e))))?;
+        *spawned = true;
         started.fetch_add(1, Ordering::SeqCst);
-        let (status, cpu_seconds) = wait_with_usage(child.id())
-            .map_err(|e| plain(Error(format!("waiting for ngspice in {}: {}", folder.display(), e))))?;
+        let (status, cpu_seconds) =
+            child.wait().map_err(|e| plain(Error(format!("waiting for ngspice in {}: {}", folder.display(), e))))?;
         let wall_seconds = clock.elapsed().as_secs_f64();
 
         let bytes = std::fs::read(&log_path).map_err(|e| plain(io_error(&log_path, e)))?;
@@ -389,7 +473,7 @@ impl Pool {
             label: job.label.clone(),
             reason,
             first_error: first_error(&log).map(str::to_string),
-            folder: Some(folder.clone()),
+            folder: Some(folder.to_path_buf()),
             tail: log_tail(&log),
             timestep,
             cpu_seconds,
@@ -420,8 +504,9 @@ impl Pool {
             key: key.to_string(),
             retried: false,
         };
+        interrupt::check().map_err(plain)?;
         self.store(key, job, deck, &outcome).map_err(plain)?;
-        std::fs::remove_dir_all(&folder).map_err(|e| plain(io_error(&folder, e)))?;
+        std::fs::remove_dir_all(folder).map_err(|e| plain(io_error(folder, e)))?;
         Ok(outcome)
     }
 
@@ -436,7 +521,14 @@ impl Pool {
             SEQUENCE.fetch_add(1, Ordering::SeqCst)
         ));
         std::fs::create_dir_all(&temporary).map_err(|e| io_error(&temporary, e))?;
+        let stored = Self::store_in(&temporary, &entry, job, deck, outcome);
+        if stored.is_err() {
+            let _ = std::fs::remove_dir_all(&temporary);
+        }
+        stored
+    }
 
+    fn store_in(temporary: &Path, entry: &Path, job: &Job, deck: &str, outcome: &Outcome) -> Result<()> {
         let measures = serde_json::to_vec_pretty(&outcome.measures)
             .map_err(|e| Error(format!("{}: cannot encode measurements: {}", job.label, e)))?;
         let mut contents: Vec<(String, &[u8])> = vec![
@@ -455,14 +547,164 @@ impl Pool {
         write_atomic(&temporary.join("sha256sums"), sums.as_bytes())?;
 
         // Another process may have stored the same deck meanwhile, and its entry serves as well
-        if let Err(error) = std::fs::rename(&temporary, &entry) {
-            let _ = std::fs::remove_dir_all(&temporary);
+        if let Err(error) = std::fs::rename(temporary, entry) {
+            let _ = std::fs::remove_dir_all(temporary);
             if !entry.join("sha256sums").is_file() {
-                return Err(io_error(&entry, error));
+                return Err(io_error(entry, error));
             }
         }
         Ok(())
     }
+}
+
+// what stopped processes left
+
+/// Folders that stopped processes left, as one pool start removed them.
+#[derive(Debug, Clone, Default, PartialEq, Eq)]
+pub struct Leftovers {
+    pub run_folders: usize,
+    pub cache_folders: usize,
+    /// folders that could not be read or removed, each with the reason
+    pub errors: Vec<String>,
+}
+
+/// Cache and run folders whose leftovers this process has removed.
+static CLEARED: Mutex<BTreeSet<(PathBuf, PathBuf)>> = Mutex::new(BTreeSet::new());
+
+impl Pool {
+    /// Removes the leftovers of this pool's folders at their first pool start in the process. Later starts
+    /// could only find what this process itself is writing, and would read every cache shard again.
+    fn clear_leftovers_once(&self) {
+        let first = CLEARED
+            .lock()
+            .unwrap_or_else(std::sync::PoisonError::into_inner)
+            .insert((self.cache.clone(), self.runs.clone()));
+        if !first {
+            return;
+        }
+        let leftovers = clear_leftovers(&self.cache, &self.runs);
+        let count = |count: usize, what: &str| format!("{count} {what}{}", if count == 1 { "" } else { "s" });
+        if leftovers.run_folders + leftovers.cache_folders > 0 {
+            eprintln!(
+                "note: removed {} from {} and {} from {}, left by processes no longer running",
+                count(leftovers.run_folders, "run folder"),
+                self.runs.display(),
+                count(leftovers.cache_folders, "temporary cache folder"),
+                self.cache.display()
+            );
+        }
+        for error in &leftovers.errors {
+            eprintln!("warning: a leftover folder stays: {error}");
+        }
+    }
+}
+
+/// Removes what a stopped, killed or full-disk process left in the cache and run folders:
+///
+/// - temporary cache folders (`SHARD/.KEY.PID-SEQ.tmp`), which `Pool::store` fills and then renames into
+///   place, so that one found later was never finished
+/// - run folders (`PID-SEQ`) of runs that a killed process left going, or whose deck it could not write
+///
+/// Either is removed only when process PID is no longer alive, because a live process may still be writing
+/// it. A run folder kept after a failed deck holds a `kept.txt` and stays, because its failure message
+/// names it for a look at the deck and log. Names of any other form are left alone. Note that the check of
+/// PID holds only while every process using the folders runs on this machine in one pid namespace, and that
+/// a pid taken again by a new process keeps its folders until that process ends.
+pub fn clear_leftovers(cache: &Path, runs: &Path) -> Leftovers {
+    let mut leftovers = Leftovers::default();
+    let remove = |folder: &Path, errors: &mut Vec<String>| match std::fs::remove_dir_all(folder) {
+        Ok(()) => true,
+        Err(error) => {
+            errors.push(io_error(folder, error).0);
+            false
+        }
+    };
+
+    // run folders
+    for (folder, name) in subfolders(runs, &mut leftovers.errors) {
+        let Some(pid) = run_folder_pid(&name) else { continue };
+        if alive(pid) || std::fs::symlink_metadata(folder.join(KEPT)).is_ok() {
+            continue;
+        }
+        if remove(&folder, &mut leftovers.errors) {
+            leftovers.run_folders += 1;
+        }
+    }
+
+    // temporary cache folders
+    for (shard, shard_name) in subfolders(cache, &mut leftovers.errors) {
+        if shard_name.len() != 2 || !shard_name.chars().all(|c| c.is_ascii_hexdigit()) {
+            continue;
+        }
+        for (folder, name) in subfolders(&shard, &mut leftovers.errors) {
+            let Some(pid) = temporary_pid(&name, &shard_name) else { continue };
+            if alive(pid) {
+                continue;
+            }
+            if remove(&folder, &mut leftovers.errors) {
+                leftovers.cache_folders += 1;
+            }
+        }
+    }
+    leftovers
+}
+
+/// Folders directly inside `parent`, with their names; none when `parent` does not exist.
+fn subfolders(parent: &Path, errors: &mut Vec<String>) -> Vec<(PathBuf, String)> {
+    let entries = match std::fs::read_dir(parent) {
+        Ok(entries) => entries,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Vec::new(),
+        Err(error) => {
+            errors.push(io_error(parent, error).0);
+            return Vec::new();
+        }
+    };
+    let mut found = Vec::new();
+    for entry in entries {
+        let entry = match entry {
+            Ok(entry) => entry,
+            Err(error) => {
+                errors.push(io_error(parent, error).0);
+                continue;
+            }
+        };
+        let is_folder = entry.file_type().map(|kind| kind.is_dir()).unwrap_or(false);
+        if let (true, Some(name)) = (is_folder, entry.file_name().to_str()) {
+            found.push((entry.path(), name.to_string()));
+        }
+    }
+    found
+}
+
+/// The process id of a run folder named `PID-SEQ`.
+fn run_folder_pid(name: &str) -> Option<libc::pid_t> {
+    let (pid, sequence) = name.split_once('-')?;
+    let digits = |text: &str| !text.is_empty() && text.bytes().all(|byte| byte.is_ascii_digit());
+    if !digits(pid) || !digits(sequence) {
+        return None;
+    }
+    pid.parse().ok().filter(|pid| *pid > 0)
+}
+
+/// The process id of a temporary cache folder named `.KEY.PID-SEQ.tmp` in the shard of its key.
+fn temporary_pid(name: &str, shard: &str) -> Option<libc::pid_t> {
+    let inner = name.strip_prefix('.')?.strip_suffix(".tmp")?;
+    let (key, run) = inner.split_once('.')?;
+    let hex = key.len() == 64 && key.bytes().all(|byte| byte.is_ascii_digit() || (b'a'..=b'f').contains(&byte));
+    if !hex || !key.starts_with(shard) {
+        return None;
+    }
+    run_folder_pid(run)
+}
+
+/// Whether a process of this id exists, which `kill` with signal 0 asks without signalling it.
+fn alive(pid: libc::pid_t) -> bool {
+    if pid <= 0 {
+        return true;
+    }
+    // SAFETY: signal 0 sends nothing
+    let found = unsafe { libc::kill(pid, 0) };
+    found == 0 || std::io::Error::last_os_error().raw_os_error() == Some(libc::EPERM)
 }
 
 enum Lookup {
@@ -540,15 +782,19 @@ fn load_entry(entry: &Path, job: &Job) -> Lookup {
 
 /// The first line of `ngspice -v` that names ngspice, such as `** ngspice-45 : Circuit level simulation program`.
 fn ngspice_version(ngspice: &Path) -> Result<String> {
-    let output = Command::new(ngspice)
-        .arg("-v")
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|e| Error(format!("cannot run {} -v: {}", ngspice.display(), e)))?;
-    if !output.status.success() {
-        fail!("{} -v failed with {}", ngspice.display(), output.status);
+    let cannot = |e: std::io::Error| Error(format!("cannot run {} -v: {}", ngspice.display(), e));
+    let mut command = Command::new(ngspice);
+    command.arg("-v").stdin(Stdio::null()).stdout(Stdio::piped());
+    let mut child = interrupt::spawn(&mut command).map_err(cannot)?;
+    let mut bytes = Vec::new();
+    if let Some(mut stdout) = child.stdout() {
+        stdout.read_to_end(&mut bytes).map_err(cannot)?;
     }
-    let text = String::from_utf8_lossy(&output.stdout);
+    let (status, _) = child.wait().map_err(cannot)?;
+    if !status.success() {
+        fail!("{} -v failed with {}", ngspice.display(), status);
+    }
+    let text = String::from_utf8_lossy(&bytes);
     match text.lines().find(|line| line.contains("ngspice")) {
         Some(line) => Ok(line.trim().to_string()),
         None => fail!("{} -v printed no line naming ngspice", ngspice.display()),
@@ -607,26 +853,6 @@ fn file_digest(digests: &mut HashMap<PathBuf, [u8; 32]>, path: &Path) -> std::io
 
 fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|byte| format!("{:02x}", byte)).collect()
-}
-
-/// Reaps the child with `wait4`, which also gives its resource usage.
-fn wait_with_usage(pid: u32) -> std::io::Result<(ExitStatus, f64)> {
-    let mut status: libc::c_int = 0;
-    // SAFETY: rusage is plain data, and zero is a valid value for every field
-    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
-    loop {
-        // SAFETY: both pointers refer to live locals, and pid is our own unreaped child
-        let reaped = unsafe { libc::wait4(pid as libc::pid_t, &mut status, 0, &mut usage) };
-        if reaped == pid as libc::pid_t {
-            break;
-        }
-        let error = std::io::Error::last_os_error();
-        if error.kind() != std::io::ErrorKind::Interrupted {
-            return Err(error);
-        }
-    }
-    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
-    Ok((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
 }
 
 /// Why ngspice's run counts as aborted, if it does, and whether a timestep too small stopped it.
@@ -701,6 +927,7 @@ fn log_tail(log: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::os::unix::process::ExitStatusExt;
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()
@@ -807,5 +1034,81 @@ mod tests {
         let tail = log_tail(&log);
         assert!(tail.contains("line 49") && tail.contains("line 30"));
         assert!(!tail.contains("line 29\n"));
+    }
+
+    #[test]
+    fn leftover_names_give_their_process() {
+        assert_eq!(run_folder_pid("4242-17"), Some(4242));
+        for name in ["4242", "4242-", "-17", "0-17", "abc-1", "42a-1", "4242-1-2", "99999999999-1", " 42-1"] {
+            assert_eq!(run_folder_pid(name), None, "{name}");
+        }
+        let key = format!("ab{}", "0".repeat(62));
+        assert_eq!(temporary_pid(&format!(".{key}.4242-3.tmp"), "ab"), Some(4242));
+        assert_eq!(temporary_pid(&format!(".{key}.4242-3.tmp"), "cd"), None);
+        assert_eq!(temporary_pid(&format!(".{key}.4242.tmp"), "ab"), None);
+        assert_eq!(temporary_pid(&format!("{key}.4242-3.tmp"), "ab"), None);
+        assert_eq!(temporary_pid(&format!(".{key}.4242-3"), "ab"), None);
+        assert_eq!(temporary_pid(&format!(".{}.4242-3.tmp", &key[1..]), "ab"), None);
+        assert_eq!(temporary_pid(&format!(".{}.4242-3.tmp", key.to_uppercase()), "AB"), None);
+    }
+
+    /// The pid of a child that has ended and been reaped.
+    fn dead_pid() -> libc::pid_t {
+        let mut child = Command::new("true").spawn().unwrap();
+        let pid = child.id() as libc::pid_t;
+        child.wait().unwrap();
+        pid
+    }
+
+    #[test]
+    fn liveness_of_a_process() {
+        assert!(alive(std::process::id() as libc::pid_t));
+        assert!(!alive(dead_pid()));
+    }
+
+    #[test]
+    fn leftovers_of_dead_processes_go_and_the_rest_stays() {
+        let folder = std::env::temp_dir().join(format!("ubage-leftovers-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let (cache, runs) = (folder.join("cache"), folder.join("runs"));
+        let (dead, own) = (dead_pid(), std::process::id());
+        let key = format!("5e{}", "7".repeat(62));
+        let make = |path: PathBuf| {
+            std::fs::create_dir_all(&path).unwrap();
+            std::fs::write(path.join("log.txt"), "partial\n").unwrap();
+            path
+        };
+
+        let gone = [
+            make(runs.join(format!("{dead}-0"))),
+            make(runs.join(format!("{dead}-12"))),
+            make(cache.join("5e").join(format!(".{key}.{dead}-4.tmp"))),
+        ];
+        let kept = make(runs.join(format!("{dead}-3")));
+        std::fs::write(kept.join(KEPT), "kept after a failed deck: INVx1 test: failed\n").unwrap();
+        let stays = [
+            kept,
+            make(runs.join(format!("{own}-5"))),
+            make(runs.join("notes")),
+            make(cache.join("5e").join(format!(".{key}.{own}-6.tmp"))),
+            make(cache.join("5e").join(&key)),
+            make(cache.join("xx").join(format!(".{key}.{dead}-4.tmp"))),
+        ];
+        std::fs::write(runs.join(format!("{dead}-9")), "a file, not a folder\n").unwrap();
+
+        let leftovers = clear_leftovers(&cache, &runs);
+        assert_eq!(leftovers, Leftovers { run_folders: 2, cache_folders: 1, errors: Vec::new() });
+        for path in &gone {
+            assert!(!path.exists(), "{} stays", path.display());
+        }
+        for path in &stays {
+            assert!(path.join("log.txt").is_file(), "{} is gone", path.display());
+        }
+        assert!(runs.join(format!("{dead}-9")).is_file());
+
+        // a second pass finds nothing, and missing folders are no error
+        assert_eq!(clear_leftovers(&cache, &runs), Leftovers::default());
+        assert_eq!(clear_leftovers(&folder.join("none"), &folder.join("none")), Leftovers::default());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
