@@ -212,23 +212,79 @@ fn damaged_entries_run_again() {
     assert_eq!((counts.started, counts.cached), (0, 3));
 }
 
+/// An ngspice wrapper that holds a deck with a line `* after N` until the run of `* order N` has ended,
+/// with a bounded count of polls, and writes the order in which runs end to `ended.txt` in `marks`.
+fn ordering_ngspice(marks: &Path) -> PathBuf {
+    let script = format!(
+        r#"#!/bin/sh
+[ "$1" = "-v" ] && exec ngspice "$@"
+order=$(sed -n 's/^\* order //p' deck.sp)
+after=$(sed -n 's/^\* after //p' deck.sp)
+if [ -n "$after" ]; then
+  polls=0
+  while [ ! -e "{marks}/ended-$after" ]; do
+    polls=$((polls + 1))
+    if [ "$polls" -gt 3000 ]; then
+      echo "run $after did not end within 3000 polls" >&2
+      exit 3
+    fi
+    sleep 0.01
+  done
+fi
+ngspice "$@"
+status=$?
+echo "$order" >> "{marks}/ended.txt"
+: > "{marks}/ended-$order"
+exit $status
+"#,
+        marks = marks.display()
+    );
+    let path = marks.join("ngspice");
+    std::fs::write(&path, script).unwrap();
+    std::fs::set_permissions(&path, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+    path
+}
+
 #[test]
 fn order_is_kept() {
     let scratch = Scratch::new("order");
     let pool = scratch.pool(2);
+    let marks = scratch.dir.join("marks");
+    std::fs::create_dir_all(&marks).unwrap();
+    let ngspice = ordering_ngspice(&marks);
 
-    // the 0.1 ps steps take about ten times as long as the 1 ps ones
-    let settings = [(1000.0, "0.1p"), (2000.0, "1p"), (500.0, "0.1p"), (1500.0, "1p"), (3000.0, "1p")];
-    let jobs: Vec<Job> = settings
+    // the first job's run ends only after the fourth job's, while the other worker runs the second to fourth
+    let resistances = [1000.0, 2000.0, 500.0, 1500.0, 3000.0];
+    let jobs: Vec<Job> = resistances
         .iter()
-        .map(|(r, step)| rc_job(&format!("rc {} step {}", r, step), *r, step))
+        .enumerate()
+        .map(|(index, resistance)| {
+            let mut job = rc_job(&format!("rc {resistance}"), *resistance, "1p");
+            let after = if index == 0 { "* after 3\n" } else { "" };
+            job.deck = job.deck.replacen('\n', &format!("\n* order {index}\n{after}"), 1);
+            job
+        })
         .collect();
-    let (outcomes, counts) = pool.run(&jobs).unwrap();
+    let (outcomes, counts) = pool.run_with_ngspice(&ngspice, &jobs).unwrap();
     assert_eq!(counts.started, jobs.len());
-    for ((job, outcome), (resistance, _)) in jobs.iter().zip(&outcomes).zip(&settings) {
+
+    let ended: Vec<usize> = std::fs::read_to_string(marks.join("ended.txt"))
+        .unwrap()
+        .lines()
+        .map(|line| line.parse().unwrap())
+        .collect();
+    assert_eq!(&ended[..3], [1, 2, 3], "runs ended in the order {ended:?}");
+    let mut sorted = ended.clone();
+    sorted.sort();
+    assert_eq!(sorted, [0, 1, 2, 3, 4], "runs ended in the order {ended:?}");
+
+    // each job gets its own result back, in the order of the jobs
+    for ((job, outcome), resistance) in jobs.iter().zip(&outcomes).zip(&resistances) {
         check_rc(job, &outcome.measures, *resistance);
+        assert_eq!(outcome.key.len(), 64);
     }
-    assert!(outcomes[0].wall_seconds > 3.0 * outcomes[1].wall_seconds);
+    let keys: std::collections::BTreeSet<&String> = outcomes.iter().map(|outcome| &outcome.key).collect();
+    assert_eq!(keys.len(), jobs.len());
 }
 
 #[test]
