@@ -272,6 +272,25 @@ mod tests {
         stop.children.iter().filter(|slot| slot.load(SeqCst) != 0).count()
     }
 
+    /// Whether the child has ended within a bounded count of polls, without reaping it. One that has not is
+    /// killed, so that the test fails instead of waiting on it.
+    fn ended(child: &mut Held) -> bool {
+        for _ in 0..2000 {
+            // SAFETY: siginfo_t is plain data, and zero is a valid value for every field
+            let mut info: libc::siginfo_t = unsafe { std::mem::zeroed() };
+            let options = libc::WEXITED | libc::WNOHANG | libc::WNOWAIT;
+            // SAFETY: info is a live local, and the pid is our own unreaped child
+            let found = unsafe { libc::waitid(libc::P_PID, child.pid as libc::id_t, &mut info, options) };
+            // SAFETY: waitid filled info, and si_pid stays 0 while the child goes on
+            if found == 0 && unsafe { info.si_pid() } == child.pid {
+                return true;
+            }
+            std::thread::sleep(std::time::Duration::from_millis(1));
+        }
+        child.kill();
+        false
+    }
+
     #[test]
     fn stop_kills_every_held_child() {
         let stop = Stop::new();
@@ -281,7 +300,8 @@ mod tests {
         assert_eq!(stop.stopped(), None);
 
         stop.stop(libc::SIGTERM);
-        for child in [first, second] {
+        for mut child in [first, second] {
+            assert!(ended(&mut child), "a held child goes on after the stop");
             let (status, _) = child.wait().unwrap();
             assert_eq!(status.signal(), Some(libc::SIGKILL));
         }
@@ -293,7 +313,8 @@ mod tests {
     fn child_spawned_after_the_signal_is_killed() {
         let stop = Stop::new();
         stop.stop(libc::SIGINT);
-        let child = stop.spawn(&mut waiting()).unwrap();
+        let mut child = stop.spawn(&mut waiting()).unwrap();
+        assert!(ended(&mut child), "a child spawned after the stop goes on");
         let (status, _) = child.wait().unwrap();
         assert_eq!(status.signal(), Some(libc::SIGKILL));
         assert_eq!(held(&stop), 0);
