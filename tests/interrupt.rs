@@ -1,10 +1,18 @@
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Output, Stdio};
+use std::sync::{Mutex, MutexGuard};
 
 use ubage::pool::{Job, Pool, KEPT};
 
 /// Polls of /proc for the runs of a build, 10 ms apart.
 const POLLS: usize = 6000;
+
+/// Held by each test for its whole run, so that the tests' ngspice runs never add up to more than two.
+static ONE_AT_A_TIME: Mutex<()> = Mutex::new(());
+
+fn one_at_a_time() -> MutexGuard<'static, ()> {
+    ONE_AT_A_TIME.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
 
 /// A scratch folder of one test. Any ngspice still going in it is killed when the test ends, so that a
 /// failed test leaks no process.
@@ -185,6 +193,7 @@ fn assert_nothing_left(scratch: &Scratch) {
 
 #[test]
 fn sigterm_stops_every_run_and_a_rerun_finishes() {
+    let _turn = one_at_a_time();
     let scratch = Scratch::new("sigterm");
     let mut build = scratch.build("INVx1", 2).spawn().expect("ubage did not start");
     let frozen = freeze_runs(&mut build, &scratch.runs(), 2);
@@ -212,13 +221,14 @@ fn sigterm_stops_every_run_and_a_rerun_finishes() {
     assert!(output.status.success(), "stderr:\n{}", text(&output.stderr));
     assert_eq!(build_counts(&scratch.summary()), (0, started + cached));
     println!(
-        "SIGTERM: {stopped} runs stopped, {entries} cache entries kept; rerun {started} runs and {cached} from the cache; second rerun 0 runs and {} from the cache",
+        "SIGTERM: runs stopped {stopped}, cache entries kept {entries}; rerun {started} runs and {cached} from the cache; second rerun 0 runs and {} from the cache",
         started + cached
     );
 }
 
 #[test]
 fn sigint_stops_the_run_going() {
+    let _turn = one_at_a_time();
     let scratch = Scratch::new("sigint");
     let mut build = scratch.build("INVx1", 1).spawn().expect("ubage did not start");
     let frozen = freeze_runs(&mut build, &scratch.runs(), 1);
@@ -229,7 +239,7 @@ fn sigint_stops_the_run_going() {
     assert_eq!(stopped_runs(&output, "SIGINT"), 1);
     assert_nothing_left(&scratch);
     assert_eq!(state(frozen[0]), None, "run {} was not reaped", frozen[0]);
-    println!("SIGINT: 1 run stopped, {} cache entries kept", cache_folders(&scratch.out().join("cache")).0);
+    println!("SIGINT: runs stopped 1, cache entries kept {}", cache_folders(&scratch.out().join("cache")).0);
 }
 
 // leftovers of stopped processes
@@ -276,6 +286,7 @@ fn dead_pid() -> u32 {
 
 #[test]
 fn leftovers_of_a_dead_process_go_at_the_next_start() {
+    let _turn = one_at_a_time();
     let scratch = Scratch::new("leftovers");
     let dead = dead_pid();
 
