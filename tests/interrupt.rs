@@ -205,7 +205,7 @@ fn sigterm_stops_every_run_and_a_rerun_finishes() {
     assert_eq!(stopped, frozen.len());
     assert_nothing_left(&scratch);
     for pid in &frozen {
-        assert_eq!(state(*pid), None, "run {pid} was not reaped");
+        assert_eq!(state(*pid), None, "run {pid} is still there after ubage ended");
     }
     let (entries, _) = cache_folders(&scratch.out().join("cache"));
 
@@ -238,7 +238,7 @@ fn sigint_stops_the_run_going() {
     assert_eq!(output.status.code(), Some(130), "stderr:\n{}", text(&output.stderr));
     assert_eq!(stopped_runs(&output, "SIGINT"), 1);
     assert_nothing_left(&scratch);
-    assert_eq!(state(frozen[0]), None, "run {} was not reaped", frozen[0]);
+    assert_eq!(state(frozen[0]), None, "run {} is still there after ubage ended", frozen[0]);
     println!("SIGINT: runs stopped 1, cache entries kept {}", cache_folders(&scratch.out().join("cache")).0);
 }
 
