@@ -193,6 +193,10 @@ Leakage is the power of every source in each input state, and the supply current
 
 A build does not stop at a failed deck. It runs every other deck, writes no library for a flavour and view that holds a failed deck or cell (and removes one left by an earlier build), lists every failed deck with its first error and exits non-zero. Every run that finished stays in the cache, so the rerun after a mend starts only the failed decks.
 
+SIGTERM and SIGINT stop every command that runs ngspice. Every ngspice run going is killed and waited for, its run folder is removed and nothing of it is cached, no run starts after the signal, and no library, netlist, report or summary is written after it. `ubage` then exits with 143 for SIGTERM or 130 for SIGINT and one line such as `ubage: stopped by SIGTERM, 2 ngspice runs stopped, nothing written after the signal`. Runs that had finished stay in the cache, so the rerun starts only the rest. A signal that the shell started `ubage` with ignored (as `nohup` does) stays ignored. The yosys and OpenSTA runs of `ubage derate-paths` are not stopped this way, so a signal there leaves them to finish.
+
+A process killed outright, or one that ran out of disk, can leave run folders (`build/runs/PID-SEQ`) and unfinished cache entries (`build/cache/XX/.KEY.PID-SEQ.tmp`). The first pool start of the next command removes those whose process is no longer running and prints how many. The run folder of a failed deck holds a `kept.txt`, is named in the failure message and stays until it is removed by the user.
+
 ## Deck comparison
 
 When the decks change, we compare the Liberty of the old decks with that of the new ones entry by entry. `scripts/compare_decks.sh OLD_COMMIT [JOBS] [CELLS]` checks OLD_COMMIT out as a worktree in `build/compare/src`, builds its ubage there and characterises the tt view with it into `build/compare/old`, then builds the working tree's tt library into `build`, where `make build` puts it, so that a build already made is read from its cache. Both builds are held to the tt view (`--views tt`, where the old ubage knows the option), because the aged views need the aged netlists of `ubage age`. The worktree is removed on every exit. The decks are compiled into the binary, so each build uses its own commit's decks and `ubage.toml`. CELLS is a comma-separated list passed on as `--cells`, which is handy for a quick check with one cell.
@@ -264,7 +268,7 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `src/methods/` | the comparison's check points and direct summary (`mod.rs`), the distances, drifts, derates and shift levels (`compute.rs`) and the direct check points (`direct.rs`) |
 | `src/derate/` | the derate's range and summary (`mod.rs`), its computation and SDC (`compute.rs`), the direct ngspice check (`direct.rs`) and the path check (`paths.rs`) |
 | `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`, `aged.rs`, `shifts.rs`, `derate.rs`, `methods.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
-| `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
+| `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the stop on SIGTERM and SIGINT (`interrupt.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
 | `tcl/`, `benches/`, `sdc/` | OpenSTA scripts (the derate's paths, the path bench's chain, the SDC read check), the path benches with their Verilog chains and `post` script, and the committed SDC |
 
 ## Pending list
