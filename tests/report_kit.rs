@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use ubage::report::build::{cost_text, BuildSummary};
 use ubage::report::classes::{classify, errors_by_class, read_senses, ArcClass, ArcSense, Edge, Quantity, Senses};
 use ubage::report::fresh::comparison_text;
+use ubage::report::kit::KIT_MEDIAN_BOUND_PCT;
 use ubage::report::histogram::{bin_of, histogram, Histogram, KIT_BIN_EDGES_PCT};
 use ubage::report::kit::{KitInputs, KitReport};
 use ubage::report::signoff::{check_kit_median, parse_reference, ReferenceEntry};
@@ -129,13 +130,48 @@ fn bad_csv_fails() {
     let missing = text.replace("own_ps,kit_ps", "own_ps,kit");
     assert!(error(parse_reference(&missing, path)).contains("no column kit_ps"));
     let non_numeric = text.replace("INVx1_test,A-Y,combinational,cell_fall,0 0,92,100", "INVx1_test,A-Y,combinational,cell_fall,0 0,ninety,100");
-    assert!(error(parse_reference(&non_numeric, path)).contains(":5:"));
+    let message = error(parse_reference(&non_numeric, path));
+    assert!(message.contains(":5: own_ps is \"ninety\", not a finite number"), "{message}");
+    let infinite = text.replace("INVx1_test,A-Y,combinational,cell_fall,0 0,92,100", "INVx1_test,A-Y,combinational,cell_fall,0 0,92,inf");
+    assert!(error(parse_reference(&infinite, path)).contains(":5: kit_ps is \"inf\""));
     let short = text.replace("BUFx2_test,A-Y,combinational,cell_rise,0 0,98,100", "BUFx2_test,A-Y,combinational,cell_rise,98,100");
-    assert!(error(parse_reference(&short, path)).contains(":7:"));
+    let message = error(parse_reference(&short, path));
+    assert!(message.contains(":7: 6 fields where the header has 7"), "{message}");
     let long = text.replace("XNOR2_test,B-Y@A,combinational,cell_fall,0 0,106,100", "XNOR2_test,B-Y@A,combinational,cell_fall,0 0,106,100,3");
-    assert!(error(parse_reference(&long, path)).contains(":11:"));
+    assert!(error(parse_reference(&long, path)).contains(":11: 8 fields where the header has 7"));
+    let zero = text.replace("INVx1_test,A-Y,combinational,cell_fall,0 0,92,100", "INVx1_test,A-Y,combinational,cell_fall,0 0,92,0");
+    assert!(error(parse_reference(&zero, path)).contains(":5: kit_ps is 0"));
     assert!(error(parse_reference("", path)).contains("empty file"));
     assert!(error(parse_reference(&format!("{header}\n"), path)).contains("no entries"));
+}
+
+// Python's csv module quotes a field that holds a comma or a quote, and doubles the quote
+#[test]
+fn quoted_fields_parse_and_a_stray_quote_fails() {
+    let path = Path::new("reference.tt.csv");
+    let header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
+    let quoted = format!(
+        "{header}\r\nXNOR2_test,\"B-Y@A,C\",combinational,cell_fall,0 0,106,100\r\nXNOR2_test,\"A-Y@\"\"B\"\"\",combinational,\"cell_rise\",0 1,101,100\r\n"
+    );
+    let rows = parse_reference(&quoted, path).unwrap();
+    assert_eq!(rows.len(), 2);
+    assert_eq!((rows[0].arc.as_str(), rows[0].table.as_str(), rows[0].index.as_str()), ("B-Y@A,C", "cell_fall", "0 0"));
+    assert_eq!((rows[0].own_ps, rows[0].kit_ps), (106.0, 100.0));
+    assert_eq!((rows[1].arc.as_str(), rows[1].table.as_str(), rows[1].own_ps), ("A-Y@\"B\"", "cell_rise", 101.0));
+
+    let first = "INVx1_test,A-Y,combinational,cell_rise,0 0,100.5,100";
+    let broken = [
+        ("XNOR2_test,\"B-Y@A,combinational,cell_fall,0 0,106,100", "the quote of field 2 is not closed"),
+        ("XNOR2_test,B-Y@\"A\",combinational,cell_fall,0 0,106,100", "a quote inside field 2 that does not open it"),
+        ("XNOR2_test,\"B-Y\"@A,combinational,cell_fall,0 0,106,100", "'@' after the closing quote of field 2"),
+        ("XNOR2_test,B-Y@A,combinational,cell_fall,0 0,106,100\"", "a quote inside field 7 that does not open it"),
+    ];
+    for (row, reason) in broken {
+        let message = error(parse_reference(&format!("{header}\n{first}\n{row}\n"), path));
+        assert!(message.contains(&format!("reference.tt.csv:3: {reason}")), "{row}: {message}");
+    }
+    let message = error(parse_reference(&format!("cell,\"arc,table,index,own_ps,kit_ps\n{first}\n"), path));
+    assert!(message.contains("reference.tt.csv:1: the quote of field 2 is not closed in the header"), "{message}");
 }
 
 #[test]
@@ -236,7 +272,10 @@ fn run_folder(name: &str, csv: &str, figure: Option<f64>, cells_with_items: &[&s
     let report = serde_json::json!({
         "verdict": "OPEN",
         "figures": figures,
-        "checks": {"arcs": {"status": "pass", "items": items}},
+        "checks": {
+            "arcs": {"status": "pass", "items": items},
+            "reference": {"status": "pass", "items": [{"name": "ubage:reference:tt", "status": "pass"}]},
+        },
     });
     std::fs::write(folder.join("signoff/report.json"), report.to_string()).unwrap();
 
@@ -353,6 +392,86 @@ fn single_flavour_report_as_before() {
         .replace(&run, "{run}")
         .replace(&case("").display().to_string(), "{cases}/");
     assert_eq!(text, std::fs::read_to_string(case("kit_small_report_R.md")).unwrap());
+}
+
+fn fresh(inputs: &KitInputs, flavour: &str) -> ubage::Result<String> {
+    ubage::report::fresh::report(&inputs.signoff, &inputs.first, &inputs.rerun, flavour, &case("compare_summary.json"))
+}
+
+/// The figure that follows `before` in the text, up to the next space.
+fn figure_after(text: &str, before: &str) -> f64 {
+    let start = text.find(before).unwrap_or_else(|| panic!("no {before:?} in {text}")) + before.len();
+    text[start..].split(' ').next().unwrap().parse().unwrap()
+}
+
+#[test]
+fn fresh_report_from_a_small_run() {
+    let inputs = signoff_run("fresh", &small_csv(), Some(3.75), &CELLS);
+    let text = fresh(&inputs, "R").unwrap();
+    assert!(text.contains("| INVx1_test | 1 | 1 | 0.99 % (delay/A-Y/rise) | 5 | 3.00 % | 92.00 ps (A-Y cell_fall, entry 0 0) |"), "{text}");
+    assert!(text.contains("| XNOR2_test | 1 | 1 | 0.99 % (delay/A-Y/rise) | 2 | 3.10 % | 100.20 ps (A-Y@!B cell_fall, entry 0 0) |"), "{text}");
+    assert!(text.contains("is 3.75 % over 10 delay and slew entries"));
+
+    // the bound the text gives is the one at which the kit report's check turns
+    let bound = figure_after(&text, "`kit_median_error_tt_plain_pct`; bound ");
+    assert_eq!(bound, KIT_MEDIAN_BOUND_PCT);
+    let mut kit = single(&inputs);
+    kit.median_pct = bound;
+    kit.whole_median_pct = bound;
+    kit.check_bound().unwrap();
+    kit.median_pct = bound.next_up();
+    assert!(kit.check_bound().is_err());
+}
+
+#[test]
+fn fresh_and_kit_fail_alike_on_a_cell_outside_the_build() {
+    let stranger = format!("{}NAND2_test,A-Y,combinational,cell_rise,0 0,101,100\n", small_csv());
+    let inputs = signoff_run("fresh-stranger", &stranger, Some(3.0), &CELLS);
+    let message = error(fresh(&inputs, "R"));
+    assert!(message.contains("cell NAND2_test is not a tt cell of flavour R in"), "{message}");
+    assert_eq!(message, error(ubage::report::kit::report(&inputs)));
+
+    let both: [(&str, &[&str]); 2] = [("L", &L_CELLS), ("SL", &SL_CELLS)];
+    let inputs = flavour_run("fresh-unnamed", &flavours_csv(), 4.0, &both, &["L"]);
+    let message = error(fresh(&inputs, "L"));
+    assert!(message.contains("cell INVx1_ASAP7_75t_SL is a tt cell of flavour SL in"), "{message}");
+    assert_eq!(message, error(ubage::report::kit::report(&inputs)));
+}
+
+#[test]
+fn fresh_report_fails_on_a_cell_without_a_delay_entry() {
+    let slews: String = small_csv().lines().filter(|line| !line.starts_with("BUFx2_test,A-Y,combinational,cell_")).map(|line| format!("{line}\n")).collect();
+    let inputs = signoff_run("fresh-slews", &slews, Some(3.75), &CELLS);
+    let message = error(fresh(&inputs, "R"));
+    assert!(message.contains("BUFx2_test has slew entries and no delay entry"), "{message}");
+}
+
+/// A run whose arcs item `delay/A-Y/rise` of one cell carries these ngspice values.
+fn run_with_ngspice_values(name: &str, cell: &str, values: serde_json::Value) -> KitInputs {
+    let inputs = signoff_run(name, &small_csv(), Some(3.75), &CELLS);
+    let path = inputs.signoff.join("report.json");
+    let mut report: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    let item = format!("{cell}/tt/delay/A-Y/rise");
+    let items = report["checks"]["arcs"]["items"].as_array_mut().unwrap();
+    items.iter_mut().find(|entry| entry["name"] == item.as_str()).unwrap()["ngspice_ps"] = values;
+    std::fs::write(&path, report.to_string()).unwrap();
+    inputs
+}
+
+#[test]
+fn zero_ngspice_value_fails_naming_the_cell_and_arc() {
+    for (name, values) in [("zero", serde_json::json!([0.0])), ("zero-fastest", serde_json::json!([0.0, 10.1])), ("negative-zero", serde_json::json!([-0.0]))] {
+        let inputs = run_with_ngspice_values(name, "XNOR2_test", values);
+        let message = error(fresh(&inputs, "R"));
+        assert!(message.contains("arcs item delay/A-Y/rise of cell XNOR2_test at tt has an ngspice value of 0 ps"), "{name}: {message}");
+        assert!(error(ubage::report::kit::report(&inputs)).contains("of cell XNOR2_test"), "{name}");
+    }
+
+    // just either side of zero is a measurement
+    for (name, value) in [("tiny", f64::MIN_POSITIVE), ("tiny-negative", -f64::MIN_POSITIVE)] {
+        let inputs = run_with_ngspice_values(name, "XNOR2_test", serde_json::json!([value, 10.1]));
+        assert!(fresh(&inputs, "R").is_ok(), "{value}");
+    }
 }
 
 const L_CELLS: [&str; 2] = ["INVx1_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"];

@@ -5,7 +5,8 @@ use super::build::{build_time_table, cost_text, pick_summary};
 use super::commit_stamp;
 use super::comparison;
 use super::histogram::median;
-use super::signoff::{arc_items, check_kit_median, least_delay, parse_reference, read_json, ReferenceEntry};
+use super::kit::KIT_MEDIAN_BOUND_PCT;
+use super::signoff::{arc_items, check_kit_median, entries_by_flavour, least_delay, parse_reference, read_json, ReferenceEntry};
 use crate::error::io_error;
 use crate::{fail, Error, Result};
 
@@ -44,7 +45,9 @@ pub fn report(signoff: &Path, first: &Path, rerun: &Path, flavour: &str, compari
     let csv_path = signoff.join("models").join("reference.tt.csv");
     let csv = std::fs::read_to_string(&csv_path).map_err(|e| io_error(&csv_path, e))?;
     let entries = parse_reference(&csv, &csv_path)?;
-    let first = pick_summary(first, flavour)?;
+    let summary = pick_summary(first, flavour)?;
+    let entries = entries_by_flavour(&entries, &[(flavour, &summary)], first, &csv_path)?.remove(0);
+    let first = summary;
     let rerun = pick_summary(rerun, flavour)?;
     let Some(verdict) = report.get("verdict").and_then(|v| v.as_str()) else {
         fail!("{}: no verdict", report_path.display());
@@ -93,7 +96,9 @@ pub fn report(signoff: &Path, first: &Path, rerun: &Path, flavour: &str, compari
             Some(pct) => format!("{pct:.2} % ({})", counts.worst_item),
             None => "none gated".into(),
         };
-        let least = least_delay(&entries, cell).expect("a cell with entries has delays");
+        let Some(least) = least_delay(&entries, cell) else {
+            fail!("{}: {} has slew entries and no delay entry", csv_path.display(), cell);
+        };
         out.push_str(&format!(
             "| {} | {} | {} | {} | {} | {:.2} % | {:.2} ps ({} {}, entry {}) |\n",
             cell,
@@ -109,7 +114,7 @@ pub fn report(signoff: &Path, first: &Path, rerun: &Path, flavour: &str, compari
         ));
     }
     out.push_str(&format!(
-        "\nThe kit median error of the library is {signoff_median:.2} % over {} delay and slew entries (signoff's figure `kit_median_error_tt_plain_pct`; bound 10 % for extracted netlists). \
+        "\nThe kit median error of the library is {signoff_median:.2} % over {} delay and slew entries (signoff's figure `kit_median_error_tt_plain_pct`; bound {KIT_MEDIAN_BOUND_PCT} % for extracted netlists). \
          Our own median of signoff's `models/reference.tt.csv` is {own_median:.2} %. \
          The least delay is the smallest `cell_rise` or `cell_fall` entry, with its slew and load indices counted from 0.\n",
         entries.len()

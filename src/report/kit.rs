@@ -1,12 +1,14 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use super::build::{build_time_table, pick_summary, read_summaries, BuildSummary};
+use super::build::{build_time_table, pick_summary, BuildSummary};
 use super::classes::{errors_by_class, read_senses, ArcClass, Senses};
 use super::commit_stamp;
 use super::histogram::{bin_labels, histogram, median, Histogram};
 use super::plot::bar_plot;
-use super::signoff::{arc_items, check_kit_median, parse_reference, read_json, ReferenceEntry, KIT_MEDIAN_TOLERANCE_PCT};
+use super::signoff::{
+    arc_items, check_kit_median, entries_by_flavour, parse_reference, read_json, ReferenceEntry, KIT_MEDIAN_TOLERANCE_PCT,
+};
 use crate::error::io_error;
 use crate::{fail, Error, Result};
 
@@ -161,38 +163,10 @@ pub fn report(inputs: &KitInputs) -> Result<Vec<KitReport>> {
     };
 
     // rows by flavour
-    let built = read_summaries(&inputs.first)?;
-    for entry in &entries {
-        let owners: Vec<usize> = (0..flavours.len()).filter(|&i| flavours[i].first.cells.contains(&entry.cell)).collect();
-        let flavour = match owners.as_slice() {
-            [index] => &mut flavours[*index],
-            [] => {
-                let other = built.iter().find(|s| s.view == "tt" && s.cells.contains(&entry.cell));
-                match other {
-                    Some(summary) => fail!(
-                        "{}: cell {} is a tt cell of flavour {} in {}, which the report does not name",
-                        csv_path.display(),
-                        entry.cell,
-                        summary.flavour,
-                        inputs.first.display()
-                    ),
-                    None => fail!(
-                        "{}: cell {} is not a tt cell of flavour {} in {}",
-                        csv_path.display(),
-                        entry.cell,
-                        inputs.flavours.join(" or "),
-                        inputs.first.display()
-                    ),
-                }
-            }
-            _ => fail!(
-                "{}: cell {} is a tt cell of more than one flavour in {}",
-                csv_path.display(),
-                entry.cell,
-                inputs.first.display()
-            ),
-        };
-        if !flavour.senses.cells.contains(&entry.cell) {
+    let named: Vec<(&str, &BuildSummary)> = flavours.iter().map(|f| (f.name.as_str(), &f.first)).collect();
+    let split = entries_by_flavour(&entries, &named, &inputs.first, &csv_path)?;
+    for (flavour, rows) in flavours.iter_mut().zip(split) {
+        if let Some(entry) = rows.iter().find(|entry| !flavour.senses.cells.contains(&entry.cell)) {
             fail!(
                 "{}: cell {} of flavour {} is not in {}",
                 csv_path.display(),
@@ -201,7 +175,7 @@ pub fn report(inputs: &KitInputs) -> Result<Vec<KitReport>> {
                 flavour.liberty.display()
             );
         }
-        flavour.entries.push(entry.clone());
+        flavour.entries = rows;
     }
 
     // median of the whole CSV, which is signoff's figure

@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use super::build::{read_summaries, BuildSummary};
 use crate::error::io_error;
 use crate::{fail, Error, Result};
 
@@ -21,16 +22,49 @@ impl ReferenceEntry {
     }
 }
 
+/// The fields of one CSV line as Python's csv module writes them: a field that holds a comma or a quote is
+/// quoted, and a quote inside it is doubled. A quoted field that runs on to the next line is not closed here,
+/// so it fails.
+fn csv_fields(line: &str) -> std::result::Result<Vec<String>, String> {
+    let mut fields = Vec::new();
+    let mut field = String::new();
+    let (mut quoted, mut closed) = (false, false);
+    let mut characters = line.chars().peekable();
+    while let Some(character) = characters.next() {
+        match character {
+            '"' if quoted && characters.peek() == Some(&'"') => {
+                characters.next();
+                field.push('"');
+            }
+            '"' if quoted => (quoted, closed) = (false, true),
+            '"' if field.is_empty() && !closed => quoted = true,
+            '"' => return Err(format!("a quote inside field {} that does not open it", fields.len() + 1)),
+            ',' if !quoted => {
+                let text = std::mem::take(&mut field);
+                fields.push(if closed { text } else { text.trim().to_string() });
+                closed = false;
+            }
+            _ if closed => return Err(format!("{character:?} after the closing quote of field {}", fields.len() + 1)),
+            _ => field.push(character),
+        }
+    }
+    if quoted {
+        return Err(format!("the quote of field {} is not closed", fields.len() + 1));
+    }
+    fields.push(if closed { field } else { field.trim().to_string() });
+    Ok(fields)
+}
+
 pub fn parse_reference(text: &str, path: &Path) -> Result<Vec<ReferenceEntry>> {
     let mut lines = text.lines().enumerate();
     let Some((_, header)) = lines.next() else {
         fail!("{}: empty file", path.display());
     };
-    let columns: Vec<&str> = header.split(',').map(str::trim).collect();
+    let columns = csv_fields(header).map_err(|e| Error(format!("{}:1: {e} in the header", path.display())))?;
     let column = |name: &str| -> Result<usize> {
         columns
             .iter()
-            .position(|c| *c == name)
+            .position(|c| c == name)
             .ok_or_else(|| Error(format!("{}: no column {}", path.display(), name)))
     };
     let (cell, arc, table, index, own, kit) =
@@ -40,23 +74,24 @@ pub fn parse_reference(text: &str, path: &Path) -> Result<Vec<ReferenceEntry>> {
         if line.trim().is_empty() {
             continue;
         }
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-        let garbled = || Error(format!("{}:{}: cannot read row '{}'", path.display(), number + 1, line));
+        let garbled = |reason: String| Error(format!("{}:{}: {reason} in row '{line}'", path.display(), number + 1));
+        let fields = csv_fields(line).map_err(garbled)?;
         if fields.len() != columns.len() {
-            return Err(garbled());
+            return Err(garbled(format!("{} fields where the header has {}", fields.len(), columns.len())));
         }
-        let number_at = |index: usize| fields[index].parse::<f64>().ok().filter(|v| v.is_finite());
-        let (Some(own_ps), Some(kit_ps)) = (number_at(own), number_at(kit)) else {
-            return Err(garbled());
+        let number_at = |index: usize| match fields[index].parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(value),
+            _ => Err(garbled(format!("{} is {:?}, not a finite number", columns[index], fields[index]))),
         };
+        let (own_ps, kit_ps) = (number_at(own)?, number_at(kit)?);
         if kit_ps == 0.0 {
-            return Err(garbled());
+            return Err(garbled("kit_ps is 0, which gives no error in percent".into()));
         }
         entries.push(ReferenceEntry {
-            cell: fields[cell].to_string(),
-            arc: fields[arc].to_string(),
-            table: fields[table].to_string(),
-            index: fields[index].to_string(),
+            cell: fields[cell].clone(),
+            arc: fields[arc].clone(),
+            table: fields[table].clone(),
+            index: fields[index].clone(),
             own_ps,
             kit_ps,
         });
@@ -65,6 +100,47 @@ pub fn parse_reference(text: &str, path: &Path) -> Result<Vec<ReferenceEntry>> {
         fail!("{}: no entries", path.display());
     }
     Ok(entries)
+}
+
+/// The rows of each named flavour, by the tt cells of its build in `first`. A row of a cell that no named
+/// flavour built, or that more than one built, fails, because signoff's median counts every row.
+pub fn entries_by_flavour(
+    entries: &[ReferenceEntry],
+    named: &[(&str, &BuildSummary)],
+    first: &Path,
+    csv_path: &Path,
+) -> Result<Vec<Vec<ReferenceEntry>>> {
+    let built = read_summaries(first)?;
+    let mut split = vec![Vec::new(); named.len()];
+    for entry in entries {
+        let owners: Vec<usize> = (0..named.len()).filter(|&i| named[i].1.cells.contains(&entry.cell)).collect();
+        match owners.as_slice() {
+            [index] => split[*index].push(entry.clone()),
+            [] => match built.iter().find(|s| s.view == "tt" && s.cells.contains(&entry.cell)) {
+                Some(summary) => fail!(
+                    "{}: cell {} is a tt cell of flavour {} in {}, which the report does not name",
+                    csv_path.display(),
+                    entry.cell,
+                    summary.flavour,
+                    first.display()
+                ),
+                None => fail!(
+                    "{}: cell {} is not a tt cell of flavour {} in {}",
+                    csv_path.display(),
+                    entry.cell,
+                    named.iter().map(|(flavour, _)| *flavour).collect::<Vec<_>>().join(" or "),
+                    first.display()
+                ),
+            },
+            _ => fail!(
+                "{}: cell {} is a tt cell of more than one flavour in {}",
+                csv_path.display(),
+                entry.cell,
+                first.display()
+            ),
+        }
+    }
+    Ok(split)
 }
 
 /// The least delay (`cell_rise` or `cell_fall` entry) of one cell.
@@ -149,20 +225,25 @@ fn cell_items(report: &serde_json::Value, cell: &str, corner: &str, path: &Path)
             fail!("{}: arcs item {} has a garbled or missing ngspice_ps", path.display(), name);
         };
 
-        // signoff lists the side states' range, and a table without `when` holds the slowest of them
+        // signoff lists the side states' range, and a table without `when` holds the slowest of them. A delay
+        // or slew of exactly 0 ps is a failed measurement, and as the slowest it would give an infinite error.
         let mut slowest: Option<f64> = None;
         for value in simulated {
             let Some(value) = value.as_f64().filter(|v| v.is_finite()) else {
                 fail!("{}: arcs item {} has a garbled ngspice_ps", path.display(), name);
             };
+            if value == 0.0 {
+                fail!(
+                    "{}: arcs item {} of cell {cell} at {corner} has an ngspice value of 0 ps, which is no measurement and gives no error in percent",
+                    path.display(),
+                    &name[prefix.len()..]
+                );
+            }
             slowest = Some(slowest.map_or(value, |s: f64| s.max(value)));
         }
         let Some(slowest_ps) = slowest else {
             fail!("{}: arcs item {} has an empty ngspice_ps", path.display(), name);
         };
-        if slowest_ps == 0.0 {
-            fail!("{}: arcs item {} has a slowest side state of 0 ps, so no percent error", path.display(), name);
-        }
         found.timing.push(TimingItem { item: name[prefix.len()..].to_string(), table_ps, slowest_ps });
     }
     if found.passed + found.failed == 0 {
