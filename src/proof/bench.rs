@@ -11,7 +11,8 @@ use crate::{fail, Error, Result};
 pub const MODELS: [&str; 6] = ["nmos_rvt", "nmos_lvt", "nmos_slvt", "pmos_rvt", "pmos_lvt", "pmos_slvt"];
 
 pub const FINS: u32 = 3;
-const LENGTH: &str = "2e-08";
+/// drawn gate length, metres
+pub const LENGTH: f64 = 20e-9;
 pub const TEMPERATURE: f64 = 25.0;
 pub const SUPPLY: f64 = 0.7;
 pub const DRAIN_BIAS: f64 = 0.05;
@@ -39,7 +40,21 @@ pub struct Measured {
 
 /// A lone device of the proof as a subcircuit, so that the netlist writer writes its knob.
 pub fn device_cell(model: &str) -> CellNetlist {
-    lone_device(&format!("ubage_{model}"), model, FINS, LENGTH)
+    lone_device(&format!("ubage_{model}"), model, FINS, &kit_length(LENGTH))
+}
+
+/// A length as the kit's netlists write it (`2e-08`). The netlist text keys the run cache, so the lone
+/// device keeps the spelling it was first run with.
+fn kit_length(metres: f64) -> String {
+    let text = format!("{metres:e}");
+    let Some((mantissa, exponent)) = text.split_once('e') else {
+        return text;
+    };
+    let (sign, digits) = match exponent.strip_prefix('-') {
+        Some(digits) => ("-", digits),
+        None => ("+", exponent),
+    };
+    format!("{mantissa}e{sign}{digits:0>2}")
 }
 
 /// One device `N1` (kit name `M1`) with ports d, g, s and b.
@@ -135,4 +150,18 @@ pub fn measure(job: &Job, outcome: &Outcome, model: &str, request: f64) -> Resul
         vth,
         sweep,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lengths_as_the_kit_writes_them() {
+        assert_eq!(kit_length(20e-9), "2e-08");
+        assert_eq!(kit_length(16e-9), "1.6e-08");
+        assert_eq!(kit_length(1e-10), "1e-10");
+        assert_eq!(kit_length(2e20), "2e+20");
+        assert_eq!(device_cell("pmos_slvt").devices[0].length, kit_length(LENGTH));
+    }
 }

@@ -107,7 +107,10 @@ pub fn read_sweep(path: &Path, polarity: Polarity) -> Result<Sweep> {
     parse_sweep(&text, polarity).map_err(|message| Error(format!("{}: {message}", path.display())))
 }
 
-/// The criterion current 100 nA × nfin × Weff / Leff, with Weff per fin as the operating point gives it.
+/// Constant-current criterion per square of channel (Weff / Leff), amperes
+pub const CRITERION_PER_SQUARE: f64 = 100e-9;
+
+/// The criterion current CRITERION_PER_SQUARE × nfin × Weff / Leff, with Weff per fin as the operating point gives it.
 pub fn criterion_current(fins: u32, weff: f64, leff: f64) -> Result<f64> {
     if fins == 0 {
         fail!("fin count is 0");
@@ -117,7 +120,7 @@ pub fn criterion_current(fins: u32, weff: f64, leff: f64) -> Result<f64> {
             fail!("{name} {value} m is not a positive length");
         }
     }
-    Ok(100e-9 * f64::from(fins) * weff / leff)
+    Ok(CRITERION_PER_SQUARE * f64::from(fins) * weff / leff)
 }
 
 /// |Vgs| where |Id| first reaches the criterion, interpolated linearly between the samples on either side.

@@ -1,21 +1,23 @@
-use crate::proof::bench::{DRAIN_BIAS, FINS, GATE_STEP, MODELS, SUPPLY, TEMPERATURE};
+use crate::proof::bench::{DRAIN_BIAS, FINS, GATE_STEP, LENGTH, MODELS, SUPPLY, TEMPERATURE};
 use crate::proof::iii::ProbeRow;
 use crate::proof::knob::Discovery;
 use crate::proof::shift::{on_sweep_grid, Proof, REQUESTS_MV};
-use crate::proof::threshold::SHIFT_BOUND;
+use crate::proof::threshold::{CRITERION_PER_SQUARE, SHIFT_BOUND};
 
 /// `reports/shift_proof.md` from a proof, a discovery and a probe.
 pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &str) -> String {
     let mut out = String::from("# Threshold-shift knob\n\n");
     out.push_str(&format!(
         "Written by `ubage shift-proof` at commit {stamp}. An aged device gets `delvtrand = -ΔVth`, which BSIM-CMG takes as an instance parameter. \
-         Each device model below is a lone device of {FINS} fins at L = 20 nm, written by the netlist writer with each requested shift and swept in ngspice \
-         from Vgs = 0 to {SUPPLY} V in {} mV steps at |Vds| = {} mV and {TEMPERATURE} °C. Its threshold is the gate voltage where the drain current reaches \
-         100 nA × nfin × Weff / Leff, with Weff (per fin) and Leff from the model's operating point, found by linear interpolation between samples. \
-         The measured shift must equal the request within {} mV.\n\n",
-        GATE_STEP * 1e3,
-        DRAIN_BIAS * 1e3,
-        SHIFT_BOUND * 1e3
+         Each device model below is a lone device of {FINS} fins at L = {length} nm, written by the netlist writer with each requested shift and swept in ngspice \
+         from Vgs = 0 to {SUPPLY} V in {step} mV steps at |Vds| = {drain} mV and {TEMPERATURE} °C. Its threshold is the gate voltage where the drain current reaches \
+         {criterion} nA × nfin × Weff / Leff, with Weff (per fin) and Leff from the model's operating point, found by linear interpolation between samples. \
+         The measured shift must equal the request within {bound} mV.\n\n",
+        length = plain(LENGTH * 1e9),
+        step = GATE_STEP * 1e3,
+        drain = DRAIN_BIAS * 1e3,
+        criterion = plain(CRITERION_PER_SQUARE * 1e9),
+        bound = SHIFT_BOUND * 1e3
     ));
     let (on, off): (Vec<f64>, Vec<f64>) = REQUESTS_MV.into_iter().partition(|mv| on_sweep_grid(mv * 1e-3));
     out.push_str(&format!(
@@ -121,5 +123,60 @@ fn millivolts(values: &[f64]) -> String {
         None => "no".to_string(),
         Some((last, [])) => last.clone(),
         Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+/// A figure in plain decimals, without trailing zeros, so that 20 nm is not written 20.000000000000004.
+fn plain(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::pool::Counts;
+    use crate::proof::bench::device_cell;
+    use crate::proof::threshold::criterion_current;
+
+    fn text() -> String {
+        let proof = Proof { rows: Vec::new(), measured: Vec::new(), counts: Counts::default() };
+        let discovery = Discovery { parameter: "delvtrand".into(), setting: 0.03, moved: vec![("nmos_rvt".into(), -0.03)] };
+        let probe = [ProbeRow { model: "nmos_rvt".into(), iii: 0.0, ids: 1e-4 }];
+        report(&proof, &discovery, &probe, "0000000")
+    }
+
+    /// The figure that follows `before` in the text, up to the next space.
+    fn figure_after(text: &str, before: &str) -> f64 {
+        let start = text.find(before).unwrap_or_else(|| panic!("no {before:?} in {text}")) + before.len();
+        text[start..].split(' ').next().unwrap().parse().unwrap()
+    }
+
+    // the figures are read from what the proof runs, the netlist of its lone device and its criterion
+    #[test]
+    fn text_follows_the_bench() {
+        let text = text();
+        let device = &device_cell("nmos_rvt").devices[0];
+        let length: f64 = device.length.parse().unwrap();
+        assert!((figure_after(&text, "at L = ") - length * 1e9).abs() < 1e-9, "{text}");
+        let per_square = criterion_current(1, 1.0, 1.0).unwrap();
+        assert!((figure_after(&text, "drain current reaches ") - per_square * 1e9).abs() < 1e-9, "{text}");
+        assert_eq!(figure_after(&text, "a lone device of "), f64::from(device.fins));
+
+        let sentence = text.lines().find(|line| line.starts_with("The requests are ")).expect("requests");
+        let mut named: Vec<f64> = sentence
+            .split(|c: char| !(c.is_ascii_digit() || c == '.'))
+            .filter_map(|word| word.parse().ok())
+            .collect();
+        named.sort_by(f64::total_cmp);
+        assert_eq!(named, REQUESTS_MV);
+    }
+
+    #[test]
+    fn plain_figures() {
+        assert_eq!(plain(2e-8 * 1e9), "20");
+        assert_eq!(plain(100e-9 * 1e9), "100");
+        assert_eq!(plain(16.5), "16.5");
+        assert_eq!(plain(0.0004), "0.0004");
     }
 }
