@@ -199,3 +199,14 @@ fn missing_or_garbled_inputs_fail_with_the_file() {
     let message = error(&inputs(&folder));
     assert!(message.contains(&table.display().to_string()) && message.contains("recovery"), "{message}");
 }
+
+// N2 is a device of STACK3 and not of INVA, so a check over every cell's rows would miss it
+#[test]
+fn worst_device_missing_from_the_shift_tables_fails() {
+    let folder = scratch("worst_elsewhere");
+    let summary = folder.join("recompute_cells.json");
+    edit_json(&summary, |value| value["cells"]["INVA_ASAP7_75t_R"]["views"]["tt_eol_ids"]["worst_device"] = "N2".into());
+    let message = error(&inputs(&folder));
+    assert!(message.contains(&summary.display().to_string()), "{message}");
+    assert!(message.contains("INVA_ASAP7_75t_R tt_eol_ids names device N2, which is not in its shift tables"), "{message}");
+}
