@@ -567,8 +567,12 @@ fn check_outputs(job: &Job) -> Result<()> {
     Ok(())
 }
 
-/// SHA-256 over the deck, each include (path and content), the ngspice version, the `.spiceinit`
-/// and the OSDI library. Every field is preceded by its length so that no two inputs run together.
+/// SHA-256 over the deck, each include's content, the ngspice version, the `.spiceinit` and the OSDI
+/// library. Every field is preceded by its length so that no two inputs run together.
+///
+/// Each include's path is replaced in the deck by its place in the list, so an include is keyed by its
+/// content and not by its folder. A study that writes the same netlist into a folder of its own then finds
+/// the main build's entry.
 fn cache_key(
     job: &Job,
     deck: &str,
@@ -582,17 +586,29 @@ fn cache_key(
         hasher.update((bytes.len() as u64).to_le_bytes());
         hasher.update(bytes);
     };
-    field(deck.as_bytes());
+    field(keyed_deck(deck, &job.includes).as_bytes());
     for path in &job.includes {
         let digest = file_digest(digests, path)
             .map_err(|e| Error(format!("{}: include {} cannot be read: {}", job.label, path.display(), e)))?;
-        field(path.to_string_lossy().as_bytes());
         field(&digest);
     }
     field(version.as_bytes());
     field(spiceinit.as_bytes());
     field(osdi_digest);
     Ok(hex(&hasher.finalize()))
+}
+
+/// The deck with every include's path replaced by `{include N}`. Longer paths go first, so that no path is
+/// cut out of a longer one that begins with it.
+fn keyed_deck(deck: &str, includes: &[PathBuf]) -> String {
+    let mut names: Vec<(usize, String)> =
+        includes.iter().enumerate().map(|(index, path)| (index, path.to_string_lossy().into_owned())).collect();
+    names.sort_by(|a, b| b.1.len().cmp(&a.1.len()));
+    let mut keyed = deck.to_string();
+    for (index, name) in names.iter().filter(|(_, name)| !name.is_empty()) {
+        keyed = keyed.replace(name.as_str(), &format!("{{include {index}}}"));
+    }
+    keyed
 }
 
 /// Hashes each file once per pool run, because every deck of a cell includes the same netlist.
@@ -704,6 +720,19 @@ mod tests {
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn include_paths_leave_the_keyed_deck() {
+        let includes = [PathBuf::from("/a/cell.sp"), PathBuf::from("/a/cell.sp.1"), PathBuf::from("/m/models.pm")];
+        let deck = ".include /m/models.pm\n.include /a/cell.sp.1\n.include /a/cell.sp\n";
+        assert_eq!(keyed_deck(deck, &includes), ".include {include 2}\n.include {include 1}\n.include {include 0}\n");
+        let moved = [PathBuf::from("/b/step/cell.sp"), PathBuf::from("/b/step/cell.sp.1"), PathBuf::from("/m/models.pm")];
+        let deck_moved = ".include /m/models.pm\n.include /b/step/cell.sp.1\n.include /b/step/cell.sp\n";
+        assert_eq!(keyed_deck(deck_moved, &moved), keyed_deck(deck, &includes));
+        // the same files in the other order are another deck
+        let swapped = ".include /m/models.pm\n.include /a/cell.sp\n.include /a/cell.sp.1\n";
+        assert_ne!(keyed_deck(swapped, &includes), keyed_deck(deck, &includes));
     }
 
     #[test]

@@ -356,6 +356,37 @@ fn include_content_is_in_the_key() {
 }
 
 #[test]
+fn moved_include_keeps_its_key() {
+    let scratch = Scratch::new("moved");
+    let pool = scratch.pool(1);
+    let job_in = |folder: &str| {
+        let include = scratch.dir.join(folder).join("load.inc");
+        std::fs::create_dir_all(include.parent().unwrap()).unwrap();
+        std::fs::write(&include, "C1 out 0 1p\n").unwrap();
+        let deck = case("pool_rc.sp").replace("{resistance}", "1000").replace("{step}", "1p");
+        let deck = deck.replacen("c1 out 0 1p", &format!(".include {}", include.display()), 1);
+        let mut rc = job(&format!("rc {folder}"), deck, &["t50", "vend"], &["wave.txt"]);
+        rc.includes.push(include);
+        rc
+    };
+    let main = job_in("main");
+    assert!(main.deck.contains("main/load.inc"), "{}", main.deck);
+    let (first, counts) = pool.run(std::slice::from_ref(&main)).unwrap();
+    assert_eq!(counts.started, 1);
+    check_rc(&main, &first[0].measures, 1000.0);
+
+    let study = job_in("study/variant");
+    let (second, counts) = pool.run(std::slice::from_ref(&study)).unwrap();
+    assert_eq!((counts.started, counts.cached), (0, 1));
+    assert_eq!(second[0].key, first[0].key);
+
+    std::fs::write(&study.includes[0], "C1 out 0 2p\n").unwrap();
+    let (third, counts) = pool.run(std::slice::from_ref(&study)).unwrap();
+    assert_eq!(counts.started, 1);
+    assert_ne!(third[0].key, first[0].key);
+}
+
+#[test]
 fn missing_ngspice_fails() {
     let scratch = Scratch::new("binary");
     let pool = scratch.pool(1);
