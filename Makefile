@@ -27,12 +27,14 @@ proof: $(UBAGE)
 	$(UBAGE) probe-iii --jobs $(JOBS) --quiet
 
 # the aging model's scale on the reference device, rerun against the committed file and checked by numpy and by
-# hand-written decks
+# hand-written decks, then the stress transient's step cap and the stepped extrapolation's step count each
+# against a finer one
 calibrate: $(UBAGE)
 	$(UBAGE) calibrate --check --jobs $(JOBS) --quiet
 	scripts/recompute_shifts.py reference --summary build/reports/recompute_reference.json
 	tests/hand_decks.py --summary build/reports/hand_decks.json
-	$(UBAGE) report calibration --out reports/calibration.md
+	$(UBAGE) resolution --jobs $(JOBS) --quiet --summary build/reports/resolution.json
+	$(UBAGE) report calibration --resolution build/reports/resolution.json --out reports/calibration.md
 
 # stress and the four end-of-life views of every cell, with every shift and aged netlist recomputed by numpy
 age: $(UBAGE)
@@ -83,7 +85,8 @@ test: unit proof calibrate age sample
 	$(UBAGE) report kit --first build/reports/first.json --rerun build/reports/rerun.json --out reports/kit_tt_R.md --plots build/reports
 	$(UBAGE) report kit --signoff build/signoff/ubage-lsl --flavour L,SL --first build/reports/first.json \
 	  --rerun build/reports/rerun.json --out 'reports/kit_tt_{flavour}.md' --plots build/reports
-	for flavour in R L SL; do $(UBAGE) report shifts --flavour $$flavour --out reports/shifts_tt_$$flavour.md || exit 1; done
+	$(UBAGE) report shifts --flavour R --resolution build/reports/resolution.json --out reports/shifts_tt_R.md
+	for flavour in L SL; do $(UBAGE) report shifts --flavour $$flavour --out reports/shifts_tt_$$flavour.md || exit 1; done
 	$(UBAGE) report aged --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_R.md
 	for flavour in L SL; do $(UBAGE) report aged --signoff build/signoff/ubage-lsl --flavour $$flavour --views tt_eol_step \
 	  --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_$$flavour.md || exit 1; done

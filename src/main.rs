@@ -111,6 +111,35 @@ enum Command {
         #[arg(long)]
         quiet: bool,
     },
+    /// Age a few cells again at other stress step caps and step counts, each in a folder of its own, and compare
+    /// every device's ten-year shift with the finest
+    Resolution {
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = "R")]
+        flavour: String,
+        /// step caps of the stress transient in ps besides the product's, at least one of them finer
+        #[arg(long, value_delimiter = ',', default_value = "1,5")]
+        step_caps: Vec<f64>,
+        /// cells aged at every step cap (base names)
+        #[arg(long, value_delimiter = ',', default_value = "AOI22xp5,BUFx8")]
+        cap_cells: Vec<String>,
+        /// step counts of the stepped extrapolation besides the coefficient file's, at least one of them larger
+        #[arg(long, value_delimiter = ',', default_value = "24")]
+        steps: Vec<usize>,
+        /// cells aged at every step count with the calibration's reference device (base names)
+        #[arg(long, value_delimiter = ',', default_value = "AOI22xp5")]
+        step_cells: Vec<String>,
+        #[command(flatten)]
+        files: AgingFiles,
+        /// every device's shifts in each variant, the largest differences, run counts and CPU, as JSON
+        #[arg(long, default_value = "build/reports/resolution.json")]
+        summary: PathBuf,
+        #[arg(long)]
+        quiet: bool,
+    },
     /// Compare every table entry of two Liberty files of the same cells and write the worst differences
     Compare {
         #[arg(long)]
@@ -236,6 +265,9 @@ enum ReportCommand {
         recompute: PathBuf,
         #[arg(long, default_value = "build/reports/hand_decks.json")]
         hand: PathBuf,
+        /// summary of `ubage resolution`, whose step-count study gets a section
+        #[arg(long, default_value = "build/reports/resolution.json")]
+        resolution: PathBuf,
         #[arg(long, default_value = "reports/calibration.md")]
         out: PathBuf,
     },
@@ -326,6 +358,9 @@ enum ReportCommand {
         config: PathBuf,
         #[arg(long, default_value = "aging/workload.toml")]
         workload: PathBuf,
+        /// summary of `ubage resolution`, whose step-cap study gets a section; no section without it
+        #[arg(long)]
+        resolution: Option<PathBuf>,
         #[arg(long, default_value = "reports/shifts_tt_R.md")]
         out: PathBuf,
     },
@@ -416,6 +451,23 @@ fn run(cli: Cli) -> Result<()> {
             calibrate(&out, jobs, &coefficients, &calibration, check, &summary, quiet)
         }
         Command::Age { config, out, jobs, cells, files, summary, quiet } => age(&config, &out, jobs, &cells, &files, &summary, quiet),
+        Command::Resolution { out, jobs, flavour, step_caps, cap_cells, steps, step_cells, files, summary, quiet } => {
+            let inputs = ubage::aging::resolution::Inputs {
+                out,
+                jobs,
+                quiet,
+                flavour,
+                step_caps,
+                cap_cells,
+                steps,
+                step_cells,
+                coefficients: files.coefficients,
+                calibration: files.calibration,
+                workload: files.workload,
+                summary,
+            };
+            resolution(&inputs)
+        }
         Command::Compare { old, new, out, summary, old_commit, new_commit, command } => {
             let inputs = ubage::report::comparison::Inputs { old, new, out, summary, old_commit, new_commit, command };
             let written = ubage::report::comparison::report(&inputs)?;
@@ -451,8 +503,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::DeratePaths { derates, sdc, design, script, work, summary } => {
             ubage::derate::paths::run(&ubage::derate::paths::Inputs { derates, sdc, design, script, work, summary })
         }
-        Command::Report { report: ReportCommand::Calibration { coefficients, calibration, run, recompute, hand, out } } => {
-            let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand };
+        Command::Report { report: ReportCommand::Calibration { coefficients, calibration, run, recompute, hand, resolution, out } } => {
+            let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand, resolution };
             write_atomic(&out, ubage::report::calibration::report(&inputs)?.as_bytes())?;
             println!("{}: written", out.display());
             Ok(())
@@ -505,9 +557,9 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Report {
-            report: ReportCommand::Shifts { flavour, shifts, run, rerun, recompute, signoff, config, workload, out },
+            report: ReportCommand::Shifts { flavour, shifts, run, rerun, recompute, signoff, config, workload, resolution, out },
         } => {
-            let inputs = ubage::report::shifts::Inputs { flavour, shifts, run, rerun, recompute, signoff, config, workload, out };
+            let inputs = ubage::report::shifts::Inputs { flavour, shifts, run, rerun, recompute, signoff, config, workload, out, resolution };
             write_atomic(&inputs.out, ubage::report::shifts::report(&inputs)?.as_bytes())?;
             println!("{}: written", inputs.out.display());
             Ok(())
@@ -579,6 +631,54 @@ fn calibrate(out: &Path, jobs: usize, coefficients: &Path, calibration: &Path, c
     Ok(())
 }
 
+fn resolution(inputs: &ubage::aging::resolution::Inputs) -> Result<()> {
+    use ubage::aging::resolution::{run, verdict, Quantity, STEPS_CRITERION_PCT};
+
+    let summary = run(inputs)?;
+    for comparison in &summary.step_cap.comparisons {
+        for difference in &comparison.differences {
+            println!(
+                "{} at {} ps against {} ps: {}, largest {}, {:+.4} % ({:+.3e} mV) at {} ({})",
+                difference.cell,
+                comparison.step_cap * 1e12,
+                comparison.against_step_cap * 1e12,
+                difference.quantity.describe(),
+                difference.rank.describe(),
+                difference.percent,
+                difference.volts() * 1e3,
+                difference.device,
+                difference.kit_name
+            );
+        }
+    }
+    for comparison in &summary.steps.comparisons {
+        if let Some(worst) = comparison.worst(Quantity::Stepped) {
+            println!(
+                "{} steps against {}: largest stepped difference {:+.4} % at {} {} ({}), criterion {} %",
+                comparison.steps,
+                comparison.against_steps,
+                worst.percent,
+                worst.cell,
+                worst.device,
+                worst.kit_name,
+                STEPS_CRITERION_PCT
+            );
+        }
+    }
+    println!(
+        "{}: {} stress runs ({} cached, {:.1} s CPU), {} Idsat runs ({} cached, {:.1} s CPU), {:.1} s",
+        inputs.summary.display(),
+        summary.stress.ngspice_runs,
+        summary.stress.cached_runs,
+        summary.stress.cpu_seconds,
+        summary.idsat.ngspice_runs,
+        summary.idsat.cached_runs,
+        summary.idsat.cpu_seconds,
+        summary.seconds
+    );
+    verdict(&summary, &inputs.summary)
+}
+
 /// The declared workload and coefficient set, and the calibration, that `ubage age` reads.
 #[derive(clap::Args)]
 struct AgingFiles {
@@ -641,6 +741,7 @@ fn age(config: &Path, out: &Path, jobs: usize, only: &[String], files: &AgingFil
             out: out.to_path_buf(),
             dielectrics,
             counts: AgingCounts::default(),
+            step_cap: ubage::aging::cell::STRESS_STEP,
         };
         let agings = ager.age(&setups)?;
         counts.stress.add(&ager.counts.stress);

@@ -56,6 +56,7 @@ fn age(inputs: &Inputs, cell: &CellSetup, out: &Path) -> (CellAging, usize, usiz
         out: out.to_path_buf(),
         dielectrics,
         counts: Default::default(),
+        step_cap: ubage::aging::cell::STRESS_STEP,
     };
     let mut agings = ager.age(std::slice::from_ref(cell)).unwrap();
     (agings.remove(0), ager.counts.stress.started, ager.counts.idsat.started)

@@ -40,6 +40,7 @@ fn inputs(folder: &Path) -> Inputs {
         config: folder.join("ubage.toml"),
         workload: folder.join("workload.toml"),
         out: folder.join("shifts_tt_R.md"),
+        resolution: None,
     }
 }
 
@@ -198,4 +199,21 @@ fn missing_or_garbled_inputs_fail_with_the_file() {
     std::fs::write(&table, text).unwrap();
     let message = error(&inputs(&folder));
     assert!(message.contains(&table.display().to_string()) && message.contains("recovery"), "{message}");
+}
+
+#[test]
+fn step_cap_section_when_the_summary_is_named() {
+    let mut with = inputs(&case());
+    with.resolution = Some(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/resolution.json"));
+    let text = report(&with).unwrap();
+    assert!(text.contains("## Step cap of the stress transient"), "{text}");
+    assert!(text.contains("--resolution ") && text.contains("tests/cases/resolution.json --out "), "{text}");
+    assert!(!report(&inputs(&case())).unwrap().contains("## Step cap"));
+
+    with.resolution = Some(PathBuf::from("/nonexistent/resolution.json"));
+    assert!(error(&with).contains("/nonexistent/resolution.json"));
+    let mut other = inputs(&case());
+    other.flavour = "L".into();
+    other.resolution = Some(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/resolution.json"));
+    assert!(report(&other).is_err());
 }

@@ -173,6 +173,16 @@ impl<'a> Calibrator<'a> {
     /// the shift reached at the age.
     pub fn stepped_run(&mut self, scale: f64, fresh: &Waveform, unit: &Shift) -> Result<Shift> {
         let (nbti, _, _) = prefactors(self.coefficients, scale, unit);
+        self.stepped_held(nbti, fresh)
+    }
+
+    /// The one-shot shift of the reference device at the age, with the NBTI prefactors given.
+    pub fn one_shot_held(&self, nbti: BtiPrefactors, fresh: &Waveform) -> Result<Shift> {
+        Ok(one_shot(&self.stress(fresh, nbti)?, self.coefficients.age()))
+    }
+
+    /// As `stepped_run`, with the NBTI prefactors given, such as those of a committed calibration.
+    pub fn stepped_held(&mut self, nbti: BtiPrefactors, fresh: &Waveform) -> Result<Shift> {
         let extrapolation = self.coefficients.extrapolation.clone();
         let times = step_times(self.coefficients.age(), extrapolation.first, extrapolation.steps);
         let history = stepped(&times, 1, |step, shifts| {

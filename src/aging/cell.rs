@@ -105,6 +105,8 @@ pub struct Ager<'a> {
     pub out: PathBuf,
     pub dielectrics: BTreeMap<String, Dielectric>,
     pub counts: AgingCounts,
+    /// step cap of the stress transients, `STRESS_STEP` but in a study of the cap
+    pub step_cap: f64,
 }
 
 /// A cell's stress bench: the probe of every device and the deck's fixed part.
@@ -246,7 +248,7 @@ impl<'a> Ager<'a> {
             netlist,
             sources: bench.sources.clone(),
             nets: setup.netlist.ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" "),
-            step: STRESS_STEP,
+            step: self.step_cap,
             start,
             stop,
         };

@@ -8,3 +8,4 @@ pub mod idsat;
 pub mod calibrate;
 pub mod workload;
 pub mod cell;
+pub mod resolution;

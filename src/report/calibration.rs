@@ -18,6 +18,8 @@ pub struct Inputs {
     pub recompute: PathBuf,
     /// summary of `tests/hand_decks.py`
     pub hand: PathBuf,
+    /// summary of `ubage resolution`
+    pub resolution: PathBuf,
 }
 
 #[derive(Debug, Deserialize)]
@@ -126,6 +128,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     let run: RunSummary = read_json(&inputs.run)?;
     let recompute: RecomputeSummary = read_json(&inputs.recompute)?;
     let hand: HandSummary = read_json(&inputs.hand)?;
+    let resolution = crate::report::resolution::read(&inputs.resolution)?;
     if !recompute.passed || recompute.checks.iter().any(|check| !check.passed) {
         fail!("{}: the recomputation failed, so no report is written from it", inputs.recompute.display());
     }
@@ -227,6 +230,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         c.stepped_shift / c.one_shot_shift * 1e2,
         (1.0 - c.stepped_shift / c.one_shot_shift) * 1e2
     ));
+    out.push_str(&crate::report::resolution::steps_section(&resolution, &inputs.resolution, set.extrapolation.steps, c.stepped_shift)?);
     Ok(out)
 }
 
@@ -252,12 +256,16 @@ mod tests {
             path
         };
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let set = Coefficients::load(&root.join("aging/coefficients.toml")).unwrap();
+        let committed = Calibration::load(&root.join("aging/calibration.toml")).unwrap().calibration.stepped_shift;
+        let resolution = crate::report::resolution::tests::case_at(set.extrapolation.steps, committed);
         Inputs {
             coefficients: root.join("aging/coefficients.toml"),
             calibration: root.join("aging/calibration.toml"),
             run: write(&format!("run{}.json", run.len()), run),
             recompute: write(&format!("recompute{}.json", recompute.len()), recompute),
             hand: write(&format!("hand{}.json", hand.len()), hand),
+            resolution: write("resolution.json", &serde_json::to_string(&resolution).unwrap()),
         }
     }
 
@@ -268,6 +276,7 @@ mod tests {
         assert!(text.contains("commit abc1234"));
         assert!(text.contains("THCI1 term is dropped"));
         assert!(text.contains("numpy 31.700 mV"));
+        assert!(text.contains("## Step count of the stepped extrapolation"), "{text}");
     }
 
     #[test]
@@ -286,5 +295,8 @@ mod tests {
         assert!(report(&missing).unwrap_err().0.contains("/nonexistent/hand.json"));
         let no_check = RECOMPUTE.replace("bisected_shift", "stepped_shift");
         assert!(report(&inputs("failed", RUN, &no_check, HAND)).unwrap_err().0.contains("bisected_shift"));
+        let mut no_study = inputs("failed", RUN, RECOMPUTE, HAND);
+        no_study.resolution = PathBuf::from("/nonexistent/resolution.json");
+        assert!(report(&no_study).unwrap_err().0.contains("/nonexistent/resolution.json"));
     }
 }

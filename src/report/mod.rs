@@ -11,6 +11,7 @@ pub mod histogram;
 pub mod kit;
 pub mod methods;
 pub mod plot;
+pub mod resolution;
 pub mod shift_proof;
 pub mod shifts;
 pub mod signoff;

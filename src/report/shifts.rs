@@ -35,12 +35,15 @@ pub struct Inputs {
     pub config: PathBuf,
     pub workload: PathBuf,
     pub out: PathBuf,
+    /// summary of `ubage resolution`, whose step-cap study gets a section
+    pub resolution: Option<PathBuf>,
 }
 
 impl Inputs {
     pub fn command(&self) -> String {
+        let resolution = self.resolution.as_ref().map(|path| format!(" --resolution {}", path.display())).unwrap_or_default();
         format!(
-            "ubage report shifts --flavour {} --shifts {} --run {} --rerun {} --recompute {} --signoff {} --config {} --workload {} --out {}",
+            "ubage report shifts --flavour {} --shifts {} --run {} --rerun {} --recompute {} --signoff {} --config {} --workload {}{resolution} --out {}",
             self.flavour,
             self.shifts.display(),
             self.run.display(),
@@ -404,6 +407,10 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     let recompute: RecomputeSummary = read_json(&inputs.recompute)?;
     let group = read_fault_group(&inputs.signoff)?;
     let faults = read_faults(&inputs.config)?;
+    let resolution = match &inputs.resolution {
+        Some(path) => Some((crate::report::resolution::read(path)?, path)),
+        None => None,
+    };
 
     // the runs
     let suffix = format!("_ASAP7_75t_{flavour}");
@@ -626,6 +633,9 @@ pub fn report(inputs: &Inputs) -> Result<String> {
             "The warm rerun must start no run, but it started {} stress runs and {} Idsat runs, and took {} and {} from the cache.\n",
             rerun.stress.ngspice_runs, rerun.idsat.ngspice_runs, rerun.stress.cached_runs, rerun.idsat.cached_runs
         ));
+    }
+    if let Some((summary, path)) = &resolution {
+        out.push_str(&crate::report::resolution::step_cap_section(summary, path, flavour)?);
     }
     Ok(out)
 }
