@@ -104,6 +104,21 @@ fn count_just_inside_the_criterion_stands() {
 }
 
 #[test]
+fn reference_device_named_as_such() {
+    let mut summary: Summary = serde_json::from_str(&std::fs::read_to_string(case()).unwrap()).unwrap();
+    let study = summary.steps.clone();
+    let mut variants = study.variants.clone();
+    let committed = 0.0315 * 1.004;
+    variants[0].cells[0].devices[0].stepped = committed;
+    variants[0].cells[1].devices[1].stepped = 0.0200 * 1.002;
+    summary.steps = steps_study(6, study.reference_cell.clone(), committed, variants).unwrap();
+    let path = scratch("reference_worst.json");
+    std::fs::write(&path, serde_json::to_string(&summary).unwrap()).unwrap();
+    let text = steps_section(&read(&path).unwrap(), &path, 6, committed).unwrap();
+    assert!(text.contains("Their largest difference is +0.400 % at the reference device, within 0.5 %."), "{text}");
+}
+
+#[test]
 fn missing_or_garbled_summary_fails() {
     let missing = scratch("none.json");
     assert!(error(&missing).contains("none.json"));

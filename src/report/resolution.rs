@@ -230,28 +230,27 @@ pub fn steps_section(summary: &Summary, path: &Path, file_steps: usize, committe
     let Some(at_product) = study.comparisons.iter().find(|c| c.steps == product.steps).and_then(|c| c.worst(Quantity::Stepped)) else {
         fail!("{}: no comparison of the file's {} steps", path.display(), product.steps);
     };
+    let worst_place = if at_product.cell == study.reference_cell {
+        "the reference device".to_string()
+    } else {
+        format!("{} {} ({})", at_product.cell, at_product.device, at_product.kit_name)
+    };
     let least = match study.least_steps {
         Some(least) => format!("The least count run that meets it is {least}."),
         None => format!("No count run below {} meets it.", most.steps),
     };
     if study.stands {
         out.push_str(&format!(
-            "\nThe file's {} steps stand. Their largest difference is {} at {} {} ({}), within {} %.\n\n",
+            "\nThe file's {} steps stand. Their largest difference is {} at {worst_place}, within {} %.\n\n",
             file_steps,
             signed_pct(at_product.percent),
-            at_product.cell,
-            at_product.device,
-            at_product.kit_name,
             study.criterion_pct
         ));
     } else {
         out.push_str(&format!(
-            "\nThe file's {} steps do not stand. Their largest difference is {} at {} {} ({}), past {} %. {least}\n\n",
+            "\nThe file's {} steps do not stand. Their largest difference is {} at {worst_place}, past {} %. {least}\n\n",
             file_steps,
             signed_pct(at_product.percent),
-            at_product.cell,
-            at_product.device,
-            at_product.kit_name,
             study.criterion_pct
         ));
     }
