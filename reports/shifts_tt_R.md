@@ -63,3 +63,26 @@ Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signo
 The stress transients of the cold run, which aged the cells of every flavour, took 28.9 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
 
 The warm rerun must start no run, and it started none. It took its 168 stress runs and 585 Idsat runs from the cache.
+
+## Step cap of the stress transient
+
+The stress transient of every cell runs with its step capped at 2 ps, and the stress rates are integrated on the simulator's own time points. We age AOI22xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_R again with the cap at 1 ps and 5 ps, at the file's 6 steps and each in a build folder of its own, and compare each device's ten-year shift with its value at 1 ps, the finest. The HCI term builds up only during output edges, so it is the most sensitive to the cap. Each entry is the largest difference over the cell's devices in percent of the 1 ps value, with the difference and the 1 ps value in mV and the device. For the HCI term the largest difference in mV is given as well, because a term near zero can differ by a large share of itself.
+
+The figures come from `build/reports/resolution.json`, written at commit 1f1aacf on 2 workers by
+
+    ubage resolution --out build --jobs 2 --flavour R --step-caps 1,5 --cap-cells AOI22xp5,BUFx8 --steps 24 --step-cells AOI22xp5 --coefficients aging/coefficients.toml --calibration aging/calibration.toml --workload aging/workload.toml --summary build/reports/resolution.json
+
+| cell | cap | stepped shift | one-shot shift | HCI term, largest in percent | HCI term, largest in mV |
+|---|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | 2 ps | -0.023 % (-4.84e-3 mV of 21.033 mV) at N4 (M4) | +0.064 % (+0.014 mV of 21.799 mV) at N4 (M4) | -3.582 % (-1.31e-6 mV of 3.66e-5 mV) at N2 (M2) | -0.084 % (-1.68e-4 mV of 0.200 mV) at N1 (M1) |
+| AOI22xp5_ASAP7_75t_R | 5 ps | -0.108 % (-0.023 mV of 21.033 mV) at N4 (M4) | -0.088 % (-0.019 mV of 21.799 mV) at N4 (M4) | -19.528 % (-7.15e-6 mV of 3.66e-5 mV) at N2 (M2) | -0.690 % (-1.38e-3 mV of 0.200 mV) at N1 (M1) |
+| BUFx8_ASAP7_75t_R | 2 ps | -0.064 % (-0.013 mV of 21.145 mV) at N11 (M11) | -0.094 % (-0.010 mV of 10.836 mV) at N0 (M0) | -0.214 % (-1.99e-3 mV of 0.926 mV) at N1 (M1) | -0.214 % (-1.99e-3 mV of 0.927 mV) at N0 (M0) |
+| BUFx8_ASAP7_75t_R | 5 ps | -0.207 % (-0.044 mV of 21.145 mV) at N10 (M10) | -0.100 % (-0.011 mV of 10.836 mV) at N0 (M0) | -2.038 % (-4.92e-3 mV of 0.242 mV) at N10 (M10) | -2.032 % (-0.019 mV of 0.927 mV) at N0 (M0) |
+
+At the product's 2 ps the largest difference of a total shift from 1 ps is -0.094 %, in the one-shot shift of BUFx8_ASAP7_75t_R N0 (M0).
+
+| variant | folder | stress runs started | from the cache | Idsat runs started | from the cache | ngspice CPU |
+|---|---|---|---|---|---|---|
+| 1 ps | `build/resolution/step_cap/1ps` | 14 | 0 | 83 | 0 | 10.4 s |
+| 2 ps | `build/resolution/step_cap/2ps` | 12 | 2 | 81 | 2 | 5.6 s |
+| 5 ps | `build/resolution/step_cap/5ps` | 12 | 2 | 82 | 1 | 3.0 s |
