@@ -603,7 +603,7 @@ fn cache_key(
 fn keyed_deck(deck: &str, includes: &[PathBuf]) -> String {
     let mut names: Vec<(usize, String)> =
         includes.iter().enumerate().map(|(index, path)| (index, path.to_string_lossy().into_owned())).collect();
-    names.sort_by(|a, b| b.1.len().cmp(&a.1.len()));
+    names.sort_by_key(|(_, name)| std::cmp::Reverse(name.len()));
     let mut keyed = deck.to_string();
     for (index, name) in names.iter().filter(|(_, name)| !name.is_empty()) {
         keyed = keyed.replace(name.as_str(), &format!("{{include {index}}}"));
