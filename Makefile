@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build sample release test unit proof calibrate age fault-shifts derate derate-fault methods methods-fault signoff clean path-sta
+.PHONY: all build sample release test unit proof calibrate age resolution fault-shifts derate derate-fault methods methods-fault signoff clean path-sta
 
 all: build
 
@@ -27,12 +27,16 @@ proof: $(UBAGE)
 	$(UBAGE) probe-iii --jobs $(JOBS) --quiet
 
 # the aging model's scale on the reference device, rerun against the committed file and checked by numpy and by
-# hand-written decks, then the stress transient's step cap and the stepped extrapolation's step count each
-# against a finer one
+# hand-written decks
 calibrate: $(UBAGE)
 	$(UBAGE) calibrate --check --jobs $(JOBS) --quiet
 	scripts/recompute_shifts.py reference --summary build/reports/recompute_reference.json
 	tests/hand_decks.py --summary build/reports/hand_decks.json
+
+# the stress transient's step cap and the stepped extrapolation's step count, each against a finer one, and the
+# calibration report with them; after calibrate and age, whose runs at the product's settings it takes from the
+# cache, so that the cost of the age run stays that of a cold run
+resolution: $(UBAGE)
 	$(UBAGE) resolution --jobs $(JOBS) --quiet --summary build/reports/resolution.json
 	$(UBAGE) report calibration --resolution build/reports/resolution.json --out reports/calibration.md
 
@@ -72,7 +76,7 @@ signoff: build
 	signoff run signoff/ubage.toml
 
 # the rerun shows what the cache saves; signoff's output is kept for .ci/run to read its last line
-test: unit proof calibrate age sample
+test: unit proof calibrate age resolution sample
 	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib

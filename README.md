@@ -222,7 +222,7 @@ Other reports quote the summary through `ubage::report::comparison::read_summary
 
 ## Aging model
 
-The aging model is that of the MOSRA paper: an interface-trap and an oxide-trap BTI term (NBTI on PMOS, PBTI on NMOS) and an HCI term, each a prefactor A with ΔVth = A · t^n under constant bias. At every time point of a stress waveform each device is oriented by potential, with the source the lower channel node of an NMOS and the higher of a PMOS, and its gate drive is signed, so an off device in a stack is never counted as stressed. The stress rate S = (1/P) ∫ A^(1/n) dt is taken by the trapezoidal rule on the simulator's own time points. Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g), where g is the share of the period out of BTI stress. The one-shot extrapolation evaluates (S · t)^n once at ten years. The stepped one, which is the reference, reruns the stress transient at six log-spaced steps with the shifts reached so far and advances each term by its equivalent time.
+The aging model is that of the MOSRA paper: an interface-trap and an oxide-trap BTI term (NBTI on PMOS, PBTI on NMOS) and an HCI term, each a prefactor A with ΔVth = A · t^n under constant bias. At every time point of a stress waveform each device is oriented by potential, with the source the lower channel node of an NMOS and the higher of a PMOS, and its gate drive is signed, so an off device in a stack is never counted as stressed. The stress rate S = (1/P) ∫ A^(1/n) dt is taken by the trapezoidal rule on the simulator's own time points. Each BTI term is scaled by its recovery factor TTD0 · exp(−TDCD · g), where g is the share of the period out of BTI stress. The one-shot extrapolation evaluates (S · t)^n once at ten years. The stepped one, which is the reference, reruns the stress transient at eleven log-spaced steps with the shifts reached so far and advances each term by its equivalent time.
 
 There is no aging data for ASAP7, so `aging/coefficients.toml` declares an assumed set under the paper's names. `ubage calibrate` fixes its scale. It finds by bisection on `delvtrand` the shift that costs `pmos_rvt` (3 fins, L = 20 nm) 10 % of its Idsat, then scales the BTI prefactors by one common factor until the stepped extrapolation of that device under DC stress reaches that shift at ten years. The NBTI split between the two terms is declared, PBTI and HCI are declared as ratios, and the result goes to `aging/calibration.toml`, a generated file. That file records the SHA-256 of the coefficient file's bytes, and `ubage age`, `ubage build`, `ubage report calibration`, the numpy recomputation and the hand decks refuse it for any other set, naming both files, because prefactors solved for one set give another set a different end of life. `ubage calibrate --check` reruns it and fails when a figure moves by more than one part in a million. The model's `iii` reads zero on every kit model, so the THCI1 term, which needs the substrate current, is dropped and THCI2 stands alone. The set, the workload and the three readings of the paper in the first rows below are our own choices, not measurements, and `reports/calibration.md` states them with the set.
 
@@ -246,7 +246,7 @@ Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recompute
 | view | method | what each device of the aged netlist carries |
 |---|---|---|
 | `tt_eol_vth` | 1, one-shot | `delvtrand` of the ten-year shift from the fresh transient |
-| `tt_eol_step` | the reference | `delvtrand` of the stepped shift, the transient rerun at six log-spaced steps, each on a netlist with the shifts reached so far |
+| `tt_eol_step` | the reference | `delvtrand` of the stepped shift, the transient rerun at eleven log-spaced steps, each on a netlist with the shifts reached so far |
 | `tt_eol_ids` | 2 | `ids0mult = 1 − loss`, the Idsat loss of its one-shot shift |
 | `tt_eol_dc` | 3 | `delvtrand` of the BTI shift of DC stress at full gate drive for ten years with no recovery, plus the one-shot HCI shift |
 
