@@ -239,7 +239,7 @@ HCI takes the drain current per unit of total effective width, Ids / (nfin · We
 
 Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %, and the stepped interface-trap and oxide-trap parts each within 1 % of the calibration's. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show the loss of `[reference] idsat_loss` (10 %) within 0.1 points, on a deck whose model, fins and length must be those of `[reference]`, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
 
-Two numerical settings of the aging are measured in every CI run by `ubage resolution` (`make resolution`). The stepped extrapolation is run on the reference device and on AOI22xp5_ASAP7_75t_R at the file's step count and at 24 steps, with the calibrated prefactors held, and the file's count stands only while every device's ten-year stepped shift lies within 0.5 % of its value at 24 steps; the command fails otherwise. Six steps missed that by 1.26 % on the reference device, and eleven is the least count that meets it (`reports/calibration.md`). The stress transient's 2 ps step cap is run against 1 ps and 5 ps on AOI22xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_R, and `reports/shifts_tt_R.md` gives the largest difference of each cell. The variants are written under `build/resolution/` and summed in `build/reports/resolution.json`, and the variant at the product's settings comes from the cache of `make age`.
+Two numerical settings of the aging are measured in every CI run by `ubage resolution` (`make resolution`). The stepped extrapolation is run on the reference device and on AOI22xp5_ASAP7_75t_R at the file's step count and at 24 steps, with the calibrated prefactors held, and the file's count stands only while every device's ten-year stepped shift lies within 0.5 % of its value at 24 steps; the command fails otherwise. In `ubage resolution --steps 8,10,11,12,14,16,24` at 1f1aacf, with the prefactors calibrated at six steps, six steps missed that by 1.26 % on the reference device (0.85 % on AOI22xp5_ASAP7_75t_R), ten by 0.52 % and eleven met it at 0.43 %, so the file now has eleven and the calibration was made again with them. `reports/calibration.md` gives the figure of the last CI run. The stress transient's 2 ps step cap is run against 1 ps and 5 ps on AOI22xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_R, and `reports/shifts_tt_R.md` gives the largest difference of each cell. The variants are written under `build/resolution/` and summed in `build/reports/resolution.json`, and the variant at the product's settings comes from the cache of `make age`.
 
 ### Ageing the cells
 
