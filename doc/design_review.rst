@@ -300,8 +300,14 @@ The third review read the plan for the aging, the methods, the derate and CI.
        and each term gets its share of the common scale. The stepped extrapolation defines end of life.
      - ``split_gives_each_term_its_share`` checks the shares. ``scripts/recompute_shifts.py reference`` in
        ``make calibrate`` recomputes the reference device's stepped ten-year shift from the coefficient and
-       calibration files and must match the bisected shift within 1 %. TIT0 and TOT0 each doubled fail it
-       (``test_doubled_prefactors_fail``).
+       calibration files and must match the bisected shift within 1 %, and its interface-trap and oxide-trap
+       parts each within 1 % of the calibration's (``test_parts_just_inside_and_past_the_limit``). TIT0 and
+       TOT0 each doubled fail it (``test_doubled_prefactors_fail``). The calibration records the SHA-256 of
+       the coefficient file, and every reader refuses it for another set
+       (``calibration_of_another_set_is_refused``, ``age_refuses_a_calibration_of_another_set``,
+       ``test_other_coefficient_set_is_refused``). The step count of the stepped reference is held within
+       0.5 % of 24 steps by ``ubage resolution`` in ``make resolution`` on the reference device and
+       AOI22xp5_ASAP7_75t_R, which moved it from six steps to eleven.
    * - T3
      - The derate and comparison figures could not catch a factor of 2 or a swapped edge
      - fresh × derate ≥ aged passes any overestimate, so a derate from aged rise over fresh fall (about
