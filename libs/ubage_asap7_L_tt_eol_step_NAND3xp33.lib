@@ -46,7 +46,7 @@ library (ubage_asap7_L_tt_eol_step) {
   }
   cell (NAND3xp33_ASAP7_75t_L) {
     area : 0.0729;
-    cell_leakage_power : 154.549;
+    cell_leakage_power : 154.232;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_L_tt_eol_step) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 56.4223;
+      value : 56.3239;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 79.5668;
+      value : 79.4042;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 82.3202;
+      value : 82.1621;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 184.968;
+      value : 184.535;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 88.8621;
+      value : 88.7111;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 209.402;
+      value : 208.986;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 229.645;
+      value : 229.257;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 305.204;
+      value : 304.479;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 154.549;
+      value : 154.232;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.52297;
-      rise_capacitance : 0.52297;
-      fall_capacitance : 0.522233;
+      capacitance : 0.522951;
+      rise_capacitance : 0.522951;
+      fall_capacitance : 0.522214;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.478639;
-      rise_capacitance : 0.478639;
-      fall_capacitance : 0.469177;
+      capacitance : 0.478619;
+      rise_capacitance : 0.478619;
+      fall_capacitance : 0.469156;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49069;
-      rise_capacitance : 0.49069;
-      fall_capacitance : 0.480503;
+      capacitance : 0.490669;
+      rise_capacitance : 0.490669;
+      fall_capacitance : 0.480479;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_L_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.75712, 8.80975, 12.7733, 20.5221, 35.8943, 66.529, 127.736", \
-            "8.09324, 10.1429, 14.1291, 21.9218, 37.3191, 67.9768, 129.215", \
-            "10.6873, 12.957, 16.9323, 24.7488, 40.1755, 70.864, 132.107", \
-            "14.3431, 17.4783, 22.5079, 30.5189, 45.9762, 76.6806, 137.936", \
-            "19.665, 23.9164, 30.8113, 41.4396, 57.6965, 88.422, 149.675", \
-            "27.6349, 33.3771, 42.7271, 57.3126, 79.2348, 112.089, 173.292", \
-            "39.8397, 47.6568, 60.3305, 80.1272, 110.227, 154.799, 220.836" \
+            "6.75819, 8.81115, 12.7753, 20.5253, 35.8999, 66.5394, 127.756", \
+            "8.09449, 10.1445, 14.1313, 21.9253, 37.325, 67.9876, 129.236", \
+            "10.6894, 12.9591, 16.9351, 24.7528, 40.1819, 70.8789, 132.128", \
+            "14.3466, 17.4822, 22.5121, 30.5238, 45.9837, 76.6929, 137.958", \
+            "19.6705, 23.9227, 30.8186, 41.4477, 57.7059, 88.4366, 149.699", \
+            "27.6434, 33.3868, 42.7388, 57.3266, 79.2506, 112.107, 173.321", \
+            "39.8532, 47.6716, 60.3485, 80.1496, 110.255, 154.83, 220.873" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.54212, 12.7896, 21.287, 38.2715, 72.2752, 140.253, 276.218", \
-            "8.98583, 12.9887, 21.2839, 38.283, 72.2733, 140.228, 276.25", \
-            "10.9799, 14.5807, 22.3211, 38.6064, 72.259, 140.23, 276.189", \
-            "15.6512, 19.2178, 26.0991, 41.1938, 73.3605, 140.24, 276.23", \
-            "22.5558, 27.4847, 35.5517, 49.3028, 79.1224, 142.976, 276.296", \
-            "33.6775, 40.18, 50.8636, 67.792, 95.7828, 155.11, 282.141", \
-            "52.0556, 60.9361, 75.046, 97.398, 132.227, 188.918, 306.909" \
+            "8.54325, 12.7913, 21.2899, 38.2766, 72.2849, 140.271, 276.255", \
+            "8.98662, 12.9901, 21.2867, 38.2881, 72.2829, 140.247, 276.287", \
+            "10.9801, 14.5819, 22.3233, 38.611, 72.2685, 140.249, 276.226", \
+            "15.6518, 19.2182, 26.1002, 41.1973, 73.369, 140.259, 276.267", \
+            "22.5565, 27.4852, 35.5526, 49.3051, 79.1287, 142.993, 276.333", \
+            "33.6767, 40.181, 50.8659, 67.7947, 95.786, 155.125, 282.176", \
+            "52.051, 60.9329, 75.0461, 97.4017, 132.233, 188.928, 306.938" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.84368, 10.4558, 15.5498, 25.6018, 45.604, 85.5254, 165.328", \
-            "8.81516, 11.4371, 16.5627, 26.6505, 46.6741, 86.622, 166.437", \
-            "10.7608, 13.5957, 18.7137, 28.82, 48.8707, 88.8286, 168.652", \
-            "13.1418, 16.8864, 23.0687, 33.3138, 53.3561, 93.316, 173.13", \
-            "15.9368, 20.8389, 28.9582, 41.8471, 62.5333, 102.424, 182.204", \
-            "18.8247, 25.2429, 35.9116, 52.9633, 79.3887, 120.959, 200.573", \
-            "20.872, 29.3476, 43.4058, 65.8272, 100.897, 154.466, 237.869" \
+            "7.84486, 10.4574, 15.5521, 25.6055, 45.6108, 85.5381, 165.353", \
+            "8.81645, 11.4388, 16.5652, 26.6544, 46.6811, 86.6349, 166.461", \
+            "10.7627, 13.5977, 18.7165, 28.8244, 48.878, 88.8419, 168.677", \
+            "13.1445, 16.8897, 23.0724, 33.3187, 53.3641, 93.33, 173.156", \
+            "15.9405, 20.8435, 28.964, 41.8541, 62.5424, 102.439, 182.231", \
+            "18.8292, 25.2488, 35.9197, 52.9739, 79.4021, 120.977, 200.602", \
+            "20.8768, 29.3545, 43.4161, 65.8419, 100.918, 154.492, 237.904" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5043, 18.024, 29.052, 51.1093, 95.2136, 183.464, 359.946", \
-            "12.9849, 18.2142, 29.034, 51.109, 95.2187, 183.471, 359.9", \
-            "15.0686, 19.9231, 30.0904, 51.371, 95.2205, 183.47, 359.962", \
-            "19.876, 24.4397, 33.9372, 53.9662, 96.1303, 183.449, 359.933", \
-            "25.5399, 31.8882, 43.0503, 62.0036, 101.839, 185.694, 359.913", \
-            "36.3025, 43.6893, 56.6145, 79.1556, 118.111, 197.569, 364.789", \
-            "55.0591, 64.4524, 80.0675, 106.337, 151.416, 230.366, 388.94" \
+            "12.5054, 18.0256, 29.0548, 51.1143, 95.2231, 183.483, 359.983", \
+            "12.9855, 18.2156, 29.0368, 51.114, 95.2283, 183.489, 359.936", \
+            "15.0689, 19.924, 30.0926, 51.3757, 95.23, 183.488, 359.998", \
+            "19.8767, 24.4404, 33.9387, 53.9699, 96.1391, 183.467, 359.97", \
+            "25.54, 31.8896, 43.0511, 62.0063, 101.846, 185.711, 359.95", \
+            "36.3012, 43.6902, 56.6157, 79.1595, 118.118, 197.584, 364.823", \
+            "55.0535, 64.4462, 80.0678, 106.338, 151.422, 230.377, 388.97" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_L_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.57586, 9.56777, 13.4734, 21.1954, 36.5578, 67.2355, 128.544", \
-            "8.92974, 10.9356, 14.8624, 22.6079, 37.9882, 68.6694, 129.998", \
-            "11.7142, 13.7844, 17.7168, 25.4803, 40.8782, 71.5712, 132.887", \
-            "15.9219, 18.753, 23.4561, 31.3138, 46.7269, 77.4238, 138.733", \
-            "22.0394, 25.8784, 32.3021, 42.4964, 58.525, 89.2181, 150.513", \
-            "31.2627, 36.3952, 45.0629, 58.999, 80.3866, 112.958, 174.185", \
-            "45.6995, 52.5705, 64.1588, 82.9058, 112.12, 156.067, 221.815" \
+            "7.57703, 9.56925, 13.4763, 21.1987, 36.5635, 67.246, 128.564", \
+            "8.93115, 10.9373, 14.8647, 22.6114, 37.9942, 68.6803, 130.019", \
+            "11.7162, 13.7866, 17.7196, 25.4844, 40.8847, 71.5826, 132.908", \
+            "15.9255, 18.7569, 23.4602, 31.3189, 46.7345, 77.4362, 138.755", \
+            "22.0449, 25.8846, 32.3093, 42.5043, 58.5346, 89.2327, 150.537", \
+            "31.2704, 36.4046, 45.0743, 59.0125, 80.4022, 112.977, 174.214", \
+            "45.7099, 52.5831, 64.1743, 82.9263, 112.146, 156.097, 221.852" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.0609, 14.3225, 22.8457, 39.9078, 74.0384, 142.264, 278.754", \
-            "10.4705, 14.5366, 22.8863, 39.9175, 74.0334, 142.294, 278.747", \
-            "12.3098, 16.0494, 23.8939, 40.2557, 74.0459, 142.292, 278.678", \
-            "16.955, 20.4438, 27.5899, 42.8489, 75.1612, 142.296, 278.691", \
-            "24.2854, 29.0053, 36.8285, 50.818, 80.8948, 144.998, 278.754", \
-            "35.859, 42.1196, 52.4808, 69.1254, 97.4227, 157.106, 284.645", \
-            "54.7648, 63.2005, 76.869, 98.9438, 133.685, 190.734, 309.475" \
+            "10.062, 14.3242, 22.8484, 39.9128, 74.048, 142.283, 278.791", \
+            "10.4712, 14.5379, 22.8889, 39.9226, 74.0429, 142.313, 278.784", \
+            "12.3101, 16.0502, 23.896, 40.2603, 74.0556, 142.311, 278.715", \
+            "16.9554, 20.4443, 27.5915, 42.8525, 75.1694, 142.314, 278.728", \
+            "24.2856, 29.0057, 36.8291, 50.8204, 80.9014, 145.014, 278.791", \
+            "35.8583, 42.1188, 52.4835, 69.1277, 97.4284, 157.119, 284.677", \
+            "54.7585, 63.1954, 76.864, 98.9438, 133.69, 190.744, 309.503" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.67326, 11.242, 16.2924, 26.3048, 46.2856, 86.2067, 166", \
-            "9.46801, 12.0508, 17.1278, 27.1708, 47.1613, 87.0843, 166.904", \
-            "10.8493, 13.6515, 18.7489, 28.8236, 48.8396, 88.7734, 168.583", \
-            "12.6523, 16.0024, 21.8558, 32.1718, 52.2146, 92.1698, 171.981", \
-            "14.7246, 19.0698, 26.3066, 38.318, 59.0666, 99.0177, 178.825", \
-            "16.4689, 22.2046, 31.7145, 46.9234, 71.3555, 112.906, 192.645", \
-            "16.7301, 24.3119, 36.9203, 56.9508, 88.2001, 137.508, 220.625" \
+            "8.67461, 11.2437, 16.2949, 26.3088, 46.2926, 86.2195, 166.025", \
+            "9.46972, 12.0528, 17.1306, 27.1751, 47.1685, 87.0975, 166.929", \
+            "10.8519, 13.6542, 18.7523, 28.8285, 48.8475, 88.7872, 168.609", \
+            "12.6561, 16.0065, 21.8606, 32.1778, 52.2236, 92.1848, 172.008", \
+            "14.7301, 19.0761, 26.3139, 38.3267, 59.0778, 99.0351, 178.854", \
+            "16.4764, 22.2136, 31.7255, 46.9369, 71.372, 112.928, 192.679", \
+            "16.7406, 24.3247, 36.9357, 56.971, 88.2258, 137.539, 220.667" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5357, 18.0364, 29.0548, 51.1025, 95.2308, 183.45, 359.942", \
-            "12.8845, 18.2224, 29.0791, 51.1043, 95.2289, 183.476, 359.966", \
-            "14.2785, 19.3702, 29.8889, 51.4259, 95.2229, 183.469, 359.959", \
-            "18.0725, 22.8531, 32.5697, 53.2459, 96.0716, 183.479, 359.924", \
-            "24.0095, 29.5599, 39.9619, 59.1934, 100.07, 185.313, 359.97", \
-            "35.3131, 41.4446, 52.6276, 73.5102, 112.607, 193.761, 363.75", \
-            "54.2752, 62.0106, 75.3601, 98.5739, 140.722, 219.182, 381.192" \
+            "12.5367, 18.0381, 29.0575, 51.1075, 95.2403, 183.468, 359.978", \
+            "12.8851, 18.2238, 29.0818, 51.1093, 95.2384, 183.494, 360.002", \
+            "14.2789, 19.3712, 29.8912, 51.4306, 95.2324, 183.487, 359.995", \
+            "18.0727, 22.8534, 32.5717, 53.2498, 96.0805, 183.498, 359.96", \
+            "24.0087, 29.5598, 39.9632, 59.1972, 100.078, 185.331, 360.006", \
+            "35.3104, 41.441, 52.6256, 73.5109, 112.613, 193.776, 363.784", \
+            "54.2682, 62.004, 75.3591, 98.5738, 140.726, 219.196, 381.223" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_L_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.26242, 10.28, 14.2135, 21.9652, 37.3491, 68.052, 129.384", \
-            "9.645, 11.675, 15.6257, 23.3897, 38.7886, 69.4739, 130.823", \
-            "12.534, 14.556, 18.5126, 26.2883, 41.6916, 72.3829, 133.709", \
-            "17.2047, 19.8644, 24.3597, 32.1685, 47.573, 78.2595, 139.567", \
-            "23.9853, 27.5676, 33.6854, 43.551, 59.4227, 90.0917, 151.372", \
-            "34.2216, 38.9636, 47.1565, 60.6094, 81.5582, 113.876, 175.083", \
-            "50.5204, 56.7197, 67.4997, 85.4151, 113.934, 157.303, 222.764" \
+            "8.2637, 10.2816, 14.2157, 21.9721, 37.3548, 68.0626, 129.405", \
+            "9.64654, 11.6769, 15.6282, 23.3933, 38.795, 69.4848, 130.844", \
+            "12.536, 14.5583, 18.5155, 26.2926, 41.6982, 72.3944, 133.73", \
+            "17.2083, 19.8683, 24.3637, 32.1737, 47.5807, 78.272, 139.589", \
+            "23.9906, 27.5738, 33.6925, 43.5589, 59.4324, 90.1064, 151.396", \
+            "34.2285, 38.9717, 47.1672, 60.6225, 81.5737, 113.894, 175.112", \
+            "50.5276, 56.7289, 67.5128, 85.4339, 113.959, 157.333, 222.8" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6676, 15.9063, 24.3994, 41.4118, 75.5441, 143.816, 280.302", \
-            "12.0434, 16.114, 24.4445, 41.4358, 75.5445, 143.795, 280.263", \
-            "13.7673, 17.54, 25.4204, 41.7934, 75.5565, 143.808, 280.289", \
-            "18.363, 21.8069, 29.0129, 44.3469, 76.704, 143.839, 280.26", \
-            "26.0833, 30.5434, 38.124, 52.1881, 82.3974, 146.567, 280.388", \
-            "38.1611, 44.1453, 54.0896, 70.5112, 98.7891, 158.656, 286.256", \
-            "57.6959, 65.709, 79.0012, 100.595, 134.977, 191.946, 311.077" \
+            "11.6686, 15.908, 24.4021, 41.4287, 75.5532, 143.834, 280.339", \
+            "12.0441, 16.1153, 24.4472, 41.4409, 75.5527, 143.813, 280.3", \
+            "13.7675, 17.5411, 25.4223, 41.7979, 75.566, 143.827, 280.326", \
+            "18.3626, 21.8073, 29.0146, 44.3505, 76.7068, 143.857, 280.297", \
+            "26.0836, 30.5439, 38.1247, 52.1917, 82.4035, 146.584, 280.424", \
+            "38.1592, 44.145, 54.0899, 70.512, 98.793, 158.669, 286.288", \
+            "57.6872, 65.7038, 78.9976, 100.595, 134.98, 191.953, 311.105" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.06293, 11.6257, 16.6718, 26.6882, 46.6713, 86.5871, 166.39", \
-            "9.7365, 12.3199, 17.3954, 27.4355, 47.4187, 87.3619, 167.184", \
-            "10.7366, 13.4596, 18.5493, 28.6301, 48.6631, 88.623, 168.43", \
-            "11.9083, 14.9355, 20.5082, 30.7851, 50.8266, 90.7939, 170.588", \
-            "13.1096, 16.8232, 23.2376, 34.5571, 55.1869, 95.1352, 174.947", \
-            "13.3116, 18.2747, 26.4644, 39.8646, 62.7656, 104.039, 183.747", \
-            "10.9452, 17.5558, 28.4729, 45.8025, 73.2623, 119.302, 201.823" \
+            "9.06452, 11.6277, 16.6744, 26.6924, 46.6785, 86.6002, 166.415", \
+            "9.73858, 12.3217, 17.3986, 27.4402, 47.4267, 87.3755, 167.21", \
+            "10.7398, 13.463, 18.5535, 28.6357, 48.6717, 88.6375, 168.456", \
+            "11.9132, 14.9408, 20.5142, 30.7923, 50.8373, 90.8103, 170.616", \
+            "13.1174, 16.8316, 23.2467, 34.5677, 55.2004, 95.1549, 174.978", \
+            "13.3235, 18.2878, 26.4791, 39.8812, 62.7856, 104.065, 183.784", \
+            "10.9635, 17.5765, 28.4961, 45.8292, 73.2938, 119.34, 201.873" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5322, 18.0384, 29.0519, 51.1058, 95.223, 183.456, 359.946", \
-            "12.7039, 18.1108, 29.0691, 51.1022, 95.2317, 183.474, 359.902", \
-            "13.554, 18.8193, 29.5595, 51.3128, 95.2304, 183.476, 359.951", \
-            "16.1025, 21.1303, 31.2848, 52.504, 95.8307, 183.511, 359.972", \
-            "21.1401, 26.363, 36.5836, 56.6365, 98.5236, 184.84, 360.125", \
-            "31.9126, 37.2549, 47.4968, 67.746, 107.586, 190.726, 362.89", \
-            "51.2795, 57.5983, 68.8934, 89.8036, 130.074, 209.524, 375.134" \
+            "12.5333, 18.0401, 29.0546, 51.1108, 95.2318, 183.474, 359.982", \
+            "12.7047, 18.1124, 29.0718, 51.1072, 95.2416, 183.493, 359.938", \
+            "13.5543, 18.8204, 29.562, 51.3176, 95.2398, 183.495, 359.987", \
+            "16.1025, 21.1309, 31.2862, 52.508, 95.8421, 183.529, 360.008", \
+            "21.1387, 26.3628, 36.5852, 56.6395, 98.531, 184.857, 360.161", \
+            "31.9065, 37.2506, 47.4944, 67.7471, 107.591, 190.743, 362.926", \
+            "51.2705, 57.5849, 68.8824, 89.8028, 130.074, 209.537, 375.165" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_L_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.276992, 0.284303, 0.291115, 0.296098, 0.297052, 0.300808, 0.303411", \
-            "0.269094, 0.276081, 0.284497, 0.292217, 0.297432, 0.300118, 0.29928", \
-            "0.264691, 0.269531, 0.277198, 0.285863, 0.293538, 0.299242, 0.298592", \
-            "0.272521, 0.272949, 0.275649, 0.281745, 0.289209, 0.294623, 0.297552", \
-            "0.305689, 0.300358, 0.29477, 0.291293, 0.292063, 0.295332, 0.298419", \
-            "0.388024, 0.376598, 0.360476, 0.341631, 0.325254, 0.31427, 0.309586", \
-            "0.567931, 0.549844, 0.521836, 0.483198, 0.437784, 0.393857, 0.359335" \
+            "0.276986, 0.2843, 0.290653, 0.294558, 0.299016, 0.300799, 0.303391", \
+            "0.269085, 0.276266, 0.284492, 0.292205, 0.29742, 0.300111, 0.299272", \
+            "0.264674, 0.269516, 0.27719, 0.285853, 0.293532, 0.29948, 0.298593", \
+            "0.272484, 0.27292, 0.275624, 0.28162, 0.289196, 0.295573, 0.29754", \
+            "0.305608, 0.300283, 0.294707, 0.291243, 0.292309, 0.29584, 0.299455", \
+            "0.38785, 0.376434, 0.360359, 0.341705, 0.325161, 0.314207, 0.309616", \
+            "0.567566, 0.549476, 0.5215, 0.482896, 0.437539, 0.393653, 0.359219" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0366157, -0.0325495, -0.0288194, -0.0260588, -0.0244206, -0.0234937, -0.0230295", \
-            "-0.0423757, -0.0379506, -0.0329938, -0.0288693, -0.0260125, -0.0243481, -0.0234579", \
-            "-0.0445681, -0.0416744, -0.0373068, -0.0323303, -0.0283669, -0.0256792, -0.0241876", \
-            "-0.0362886, -0.0370425, -0.036318, -0.0336518, -0.030098, -0.0269891, -0.0250282", \
-            "-0.00564399, -0.011639, -0.0181558, -0.023089, -0.0250953, -0.0249632, -0.0240956", \
-            "0.0713883, 0.0583319, 0.0410273, 0.0218769, 0.00478878, -0.0072622, -0.0144231", \
-            "0.243937, 0.221985, 0.189706, 0.148385, 0.10316, 0.0612789, 0.0287564" \
+            "-0.0366107, -0.032545, -0.0288133, -0.0260469, -0.024418, -0.0234913, -0.0230272", \
+            "-0.0423723, -0.0379469, -0.0329919, -0.028869, -0.0260159, -0.0243456, -0.0234555", \
+            "-0.0445718, -0.0416757, -0.037306, -0.0323284, -0.0283646, -0.0256769, -0.0241854", \
+            "-0.0363103, -0.0370588, -0.0363283, -0.0336558, -0.0300984, -0.0269891, -0.0250272", \
+            "-0.0057073, -0.0116947, -0.0181988, -0.0231203, -0.0251146, -0.0249735, -0.0241003", \
+            "0.0712346, 0.0581905, 0.0409045, 0.0217795, 0.00471777, -0.00730662, -0.0144512", \
+            "0.243594, 0.221656, 0.189405, 0.148125, 0.102953, 0.0611259, 0.0286567" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_L_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.336477, 0.340486, 0.344132, 0.346215, 0.349021, 0.350786, 0.352742", \
-            "0.330206, 0.334984, 0.339624, 0.343657, 0.347544, 0.349752, 0.351372", \
-            "0.326982, 0.330807, 0.335105, 0.340336, 0.345077, 0.348678, 0.349735", \
-            "0.335274, 0.33602, 0.336789, 0.339542, 0.343647, 0.347544, 0.349485", \
-            "0.368753, 0.364726, 0.358486, 0.353206, 0.350713, 0.350867, 0.351601", \
-            "0.452629, 0.44308, 0.42691, 0.407205, 0.388106, 0.37373, 0.364815", \
-            "0.636832, 0.621345, 0.593836, 0.554243, 0.506219, 0.45843, 0.419477" \
+            "0.336464, 0.3407, 0.34419, 0.346876, 0.34897, 0.350782, 0.356117", \
+            "0.330192, 0.33497, 0.339611, 0.343983, 0.346806, 0.349743, 0.350667", \
+            "0.326959, 0.330768, 0.335187, 0.340317, 0.345059, 0.347975, 0.349825", \
+            "0.33523, 0.335978, 0.336758, 0.339568, 0.343622, 0.347096, 0.34945", \
+            "0.36866, 0.364683, 0.35841, 0.353145, 0.350665, 0.350591, 0.351613", \
+            "0.452431, 0.442927, 0.426723, 0.406996, 0.387995, 0.373491, 0.364768", \
+            "0.636416, 0.620935, 0.59346, 0.553909, 0.505936, 0.458231, 0.419335" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0304942, -0.0282058, -0.0261659, -0.024619, -0.0237107, -0.0231923, -0.0229449", \
-            "-0.0349076, -0.0320921, -0.0289654, -0.0264513, -0.0247319, -0.0237093, -0.023207", \
-            "-0.0382935, -0.0357667, -0.0324348, -0.0290076, -0.0264407, -0.0247072, -0.0237192", \
-            "-0.0348413, -0.0342661, -0.0327673, -0.0303625, -0.0276817, -0.0256066, -0.0242945", \
-            "-0.0111813, -0.0150401, -0.0190095, -0.0219283, -0.0232041, -0.0233408, -0.0229885", \
-            "0.0618738, 0.0499857, 0.0347354, 0.0185674, 0.00436262, -0.00617151, -0.0132297", \
-            "0.236409, 0.214628, 0.182596, 0.142187, 0.099426, 0.060548, 0.0299417" \
+            "-0.0304897, -0.0282006, -0.0261626, -0.0246163, -0.0237083, -0.02319, -0.0229427", \
+            "-0.0349026, -0.0320105, -0.0289613, -0.0264516, -0.024735, -0.0237069, -0.0232047", \
+            "-0.0382918, -0.035763, -0.0324326, -0.0290058, -0.0264404, -0.0247046, -0.0237168", \
+            "-0.0348556, -0.0342776, -0.0327738, -0.030365, -0.0276827, -0.0256063, -0.0242934", \
+            "-0.0112427, -0.0150925, -0.0190507, -0.0219568, -0.0232213, -0.0233508, -0.0229933", \
+            "0.0617028, 0.0498307, 0.0346029, 0.0184633, 0.00428802, -0.00622081, -0.0132574", \
+            "0.236018, 0.214255, 0.182256, 0.141897, 0.0991974, 0.0603768, 0.0298307" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.396123, 0.399998, 0.401805, 0.404387, 0.406556, 0.408129, 0.410588", \
-            "0.391912, 0.395972, 0.398948, 0.402003, 0.404937, 0.406814, 0.410782", \
-            "0.390563, 0.39415, 0.396731, 0.399935, 0.403513, 0.406943, 0.408416", \
-            "0.399803, 0.401375, 0.400756, 0.401759, 0.403966, 0.406739, 0.408778", \
-            "0.433738, 0.431298, 0.424552, 0.417805, 0.413509, 0.411956, 0.411906", \
-            "0.519287, 0.511325, 0.494857, 0.474294, 0.453616, 0.437032, 0.426717", \
-            "0.70938, 0.695069, 0.666771, 0.625667, 0.575337, 0.524833, 0.483285" \
+            "0.396104, 0.399984, 0.401426, 0.404355, 0.405854, 0.408282, 0.41055", \
+            "0.391891, 0.395949, 0.39893, 0.401982, 0.404905, 0.407529, 0.411553", \
+            "0.390535, 0.394122, 0.396607, 0.399906, 0.403494, 0.406922, 0.40883", \
+            "0.399753, 0.401326, 0.400719, 0.401726, 0.403935, 0.406389, 0.408778", \
+            "0.433633, 0.431207, 0.424425, 0.417742, 0.413446, 0.411913, 0.411889", \
+            "0.519059, 0.511129, 0.49466, 0.474171, 0.453492, 0.437038, 0.426649", \
+            "0.708897, 0.694603, 0.666365, 0.625276, 0.575013, 0.524604, 0.483127" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0303097, -0.0280548, -0.0260654, -0.0245788, -0.0236602, -0.0231789, -0.023153", \
-            "-0.0347046, -0.031966, -0.0288486, -0.0263738, -0.0246408, -0.0236841, -0.0231921", \
-            "-0.0386741, -0.036031, -0.0325722, -0.0291395, -0.026445, -0.0246994, -0.0237298", \
-            "-0.0373696, -0.0362411, -0.0341182, -0.031152, -0.0281098, -0.0258767, -0.0244837", \
-            "-0.0181898, -0.020657, -0.0229818, -0.0243692, -0.0244394, -0.0238543, -0.0232505", \
-            "0.0502044, 0.0401662, 0.0273219, 0.0138263, 0.0020068, -0.00693692, -0.0130965", \
-            "0.228548, 0.207469, 0.176643, 0.138205, 0.0977952, 0.061377, 0.0322852" \
+            "-0.0303052, -0.0280509, -0.0260621, -0.024576, -0.023687, -0.0231767, -0.0231509", \
+            "-0.0346993, -0.0319502, -0.0288445, -0.0263704, -0.0246357, -0.0236817, -0.0231898", \
+            "-0.038671, -0.0360268, -0.0325685, -0.0291385, -0.0264421, -0.0246968, -0.0237274", \
+            "-0.0373805, -0.0362496, -0.0341231, -0.0311536, -0.0281109, -0.0258759, -0.0244825", \
+            "-0.0182502, -0.0207089, -0.0230223, -0.0243972, -0.0244581, -0.0238646, -0.0232567", \
+            "0.0500147, 0.0399948, 0.0271751, 0.0137113, 0.00192249, -0.00699382, -0.0131316", \
+            "0.228092, 0.207034, 0.176247, 0.137868, 0.0975275, 0.0611804, 0.0321503" \
           );
         }
       }

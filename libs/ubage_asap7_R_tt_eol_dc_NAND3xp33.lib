@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt_eol_dc) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 21.4257;
+    cell_leakage_power : 21.3632;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_R_tt_eol_dc) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 17.1461;
+      value : 17.1333;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 16.6999;
+      value : 16.6784;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 18.7774;
+      value : 18.7562;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 22.5814;
+      value : 22.5202;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 19.5392;
+      value : 19.5181;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 24.5112;
+      value : 24.4484;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 28.0045;
+      value : 27.9422;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 24.1459;
+      value : 23.9091;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 21.4257;
+      value : 21.3632;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501083;
-      rise_capacitance : 0.501083;
-      fall_capacitance : 0.500207;
+      capacitance : 0.501021;
+      rise_capacitance : 0.501021;
+      fall_capacitance : 0.500146;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45556;
-      rise_capacitance : 0.45556;
-      fall_capacitance : 0.442184;
+      capacitance : 0.455491;
+      rise_capacitance : 0.455491;
+      fall_capacitance : 0.442114;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.468463;
-      rise_capacitance : 0.468463;
-      fall_capacitance : 0.454027;
+      capacitance : 0.468403;
+      rise_capacitance : 0.468403;
+      fall_capacitance : 0.453956;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.45948, 11.045, 16.0421, 25.8569, 45.369, 84.2801, 162.096", \
-            "10.0353, 12.6483, 17.6965, 27.5659, 47.0962, 86.0603, 163.854", \
-            "13.359, 15.9618, 21.0428, 30.9709, 50.5601, 89.5249, 167.351", \
-            "19.0926, 22.5183, 27.8663, 37.8398, 57.4986, 96.518, 174.352", \
-            "27.4462, 32.5502, 40.3318, 51.6934, 71.4316, 110.526, 188.413", \
-            "39.4184, 47.1175, 58.8209, 75.6671, 99.3479, 138.629, 216.605", \
-            "56.4453, 67.8829, 85.4981, 110.913, 146.152, 194.575, 272.993" \
+            "8.46741, 11.0555, 16.0575, 25.8825, 45.4143, 84.365, 162.26", \
+            "10.0442, 12.6598, 17.7132, 27.5925, 47.1426, 86.1331, 164.019", \
+            "13.3698, 15.9756, 21.0615, 30.9997, 50.6089, 89.6132, 167.519", \
+            "19.1138, 22.5397, 27.8894, 37.8732, 57.5516, 96.6113, 174.524", \
+            "27.4861, 32.5911, 40.3734, 51.7369, 71.494, 110.628, 188.595", \
+            "39.4914, 47.1936, 58.9013, 75.7505, 99.4319, 138.751, 216.805", \
+            "56.5707, 68.0184, 85.6457, 111.071, 146.314, 194.741, 273.235" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.4825, 15.7148, 26.1705, 47.0805, 88.9145, 172.588, 339.922", \
-            "10.514, 15.7114, 26.1711, 47.0933, 88.935, 172.612, 339.859", \
-            "11.8382, 16.5294, 26.4345, 47.0952, 88.9268, 172.574, 339.948", \
-            "16.2563, 20.1836, 29.057, 48.3194, 89.0543, 172.619, 339.952", \
-            "24.8052, 29.5898, 37.4375, 54.4943, 92.3632, 173.135, 339.953", \
-            "37.8802, 44.9428, 55.6743, 72.0551, 105.697, 180.696, 341.498", \
-            "57.5436, 68.2428, 84.2303, 107.485, 141.565, 208.08, 357.454" \
+            "10.4912, 15.7283, 26.1932, 47.1209, 88.9917, 172.737, 340.217", \
+            "10.5221, 15.7251, 26.1935, 47.134, 89.012, 172.77, 340.154", \
+            "11.8428, 16.539, 26.455, 47.136, 89.004, 172.723, 340.241", \
+            "16.2545, 20.1841, 29.0696, 48.3515, 89.1284, 172.769, 340.247", \
+            "24.8076, 29.5898, 37.4383, 54.5142, 92.4316, 173.276, 340.245", \
+            "37.8965, 44.9598, 55.688, 72.0581, 105.736, 180.812, 341.776", \
+            "57.5802, 68.2948, 84.2645, 107.507, 141.564, 208.185, 357.693" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.325, 13.7376, 20.4178, 33.647, 60.0071, 112.666, 217.943", \
-            "11.5518, 15.005, 21.7415, 35.0143, 61.3964, 114.077, 219.37", \
-            "14.2343, 17.6934, 24.4694, 37.8023, 64.2341, 116.919, 222.238", \
-            "18.9678, 23.1751, 30.0948, 43.4614, 69.953, 122.681, 228.005", \
-            "25.3437, 31.2537, 40.5852, 54.9637, 81.4739, 134.254, 239.576", \
-            "33.4675, 41.9399, 55.2315, 75.1693, 104.729, 157.514, 262.865", \
-            "43.1182, 55.1897, 74.2448, 102.787, 144.199, 204.265, 309.594" \
+            "10.3303, 13.7445, 20.4279, 33.6639, 60.0373, 112.723, 218.055", \
+            "11.5578, 15.0125, 21.7524, 35.0317, 61.4273, 114.134, 219.481", \
+            "14.2413, 17.7021, 24.4815, 37.8209, 64.2661, 116.978, 222.351", \
+            "18.9792, 23.1871, 30.1089, 43.4823, 69.9873, 122.742, 228.12", \
+            "25.3627, 31.2741, 40.6069, 54.9886, 81.5124, 134.32, 239.695", \
+            "33.497, 41.9731, 55.2688, 75.211, 104.776, 157.588, 262.993", \
+            "43.1577, 55.2397, 74.3057, 102.859, 144.279, 204.356, 309.739" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9904, 21.7741, 35.3403, 62.4736, 116.743, 225.289, 442.345", \
-            "14.9578, 21.7625, 35.3374, 62.4715, 116.728, 225.261, 442.374", \
-            "16.23, 22.4817, 35.519, 62.4671, 116.745, 225.29, 442.376", \
-            "20.3435, 25.9602, 37.9251, 63.4488, 116.726, 225.268, 442.313", \
-            "27.6974, 34.6427, 45.7327, 69.1401, 119.502, 225.44, 442.294", \
-            "38.99, 47.5644, 61.7804, 85.4212, 131.832, 231.752, 442.873", \
-            "57.2829, 68.83, 87.0652, 116.527, 164.674, 257.181, 456.314" \
+            "14.9952, 21.7817, 35.3529, 62.4959, 116.786, 225.372, 442.515", \
+            "14.9627, 21.77, 35.3502, 62.4946, 116.773, 225.341, 442.542", \
+            "16.232, 22.4872, 35.5305, 62.4893, 116.788, 225.372, 442.539", \
+            "20.3437, 25.9625, 37.9337, 63.468, 116.768, 225.354, 442.484", \
+            "27.7011, 34.6477, 45.7364, 69.1547, 119.539, 225.523, 442.459", \
+            "38.999, 47.5727, 61.7922, 85.4329, 131.86, 231.824, 443.037", \
+            "57.3067, 68.8552, 87.082, 116.546, 164.688, 257.235, 456.455" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.39712, 11.912, 16.8554, 26.6488, 46.1528, 85.1097, 162.981", \
-            "11.0207, 13.5631, 18.5402, 28.3615, 47.8803, 86.8416, 164.726", \
-            "14.3813, 16.9374, 21.9476, 31.8105, 51.3622, 90.3315, 168.207", \
-            "20.6499, 23.7228, 28.849, 38.7501, 58.3473, 97.3471, 175.221", \
-            "30.0041, 34.5465, 41.7598, 52.6973, 72.3575, 111.41, 189.304", \
-            "43.5219, 50.3782, 61.1882, 77.26, 100.38, 139.589, 217.55", \
-            "62.8339, 73.0306, 89.3214, 113.554, 147.869, 195.664, 274.013" \
+            "9.40578, 11.9232, 16.8716, 26.6748, 46.1987, 85.1971, 163.146", \
+            "11.0305, 13.5754, 18.5574, 28.3888, 47.9273, 86.9284, 164.892", \
+            "14.3932, 16.9518, 21.9671, 31.84, 51.4117, 90.4204, 168.375", \
+            "20.671, 23.7443, 28.8733, 38.7842, 58.4016, 97.441, 175.395", \
+            "30.0435, 34.5869, 41.801, 52.741, 72.4205, 111.513, 189.487", \
+            "43.5956, 50.4549, 61.269, 77.3418, 100.463, 139.711, 217.75", \
+            "62.9623, 73.1695, 89.4687, 113.71, 148.034, 195.83, 274.255" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.966, 17.2064, 27.6991, 48.671, 90.6572, 174.565, 342.259", \
-            "12.0114, 17.212, 27.7062, 48.6916, 90.643, 174.543, 342.301", \
-            "13.1582, 17.98, 28.0025, 48.6965, 90.6567, 174.567, 342.356", \
-            "17.191, 21.3978, 30.5024, 49.9718, 90.7496, 174.559, 342.245", \
-            "25.8255, 30.5409, 38.6096, 55.9681, 94.1137, 175.143, 342.358", \
-            "39.3186, 46.0714, 56.6753, 73.3033, 107.272, 182.696, 343.911", \
-            "59.7145, 69.9539, 85.5814, 108.6, 142.788, 209.918, 359.847" \
+            "11.9752, 17.2204, 27.7222, 48.7127, 90.7348, 174.716, 342.554", \
+            "12.0204, 17.2258, 27.7295, 48.733, 90.7204, 174.693, 342.595", \
+            "13.1637, 17.9913, 28.0228, 48.7377, 90.7341, 174.717, 342.65", \
+            "17.1916, 21.4005, 30.5154, 50.007, 90.8269, 174.71, 342.625", \
+            "25.8257, 30.5374, 38.6151, 55.9873, 94.1764, 175.287, 342.652", \
+            "39.3326, 46.0858, 56.6787, 73.3151, 107.31, 182.814, 344.193", \
+            "59.7456, 69.9778, 85.6143, 108.612, 142.803, 210.019, 360.088" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.2918, 14.6433, 21.2715, 34.4677, 60.8113, 113.455, 218.729", \
-            "12.5592, 15.9409, 22.6073, 35.8355, 62.1764, 114.833, 220.12", \
-            "14.9365, 18.3306, 25.0219, 38.276, 64.6625, 117.301, 222.592", \
-            "18.9929, 22.9076, 29.8175, 43.1121, 69.5392, 122.234, 227.561", \
-            "25.0747, 30.1181, 38.5261, 52.801, 79.294, 132.053, 237.377", \
-            "32.8914, 40.2067, 51.7634, 69.6687, 98.7491, 151.674, 257.087", \
-            "41.5949, 52.4473, 69.3917, 94.613, 131.884, 190.625, 296.437" \
+            "11.2972, 14.6503, 21.286, 34.4848, 60.8373, 113.512, 218.84", \
+            "12.5656, 15.949, 22.6186, 35.8536, 62.2112, 114.891, 220.233", \
+            "14.9445, 18.3402, 25.0349, 38.2956, 64.6955, 117.361, 222.705", \
+            "19.0054, 22.9213, 29.8335, 43.1347, 69.575, 122.296, 227.677", \
+            "25.096, 30.1402, 38.55, 52.8288, 79.3351, 132.121, 237.499", \
+            "32.9279, 40.2446, 51.804, 69.7128, 98.8021, 151.753, 257.22", \
+            "41.6481, 52.5074, 69.4594, 94.6895, 131.968, 190.727, 296.591" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9967, 21.7788, 35.3388, 62.4747, 116.724, 225.281, 442.362", \
-            "15.0149, 21.7812, 35.3394, 62.4657, 116.739, 225.291, 442.352", \
-            "15.7654, 22.2946, 35.5314, 62.4764, 116.738, 225.289, 442.322", \
-            "18.3705, 24.4445, 37.1342, 63.3156, 116.81, 225.249, 442.384", \
-            "24.1905, 30.7913, 42.5919, 67.1865, 118.923, 225.598, 442.374", \
-            "34.513, 42.0974, 55.4928, 79.4616, 127.612, 230.145, 443.14", \
-            "52.851, 62.3943, 78.2211, 105.375, 153.308, 248.789, 452.846" \
+            "15.0016, 21.7861, 35.3483, 62.4976, 116.788, 225.366, 442.525", \
+            "15.0198, 21.7887, 35.3516, 62.4892, 116.773, 225.374, 442.513", \
+            "15.7687, 22.3006, 35.5428, 62.4988, 116.78, 225.374, 442.493", \
+            "18.3711, 24.4479, 37.1437, 63.3364, 116.852, 225.336, 442.548", \
+            "24.1905, 30.7935, 42.5966, 67.202, 118.962, 225.68, 442.537", \
+            "34.5135, 42.1006, 55.4983, 79.4701, 127.638, 230.217, 443.303", \
+            "52.851, 62.3997, 78.2298, 105.393, 153.321, 248.843, 452.994" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2037, 12.7526, 17.7422, 27.5822, 47.123, 86.1103, 164.002", \
-            "11.8676, 14.4341, 19.4417, 29.2916, 48.8447, 87.8249, 165.727", \
-            "15.2765, 17.8612, 22.8935, 32.7708, 52.3344, 91.3164, 169.2", \
-            "21.9177, 24.791, 29.8526, 39.7612, 59.3554, 98.3501, 176.223", \
-            "32.1187, 36.318, 43.1402, 53.7739, 73.4222, 112.452, 190.328", \
-            "46.9669, 53.25, 63.4258, 78.895, 101.522, 140.694, 218.614", \
-            "68.278, 77.6307, 92.9309, 116.173, 149.69, 196.879, 275.149" \
+            "10.2132, 12.7646, 17.7591, 27.6091, 47.1699, 86.1968, 164.168", \
+            "11.8782, 14.4472, 19.4598, 29.3196, 48.8926, 87.9126, 165.893", \
+            "15.2894, 17.8766, 22.9141, 32.8013, 52.3847, 91.4063, 169.37", \
+            "21.9386, 24.8118, 29.8777, 39.7961, 59.4106, 98.4449, 176.397", \
+            "32.1592, 36.3624, 43.1838, 53.8218, 73.4971, 112.587, 190.558", \
+            "47.0409, 53.3261, 63.5053, 78.978, 101.607, 140.817, 218.816", \
+            "68.4086, 77.7726, 93.0768, 116.328, 149.855, 197.045, 275.391" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.5447, 18.7652, 29.2146, 50.1647, 92.0885, 176.016, 343.814", \
-            "13.5688, 18.7541, 29.2185, 50.1685, 92.1257, 175.998, 343.842", \
-            "14.5657, 19.451, 29.4874, 50.1679, 92.1091, 176.04, 343.864", \
-            "18.2622, 22.6375, 31.867, 51.4089, 92.275, 175.986, 343.786", \
-            "26.884, 31.445, 39.5971, 57.2708, 95.5416, 176.612, 343.871", \
-            "40.7212, 47.2058, 57.5904, 74.2084, 108.457, 184.126, 345.411", \
-            "61.7581, 71.5447, 86.7436, 109.457, 143.668, 211.2, 361.293" \
+            "13.5543, 18.7799, 29.2383, 50.2069, 92.1664, 176.167, 344.109", \
+            "13.5785, 18.7686, 29.2424, 50.2104, 92.2039, 176.148, 344.137", \
+            "14.5719, 19.4625, 29.51, 50.2092, 92.1879, 176.191, 344.16", \
+            "18.262, 22.6432, 31.8845, 51.4462, 92.3494, 176.138, 344.081", \
+            "26.877, 31.4347, 39.5847, 57.2492, 95.5583, 176.629, 344.071", \
+            "40.7314, 47.2192, 57.5914, 74.2177, 108.493, 184.245, 345.695", \
+            "61.7864, 71.5664, 86.7765, 109.464, 143.679, 211.295, 361.536" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.7729, 15.1349, 21.7737, 34.9602, 61.3008, 113.943, 219.217", \
-            "12.9752, 16.3581, 23.0168, 36.2474, 62.5818, 115.24, 220.525", \
-            "15.0834, 18.4709, 25.1589, 38.4119, 64.7815, 117.403, 222.698", \
-            "18.4956, 22.2089, 29.0717, 42.3568, 68.785, 121.485, 226.728", \
-            "23.743, 28.1013, 35.8796, 49.9504, 76.4298, 129.186, 234.536", \
-            "30.9461, 36.8955, 46.6733, 62.9792, 91.4873, 144.466, 249.879", \
-            "38.7933, 47.8321, 61.9368, 83.3298, 117.057, 174.546, 280.531" \
+            "11.7782, 15.1418, 21.7839, 34.9771, 61.3309, 114, 219.329", \
+            "12.9814, 16.366, 23.0281, 36.2654, 62.6131, 115.299, 220.637", \
+            "15.0916, 18.4809, 25.1721, 38.4317, 64.8146, 117.463, 222.812", \
+            "18.5083, 22.223, 29.0884, 42.3801, 68.8218, 121.548, 226.846", \
+            "23.7639, 28.1238, 35.903, 49.9792, 76.469, 129.241, 234.641", \
+            "30.9838, 36.9343, 46.7148, 63.0257, 91.5447, 144.549, 250.016", \
+            "38.856, 47.8982, 62.0087, 83.407, 117.145, 174.656, 280.693" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9962, 21.7707, 35.3414, 62.4661, 116.749, 225.263, 442.283", \
-            "15.0058, 21.7815, 35.3434, 62.465, 116.731, 225.273, 442.319", \
-            "15.4227, 22.0639, 35.4333, 62.4796, 116.726, 225.246, 442.385", \
-            "17.0159, 23.3576, 36.4426, 63.0534, 116.826, 225.27, 442.387", \
-            "21.0282, 27.5757, 40.0336, 65.5914, 118.317, 225.625, 442.369", \
-            "29.3318, 36.3599, 49.4309, 74.2419, 124.325, 229.043, 443.165", \
-            "45.6634, 53.8413, 68.3208, 94.2757, 143.301, 242.241, 450.437" \
+            "15.0009, 21.7784, 35.3534, 62.4896, 116.791, 225.344, 442.441", \
+            "15.0102, 21.789, 35.3561, 62.4867, 116.776, 225.359, 442.49", \
+            "15.427, 22.0706, 35.4451, 62.5023, 116.767, 225.333, 442.551", \
+            "17.0182, 23.364, 36.4529, 63.0749, 116.868, 225.351, 442.552", \
+            "21.0211, 27.5506, 39.9925, 65.5831, 118.341, 225.668, 442.458", \
+            "29.3314, 36.3622, 49.4346, 74.2549, 124.361, 229.121, 443.324", \
+            "45.6593, 53.8518, 68.3282, 94.2828, 143.332, 242.315, 450.593" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.272762, 0.278958, 0.284148, 0.287266, 0.289511, 0.291765, 0.285936", \
-            "0.264294, 0.271588, 0.279143, 0.284921, 0.288394, 0.291038, 0.290225", \
-            "0.254734, 0.261725, 0.270715, 0.278857, 0.285434, 0.286543, 0.288234", \
-            "0.248026, 0.252754, 0.26055, 0.270263, 0.279123, 0.284563, 0.286724", \
-            "0.247855, 0.249422, 0.253397, 0.260819, 0.271004, 0.279001, 0.284845", \
-            "0.258037, 0.256526, 0.255767, 0.257529, 0.263568, 0.272513, 0.280001", \
-            "0.287057, 0.282374, 0.276245, 0.270368, 0.26723, 0.269406, 0.276098" \
+            "0.272744, 0.278933, 0.28412, 0.287226, 0.289481, 0.289154, 0.291023", \
+            "0.264277, 0.271307, 0.279127, 0.284896, 0.288367, 0.287653, 0.292438", \
+            "0.254712, 0.261777, 0.270696, 0.278841, 0.285381, 0.286437, 0.290996", \
+            "0.247986, 0.252723, 0.260524, 0.270239, 0.27913, 0.284511, 0.286576", \
+            "0.247774, 0.249351, 0.253344, 0.260784, 0.27098, 0.279031, 0.284827", \
+            "0.257863, 0.256374, 0.255653, 0.257431, 0.263518, 0.272118, 0.280652", \
+            "0.286684, 0.282018, 0.275957, 0.270129, 0.267053, 0.269308, 0.275613" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0305629, -0.0272939, -0.0245839, -0.0226818, -0.0216146, -0.0210347, -0.0204518", \
-            "-0.0366987, -0.0323232, -0.0280946, -0.0248695, -0.0227755, -0.0216182, -0.0210248", \
-            "-0.0434354, -0.0388222, -0.0333733, -0.0284255, -0.0249775, -0.0227889, -0.021607", \
-            "-0.0482176, -0.0448503, -0.0396972, -0.0337737, -0.0286106, -0.0249431, -0.0228695", \
-            "-0.0482184, -0.0469992, -0.0441893, -0.0393048, -0.03342, -0.0282682, -0.0248367", \
-            "-0.0395974, -0.0409976, -0.041791, -0.0407766, -0.0372061, -0.0321443, -0.0276179", \
-            "-0.0138046, -0.0186369, -0.0244154, -0.0297637, -0.0328132, -0.0323437, -0.0293504" \
+            "-0.0305364, -0.027272, -0.0245697, -0.0226837, -0.0215631, -0.0210243, -0.0204415", \
+            "-0.0366662, -0.0322953, -0.028075, -0.0248517, -0.022751, -0.0215757, -0.0210139", \
+            "-0.0434031, -0.0387907, -0.0333458, -0.028403, -0.0249563, -0.0227673, -0.0215954", \
+            "-0.0481989, -0.044826, -0.0396703, -0.0337476, -0.0286418, -0.02493, -0.0228561", \
+            "-0.048236, -0.0470063, -0.0441824, -0.0392876, -0.0333999, -0.0282504, -0.0248223", \
+            "-0.0396989, -0.0410785, -0.0418455, -0.0408041, -0.0372108, -0.032136, -0.0276078", \
+            "-0.0140941, -0.0188949, -0.0246245, -0.029919, -0.0329103, -0.0323923, -0.0293701" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.320769, 0.324544, 0.327095, 0.328999, 0.330806, 0.331826, 0.333", \
-            "0.314697, 0.31917, 0.323222, 0.32699, 0.329638, 0.331753, 0.332374", \
-            "0.307448, 0.312618, 0.317718, 0.323007, 0.327448, 0.329428, 0.331306", \
-            "0.302195, 0.306426, 0.311345, 0.317595, 0.323491, 0.327812, 0.330271", \
-            "0.302573, 0.304983, 0.307432, 0.312185, 0.318472, 0.324374, 0.329624", \
-            "0.31292, 0.313052, 0.311923, 0.312358, 0.315604, 0.321123, 0.326507", \
-            "0.342143, 0.339504, 0.33387, 0.327708, 0.323355, 0.322662, 0.325521" \
+            "0.320729, 0.324231, 0.327037, 0.328932, 0.330757, 0.332058, 0.334967", \
+            "0.31466, 0.319273, 0.323185, 0.326951, 0.329595, 0.330414, 0.331092", \
+            "0.307408, 0.312508, 0.317793, 0.322967, 0.327391, 0.329389, 0.331274", \
+            "0.302141, 0.306375, 0.311295, 0.317414, 0.323449, 0.327775, 0.331273", \
+            "0.30248, 0.304906, 0.30736, 0.312042, 0.318423, 0.324329, 0.328869", \
+            "0.312736, 0.312889, 0.311822, 0.312249, 0.315521, 0.320891, 0.326114", \
+            "0.341756, 0.339141, 0.333543, 0.327444, 0.323065, 0.322644, 0.325653" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0256882, -0.0240847, -0.0229082, -0.0216867, -0.0214667, -0.020718, -0.020686", \
-            "-0.0290701, -0.0267343, -0.0247133, -0.0229272, -0.0221047, -0.0211849, -0.0208374", \
-            "-0.0331482, -0.0305698, -0.0276, -0.0249063, -0.0232552, -0.0218231, -0.0211565", \
-            "-0.0367971, -0.0346043, -0.0314852, -0.0280785, -0.0250946, -0.0231171, -0.0219553", \
-            "-0.0386599, -0.0372605, -0.0349842, -0.0316913, -0.0281191, -0.0250807, -0.0231708", \
-            "-0.0359623, -0.0357931, -0.0351184, -0.0334922, -0.0307483, -0.0275098, -0.0248208", \
-            "-0.0194818, -0.0220578, -0.0248245, -0.0270994, -0.0280568, -0.0273581, -0.0255298" \
+            "-0.0256695, -0.0240685, -0.0229195, -0.0216931, -0.0213978, -0.020836, -0.020986", \
+            "-0.0290465, -0.0269122, -0.0247264, -0.0229129, -0.0221232, -0.0211741, -0.0208273", \
+            "-0.0331211, -0.030543, -0.0275782, -0.0248892, -0.0232278, -0.0218182, -0.0211455", \
+            "-0.0367708, -0.0345781, -0.0314591, -0.0280567, -0.0250771, -0.0230995, -0.0219367", \
+            "-0.0386462, -0.0372449, -0.0349642, -0.0316706, -0.0280975, -0.0250664, -0.0231575", \
+            "-0.0360047, -0.0358238, -0.0351368, -0.0334968, -0.0307442, -0.0275, -0.0248104", \
+            "-0.0197056, -0.0222485, -0.024977, -0.0272061, -0.0281244, -0.0273925, -0.025544" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.370117, 0.374248, 0.376148, 0.377268, 0.380194, 0.382164, 0.386031", \
-            "0.36606, 0.370342, 0.373232, 0.376001, 0.378528, 0.381225, 0.382385", \
-            "0.361393, 0.366165, 0.369558, 0.373374, 0.376952, 0.379302, 0.382715", \
-            "0.35824, 0.362722, 0.36582, 0.369994, 0.374464, 0.378287, 0.382149", \
-            "0.359787, 0.36345, 0.364891, 0.367576, 0.372155, 0.376447, 0.380548", \
-            "0.370682, 0.37258, 0.371331, 0.370926, 0.372227, 0.375607, 0.379514", \
-            "0.400438, 0.399729, 0.394404, 0.388241, 0.383104, 0.38059, 0.381582" \
+            "0.370059, 0.374191, 0.375651, 0.377765, 0.380103, 0.382104, 0.385966", \
+            "0.366003, 0.37032, 0.373172, 0.375998, 0.378452, 0.380392, 0.383769", \
+            "0.361335, 0.366182, 0.369526, 0.373321, 0.376884, 0.379238, 0.381965", \
+            "0.358169, 0.36265, 0.365687, 0.370041, 0.374422, 0.378626, 0.381208", \
+            "0.359676, 0.363305, 0.364791, 0.367614, 0.372014, 0.376678, 0.380597", \
+            "0.370485, 0.372404, 0.37115, 0.370786, 0.372118, 0.375544, 0.379427", \
+            "0.400034, 0.399348, 0.39407, 0.387968, 0.382893, 0.380428, 0.381329" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0255677, -0.0239922, -0.0226561, -0.0216634, -0.0211379, -0.0209284, -0.0206823", \
-            "-0.028873, -0.0265745, -0.0245282, -0.0228698, -0.0217334, -0.021109, -0.0208316", \
-            "-0.032872, -0.0303808, -0.0274484, -0.0248642, -0.0229996, -0.0217848, -0.0211171", \
-            "-0.036513, -0.0343302, -0.0312817, -0.0278973, -0.024996, -0.0230595, -0.0219606", \
-            "-0.0387237, -0.0372599, -0.0349073, -0.0315997, -0.0280597, -0.0250424, -0.023132", \
-            "-0.0375147, -0.036985, -0.0359005, -0.0339315, -0.0309316, -0.0275486, -0.0248213", \
-            "-0.0251736, -0.0266698, -0.0282242, -0.0292903, -0.0292954, -0.0279033, -0.0257209" \
+            "-0.0255492, -0.0239833, -0.0226425, -0.0216518, -0.0211272, -0.020831, -0.0209214", \
+            "-0.0288497, -0.0265516, -0.024511, -0.0228555, -0.0217216, -0.0211307, -0.0208215", \
+            "-0.032845, -0.0303559, -0.027427, -0.0248467, -0.0229828, -0.0217728, -0.0211063", \
+            "-0.0364858, -0.0343025, -0.0312563, -0.0278755, -0.0249775, -0.0230453, -0.0219488", \
+            "-0.0387084, -0.0372421, -0.0348907, -0.0316055, -0.028035, -0.0250828, -0.0231002", \
+            "-0.037536, -0.0369989, -0.0359062, -0.0339292, -0.030922, -0.027538, -0.0248096", \
+            "-0.0253489, -0.0268214, -0.0283436, -0.0293752, -0.0293507, -0.0279327, -0.0257325" \
           );
         }
       }

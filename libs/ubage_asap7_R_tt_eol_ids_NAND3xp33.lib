@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt_eol_ids) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 32.4069;
+    cell_leakage_power : 32.3995;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,12 +58,12 @@ library (ubage_asap7_R_tt_eol_ids) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 18.9705;
+      value : 18.9691;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 20.119;
+      value : 20.1178;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -73,40 +73,40 @@ library (ubage_asap7_R_tt_eol_ids) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 31.2591;
+      value : 31.258;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 22.768;
+      value : 22.7661;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 33.5032;
+      value : 33.499;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 37.1825;
+      value : 37.1791;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 73.5423;
+      value : 73.4957;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 32.4069;
+      value : 32.3995;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.508036;
-      rise_capacitance : 0.508036;
+      capacitance : 0.508034;
+      rise_capacitance : 0.508034;
       fall_capacitance : 0.507206;
       max_transition : 320;
     }
@@ -114,8 +114,8 @@ library (ubage_asap7_R_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.463129;
-      rise_capacitance : 0.463129;
+      capacitance : 0.463127;
+      rise_capacitance : 0.463127;
       fall_capacitance : 0.450246;
       max_transition : 320;
     }
@@ -123,9 +123,9 @@ library (ubage_asap7_R_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.476351;
-      rise_capacitance : 0.476351;
-      fall_capacitance : 0.462091;
+      capacitance : 0.476354;
+      rise_capacitance : 0.476354;
+      fall_capacitance : 0.46209;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_R_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.10354, 10.6018, 15.4311, 24.9132, 43.7346, 81.2901, 156.394", \
-            "9.55186, 12.0733, 16.9481, 26.4739, 45.3311, 82.9161, 158.004", \
-            "12.6215, 15.1219, 20.0217, 29.6015, 48.5075, 86.1221, 161.227", \
-            "17.3659, 20.8655, 26.3081, 35.927, 54.9012, 92.5551, 167.674", \
-            "23.9984, 29.0873, 36.9621, 48.6289, 67.7353, 105.468, 180.63", \
-            "33.0823, 40.4629, 51.9652, 68.8981, 93.1202, 131.35, 206.583", \
-            "45.5615, 56.0054, 72.5866, 97.3205, 132.603, 182.039, 258.555" \
+            "8.10786, 10.6078, 15.4401, 24.9285, 43.7624, 81.3427, 156.496", \
+            "9.55598, 12.0791, 16.9572, 26.4894, 45.3589, 82.9686, 158.106", \
+            "12.6256, 15.1276, 20.0306, 29.6167, 48.5352, 86.1747, 161.329", \
+            "17.3719, 20.8725, 26.317, 35.9422, 54.9288, 92.6075, 167.776", \
+            "24.0069, 29.0972, 36.9745, 48.6449, 67.7627, 105.521, 180.732", \
+            "33.0949, 40.4778, 51.9829, 68.921, 93.1504, 131.401, 206.685", \
+            "45.5807, 56.0278, 72.6134, 97.3543, 132.647, 182.098, 258.657" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2938, 15.4194, 25.663, 46.1805, 87.1787, 169.222, 333.221", \
-            "10.4306, 15.4228, 25.6742, 46.1749, 87.1998, 169.243, 333.242", \
-            "12.0309, 16.545, 26.1528, 46.1958, 87.1826, 169.226, 333.319", \
-            "16.8938, 20.6979, 29.2246, 47.9356, 87.5531, 169.233, 333.221", \
-            "24.9758, 30.1555, 38.3583, 54.943, 91.7721, 170.349, 333.336", \
-            "37.079, 44.5531, 56.0865, 73.7273, 106.653, 179.537, 335.924", \
-            "55.2177, 66.152, 82.8652, 107.669, 144.409, 210.192, 355.186" \
+            "10.3005, 15.4296, 25.6799, 46.2109, 87.2359, 169.334, 333.44", \
+            "10.4368, 15.4329, 25.6911, 46.2054, 87.2571, 169.354, 333.46", \
+            "12.0365, 16.5537, 26.1689, 46.2256, 87.2398, 169.338, 333.539", \
+            "16.8978, 20.7059, 29.2381, 47.9638, 87.6089, 169.345, 333.441", \
+            "24.9823, 30.1633, 38.3716, 54.97, 91.825, 170.457, 333.555", \
+            "37.0883, 44.564, 56.1038, 73.7509, 106.698, 179.641, 336.137", \
+            "55.2299, 66.1679, 82.8886, 107.703, 144.453, 210.286, 355.382" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.96148, 13.2761, 19.7526, 32.5614, 58.0643, 109.013, 210.865", \
-            "11.1178, 14.4686, 21.0006, 33.8571, 59.3864, 110.351, 212.22", \
-            "13.6886, 17.0323, 23.5951, 36.5063, 62.0918, 113.064, 214.945", \
-            "17.9771, 22.1642, 28.9829, 41.9111, 67.5458, 118.57, 220.472", \
-            "23.6655, 29.4543, 38.6902, 52.9452, 78.5751, 129.634, 231.528", \
-            "30.9618, 39.0023, 51.8969, 71.5306, 100.891, 151.927, 253.807", \
-            "40.0397, 51.084, 68.9416, 96.4005, 137.101, 196.75, 298.604" \
+            "9.96341, 13.2787, 19.7565, 32.5679, 58.0763, 109.036, 210.909", \
+            "11.1197, 14.4712, 21.0046, 33.8636, 59.3982, 110.374, 212.264", \
+            "13.6904, 17.0348, 23.599, 36.5127, 62.1037, 113.086, 214.989", \
+            "17.9793, 22.1669, 28.9867, 41.9176, 67.5576, 118.592, 220.515", \
+            "23.6681, 29.4576, 38.6946, 52.9514, 78.5867, 129.656, 231.572", \
+            "30.9644, 39.0061, 51.9022, 71.5384, 100.902, 151.946, 253.85", \
+            "40.0411, 51.0873, 68.9477, 96.4104, 137.116, 196.771, 298.647" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.8246, 21.4904, 34.8176, 61.4751, 114.795, 221.441, 434.699", \
-            "14.8463, 21.4736, 34.8158, 61.4748, 114.782, 221.411, 434.728", \
-            "16.2994, 22.3804, 35.1079, 61.4699, 114.794, 221.44, 434.727", \
-            "20.6074, 26.0856, 37.7972, 62.728, 114.867, 221.44, 434.683", \
-            "27.5875, 34.6223, 45.8787, 68.8908, 118.149, 221.771, 434.715", \
-            "38.3206, 46.9737, 61.4045, 85.4649, 131.231, 229.029, 435.706", \
-            "55.9336, 67.1834, 85.4952, 115.423, 164.415, 255.956, 450.88" \
+            "14.8278, 21.4951, 34.825, 61.4876, 114.819, 221.487, 434.794", \
+            "14.8494, 21.478, 34.8233, 61.488, 114.807, 221.454, 434.82", \
+            "16.302, 22.3846, 35.1149, 61.4831, 114.818, 221.485, 434.815", \
+            "20.6097, 26.0893, 37.8036, 62.7404, 114.891, 221.487, 434.779", \
+            "27.591, 34.6269, 45.8846, 68.9023, 118.172, 221.816, 434.809", \
+            "38.325, 46.9795, 61.4121, 85.4762, 131.252, 229.001, 435.792", \
+            "55.9402, 67.1928, 85.506, 115.437, 164.435, 255.996, 450.965" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_R_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.03893, 11.4703, 16.2455, 25.7079, 44.5439, 82.1547, 157.361", \
-            "10.5272, 12.984, 17.7938, 27.278, 46.1269, 83.7611, 158.957", \
-            "13.6216, 16.0881, 20.9236, 30.4485, 49.333, 86.9638, 162.184", \
-            "19.0009, 22.1453, 27.2796, 36.8407, 55.7686, 93.4308, 168.627", \
-            "26.6074, 31.1542, 38.4726, 49.6633, 68.6746, 106.389, 181.617", \
-            "37.1238, 43.7235, 54.4017, 70.5853, 94.2453, 132.349, 207.619", \
-            "51.6844, 61.0569, 76.4407, 100.072, 134.441, 183.25, 259.651" \
+            "9.04395, 11.4769, 16.2553, 25.724, 44.5724, 82.2083, 157.464", \
+            "10.5321, 12.9905, 17.8035, 27.294, 46.1555, 83.8147, 159.06", \
+            "13.6264, 16.0945, 20.9345, 30.4644, 49.3615, 87.0173, 162.295", \
+            "19.0074, 22.1528, 27.2892, 36.851, 55.797, 93.4842, 168.73", \
+            "26.6168, 31.1649, 38.4853, 49.6797, 68.7029, 106.443, 181.72", \
+            "37.1377, 43.7392, 54.4201, 70.6086, 94.2761, 132.403, 207.721", \
+            "51.7051, 61.0808, 76.4683, 100.107, 134.486, 183.309, 259.756" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8225, 16.9694, 27.2616, 47.8433, 89.0173, 171.335, 335.905", \
-            "11.9566, 16.9844, 27.2501, 47.8433, 89.0203, 171.294, 335.939", \
-            "13.3705, 18.0243, 27.7636, 47.8936, 89.0172, 171.344, 335.972", \
-            "17.8162, 21.9319, 30.732, 49.6188, 89.4134, 171.314, 335.905", \
-            "26.2421, 31.2894, 39.5173, 56.5507, 93.594, 172.471, 335.937", \
-            "38.8609, 46.003, 57.3824, 74.8807, 108.352, 181.643, 338.563", \
-            "57.6059, 68.0933, 84.4036, 108.95, 145.587, 212.108, 357.805" \
+            "11.8301, 16.9806, 27.2797, 47.8749, 89.0763, 171.449, 336.127", \
+            "11.9638, 16.9954, 27.2683, 47.8751, 89.0793, 171.408, 336.162", \
+            "13.3774, 18.0341, 27.7756, 47.9243, 89.0763, 171.457, 336.169", \
+            "17.822, 21.941, 30.7479, 49.6742, 89.4707, 171.427, 336.127", \
+            "26.2499, 31.2991, 39.5292, 56.578, 93.6491, 172.582, 336.16", \
+            "38.8709, 46.0176, 57.3991, 74.903, 108.404, 181.75, 338.78", \
+            "57.6207, 68.1093, 84.4287, 108.985, 145.631, 212.203, 357.986" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9508, 14.2038, 20.6216, 33.3938, 58.8823, 109.808, 211.658", \
-            "12.1153, 15.3965, 21.8554, 34.6577, 60.1496, 111.1, 212.944", \
-            "14.3214, 17.6148, 24.0997, 36.9381, 62.4689, 113.39, 215.266", \
-            "17.9105, 21.7753, 28.5828, 41.4592, 67.0331, 118.018, 219.918", \
-            "23.1425, 28.146, 36.4654, 50.5379, 76.1863, 127.235, 229.129", \
-            "29.6785, 36.7819, 48.1229, 65.7907, 94.3719, 145.681, 247.645", \
-            "37.3029, 47.347, 63.3906, 87.8129, 124.435, 182.13, 284.687" \
+            "10.9529, 14.2066, 20.6257, 33.4007, 58.8944, 109.83, 211.702", \
+            "12.1175, 15.3994, 21.8595, 34.6645, 60.1619, 111.123, 212.988", \
+            "14.3237, 17.6177, 24.1041, 36.945, 62.481, 113.413, 215.31", \
+            "17.9131, 21.7786, 28.5871, 41.4659, 67.0451, 118.041, 219.961", \
+            "23.1457, 28.1497, 36.4704, 50.545, 76.1987, 127.258, 229.172", \
+            "29.6823, 36.7866, 48.1289, 65.7991, 94.3848, 145.704, 247.689", \
+            "37.3059, 47.3517, 63.3977, 87.8233, 124.45, 182.154, 284.733" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.8331, 21.4908, 34.8179, 61.4774, 114.799, 221.44, 434.721", \
-            "14.8657, 21.5012, 34.8131, 61.4744, 114.796, 221.439, 434.702", \
-            "15.7467, 22.125, 35.1004, 61.4813, 114.773, 221.444, 434.698", \
-            "18.6291, 24.5141, 36.8692, 62.4893, 114.924, 221.441, 434.725", \
-            "24.5076, 31.0737, 42.7399, 66.7531, 117.3, 221.936, 434.649", \
-            "34.94, 42.4095, 55.622, 79.6149, 126.788, 227.112, 435.813", \
-            "53.251, 62.3961, 78.1263, 105.055, 153.186, 247.081, 446.608" \
+            "14.8363, 21.495, 34.8255, 61.4902, 114.823, 221.487, 434.809", \
+            "14.8687, 21.5055, 34.821, 61.4877, 114.821, 221.484, 434.788", \
+            "15.7496, 22.1291, 35.1057, 61.4944, 114.799, 221.491, 434.793", \
+            "18.6313, 24.5181, 36.876, 62.5, 114.946, 221.489, 434.813", \
+            "24.5107, 31.078, 42.7461, 66.7649, 117.323, 221.979, 434.741", \
+            "34.9432, 42.4141, 55.6283, 79.6258, 126.811, 227.156, 435.899", \
+            "53.2563, 62.4026, 78.1351, 105.067, 153.207, 247.122, 446.685" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_R_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.83568, 12.3004, 17.1237, 26.6296, 45.5107, 83.1567, 158.407", \
-            "11.3608, 13.8432, 18.6829, 28.2017, 47.0792, 84.7518, 159.982", \
-            "14.4977, 16.9955, 21.8584, 31.3996, 50.3022, 87.9513, 163.209", \
-            "20.3315, 23.2717, 28.2685, 37.8389, 56.7706, 94.4404, 169.654", \
-            "28.7661, 32.9811, 39.9196, 50.7402, 69.7278, 107.437, 182.67", \
-            "40.5264, 46.6234, 56.6916, 72.2863, 95.4485, 133.46, 208.709", \
-            "56.9218, 65.5539, 80.0414, 102.755, 136.334, 184.567, 260.818" \
+            "9.84138, 12.3077, 17.1342, 26.6464, 45.54, 83.2113, 158.511", \
+            "11.3664, 13.8505, 18.6933, 28.2184, 47.1086, 84.8063, 160.087", \
+            "14.5033, 17.0027, 21.8689, 31.4163, 50.3315, 88.0261, 163.313", \
+            "20.3387, 23.2838, 28.2776, 37.8593, 56.8066, 94.5089, 169.785", \
+            "28.7761, 32.9923, 39.9327, 50.757, 69.7569, 107.492, 182.775", \
+            "40.5411, 46.6397, 56.7109, 72.3103, 95.4795, 133.514, 208.813", \
+            "56.9434, 65.5787, 80.0705, 102.79, 136.379, 184.627, 260.923" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.4527, 18.5702, 28.8228, 49.3598, 90.5402, 172.858, 337.593", \
-            "13.5544, 18.5869, 28.8128, 49.3857, 90.5369, 172.9, 337.613", \
-            "14.8242, 19.5438, 29.3112, 49.458, 90.5464, 172.88, 337.607", \
-            "18.9512, 23.1904, 32.1479, 51.141, 90.9387, 172.921, 337.597", \
-            "27.5648, 32.4123, 40.6537, 57.8798, 95.08, 174.021, 337.539", \
-            "40.6302, 47.4967, 58.5001, 75.9644, 109.703, 183.155, 340.196", \
-            "60.0307, 70.0567, 85.9461, 110.183, 146.55, 213.372, 359.404" \
+            "13.4616, 18.5825, 28.842, 49.3928, 90.6004, 172.973, 337.818", \
+            "13.5625, 18.599, 28.8318, 49.4186, 90.5973, 173.015, 337.838", \
+            "14.8322, 19.5551, 29.3297, 49.4904, 90.6066, 173.031, 337.831", \
+            "18.9515, 23.1827, 32.1356, 51.1251, 90.9413, 172.985, 337.756", \
+            "27.5731, 32.4218, 40.669, 57.906, 95.1366, 174.135, 337.764", \
+            "40.6401, 47.5092, 58.5153, 75.989, 109.753, 183.264, 340.415", \
+            "60.0456, 70.0741, 85.9687, 110.211, 146.596, 213.461, 359.606" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4278, 14.6908, 21.1155, 33.8828, 59.3667, 110.297, 212.138", \
-            "12.5198, 15.7973, 22.2518, 35.0609, 60.5424, 111.489, 213.322", \
-            "14.4258, 17.7122, 24.1929, 37.0207, 62.5442, 113.475, 215.368", \
-            "17.364, 21.0056, 27.7343, 40.5992, 66.1767, 117.174, 218.988", \
-            "21.7509, 26.0521, 33.6891, 47.4479, 73.1259, 124.165, 226.103", \
-            "27.4147, 33.2748, 42.894, 58.8812, 86.7314, 138.108, 240.067", \
-            "33.2722, 41.8706, 55.4526, 76.2912, 109.251, 165.359, 268.119" \
+            "11.43, 14.6937, 21.1198, 33.8897, 59.3787, 110.32, 212.181", \
+            "12.5222, 15.8003, 22.2561, 35.0678, 60.5546, 111.512, 213.367", \
+            "14.4282, 17.7153, 24.1973, 37.0279, 62.5567, 113.498, 215.413", \
+            "17.3668, 21.0043, 27.7323, 40.5992, 66.1789, 117.19, 219.097", \
+            "21.7544, 26.0563, 33.6946, 47.4559, 73.1389, 124.189, 226.148", \
+            "27.4192, 33.2801, 42.9007, 58.8904, 86.7455, 138.133, 240.112", \
+            "33.2772, 41.8769, 55.461, 76.3026, 109.268, 165.385, 268.171" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.833, 21.4968, 34.8125, 61.4773, 114.797, 221.399, 434.629", \
-            "14.8461, 21.4921, 34.8169, 61.4722, 114.8, 221.438, 434.699", \
-            "15.3481, 21.8459, 34.9716, 61.4749, 114.794, 221.423, 434.739", \
-            "17.1426, 23.3099, 36.104, 62.1784, 114.952, 221.428, 434.729", \
-            "21.3368, 27.7518, 40.0092, 64.9589, 116.645, 221.883, 434.734", \
-            "30.0314, 36.8984, 49.6896, 74.203, 123.106, 225.661, 435.882", \
-            "47.1615, 54.9693, 68.8126, 94.4239, 142.827, 239.821, 444.053" \
+            "14.8361, 21.5015, 34.8205, 61.4905, 114.82, 221.441, 434.725", \
+            "14.8494, 21.4963, 34.8238, 61.4858, 114.824, 221.485, 434.794", \
+            "15.3511, 21.8505, 34.9783, 61.4885, 114.819, 221.472, 434.829", \
+            "17.1408, 23.2985, 36.0909, 62.1621, 114.942, 221.448, 434.741", \
+            "21.3399, 27.7564, 40.0159, 64.9707, 116.669, 221.926, 434.823", \
+            "30.0346, 36.9027, 49.6962, 74.2143, 123.13, 225.704, 435.968", \
+            "47.1654, 54.9749, 68.8209, 94.4358, 142.85, 239.866, 444.14" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_R_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.27517, 0.281544, 0.287429, 0.28849, 0.290646, 0.294501, 0.295373", \
-            "0.266785, 0.274074, 0.281336, 0.286886, 0.289487, 0.291413, 0.292402", \
-            "0.25801, 0.264744, 0.273453, 0.281723, 0.287396, 0.289841, 0.291321", \
-            "0.253614, 0.257388, 0.264427, 0.273872, 0.282732, 0.287808, 0.289995", \
-            "0.258991, 0.258997, 0.261283, 0.266903, 0.275286, 0.282994, 0.288544", \
-            "0.281695, 0.27791, 0.273771, 0.271686, 0.273754, 0.279708, 0.286087", \
-            "0.337589, 0.3296, 0.318398, 0.305499, 0.294045, 0.2881, 0.288086" \
+            "0.275172, 0.281063, 0.287003, 0.290275, 0.292783, 0.293839, 0.292337", \
+            "0.266786, 0.274074, 0.281807, 0.287653, 0.291526, 0.293823, 0.292391", \
+            "0.258011, 0.264784, 0.273454, 0.281727, 0.288444, 0.289849, 0.294065", \
+            "0.25361, 0.2575, 0.264427, 0.273697, 0.282356, 0.287844, 0.290068", \
+            "0.258981, 0.259081, 0.261139, 0.266903, 0.275311, 0.282995, 0.288527", \
+            "0.281672, 0.277886, 0.273869, 0.271676, 0.273756, 0.279796, 0.286568", \
+            "0.337539, 0.329557, 0.318349, 0.305454, 0.294031, 0.288103, 0.288081" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0330014, -0.0293609, -0.0263041, -0.0241047, -0.0229303, -0.0220812, -0.021825", \
-            "-0.0395389, -0.034863, -0.0302121, -0.0265741, -0.0242016, -0.0228872, -0.0221695", \
-            "-0.0460167, -0.0414866, -0.0358049, -0.0304367, -0.0266239, -0.0241788, -0.0228307", \
-            "-0.0490071, -0.0462702, -0.0415996, -0.0357702, -0.030281, -0.0264441, -0.0241623", \
-            "-0.0441751, -0.044324, -0.0430988, -0.0395586, -0.034435, -0.0294759, -0.0260125", \
-            "-0.0241726, -0.0280239, -0.0320391, -0.0345756, -0.0341242, -0.0311351, -0.0276734", \
-            "0.027154, 0.0182498, 0.00671355, -0.00574193, -0.0163299, -0.0225068, -0.0242625" \
+            "-0.0329957, -0.029359, -0.0262913, -0.0240923, -0.0228573, -0.0220769, -0.0218246", \
+            "-0.0395317, -0.0348566, -0.030209, -0.026571, -0.0241998, -0.0228862, -0.022169", \
+            "-0.0460105, -0.0414842, -0.0357975, -0.0304328, -0.0266209, -0.0241614, -0.0228298", \
+            "-0.0490048, -0.0462663, -0.0415938, -0.0357643, -0.0302764, -0.0264412, -0.0241757", \
+            "-0.04418, -0.0443269, -0.0430994, -0.0395559, -0.0344301, -0.0294721, -0.0260102", \
+            "-0.0241909, -0.0280408, -0.0320491, -0.0345833, -0.0341255, -0.0311346, -0.0276714", \
+            "0.0271083, 0.0182086, 0.00667539, -0.00577214, -0.0163471, -0.0225155, -0.0242659" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.325499, 0.329363, 0.332, 0.334019, 0.335909, 0.337119, 0.338098", \
-            "0.319323, 0.324023, 0.328237, 0.331906, 0.33473, 0.336585, 0.337548", \
-            "0.312561, 0.317605, 0.322717, 0.32792, 0.332438, 0.335592, 0.336296", \
-            "0.309289, 0.312974, 0.317231, 0.322909, 0.32876, 0.333539, 0.336756", \
-            "0.314965, 0.316156, 0.317049, 0.320169, 0.325176, 0.330743, 0.33517", \
-            "0.33781, 0.335888, 0.331683, 0.328358, 0.327887, 0.330417, 0.333612", \
-            "0.394389, 0.38871, 0.377998, 0.364798, 0.352114, 0.343504, 0.340252" \
+            "0.325501, 0.329115, 0.332004, 0.334038, 0.335911, 0.337537, 0.338097", \
+            "0.319324, 0.324029, 0.328243, 0.331915, 0.33467, 0.336704, 0.337531", \
+            "0.312562, 0.31754, 0.322793, 0.327918, 0.332458, 0.334507, 0.336856", \
+            "0.309286, 0.312975, 0.317228, 0.322967, 0.328742, 0.333556, 0.335458", \
+            "0.314956, 0.316148, 0.317034, 0.320083, 0.325319, 0.330642, 0.334543", \
+            "0.337787, 0.335835, 0.331665, 0.328335, 0.327875, 0.330231, 0.333609", \
+            "0.394336, 0.388636, 0.377908, 0.364831, 0.35211, 0.343615, 0.340239" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0275415, -0.0257134, -0.0241339, -0.0229857, -0.0223114, -0.0219519, -0.0217652", \
-            "-0.0313613, -0.0287366, -0.0263459, -0.0243856, -0.0230656, -0.0222904, -0.0219486", \
-            "-0.0357827, -0.0330305, -0.0297031, -0.0266209, -0.0245128, -0.0230983, -0.0223284", \
-            "-0.0391776, -0.0369786, -0.0338006, -0.0301071, -0.026775, -0.0245432, -0.0232185", \
-            "-0.0386476, -0.0377349, -0.0359786, -0.0330367, -0.0295586, -0.0264411, -0.0244241", \
-            "-0.0267406, -0.0283397, -0.0297821, -0.0302675, -0.0292992, -0.027221, -0.0251412", \
-            "0.0164288, 0.00936353, 0.000770519, -0.00790452, -0.0150692, -0.0195157, -0.0213694" \
+            "-0.0275383, -0.0257076, -0.0241392, -0.022964, -0.0223108, -0.0218342, -0.0217649", \
+            "-0.0313572, -0.0287329, -0.0263431, -0.0243837, -0.0230559, -0.0223507, -0.0219482", \
+            "-0.0357785, -0.0330258, -0.0296994, -0.0266181, -0.0245142, -0.023097, -0.0223277", \
+            "-0.039175, -0.0369751, -0.0337996, -0.0301032, -0.026772, -0.0245385, -0.0232174", \
+            "-0.0386488, -0.0377355, -0.0359778, -0.0330338, -0.0295563, -0.0264371, -0.0244226", \
+            "-0.0267535, -0.0283508, -0.0297898, -0.0302714, -0.0293004, -0.0272208, -0.0251405", \
+            "0.0163848, 0.00932431, 0.000737471, -0.00793051, -0.0150861, -0.0195348, -0.0213728" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.376877, 0.380707, 0.382918, 0.384131, 0.386943, 0.390079, 0.391118", \
-            "0.372704, 0.377093, 0.379935, 0.382741, 0.384732, 0.388203, 0.389224", \
-            "0.368401, 0.373065, 0.376404, 0.380175, 0.383725, 0.386959, 0.388856", \
-            "0.366979, 0.371148, 0.373598, 0.377468, 0.38162, 0.385238, 0.388205", \
-            "0.37359, 0.376198, 0.376256, 0.377522, 0.380616, 0.384524, 0.388421", \
-            "0.397013, 0.396882, 0.392625, 0.388606, 0.386422, 0.386956, 0.388796", \
-            "0.45493, 0.451067, 0.440594, 0.427317, 0.413859, 0.403411, 0.397889" \
+            "0.376878, 0.380986, 0.382932, 0.384761, 0.387012, 0.389708, 0.391116", \
+            "0.372705, 0.377298, 0.379707, 0.382745, 0.38549, 0.388198, 0.389215", \
+            "0.368401, 0.373145, 0.376401, 0.380176, 0.383745, 0.386944, 0.389724", \
+            "0.366981, 0.371143, 0.373638, 0.377482, 0.381649, 0.385351, 0.388707", \
+            "0.37358, 0.376161, 0.37625, 0.377515, 0.380616, 0.384321, 0.387949", \
+            "0.396989, 0.396838, 0.392644, 0.388635, 0.386416, 0.386924, 0.388825", \
+            "0.454871, 0.451013, 0.440544, 0.427268, 0.413829, 0.4034, 0.397856" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0274017, -0.0255994, -0.0240401, -0.0229333, -0.0222957, -0.0220711, -0.0220809", \
-            "-0.0311382, -0.0285519, -0.0262318, -0.0243226, -0.0230248, -0.0223298, -0.0218597", \
-            "-0.0355021, -0.032801, -0.0295365, -0.0266021, -0.0244544, -0.0230656, -0.0223117", \
-            "-0.0391029, -0.0368736, -0.0336537, -0.0299685, -0.0266906, -0.0244961, -0.0232215", \
-            "-0.0397, -0.038529, -0.036444, -0.0332967, -0.0296655, -0.0264534, -0.0244382", \
-            "-0.0309968, -0.0317557, -0.0321997, -0.031763, -0.0300625, -0.0275692, -0.0253232", \
-            "0.00643768, 0.00110596, -0.00544645, -0.0120198, -0.017298, -0.0203634, -0.021514" \
+            "-0.0273986, -0.025597, -0.0240585, -0.0229322, -0.022295, -0.0220708, -0.0220808", \
+            "-0.0311342, -0.0285458, -0.0262242, -0.0243136, -0.0230175, -0.0223292, -0.0218592", \
+            "-0.0354979, -0.0327966, -0.0295326, -0.0265993, -0.0244492, -0.0230774, -0.0223345", \
+            "-0.0391065, -0.0368804, -0.0336672, -0.029992, -0.0267938, -0.0245081, -0.0231971", \
+            "-0.0397001, -0.038528, -0.0364419, -0.0332929, -0.0296622, -0.0264508, -0.024439", \
+            "-0.0310068, -0.0317642, -0.0322064, -0.0317657, -0.0300632, -0.0275677, -0.0253209", \
+            "0.00639688, 0.00107082, -0.00547615, -0.012044, -0.017313, -0.0203713, -0.0215043" \
           );
         }
       }

@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt_eol_step) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 25.1635;
+    cell_leakage_power : 25.1379;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_R_tt_eol_step) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 17.9227;
+      value : 17.9172;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 18.0746;
+      value : 18.0675;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 19.9785;
+      value : 19.9668;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 25.4381;
+      value : 25.411;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 21.1617;
+      value : 21.1504;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 28.8192;
+      value : 28.7824;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 33.2192;
+      value : 33.1922;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 36.6939;
+      value : 36.6153;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 25.1635;
+      value : 25.1379;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.504336;
-      rise_capacitance : 0.504336;
-      fall_capacitance : 0.503456;
+      capacitance : 0.504321;
+      rise_capacitance : 0.504321;
+      fall_capacitance : 0.50344;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.459004;
-      rise_capacitance : 0.459004;
-      fall_capacitance : 0.445819;
+      capacitance : 0.458989;
+      rise_capacitance : 0.458989;
+      fall_capacitance : 0.4458;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.471411;
-      rise_capacitance : 0.471411;
-      fall_capacitance : 0.457151;
+      capacitance : 0.471386;
+      rise_capacitance : 0.471386;
+      fall_capacitance : 0.45713;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_R_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.14246, 10.6265, 15.4277, 24.8514, 43.57, 80.9102, 155.576", \
-            "9.67471, 12.1831, 17.0301, 26.5052, 45.252, 82.6175, 157.285", \
-            "12.9106, 15.4061, 20.2798, 29.8115, 48.6094, 86.004, 160.683", \
-            "18.2092, 21.6227, 26.9084, 36.4772, 55.3473, 92.7833, 167.485", \
-            "25.8237, 30.8652, 38.5948, 49.9376, 68.8832, 106.417, 181.112", \
-            "36.595, 44.0733, 55.5673, 72.2664, 95.8571, 133.703, 208.543", \
-            "51.8577, 62.7223, 79.6992, 104.572, 139.422, 187.638, 263.34" \
+            "8.14397, 10.6285, 15.4307, 24.8562, 43.5785, 80.9261, 155.607", \
+            "9.67644, 12.1853, 17.0333, 26.5102, 45.2607, 82.6337, 157.316", \
+            "12.9128, 15.4087, 20.2835, 29.817, 48.6186, 86.0207, 160.706", \
+            "18.2136, 21.6271, 26.9131, 36.4836, 55.3575, 92.8011, 167.514", \
+            "25.8315, 30.8734, 38.6034, 49.9463, 68.8956, 106.437, 181.146", \
+            "36.6088, 44.0882, 55.5832, 72.2834, 95.8743, 133.726, 208.582", \
+            "51.88, 62.7473, 79.7275, 104.603, 139.455, 187.672, 263.386" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.1258, 15.1767, 25.2675, 45.4665, 85.8375, 166.637, 328.147", \
-            "10.216, 15.1777, 25.2754, 45.4673, 85.8662, 166.659, 328.152", \
-            "11.6813, 16.1509, 25.6517, 45.4554, 85.8431, 166.629, 328.217", \
-            "16.3219, 20.0613, 28.5133, 46.9878, 86.0463, 166.66, 328.198", \
-            "24.5971, 29.463, 37.2647, 53.6, 89.8985, 167.453, 328.254", \
-            "37.0791, 44.2137, 55.2091, 71.7642, 104.085, 175.95, 330.281", \
-            "55.7524, 66.4704, 82.5724, 106.245, 140.833, 204.986, 347.968" \
+            "10.1276, 15.1793, 25.2717, 45.4741, 85.8519, 166.665, 328.203", \
+            "10.2175, 15.1802, 25.2796, 45.4749, 85.8807, 166.687, 328.207", \
+            "11.682, 16.1525, 25.6553, 45.4629, 85.8577, 166.657, 328.31", \
+            "16.3215, 20.0613, 28.5154, 46.9938, 86.0607, 166.689, 328.229", \
+            "24.5981, 29.4634, 37.2646, 53.6038, 89.9105, 167.48, 328.309", \
+            "37.0837, 44.2189, 55.2126, 71.7649, 104.092, 175.972, 330.329", \
+            "55.7606, 66.4807, 82.5792, 106.254, 140.835, 204.999, 348.014" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.99668, 13.3092, 19.7871, 32.6071, 58.144, 109.153, 211.13", \
-            "11.1841, 14.535, 21.0662, 33.9307, 59.4912, 110.523, 212.517", \
-            "13.7979, 17.1453, 23.7149, 36.6371, 62.2435, 113.282, 215.303", \
-            "18.2136, 22.3895, 29.1872, 42.1343, 67.7974, 118.878, 220.907", \
-            "24.0447, 29.8775, 39.123, 53.3309, 79.0077, 130.135, 232.151", \
-            "31.3397, 39.582, 52.6474, 72.3713, 101.645, 152.775, 254.815", \
-            "39.8885, 51.4171, 69.8422, 97.785, 138.695, 198.256, 300.311" \
+            "9.99828, 13.3114, 19.7902, 32.6124, 58.1535, 109.171, 211.165", \
+            "11.1859, 14.5373, 21.0696, 33.9361, 59.5008, 110.541, 212.552", \
+            "13.7999, 17.1478, 23.7185, 36.6428, 62.2534, 113.3, 215.338", \
+            "18.217, 22.3931, 29.1914, 42.1407, 67.808, 118.897, 220.943", \
+            "24.0503, 29.8836, 39.1296, 53.3384, 79.0196, 130.155, 232.189", \
+            "31.3485, 39.592, 52.6586, 72.3841, 101.659, 152.797, 254.854", \
+            "39.901, 51.432, 69.8604, 97.8066, 138.719, 198.284, 300.355" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7119, 21.3424, 34.5976, 61.1279, 114.174, 220.279, 432.518", \
-            "14.719, 21.3291, 34.598, 61.123, 114.187, 220.303, 432.486", \
-            "16.1202, 22.188, 34.86, 61.1265, 114.176, 220.278, 432.501", \
-            "20.3903, 25.8467, 37.4794, 62.3268, 114.23, 220.286, 432.53", \
-            "27.5019, 34.4642, 45.5207, 68.3798, 117.389, 220.579, 432.527", \
-            "38.4626, 47.0137, 61.3331, 84.9634, 130.302, 227.616, 433.347", \
-            "56.1768, 67.5652, 85.8557, 115.337, 163.638, 254.285, 447.981" \
+            "14.7135, 21.3447, 34.6016, 61.1352, 114.187, 220.305, 432.57", \
+            "14.7203, 21.3315, 34.6019, 61.1301, 114.2, 220.329, 432.538", \
+            "16.1213, 22.1897, 34.8637, 61.1337, 114.19, 220.305, 432.554", \
+            "20.3904, 25.8475, 37.4823, 62.3331, 114.243, 220.313, 432.582", \
+            "27.503, 34.4658, 45.5229, 68.3848, 117.401, 220.604, 432.579", \
+            "38.4653, 47.0159, 61.3365, 84.9669, 130.31, 227.639, 433.393", \
+            "56.1827, 67.5702, 85.862, 115.342, 163.644, 254.301, 448.026" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_R_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.0639, 11.48, 16.227, 25.635, 44.3586, 81.763, 156.535", \
-            "10.6409, 13.0835, 17.8667, 27.295, 46.0395, 83.4445, 158.226", \
-            "13.9097, 16.3647, 21.1774, 30.6465, 49.4175, 86.8412, 161.605", \
-            "19.803, 22.8641, 27.8842, 37.3901, 56.2122, 93.646, 168.433", \
-            "28.4057, 32.8999, 40.0696, 50.9387, 69.8321, 107.341, 182.1", \
-            "40.6459, 47.3248, 57.9781, 73.9221, 96.9599, 134.71, 209.584", \
-            "57.9908, 67.7589, 83.5291, 107.284, 141.249, 188.846, 264.477" \
+            "9.06553, 11.4818, 16.23, 25.6399, 44.3672, 81.779, 156.566", \
+            "10.6428, 13.0859, 17.8699, 27.3002, 46.0484, 83.4607, 158.257", \
+            "13.912, 16.3675, 21.1812, 30.6521, 49.4269, 86.8596, 161.636", \
+            "19.8072, 22.8684, 27.8889, 37.3967, 56.2225, 93.6636, 168.465", \
+            "28.4136, 32.9083, 40.0779, 50.9474, 69.8445, 107.361, 182.134", \
+            "40.6597, 47.3395, 57.9939, 73.9387, 96.977, 134.734, 209.623", \
+            "58.0129, 67.783, 83.5565, 107.314, 141.282, 188.88, 264.524" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.609, 16.6754, 26.811, 47.076, 87.6244, 168.683, 330.72", \
-            "11.6975, 16.6858, 26.8086, 47.083, 87.6215, 168.648, 330.755", \
-            "12.9854, 17.6069, 27.203, 47.0891, 87.6275, 168.69, 330.793", \
-            "17.2251, 21.2604, 29.9463, 48.6309, 87.8923, 168.646, 330.695", \
-            "25.7347, 30.5138, 38.4308, 55.0773, 91.6675, 169.562, 330.795", \
-            "38.7426, 45.621, 56.3466, 72.9997, 105.695, 177.987, 332.901", \
-            "58.1668, 68.3949, 84.1016, 107.592, 142.003, 206.861, 350.481" \
+            "11.6108, 16.6779, 26.8153, 47.0836, 87.639, 168.711, 330.775", \
+            "11.699, 16.6884, 26.813, 47.0908, 87.636, 168.676, 330.81", \
+            "12.9862, 17.6087, 27.207, 47.0968, 87.642, 168.719, 330.849", \
+            "17.2251, 21.2607, 29.9483, 48.6373, 87.906, 168.675, 330.751", \
+            "25.7352, 30.5074, 38.4314, 55.0803, 91.6799, 169.589, 330.851", \
+            "38.7454, 45.6229, 56.349, 73.0019, 105.702, 178.01, 332.953", \
+            "58.1742, 68.4013, 84.1082, 107.598, 142.011, 206.879, 350.527" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.976, 14.2277, 20.6543, 33.4372, 58.9507, 109.952, 211.926", \
-            "12.1909, 15.4696, 21.9335, 34.7492, 60.2679, 111.276, 213.265", \
-            "14.4846, 17.7734, 24.2629, 37.1074, 62.6729, 113.661, 215.651", \
-            "18.2847, 22.1323, 28.9093, 41.7957, 67.3991, 118.444, 220.473", \
-            "23.8661, 28.8636, 37.1562, 51.1777, 76.8578, 127.962, 229.996", \
-            "30.8132, 38.0218, 49.4417, 67.1134, 95.6536, 147.006, 249.102", \
-            "38.4393, 48.9144, 65.4283, 90.2355, 126.981, 184.636, 287.32" \
+            "10.9777, 14.2299, 20.6576, 33.4425, 58.9602, 109.97, 211.961", \
+            "12.1929, 15.4722, 21.9371, 34.7549, 60.2777, 111.294, 213.3", \
+            "14.4872, 17.7765, 24.267, 37.1136, 62.6834, 113.68, 215.687", \
+            "18.289, 22.1368, 28.9144, 41.803, 67.4106, 118.464, 220.509", \
+            "23.8735, 28.8711, 37.1645, 51.1871, 76.8713, 127.984, 230.035", \
+            "30.8258, 38.0349, 49.4559, 67.1288, 95.6717, 147.032, 249.145", \
+            "38.4585, 48.9357, 65.4523, 90.2618, 127.011, 184.671, 287.371" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7189, 21.3494, 34.6046, 61.1222, 114.173, 220.279, 432.491", \
-            "14.7475, 21.3558, 34.6082, 61.1284, 114.176, 220.285, 432.525", \
-            "15.5801, 21.9421, 34.8456, 61.1377, 114.19, 220.267, 432.526", \
-            "18.3591, 24.243, 36.5668, 62.0877, 114.315, 220.29, 432.504", \
-            "24.2063, 30.7165, 42.2906, 66.195, 116.597, 220.753, 432.537", \
-            "34.5666, 42.0318, 55.2692, 78.8833, 125.819, 225.717, 433.552", \
-            "52.7969, 62.1346, 77.7145, 104.722, 152.176, 245.154, 443.942" \
+            "14.7206, 21.3518, 34.6086, 61.1295, 114.187, 220.306, 432.543", \
+            "14.7489, 21.3582, 34.6122, 61.1356, 114.19, 220.312, 432.578", \
+            "15.5811, 21.9439, 34.8491, 61.1449, 114.204, 220.293, 432.578", \
+            "18.3594, 24.244, 36.5696, 62.0941, 114.329, 220.317, 432.557", \
+            "24.2065, 30.7297, 42.2913, 66.2, 116.609, 220.779, 432.59", \
+            "34.567, 42.0336, 55.271, 78.885, 125.83, 225.742, 433.603", \
+            "52.7968, 62.1372, 77.7191, 104.727, 152.184, 245.176, 443.988" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_R_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.8492, 12.2995, 17.0936, 26.5455, 45.3144, 82.7531, 157.566", \
-            "11.4662, 13.9338, 18.7461, 28.2071, 46.9818, 84.4239, 159.238", \
-            "14.7809, 17.2653, 22.102, 31.5865, 50.3753, 87.8188, 162.616", \
-            "21.0928, 23.9508, 28.8663, 38.3869, 57.2055, 94.6478, 169.45", \
-            "30.5257, 34.688, 41.4739, 52.0004, 70.8871, 108.381, 183.146", \
-            "44.0122, 50.1851, 60.2316, 75.5791, 98.1352, 135.807, 210.672", \
-            "63.094, 72.1043, 86.9883, 109.856, 143.083, 190.107, 265.63" \
+            "9.85096, 12.3017, 17.0968, 26.5505, 45.3231, 82.7692, 157.597", \
+            "11.4682, 13.9363, 18.7495, 28.2124, 46.9908, 84.4507, 159.269", \
+            "14.7834, 17.2682, 22.1059, 31.5923, 50.3847, 87.8357, 162.648", \
+            "21.097, 23.955, 28.8713, 38.3936, 57.2159, 94.6656, 169.483", \
+            "30.5334, 34.6963, 41.4821, 52.0093, 70.8996, 108.401, 183.18", \
+            "44.0259, 50.1998, 60.2469, 75.5957, 98.1523, 135.831, 210.711", \
+            "63.1165, 72.1291, 87.0156, 109.887, 143.115, 190.141, 265.677" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.1845, 18.2245, 28.3195, 48.5468, 89.0819, 170.148, 332.332", \
-            "13.2448, 18.2206, 28.3171, 48.5666, 89.0949, 170.172, 332.354", \
-            "14.3788, 19.0616, 28.7005, 48.5984, 89.0751, 170.178, 332.356", \
-            "18.2886, 22.4753, 31.3056, 50.066, 89.3869, 170.178, 332.32", \
-            "26.9031, 31.5022, 39.4267, 56.3636, 93.1106, 171.098, 332.343", \
-            "40.379, 46.9264, 57.3912, 73.9105, 106.879, 179.438, 334.5", \
-            "60.5824, 70.3869, 85.708, 108.725, 143.078, 208.222, 351.988" \
+            "13.1863, 18.2271, 28.3239, 48.5546, 89.0964, 170.176, 332.388", \
+            "13.2463, 18.2231, 28.3215, 48.5744, 89.1095, 170.16, 332.409", \
+            "14.3796, 19.0635, 28.7041, 48.6059, 89.0896, 170.206, 332.412", \
+            "18.2884, 22.4757, 31.3084, 50.0727, 89.401, 170.206, 332.375", \
+            "26.9032, 31.5016, 39.4273, 56.3684, 93.1214, 171.124, 332.399", \
+            "40.3821, 46.9299, 57.3939, 73.9128, 106.889, 179.46, 334.552", \
+            "60.5923, 70.3963, 85.7153, 108.732, 143.082, 208.239, 352.034" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4684, 14.7304, 21.163, 33.9405, 59.4658, 110.45, 212.431", \
-            "12.631, 15.9104, 22.3675, 35.1886, 60.7161, 111.705, 213.689", \
-            "14.671, 17.9572, 24.4409, 37.281, 62.8286, 113.803, 215.808", \
-            "17.9121, 21.5342, 28.2317, 41.1091, 66.7127, 117.772, 219.71", \
-            "22.8436, 27.1293, 34.7415, 48.4617, 74.1533, 125.261, 227.314", \
-            "29.4268, 35.3116, 44.9473, 60.9255, 88.735, 140.151, 242.244", \
-            "36.3941, 45.2492, 59.1139, 80.1519, 113.207, 169.308, 272.119" \
+            "11.47, 14.7325, 21.1662, 33.9458, 59.4721, 110.468, 212.465", \
+            "12.633, 15.9129, 22.3711, 35.1943, 60.7221, 111.723, 213.725", \
+            "14.6738, 17.9605, 24.4453, 37.2875, 62.8393, 113.822, 215.844", \
+            "17.9168, 21.5394, 28.2375, 41.1171, 66.7248, 117.793, 219.747", \
+            "22.852, 27.1381, 34.7511, 48.473, 74.1685, 125.285, 227.355", \
+            "29.4422, 35.3274, 44.964, 60.944, 88.7565, 140.18, 242.291", \
+            "36.4206, 45.2772, 59.1434, 80.1838, 113.243, 169.35, 272.177" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7204, 21.3455, 34.6108, 61.1265, 114.183, 220.308, 432.538", \
-            "14.7295, 21.3543, 34.6071, 61.1339, 114.184, 220.288, 432.528", \
-            "15.1887, 21.6756, 34.7377, 61.1388, 114.188, 220.304, 432.465", \
-            "16.8824, 23.0536, 35.8132, 61.7584, 114.31, 220.307, 432.501", \
-            "20.9905, 27.3753, 39.5414, 64.477, 115.932, 220.719, 432.467", \
-            "29.4639, 36.3512, 49.1206, 73.4657, 122.268, 224.317, 433.531", \
-            "46.0441, 54.0203, 68.1824, 93.6427, 141.716, 238.124, 441.323" \
+            "14.722, 21.3479, 34.6148, 61.1337, 114.2, 220.334, 432.593", \
+            "14.7315, 21.3567, 34.6111, 61.1411, 114.194, 220.315, 432.582", \
+            "15.1899, 21.6776, 34.7414, 61.146, 114.201, 220.331, 432.518", \
+            "16.883, 23.0554, 35.8167, 61.7653, 114.323, 220.333, 432.554", \
+            "20.9912, 27.3761, 39.5428, 64.4833, 115.945, 220.744, 432.52", \
+            "29.4647, 36.3521, 49.1228, 73.4694, 122.279, 224.34, 433.582", \
+            "46.0446, 54.0194, 68.1853, 93.6462, 141.723, 238.146, 441.37" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_R_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.27353, 0.279894, 0.285304, 0.288576, 0.290851, 0.291891, 0.29259", \
-            "0.264953, 0.272444, 0.280081, 0.285155, 0.28986, 0.291923, 0.2895", \
-            "0.255635, 0.262436, 0.271509, 0.279859, 0.286631, 0.290389, 0.290658", \
-            "0.249908, 0.254239, 0.261676, 0.271268, 0.279708, 0.285946, 0.288412", \
-            "0.252134, 0.253022, 0.256164, 0.262784, 0.272517, 0.280457, 0.286385", \
-            "0.267685, 0.265192, 0.262901, 0.262892, 0.267234, 0.274683, 0.282145", \
-            "0.308237, 0.302059, 0.293601, 0.284666, 0.277825, 0.276547, 0.280293" \
+            "0.273526, 0.27943, 0.285302, 0.288648, 0.290846, 0.29188, 0.290553", \
+            "0.264949, 0.272312, 0.280075, 0.286099, 0.289797, 0.29192, 0.289512", \
+            "0.255629, 0.262432, 0.27151, 0.279917, 0.285593, 0.288127, 0.293428", \
+            "0.249897, 0.254233, 0.26167, 0.27154, 0.280275, 0.285923, 0.288206", \
+            "0.25211, 0.252999, 0.256145, 0.262773, 0.272253, 0.280477, 0.286394", \
+            "0.267633, 0.265103, 0.262875, 0.262709, 0.266997, 0.274704, 0.282114", \
+            "0.308125, 0.301946, 0.293489, 0.284634, 0.277762, 0.276747, 0.280279" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.03167, -0.0282148, -0.0253239, -0.0232692, -0.0221073, -0.0216692, -0.0214072", \
-            "-0.0380075, -0.0334915, -0.0290489, -0.0256102, -0.023365, -0.0221378, -0.0213821", \
-            "-0.0446157, -0.0400555, -0.0345097, -0.0293402, -0.0256966, -0.0233604, -0.0220907", \
-            "-0.0485646, -0.0455271, -0.0406269, -0.0347387, -0.0293337, -0.0255996, -0.0233917", \
-            "-0.0464395, -0.0458672, -0.0438124, -0.0395933, -0.0339892, -0.0288606, -0.0253605", \
-            "-0.0329338, -0.0354359, -0.0376822, -0.0382761, -0.036096, -0.0319013, -0.0277583", \
-            "0.00376773, -0.00287403, -0.0111969, -0.0196846, -0.0260533, -0.0284733, -0.0274621" \
+            "-0.0316645, -0.0282103, -0.0253234, -0.0232519, -0.0221377, -0.0214731, -0.0214051", \
+            "-0.0380011, -0.033485, -0.0290427, -0.0256084, -0.0233608, -0.0221353, -0.02138", \
+            "-0.04461, -0.0400482, -0.0345038, -0.0293338, -0.0256966, -0.0233652, -0.0220882", \
+            "-0.0485634, -0.0455242, -0.0406227, -0.034734, -0.0293296, -0.0255996, -0.0233891", \
+            "-0.0464497, -0.0458742, -0.0438154, -0.0395928, -0.0339893, -0.0288596, -0.0253581", \
+            "-0.03297, -0.0354677, -0.0377057, -0.0382906, -0.0361038, -0.0319037, -0.0277571", \
+            "0.00367386, -0.00296077, -0.0112712, -0.0197413, -0.0260916, -0.0284963, -0.0274733" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.32305, 0.327033, 0.329478, 0.331581, 0.333335, 0.334951, 0.3356", \
-            "0.316844, 0.321515, 0.325743, 0.329367, 0.33212, 0.334153, 0.334955", \
-            "0.309717, 0.314732, 0.319952, 0.325286, 0.329845, 0.333342, 0.333843", \
-            "0.305219, 0.309221, 0.313877, 0.320009, 0.325941, 0.330277, 0.332721", \
-            "0.307656, 0.30958, 0.311364, 0.315487, 0.321345, 0.327068, 0.331571", \
-            "0.32286, 0.322144, 0.31974, 0.318689, 0.320499, 0.324746, 0.329765", \
-            "0.36276, 0.358898, 0.351085, 0.342108, 0.334463, 0.330847, 0.331224" \
+            "0.323039, 0.326861, 0.329467, 0.331571, 0.333382, 0.334928, 0.335572", \
+            "0.316835, 0.321375, 0.325726, 0.329359, 0.332113, 0.334414, 0.334941", \
+            "0.309706, 0.31483, 0.320058, 0.325274, 0.329401, 0.333576, 0.333828", \
+            "0.305203, 0.309208, 0.31387, 0.319996, 0.325932, 0.330283, 0.332776", \
+            "0.307628, 0.309464, 0.311345, 0.315472, 0.321472, 0.32705, 0.331547", \
+            "0.322801, 0.322094, 0.319742, 0.31859, 0.320471, 0.324911, 0.329404", \
+            "0.362638, 0.358808, 0.350982, 0.342033, 0.334371, 0.330682, 0.331203" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0264695, -0.0247653, -0.0233044, -0.0221768, -0.0215934, -0.0212602, -0.020793", \
-            "-0.0300515, -0.0275786, -0.0253526, -0.0235265, -0.0222877, -0.021599, -0.0212531", \
-            "-0.0342674, -0.0316212, -0.0285, -0.0256234, -0.0236548, -0.0223218, -0.0216028", \
-            "-0.0378265, -0.0356671, -0.0324975, -0.0289735, -0.0258443, -0.0236994, -0.0224451", \
-            "-0.0388832, -0.0376678, -0.0355858, -0.0324119, -0.0288276, -0.025699, -0.0237003", \
-            "-0.0329411, -0.0334074, -0.0335003, -0.0326304, -0.0305254, -0.0276401, -0.0250788", \
-            "-0.00640728, -0.0107433, -0.0157319, -0.0204305, -0.0236817, -0.0248574, -0.0243074" \
+            "-0.0264655, -0.0247584, -0.0232941, -0.0221948, -0.021545, -0.0212587, -0.0207909", \
+            "-0.0300465, -0.0275742, -0.0253506, -0.0235185, -0.0222851, -0.0215968, -0.021251", \
+            "-0.0342618, -0.0316178, -0.0284964, -0.0256197, -0.0236486, -0.0223192, -0.0216004", \
+            "-0.0378217, -0.0356621, -0.0324919, -0.0289691, -0.0258413, -0.0236965, -0.0224426", \
+            "-0.0388841, -0.0376593, -0.0355843, -0.0324098, -0.0288243, -0.0256962, -0.0236998", \
+            "-0.0329633, -0.0334254, -0.0335128, -0.0326385, -0.0305291, -0.0276402, -0.0250785", \
+            "-0.0064931, -0.0108185, -0.0157917, -0.0204749, -0.0237111, -0.0248755, -0.0243171" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.373627, 0.377436, 0.379613, 0.381447, 0.383746, 0.385271, 0.389383", \
-            "0.3695, 0.373671, 0.376656, 0.379449, 0.38217, 0.38458, 0.38655", \
-            "0.364934, 0.369627, 0.373018, 0.376787, 0.380416, 0.383659, 0.38533", \
-            "0.362341, 0.366671, 0.369559, 0.373714, 0.378026, 0.382209, 0.384824", \
-            "0.365551, 0.368795, 0.369785, 0.371951, 0.376121, 0.380454, 0.384235", \
-            "0.380588, 0.381716, 0.379505, 0.377878, 0.37799, 0.380513, 0.383965", \
-            "0.419729, 0.417928, 0.410775, 0.402176, 0.394215, 0.389088, 0.388008" \
+            "0.373611, 0.377415, 0.379585, 0.381358, 0.383643, 0.385711, 0.387726", \
+            "0.369485, 0.37379, 0.376639, 0.379434, 0.382153, 0.384971, 0.386518", \
+            "0.364917, 0.369672, 0.372888, 0.376822, 0.380031, 0.382866, 0.386199", \
+            "0.36232, 0.366655, 0.369541, 0.373708, 0.378007, 0.381819, 0.384753", \
+            "0.365518, 0.368766, 0.369764, 0.372003, 0.376066, 0.380236, 0.384255", \
+            "0.380524, 0.381682, 0.379434, 0.37783, 0.377954, 0.380383, 0.383732", \
+            "0.419593, 0.417791, 0.410665, 0.402073, 0.394124, 0.389028, 0.387839" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0263342, -0.0246525, -0.023221, -0.0221646, -0.0216635, -0.0212516, -0.0210804", \
-            "-0.0298349, -0.0274069, -0.0252347, -0.023458, -0.0225337, -0.0215812, -0.0212439", \
-            "-0.0339762, -0.0314079, -0.0283364, -0.02559, -0.023738, -0.0222996, -0.0215617", \
-            "-0.0376064, -0.0354195, -0.0323142, -0.0287949, -0.0257112, -0.0236475, -0.0224482", \
-            "-0.0393812, -0.0380123, -0.0357448, -0.0324684, -0.0288484, -0.0256932, -0.02369", \
-            "-0.0360581, -0.0359041, -0.0352748, -0.0337434, -0.0310991, -0.0279098, -0.0252249", \
-            "-0.0160651, -0.0187711, -0.0218452, -0.0245802, -0.0261801, -0.0261154, -0.0248561" \
+            "-0.0263303, -0.0246492, -0.0232344, -0.0221622, -0.0217294, -0.0213602, -0.0210784", \
+            "-0.02983, -0.0274026, -0.0252331, -0.0234525, -0.0225314, -0.0215789, -0.0212417", \
+            "-0.0339707, -0.0314026, -0.0283308, -0.0255863, -0.0237377, -0.0222909, -0.0215594", \
+            "-0.0376011, -0.0354141, -0.0323095, -0.0287903, -0.0257076, -0.0236394, -0.0224456", \
+            "-0.0393795, -0.0380104, -0.0357419, -0.0324645, -0.0288441, -0.0256901, -0.0236874", \
+            "-0.036073, -0.0359154, -0.0352844, -0.0337489, -0.0311013, -0.0279104, -0.0252237", \
+            "-0.0161386, -0.0188377, -0.0218983, -0.0246216, -0.0262072, -0.0261325, -0.0248666" \
           );
         }
       }

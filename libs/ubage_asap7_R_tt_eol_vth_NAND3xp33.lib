@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt_eol_vth) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 25.007;
+    cell_leakage_power : 24.9559;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_R_tt_eol_vth) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 17.9116;
+      value : 17.9003;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 18.0479;
+      value : 18.0325;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 19.9511;
+      value : 19.9347;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 25.3432;
+      value : 25.3014;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 21.1426;
+      value : 21.1303;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 28.7549;
+      value : 28.718;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 33.1776;
+      value : 33.1431;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 35.7275;
+      value : 35.4865;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 25.007;
+      value : 24.9559;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.50423;
-      rise_capacitance : 0.50423;
-      fall_capacitance : 0.503347;
+      capacitance : 0.504197;
+      rise_capacitance : 0.504197;
+      fall_capacitance : 0.503314;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.458883;
-      rise_capacitance : 0.458883;
-      fall_capacitance : 0.445701;
+      capacitance : 0.458851;
+      rise_capacitance : 0.458851;
+      fall_capacitance : 0.445661;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47127;
-      rise_capacitance : 0.47127;
-      fall_capacitance : 0.457019;
+      capacitance : 0.471227;
+      rise_capacitance : 0.471227;
+      fall_capacitance : 0.456974;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_R_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.16112, 10.6518, 15.4651, 24.9123, 43.6784, 81.1126, 155.966", \
-            "9.6962, 12.2108, 17.0702, 26.5694, 45.3632, 82.8234, 157.678", \
-            "12.9375, 15.4394, 20.326, 29.8817, 48.7271, 86.2155, 161.067", \
-            "18.264, 21.678, 26.9674, 36.5584, 55.4763, 93.0083, 167.893", \
-            "25.9267, 30.9709, 38.7045, 50.0467, 69.0393, 106.666, 181.551", \
-            "36.7837, 44.2725, 55.775, 72.4828, 96.0761, 134.001, 209.034", \
-            "52.1969, 63.083, 80.088, 104.979, 139.847, 188.072, 263.93" \
+            "8.1659, 10.6581, 15.4744, 24.9276, 43.7056, 81.1633, 156.064", \
+            "9.70162, 12.2177, 17.0802, 26.5854, 45.391, 82.875, 157.777", \
+            "12.9442, 15.4478, 20.3376, 29.8994, 48.7566, 86.2685, 161.168", \
+            "18.2777, 21.6918, 26.9822, 36.5787, 55.5086, 93.0645, 167.997", \
+            "25.9523, 30.9972, 38.7319, 50.0737, 69.0784, 106.728, 181.661", \
+            "36.8296, 44.3214, 55.8267, 72.5357, 96.1308, 134.075, 209.156", \
+            "52.2776, 63.1698, 80.1831, 105.08, 139.953, 188.18, 264.078" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.1474, 15.2089, 25.3215, 45.5631, 86.02, 166.993, 328.851", \
-            "10.2342, 15.2094, 25.3291, 45.5645, 86.0496, 167.015, 328.851", \
-            "11.691, 16.1711, 25.6961, 45.5537, 86.0276, 166.984, 328.932", \
-            "16.316, 20.0614, 28.5406, 47.0631, 86.2282, 167.017, 328.877", \
-            "24.604, 29.4771, 37.262, 53.6468, 90.0485, 167.796, 328.954", \
-            "37.1162, 44.2642, 55.2414, 71.7879, 104.171, 176.228, 330.841", \
-            "55.8121, 66.5691, 82.6208, 106.336, 140.844, 205.159, 348.545" \
+            "10.1529, 15.217, 25.335, 45.5874, 86.0658, 167.082, 329.028", \
+            "10.2387, 15.2174, 25.3426, 45.5889, 86.0957, 167.104, 329.027", \
+            "11.6933, 16.1761, 25.7071, 45.5786, 86.0739, 167.073, 329.108", \
+            "16.3144, 20.0613, 28.5473, 47.0819, 86.2738, 167.106, 329.054", \
+            "24.6056, 29.4828, 37.2612, 53.6582, 90.0859, 167.882, 329.13", \
+            "37.1258, 44.2875, 55.2494, 71.7986, 104.192, 176.297, 330.972", \
+            "55.8317, 66.5946, 82.6343, 106.359, 140.847, 205.216, 348.688" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.0004, 13.3137, 19.7928, 32.6169, 58.1614, 109.188, 211.198", \
-            "11.1885, 14.5401, 21.0727, 33.941, 59.5093, 110.557, 212.584", \
-            "13.8026, 17.151, 23.7225, 36.6482, 62.2625, 113.317, 215.369", \
-            "18.2197, 22.3964, 29.1954, 42.1465, 67.8171, 118.915, 220.977", \
-            "24.0491, 29.885, 39.1332, 53.3439, 79.0293, 130.173, 232.223", \
-            "31.3304, 39.5815, 52.6562, 72.3879, 101.668, 152.815, 254.88", \
-            "39.83, 51.3807, 69.8303, 97.7962, 138.723, 198.299, 300.388" \
+            "10.0026, 13.3166, 19.797, 32.6263, 58.174, 109.212, 211.245", \
+            "11.191, 14.5433, 21.0772, 33.9486, 59.5222, 110.581, 212.631", \
+            "13.8054, 17.1546, 23.7275, 36.656, 62.276, 113.342, 215.416", \
+            "18.2242, 22.4012, 29.2011, 42.1551, 67.8312, 118.941, 221.025", \
+            "24.0556, 29.8925, 39.1417, 53.3537, 79.045, 130.2, 232.273", \
+            "31.3378, 39.5921, 52.6691, 72.4038, 101.686, 152.845, 254.93", \
+            "39.833, 51.3899, 69.847, 97.8202, 138.753, 198.334, 300.446" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7153, 21.3459, 34.6082, 61.1449, 114.194, 220.342, 432.608", \
-            "14.7215, 21.3349, 34.6052, 61.1338, 114.212, 220.357, 432.567", \
-            "16.1215, 22.1911, 34.8665, 61.1395, 114.209, 220.342, 432.622", \
-            "20.3904, 25.8478, 37.4851, 62.3395, 114.252, 220.329, 432.625", \
-            "27.5082, 34.4699, 45.5261, 68.3908, 117.412, 220.638, 432.62", \
-            "38.4814, 47.0342, 61.3489, 84.9776, 130.323, 227.663, 433.412", \
-            "56.2091, 67.6172, 85.8957, 115.378, 163.668, 254.327, 448.067" \
+            "14.7176, 21.3489, 34.6141, 61.1501, 114.212, 220.38, 432.676", \
+            "14.7232, 21.3383, 34.6111, 61.1429, 114.23, 220.393, 432.633", \
+            "16.1222, 22.1934, 34.8714, 61.1492, 114.228, 220.38, 432.696", \
+            "20.3906, 25.8489, 37.4891, 62.3481, 114.269, 220.363, 432.694", \
+            "27.5103, 34.4725, 45.5292, 68.3978, 117.428, 220.674, 432.689", \
+            "38.4874, 47.0321, 61.3549, 84.9835, 130.335, 227.695, 433.498", \
+            "56.2207, 67.6314, 85.9089, 115.389, 163.679, 254.35, 448.127" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_R_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.08511, 11.5069, 16.266, 25.6971, 44.4669, 81.9616, 156.922", \
-            "10.6648, 13.1134, 17.9084, 27.3603, 46.1512, 83.6483, 158.616", \
-            "13.9393, 16.4005, 21.2252, 30.7179, 49.5357, 87.0518, 161.999", \
-            "19.8575, 22.9181, 27.9437, 37.4741, 56.3417, 93.8696, 168.84", \
-            "28.508, 33.0068, 40.1764, 51.0478, 69.9879, 107.589, 182.531", \
-            "40.8377, 47.5223, 58.1844, 74.1333, 97.1762, 135.006, 210.069", \
-            "58.3274, 68.1089, 83.9035, 107.681, 141.674, 189.274, 265.062" \
+            "9.09048, 11.5138, 16.2759, 25.7129, 44.4946, 82.0163, 157.021", \
+            "10.6709, 13.121, 17.919, 27.377, 46.1798, 83.7005, 158.716", \
+            "13.9469, 16.4096, 21.2373, 30.7361, 49.5659, 87.1058, 162.101", \
+            "19.8714, 22.9318, 27.9589, 37.4956, 56.3749, 93.927, 168.946", \
+            "28.5338, 33.0338, 40.2036, 51.0756, 70.0277, 107.652, 182.642", \
+            "40.8855, 47.5719, 58.2365, 74.1869, 97.2314, 135.082, 210.193", \
+            "58.4093, 68.1951, 83.9969, 107.781, 141.782, 189.384, 265.212" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6335, 16.7099, 26.867, 47.1744, 87.8089, 169.03, 331.414", \
-            "11.7188, 16.7203, 26.8652, 47.1822, 87.8056, 169.004, 331.45", \
-            "12.9982, 17.6314, 27.255, 47.1875, 87.8119, 169.045, 331.489", \
-            "17.2267, 21.2672, 29.9739, 48.7132, 88.0662, 169.004, 331.39", \
-            "25.7404, 30.5274, 38.4403, 55.1164, 91.8242, 169.893, 331.494", \
-            "38.776, 45.6295, 56.3664, 73.0221, 105.78, 178.268, 333.546", \
-            "58.245, 68.4716, 84.1467, 107.642, 142.085, 207.082, 351.055" \
+            "11.6395, 16.7186, 26.8812, 47.1994, 87.8561, 169.129, 331.593", \
+            "11.724, 16.729, 26.8795, 47.2074, 87.8526, 169.096, 331.629", \
+            "13.0012, 17.6374, 27.2682, 47.2128, 87.8591, 169.136, 331.668", \
+            "17.2268, 21.2716, 29.9809, 48.734, 88.1105, 169.096, 331.567", \
+            "25.7433, 30.5106, 38.4419, 55.1292, 91.8638, 169.978, 331.673", \
+            "38.7853, 45.6318, 56.3714, 73.0275, 105.801, 178.34, 333.711", \
+            "58.2674, 68.5052, 84.1817, 107.655, 142.106, 207.138, 351.202" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9793, 14.232, 20.6602, 33.4469, 58.9691, 109.986, 211.993", \
-            "12.1952, 15.4746, 21.9405, 34.76, 60.286, 111.31, 213.332", \
-            "14.4904, 17.7801, 24.2713, 37.1198, 62.693, 113.696, 215.718", \
-            "18.2941, 22.1422, 28.9202, 41.8104, 67.4216, 118.483, 220.544", \
-            "23.8803, 28.8786, 37.1729, 51.1968, 76.8848, 128.004, 230.071", \
-            "30.8279, 38.041, 49.4661, 67.1426, 95.6893, 147.057, 249.187", \
-            "38.4254, 48.9169, 65.4497, 90.2739, 127.034, 184.703, 287.42" \
+            "10.9816, 14.235, 20.6645, 33.4539, 58.982, 110.01, 212.04", \
+            "12.1981, 15.4781, 21.9453, 34.7676, 60.2992, 111.334, 213.379", \
+            "14.494, 17.7845, 24.2769, 37.1282, 62.707, 113.722, 215.766", \
+            "18.3, 22.1485, 28.9274, 41.8204, 67.4371, 118.51, 220.593", \
+            "23.8902, 28.8889, 37.1842, 51.2096, 76.9033, 128.034, 230.124", \
+            "30.8432, 38.0577, 49.4846, 67.1632, 95.7138, 147.092, 249.245", \
+            "38.4425, 48.9391, 65.4778, 90.3074, 127.073, 184.75, 287.489" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7224, 21.3546, 34.6108, 61.1404, 114.206, 220.321, 432.612", \
-            "14.7506, 21.3615, 34.6157, 61.14, 114.197, 220.347, 432.639", \
-            "15.5822, 21.9463, 34.8544, 61.1509, 114.218, 220.318, 432.619", \
-            "18.3596, 24.2448, 36.5726, 62.1017, 114.344, 220.335, 432.625", \
-            "24.207, 30.7303, 42.2934, 66.2055, 116.623, 220.811, 432.645", \
-            "34.5693, 42.0384, 55.2764, 78.89, 125.842, 225.764, 433.666", \
-            "52.806, 62.1503, 77.736, 104.746, 152.2, 245.198, 444.045" \
+            "14.7247, 21.3579, 34.6159, 61.1509, 114.226, 220.354, 432.687", \
+            "14.7526, 21.3648, 34.621, 61.1492, 114.214, 220.385, 432.711", \
+            "15.5833, 21.9489, 34.8594, 61.1605, 114.236, 220.357, 432.687", \
+            "18.3598, 24.2461, 36.5765, 62.1107, 114.362, 220.37, 432.699", \
+            "24.2074, 30.7256, 42.2941, 66.2124, 116.64, 220.848, 432.717", \
+            "34.5701, 42.0412, 55.2794, 78.8928, 125.857, 225.797, 433.737", \
+            "52.8076, 62.1557, 77.7444, 104.756, 152.212, 245.228, 444.109" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_R_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.87305, 12.3293, 17.1352, 26.6106, 45.4261, 82.959, 157.959", \
-            "11.493, 13.9666, 18.7907, 28.2751, 47.0969, 84.632, 159.634", \
-            "14.8137, 17.3041, 22.1527, 31.6611, 50.496, 88.0337, 163.017", \
-            "21.1482, 24.0057, 28.9298, 38.4739, 57.3387, 94.8743, 169.865", \
-            "30.6295, 34.7972, 41.5808, 52.1137, 71.0463, 108.633, 183.583", \
-            "44.2059, 50.3855, 60.4351, 75.7952, 98.3524, 136.108, 211.163", \
-            "63.4421, 72.4706, 87.3702, 110.269, 143.511, 190.54, 266.222" \
+            "9.87902, 12.3368, 17.1457, 26.6271, 45.4545, 83.0115, 158.059", \
+            "11.4997, 13.9748, 18.802, 28.2923, 47.1262, 84.6851, 159.735", \
+            "14.822, 17.3139, 22.1655, 31.68, 50.5268, 88.0886, 163.125", \
+            "21.1627, 24.0241, 28.9457, 38.498, 57.3839, 94.9649, 169.984", \
+            "30.6556, 34.8248, 41.6078, 52.1424, 71.0867, 108.698, 183.695", \
+            "44.254, 50.4357, 60.4863, 75.8499, 98.4073, 136.185, 211.289", \
+            "63.5264, 72.5606, 87.4651, 110.373, 143.619, 190.65, 266.372" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.2114, 18.2622, 28.3789, 48.6501, 89.2701, 170.51, 333.037", \
-            "13.2681, 18.2577, 28.377, 48.6691, 89.2842, 170.532, 333.059", \
-            "14.3944, 19.0904, 28.751, 48.6967, 89.2622, 170.54, 333.063", \
-            "18.2893, 22.485, 31.3449, 50.1551, 89.5691, 170.537, 333.024", \
-            "26.9069, 31.4941, 39.4371, 56.4282, 93.2521, 171.438, 333.052", \
-            "40.4068, 46.9608, 57.4182, 73.9351, 107.001, 179.725, 335.157", \
-            "60.6706, 70.469, 85.7608, 108.788, 143.116, 208.429, 352.572" \
+            "13.2179, 18.2715, 28.3937, 48.6762, 89.3178, 170.602, 333.216", \
+            "13.2736, 18.267, 28.3919, 48.6949, 89.3323, 170.624, 333.239", \
+            "14.3979, 19.0973, 28.7635, 48.7214, 89.3096, 170.632, 333.246", \
+            "18.2832, 22.4669, 31.3234, 50.1277, 89.5294, 170.6, 333.166", \
+            "26.9092, 31.4914, 39.4392, 56.444, 93.2877, 171.524, 333.233", \
+            "40.4134, 46.9691, 57.4246, 73.9408, 107.032, 179.798, 335.325", \
+            "60.6928, 70.4899, 85.7748, 108.805, 143.126, 208.48, 352.72" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4721, 14.735, 21.1693, 33.9509, 59.4872, 110.484, 212.497", \
-            "12.6363, 15.9164, 22.3754, 35.2006, 60.7393, 111.742, 213.757", \
-            "14.6791, 17.9661, 24.4517, 37.2953, 62.8501, 113.843, 215.881", \
-            "17.9263, 21.5494, 28.2475, 41.1288, 66.7404, 117.814, 219.787", \
-            "22.8686, 27.1552, 34.769, 48.492, 74.1908, 125.314, 227.398", \
-            "29.4682, 35.3552, 44.9941, 60.9767, 88.7921, 140.223, 242.349", \
-            "36.4445, 45.3095, 59.1857, 80.2358, 113.303, 169.419, 272.261" \
+            "11.4751, 14.7387, 21.1744, 33.9588, 59.4894, 110.508, 212.545", \
+            "12.6401, 15.9208, 22.3813, 35.2093, 60.7288, 111.767, 213.805", \
+            "14.6843, 17.972, 24.4589, 37.3053, 62.8596, 113.87, 215.93", \
+            "17.9338, 21.5565, 28.2536, 41.135, 66.7495, 117.841, 219.911", \
+            "22.8831, 27.1701, 34.7848, 48.5099, 74.2139, 125.349, 227.454", \
+            "29.4931, 35.3807, 45.0207, 61.0056, 88.8252, 140.267, 242.415", \
+            "36.4829, 45.3508, 59.2302, 80.2844, 113.357, 169.482, 272.346" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7237, 21.3486, 34.6184, 61.1374, 114.198, 220.361, 432.644", \
-            "14.7326, 21.3597, 34.6167, 61.1467, 114.218, 220.331, 432.621", \
-            "15.1908, 21.68, 34.7462, 61.1535, 114.212, 220.353, 432.594", \
-            "16.8827, 23.0566, 35.8198, 61.7704, 114.335, 220.356, 432.623", \
-            "20.9912, 27.3773, 39.5423, 64.4888, 115.957, 220.775, 432.593", \
-            "29.4644, 36.3527, 49.1252, 73.472, 122.288, 224.368, 433.647", \
-            "46.0393, 54.017, 68.1924, 93.6545, 141.731, 238.17, 441.418" \
+            "14.7259, 21.3515, 34.6238, 61.1466, 114.234, 220.397, 432.714", \
+            "14.7355, 21.363, 34.6223, 61.1562, 114.214, 220.365, 432.689", \
+            "15.1921, 21.6826, 34.7512, 61.1633, 114.23, 220.388, 432.67", \
+            "16.8814, 23.0436, 35.8008, 61.7714, 114.327, 220.356, 432.629", \
+            "20.9906, 27.3793, 39.5429, 64.4967, 115.974, 220.811, 432.668", \
+            "29.4625, 36.3516, 49.1263, 73.4754, 122.302, 224.4, 433.718", \
+            "46.0345, 54.011, 68.1937, 93.6578, 141.739, 238.2, 441.482" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_R_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.27347, 0.279841, 0.285416, 0.286644, 0.290795, 0.29184, 0.290589", \
-            "0.264892, 0.272263, 0.280034, 0.286055, 0.289741, 0.289477, 0.289456", \
-            "0.255553, 0.262363, 0.27145, 0.279869, 0.286598, 0.290337, 0.289681", \
-            "0.249782, 0.254187, 0.261583, 0.271198, 0.28021, 0.287152, 0.288231", \
-            "0.251903, 0.252818, 0.255862, 0.262654, 0.272098, 0.280408, 0.286315", \
-            "0.267221, 0.264722, 0.262533, 0.262462, 0.266812, 0.274543, 0.282014", \
-            "0.307281, 0.301222, 0.292809, 0.283928, 0.277578, 0.276439, 0.28005" \
+            "0.273457, 0.279832, 0.285244, 0.288582, 0.288784, 0.291822, 0.279212", \
+            "0.264878, 0.272234, 0.280018, 0.286037, 0.289789, 0.291851, 0.290393", \
+            "0.255533, 0.262348, 0.271434, 0.280166, 0.286587, 0.290251, 0.289676", \
+            "0.24975, 0.254095, 0.261565, 0.271458, 0.279633, 0.285844, 0.291844", \
+            "0.251841, 0.252763, 0.255816, 0.262811, 0.272086, 0.280377, 0.287475", \
+            "0.267091, 0.264601, 0.262451, 0.26238, 0.266978, 0.274508, 0.281976", \
+            "0.307007, 0.30097, 0.292587, 0.28376, 0.277169, 0.276086, 0.280382" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0315987, -0.0281559, -0.0252799, -0.0232787, -0.0221091, -0.0214471, -0.021118", \
-            "-0.0379208, -0.0334158, -0.0289874, -0.0256084, -0.0233362, -0.0221068, -0.0213542", \
-            "-0.0445299, -0.0399685, -0.0344334, -0.0292807, -0.0256499, -0.0233314, -0.0220831", \
-            "-0.0485136, -0.0454634, -0.0405525, -0.0346694, -0.0292774, -0.0255556, -0.023371", \
-            "-0.0464803, -0.0458813, -0.0437944, -0.0395185, -0.0339401, -0.0288143, -0.025323", \
-            "-0.0331853, -0.0356422, -0.0378282, -0.0383518, -0.0361151, -0.0318854, -0.0277204", \
-            "0.0030476, -0.00352153, -0.0117362, -0.020094, -0.0263192, -0.0286156, -0.0275206" \
+            "-0.031581, -0.0281413, -0.0252649, -0.0232844, -0.0221014, -0.0214402, -0.0211115", \
+            "-0.0378995, -0.033397, -0.0289721, -0.0255988, -0.0233171, -0.0221003, -0.0214295", \
+            "-0.0445097, -0.0399479, -0.034415, -0.029263, -0.0256342, -0.0233223, -0.0220754", \
+            "-0.0485036, -0.0454495, -0.0405376, -0.034651, -0.0292636, -0.0255451, -0.0233623", \
+            "-0.0464972, -0.04589, -0.0437945, -0.0395106, -0.0339262, -0.0288038, -0.025314", \
+            "-0.0332638, -0.0357084, -0.0378746, -0.0383801, -0.036125, -0.0318857, -0.0277111", \
+            "0.00283169, -0.00371466, -0.0118992, -0.0202175, -0.0264036, -0.0286614, -0.027543" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.322991, 0.326817, 0.329418, 0.331521, 0.333275, 0.335498, 0.330688", \
-            "0.316783, 0.321452, 0.325677, 0.329371, 0.332053, 0.334086, 0.334893", \
-            "0.309642, 0.314766, 0.320005, 0.32523, 0.329794, 0.332956, 0.333772", \
-            "0.305104, 0.309064, 0.313795, 0.319932, 0.325877, 0.330727, 0.334416", \
-            "0.307441, 0.309343, 0.311215, 0.315358, 0.321253, 0.326977, 0.331502", \
-            "0.322412, 0.321718, 0.319436, 0.318345, 0.32029, 0.32478, 0.32931", \
-            "0.361803, 0.358007, 0.35029, 0.341458, 0.333901, 0.330365, 0.331227" \
+            "0.322971, 0.326789, 0.329416, 0.330755, 0.333193, 0.335223, 0.333648", \
+            "0.316763, 0.321431, 0.325654, 0.329343, 0.332031, 0.334065, 0.335378", \
+            "0.309619, 0.314748, 0.319868, 0.325204, 0.32975, 0.331802, 0.333773", \
+            "0.305068, 0.309033, 0.313691, 0.31979, 0.325851, 0.33021, 0.332753", \
+            "0.307376, 0.309283, 0.311165, 0.315321, 0.321222, 0.326957, 0.331504", \
+            "0.322276, 0.321607, 0.319334, 0.318329, 0.320231, 0.32471, 0.329832", \
+            "0.361514, 0.357755, 0.350042, 0.341252, 0.333745, 0.330256, 0.330939" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0264199, -0.0247154, -0.0232678, -0.0221503, -0.0215247, -0.021234, -0.0207674", \
-            "-0.0299894, -0.0275241, -0.0253071, -0.0234892, -0.0222559, -0.0215695, -0.0212269", \
-            "-0.0341969, -0.0315314, -0.028443, -0.0255776, -0.0236172, -0.0223043, -0.0215749", \
-            "-0.0377605, -0.035601, -0.0324334, -0.0289168, -0.0259625, -0.0236622, -0.0224136", \
-            "-0.0388593, -0.0376325, -0.0355421, -0.0323627, -0.0287816, -0.0256587, -0.0236661", \
-            "-0.03308, -0.0335148, -0.0335698, -0.032662, -0.0305251, -0.0276215, -0.0250567", \
-            "-0.00703337, -0.011284, -0.0161673, -0.0207497, -0.0238895, -0.0249718, -0.0243585" \
+            "-0.0264073, -0.0247045, -0.0232513, -0.0221424, -0.0215588, -0.0212274, -0.0207607", \
+            "-0.0299736, -0.0275109, -0.0252971, -0.0234796, -0.0222378, -0.0215637, -0.021299", \
+            "-0.0341789, -0.0315581, -0.0284284, -0.0255674, -0.0236045, -0.0222962, -0.0215677", \
+            "-0.0377441, -0.0355843, -0.0324174, -0.0289023, -0.0258467, -0.0236527, -0.0224123", \
+            "-0.0388556, -0.0376205, -0.0355327, -0.0323518, -0.0287677, -0.0256486, -0.0236576", \
+            "-0.0331258, -0.0335515, -0.0335931, -0.0326747, -0.030528, -0.0276191, -0.0250537", \
+            "-0.00722682, -0.0114538, -0.0163044, -0.0208492, -0.0239558, -0.0250098, -0.0243772" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.373558, 0.377636, 0.379538, 0.381378, 0.383676, 0.384954, 0.38768", \
-            "0.369432, 0.373734, 0.376599, 0.379383, 0.381361, 0.384429, 0.386477", \
-            "0.364857, 0.369629, 0.372948, 0.376709, 0.380363, 0.382757, 0.385257", \
-            "0.362228, 0.366568, 0.369464, 0.373632, 0.377949, 0.381767, 0.385552", \
-            "0.365337, 0.368606, 0.36962, 0.371891, 0.375862, 0.380167, 0.384183", \
-            "0.380127, 0.381319, 0.379129, 0.377535, 0.377776, 0.380381, 0.383845", \
-            "0.418707, 0.416977, 0.409937, 0.401451, 0.393669, 0.388698, 0.387634" \
+            "0.37353, 0.377584, 0.379057, 0.381349, 0.383658, 0.385971, 0.389281", \
+            "0.369404, 0.373577, 0.376567, 0.379353, 0.382074, 0.38439, 0.386445", \
+            "0.364826, 0.369603, 0.372915, 0.376733, 0.380316, 0.383505, 0.385632", \
+            "0.362196, 0.366568, 0.369479, 0.373637, 0.37798, 0.381775, 0.385208", \
+            "0.365267, 0.368542, 0.369527, 0.371845, 0.375859, 0.380118, 0.384119", \
+            "0.379982, 0.38119, 0.379027, 0.377496, 0.3777, 0.380176, 0.383801", \
+            "0.418395, 0.416672, 0.409672, 0.401244, 0.39348, 0.388568, 0.387678" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0262849, -0.0246095, -0.0232008, -0.0221335, -0.0217567, -0.0212253, -0.0210551", \
-            "-0.0297731, -0.0273529, -0.0251891, -0.0234204, -0.0225181, -0.021582, -0.0212174", \
-            "-0.0339057, -0.0313426, -0.0282795, -0.0255435, -0.0237423, -0.0222553, -0.0215332", \
-            "-0.0375369, -0.03535, -0.0322486, -0.0287372, -0.0256634, -0.0236099, -0.022426", \
-            "-0.03934, -0.0379657, -0.0356931, -0.0324133, -0.0287979, -0.0256511, -0.023655", \
-            "-0.0361498, -0.0359728, -0.0353163, -0.0337563, -0.0310889, -0.0278866, -0.0252008", \
-            "-0.0166237, -0.0192557, -0.0222378, -0.0248737, -0.0263725, -0.0262274, -0.0249089" \
+            "-0.0262723, -0.0245986, -0.0231914, -0.0221256, -0.0217873, -0.0212181, -0.0210486", \
+            "-0.0297574, -0.0273392, -0.0251775, -0.0234084, -0.0225284, -0.0215456, -0.0212108", \
+            "-0.0338877, -0.0313258, -0.028265, -0.0255316, -0.023719, -0.0222533, -0.021526", \
+            "-0.0375245, -0.035342, -0.0322418, -0.0287677, -0.0257484, -0.0236094, -0.0223935", \
+            "-0.039332, -0.0379547, -0.0356805, -0.0324, -0.028785, -0.0256409, -0.0236461", \
+            "-0.0361835, -0.0359984, -0.0353337, -0.0337637, -0.0310894, -0.0278832, -0.0251941", \
+            "-0.0168037, -0.0194155, -0.0223655, -0.0249688, -0.0264372, -0.0262655, -0.0249289" \
           );
         }
       }

@@ -46,7 +46,7 @@ library (ubage_asap7_SL_tt_eol_step) {
   }
   cell (NAND3xp33_ASAP7_75t_SL) {
     area : 0.0729;
-    cell_leakage_power : 1391.04;
+    cell_leakage_power : 1387.89;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_SL_tt_eol_step) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 441.822;
+      value : 440.767;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 676.808;
+      value : 675.093;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 696.215;
+      value : 694.523;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1695.92;
+      value : 1691.48;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 759.508;
+      value : 757.798;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1944.1;
+      value : 1939.5;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2132.53;
+      value : 2128.2;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2781.39;
+      value : 2775.74;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1391.04;
+      value : 1387.89;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.541513;
-      rise_capacitance : 0.541513;
-      fall_capacitance : 0.540893;
+      capacitance : 0.541506;
+      rise_capacitance : 0.541506;
+      fall_capacitance : 0.540876;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49663;
-      rise_capacitance : 0.49663;
-      fall_capacitance : 0.491996;
+      capacitance : 0.49661;
+      rise_capacitance : 0.49661;
+      fall_capacitance : 0.491971;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.510069;
-      rise_capacitance : 0.510069;
-      fall_capacitance : 0.50316;
+      capacitance : 0.510049;
+      rise_capacitance : 0.510049;
+      fall_capacitance : 0.503136;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.87111, 7.64672, 11.0959, 17.843, 31.2164, 57.8585, 111.089", \
-            "7.03822, 8.78502, 12.2251, 18.9883, 32.3742, 59.0396, 112.267", \
-            "8.95971, 11.0943, 14.6252, 21.3624, 34.7426, 61.3955, 114.652", \
-            "11.7369, 14.4383, 18.9803, 26.3246, 39.6282, 66.2359, 119.424", \
-            "15.9474, 19.4583, 25.2869, 34.7129, 49.7159, 76.1543, 129.206", \
-            "22.3145, 26.988, 34.6724, 46.895, 66.155, 96.4518, 149.186", \
-            "32.1327, 38.4269, 48.6984, 64.9513, 90.056, 129.037, 189.92" \
+            "5.87175, 7.64755, 11.0971, 17.8449, 31.2197, 57.8645, 111.101", \
+            "7.03899, 8.78603, 12.2265, 18.9904, 32.3777, 59.0459, 112.279", \
+            "8.96101, 11.0957, 14.6269, 21.3649, 34.7462, 61.4022, 114.664", \
+            "11.7388, 14.4406, 18.983, 26.3278, 39.6329, 66.2436, 119.438", \
+            "15.9502, 19.4616, 25.2909, 34.7181, 49.7222, 76.1637, 129.221", \
+            "22.3188, 26.9931, 34.6783, 46.9027, 66.165, 96.4641, 149.204", \
+            "32.1393, 38.4352, 48.7074, 64.9633, 90.071, 129.057, 189.945" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.5784, 11.3415, 18.8621, 33.9139, 64.0025, 124.194, 244.625", \
-            "8.33606, 11.8198, 19.0352, 33.9164, 64.0055, 124.221, 244.592", \
-            "10.6389, 13.7593, 20.4579, 34.6772, 64.1072, 124.224, 244.627", \
-            "15.352, 18.8749, 24.888, 37.9787, 66.0313, 124.644, 244.634", \
-            "23.5038, 27.63, 34.8589, 47.3513, 73.1949, 128.852, 245.669", \
-            "38.2857, 43.5582, 52.2626, 67.0686, 92.2663, 143.637, 254.51", \
-            "64.8929, 72.0029, 83.3135, 101.423, 131.269, 182.401, 284.612" \
+            "7.5791, 11.3424, 18.8637, 33.9169, 64.0081, 124.204, 244.647", \
+            "8.33642, 11.8206, 19.0366, 33.9194, 64.0112, 124.232, 244.614", \
+            "10.6388, 13.7597, 20.4591, 34.6799, 64.1127, 124.235, 244.649", \
+            "15.3514, 18.8749, 24.8886, 37.9806, 66.036, 124.654, 244.655", \
+            "23.5009, 27.628, 34.8576, 47.3517, 73.1987, 128.862, 245.689", \
+            "38.2774, 43.5502, 52.2564, 67.0654, 92.2678, 143.644, 254.528", \
+            "64.8734, 71.9891, 83.2984, 101.412, 131.262, 182.399, 284.623" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.60422, 8.82164, 13.1494, 21.6791, 38.6385, 72.4819, 140.135", \
-            "7.42612, 9.61805, 13.9425, 22.485, 39.4526, 73.31, 140.947", \
-            "8.63265, 11.2821, 15.7197, 24.2239, 41.1729, 75.0012, 142.654", \
-            "10.1196, 13.3077, 18.7899, 27.9412, 44.7923, 78.5513, 146.105", \
-            "11.8116, 15.8067, 22.5891, 33.8593, 52.3681, 85.9443, 153.298", \
-            "13.1699, 18.3172, 26.9556, 41.0924, 64.0055, 101.214, 168.224", \
-            "13.0433, 19.721, 30.9508, 49.1213, 78.03, 124.296, 198.892" \
+            "6.60512, 8.82285, 13.1512, 21.682, 38.6437, 72.4915, 140.142", \
+            "7.42711, 9.61936, 13.9444, 22.4882, 39.458, 73.3199, 140.978", \
+            "8.6342, 11.284, 15.7219, 24.2274, 41.1786, 75.0116, 142.665", \
+            "10.1216, 13.3101, 18.7931, 27.9452, 44.7987, 78.5624, 146.126", \
+            "11.8142, 15.8099, 22.5934, 33.8652, 52.3759, 85.9567, 153.319", \
+            "13.1733, 18.3212, 26.9612, 41.1003, 64.0169, 101.229, 168.249", \
+            "13.0476, 19.7264, 30.9582, 49.1325, 78.0456, 124.319, 198.922" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3318, 16.2437, 26.0746, 45.7227, 85.0259, 163.635, 320.855", \
-            "12.2661, 16.8233, 26.2629, 45.7208, 85.0273, 163.606, 320.804", \
-            "14.7239, 18.9525, 27.8721, 46.5075, 85.0601, 163.623, 320.845", \
-            "19.354, 24.2084, 32.3635, 50.009, 87.0085, 163.887, 320.806", \
-            "26.5709, 31.8424, 41.7365, 59.14, 94.3221, 168.015, 321.52", \
-            "40.8955, 46.95, 57.5243, 76.9929, 112.513, 182.968, 330.156", \
-            "67.1671, 74.7603, 87.6353, 109.265, 147.917, 219.268, 360.329" \
+            "11.3323, 16.2449, 26.0767, 45.7264, 85.033, 163.649, 320.862", \
+            "12.2665, 16.8242, 26.2647, 45.7246, 85.0344, 163.62, 320.869", \
+            "14.7238, 18.953, 27.8735, 46.5107, 85.0669, 163.636, 320.857", \
+            "19.3537, 24.2078, 32.3644, 50.0112, 87.0146, 163.9, 320.832", \
+            "26.5682, 31.8405, 41.736, 59.1412, 94.3272, 168.027, 321.546", \
+            "40.8878, 46.942, 57.52, 76.9909, 112.513, 182.977, 330.178", \
+            "67.149, 74.7451, 87.6227, 109.257, 147.913, 219.27, 360.344" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.58386, 8.3167, 11.7135, 18.4325, 31.7975, 58.4637, 111.78", \
-            "7.74449, 9.46779, 12.8669, 19.5897, 32.9613, 59.6447, 112.949", \
-            "9.94418, 11.8985, 15.306, 22.0003, 35.353, 62.0189, 115.336", \
-            "13.2166, 15.662, 19.9198, 27.0187, 40.2829, 66.88, 120.122", \
-            "18.3384, 21.4354, 26.7983, 35.7985, 50.4544, 76.8547, 129.932", \
-            "26.4794, 30.4983, 37.4064, 48.8377, 67.4448, 97.2981, 149.982", \
-            "39.7712, 45.0943, 54.1624, 68.9942, 92.7561, 130.68, 190.95" \
+            "6.58458, 8.31761, 11.7148, 18.4344, 31.8008, 58.4698, 111.792", \
+            "7.74536, 9.46887, 12.8683, 19.5918, 32.9648, 59.651, 112.961", \
+            "9.94549, 11.9, 15.3078, 22.0029, 35.357, 62.0281, 115.348", \
+            "13.2184, 15.6641, 19.9225, 27.0219, 40.2876, 66.8877, 120.135", \
+            "18.3405, 21.4382, 26.8018, 35.8033, 50.4604, 76.8639, 129.947", \
+            "26.4818, 30.5014, 37.4108, 48.8441, 67.454, 97.31, 150", \
+            "39.7734, 45.07, 54.1674, 69.0019, 92.7682, 130.698, 190.973" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.20912, 12.9553, 20.4944, 35.6094, 65.8521, 126.31, 247.144", \
-            "9.90982, 13.4444, 20.7239, 35.6233, 65.8532, 126.266, 247.131", \
-            "12.1336, 15.3554, 22.1485, 36.4423, 65.9885, 126.269, 247.195", \
-            "17.1521, 20.4398, 26.502, 39.7626, 67.9279, 126.764, 247.2", \
-            "25.823, 29.7518, 36.7016, 49.0516, 75.0581, 130.979, 248.258", \
-            "41.5153, 46.4088, 54.7154, 69.061, 94.1669, 145.694, 257.087", \
-            "70.0679, 76.5648, 87.2204, 104.416, 133.713, 184.373, 287.132" \
+            "9.20957, 12.9562, 20.4959, 35.6123, 65.8576, 126.32, 247.165", \
+            "9.91005, 13.4451, 20.7252, 35.6262, 65.8587, 126.277, 247.152", \
+            "12.1333, 15.3556, 22.1494, 36.4444, 65.9937, 126.28, 247.216", \
+            "17.1509, 20.4387, 26.5016, 39.7645, 67.9325, 126.775, 247.221", \
+            "25.8191, 29.7482, 36.7006, 49.0513, 75.0619, 130.988, 248.279", \
+            "41.5049, 46.3983, 54.7079, 69.0561, 94.1653, 145.698, 257.105", \
+            "70.0436, 76.5948, 87.2011, 104.402, 133.707, 184.37, 287.143" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.25493, 9.44478, 13.7411, 22.2461, 39.1845, 73.0235, 140.657", \
-            "7.73858, 9.92789, 14.2318, 22.7594, 39.7169, 73.5588, 141.216", \
-            "8.36027, 10.864, 15.3226, 23.8248, 40.7686, 74.6153, 142.248", \
-            "9.20231, 12.0658, 17.1256, 26.1747, 43.0398, 76.8144, 144.41", \
-            "9.92733, 13.4619, 19.5316, 29.83, 47.8808, 81.5118, 148.914", \
-            "9.60239, 14.1198, 21.8036, 34.4553, 55.325, 91.365, 158.476", \
-            "6.18701, 12.0105, 21.9947, 38.2664, 64.2882, 106.367, 178.377" \
+            "7.25608, 9.44623, 13.7431, 22.2492, 39.1898, 73.0334, 140.675", \
+            "7.74001, 9.92965, 14.2342, 22.7629, 39.7227, 73.569, 141.236", \
+            "8.36238, 10.8664, 15.3254, 23.8288, 40.7749, 74.6293, 142.268", \
+            "9.20512, 12.069, 17.1297, 26.1798, 43.0473, 76.8266, 144.431", \
+            "9.93133, 13.4667, 19.5373, 29.8373, 47.8903, 81.5263, 148.938", \
+            "9.60868, 14.1267, 21.812, 34.466, 55.3388, 91.3836, 158.503", \
+            "6.19722, 12.0217, 22.0082, 38.2831, 64.3087, 106.393, 178.414" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4199, 16.2904, 26.0817, 45.7169, 85.0171, 163.633, 320.838", \
-            "12.1058, 16.7869, 26.325, 45.7415, 85.0275, 163.619, 320.806", \
-            "14.0619, 18.3745, 27.5035, 46.4557, 85.1707, 163.638, 320.818", \
-            "18.345, 22.9669, 31.1245, 49.0142, 86.6278, 163.982, 320.803", \
-            "26.1951, 30.6873, 39.5089, 56.647, 92.1105, 166.963, 321.541", \
-            "41.0468, 46.1169, 55.3434, 72.9387, 107.467, 178.294, 327.641", \
-            "68.0801, 74.1145, 85.2056, 104.263, 139.776, 209.102, 350.752" \
+            "11.4206, 16.2916, 26.0837, 45.7206, 85.0241, 163.647, 320.865", \
+            "12.1063, 16.7879, 26.3267, 45.7452, 85.0346, 163.633, 320.833", \
+            "14.0616, 18.375, 27.5048, 46.4595, 85.1775, 163.651, 320.846", \
+            "18.3439, 22.9666, 31.1247, 49.0164, 86.6341, 163.996, 320.831", \
+            "26.1911, 30.6847, 39.5078, 56.6474, 92.1158, 166.975, 321.567", \
+            "41.0372, 46.1102, 55.3364, 72.9368, 107.468, 178.302, 327.662", \
+            "68.0574, 74.1213, 85.1877, 104.248, 139.772, 209.103, 350.767" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.17776, 8.93188, 12.3581, 19.0965, 32.4783, 59.1636, 112.482", \
-            "8.34824, 10.1006, 13.5231, 20.2643, 33.6408, 60.3323, 113.651", \
-            "10.7326, 12.598, 15.9854, 22.6935, 36.0467, 62.7098, 116.032", \
-            "14.4068, 16.713, 20.7973, 27.7451, 41.0044, 67.5882, 120.825", \
-            "20.2928, 23.1245, 28.1665, 36.8473, 51.2326, 77.5985, 130.651", \
-            "30.0886, 33.644, 39.9218, 50.6645, 68.6969, 98.1459, 150.742", \
-            "46.9158, 51.4315, 59.4325, 72.9505, 95.3503, 132.227, 191.893" \
+            "7.17857, 8.93288, 12.3595, 19.0985, 32.4817, 59.1697, 112.494", \
+            "8.3492, 10.1018, 13.5247, 20.2666, 33.6445, 60.3387, 113.663", \
+            "10.7339, 12.5994, 15.9873, 22.6962, 36.0508, 62.7167, 116.044", \
+            "14.4085, 16.7151, 20.7999, 27.7484, 41.0092, 67.596, 120.839", \
+            "20.2942, 23.1266, 28.1697, 36.852, 51.2386, 77.6078, 130.666", \
+            "30.0889, 33.6449, 39.9242, 50.6697, 68.7055, 98.1575, 150.76", \
+            "46.9129, 51.43, 59.4332, 72.9546, 95.3596, 132.244, 191.916" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9137, 14.6045, 22.1344, 37.2053, 67.4306, 127.861, 248.743", \
-            "11.6009, 15.1265, 22.3805, 37.2227, 67.4338, 127.893, 248.793", \
-            "13.7968, 17.0326, 23.8137, 38.0538, 67.6132, 127.897, 248.788", \
-            "19.0374, 22.0974, 28.195, 41.3946, 69.5467, 128.333, 248.789", \
-            "28.2131, 31.9209, 38.5772, 50.7519, 76.7114, 132.605, 249.885", \
-            "44.9049, 49.3451, 57.2317, 71.1167, 95.775, 147.377, 258.732", \
-            "75.7625, 81.64, 91.1151, 107.524, 135.996, 185.993, 288.78" \
+            "10.914, 14.6053, 22.1358, 37.208, 67.436, 127.872, 248.764", \
+            "11.601, 15.127, 22.3817, 37.2255, 67.4392, 127.903, 248.814", \
+            "13.7964, 17.0324, 23.8143, 38.0559, 67.6184, 127.908, 248.809", \
+            "19.0357, 22.0961, 28.1944, 41.396, 69.5513, 128.343, 248.811", \
+            "28.2083, 31.9167, 38.5745, 50.7514, 76.7141, 132.614, 249.906", \
+            "44.8923, 49.3341, 57.2234, 71.1125, 95.7718, 147.382, 258.751", \
+            "75.7327, 81.5962, 91.1028, 107.505, 135.988, 185.991, 288.79" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.56477, 9.75584, 14.0549, 22.5537, 39.5028, 73.3324, 140.98", \
-            "7.82137, 10.0192, 14.3294, 22.8616, 39.8246, 73.6827, 141.331", \
-            "7.97992, 10.3554, 14.7743, 23.2834, 40.2408, 74.0944, 141.719", \
-            "8.001, 10.6045, 15.3549, 24.2164, 41.0996, 74.8664, 142.467", \
-            "7.31058, 10.4495, 15.9229, 25.5205, 43.1228, 76.741, 144.11", \
-            "4.57571, 8.4965, 15.2653, 26.6278, 46.0253, 81.071, 148.104", \
-            "-3.21735, 1.80457, 10.4546, 24.7698, 48.0882, 87.1127, 157.069" \
+            "7.56608, 9.75747, 14.057, 22.557, 39.5086, 73.3425, 140.999", \
+            "7.8231, 10.0213, 14.3321, 22.8654, 39.8308, 73.6933, 141.35", \
+            "7.98256, 10.3583, 14.7777, 23.288, 40.2478, 74.106, 141.741", \
+            "8.00474, 10.6085, 15.3598, 24.2225, 41.108, 74.8794, 142.489", \
+            "7.31634, 10.4558, 15.93, 25.529, 43.1341, 76.7572, 144.135", \
+            "4.58533, 8.50715, 15.2768, 26.641, 46.0413, 81.0922, 148.135", \
+            "-3.2002, 1.82128, 10.4752, 24.7921, 48.1138, 87.1442, 157.11" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3997, 16.2855, 26.0877, 45.728, 85.028, 163.637, 320.814", \
-            "11.8073, 16.5704, 26.2169, 45.7266, 85.0241, 163.612, 320.858", \
-            "13.1183, 17.6135, 26.9824, 46.1998, 85.1509, 163.638, 320.852", \
-            "16.5473, 20.9938, 29.6061, 47.9773, 86.191, 163.966, 320.849", \
-            "24.2775, 28.2865, 36.6591, 53.9398, 90.1478, 166.155, 321.513", \
-            "39.6577, 43.8855, 52.0246, 68.3559, 102.649, 174.616, 326.089", \
-            "68.0879, 72.7311, 81.8021, 98.9154, 131.713, 199.881, 343.588" \
+            "11.4004, 16.2868, 26.0897, 45.7317, 85.0346, 163.651, 320.841", \
+            "11.8078, 16.5712, 26.2187, 45.7302, 85.0312, 163.625, 320.885", \
+            "13.118, 17.614, 26.9838, 46.2034, 85.1577, 163.652, 320.879", \
+            "16.5457, 20.993, 29.6062, 47.9803, 86.1975, 163.979, 320.876", \
+            "24.2724, 28.2816, 36.6567, 53.9393, 90.152, 166.168, 321.54", \
+            "39.6453, 43.8756, 52.0167, 68.3495, 102.649, 174.625, 326.112", \
+            "68.0564, 72.6766, 81.773, 98.8977, 131.697, 199.878, 343.603" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.28412, 0.290774, 0.297565, 0.302692, 0.305235, 0.309394, 0.313815", \
-            "0.281448, 0.28675, 0.29341, 0.300747, 0.305077, 0.308581, 0.307979", \
-            "0.290723, 0.291745, 0.295171, 0.300076, 0.305389, 0.30856, 0.307974", \
-            "0.3308, 0.324844, 0.31875, 0.314773, 0.31348, 0.313065, 0.311428", \
-            "0.434563, 0.419879, 0.399756, 0.376901, 0.35653, 0.340971, 0.328697", \
-            "0.663584, 0.640503, 0.603858, 0.553925, 0.496476, 0.441092, 0.396328", \
-            "1.14012, 1.10909, 1.05653, 0.975157, 0.864385, 0.736572, 0.611499" \
+            "0.284111, 0.290698, 0.298167, 0.30399, 0.307212, 0.30937, 0.309884", \
+            "0.281431, 0.286734, 0.293541, 0.300738, 0.305931, 0.308585, 0.308518", \
+            "0.29069, 0.291714, 0.295145, 0.300059, 0.305414, 0.306937, 0.30735", \
+            "0.330727, 0.324803, 0.318694, 0.314728, 0.313443, 0.312344, 0.311423", \
+            "0.434404, 0.419645, 0.399624, 0.376971, 0.356446, 0.340925, 0.328648", \
+            "0.663249, 0.64018, 0.603556, 0.553569, 0.496254, 0.441249, 0.39622", \
+            "1.13943, 1.10842, 1.05588, 0.97454, 0.86386, 0.736111, 0.611498" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0399918, -0.0359327, -0.0319143, -0.028799, -0.026737, -0.0256887, -0.0253627", \
-            "-0.0414031, -0.0384309, -0.0345097, -0.0308556, -0.0281072, -0.0263743, -0.0258224", \
-            "-0.0308745, -0.0317506, -0.0314474, -0.0298464, -0.0279574, -0.0264646, -0.0259545", \
-            "0.00804591, 0.000350022, -0.00795748, -0.0148043, -0.0192006, -0.0217476, -0.0234316", \
-            "0.106945, 0.0900084, 0.0674309, 0.0425188, 0.0199607, 0.00275868, -0.00910014", \
-            "0.328256, 0.300324, 0.258513, 0.204388, 0.145108, 0.0903057, 0.0468985", \
-            "0.795437, 0.755799, 0.691718, 0.598422, 0.479944, 0.351132, 0.23139" \
+            "-0.0399899, -0.0359296, -0.0319062, -0.0287914, -0.0267347, -0.0256864, -0.0253083", \
+            "-0.0414074, -0.0384333, -0.0345101, -0.0308549, -0.0281059, -0.0263724, -0.0258311", \
+            "-0.0308954, -0.0317671, -0.0314587, -0.0298544, -0.0279658, -0.0264651, -0.0259594", \
+            "0.00798631, 0.000298094, -0.00799865, -0.014835, -0.0192171, -0.0217575, -0.0234294", \
+            "0.106801, 0.0898757, 0.0673159, 0.0424275, 0.0198961, 0.00271794, -0.00912403", \
+            "0.327937, 0.300019, 0.258233, 0.204146, 0.144917, 0.0901685, 0.0468086", \
+            "0.794762, 0.755141, 0.691093, 0.597846, 0.47945, 0.350738, 0.231107" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.351147, 0.355043, 0.358372, 0.361284, 0.363837, 0.364368, 0.365739", \
-            "0.34905, 0.352501, 0.355946, 0.359769, 0.36315, 0.364718, 0.365055", \
-            "0.35925, 0.359552, 0.360122, 0.361658, 0.363582, 0.364516, 0.364907", \
-            "0.401224, 0.395538, 0.38746, 0.380151, 0.374978, 0.371873, 0.369242", \
-            "0.510185, 0.496163, 0.47447, 0.448554, 0.423211, 0.403235, 0.387974", \
-            "0.752355, 0.73035, 0.691942, 0.637719, 0.573661, 0.510844, 0.459605", \
-            "1.25789, 1.22806, 1.17389, 1.0876, 0.966699, 0.824876, 0.686218" \
+            "0.351132, 0.355031, 0.358744, 0.361851, 0.363825, 0.365695, 0.365734", \
+            "0.349029, 0.352481, 0.355921, 0.359754, 0.362499, 0.363756, 0.366052", \
+            "0.359209, 0.359588, 0.360086, 0.361632, 0.363238, 0.365253, 0.366074", \
+            "0.401137, 0.395456, 0.387385, 0.379992, 0.37512, 0.371834, 0.369197", \
+            "0.509996, 0.496033, 0.474368, 0.448337, 0.42323, 0.403168, 0.38792", \
+            "0.751957, 0.729969, 0.691638, 0.637295, 0.573393, 0.510648, 0.459258", \
+            "1.25707, 1.2272, 1.17311, 1.08687, 0.966083, 0.82438, 0.685845" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0347992, -0.0319718, -0.0293231, -0.0273187, -0.0260152, -0.025455, -0.0250021", \
-            "-0.0378624, -0.0351691, -0.031966, -0.0292374, -0.0272601, -0.0259929, -0.0254934", \
-            "-0.0313371, -0.0311325, -0.0301637, -0.0285721, -0.0270788, -0.0260866, -0.0255282", \
-            "0.0037266, -0.00239559, -0.00893239, -0.0144811, -0.0184837, -0.0210818, -0.022863", \
-            "0.10469, 0.0881246, 0.0664424, 0.0429017, 0.021418, 0.00450479, -0.00765964", \
-            "0.33856, 0.310042, 0.267058, 0.211597, 0.151671, 0.0965833, 0.0522556", \
-            "0.834448, 0.794151, 0.727891, 0.630421, 0.506218, 0.372467, 0.248975" \
+            "-0.0347955, -0.0319677, -0.0293155, -0.027322, -0.0260129, -0.0254528, -0.0249996", \
+            "-0.0378628, -0.0351685, -0.0319647, -0.0292304, -0.0272581, -0.0259908, -0.025491", \
+            "-0.0313548, -0.031146, -0.0301725, -0.0285765, -0.0270767, -0.0260817, -0.0255265", \
+            "0.00366145, -0.00245075, -0.00897642, -0.0145122, -0.0185047, -0.0210927, -0.0228675", \
+            "0.10452, 0.0879695, 0.066309, 0.0427969, 0.0213426, 0.00445556, -0.00768788", \
+            "0.33818, 0.309679, 0.266724, 0.211309, 0.151443, 0.09642, 0.0521476", \
+            "0.833647, 0.793339, 0.727142, 0.629731, 0.505624, 0.372008, 0.248634" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.418322, 0.421693, 0.423724, 0.426281, 0.428376, 0.429391, 0.434171", \
-            "0.417592, 0.420374, 0.422569, 0.42489, 0.427349, 0.429365, 0.432229", \
-            "0.42917, 0.429641, 0.428368, 0.428091, 0.428984, 0.430188, 0.430703", \
-            "0.473316, 0.468297, 0.458573, 0.449286, 0.442305, 0.437845, 0.43507", \
-            "0.588417, 0.575082, 0.551386, 0.522448, 0.493788, 0.471004, 0.455044", \
-            "0.847564, 0.825329, 0.783332, 0.723725, 0.652981, 0.583968, 0.528234", \
-            "1.39277, 1.36179, 1.30196, 1.20602, 1.07151, 0.914739, 0.763435" \
+            "0.418299, 0.421664, 0.424041, 0.425682, 0.428335, 0.430458, 0.431529", \
+            "0.417564, 0.420457, 0.422688, 0.424865, 0.427712, 0.429332, 0.43042", \
+            "0.429121, 0.429594, 0.428331, 0.42806, 0.428958, 0.430164, 0.431203", \
+            "0.473214, 0.468204, 0.458432, 0.449267, 0.442253, 0.437797, 0.435133", \
+            "0.588197, 0.574869, 0.551157, 0.522296, 0.493686, 0.470917, 0.454654", \
+            "0.847097, 0.824878, 0.782922, 0.723379, 0.652697, 0.58374, 0.528093", \
+            "1.39179, 1.3608, 1.30105, 1.20521, 1.07076, 0.914123, 0.76299" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0346763, -0.0318509, -0.0292284, -0.0272304, -0.0261702, -0.02538, -0.0251754", \
-            "-0.0386853, -0.0356638, -0.0323397, -0.029382, -0.0274828, -0.0260455, -0.0255136", \
-            "-0.0347676, -0.0337579, -0.0319208, -0.0295958, -0.027746, -0.0264747, -0.0257482", \
-            "-0.00304214, -0.00769168, -0.0124952, -0.0165486, -0.019366, -0.0214374, -0.0228332", \
-            "0.0994163, 0.0841437, 0.0641321, 0.0423707, 0.0224418, 0.00607394, -0.00599506", \
-            "0.350188, 0.321539, 0.278286, 0.222622, 0.162514, 0.106871, 0.0611617", \
-            "0.888096, 0.847119, 0.779229, 0.678446, 0.549262, 0.40984, 0.280668" \
+            "-0.0346723, -0.0318473, -0.0292253, -0.0272123, -0.0261693, -0.0253777, -0.0251729", \
+            "-0.0386841, -0.0356619, -0.0323375, -0.0293771, -0.027483, -0.0260433, -0.0255111", \
+            "-0.0347829, -0.0337696, -0.0319291, -0.0296017, -0.0277461, -0.0264747, -0.0257473", \
+            "-0.00311024, -0.00775022, -0.012542, -0.0165817, -0.0193879, -0.02145, -0.0228389", \
+            "0.0992216, 0.0839642, 0.0639799, 0.0422499, 0.0223558, 0.00601513, -0.00603038", \
+            "0.349739, 0.321108, 0.277892, 0.222282, 0.162245, 0.106672, 0.0610286", \
+            "0.887141, 0.846182, 0.778334, 0.67762, 0.548547, 0.40927, 0.280249" \
           );
         }
       }
