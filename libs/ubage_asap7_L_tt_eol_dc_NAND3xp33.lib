@@ -46,7 +46,7 @@ library (ubage_asap7_L_tt_eol_dc) {
   }
   cell (NAND3xp33_ASAP7_75t_L) {
     area : 0.0729;
-    cell_leakage_power : 109.023;
+    cell_leakage_power : 108.29;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_L_tt_eol_dc) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 44.6179;
+      value : 44.4329;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 63.06;
+      value : 62.7567;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 64.3922;
+      value : 64.0845;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 147.536;
+      value : 146.718;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 65.4198;
+      value : 65.112;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 151.047;
+      value : 150.218;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 156.115;
+      value : 155.267;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 180;
+      value : 177.727;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 109.023;
+      value : 108.29;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.519046;
-      rise_capacitance : 0.519046;
-      fall_capacitance : 0.518269;
+      capacitance : 0.518973;
+      rise_capacitance : 0.518973;
+      fall_capacitance : 0.518194;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.474543;
-      rise_capacitance : 0.474543;
-      fall_capacitance : 0.464846;
+      capacitance : 0.47446;
+      rise_capacitance : 0.47446;
+      fall_capacitance : 0.464761;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.487489;
-      rise_capacitance : 0.487489;
-      fall_capacitance : 0.476783;
+      capacitance : 0.487417;
+      rise_capacitance : 0.487417;
+      fall_capacitance : 0.476699;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.0027, 9.13421, 13.2414, 21.2757, 37.2191, 68.9851, 132.467", \
-            "8.3869, 10.5163, 14.6567, 22.7388, 38.6983, 70.5069, 134.015", \
-            "11.1597, 13.4333, 17.5635, 25.6815, 41.6932, 73.5166, 137.047", \
-            "15.1567, 18.3604, 23.4509, 31.6774, 47.7168, 79.5695, 143.118", \
-            "20.9536, 25.3889, 32.4804, 43.2739, 59.903, 91.7886, 155.318", \
-            "29.6013, 35.6552, 45.453, 60.5341, 82.8497, 116.354, 179.935", \
-            "42.881, 51.1461, 64.539, 85.3367, 116.537, 161.96, 229.241" \
+            "7.00887, 9.14237, 13.2532, 21.3, 37.2526, 69.0472, 132.586", \
+            "8.39416, 10.5255, 14.6699, 22.7593, 38.7406, 70.5707, 134.136", \
+            "11.1714, 13.4449, 17.5791, 25.7047, 41.7313, 73.5833, 137.171", \
+            "15.1776, 18.3825, 23.4741, 31.7061, 47.7607, 79.6424, 143.248", \
+            "20.9888, 25.4275, 32.5232, 43.3193, 59.9573, 91.872, 155.459", \
+            "29.659, 35.7194, 45.5262, 60.6173, 82.939, 116.461, 180.1", \
+            "42.9781, 51.2523, 64.6609, 85.4792, 116.699, 162.139, 229.448" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.80515, 13.1872, 21.9526, 39.4756, 74.5433, 144.664, 284.893", \
-            "9.16774, 13.3286, 21.9502, 39.4809, 74.5179, 144.635, 284.932", \
-            "11.0781, 14.8171, 22.8191, 39.7023, 74.5398, 144.653, 284.906", \
-            "15.8049, 19.3132, 26.4657, 42.103, 75.3629, 144.68, 284.936", \
-            "22.7935, 27.7922, 35.8601, 49.9218, 80.7823, 146.901, 284.944", \
-            "33.7084, 40.4886, 51.3749, 68.4207, 97.0175, 158.297, 290.02", \
-            "51.2748, 60.4522, 75.2461, 98.3522, 133.533, 191.226, 313.353" \
+            "8.8117, 13.1972, 21.9693, 39.5027, 74.6003, 144.775, 285.111", \
+            "9.17236, 13.337, 21.9672, 39.511, 74.5964, 144.744, 285.15", \
+            "11.0809, 14.822, 22.8317, 39.7305, 74.5974, 144.764, 285.126", \
+            "15.8067, 19.3167, 26.4727, 42.1246, 75.4171, 144.791, 285.155", \
+            "22.8016, 27.7767, 35.8656, 49.9314, 80.8225, 146.996, 285.162", \
+            "33.7119, 40.4947, 51.3877, 68.4268, 97.0393, 158.378, 290.212", \
+            "51.2725, 60.45, 75.2416, 98.3697, 133.567, 191.29, 313.494" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.09361, 10.7808, 16.0223, 26.3738, 46.9667, 88.0797, 170.274", \
-            "9.10187, 11.8032, 17.082, 27.4656, 48.0851, 89.2269, 171.426", \
-            "11.185, 14.0351, 19.3115, 29.7278, 50.3779, 91.5292, 173.743", \
-            "13.7916, 17.6193, 23.8916, 34.3783, 55.034, 96.2026, 178.409", \
-            "16.8358, 21.9361, 30.2848, 43.3982, 64.5325, 105.67, 187.858", \
-            "19.9615, 26.7107, 37.8442, 55.4572, 82.3937, 124.859, 206.93", \
-            "22.1893, 31.1568, 45.9373, 69.426, 105.699, 160.354, 245.503" \
+            "8.09773, 10.7861, 16.0298, 26.3811, 46.9888, 88.1214, 170.354", \
+            "9.10643, 11.8091, 17.0903, 27.4787, 48.1078, 89.2691, 171.508", \
+            "11.1914, 14.0419, 19.3208, 29.7422, 50.4019, 91.5727, 173.825", \
+            "13.8008, 17.6299, 23.9038, 34.3949, 55.0604, 96.2487, 178.494", \
+            "16.8464, 21.9505, 30.3034, 43.4209, 64.5634, 105.721, 187.948", \
+            "19.9691, 26.7247, 37.8678, 55.491, 82.437, 124.917, 207.029", \
+            "22.1847, 31.1622, 45.9582, 69.4672, 105.763, 160.438, 245.62" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6974, 18.3223, 29.5633, 52.0453, 97.0236, 186.976, 366.872", \
-            "13.0943, 18.4595, 29.5503, 52.0456, 97.0238, 186.948, 366.893", \
-            "15.1072, 20.0559, 30.4847, 52.2269, 97.0217, 186.952, 366.844", \
-            "20.013, 24.5071, 34.1869, 54.6549, 97.7364, 186.967, 366.894", \
-            "25.6405, 32.0727, 43.2309, 62.5024, 103.089, 188.833, 366.867", \
-            "36.0785, 43.7522, 56.9676, 79.7544, 119.149, 200.104, 371.066", \
-            "53.9841, 63.7498, 79.9068, 107.002, 152.676, 232.472, 394.13" \
+            "12.7008, 18.3273, 29.5719, 52.0609, 97.054, 187.034, 366.991", \
+            "13.0962, 18.4637, 29.5591, 52.0611, 97.054, 187.011, 367.011", \
+            "15.1085, 20.0589, 30.4915, 52.2418, 97.0523, 187.013, 366.965", \
+            "20.0157, 24.5092, 34.1914, 54.6674, 97.7647, 187.027, 367.01", \
+            "25.6428, 32.0973, 43.2345, 62.5126, 103.111, 188.887, 366.985", \
+            "36.0768, 43.7542, 56.9741, 79.7684, 119.172, 200.151, 371.173", \
+            "53.9686, 63.742, 79.9138, 107.016, 152.707, 232.517, 394.218" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.84564, 9.90861, 13.9594, 21.9629, 37.8917, 69.6912, 133.245", \
-            "9.25132, 11.3323, 15.4086, 23.4382, 39.3814, 71.1947, 134.767", \
-            "12.1822, 14.2873, 18.3714, 26.4275, 42.3889, 74.2174, 137.795", \
-            "16.7556, 19.6378, 24.3876, 32.4845, 48.4699, 80.295, 143.881", \
-            "23.4045, 27.3858, 33.9791, 44.3164, 60.7256, 92.5742, 156.119", \
-            "33.3524, 38.7564, 47.8402, 62.2265, 83.9748, 117.221, 180.784", \
-            "48.8801, 56.1503, 68.4285, 88.144, 118.42, 163.184, 230.159" \
+            "7.85256, 9.91746, 13.9718, 21.9818, 37.9258, 69.7539, 133.365", \
+            "9.25956, 11.3425, 15.4224, 23.4594, 39.4176, 71.259, 134.889", \
+            "12.1939, 14.2999, 18.388, 26.4514, 42.4276, 74.2846, 137.92", \
+            "16.7768, 19.6599, 24.4108, 32.5137, 48.5144, 80.3676, 144.012", \
+            "23.4405, 27.4244, 34.0216, 44.362, 60.7803, 92.6583, 156.26", \
+            "33.4111, 38.8206, 47.9126, 62.3083, 84.0639, 117.328, 180.95", \
+            "48.9748, 56.2539, 68.5474, 88.2835, 118.581, 163.361, 230.373" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3158, 14.7068, 23.4944, 41.1001, 76.2685, 146.602, 287.34", \
-            "10.6482, 14.8703, 23.5051, 41.1014, 76.284, 146.647, 287.343", \
-            "12.3905, 16.2722, 24.4082, 41.3698, 76.2926, 146.638, 287.259", \
-            "17.0125, 20.5473, 27.9066, 43.7385, 77.1782, 146.616, 287.313", \
-            "24.4072, 29.1842, 36.9932, 51.4446, 82.5379, 148.96, 287.353", \
-            "35.792, 42.2756, 52.8897, 69.6606, 98.5674, 160.273, 292.491", \
-            "53.8537, 62.7662, 77.0189, 99.6728, 134.854, 192.961, 315.694" \
+            "10.3226, 14.717, 23.5118, 41.1183, 76.3248, 146.712, 287.559", \
+            "10.6534, 14.879, 23.5217, 41.132, 76.3419, 146.758, 287.562", \
+            "12.3936, 16.279, 24.4215, 41.3986, 76.3501, 146.749, 287.479", \
+            "17.0135, 20.5488, 27.9175, 43.7618, 77.2288, 146.728, 287.533", \
+            "24.4099, 29.1859, 36.9981, 51.4609, 82.5795, 149.059, 287.571", \
+            "35.7951, 42.2863, 52.9018, 69.6621, 98.604, 160.355, 292.686", \
+            "53.8384, 62.7636, 77.0307, 99.7177, 134.877, 193.022, 315.867" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.92999, 11.5695, 16.7682, 27.0761, 47.6532, 88.7648, 170.943", \
-            "9.77884, 12.4339, 17.6572, 27.9992, 48.5775, 89.698, 171.9", \
-            "11.2911, 14.1265, 19.3695, 29.7407, 50.3561, 91.4816, 173.677", \
-            "13.2885, 16.7084, 22.6874, 33.25, 53.8948, 95.0473, 177.26", \
-            "15.6026, 20.0899, 27.5126, 39.7905, 61.0464, 102.231, 184.428", \
-            "17.5135, 23.5368, 33.4291, 49.1066, 74.1141, 116.701, 198.915", \
-            "17.8973, 25.9123, 39.144, 60.0519, 92.3233, 142.855, 228.042" \
+            "8.93425, 11.5749, 16.7761, 27.0886, 47.6756, 88.8066, 171.024", \
+            "9.78415, 12.4404, 17.666, 28.0128, 48.6023, 89.7406, 171.982", \
+            "11.2988, 14.1345, 19.3801, 29.7561, 50.3811, 91.5259, 173.761", \
+            "13.2996, 16.7206, 22.7016, 33.2685, 53.9232, 95.0951, 177.347", \
+            "15.617, 20.1072, 27.5332, 39.8156, 61.0797, 102.284, 184.521", \
+            "17.5271, 23.5563, 33.4566, 49.1431, 74.1613, 116.766, 199.02", \
+            "17.903, 25.9272, 39.1735, 60.099, 92.3912, 142.944, 228.166" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.7213, 18.3313, 29.5622, 52.0443, 97.0151, 186.977, 366.86", \
-            "13.0152, 18.4608, 29.5836, 52.0361, 97.0222, 186.953, 366.829", \
-            "14.33, 19.5501, 30.3136, 52.3062, 97.0053, 186.95, 366.885", \
-            "18.0764, 22.8481, 32.8809, 54.0029, 97.7614, 186.981, 366.874", \
-            "23.8323, 29.529, 40.1784, 59.7859, 101.498, 188.58, 366.864", \
-            "34.7743, 41.1071, 52.7086, 73.9916, 113.6, 196.609, 370.286", \
-            "53.0862, 61.1538, 74.7933, 98.7802, 141.646, 221.4, 386.766" \
+            "12.7245, 18.3364, 29.5707, 52.0607, 97.0452, 187.036, 366.974", \
+            "13.0173, 18.4651, 29.5921, 52.0527, 97.0521, 187.01, 366.94", \
+            "14.331, 19.5537, 30.3211, 52.3212, 97.0345, 187.011, 366.999", \
+            "18.0766, 22.8481, 32.8855, 54.0162, 97.79, 187.041, 366.993", \
+            "23.8305, 29.5306, 40.1818, 59.7948, 101.524, 188.635, 366.982", \
+            "34.765, 41.1006, 52.7081, 73.9996, 113.622, 196.657, 370.396", \
+            "53.0665, 61.1367, 74.7806, 98.7865, 141.661, 221.446, 386.865" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.55357, 10.6438, 14.7201, 22.7582, 38.7054, 70.5248, 134.091", \
-            "9.99222, 12.0959, 16.1915, 24.2359, 40.1954, 72.0159, 135.597", \
-            "12.9857, 15.09, 19.1966, 27.2588, 43.22, 75.0456, 138.621", \
-            "18.0625, 20.7589, 25.2909, 33.3622, 49.3386, 81.1503, 144.719", \
-            "25.4481, 29.1455, 35.3989, 45.384, 61.6447, 93.4654, 156.983", \
-            "36.538, 41.5203, 50.0759, 63.9063, 85.1682, 118.181, 181.692", \
-            "54.0933, 60.6979, 72.1107, 90.9079, 120.364, 164.47, 231.159" \
+            "8.56121, 10.6533, 14.7332, 22.7758, 38.7403, 70.5883, 134.212", \
+            "10.0012, 12.1068, 16.2061, 24.2576, 40.2317, 72.081, 135.72", \
+            "12.9972, 15.1036, 19.214, 27.2834, 43.2589, 75.1085, 138.747", \
+            "18.0842, 20.7814, 25.3137, 33.3928, 49.3839, 81.2242, 144.851", \
+            "25.485, 29.1855, 35.442, 45.4292, 61.7016, 93.5503, 157.125", \
+            "36.5978, 41.587, 50.1491, 63.988, 85.2578, 118.289, 181.858", \
+            "54.1847, 60.8003, 72.2301, 91.0487, 120.523, 164.647, 231.373" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.9206, 16.2963, 25.0467, 42.6087, 77.7805, 148.146, 288.857", \
-            "12.2193, 16.4519, 25.0543, 42.6098, 77.777, 148.144, 288.836", \
-            "13.8303, 17.7613, 25.9256, 42.8765, 77.7579, 148.154, 288.801", \
-            "18.2786, 21.8467, 29.3098, 45.2188, 78.6945, 148.144, 288.774", \
-            "26.0749, 30.6258, 38.2013, 52.7522, 84.0003, 150.485, 288.845", \
-            "37.9595, 44.0813, 54.3746, 70.8399, 99.9044, 161.726, 294.034", \
-            "56.6506, 65.0997, 78.8342, 101.081, 135.86, 194.126, 317.158" \
+            "11.9277, 16.3072, 25.0642, 42.6373, 77.8387, 148.258, 289.077", \
+            "12.2244, 16.4613, 25.0707, 42.6407, 77.8349, 148.257, 289.056", \
+            "13.8337, 17.7674, 25.9407, 42.9054, 77.8153, 148.246, 289.018", \
+            "18.2772, 21.8506, 29.3199, 45.2432, 78.7473, 148.255, 288.995", \
+            "26.0742, 30.6299, 38.2095, 52.7618, 84.0421, 150.585, 289.065", \
+            "37.961, 44.074, 54.3835, 70.8395, 99.9289, 161.809, 294.23", \
+            "56.639, 65.0974, 78.8572, 101.148, 135.895, 194.169, 317.332" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.30419, 11.9409, 17.1342, 27.4506, 48.0226, 89.1329, 171.32", \
-            "10.0216, 12.6755, 17.8992, 28.2351, 48.8114, 89.9466, 172.158", \
-            "11.1179, 13.8917, 19.1352, 29.5017, 50.1334, 91.2792, 173.483", \
-            "12.4149, 15.5201, 21.2284, 31.7799, 52.425, 93.6108, 175.805", \
-            "13.7881, 17.589, 24.1674, 35.7904, 56.9854, 98.1476, 180.375", \
-            "14.0916, 19.2399, 27.6809, 41.4618, 64.9892, 107.418, 189.591", \
-            "11.5681, 18.5289, 29.9492, 47.8729, 76.1595, 123.532, 208.331" \
+            "9.30864, 11.9465, 17.1427, 27.4635, 48.0457, 89.1749, 171.401", \
+            "10.0276, 12.6824, 17.9084, 28.2491, 48.8352, 89.9898, 172.24", \
+            "11.1263, 13.9009, 19.1466, 29.5179, 50.1593, 91.3244, 173.567", \
+            "12.4271, 15.5338, 21.2444, 31.8001, 52.455, 93.6612, 175.894", \
+            "13.8058, 17.6083, 24.1899, 35.8183, 57.0217, 98.204, 180.471", \
+            "14.1139, 19.2663, 27.7126, 41.5008, 65.04, 107.486, 189.701", \
+            "11.5887, 18.558, 29.9894, 47.9278, 76.2314, 123.627, 208.464" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.7187, 18.334, 29.5582, 52.0429, 97.0121, 186.967, 366.842", \
-            "12.8614, 18.3831, 29.5768, 52.0445, 97.0051, 186.979, 366.892", \
-            "13.6673, 19.057, 30.0319, 52.2236, 97.0264, 186.957, 366.859", \
-            "16.1273, 21.2407, 31.6556, 53.3471, 97.5544, 186.994, 366.865", \
-            "20.9105, 26.2616, 36.795, 57.2388, 100.138, 188.254, 366.971", \
-            "31.1266, 36.6977, 47.3498, 68.0381, 108.742, 193.865, 369.636", \
-            "49.8829, 56.3846, 68.0034, 89.4779, 130.83, 211.915, 381.366" \
+            "12.7222, 18.3391, 29.5666, 52.0593, 97.0433, 187.028, 366.963", \
+            "12.8639, 18.3879, 29.5854, 52.0608, 97.0366, 187.037, 367.01", \
+            "13.6688, 19.0615, 30.0397, 52.239, 97.0569, 187.014, 366.978", \
+            "16.1274, 21.2412, 31.6627, 53.361, 97.5831, 187.053, 366.978", \
+            "20.9059, 26.2636, 36.7966, 57.2497, 100.166, 188.31, 367.083", \
+            "31.1096, 36.6848, 47.3481, 68.0484, 108.767, 193.915, 369.748", \
+            "49.8531, 56.3638, 67.9788, 89.4671, 130.845, 211.96, 381.472" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.275651, 0.282581, 0.289327, 0.294479, 0.297246, 0.299286, 0.297732", \
-            "0.267177, 0.274409, 0.282551, 0.290602, 0.29589, 0.298351, 0.295944", \
-            "0.261106, 0.266652, 0.27477, 0.283815, 0.291602, 0.296482, 0.296051", \
-            "0.264906, 0.266322, 0.270322, 0.277738, 0.286148, 0.293097, 0.295261", \
-            "0.28899, 0.285209, 0.281743, 0.281377, 0.28476, 0.290181, 0.294727", \
-            "0.351836, 0.342538, 0.329985, 0.316209, 0.305548, 0.300699, 0.299518", \
-            "0.491567, 0.476193, 0.452957, 0.421845, 0.386723, 0.355095, 0.332405" \
+            "0.275622, 0.282557, 0.289631, 0.295575, 0.297197, 0.299257, 0.29769", \
+            "0.267136, 0.274376, 0.282896, 0.29057, 0.295675, 0.29832, 0.298152", \
+            "0.261034, 0.266588, 0.274942, 0.283788, 0.291561, 0.294173, 0.298547", \
+            "0.264762, 0.266198, 0.270397, 0.277533, 0.286088, 0.293037, 0.295209", \
+            "0.288683, 0.284933, 0.28167, 0.281015, 0.284911, 0.290065, 0.294672", \
+            "0.351179, 0.341922, 0.329435, 0.315752, 0.305199, 0.300421, 0.299363", \
+            "0.490185, 0.474859, 0.451713, 0.420758, 0.385813, 0.354163, 0.331621" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.035455, -0.0315169, -0.0279617, -0.0256512, -0.0238087, -0.023044, -0.0225304", \
-            "-0.0415263, -0.0370173, -0.0320633, -0.0282524, -0.0253524, -0.023764, -0.0230056", \
-            "-0.0451367, -0.0417608, -0.036989, -0.0318047, -0.0278059, -0.0251376, -0.0236643", \
-            "-0.0405645, -0.0403057, -0.0384182, -0.034642, -0.0303731, -0.0268753, -0.0247428", \
-            "-0.0185036, -0.0227605, -0.0269166, -0.0291749, -0.0287575, -0.0268603, -0.0249031", \
-            "0.0396692, 0.0292956, 0.0160141, 0.00204156, -0.00937776, -0.0162919, -0.0195911", \
-            "0.172688, 0.154315, 0.128004, 0.0954393, 0.0611356, 0.03093, 0.00897869" \
+            "-0.0354252, -0.0314903, -0.0279407, -0.0256214, -0.0237687, -0.0230314, -0.0225185", \
+            "-0.0414995, -0.0369908, -0.0320389, -0.0282536, -0.0253362, -0.0237502, -0.0229931", \
+            "-0.0451335, -0.0417496, -0.0369722, -0.0317841, -0.0277843, -0.0251232, -0.0236514", \
+            "-0.0406264, -0.0403494, -0.038434, -0.0346474, -0.0303665, -0.0268663, -0.0247327", \
+            "-0.0187179, -0.0229428, -0.0270563, -0.0292669, -0.0288083, -0.026883, -0.0249096", \
+            "0.0391177, 0.0287948, 0.0155877, 0.00170982, -0.00960829, -0.0164335, -0.0196688", \
+            "0.171425, 0.15312, 0.126923, 0.0945224, 0.0604163, 0.0304151, 0.00865176" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.333631, 0.33785, 0.341127, 0.34389, 0.346002, 0.34775, 0.348405", \
-            "0.327004, 0.331783, 0.33661, 0.34098, 0.343632, 0.346807, 0.346511", \
-            "0.322391, 0.326548, 0.331445, 0.336875, 0.341824, 0.345329, 0.346111", \
-            "0.326962, 0.328512, 0.330397, 0.334445, 0.339262, 0.343354, 0.34604", \
-            "0.351716, 0.34917, 0.344959, 0.34219, 0.342252, 0.344318, 0.346804", \
-            "0.416608, 0.409086, 0.39628, 0.381398, 0.367984, 0.359021, 0.354657", \
-            "0.561521, 0.548538, 0.525551, 0.493402, 0.455681, 0.419871, 0.392404" \
+            "0.333581, 0.337572, 0.341075, 0.343844, 0.345912, 0.347711, 0.348363", \
+            "0.326946, 0.331841, 0.336556, 0.340946, 0.344331, 0.346763, 0.34763", \
+            "0.322306, 0.326473, 0.331381, 0.336793, 0.34176, 0.345472, 0.346265", \
+            "0.326805, 0.328392, 0.330283, 0.334292, 0.338979, 0.343732, 0.345976", \
+            "0.35139, 0.348835, 0.344655, 0.341989, 0.342225, 0.344464, 0.346711", \
+            "0.415912, 0.408429, 0.395711, 0.380912, 0.367605, 0.358908, 0.354489", \
+            "0.560055, 0.547135, 0.524221, 0.4922, 0.454722, 0.419146, 0.391912" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0294802, -0.02733, -0.0254304, -0.0240164, -0.0231472, -0.0226908, -0.0226854", \
-            "-0.0337396, -0.0309458, -0.0280688, -0.025713, -0.0240992, -0.0231874, -0.0226302", \
-            "-0.037626, -0.0349889, -0.0316269, -0.0282525, -0.0257772, -0.0241092, -0.0231992", \
-            "-0.0368246, -0.0356788, -0.0335265, -0.0305898, -0.0275773, -0.0253279, -0.0239526", \
-            "-0.0213602, -0.0236015, -0.0255917, -0.0264427, -0.0258997, -0.0247367, -0.0235856", \
-            "0.032021, 0.0230653, 0.0120709, 0.00100507, -0.00809707, -0.014201, -0.0178617", \
-            "0.166913, 0.148664, 0.122747, 0.0914582, 0.0597064, 0.0320275, 0.0112281" \
+            "-0.0294559, -0.027309, -0.0254129, -0.0240017, -0.0231342, -0.0226787, -0.022674", \
+            "-0.0337109, -0.0309212, -0.0280469, -0.0256925, -0.0240723, -0.0231743, -0.0226179", \
+            "-0.0376043, -0.034967, -0.0316029, -0.0282327, -0.0257607, -0.0240946, -0.0231862", \
+            "-0.0368494, -0.0356929, -0.0335296, -0.0305852, -0.0275702, -0.0253173, -0.023942", \
+            "-0.0215368, -0.0237471, -0.0257017, -0.0265155, -0.0259399, -0.024755, -0.0235911", \
+            "0.0314641, 0.0225675, 0.0116574, 0.000690426, -0.0083167, -0.0143392, -0.0179847", \
+            "0.165578, 0.147405, 0.121613, 0.0905084, 0.0589727, 0.0315074, 0.0108923" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.391894, 0.395823, 0.397894, 0.400139, 0.402385, 0.404823, 0.406423", \
-            "0.387447, 0.391607, 0.394658, 0.397752, 0.400772, 0.403474, 0.405165", \
-            "0.385004, 0.388966, 0.391712, 0.395138, 0.39875, 0.401813, 0.40407", \
-            "0.391029, 0.393282, 0.393592, 0.395546, 0.398376, 0.401844, 0.404287", \
-            "0.417048, 0.415926, 0.411015, 0.406639, 0.404474, 0.404674, 0.406104", \
-            "0.48489, 0.478903, 0.465648, 0.449597, 0.434131, 0.422762, 0.416293", \
-            "0.637806, 0.626005, 0.602095, 0.568198, 0.527896, 0.488696, 0.45785" \
+            "0.391824, 0.395509, 0.397826, 0.399901, 0.402295, 0.404747, 0.40764", \
+            "0.387371, 0.391535, 0.394584, 0.397671, 0.400059, 0.403401, 0.404039", \
+            "0.384904, 0.388804, 0.391735, 0.39522, 0.398994, 0.402685, 0.404128", \
+            "0.390858, 0.393127, 0.393399, 0.395436, 0.398426, 0.401748, 0.4042", \
+            "0.416699, 0.415573, 0.410766, 0.406353, 0.404303, 0.404729, 0.406004", \
+            "0.484142, 0.478204, 0.465018, 0.449024, 0.433744, 0.422463, 0.416052", \
+            "0.636215, 0.624471, 0.600662, 0.566937, 0.526868, 0.48806, 0.457295" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.029311, -0.0271973, -0.0253698, -0.0239311, -0.0231877, -0.0226793, -0.0224497", \
-            "-0.0335149, -0.0306857, -0.0279482, -0.0256344, -0.0240529, -0.0231426, -0.022685", \
-            "-0.0376885, -0.0350215, -0.0316047, -0.0282106, -0.0257394, -0.024093, -0.0231898", \
-            "-0.0382325, -0.0367362, -0.0342299, -0.0309551, -0.0277056, -0.0254498, -0.0240367", \
-            "-0.0258451, -0.0271071, -0.0279655, -0.027794, -0.0265204, -0.0249842, -0.0237065", \
-            "0.0240879, 0.0167145, 0.00761036, -0.00157631, -0.00909777, -0.0142074, -0.0174837", \
-            "0.163237, 0.145645, 0.120786, 0.090951, 0.0607522, 0.0344912, 0.0141801" \
+            "-0.029287, -0.0271804, -0.0253521, -0.0239165, -0.0231112, -0.0226673, -0.0224379", \
+            "-0.0334859, -0.0306603, -0.0279264, -0.0256166, -0.0240381, -0.0231295, -0.0226727", \
+            "-0.0376624, -0.0349955, -0.0315801, -0.0281905, -0.0257222, -0.0240782, -0.0231766", \
+            "-0.0382434, -0.0367397, -0.0342266, -0.0309461, -0.0276929, -0.0254377, -0.0240249", \
+            "-0.0259989, -0.0272354, -0.0280638, -0.02786, -0.0265579, -0.025002, -0.0237129", \
+            "0.0235273, 0.0162138, 0.00719078, -0.0018996, -0.00932788, -0.0143556, -0.0175715", \
+            "0.161784, 0.144278, 0.119559, 0.0898933, 0.0599554, 0.0339194, 0.013797" \
           );
         }
       }

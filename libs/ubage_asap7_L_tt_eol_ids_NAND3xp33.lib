@@ -46,7 +46,7 @@ library (ubage_asap7_L_tt_eol_ids) {
   }
   cell (NAND3xp33_ASAP7_75t_L) {
     area : 0.0729;
-    cell_leakage_power : 247.388;
+    cell_leakage_power : 247.308;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,47 +58,47 @@ library (ubage_asap7_L_tt_eol_ids) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 73.8841;
+      value : 73.871;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 110.587;
+      value : 110.566;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 112.329;
+      value : 112.308;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 273.457;
+      value : 273.397;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 113.899;
+      value : 113.883;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 280.193;
+      value : 280.146;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 289.888;
+      value : 289.848;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 724.868;
+      value : 724.441;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 247.388;
+      value : 247.308;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -123,8 +123,8 @@ library (ubage_asap7_L_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.496144;
-      rise_capacitance : 0.496144;
+      capacitance : 0.496146;
+      rise_capacitance : 0.496146;
       fall_capacitance : 0.48633;
       max_transition : 320;
     }
@@ -142,52 +142,52 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.69746, 8.75754, 12.7408, 20.5337, 35.9863, 66.7922, 128.343", \
-            "7.94162, 9.99021, 13.9915, 21.8189, 37.301, 68.1219, 129.703", \
-            "10.2717, 12.6163, 16.5926, 24.436, 39.9465, 70.79, 132.36", \
-            "13.4368, 16.5768, 21.6822, 29.8072, 45.3151, 76.1763, 137.744", \
-            "17.9756, 22.1395, 28.9731, 39.7054, 56.2351, 87.0579, 148.618", \
-            "24.5845, 30.1443, 39.2493, 53.6355, 75.6944, 109.065, 170.559", \
-            "34.2621, 41.7866, 54.0522, 73.2768, 102.891, 147.652, 214.784" \
+            "6.70065, 8.76189, 12.7475, 20.545, 36.0067, 66.8307, 128.418", \
+            "7.94467, 9.99455, 13.9981, 21.8302, 37.3214, 68.1605, 129.777", \
+            "10.2754, 12.6205, 16.5991, 24.4471, 39.967, 70.8285, 132.435", \
+            "13.4417, 16.5827, 21.6897, 29.8183, 45.3354, 76.2147, 137.819", \
+            "17.9825, 22.1477, 28.9834, 39.719, 56.2554, 87.096, 148.693", \
+            "24.5953, 30.1563, 39.264, 53.6543, 75.72, 109.103, 170.634", \
+            "34.2798, 41.8061, 54.0743, 73.3045, 102.928, 147.702, 214.859" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.67063, 12.975, 21.5919, 38.8115, 73.2949, 142.22, 280.096", \
-            "9.18957, 13.2405, 21.6126, 38.8248, 73.2948, 142.204, 280.121", \
-            "11.2808, 14.9448, 22.7694, 39.2271, 73.2945, 142.197, 280.048", \
-            "15.967, 19.7033, 26.7217, 42.0261, 74.5793, 142.247, 280.076", \
-            "23.012, 28.0246, 36.3262, 50.4435, 80.7609, 145.347, 280.331", \
-            "34.7882, 41.2294, 51.8662, 69.2432, 97.9938, 158.234, 287.033", \
-            "54.7429, 63.3552, 77.1847, 99.4399, 134.949, 193.161, 313.22" \
+            "8.67569, 12.9826, 21.6046, 38.8342, 73.3379, 142.303, 280.26", \
+            "9.19422, 13.2476, 21.625, 38.8476, 73.3378, 142.288, 280.285", \
+            "11.2848, 14.9513, 22.7808, 39.2493, 73.3374, 142.28, 280.213", \
+            "15.9719, 19.7083, 26.7326, 42.0469, 74.62, 142.33, 280.241", \
+            "23.0175, 28.0321, 36.3364, 50.4629, 80.8003, 145.426, 280.493", \
+            "34.7942, 41.2385, 51.8801, 69.2618, 98.0302, 158.307, 287.189", \
+            "54.7486, 63.3638, 77.1968, 99.4591, 134.983, 193.226, 313.367" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.80997, 10.4212, 15.5162, 25.5587, 45.5339, 85.4115, 165.111", \
-            "8.7622, 11.3794, 16.4977, 26.5778, 46.5714, 86.4663, 166.191", \
-            "10.6688, 13.5078, 18.6067, 28.6945, 48.7157, 88.613, 168.329", \
-            "13.0629, 16.7471, 22.8936, 33.1202, 53.1095, 92.9952, 172.708", \
-            "16.0857, 20.8346, 28.7617, 41.5252, 62.1599, 101.945, 181.555", \
-            "19.6191, 25.787, 36.0751, 52.6812, 78.7844, 120.24, 199.627", \
-            "23.1628, 31.2731, 44.7608, 66.376, 100.449, 153.285, 236.427" \
+            "7.81136, 10.4231, 15.519, 25.5634, 45.5422, 85.4276, 165.143", \
+            "8.76352, 11.3812, 16.5005, 26.5824, 46.5797, 86.4821, 166.222", \
+            "10.6703, 13.5095, 18.6094, 28.6992, 48.7242, 88.6287, 168.361", \
+            "13.0643, 16.7497, 22.8964, 33.1247, 53.1178, 93.0108, 172.739", \
+            "16.0866, 20.8362, 28.7646, 41.5299, 62.1679, 101.96, 181.587", \
+            "19.6185, 25.7875, 36.0773, 52.686, 78.7929, 120.255, 199.658", \
+            "23.1585, 31.2702, 44.7603, 66.3795, 100.458, 153.301, 236.456" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6095, 18.1589, 29.2526, 51.4262, 95.8049, 184.55, 362.018", \
-            "13.1181, 18.377, 29.2252, 51.4296, 95.8056, 184.52, 362.044", \
-            "15.2129, 20.0934, 30.3408, 51.7187, 95.8044, 184.525, 361.989", \
-            "20.0599, 24.6347, 34.1839, 54.3781, 96.7717, 184.553, 362.047", \
-            "25.9384, 32.1716, 43.367, 62.4175, 102.505, 186.854, 362.051", \
-            "37.4467, 44.6444, 57.2133, 79.5956, 118.824, 198.764, 367.002", \
-            "57.7969, 66.9745, 82.0479, 107.591, 152.305, 231.72, 391.504" \
+            "12.612, 18.1623, 29.2581, 51.4353, 95.8234, 184.585, 362.09", \
+            "13.1203, 18.3803, 29.2312, 51.439, 95.8238, 184.557, 362.114", \
+            "15.215, 20.0964, 30.346, 51.728, 95.8224, 184.562, 362.062", \
+            "20.0627, 24.6377, 34.1889, 54.387, 96.7897, 184.588, 362.115", \
+            "25.9415, 32.1757, 43.3721, 62.4262, 102.522, 186.887, 362.119", \
+            "37.4508, 44.6495, 57.2198, 79.6058, 118.841, 198.796, 367.071", \
+            "57.803, 66.982, 82.0574, 107.604, 152.325, 231.753, 391.568" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.52005, 9.52249, 13.4483, 21.2105, 36.6542, 67.5047, 129.156", \
-            "8.77332, 10.7845, 14.7309, 22.516, 37.9761, 68.8182, 130.492", \
-            "11.3193, 13.4362, 17.3761, 25.1703, 40.6494, 71.4949, 133.141", \
-            "15.0305, 17.8729, 22.653, 30.5972, 46.0639, 76.9167, 138.538", \
-            "20.3931, 24.1396, 30.5055, 40.7928, 57.0524, 87.8525, 149.45", \
-            "28.4265, 33.3479, 41.7253, 55.4188, 76.9008, 109.949, 171.448", \
-            "40.7843, 47.3077, 58.398, 76.4295, 105.013, 149.023, 215.766" \
+            "7.52375, 9.52737, 13.4555, 21.2223, 36.6752, 67.5439, 129.232", \
+            "8.77692, 10.7893, 14.7381, 22.5277, 37.9973, 68.8575, 130.567", \
+            "11.3233, 13.441, 17.3832, 25.182, 40.6703, 71.5409, 133.217", \
+            "15.0359, 17.8791, 22.6608, 30.6088, 46.0848, 76.9557, 138.614", \
+            "20.4005, 24.1482, 30.5161, 40.8067, 57.0731, 87.8914, 149.525", \
+            "28.4377, 33.3602, 41.7402, 55.438, 76.9268, 109.989, 171.524", \
+            "40.8021, 47.3274, 58.4208, 76.4571, 105.049, 149.074, 215.842" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2385, 14.5615, 23.2079, 40.5106, 75.1208, 144.308, 282.709", \
-            "10.7269, 14.8414, 23.274, 40.5088, 75.1027, 144.33, 282.695", \
-            "12.6627, 16.4431, 24.4025, 40.9755, 75.1027, 144.332, 282.648", \
-            "17.3941, 21.0079, 28.2513, 43.7235, 76.4682, 144.424, 282.633", \
-            "24.891, 29.6727, 37.688, 52.0107, 82.5878, 147.52, 283.035", \
-            "37.1892, 43.3137, 53.6338, 70.7057, 99.6787, 160.271, 289.68", \
-            "57.9996, 66.1628, 79.5145, 101.315, 136.539, 194.875, 315.698" \
+            "10.2443, 14.5701, 23.2216, 40.5345, 75.165, 144.393, 282.876", \
+            "10.7324, 14.8495, 23.2875, 40.5328, 75.1471, 144.415, 282.862", \
+            "12.6678, 16.45, 24.4153, 40.9986, 75.1472, 144.393, 282.813", \
+            "17.3995, 21.0151, 28.262, 43.7458, 76.5108, 144.509, 282.799", \
+            "24.8973, 29.681, 37.6983, 52.0293, 82.6286, 147.601, 283.2", \
+            "37.1959, 43.3227, 53.6446, 70.7236, 99.7144, 160.345, 289.839", \
+            "58.0057, 66.1733, 79.5287, 101.34, 136.579, 194.939, 315.847" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.63263, 11.2002, 16.2492, 26.2568, 46.2126, 86.0775, 165.778", \
-            "9.37256, 11.9528, 17.0291, 27.0659, 47.0255, 86.9071, 166.622", \
-            "10.6568, 13.4765, 18.5656, 28.622, 48.6226, 88.5065, 168.218", \
-            "12.372, 15.6922, 21.5238, 31.8281, 51.8264, 91.7211, 171.395", \
-            "14.496, 18.7168, 25.8157, 37.7169, 58.4069, 98.2535, 177.923", \
-            "16.6121, 22.108, 31.282, 46.1118, 70.2416, 111.643, 191.155", \
-            "17.7529, 24.9674, 37.0243, 56.3614, 86.7508, 135.386, 218.107" \
+            "8.6342, 11.2022, 16.2523, 26.2618, 46.2213, 86.0936, 165.81", \
+            "9.37418, 11.9548, 17.0321, 27.0708, 47.0345, 86.9235, 166.653", \
+            "10.6586, 13.4786, 18.5686, 28.6269, 48.6314, 88.5229, 168.25", \
+            "12.3738, 15.6945, 21.5254, 31.833, 51.8351, 91.7375, 171.426", \
+            "14.4975, 18.719, 25.819, 37.7222, 58.4157, 98.2699, 177.954", \
+            "16.6123, 22.1092, 31.2849, 46.1172, 70.2508, 111.66, 191.187", \
+            "17.7498, 24.9657, 37.0249, 56.3656, 86.7602, 135.403, 218.138" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6446, 18.1704, 29.2497, 51.4347, 95.7928, 184.55, 362.018", \
-            "13.0276, 18.3806, 29.2844, 51.4345, 95.7999, 184.52, 361.983", \
-            "14.4657, 19.5634, 30.1323, 51.769, 95.8062, 184.531, 362.038", \
-            "18.3615, 23.1358, 32.9125, 53.6406, 96.6789, 184.554, 362.041", \
-            "24.613, 30.0244, 40.4546, 59.7687, 100.772, 186.481, 362.172", \
-            "36.7072, 42.6985, 53.6249, 74.3616, 113.397, 195.056, 365.986", \
-            "57.2794, 64.9392, 77.8111, 100.408, 142.189, 220.867, 383.528" \
+            "12.6471, 18.1742, 29.2557, 51.4448, 95.81, 184.585, 362.085", \
+            "13.0299, 18.3841, 29.2902, 51.4446, 95.8173, 184.553, 362.047", \
+            "14.4682, 19.5666, 30.1379, 51.7791, 95.8248, 184.568, 362.105", \
+            "18.3639, 23.1389, 32.9176, 53.65, 96.6975, 184.588, 362.112", \
+            "24.6155, 30.0279, 40.46, 59.7775, 100.789, 186.516, 362.241", \
+            "36.7106, 42.7028, 53.6306, 74.3712, 113.415, 195.089, 366.055", \
+            "57.285, 64.9455, 77.82, 100.42, 142.207, 220.901, 383.594" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.20972, 10.2369, 14.1939, 21.9872, 37.458, 68.3257, 130.002", \
-            "9.48649, 11.5246, 15.4949, 23.2991, 38.7707, 69.6347, 131.322", \
-            "12.1629, 14.2073, 18.1755, 25.9801, 41.463, 72.3101, 133.975", \
-            "16.3384, 19.0127, 23.5865, 31.446, 46.9121, 77.7532, 139.372", \
-            "22.4156, 25.9058, 31.9477, 41.8957, 57.9498, 88.729, 150.311", \
-            "31.7228, 36.1981, 44.0427, 57.1776, 78.1637, 110.912, 172.357", \
-            "46.6772, 52.4602, 62.5801, 79.5574, 107.173, 150.451, 216.772" \
+            "8.21395, 10.2423, 14.2017, 21.9944, 37.4796, 68.3656, 130.079", \
+            "9.49066, 11.53, 15.5026, 23.3113, 38.7922, 69.6745, 131.398", \
+            "12.1673, 14.2126, 18.1832, 25.9923, 41.4845, 72.3498, 134.051", \
+            "16.3442, 19.0194, 23.5947, 31.4581, 46.9336, 77.793, 139.449", \
+            "22.4234, 25.915, 31.9587, 41.91, 57.971, 88.7685, 150.387", \
+            "31.7341, 36.2109, 44.058, 57.1974, 78.19, 110.952, 172.433", \
+            "46.6945, 52.4796, 62.6026, 79.5847, 107.21, 150.501, 216.848" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.903, 16.1972, 24.8144, 42.0715, 76.6753, 145.913, 284.324", \
-            "12.3681, 16.4899, 24.8794, 42.0878, 76.687, 145.884, 284.267", \
-            "14.2055, 18.041, 25.9888, 42.5656, 76.7035, 145.892, 284.324", \
-            "18.9671, 22.4622, 29.7712, 45.2783, 78.0302, 146.023, 284.32", \
-            "26.8914, 31.3949, 39.1697, 53.4778, 84.1121, 149.131, 284.72", \
-            "39.8188, 45.5943, 55.5129, 72.2054, 100.993, 161.789, 291.338", \
-            "61.7399, 69.3995, 82.0538, 103.275, 137.862, 196.188, 317.234" \
+            "11.9102, 16.2067, 24.8291, 42.1021, 76.7205, 145.999, 284.492", \
+            "12.3745, 16.4988, 24.8939, 42.1127, 76.7324, 145.97, 284.435", \
+            "14.2115, 18.049, 26.0008, 42.5893, 76.7488, 145.979, 284.492", \
+            "18.973, 22.4691, 29.783, 45.3001, 78.0745, 146.109, 284.488", \
+            "26.8977, 31.4026, 39.181, 53.4986, 84.1539, 149.214, 284.887", \
+            "39.8264, 45.606, 55.504, 72.2257, 101.033, 161.864, 291.498", \
+            "61.7459, 69.4091, 82.0668, 103.299, 137.898, 196.261, 317.384" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.9971, 11.5619, 16.605, 26.6073, 46.5698, 86.4237, 166.135", \
-            "9.5841, 12.1678, 17.243, 27.2767, 47.2435, 87.1357, 166.838", \
-            "10.4237, 13.1618, 18.2547, 28.3198, 48.3207, 88.2259, 167.952", \
-            "11.3734, 14.3887, 19.9384, 30.2162, 50.2161, 90.1083, 169.819", \
-            "12.3066, 15.9645, 22.3048, 33.5391, 54.1213, 93.9429, 173.616", \
-            "12.3168, 17.0915, 25.0654, 38.2331, 60.8764, 101.989, 181.449", \
-            "9.88449, 16.1305, 26.5702, 43.3527, 70.2544, 115.727, 197.817" \
+            "8.99883, 11.5642, 16.608, 26.6127, 46.5786, 86.4398, 166.167", \
+            "9.58599, 12.1701, 17.2463, 27.2818, 47.2524, 87.1522, 166.869", \
+            "10.4258, 13.1643, 18.2581, 28.3251, 48.3298, 88.2422, 167.984", \
+            "11.3756, 14.3915, 19.9421, 30.2217, 50.2254, 90.1254, 169.852", \
+            "12.3088, 15.9673, 22.3087, 33.545, 54.1307, 93.9601, 173.649", \
+            "12.3181, 17.0938, 25.0692, 38.2393, 60.8867, 102.006, 181.482", \
+            "9.88336, 16.1307, 26.5726, 43.3584, 70.2649, 115.746, 197.851" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.642, 18.1691, 29.2558, 51.4376, 95.8018, 184.546, 362.008", \
-            "12.8421, 18.2709, 29.2718, 51.4371, 95.8003, 184.544, 362.048", \
-            "13.741, 19.0179, 29.8094, 51.6718, 95.7961, 184.521, 362.024", \
-            "16.4177, 21.4757, 31.6157, 52.9114, 96.4693, 184.596, 361.982", \
-            "21.9262, 27.0308, 37.2042, 57.1901, 99.2927, 186.054, 362.277", \
-            "33.8216, 38.9912, 48.8905, 68.8488, 108.652, 192.118, 365.242", \
-            "54.8766, 61.0969, 72.1447, 92.5903, 132.282, 211.667, 377.948" \
+            "12.6446, 18.1722, 29.2617, 51.4475, 95.821, 184.582, 362.08", \
+            "12.8441, 18.2744, 29.2776, 51.4468, 95.8194, 184.577, 362.118", \
+            "13.7432, 19.0213, 29.8134, 51.6816, 95.8134, 184.559, 362.096", \
+            "16.4201, 21.4785, 31.6211, 52.9208, 96.4868, 184.629, 362.046", \
+            "21.9282, 27.0338, 37.2094, 57.1996, 99.3101, 186.088, 362.346", \
+            "33.8235, 38.9942, 48.8953, 68.8573, 108.67, 192.153, 365.309", \
+            "54.8805, 61.1013, 72.1505, 92.5999, 132.3, 211.698, 378.015" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.279492, 0.28662, 0.293325, 0.298261, 0.29917, 0.302664, 0.299774", \
-            "0.272626, 0.279393, 0.287186, 0.29464, 0.299742, 0.30112, 0.301466", \
-            "0.270451, 0.274584, 0.28162, 0.288859, 0.296397, 0.301264, 0.300279", \
-            "0.283293, 0.282626, 0.283615, 0.288391, 0.293529, 0.298291, 0.300558", \
-            "0.327746, 0.320653, 0.312329, 0.30564, 0.302785, 0.302891, 0.303725", \
-            "0.434187, 0.420336, 0.400189, 0.375682, 0.352121, 0.334057, 0.322578", \
-            "0.663501, 0.642546, 0.609192, 0.561902, 0.504527, 0.445792, 0.396243" \
+            "0.279492, 0.286253, 0.2934, 0.296698, 0.301165, 0.302983, 0.299788", \
+            "0.272625, 0.279217, 0.287565, 0.294646, 0.299741, 0.301115, 0.303629", \
+            "0.270445, 0.274715, 0.281392, 0.288853, 0.29552, 0.300921, 0.300273", \
+            "0.283276, 0.282607, 0.283763, 0.288129, 0.293536, 0.298288, 0.302628", \
+            "0.327707, 0.320531, 0.312301, 0.305806, 0.302801, 0.302878, 0.303691", \
+            "0.434103, 0.420258, 0.400121, 0.375778, 0.352069, 0.334063, 0.32195", \
+            "0.663325, 0.642311, 0.609018, 0.561787, 0.504222, 0.445656, 0.396151" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0380951, -0.0338827, -0.0299857, -0.0270651, -0.0253024, -0.0243515, -0.0236742", \
-            "-0.0434834, -0.0391277, -0.0341317, -0.0299192, -0.0269596, -0.0252074, -0.0243882", \
-            "-0.0440434, -0.0416172, -0.0376786, -0.0329751, -0.0291223, -0.0264849, -0.0250126", \
-            "-0.0313123, -0.0331696, -0.0337268, -0.0323419, -0.0296878, -0.0271537, -0.0255311", \
-            "0.00993163, 0.0019132, -0.00733917, -0.015382, -0.0202994, -0.0224052, -0.023083", \
-            "0.110312, 0.0941394, 0.0720508, 0.046721, 0.0228493, 0.00451335, -0.00755286", \
-            "0.331531, 0.305535, 0.26634, 0.214627, 0.156213, 0.100153, 0.0545183" \
+            "-0.0380893, -0.0338786, -0.030002, -0.027063, -0.0253012, -0.0243509, -0.0236736", \
+            "-0.043478, -0.0391217, -0.0341272, -0.0299127, -0.026964, -0.0252063, -0.0243876", \
+            "-0.0440429, -0.0416159, -0.037675, -0.0329716, -0.0291176, -0.0264831, -0.0250116", \
+            "-0.0313231, -0.0331752, -0.033731, -0.0323423, -0.0296847, -0.0271523, -0.0255305", \
+            "0.00989806, 0.00188306, -0.00736161, -0.0153977, -0.0203083, -0.0224075, -0.0230825", \
+            "0.110233, 0.0940648, 0.0719852, 0.0466672, 0.0228097, 0.00448949, -0.0075686", \
+            "0.33136, 0.305369, 0.266181, 0.214486, 0.156095, 0.100063, 0.0544589" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.339657, 0.343847, 0.346929, 0.349982, 0.352075, 0.352002, 0.354537", \
-            "0.334124, 0.338673, 0.343081, 0.347281, 0.350563, 0.352355, 0.353719", \
-            "0.333049, 0.336234, 0.340017, 0.344467, 0.348398, 0.352052, 0.352744", \
-            "0.346785, 0.346367, 0.34564, 0.34685, 0.349284, 0.352284, 0.353337", \
-            "0.392945, 0.38701, 0.3779, 0.368869, 0.362613, 0.359462, 0.35789", \
-            "0.504222, 0.492052, 0.471343, 0.444863, 0.417735, 0.395163, 0.379394", \
-            "0.744729, 0.726101, 0.69265, 0.643237, 0.58084, 0.51596, 0.460191" \
+            "0.339658, 0.34385, 0.347184, 0.349983, 0.352077, 0.353609, 0.351016", \
+            "0.334123, 0.338679, 0.342892, 0.346936, 0.35057, 0.352968, 0.354874", \
+            "0.333044, 0.336305, 0.340017, 0.344476, 0.348772, 0.351866, 0.35275", \
+            "0.346768, 0.346405, 0.34563, 0.346753, 0.349074, 0.351655, 0.354505", \
+            "0.392904, 0.386959, 0.3778, 0.368842, 0.362473, 0.359209, 0.357878", \
+            "0.504129, 0.491966, 0.471264, 0.44486, 0.417695, 0.395128, 0.379373", \
+            "0.744533, 0.725905, 0.692469, 0.643082, 0.580706, 0.515847, 0.459941" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0319154, -0.0294478, -0.0272347, -0.0255733, -0.0245405, -0.0239593, -0.023796", \
-            "-0.0364693, -0.0334548, -0.0302155, -0.0275276, -0.025659, -0.0246196, -0.0240802", \
-            "-0.0389248, -0.0365625, -0.0333396, -0.0299432, -0.0273585, -0.0255908, -0.0245997", \
-            "-0.0312192, -0.0315271, -0.0310354, -0.0295207, -0.0275012, -0.0258462, -0.0248371", \
-            "0.00474319, -0.00144149, -0.00836021, -0.0143274, -0.0184036, -0.0207094, -0.0218931", \
-            "0.105715, 0.09002, 0.0690527, 0.0457213, 0.0240025, 0.00679765, -0.00545958", \
-            "0.336408, 0.310125, 0.270127, 0.217592, 0.159362, 0.104485, 0.0592777" \
+            "-0.0319117, -0.0294435, -0.0272325, -0.0255719, -0.0245395, -0.0239589, -0.0237956", \
+            "-0.0364651, -0.0334508, -0.0302122, -0.0275215, -0.0256627, -0.0246187, -0.0240797", \
+            "-0.0389231, -0.0365598, -0.0333373, -0.0299405, -0.0273539, -0.0255893, -0.0245989", \
+            "-0.0312269, -0.0315331, -0.0310346, -0.0295213, -0.0275013, -0.0258425, -0.0248369", \
+            "0.00471038, -0.00147009, -0.00838294, -0.0143421, -0.0184147, -0.0207129, -0.0218954", \
+            "0.105628, 0.089939, 0.0689822, 0.0456643, 0.023961, 0.00677037, -0.00546602", \
+            "0.336218, 0.309938, 0.269952, 0.217439, 0.159236, 0.104391, 0.0592146" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.4001, 0.404005, 0.406088, 0.408364, 0.4106, 0.410679, 0.41062", \
-            "0.39643, 0.400366, 0.403209, 0.406134, 0.409061, 0.411504, 0.41408", \
-            "0.397201, 0.400388, 0.402265, 0.404901, 0.408048, 0.411031, 0.412595", \
-            "0.412494, 0.412903, 0.410581, 0.409833, 0.410336, 0.412193, 0.413618", \
-            "0.461214, 0.456555, 0.446395, 0.435507, 0.42682, 0.42159, 0.419123", \
-            "0.579461, 0.56823, 0.5462, 0.517553, 0.487224, 0.46124, 0.443153", \
-            "0.837567, 0.819275, 0.783432, 0.729855, 0.661714, 0.590452, 0.528912" \
+            "0.400101, 0.404, 0.405715, 0.408258, 0.410584, 0.412974, 0.414593", \
+            "0.39643, 0.400366, 0.403208, 0.406136, 0.409063, 0.410693, 0.414067", \
+            "0.397196, 0.400404, 0.402257, 0.404888, 0.408045, 0.411033, 0.41247", \
+            "0.412476, 0.412847, 0.410562, 0.40988, 0.410337, 0.412187, 0.413606", \
+            "0.461168, 0.456517, 0.446321, 0.435473, 0.426883, 0.421575, 0.419192", \
+            "0.579354, 0.568172, 0.546138, 0.517443, 0.487165, 0.461201, 0.443114", \
+            "0.837343, 0.819058, 0.783222, 0.729673, 0.661556, 0.590343, 0.528813" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0317261, -0.0292909, -0.027156, -0.0255051, -0.0245389, -0.0240278, -0.0237893", \
-            "-0.0363416, -0.0332473, -0.03012, -0.0274702, -0.0256257, -0.0245582, -0.0240693", \
-            "-0.0396687, -0.0371149, -0.0336643, -0.0301169, -0.0274176, -0.0256212, -0.0246265", \
-            "-0.0342598, -0.0338905, -0.0326201, -0.0304357, -0.0279357, -0.0261421, -0.025005", \
-            "-0.00133272, -0.00614623, -0.0114712, -0.0160222, -0.0188601, -0.020643, -0.0216394", \
-            "0.101363, 0.0868003, 0.0674093, 0.0457554, 0.0255312, 0.00906099, -0.0032395", \
-            "0.349531, 0.323048, 0.282665, 0.229686, 0.170917, 0.115481, 0.0693635" \
+            "-0.0317225, -0.0292909, -0.0271547, -0.0254912, -0.0245381, -0.0240273, -0.0237888", \
+            "-0.0363373, -0.0332432, -0.0301168, -0.0274642, -0.02563, -0.0245574, -0.0240686", \
+            "-0.0396666, -0.0371119, -0.0336613, -0.0301127, -0.0274131, -0.0256197, -0.0246256", \
+            "-0.0342664, -0.0338947, -0.0326228, -0.030436, -0.0279343, -0.0261409, -0.0250048", \
+            "-0.00136623, -0.00617528, -0.0114932, -0.0160397, -0.0188706, -0.0206493, -0.0216417", \
+            "0.101265, 0.0867109, 0.0673283, 0.0456919, 0.0254847, 0.0090304, -0.00325987", \
+            "0.349305, 0.322832, 0.282459, 0.229507, 0.170769, 0.115371, 0.069286" \
           );
         }
       }

@@ -46,7 +46,7 @@ library (ubage_asap7_L_tt_eol_vth) {
   }
   cell (NAND3xp33_ASAP7_75t_L) {
     area : 0.0729;
-    cell_leakage_power : 152.7;
+    cell_leakage_power : 152.068;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_L_tt_eol_vth) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 56.1795;
+      value : 56.0384;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 79.1008;
+      value : 78.8601;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 81.874;
+      value : 81.6332;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 183.572;
+      value : 182.896;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 88.5661;
+      value : 88.3628;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 208.515;
+      value : 207.946;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 229.027;
+      value : 228.525;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 294.763;
+      value : 292.282;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 152.7;
+      value : 152.068;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.522836;
-      rise_capacitance : 0.522836;
-      fall_capacitance : 0.522101;
+      capacitance : 0.522796;
+      rise_capacitance : 0.522796;
+      fall_capacitance : 0.522061;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.478497;
-      rise_capacitance : 0.478497;
-      fall_capacitance : 0.469033;
+      capacitance : 0.478456;
+      rise_capacitance : 0.478456;
+      fall_capacitance : 0.468984;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.490534;
-      rise_capacitance : 0.490534;
-      fall_capacitance : 0.480339;
+      capacitance : 0.490487;
+      rise_capacitance : 0.490487;
+      fall_capacitance : 0.480284;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_L_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.77287, 8.8305, 12.8032, 20.574, 35.9781, 66.6837, 128.032", \
-            "8.11177, 10.1668, 14.1628, 21.9741, 37.4069, 68.1362, 129.516", \
-            "10.7189, 12.9878, 16.9733, 24.8086, 40.2706, 71.0336, 132.417", \
-            "14.4008, 17.5388, 22.5712, 30.5926, 46.0873, 76.8632, 138.262", \
-            "19.766, 24.0248, 30.9293, 41.5643, 57.8417, 88.6387, 150.033", \
-            "27.8158, 33.5676, 42.9359, 57.5433, 79.4801, 112.368, 173.72", \
-            "40.1659, 47.995, 60.6983, 80.5366, 110.677, 155.286, 221.393" \
+            "6.77666, 8.83549, 12.8104, 20.5816, 35.9983, 66.721, 128.104", \
+            "8.11622, 10.1726, 14.1709, 21.9864, 37.428, 68.1745, 129.589", \
+            "10.7264, 12.9953, 16.9831, 24.8229, 40.2935, 71.0739, 132.492", \
+            "14.4143, 17.553, 22.5863, 30.6103, 46.114, 76.9072, 138.341", \
+            "19.7889, 24.0498, 30.957, 41.5939, 57.8765, 88.6907, 150.119", \
+            "27.8555, 33.6102, 42.9837, 57.5972, 79.5382, 112.434, 173.822", \
+            "40.235, 48.0683, 60.7799, 80.6298, 110.782, 155.401, 221.525" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.55875, 12.8146, 21.3287, 38.3551, 72.4172, 140.529, 276.761", \
-            "8.99721, 13.0085, 21.3246, 38.358, 72.4151, 140.503, 276.794", \
-            "10.9825, 14.5975, 22.3539, 38.6742, 72.3991, 140.507, 276.735", \
-            "15.6563, 19.2201, 26.1106, 41.243, 73.4856, 140.519, 276.775", \
-            "22.565, 27.4833, 35.5543, 49.3289, 79.2121, 143.228, 276.839", \
-            "33.6728, 40.1936, 50.8858, 67.8151, 95.8122, 155.317, 282.646", \
-            "52.0222, 60.8943, 75.0415, 97.4276, 132.276, 189.035, 307.346" \
+            "8.56273, 12.8206, 21.3388, 38.3651, 72.4514, 140.596, 276.892", \
+            "8.99992, 13.0132, 21.3344, 38.3762, 72.4493, 140.569, 276.925", \
+            "10.9839, 14.6015, 22.3618, 38.6905, 72.4329, 140.574, 276.867", \
+            "15.6576, 19.2208, 26.1134, 41.2558, 73.5157, 140.587, 276.906", \
+            "22.5676, 27.4832, 35.5552, 49.3353, 79.2337, 143.288, 276.97", \
+            "33.6717, 40.1961, 50.891, 67.8211, 95.8197, 155.366, 282.768", \
+            "52.0098, 60.8804, 75.0377, 97.4339, 132.288, 189.063, 307.452" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.84657, 10.4591, 15.554, 25.6091, 45.6169, 85.551, 165.375", \
-            "8.8181, 11.4408, 16.5677, 26.6584, 46.6873, 86.6468, 166.487", \
-            "10.7633, 13.599, 18.7188, 28.828, 48.8847, 88.8539, 168.7", \
-            "13.1394, 16.8873, 23.0728, 33.3215, 53.3704, 93.3421, 173.181", \
-            "15.9164, 20.8263, 28.9547, 41.8519, 62.546, 102.45, 182.254", \
-            "18.7592, 25.1897, 35.8759, 52.9502, 79.3948, 120.982, 200.624", \
-            "20.705, 29.199, 43.2831, 65.7461, 100.864, 154.475, 237.912" \
+            "7.84829, 10.4612, 15.5571, 25.6143, 45.626, 85.5684, 165.408", \
+            "8.81994, 11.4432, 16.5711, 26.6638, 46.6966, 86.6643, 166.521", \
+            "10.7656, 13.6017, 18.7225, 28.8338, 48.8946, 88.8719, 168.734", \
+            "13.1419, 16.8908, 23.0773, 33.3279, 53.381, 93.361, 173.217", \
+            "15.9167, 20.8289, 28.9601, 41.8599, 62.5577, 102.47, 182.291", \
+            "18.7528, 25.1867, 35.8782, 52.9589, 79.4096, 121.005, 200.664", \
+            "20.6814, 29.1809, 43.273, 65.7476, 100.88, 154.503, 237.955" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5069, 18.0277, 29.0586, 51.1195, 95.2391, 183.508, 360.009", \
-            "12.9862, 18.2178, 29.04, 51.1201, 95.2428, 183.505, 359.996", \
-            "15.0701, 19.9256, 30.0945, 51.3823, 95.2437, 183.504, 360.03", \
-            "19.8794, 24.4437, 33.9427, 53.9758, 96.1475, 183.494, 360.024", \
-            "25.5415, 31.8926, 43.0601, 62.0155, 101.858, 185.734, 360.005", \
-            "36.2865, 43.6785, 56.623, 79.1734, 118.136, 197.607, 364.862", \
-            "54.9996, 64.4248, 80.0428, 106.352, 151.455, 230.42, 389.013" \
+            "12.5084, 18.03, 29.0626, 51.1263, 95.2525, 183.535, 360.057", \
+            "12.987, 18.2198, 29.0439, 51.1271, 95.2566, 183.53, 360.049", \
+            "15.0707, 19.927, 30.0975, 51.389, 95.2573, 183.529, 360.079", \
+            "19.8808, 24.4451, 33.9452, 53.9813, 96.1593, 183.521, 360.076", \
+            "25.5419, 31.8948, 43.0625, 62.0203, 101.868, 185.758, 360.058", \
+            "36.2828, 43.6777, 56.6258, 79.1804, 118.147, 197.629, 364.909", \
+            "54.9837, 64.4137, 80.0396, 106.357, 151.468, 230.441, 389.056" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_L_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.59354, 9.59005, 13.5048, 21.2445, 36.6424, 67.3903, 128.84", \
-            "8.951, 10.9614, 14.8973, 22.6606, 38.0768, 68.8288, 130.298", \
-            "11.7458, 13.8179, 17.7591, 25.5414, 40.9742, 71.7386, 133.196", \
-            "15.9801, 18.8133, 23.5186, 31.3907, 46.8388, 77.6065, 139.058", \
-            "22.1412, 25.9869, 32.4181, 42.6187, 58.6699, 89.4345, 150.869", \
-            "31.4385, 36.5784, 45.2712, 59.2229, 80.6289, 113.235, 174.61", \
-            "46.0045, 52.8852, 64.5043, 83.2954, 112.562, 156.546, 222.366" \
+            "7.59782, 9.59546, 13.5125, 21.2565, 36.663, 67.4282, 128.912", \
+            "8.95616, 10.9677, 14.9059, 22.6735, 38.0983, 68.8678, 130.371", \
+            "11.7534, 13.8259, 17.7694, 25.5563, 40.9977, 71.7795, 133.272", \
+            "15.9939, 18.8277, 23.5337, 31.4094, 46.8661, 77.6512, 139.138", \
+            "22.1646, 26.0123, 32.4456, 42.6482, 58.7051, 89.4872, 150.956", \
+            "31.4774, 36.6194, 45.3188, 59.2758, 80.6872, 113.302, 174.714", \
+            "46.0689, 52.9528, 64.5815, 83.3846, 112.667, 156.661, 222.499" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.0795, 14.3497, 22.8893, 39.9847, 74.1814, 142.54, 279.295", \
-            "10.4846, 14.5609, 22.9272, 39.995, 74.1763, 142.57, 279.29", \
-            "12.3163, 16.0656, 23.9273, 40.3257, 74.1905, 142.568, 279.217", \
-            "16.9601, 20.45, 27.6129, 42.9033, 75.289, 142.567, 279.235", \
-            "24.2909, 29.0062, 36.83, 50.8612, 80.9902, 145.255, 279.298", \
-            "35.8559, 42.1058, 52.512, 69.1444, 97.4924, 157.308, 285.138", \
-            "54.7058, 63.1448, 76.8416, 98.9665, 133.714, 190.843, 309.861" \
+            "10.0838, 14.3562, 22.8998, 40.0033, 74.2162, 142.607, 279.428", \
+            "10.4878, 14.5668, 22.9371, 40.0138, 74.2111, 142.638, 279.423", \
+            "12.3177, 16.0694, 23.9352, 40.3426, 74.2257, 142.636, 279.349", \
+            "16.9611, 20.4514, 27.6183, 42.9164, 75.3214, 142.634, 279.369", \
+            "24.2935, 29.0062, 36.8304, 50.8723, 81.0134, 145.318, 279.431", \
+            "35.8533, 42.1121, 52.519, 69.1493, 97.5096, 157.359, 285.262", \
+            "54.6892, 63.1272, 76.8397, 98.972, 133.721, 190.87, 309.955" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.6763, 11.2455, 16.2971, 26.3119, 46.2984, 86.2322, 166.051", \
-            "9.4721, 12.0554, 17.1337, 27.179, 47.1762, 87.1094, 166.954", \
-            "10.8548, 13.6574, 18.7562, 28.8337, 48.856, 88.802, 168.637", \
-            "12.6569, 16.0089, 21.8645, 32.1836, 52.2328, 92.2005, 172.035", \
-            "14.7182, 19.069, 26.3127, 38.3309, 59.0869, 99.0512, 178.884", \
-            "16.4271, 22.174, 31.6994, 46.9266, 71.3757, 112.943, 192.71", \
-            "16.6087, 24.2068, 36.8417, 56.9064, 88.1968, 137.543, 220.695" \
+            "8.67821, 11.248, 16.3004, 26.3172, 46.3077, 86.2498, 166.085", \
+            "9.47456, 12.0584, 17.1376, 27.1849, 47.1859, 87.1272, 166.989", \
+            "10.8584, 13.6612, 18.7609, 28.8404, 48.8668, 88.8211, 168.672", \
+            "12.6616, 16.0142, 21.8709, 32.1917, 52.2451, 92.2212, 172.072", \
+            "14.7228, 19.0753, 26.3212, 38.3421, 59.1018, 99.0748, 178.924", \
+            "16.4274, 22.1778, 31.7081, 46.9408, 71.3959, 112.971, 192.756", \
+            "16.5983, 24.2013, 36.8441, 56.9193, 88.2225, 137.581, 220.75" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.538, 18.0396, 29.06, 51.1102, 95.2507, 183.496, 360.025", \
-            "12.8859, 18.2255, 29.0842, 51.1127, 95.2467, 183.513, 360.038", \
-            "14.2793, 19.3723, 29.8941, 51.4357, 95.2395, 183.502, 360.043", \
-            "18.0727, 22.8544, 32.5744, 53.2552, 96.0902, 183.522, 359.983", \
-            "24.0027, 29.5584, 39.9662, 59.2035, 100.089, 185.349, 360.057", \
-            "35.2875, 41.4276, 52.6249, 73.52, 112.626, 193.799, 363.818", \
-            "54.2139, 61.9504, 75.3264, 98.5676, 140.741, 219.222, 381.265" \
+            "12.5394, 18.0418, 29.0637, 51.1165, 95.2637, 183.523, 360.076", \
+            "12.8868, 18.2274, 29.0879, 51.1192, 95.2594, 183.538, 360.087", \
+            "14.2798, 19.3737, 29.8974, 51.4422, 95.252, 183.526, 360.094", \
+            "18.0729, 22.8549, 32.5772, 53.2608, 96.1025, 183.548, 360.029", \
+            "24.0008, 29.558, 39.9683, 59.2092, 100.099, 185.373, 360.11", \
+            "35.2804, 41.421, 52.6226, 73.5224, 112.636, 193.82, 363.866", \
+            "54.1963, 61.9732, 75.315, 98.5665, 140.748, 219.243, 381.309" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_L_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.28244, 10.3046, 14.2469, 22.0136, 37.4361, 68.2096, 129.683", \
-            "9.66883, 11.7033, 15.663, 23.4449, 38.873, 69.6361, 131.127", \
-            "12.5649, 14.5915, 18.5578, 26.352, 41.7904, 72.5532, 134.022", \
-            "17.2641, 19.9263, 24.4229, 32.2474, 47.6876, 78.4452, 139.895", \
-            "24.0871, 27.6763, 33.8028, 43.6745, 59.5694, 90.3111, 151.732", \
-            "34.3919, 39.141, 47.3605, 60.8311, 81.8018, 114.154, 175.513", \
-            "50.7994, 57.0127, 67.8284, 85.7946, 114.368, 157.782, 223.316" \
+            "8.28725, 10.3106, 14.255, 22.0261, 37.4574, 68.2482, 129.756", \
+            "9.67457, 11.7102, 15.6721, 23.4583, 38.8986, 69.6758, 131.201", \
+            "12.5723, 14.6001, 18.5689, 26.3674, 41.8144, 72.5949, 134.098", \
+            "17.2782, 19.941, 24.4382, 32.2665, 47.7155, 78.4906, 139.976", \
+            "24.1105, 27.7016, 33.8306, 43.7041, 59.6049, 90.3645, 151.82", \
+            "34.4289, 39.1805, 47.4075, 60.8833, 81.8595, 114.222, 175.617", \
+            "50.8558, 57.0738, 67.8997, 85.8805, 114.469, 157.897, 223.45" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6882, 15.9366, 24.446, 41.4989, 75.6912, 144.096, 280.85", \
-            "12.0599, 16.1395, 24.4891, 41.516, 75.6974, 144.076, 280.813", \
-            "13.776, 17.5617, 25.4557, 41.8664, 75.7023, 144.09, 280.835", \
-            "18.3606, 21.8153, 29.0425, 44.4054, 76.794, 144.117, 280.805", \
-            "26.0918, 30.5606, 38.1322, 52.2426, 82.4897, 146.812, 280.913", \
-            "38.1468, 44.1457, 54.1116, 70.5079, 98.8325, 158.846, 286.734", \
-            "57.6125, 65.6602, 78.9555, 100.57, 134.988, 192.016, 311.471" \
+            "11.6928, 15.9436, 24.457, 41.518, 75.7269, 144.164, 280.983", \
+            "12.0635, 16.1453, 24.4996, 41.5353, 75.7208, 144.145, 280.946", \
+            "13.7777, 17.5665, 25.4648, 41.8838, 75.7375, 144.158, 280.968", \
+            "18.3596, 21.8169, 29.0493, 44.4193, 76.8685, 144.185, 280.938", \
+            "26.093, 30.565, 38.1339, 52.2554, 82.5119, 146.872, 281.041", \
+            "38.1434, 44.1443, 54.1217, 70.5071, 98.8494, 158.892, 286.85", \
+            "57.5957, 65.6424, 78.9414, 100.563, 134.992, 192.034, 311.567" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.06718, 11.6302, 16.6774, 26.6967, 46.6862, 86.6131, 166.441", \
-            "9.74269, 12.3267, 17.4034, 27.446, 47.446, 87.391, 167.236", \
-            "10.7464, 13.4695, 18.5607, 28.6443, 48.6825, 88.6542, 168.487", \
-            "11.9218, 14.9502, 20.5249, 30.8044, 50.8545, 90.8313, 170.653", \
-            "13.1237, 16.8405, 23.259, 34.5841, 55.2214, 95.1829, 175.018", \
-            "13.3114, 18.283, 26.4836, 39.8962, 62.812, 104.102, 183.838", \
-            "10.8979, 17.5247, 28.4649, 45.822, 73.3127, 119.385, 201.942" \
+            "9.06955, 11.633, 16.6811, 26.7024, 46.696, 86.631, 166.476", \
+            "9.74589, 12.3304, 17.408, 27.4526, 47.4495, 87.4098, 167.271", \
+            "10.7513, 13.4747, 18.5669, 28.6524, 48.6946, 88.6744, 168.523", \
+            "11.9292, 14.958, 20.5339, 30.8151, 50.8667, 90.8542, 170.693", \
+            "13.1342, 16.8521, 23.2722, 34.5997, 55.2412, 95.2113, 175.063", \
+            "13.3237, 18.2979, 26.5019, 39.9188, 62.8406, 104.138, 183.892", \
+            "10.9084, 17.5405, 28.4874, 45.8529, 73.3538, 119.439, 202.014" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5348, 18.0421, 29.0561, 51.1187, 95.2383, 183.486, 360.01", \
-            "12.7052, 18.1136, 29.0744, 51.1154, 95.2429, 183.516, 359.993", \
-            "13.5541, 18.8213, 29.5642, 51.3222, 95.2521, 183.513, 360.014", \
-            "16.1013, 21.1309, 31.287, 52.5132, 95.8623, 183.551, 360.047", \
-            "21.1288, 26.3574, 36.5851, 56.6417, 98.5407, 184.881, 360.189", \
-            "31.871, 37.2233, 47.4775, 67.7424, 107.595, 190.76, 362.955", \
-            "51.204, 57.517, 68.8248, 89.7755, 130.063, 209.55, 375.201" \
+            "12.5364, 18.0443, 29.0596, 51.126, 95.2506, 183.509, 360.058", \
+            "12.7067, 18.1155, 29.0782, 51.1227, 95.2572, 183.542, 360.047", \
+            "13.5544, 18.8228, 29.5676, 51.3288, 95.2655, 183.538, 360.061", \
+            "16.101, 21.1316, 31.2889, 52.5189, 95.8658, 183.577, 360.097", \
+            "21.1254, 26.3561, 36.587, 56.6456, 98.5511, 184.905, 360.236", \
+            "31.8576, 37.2134, 47.4717, 67.7428, 107.602, 190.783, 363.003", \
+            "51.1819, 57.4991, 68.8025, 89.7695, 130.061, 209.569, 375.244" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_L_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.276904, 0.283874, 0.291055, 0.296049, 0.298971, 0.300707, 0.299552", \
-            "0.268967, 0.276166, 0.28438, 0.292512, 0.295662, 0.299954, 0.299195", \
-            "0.264482, 0.26935, 0.277265, 0.285762, 0.293443, 0.298635, 0.298513", \
-            "0.272134, 0.272604, 0.275361, 0.281289, 0.288592, 0.295456, 0.297446", \
-            "0.30491, 0.299644, 0.294029, 0.290986, 0.291979, 0.29508, 0.298155", \
-            "0.38641, 0.375064, 0.359029, 0.34062, 0.32433, 0.313932, 0.308416", \
-            "0.564598, 0.546617, 0.518796, 0.480469, 0.435512, 0.392069, 0.358449" \
+            "0.276883, 0.284219, 0.291282, 0.296032, 0.298929, 0.303898, 0.301493", \
+            "0.268936, 0.276142, 0.28436, 0.292121, 0.297332, 0.300045, 0.299196", \
+            "0.264429, 0.269305, 0.277231, 0.285723, 0.292563, 0.298617, 0.298282", \
+            "0.272031, 0.272515, 0.275287, 0.281479, 0.289009, 0.294487, 0.297422", \
+            "0.304696, 0.299368, 0.293978, 0.290664, 0.291884, 0.295017, 0.298112", \
+            "0.385958, 0.374653, 0.358713, 0.34028, 0.32388, 0.313423, 0.3083", \
+            "0.563659, 0.545704, 0.517949, 0.479719, 0.434872, 0.39182, 0.357717" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0365311, -0.0324758, -0.02876, -0.0260029, -0.0243813, -0.0234585, -0.0229958", \
-            "-0.0422965, -0.037873, -0.0331533, -0.0288162, -0.0259724, -0.0243096, -0.0234227", \
-            "-0.044546, -0.0416343, -0.037253, -0.0322733, -0.0283195, -0.0256376, -0.0241512", \
-            "-0.0364265, -0.0371376, -0.0363684, -0.0336572, -0.0300802, -0.0269614, -0.0249986", \
-            "-0.00615363, -0.0120766, -0.0184935, -0.0233137, -0.0252184, -0.0250186, -0.0241086", \
-            "0.0700665, 0.05712, 0.0399833, 0.0210528, 0.00420676, -0.0076255, -0.0146278", \
-            "0.240923, 0.219113, 0.187077, 0.14612, 0.10136, 0.0599767, 0.0279115" \
+            "-0.0365114, -0.0324587, -0.028746, -0.0260075, -0.0243478, -0.02345, -0.0229882", \
+            "-0.0422795, -0.0378557, -0.0330425, -0.0288032, -0.0259551, -0.0243005, -0.0234147", \
+            "-0.0445458, -0.0416286, -0.0372442, -0.0322663, -0.028309, -0.0256281, -0.0241431", \
+            "-0.0364718, -0.0371707, -0.0363878, -0.0336639, -0.0300772, -0.0269566, -0.0249929", \
+            "-0.00630402, -0.0122067, -0.0185952, -0.0233834, -0.0252587, -0.0250384, -0.0241154", \
+            "0.0696862, 0.0567712, 0.0396824, 0.0208142, 0.00403575, -0.00773425, -0.0146893", \
+            "0.240062, 0.218292, 0.186326, 0.145475, 0.100844, 0.059603, 0.0276663" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_L_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.336395, 0.340419, 0.343978, 0.346818, 0.348909, 0.350957, 0.356071", \
-            "0.330097, 0.334885, 0.339535, 0.343924, 0.347465, 0.349686, 0.351717", \
-            "0.326796, 0.330626, 0.335069, 0.340212, 0.344979, 0.347906, 0.349657", \
-            "0.334905, 0.335689, 0.336517, 0.339443, 0.343288, 0.347421, 0.349375", \
-            "0.36796, 0.364046, 0.357859, 0.352629, 0.35034, 0.350359, 0.351461", \
-            "0.450921, 0.441495, 0.425437, 0.405971, 0.387145, 0.37305, 0.36465", \
-            "0.633241, 0.617868, 0.590557, 0.551319, 0.503776, 0.456563, 0.418158" \
+            "0.336368, 0.3406, 0.343607, 0.346109, 0.348138, 0.350682, 0.351302", \
+            "0.330064, 0.334737, 0.339321, 0.343883, 0.347439, 0.348658, 0.350598", \
+            "0.326742, 0.330577, 0.33503, 0.340175, 0.344954, 0.348565, 0.349293", \
+            "0.334797, 0.335596, 0.336431, 0.339369, 0.343435, 0.34739, 0.349351", \
+            "0.367729, 0.363835, 0.357677, 0.352482, 0.350267, 0.350291, 0.351392", \
+            "0.450426, 0.441028, 0.424984, 0.405615, 0.386875, 0.372701, 0.364203", \
+            "0.632197, 0.61686, 0.589606, 0.550463, 0.503068, 0.456034, 0.417759" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0304271, -0.0281467, -0.0261205, -0.0245786, -0.0236514, -0.023159, -0.0229125", \
-            "-0.0348299, -0.0319446, -0.0289084, -0.0264021, -0.0246899, -0.0236732, -0.023173", \
-            "-0.0382397, -0.0357084, -0.0323765, -0.0289546, -0.0263952, -0.0246669, -0.0236834", \
-            "-0.0349179, -0.0343148, -0.0327837, -0.030356, -0.027661, -0.0255785, -0.0242658", \
-            "-0.0116542, -0.0154361, -0.0193112, -0.0221308, -0.0233198, -0.0233947, -0.0230059", \
-            "0.0604666, 0.048712, 0.0336571, 0.017728, 0.00376805, -0.00655228, -0.0134474", \
-            "0.233117, 0.211496, 0.179738, 0.139749, 0.0975069, 0.0591927, 0.0290293" \
+            "-0.0304107, -0.0281327, -0.0261061, -0.0245753, -0.0236664, -0.0231509, -0.0229046", \
+            "-0.0348111, -0.0319274, -0.0288939, -0.0263902, -0.0246801, -0.0236644, -0.0231648", \
+            "-0.0382285, -0.0356944, -0.0323638, -0.0289422, -0.0263845, -0.0246572, -0.0236748", \
+            "-0.0349453, -0.0343335, -0.0327941, -0.0303565, -0.0276564, -0.0255731, -0.0242596", \
+            "-0.0117977, -0.0155579, -0.0194042, -0.0221946, -0.0233589, -0.023417, -0.0230133", \
+            "0.0600501, 0.0483353, 0.0333362, 0.0174782, 0.00359091, -0.00666698, -0.0135151", \
+            "0.232153, 0.210578, 0.1789, 0.139032, 0.0969421, 0.0587738, 0.028759" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.396036, 0.39991, 0.401729, 0.404217, 0.406457, 0.40887, 0.414303", \
-            "0.391805, 0.395751, 0.398847, 0.401909, 0.404871, 0.407511, 0.408856", \
-            "0.390386, 0.394064, 0.396595, 0.399816, 0.403096, 0.406857, 0.408772", \
-            "0.399428, 0.400998, 0.400482, 0.401542, 0.403794, 0.406608, 0.408667", \
-            "0.432882, 0.430495, 0.423817, 0.417279, 0.413004, 0.411687, 0.411706", \
-            "0.517359, 0.509536, 0.493232, 0.472982, 0.452579, 0.436301, 0.426254", \
-            "0.705216, 0.691054, 0.663006, 0.622317, 0.572582, 0.522772, 0.482027" \
+            "0.396001, 0.399877, 0.401693, 0.404176, 0.406421, 0.408839, 0.411639", \
+            "0.391766, 0.395829, 0.398811, 0.401874, 0.404367, 0.406688, 0.410703", \
+            "0.390327, 0.39401, 0.396546, 0.399774, 0.403371, 0.406839, 0.408746", \
+            "0.399312, 0.400907, 0.400396, 0.401471, 0.40357, 0.406563, 0.408644", \
+            "0.432627, 0.430294, 0.423657, 0.417185, 0.412904, 0.411587, 0.411671", \
+            "0.516795, 0.509, 0.492762, 0.472547, 0.452262, 0.436204, 0.426277", \
+            "0.704005, 0.689881, 0.661907, 0.621353, 0.571783, 0.522192, 0.481616" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0302429, -0.0279973, -0.0260232, -0.0245132, -0.0236244, -0.0232214, -0.0231213", \
-            "-0.0346253, -0.0316938, -0.0287868, -0.0263244, -0.0246332, -0.0236479, -0.0230977", \
-            "-0.0386086, -0.0359629, -0.0325076, -0.0292207, -0.0263934, -0.0246626, -0.0236935", \
-            "-0.0374207, -0.0362695, -0.0341219, -0.031137, -0.0280887, -0.0258448, -0.0244535", \
-            "-0.0186585, -0.0210537, -0.0232876, -0.0245797, -0.0245655, -0.023922, -0.0232737", \
-            "0.0486274, 0.0387409, 0.0261039, 0.0128819, 0.00132528, -0.00738754, -0.0133666", \
-            "0.224649, 0.203764, 0.173276, 0.135337, 0.0955313, 0.0597233, 0.0311686" \
+            "-0.0302266, -0.0279833, -0.0260116, -0.0245033, -0.0235867, -0.0232134, -0.0231136", \
+            "-0.034606, -0.0316754, -0.0287721, -0.0263123, -0.0246074, -0.0236392, -0.0230894", \
+            "-0.0385939, -0.0359482, -0.0324926, -0.0291529, -0.0263821, -0.0246526, -0.0236847", \
+            "-0.0374402, -0.0362822, -0.0341273, -0.0311363, -0.0280824, -0.0258384, -0.0244469", \
+            "-0.0188, -0.0211737, -0.0233812, -0.0246441, -0.0246062, -0.0239437, -0.0232836", \
+            "0.0481634, 0.0383226, 0.0257508, 0.0126035, 0.00112208, -0.00752098, -0.013451", \
+            "0.223512, 0.202681, 0.17229, 0.134503, 0.0948706, 0.0592409, 0.0308401" \
           );
         }
       }

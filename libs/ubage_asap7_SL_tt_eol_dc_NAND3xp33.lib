@@ -46,7 +46,7 @@ library (ubage_asap7_SL_tt_eol_dc) {
   }
   cell (NAND3xp33_ASAP7_75t_SL) {
     area : 0.0729;
-    cell_leakage_power : 901.168;
+    cell_leakage_power : 893.547;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_SL_tt_eol_dc) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 308.379;
+      value : 306.32;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 492.838;
+      value : 489.497;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 494.608;
+      value : 491.249;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1287.28;
+      value : 1278.5;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 495.949;
+      value : 492.592;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1301.96;
+      value : 1293.09;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1321.35;
+      value : 1312.3;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1506.98;
+      value : 1484.83;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 901.168;
+      value : 893.547;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.536883;
-      rise_capacitance : 0.536883;
-      fall_capacitance : 0.536319;
+      capacitance : 0.536804;
+      rise_capacitance : 0.536804;
+      fall_capacitance : 0.536233;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.492149;
-      rise_capacitance : 0.492149;
-      fall_capacitance : 0.48693;
+      capacitance : 0.492057;
+      rise_capacitance : 0.492057;
+      fall_capacitance : 0.48683;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.506377;
-      rise_capacitance : 0.506377;
-      fall_capacitance : 0.498809;
+      capacitance : 0.506293;
+      rise_capacitance : 0.506293;
+      fall_capacitance : 0.49871;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.07347, 7.91445, 11.4763, 18.4493, 32.2564, 59.7833, 114.764", \
-            "7.2881, 9.10259, 12.6656, 19.6638, 33.4883, 61.0324, 116.03", \
-            "9.39048, 11.5724, 15.1825, 22.1581, 35.9966, 63.5422, 118.55", \
-            "12.3981, 15.2018, 19.8746, 27.3443, 41.1358, 68.6525, 123.61", \
-            "16.9917, 20.644, 26.6888, 36.4235, 51.6866, 79.0868, 133.96", \
-            "24.0328, 28.9019, 36.8833, 49.5819, 69.4922, 100.367, 154.996", \
-            "35.037, 41.5928, 52.3433, 69.2023, 95.3022, 135.612, 197.712" \
+            "6.07868, 7.92122, 11.4859, 18.4662, 32.2827, 59.8321, 114.857", \
+            "7.29448, 9.11057, 12.6769, 19.6809, 33.5168, 61.0828, 116.125", \
+            "9.40178, 11.5845, 15.1965, 22.1781, 36.0285, 63.5965, 118.648", \
+            "12.4167, 15.2224, 19.8978, 27.3707, 41.1742, 68.7131, 123.715", \
+            "17.023, 20.6788, 26.7275, 36.4684, 51.7364, 79.1601, 134.079", \
+            "24.0874, 28.9593, 36.9485, 49.6566, 69.5799, 100.466, 155.142", \
+            "35.1344, 41.6972, 52.4599, 69.3282, 95.4516, 135.787, 197.909" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.78431, 11.6536, 19.3801, 34.86, 65.7995, 127.662, 251.479", \
-            "8.4672, 12.0501, 19.511, 34.8591, 65.8017, 127.694, 251.459", \
-            "10.6593, 13.9092, 20.8416, 35.4929, 65.8164, 127.692, 251.449", \
-            "15.2592, 18.8678, 25.0326, 38.6297, 67.5855, 127.947, 251.441", \
-            "22.8351, 27.2045, 34.703, 47.5142, 74.2757, 131.8, 252.218", \
-            "36.3199, 41.8716, 51.0557, 66.5057, 92.4463, 145.816, 260.249", \
-            "60.0927, 67.5568, 79.432, 98.7464, 130.059, 182.642, 288.881" \
+            "7.78999, 11.6614, 19.3932, 34.8803, 65.8449, 127.75, 251.651", \
+            "8.47014, 12.0558, 19.5228, 34.8828, 65.8469, 127.781, 251.632", \
+            "10.66, 13.9133, 20.8502, 35.5126, 65.8599, 127.779, 251.621", \
+            "15.2583, 18.8695, 25.0399, 38.6469, 67.6234, 128.032, 251.612", \
+            "22.8248, 27.1981, 34.707, 47.5234, 74.3103, 131.878, 252.386", \
+            "36.2858, 41.8491, 51.0379, 66.4916, 92.4549, 145.866, 260.401", \
+            "60.0067, 67.4982, 79.3825, 98.7023, 130.064, 182.65, 288.993" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.8057, 9.08337, 13.529, 22.2932, 39.7191, 74.4929, 143.994", \
-            "7.65365, 9.91676, 14.3674, 23.1502, 40.5887, 75.3815, 144.899", \
-            "8.97917, 11.6941, 16.2095, 24.9669, 42.3982, 77.1887, 146.714", \
-            "10.5336, 13.8503, 19.5022, 28.8199, 46.188, 80.914, 150.374", \
-            "12.2526, 16.4355, 23.5036, 35.1613, 54.048, 88.6257, 157.936", \
-            "13.5636, 18.9551, 27.9939, 42.7347, 66.4794, 104.491, 173.522", \
-            "13.1698, 20.218, 31.989, 50.9459, 81.1262, 129.122, 205.369" \
+            "6.80896, 9.08759, 13.5351, 22.3031, 39.7365, 74.5257, 144.057", \
+            "7.65714, 9.9214, 14.3741, 23.1608, 40.6069, 75.415, 144.963", \
+            "8.98387, 11.7, 16.2169, 24.9786, 42.4176, 77.2241, 146.778", \
+            "10.5376, 13.8569, 19.5119, 28.8328, 46.2096, 80.9514, 150.442", \
+            "12.2525, 16.4388, 23.5132, 35.1787, 54.0721, 88.6667, 158.009", \
+            "13.5532, 18.95, 27.9965, 42.7506, 66.5111, 104.538, 173.603", \
+            "13.1355, 20.1907, 31.9725, 50.9474, 81.1535, 129.183, 205.462" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4661, 16.4709, 26.4613, 46.4424, 86.3954, 166.303, 326.159", \
-            "12.3229, 16.9773, 26.6022, 46.4377, 86.3908, 166.316, 326.157", \
-            "14.7027, 19.0234, 28.1038, 47.1162, 86.393, 166.319, 326.142", \
-            "19.2466, 24.0897, 32.4647, 50.4659, 88.1696, 166.454, 326.155", \
-            "25.8865, 31.3989, 41.6649, 59.3024, 95.2015, 170.271, 326.62", \
-            "39.02, 45.404, 56.4462, 76.6812, 112.967, 184.67, 334.515", \
-            "62.714, 70.9037, 84.2818, 106.898, 147.045, 220.092, 363.715" \
+            "11.4686, 16.4749, 26.4682, 46.4546, 86.4183, 166.347, 326.249", \
+            "12.3243, 16.9802, 26.6081, 46.4499, 86.4134, 166.362, 326.246", \
+            "14.7028, 19.0256, 28.1086, 47.1271, 86.4156, 166.364, 326.235", \
+            "19.2456, 24.0894, 32.4677, 50.4748, 88.1902, 166.497, 326.246", \
+            "25.8754, 31.4331, 41.6634, 59.3092, 95.217, 170.311, 326.706", \
+            "38.9865, 45.3746, 56.4274, 76.678, 112.976, 184.705, 334.593", \
+            "62.6382, 70.8374, 84.2274, 106.865, 147.039, 220.112, 363.781" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.81408, 8.60393, 12.1162, 19.0478, 32.8525, 60.3872, 115.45", \
-            "8.0277, 9.81405, 13.3314, 20.2795, 34.0905, 61.6451, 116.688", \
-            "10.3948, 12.3848, 15.8818, 22.8171, 36.6187, 64.1645, 119.215", \
-            "13.9166, 16.4537, 20.8265, 28.0701, 41.8069, 69.3077, 124.316", \
-            "19.4077, 22.6445, 28.2239, 37.5204, 52.4433, 79.7976, 134.684", \
-            "28.1769, 32.3857, 39.5972, 51.5127, 70.7783, 101.202, 155.791", \
-            "42.5581, 48.122, 57.6245, 73.1399, 97.9211, 137.23, 198.71" \
+            "6.81999, 8.61126, 12.1265, 19.0636, 32.8795, 60.4365, 115.544", \
+            "8.03493, 9.82297, 13.3431, 20.2972, 34.1192, 61.696, 116.784", \
+            "10.4064, 12.3971, 15.8968, 22.8377, 36.6506, 64.219, 119.326", \
+            "13.9357, 16.4745, 20.8497, 28.0968, 41.8458, 69.3689, 124.419", \
+            "19.4381, 22.6788, 28.2621, 37.5648, 52.4944, 79.8714, 134.804", \
+            "28.2273, 32.4419, 39.66, 51.5852, 70.8648, 101.3, 155.936", \
+            "42.6448, 48.2172, 57.7288, 73.2607, 98.0645, 137.401, 198.905" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.37507, 13.2456, 21.0077, 36.5469, 67.6178, 129.745, 253.944", \
-            "10.0147, 13.6727, 21.1615, 36.5504, 67.6192, 129.719, 253.883", \
-            "12.1081, 15.4557, 22.4872, 37.2288, 67.6887, 129.729, 253.884", \
-            "16.9452, 20.2923, 26.6261, 40.317, 69.4389, 130.064, 253.973", \
-            "25.0414, 29.1759, 36.4033, 49.1371, 76.152, 133.845, 254.716", \
-            "39.3545, 44.5749, 53.3418, 68.3394, 94.2586, 147.858, 262.736", \
-            "64.8746, 71.8476, 83.0522, 101.284, 132.233, 184.464, 291.274" \
+            "9.38054, 13.2536, 21.0214, 36.571, 67.6633, 129.833, 254.118", \
+            "10.0178, 13.6793, 21.1744, 36.5745, 67.6647, 129.808, 254.057", \
+            "12.1077, 15.4606, 22.4968, 37.2509, 67.7327, 129.817, 254.143", \
+            "16.9427, 20.2889, 26.6279, 40.3336, 69.4792, 130.147, 254.146", \
+            "25.0292, 29.1664, 36.4033, 49.1429, 76.1815, 133.926, 254.88", \
+            "39.3117, 44.548, 53.3211, 68.3363, 94.2613, 147.908, 262.891", \
+            "64.7779, 71.7457, 82.9804, 101.239, 132.22, 184.462, 291.383" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.47495, 9.71998, 14.1309, 22.8641, 40.2688, 75.0426, 144.538", \
-            "7.99943, 10.2483, 14.679, 23.4388, 40.8609, 75.6323, 145.16", \
-            "8.70246, 11.2757, 15.8265, 24.5806, 42.0103, 76.7928, 146.299", \
-            "9.5855, 12.5528, 17.7801, 27.0535, 44.4256, 79.1569, 148.622", \
-            "10.3146, 14.0064, 20.3118, 30.9607, 49.5304, 84.1524, 153.48", \
-            "9.9524, 14.6717, 22.6935, 35.8434, 57.4263, 94.4944, 163.639", \
-            "6.3618, 12.5049, 22.9562, 39.9083, 66.9095, 110.408, 184.506" \
+            "7.47873, 9.72463, 14.1374, 22.8744, 40.2867, 75.0756, 144.602", \
+            "8.00398, 10.2538, 14.6865, 23.4501, 40.8798, 75.6665, 145.225", \
+            "8.70845, 11.283, 15.8351, 24.5935, 42.0302, 76.8288, 146.348", \
+            "9.59127, 12.5607, 17.7909, 27.0681, 44.449, 79.1961, 148.696", \
+            "10.3177, 14.0128, 20.3232, 30.9791, 49.5576, 84.1962, 153.558", \
+            "9.94862, 14.6726, 22.7018, 35.8617, 57.4593, 94.5469, 163.725", \
+            "6.34218, 12.4921, 22.954, 39.92, 66.9422, 110.471, 184.606" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5494, 16.5076, 26.4647, 46.4348, 86.3993, 166.301, 326.086", \
-            "12.1757, 16.9562, 26.662, 46.4529, 86.3983, 166.319, 326.145", \
-            "14.0106, 18.4413, 27.7831, 47.0978, 86.4865, 166.316, 326.133", \
-            "18.1107, 22.8069, 31.1941, 49.5111, 87.8594, 166.598, 326.135", \
-            "25.3757, 30.0772, 39.2237, 56.733, 93.0499, 169.407, 326.739", \
-            "39.0721, 44.367, 53.9653, 72.251, 107.767, 180.11, 332.458", \
-            "63.3613, 70.0253, 81.467, 101.53, 138.483, 209.564, 354.3" \
+            "11.5516, 16.5115, 26.4711, 46.4465, 86.4227, 166.345, 326.173", \
+            "12.1774, 16.9591, 26.6679, 46.4651, 86.4212, 166.365, 326.237", \
+            "14.01, 18.4421, 27.7884, 47.1087, 86.5088, 166.36, 326.226", \
+            "18.1066, 22.8053, 31.197, 49.5207, 87.8804, 166.643, 326.228", \
+            "25.3604, 30.0663, 39.2216, 56.7377, 93.0652, 169.448, 326.825", \
+            "39.0346, 44.3369, 53.9384, 72.2392, 107.773, 180.14, 332.54", \
+            "63.2707, 69.9545, 81.4009, 101.472, 138.46, 209.579, 354.366" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.43135, 9.24536, 12.7789, 19.7389, 33.5565, 61.1, 116.167", \
-            "8.66135, 10.4759, 14.0152, 20.9763, 34.7942, 62.3532, 117.39", \
-            "11.2049, 13.0846, 16.5998, 23.5397, 37.3396, 64.8802, 119.938", \
-            "15.1666, 17.5513, 21.7326, 28.8389, 42.5626, 70.044, 125.044", \
-            "21.4518, 24.4187, 29.6708, 38.6203, 53.2781, 80.5792, 135.432", \
-            "31.8934, 35.6183, 42.2015, 53.4398, 72.1151, 102.107, 156.605", \
-            "49.8365, 54.6052, 63.0202, 77.1963, 100.662, 138.925, 199.745" \
+            "7.43797, 9.25342, 12.7897, 19.7553, 33.5841, 61.1495, 116.245", \
+            "8.6694, 10.4855, 14.0277, 20.9942, 34.8236, 62.4048, 117.487", \
+            "11.2168, 13.0971, 16.6154, 23.561, 37.3723, 64.9354, 120.037", \
+            "15.186, 17.5723, 21.756, 28.866, 42.6023, 70.106, 125.151", \
+            "21.481, 24.4511, 29.708, 38.6644, 53.3292, 80.6535, 135.552", \
+            "31.9386, 35.6692, 42.2595, 53.5097, 72.2006, 102.205, 156.751", \
+            "49.9094, 54.6824, 63.1165, 77.3016, 100.794, 139.092, 199.938" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.0673, 14.9001, 22.6226, 38.1229, 69.1719, 131.291, 255.473", \
-            "11.6834, 15.3325, 22.8082, 38.138, 69.174, 131.295, 255.526", \
-            "13.7362, 17.1038, 24.1225, 38.8302, 69.295, 131.296, 255.554", \
-            "18.7524, 21.8646, 28.2538, 41.9622, 71.0423, 131.666, 255.561", \
-            "27.3808, 31.2804, 38.1746, 50.7591, 77.7739, 135.453, 256.371", \
-            "42.6862, 47.4696, 55.7837, 70.2954, 95.7705, 149.433, 264.364", \
-            "70.4281, 76.6833, 86.9037, 104.308, 134.374, 185.872, 292.799" \
+            "11.0722, 14.9086, 22.6362, 38.1473, 69.2174, 131.38, 255.709", \
+            "11.6871, 15.3383, 22.821, 38.1623, 69.2195, 131.383, 255.699", \
+            "13.7357, 17.1077, 24.1324, 38.8503, 69.3386, 131.384, 255.727", \
+            "18.7469, 21.8604, 28.256, 41.9797, 71.0804, 131.751, 255.734", \
+            "27.3627, 31.2657, 38.1911, 50.7656, 77.8044, 135.523, 256.536", \
+            "42.6405, 47.4321, 55.7482, 70.2782, 95.7614, 149.483, 264.503", \
+            "70.3103, 76.5882, 86.7579, 104.236, 134.343, 185.885, 292.908" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.76804, 10.0167, 14.4275, 23.1551, 40.5724, 75.3368, 144.845", \
-            "8.06479, 10.3185, 14.7535, 23.5124, 40.9384, 75.7184, 145.25", \
-            "8.26942, 10.7102, 15.2384, 23.9976, 41.4368, 76.2205, 145.724", \
-            "8.2962, 10.979, 15.8732, 25.0033, 42.3741, 77.12, 146.578", \
-            "7.57033, 10.8186, 16.4548, 26.3536, 44.5096, 79.1418, 148.442", \
-            "4.69929, 8.79212, 15.8029, 27.5084, 47.484, 83.6351, 152.695", \
-            "-3.37853, 1.89793, 10.9249, 25.7095, 49.6797, 89.8569, 162.003" \
+            "7.77212, 10.0217, 14.4342, 23.1656, 40.5904, 75.3708, 144.91", \
+            "8.06995, 10.3248, 14.7616, 23.5242, 40.9577, 75.748, 145.315", \
+            "8.27626, 10.7181, 15.2488, 24.0116, 41.4585, 76.2622, 145.792", \
+            "8.30423, 10.9886, 15.8856, 25.0198, 42.3992, 77.1609, 146.645", \
+            "7.57846, 10.829, 16.4691, 26.3731, 44.5389, 79.1883, 148.521", \
+            "4.70525, 8.80192, 15.8183, 27.5312, 47.5181, 83.6906, 152.786", \
+            "-3.37782, 1.90356, 10.9383, 25.7364, 49.7207, 89.9209, 162.108" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5349, 16.5054, 26.4738, 46.4448, 86.3881, 166.316, 326.16", \
-            "11.9055, 16.7649, 26.5776, 46.4379, 86.3968, 166.322, 326.147", \
-            "13.1265, 17.7253, 27.3156, 46.891, 86.4935, 166.311, 326.165", \
-            "16.297, 20.8838, 29.7346, 48.5377, 87.4667, 166.597, 326.162", \
-            "23.3483, 27.5651, 36.303, 54.0829, 91.1779, 168.644, 326.744", \
-            "37.5402, 41.9775, 50.4643, 67.563, 102.836, 176.457, 330.95", \
-            "62.8355, 68.1667, 77.7713, 95.6188, 129.956, 200.237, 347.245" \
+            "11.5372, 16.5093, 26.4805, 46.4571, 86.4105, 166.361, 326.25", \
+            "11.9074, 16.7682, 26.5837, 46.4497, 86.4205, 166.368, 326.234", \
+            "13.1262, 17.7277, 27.3209, 46.9024, 86.5163, 166.355, 326.254", \
+            "16.2927, 20.883, 29.7358, 48.5463, 87.488, 166.641, 326.254", \
+            "23.3277, 27.5522, 36.3001, 54.0857, 91.1934, 168.686, 326.831", \
+            "37.4929, 41.9293, 50.4244, 67.539, 102.841, 176.486, 331.032", \
+            "62.7221, 68.0145, 77.7021, 95.5364, 129.909, 200.239, 347.299" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.281643, 0.288853, 0.295436, 0.301886, 0.30509, 0.309167, 0.30616", \
-            "0.277155, 0.282895, 0.290487, 0.298113, 0.302031, 0.307091, 0.30575", \
-            "0.282096, 0.284341, 0.289028, 0.295306, 0.301306, 0.305516, 0.304598", \
-            "0.312219, 0.308035, 0.304466, 0.303316, 0.305234, 0.30736, 0.307015", \
-            "0.394465, 0.382281, 0.366221, 0.349071, 0.334703, 0.325679, 0.319899", \
-            "0.579248, 0.558993, 0.527803, 0.486641, 0.44089, 0.398936, 0.366507", \
-            "0.966741, 0.938835, 0.89238, 0.822057, 0.729349, 0.625777, 0.527981" \
+            "0.281591, 0.288805, 0.295404, 0.302016, 0.305074, 0.308914, 0.307758", \
+            "0.277067, 0.283136, 0.290426, 0.298065, 0.301981, 0.307052, 0.304111", \
+            "0.281929, 0.284068, 0.28891, 0.295372, 0.301232, 0.305454, 0.304567", \
+            "0.31187, 0.307717, 0.304194, 0.3031, 0.305072, 0.307246, 0.307082", \
+            "0.393719, 0.381569, 0.36544, 0.348368, 0.334342, 0.325441, 0.318257", \
+            "0.577686, 0.557564, 0.526514, 0.485241, 0.439867, 0.398177, 0.365903", \
+            "0.963541, 0.935696, 0.889354, 0.819256, 0.726906, 0.623737, 0.526476" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0391783, -0.0350727, -0.0310855, -0.0280359, -0.0260583, -0.024963, -0.0245373", \
-            "-0.0420357, -0.0386061, -0.0343073, -0.0304265, -0.0275817, -0.0257992, -0.0249427", \
-            "-0.0355494, -0.035319, -0.0337547, -0.031043, -0.0283594, -0.0263952, -0.025317", \
-            "-0.00623065, -0.011943, -0.0175763, -0.0214721, -0.0232551, -0.0238212, -0.0240385", \
-            "0.0716164, 0.0576496, 0.0396467, 0.0206726, 0.00449817, -0.00704896, -0.014528", \
-            "0.249125, 0.224984, 0.189698, 0.145482, 0.0987309, 0.0572297, 0.0256219", \
-            "0.627567, 0.592196, 0.536056, 0.45647, 0.358607, 0.255657, 0.163087" \
+            "-0.0391525, -0.0350485, -0.0310653, -0.0280166, -0.0260416, -0.0249472, -0.0245211", \
+            "-0.0420336, -0.0385969, -0.0342934, -0.0304075, -0.0275659, -0.0257839, -0.0249267", \
+            "-0.0356191, -0.0353689, -0.0337828, -0.0310549, -0.028358, -0.0263914, -0.0253009", \
+            "-0.00647458, -0.0121499, -0.0177333, -0.0215782, -0.0233156, -0.0238486, -0.0240453", \
+            "0.0709873, 0.0570807, 0.0391606, 0.0202929, 0.0042391, -0.0072119, -0.0146116", \
+            "0.247691, 0.223624, 0.188464, 0.144436, 0.0979165, 0.0566577, 0.0252587", \
+            "0.624497, 0.589211, 0.533227, 0.453908, 0.356438, 0.253966, 0.16189" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.347325, 0.351376, 0.355142, 0.358237, 0.359679, 0.362639, 0.362528", \
-            "0.343737, 0.347653, 0.351576, 0.355463, 0.35914, 0.360237, 0.360619", \
-            "0.34982, 0.351135, 0.352858, 0.355617, 0.358649, 0.361255, 0.363708", \
-            "0.381924, 0.377968, 0.372345, 0.368027, 0.365933, 0.365025, 0.364762", \
-            "0.469163, 0.457751, 0.440123, 0.419875, 0.401252, 0.387392, 0.377174", \
-            "0.666367, 0.647422, 0.614534, 0.569354, 0.517619, 0.468836, 0.430392", \
-            "1.08106, 1.05461, 1.00694, 0.932084, 0.830021, 0.713962, 0.603798" \
+            "0.347256, 0.351513, 0.354734, 0.358173, 0.360398, 0.362137, 0.362545", \
+            "0.343637, 0.347563, 0.351496, 0.355701, 0.358429, 0.361185, 0.361769", \
+            "0.349639, 0.350961, 0.352726, 0.355505, 0.35823, 0.361158, 0.362331", \
+            "0.381548, 0.377627, 0.372057, 0.367689, 0.365752, 0.364903, 0.364945", \
+            "0.468355, 0.456969, 0.439397, 0.419319, 0.40069, 0.387083, 0.376982", \
+            "0.664662, 0.645777, 0.612956, 0.568003, 0.516527, 0.467858, 0.429837", \
+            "1.07754, 1.05117, 1.00363, 0.929017, 0.827319, 0.711801, 0.602406" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0336145, -0.0309191, -0.0284143, -0.0265042, -0.0253241, -0.0247207, -0.0244668", \
-            "-0.0373589, -0.0345303, -0.0312581, -0.0285248, -0.026559, -0.0253246, -0.0247764", \
-            "-0.0342831, -0.0332723, -0.0314103, -0.0290815, -0.02725, -0.0258355, -0.0249994", \
-            "-0.00910297, -0.0132341, -0.017276, -0.0202456, -0.0219803, -0.0229294, -0.023397", \
-            "0.0695104, 0.0561903, 0.0393083, 0.021786, 0.00651369, -0.0050667, -0.0129776", \
-            "0.258225, 0.233482, 0.197173, 0.152024, 0.105019, 0.0632268, 0.0305842", \
-            "0.663289, 0.627071, 0.56869, 0.485056, 0.382129, 0.27495, 0.178873" \
+            "-0.0335853, -0.0308927, -0.0283926, -0.0264924, -0.0253077, -0.0247051, -0.024451", \
+            "-0.0373397, -0.0345107, -0.0312387, -0.0285059, -0.0265415, -0.0253084, -0.0247598", \
+            "-0.034327, -0.0333018, -0.0314254, -0.0290865, -0.0272502, -0.0258252, -0.0249489", \
+            "-0.00933694, -0.0134289, -0.0174219, -0.0203471, -0.0220366, -0.0229608, -0.0233961", \
+            "0.0688337, 0.055581, 0.0387961, 0.0213925, 0.00624042, -0.00523975, -0.0130879", \
+            "0.256648, 0.231983, 0.195816, 0.15088, 0.104132, 0.0625992, 0.0301806", \
+            "0.659901, 0.623768, 0.565546, 0.482216, 0.379725, 0.27308, 0.177542" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.413147, 0.416852, 0.418745, 0.421379, 0.423572, 0.42575, 0.426999", \
-            "0.411238, 0.414386, 0.416929, 0.419573, 0.421743, 0.424543, 0.425481", \
-            "0.419158, 0.420489, 0.420294, 0.421108, 0.422893, 0.424777, 0.425386", \
-            "0.453999, 0.450621, 0.443248, 0.436756, 0.432229, 0.429755, 0.428609", \
-            "0.548026, 0.537255, 0.517649, 0.494234, 0.47213, 0.455272, 0.443467", \
-            "0.762866, 0.743805, 0.707587, 0.657202, 0.598936, 0.54369, 0.500303", \
-            "1.21819, 1.19075, 1.13777, 1.05397, 0.93912, 0.808666, 0.68598" \
+            "0.413058, 0.416781, 0.418984, 0.421295, 0.422768, 0.425795, 0.43044", \
+            "0.411124, 0.414391, 0.416837, 0.419514, 0.422218, 0.423888, 0.42578", \
+            "0.418962, 0.420311, 0.420144, 0.420976, 0.422784, 0.424661, 0.425298", \
+            "0.453592, 0.450206, 0.44293, 0.436506, 0.432194, 0.429715, 0.429136", \
+            "0.547137, 0.536396, 0.516868, 0.493696, 0.471675, 0.454948, 0.443239", \
+            "0.760959, 0.74197, 0.705892, 0.655684, 0.59768, 0.542755, 0.499706", \
+            "1.21422, 1.18681, 1.13399, 1.05053, 0.936208, 0.806309, 0.684147" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0334482, -0.0307662, -0.0283106, -0.0264524, -0.0252785, -0.0247636, -0.0246272", \
-            "-0.0377528, -0.0346919, -0.0314279, -0.0285529, -0.0265731, -0.0253707, -0.0247314", \
-            "-0.0365071, -0.034969, -0.0325495, -0.0297684, -0.0275666, -0.0261081, -0.0251096", \
-            "-0.0137665, -0.0167546, -0.019545, -0.0214345, -0.0224145, -0.0229135, -0.0232462", \
-            "0.0664566, 0.054229, 0.0387003, 0.022472, 0.00820423, -0.00326688, -0.0113633", \
-            "0.271691, 0.246696, 0.210016, 0.164312, 0.116585, 0.0735927, 0.0390112", \
-            "0.719599, 0.682464, 0.62189, 0.534174, 0.425469, 0.311791, 0.209269" \
+            "-0.0334185, -0.0307435, -0.0282888, -0.0264251, -0.0252621, -0.024748, -0.0246113", \
+            "-0.0377277, -0.0346657, -0.0314048, -0.0285325, -0.0265549, -0.0253623, -0.0247146", \
+            "-0.0365378, -0.0349891, -0.0325578, -0.0297675, -0.0275633, -0.0261333, -0.0250962", \
+            "-0.0139945, -0.0169454, -0.0196916, -0.021535, -0.0224757, -0.0229437, -0.0232378", \
+            "0.0657237, 0.0535677, 0.0381347, 0.0220404, 0.00789761, -0.00346569, -0.0114766", \
+            "0.269908, 0.245001, 0.208482, 0.163013, 0.115571, 0.0728634, 0.0385292", \
+            "0.715744, 0.678701, 0.618303, 0.530913, 0.422693, 0.30961, 0.207691" \
           );
         }
       }

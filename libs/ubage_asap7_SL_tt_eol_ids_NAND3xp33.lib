@@ -46,7 +46,7 @@ library (ubage_asap7_SL_tt_eol_ids) {
   }
   cell (NAND3xp33_ASAP7_75t_SL) {
     area : 0.0729;
-    cell_leakage_power : 2475.4;
+    cell_leakage_power : 2474.63;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,47 +58,47 @@ library (ubage_asap7_SL_tt_eol_ids) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 652.926;
+      value : 652.809;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1048.09;
+      value : 1047.88;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1054.48;
+      value : 1054.28;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2733.24;
+      value : 2732.63;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1060.23;
+      value : 1060.06;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2778.5;
+      value : 2778.04;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2844.34;
+      value : 2843.96;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 7631.38;
+      value : 7627.39;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2475.4;
+      value : 2474.63;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -142,52 +142,52 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.79564, 7.57225, 11.0295, 17.8049, 31.2371, 57.9929, 111.474", \
-            "6.86394, 8.60046, 12.0398, 18.8188, 32.2611, 59.0434, 112.516", \
-            "8.50561, 10.6485, 14.2286, 20.9523, 34.3737, 61.1354, 114.623", \
-            "10.8524, 13.5213, 18.0411, 25.482, 38.7775, 65.449, 118.855", \
-            "14.2571, 17.7117, 23.4561, 32.8077, 47.9395, 74.422, 127.583", \
-            "19.0947, 23.6571, 31.2112, 43.2604, 62.3318, 92.8302, 145.715", \
-            "25.9766, 32.0598, 42.1496, 58.041, 82.7961, 121.38, 182.617" \
+            "5.79806, 7.57561, 11.0346, 17.8148, 31.2528, 58.0227, 111.532", \
+            "6.86631, 8.60371, 12.0449, 18.8275, 32.2769, 59.0731, 112.573", \
+            "8.5087, 10.6523, 14.2336, 20.9608, 34.3894, 61.1653, 114.68", \
+            "10.8566, 13.5261, 18.0475, 25.4907, 38.7933, 65.4787, 118.912", \
+            "14.2635, 17.719, 23.4648, 32.8192, 47.9559, 74.4514, 127.64", \
+            "19.1053, 23.6687, 31.2243, 43.2765, 62.3534, 92.8616, 145.772", \
+            "25.9949, 32.0794, 42.1713, 58.0667, 82.8276, 121.422, 182.674" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.69294, 11.4788, 19.0932, 34.3142, 64.7505, 125.652, 247.485", \
-            "8.51863, 12.0327, 19.3218, 34.3129, 64.7495, 125.675, 247.44", \
-            "10.9759, 14.0961, 20.8734, 35.2097, 64.9486, 125.675, 247.494", \
-            "15.9675, 19.4836, 25.584, 38.7543, 67.0624, 126.233, 247.503", \
-            "25.0175, 29.051, 36.2152, 48.7793, 74.7565, 130.855, 248.742", \
-            "41.7439, 46.9064, 55.2977, 69.812, 95.2997, 146.676, 258.633", \
-            "72.7503, 79.353, 90.2914, 107.702, 137.049, 188.167, 290.928" \
+            "7.69683, 11.4848, 19.1031, 34.3321, 64.7842, 125.717, 247.613", \
+            "8.52211, 12.0381, 19.3312, 34.3309, 64.7831, 125.741, 247.569", \
+            "10.979, 14.1006, 20.8823, 35.2264, 64.9819, 125.741, 247.622", \
+            "15.9705, 19.4943, 25.5916, 38.7696, 67.0944, 126.297, 247.631", \
+            "25.0205, 29.0553, 36.2226, 48.7926, 74.7859, 130.915, 248.869", \
+            "41.7473, 46.9121, 55.3054, 69.8266, 95.325, 146.731, 258.751", \
+            "72.7553, 79.3578, 90.2995, 107.716, 137.074, 188.213, 291.035" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.58018, 8.79393, 13.1181, 21.6353, 38.5736, 72.3812, 139.932", \
-            "7.40263, 9.58398, 13.8945, 22.4176, 39.3576, 73.1628, 140.744", \
-            "8.64101, 11.2542, 15.6607, 24.13, 41.0372, 74.8092, 142.372", \
-            "10.3215, 13.416, 18.7773, 27.8425, 44.6137, 78.268, 145.713", \
-            "12.467, 16.3419, 22.9184, 33.8968, 52.1838, 85.5756, 152.717", \
-            "14.808, 19.7856, 28.1599, 41.846, 64.1525, 100.87, 167.515", \
-            "16.7718, 23.1845, 34.0385, 51.6125, 79.6677, 124.674, 198.231" \
+            "6.58122, 8.79536, 13.1203, 21.6388, 38.58, 72.3937, 139.956", \
+            "7.40358, 9.58535, 13.8967, 22.4212, 39.3643, 73.1751, 140.768", \
+            "8.64193, 11.2555, 15.6627, 24.1335, 41.0437, 74.822, 142.396", \
+            "10.322, 13.4169, 18.7792, 27.8458, 44.6199, 78.2801, 145.737", \
+            "12.4664, 16.3419, 22.9196, 33.8999, 52.1897, 85.5873, 152.74", \
+            "14.8047, 19.7834, 28.1592, 41.8476, 64.1579, 100.881, 167.538", \
+            "16.7629, 23.1767, 34.0328, 51.6099, 79.6702, 124.683, 198.25" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4459, 16.3753, 26.2629, 46.0372, 85.5742, 164.654, 322.818", \
-            "12.3947, 16.9782, 26.4586, 46.0244, 85.5706, 164.654, 322.833", \
-            "14.9186, 19.1493, 28.0983, 46.8472, 85.6045, 164.661, 322.832", \
-            "19.8951, 24.5875, 32.711, 50.4314, 87.6006, 164.919, 322.83", \
-            "27.9966, 33.0409, 42.6531, 59.832, 95.0855, 169.175, 323.511", \
-            "44.1695, 49.9759, 60.0598, 78.8851, 113.969, 184.51, 332.339", \
-            "74.6185, 81.4563, 93.6591, 114.414, 151.719, 222.09, 363.335" \
+            "11.4478, 16.3782, 26.2678, 46.0451, 85.5889, 164.682, 322.876", \
+            "12.3965, 16.9809, 26.4628, 46.0322, 85.585, 164.683, 322.889", \
+            "14.9204, 19.1519, 28.1025, 46.8551, 85.6186, 164.69, 322.888", \
+            "19.8974, 24.5898, 32.715, 50.4388, 87.6153, 164.946, 322.887", \
+            "27.9991, 33.0441, 42.658, 59.8394, 95.0993, 169.202, 323.569", \
+            "44.1726, 49.9797, 60.065, 78.8936, 113.983, 184.537, 332.394", \
+            "74.6221, 81.4636, 93.6659, 114.424, 151.736, 222.117, 363.227" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.50311, 8.23801, 11.6462, 18.3936, 31.8179, 58.6112, 112.159", \
-            "7.55915, 9.27762, 12.6755, 19.4232, 32.8446, 59.6468, 113.205", \
-            "9.50382, 11.4702, 14.8969, 21.5882, 34.9777, 61.746, 115.301", \
-            "12.3883, 14.7889, 19.0172, 26.1803, 39.4342, 66.0865, 119.545", \
-            "16.8469, 19.8728, 25.114, 33.9842, 48.7353, 75.1344, 128.323", \
-            "23.7636, 27.6591, 34.3806, 45.5492, 63.828, 93.7824, 146.546", \
-            "34.7823, 39.8846, 48.6979, 63.0763, 86.2691, 123.475, 183.858" \
+            "6.50596, 8.2418, 11.6525, 18.4026, 31.834, 58.6412, 112.217", \
+            "7.56195, 9.28135, 12.6809, 19.4322, 32.8607, 59.6769, 113.263", \
+            "9.5072, 11.4743, 14.9022, 21.5971, 34.9938, 61.7761, 115.36", \
+            "12.3928, 14.7941, 19.0238, 26.1892, 39.4503, 66.1167, 119.603", \
+            "16.8535, 19.8801, 25.1229, 33.9958, 48.7518, 75.1642, 128.38", \
+            "23.7742, 27.6705, 34.3939, 45.5652, 63.8498, 93.8141, 146.604", \
+            "34.8003, 39.9044, 48.7201, 63.101, 86.3003, 123.517, 183.92" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.38868, 13.148, 20.7832, 36.0719, 66.6577, 127.822, 250.061", \
-            "10.159, 13.7265, 21.0698, 36.0832, 66.6546, 127.786, 250.06", \
-            "12.5621, 15.7873, 22.6094, 37.0207, 66.8852, 127.807, 250.115", \
-            "17.9634, 21.2973, 27.3621, 40.6306, 68.9953, 128.347, 250.102", \
-            "27.6332, 31.4364, 38.2862, 50.6459, 76.7207, 133.08, 251.358", \
-            "45.6349, 50.3908, 58.2784, 72.2819, 97.355, 148.91, 261.271", \
-            "79.2793, 85.4417, 95.3393, 111.795, 140.025, 190.648, 293.614" \
+            "9.39324, 13.1548, 20.7939, 36.0985, 66.692, 127.889, 250.192", \
+            "10.1631, 13.733, 21.0804, 36.1017, 66.6894, 127.852, 250.192", \
+            "12.5653, 15.7927, 22.6193, 37.0389, 66.9194, 127.874, 250.245", \
+            "17.9673, 21.3025, 27.3709, 40.647, 69.0274, 128.412, 250.232", \
+            "27.6371, 31.441, 38.2957, 50.6611, 76.7508, 133.141, 251.487", \
+            "45.6381, 50.3954, 58.2863, 72.2952, 97.3788, 148.964, 261.391", \
+            "79.2815, 85.4478, 95.3502, 111.813, 140.047, 190.704, 293.723" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.20599, 9.39507, 13.6911, 22.1893, 39.1113, 72.9003, 140.458", \
-            "7.65861, 9.83735, 14.138, 22.6459, 39.5815, 73.387, 140.945", \
-            "8.27088, 10.7426, 15.1786, 23.6462, 40.5554, 74.3339, 141.87", \
-            "9.2211, 12.0125, 16.9735, 25.936, 42.7091, 76.3818, 143.85", \
-            "10.223, 13.6412, 19.5504, 29.6273, 47.4511, 80.86, 148.047", \
-            "10.4845, 14.8216, 22.2677, 34.6095, 55.0121, 90.531, 157.237", \
-            "8.35268, 13.9068, 23.554, 39.3116, 64.6727, 105.831, 176.754" \
+            "7.20724, 9.39667, 13.6935, 22.1941, 39.1181, 72.9128, 140.483", \
+            "7.65982, 9.83896, 14.1404, 22.6498, 39.5882, 73.3997, 140.969", \
+            "8.27207, 10.7443, 15.1809, 23.65, 40.5623, 74.3463, 141.897", \
+            "9.22191, 12.0139, 16.9757, 25.9396, 42.7157, 76.394, 143.874", \
+            "10.2229, 13.6417, 19.552, 29.6306, 47.4575, 80.8723, 148.071", \
+            "10.482, 14.82, 22.2674, 34.6116, 55.0178, 90.5428, 157.261", \
+            "8.34509, 13.9005, 23.5496, 39.3101, 64.6758, 105.841, 176.776" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5314, 16.4228, 26.2774, 46.0369, 85.5759, 164.646, 322.78", \
-            "12.2512, 16.9536, 26.541, 46.0487, 85.5728, 164.661, 322.809", \
-            "14.3273, 18.6171, 27.7682, 46.7959, 85.7272, 164.647, 322.834", \
-            "18.9906, 23.4985, 31.5925, 49.5045, 87.2589, 165.061, 322.826", \
-            "27.8322, 32.0985, 40.6278, 57.559, 93.0224, 168.204, 323.619", \
-            "44.7661, 49.5532, 58.3115, 75.2357, 109.355, 180.166, 330.12", \
-            "77.0581, 82.1265, 92.3063, 110.675, 144.578, 212.706, 354.403" \
+            "11.5335, 16.4256, 26.2822, 46.0399, 85.5912, 164.673, 322.831", \
+            "12.2532, 16.9564, 26.5453, 46.0563, 85.5873, 164.69, 322.867", \
+            "14.329, 18.6197, 27.7725, 46.8041, 85.7428, 164.675, 322.889", \
+            "18.9926, 23.501, 31.5967, 49.5121, 87.2736, 165.089, 322.883", \
+            "27.8341, 32.1013, 40.6325, 57.5663, 93.0365, 168.232, 323.676", \
+            "44.7682, 49.5559, 58.3158, 75.2439, 109.368, 180.193, 330.175", \
+            "77.0592, 82.1286, 92.3113, 110.683, 144.592, 212.731, 354.455" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.09148, 8.85324, 12.29, 19.0548, 32.496, 59.3092, 112.858", \
-            "8.15441, 9.90583, 13.331, 20.0916, 33.5185, 60.3305, 113.904", \
-            "10.3123, 12.1941, 15.5811, 22.2809, 35.666, 62.4337, 115.992", \
-            "13.6569, 15.9065, 19.9443, 26.9279, 40.1606, 66.8119, 120.258", \
-            "19.1009, 21.8185, 26.683, 35.1678, 49.5911, 75.9043, 129.058", \
-            "28.1821, 31.5679, 37.5776, 47.8862, 65.4026, 94.7991, 147.379", \
-            "43.823, 48.1281, 55.7063, 68.5662, 90.0323, 125.732, 185.149" \
+            "7.09477, 8.85741, 12.2959, 19.0643, 32.5126, 59.3397, 112.916", \
+            "8.1576, 9.90996, 13.3369, 20.1011, 33.535, 60.3468, 113.962", \
+            "10.3159, 12.1984, 15.587, 22.2903, 35.6825, 62.4642, 116.051", \
+            "13.6617, 15.9119, 19.9511, 26.9373, 40.1769, 66.8424, 120.317", \
+            "19.1076, 21.8259, 26.6919, 35.1795, 49.6079, 75.9345, 129.116", \
+            "28.1923, 31.5794, 37.5907, 47.9019, 65.4244, 94.8308, 147.437", \
+            "43.8398, 48.1451, 55.7256, 68.5897, 90.0625, 125.773, 185.211" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.1631, 14.885, 22.4777, 37.7143, 68.3014, 129.425, 251.735", \
-            "11.9429, 15.4927, 22.7835, 37.7697, 68.3042, 129.47, 251.781", \
-            "14.3444, 17.5616, 24.3771, 38.729, 68.522, 129.476, 251.757", \
-            "20.0466, 23.0979, 29.1447, 42.355, 70.6881, 130.01, 251.741", \
-            "30.413, 33.9622, 40.4926, 52.5485, 78.5225, 134.809, 253.032", \
-            "49.9372, 54.1183, 61.517, 74.8749, 99.4301, 150.774, 262.997", \
-            "87.1093, 92.4707, 101.204, 116.406, 143.531, 193.081, 295.513" \
+            "11.1689, 14.8924, 22.4895, 37.734, 68.337, 129.493, 251.866", \
+            "11.9483, 15.4998, 22.7948, 37.7889, 68.3398, 129.539, 251.912", \
+            "14.3493, 17.5673, 24.3878, 38.7477, 68.5569, 129.543, 251.889", \
+            "20.0511, 23.103, 29.1519, 42.3722, 70.7216, 130.076, 251.872", \
+            "30.4172, 33.9681, 40.5012, 52.5618, 78.5529, 134.871, 253.158", \
+            "49.9399, 54.1237, 61.5242, 74.888, 99.458, 150.829, 263.119", \
+            "87.1107, 92.4755, 101.213, 116.422, 143.556, 193.133, 295.623" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.4815, 9.67264, 13.971, 22.4688, 39.3878, 73.1754, 140.742", \
-            "7.66797, 9.85936, 14.1648, 22.6776, 39.6239, 73.434, 140.98", \
-            "7.74678, 10.0934, 14.5009, 22.9733, 39.8878, 73.6776, 141.216", \
-            "7.71699, 10.2831, 14.9667, 23.7355, 40.5173, 74.1788, 141.634", \
-            "6.98505, 10.0525, 15.4485, 24.9263, 42.2955, 75.6844, 142.8", \
-            "4.22099, 7.99792, 14.6048, 25.8106, 44.9852, 79.5401, 146.052", \
-            "-3.57048, 1.21503, 9.55158, 23.5333, 46.5512, 85.1734, 154.09" \
+            "7.4829, 9.67402, 13.9735, 22.4728, 39.3945, 73.1884, 140.767", \
+            "7.66939, 9.86119, 14.1669, 22.6816, 39.6309, 73.4467, 141.005", \
+            "7.74824, 10.0954, 14.5035, 22.9774, 39.895, 73.6906, 141.215", \
+            "7.71822, 10.2848, 14.9686, 23.7395, 40.5244, 74.1919, 141.659", \
+            "6.98556, 10.0536, 15.4506, 24.9301, 42.3024, 75.6973, 142.831", \
+            "4.21973, 7.99743, 14.6055, 25.8135, 44.9915, 79.5527, 146.077", \
+            "-3.57562, 1.21084, 9.54911, 23.5335, 46.5556, 85.1847, 154.114" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5101, 16.4165, 26.2715, 46.037, 85.5575, 164.656, 322.829", \
-            "11.9502, 16.7337, 26.4327, 46.0516, 85.5779, 164.662, 322.821", \
-            "13.4078, 17.8762, 27.2631, 46.5683, 85.7099, 164.633, 322.828", \
-            "17.3208, 21.6201, 30.1498, 48.497, 86.8074, 164.996, 322.797", \
-            "26.3558, 30.1456, 38.1776, 55.1438, 91.2778, 167.429, 323.578", \
-            "44.4263, 48.323, 55.9812, 71.5761, 105.118, 176.885, 328.691", \
-            "80.5068, 83.5778, 91.1128, 107.081, 138.364, 204.988, 347.966" \
+            "11.512, 16.4197, 26.2758, 46.0448, 85.5734, 164.683, 322.886", \
+            "11.9525, 16.7365, 26.4375, 46.0596, 85.5929, 164.691, 322.876", \
+            "13.4095, 17.879, 27.2675, 46.5762, 85.724, 164.66, 322.863", \
+            "17.3223, 21.6225, 30.1539, 48.5046, 86.8222, 165.025, 322.852", \
+            "26.3566, 30.1474, 38.1812, 55.1509, 91.2918, 167.458, 323.635", \
+            "44.4264, 48.3239, 55.984, 71.5826, 105.131, 176.912, 328.747", \
+            "80.5021, 83.5755, 91.1138, 107.085, 138.374, 205.011, 348.019" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.288078, 0.294577, 0.301264, 0.306815, 0.309902, 0.311998, 0.313549", \
-            "0.287857, 0.292345, 0.298173, 0.304563, 0.3092, 0.311568, 0.310203", \
-            "0.302497, 0.302326, 0.303934, 0.306938, 0.310212, 0.312364, 0.310721", \
-            "0.354535, 0.346642, 0.337383, 0.329917, 0.324871, 0.320362, 0.317211", \
-            "0.483944, 0.466533, 0.441911, 0.412805, 0.38416, 0.361132, 0.342242", \
-            "0.765522, 0.739267, 0.696889, 0.636989, 0.56613, 0.494648, 0.434318", \
-            "1.34781, 1.31341, 1.25434, 1.1609, 1.02995, 0.87404, 0.716495" \
+            "0.288076, 0.29457, 0.301241, 0.307585, 0.307909, 0.312205, 0.313551", \
+            "0.28785, 0.292337, 0.298171, 0.304558, 0.309808, 0.311579, 0.310222", \
+            "0.302479, 0.302347, 0.303715, 0.306938, 0.310206, 0.312352, 0.31122", \
+            "0.354493, 0.346582, 0.337503, 0.330008, 0.324745, 0.321211, 0.317213", \
+            "0.483853, 0.466439, 0.441833, 0.412554, 0.384113, 0.361068, 0.342217", \
+            "0.765333, 0.738995, 0.696727, 0.636822, 0.566001, 0.494861, 0.433754", \
+            "1.34741, 1.31303, 1.25397, 1.16052, 1.02965, 0.874012, 0.716243" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0412414, -0.0372141, -0.0331582, -0.0299735, -0.0279255, -0.0269706, -0.0267899", \
-            "-0.0410384, -0.0385189, -0.0351623, -0.0317775, -0.0290987, -0.0275798, -0.0270696", \
-            "-0.0258564, -0.0279153, -0.0289888, -0.0286585, -0.0277835, -0.0270528, -0.0269475", \
-            "0.0243526, 0.0144243, 0.00314726, -0.00708664, -0.0145924, -0.0196212, -0.0229717", \
-            "0.148153, 0.127855, 0.100037, 0.0682778, 0.038227, 0.0142372, -0.00304809", \
-            "0.421198, 0.389037, 0.339833, 0.274306, 0.200354, 0.129885, 0.0721941", \
-            "0.993118, 0.948715, 0.875722, 0.766912, 0.624584, 0.465506, 0.313501" \
+            "-0.0412368, -0.0372099, -0.033155, -0.0299779, -0.0279045, -0.0269698, -0.0267892", \
+            "-0.0410378, -0.038517, -0.0351344, -0.0316287, -0.029097, -0.0275788, -0.0270686", \
+            "-0.0258675, -0.0279233, -0.0289924, -0.0286601, -0.0277838, -0.027055, -0.0269476", \
+            "0.0243163, 0.0144012, 0.00312208, -0.00710377, -0.0146014, -0.0196269, -0.0229748", \
+            "0.148066, 0.127773, 0.0999647, 0.0682188, 0.0382212, 0.0142076, -0.00306386", \
+            "0.421012, 0.388857, 0.33966, 0.27415, 0.200217, 0.129791, 0.0721318", \
+            "0.992735, 0.948335, 0.875356, 0.766553, 0.624265, 0.46524, 0.31341" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.355573, 0.359406, 0.36263, 0.365562, 0.36746, 0.368916, 0.368833", \
-            "0.355749, 0.358522, 0.361055, 0.364362, 0.366293, 0.368739, 0.369192", \
-            "0.371789, 0.370842, 0.369534, 0.369179, 0.369583, 0.3693, 0.368765", \
-            "0.427489, 0.419523, 0.40817, 0.396772, 0.387589, 0.380777, 0.375514", \
-            "0.566399, 0.549231, 0.522091, 0.488575, 0.454145, 0.425324, 0.402708", \
-            "0.870232, 0.844434, 0.799045, 0.733076, 0.652482, 0.570533, 0.500884", \
-            "1.50013, 1.46598, 1.40406, 1.30325, 1.15789, 0.981746, 0.804064" \
+            "0.355572, 0.359413, 0.362529, 0.365345, 0.365705, 0.368906, 0.368848", \
+            "0.355743, 0.358517, 0.361052, 0.364361, 0.366298, 0.368806, 0.369726", \
+            "0.371771, 0.370827, 0.369527, 0.369173, 0.369247, 0.370067, 0.368758", \
+            "0.427444, 0.419427, 0.408055, 0.396798, 0.387571, 0.380751, 0.375523", \
+            "0.566296, 0.549141, 0.522002, 0.488508, 0.454083, 0.425287, 0.402731", \
+            "0.870015, 0.844217, 0.798933, 0.732901, 0.652325, 0.570568, 0.500801", \
+            "1.49969, 1.46548, 1.40363, 1.30278, 1.15752, 0.981453, 0.803645" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0364704, -0.0335023, -0.0306945, -0.0285815, -0.0272557, -0.0266978, -0.0267445", \
-            "-0.0383824, -0.0359087, -0.0328771, -0.030263, -0.0283724, -0.0272325, -0.0270909", \
-            "-0.0268551, -0.0277852, -0.027988, -0.0275095, -0.0270101, -0.026692, -0.0267527", \
-            "0.0218317, 0.0130917, 0.00317924, -0.00603134, -0.0132897, -0.0185896, -0.0223705", \
-            "0.152891, 0.132365, 0.104417, 0.0728246, 0.0428167, 0.0182067, -0.000237212", \
-            "0.447995, 0.414772, 0.363302, 0.29448, 0.217243, 0.143794, 0.0829479", \
-            "1.06752, 1.02185, 0.94557, 0.83039, 0.67852, 0.509077, 0.347779" \
+            "-0.0364667, -0.0334998, -0.030692, -0.0285155, -0.0272547, -0.026697, -0.0267438", \
+            "-0.038381, -0.0359073, -0.032875, -0.0302612, -0.0283709, -0.0272315, -0.0270902", \
+            "-0.0268646, -0.027792, -0.0279927, -0.0275116, -0.027018, -0.0266916, -0.026753", \
+            "0.0217935, 0.0130591, 0.00315259, -0.00604945, -0.0133012, -0.0185968, -0.022374", \
+            "0.152793, 0.132273, 0.104335, 0.0727592, 0.0427693, 0.0181765, -0.000258348", \
+            "0.44778, 0.414562, 0.363104, 0.294304, 0.217099, 0.143686, 0.0828764", \
+            "1.06708, 1.0214, 0.945141, 0.829982, 0.678155, 0.508775, 0.347553" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.423441, 0.426884, 0.428613, 0.430955, 0.432881, 0.436051, 0.43636", \
-            "0.424888, 0.427189, 0.428636, 0.430346, 0.432179, 0.433858, 0.434501", \
-            "0.44302, 0.442028, 0.438903, 0.436691, 0.435939, 0.435898, 0.435118", \
-            "0.503611, 0.49579, 0.482131, 0.467911, 0.456077, 0.44784, 0.442657", \
-            "0.655572, 0.638054, 0.607564, 0.569084, 0.529253, 0.496107, 0.471169", \
-            "0.991488, 0.964308, 0.913152, 0.838125, 0.746063, 0.653062, 0.575516", \
-            "1.69181, 1.65524, 1.58477, 1.46962, 1.30291, 1.10125, 0.900066" \
+            "0.423441, 0.426673, 0.428967, 0.430956, 0.432884, 0.434778, 0.436368", \
+            "0.424883, 0.427186, 0.428636, 0.430354, 0.432338, 0.434082, 0.435304", \
+            "0.443002, 0.442076, 0.43889, 0.436681, 0.435932, 0.435879, 0.436048", \
+            "0.50356, 0.495742, 0.482128, 0.467883, 0.456058, 0.447832, 0.442661", \
+            "0.655451, 0.637998, 0.607511, 0.568995, 0.529308, 0.496068, 0.471198", \
+            "0.991222, 0.964078, 0.912914, 0.837909, 0.745881, 0.652936, 0.575136", \
+            "1.69126, 1.6547, 1.58424, 1.46914, 1.30245, 1.1009, 0.899794" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0364426, -0.0334518, -0.0306392, -0.0285097, -0.0272208, -0.0266905, -0.0269019", \
-            "-0.0395834, -0.036693, -0.0334688, -0.0305389, -0.0285121, -0.0273294, -0.0270785", \
-            "-0.0303928, -0.0304225, -0.0297203, -0.0285582, -0.027555, -0.0270212, -0.0267979", \
-            "0.017637, 0.0100752, 0.00145706, -0.00656198, -0.013134, -0.0181929, -0.0219704", \
-            "0.158345, 0.138158, 0.110723, 0.079492, 0.0493762, 0.0238855, 0.00415782", \
-            "0.486542, 0.452222, 0.398779, 0.326894, 0.24577, 0.167884, 0.101874", \
-            "1.17902, 1.1323, 1.05265, 0.930826, 0.768317, 0.585327, 0.409604" \
+            "-0.0364387, -0.0334654, -0.0306366, -0.028508, -0.0272197, -0.0266896, -0.0269013", \
+            "-0.0395813, -0.0366895, -0.033477, -0.0305368, -0.0285106, -0.0273284, -0.0270777", \
+            "-0.0304015, -0.0304289, -0.029725, -0.0285605, -0.0275554, -0.0270208, -0.0267817", \
+            "0.0175959, 0.0100397, 0.00143953, -0.00658208, -0.0131474, -0.0182007, -0.0219746", \
+            "0.158229, 0.13805, 0.110628, 0.0794152, 0.049318, 0.0238485, 0.00407129", \
+            "0.48628, 0.451967, 0.398541, 0.326683, 0.245596, 0.167755, 0.101785", \
+            "1.17848, 1.13175, 1.05212, 0.930327, 0.767875, 0.584959, 0.409326" \
           );
         }
       }

@@ -46,7 +46,7 @@ library (ubage_asap7_SL_tt_eol_vth) {
   }
   cell (NAND3xp33_ASAP7_75t_SL) {
     area : 0.0729;
-    cell_leakage_power : 1369.73;
+    cell_leakage_power : 1362.83;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -58,74 +58,74 @@ library (ubage_asap7_SL_tt_eol_vth) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 438.786;
+      value : 437.168;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 671.182;
+      value : 668.414;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 690.752;
+      value : 688.029;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1679.44;
+      value : 1671.89;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 755.84;
+      value : 753.479;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1933.55;
+      value : 1927.07;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2124.68;
+      value : 2118.94;
       when : "!A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2663.59;
+      value : 2637.64;
       when : "A & B & C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1369.73;
+      value : 1362.83;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.541349;
-      rise_capacitance : 0.541349;
-      fall_capacitance : 0.540724;
+      capacitance : 0.5413;
+      rise_capacitance : 0.5413;
+      fall_capacitance : 0.540677;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.496454;
-      rise_capacitance : 0.496454;
-      fall_capacitance : 0.491813;
+      capacitance : 0.496403;
+      rise_capacitance : 0.496403;
+      fall_capacitance : 0.491757;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.509883;
-      rise_capacitance : 0.509883;
-      fall_capacitance : 0.502956;
+      capacitance : 0.509829;
+      rise_capacitance : 0.509829;
+      fall_capacitance : 0.502893;
       max_transition : 320;
     }
     pin (Y) {
@@ -142,52 +142,52 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.88543, 7.66573, 11.1228, 17.885, 31.2885, 57.9908, 111.34", \
-            "7.05635, 8.80815, 12.2565, 19.0358, 32.4516, 59.1769, 112.525", \
-            "8.99412, 11.1308, 14.6655, 21.4195, 34.8301, 61.5433, 114.92", \
-            "11.7971, 14.5028, 19.0508, 26.4011, 39.7356, 66.4054, 119.713", \
-            "16.0577, 19.5749, 25.4109, 34.8506, 49.8656, 76.366, 129.539", \
-            "22.5191, 27.2061, 34.8942, 47.1418, 66.4253, 96.749, 149.6", \
-            "32.5186, 38.8189, 49.1116, 65.3902, 90.5412, 129.573, 190.513" \
+            "5.88858, 7.66993, 11.1287, 17.895, 31.3045, 58.0203, 111.396", \
+            "7.06031, 8.81324, 12.2634, 19.0464, 32.4687, 59.2074, 112.582", \
+            "9.00147, 11.1387, 14.6746, 21.4321, 34.8495, 61.5761, 114.979", \
+            "11.8095, 14.5164, 19.066, 26.4178, 39.7593, 66.4425, 119.778", \
+            "16.0795, 19.5988, 25.4368, 34.8799, 49.8982, 76.4126, 129.613", \
+            "22.5594, 27.2497, 34.9391, 47.1932, 66.4828, 96.8136, 149.693", \
+            "32.5932, 38.8939, 49.1935, 65.4775, 90.6417, 129.687, 190.641" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.59346, 11.3628, 18.8975, 33.9786, 64.1252, 124.43, 245.093", \
-            "8.34282, 11.8357, 19.0656, 33.9811, 64.1283, 124.458, 245.061", \
-            "10.6353, 13.7653, 20.4849, 34.7339, 64.2221, 124.461, 245.093", \
-            "15.3426, 18.8766, 24.8993, 38.0163, 66.1305, 124.868, 245.099", \
-            "23.4701, 27.6053, 34.8568, 47.3597, 73.2736, 129.049, 246.112", \
-            "38.1855, 43.4486, 52.1735, 67.0219, 92.305, 143.776, 254.902", \
-            "64.675, 71.8531, 83.1606, 101.315, 131.22, 182.363, 284.837" \
+            "7.59679, 11.3676, 18.9053, 33.993, 64.1526, 124.482, 245.198", \
+            "8.34433, 11.8392, 19.0724, 33.9955, 64.1557, 124.511, 245.165", \
+            "10.6345, 13.7666, 20.491, 34.7466, 64.2476, 124.514, 245.197", \
+            "15.3412, 18.8766, 24.9017, 38.0266, 66.1527, 124.918, 245.203", \
+            "23.4608, 27.5985, 34.8574, 47.3612, 73.2909, 129.093, 246.21", \
+            "38.1623, 43.4201, 52.1507, 67.0094, 92.3125, 143.807, 254.99", \
+            "64.6149, 71.8044, 83.1287, 101.284, 131.22, 182.352, 284.886" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.6064, 8.82439, 13.1533, 21.6849, 38.6491, 72.5033, 140.175", \
-            "7.42738, 9.62032, 13.9463, 22.491, 39.4633, 73.3303, 141.003", \
-            "8.62977, 11.2817, 15.7218, 24.2295, 41.1842, 75.0215, 142.708", \
-            "10.1025, 13.2958, 18.785, 27.9427, 44.8015, 78.5721, 146.147", \
-            "11.7614, 15.7646, 22.5584, 33.8447, 52.3685, 85.9602, 153.337", \
-            "13.0507, 18.2096, 26.8625, 41.0238, 63.971, 101.212, 168.254", \
-            "12.7784, 19.4739, 30.724, 48.9232, 77.8847, 124.223, 198.885" \
+            "6.6077, 8.82611, 13.1558, 21.6889, 38.6562, 72.5169, 140.202", \
+            "7.42861, 9.62206, 13.949, 22.4953, 39.4706, 73.344, 141.032", \
+            "8.63085, 11.2835, 15.7244, 24.234, 41.192, 75.0356, 142.712", \
+            "10.1016, 13.2963, 18.7874, 27.9471, 44.8096, 78.587, 146.173", \
+            "11.7552, 15.7605, 22.5575, 33.8482, 52.3765, 85.9757, 153.366", \
+            "13.0336, 18.195, 26.852, 41.0198, 63.9766, 101.227, 168.284", \
+            "12.7361, 19.4363, 30.6919, 48.8998, 77.8753, 124.232, 198.914" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3332, 16.2472, 26.0784, 45.7331, 85.0434, 163.667, 320.914", \
-            "12.2676, 16.8255, 26.2673, 45.7296, 85.0436, 163.646, 320.89", \
-            "14.7246, 18.9546, 27.8766, 46.5152, 85.0759, 163.66, 320.916", \
-            "19.3467, 24.208, 32.3662, 50.0177, 87.024, 163.918, 320.882", \
-            "26.5333, 31.8212, 41.7267, 59.1435, 94.3372, 168.049, 321.578", \
-            "40.8022, 46.8732, 57.4685, 76.9702, 112.519, 182.999, 330.22", \
-            "66.9409, 74.5922, 87.473, 109.14, 147.86, 219.277, 360.386" \
+            "11.3341, 16.249, 26.0812, 45.7387, 85.0536, 163.687, 320.956", \
+            "12.2684, 16.8268, 26.27, 45.735, 85.0536, 163.667, 320.947", \
+            "14.7247, 18.9555, 27.8788, 46.5198, 85.0857, 163.68, 320.918", \
+            "19.3449, 24.2074, 32.3675, 50.0215, 87.033, 163.937, 320.923", \
+            "26.5241, 31.8157, 41.7247, 59.1455, 94.3452, 168.067, 321.615", \
+            "40.778, 46.8545, 57.4544, 76.9644, 112.521, 183.013, 330.254", \
+            "66.8892, 74.5475, 87.4322, 109.11, 147.846, 219.282, 360.412" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.60008, 8.33701, 11.7416, 18.4732, 31.8696, 58.5937, 112.028", \
-            "7.7648, 9.49235, 12.8996, 19.6372, 33.0387, 59.7808, 113.201", \
-            "9.97871, 11.9349, 15.3476, 22.0581, 35.4406, 62.1682, 115.6", \
-            "13.2755, 15.7252, 19.9887, 27.091, 40.3897, 67.0478, 120.407", \
-            "18.4415, 21.5463, 26.9167, 35.9311, 50.5994, 77.0633, 130.26", \
-            "26.664, 30.6912, 37.6137, 49.0693, 67.7048, 97.5869, 150.391", \
-            "40.1155, 45.436, 54.5281, 69.3973, 93.2092, 131.193, 191.525" \
+            "6.60373, 8.34159, 11.748, 18.4829, 31.886, 58.6233, 112.085", \
+            "7.76933, 9.49785, 12.907, 19.648, 33.0563, 59.8117, 113.259", \
+            "9.98625, 11.9429, 15.357, 22.0711, 35.4605, 62.2008, 115.66", \
+            "13.2879, 15.7387, 20.0037, 27.1073, 40.4138, 67.0859, 120.472", \
+            "18.4622, 21.5691, 26.9417, 35.9599, 50.6316, 77.1102, 130.335", \
+            "26.6997, 30.7292, 37.6557, 49.1177, 67.7609, 97.6508, 150.484", \
+            "40.1791, 45.5008, 54.5991, 69.4781, 93.3033, 131.303, 191.652" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.22326, 12.9787, 20.5323, 35.687, 65.9745, 126.545, 247.606", \
-            "9.91873, 13.4626, 20.7561, 35.6899, 65.976, 126.503, 247.59", \
-            "12.1331, 15.3645, 22.1698, 36.4795, 66.102, 126.516, 247.656", \
-            "17.1394, 20.4314, 26.5109, 39.8043, 68.0333, 126.992, 247.661", \
-            "25.7827, 29.7308, 36.6987, 49.0524, 75.141, 131.18, 248.701", \
-            "41.41, 46.2779, 54.6268, 69.0169, 94.144, 145.808, 257.477", \
-            "69.7888, 76.2578, 86.9534, 104.298, 133.683, 184.311, 287.349" \
+            "9.22623, 12.9838, 20.5408, 35.7018, 66.0023, 126.599, 247.712", \
+            "9.92052, 13.4665, 20.7632, 35.7048, 66.0038, 126.557, 247.694", \
+            "12.1326, 15.3663, 22.1744, 36.5007, 66.1286, 126.556, 247.761", \
+            "17.1372, 20.4298, 26.5129, 39.8118, 68.0572, 127.044, 247.766", \
+            "25.7724, 29.6898, 36.6973, 49.0519, 75.1595, 131.226, 248.801", \
+            "41.3819, 46.2447, 54.6091, 69.012, 94.1376, 145.839, 257.566", \
+            "69.7188, 76.1873, 86.8791, 104.261, 133.67, 184.295, 287.398" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.25787, 9.44817, 13.7455, 22.2508, 39.1965, 73.0448, 140.699", \
-            "7.7417, 9.93179, 14.2371, 22.7668, 39.7294, 73.582, 141.258", \
-            "8.36117, 10.8667, 15.3272, 23.833, 40.7822, 74.634, 142.29", \
-            "9.19272, 12.0601, 17.1253, 26.1803, 43.053, 76.8396, 144.456", \
-            "9.89223, 13.4332, 19.5118, 29.823, 47.8878, 81.5348, 148.962", \
-            "9.51266, 14.0388, 21.7371, 34.4077, 55.3042, 91.3746, 158.519", \
-            "5.98108, 11.8215, 21.8255, 38.1231, 64.1852, 106.318, 178.393" \
+            "7.25956, 9.45024, 13.7481, 22.2553, 39.2041, 73.0586, 140.726", \
+            "7.7437, 9.93427, 14.2403, 22.7717, 39.7374, 73.5965, 141.286", \
+            "8.36349, 10.8697, 15.3309, 23.8384, 40.7911, 74.6479, 142.317", \
+            "9.19386, 12.0624, 17.1294, 26.1865, 43.0628, 76.8564, 144.486", \
+            "9.89, 13.4327, 19.5141, 29.8291, 47.8987, 81.5536, 148.994", \
+            "9.50293, 14.0311, 21.7333, 34.41, 55.3145, 91.3952, 158.554", \
+            "5.95473, 11.7993, 21.8086, 38.1143, 64.1875, 106.337, 178.432" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4216, 16.2935, 26.085, 45.7338, 85.0377, 163.664, 320.895", \
-            "12.107, 16.789, 26.3297, 45.7504, 85.0448, 163.657, 320.853", \
-            "14.0606, 18.3755, 27.5071, 46.4688, 85.1864, 163.666, 320.89", \
-            "18.3338, 22.9609, 31.1236, 49.02, 86.6418, 164.019, 320.866", \
-            "26.1559, 30.601, 39.4913, 56.6432, 92.1214, 166.988, 321.594", \
-            "40.9469, 46.0701, 55.2705, 72.8985, 107.457, 178.313, 327.704", \
-            "67.8444, 73.9104, 85.0093, 104.115, 139.682, 209.081, 350.783" \
+            "11.4227, 16.2952, 26.0877, 45.7389, 85.0484, 163.684, 320.932", \
+            "12.1077, 16.7904, 26.3324, 45.7557, 85.055, 163.678, 320.894", \
+            "14.0601, 18.3762, 27.5091, 46.4726, 85.1959, 163.688, 320.931", \
+            "18.3308, 22.9596, 31.1238, 49.0233, 86.6509, 164.039, 320.907", \
+            "26.1449, 30.6506, 39.4872, 56.643, 92.1289, 167.005, 321.63", \
+            "40.9194, 46.009, 55.2491, 72.8893, 107.457, 178.325, 327.738", \
+            "67.7787, 73.8565, 84.9552, 104.074, 139.661, 209.077, 350.804" \
           );
         }
       }
@@ -256,52 +256,52 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.19602, 8.95414, 12.3875, 19.1405, 32.5515, 59.294, 112.729", \
-            "8.37081, 10.127, 13.5577, 20.3135, 33.7193, 60.4687, 113.902", \
-            "10.7673, 12.6329, 16.0282, 22.7525, 36.1354, 62.857, 116.295", \
-            "14.4641, 16.7751, 20.8654, 27.823, 41.1116, 67.7562, 121.109", \
-            "20.3857, 23.2268, 28.2786, 36.976, 51.3766, 77.8057, 130.978", \
-            "30.2442, 33.8042, 40.1002, 50.8754, 68.9466, 98.4276, 151.15", \
-            "47.1885, 51.7277, 59.7481, 73.307, 95.7611, 132.714, 192.452" \
+            "7.20016, 8.95921, 12.3943, 19.1506, 32.5683, 59.3241, 112.786", \
+            "8.37589, 10.133, 13.5655, 20.3247, 33.7373, 60.5001, 113.96", \
+            "10.775, 12.6408, 16.0379, 22.766, 36.1557, 62.8908, 116.356", \
+            "14.4762, 16.7885, 20.8803, 27.8405, 41.136, 67.7947, 121.175", \
+            "20.404, 23.2455, 28.3022, 37.0042, 51.4089, 77.8528, 131.052", \
+            "30.2727, 33.8343, 40.1352, 50.9189, 69.0008, 98.4905, 151.243", \
+            "47.2348, 51.7807, 59.8065, 73.3763, 95.8427, 132.819, 192.577" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9295, 14.6311, 22.1738, 37.2733, 67.5541, 128.098, 249.201", \
-            "11.6137, 15.148, 22.4157, 37.2909, 67.5573, 128.128, 249.251", \
-            "13.7988, 17.0399, 23.838, 38.1123, 67.7334, 128.132, 249.248", \
-            "19.025, 22.094, 28.2011, 41.4375, 69.6533, 128.558, 249.251", \
-            "28.1609, 31.8878, 38.5487, 50.7591, 76.7761, 132.806, 250.33", \
-            "44.7791, 49.2313, 57.1413, 71.0843, 95.754, 147.473, 259.127", \
-            "75.4294, 81.3741, 90.9499, 107.28, 135.942, 185.987, 288.998" \
+            "10.9326, 14.6367, 22.1825, 37.2885, 67.5821, 128.152, 249.306", \
+            "11.6161, 15.1525, 22.4234, 37.3062, 67.5853, 128.181, 249.356", \
+            "13.7987, 17.041, 23.8435, 38.1259, 67.7606, 128.186, 249.354", \
+            "19.0213, 22.0925, 28.2036, 41.4483, 69.6773, 128.611, 249.357", \
+            "28.1489, 31.8873, 38.5394, 50.7596, 76.7903, 132.852, 250.433", \
+            "44.7428, 49.1993, 57.1156, 71.0729, 95.7619, 147.495, 259.218", \
+            "75.3375, 81.289, 90.8931, 107.214, 135.921, 185.982, 289.047" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.56908, 9.76049, 14.0606, 22.562, 39.5077, 73.3541, 141.023", \
-            "7.82729, 10.0258, 14.3371, 22.8716, 39.8378, 73.7076, 141.375", \
-            "7.98653, 10.3633, 14.7838, 23.2961, 40.2587, 74.1217, 141.794", \
-            "8.00343, 10.6089, 15.362, 24.2305, 41.1211, 74.8985, 142.52", \
-            "7.30045, 10.4438, 15.9223, 25.5284, 43.1443, 76.7792, 144.174", \
-            "4.53488, 8.46313, 15.242, 26.6166, 46.0319, 81.1059, 148.175", \
-            "-3.32289, 1.71041, 10.3768, 24.7137, 48.0569, 87.1175, 157.132" \
+            "7.57121, 9.763, 14.0638, 22.5669, 39.5217, 73.3682, 141.05", \
+            "7.83027, 10.0291, 14.3412, 22.8773, 39.8484, 73.7228, 141.402", \
+            "7.99049, 10.3678, 14.789, 23.3031, 40.2691, 74.1384, 141.818", \
+            "8.00783, 10.614, 15.368, 24.2394, 41.1336, 74.9173, 142.553", \
+            "7.30475, 10.4479, 15.9296, 25.5387, 43.1599, 76.8028, 144.211", \
+            "4.53773, 8.4684, 15.2501, 26.6285, 46.0501, 81.1343, 148.219", \
+            "-3.32374, 1.71274, 10.3845, 24.7273, 48.0784, 87.1515, 157.186" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4015, 16.2881, 26.0926, 45.7376, 85.0436, 163.67, 320.889", \
-            "11.8083, 16.5729, 26.221, 45.7373, 85.0376, 163.651, 320.921", \
-            "13.116, 17.6136, 26.9854, 46.2065, 85.1677, 163.668, 320.92", \
-            "16.5312, 20.9831, 29.6013, 47.9814, 86.2045, 163.998, 320.904", \
-            "24.2224, 28.2489, 36.6295, 53.9239, 90.1502, 166.181, 321.565", \
-            "39.5253, 43.762, 51.9237, 68.2806, 102.615, 174.617, 326.137", \
-            "67.7304, 72.4072, 81.5287, 98.6971, 131.547, 199.807, 343.585" \
+            "11.4025, 16.2899, 26.0955, 45.7431, 85.0513, 163.69, 320.93", \
+            "11.809, 16.5742, 26.2236, 45.7429, 85.0472, 163.672, 320.96", \
+            "13.1156, 17.6141, 26.9873, 46.2113, 85.1776, 163.687, 320.924", \
+            "16.5266, 20.9803, 29.6005, 47.9851, 86.2134, 164.017, 320.941", \
+            "24.2072, 28.2221, 36.6218, 53.9204, 90.1549, 166.199, 321.602", \
+            "39.4886, 43.7293, 51.897, 68.2662, 102.609, 174.626, 326.17", \
+            "67.6374, 72.3183, 81.4507, 98.6387, 131.5, 199.79, 343.598" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.283964, 0.29095, 0.297453, 0.303895, 0.307106, 0.307263, 0.312349", \
-            "0.281191, 0.286528, 0.293362, 0.299944, 0.305826, 0.308481, 0.307403", \
-            "0.290255, 0.29133, 0.294836, 0.299455, 0.304806, 0.308441, 0.310072", \
-            "0.329868, 0.323899, 0.318015, 0.313956, 0.312631, 0.312081, 0.313096", \
-            "0.432642, 0.418067, 0.398191, 0.375694, 0.355467, 0.340206, 0.328195", \
-            "0.659636, 0.636661, 0.60028, 0.550715, 0.493812, 0.439031, 0.394078", \
-            "1.13209, 1.10118, 1.04889, 0.96801, 0.858057, 0.731288, 0.607507" \
+            "0.283929, 0.290919, 0.298035, 0.303935, 0.307108, 0.309273, 0.309733", \
+            "0.28113, 0.286479, 0.293322, 0.30057, 0.306387, 0.30785, 0.307368", \
+            "0.29014, 0.291231, 0.294748, 0.299755, 0.304754, 0.308378, 0.307708", \
+            "0.329632, 0.323682, 0.31783, 0.314044, 0.312946, 0.312796, 0.31122", \
+            "0.432146, 0.417513, 0.397734, 0.375349, 0.354918, 0.340031, 0.328015", \
+            "0.658608, 0.635665, 0.599339, 0.549891, 0.493112, 0.438506, 0.393861", \
+            "1.13, 1.09913, 1.04692, 0.966135, 0.856386, 0.729948, 0.60682" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.039906, -0.0358517, -0.03184, -0.0287269, -0.0266841, -0.0256373, -0.0252525", \
-            "-0.0413747, -0.0383875, -0.0344577, -0.0308021, -0.0280553, -0.0263233, -0.0259214", \
-            "-0.0310289, -0.0318572, -0.031502, -0.0298604, -0.0279443, -0.0264307, -0.0259805", \
-            "0.00744853, -0.000158444, -0.00834602, -0.0150641, -0.0193451, -0.0218089, -0.0234735", \
-            "0.10538, 0.0885752, 0.0662015, 0.0415574, 0.0192913, 0.00234209, -0.00931534", \
-            "0.324687, 0.296918, 0.255394, 0.201709, 0.143, 0.0888071, 0.0459434", \
-            "0.787811, 0.748363, 0.684622, 0.591923, 0.474366, 0.346722, 0.228236" \
+            "-0.0398891, -0.035834, -0.0318234, -0.0287193, -0.0266726, -0.0256262, -0.0253868", \
+            "-0.0413739, -0.0383811, -0.034449, -0.0307869, -0.0280447, -0.0263125, -0.0258172", \
+            "-0.0310766, -0.0318917, -0.0315226, -0.0298672, -0.0279499, -0.0264251, -0.0259513", \
+            "0.00728472, -0.000299359, -0.00845485, -0.0151382, -0.0193904, -0.0218292, -0.0234273", \
+            "0.104963, 0.088192, 0.065872, 0.041299, 0.0191088, 0.00222737, -0.00937665", \
+            "0.323745, 0.296017, 0.254567, 0.200999, 0.14244, 0.0884076, 0.045687", \
+            "0.785805, 0.746407, 0.682754, 0.59021, 0.472894, 0.345562, 0.227402" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.351014, 0.355128, 0.358648, 0.361625, 0.363741, 0.365616, 0.36813", \
-            "0.348828, 0.352304, 0.355928, 0.359334, 0.36211, 0.364675, 0.365784", \
-            "0.358808, 0.359233, 0.359778, 0.361388, 0.363396, 0.364416, 0.364632", \
-            "0.400276, 0.394671, 0.386711, 0.37963, 0.374741, 0.371564, 0.369031", \
-            "0.508132, 0.49433, 0.472799, 0.447108, 0.42212, 0.402463, 0.387448", \
-            "0.748026, 0.726089, 0.688063, 0.634216, 0.570804, 0.508681, 0.457834", \
-            "1.24898, 1.21925, 1.16544, 1.07968, 0.959731, 0.819184, 0.681967" \
+            "0.350975, 0.355092, 0.358229, 0.361591, 0.363708, 0.365414, 0.365629", \
+            "0.348767, 0.352251, 0.355882, 0.359595, 0.362077, 0.364587, 0.364937", \
+            "0.358689, 0.359128, 0.359711, 0.36115, 0.363344, 0.364391, 0.364597", \
+            "0.400019, 0.394437, 0.386507, 0.379412, 0.374612, 0.371108, 0.368873", \
+            "0.507576, 0.493804, 0.472328, 0.446711, 0.421816, 0.402242, 0.387311", \
+            "0.746852, 0.724981, 0.687005, 0.633309, 0.57002, 0.508125, 0.457758", \
+            "1.24656, 1.21687, 1.16315, 1.07753, 0.957844, 0.817656, 0.68101" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0347134, -0.0318954, -0.0292621, -0.0272239, -0.0259648, -0.0254054, -0.024947", \
-            "-0.0378073, -0.035109, -0.0319078, -0.0291763, -0.0272025, -0.025942, -0.0254379", \
-            "-0.0314532, -0.0312102, -0.030238, -0.0285889, -0.0270588, -0.0258811, -0.0254676", \
-            "0.00311589, -0.00290806, -0.0093238, -0.0147461, -0.0186403, -0.0211509, -0.022872", \
-            "0.102963, 0.0865686, 0.065103, 0.04186, 0.0206836, 0.00404022, -0.00790856", \
-            "0.334566, 0.306265, 0.263566, 0.208607, 0.149323, 0.0949025, 0.0511655", \
-            "0.825891, 0.785773, 0.719913, 0.623103, 0.499936, 0.367467, 0.245402" \
+            "-0.0346941, -0.0318768, -0.0292674, -0.0272043, -0.0259535, -0.0253943, -0.0249347", \
+            "-0.0377976, -0.0350973, -0.0318983, -0.0291696, -0.027191, -0.0259308, -0.0254256", \
+            "-0.0314914, -0.0312374, -0.0302211, -0.0285916, -0.0270598, -0.0258483, -0.025456", \
+            "0.00294192, -0.00305527, -0.00943777, -0.0148254, -0.0186862, -0.0211739, -0.0228781", \
+            "0.102485, 0.0861511, 0.0647293, 0.0415689, 0.0204778, 0.00390793, -0.00798111", \
+            "0.333471, 0.30522, 0.262607, 0.207784, 0.148675, 0.0944397, 0.050863", \
+            "0.823556, 0.783496, 0.717735, 0.621105, 0.498221, 0.366132, 0.244423" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.418193, 0.421769, 0.42394, 0.42617, 0.428272, 0.430468, 0.431442", \
-            "0.417384, 0.420301, 0.422401, 0.424457, 0.426677, 0.429246, 0.430301", \
-            "0.428726, 0.429181, 0.42805, 0.427839, 0.428786, 0.43004, 0.430665", \
-            "0.472283, 0.467365, 0.457805, 0.448715, 0.441858, 0.437535, 0.434956", \
-            "0.586059, 0.572869, 0.549436, 0.520841, 0.492761, 0.470326, 0.454161", \
-            "0.842433, 0.82038, 0.778733, 0.719721, 0.649737, 0.581585, 0.52663", \
-            "1.38203, 1.35125, 1.29182, 1.19664, 1.06334, 0.908132, 0.758755" \
+            "0.418148, 0.421732, 0.423965, 0.42613, 0.42752, 0.429244, 0.434036", \
+            "0.417318, 0.420244, 0.42251, 0.424691, 0.427558, 0.429206, 0.430254", \
+            "0.428597, 0.429135, 0.427948, 0.427763, 0.428727, 0.429986, 0.430227", \
+            "0.471993, 0.467102, 0.457583, 0.448504, 0.44157, 0.43744, 0.43489", \
+            "0.585408, 0.572215, 0.548898, 0.520338, 0.492365, 0.470096, 0.45402", \
+            "0.841029, 0.819027, 0.777479, 0.71865, 0.648848, 0.580805, 0.526181", \
+            "1.37909, 1.34838, 1.28907, 1.19407, 1.06109, 0.906332, 0.757337" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0345892, -0.0317739, -0.029163, -0.027159, -0.0261649, -0.0253306, -0.0251212", \
-            "-0.0386168, -0.0355928, -0.0322726, -0.02932, -0.027453, -0.0259802, -0.0254579", \
-            "-0.0348671, -0.0338246, -0.0319505, -0.0296, -0.0277243, -0.0264389, -0.0256698", \
-            "-0.00370209, -0.0082518, -0.0129513, -0.0168484, -0.0195508, -0.0215275, -0.0228541", \
-            "0.0973813, 0.0822924, 0.0625531, 0.0411303, 0.0215543, 0.00549143, -0.00632125", \
-            "0.345336, 0.316902, 0.274039, 0.218979, 0.159636, 0.104779, 0.0597694", \
-            "0.877649, 0.8369, 0.769455, 0.669456, 0.541511, 0.403675, 0.276164" \
+            "-0.0345693, -0.0317563, -0.0291481, -0.0271544, -0.0261146, -0.0253194, -0.0251089", \
+            "-0.038603, -0.0355781, -0.0322584, -0.0293069, -0.0274417, -0.0259686, -0.0254454", \
+            "-0.0349005, -0.0338486, -0.0319652, -0.0296033, -0.0277226, -0.0264325, -0.0256341", \
+            "-0.00389041, -0.00841176, -0.0130763, -0.016936, -0.0196038, -0.0215551, -0.0228637", \
+            "0.0968154, 0.0818025, 0.0621123, 0.0407838, 0.0213046, 0.00532665, -0.00641575", \
+            "0.344, 0.315624, 0.272868, 0.217973, 0.158841, 0.104198, 0.0593824", \
+            "0.874789, 0.834093, 0.766767, 0.666988, 0.53938, 0.40198, 0.274926" \
           );
         }
       }

@@ -1,6 +1,6 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit ddd3039 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit 82ed47d from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --out reports/aged_tt_R.md
 
@@ -14,53 +14,53 @@ Passed and failed count every arcs item of the cell (delay, slew, capacitance, l
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 2.37 % (delay/A2-Y/rise) | 0.91 ps (slew/A1-Y/rise) | 16 | 1.72 % (delay/A1-Y/fall/between) | 1.91 ps (delay/B2-Y/rise/between) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 1.92 % (slew/B-Y/rise) | 0.39 ps (slew/A2-Y/rise) | 12 | 2.66 % (delay/A2-Y/rise/between) | 2.93 ps (delay/A2-Y/rise/between) |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 1.88 % (delay/C-Y/rise) | 1.70 ps (slew/A-Y/rise) | 12 | 2.31 % (delay/C-Y/rise/between) | 1.02 ps (delay/C-Y/rise/between) |
-| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.87 % (slew/B-Y@A/fall) | 0.72 ps (slew/B-Y@A/rise) | 16 | 2.12 % (slew/B-Y@!A/rise/between) | 0.97 ps (slew/B-Y@A/rise/between) |
-| NAND3xp33_ASAP7_75t_R | 31 | 0 | 12 | 0.83 % (slew/A-Y/rise) | 1.90 ps (slew/C-Y/rise) | 12 | 0.62 % (slew/A-Y/rise/between) | 0.62 ps (delay/B-Y/fall/between) |
-| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.60 % (slew/A-Y/rise) | 0.43 ps (slew/A-Y/fall) | 4 | 1.24 % (slew/A-Y/fall/between) | 0.81 ps (delay/A-Y/rise/between) |
-| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 1.01 % (slew/A-Y/fall) | 0.85 ps (slew/A-Y/rise) | 4 | 2.68 % (slew/A-Y/rise/between) | 1.23 ps (slew/A-Y/rise/between) |
-| NAND2xp5_ASAP7_75t_R | 22 | 0 | 8 | 0.99 % (slew/B-Y/fall) | 0.35 ps (slew/B-Y/rise) | 8 | 1.95 % (delay/A-Y/rise/between) | 0.60 ps (delay/A-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 2.37 % (delay/A2-Y/rise) | 0.91 ps (slew/A1-Y/rise) | 16 | 1.73 % (delay/A1-Y/fall/between) | 1.91 ps (delay/B2-Y/rise/between) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 1.93 % (slew/B-Y/rise) | 0.45 ps (slew/A2-Y/rise) | 12 | 2.66 % (delay/A2-Y/rise/between) | 2.93 ps (delay/A2-Y/rise/between) |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 1.89 % (delay/C-Y/rise) | 1.70 ps (slew/A-Y/rise) | 12 | 2.33 % (delay/C-Y/rise/between) | 1.03 ps (delay/C-Y/rise/between) |
+| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.87 % (slew/B-Y@A/fall) | 0.60 ps (slew/B-Y@!A/rise) | 16 | 2.12 % (slew/B-Y@!A/rise/between) | 0.97 ps (slew/B-Y@A/rise/between) |
+| NAND3xp33_ASAP7_75t_R | 31 | 0 | 12 | 0.85 % (slew/A-Y/rise) | 1.91 ps (slew/C-Y/rise) | 12 | 0.62 % (slew/A-Y/rise/between) | 0.62 ps (delay/B-Y/fall/between) |
+| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.60 % (slew/A-Y/rise) | 0.80 ps (slew/A-Y/fall) | 4 | 1.22 % (slew/A-Y/fall/between) | 0.81 ps (delay/A-Y/rise/between) |
+| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 1.01 % (slew/A-Y/fall) | 0.85 ps (slew/A-Y/rise) | 4 | 2.67 % (slew/A-Y/rise/between) | 1.22 ps (slew/A-Y/rise/between) |
+| NAND2xp5_ASAP7_75t_R | 22 | 0 | 8 | 0.99 % (slew/B-Y/fall) | 0.30 ps (slew/A-Y/fall) | 8 | 1.95 % (delay/A-Y/rise/between) | 0.60 ps (delay/A-Y/rise/between) |
 
 ### tt_eol_step
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 0.68 % (delay/A1-Y/rise) | 0.87 ps (slew/B2-Y/rise) | 16 | 2.61 % (slew/B2-Y/rise/between) | 2.31 ps (delay/A1-Y/rise/between) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 0.38 % (slew/B-Y/rise) | 0.26 ps (delay/A2-Y/fall) | 12 | 2.86 % (delay/A2-Y/fall/between) | 2.62 ps (delay/A2-Y/fall/between) |
-| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 0.67 % (delay/C-Y/rise) | 1.72 ps (slew/A-Y/rise) | 12 | 2.45 % (slew/A-Y/fall/between) | 1.37 ps (slew/C-Y/rise/between) |
-| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.82 % (slew/B-Y@!A/rise) | 0.62 ps (slew/B-Y@A/rise) | 16 | 1.97 % (slew/A-Y@!B/fall/between) | 0.95 ps (delay/A-Y@!B/rise/between) |
-| NAND3xp33_ASAP7_75t_R | 32 | 0 | 12 | 0.62 % (slew/B-Y/rise) | 0.29 ps (slew/B-Y/rise) | 12 | 2.85 % (slew/A-Y/rise/between) | 1.58 ps (slew/B-Y/rise/between) |
-| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.21 % (slew/A-Y/fall) | 0.73 ps (slew/A-Y/fall) | 4 | 0.42 % (delay/A-Y/rise/between) | 0.19 ps (delay/A-Y/fall/between) |
-| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 0.76 % (slew/A-Y/rise) | 0.80 ps (slew/A-Y/fall) | 4 | 0.79 % (slew/A-Y/rise/between) | 2.61 ps (slew/A-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 0.69 % (delay/A1-Y/rise) | 0.87 ps (slew/B2-Y/rise) | 16 | 2.61 % (slew/B2-Y/rise/between) | 2.31 ps (delay/A1-Y/rise/between) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 0.71 % (slew/B-Y/rise) | 2.76 ps (slew/A1-Y/rise) | 12 | 2.52 % (slew/A2-Y/fall/between) | 2.56 ps (slew/A2-Y/fall/between) |
+| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 0.67 % (delay/C-Y/rise) | 1.78 ps (slew/A-Y/rise) | 12 | 2.45 % (slew/A-Y/fall/between) | 1.38 ps (slew/C-Y/rise/between) |
+| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.82 % (slew/B-Y@!A/rise) | 0.62 ps (slew/B-Y@A/rise) | 16 | 1.97 % (slew/A-Y@!B/fall/between) | 0.96 ps (delay/A-Y@!B/rise/between) |
+| NAND3xp33_ASAP7_75t_R | 32 | 0 | 12 | 0.61 % (slew/B-Y/rise) | 0.29 ps (slew/B-Y/rise) | 12 | 2.85 % (slew/A-Y/rise/between) | 1.59 ps (slew/B-Y/rise/between) |
+| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.19 % (slew/A-Y/fall) | 0.69 ps (slew/A-Y/fall) | 4 | 0.42 % (delay/A-Y/rise/between) | 0.19 ps (delay/A-Y/fall/between) |
+| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 0.76 % (slew/A-Y/rise) | 0.84 ps (slew/A-Y/fall) | 4 | 0.79 % (slew/A-Y/rise/between) | 2.61 ps (slew/A-Y/rise/between) |
 | NAND2xp5_ASAP7_75t_R | 23 | 0 | 8 | 0.99 % (slew/B-Y/fall) | 0.71 ps (slew/B-Y/rise) | 8 | 2.93 % (slew/B-Y/rise/between) | 1.82 ps (slew/B-Y/rise/between) |
 
 ### tt_eol_ids
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 1.22 % (delay/A2-Y/rise) | 0.32 ps (delay/A1-Y/rise) | 16 | 2.46 % (slew/B2-Y/fall/between) | 1.03 ps (slew/B2-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_R | 31 | 0 | 12 | 1.15 % (slew/A1-Y/fall) | 0.58 ps (slew/A1-Y/rise) | 12 | 2.65 % (slew/A2-Y/rise/between) | 1.29 ps (slew/A2-Y/rise/between) |
-| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 0.91 % (slew/C-Y/fall) | 1.40 ps (slew/A-Y/rise) | 12 | 2.49 % (delay/B-Y/rise/between) | 2.76 ps (delay/B-Y/rise/between) |
-| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 1.22 % (delay/A-Y@!B/rise) | 0.64 ps (slew/A-Y@B/fall) | 16 | 0.92 % (delay/A-Y@B/fall/between) | 0.81 ps (delay/A-Y@B/fall/between) |
-| NAND3xp33_ASAP7_75t_R | 32 | 0 | 12 | 1.36 % (slew/A-Y/fall) | 0.53 ps (slew/A-Y/fall) | 12 | 1.78 % (delay/B-Y/fall/between) | 1.12 ps (delay/C-Y/rise/between) |
-| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.41 % (slew/A-Y/rise) | 1.96 ps (slew/A-Y/rise) | 4 | 1.23 % (delay/A-Y/rise/between) | 1.38 ps (delay/A-Y/fall/between) |
-| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 0.31 % (slew/A-Y/rise) | 0.69 ps (slew/A-Y/rise) | 4 | 2.22 % (delay/A-Y/fall/between) | 1.21 ps (slew/A-Y/rise/between) |
-| NAND2xp5_ASAP7_75t_R | 23 | 0 | 8 | 0.60 % (slew/A-Y/fall) | 1.00 ps (slew/B-Y/rise) | 8 | 2.65 % (slew/A-Y/rise/between) | 1.68 ps (slew/A-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 1.22 % (delay/A2-Y/rise) | 0.33 ps (delay/A1-Y/rise) | 16 | 2.46 % (slew/B2-Y/fall/between) | 1.03 ps (slew/B2-Y/fall/between) |
+| OAI21xp5_ASAP7_75t_R | 31 | 0 | 12 | 1.15 % (slew/A1-Y/fall) | 0.58 ps (slew/A1-Y/rise) | 12 | 2.64 % (slew/A2-Y/rise/between) | 1.29 ps (slew/A2-Y/rise/between) |
+| MAJIxp5_ASAP7_75t_R | 32 | 0 | 12 | 0.91 % (slew/C-Y/fall) | 1.39 ps (slew/C-Y/rise) | 12 | 2.49 % (delay/B-Y/rise/between) | 2.76 ps (delay/B-Y/rise/between) |
+| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 1.22 % (delay/A-Y@!B/rise) | 0.63 ps (slew/A-Y@B/fall) | 16 | 0.92 % (delay/A-Y@B/fall/between) | 0.81 ps (delay/A-Y@B/fall/between) |
+| NAND3xp33_ASAP7_75t_R | 32 | 0 | 12 | 1.36 % (slew/A-Y/fall) | 0.53 ps (slew/A-Y/fall) | 12 | 1.78 % (delay/B-Y/fall/between) | 1.11 ps (delay/C-Y/rise/between) |
+| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.42 % (slew/A-Y/rise) | 2.01 ps (slew/A-Y/rise) | 4 | 1.23 % (delay/A-Y/rise/between) | 1.38 ps (delay/A-Y/fall/between) |
+| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 0.30 % (slew/A-Y/fall) | 0.66 ps (slew/A-Y/rise) | 4 | 2.22 % (delay/A-Y/fall/between) | 1.30 ps (slew/A-Y/rise/between) |
+| NAND2xp5_ASAP7_75t_R | 23 | 0 | 8 | 0.60 % (slew/A-Y/fall) | 0.97 ps (slew/B-Y/rise) | 8 | 2.65 % (slew/A-Y/rise/between) | 1.68 ps (slew/A-Y/rise/between) |
 
 ### tt_eol_dc
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 0.70 % (delay/A2-Y/rise) | 1.42 ps (slew/A1-Y/rise) | 16 | 2.85 % (slew/A2-Y/fall/between) | 2.26 ps (slew/A2-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 1.20 % (slew/B-Y/rise) | 0.53 ps (slew/A2-Y/rise) | 12 | 2.22 % (delay/A1-Y/rise/between) | 0.44 ps (delay/B-Y/fall/between) |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 1.82 % (delay/C-Y/rise) | 1.39 ps (slew/A-Y/rise) | 12 | 3.11 % (slew/A-Y/rise/between) | 2.33 ps (slew/A-Y/rise/between) |
-| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.88 % (slew/A-Y@B/fall) | 2.43 ps (slew/B-Y@!A/rise) | 16 | 2.02 % (delay/A-Y@!B/rise/between) | 1.35 ps (slew/B-Y@!A/rise/between) |
-| NAND3xp33_ASAP7_75t_R | 31 | 0 | 12 | 1.29 % (slew/C-Y/rise) | 2.49 ps (slew/A-Y/rise) | 12 | 2.59 % (slew/B-Y/rise/between) | 2.07 ps (delay/B-Y/fall/between) |
-| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.44 % (slew/A-Y/fall) | 0.52 ps (slew/A-Y/rise) | 4 | 1.36 % (delay/A-Y/rise/between) | 1.21 ps (delay/A-Y/rise/between) |
-| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 1.43 % (slew/A-Y/fall) | 1.69 ps (slew/A-Y/rise) | 4 | 0.73 % (slew/A-Y/rise/between) | 1.26 ps (slew/A-Y/rise/between) |
-| NAND2xp5_ASAP7_75t_R | 23 | 0 | 8 | 1.16 % (slew/B-Y/fall) | 0.59 ps (slew/B-Y/fall) | 8 | 2.82 % (slew/B-Y/rise/between) | 0.96 ps (slew/B-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_R | 41 | 0 | 16 | 0.69 % (delay/A2-Y/rise) | 1.41 ps (slew/A1-Y/rise) | 16 | 2.85 % (slew/A2-Y/fall/between) | 2.26 ps (slew/A2-Y/fall/between) |
+| OAI21xp5_ASAP7_75t_R | 32 | 0 | 12 | 1.45 % (slew/B-Y/rise) | 0.53 ps (slew/A2-Y/rise) | 12 | 2.22 % (delay/A1-Y/rise/between) | 0.44 ps (delay/B-Y/fall/between) |
+| MAJIxp5_ASAP7_75t_R | 31 | 0 | 12 | 1.83 % (delay/C-Y/rise) | 0.95 ps (slew/A-Y/rise) | 12 | 3.09 % (slew/A-Y/rise/between) | 2.32 ps (slew/A-Y/rise/between) |
+| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 16 | 0.83 % (slew/A-Y@B/fall) | 2.44 ps (slew/B-Y@!A/rise) | 16 | 2.03 % (delay/A-Y@!B/rise/between) | 1.23 ps (slew/B-Y@!A/rise/between) |
+| NAND3xp33_ASAP7_75t_R | 31 | 0 | 12 | 1.28 % (slew/C-Y/rise) | 2.48 ps (slew/A-Y/rise) | 12 | 2.59 % (slew/B-Y/rise/between) | 2.03 ps (delay/B-Y/fall/between) |
+| BUFx8_ASAP7_75t_R | 13 | 0 | 4 | 0.45 % (slew/A-Y/fall) | 0.53 ps (slew/A-Y/rise) | 4 | 1.36 % (delay/A-Y/rise/between) | 1.21 ps (delay/A-Y/rise/between) |
+| INVx1_ASAP7_75t_R | 13 | 0 | 4 | 1.44 % (slew/A-Y/fall) | 1.70 ps (slew/A-Y/rise) | 4 | 0.74 % (slew/A-Y/rise/between) | 1.27 ps (slew/A-Y/rise/between) |
+| NAND2xp5_ASAP7_75t_R | 23 | 0 | 8 | 0.14 % (slew/B-Y/rise) | 0.05 ps (slew/B-Y/fall) | 8 | 2.14 % (delay/B-Y/rise/between) | 0.82 ps (slew/A-Y/rise/between) |
 
 ## Cells left out
 
@@ -79,15 +79,15 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 265 | 0 | 278.5 s | 141.9 s | 8.1 s | missed |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 278.7 s | 141.8 s | 8.1 s | missed |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.4 s | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 265 | 0 | 295.1 s | 150.6 s | 8.6 s | missed |
-| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 265 | 0 | 277.1 s | 140.9 s | 8.1 s | missed |
-| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.3 s | no delay run started | no run to judge |
+| tt_eol_vth | first (cold) | 2 | 266 | 0 | 130.5 s | 67.5 s | 3.8 s | met |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.8 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 138.2 s | 70.3 s | 4.0 s | met |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.8 s | no delay run started | no run to judge |
+| tt_eol_ids | first (cold) | 2 | 266 | 0 | 136.4 s | 69.5 s | 4.0 s | met |
+| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.9 s | no delay run started | no run to judge |
+| tt_eol_dc | first (cold) | 2 | 266 | 0 | 129.4 s | 66.0 s | 3.8 s | met |
+| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.8 s | no delay run started | no run to judge |
 
-All 4 views, first (cold): 136 arcs and side states, 1060 ngspice runs started and 0 from the cache, 1129.4 s of ngspice CPU and 575.3 s of wall time.
+All 4 views, first (cold): 136 arcs and side states, 1063 ngspice runs started and 0 from the cache, 534.5 s of ngspice CPU and 273.2 s of wall time.
 
-All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 5.3 s of wall time.
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 3.3 s of wall time.

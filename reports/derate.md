@@ -1,6 +1,6 @@
 # Timing derate per flavour
 
-Written by `ubage report derate` at commit ddd3039 from `ubage derate` (build/derate/derate.json, commit ddd3039), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
+Written by `ubage report derate` at commit 82ed47d from `ubage derate` (build/derate/derate.json, commit 82ed47d), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
 
     ubage report derate --derates build/derate/derate.json --direct build/derate/direct.json --paths build/derate/paths.json --signoff build/signoff/ubage,build/signoff/ubage-lsl --out reports/derate.md
 
@@ -8,29 +8,29 @@ A flavour's derate is the largest ratio of its tt_eol_step delay to its tt delay
 
 ## Derates
 
-The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 6.3 s of CPU), and must match the unrounded derate within 0.5 %.
+The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 3.2 s of CPU), and must match the unrounded derate within 0.5 %.
 
 | flavour | derate | unrounded | set by | fresh / aged table (ps) | direct fresh / aged (ps) | direct ratio | difference | median | 95th percentile | ratios | cells counted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| R | 1.175 | 1.1744 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 27.89 / 32.75 | 27.95 / 32.90 | 1.1773 | +0.243 % | 1.0555 | 1.0963 | 1764 | 8 |
-| L | 1.189 | 1.1889 | OAI21xp5_ASAP7_75t_L A1-Y cell_rise (160 ps, 0.36 fF) | 20.26 / 24.09 | 20.26 / 24.09 | 1.1889 | +0.002 % | 1.0559 | 1.1057 | 1763 | 8 |
-| SL | 1.243 | 1.2424 | OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 15.69 / 19.50 | 15.69 / 19.49 | 1.2425 | +0.005 % | 1.0493 | 1.1030 | 1754 | 8 |
+| R | 1.175 | 1.1748 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 27.89 / 32.76 | 27.95 / 32.91 | 1.1777 | +0.245 % | 1.0557 | 1.0966 | 1764 | 8 |
+| L | 1.190 | 1.1892 | OAI21xp5_ASAP7_75t_L A1-Y cell_rise (160 ps, 0.36 fF) | 20.26 / 24.09 | 20.26 / 24.09 | 1.1893 | +0.002 % | 1.0561 | 1.1060 | 1763 | 8 |
+| SL | 1.243 | 1.2427 | OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 15.69 / 19.50 | 15.69 / 19.50 | 1.2427 | +0.005 % | 1.0495 | 1.1032 | 1754 | 8 |
 
 ## Entries below 5 ps
 
 | flavour | entry | fresh (ps) | aged (ps) | increase (ps) | allowed (ps) | margin (ps) |
 |---|---|---|---|---|---|---|
-| L | INVx1_ASAP7_75t_L A-Y cell_fall (5 ps, 0.72 fF) | 4.987 | 5.159 | 0.172 | 0.945 | 0.773 |
-| SL | AOI22xp5_ASAP7_75t_SL B1-Y cell_fall (160 ps, 0.36 fF) | 4.809 | 5.175 | 0.366 | 1.215 | 0.849 |
-| SL | OAI21xp5_ASAP7_75t_SL B-Y cell_rise (5 ps, 0.36 fF) | 4.827 | 5.130 | 0.302 | 1.215 | 0.913 |
-| SL | XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.36 fF) | 3.583 | 4.679 | 1.096 | 1.215 | 0.119 |
-| SL | NAND3xp33_ASAP7_75t_SL C-Y cell_fall (160 ps, 0.36 fF) | 4.340 | 4.576 | 0.236 | 1.215 | 0.979 |
-| SL | INVx1_ASAP7_75t_SL A-Y cell_rise (5 ps, 0.72 fF) | 4.814 | 5.113 | 0.298 | 1.215 | 0.917 |
+| L | INVx1_ASAP7_75t_L A-Y cell_fall (5 ps, 0.72 fF) | 4.987 | 5.160 | 0.173 | 0.950 | 0.777 |
+| SL | AOI22xp5_ASAP7_75t_SL B1-Y cell_fall (160 ps, 0.36 fF) | 4.809 | 5.183 | 0.375 | 1.215 | 0.840 |
+| SL | OAI21xp5_ASAP7_75t_SL B-Y cell_rise (5 ps, 0.36 fF) | 4.827 | 5.130 | 0.303 | 1.215 | 0.912 |
+| SL | XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.36 fF) | 3.583 | 4.687 | 1.104 | 1.215 | 0.111 |
+| SL | NAND3xp33_ASAP7_75t_SL C-Y cell_fall (160 ps, 0.36 fF) | 4.340 | 4.585 | 0.245 | 1.215 | 0.970 |
+| SL | INVx1_ASAP7_75t_SL A-Y cell_rise (5 ps, 0.72 fF) | 4.814 | 5.113 | 0.299 | 1.215 | 0.916 |
 | SL | INVx1_ASAP7_75t_SL A-Y cell_fall (5 ps, 0.72 fF) | 4.323 | 4.470 | 0.147 | 1.215 | 1.068 |
-| SL | NAND2xp5_ASAP7_75t_SL A-Y cell_fall (5 ps, 0.36 fF) | 4.762 | 4.933 | 0.171 | 1.215 | 1.044 |
-| SL | NAND2xp5_ASAP7_75t_SL A-Y cell_fall (80 ps, 0.36 fF) | 4.608 | 4.966 | 0.358 | 1.215 | 0.857 |
-| SL | NAND2xp5_ASAP7_75t_SL A-Y cell_fall (160 ps, 0.36 fF) | 1.460 | 1.752 | 0.292 | 1.215 | 0.923 |
-| SL | NAND2xp5_ASAP7_75t_SL B-Y cell_fall (5 ps, 0.36 fF) | 4.734 | 4.855 | 0.120 | 1.215 | 1.095 |
+| SL | NAND2xp5_ASAP7_75t_SL A-Y cell_fall (5 ps, 0.36 fF) | 4.762 | 4.934 | 0.172 | 1.215 | 1.043 |
+| SL | NAND2xp5_ASAP7_75t_SL A-Y cell_fall (80 ps, 0.36 fF) | 4.608 | 4.972 | 0.364 | 1.215 | 0.851 |
+| SL | NAND2xp5_ASAP7_75t_SL A-Y cell_fall (160 ps, 0.36 fF) | 1.460 | 1.761 | 0.301 | 1.215 | 0.914 |
+| SL | NAND2xp5_ASAP7_75t_SL B-Y cell_fall (5 ps, 0.36 fF) | 4.734 | 4.856 | 0.121 | 1.215 | 1.094 |
 
 ## Cells left out
 
@@ -42,9 +42,9 @@ The test design was mapped onto each flavour's delivered tt library with the cel
 
 | flavour | paths | tightest path | derated fresh (ps) | aged (ps) | margin (ps) | margin |
 |---|---|---|---|---|---|---|
-| R | 138 | c v > _47_/C v > _47_/Y ^ > _48_/A ^ > _48_/Y v > vote v | 76.41 | 71.78 | 4.63 | 6.45 % |
-| L | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 64.71 | 59.95 | 4.76 | 7.94 % |
-| SL | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 54.09 | 48.35 | 5.74 | 11.87 % |
+| R | 138 | c v > _47_/C v > _47_/Y ^ > _48_/A ^ > _48_/Y v > vote v | 76.41 | 71.80 | 4.61 | 6.42 % |
+| L | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 64.77 | 59.97 | 4.80 | 8.00 % |
+| SL | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 54.09 | 48.36 | 5.73 | 11.85 % |
 
 ## Whole-path error against ngspice
 
@@ -53,11 +53,11 @@ Each signoff configuration runs the path bench of its flavours at each of its vi
 | flavour | view | input rise | input fall | signoff run |
 |---|---|---|---|---|
 | L | tt | +3.96 % | +7.64 % | `build/signoff/ubage-lsl` |
-| L | tt_eol_step | +3.59 % | +7.56 % | `build/signoff/ubage-lsl` |
+| L | tt_eol_step | +3.59 % | +7.57 % | `build/signoff/ubage-lsl` |
 | R | tt | +2.59 % | +7.45 % | `build/signoff/ubage` |
-| R | tt_eol_dc | +2.00 % | +7.21 % | `build/signoff/ubage` |
-| R | tt_eol_ids | +2.53 % | +7.50 % | `build/signoff/ubage` |
+| R | tt_eol_dc | +1.99 % | +7.21 % | `build/signoff/ubage` |
+| R | tt_eol_ids | +2.52 % | +7.50 % | `build/signoff/ubage` |
 | R | tt_eol_step | +2.21 % | +7.30 % | `build/signoff/ubage` |
-| R | tt_eol_vth | +2.20 % | +7.29 % | `build/signoff/ubage` |
+| R | tt_eol_vth | +2.19 % | +7.29 % | `build/signoff/ubage` |
 | SL | tt | +4.91 % | +7.65 % | `build/signoff/ubage-lsl` |
 | SL | tt_eol_step | +4.63 % | +7.48 % | `build/signoff/ubage-lsl` |

@@ -1,6 +1,6 @@
 # Aging methods against the stepped reference
 
-Written by `ubage report methods` at commit ddd3039 from `ubage methods` at commit ddd3039 (`build/methods/methods.json`) and `ubage methods-direct` (`build/methods/direct.json`, 15 ngspice runs, 2 from the cache, 20.6 s of CPU), with the command
+Written by `ubage report methods` at commit 82ed47d from `ubage methods` at commit 82ed47d (`build/methods/methods.json`) and `ubage methods-direct` (`build/methods/direct.json`, 15 ngspice runs, 2 from the cache, 9.7 s of CPU), with the command
 
     ubage report methods --summary build/methods/methods.json --direct build/methods/direct.json --out reports/methods.md
 
@@ -14,7 +14,7 @@ The coefficient set and the workload that aged every library are assumed, not me
 
 ## Flavours and methods of this run
 
-From `ubage methods` at commit ddd3039.
+From `ubage methods` at commit 82ed47d.
 
 | flavour | method | status | cells counted | entries |
 |---|---|---|---|---|
@@ -32,172 +32,172 @@ From `ubage methods` at commit ddd3039.
 
 ## Distance from the reference
 
-From `ubage methods` at commit ddd3039. The ps columns count every entry, and the % columns the entries whose fresh value is at least 5 ps.
+From `ubage methods` at commit 82ed47d. The ps columns count every entry, and the % columns the entries whose fresh value is at least 5 ps.
 
 ### R
 
 | arc class | method | entries | median (ps) | 95th percentile (ps) | worst (ps) | entries in % | median (%) | 95th percentile (%) | worst (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| delay, rise, inverting | tt_eol_vth | 672 | +0.129 | 0.540 | +0.669 ps at AOI22xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 23.04 fF) | 672 | +0.265 | 0.447 | +0.691 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
-| delay, rise, inverting | tt_eol_ids | 672 | -0.723 | 3.602 | -4.841 ps at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 23.04 fF) | 672 | -1.378 | 7.907 | -12.840 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
-| delay, rise, inverting | tt_eol_dc | 672 | +2.306 | 11.962 | +14.053 ps at MAJIxp5_ASAP7_75t_R B-Y cell_rise (160 ps, 23.04 fF) | 672 | +5.512 | 7.747 | +10.865 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
-| delay, rise, non-inverting | tt_eol_vth | 42 | +0.100 | 0.534 | +0.569 ps at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 368.64 fF) | 42 | +0.177 | 0.238 | +0.241 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
-| delay, rise, non-inverting | tt_eol_ids | 42 | -0.311 | 2.113 | -2.213 ps at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) | 42 | -0.853 | 2.910 | -3.638 % at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) |
-| delay, rise, non-inverting | tt_eol_dc | 42 | +2.174 | 9.272 | +10.412 ps at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 368.64 fF) | 42 | +3.442 | 4.135 | +4.209 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
-| delay, rise, non-unate | tt_eol_vth | 168 | +0.069 | 0.434 | +0.561 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 23.04 fF) | 168 | +0.156 | 0.295 | +0.598 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
-| delay, rise, non-unate | tt_eol_ids | 168 | -0.535 | 2.520 | -4.189 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 23.04 fF) | 168 | -1.158 | 5.509 | -11.031 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
-| delay, rise, non-unate | tt_eol_dc | 168 | +2.402 | 13.193 | +15.206 ps at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 23.04 fF) | 168 | +5.902 | 7.535 | +11.384 % at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) |
-| delay, fall, inverting | tt_eol_vth | 672 | +0.019 | 0.075 | +0.124 ps at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 46.08 fF) | 672 | +0.043 | 0.093 | +0.154 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| delay, fall, inverting | tt_eol_ids | 672 | -0.300 | 1.780 | -2.177 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 23.04 fF) | 672 | -0.634 | 3.889 | -7.860 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
-| delay, fall, inverting | tt_eol_dc | 672 | +1.112 | 4.237 | +8.050 ps at NAND3xp33_ASAP7_75t_R A-Y cell_fall (160 ps, 23.04 fF) | 672 | +2.529 | 4.260 | +7.100 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
-| delay, fall, non-inverting | tt_eol_vth | 42 | +0.113 | 0.240 | +0.320 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 368.64 fF) | 42 | +0.176 | 0.286 | +0.325 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
-| delay, fall, non-inverting | tt_eol_ids | 42 | -0.244 | 3.303 | -3.453 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) | 42 | -0.433 | 4.246 | -5.200 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
-| delay, fall, non-inverting | tt_eol_dc | 42 | +2.027 | 4.695 | +6.248 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 368.64 fF) | 42 | +3.266 | 4.733 | +5.340 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
-| delay, fall, non-unate | tt_eol_vth | 168 | +0.050 | 0.203 | +0.285 ps at XNOR2xp5_ASAP7_75t_R A-Y when B cell_fall (160 ps, 23.04 fF) | 168 | +0.093 | 0.301 | +0.422 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| delay, fall, non-unate | tt_eol_ids | 168 | -0.620 | 3.529 | -3.975 ps at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 23.04 fF) | 168 | -1.166 | 5.722 | -7.577 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| delay, fall, non-unate | tt_eol_dc | 168 | +1.271 | 3.749 | +5.910 ps at XNOR2xp5_ASAP7_75t_R A-Y when B cell_fall (160 ps, 23.04 fF) | 168 | +2.445 | 4.907 | +6.524 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| slew, rise, inverting | tt_eol_vth | 672 | +0.096 | 0.867 | +0.973 ps at INVx1_ASAP7_75t_R A-Y rise_transition (10 ps, 46.08 fF) | 672 | +0.205 | 0.230 | +0.245 % at INVx1_ASAP7_75t_R A-Y rise_transition (10 ps, 23.04 fF) |
-| slew, rise, inverting | tt_eol_ids | 672 | +0.992 | 5.067 | +7.104 ps at INVx1_ASAP7_75t_R A-Y rise_transition (160 ps, 46.08 fF) | 672 | +1.664 | 2.941 | +3.881 % at OAI21xp5_ASAP7_75t_R B-Y rise_transition (20 ps, 0.36 fF) |
-| slew, rise, inverting | tt_eol_dc | 672 | +1.610 | 19.010 | +19.159 ps at AOI22xp5_ASAP7_75t_R B1-Y rise_transition (40 ps, 23.04 fF) | 672 | +3.682 | 4.739 | +4.790 % at MAJIxp5_ASAP7_75t_R C-Y rise_transition (5 ps, 5.76 fF) |
-| slew, rise, non-inverting | tt_eol_vth | 42 | +0.122 | 0.911 | +0.929 ps at BUFx8_ASAP7_75t_R A-Y rise_transition (20 ps, 368.64 fF) | 42 | +0.199 | 0.208 | +0.208 % at BUFx8_ASAP7_75t_R A-Y rise_transition (20 ps, 368.64 fF) |
-| slew, rise, non-inverting | tt_eol_ids | 42 | +0.830 | 7.162 | +7.208 ps at BUFx8_ASAP7_75t_R A-Y rise_transition (20 ps, 368.64 fF) | 42 | +1.478 | 2.065 | +2.242 % at BUFx8_ASAP7_75t_R A-Y rise_transition (160 ps, 5.76 fF) |
-| slew, rise, non-inverting | tt_eol_dc | 42 | +2.091 | 15.490 | +15.503 ps at BUFx8_ASAP7_75t_R A-Y rise_transition (5 ps, 368.64 fF) | 42 | +3.427 | 3.494 | +3.496 % at BUFx8_ASAP7_75t_R A-Y rise_transition (40 ps, 92.16 fF) |
-| slew, rise, non-unate | tt_eol_vth | 168 | +0.059 | 0.702 | +0.736 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (20 ps, 23.04 fF) | 168 | +0.124 | 0.181 | +0.188 % at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (20 ps, 11.52 fF) |
-| slew, rise, non-unate | tt_eol_ids | 168 | +0.625 | 3.953 | +4.317 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (160 ps, 23.04 fF) | 168 | +1.121 | 2.132 | +2.866 % at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (40 ps, 0.36 fF) |
-| slew, rise, non-unate | tt_eol_dc | 168 | +1.753 | 21.207 | +21.271 ps at XNOR2xp5_ASAP7_75t_R B-Y when !A rise_transition (5 ps, 23.04 fF) | 168 | +4.956 | 5.253 | +5.268 % at XNOR2xp5_ASAP7_75t_R B-Y when !A rise_transition (5 ps, 23.04 fF) |
-| slew, fall, inverting | tt_eol_vth | 672 | +0.012 | 0.103 | +0.155 ps at INVx1_ASAP7_75t_R A-Y fall_transition (10 ps, 46.08 fF) | 672 | +0.025 | 0.040 | +0.065 % at INVx1_ASAP7_75t_R A-Y fall_transition (160 ps, 0.72 fF) |
-| slew, fall, inverting | tt_eol_ids | 672 | +0.435 | 1.730 | +3.004 ps at INVx1_ASAP7_75t_R A-Y fall_transition (160 ps, 46.08 fF) | 672 | +0.740 | 1.660 | +2.546 % at MAJIxp5_ASAP7_75t_R C-Y fall_transition (40 ps, 0.36 fF) |
-| slew, fall, inverting | tt_eol_dc | 672 | +0.661 | 5.616 | +9.920 ps at NAND3xp33_ASAP7_75t_R C-Y fall_transition (20 ps, 23.04 fF) | 672 | +1.482 | 2.268 | +2.335 % at NAND3xp33_ASAP7_75t_R C-Y fall_transition (20 ps, 23.04 fF) |
-| slew, fall, non-inverting | tt_eol_vth | 42 | +0.034 | 0.177 | +0.179 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 368.64 fF) | 42 | +0.060 | 0.123 | +0.143 % at BUFx8_ASAP7_75t_R A-Y fall_transition (10 ps, 5.76 fF) |
-| slew, fall, non-inverting | tt_eol_ids | 42 | +0.562 | 2.923 | +2.971 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 368.64 fF) | 42 | +1.008 | 2.533 | +2.755 % at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 5.76 fF) |
-| slew, fall, non-inverting | tt_eol_dc | 42 | +0.769 | 4.513 | +4.533 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (10 ps, 368.64 fF) | 42 | +1.415 | 2.492 | +2.525 % at BUFx8_ASAP7_75t_R A-Y fall_transition (5 ps, 5.76 fF) |
-| slew, fall, non-unate | tt_eol_vth | 168 | +0.020 | 0.139 | +0.143 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (20 ps, 23.04 fF) | 168 | +0.046 | 0.055 | +0.070 % at XNOR2xp5_ASAP7_75t_R B-Y when A fall_transition (80 ps, 0.72 fF) |
-| slew, fall, non-unate | tt_eol_ids | 168 | +0.360 | 1.458 | +1.590 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (160 ps, 23.04 fF) | 168 | +0.686 | 1.587 | +2.050 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (80 ps, 0.36 fF) |
-| slew, fall, non-unate | tt_eol_dc | 168 | +0.603 | 4.329 | +4.390 ps at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (40 ps, 23.04 fF) | 168 | +1.397 | 1.512 | +1.562 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (20 ps, 1.44 fF) |
+| delay, rise, inverting | tt_eol_vth | 672 | +0.152 | 0.637 | +0.786 ps at AOI22xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 23.04 fF) | 672 | +0.313 | 0.527 | +0.820 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
+| delay, rise, inverting | tt_eol_ids | 672 | -0.712 | 3.600 | -4.773 ps at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 23.04 fF) | 672 | -1.344 | 7.904 | -12.837 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
+| delay, rise, inverting | tt_eol_dc | 672 | +2.354 | 12.182 | +14.306 ps at MAJIxp5_ASAP7_75t_R B-Y cell_rise (160 ps, 23.04 fF) | 672 | +5.612 | 7.880 | +11.098 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
+| delay, rise, non-inverting | tt_eol_vth | 42 | +0.118 | 0.629 | +0.671 ps at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 368.64 fF) | 42 | +0.212 | 0.281 | +0.284 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
+| delay, rise, non-inverting | tt_eol_ids | 42 | -0.298 | 2.115 | -2.219 ps at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) | 42 | -0.831 | 2.912 | -3.648 % at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) |
+| delay, rise, non-inverting | tt_eol_dc | 42 | +2.213 | 9.460 | +10.619 ps at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 368.64 fF) | 42 | +3.506 | 4.220 | +4.294 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
+| delay, rise, non-unate | tt_eol_vth | 168 | +0.081 | 0.513 | +0.665 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 23.04 fF) | 168 | +0.185 | 0.349 | +0.711 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
+| delay, rise, non-unate | tt_eol_ids | 168 | -0.523 | 2.491 | -4.126 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 23.04 fF) | 168 | -1.150 | 5.520 | -11.027 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
+| delay, rise, non-unate | tt_eol_dc | 168 | +2.441 | 13.408 | +15.445 ps at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 23.04 fF) | 168 | +5.988 | 7.654 | +11.546 % at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) |
+| delay, fall, inverting | tt_eol_vth | 672 | +0.022 | 0.089 | +0.164 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (40 ps, 23.04 fF) | 672 | +0.051 | 0.110 | +0.189 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| delay, fall, inverting | tt_eol_ids | 672 | -0.298 | 1.786 | -2.179 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 23.04 fF) | 672 | -0.633 | 3.913 | -7.909 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
+| delay, fall, inverting | tt_eol_dc | 672 | +1.127 | 4.292 | +8.139 ps at NAND3xp33_ASAP7_75t_R A-Y cell_fall (160 ps, 23.04 fF) | 672 | +2.561 | 4.315 | +7.181 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| delay, fall, non-inverting | tt_eol_vth | 42 | +0.134 | 0.284 | +0.380 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 368.64 fF) | 42 | +0.208 | 0.335 | +0.381 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
+| delay, fall, non-inverting | tt_eol_ids | 42 | -0.235 | 3.295 | -3.448 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) | 42 | -0.411 | 4.236 | -5.193 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
+| delay, fall, non-inverting | tt_eol_dc | 42 | +2.065 | 4.781 | +6.364 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 368.64 fF) | 42 | +3.327 | 4.823 | +5.441 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
+| delay, fall, non-unate | tt_eol_vth | 168 | +0.059 | 0.241 | +0.337 ps at XNOR2xp5_ASAP7_75t_R A-Y when B cell_fall (160 ps, 23.04 fF) | 168 | +0.109 | 0.355 | +0.495 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| delay, fall, non-unate | tt_eol_ids | 168 | -0.611 | 3.526 | -3.964 ps at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 23.04 fF) | 168 | -1.165 | 5.745 | -7.576 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| delay, fall, non-unate | tt_eol_dc | 168 | +1.290 | 3.811 | +6.018 ps at XNOR2xp5_ASAP7_75t_R A-Y when B cell_fall (160 ps, 23.04 fF) | 168 | +2.482 | 5.004 | +6.656 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| slew, rise, inverting | tt_eol_vth | 672 | +0.113 | 1.022 | +1.140 ps at INVx1_ASAP7_75t_R A-Y rise_transition (10 ps, 46.08 fF) | 672 | +0.241 | 0.269 | +0.288 % at NAND3xp33_ASAP7_75t_R C-Y rise_transition (10 ps, 11.52 fF) |
+| slew, rise, inverting | tt_eol_ids | 672 | +1.039 | 5.225 | +7.318 ps at INVx1_ASAP7_75t_R A-Y rise_transition (160 ps, 46.08 fF) | 672 | +1.718 | 2.983 | +3.926 % at OAI21xp5_ASAP7_75t_R B-Y rise_transition (20 ps, 0.36 fF) |
+| slew, rise, inverting | tt_eol_dc | 672 | +1.643 | 19.359 | +19.512 ps at AOI22xp5_ASAP7_75t_R B1-Y rise_transition (40 ps, 23.04 fF) | 672 | +3.757 | 4.825 | +4.876 % at MAJIxp5_ASAP7_75t_R C-Y rise_transition (5 ps, 5.76 fF) |
+| slew, rise, non-inverting | tt_eol_vth | 42 | +0.143 | 1.073 | +1.093 ps at BUFx8_ASAP7_75t_R A-Y rise_transition (20 ps, 368.64 fF) | 42 | +0.234 | 0.245 | +0.245 % at BUFx8_ASAP7_75t_R A-Y rise_transition (80 ps, 184.32 fF) |
+| slew, rise, non-inverting | tt_eol_ids | 42 | +0.859 | 7.384 | +7.433 ps at BUFx8_ASAP7_75t_R A-Y rise_transition (20 ps, 368.64 fF) | 42 | +1.525 | 2.093 | +2.263 % at BUFx8_ASAP7_75t_R A-Y rise_transition (160 ps, 5.76 fF) |
+| slew, rise, non-inverting | tt_eol_dc | 42 | +2.135 | 15.808 | +15.823 ps at BUFx8_ASAP7_75t_R A-Y rise_transition (5 ps, 368.64 fF) | 42 | +3.497 | 3.565 | +3.566 % at BUFx8_ASAP7_75t_R A-Y rise_transition (40 ps, 92.16 fF) |
+| slew, rise, non-unate | tt_eol_vth | 168 | +0.070 | 0.835 | +0.869 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (40 ps, 23.04 fF) | 168 | +0.146 | 0.213 | +0.217 % at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (10 ps, 11.52 fF) |
+| slew, rise, non-unate | tt_eol_ids | 168 | +0.642 | 4.117 | +4.482 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (160 ps, 23.04 fF) | 168 | +1.157 | 2.170 | +2.902 % at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (40 ps, 0.36 fF) |
+| slew, rise, non-unate | tt_eol_dc | 168 | +1.772 | 21.556 | +21.617 ps at XNOR2xp5_ASAP7_75t_R B-Y when !A rise_transition (5 ps, 23.04 fF) | 168 | +5.038 | 5.339 | +5.354 % at XNOR2xp5_ASAP7_75t_R B-Y when !A rise_transition (5 ps, 23.04 fF) |
+| slew, fall, inverting | tt_eol_vth | 672 | +0.014 | 0.121 | +0.187 ps at INVx1_ASAP7_75t_R A-Y fall_transition (20 ps, 46.08 fF) | 672 | +0.030 | 0.046 | -0.114 % at MAJIxp5_ASAP7_75t_R A-Y fall_transition (80 ps, 0.72 fF) |
+| slew, fall, inverting | tt_eol_ids | 672 | +0.442 | 1.764 | +3.056 ps at INVx1_ASAP7_75t_R A-Y fall_transition (160 ps, 46.08 fF) | 672 | +0.750 | 1.672 | +2.564 % at MAJIxp5_ASAP7_75t_R C-Y fall_transition (40 ps, 0.36 fF) |
+| slew, fall, inverting | tt_eol_dc | 672 | +0.669 | 5.686 | +10.033 ps at NAND3xp33_ASAP7_75t_R C-Y fall_transition (20 ps, 23.04 fF) | 672 | +1.499 | 2.296 | +2.362 % at NAND3xp33_ASAP7_75t_R C-Y fall_transition (20 ps, 23.04 fF) |
+| slew, fall, non-inverting | tt_eol_vth | 42 | +0.041 | 0.215 | +0.219 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (160 ps, 368.64 fF) | 42 | +0.071 | 0.145 | +0.170 % at BUFx8_ASAP7_75t_R A-Y fall_transition (5 ps, 5.76 fF) |
+| slew, fall, non-inverting | tt_eol_ids | 42 | +0.570 | 2.987 | +3.034 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 368.64 fF) | 42 | +1.029 | 2.556 | +2.781 % at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 5.76 fF) |
+| slew, fall, non-inverting | tt_eol_dc | 42 | +0.782 | 4.594 | +4.614 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (10 ps, 368.64 fF) | 42 | +1.441 | 2.546 | +2.578 % at BUFx8_ASAP7_75t_R A-Y fall_transition (5 ps, 5.76 fF) |
+| slew, fall, non-unate | tt_eol_vth | 168 | +0.023 | 0.164 | +0.168 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (20 ps, 23.04 fF) | 168 | +0.054 | 0.069 | +0.084 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (160 ps, 1.44 fF) |
+| slew, fall, non-unate | tt_eol_ids | 168 | +0.365 | 1.496 | +1.625 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (160 ps, 23.04 fF) | 168 | +0.698 | 1.606 | +2.073 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (80 ps, 0.36 fF) |
+| slew, fall, non-unate | tt_eol_dc | 168 | +0.610 | 4.391 | +4.456 ps at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (40 ps, 23.04 fF) | 168 | +1.417 | 1.536 | +1.587 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (20 ps, 1.44 fF) |
 
 ## Distance per cell
 
-From `ubage methods` at commit ddd3039, delay classes only (the slew classes of each cell are in `build/methods/methods.json`), in percent of the fresh delay.
+From `ubage methods` at commit 82ed47d, delay classes only (the slew classes of each cell are in `build/methods/methods.json`), in percent of the fresh delay.
 
 | cell | method | arc class | entries | median (%) | 95th percentile (%) | worst (%) |
 |---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 168 | +0.274 | 0.427 | +0.639 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
-| AOI22xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 168 | +0.045 | 0.090 | +0.126 % at AOI22xp5_ASAP7_75t_R B1-Y cell_fall (160 ps, 0.36 fF) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.267 | 0.466 | +0.691 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.039 | 0.084 | +0.108 % at OAI21xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.266 | 0.380 | +0.593 % at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 0.36 fF) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.048 | 0.082 | +0.137 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, non-unate | 168 | +0.156 | 0.295 | +0.598 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, non-unate | 168 | +0.093 | 0.301 | +0.422 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.257 | 0.438 | +0.595 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.034 | 0.083 | +0.154 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| BUFx8_ASAP7_75t_R | tt_eol_vth | delay, rise, non-inverting | 42 | +0.177 | 0.238 | +0.241 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
-| BUFx8_ASAP7_75t_R | tt_eol_vth | delay, fall, non-inverting | 42 | +0.176 | 0.286 | +0.325 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 42 | +0.269 | 0.491 | +0.659 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 42 | +0.060 | 0.111 | +0.114 % at INVx1_ASAP7_75t_R A-Y cell_fall (80 ps, 0.72 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 84 | +0.261 | 0.466 | +0.618 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 84 | +0.042 | 0.110 | +0.150 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
-| AOI22xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 168 | -1.526 | 7.443 | -11.869 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
-| AOI22xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 168 | -0.649 | 3.821 | -6.058 % at AOI22xp5_ASAP7_75t_R B1-Y cell_fall (160 ps, 0.36 fF) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -1.543 | 8.618 | -12.840 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.601 | 3.112 | -5.678 % at OAI21xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -1.464 | 6.778 | -10.911 % at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 0.36 fF) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.714 | 3.398 | -6.423 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, non-unate | 168 | -1.158 | 5.509 | -11.031 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, non-unate | 168 | -1.166 | 5.722 | -7.577 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -0.936 | 7.729 | -11.070 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.552 | 3.505 | -7.479 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| BUFx8_ASAP7_75t_R | tt_eol_ids | delay, rise, non-inverting | 42 | -0.853 | 2.910 | -3.638 % at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) |
-| BUFx8_ASAP7_75t_R | tt_eol_ids | delay, fall, non-inverting | 42 | -0.433 | 4.246 | -5.200 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 42 | -0.716 | 8.370 | -11.382 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 42 | -0.629 | 5.273 | -6.682 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 0.72 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 84 | -0.949 | 8.213 | -11.217 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 84 | -0.799 | 4.575 | -7.860 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
-| AOI22xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 168 | +5.843 | 7.761 | +10.085 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
-| AOI22xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 168 | +2.367 | 3.854 | +4.438 % at AOI22xp5_ASAP7_75t_R A2-Y cell_fall (160 ps, 0.36 fF) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +5.736 | 8.574 | +10.865 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +2.556 | 4.389 | +5.535 % at OAI21xp5_ASAP7_75t_R A2-Y cell_fall (160 ps, 0.36 fF) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +5.847 | 7.614 | +9.857 % at MAJIxp5_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +2.205 | 3.551 | +4.758 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, non-unate | 168 | +5.902 | 7.535 | +11.384 % at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, non-unate | 168 | +2.445 | 4.907 | +6.524 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +4.186 | 6.747 | +8.898 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +3.265 | 5.236 | +7.100 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
-| BUFx8_ASAP7_75t_R | tt_eol_dc | delay, rise, non-inverting | 42 | +3.442 | 4.135 | +4.209 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
-| BUFx8_ASAP7_75t_R | tt_eol_dc | delay, fall, non-inverting | 42 | +3.266 | 4.733 | +5.340 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 42 | +4.444 | 7.769 | +10.313 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 42 | +1.733 | 3.669 | +4.441 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 0.72 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 84 | +4.243 | 7.187 | +9.089 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 84 | +2.647 | 5.105 | +6.952 % at NAND2xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 168 | +0.322 | 0.502 | +0.751 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 168 | +0.052 | 0.106 | +0.148 % at AOI22xp5_ASAP7_75t_R B1-Y cell_fall (160 ps, 0.36 fF) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.315 | 0.549 | +0.820 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.046 | 0.098 | +0.128 % at OAI21xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.314 | 0.451 | +0.699 % at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 0.36 fF) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.057 | 0.096 | +0.161 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, non-unate | 168 | +0.185 | 0.349 | +0.711 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, non-unate | 168 | +0.109 | 0.355 | +0.495 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.302 | 0.514 | +0.696 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.040 | 0.101 | +0.189 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| BUFx8_ASAP7_75t_R | tt_eol_vth | delay, rise, non-inverting | 42 | +0.212 | 0.281 | +0.284 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
+| BUFx8_ASAP7_75t_R | tt_eol_vth | delay, fall, non-inverting | 42 | +0.208 | 0.335 | +0.381 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 42 | +0.315 | 0.574 | +0.769 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 42 | +0.072 | 0.137 | +0.139 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 1.44 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 84 | +0.307 | 0.545 | +0.725 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 84 | +0.050 | 0.130 | +0.179 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 168 | -1.494 | 7.439 | -11.873 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 168 | -0.648 | 3.842 | -6.099 % at AOI22xp5_ASAP7_75t_R B1-Y cell_fall (160 ps, 0.36 fF) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -1.515 | 8.611 | -12.837 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.600 | 3.125 | -5.715 % at OAI21xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -1.433 | 6.771 | -10.913 % at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 0.36 fF) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.712 | 3.424 | -6.461 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, non-unate | 168 | -1.150 | 5.520 | -11.027 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, non-unate | 168 | -1.165 | 5.745 | -7.576 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -0.902 | 7.725 | -11.074 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.551 | 3.523 | -7.519 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| BUFx8_ASAP7_75t_R | tt_eol_ids | delay, rise, non-inverting | 42 | -0.831 | 2.912 | -3.648 % at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) |
+| BUFx8_ASAP7_75t_R | tt_eol_ids | delay, fall, non-inverting | 42 | -0.411 | 4.236 | -5.193 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 42 | -0.679 | 8.367 | -11.383 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 42 | -0.623 | 5.298 | -6.723 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 0.72 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 84 | -0.916 | 8.210 | -11.218 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 84 | -0.799 | 4.597 | -7.909 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 168 | +5.945 | 7.905 | +10.289 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 168 | +2.397 | 3.908 | +4.486 % at AOI22xp5_ASAP7_75t_R A2-Y cell_fall (160 ps, 0.36 fF) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +5.841 | 8.735 | +11.098 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +2.590 | 4.440 | +5.597 % at OAI21xp5_ASAP7_75t_R A2-Y cell_fall (160 ps, 0.36 fF) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +5.952 | 7.757 | +10.024 % at MAJIxp5_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +2.236 | 3.609 | +4.837 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, non-unate | 168 | +5.988 | 7.654 | +11.546 % at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, non-unate | 168 | +2.482 | 5.004 | +6.656 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +4.279 | 6.882 | +9.085 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +3.300 | 5.294 | +7.181 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| BUFx8_ASAP7_75t_R | tt_eol_dc | delay, rise, non-inverting | 42 | +3.506 | 4.220 | +4.294 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
+| BUFx8_ASAP7_75t_R | tt_eol_dc | delay, fall, non-inverting | 42 | +3.327 | 4.823 | +5.441 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 42 | +4.534 | 7.921 | +10.517 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 42 | +1.762 | 3.729 | +4.513 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 0.72 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 84 | +4.328 | 7.332 | +9.280 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 84 | +2.679 | 5.178 | +7.023 % at NAND2xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
 
 ## Derate under each method
 
-From `ubage methods` at commit ddd3039. Each derate is taken as `ubage derate` takes it, from the fresh library against the method's library over the cells counted for that method. The reference's derate is taken over the same cells, and the difference is the method's rounded derate less the reference's.
+From `ubage methods` at commit 82ed47d. Each derate is taken as `ubage derate` takes it, from the fresh library against the method's library over the cells counted for that method. The reference's derate is taken over the same cells, and the difference is the method's rounded derate less the reference's.
 
 | flavour | view | derate | unrounded | set by | median | 95th percentile | reference derate | difference |
 |---|---|---|---|---|---|---|---|---|
-| R | tt_eol_step | 1.175 | 1.1744 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 1.0555 | 1.0963 | | |
-| R | tt_eol_vth | 1.182 | 1.1813 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 1.0571 | 1.0996 | 1.175 | +0.007 |
-| R | tt_eol_ids | 1.074 | 1.0739 | NAND3xp33_ASAP7_75t_R C-Y cell_rise (5 ps, 23.04 fF) | 1.0363 | 1.0681 | 1.175 | -0.101 |
-| R | tt_eol_dc | 1.284 | 1.2831 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 1.0976 | 1.1622 | 1.175 | +0.109 |
-| L | tt_eol_step | 1.189 | 1.1889 | OAI21xp5_ASAP7_75t_L A1-Y cell_rise (160 ps, 0.36 fF) | 1.0559 | 1.1057 | | |
-| SL | tt_eol_step | 1.243 | 1.2424 | OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 1.0493 | 1.1030 | | |
+| R | tt_eol_step | 1.175 | 1.1748 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 1.0557 | 1.0966 | | |
+| R | tt_eol_vth | 1.184 | 1.1830 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 1.0576 | 1.1005 | 1.175 | +0.009 |
+| R | tt_eol_ids | 1.075 | 1.0746 | NAND3xp33_ASAP7_75t_R C-Y cell_rise (5 ps, 23.04 fF) | 1.0366 | 1.0688 | 1.175 | -0.100 |
+| R | tt_eol_dc | 1.286 | 1.2858 | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 1.0986 | 1.1637 | 1.175 | +0.111 |
+| L | tt_eol_step | 1.190 | 1.1892 | OAI21xp5_ASAP7_75t_L A1-Y cell_rise (160 ps, 0.36 fF) | 1.0561 | 1.1060 | | |
+| SL | tt_eol_step | 1.243 | 1.2427 | OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 1.0495 | 1.1032 | | |
 
 ## Drift against R
 
-From `ubage methods` at commit ddd3039. At each delay entry of the same base cell and timing group the drift is the flavour's aged over fresh delay less R's, in percentage points, in the tt_eol_step view, where both fresh delays are at least 5 ps. A positive drift means the flavour ages that entry more than R.
+From `ubage methods` at commit 82ed47d. At each delay entry of the same base cell and timing group the drift is the flavour's aged over fresh delay less R's, in percentage points, in the tt_eol_step view, where both fresh delays are at least 5 ps. A positive drift means the flavour ages that entry more than R.
 
 | flavour | arc class | entries | median (pp) | 95th percentile (pp) | worst (pp) | below the floor |
 |---|---|---|---|---|---|---|
-| L against R | delay, rise, inverting | 672 | -0.141 | 1.800 | -2.701 pp at AOI22xp5_ASAP7_75t_L B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| L against R | delay, rise, non-inverting | 42 | -0.215 | 0.697 | -0.765 pp at BUFx8_ASAP7_75t_L A-Y cell_rise (10 ps, 368.64 fF) | 0 |
-| L against R | delay, rise, non-unate | 168 | -0.226 | 1.576 | -3.194 pp at XNOR2xp5_ASAP7_75t_L B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
-| L against R | delay, fall, inverting | 671 | -0.052 | 1.742 | -6.483 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 1 |
-| L against R | delay, fall, non-inverting | 42 | -0.126 | 1.049 | +1.245 pp at BUFx8_ASAP7_75t_L A-Y cell_fall (80 ps, 11.52 fF) | 0 |
-| L against R | delay, fall, non-unate | 168 | +0.020 | 1.117 | +2.633 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
-| SL against R | delay, rise, inverting | 670 | -0.292 | 2.763 | +8.668 pp at NAND3xp33_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 2 |
-| SL against R | delay, rise, non-inverting | 42 | -0.869 | 1.874 | -2.890 pp at BUFx8_ASAP7_75t_SL A-Y cell_rise (160 ps, 5.76 fF) | 0 |
-| SL against R | delay, rise, non-unate | 168 | -0.673 | 4.050 | -8.937 pp at XNOR2xp5_ASAP7_75t_SL B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
-| SL against R | delay, fall, inverting | 665 | -0.245 | 5.735 | -19.138 pp at NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 7 |
-| SL against R | delay, fall, non-inverting | 42 | -0.436 | 1.150 | -1.593 pp at BUFx8_ASAP7_75t_SL A-Y cell_fall (5 ps, 5.76 fF) | 0 |
-| SL against R | delay, fall, non-unate | 167 | -0.090 | 2.642 | +10.296 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
+| L against R | delay, rise, inverting | 672 | -0.144 | 1.802 | -2.718 pp at AOI22xp5_ASAP7_75t_L B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| L against R | delay, rise, non-inverting | 42 | -0.220 | 0.705 | -0.773 pp at BUFx8_ASAP7_75t_L A-Y cell_rise (10 ps, 368.64 fF) | 0 |
+| L against R | delay, rise, non-unate | 168 | -0.228 | 1.585 | -3.190 pp at XNOR2xp5_ASAP7_75t_L B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
+| L against R | delay, fall, inverting | 671 | -0.052 | 1.739 | -6.489 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 1 |
+| L against R | delay, fall, non-inverting | 42 | -0.127 | 1.050 | +1.246 pp at BUFx8_ASAP7_75t_L A-Y cell_fall (80 ps, 11.52 fF) | 0 |
+| L against R | delay, fall, non-unate | 168 | +0.019 | 1.123 | +2.651 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
+| SL against R | delay, rise, inverting | 670 | -0.298 | 2.768 | +8.648 pp at NAND3xp33_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 2 |
+| SL against R | delay, rise, non-inverting | 42 | -0.875 | 1.878 | -2.896 pp at BUFx8_ASAP7_75t_SL A-Y cell_rise (160 ps, 5.76 fF) | 0 |
+| SL against R | delay, rise, non-unate | 168 | -0.678 | 4.047 | -8.925 pp at XNOR2xp5_ASAP7_75t_SL B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
+| SL against R | delay, fall, inverting | 665 | -0.244 | 5.717 | -19.091 pp at NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 7 |
+| SL against R | delay, fall, non-inverting | 42 | -0.439 | 1.156 | -1.601 pp at BUFx8_ASAP7_75t_SL A-Y cell_fall (5 ps, 5.76 fF) | 0 |
+| SL against R | delay, fall, non-unate | 167 | -0.095 | 2.664 | +10.365 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
 
 Per base cell:
 
 | base cell | flavour | arc class | entries | median (pp) | 95th percentile (pp) | worst (pp) | below the floor |
 |---|---|---|---|---|---|---|---|
-| AOI22xp5 | L against R | delay, rise, inverting | 168 | -0.163 | 1.660 | -2.701 pp at AOI22xp5_ASAP7_75t_L B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| AOI22xp5 | L against R | delay, fall, inverting | 168 | -0.030 | 1.408 | -4.710 pp at AOI22xp5_ASAP7_75t_L A2-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| OAI21xp5 | L against R | delay, rise, inverting | 126 | -0.071 | 1.863 | +2.088 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_rise (20 ps, 0.36 fF) | 0 |
-| OAI21xp5 | L against R | delay, fall, inverting | 126 | -0.089 | 2.415 | -5.371 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| MAJIxp5 | L against R | delay, rise, inverting | 126 | -0.236 | 1.457 | -2.371 pp at MAJIxp5_ASAP7_75t_L B-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| MAJIxp5 | L against R | delay, fall, inverting | 126 | -0.042 | 1.441 | -3.698 pp at MAJIxp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| XNOR2xp5 | L against R | delay, rise, non-unate | 168 | -0.226 | 1.576 | -3.194 pp at XNOR2xp5_ASAP7_75t_L B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
-| XNOR2xp5 | L against R | delay, fall, non-unate | 168 | +0.020 | 1.117 | +2.633 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
-| NAND3xp33 | L against R | delay, rise, inverting | 126 | -0.023 | 2.173 | +2.455 pp at NAND3xp33_ASAP7_75t_L A-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| NAND3xp33 | L against R | delay, fall, inverting | 126 | -0.072 | 1.907 | -6.483 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| BUFx8 | L against R | delay, rise, non-inverting | 42 | -0.215 | 0.697 | -0.765 pp at BUFx8_ASAP7_75t_L A-Y cell_rise (10 ps, 368.64 fF) | 0 |
-| BUFx8 | L against R | delay, fall, non-inverting | 42 | -0.126 | 1.049 | +1.245 pp at BUFx8_ASAP7_75t_L A-Y cell_fall (80 ps, 11.52 fF) | 0 |
-| INVx1 | L against R | delay, rise, inverting | 42 | -0.136 | 1.786 | +1.800 pp at INVx1_ASAP7_75t_L A-Y cell_rise (40 ps, 1.44 fF) | 0 |
-| INVx1 | L against R | delay, fall, inverting | 41 | -0.021 | 0.983 | -1.937 pp at INVx1_ASAP7_75t_L A-Y cell_fall (160 ps, 0.72 fF) | 1 |
-| NAND2xp5 | L against R | delay, rise, inverting | 84 | -0.077 | 1.716 | -2.268 pp at NAND2xp5_ASAP7_75t_L A-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| NAND2xp5 | L against R | delay, fall, inverting | 84 | -0.022 | 1.656 | -6.222 pp at NAND2xp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| AOI22xp5 | SL against R | delay, rise, inverting | 168 | -0.398 | 2.533 | -5.310 pp at AOI22xp5_ASAP7_75t_SL B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| AOI22xp5 | SL against R | delay, fall, inverting | 167 | -0.217 | 4.911 | -11.315 pp at AOI22xp5_ASAP7_75t_SL A2-Y cell_fall (160 ps, 0.36 fF) | 1 |
-| OAI21xp5 | SL against R | delay, rise, inverting | 125 | -0.097 | 2.694 | +6.800 pp at OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 1 |
-| OAI21xp5 | SL against R | delay, fall, inverting | 126 | -0.302 | 6.540 | -12.606 pp at OAI21xp5_ASAP7_75t_SL A1-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| MAJIxp5 | SL against R | delay, rise, inverting | 126 | -0.559 | 1.881 | -4.897 pp at MAJIxp5_ASAP7_75t_SL B-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| MAJIxp5 | SL against R | delay, fall, inverting | 126 | -0.211 | 3.987 | -9.241 pp at MAJIxp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| XNOR2xp5 | SL against R | delay, rise, non-unate | 168 | -0.673 | 4.050 | -8.937 pp at XNOR2xp5_ASAP7_75t_SL B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
-| XNOR2xp5 | SL against R | delay, fall, non-unate | 167 | -0.090 | 2.642 | +10.296 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
-| NAND3xp33 | SL against R | delay, rise, inverting | 126 | +0.104 | 3.879 | +8.668 pp at NAND3xp33_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| NAND3xp33 | SL against R | delay, fall, inverting | 125 | -0.300 | 6.945 | -15.754 pp at NAND3xp33_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 1 |
-| BUFx8 | SL against R | delay, rise, non-inverting | 42 | -0.869 | 1.874 | -2.890 pp at BUFx8_ASAP7_75t_SL A-Y cell_rise (160 ps, 5.76 fF) | 0 |
-| BUFx8 | SL against R | delay, fall, non-inverting | 42 | -0.436 | 1.150 | -1.593 pp at BUFx8_ASAP7_75t_SL A-Y cell_fall (5 ps, 5.76 fF) | 0 |
-| INVx1 | SL against R | delay, rise, inverting | 41 | -0.169 | 2.089 | +2.234 pp at INVx1_ASAP7_75t_SL A-Y cell_rise (160 ps, 11.52 fF) | 1 |
-| INVx1 | SL against R | delay, fall, inverting | 41 | -0.247 | 3.608 | -7.503 pp at INVx1_ASAP7_75t_SL A-Y cell_fall (160 ps, 0.72 fF) | 1 |
-| NAND2xp5 | SL against R | delay, rise, inverting | 84 | -0.078 | 2.472 | -4.352 pp at NAND2xp5_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| NAND2xp5 | SL against R | delay, fall, inverting | 80 | -0.140 | 5.356 | -19.138 pp at NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 4 |
+| AOI22xp5 | L against R | delay, rise, inverting | 168 | -0.166 | 1.659 | -2.718 pp at AOI22xp5_ASAP7_75t_L B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| AOI22xp5 | L against R | delay, fall, inverting | 168 | -0.033 | 1.411 | -4.711 pp at AOI22xp5_ASAP7_75t_L A2-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| OAI21xp5 | L against R | delay, rise, inverting | 126 | -0.072 | 1.863 | +2.093 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_rise (20 ps, 0.36 fF) | 0 |
+| OAI21xp5 | L against R | delay, fall, inverting | 126 | -0.090 | 2.414 | -5.373 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| MAJIxp5 | L against R | delay, rise, inverting | 126 | -0.238 | 1.474 | -2.385 pp at MAJIxp5_ASAP7_75t_L B-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| MAJIxp5 | L against R | delay, fall, inverting | 126 | -0.041 | 1.447 | -3.695 pp at MAJIxp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| XNOR2xp5 | L against R | delay, rise, non-unate | 168 | -0.228 | 1.585 | -3.190 pp at XNOR2xp5_ASAP7_75t_L B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
+| XNOR2xp5 | L against R | delay, fall, non-unate | 168 | +0.019 | 1.123 | +2.651 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
+| NAND3xp33 | L against R | delay, rise, inverting | 126 | -0.025 | 2.172 | +2.448 pp at NAND3xp33_ASAP7_75t_L A-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| NAND3xp33 | L against R | delay, fall, inverting | 126 | -0.072 | 1.907 | -6.489 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| BUFx8 | L against R | delay, rise, non-inverting | 42 | -0.220 | 0.705 | -0.773 pp at BUFx8_ASAP7_75t_L A-Y cell_rise (10 ps, 368.64 fF) | 0 |
+| BUFx8 | L against R | delay, fall, non-inverting | 42 | -0.127 | 1.050 | +1.246 pp at BUFx8_ASAP7_75t_L A-Y cell_fall (80 ps, 11.52 fF) | 0 |
+| INVx1 | L against R | delay, rise, inverting | 42 | -0.138 | 1.787 | +1.801 pp at INVx1_ASAP7_75t_L A-Y cell_rise (40 ps, 1.44 fF) | 0 |
+| INVx1 | L against R | delay, fall, inverting | 41 | -0.021 | 0.990 | -1.916 pp at INVx1_ASAP7_75t_L A-Y cell_fall (160 ps, 0.72 fF) | 1 |
+| NAND2xp5 | L against R | delay, rise, inverting | 84 | -0.079 | 1.716 | -2.288 pp at NAND2xp5_ASAP7_75t_L A-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| NAND2xp5 | L against R | delay, fall, inverting | 84 | -0.021 | 1.671 | -6.215 pp at NAND2xp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| AOI22xp5 | SL against R | delay, rise, inverting | 168 | -0.408 | 2.518 | -5.347 pp at AOI22xp5_ASAP7_75t_SL B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| AOI22xp5 | SL against R | delay, fall, inverting | 167 | -0.217 | 4.913 | -11.321 pp at AOI22xp5_ASAP7_75t_SL A2-Y cell_fall (160 ps, 0.36 fF) | 1 |
+| OAI21xp5 | SL against R | delay, rise, inverting | 125 | -0.104 | 2.689 | +6.784 pp at OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 1 |
+| OAI21xp5 | SL against R | delay, fall, inverting | 126 | -0.304 | 6.536 | -12.609 pp at OAI21xp5_ASAP7_75t_SL A1-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| MAJIxp5 | SL against R | delay, rise, inverting | 126 | -0.565 | 1.908 | -4.928 pp at MAJIxp5_ASAP7_75t_SL B-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| MAJIxp5 | SL against R | delay, fall, inverting | 126 | -0.212 | 3.979 | -9.235 pp at MAJIxp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| XNOR2xp5 | SL against R | delay, rise, non-unate | 168 | -0.678 | 4.047 | -8.925 pp at XNOR2xp5_ASAP7_75t_SL B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
+| XNOR2xp5 | SL against R | delay, fall, non-unate | 167 | -0.095 | 2.664 | +10.365 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
+| NAND3xp33 | SL against R | delay, rise, inverting | 126 | +0.097 | 3.872 | +8.648 pp at NAND3xp33_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| NAND3xp33 | SL against R | delay, fall, inverting | 125 | -0.302 | 6.945 | -15.739 pp at NAND3xp33_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 1 |
+| BUFx8 | SL against R | delay, rise, non-inverting | 42 | -0.875 | 1.878 | -2.896 pp at BUFx8_ASAP7_75t_SL A-Y cell_rise (160 ps, 5.76 fF) | 0 |
+| BUFx8 | SL against R | delay, fall, non-inverting | 42 | -0.439 | 1.156 | -1.601 pp at BUFx8_ASAP7_75t_SL A-Y cell_fall (5 ps, 5.76 fF) | 0 |
+| INVx1 | SL against R | delay, rise, inverting | 41 | -0.174 | 2.086 | +2.233 pp at INVx1_ASAP7_75t_SL A-Y cell_rise (160 ps, 11.52 fF) | 1 |
+| INVx1 | SL against R | delay, fall, inverting | 41 | -0.253 | 3.601 | -7.480 pp at INVx1_ASAP7_75t_SL A-Y cell_fall (160 ps, 0.72 fF) | 1 |
+| NAND2xp5 | SL against R | delay, rise, inverting | 84 | -0.088 | 2.464 | -4.397 pp at NAND2xp5_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 0 |
+| NAND2xp5 | SL against R | delay, fall, inverting | 80 | -0.140 | 5.344 | -19.091 pp at NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 4 |
 
 ## Check points
 
@@ -205,42 +205,42 @@ Per base cell:
 
 | figure | pair | entry | table delays (ps) | table (pp) | direct (pp) | difference (pp) | verdict |
 |---|---|---|---|---|---|---|---|
-| distance | R tt_eol_vth | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 27.886 / 32.943 / 32.750 | +0.691 | +0.701 | +0.010 | pass |
-| distance | R tt_eol_ids | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 27.886 / 29.169 / 32.750 | -12.840 | -13.098 | -0.258 | pass |
-| distance | R tt_eol_dc | XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) | 36.517 / 44.239 / 40.081 | +11.384 | +11.385 | +0.000 | pass |
-| drift | L against R | NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 19.672 / 18.825 against 30.673 / 31.340 | -6.483 | -6.488 | -0.004 | pass |
-| drift | SL against R | NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 7.533 / 6.405 against 24.505 / 25.525 | -19.138 | -19.111 | +0.026 | pass |
+| distance | R tt_eol_vth | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 27.886 / 32.990 / 32.761 | +0.820 | +0.831 | +0.011 | pass |
+| distance | R tt_eol_ids | OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) | 27.886 / 29.181 / 32.761 | -12.837 | -13.096 | -0.259 | pass |
+| distance | R tt_eol_dc | XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) | 36.517 / 44.313 / 40.096 | +11.546 | +11.545 | -0.000 | pass |
+| drift | L against R | NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 19.672 / 18.829 against 30.673 / 31.349 | -6.489 | -6.493 | -0.004 | pass |
+| drift | SL against R | NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 7.533 / 6.411 against 24.505 / 25.536 | -19.091 | -19.064 | +0.027 | pass |
 
 ## Shift levels
 
-From `ubage methods` at commit ddd3039, read from the shift tables of `ubage age`: the largest device shift magnitude of each cell under the method and under the reference, and for the drain-current method the largest Idsat loss, which is what its netlist carries.
+From `ubage methods` at commit 82ed47d, read from the shift tables of `ubage age`: the largest device shift magnitude of each cell under the method and under the reference, and for the drain-current method the largest Idsat loss, which is what its netlist carries.
 
 | cell | method | largest shift (mV) | reference largest shift (mV) | largest Idsat loss (%) |
 |---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | tt_eol_vth | 21.986 (N5) | 21.220 (N5) |  |
-| OAI21xp5_ASAP7_75t_R | tt_eol_vth | 22.216 (N5) | 21.447 (N5) |  |
-| MAJIxp5_ASAP7_75t_R | tt_eol_vth | 22.003 (N6) | 21.243 (N6) |  |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_vth | 22.038 (N6) | 21.271 (N6) |  |
-| NAND3xp33_ASAP7_75t_R | tt_eol_vth | 22.180 (N5) | 21.412 (N5) |  |
-| BUFx8_ASAP7_75t_R | tt_eol_vth | 22.077 (N18) | 21.301 (N18) |  |
-| INVx1_ASAP7_75t_R | tt_eol_vth | 22.042 (N1) | 21.238 (N1) |  |
-| NAND2xp5_ASAP7_75t_R | tt_eol_vth | 22.141 (N3) | 21.360 (N3) |  |
-| AOI22xp5_ASAP7_75t_R | tt_eol_ids | 21.986 (N5) | 21.220 (N5) | 6.900 (N5) |
-| OAI21xp5_ASAP7_75t_R | tt_eol_ids | 22.216 (N5) | 21.447 (N5) | 6.973 (N5) |
-| MAJIxp5_ASAP7_75t_R | tt_eol_ids | 22.003 (N6) | 21.243 (N6) | 6.905 (N6) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | 22.038 (N6) | 21.271 (N6) | 6.917 (N6) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_ids | 22.180 (N5) | 21.412 (N5) | 6.962 (N5) |
-| BUFx8_ASAP7_75t_R | tt_eol_ids | 22.077 (N18) | 21.301 (N18) | 6.929 (N18) |
-| INVx1_ASAP7_75t_R | tt_eol_ids | 22.042 (N1) | 21.238 (N1) | 6.918 (N1) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_ids | 22.141 (N3) | 21.360 (N3) | 6.949 (N3) |
-| AOI22xp5_ASAP7_75t_R | tt_eol_dc | 33.477 (N6) | 21.220 (N5) |  |
-| OAI21xp5_ASAP7_75t_R | tt_eol_dc | 33.536 (N5) | 21.447 (N5) |  |
-| MAJIxp5_ASAP7_75t_R | tt_eol_dc | 33.465 (N9) | 21.243 (N6) |  |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_dc | 33.742 (N9) | 21.271 (N6) |  |
-| NAND3xp33_ASAP7_75t_R | tt_eol_dc | 33.493 (N3) | 21.412 (N5) |  |
-| BUFx8_ASAP7_75t_R | tt_eol_dc | 33.897 (N18) | 21.301 (N18) |  |
-| INVx1_ASAP7_75t_R | tt_eol_dc | 33.914 (N1) | 21.238 (N1) |  |
-| NAND2xp5_ASAP7_75t_R | tt_eol_dc | 33.570 (N3) | 21.360 (N3) |  |
+| AOI22xp5_ASAP7_75t_R | tt_eol_vth | 22.180 (N5) | 21.281 (N5) |  |
+| OAI21xp5_ASAP7_75t_R | tt_eol_vth | 22.412 (N5) | 21.508 (N5) |  |
+| MAJIxp5_ASAP7_75t_R | tt_eol_vth | 22.198 (N6) | 21.304 (N6) |  |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_vth | 22.233 (N6) | 21.332 (N6) |  |
+| NAND3xp33_ASAP7_75t_R | tt_eol_vth | 22.376 (N5) | 21.473 (N5) |  |
+| BUFx8_ASAP7_75t_R | tt_eol_vth | 22.272 (N18) | 21.359 (N18) |  |
+| INVx1_ASAP7_75t_R | tt_eol_vth | 22.236 (N1) | 21.296 (N1) |  |
+| NAND2xp5_ASAP7_75t_R | tt_eol_vth | 22.336 (N3) | 21.421 (N3) |  |
+| AOI22xp5_ASAP7_75t_R | tt_eol_ids | 22.180 (N5) | 21.281 (N5) | 6.962 (N5) |
+| OAI21xp5_ASAP7_75t_R | tt_eol_ids | 22.412 (N5) | 21.508 (N5) | 7.036 (N5) |
+| MAJIxp5_ASAP7_75t_R | tt_eol_ids | 22.198 (N6) | 21.304 (N6) | 6.967 (N6) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | 22.233 (N6) | 21.332 (N6) | 6.978 (N6) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_ids | 22.376 (N5) | 21.473 (N5) | 7.024 (N5) |
+| BUFx8_ASAP7_75t_R | tt_eol_ids | 22.272 (N18) | 21.359 (N18) | 6.991 (N18) |
+| INVx1_ASAP7_75t_R | tt_eol_ids | 22.236 (N1) | 21.296 (N1) | 6.979 (N1) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_ids | 22.336 (N3) | 21.421 (N3) | 7.011 (N3) |
+| AOI22xp5_ASAP7_75t_R | tt_eol_dc | 33.773 (N6) | 21.281 (N5) |  |
+| OAI21xp5_ASAP7_75t_R | tt_eol_dc | 33.832 (N5) | 21.508 (N5) |  |
+| MAJIxp5_ASAP7_75t_R | tt_eol_dc | 33.761 (N9) | 21.304 (N6) |  |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_dc | 34.040 (N9) | 21.332 (N6) |  |
+| NAND3xp33_ASAP7_75t_R | tt_eol_dc | 33.789 (N3) | 21.473 (N5) |  |
+| BUFx8_ASAP7_75t_R | tt_eol_dc | 34.196 (N18) | 21.359 (N18) |  |
+| INVx1_ASAP7_75t_R | tt_eol_dc | 34.214 (N1) | 21.296 (N1) |  |
+| NAND2xp5_ASAP7_75t_R | tt_eol_dc | 33.866 (N3) | 21.421 (N3) |  |
 
 ## Cells left out
 
@@ -248,7 +248,7 @@ No `present` row of the pending list leaves a cell out of a view this run compar
 
 ## Plots
 
-From `ubage methods` at commit ddd3039: one scatter plot per method and arc class of the distance in ps against the fresh value, with every flavour compared and one mark per entry.
+From `ubage methods` at commit 82ed47d: one scatter plot per method and arc class of the distance in ps against the fresh value, with every flavour compared and one mark per entry.
 
 - `build/methods/plots/tt_eol_vth_delay_rise_inverting.svg` (tt_eol_vth, delay, rise, inverting, 672 entries)
 - `build/methods/plots/tt_eol_vth_delay_rise_non_inverting.svg` (tt_eol_vth, delay, rise, non-inverting, 42 entries)
@@ -289,4 +289,4 @@ From `ubage methods` at commit ddd3039: one scatter plot per method and arc clas
 
 ## Which method to ship
 
-We take the methods in the order of the ngspice runs each adds to the first stress transient (tt_eol_vth, then tt_eol_dc, then tt_eol_ids; run counts, not measured CPU) and ask for a derate at least the reference's in every flavour this run compared (R). The first to qualify is tt_eol_vth, whose derate exceeds the reference's by 0.007 in R, its closest flavour. Its delay distances from the reference have medians from +0.04 % to +0.27 % by arc class, and its worst is +0.69 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF). This run built no method library of L or SL, so the choice holds for R alone until `make release` builds every view.
+We take the methods in the order of the ngspice runs each adds to the first stress transient (tt_eol_vth, then tt_eol_dc, then tt_eol_ids; run counts, not measured CPU) and ask for a derate at least the reference's in every flavour this run compared (R). The first to qualify is tt_eol_vth, whose derate exceeds the reference's by 0.009 in R, its closest flavour. Its delay distances from the reference have medians from +0.05 % to +0.31 % by arc class, and its worst is +0.82 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF). This run built no method library of L or SL, so the choice holds for R alone until `make release` builds every view.

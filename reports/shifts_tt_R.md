@@ -2,9 +2,9 @@
 
 The coefficient set in `aging/coefficients.toml` and the workload in `aging/workload.toml` are assumed, because there is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at 1 GHz and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. Edges have a table slew of 40 ps, the supply is 0.7 V, the temperature is 25 °C and the age is 10 years. The output is loaded by the rule `grid middle`, the middle point of the cell's own load grid, which gives 2.88 fF for AOI22xp5_ASAP7_75t_R, OAI21xp5_ASAP7_75t_R, MAJIxp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; 46.08 fF for BUFx8_ASAP7_75t_R, and 5.76 fF for INVx1_ASAP7_75t_R.
 
-The figures come from one cold run of `ubage age` at commit ddd3039 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
+The figures come from one cold run of `ubage age` at commit 82ed47d on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
 
-    ubage report shifts --flavour R --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --out reports/shifts_tt_R.md
+    ubage report shifts --flavour R --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --resolution build/reports/resolution.json --out reports/shifts_tt_R.md
 
 ## Reference view
 
@@ -12,14 +12,14 @@ In the reference view (`tt_eol_step`) each device's shift is the sum of its inte
 
 | cell | devices | stress load | interface traps | oxide traps | HCI | duty |
 |---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 8 | 2.88 fF | 12.364 mV N5 (M5) | 8.854 mV N5 (M5) | 0.200 mV N1 (M1) | 31.127 % to 50.197 % |
-| OAI21xp5_ASAP7_75t_R | 6 | 2.88 fF | 12.430 mV N5 (M5) | 8.885 mV N5 (M5) | 0.260 mV N0 (M0) | 24.953 % to 50.293 % |
-| MAJIxp5_ASAP7_75t_R | 10 | 2.88 fF | 12.378 mV N6 (M6) | 8.862 mV N6 (M6) | 0.313 mV N3 (M3) | 36.605 % to 50.293 % |
-| XNOR2xp5_ASAP7_75t_R | 10 | 2.88 fF | 12.369 mV N6 (M6) | 8.860 mV N6 (M6) | 0.331 mV N9 (M9) | 24.907 % to 50.514 % |
-| NAND3xp33_ASAP7_75t_R | 6 | 2.88 fF | 12.435 mV N5 (M5) | 8.889 mV N5 (M5) | 0.157 mV N0 (M0) | 12.452 % to 50.193 % |
-| BUFx8_ASAP7_75t_R | 20 | 46.08 fF | 12.169 mV N10 (M10) | 8.721 mV N11 (M11) | 1.749 mV N8 (M8) | 49.672 % to 50.448 % |
-| INVx1_ASAP7_75t_R | 2 | 5.76 fF | 12.092 mV N1 (M1) | 8.642 mV N1 (M1) | 1.971 mV N0 (M0) | 49.828 % to 50.172 % |
-| NAND2xp5_ASAP7_75t_R | 4 | 2.88 fF | 12.354 mV N3 (M3) | 8.840 mV N3 (M3) | 0.214 mV N1 (M1) | 24.807 % to 50.186 % |
+| AOI22xp5_ASAP7_75t_R | 8 | 2.88 fF | 12.370 mV N5 (M5) | 8.909 mV N5 (M5) | 0.202 mV N1 (M1) | 31.127 % to 50.197 % |
+| OAI21xp5_ASAP7_75t_R | 6 | 2.88 fF | 12.435 mV N5 (M5) | 8.940 mV N5 (M5) | 0.262 mV N0 (M0) | 24.953 % to 50.193 % |
+| MAJIxp5_ASAP7_75t_R | 10 | 2.88 fF | 12.384 mV N6 (M6) | 8.917 mV N6 (M6) | 0.316 mV N3 (M3) | 36.605 % to 50.293 % |
+| XNOR2xp5_ASAP7_75t_R | 10 | 2.88 fF | 12.375 mV N6 (M6) | 8.915 mV N6 (M6) | 0.332 mV N9 (M9) | 24.807 % to 50.514 % |
+| NAND3xp33_ASAP7_75t_R | 6 | 2.88 fF | 12.440 mV N5 (M5) | 8.944 mV N5 (M5) | 0.158 mV N0 (M0) | 12.452 % to 50.193 % |
+| BUFx8_ASAP7_75t_R | 20 | 46.08 fF | 12.175 mV N10 (M10) | 8.774 mV N11 (M11) | 1.758 mV N8 (M8) | 49.552 % to 50.448 % |
+| INVx1_ASAP7_75t_R | 2 | 5.76 fF | 12.095 mV N1 (M1) | 8.693 mV N1 (M1) | 1.987 mV N0 (M0) | 49.828 % to 50.172 % |
+| NAND2xp5_ASAP7_75t_R | 4 | 2.88 fF | 12.359 mV N3 (M3) | 8.894 mV N3 (M3) | 0.217 mV N1 (M1) | 24.807 % to 50.186 % |
 
 ## Methods against the reference
 
@@ -27,16 +27,16 @@ Each shift is the largest over the cell's devices in its view: one-shot (`tt_eol
 
 | cell | one-shot | stepped | stepped / one-shot | method 3 | least `ids0mult` | numpy difference |
 |---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 21.986 mV N5 (M5) | 21.220 mV N5 (M5) | 96.516 % | 33.477 mV N6 (M6) | 0.931001 N5 (M5) | +4.3e-8 % (+4.4e-9 mV) in tt_eol_vth at N3 |
-| OAI21xp5_ASAP7_75t_R | 22.216 mV N5 (M5) | 21.447 mV N5 (M5) | 96.538 % | 33.536 mV N5 (M5) | 0.930268 N5 (M5) | -2.3e-8 % (-4.9e-9 mV) in tt_eol_step at N3 |
-| MAJIxp5_ASAP7_75t_R | 22.003 mV N6 (M6) | 21.243 mV N6 (M6) | 96.544 % | 33.465 mV N9 (M9) | 0.930945 N6 (M6) | +2.4e-8 % (+3.6e-9 mV) in tt_eol_dc at N4 |
-| XNOR2xp5_ASAP7_75t_R | 22.038 mV N6 (M6) | 21.271 mV N6 (M6) | 96.520 % | 33.742 mV N9 (M9) | 0.930835 N6 (M6) | +3.5e-8 % (+3.5e-9 mV) in tt_eol_vth at N2 |
-| NAND3xp33_ASAP7_75t_R | 22.180 mV N5 (M5) | 21.412 mV N5 (M5) | 96.537 % | 33.493 mV N3 (M3) | 0.930382 N5 (M5) | +2.4e-8 % (+3.7e-9 mV) in tt_eol_dc at N1 |
-| BUFx8_ASAP7_75t_R | 22.077 mV N18 (M18) | 21.301 mV N18 (M18) | 96.485 % | 33.897 mV N18 (M18) | 0.930711 N18 (M18) | +4.3e-8 % (+4.9e-9 mV) in tt_eol_step at N9 |
-| INVx1_ASAP7_75t_R | 22.042 mV N1 (M1) | 21.238 mV N1 (M1) | 96.355 % | 33.914 mV N1 (M1) | 0.930824 N1 (M1) | +2.6e-8 % (+3.1e-9 mV) in tt_eol_step at N0 |
-| NAND2xp5_ASAP7_75t_R | 22.141 mV N3 (M3) | 21.360 mV N3 (M3) | 96.472 % | 33.570 mV N3 (M3) | 0.930508 N3 (M3) | -2.1e-8 % (-3.2e-9 mV) in tt_eol_dc at N0 |
+| AOI22xp5_ASAP7_75t_R | 22.180 mV N5 (M5) | 21.281 mV N5 (M5) | 95.945 % | 33.773 mV N6 (M6) | 0.930384 N5 (M5) | -2.3e-8 % (-3.6e-9 mV) in tt_eol_dc at N3 |
+| OAI21xp5_ASAP7_75t_R | 22.412 mV N5 (M5) | 21.508 mV N5 (M5) | 95.966 % | 33.832 mV N5 (M5) | 0.929644 N5 (M5) | +2.5e-8 % (+4.8e-9 mV) in tt_eol_step at N4 |
+| MAJIxp5_ASAP7_75t_R | 22.198 mV N6 (M6) | 21.304 mV N6 (M6) | 95.974 % | 33.761 mV N9 (M9) | 0.930328 N6 (M6) | -4.1e-8 % (-4.1e-9 mV) in tt_eol_vth at N1 |
+| XNOR2xp5_ASAP7_75t_R | 22.233 mV N6 (M6) | 21.332 mV N6 (M6) | 95.951 % | 34.040 mV N9 (M9) | 0.930216 N6 (M6) | +4.9e-8 % (+4.9e-9 mV) in tt_eol_vth at N0 |
+| NAND3xp33_ASAP7_75t_R | 22.376 mV N5 (M5) | 21.473 mV N5 (M5) | 95.965 % | 33.789 mV N3 (M3) | 0.929759 N5 (M5) | +2.9e-8 % (+4.5e-9 mV) in tt_eol_dc at N2 |
+| BUFx8_ASAP7_75t_R | 22.272 mV N18 (M18) | 21.359 mV N18 (M18) | 95.901 % | 34.196 mV N18 (M18) | 0.930091 N18 (M18) | +4.3e-8 % (+4.6e-9 mV) in tt_eol_step at N1 |
+| INVx1_ASAP7_75t_R | 22.236 mV N1 (M1) | 21.296 mV N1 (M1) | 95.774 % | 34.214 mV N1 (M1) | 0.930205 N1 (M1) | -1.5e-8 % (-1.8e-9 mV) in tt_eol_step at N0 |
+| NAND2xp5_ASAP7_75t_R | 22.336 mV N3 (M3) | 21.421 mV N3 (M3) | 95.901 % | 33.866 mV N3 (M3) | 0.929886 N3 (M3) | -2.4e-8 % (-3.8e-9 mV) in tt_eol_dc at N1 |
 
-The numpy check passed on every cell. Besides the shift tables it read 80 aged and step netlists of these cells, and the knob of every device in them agreed with its recomputed value.
+The numpy check passed on every cell. Besides the shift tables it read 120 aged and step netlists of these cells, and the knob of every device in them agreed with its recomputed value.
 
 ## Faults
 
@@ -57,32 +57,32 @@ Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signo
 
 | run | workers | stress runs started | from the cache | their CPU time | their wall time | Idsat runs started | from the cache | their CPU time | whole run |
 |---|---|---|---|---|---|---|---|---|---|
-| cold | 2 | 168 | 0 | 52.6 s | 28.9 s | 585 | 0 | 7.6 s | 45.4 s |
-| warm rerun | 2 | 0 | 168 | 0.0 s | 3.3 s | 0 | 585 | 0.0 s | 17.5 s |
+| cold | 2 | 288 | 0 | 58.0 s | 30.6 s | 587 | 0 | 3.5 s | 43.3 s |
+| warm rerun | 2 | 0 | 288 | 0.0 s | 0.8 s | 0 | 587 | 0.0 s | 13.4 s |
 
-The stress transients of the cold run, which aged the cells of every flavour, took 28.9 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
+The stress transients of the cold run, which aged the cells of every flavour, took 30.6 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
 
-The warm rerun must start no run, and it started none. It took its 168 stress runs and 585 Idsat runs from the cache.
+The warm rerun must start no run, and it started none. It took its 288 stress runs and 587 Idsat runs from the cache.
 
 ## Step cap of the stress transient
 
-The stress transient of every cell runs with its step capped at 2 ps, and the stress rates are integrated on the simulator's own time points. We age AOI22xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_R again with the cap at 1 ps and 5 ps, at the file's 6 steps and each in a build folder of its own, and compare each device's ten-year shift with its value at 1 ps, the finest. The HCI term builds up only during output edges, so it is the most sensitive to the cap. Each entry is the largest difference over the cell's devices in percent of the 1 ps value, with the difference and the 1 ps value in mV and the device. For the HCI term the largest difference in mV is given as well, because a term near zero can differ by a large share of itself.
+The stress transient of every cell runs with its step capped at 2 ps, and the stress rates are integrated on the simulator's own time points. We age AOI22xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_R again with the cap at 1 ps and 5 ps, at the file's 11 steps and each in a build folder of its own, and compare each device's ten-year shift with its value at 1 ps, the finest. The HCI term builds up only during output edges, so it is the most sensitive to the cap. Each entry is the largest difference over the cell's devices in percent of the 1 ps value, with the difference and the 1 ps value in mV and the device. For the HCI term the largest difference in mV is given as well, because a term near zero can differ by a large share of itself.
 
-The figures come from `build/reports/resolution.json`, written at commit 1f1aacf on 2 workers by
+The figures come from `build/reports/resolution.json`, written at commit 82ed47d on 2 workers by
 
     ubage resolution --out build --jobs 2 --flavour R --step-caps 1,5 --cap-cells AOI22xp5,BUFx8 --steps 24 --step-cells AOI22xp5 --coefficients aging/coefficients.toml --calibration aging/calibration.toml --workload aging/workload.toml --summary build/reports/resolution.json
 
 | cell | cap | stepped shift | one-shot shift | HCI term, largest in percent | HCI term, largest in mV |
 |---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 2 ps | -0.023 % (-4.84e-3 mV of 21.033 mV) at N4 (M4) | +0.064 % (+0.014 mV of 21.799 mV) at N4 (M4) | -3.582 % (-1.31e-6 mV of 3.66e-5 mV) at N2 (M2) | -0.084 % (-1.68e-4 mV of 0.200 mV) at N1 (M1) |
-| AOI22xp5_ASAP7_75t_R | 5 ps | -0.108 % (-0.023 mV of 21.033 mV) at N4 (M4) | -0.088 % (-0.019 mV of 21.799 mV) at N4 (M4) | -19.528 % (-7.15e-6 mV of 3.66e-5 mV) at N2 (M2) | -0.690 % (-1.38e-3 mV of 0.200 mV) at N1 (M1) |
-| BUFx8_ASAP7_75t_R | 2 ps | -0.064 % (-0.013 mV of 21.145 mV) at N11 (M11) | -0.094 % (-0.010 mV of 10.836 mV) at N0 (M0) | -0.214 % (-1.99e-3 mV of 0.926 mV) at N1 (M1) | -0.214 % (-1.99e-3 mV of 0.927 mV) at N0 (M0) |
-| BUFx8_ASAP7_75t_R | 5 ps | -0.207 % (-0.044 mV of 21.145 mV) at N10 (M10) | -0.100 % (-0.011 mV of 10.836 mV) at N0 (M0) | -2.038 % (-4.92e-3 mV of 0.242 mV) at N10 (M10) | -2.032 % (-0.019 mV of 0.927 mV) at N0 (M0) |
+| AOI22xp5_ASAP7_75t_R | 2 ps | -0.011 % (-9.06e-4 mV of 8.217 mV) at N1 (M1) | +0.064 % (+0.014 mV of 21.991 mV) at N4 (M4) | -3.228 % (-1.19e-6 mV of 3.69e-5 mV) at N2 (M2) | -0.083 % (-1.69e-4 mV of 0.203 mV) at N1 (M1) |
+| AOI22xp5_ASAP7_75t_R | 5 ps | -0.096 % (-0.020 mV of 21.091 mV) at N4 (M4) | -0.088 % (-0.019 mV of 21.991 mV) at N4 (M4) | -17.748 % (-6.55e-6 mV of 3.69e-5 mV) at N2 (M2) | -0.691 % (-1.40e-3 mV of 0.203 mV) at N1 (M1) |
+| BUFx8_ASAP7_75t_R | 2 ps | -0.063 % (-0.013 mV of 21.205 mV) at N11 (M11) | -0.094 % (-0.010 mV of 10.932 mV) at N0 (M0) | -0.216 % (-2.02e-3 mV of 0.934 mV) at N1 (M1) | -0.216 % (-2.02e-3 mV of 0.935 mV) at N0 (M0) |
+| BUFx8_ASAP7_75t_R | 5 ps | -0.208 % (-0.044 mV of 21.206 mV) at N10 (M10) | -0.100 % (-0.011 mV of 10.932 mV) at N0 (M0) | -2.063 % (-5.03e-3 mV of 0.244 mV) at N10 (M10) | -2.057 % (-0.019 mV of 0.935 mV) at N0 (M0) |
 
 At the product's 2 ps the largest difference of a total shift from 1 ps is -0.094 %, in the one-shot shift of BUFx8_ASAP7_75t_R N0 (M0).
 
 | variant | folder | stress runs started | from the cache | Idsat runs started | from the cache | ngspice CPU |
 |---|---|---|---|---|---|---|
-| 1 ps | `build/resolution/step_cap/1ps` | 14 | 0 | 83 | 0 | 10.4 s |
-| 2 ps | `build/resolution/step_cap/2ps` | 12 | 2 | 81 | 2 | 5.6 s |
-| 5 ps | `build/resolution/step_cap/5ps` | 12 | 2 | 82 | 1 | 3.0 s |
+| 1 ps | `build/resolution/step_cap/1ps` | 22 | 2 | 82 | 1 | 13.6 s |
+| 2 ps | `build/resolution/step_cap/2ps` | 0 | 24 | 0 | 83 | 0.0 s |
+| 5 ps | `build/resolution/step_cap/5ps` | 22 | 2 | 81 | 2 | 4.1 s |

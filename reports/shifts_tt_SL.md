@@ -2,7 +2,7 @@
 
 The coefficient set in `aging/coefficients.toml` and the workload in `aging/workload.toml` are assumed, because there is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at 1 GHz and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. Edges have a table slew of 40 ps, the supply is 0.7 V, the temperature is 25 °C and the age is 10 years. The output is loaded by the rule `grid middle`, the middle point of the cell's own load grid, which gives 2.88 fF for AOI22xp5_ASAP7_75t_SL, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XNOR2xp5_ASAP7_75t_SL, NAND3xp33_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL; 46.08 fF for BUFx8_ASAP7_75t_SL, and 5.76 fF for INVx1_ASAP7_75t_SL.
 
-The figures come from one cold run of `ubage age` at commit ddd3039 on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
+The figures come from one cold run of `ubage age` at commit 82ed47d on 2 workers and its warm rerun, the shift tables in `build/shifts`, the numpy check `scripts/recompute_shifts.py cells` (`build/reports/recompute_cells.json`) and the faults check of `signoff run` (`build/signoff/ubage/report.json`). This report is written by
 
     ubage report shifts --flavour SL --shifts build/shifts --run build/reports/age.json --rerun build/reports/age_rerun.json --recompute build/reports/recompute_cells.json --signoff build/signoff/ubage/report.json --config signoff/ubage.toml --workload aging/workload.toml --out reports/shifts_tt_SL.md
 
@@ -12,14 +12,14 @@ In the reference view (`tt_eol_step`) each device's shift is the sum of its inte
 
 | cell | devices | stress load | interface traps | oxide traps | HCI | duty |
 |---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_SL | 8 | 2.88 fF | 18.240 mV N5 (M5) | 9.830 mV N5 (M5) | 0.161 mV N1 (M1) | 31.702 % to 51.797 % |
-| OAI21xp5_ASAP7_75t_SL | 6 | 2.88 fF | 18.301 mV N5 (M5) | 9.838 mV N5 (M5) | 0.312 mV N0 (M0) | 25.554 % to 51.793 % |
-| MAJIxp5_ASAP7_75t_SL | 10 | 2.88 fF | 18.252 mV N6 (M6) | 9.834 mV N6 (M6) | 0.368 mV N3 (M3) | 38.205 % to 51.843 % |
-| XNOR2xp5_ASAP7_75t_SL | 10 | 2.88 fF | 18.250 mV N6 (M6) | 9.837 mV N6 (M6) | 0.421 mV N9 (M9) | 25.307 % to 51.887 % |
-| NAND3xp33_ASAP7_75t_SL | 6 | 2.88 fF | 18.305 mV N5 (M5) | 9.841 mV N5 (M5) | 0.197 mV N0 (M0) | 13.152 % to 51.843 % |
-| BUFx8_ASAP7_75t_SL | 20 | 46.08 fF | 18.081 mV N10 (M10) | 9.778 mV N10 (M10) | 2.144 mV N8 (M8) | 50.372 % to 51.973 % |
-| INVx1_ASAP7_75t_SL | 2 | 5.76 fF | 17.994 mV N1 (M1) | 9.729 mV N1 (M1) | 2.115 mV N0 (M0) | 51.629 % to 51.773 % |
-| NAND2xp5_ASAP7_75t_SL | 4 | 2.88 fF | 18.244 mV N3 (M3) | 9.825 mV N3 (M3) | 0.182 mV N2 (M2) | 26.407 % to 51.887 % |
+| AOI22xp5_ASAP7_75t_SL | 8 | 2.88 fF | 18.235 mV N5 (M5) | 9.897 mV N5 (M5) | 0.162 mV N1 (M1) | 31.677 % to 51.797 % |
+| OAI21xp5_ASAP7_75t_SL | 6 | 2.88 fF | 18.289 mV N5 (M5) | 9.903 mV N5 (M5) | 0.314 mV N0 (M0) | 25.504 % to 51.793 % |
+| MAJIxp5_ASAP7_75t_SL | 10 | 2.88 fF | 18.246 mV N6 (M6) | 9.901 mV N6 (M6) | 0.370 mV N3 (M3) | 38.205 % to 51.793 % |
+| XNOR2xp5_ASAP7_75t_SL | 10 | 2.88 fF | 18.235 mV N6 (M6) | 9.899 mV N6 (M6) | 0.424 mV N9 (M9) | 25.307 % to 51.787 % |
+| NAND3xp33_ASAP7_75t_SL | 6 | 2.88 fF | 18.294 mV N5 (M5) | 9.905 mV N5 (M5) | 0.198 mV N0 (M0) | 13.152 % to 51.793 % |
+| BUFx8_ASAP7_75t_SL | 20 | 46.08 fF | 18.056 mV N10 (M10) | 9.833 mV N11 (M11) | 2.158 mV N8 (M8) | 50.372 % to 51.773 % |
+| INVx1_ASAP7_75t_SL | 2 | 5.76 fF | 17.985 mV N1 (M1) | 9.794 mV N1 (M1) | 2.129 mV N0 (M0) | 51.429 % to 51.773 % |
+| NAND2xp5_ASAP7_75t_SL | 4 | 2.88 fF | 18.227 mV N3 (M3) | 9.887 mV N3 (M3) | 0.183 mV N2 (M2) | 26.407 % to 51.787 % |
 
 ## Methods against the reference
 
@@ -27,16 +27,16 @@ Each shift is the largest over the cell's devices in its view: one-shot (`tt_eol
 
 | cell | one-shot | stepped | stepped / one-shot | method 3 | least `ids0mult` | numpy difference |
 |---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_SL | 29.217 mV N5 (M5) | 28.074 mV N5 (M5) | 96.087 % | 44.320 mV N6 (M6) | 0.946115 N5 (M5) | -3.5e-8 % (-3.8e-9 mV) in tt_eol_step at N2 |
-| OAI21xp5_ASAP7_75t_SL | 29.415 mV N5 (M5) | 28.283 mV N5 (M5) | 96.152 % | 44.393 mV N5 (M5) | 0.945736 N5 (M5) | -3.8e-8 % (-3.9e-9 mV) in tt_eol_step at N1 |
-| MAJIxp5_ASAP7_75t_SL | 29.233 mV N6 (M6) | 28.090 mV N6 (M6) | 96.090 % | 44.314 mV N9 (M9) | 0.946084 N6 (M6) | -3.5e-8 % (-4.7e-9 mV) in tt_eol_step at N2 |
-| XNOR2xp5_ASAP7_75t_SL | 29.283 mV N6 (M6) | 28.150 mV N6 (M6) | 96.129 % | 44.671 mV N9 (M9) | 0.945988 N6 (M6) | -2.5e-8 % (-3.4e-9 mV) in tt_eol_step at N2 |
-| NAND3xp33_ASAP7_75t_SL | 29.368 mV N5 (M5) | 28.240 mV N5 (M5) | 96.159 % | 44.341 mV N3 (M3) | 0.945826 N5 (M5) | -3.7e-8 % (-3.8e-9 mV) in tt_eol_step at N1 |
-| BUFx8_ASAP7_75t_SL | 29.505 mV N18 (M18) | 28.356 mV N19 (M19) | 96.108 % | 44.846 mV N18 (M18) | 0.945563 N18 (M18) | +3.1e-8 % (+4.9e-9 mV) in tt_eol_vth at N6 |
-| INVx1_ASAP7_75t_SL | 29.483 mV N1 (M1) | 28.296 mV N1 (M1) | 95.972 % | 44.829 mV N1 (M1) | 0.945604 N1 (M1) | +1.5e-8 % (+3.4e-9 mV) in tt_eol_dc at N0 |
-| NAND2xp5_ASAP7_75t_SL | 29.389 mV N3 (M3) | 28.251 mV N3 (M3) | 96.129 % | 44.432 mV N3 (M3) | 0.945785 N3 (M3) | +3.3e-8 % (+4.6e-9 mV) in tt_eol_vth at N0 |
+| AOI22xp5_ASAP7_75t_SL | 29.475 mV N5 (M5) | 28.135 mV N5 (M5) | 95.454 % | 44.711 mV N6 (M6) | 0.945620 N5 (M5) | +4.0e-8 % (+4.5e-9 mV) in tt_eol_step at N2 |
+| OAI21xp5_ASAP7_75t_SL | 29.674 mV N5 (M5) | 28.336 mV N5 (M5) | 95.490 % | 44.784 mV N5 (M5) | 0.945238 N5 (M5) | +4.0e-8 % (+4.2e-9 mV) in tt_eol_step at N0 |
+| MAJIxp5_ASAP7_75t_SL | 29.491 mV N6 (M6) | 28.151 mV N6 (M6) | 95.456 % | 44.705 mV N9 (M9) | 0.945589 N6 (M6) | +3.3e-8 % (+4.0e-9 mV) in tt_eol_step at N3 |
+| XNOR2xp5_ASAP7_75t_SL | 29.542 mV N6 (M6) | 28.196 mV N6 (M6) | 95.446 % | 45.065 mV N9 (M9) | 0.945492 N6 (M6) | +4.3e-8 % (+4.6e-9 mV) in tt_eol_vth at N1 |
+| NAND3xp33_ASAP7_75t_SL | 29.627 mV N5 (M5) | 28.293 mV N5 (M5) | 95.499 % | 44.733 mV N3 (M3) | 0.945329 N5 (M5) | +3.1e-8 % (+3.2e-9 mV) in tt_eol_vth at N1 |
+| BUFx8_ASAP7_75t_SL | 29.765 mV N18 (M18) | 28.416 mV N18 (M18) | 95.466 % | 45.241 mV N18 (M18) | 0.945063 N18 (M18) | +2.9e-8 % (+4.7e-9 mV) in tt_eol_vth at N9 |
+| INVx1_ASAP7_75t_SL | 29.743 mV N1 (M1) | 28.354 mV N1 (M1) | 95.329 % | 45.225 mV N1 (M1) | 0.945105 N1 (M1) | +3.0e-8 % (+4.8e-9 mV) in tt_eol_vth at N0 |
+| NAND2xp5_ASAP7_75t_SL | 29.648 mV N3 (M3) | 28.297 mV N3 (M3) | 95.444 % | 44.824 mV N3 (M3) | 0.945288 N3 (M3) | +3.4e-8 % (+4.7e-9 mV) in tt_eol_vth at N0 |
 
-The numpy check passed on every cell. Besides the shift tables it read 80 aged and step netlists of these cells, and the knob of every device in them agreed with its recomputed value.
+The numpy check passed on every cell. Besides the shift tables it read 120 aged and step netlists of these cells, and the knob of every device in them agreed with its recomputed value.
 
 ## Faults
 
@@ -57,9 +57,9 @@ Each `[[fault]]` of `signoff/ubage.toml` is a patch with a deliberate bug. Signo
 
 | run | workers | stress runs started | from the cache | their CPU time | their wall time | Idsat runs started | from the cache | their CPU time | whole run |
 |---|---|---|---|---|---|---|---|---|---|
-| cold | 2 | 168 | 0 | 52.6 s | 28.9 s | 585 | 0 | 7.6 s | 45.4 s |
-| warm rerun | 2 | 0 | 168 | 0.0 s | 3.3 s | 0 | 585 | 0.0 s | 17.5 s |
+| cold | 2 | 288 | 0 | 58.0 s | 30.6 s | 587 | 0 | 3.5 s | 43.3 s |
+| warm rerun | 2 | 0 | 288 | 0.0 s | 0.8 s | 0 | 587 | 0.0 s | 13.4 s |
 
-The stress transients of the cold run, which aged the cells of every flavour, took 28.9 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
+The stress transients of the cold run, which aged the cells of every flavour, took 30.6 s of wall time on 2 workers. The budget is under 180 s on 2 workers for the 24 cells of the three flavours, so the budget is met. The Idsat runs are not part of this budget.
 
-The warm rerun must start no run, and it started none. It took its 168 stress runs and 585 Idsat runs from the cache.
+The warm rerun must start no run, and it started none. It took its 288 stress runs and 587 Idsat runs from the cache.
