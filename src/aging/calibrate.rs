@@ -69,7 +69,7 @@ pub fn prefactors(set: &Coefficients, scale: f64, unit: &Shift) -> (BtiPrefactor
 impl<'a> Calibrator<'a> {
     fn reference_cell(&self) -> CellNetlist {
         let reference = &self.coefficients.reference;
-        lone_device(&format!("ubage_{}", reference.model), &reference.model, reference.fins, &spice(reference.length))
+        lone_device(&reference_name(self.coefficients), &reference.model, reference.fins, &spice(reference.length))
     }
 
     fn idsat_bench(&self) -> IdsatBench {
@@ -199,7 +199,6 @@ impl<'a> Calibrator<'a> {
     /// Calibrates the set whose file has the digest `coefficients_sha256`, after the impact-ionisation probe.
     pub fn calibrate(&mut self, probe: &[ProbeRow], coefficients_sha256: &str) -> Result<Calibration> {
         refuse_iii(probe)?;
-        let iii_zero = true;
         let set = self.coefficients;
         let target = self.bisect_shift()?;
         let loss_at_bisected = self.reference_loss(target)?;
@@ -215,7 +214,7 @@ impl<'a> Calibrator<'a> {
         // the final run writes the step waveforms that the numpy check reads
         let reached = self.stepped_run(scale, &fresh, &unit)?;
         let (nbti, pbti, hci) = prefactors(set, scale, &unit);
-        let once = one_shot(&self.stress(&fresh, nbti)?, set.age());
+        let once = self.one_shot_held(nbti, &fresh)?;
 
         let bench = self.idsat_bench();
         let knob = Self::threshold_knob(once.total());
@@ -231,7 +230,7 @@ impl<'a> Calibrator<'a> {
                 stepped_shift: reached.total(),
                 stepped_interface: reached.interface_ac(),
                 stepped_oxide: reached.oxide_ac(),
-                iii_zero,
+                iii_zero: true,
             },
             nbti,
             pbti,
@@ -246,6 +245,11 @@ impl<'a> Calibrator<'a> {
         };
         Ok(calibration)
     }
+}
+
+/// The name of the reference device's lone-device netlist, which its waveform files carry.
+pub fn reference_name(set: &Coefficients) -> String {
+    format!("ubage_{}", set.reference.model)
 }
 
 /// Refuses a probe in which any model's iii reads nonzero, naming each such model. The THCI1 term would then

@@ -4,7 +4,7 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
-use crate::aging::calibrate::{Calibrator, CHECK_TOLERANCE};
+use crate::aging::calibrate::{reference_name, Calibrator, CHECK_TOLERANCE};
 use crate::aging::cell::{Ager, CellAging, Method, STRESS_STEP};
 use crate::aging::coefficients::{Calibration, Coefficients};
 use crate::aging::workload::Workload;
@@ -624,7 +624,7 @@ impl Runner<'_> {
             shifts.insert(
                 0,
                 CellShifts {
-                    cell: reference_cell(&set),
+                    cell: reference_name(&set),
                     devices: vec![DeviceShifts {
                         device: "N1".into(),
                         kit_name: "M1".into(),
@@ -666,11 +666,6 @@ pub fn steps_study(product: usize, reference_cell: String, committed_stepped: f6
         variants,
         comparisons,
     })
-}
-
-/// The name that the calibration gives its lone device's netlist.
-fn reference_cell(set: &Coefficients) -> String {
-    format!("ubage_{}", set.reference.model)
 }
 
 fn cell_shifts(aging: &CellAging) -> CellShifts {
@@ -727,7 +722,7 @@ pub fn run(inputs: &Inputs) -> Result<Summary> {
         let folder = root.join("steps").join(steps.to_string());
         variants.push(runner.variant(&folder, &step_cells, STRESS_STEP, *steps, true)?);
     }
-    let steps = steps_study(set.extrapolation.steps, reference_cell(&set), calibration.calibration.stepped_shift, variants)?;
+    let steps = steps_study(set.extrapolation.steps, reference_name(&set), calibration.calibration.stepped_shift, variants)?;
 
     // totals
     let mut stress = RunCounts::default();

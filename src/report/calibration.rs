@@ -1,11 +1,10 @@
 use std::path::{Path, PathBuf};
 
-use serde::de::DeserializeOwned;
 use serde::Deserialize;
 
 use crate::aging::coefficients::{Calibration, Coefficients};
-use crate::error::io_error;
-use crate::{fail, Error, Result};
+use crate::error::read_json;
+use crate::{fail, Result};
 
 /// The files that `reports/calibration.md` is written from.
 #[derive(Debug, Clone)]
@@ -108,11 +107,6 @@ pub struct HandSummary {
     pub measured: HandMeasured,
     pub errors: Vec<String>,
     pub passed: bool,
-}
-
-fn read_json<T: DeserializeOwned>(path: &Path) -> Result<T> {
-    let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
-    serde_json::from_str(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
 }
 
 fn recompute_check<'a>(summary: &'a RecomputeSummary, key: &str, path: &Path) -> Result<&'a RecomputeCheck> {

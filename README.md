@@ -137,7 +137,7 @@ The derate is checked from both sides in `make derate`:
 | `ubage derate-paths` (`tcl/derate.tcl`) | Yosys maps `tests/cases/mapping.v` onto each flavour's delivered `tt` library with every cell not counted set `dont_use`; OpenSTA times every path (every pin sequence and edge, 138 paths) with the `tt` library and the SDC, and with the `tt_eol_step` library and no derate, at 160 ps on every input and 2.88 fF on every output, and each derated arrival must be at least the aged one; each derated arrival must also equal D times the sum of its cell arcs within 0.01 % |
 | `scripts/read_all.sh` (`tcl/read_all.tcl`) | OpenSTA reads every SDC we write, with the fresh libraries of every flavour loaded, with no warning or error, and each `*/CELL` pattern of a derate line names a loaded cell |
 
-The direct deck starts each edge from the DC operating point, while the characteriser's `cell_rise` follows a preceding fall by a settle of about 180 ps. At the R setting arc (OAI21xp5 A1 to Y, rising, 160 ps, 0.36 fF) the direct ratio is 0.24 % above the unrounded D, about half of the 0.5 % bound, and for L and SL the two agree within 0.01 % (`reports/derate.md`). In a trial outside CI, the direct deck given the characteriser's preceding edge reproduced both R table entries within 0.003 %, so the difference is where the edge starts from and not the deck's accuracy.
+The direct deck starts each edge from the DC operating point, while the characteriser's `cell_rise` follows a preceding fall by a settle of about 180 ps. In the CI run at 82ed47d, at the R setting arc (OAI21xp5 A1 to Y, rising, 160 ps, 0.36 fF), the direct ratio is 0.245 % above the unrounded D, about half of the 0.5 % bound, and for L and SL the two agree within 0.01 % (`reports/derate.md`). In a trial outside CI, the direct deck given the characteriser's preceding edge reproduced both R table entries within 0.003 %, so the difference is where the edge starts from and not the deck's accuracy.
 
 A `present` row of `signoff/pending` that leaves a cell out of either view leaves it out of the derate, the SDC and the mapped design. A flavour whose `tt` or `tt_eol_step` library is left out whole has no derate. It must then stand on the pending list as `ubage-build:derate:FLAVOUR` with the error that left it out, and a row of that key for a flavour that has a derate fails `ubage derate`.
 
@@ -231,7 +231,7 @@ The paper leaves a few points open, and we read them as follows.
 | point | our reading | why |
 |---|---|---|
 | g in the recovery factor | one less the BTI duty, the share of the period out of stress | DC stress then keeps TTD0, and a positive TDCD lowers the degradation; the paper only calls g a measure of the duty cycle |
-| what ΔVth,DC is | the extrapolated shift of the device's actual waveform, which gathers no stress while the gate drive is below threshold, so the recovery factor heals earlier damage on top of the off time | for a device stressed half the time the interface term comes to 0.5^0.25 × e^−0.25 ≈ 0.66 of its DC shift, where reading ΔVth,DC as the shift of continuous stress would give about 0.78 (in the CI run at ddd3039 the largest one-shot shift of AOI22xp5_ASAP7_75t_R is 21.99 mV against 33.48 mV under method 3, `reports/shifts_tt_R.md`) |
+| what ΔVth,DC is | the extrapolated shift of the device's actual waveform, which gathers no stress while the gate drive is below threshold, so the recovery factor heals earlier damage on top of the off time | for a device stressed half the time the interface term comes to 0.5^0.25 × e^−0.25 ≈ 0.66 of its DC shift, where reading ΔVth,DC as the shift of continuous stress would give about 0.78 (in the CI run at 82ed47d the largest one-shot shift of AOI22xp5_ASAP7_75t_R is 22.18 mV against 33.77 mV under method 3, `reports/shifts_tt_R.md`) |
 | dependences with no formula | the HCI law's Vbs term and activation energy and PBTI's stronger Vgs dependence are left out, so HCI has no temperature dependence | the paper names them but gives no form; in the CI run at 91e1525 HCI reaches at most 1.971 mV at `tt_eol_step` in R (INVx1_ASAP7_75t_R), 2.034 mV in L (INVx1_ASAP7_75t_L) and 2.144 mV in SL (BUFx8_ASAP7_75t_SL), as `reports/shifts_tt_FLAVOUR.md` give them |
 | stepped against one-shot | the stepped shift is expected to be at most the one-shot shift for a lone device under fixed bias only, and no per-device check is made | in a cell a device's stress depends on its neighbours' shifts, so a device can exceed its one-shot shift |
 
