@@ -464,3 +464,24 @@ fn rewritten_gzip_liberty_is_read_again() {
     write("library (second_one) { }\n");
     assert_eq!(ubage::liberty::read::load(&path).unwrap(), "library (second_one) { }\n");
 }
+
+// The same size and modification time, so only the bytes tell the two apart.
+#[test]
+fn same_size_rewrite_within_one_tick_is_read_again() {
+    let path = scratch("same_size.lib.gz");
+    let gzip = |text: &str| {
+        let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
+        encoder.write_all(text.as_bytes()).unwrap();
+        encoder.finish().unwrap()
+    };
+    let (first, second) = (gzip("library (aaaa) { }\n"), gzip("library (bbbb) { }\n"));
+    assert_eq!(first.len(), second.len());
+
+    std::fs::write(&path, &first).unwrap();
+    let stamp = std::fs::metadata(&path).unwrap().modified().unwrap();
+    assert_eq!(ubage::liberty::read::load(&path).unwrap(), "library (aaaa) { }\n");
+    std::fs::write(&path, &second).unwrap();
+    std::fs::File::options().write(true).open(&path).unwrap().set_modified(stamp).unwrap();
+    assert_eq!(std::fs::metadata(&path).unwrap().modified().unwrap(), stamp);
+    assert_eq!(ubage::liberty::read::load(&path).unwrap(), "library (bbbb) { }\n");
+}

@@ -6,11 +6,12 @@ use std::path::Path;
 use liberty_parse::ast::{GroupItem, LibertyAst};
 use liberty_parse::liberty::Group;
 use liberty_parse::Value;
+use sha2::{Digest, Sha256};
 
 use crate::error::io_error;
 use crate::{fail, Error, Result};
 
-type Inflated = std::sync::Mutex<std::collections::HashMap<(std::path::PathBuf, usize, Option<std::time::SystemTime>), std::sync::Arc<String>>>;
+type Inflated = std::sync::Mutex<std::collections::HashMap<[u8; 32], std::sync::Arc<String>>>;
 static INFLATED: std::sync::OnceLock<Inflated> = std::sync::OnceLock::new();
 
 /// Decompressed text of a Liberty, gzip or plain.
@@ -19,9 +20,9 @@ pub fn load(path: &Path) -> Result<String> {
     let mut text = String::new();
     if bytes.starts_with(&[0x1f, 0x8b]) {
         // A build reads each kit Liberty once per cell and view, and inflating them was most of a warm
-        // build's time, so the text is kept by path, size and modification time, as make would judge it.
-        let metadata = std::fs::metadata(path).map_err(|e| io_error(path, e))?;
-        let key = (path.to_path_buf(), bytes.len(), metadata.modified().ok());
+        // build's time, so the text is kept by the SHA-256 of the file's bytes. A key of path, size and
+        // modification time served a same-size rewrite within one clock tick stale.
+        let key: [u8; 32] = Sha256::digest(&bytes).into();
         let inflated = INFLATED.get_or_init(Default::default);
         if let Some(text) = inflated.lock().expect("inflated texts").get(&key) {
             return Ok(String::clone(text));
