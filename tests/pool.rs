@@ -553,3 +553,9 @@ fn failed_decks_do_not_stop_the_others() {
     let (_, counts) = pool.run_all(&jobs).unwrap();
     assert_eq!((counts.started, counts.cached), (2, 1));
 }
+
+// Each test of a binary may start a two-worker pool, so two tests side by side would run four ngspice.
+#[test]
+fn tests_run_one_at_a_time() {
+    assert_eq!(std::env::var("RUST_TEST_THREADS").as_deref(), Ok("1"), "cargo test must run with .cargo/config.toml");
+}
