@@ -15,6 +15,8 @@ On a fresh machine with the tools below, from a clone of this repository:
 
 `make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
 
+Many Rust tests start a two-worker pool of ngspice runs, so `.cargo/config.toml` makes `cargo test` run the tests of a binary one at a time, and the tests never run more than two ngspice processes at once (`tests/pool.rs` fails without it).
+
 ## Tools the project needs
 
 | tool | use |
