@@ -24,9 +24,13 @@ fn gzip(source: &Path, name: &str) -> PathBuf {
 }
 
 fn gzip_to(source: &Path, target: &Path) {
+    std::fs::write(target, gzipped(&std::fs::read(source).unwrap())).unwrap();
+}
+
+fn gzipped(bytes: &[u8]) -> Vec<u8> {
     let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
-    encoder.write_all(&std::fs::read(source).unwrap()).unwrap();
-    std::fs::write(target, encoder.finish().unwrap()).unwrap();
+    encoder.write_all(bytes).unwrap();
+    encoder.finish().unwrap()
 }
 
 /// The small case Liberty with one line replaced.
@@ -454,11 +458,7 @@ fn lef_opening_with_its_macro() {
 #[test]
 fn rewritten_gzip_liberty_is_read_again() {
     let path = scratch("rewritten.lib.gz");
-    let write = |text: &str| {
-        let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
-        encoder.write_all(text.as_bytes()).unwrap();
-        std::fs::write(&path, encoder.finish().unwrap()).unwrap();
-    };
+    let write = |text: &str| std::fs::write(&path, gzipped(text.as_bytes())).unwrap();
     write("library (first) { }\n");
     assert_eq!(ubage::liberty::read::load(&path).unwrap(), "library (first) { }\n");
     write("library (second_one) { }\n");
@@ -469,12 +469,7 @@ fn rewritten_gzip_liberty_is_read_again() {
 #[test]
 fn same_size_rewrite_within_one_tick_is_read_again() {
     let path = scratch("same_size.lib.gz");
-    let gzip = |text: &str| {
-        let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::fast());
-        encoder.write_all(text.as_bytes()).unwrap();
-        encoder.finish().unwrap()
-    };
-    let (first, second) = (gzip("library (aaaa) { }\n"), gzip("library (bbbb) { }\n"));
+    let (first, second) = (gzipped(b"library (aaaa) { }\n"), gzipped(b"library (bbbb) { }\n"));
     assert_eq!(first.len(), second.len());
 
     std::fs::write(&path, &first).unwrap();
