@@ -35,6 +35,7 @@ fn small_library_maps() {
     assert!(text.contains("INVx1_SMALL"), "{text}");
     assert!(text.contains("proved equal to mapping.v"), "{text}");
     assert!(!text.contains("$_"), "{text}");
+    assert!(!text.contains("ABC Warning"), "{text}");
 }
 
 #[test]
@@ -91,6 +92,32 @@ fn cell_without_area_fails() {
         text.contains("Area for cell type \\INVx1_SMALL is unknown"),
         "{text}"
     );
+}
+
+// Yosys prints no "Warning:" line for either library, and each maps and passes the proof, so the ABC line is
+// the only reason.
+#[test]
+fn abc_warning_fails() {
+    let (status, text) = mapping("two-outputs", &[&case("mapping_two_outputs.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(
+        text.contains(r#"mapping_two_outputs.lib: FAIL: ABC Warning: Detected 1 multi-output cells (for example, "HAxp5_SMALL")."#),
+        "{text}"
+    );
+    assert!(text.contains("proved equal to mapping.v"), "{text}");
+    assert!(!text.contains("Yosys Warning"), "{text}");
+}
+
+#[test]
+fn cell_abc_skips_fails() {
+    let (status, text) = mapping("tristate", &[&case("mapping_tristate.lib")]);
+    assert_ne!(status, 0, "{text}");
+    assert!(
+        text.contains(r#"mapping_tristate.lib: FAIL: ABC Scl_LibertyReadGenlib() skipped three-state cell "TBUFx1_SMALL"."#),
+        "{text}"
+    );
+    assert!(text.contains("proved equal to mapping.v"), "{text}");
+    assert!(!text.contains("Yosys Warning"), "{text}");
 }
 
 #[test]

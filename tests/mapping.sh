@@ -13,10 +13,26 @@ design="$(cd "$(dirname "$0")" && pwd)/cases/mapping.v"
 [ -r "$design" ] || { echo "mapping: cannot read $design" >&2; exit 2; }
 work=${MAPPING_DIR:-build/mapping}
 
+# ABC's warnings, errors and skipped cells, in its own words
+# ABC does not print Yosys's "Warning:" form. Its lines come prefixed with "ABC: " in the Yosys log and bare in
+# the log of its own read, and a line counts when it starts with a warning or error, names an ABC function
+# (Scl_LibertyReadGenlib(), Mio_ParseFormula()) or says that ABC cannot read, failed, skipped or assumed
+# something. The design is combinational, so ABC warns that the network is combinational on every run, and
+# that one line is not counted. A missing gate already has a reason of its own.
+abc_complaints() {
+  { sed -n 's/^ABC: //p' "$1"; cat "$2"; } 2>/dev/null \
+    | sed 's/[[:space:]]*$//' \
+    | grep -vE '^(\+ |abc [0-9]+> |======== ABC command line |Library ".*" has [0-9]+ cells \()' \
+    | grep -iE '^(warning|error)|^[a-z_][a-z0-9_]*\(\)|cannot|fail|skipped|assuming' \
+    | grep -vxF 'Warning: The network is combinational (run "fraig" or "fraig_sweep").' \
+    | grep -vE 'cannot detect the .* gate|cannot be used' \
+    | sort -u
+}
+
 # one library
 check() {
   local lib=$1 out=$2
-  local reasons=() cells="" status line name number count total
+  local reasons=() cells="" status line name number count total path
 
   if [ ! -f "$lib" ] || [ ! -r "$lib" ]; then
     echo "mapping: $lib: FAIL: cannot read the Liberty file"
@@ -26,9 +42,11 @@ check() {
   mkdir -p "$out"
 
   # Yosys shows no ABC output when ABC crashes, and ABC crashes on a library with no inverter, buffer or
-  # two-input gate, so ABC reads the library alone first to name the reason.
+  # two-input gate, so ABC reads the library alone first to name the reason. It reads it by the absolute
+  # path that Yosys passes, so that its lines and those in the Yosys log are the same.
   status=0
-  ("$abc" -c "read_lib -w \"$lib\""; exit $?) > "$out/abc_library.log" 2>&1 || status=$?
+  path="$(cd "$(dirname "$lib")" && pwd)/$(basename "$lib")"
+  ("$abc" -c "read_lib -w \"$path\""; exit $?) > "$out/abc_library.log" 2>&1 || status=$?
   [ "$status" -eq 0 ] || reasons+=("ABC's Liberty reader exits $status")
   grep -qE '^Library ".*" has [0-9]+ cells' "$out/abc_library.log" || reasons+=("ABC cannot read the library")
   while IFS= read -r line; do
@@ -60,6 +78,9 @@ check() {
   while IFS= read -r line; do
     reasons+=("$line (Yosys stat)")
   done < <(grep -oE 'Area for cell type .* is unknown' "$out/yosys.log" 2>/dev/null | sort -u || true)
+  while IFS= read -r line; do
+    reasons+=("ABC $line")
+  done < <(abc_complaints "$out/yosys.log" "$out/abc_library.log" || true)
 
   # cells used
   if [ "$status" -eq 0 ] && [ -s "$out/yosys.log" ]; then
