@@ -244,6 +244,10 @@ enum Command {
         #[arg(long)]
         quiet: bool,
     },
+    /// Read a pending list as the Liberty writer does, and print each row's kind (present or other) and key
+    PendingRows {
+        list: PathBuf,
+    },
     /// Write a short report from a signoff run and two build summaries
     Report {
         #[command(subcommand)]
@@ -509,6 +513,12 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::DeratePaths { derates, sdc, design, script, work, summary } => {
             ubage::derate::paths::run(&ubage::derate::paths::Inputs { derates, sdc, design, script, work, summary })
+        }
+        Command::PendingRows { list } => {
+            for row in ubage::liberty::pending::read_rows(&list)? {
+                println!("{} {}", if row.present.is_some() { "present" } else { "other" }, row.key);
+            }
+            Ok(())
         }
         Command::Report { report: ReportCommand::Calibration { coefficients, calibration, run, recompute, hand, resolution, out } } => {
             let inputs = ubage::report::calibration::Inputs { coefficients, calibration, run, recompute, hand, resolution };

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use ubage::liberty::pending::{deliver, left_out, read_present, Delivery, Present};
+use ubage::liberty::pending::{deliver, left_out, parse_key, read_present, read_rows, Delivery, Key, Present};
 
 const BASES: [&str; 4] = ["INVx1", "NAND2xp5", "NAND3xp33", "BUFx8"];
 
@@ -144,6 +144,29 @@ fn bad_rows_fail_with_their_line() {
     failure("pending_short_key.txt", 3, "NAND3xp33_ASAP7_75t_R/tt ");
     failure("pending_extra_part.txt", 3, "tt/present/extra");
     failure("pending_row_no_reason.txt", 3, "BUFx8_ASAP7_75t_R/tt/present");
+    failure("pending_unknown_config.txt", 3, "project:liberty:NAND3xp33_ASAP7_75t_R/tt/present");
+    failure("pending_empty_cell.txt", 3, "ubage:liberty:/tt/present");
+}
+
+#[test]
+fn keys_read_as_present_or_other() {
+    assert_eq!(parse_key("ubage:liberty:INVx1_ASAP7_75t_L/tt/present"), Ok(Key::Present { cell: Some("INVx1_ASAP7_75t_L"), view: "tt" }));
+    assert_eq!(parse_key("ubage-lsl-methods:liberty:tt_eol_*/present"), Ok(Key::Present { cell: None, view: "tt_eol_*" }));
+    assert_eq!(parse_key("ubage:arcs:INVx1_ASAP7_75t_R/tt/delay/A-Y/rise"), Ok(Key::Other));
+    assert_eq!(parse_key("ubage-build:doc/guide.md"), Ok(Key::Other));
+    assert_eq!(parse_key("ubage:Liberty:INVx1_ASAP7_75t_R/tt/present"), Ok(Key::Other));
+    for key in ["ubage:liberty", "ubage-build:liberty:INVx1_ASAP7_75t_R/tt/present/", "signoff:liberty:tt/present"] {
+        assert!(parse_key(key).is_err(), "{key}");
+    }
+}
+
+#[test]
+fn rows_keep_every_key_in_file_order() {
+    let rows = read_rows(&case("pending_present.txt")).unwrap();
+    let keys: Vec<&str> = rows.iter().map(|row| row.key.as_str()).collect();
+    assert_eq!(keys[..3], ["ubage-build:sequential-cells", "ubage-budget:delay-table", "ubage:arcs:INVx1_ASAP7_75t_R/tt/delay/A-Y/rise"]);
+    assert_eq!(rows.iter().filter_map(|row| row.present.as_ref().map(|present| present.line)).collect::<Vec<_>>(), [5, 6, 7, 8]);
+    assert!(rows[..3].iter().all(|row| row.present.is_none()));
 }
 
 #[test]

@@ -30,12 +30,63 @@ pub struct Delivery {
     pub whole: Option<String>,
 }
 
-const LIBERTY_CHECK: &str = "liberty:";
+const LIBERTY_CHECK: &str = "liberty";
 const MAPPING_CELLS: [&str; 2] = ["INVx1", "NAND2xp5"];
 
-/// The `present` rows of the list at `path`, checked against the known cells and views.
-/// Rows of any other key are read only far enough to see that they carry a reason.
-pub fn read_present(path: &Path, cells: &[String], views: &[String]) -> Result<Vec<Present>> {
+/// What the key of one pending row is to the Liberty writer.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Key<'a> {
+    /// `CONFIG:liberty:CELL/VIEW/present`, or `CONFIG:liberty:VIEW/present` with no cell
+    Present { cell: Option<&'a str>, view: &'a str },
+    /// a row of any other check
+    Other,
+}
+
+/// Reads one key. A key of the `liberty` check must be a whole present key, and anything else of that check
+/// is an error. CONFIG is `ubage` or `ubage-` and lowercase words joined by single dashes (`ubage-lsl-methods`),
+/// and CELL and VIEW are letters, digits, `_` and the glob `*`, never empty. scripts/pending_accuracy.sh reads
+/// its keys through this function.
+pub fn parse_key(key: &str) -> std::result::Result<Key<'_>, String> {
+    let fields: Vec<&str> = key.split(':').collect();
+    if fields.get(1) != Some(&LIBERTY_CHECK) {
+        return Ok(Key::Other);
+    }
+    let shape = "not a present row (CONFIG:liberty:CELL/VIEW/present or CONFIG:liberty:VIEW/present)";
+    let [config, _, item] = fields.as_slice() else {
+        return Err(shape.to_string());
+    };
+    if !config_name(config) {
+        return Err(format!("{config} is not the name of a signoff configuration (ubage, or ubage- and lowercase words)"));
+    }
+
+    let parts: Vec<&str> = item.split('/').collect();
+    match parts.as_slice() {
+        [cell, view, "present"] if name(cell) && name(view) => Ok(Key::Present { cell: Some(cell), view }),
+        [view, "present"] if name(view) => Ok(Key::Present { cell: None, view }),
+        _ => Err(shape.to_string()),
+    }
+}
+
+fn config_name(config: &str) -> bool {
+    let mut words = config.split('-');
+    words.next() == Some("ubage") && words.all(|word| !word.is_empty() && word.bytes().all(|b| b.is_ascii_lowercase()))
+}
+
+fn name(text: &str) -> bool {
+    !text.is_empty() && text.bytes().all(|b| b.is_ascii_alphanumeric() || b == b'_' || b == b'*')
+}
+
+/// One row of the pending list as the Liberty writer reads it.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Row {
+    pub key: String,
+    /// `None` for a row of any other check
+    pub present: Option<Present>,
+}
+
+/// Every row of the list at `path`. Each row must carry a reason, and a row of the `liberty` check must
+/// have a present key. Cell and view names are not checked here.
+pub fn read_rows(path: &Path) -> Result<Vec<Row>> {
     let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
     let mut rows = Vec::new();
 
@@ -52,39 +103,42 @@ pub fn read_present(path: &Path, cells: &[String], views: &[String]) -> Result<V
             Some((key, reason)) => (key, reason.trim()),
             None => fail!("{}: row has no reason: {:?}", here(), text_line),
         };
-        // NAME:liberty:ITEM, where NAME is any of the project's signoff configurations
-        let Some(body) = key.split_once(':').and_then(|(_, rest)| rest.strip_prefix(LIBERTY_CHECK)) else {
+        let present = match parse_key(key) {
+            Ok(Key::Other) => None,
+            Ok(Key::Present { cell, view }) => Some(Present {
+                cell: cell.map(str::to_string),
+                view: view.to_string(),
+                reason: reason.to_string(),
+                line,
+            }),
+            Err(why) => fail!("{}: {why}: {:?}", here(), text_line),
+        };
+        rows.push(Row { key: key.to_string(), present });
+    }
+    Ok(rows)
+}
+
+/// The `present` rows of the list at `path`, checked against the known cells and views.
+/// Rows of any other key are read only far enough to see that they carry a reason.
+pub fn read_present(path: &Path, cells: &[String], views: &[String]) -> Result<Vec<Present>> {
+    let mut rows = Vec::new();
+    for row in read_rows(path)? {
+        let Some(present) = row.present else {
             continue;
         };
-
-        // CELL/VIEW/present or VIEW/present
-        let parts: Vec<&str> = body.split('/').collect();
-        let (cell, view) = match parts.as_slice() {
-            [cell, view, "present"] if !cell.is_empty() && !view.is_empty() => (Some(*cell), *view),
-            [view, "present"] if !view.is_empty() => (None, *view),
-            _ => fail!(
-                "{}: not a present row (CELL/VIEW/present or VIEW/present): {:?}",
-                here(),
-                text_line
-            ),
-        };
+        let here = format!("{}:{}", path.display(), present.line);
+        let (view, key) = (&present.view, &row.key);
 
         // known names
         if !views.iter().any(|known| glob_matches(view, known)) {
-            fail!("{}: view {view} {} ({}): {:?}", here(), unknown(view, "view"), views.join(", "), text_line);
+            fail!("{here}: view {view} {} ({}): {key}", unknown(view, "view"), views.join(", "));
         }
-        if let Some(cell) = cell {
+        if let Some(cell) = &present.cell {
             if !cells.iter().any(|known| glob_matches(cell, known)) {
-                fail!("{}: cell {cell} {}: {:?}", here(), unknown(cell, "cell"), text_line);
+                fail!("{here}: cell {cell} {}: {key}", unknown(cell, "cell"));
             }
         }
-
-        rows.push(Present {
-            cell: cell.map(str::to_string),
-            view: view.to_string(),
-            reason: reason.to_string(),
-            line,
-        });
+        rows.push(present);
     }
     Ok(rows)
 }
