@@ -15,15 +15,16 @@ work=${MAPPING_DIR:-build/mapping}
 
 # ABC's warnings, errors and skipped cells, in its own words
 # ABC does not print Yosys's "Warning:" form. Its lines come prefixed with "ABC: " in the Yosys log and bare in
-# the log of its own read, and a line counts when it starts with a warning or error, names an ABC function
-# (Scl_LibertyReadGenlib(), Mio_ParseFormula()) or says that ABC cannot read, failed, skipped or assumed
-# something. The design is combinational, so ABC warns that the network is combinational on every run, and
-# that one line is not counted. A missing gate already has a reason of its own.
+# the log of its own read. Apart from its echo of commands and its count of cells read, a line counts when it
+# starts with the name of an ABC function (Scl_LibertyReadGenlib(), Mio_ParseFormula()) or holds any of the
+# words warning, error, cannot, fail, skipped and assuming in any case. The design is combinational, so ABC
+# warns that the network is combinational on every run, and that one line is not counted. A missing gate
+# already has a reason of its own.
 abc_complaints() {
   { sed -n 's/^ABC: //p' "$1"; cat "$2"; } 2>/dev/null \
     | sed 's/[[:space:]]*$//' \
     | grep -vE '^(\+ |abc [0-9]+> |======== ABC command line |Library ".*" has [0-9]+ cells \()' \
-    | grep -iE '^(warning|error)|^[a-z_][a-z0-9_]*\(\)|cannot|fail|skipped|assuming' \
+    | grep -iE '^[a-z_][a-z0-9_]*\(\)|warning|error|cannot|fail|skipped|assuming' \
     | grep -vxF 'Warning: The network is combinational (run "fraig" or "fraig_sweep").' \
     | grep -vE 'cannot detect the .* gate|cannot be used' \
     | sort -u
