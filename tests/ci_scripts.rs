@@ -68,6 +68,28 @@ fn pending_script_without_ubage_fails() {
     assert!(text.contains("is not built"), "{text}");
 }
 
+#[test]
+fn pending_script_refuses_ubage_output_it_cannot_read() {
+    use std::os::unix::fs::PermissionsExt;
+
+    let folder = std::env::temp_dir().join(format!("ubage-pending-stub-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    for (name, line) in [("one-field", "present"), ("other-kind", "maybe ubage:liberty:X/tt/present")] {
+        let stub = folder.join(name);
+        std::fs::write(&stub, format!("#!/bin/sh\necho '{line}'\n")).unwrap();
+        std::fs::set_permissions(&stub, std::fs::Permissions::from_mode(0o755)).unwrap();
+        let output = Command::new(root().join("scripts/pending_accuracy.sh"))
+            .arg(case("pending_clean.txt"))
+            .env("UBAGE", &stub)
+            .output()
+            .expect("script runs");
+        let text = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{name}: {text}");
+        assert!(text.contains(&format!("unread line from ubage: {line}")), "{name}: {text}");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
 /// Each key of the table written as a one-row list, read by the script and by the Liberty writer's reader.
 #[test]
 fn pending_keys_script_and_reader_agree() {
