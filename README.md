@@ -62,7 +62,7 @@ The cache under `build/cache/` is keyed by the deck, every included file and the
 
 ## Mapping check
 
-`tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing, Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
+`tests/mapping.sh LIB...` synthesises `tests/cases/mapping.v` (a few gates of random logic and a 4-bit magnitude comparator) with Yosys, maps it onto each library with ABC and prints a line per library with the cells used. A library passes when ABC's Liberty reader finds no gate missing and prints no warning, error or skipped cell of its own (each such line is quoted in the failure, and ABC's note that the design is combinational is not counted), Yosys finishes without an error or a warning of its own, `stat` knows the area of every cell, and the mapped netlist holds only cells of that library. ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, and crashes on a library without one, so such a library fails with the missing gate named. The work folder is `build/mapping`, or `$MAPPING_DIR` when it is set.
 
 Yosys then proves the mapped netlist equal to `mapping.v`. It reads the library without `-lib`, which builds every cell from its `function`, joins the design and the netlist in a flattened miter (`miter -equiv -flatten`) and runs `sat -verify -prove trigger 0` on it. For a combinational design this is a complete proof. A counterexample fails the library with the outputs that differ and the inputs that show it. A proof that stops on an error, ends without the SUCCESS line, or is not run because the mapping failed also fails the library. The proof has no time limit of its own, as no run of the project has one.
 
@@ -284,6 +284,8 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `CONFIG:liberty:CELL/VIEW/present`, `CONFIG:liberty:VIEW/present` | a cell or view not in the delivered library, with the reason (for a model that misses its bound, the measured error); CONFIG is the signoff configuration that judges it (`ubage`, `ubage-lsl` or `ubage-lsl-methods`), and `*` in CELL or VIEW covers every name it matches |
 | `ubage-build:PART` | a part of the specification not built yet |
 | `ubage-budget:ITEM` | a budget figure not met, with the measured figure |
+
+CONFIG is `ubage` or `ubage-` followed by lowercase words joined by single dashes, and CELL and VIEW are runs of letters, digits, `_` and `*`. Any other key of the `liberty` check fails the build with its line. `scripts/pending_accuracy.sh` reads the list through `ubage pending-rows`, the same reader the build uses, so it needs the built `target/release/ubage` (or `$UBAGE`).
 
 An accuracy check (signoff's `arcs` and `reference`, the path bench, the derate) never stands on the list: where one misses, the cell, arc or view is left out of the written library under its `present` row, and the check still runs on what is written.
 
