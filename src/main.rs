@@ -334,6 +334,9 @@ enum ReportCommand {
         run: RunArgs,
         #[arg(long, value_delimiter = ',', default_value = "tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc")]
         views: Vec<String>,
+        /// each view's candidate library, whose comment names the workload, coefficient set and calibration
+        #[arg(long, default_value = "build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib")]
+        liberty: PathBuf,
     },
     /// Device shifts of one flavour's aged cells, the numpy check, the planted faults and the cost of the stress runs
     Shifts {
@@ -557,8 +560,8 @@ fn run(cli: Cli) -> Result<()> {
             // every report is written first, so a median above the bound can still be read
             reports.iter().try_for_each(ubage::report::kit::KitReport::check_bound)
         }
-        Command::Report { report: ReportCommand::Aged { run: RunArgs { signoff, first, rerun, flavour, out }, views } } => {
-            let inputs = ubage::report::aged::Inputs { signoff, first, rerun, flavour, views, out };
+        Command::Report { report: ReportCommand::Aged { run: RunArgs { signoff, first, rerun, flavour, out }, views, liberty } } => {
+            let inputs = ubage::report::aged::Inputs { signoff, first, rerun, flavour, views, liberty, out };
             write_atomic(&inputs.out, ubage::report::aged::report(&inputs)?.as_bytes())?;
             println!("{}: written", inputs.out.display());
             Ok(())
@@ -695,6 +698,14 @@ struct AgingFiles {
     coefficients: PathBuf,
     #[arg(long, default_value = "aging/calibration.toml")]
     calibration: PathBuf,
+}
+
+impl AgingFiles {
+    /// The names that an aged library's comment carries, for every report to read back.
+    fn sources(&self) -> Result<ubage::liberty::comment::Sources> {
+        let name = |path: &PathBuf| path.display().to_string();
+        ubage::liberty::comment::Sources::new(&name(&self.workload), &name(&self.coefficients), &name(&self.calibration))
+    }
 }
 
 fn read_project(config: &Path, only: &[String]) -> Result<(Project, Vec<String>)> {
@@ -891,7 +902,8 @@ fn build(
     let workload = if views.iter().any(|view| *view != "tt") {
         ubage::aging::coefficients::Coefficients::load(&files.coefficients)?;
         ubage::aging::coefficients::Calibration::load(&files.calibration, &files.coefficients)?;
-        Some(Workload::load(&files.workload)?)
+        let sources = files.sources()?;
+        Some((Workload::load(&files.workload)?, sources))
     } else {
         None
     };
@@ -971,13 +983,7 @@ fn build(
 
             let header = kit::Header { library: name.clone(), ..built.setups[0].header.clone() };
             let aging = match (method, &workload) {
-                (Some(method), Some(workload)) => Some(Aging {
-                    method,
-                    workload,
-                    workload_file: &files.workload.display().to_string(),
-                    coefficients_file: &files.coefficients.display().to_string(),
-                    calibration_file: &files.calibration.display().to_string(),
-                }),
+                (Some(method), Some((workload, sources))) => Some(Aging { method, workload, sources }),
                 _ => None,
             };
             let grid_notes: Vec<String> = cells.iter().filter_map(|cell| notes.get(cell).cloned()).collect();

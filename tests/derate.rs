@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
+use serde_json::json;
 use ubage::derate::compute::{run, Inputs};
 use ubage::derate::Derates;
 
@@ -101,8 +102,9 @@ fn present_row_leaves_a_cell_out_of_the_derate_and_the_sdc() {
 
 #[test]
 fn reference_library_left_out_whole_stands_on_the_pending_list() {
-    // without its pending row the flavour fails, after the summary is written
-    let inputs = setup("inv", None, "derate_pending_inv.txt");
+    // without its pending row the flavour fails, after the summary is written; the build still wrote the
+    // candidate library whose comment names the files that aged it
+    let inputs = setup("inv", Some("derate_aged.lib"), "derate_pending_inv.txt");
     let error = run(&inputs).unwrap_err().to_string();
     assert!(error.contains("ubage-build:derate:R") && error.contains("7.2 %"), "{error}");
     let flavour = &derates(&inputs).flavours[0];
@@ -110,11 +112,18 @@ fn reference_library_left_out_whole_stands_on_the_pending_list() {
     assert!(flavour.no_derate.as_deref().unwrap().contains("tt_eol_step"));
 
     // with it, no derate line is written
-    let inputs = setup("inv-held", None, "derate_pending_inv_held.txt");
+    let inputs = setup("inv-held", Some("derate_aged.lib"), "derate_pending_inv_held.txt");
     run(&inputs).unwrap();
     let text = sdc(&inputs);
     assert!(!text.contains("set_timing_derate"), "{text}");
     assert!(text.contains("# R: no derate"), "{text}");
+    assert!(text.contains(ASSUMED), "{text}");
+
+    // with no candidate library the files that aged it are not known
+    let inputs = setup("inv-no-library", None, "derate_pending_inv_held.txt");
+    let error = run(&inputs).unwrap_err().to_string();
+    assert!(error.contains("ubage_asap7_R_tt_eol_step.lib"), "{error}");
+    assert!(!inputs.sdc.exists());
 }
 
 #[test]
@@ -144,4 +153,149 @@ fn unknown_flavour_fails() {
     let mut inputs = setup("flavour", Some("derate_aged.lib"), "derate_pending_none.txt");
     inputs.flavours = vec!["nokit".into()];
     assert!(run(&inputs).unwrap_err().to_string().contains("nokit is not a flavour"));
+}
+
+const ASSUMED: &str = "The coefficient set (aging/coefficients.toml, scaled by aging/calibration.toml) and the workload (aging/workload.toml) are assumed, not measured.";
+
+#[test]
+fn sdc_head_says_the_set_is_assumed_and_names_its_files() {
+    let inputs = setup("assumed", Some("derate_aged.lib"), "derate_pending_none.txt");
+    run(&inputs).unwrap();
+    let text = sdc(&inputs);
+    let head: Vec<&str> = text.lines().take_while(|line| line.starts_with('#')).collect();
+    assert!(head.contains(&format!("# {ASSUMED}").as_str()), "{text}");
+    assert!(head.iter().any(|line| line.contains(&format!("from {} and the tt and tt_eol_step libraries", inputs.range.display()))), "{text}");
+}
+
+/// The inputs of a run whose aged library carries the comment changed by `edit`.
+fn with_comment(test: &str, edit: impl Fn(&str) -> String) -> Inputs {
+    let inputs = setup(test, Some("derate_aged.lib"), "derate_pending_none.txt");
+    let library = inputs.build.join("candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib");
+    let text = std::fs::read_to_string(&library).unwrap();
+    let comment = text.lines().find(|line| line.trim_start().starts_with("comment :")).unwrap();
+    std::fs::write(&library, text.replace(comment, &edit(comment))).unwrap();
+    inputs
+}
+
+#[test]
+fn missing_or_garbled_comment_of_the_aged_library_fails() {
+    for (test, edit, says) in [
+        ("no-comment", Box::new(|_: &str| String::new()) as Box<dyn Fn(&str) -> String>, "no comment"),
+        ("no-workload", Box::new(|line: &str| line.replace("aging/workload.toml", "")), "workload file name"),
+        ("no-calibration", Box::new(|line: &str| line.replace(" scaled by aging/calibration.toml", "")), "no `scaled by`"),
+        ("other-view", Box::new(|line: &str| line.replace("tt_eol_step view", "tt_eol_vth view")), "not the tt_eol_step library of flavour R"),
+    ] {
+        let inputs = with_comment(test, edit);
+        let error = run(&inputs).unwrap_err().to_string();
+        assert!(error.contains("ubage_asap7_R_tt_eol_step.lib") && error.contains(says), "{test}: {error}");
+        assert!(!inputs.sdc.exists(), "{test}");
+    }
+}
+
+#[test]
+fn written_sdc_reads_in_opensta() {
+    let inputs = setup("opensta", Some("derate_aged.lib"), "derate_pending_xnor.txt");
+    run(&inputs).unwrap();
+    let output = std::process::Command::new(Path::new(env!("CARGO_MANIFEST_DIR")).join("scripts/read_all.sh"))
+        .arg("-l")
+        .arg(case("derate_fresh.lib"))
+        .arg(&inputs.sdc)
+        .output()
+        .expect("read_all.sh runs");
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success() && text.contains("aging_derate.sdc: PASS"), "{text}");
+}
+
+// the report
+
+/// `ubage report derate` on a run of `ubage derate`, with a direct check, a path check and path benches that
+/// pass, written by hand around the run's own setting point.
+fn report_of(inputs: &Inputs) -> Result<String, String> {
+    let derates = derates(inputs);
+    let flavour = &derates.flavours[0];
+    let derate = flavour.derate.as_ref().unwrap();
+    let setting = &derate.setting;
+    let direct = json!({
+        "derates": inputs.summary, "commit": derates.commit, "fresh": "tt", "reference": "tt_eol_step", "bound_pct": 0.5,
+        "step_cap_ps": 1.0, "ngspice_runs": 2, "cached_runs": 0, "retried_runs": 0, "cpu_seconds": 1.5, "verdict": "pass",
+        "flavours": [{
+            "flavour": "R", "verdict": "pass", "reasons": [],
+            "direct": {
+                "point": setting, "fresh_netlist": "tt/X.sp", "reference_netlist": "tt_eol_step/X.sp",
+                "fresh_table_ps": setting.fresh_ps, "aged_table_ps": setting.aged_ps, "states": [],
+                "fresh_ps": setting.fresh_ps, "fresh_state": "always", "aged_ps": setting.aged_ps, "aged_state": "always",
+                "ratio": derate.unrounded, "unrounded": derate.unrounded, "difference_pct": 0.0
+            }
+        }]
+    });
+    let paths = json!({
+        "input_slew_ps": 40.0, "output_load_ff": 4.0,
+        "flavours": [{"flavour": "R", "skipped": null, "paths": 3, "failures": [],
+                      "tightest": {"path": "in -> out", "derated_ps": 60.0, "aged_ps": 58.0, "margin_ps": 2.0, "margin_pct": 3.3}}]
+    });
+    let signoff = inputs.build.join("signoff");
+    std::fs::create_dir_all(signoff.join("spec")).unwrap();
+    let rows = ["path_R_rise,tt,1.5,%,configured", "path_R_fall,tt,-2.5,%,configured", "path_R_rise,tt_eol_step,2.0,%,configured", "path_R_fall,tt_eol_step,-3.0,%,configured"];
+    std::fs::write(signoff.join("spec/values.csv"), format!("row,where,value,unit,netlist\n{}\n", rows.join("\n"))).unwrap();
+    let report = ubage::report::derate::Inputs {
+        derates: inputs.summary.clone(),
+        direct: inputs.build.join("direct.json"),
+        paths: inputs.build.join("paths.json"),
+        signoff: vec![signoff],
+        out: inputs.build.join("derate.md"),
+    };
+    std::fs::write(&report.direct, serde_json::to_string_pretty(&direct).unwrap()).unwrap();
+    std::fs::write(&report.paths, serde_json::to_string_pretty(&paths).unwrap()).unwrap();
+    ubage::report::derate::report(&report).map_err(|e| e.0)
+}
+
+const ASSUMED_MARKDOWN: &str = "The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.toml`) and the workload (`aging/workload.toml`) are assumed, not measured.";
+
+#[test]
+fn report_says_the_set_is_assumed_and_names_its_files() {
+    let inputs = setup("report", Some("derate_aged.lib"), "derate_pending_none.txt");
+    run(&inputs).unwrap();
+    let text = report_of(&inputs).unwrap();
+    let library = inputs.build.join("candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib");
+    let paragraph = text.lines().find(|line| line.starts_with(ASSUMED_MARKDOWN)).unwrap_or_else(|| panic!("no paragraph opens with the sentence:\n{text}"));
+    assert!(paragraph.contains(&format!("`{}`", library.display())), "{paragraph}");
+    assert!(text.contains("| R | 1.200 | 1.2000 | XNOR2xp5_ASAP7_75t_R A-Y cell_rise (40 ps, 4 fF) |"), "{text}");
+
+    // the library changed after the derate was taken, or gone
+    let original = std::fs::read_to_string(&library).unwrap();
+    std::fs::write(&library, original.replace("aging/workload.toml", "aging/workload_b.toml")).unwrap();
+    assert!(report_of(&inputs).unwrap().contains("(`aging/workload_b.toml`)"));
+    std::fs::write(&library, original.replace(" scaled by aging/calibration.toml", "")).unwrap();
+    let message = report_of(&inputs).unwrap_err();
+    assert!(message.contains("ubage_asap7_R_tt_eol_step.lib") && message.contains("no `scaled by`"), "{message}");
+    std::fs::remove_file(&library).unwrap();
+    assert!(report_of(&inputs).unwrap_err().contains("ubage_asap7_R_tt_eol_step.lib"));
+}
+
+/// The cells of a Markdown table row, split and unescaped as a GFM reader does.
+fn row_cells(row: &str) -> Vec<String> {
+    let inner = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')).unwrap();
+    let mut cells = vec![String::new()];
+    let mut chars = inner.chars();
+    while let Some(c) = chars.next() {
+        match c {
+            '\\' => cells.last_mut().unwrap().push(chars.next().unwrap()),
+            '|' => cells.push(String::new()),
+            _ => cells.last_mut().unwrap().push(c),
+        }
+    }
+    cells.iter().map(|cell| cell.trim().to_string()).collect()
+}
+
+#[test]
+fn reason_with_a_pipe_or_backslash_stays_in_its_cell() {
+    for (test, reason) in [("pipe", "arcs: 6.1 % | slew 2.0 % on XNOR2xp5_ASAP7_75t_R"), ("backslash", "arcs: 6.1 % on runs\\XNOR2xp5\\ A \\| B")] {
+        let mut inputs = setup(&format!("report-{test}"), Some("derate_aged.lib"), "derate_pending_none.txt");
+        inputs.pending = inputs.build.join("pending");
+        std::fs::write(&inputs.pending, format!("ubage:liberty:XNOR2xp5_ASAP7_75t_R/tt_eol_step/present   {reason}\n")).unwrap();
+        run(&inputs).unwrap();
+        let text = report_of(&inputs).unwrap();
+        let row = text.lines().find(|line| line.starts_with("| XNOR2xp5_ASAP7_75t_R |")).unwrap_or_else(|| panic!("{text}"));
+        assert_eq!(row_cells(row), vec!["XNOR2xp5_ASAP7_75t_R", "tt_eol_step", reason], "{row}");
+    }
 }

@@ -39,6 +39,7 @@ fn inputs(signoff: PathBuf) -> Inputs {
         rerun: case("aged_rerun.json"),
         flavour: "R".into(),
         views: vec!["tt_eol_vth".into(), "tt_eol_step".into()],
+        liberty: case("aged_{flavour}_{view}.lib"),
         out: PathBuf::from("reports/aged_tt_R.md"),
     }
 }
@@ -212,4 +213,76 @@ fn failed_decks_fail_even_with_the_library_left_out() {
     whole.rerun = case("aged_rerun_whole.json");
     let message = error(&whole);
     assert!(message.contains("first_whole_failed.json: the tt_eol_step build of flavour R failed 1 decks"), "{message}");
+}
+
+const ASSUMED: &str = "The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.toml`) and the workload (`aging/workload.toml`) are assumed, not measured.";
+
+#[test]
+fn report_says_the_set_is_assumed_and_names_its_files() {
+    let text = report(&inputs(signoff_folder("assumed", Some("aged_report.json")))).unwrap();
+    let paragraph = text.lines().find(|line| line.starts_with(ASSUMED)).unwrap_or_else(|| panic!("no paragraph opens with the sentence:\n{text}"));
+    for view in ["tt_eol_vth", "tt_eol_step"] {
+        assert!(paragraph.contains(&format!("`{}`", case(&format!("aged_R_{view}.lib")).display())), "{paragraph}");
+    }
+    assert!(text.contains("--liberty "), "{text}");
+}
+
+/// A copy of the tt_eol_vth and tt_eol_step library heads in a folder of the test's own, with the step view's
+/// comment changed by `edit`, or no step library when `edit` gives none.
+fn libraries(test: &str, edit: impl Fn(&str) -> Option<String>) -> PathBuf {
+    let folder = signoff_folder(&format!("libraries-{test}"), None);
+    std::fs::copy(case("aged_R_tt_eol_vth.lib"), folder.join("aged_R_tt_eol_vth.lib")).unwrap();
+    let step = std::fs::read_to_string(case("aged_R_tt_eol_step.lib")).unwrap();
+    if let Some(text) = edit(&step) {
+        std::fs::write(folder.join("aged_R_tt_eol_step.lib"), text).unwrap();
+    }
+    folder.join("aged_{flavour}_{view}.lib")
+}
+
+#[test]
+fn missing_or_garbled_names_of_the_aging_files_fail() {
+    let signoff = signoff_folder("names", Some("aged_report.json"));
+    let fresh = "written by ubage build: fresh tt_eol_step view of ASAP7 R cells, characterised in ngspice.";
+    for (test, edit, says) in [
+        ("missing", Box::new(|_: &str| None) as Box<dyn Fn(&str) -> Option<String>>, "aged_R_tt_eol_step.lib: No such file"),
+        ("fresh", Box::new(move |text: &str| Some(text.replace(text.lines().nth(2).unwrap(), &format!("  comment : \"{fresh}\";")))), "is not the tt_eol_step library"),
+        ("no-calibration", Box::new(|text: &str| Some(text.replace(" scaled by aging/calibration.toml", ""))), "no `scaled by`"),
+        ("no-comment", Box::new(|text: &str| Some(text.replace(text.lines().nth(2).unwrap(), ""))), "no comment"),
+        ("cut", Box::new(|text: &str| Some(text[..text.len() / 2].to_string())), "does not parse"),
+        ("other-set", Box::new(|text: &str| Some(text.replace("aging/coefficients.toml", "aging/coefficients_b.toml"))), "coefficients_b.toml"),
+    ] {
+        let mut named = inputs(signoff.clone());
+        named.liberty = libraries(test, edit);
+        let message = error(&named);
+        assert!(message.contains("aged_R_tt_eol_") && message.contains(says), "{test}: {message}");
+    }
+}
+
+/// The cells of a Markdown table row, split and unescaped as a GFM reader does.
+fn row_cells(row: &str) -> Vec<String> {
+    let inner = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')).unwrap();
+    let mut cells = vec![String::new()];
+    let mut chars = inner.chars();
+    while let Some(c) = chars.next() {
+        match c {
+            '\\' => cells.last_mut().unwrap().push(chars.next().unwrap()),
+            '|' => cells.push(String::new()),
+            _ => cells.last_mut().unwrap().push(c),
+        }
+    }
+    cells.iter().map(|cell| cell.trim().to_string()).collect()
+}
+
+#[test]
+fn reason_with_a_pipe_or_backslash_stays_in_its_cell() {
+    let folder = signoff_folder("pipe", Some("aged_report.json"));
+    for (test, reason) in [("pipe", "delay 7.10 % | slew 3.20 % off ngspice"), ("backslash", "deck runs\\tt_eol_step\\ left \\| out")] {
+        let entry = json!([format!("NAND3xp33_ASAP7_75t_R: {reason}")]);
+        let mut piped = inputs(folder.clone());
+        piped.first = edited(&folder, &format!("first_{test}.json"), "aged_first.json", "left_out", entry.clone());
+        piped.rerun = edited(&folder, &format!("rerun_{test}.json"), "aged_rerun.json", "left_out", entry);
+        let text = report(&piped).unwrap();
+        let row = text.lines().find(|line| line.starts_with("| tt_eol_step | NAND3xp33_ASAP7_75t_R |")).unwrap_or_else(|| panic!("{text}"));
+        assert_eq!(row_cells(row), vec!["tt_eol_step", "NAND3xp33_ASAP7_75t_R", reason], "{row}");
+    }
 }

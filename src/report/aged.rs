@@ -1,8 +1,9 @@
 use std::path::{Path, PathBuf};
 
 use super::build::{find_summary, read_summaries, BuildSummary, ARC_STATE_BUDGET_SECONDS};
-use super::commit_stamp;
 use super::signoff::{arc_items_split, read_json, WorstError};
+use super::{commit_stamp, table_text};
+use crate::liberty::comment::{assumed_markdown, common_sources};
 use crate::{fail, Result};
 
 /// Where `ubage report aged` reads and writes.
@@ -16,20 +17,31 @@ pub struct Inputs {
     pub flavour: String,
     /// the end-of-life views
     pub views: Vec<String>,
+    /// each view's candidate library, whose comment names the files that aged it, with `{flavour}` and `{view}`
+    pub liberty: PathBuf,
     pub out: PathBuf,
 }
 
 impl Inputs {
     pub fn command(&self) -> String {
         format!(
-            "ubage report aged --signoff {} --first {} --rerun {} --flavour {} --views {} --out {}",
+            "ubage report aged --signoff {} --first {} --rerun {} --flavour {} --views {} --liberty {} --out {}",
             self.signoff.display(),
             self.first.display(),
             self.rerun.display(),
             self.flavour,
             self.views.join(","),
+            self.liberty.display(),
             self.out.display()
         )
+    }
+
+    /// The library of one view, from the `liberty` pattern.
+    pub fn library(&self, view: &str) -> Result<PathBuf> {
+        let Some(pattern) = self.liberty.to_str() else {
+            fail!("{}: not a UTF-8 path, so {{flavour}} and {{view}} cannot be filled in", self.liberty.display());
+        };
+        Ok(PathBuf::from(pattern.replace("{flavour}", &self.flavour).replace("{view}", view)))
     }
 }
 
@@ -81,7 +93,7 @@ fn left_out(summary: &BuildSummary, path: &Path) -> Result<LeftOut> {
 
 fn worst_text(worst: &Option<(f64, String)>, unit: &str) -> String {
     match worst {
-        Some((value, item)) => format!("{value:.2} {unit} ({item})"),
+        Some((value, item)) => format!("{value:.2} {unit} ({})", table_text(item)),
         None => "no item".into(),
     }
 }
@@ -96,7 +108,8 @@ fn cost_row(view: &str, run: &str, summary: &BuildSummary) -> String {
         None => ("no delay run started".into(), "no run to judge"),
     };
     format!(
-        "| {view} | {run} | {} | {} | {} | {:.1} s | {:.1} s | {per_arc_state} | {verdict} |\n",
+        "| {} | {run} | {} | {} | {} | {:.1} s | {:.1} s | {per_arc_state} | {verdict} |\n",
+        table_text(view),
         summary.jobs,
         summary.ngspice_runs,
         summary.cached_runs,
@@ -161,6 +174,12 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         builds.push((view, first, rerun, left));
     }
 
+    // the files that aged every view, as each library's comment names them
+    let libraries: Vec<PathBuf> = inputs.views.iter().map(|view| inputs.library(view)).collect::<Result<_>>()?;
+    let named: Vec<(&Path, &str, &str)> =
+        libraries.iter().zip(&inputs.views).map(|(path, view)| (path.as_path(), flavour, view.as_str())).collect();
+    let sources = common_sources(&named)?;
+
     // arcs items of each view and kept cell
     let mut sections = Vec::new();
     for (view, first, _, left) in &builds {
@@ -171,7 +190,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
             }
             let counts = arc_items_split(&report, cell, view, &report_path)?;
             rows.push(format!(
-                "| {cell} | {} | {} | {} | {} |\n",
+                "| {} | {} | {} | {} | {} |\n",
+                table_text(cell),
                 counts.passed,
                 counts.failed,
                 worst_cells(&counts.grid),
@@ -195,6 +215,12 @@ pub fn report(inputs: &Inputs) -> Result<String> {
          We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. \
          The signoff verdict of that run was {verdict}, and its arcs check as a whole was {arcs_status}.\n",
         inputs.views.join(", ")
+    ));
+    let shown: Vec<String> = libraries.iter().map(|path| format!("`{}`", path.display())).collect();
+    out.push_str(&format!(
+        "\n{} We read these file names from the `comment` of each view's library ({}).\n",
+        assumed_markdown(&sources),
+        shown.join(", ")
     ));
 
     out.push_str("\n## Arcs items per view\n\n");
@@ -231,11 +257,12 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     ));
     out.push_str("| view | cell | reason |\n|---|---|---|\n");
     for (view, _, _, left) in &builds {
+        let view = table_text(view);
         if left.cells.is_empty() {
             out.push_str(&format!("| {view} | none | |\n"));
         }
         for (cell, reason) in &left.cells {
-            out.push_str(&format!("| {view} | {cell} | {reason} |\n"));
+            out.push_str(&format!("| {view} | {} | {} |\n", table_text(cell), table_text(reason)));
         }
     }
     let wholes: Vec<String> = builds

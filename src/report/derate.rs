@@ -3,9 +3,12 @@ use std::path::PathBuf;
 
 use serde::Deserialize;
 
+use super::table_text;
+use crate::derate::compute::reference_sources;
 use crate::derate::direct::{self, Verdict};
 use crate::derate::{Derates, FLOOR_PS};
 use crate::error::io_error;
+use crate::liberty::comment::assumed_markdown;
 use crate::{fail, Result};
 
 pub struct Inputs {
@@ -83,6 +86,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     let direct: direct::Summary = crate::error::read_json(&inputs.direct)?;
     let paths: Paths = crate::error::read_json(&inputs.paths)?;
     let errors = path_errors(&inputs.signoff)?;
+    let sources = reference_sources(&derates)?;
     let range = &derates.range;
 
     let mut text = String::from("# Timing derate per flavour\n\n");
@@ -101,6 +105,13 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         inputs.paths.display(),
         inputs.signoff.iter().map(|folder| folder.display().to_string()).collect::<Vec<_>>().join(","),
         inputs.out.display()
+    ));
+    let libraries: Vec<String> = derates.flavours.iter().map(|flavour| format!("`{}`", flavour.reference_library.display())).collect();
+    text.push_str(&format!(
+        "{} We read these file names from the `comment` of each flavour's {} library ({}), the libraries that `ubage derate` read.\n\n",
+        assumed_markdown(&sources),
+        range.reference,
+        libraries.join(", ")
     ));
     text.push_str(&format!(
         "A flavour's derate is the largest ratio of its {} delay to its {} delay over every `cell_rise` and `cell_fall` entry of the cells delivered in both views, \
@@ -126,8 +137,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         let Some(derate) = &flavour.derate else {
             text.push_str(&format!(
                 "| {} | none | | {} | | | | | | | | {} |\n",
-                flavour.flavour,
-                flavour.no_derate.as_deref().unwrap_or("no reason recorded"),
+                table_text(&flavour.flavour),
+                table_text(flavour.no_derate.as_deref().unwrap_or("no reason recorded")),
                 flavour.counted.len()
             ));
             continue;
@@ -143,10 +154,10 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         }
         text.push_str(&format!(
             "| {} | {:.3} | {:.4} | {} | {:.2} / {:.2} | {:.2} / {:.2} | {:.4} | {:+.3} % | {:.4} | {:.4} | {} | {} |\n",
-            flavour.flavour,
+            table_text(&flavour.flavour),
             derate.value,
             derate.unrounded,
-            derate.setting.text(),
+            table_text(&derate.setting.text()),
             derate.setting.fresh_ps,
             derate.setting.aged_ps,
             run.fresh_ps,
@@ -175,8 +186,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         for (flavour, floor) in floors {
             text.push_str(&format!(
                 "| {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |\n",
-                flavour.flavour,
-                floor.point.text(),
+                table_text(&flavour.flavour),
+                table_text(&floor.point.text()),
                 floor.point.fresh_ps,
                 floor.point.aged_ps,
                 floor.increase_ps,
@@ -194,7 +205,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     } else {
         text.push_str("| cell | view | reason |\n|---|---|---|\n");
         for cell in left {
-            text.push_str(&format!("| {} | {} | {} |\n", cell.cell, cell.view, cell.reason));
+            text.push_str(&format!("| {} | {} | {} |\n", table_text(&cell.cell), table_text(&cell.view), table_text(&cell.reason)));
         }
     }
 
@@ -214,10 +225,16 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         match (&timed.tightest, &timed.skipped) {
             (Some(margin), None) => text.push_str(&format!(
                 "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} % |\n",
-                flavour.flavour, timed.paths, margin.path, margin.derated_ps, margin.aged_ps, margin.margin_ps, margin.margin_pct
+                table_text(&flavour.flavour),
+                timed.paths,
+                table_text(&margin.path),
+                margin.derated_ps,
+                margin.aged_ps,
+                margin.margin_ps,
+                margin.margin_pct
             )),
             (None, Some(reason)) if flavour.derate.is_none() => {
-                text.push_str(&format!("| {} | not timed, {reason} | | | | | |\n", flavour.flavour))
+                text.push_str(&format!("| {} | not timed, {} | | | | | |\n", table_text(&flavour.flavour), table_text(reason)))
             }
             _ => fail!("{}: flavour {} has neither a tightest path nor a reason for none", inputs.paths.display(), flavour.flavour),
         }
@@ -242,7 +259,12 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         let (Some((rise, folder)), Some((fall, _))) = (figure("rise"), figure("fall")) else {
             fail!("the path bench of flavour {flavour} at {view} has only one edge in the signoff runs given");
         };
-        text.push_str(&format!("| {flavour} | {view} | {rise:+.2} % | {fall:+.2} % | `{}` |\n", folder.display()));
+        text.push_str(&format!(
+            "| {} | {} | {rise:+.2} % | {fall:+.2} % | `{}` |\n",
+            table_text(&flavour),
+            table_text(&view),
+            table_text(&folder.display().to_string())
+        ));
     }
     Ok(text)
 }

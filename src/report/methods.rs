@@ -1,5 +1,6 @@
 use std::path::PathBuf;
 
+use super::table_text;
 use crate::methods::compute::{Figures, Summary};
 use crate::methods::{CheckResult, DirectSummary, Place, BOUND_PP};
 use crate::{fail, Result};
@@ -28,7 +29,7 @@ pub fn place_text(place: &Place) -> String {
 }
 
 fn worst(figures: &Figures, unit: &str) -> String {
-    format!("{:+.3} {unit} at {}", figures.worst, place_text(&figures.worst_place))
+    format!("{:+.3} {unit} at {}", figures.worst, table_text(&place_text(&figures.worst_place)))
 }
 
 fn cells(figures: Option<&Figures>, unit: &str) -> String {
@@ -107,9 +108,9 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         let result = checked(&direct, &direct_path, "distance", &point.flavour, &point.method, &point.place, point.distance_pp())?;
         check_rows.push(format!(
             "| distance | {} {} | {} | {:.3} / {:.3} / {:.3} | {:+.3} | {:+.3} | {:+.3} | pass |\n",
-            point.flavour,
-            point.method,
-            place_text(&point.place),
+            table_text(&point.flavour),
+            table_text(&point.method),
+            table_text(&place_text(&point.place)),
             point.fresh_ps,
             point.method_ps,
             point.reference_ps,
@@ -122,9 +123,9 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         let result = checked(&direct, &direct_path, "drift", &point.flavour, &point.against, &point.place, point.drift_pp())?;
         check_rows.push(format!(
             "| drift | {} against {} | {} | {:.3} / {:.3} against {:.3} / {:.3} | {:+.3} | {:+.3} | {:+.3} | pass |\n",
-            point.flavour,
-            point.against,
-            place_text(&point.place),
+            table_text(&point.flavour),
+            table_text(&point.against),
+            table_text(&place_text(&point.place)),
             point.fresh_ps,
             point.aged_ps,
             point.against_fresh_ps,
@@ -169,7 +170,14 @@ pub fn report(inputs: &Inputs) -> Result<String> {
             (None, Some(why)) => format!("no figures: {why}"),
             (None, None) => "compared".to_string(),
         };
-        text.push_str(&format!("| {} | {} | {status} | {} | {} |\n", pair.flavour, pair.method, pair.counted.len(), pair.entries));
+        text.push_str(&format!(
+            "| {} | {} | {} | {} | {} |\n",
+            table_text(&pair.flavour),
+            table_text(&pair.method),
+            table_text(&status),
+            pair.counted.len(),
+            pair.entries
+        ));
     }
     for pair in &summary.drift_pairs {
         let status = match (&pair.not_built, &pair.not_counted) {
@@ -177,7 +185,14 @@ pub fn report(inputs: &Inputs) -> Result<String> {
             (None, Some(why)) => format!("no figures: {why}"),
             (None, None) => "compared".to_string(),
         };
-        text.push_str(&format!("| {} | drift against {} | {status} | {} | {} |\n", pair.flavour, pair.against, pair.counted.len(), pair.entries));
+        text.push_str(&format!(
+            "| {} | drift against {} | {} | {} | {} |\n",
+            table_text(&pair.flavour),
+            table_text(&pair.against),
+            table_text(&status),
+            pair.counted.len(),
+            pair.entries
+        ));
     }
 
     // distances
@@ -207,8 +222,8 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         for spread in rows {
             text.push_str(&format!(
                 "| {} | {} | {} | {} |\n",
-                spread.class,
-                spread.method,
+                table_text(&spread.class),
+                table_text(&spread.method),
                 cells(Some(&spread.ps), "ps"),
                 cells(spread.percent.as_ref(), "%")
             ));
@@ -226,9 +241,9 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         for spread in summary.cell_distances.iter().filter(|spread| spread.class.starts_with("delay")) {
             text.push_str(&format!(
                 "| {} | {} | {} | {} |\n",
-                spread.cell.as_deref().unwrap_or(""),
-                spread.method,
-                spread.class,
+                table_text(spread.cell.as_deref().unwrap_or("")),
+                table_text(&spread.method),
+                table_text(&spread.class),
                 cells(spread.percent.as_ref(), "%")
             ));
         }
@@ -245,30 +260,30 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         match &reference.derate {
             Some(derate) => text.push_str(&format!(
                 "| {} | {} | {:.3} | {:.4} | {} | {:.4} | {:.4} | | |\n",
-                reference.flavour,
-                range.reference,
+                table_text(&reference.flavour),
+                table_text(&range.reference),
                 derate.value,
                 derate.unrounded,
-                derate.setting.text(),
+                table_text(&derate.setting.text()),
                 derate.median,
                 derate.p95
             )),
             None => text.push_str(&format!(
                 "| {} | {} | none | | {} | | | | |\n",
-                reference.flavour,
-                range.reference,
-                reference.none.as_deref().unwrap_or("no reason recorded")
+                table_text(&reference.flavour),
+                table_text(&range.reference),
+                table_text(reference.none.as_deref().unwrap_or("no reason recorded"))
             )),
         }
         for pair in summary.derates.iter().filter(|pair| pair.flavour == reference.flavour) {
             let derate = &pair.method_derate;
             text.push_str(&format!(
                 "| {} | {} | {:.3} | {:.4} | {} | {:.4} | {:.4} | {:.3} | {:+.3} |\n",
-                pair.flavour,
-                pair.method,
+                table_text(&pair.flavour),
+                table_text(&pair.method),
                 derate.value,
                 derate.unrounded,
-                derate.setting.text(),
+                table_text(&derate.setting.text()),
                 derate.median,
                 derate.p95,
                 pair.reference_derate.value,
@@ -291,9 +306,9 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         for spread in &summary.drifts {
             text.push_str(&format!(
                 "| {} against {} | {} | {} | {} |\n",
-                spread.flavour,
-                spread.against,
-                spread.class,
+                table_text(&spread.flavour),
+                table_text(&spread.against),
+                table_text(&spread.class),
                 cells(spread.pp.as_ref(), "pp"),
                 spread.below_floor
             ));
@@ -303,10 +318,10 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         for spread in &summary.cell_drifts {
             text.push_str(&format!(
                 "| {} | {} against {} | {} | {} | {} |\n",
-                spread.cell.as_deref().unwrap_or(""),
-                spread.flavour,
-                spread.against,
-                spread.class,
+                table_text(spread.cell.as_deref().unwrap_or("")),
+                table_text(&spread.flavour),
+                table_text(&spread.against),
+                table_text(&spread.class),
                 cells(spread.pp.as_ref(), "pp"),
                 spread.below_floor
             ));
@@ -345,12 +360,17 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         text.push_str("| cell | method | largest shift (mV) | reference largest shift (mV) | largest Idsat loss (%) |\n|---|---|---|---|---|\n");
         for level in &summary.shifts {
             let loss = match (&level.idsat_loss_pct, &level.idsat_device) {
-                (Some(loss), Some(device)) => format!("{loss:.3} ({device})"),
+                (Some(loss), Some(device)) => format!("{loss:.3} ({})", table_text(device)),
                 _ => String::new(),
             };
             text.push_str(&format!(
                 "| {} | {} | {:.3} ({}) | {:.3} ({}) | {loss} |\n",
-                level.cell, level.method, level.shift_mv, level.device, level.reference_shift_mv, level.reference_device
+                table_text(&level.cell),
+                table_text(&level.method),
+                level.shift_mv,
+                table_text(&level.device),
+                level.reference_shift_mv,
+                table_text(&level.reference_device)
             ));
         }
     }
@@ -362,7 +382,13 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     } else {
         text.push_str("| cell | view | figure it is not counted in | reason |\n|---|---|---|---|\n");
         for left in &summary.left_out {
-            text.push_str(&format!("| {} | {} | {} | {} |\n", left.cell, left.view, left.figure, left.reason));
+            text.push_str(&format!(
+                "| {} | {} | {} | {} |\n",
+                table_text(&left.cell),
+                table_text(&left.view),
+                table_text(&left.figure),
+                table_text(&left.reason)
+            ));
         }
     }
 

@@ -31,10 +31,11 @@ def cell(name, inputs, groups):
   }}
 """
 def scale(rows, k): return [[round(v*k, 6) for v in r] for r in rows]
-def library(name, cells):
+def library(name, cells, comment):
+    attribute = f'  comment : "{comment}";\n' if comment else ""
     return f"""/* written by tests/cases/derate_libs.py */
 library ({name}) {{
-  time_unit : "1ps";
+{attribute}  time_unit : "1ps";
   capacitive_load_unit (1,ff);
   lu_table_template (delay_4x2) {{
     variable_1 : input_net_transition;
@@ -62,8 +63,16 @@ aged = (cell("INVx1_ASAP7_75t_R", ["A"], [("A","negative_unate",inv_rise_aged,in
        + cell("NAND2xp5_ASAP7_75t_R", ["A","B"], [("A","negative_unate",nand_rise_aged,nand_fall_aged),("B","negative_unate",scale(nand_rise,1.1*1.02),scale(nand_fall,1.1*1.02))])
        + cell("XNOR2xp5_ASAP7_75t_R", ["A","B"], [("A","positive_unate",xnor_rise_aged,scale(xnor_fall,1.01))]))
 
+# the comment that ubage build writes on an aged library, which names the files that aged it
+aged_comment = ("written by ubage build: end-of-life tt_eol_step view of ASAP7 R cells, characterised in ngspice on aged copies of the kit's "
+                "extracted netlists with the decks, grids and thresholds of the fresh view. Aging method: the reference, threshold shifts "
+                "stepped in log time with the stress transient rerun at each step. Age 10 years under the workload of aging/workload.toml "
+                "(first input at 1 GHz, each further input at half the one before, 40 ps edges, 0.7 V, 25 C) with the coefficient set of "
+                "aging/coefficients.toml scaled by aging/calibration.toml. The coefficient set and the workload are assumed, not measured.")
+
 # the aged library again with another second load, which the derate must refuse
-for path, name, cells, loads in [("derate_fresh.lib", "derate_fresh", fresh, "4"), ("derate_aged.lib", "derate_aged", aged, "4"),
-                                 ("derate_aged_grid.lib", "derate_aged_grid", aged, "5")]:
+for path, name, cells, loads, comment in [("derate_fresh.lib", "derate_fresh", fresh, "4", None),
+                                          ("derate_aged.lib", "derate_aged", aged, "4", aged_comment),
+                                          ("derate_aged_grid.lib", "derate_aged_grid", aged, "5", aged_comment)]:
     with open(path, "w") as out:
-        out.write(library(name, cells).replace("FUNCTION", "Y").replace("LOADS", loads))
+        out.write(library(name, cells, comment).replace("FUNCTION", "Y").replace("LOADS", loads))
