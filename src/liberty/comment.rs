@@ -61,13 +61,16 @@ const COEFFICIENTS_AFTER: &str = " scaled by ";
 const CALIBRATION_AFTER: &str = ". The coefficient set and the workload are assumed, not measured.";
 
 impl Sources {
-    /// Names go into Markdown code spans and SDC comment lines, and are read back from a comment between
-    /// phrases that begin and end with a space, so a name with a space or a character that would break either
-    /// is refused.
+    /// Names go into Markdown code spans and SDC comment lines, and are read back from a comment between set
+    /// phrases, so a name that would break either or that holds one of those phrases is refused.
     pub fn new(workload: &str, coefficients: &str, calibration: &str) -> Result<Sources> {
+        let phrases = [WORKLOAD_BEFORE, WORKLOAD_AFTER, COEFFICIENTS_BEFORE, COEFFICIENTS_AFTER, CALIBRATION_AFTER];
         for (what, name) in [("workload", workload), ("coefficient set", coefficients), ("calibration", calibration)] {
-            if name.is_empty() || name.chars().any(|c| c.is_whitespace() || c.is_control() || matches!(c, '\\' | '"' | '`')) {
-                fail!("the {what} file name {name:?} is empty or holds a space, control character, backslash, quote or backtick");
+            if name.is_empty() || name.trim() != name || name.chars().any(|c| c.is_control() || matches!(c, '\\' | '"' | '`')) {
+                fail!("the {what} file name {name:?} is empty, padded with spaces or holds a control character, backslash, quote or backtick");
+            }
+            if let Some(phrase) = phrases.iter().find(|phrase| name.contains(phrase.trim())) {
+                fail!("the {what} file name {name:?} holds `{}`, which an aged library's comment puts around the names", phrase.trim());
             }
         }
         Ok(Sources { workload: workload.into(), coefficients: coefficients.into(), calibration: calibration.into() })
@@ -86,18 +89,6 @@ impl Sources {
         let coefficients = between(comment, COEFFICIENTS_BEFORE, COEFFICIENTS_AFTER)?;
         let calibration = between(comment, &format!("{COEFFICIENTS_BEFORE}{coefficients}{COEFFICIENTS_AFTER}"), CALIBRATION_AFTER)?;
         Sources::new(workload, coefficients, calibration)
-    }
-
-    pub fn workload(&self) -> &str {
-        &self.workload
-    }
-
-    pub fn coefficients(&self) -> &str {
-        &self.coefficients
-    }
-
-    pub fn calibration(&self) -> &str {
-        &self.calibration
     }
 }
 
@@ -207,7 +198,7 @@ mod tests {
 
     #[test]
     fn names_read_back_from_the_comment() {
-        let other = Sources::new("run/workload_b.toml", "run/set_b.toml", "run/scale_b.toml").unwrap();
+        let other = Sources::new("run b/workload.toml", "run b/set.toml", "run b/scale.toml").unwrap();
         for sources in [sources(), other] {
             let notes = ["The kit grid of NAND2xp5_ASAP7_75t_R gains index_1 240 ps in every view, because the set is scaled by hand.".to_string()];
             assert_eq!(Sources::from_comment(&aged_comment(&sources, &[])).unwrap(), sources);
@@ -225,7 +216,7 @@ mod tests {
             (good.replace(" scaled by aging/calibration.toml", ""), "no `scaled by`"),
             (good.replace("aging/calibration.toml. The coefficient set", "aging/calibration.toml The coefficient set"), "are assumed"),
             (good.replace("aging/workload.toml", ""), "file name \"\""),
-            (good.replace("aging/coefficients.toml", "aging/my coefficients.toml"), "holds a space"),
+            (good.replace("aging/coefficients.toml", " aging/coefficients.toml"), "padded with spaces"),
             (format!("{good} {good}"), "more than once"),
         ] {
             let message = Sources::from_comment(&garbled).unwrap_err().0;
@@ -235,7 +226,7 @@ mod tests {
 
     #[test]
     fn names_that_would_break_a_report_are_refused() {
-        for name in ["", "aging/work load.toml", "aging\\workload.toml", "aging/`workload`.toml", "aging/\"workload\".toml", "aging/workload.toml\n"] {
+        for name in ["", " aging/workload.toml", "aging/workload.toml ", "runs scaled by 2/workload.toml", "aging\\workload.toml", "aging/`workload`.toml", "aging/\"workload\".toml", "aging/workload.toml\n"] {
             assert!(Sources::new(name, "aging/coefficients.toml", "aging/calibration.toml").is_err(), "{name:?}");
             assert!(Sources::new("aging/workload.toml", name, "aging/calibration.toml").is_err(), "{name:?}");
             assert!(Sources::new("aging/workload.toml", "aging/coefficients.toml", name).is_err(), "{name:?}");
