@@ -363,8 +363,6 @@ enum ReportCommand {
         /// the signoff configuration that lists the faults
         #[arg(long, default_value = "signoff/ubage.toml")]
         config: PathBuf,
-        #[arg(long, default_value = "aging/workload.toml")]
-        workload: PathBuf,
         /// summary of `ubage resolution`, whose step-cap study gets a section; no section without it
         #[arg(long)]
         resolution: Option<PathBuf>,
@@ -577,9 +575,9 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Report {
-            report: ReportCommand::Shifts { flavour, shifts, run, rerun, recompute, signoff, config, workload, resolution, out },
+            report: ReportCommand::Shifts { flavour, shifts, run, rerun, recompute, signoff, config, resolution, out },
         } => {
-            let inputs = ubage::report::shifts::Inputs { flavour, shifts, run, rerun, recompute, signoff, config, workload, out, resolution };
+            let inputs = ubage::report::shifts::Inputs { flavour, shifts, run, rerun, recompute, signoff, config, out, resolution };
             write_atomic(&inputs.out, ubage::report::shifts::report(&inputs)?.as_bytes())?;
             println!("{}: written", inputs.out.display());
             Ok(())
@@ -742,6 +740,7 @@ fn age(config: &Path, out: &Path, jobs: usize, only: &[String], files: &AgingFil
     let set = Coefficients::load(&files.coefficients)?;
     let calibration = Calibration::load(&files.calibration, &files.coefficients)?;
     let workload = Workload::load(&files.workload)?;
+    let sources = files.sources()?;
     let started = Instant::now();
 
     let mut cells_summary = Vec::new();
@@ -796,6 +795,7 @@ fn age(config: &Path, out: &Path, jobs: usize, only: &[String], files: &AgingFil
     }
     let figures = serde_json::json!({
         "commit": ubage::report::commit_stamp()?,
+        "files": {"workload": sources.workload(), "coefficients": sources.coefficients(), "calibration": sources.calibration()},
         "jobs": jobs,
         "seconds": started.elapsed().as_secs_f64(),
         "stress": {

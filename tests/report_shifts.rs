@@ -38,7 +38,6 @@ fn inputs(folder: &Path) -> Inputs {
         recompute: folder.join("recompute_cells.json"),
         signoff: folder.join("report.json"),
         config: folder.join("ubage.toml"),
-        workload: folder.join("workload.toml"),
         out: folder.join("shifts_tt_R.md"),
         resolution: None,
     }
@@ -94,6 +93,47 @@ fn reference_figures_by_hand() {
     assert_eq!(stack[0][6], "12.500 % to 50.000 %");
     assert_eq!(stack[1][6], "-4.0e-3 % (-2.2e-3 mV) in tt_eol_dc at N2");
     assert!(text.contains("read 20 aged and step netlists"));
+}
+
+#[test]
+fn report_says_the_set_is_assumed_and_names_the_files_the_run_aged_by() {
+    let text = report(&inputs(&case())).unwrap();
+    let sentence = "The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.toml`) and the workload \
+                    (`tests/cases/report_shifts/workload.toml`) are assumed, not measured.";
+    assert!(text.contains(sentence), "{text}");
+
+    let folder = scratch("other_files");
+    edit_json(&folder.join("age.json"), |value| value["files"]["coefficients"] = "aging/other.toml".into());
+    edit_json(&folder.join("age_rerun.json"), |value| value["files"]["coefficients"] = "aging/other.toml".into());
+    assert!(report(&inputs(&folder)).unwrap().contains("(`aging/other.toml`, scaled by"));
+}
+
+#[test]
+fn missing_garbled_or_differing_file_names_fail() {
+    let folder = scratch("rerun_files");
+    edit_json(&folder.join("age_rerun.json"), |value| value["files"]["calibration"] = "aging/other.toml".into());
+    assert!(error(&inputs(&folder)).contains("the rerun aged by"));
+
+    let folder = scratch("garbled_files");
+    for summary in ["age.json", "age_rerun.json"] {
+        edit_json(&folder.join(summary), |value| value["files"]["workload"] = "aging/`workload`.toml".into());
+    }
+    let message = error(&inputs(&folder));
+    assert!(message.contains("age.json") && message.contains("backtick"), "{message}");
+
+    let folder = scratch("no_files");
+    for summary in ["age.json", "age_rerun.json"] {
+        edit_json(&folder.join(summary), |value| {
+            value.as_object_mut().unwrap().remove("files");
+        });
+    }
+    assert!(error(&inputs(&folder)).contains("files"));
+
+    let folder = scratch("missing_workload");
+    for summary in ["age.json", "age_rerun.json"] {
+        edit_json(&folder.join(summary), |value| value["files"]["workload"] = "tests/cases/report_shifts/none.toml".into());
+    }
+    assert!(error(&inputs(&folder)).contains("none.toml"));
 }
 
 #[test]

@@ -76,6 +76,18 @@ impl Sources {
         Ok(Sources { workload: workload.into(), coefficients: coefficients.into(), calibration: calibration.into() })
     }
 
+    pub fn workload(&self) -> &str {
+        &self.workload
+    }
+
+    pub fn coefficients(&self) -> &str {
+        &self.coefficients
+    }
+
+    pub fn calibration(&self) -> &str {
+        &self.calibration
+    }
+
     /// The names in the `comment` that `library_comment` writes for an aged view.
     pub fn from_comment(comment: &str) -> Result<Sources> {
         for phrase in [WORKLOAD_BEFORE, COEFFICIENTS_BEFORE] {

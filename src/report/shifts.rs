@@ -5,6 +5,8 @@ use serde::Deserialize;
 
 use crate::aging::cell::{Method, SHIFT_COLUMNS};
 use crate::aging::workload::Workload;
+use crate::liberty::comment::{assumed_markdown, Sources};
+use crate::report::table_text;
 use crate::error::{io_error, read_json};
 use crate::{fail, Error, Result};
 
@@ -33,7 +35,6 @@ pub struct Inputs {
     pub signoff: PathBuf,
     /// the signoff configuration that lists the faults
     pub config: PathBuf,
-    pub workload: PathBuf,
     pub out: PathBuf,
     /// summary of `ubage resolution`, whose step-cap study gets a section
     pub resolution: Option<PathBuf>,
@@ -43,7 +44,7 @@ impl Inputs {
     pub fn command(&self) -> String {
         let resolution = self.resolution.as_ref().map(|path| format!(" --resolution {}", path.display())).unwrap_or_default();
         format!(
-            "ubage report shifts --flavour {} --shifts {} --run {} --rerun {} --recompute {} --signoff {} --config {} --workload {}{resolution} --out {}",
+            "ubage report shifts --flavour {} --shifts {} --run {} --rerun {} --recompute {} --signoff {} --config {}{resolution} --out {}",
             self.flavour,
             self.shifts.display(),
             self.run.display(),
@@ -51,7 +52,6 @@ impl Inputs {
             self.recompute.display(),
             self.signoff.display(),
             self.config.display(),
-            self.workload.display(),
             self.out.display()
         )
     }
@@ -97,11 +97,21 @@ pub struct CellRun {
 #[serde(deny_unknown_fields)]
 pub struct RunSummary {
     pub commit: String,
+    pub files: AgingFiles,
     pub jobs: usize,
     pub seconds: f64,
     pub stress: StressCounts,
     pub idsat: IdsatCounts,
     pub cells: Vec<CellRun>,
+}
+
+/// The files the run aged by, as it named them.
+#[derive(Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct AgingFiles {
+    pub workload: String,
+    pub coefficients: String,
+    pub calibration: String,
 }
 
 // summary of the numpy recomputation
@@ -300,10 +310,6 @@ fn plain(value: f64) -> String {
 }
 
 /// Text from an input, made safe for a table cell.
-fn table_text(text: &str) -> String {
-    text.replace('|', "\\|").replace('\n', " ")
-}
-
 /// One cell's four views, read and checked against the run summary.
 struct CellShifts<'a> {
     cell: &'a CellRun,
@@ -401,9 +407,14 @@ fn fault_item<'a>(items: &'a [SignoffItem], fault: &Fault, path: &Path) -> Resul
 /// `reports/shifts_tt_FLAVOUR.md` from an aging run, its rerun, the numpy recomputation and a signoff run.
 pub fn report(inputs: &Inputs) -> Result<String> {
     let flavour = inputs.flavour.as_str();
-    let workload = Workload::load(&inputs.workload)?;
     let run: RunSummary = read_json(&inputs.run)?;
     let rerun: RunSummary = read_json(&inputs.rerun)?;
+    if rerun.files != run.files {
+        fail!("{}: the rerun aged by {:?}, where the cold run aged by {:?}", inputs.rerun.display(), rerun.files, run.files);
+    }
+    let sources = Sources::new(&run.files.workload, &run.files.coefficients, &run.files.calibration)
+        .map_err(|e| Error(format!("{}: {e}", inputs.run.display())))?;
+    let workload = Workload::load(Path::new(&run.files.workload))?;
     let recompute: RecomputeSummary = read_json(&inputs.recompute)?;
     let group = read_fault_group(&inputs.signoff)?;
     let faults = read_faults(&inputs.config)?;
@@ -454,12 +465,11 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         _ => loads.join(""),
     };
     out.push_str(&format!(
-        "The coefficient set in `aging/coefficients.toml` and the workload in `{}` are assumed, because there is no aging data for ASAP7 and \
-         no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at {} GHz \
+        "{} There is no aging data for ASAP7 and no use profile of the macro. Every cell is aged under the same workload. The first input of its port list is a square wave at {} GHz \
          and each further input runs at half the frequency of the one before, so one period of the slowest input visits every input vector. \
          Edges have a table slew of {} ps, the supply is {} V, the temperature is {} °C and the age is {} years. The output is loaded by the \
          rule `{}`, the middle point of the cell's own load grid, which gives {}.\n\n",
-        inputs.workload.display(),
+        assumed_markdown(&sources),
         plain(workload.frequency / 1e9),
         plain(workload.slew * 1e12),
         plain(workload.supply),
