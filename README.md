@@ -102,7 +102,7 @@ The whole study is 510 arcs and side states, and the CI run and the release run 
 
 `ubage build` characterises every view that `ubage.toml` lists. The fresh view `tt` runs on the kit's netlists, and the four end-of-life views (`tt_eol_vth`, `tt_eol_step`, `tt_eol_ids`, `tt_eol_dc`) run on the aged netlists that `ubage age` wrote to `build/netlists/VIEW/`, so `make test` ages before it builds. Nothing else changes between views. The decks, the kit grid, the thresholds and the table assembly are the same, and a view whose netlist is missing or names another cell fails. The truth table is taken again on each view's netlist, and a cell whose function or timing groups (pin, sense and `when`) differ from those of the first view built fails its flavour and view, so every view of a cell carries the same arcs. `signoff` then re-simulates each aged table on the same aged netlist, on a grid point and between grid points, within 5 % or 2 ps.
 
-Each library's `comment` says what it is. An aged one names its method, the age, the workload file with its frequency, edges, supply and temperature, and the coefficient and calibration files, and says that the coefficient set and the workload are assumed.
+Each library's `comment` says what it is. An aged one names its method, the age, the workload file with its frequency, edges, supply and temperature, and the coefficient and calibration files, and says that the coefficient set and the workload are assumed. Every report of aged figures (`reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md`) and the head of `sdc/aging_derate.sdc` say in a sentence of their own that the coefficient set, scaled by its calibration, and the workload are assumed and not measured, and name the three files. The shift report reads the names from the summary of `ubage age`, and the aged report, the derate report and the SDC read them back from the `comment` of the aged libraries they cover. A library that is missing, whose comment names no files or names other files than the rest, fails the command. Free text in a report table has its `|` and `\` escaped.
 
 Every measured cell goes into the candidate library. The delivered library leaves out each cell that has a row `CONFIG:liberty:CELL/VIEW/present` in `signoff/pending` (CONFIG being `ubage` for the R cells and `ubage-lsl` or `ubage-lsl-methods` for the L and SL cells), where the row's reason carries the error that `signoff` measured. INVx1 and NAND2xp5 are what make a library mappable, so a flavour and view that loses either of them is left out whole. The build then lists every cell of it, each with its own row's reason or with the mapping cell that took it out. A row whose cell or view the build does not know, or that cannot be read, fails the build with its line.
 
