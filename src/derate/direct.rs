@@ -1290,6 +1290,17 @@ mod tests {
         assert!(read_arc(&case("derate_direct_nothing.lib"), &point("cell_rise", 160.0, 0.72)).is_err());
     }
 
+    #[test]
+    fn table_without_an_index_takes_the_index_of_its_own_template() {
+        // cell_rise names the second of two templates and cell_fall the first, and each entry is its row and column
+        let library = case("derate_direct_two_templates.lib");
+        assert_eq!(read_arc(&library, &point("cell_rise", 20.0, 1.44)).unwrap().table_ps, 11.0);
+        assert_eq!(read_arc(&library, &point("cell_rise", 40.0, 5.76)).unwrap().table_ps, 23.0);
+        assert_eq!(read_arc(&library, &point("cell_fall", 10.0, 0.72)).unwrap().table_ps, 2.2);
+        let error = read_arc(&library, &point("cell_rise", 10.0, 1.44)).unwrap_err();
+        assert!(error.0.contains("slew 10 is not a grid point"), "{error}");
+    }
+
     // decks
 
     #[test]
@@ -1312,6 +1323,26 @@ mod tests {
         let deck = nand2_run(false, true).deck(&header(), models, STEP_CAP).unwrap();
         assert!(deck.contains("Va a 0 pwl(0 0.7 2.000000e-11 0.7 5.333333e-11 0)"), "{deck}");
         assert!(deck.contains("trig v(a) val=2.800000e-1 fall=1 targ v(y) val=3.500000e-1 rise=1"), "{deck}");
+    }
+
+    #[test]
+    fn deck_fails_naming_the_arc_where_the_slew_thresholds_give_no_ramp() {
+        let models = Path::new("/models.pm");
+        // equal thresholds give an endless ramp, and a lower threshold over the upper one a negative ramp
+        let mut equal = header();
+        equal.slew_lower_threshold_pct_rise = 90.0;
+        let mut crossed = header();
+        crossed.slew_lower_threshold_pct_fall = 85.0;
+        for (header, input_rising) in [(&equal, true), (&crossed, false)] {
+            let run = nand2_run(input_rising, !input_rising);
+            let error = run.deck(header, models, STEP_CAP).unwrap_err();
+            assert!(error.0.starts_with(&format!("{}: ", run.label())), "{error}");
+            assert!(error.0.contains("slew thresholds give no input ramp"), "{error}");
+        }
+
+        // the other edge's thresholds are left alone
+        assert!(nand2_run(false, true).deck(&equal, models, STEP_CAP).is_ok());
+        assert!(nand2_run(true, false).deck(&crossed, models, STEP_CAP).is_ok());
     }
 
     #[test]
