@@ -1,7 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use ubage::derate::paths::{cells_used, compare, hand_checks, parse_run, Row, Summary, TimedPath, HAND_BOUND_PCT};
+use ubage::derate::paths::{
+    cells_used, compare, hand_checks, parse_run, slew_limit_failure, Row, Summary, TimedPath, HAND_BOUND_PCT,
+};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -15,7 +17,7 @@ fn read_case(name: &str) -> String {
     std::fs::read_to_string(case(name)).expect("case file")
 }
 
-// paths made by hand
+// paths written in the test
 
 /// An input port, one inverter and an output port, named after `input`, arriving at `arrival` ps.
 fn path(input: &str, arrival: f64) -> TimedPath {
@@ -36,6 +38,14 @@ fn path(input: &str, arrival: f64) -> TimedPath {
         ],
         arrival_ps: arrival,
     }
+}
+
+#[test]
+fn printed_path_names_every_pin_with_its_edge() {
+    let name = "a ^ > inverter_a/A ^ > inverter_a/Y v > out v";
+    assert_eq!(path("a", 100.0).name(), name);
+    let below = compare(&[path("a", 99.0)], &[path("a", 100.0)]);
+    assert!(below.failures[0].starts_with(&format!("{name}: derated fresh 99.0000 ps")), "{:?}", below.failures);
 }
 
 #[test]
@@ -113,6 +123,26 @@ fn hand_check_takes_the_derate_of_the_cell_delays() {
     assert!(failures[0].contains("missing from the report without the derate"), "{failures:?}");
 }
 
+// slew limit of the fresh run
+
+#[test]
+fn slew_limit_holds_just_inside_the_tolerance_and_fails_just_past_it() {
+    for limit in [160.0, 160.0009, 159.9991] {
+        assert_eq!(slew_limit_failure(Some(limit), 160.0), None, "{limit}");
+    }
+    for limit in [160.0011, 159.9989] {
+        let failure = slew_limit_failure(Some(limit), 160.0).expect("limit past the tolerance");
+        assert!(failure.contains(&format!("slew limit is {limit:.3} ps, and the derate holds to 160 ps")), "{failure}");
+    }
+
+    // A difference of exactly 0.001 ps is exact in binary only for slews below about 0.004 ps, so the case at
+    // the tolerance itself is taken there.
+    for limit in [0.001, 0.003] {
+        assert_eq!(slew_limit_failure(Some(limit), 0.002), None, "{limit}");
+    }
+    assert_eq!(slew_limit_failure(None, 160.0).as_deref(), Some("the fresh run prints no slew limit"));
+}
+
 // cells of the mapped design
 
 #[test]
@@ -158,6 +188,21 @@ fn garbled_line_fails() {
 }
 
 #[test]
+fn output_port_inside_a_path_fails() {
+    let error = parse_run(&read_case("derate_sta_inner_port.txt")).expect_err("output port inside the path");
+    assert!(error.0.contains("path at line 5: rows do not run from an input port to an output port"), "{error}");
+}
+
+#[test]
+fn port_wired_straight_to_a_port_fails() {
+    let error = parse_run(&read_case("derate_sta_port_to_port.txt")).expect_err("port wired to a port");
+    assert!(
+        error.0.contains("path at line 39: input port a is wired straight to output port y, with no cell"),
+        "{error}"
+    );
+}
+
+#[test]
 fn warning_fails() {
     let error = parse_run(&read_case("derate_sta_warning.txt")).expect_err("warning");
     assert!(error.0.contains("Warning 354"), "{error}");
@@ -182,10 +227,17 @@ struct Checked {
 
 /// `ubage derate-paths` in a work folder of its own, because cargo runs the tests in parallel.
 fn derate_paths(run: &str, derates: &Path, sdc: &Path, path: Option<&Path>) -> Checked {
-    derate_paths_with(run, derates, sdc, path, None)
+    derate_paths_with(run, derates, sdc, path, None, None)
 }
 
-fn derate_paths_with(run: &str, derates: &Path, sdc: &Path, path: Option<&Path>, script: Option<&Path>) -> Checked {
+fn derate_paths_with(
+    run: &str,
+    derates: &Path,
+    sdc: &Path,
+    path: Option<&Path>,
+    script: Option<&Path>,
+    design: Option<&Path>,
+) -> Checked {
     let work = std::env::temp_dir().join(format!("ubage-derate-paths-{}-{run}", std::process::id()));
     let _ = std::fs::remove_dir_all(&work);
     let summary = work.join("paths.json");
@@ -206,6 +258,9 @@ fn derate_paths_with(run: &str, derates: &Path, sdc: &Path, path: Option<&Path>,
     }
     if let Some(script) = script {
         command.arg("--script").arg(script);
+    }
+    if let Some(design) = design {
+        command.arg("--design").arg(design);
     }
     let output = command.output().expect("ubage runs");
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
@@ -343,6 +398,7 @@ fn report_that_leaves_out_paths_fails() {
         &case("derate_small.sdc"),
         None,
         Some(&copy.join("tcl/derate.tcl")),
+        None,
     );
     assert_ne!(checked.status, 0, "{}", checked.text);
     assert!(checked.text.contains("the fresh report lists 20 of the 142 paths"), "{}", checked.text);
@@ -385,5 +441,21 @@ fn sdc_with_a_slew_limit_over_the_bound_fails() {
     let checked = derate_paths("slew-over", &case("derate_small.json"), &case("derate_small_slew_over.sdc"), None);
     assert_ne!(checked.status, 0, "{}", checked.text);
     assert!(checked.text.contains("slew limit is 160.100 ps, and the derate holds to 160 ps"), "{}", checked.text);
+    let _ = std::fs::remove_dir_all(&checked.work);
+}
+
+#[test]
+fn design_with_a_port_wired_to_a_port_fails_naming_the_wire() {
+    let checked = derate_paths_with(
+        "wire",
+        &case("derate_small.json"),
+        &case("derate_small.sdc"),
+        None,
+        None,
+        Some(&case("derate_wire.v")),
+    );
+    assert_ne!(checked.status, 0, "{}", checked.text);
+    assert!(checked.text.contains("input port a is wired straight to output port y"), "{}", checked.text);
+    assert!(!checked.text.contains("NaN"), "{}", checked.text);
     let _ = std::fs::remove_dir_all(&checked.work);
 }

@@ -344,6 +344,15 @@ fn parse_path<'a>(first: usize, start: &str, lines: &mut impl Iterator<Item = (u
         }
         _ => fail!("path at line {first}: rows do not run from an input port to an output port"),
     }
+
+    // A port wired straight to a port is a legal path, but it has no cell for the derate to act on, and with no
+    // parasitics its margin and hand sum are zero over zero. It fails here, so that the failure names the wire.
+    if rows.len() == 2 {
+        fail!(
+            "path at line {first}: input port {start} is wired straight to output port {end}, with no cell for \
+             the derate to act on"
+        );
+    }
     Ok(TimedPath { rows, arrival_ps: arrival })
 }
 
@@ -629,6 +638,18 @@ fn time_paths(
 
 // the check
 
+/// Why the fresh run's slew limit is not the slew bound of the derate, if it is not. OpenSTA keeps the limit in
+/// single precision.
+pub fn slew_limit_failure(limit_ps: Option<f64>, input_slew_ps: f64) -> Option<String> {
+    match limit_ps {
+        Some(limit) if (limit - input_slew_ps).abs() <= 1e-3 => None,
+        Some(limit) => {
+            Some(format!("the fresh run's slew limit is {limit:.3} ps, and the derate holds to {input_slew_ps} ps"))
+        }
+        None => Some("the fresh run prints no slew limit".into()),
+    }
+}
+
 fn check_flavour(
     flavour: &FlavourDerate,
     derate: f64,
@@ -682,13 +703,7 @@ fn check_flavour(
     }
 
     // The SDC's set_max_transition must be the bound that the derate holds to, and the inputs are driven at it.
-    // OpenSTA keeps the limit in single precision.
-    match fresh.slew_limit_ps {
-        Some(limit) if (limit - input_slew_ps).abs() <= 1e-3 => {}
-        Some(limit) => failures
-            .push(format!("the fresh run's slew limit is {limit:.3} ps, and the derate holds to {input_slew_ps} ps")),
-        None => failures.push("the fresh run prints no slew limit".into()),
-    }
+    failures.extend(slew_limit_failure(fresh.slew_limit_ps, input_slew_ps));
 
     // A derate that the SDC does not apply to some cell fails every path through it here, ahead of the path
     // failures that it also causes.
