@@ -27,7 +27,7 @@ proof: $(UBAGE)
 	$(UBAGE) probe-iii --jobs $(JOBS) --quiet
 
 # the aging model's scale on the reference device, rerun against the committed file and checked by numpy and by
-# hand-written decks
+# two decks that do not go through ubage
 calibrate: $(UBAGE)
 	$(UBAGE) calibrate --check --jobs $(JOBS) --quiet
 	scripts/recompute_shifts.py reference --summary build/reports/recompute_reference.json

@@ -209,7 +209,7 @@ fn written_sdc_reads_in_opensta() {
 // the report
 
 /// `ubage report derate` on a run of `ubage derate`, with a direct check, a path check and path benches that
-/// pass, written by hand around the run's own setting point.
+/// pass, written in the test around the run's own setting point.
 fn report_of(inputs: &Inputs) -> Result<String, String> {
     let derates = derates(inputs);
     let flavour = &derates.flavours[0];

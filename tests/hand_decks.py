@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Checks aging/calibration.toml with hand-written ngspice decks that do not go through ubage
+# Checks aging/calibration.toml with ngspice decks that do not go through ubage
 
 import argparse
 import dataclasses
@@ -399,7 +399,7 @@ def check_device(deck_model, deck_fins, calibration, source=METHOD2_DECK.name):
 # command line
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Check the calibration with hand-written ngspice decks.")
+    parser = argparse.ArgumentParser(description="Check the calibration with ngspice decks that do not go through ubage.")
     parser.add_argument("--calibration", type=Path, default=ROOT / "aging" / "calibration.toml")
     parser.add_argument("--coefficients", type=Path, default=ROOT / "aging" / "coefficients.toml")
     parser.add_argument("--summary", type=Path, default=None, help="the figures and currents as JSON")

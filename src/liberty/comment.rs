@@ -212,7 +212,7 @@ mod tests {
     fn names_read_back_from_the_comment() {
         let other = Sources::new("run b/workload.toml", "run b/set.toml", "run b/scale.toml").unwrap();
         for sources in [sources(), other] {
-            let notes = ["The kit grid of NAND2xp5_ASAP7_75t_R gains index_1 240 ps in every view, because the set is scaled by hand.".to_string()];
+            let notes = ["The kit grid of NAND2xp5_ASAP7_75t_R gains index_1 240 ps in every view, because the test scales the set.".to_string()];
             assert_eq!(Sources::from_comment(&aged_comment(&sources, &[])).unwrap(), sources);
             assert_eq!(Sources::from_comment(&aged_comment(&sources, &notes)).unwrap(), sources);
         }

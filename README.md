@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: age every cell, then characterise and write every library of the TT study | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by hand-written decks (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or a hand deck outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by two decks that do not go through ubage (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or one of those decks outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
 
 Many Rust tests start a two-worker pool of ngspice runs, so `.cargo/config.toml` makes `cargo test` run the tests of a binary one at a time, and the tests never run more than two ngspice processes at once (`tests/pool.rs` fails without it).
 
@@ -239,7 +239,7 @@ The paper leaves a few points open, and we read them as follows.
 
 HCI takes the drain current per unit of total effective width, Ids / (nfin · Weff), because the model's `weff` is per fin.
 
-Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %, and the stepped interface-trap and oxide-trap parts each within 1 % of the calibration's. `tests/hand_decks.py` runs two hand-written decks of `tests/cases/` in ngspice. One applies the stepped shift to the reference device and must show the loss of `[reference] idsat_loss` (10 %) within 0.1 points, on a deck whose model, fins and length must be those of `[reference]`, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
+Two checks do not use `ubage`. `scripts/recompute_shifts.py reference` recomputes the one-shot and stepped ten-year shifts of the reference device with its own numpy code from the waveform files and the two TOML files, and must match the bisected shift within 1 %, and the stepped interface-trap and oxide-trap parts each within 1 % of the calibration's. `tests/hand_decks.py` runs two decks of `tests/cases/`, written out in full without ubage's templates, in ngspice. One applies the stepped shift to the reference device and must show the loss of `[reference] idsat_loss` (10 %) within 0.1 points, on a deck whose model, fins and length must be those of `[reference]`, and one checks the method-2 Idsat loss of `nmos_lvt` with 2 fins within 0.1 points. `reports/calibration.md` gives the figures of the last CI run.
 
 Two numerical settings of the aging are measured in every CI run by `ubage resolution` (`make resolution`). The stepped extrapolation is run on the reference device and on AOI22xp5_ASAP7_75t_R at the file's step count and at 24 steps, with the calibrated prefactors held, and the file's count stands only while every device's ten-year stepped shift lies within 0.5 % of its value at 24 steps; the command fails otherwise. In `ubage resolution --steps 8,10,11,12,14,16,24` at 1f1aacf, with the prefactors calibrated at six steps, six steps missed that by 1.26 % on the reference device (0.85 % on AOI22xp5_ASAP7_75t_R), ten by 0.52 % and eleven met it at 0.43 %, so the file now has eleven and the calibration was made again with them. `reports/calibration.md` gives the figure of the last CI run. The stress transient's 2 ps step cap is run against 1 ps and 5 ps on AOI22xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_R, and `reports/shifts_tt_R.md` gives the largest difference of each cell. The variants are written under `build/resolution/` and summed in `build/reports/resolution.json`, and the variant at the product's settings comes from the cache of `make age`.
 
