@@ -64,6 +64,22 @@ fn derated_just_below_aged_fails_and_just_above_passes() {
     assert!(equal.failures.is_empty(), "{:?}", equal.failures);
 }
 
+// A zero aged arrival would give a margin of NaN %, and a NaN margin never compares tighter or looser.
+#[test]
+fn aged_arrival_of_zero_fails_and_is_not_the_tightest() {
+    for order in [["z", "a"], ["a", "z"]] {
+        let fresh: Vec<_> = order.iter().map(|name| path(name, if *name == "z" { 1.0 } else { 101.0 })).collect();
+        let aged: Vec<_> = order.iter().map(|name| path(name, if *name == "z" { 0.0 } else { 100.0 })).collect();
+        let comparison = compare(&fresh, &aged);
+        assert_eq!(comparison.failures.len(), 1, "{:?}", comparison.failures);
+        assert!(comparison.failures[0].starts_with("z ^") && comparison.failures[0].contains("no margin in percent"), "{:?}", comparison.failures);
+        let tightest = comparison.tightest.expect("tightest path");
+        assert!(tightest.path.starts_with("a ^") && (tightest.margin_pct - 1.0).abs() < 1e-9, "{tightest:?}");
+    }
+    let small = compare(&[path("a", 1.1e-3)], &[path("a", 1e-3)]);
+    assert!(small.failures.is_empty(), "{:?}", small.failures);
+}
+
 #[test]
 fn tightest_path_is_named_in_either_order() {
     // 2 % and 1 % over the aged arrival, with the larger margin in ps on the 1 % path

@@ -402,6 +402,13 @@ pub fn compare(derated: &[TimedPath], aged: &[TimedPath]) -> Comparison {
         };
         paths += 1;
         pins.insert(path.pins());
+        if !(old.arrival_ps.is_finite() && old.arrival_ps > 0.0 && path.arrival_ps.is_finite()) {
+            failures.push(format!(
+                "{name}: aged arrival {} ps and derated fresh {} ps give no margin in percent",
+                old.arrival_ps, path.arrival_ps
+            ));
+            continue;
+        }
         let margin_ps = path.arrival_ps - old.arrival_ps;
         let margin = Margin {
             path: name.clone(),
