@@ -136,7 +136,7 @@ The derate is checked from both sides in `make derate`:
 | check | what must hold |
 |---|---|
 | `ubage derate-direct` | the arc and table point that set D, run in ngspice on the `tt` and `tt_eol_step` netlists with a deck of its own (`decks/derate_direct.sp`), in every side state that moves the output with that edge, gives a ratio of the slowest states within 0.5 % of the unrounded D; a derate taken from an aged rise over a fresh fall fails here (planted fault `derate_edge_swap` of `signoff/ubage.toml`) |
-| `ubage derate-paths` (`tcl/derate.tcl`) | Yosys maps `tests/cases/mapping.v` onto each flavour's delivered `tt` library with every cell not counted set `dont_use`; OpenSTA times every path (every pin sequence and edge, 138 paths) with the `tt` library and the SDC, and with the `tt_eol_step` library and no derate, at 160 ps on every input and 2.88 fF on every output, and each derated arrival must be at least the aged one; each derated arrival must also equal D times the sum of its cell arcs within 0.01 % |
+| `ubage derate-paths` (`tcl/derate.tcl`) | Yosys maps `tests/cases/mapping.v` onto each flavour's delivered `tt` library with every cell not counted set `dont_use`; OpenSTA times every path (every pin sequence and edge, 138 paths) with the `tt` library and the SDC, and with the `tt_eol_step` library and no derate, at 160 ps on every input and 2.88 fF on every output, and each derated arrival must be at least the aged one; each derated arrival must also equal D times the sum of its cell arcs within 0.01 %; a path with no cell (an input port wired straight to an output port) or an aged arrival that is not a positive number fails, named |
 | `scripts/read_all.sh` (`tcl/read_all.tcl`) | OpenSTA reads every SDC we write, with the fresh libraries of every flavour loaded, with no warning or error, and each `*/CELL` pattern of a derate line names a loaded cell |
 
 The direct deck starts each edge from the DC operating point, while the characteriser's `cell_rise` follows a preceding fall by a settle of about 180 ps. In the CI run at 82ed47d, at the R setting arc (OAI21xp5 A1 to Y, rising, 160 ps, 0.36 fF), the direct ratio is 0.245 % above the unrounded D, about half of the 0.5 % bound, and for L and SL the two agree within 0.01 % (`reports/derate.md`). In a trial outside CI, the direct deck given the characteriser's preceding edge reproduced both R table entries within 0.003 %, so the difference is where the edge starts from and not the deck's accuracy.
