@@ -272,21 +272,6 @@ fn report_says_the_set_is_assumed_and_names_its_files() {
     assert!(report_of(&inputs).unwrap_err().contains("ubage_asap7_R_tt_eol_step.lib"));
 }
 
-/// The cells of a Markdown table row, split and unescaped as a GFM reader does.
-fn row_cells(row: &str) -> Vec<String> {
-    let inner = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')).unwrap();
-    let mut cells = vec![String::new()];
-    let mut chars = inner.chars();
-    while let Some(c) = chars.next() {
-        match c {
-            '\\' => cells.last_mut().unwrap().push(chars.next().unwrap()),
-            '|' => cells.push(String::new()),
-            _ => cells.last_mut().unwrap().push(c),
-        }
-    }
-    cells.iter().map(|cell| cell.trim().to_string()).collect()
-}
-
 #[test]
 fn reason_with_a_pipe_or_backslash_stays_in_its_cell() {
     for (test, reason) in [("pipe", "arcs: 6.1 % | slew 2.0 % on XNOR2xp5_ASAP7_75t_R"), ("backslash", "arcs: 6.1 % on runs\\XNOR2xp5\\ A \\| B")] {
@@ -296,6 +281,6 @@ fn reason_with_a_pipe_or_backslash_stays_in_its_cell() {
         run(&inputs).unwrap();
         let text = report_of(&inputs).unwrap();
         let row = text.lines().find(|line| line.starts_with("| XNOR2xp5_ASAP7_75t_R |")).unwrap_or_else(|| panic!("{text}"));
-        assert_eq!(row_cells(row), vec!["XNOR2xp5_ASAP7_75t_R", "tt_eol_step", reason], "{row}");
+        assert_eq!(ubage::report::table_cells(row).unwrap(), vec!["XNOR2xp5_ASAP7_75t_R", "tt_eol_step", reason], "{row}");
     }
 }

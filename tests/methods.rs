@@ -470,21 +470,6 @@ fn report_fails_on_a_garbled_direct_summary() {
     assert!(ubage::report::methods::report(&cut).unwrap_err().0.contains("methods.json"));
 }
 
-/// The cells of a Markdown table row, split and unescaped as a GFM reader does.
-fn row_cells(row: &str) -> Vec<String> {
-    let inner = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')).unwrap();
-    let mut cells = vec![String::new()];
-    let mut chars = inner.chars();
-    while let Some(c) = chars.next() {
-        match c {
-            '\\' => cells.last_mut().unwrap().push(chars.next().unwrap()),
-            '|' => cells.push(String::new()),
-            _ => cells.last_mut().unwrap().push(c),
-        }
-    }
-    cells.iter().map(|cell| cell.trim().to_string()).collect()
-}
-
 #[test]
 fn report_keeps_a_reason_with_a_pipe_or_backslash_in_its_cell() {
     for (test, reason) in [("pipe", "arcs: 6.1 % | slew 2.0 % on XNOR2xp5_ASAP7_75t_R"), ("backslash", "arcs: 6.1 % on runs\\XNOR2xp5\\ A \\| B")] {
@@ -493,6 +478,6 @@ fn report_keeps_a_reason_with_a_pipe_or_backslash_in_its_cell() {
         std::fs::write(&inputs.pending, format!("ubage:liberty:XNOR2xp5_ASAP7_75t_R/tt_eol_vth/present   {reason}\n")).unwrap();
         let text = report_on(inputs, |_| {}).unwrap();
         let row = text.lines().find(|line| line.starts_with("| XNOR2xp5_ASAP7_75t_R | tt_eol_vth |")).unwrap_or_else(|| panic!("{text}"));
-        assert_eq!(row_cells(row), vec!["XNOR2xp5_ASAP7_75t_R", "tt_eol_vth", "R tt_eol_vth", reason], "{row}");
+        assert_eq!(ubage::report::table_cells(row).unwrap(), vec!["XNOR2xp5_ASAP7_75t_R", "tt_eol_vth", "R tt_eol_vth", reason], "{row}");
     }
 }

@@ -258,21 +258,6 @@ fn missing_or_garbled_names_of_the_aging_files_fail() {
     }
 }
 
-/// The cells of a Markdown table row, split and unescaped as a GFM reader does.
-fn row_cells(row: &str) -> Vec<String> {
-    let inner = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')).unwrap();
-    let mut cells = vec![String::new()];
-    let mut chars = inner.chars();
-    while let Some(c) = chars.next() {
-        match c {
-            '\\' => cells.last_mut().unwrap().push(chars.next().unwrap()),
-            '|' => cells.push(String::new()),
-            _ => cells.last_mut().unwrap().push(c),
-        }
-    }
-    cells.iter().map(|cell| cell.trim().to_string()).collect()
-}
-
 #[test]
 fn reason_with_a_pipe_or_backslash_stays_in_its_cell() {
     let folder = signoff_folder("pipe", Some("aged_report.json"));
@@ -283,6 +268,6 @@ fn reason_with_a_pipe_or_backslash_stays_in_its_cell() {
         piped.rerun = edited(&folder, &format!("rerun_{test}.json"), "aged_rerun.json", "left_out", entry);
         let text = report(&piped).unwrap();
         let row = text.lines().find(|line| line.starts_with("| tt_eol_step | NAND3xp33_ASAP7_75t_R |")).unwrap_or_else(|| panic!("{text}"));
-        assert_eq!(row_cells(row), vec!["tt_eol_step", "NAND3xp33_ASAP7_75t_R", reason], "{row}");
+        assert_eq!(ubage::report::table_cells(row).unwrap(), vec!["tt_eol_step", "NAND3xp33_ASAP7_75t_R", reason], "{row}");
     }
 }

@@ -19,6 +19,15 @@ impl Inputs {
     }
 }
 
+/// What became of a pair in this run.
+fn pair_status(not_built: &Option<String>, not_counted: &Option<String>) -> String {
+    match (not_built, not_counted) {
+        (Some(why), _) => format!("not built in this run: {why}"),
+        (None, Some(why)) => format!("no figures: {why}"),
+        (None, None) => "compared".to_string(),
+    }
+}
+
 /// `NAND3xp33_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF)`
 pub fn place_text(place: &Place) -> String {
     let mut arc = format!("{} {}-{}", place.cell, place.related_pin, place.pin);
@@ -165,11 +174,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
     text.push_str("\n## Flavours and methods of this run\n\n");
     text.push_str(&format!("From {run}.\n\n| flavour | method | status | cells counted | entries |\n|---|---|---|---|---|\n"));
     for pair in &summary.pairs {
-        let status = match (&pair.not_built, &pair.not_counted) {
-            (Some(why), _) => format!("not built in this run: {why}"),
-            (None, Some(why)) => format!("no figures: {why}"),
-            (None, None) => "compared".to_string(),
-        };
+        let status = pair_status(&pair.not_built, &pair.not_counted);
         text.push_str(&format!(
             "| {} | {} | {} | {} | {} |\n",
             table_text(&pair.flavour),
@@ -180,11 +185,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
         ));
     }
     for pair in &summary.drift_pairs {
-        let status = match (&pair.not_built, &pair.not_counted) {
-            (Some(why), _) => format!("not built in this run: {why}"),
-            (None, Some(why)) => format!("no figures: {why}"),
-            (None, None) => "compared".to_string(),
-        };
+        let status = pair_status(&pair.not_built, &pair.not_counted);
         text.push_str(&format!(
             "| {} | drift against {} | {} | {} | {} |\n",
             table_text(&pair.flavour),

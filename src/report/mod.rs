@@ -50,31 +50,45 @@ pub fn table_text(text: &str) -> String {
     out
 }
 
+/// The cells of a Markdown table row, split and unescaped as a GFM reader does, so a report's rows can be read
+/// back. A row must start and end with `|` and may not end inside an escape.
+pub fn table_cells(row: &str) -> Result<Vec<String>> {
+    let Some(inner) = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')) else {
+        fail!("not a table row (it must start and end with |): {row:?}");
+    };
+    let (mut cells, mut cell) = (Vec::new(), String::new());
+    let mut chars = inner.chars();
+    while let Some(c) = chars.next() {
+        match c {
+            '\\' => match chars.next() {
+                Some(escaped) => cell.push(escaped),
+                None => fail!("table row ends inside an escape: {row:?}"),
+            },
+            '|' => cells.push(std::mem::take(&mut cell)),
+            _ => cell.push(c),
+        }
+    }
+    cells.push(cell);
+    Ok(cells.iter().map(|cell| cell.trim().to_string()).collect())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    /// The cells of a Markdown table row, split and unescaped as a GFM reader does.
-    fn cells(row: &str) -> Vec<String> {
-        let inner = row.trim().strip_prefix('|').and_then(|rest| rest.strip_suffix('|')).expect("a row starts and ends with |");
-        let mut cells = vec![String::new()];
-        let mut chars = inner.chars();
-        while let Some(c) = chars.next() {
-            match c {
-                '\\' => cells.last_mut().unwrap().push(chars.next().expect("an escape before the end")),
-                '|' => cells.push(String::new()),
-                _ => cells.last_mut().unwrap().push(c),
-            }
-        }
-        cells.iter().map(|cell| cell.trim().to_string()).collect()
-    }
 
     #[test]
     fn pipe_and_backslash_stay_in_their_cell() {
         for text in ["slew 6 % off | delay 7 % off", "when (A | B)", "a\\b", "ends in a backslash\\", "\\|", "||", "plain"] {
             let row = format!("| tt_eol_step | {} | 3 |", table_text(text));
-            assert_eq!(cells(&row), vec!["tt_eol_step", text, "3"], "{row}");
+            assert_eq!(table_cells(&row).unwrap(), vec!["tt_eol_step", text, "3"], "{row}");
         }
         assert_eq!(table_text("two\nlines"), "two lines");
+    }
+
+    #[test]
+    fn garbled_row_fails() {
+        for row in ["tt | 3 |", "| tt | 3", "| tt \\|", ""] {
+            assert!(table_cells(row).is_err(), "{row:?}");
+        }
     }
 }
