@@ -1,10 +1,12 @@
 # End-of-life views, L cells
 
-Written by `ubage report aged` at commit 82ed47d from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report aged` at commit ffa2d0b from the signoff run in `build/signoff/ubage-lsl`, with the command
 
-    ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour L --views tt_eol_step --out reports/aged_tt_L.md
+    ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour L --views tt_eol_step --liberty build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib --out reports/aged_tt_L.md
 
 Each end-of-life view (tt_eol_step) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. The signoff verdict of that run was PASS, and its arcs check as a whole was pass.
+
+The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.toml`) and the workload (`aging/workload.toml`) are assumed, not measured. We read these file names from the `comment` of each view's library (`build/candidate/tt_eol_step/ubage_asap7_L_tt_eol_step.lib`).
 
 ## Arcs items per view
 
@@ -37,9 +39,9 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 135.2 s | 68.7 s | 3.9 s | met |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.9 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 160.6 s | 84.4 s | 4.7 s | met |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.2 s | no delay run started | no run to judge |
 
-All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 135.2 s of ngspice CPU and 68.7 s of wall time.
+All 1 views, first (cold): 34 arcs and side states, 265 ngspice runs started and 0 from the cache, 160.6 s of ngspice CPU and 84.4 s of wall time.
 
-All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 0.9 s of wall time.
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 265 from the cache, 0.0 s of ngspice CPU and 1.2 s of wall time.

@@ -1,10 +1,12 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit 82ed47d from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit ffa2d0b from the signoff run in `build/signoff/ubage`, with the command
 
-    ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --out reports/aged_tt_R.md
+    ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --liberty build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib --out reports/aged_tt_R.md
 
 Each end-of-life view (tt_eol_vth, tt_eol_step, tt_eol_ids, tt_eol_dc) was characterised by `ubage build` in ngspice on the aged netlists of `ubage age`, in the same way as the fresh tt view. Signoff's arcs check simulated every delay and slew table again at one grid point and at one point between grid points, and passes an item within 5 % or 2 ps. We take an item's error as its table value against the largest of ngspice's side states (the slowest delay, or the largest slew, which a group with no `when` holds at each point), in percent of that state and in ps. The signoff verdict of that run was PASS, and its arcs check as a whole was pass.
+
+The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.toml`) and the workload (`aging/workload.toml`) are assumed, not measured. We read these file names from the `comment` of each view's library (`build/candidate/tt_eol_vth/ubage_asap7_R_tt_eol_vth.lib`, `build/candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib`, `build/candidate/tt_eol_ids/ubage_asap7_R_tt_eol_ids.lib`, `build/candidate/tt_eol_dc/ubage_asap7_R_tt_eol_dc.lib`).
 
 ## Arcs items per view
 
@@ -79,15 +81,15 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 266 | 0 | 130.5 s | 67.5 s | 3.8 s | met |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.8 s | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 265 | 0 | 138.2 s | 70.3 s | 4.0 s | met |
-| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.8 s | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 266 | 0 | 136.4 s | 69.5 s | 4.0 s | met |
-| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.9 s | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 266 | 0 | 129.4 s | 66.0 s | 3.8 s | met |
-| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 0.8 s | no delay run started | no run to judge |
+| tt_eol_vth | first (cold) | 2 | 266 | 0 | 164.6 s | 94.1 s | 4.8 s | met |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.1 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 265 | 0 | 163.8 s | 88.8 s | 4.8 s | met |
+| tt_eol_step | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.1 s | no delay run started | no run to judge |
+| tt_eol_ids | first (cold) | 2 | 266 | 0 | 157.4 s | 80.7 s | 4.6 s | met |
+| tt_eol_ids | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.2 s | no delay run started | no run to judge |
+| tt_eol_dc | first (cold) | 2 | 266 | 0 | 156.2 s | 80.9 s | 4.5 s | met |
+| tt_eol_dc | rerun (warm) | 2 | 0 | 265 | 0.0 s | 1.2 s | no delay run started | no run to judge |
 
-All 4 views, first (cold): 136 arcs and side states, 1063 ngspice runs started and 0 from the cache, 534.5 s of ngspice CPU and 273.2 s of wall time.
+All 4 views, first (cold): 136 arcs and side states, 1063 ngspice runs started and 0 from the cache, 642.0 s of ngspice CPU and 344.6 s of wall time.
 
-All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 3.3 s of wall time.
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1060 from the cache, 0.0 s of ngspice CPU and 4.5 s of wall time.

@@ -1,14 +1,16 @@
 # Timing derate per flavour
 
-Written by `ubage report derate` at commit 82ed47d from `ubage derate` (build/derate/derate.json, commit 82ed47d), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
+Written by `ubage report derate` at commit ffa2d0b from `ubage derate` (build/derate/derate.json, commit ffa2d0b), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
 
     ubage report derate --derates build/derate/derate.json --direct build/derate/direct.json --paths build/derate/paths.json --signoff build/signoff/ubage,build/signoff/ubage-lsl --out reports/derate.md
+
+The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.toml`) and the workload (`aging/workload.toml`) are assumed, not measured. We read these file names from the `comment` of each flavour's tt_eol_step library (`build/candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib`, `build/candidate/tt_eol_step/ubage_asap7_L_tt_eol_step.lib`, `build/candidate/tt_eol_step/ubage_asap7_SL_tt_eol_step.lib`), the libraries that `ubage derate` read.
 
 A flavour's derate is the largest ratio of its tt_eol_step delay to its tt delay over every `cell_rise` and `cell_fall` entry of the cells delivered in both views, rounded up to the next 0.1 %. The entries counted are those whose input slew is at most 160 ps, with the next grid slew past the bound where it lies between two, and every load. A ratio is taken only where the fresh delay is at least 5 ps, and below that the aged delay may exceed the fresh one by at most (D − 1) × 5 ps. `build/derate/aging_derate.sdc` carries each derate on its flavour's counted cells by name, with `set_max_transition 160`.
 
 ## Derates
 
-The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 3.2 s of CPU), and must match the unrounded derate within 0.5 %.
+The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 3.6 s of CPU), and must match the unrounded derate within 0.5 %.
 
 | flavour | derate | unrounded | set by | fresh / aged table (ps) | direct fresh / aged (ps) | direct ratio | difference | median | 95th percentile | ratios | cells counted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
