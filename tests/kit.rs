@@ -376,6 +376,70 @@ fn template_with_swapped_variables_fails() {
     assert!(message.contains("variable_1"), "{message}");
 }
 
+#[test]
+fn pin_without_direction_is_not_the_output() {
+    let liberty = edited(
+        "kit_input_no_direction.lib",
+        "      direction : input;\n      capacitance : 0.5;",
+        "      capacitance : 0.5;",
+    );
+    let grid = kit::read_grid(&liberty, "SMALLINV").unwrap();
+    assert_eq!(grid.index_1, [10.0, 30.0, 90.0]);
+    assert_eq!(grid.index_2, [1.0, 4.0, 16.0]);
+}
+
+#[test]
+fn cell_whose_output_has_no_direction_fails() {
+    let liberty = edited(
+        "kit_output_no_direction.lib",
+        "      direction : output;\n      function : \"!A\";",
+        "      function : \"!A\";",
+    );
+    let message = error(kit::read_grid(&liberty, "SMALLINV"));
+    assert!(
+        message.contains("SMALLINV") && message.contains("no output pin"),
+        "{message}"
+    );
+}
+
+#[test]
+fn capacitive_load_unit_in_pf() {
+    let liberty = edited(
+        "kit_pf.lib",
+        "capacitive_load_unit (1,ff);",
+        "capacitive_load_unit (1,pf);",
+    );
+    assert_eq!(kit::read_header(&liberty).unwrap().capacitive_load_unit, 1e-12);
+}
+
+// A lower-case c just before a brace at library level must not be taken for the start of the
+// keyword cell, because the brace would then go uncounted.
+#[test]
+fn library_group_named_with_a_lower_case_c() {
+    let liberty = edited(
+        "kit_lower_case_c.lib",
+        "  lu_table_template (delay_template_3x3) {",
+        "  operating_conditions (tt_0p7v_25c) {\n    process : 1;\n    temperature : 25;\n    voltage : 0.7;\n  }\n  lu_table_template (delay_template_3x3) {",
+    );
+    assert_eq!(kit::read_header(&liberty).unwrap().voltage, 0.7);
+    let grid = kit::read_grid(&liberty, "SMALLINV").unwrap();
+    assert_eq!(grid.index_1, [10.0, 30.0, 90.0]);
+    assert_eq!(kit::liberty_for(&small_kit(vec![liberty.clone()]), "SMALLINV").unwrap(), liberty);
+}
+
+#[test]
+fn cell_inside_another_library_group_is_not_found() {
+    let liberty = edited(
+        "kit_nested_cell.lib",
+        "    index_2 (\"1, 4, 16\");\n  }",
+        "    index_2 (\"1, 4, 16\");\n    cell (NESTED) {\n      area : 0.05;\n    }\n  }",
+    );
+    let message = error(kit::read_grid(&liberty, "NESTED"));
+    assert!(message.contains("cell NESTED not found"), "{message}");
+    let message = error(kit::liberty_for(&small_kit(vec![liberty]), "NESTED"));
+    assert!(message.contains("in none of the kit Liberty files"), "{message}");
+}
+
 // LEF
 
 #[test]
@@ -439,6 +503,17 @@ fn lef_direction_after_the_port_block() {
         ]
     );
     assert_eq!((cell.width, cell.height), (0.162, 0.27));
+}
+
+#[test]
+fn lef_size_with_a_zero_side_fails() {
+    for cell in ["ZEROHEIGHT", "ZEROWIDTH"] {
+        let message = error(kit::read_abstract(&case("kit_size.lef"), cell));
+        assert!(
+            message.contains(cell) && message.contains("SIZE is not two positive numbers"),
+            "{message}"
+        );
+    }
 }
 
 // no VERSION or other header before the first MACRO
