@@ -237,6 +237,20 @@ mod tests {
         assert!(slowest(&[]).is_err());
     }
 
+    // the delay table alone has the shape of the first state's
+    #[test]
+    fn slowest_fails_on_a_transition_table_of_other_rows() {
+        let full = edge([[1.0, 1.0], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]);
+        let short = EdgeTables { delay: full.delay.clone(), transition: vec![vec![2.0, 2.0]] };
+        let long = EdgeTables { delay: full.delay.clone(), transition: vec![vec![2.0, 2.0]; 3] };
+        for other in [short, long] {
+            for states in [vec![full.clone(), other.clone()], vec![other.clone(), full.clone()]] {
+                let error = slowest(&states).unwrap_err().to_string();
+                assert!(error.contains("different shapes"), "{error}");
+            }
+        }
+    }
+
     #[test]
     fn largest_in_both_orders() {
         let a = vec![vec![1.0, -2.0]];
