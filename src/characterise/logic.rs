@@ -220,6 +220,16 @@ mod tests {
         assert_eq!(table(&["A"], |v| v == 1).function(), "A");
     }
 
+    // Each function's first minterm merges with a minterm two or more places after it in the first
+    // layer. A merge missed there leaves a product of all three inputs in the function.
+    #[test]
+    fn majority_functions_take_every_merge() {
+        let majority = table(&["A", "B", "C"], |v| v.count_ones() >= 2);
+        assert_eq!(majority.function(), "(A & C) | (A & B) | (B & C)");
+        let minority = table(&["A", "B", "C"], |v| v.count_ones() < 2);
+        assert_eq!(minority.function(), "(!A & !C) | (!A & !B) | (!B & !C)");
+    }
+
     #[test]
     fn level_rejects_midrail_and_nan() {
         assert!(level(0.07, 0.7, "x").is_err());
