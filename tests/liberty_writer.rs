@@ -306,6 +306,24 @@ fn missing_average_leakage_is_refused() {
 }
 
 #[test]
+fn quote_or_backslash_in_the_comment_is_refused() {
+    for (test, comment) in [("comment_quote", "aged by \"ubage\""), ("comment_backslash", "aged by ubage\\")] {
+        let mut library = sample();
+        library.comment = comment.into();
+        let error = refused(&library, test);
+        assert!(error.contains("comment holds a quote, backslash or control character"), "{error}");
+    }
+}
+
+#[test]
+fn quote_in_a_when_is_refused() {
+    let mut library = sample();
+    library.cells[1].output.timing[1].when = Some("!B\"".into());
+    let error = refused(&library, "when_quote");
+    assert!(error.contains("XNOR2_test") && error.contains("when"), "{error}");
+}
+
+#[test]
 fn arc_from_an_unknown_pin_is_refused() {
     let mut library = sample();
     library.cells[0].output.timing[0].related_pin = "B".into();

@@ -682,6 +682,16 @@ mod tests {
         assert!(expression("", &pins).is_err());
     }
 
+    // a tie cell's function is a constant alone
+    #[test]
+    fn constants_are_operands() {
+        assert!(expression("1", &[]).is_ok());
+        assert!(expression("0", &["A"]).is_ok());
+        assert!(expression("!A * 1 + 0", &["A"]).is_ok());
+        assert!(expression("2", &["A"]).unwrap_err().0.contains("2 is not a pin"));
+        assert!(expression("10", &["A"]).is_err());
+    }
+
     fn table(index_1: Vec<f64>, index_2: Vec<f64>, values: Vec<Vec<f64>>) -> Table {
         Table { index_1, index_2, values }
     }
