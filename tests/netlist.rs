@@ -349,6 +349,18 @@ M0 Y A VSS nmos_rvt
     assert!(message.contains("SMALLx1"), "{message}");
 }
 
+// six words pass the count of words and still carry no nfin or L
+#[test]
+fn device_without_parameters_fails() {
+    let text = "\
+.subckt SMALLx1 VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt
+.ends
+";
+    let message = error(netlist::parse(text, Path::new("small.sp"), "SMALLx1"));
+    assert!(message.contains("small.sp:2:") && message.contains("cannot parse device line"), "{message}");
+}
+
 #[test]
 fn continuation_lines_are_joined() {
     let text = "\
