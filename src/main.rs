@@ -835,21 +835,8 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
             worst(&off)
         );
     }
-    let failed: Vec<String> = proof
-        .rows
-        .iter()
-        .filter(|row| !row.passes())
-        .map(|row| format!("{} {:.1} mV ({:+.3} mV)", row.model, row.request * 1e3, row.error() * 1e3))
-        .collect();
-    if !failed.is_empty() {
-        return Err(Error(format!(
-            "shift proof: {} of {} requests miss the {} mV bound: {}; see {}",
-            failed.len(),
-            proof.rows.len(),
-            ubage::proof::threshold::SHIFT_BOUND * 1e3,
-            failed.join(", "),
-            report.display()
-        )));
+    if let Some(message) = ubage::report::shift_proof::failure(&proof, report) {
+        return Err(Error(message));
     }
     println!(
         "{}: {} requests within {} mV, {} ngspice runs",

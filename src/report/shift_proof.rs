@@ -1,3 +1,5 @@
+use std::path::Path;
+
 use crate::proof::bench::{DRAIN_BIAS, FINS, GATE_STEP, LENGTH, MODELS, SUPPLY, TEMPERATURE};
 use crate::proof::iii::ProbeRow;
 use crate::proof::knob::Discovery;
@@ -116,6 +118,28 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
     out
 }
 
+/// The error that `ubage shift-proof` ends with, naming every request that misses the bound, or none
+/// when every request is within it.
+pub fn failure(proof: &Proof, report: &Path) -> Option<String> {
+    let failed: Vec<String> = proof
+        .rows
+        .iter()
+        .filter(|row| !row.passes())
+        .map(|row| format!("{} {:.1} mV ({:+.3} mV)", row.model, row.request * 1e3, row.error() * 1e3))
+        .collect();
+    if failed.is_empty() {
+        return None;
+    }
+    Some(format!(
+        "shift proof: {} of {} requests miss the {} mV bound: {}; see {}",
+        failed.len(),
+        proof.rows.len(),
+        SHIFT_BOUND * 1e3,
+        failed.join(", "),
+        report.display()
+    ))
+}
+
 /// Millivolt figures as "10, 20 and 30".
 fn millivolts(values: &[f64]) -> String {
     let words: Vec<String> = values.iter().map(|value| format!("{value}")).collect();
@@ -137,6 +161,7 @@ mod tests {
     use super::*;
     use crate::pool::Counts;
     use crate::proof::bench::device_cell;
+    use crate::proof::shift::ProofRow;
     use crate::proof::threshold::criterion_current;
 
     fn text() -> String {
@@ -170,6 +195,39 @@ mod tests {
             .collect();
         named.sort_by(f64::total_cmp);
         assert_eq!(named, REQUESTS_MV);
+    }
+
+    fn row(model: &str, request_mv: f64, error_mv: f64) -> ProofRow {
+        ProofRow {
+            model: model.into(),
+            request: request_mv * 1e-3,
+            criterion: 1e-7,
+            fresh_threshold: 0.25,
+            shift: (request_mv + error_mv) * 1e-3,
+            vth_shift: request_mv * 1e-3,
+        }
+    }
+
+    // errors of 1.9 and 2.1 mV, each side of the 2 mV bound
+    #[test]
+    fn failure_names_each_missed_request_and_the_bound_in_millivolts() {
+        let report = Path::new("reports/shift_proof.md");
+        let mut proof = Proof {
+            rows: vec![row("nmos_rvt", 20.0, 1.9), row("pmos_rvt", 27.3, -2.1)],
+            measured: Vec::new(),
+            counts: Counts::default(),
+        };
+        assert_eq!(
+            failure(&proof, report).expect("a request misses the bound"),
+            "shift proof: 1 of 2 requests miss the 2 mV bound: pmos_rvt 27.3 mV (-2.100 mV); see reports/shift_proof.md"
+        );
+
+        proof.rows.push(row("nmos_lvt", 10.0, f64::NAN));
+        let message = failure(&proof, report).expect("a shift that is not a number");
+        assert!(message.starts_with("shift proof: 2 of 3 requests") && message.contains("nmos_lvt 10.0 mV"), "{message}");
+
+        proof.rows.truncate(1);
+        assert_eq!(failure(&proof, report), None);
     }
 
     #[test]
