@@ -592,3 +592,32 @@ today.
      - Wording mended in the plan.
      - The comment of ``aging::hci::prefactor`` takes Ids / (nfin · Weff) as the current per width, and
        ``aging::stress::rates`` and ``scripts/recompute_shifts.py`` pass nfin · Weff as the width.
+
+Mutants shown equivalent
+------------------------
+
+Seeded mutation draws (one operator changed in a copy, then ``cargo test --release --locked``) left a few
+changes passing that no input can tell from the code. Each is listed with the reason, so that a later draw
+need not try it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - why it cannot change a result
+   * - ``kit::netlist``, device line ``words.len() < 6`` to ``<= 6``
+     - A device line of six words ends at its model name, so it carries no ``nfin`` and no ``L``, and the
+       parameter check refuses it with the same error either way (``device_without_parameters_fails`` in
+       ``tests/netlist.rs`` passes on both).
+   * - Liberty writer, capacitive unit match ``< 1e-9`` to ``<= 1e-9``
+     - For a ratio between 0.5 and 2 the ratio less 1 is a whole number of steps of 2⁻⁵³, and the double
+       nearest 1e-9 is not, so the two comparisons agree on every input.
+   * - ``derate::paths``, ``TimedPath::pins`` joined with ``" >= "`` in place of ``" > "``
+     - The joined text is only a key in the set that counts pin sequences. Pin names hold no space and both
+       separators do, so either separator gives the same count.
+   * - internal energy, ``load * capacitive_load_unit`` to ``/`` in the load's CV²
+     - The line no longer exists. The deck now takes the load's share out by the current through
+       ``VLOAD``, and ``follower_internal_energy_by_hand`` and ``inverter_internal_energy_by_hand`` in
+       ``tests/measure.rs`` hold the energy within 0.005 fJ of 2.45 fJ against a share of 0.49 fJ per fF, so
+       a factor of 2 on either share fails them.
