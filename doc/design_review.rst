@@ -593,12 +593,13 @@ today.
      - The comment of ``aging::hci::prefactor`` takes Ids / (nfin · Weff) as the current per width, and
        ``aging::stress::rates`` and ``scripts/recompute_shifts.py`` pass nfin · Weff as the width.
 
-Mutants shown equivalent
-------------------------
+Mutants with no killing test
+----------------------------
 
 Seeded mutation draws (one operator changed in a copy, then ``cargo test --release --locked``) left a few
-changes passing that no input can tell from the code. Each is listed with the reason, so that a later draw
-need not try it again.
+changes passing for which no test is written, because no input can tell them from the code or because the
+line has gone. Each is listed with the reason, so that a later draw need not try it again. Every other
+survivor of those draws has a test that fails on it.
 
 .. list-table::
    :header-rows: 1
