@@ -835,16 +835,7 @@ fn shift_proof(out: &Path, jobs: usize, report: &Path, quiet: bool) -> Result<()
             worst(&off)
         );
     }
-    if let Some(message) = ubage::report::shift_proof::failure(&proof, report) {
-        return Err(Error(message));
-    }
-    println!(
-        "{}: {} requests within {} mV, {} ngspice runs",
-        report.display(),
-        proof.rows.len(),
-        ubage::proof::threshold::SHIFT_BOUND * 1e3,
-        proof.counts.started
-    );
+    println!("{}", ubage::report::shift_proof::verdict(&proof, report).map_err(Error)?);
     Ok(())
 }
 

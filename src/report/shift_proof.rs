@@ -118,9 +118,9 @@ pub fn report(proof: &Proof, discovery: &Discovery, probe: &[ProbeRow], stamp: &
     out
 }
 
-/// The error that `ubage shift-proof` ends with, naming every request that misses the bound, or none
-/// when every request is within it.
-pub fn failure(proof: &Proof, report: &Path) -> Option<String> {
+/// The last line of `ubage shift-proof`: its error naming every request that misses the bound, or the line
+/// that says every request is within it.
+pub fn verdict(proof: &Proof, report: &Path) -> Result<String, String> {
     let failed: Vec<String> = proof
         .rows
         .iter()
@@ -128,9 +128,15 @@ pub fn failure(proof: &Proof, report: &Path) -> Option<String> {
         .map(|row| format!("{} {:.1} mV ({:+.3} mV)", row.model, row.request * 1e3, row.error() * 1e3))
         .collect();
     if failed.is_empty() {
-        return None;
+        return Ok(format!(
+            "{}: {} requests within {} mV, {} ngspice runs",
+            report.display(),
+            proof.rows.len(),
+            SHIFT_BOUND * 1e3,
+            proof.counts.started
+        ));
     }
-    Some(format!(
+    Err(format!(
         "shift proof: {} of {} requests miss the {} mV bound: {}; see {}",
         failed.len(),
         proof.rows.len(),
@@ -210,7 +216,7 @@ mod tests {
 
     // errors of 1.9 and 2.1 mV, each side of the 2 mV bound
     #[test]
-    fn failure_names_each_missed_request_and_the_bound_in_millivolts() {
+    fn verdict_names_each_missed_request_and_the_bound_in_millivolts() {
         let report = Path::new("reports/shift_proof.md");
         let mut proof = Proof {
             rows: vec![row("nmos_rvt", 20.0, 1.9), row("pmos_rvt", 27.3, -2.1)],
@@ -218,16 +224,16 @@ mod tests {
             counts: Counts::default(),
         };
         assert_eq!(
-            failure(&proof, report).expect("a request misses the bound"),
+            verdict(&proof, report).expect_err("a request misses the bound"),
             "shift proof: 1 of 2 requests miss the 2 mV bound: pmos_rvt 27.3 mV (-2.100 mV); see reports/shift_proof.md"
         );
 
         proof.rows.push(row("nmos_lvt", 10.0, f64::NAN));
-        let message = failure(&proof, report).expect("a shift that is not a number");
+        let message = verdict(&proof, report).expect_err("a shift that is not a number");
         assert!(message.starts_with("shift proof: 2 of 3 requests") && message.contains("nmos_lvt 10.0 mV"), "{message}");
 
         proof.rows.truncate(1);
-        assert_eq!(failure(&proof, report), None);
+        assert_eq!(verdict(&proof, report).unwrap(), "reports/shift_proof.md: 1 requests within 2 mV, 0 ngspice runs");
     }
 
     #[test]
