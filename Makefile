@@ -2,7 +2,7 @@
 JOBS ?= 2
 UBAGE := target/release/ubage
 
-.PHONY: all build sample release test unit proof calibrate age resolution fault-shifts derate derate-fault methods methods-fault signoff clean path-sta
+.PHONY: all build sample release test unit proof calibrate age resolution fault-shifts derate derate-fault methods methods-fault signoff clean path-sta path-stages
 
 all: build
 
@@ -123,3 +123,8 @@ path-sta:
 	    || { status=1; tail -n 20 build/path/$${flavour}_$$view.log; echo "path-sta: $$flavour at $$view failed"; }; \
 	  done; done; \
 	[ $$count -gt 0 ] || { echo "path-sta: no candidate library under build/candidate"; status=1; }; exit $$status
+
+# every stage of the path benches' chains in ngspice beside OpenSTA, and each stage run alone to split
+# OpenSTA's excess over ngspice by cause
+path-stages:
+	scripts/path_stages.py --causes --jobs $(JOBS) --out reports/paths.md
