@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Delay, output slew and load of every stage of a path bench's chain, in ngspice and in OpenSTA"""
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -673,6 +674,7 @@ class Chain:
         self.work = Path(work)
         self.deck = read_text(deck, "the deck")
         self.library_text = read_text(library, "the library")
+        self.digest = hashlib.sha256(self.library_text.encode()).hexdigest()
         self.header = library_header(self.library_text)
         self.pin_nets = verilog_nets(read_text(verilog, "the Verilog netlist"))
         self.circuit = deck_parts(self.deck)[1]
@@ -859,12 +861,21 @@ def commit():
     return f"{short} with uncommitted changes" if dirty else short
 
 
+def display(path):
+    """A path inside the project as seen from its root, any other as given."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def optional(value, digits):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def markdown(results, command, revision, hand, causes=None):
-    """The report: a summary per chain and input edge, one row per stage, and the causes where run."""
+def markdown(chains, results, command, revision, hand, causes=None):
+    """The report: the libraries, a summary per chain and input edge, one row per stage, and the causes where
+    run."""
     out = [
         "# Path bench stages",
         "",
@@ -889,6 +900,17 @@ def markdown(results, command, revision, hand, causes=None):
         "ngspice the charge into the next stage's input pin was integrated over the whole edge and divided by "
         "the swing (whole edge), and up to the crossing of the output threshold and divided by the swing up "
         "to it (to threshold).",
+        "",
+        "## Libraries",
+        "",
+        "Each library is named with the first 16 hex digits of its SHA-256, which tell the build it came from.",
+        "",
+        "| chain | view | library | SHA-256 |",
+        "|---|---|---|---|",
+    ]
+    for chain in chains:
+        out.append(f"| {chain.name} | {chain.view} | `{display(chain.library_path)}` | {chain.digest[:16]} |")
+    out += [
         "",
         "## Paths",
         "",
@@ -1006,7 +1028,7 @@ def main(argv):
 
             causes = path_causes.section(chains, results, args.jobs)
         command = " ".join(["scripts/path_stages.py"] + argv[1:])
-        text = markdown([((chain.name, chain.view), result) for chain, result in zip(chains, results)],
+        text = markdown(chains, [((chain.name, chain.view), result) for chain, result in zip(chains, results)],
                         command, commit(), max(chain.hand for chain in chains), causes)
     except StageError as error:
         print(f"path_stages.py: {error}", file=sys.stderr)

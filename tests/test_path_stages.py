@@ -1,5 +1,6 @@
 # Tests of scripts/path_stages.py and scripts/path_causes.py
 
+import hashlib
 import subprocess
 import sys
 import tempfile
@@ -92,6 +93,9 @@ class Chain(unittest.TestCase):
             [(paths[edge]["ngspice (ps)"], paths[edge]["OpenSTA (ps)"], paths[edge]["error"]) for edge in ("rise", "fall")],
             [("30.00", "31.25", "+4.17 %"), ("30.00", "32.50", "+8.33 %")],
         )
+        library = table(text, "chain | view | library")[0]
+        digest = hashlib.sha256((CASES / "path_stages_chain.lib").read_bytes()).hexdigest()
+        self.assertEqual((library["library"], library["SHA-256"]), ("`tests/cases/path_stages_chain.lib`", digest[:16]))
 
     def test_worst_stage_first(self):
         process, text = run_tool()
