@@ -899,7 +899,8 @@ def markdown(chains, results, command, revision, hand, causes=None):
         "The load in OpenSTA is the next stage's pin capacitance, or the bench's load after the last stage. In "
         "ngspice the charge into the next stage's input pin was integrated over the whole edge and divided by "
         "the swing (whole edge), and up to the crossing of the output threshold and divided by the swing up "
-        "to it (to threshold).",
+        "to it (to threshold). The 0 V sources that carry this charge change the simulator's time steps, so "
+        "ngspice's delay over a path can differ from that of the bench's own deck in the last digit shown.",
         "",
         "## Libraries",
         "",
