@@ -10,7 +10,8 @@ pub struct ArcPlan {
     pub arcs: Vec<PinArcs>,
     /// (pin index, state index, slew index) of each delay job
     pub delay_jobs: Vec<(usize, usize, usize)>,
-    pub capacitance_jobs: Vec<usize>,
+    /// (pin index, state index) of each capacitance job
+    pub capacitance_jobs: Vec<(usize, usize)>,
 }
 
 pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> Result<ArcPlan> {
@@ -26,8 +27,10 @@ pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> 
         }
     }
     for (pin_index, arc) in arcs.iter().enumerate() {
-        jobs.push(setup.capacitance_job(&arc.pin, &arc.states[0])?);
-        capacitance_jobs.push(pin_index);
+        for (state_index, state) in arc.states.iter().enumerate() {
+            jobs.push(setup.capacitance_job(&arc.pin, state)?);
+            capacitance_jobs.push((pin_index, state_index));
+        }
     }
     for pin in &setup.inputs {
         if !arcs.iter().any(|arc| &arc.pin == pin) {
@@ -117,6 +120,66 @@ mod tests {
         assert_eq!(timing_groups(b), vec![TimingGroup { sense: Sense::NegativeUnate, members: vec![0, 1, 2], when: None }]);
         let a1 = arcs.iter().find(|a| a.pin == "A1").unwrap();
         assert_eq!(timing_groups(a1)[0].members, vec![0]);
+    }
+
+    fn setup(inputs: &[&str]) -> CellSetup {
+        use crate::kit::{netlist::CellNetlist, Grid, Header, Kit};
+        let file = |name: &str| std::path::PathBuf::from(name);
+        CellSetup {
+            cell: "CELL".into(),
+            kit: Kit {
+                flavour: "R".into(),
+                netlist: file("kit.sp"),
+                models: file("models.pm"),
+                osdi: file("models.osdi"),
+                lef: file("kit.lef"),
+                liberty: vec![],
+            },
+            header: Header {
+                library: "cells".into(),
+                time_unit: 1e-12,
+                capacitive_load_unit: 1e-15,
+                leakage_power_unit: 1e-12,
+                voltage: 0.7,
+                temperature: 25.0,
+                process: 1.0,
+                input_threshold_pct_rise: 50.0,
+                input_threshold_pct_fall: 50.0,
+                output_threshold_pct_rise: 50.0,
+                output_threshold_pct_fall: 50.0,
+                slew_lower_threshold_pct_rise: 10.0,
+                slew_lower_threshold_pct_fall: 10.0,
+                slew_upper_threshold_pct_rise: 90.0,
+                slew_upper_threshold_pct_fall: 90.0,
+                slew_derate_from_library: 1.0,
+            },
+            grid: Grid { template: "t".into(), index_1: vec![5.0, 10.0], index_2: vec![1.0, 2.0] },
+            area: 1.0,
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            output: "Y".into(),
+            netlist: CellNetlist {
+                cell: "CELL".into(),
+                ports: ["VSS", "VDD"].iter().chain(inputs).chain(&["Y"]).map(|s| s.to_string()).collect(),
+                devices: vec![],
+                parasitics: vec![],
+                body: vec![],
+            },
+            netlist_path: file("cell.sp"),
+        }
+    }
+
+    #[test]
+    fn every_side_state_of_a_pin_gets_a_capacitance_run() {
+        let xnor = table(&["A", "B"], |bit| bit(0) == bit(1));
+        let mut jobs = Vec::new();
+        let plan = plan_arcs(&setup(&["A", "B"]), &xnor, &mut jobs).unwrap();
+        assert_eq!(plan.capacitance_jobs, vec![(0, 0), (0, 1), (1, 0), (1, 1)]);
+        let decks: Vec<&str> = jobs[plan.delay_jobs.len()..].iter().map(|job| job.deck.as_str()).collect();
+        assert_eq!(decks.len(), 4);
+        for (deck, (pin, side, level)) in decks.iter().zip([("a", "B", "0"), ("a", "B", "0.7"), ("b", "A", "0"), ("b", "A", "0.7")]) {
+            assert!(deck.contains(&format!("\nV{pin} {pin} 0 pwl(")), "{deck}");
+            assert!(deck.contains(&format!("\nV{side} {} 0 dc {level}\n", side.to_lowercase())), "{deck}");
+        }
     }
 
     #[test]

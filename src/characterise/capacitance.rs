@@ -3,7 +3,7 @@ use crate::pool::{Job, Outcome};
 use crate::{fail, Result};
 
 use super::delay::{LoadWindow, RETRY_REFINE};
-use super::logic::SideState;
+use super::logic::{self, SideState};
 use super::setup::CellSetup;
 
 impl CellSetup {
@@ -24,7 +24,7 @@ impl CellSetup {
             fill(deck::CAPACITANCE, &values)
         };
         Ok(Job {
-            label: format!("{} capacitance {}", self.cell, pin),
+            label: format!("{} capacitance {} in {}", self.cell, pin, logic::condition(&state.levels)),
             deck: deck(1.0)?,
             includes: self.includes(),
             measures: vec!["charge_rise".into(), "charge_fall".into()],
@@ -44,5 +44,29 @@ impl CellSetup {
             }
         }
         Ok((rise, fall))
+    }
+}
+
+/// A pin's capacitance on each edge: the largest of its side states, as the kit's own Liberty gives the top
+/// of its range. The pin of an XNOR2 draws more charge in one state of the other input than in the other.
+pub fn largest_capacitance(states: &[(f64, f64)]) -> Result<(f64, f64)> {
+    let Some(&first) = states.first() else {
+        fail!("no side state to take a capacitance from");
+    };
+    Ok(states.iter().fold(first, |(rise, fall), &(r, f)| (rise.max(r), fall.max(f))))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn largest_of_each_edge_in_both_orders() {
+        let states = [(0.88, 0.95), (0.97, 0.90)];
+        assert_eq!(largest_capacitance(&states).unwrap(), (0.97, 0.95));
+        let reversed = [states[1], states[0]];
+        assert_eq!(largest_capacitance(&reversed).unwrap(), (0.97, 0.95));
+        assert_eq!(largest_capacitance(&states[..1]).unwrap(), (0.88, 0.95));
+        assert!(largest_capacitance(&[]).is_err());
     }
 }

@@ -4,6 +4,7 @@ use crate::pool::{Job, Outcome};
 use crate::{fail, Error, Result};
 
 use super::arcs::{timing_groups, ArcPlan};
+use super::capacitance::largest_capacitance;
 use super::setup::CellSetup;
 use super::truth::TruthRun;
 
@@ -169,13 +170,17 @@ pub fn assemble(
 
     let mut inputs = Vec::new();
     for pin in &setup.inputs {
-        let position = plan
-            .capacitance_jobs
-            .iter()
-            .position(|&p| &plan.arcs[p].pin == pin)
-            .ok_or_else(|| Error(format!("{}: no capacitance run for pin {}", setup.cell, pin)))?;
-        let index = delay_count + position;
-        let (rise, fall) = setup.capacitance(outcomes[index], &jobs[index].label)?;
+        let mut states = Vec::new();
+        for (position, (pin_index, _)) in plan.capacitance_jobs.iter().enumerate() {
+            if &plan.arcs[*pin_index].pin == pin {
+                let index = delay_count + position;
+                states.push(setup.capacitance(outcomes[index], &jobs[index].label)?);
+            }
+        }
+        if states.is_empty() {
+            fail!("{}: no capacitance run for pin {}", setup.cell, pin);
+        }
+        let (rise, fall) = largest_capacitance(&states)?;
         inputs.push(InputPin {
             name: pin.clone(),
             rise_capacitance: rise,
