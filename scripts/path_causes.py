@@ -25,8 +25,9 @@ from path_stages import (
 REPRODUCTION_PS = 0.1
 # largest share of the supply by which a replayed waveform may leave the chain's own
 WAVEFORM_TOLERANCE = 1e-4
-# Step cap of the alone runs, the characteriser's own for an output slew of 16 ps. On the R chain at tt it
-# moved no delay by more than 0.02 ps against the bench's cap of 0.25 ps, and ran 2.6 times faster.
+# Step cap of the alone runs, the characteriser's own for an output slew of 16 ps. On the runs of MAJIxp5 of
+# the R chain at tt it moved no delay by more than 0.02 ps against the bench's cap of 0.25 ps, and ran 2.6
+# times faster.
 STEP_CAP = "1p"
 TERMS = ("table", "side_state", "input_slew", "waveform", "load")
 

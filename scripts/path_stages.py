@@ -35,7 +35,7 @@ RAIL_SHARE = 0.1
 ECHO = "path_stages"
 # OpenSTA's delay and arc slew of every stage must equal the library's table at OpenSTA's slew and load
 # within this (ps); the report gives six digits of slew and load
-HAND_PS = 0.001
+TABLE_CHECK_PS = 0.001
 
 
 class StageError(Exception):
@@ -392,12 +392,13 @@ def stage_deck(deck, header, nets, sensed, levels, includes):
 
     sense_lines = []
     for index, (instance, position, node) in enumerate(sensed):
-        for number_, line in enumerate(circuit):
-            fields = line.split()
-            if fields and fields[0].upper() == instance:
-                fields[1 + position] = f"{node}_sensed{index}"
-                circuit[number_] = " ".join(fields)
-                sense_lines.append(f"VSENSE{index} {node} {node}_sensed{index} 0")
+        found = [row for row, line in enumerate(circuit) if line.split()[:1] and line.split()[0].upper() == instance]
+        if len(found) != 1:
+            raise StageError(f"the deck holds {instance} {len(found)} times, not once")
+        fields = circuit[found[0]].split()
+        fields[1 + position] = f"{node}_sensed{index}"
+        circuit[found[0]] = " ".join(fields)
+        sense_lines.append(f"VSENSE{index} {node} {node}_sensed{index} 0")
 
     measures = []
     names = []
@@ -456,6 +457,7 @@ def run_ngspice(deck_text, folder, osdi, name="stages"):
     """Runs one deck in its own folder, one thread, and returns its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # the settings of ubage's own pool, so that every operating point is found the same way
     init = "set num_threads=1\noptran 0 1 1 0 1n 0\n"
     if osdi:
         init += f"osdi {Path(osdi).resolve()}\n"
@@ -765,7 +767,7 @@ class Chain:
                 raise StageError(f"node {node}, which the pins tied to {int(level)} are on, is at {values[f'v_tie{int(level)}']:.3f} V")
 
         rows, summaries = {}, {}
-        self.hand = 0.0
+        self.table_difference = 0.0
         for edge in EDGES:
             crossings = net_edges(values, self.header, nets, edge)
             edge_rows = []
@@ -787,7 +789,7 @@ class Chain:
                 for what, table, theirs in (("delay", delay_table, stage["delay"]), ("slew", slew_table, arc)):
                     ours = table_value(self.library_text, table, stage["input_slew"], stage["load"])
                     check_table(f"OpenSTA's {what} of {stage['instance']} on the input {edge}", ours, theirs)
-                    self.hand = max(self.hand, abs(ours - theirs))
+                    self.table_difference = max(self.table_difference, abs(ours - theirs))
                 row = {
                     "instance": stage["instance"],
                     "cell": stage["cell"],
@@ -835,7 +837,7 @@ class Chain:
 
 def check_table(what, ours, theirs):
     """OpenSTA's figure (ps) must be the library's table at OpenSTA's slew and load."""
-    if not abs(ours - theirs) <= HAND_PS:
+    if not abs(ours - theirs) <= TABLE_CHECK_PS:
         raise StageError(f"{what} is {theirs} ps, and the library's table gives {ours:.6f} ps")
 
 
@@ -873,7 +875,7 @@ def optional(value, digits):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def markdown(chains, results, command, revision, hand, causes=None):
+def markdown(chains, results, command, revision, table_difference, causes=None):
     """The report: the libraries, a summary per chain and input edge, one row per stage, and the causes where
     run."""
     out = [
@@ -891,7 +893,7 @@ def markdown(chains, results, command, revision, hand, causes=None):
         "",
         "Every stage's OpenSTA delay, and the slew of the arc it takes, was computed again from the library's "
         "own table at OpenSTA's input slew and load, interpolated as OpenSTA does, and must agree within "
-        f"{HAND_PS} ps. The largest difference in this run was {hand:.6f} ps. OpenSTA gives a pin the largest "
+        f"{TABLE_CHECK_PS} ps. The largest difference in this run was {table_difference:.6f} ps. OpenSTA gives a pin the largest "
         "slew of the arcs into it that its delay calculation runs, which include an arc whose `when` a tied "
         "side input makes false, so the pin's slew, which the next stage reads, can exceed that of the arc the "
         "path takes.",
@@ -1030,7 +1032,7 @@ def main(argv):
             causes = path_causes.section(chains, results, args.jobs)
         command = " ".join(["scripts/path_stages.py"] + argv[1:])
         text = markdown(chains, [((chain.name, chain.view), result) for chain, result in zip(chains, results)],
-                        command, commit(), max(chain.hand for chain in chains), causes)
+                        command, commit(), max(chain.table_difference for chain in chains), causes)
     except StageError as error:
         print(f"path_stages.py: {error}", file=sys.stderr)
         return 1

@@ -63,7 +63,7 @@ class Chain(unittest.TestCase):
         self.assertRegex(process.stderr, message)
         self.assertIsNone(text)
 
-    def test_stages_by_hand(self):
+    def test_stages_of_the_ideal_chain(self):
         process, text = run_tool()
         self.assertEqual(process.returncode, 0, process.stderr)
         rows = stage_rows(text)
