@@ -80,7 +80,7 @@ test: unit proof calibrate age resolution sample
 	$(UBAGE) build --ci --jobs $(JOBS) --quiet --summary build/reports/rerun.json
 	$(UBAGE) age --jobs $(JOBS) --quiet --summary build/reports/age_rerun.json
 	tests/mapping.sh build/lib/*/*.lib
-	$(MAKE) derate methods path-sta CI_SAMPLE=1
+	$(MAKE) derate methods path-sta path-stages CI_SAMPLE=1
 	start=$$(date +%s); signoff run signoff/ubage.toml > build/signoff.out 2>&1; status=$$?; cat build/signoff.out; \
 	  echo "signoff/ubage.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 	start=$$(date +%s); signoff run signoff/ubage-lsl.toml > build/signoff-lsl.out 2>&1; status=$$?; cat build/signoff-lsl.out; \

@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: age every cell, then characterise and write every library of the TT study | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by two decks that do not go through ubage (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or one of those decks outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by two decks that do not go through ubage (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`) and takes them apart stage by stage into `reports/paths.md` (`make path-stages`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or one of those decks outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
 
 Many Rust tests start a two-worker pool of ngspice runs, so `.cargo/config.toml` makes `cargo test` run the tests of a binary one at a time, and the tests never run more than two ngspice processes at once (`tests/pool.rs` fails without it).
 
@@ -54,6 +54,7 @@ Many Rust tests start a two-worker pool of ngspice runs, so `.cargo/config.toml`
 | `build/derate/direct.json`, `build/derate/paths.json`, `build/derate/paths/FLAVOUR/` | the direct ngspice runs of each setting arc, and the path check with its mapped design, OpenSTA scripts and output |
 | `build/methods/methods.json`, `build/methods/check_points.json`, `build/methods/direct.json`, `build/methods/plots/` | the method comparison's figures, its check points and their direct runs, and one scatter plot per method and arc class |
 | `build/path/FLAVOUR_VIEW.txt` | OpenSTA's arrival over the path bench's chain on the candidate library of a flavour and view |
+| `build/path/stages/` | the stage breakdown's OpenSTA reports, chain deck, waveforms and each stage's own decks, per chain and view |
 | `build/signoff/CONFIG/` | each signoff configuration's report, with `report.json`, `models/reference.tt.csv` and the path benches' `spec/values.csv` |
 | `build/release/CONFIG.out` | the output of each configuration's `signoff run --release` in `make release` |
 | `reports/` | short committed reports, each naming the command and commit that made it |
@@ -157,7 +158,21 @@ In the `make release` run above (`build/release/methods.md`, written again at dd
 
 The specification asks that OpenSTA's delay over a whole path is within 10 % of ngspice's in every view. Each signoff configuration runs a `[[bench]]` per flavour (`benches/path_FLAVOUR.sp`): a chain of INVx1, NAND3xp33, AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND2xp5 and BUFx8 with the side inputs held where the edge goes through, a 30 ps ramp at the input and 50 fF on the BUFx8 output. Both lie between grid points, as the inner stages do. `signoff` runs the deck at every corner of the configuration on that corner's netlists. `make path-sta` first times the same chain (`benches/path_FLAVOUR.v`) in OpenSTA on every candidate library with `tcl/path.tcl`, which reads the slew and load from the deck and fails when a stage takes an arc other than the one its side inputs select. The bench's `post` script (`benches/path_post.py`) prints OpenSTA's error against ngspice in percent for the rising and the falling input, and the `[[spec]]` rows `path_FLAVOUR_rise` and `path_FLAVOUR_fall` bound each to 10 % either way. These rows are accuracy gates and never stand on the pending list. The chain uses the candidate library, so a cell left out of the delivered library can still be measured.
 
-OpenSTA is slower than ngspice on every chain, by 2 to 5 % on the rising input and by 7.2 to 7.7 % on the falling one (`reports/derate.md`). A stage-by-stage breakdown of the falling input of R at `tt`, from one run outside CI, put most of the difference in two stages. AOI22xp5's table holds its slowest side state, while the chain holds B1 and B2 low (16.4 ps in OpenSTA against 13.1 ps), and NAND2xp5's falling output took 13.4 ps in OpenSTA against 10.2 ps for a reason not found yet.
+`make path-stages` (`scripts/path_stages.py` with `tcl/path_stages.tcl`, run by `make test`) takes every chain apart. It runs the bench's chain in ngspice on the view's netlists and times it in OpenSTA on the candidate library, and gives each stage's delay and output slew at the library's own thresholds side by side, with the charge that the next pin draws. It then runs every stage alone in four ways (a ramp of OpenSTA's slew into OpenSTA's load in the slowest and in the chain's side state, a ramp of the chain's slew, the chain's own waveform into a capacitor, and the chain's own waveform into the rest of the chain) and splits OpenSTA's excess over ngspice into five terms. The last of those runs must give the chain's delay within 0.1 ps, and every OpenSTA delay must agree with the library's table within 0.001 ps, or the report is not written. `reports/paths.md` gives every stage of every flavour and view.
+
+OpenSTA is slower than ngspice on every chain, by 2.4 to 5.3 % on the rising input and by 7.6 to 8.0 % on the falling one (`reports/paths.md` of the run it names). On the falling input of R at `tt` (+7.86 %) the terms are, as parts of the ngspice path delay:
+
+| term | share | what it is |
+|---|---|---|
+| load | +5.18 % | a gate input draws about three quarters of its charge before its driver crosses 50 %, and the rest later through its gate-to-drain capacitance, so a lumped pin capacitance is slower than the real pin |
+| input slew | +2.77 % | OpenSTA's propagated slews against the chain's |
+| side state | +2.00 % | the table holds the slowest side state |
+| table | +0.11 % | interpolation, and the table's edge that starts from a settled one |
+| ramp | −2.19 % | a linear ramp against the chain's waveform of the same slew |
+
+Every one of these belongs to the method (a lumped pin capacitance, a linear ramp, the slowest side state with its largest slew) or to OpenSTA, and the tables agree with runs of their own kind. NAND2xp5's falling stage takes 13.39 ps in OpenSTA against 10.18 ps in the chain. Driven alone by a ramp of OpenSTA's slew (19.17 ps) into OpenSTA's load (0.838 fF) it takes 13.25 ps, so the table is right and the 0.14 ps left is the edge that went before. The input slew gives +1.93 ps: OpenSTA gives XNOR2xp5's output the slew of its `when !B` arc (19.17 ps), while the arc the path takes gives 10.51 ps and ngspice measures 10.53 ps, because OpenSTA's delay calculation takes the largest slew over the arcs into a pin, including one whose `when` a tied side input makes false. BUFx8's input gives +1.38 ps: it draws 0.840 fF over the whole edge, against 0.838 fF written, but only 0.621 fF before NAND2xp5's output crosses 50 %. The ramp takes 0.24 ps off. AOI22xp5's table holds A2 high, B1 low and B2 high, which gives 16.49 ps at OpenSTA's slew and load, while the chain holds B1 and B2 low, which gives 13.52 ps, and its largest output slew (19.66 ps against 15.80 ps in the chain) adds 1.10 ps to OAI21xp5 through the input slew. The margin to the 10 % bound on the falling chains is therefore about two points at TT, before the FF and SS corners.
+
+The one part that was ours is the pin capacitance rule. XNOR2xp5's A took the capacitance of its first side state (B low) and drew 5.6 to 6.9 % less than with B high, and the kit gives the top of that range. A pin's capacitance on each edge is now the largest over its side states. That raised the path errors by about 0.4 points, from +2.58 to +3.02 % on the rising and from +7.45 to +7.86 % on the falling input of R at `tt`, in runs of `make path-stages` outside CI on libraries built at 08579b0 and at 1661fed. No bound moved.
 
 ## Delay decks
 
@@ -273,7 +288,8 @@ Each folder of `src/` holds one concept, and a new measurement or report is one 
 | `src/derate/` | the derate's range and summary (`mod.rs`), its computation and SDC (`compute.rs`), the direct ngspice check (`direct.rs`) and the path check (`paths.rs`) |
 | `src/report/` | one file per report (`fresh.rs`, `kit.rs`, `comparison.rs`, `shift_proof.rs`, `calibration.rs`, `aged.rs`, `shifts.rs`, `derate.rs`, `methods.rs`), and what they share: build summaries (`build.rs`), signoff's output (`signoff.rs`), arc classes (`classes.rs`), the histogram (`histogram.rs`) and its plot (`plot.rs`) |
 | `src/` | the commands (`main.rs`), the worker pool and cache (`pool.rs`), the stop on SIGTERM and SIGINT (`interrupt.rs`), the deck templates of `decks/` and their filler (`deck.rs`), and errors (`error.rs`) |
-| `tcl/`, `benches/`, `sdc/` | OpenSTA scripts (the derate's paths, the path bench's chain, the SDC read check), the path benches with their Verilog chains and `post` script, and the committed SDC |
+| `tcl/`, `benches/`, `sdc/` | OpenSTA scripts (the derate's paths, the path bench's chain and its stages, the SDC read check), the path benches with their Verilog chains and `post` script, and the committed SDC |
+| `scripts/` | the numpy recomputation of shifts (`recompute_shifts.py`), the stage breakdown of the path benches and its causes (`path_stages.py`, `path_causes.py`), the deck comparison (`compare_decks.sh`), and CI's verdict, pending and read checks |
 
 ## Pending list
 
