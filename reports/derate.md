@@ -1,6 +1,6 @@
 # Timing derate per flavour
 
-Written by `ubage report derate` at commit ffa2d0b from `ubage derate` (build/derate/derate.json, commit ffa2d0b), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
+Written by `ubage report derate` at commit 0c51418 from `ubage derate` (build/derate/derate.json, commit 0c51418), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
 
     ubage report derate --derates build/derate/derate.json --direct build/derate/direct.json --paths build/derate/paths.json --signoff build/signoff/ubage,build/signoff/ubage-lsl --out reports/derate.md
 
@@ -10,7 +10,7 @@ A flavour's derate is the largest ratio of its tt_eol_step delay to its tt delay
 
 ## Derates
 
-The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 3.6 s of CPU), and must match the unrounded derate within 0.5 %.
+The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 4.1 s of CPU), and must match the unrounded derate within 0.5 %.
 
 | flavour | derate | unrounded | set by | fresh / aged table (ps) | direct fresh / aged (ps) | direct ratio | difference | median | 95th percentile | ratios | cells counted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,12 +54,12 @@ Each signoff configuration runs the path bench of its flavours at each of its vi
 
 | flavour | view | input rise | input fall | signoff run |
 |---|---|---|---|---|
-| L | tt | +3.96 % | +7.64 % | `build/signoff/ubage-lsl` |
-| L | tt_eol_step | +3.59 % | +7.57 % | `build/signoff/ubage-lsl` |
-| R | tt | +2.59 % | +7.45 % | `build/signoff/ubage` |
-| R | tt_eol_dc | +1.99 % | +7.21 % | `build/signoff/ubage` |
-| R | tt_eol_ids | +2.52 % | +7.50 % | `build/signoff/ubage` |
-| R | tt_eol_step | +2.21 % | +7.30 % | `build/signoff/ubage` |
-| R | tt_eol_vth | +2.19 % | +7.29 % | `build/signoff/ubage` |
-| SL | tt | +4.91 % | +7.65 % | `build/signoff/ubage-lsl` |
-| SL | tt_eol_step | +4.63 % | +7.48 % | `build/signoff/ubage-lsl` |
+| L | tt | +4.36 % | +8.01 % | `build/signoff/ubage-lsl` |
+| L | tt_eol_step | +4.00 % | +7.94 % | `build/signoff/ubage-lsl` |
+| R | tt | +3.02 % | +7.87 % | `build/signoff/ubage` |
+| R | tt_eol_dc | +2.42 % | +7.65 % | `build/signoff/ubage` |
+| R | tt_eol_ids | +2.95 % | +7.93 % | `build/signoff/ubage` |
+| R | tt_eol_step | +2.64 % | +7.73 % | `build/signoff/ubage` |
+| R | tt_eol_vth | +2.63 % | +7.72 % | `build/signoff/ubage` |
+| SL | tt | +5.30 % | +7.98 % | `build/signoff/ubage-lsl` |
+| SL | tt_eol_step | +5.02 % | +7.81 % | `build/signoff/ubage-lsl` |

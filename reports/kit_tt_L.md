@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, L cells
 
-Written by `ubage report kit` at commit ffa2d0b from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report kit` at commit 0c51418 from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report kit --signoff build/signoff/ubage-lsl --liberty build/lib/tt/ubage_asap7_{flavour}_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour L,SL --out reports/kit_tt_{flavour}.md --plots build/reports
 
@@ -75,7 +75,7 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 265 | 0 | 161.2 s | 238 | 159.3 s | 86.6 s |
-| rerun (warm) | 2 | 0 | 265 | 0.0 s | 0 | 0.0 s | 1.4 s |
+| first (cold) | 2 | 280 | 0 | 161.4 s | 238 | 158.1 s | 83.2 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.4 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.

@@ -1,6 +1,6 @@
 # Path bench stages
 
-Written by `scripts/path_stages.py` at commit 1661fed, with the command
+Written by `scripts/path_stages.py` at commit 0c51418, with the command
 
     scripts/path_stages.py --causes --jobs 2 --out reports/paths.md
 
