@@ -160,7 +160,7 @@ The specification asks that OpenSTA's delay over a whole path is within 10 % of 
 
 `make path-stages` (`scripts/path_stages.py` with `tcl/path_stages.tcl`, run by `make test`) takes every chain apart. It runs the bench's chain in ngspice on the view's netlists and times it in OpenSTA on the candidate library, and gives each stage's delay and output slew at the library's own thresholds side by side, with the charge that the next pin draws. It then runs every stage alone in four ways (a ramp of OpenSTA's slew into OpenSTA's load in the slowest and in the chain's side state, a ramp of the chain's slew, the chain's own waveform into a capacitor, and the chain's own waveform into the rest of the chain) and splits OpenSTA's excess over ngspice into five terms. The last of those runs must give the chain's delay within 0.1 ps, and every OpenSTA delay must agree with the library's table within 0.001 ps, or the report is not written. `reports/paths.md` gives every stage of every flavour and view.
 
-OpenSTA is slower than ngspice on every chain, by 2.4 to 5.3 % on the rising input and by 7.6 to 8.0 % on the falling one (`reports/paths.md` of the run it names). On the falling input of R at `tt` (+7.86 %) the terms are, as parts of the ngspice path delay:
+OpenSTA is slower than ngspice on every chain, by 2.4 to 5.3 % on the rising input and by 7.6 to 8.0 % on the falling one, in the CI run at 0c51418 (`reports/paths.md`). On the falling input of R at `tt` (+7.86 %) the terms are, as parts of the ngspice path delay:
 
 | term | share | what it is |
 |---|---|---|
@@ -172,7 +172,7 @@ OpenSTA is slower than ngspice on every chain, by 2.4 to 5.3 % on the rising inp
 
 Every one of these belongs to the method (a lumped pin capacitance, a linear ramp, the slowest side state with its largest slew) or to OpenSTA, and the tables agree with runs of their own kind. NAND2xp5's falling stage takes 13.39 ps in OpenSTA against 10.18 ps in the chain. Driven alone by a ramp of OpenSTA's slew (19.17 ps) into OpenSTA's load (0.838 fF) it takes 13.25 ps, so the table is right and the 0.14 ps left is the edge that went before. The input slew gives +1.93 ps: OpenSTA gives XNOR2xp5's output the slew of its `when !B` arc (19.17 ps), while the arc the path takes gives 10.51 ps and ngspice measures 10.53 ps, because OpenSTA's delay calculation takes the largest slew over the arcs into a pin, including one whose `when` a tied side input makes false. BUFx8's input gives +1.38 ps: it draws 0.840 fF over the whole edge, against 0.838 fF written, but only 0.621 fF before NAND2xp5's output crosses 50 %. The ramp takes 0.24 ps off. AOI22xp5's table holds A2 high, B1 low and B2 high, which gives 16.49 ps at OpenSTA's slew and load, while the chain holds B1 and B2 low, which gives 13.52 ps, and its largest output slew (19.66 ps against 15.80 ps in the chain) adds 1.10 ps to OAI21xp5 through the input slew. The margin to the 10 % bound on the falling chains is therefore about two points at TT, before the FF and SS corners.
 
-The one part that was ours is the pin capacitance rule. XNOR2xp5's A took the capacitance of its first side state (B low) and drew 5.6 to 6.9 % less than with B high, and the kit gives the top of that range. A pin's capacitance on each edge is now the largest over its side states. That raised the path errors by about 0.4 points, from +2.58 to +3.02 % on the rising and from +7.45 to +7.86 % on the falling input of R at `tt`, in runs of `make path-stages` outside CI on libraries built at 08579b0 and at 1661fed. No bound moved.
+The one part that was ours is the pin capacitance rule. XNOR2xp5's A took the capacitance of its first side state (B low) and drew 5.6 to 6.9 % less than with B high, and the kit gives the top of that range. A pin's capacitance on each edge is now the largest over its side states. That raised the path errors by about 0.4 points, from +2.58 to +3.02 % on the rising and from +7.45 to +7.86 % on the falling input of R at `tt`, in a run of `make path-stages` outside CI on libraries built at 08579b0 and in the CI run at 0c51418. No bound moved.
 
 ## Delay decks
 
