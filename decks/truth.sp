@@ -4,12 +4,20 @@
 .include {netlist}
 VDD vdd 0 {vdd}
 VSS vss 0 0
+* VDD reaches the cell through on PMOS in most states, and its branch current moves between Newton
+* iterations by more than ngspice's test of that branch lets pass (reltol of the current plus abstol,
+* 1 pA), so gmin and source stepping stalled. This load returns to ground and not through VSS, so it
+* changes no voltage and no current that the deck reads, and it lifts that test to 1 nA.
+ILOAD vdd 0 dc 1u
+* The solve that follows gmin stepping, with gmin taken away, needs more than ngspice's 100 iterations
+* in some states (about 205 in AND5x2_ASAP7_75t_R with only B high).
+.option itl1=300
 {sources}
 X1 {ports} {cell}
 * The supply current is read where it returns, through VSS and the input drivers. In a state whose
 * output is high the VDD branch runs through PMOS with microvolts across them, and the solver's
-* tolerances leave it uncertain by tens of percent, while the return current agrees across solver paths
-* and with a long transient settle.
+* tolerances leave it uncertain by tens of percent, while the return current through the off NMOS
+* agrees across solver paths and with a long transient settle.
 .control
 {vectors}
 .endc

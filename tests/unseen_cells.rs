@@ -3,8 +3,10 @@ use std::path::PathBuf;
 
 use ubage::characterise::logic::SideState;
 use ubage::characterise::setup::{setup, CellSetup};
+use ubage::characterise::truth::TruthRun;
 use ubage::deck::fill;
-use ubage::kit;
+use ubage::kit::netlist::CellNetlist;
+use ubage::kit::{self, Grid, Header};
 use ubage::pool::{Job, Pool};
 
 fn scratch(test: &str) -> PathBuf {
@@ -13,10 +15,14 @@ fn scratch(test: &str) -> PathBuf {
     folder
 }
 
-fn cell(name: &str, folder: &PathBuf) -> (CellSetup, Pool) {
-    let kit = kit::locate("R").expect("kit");
-    let pool = Pool { jobs: 2, cache: folder.join("cache"), runs: folder.join("runs"), osdi: kit.osdi.clone(), progress: false };
-    (setup(name, &kit, &folder.join("netlists")).expect("setup"), pool)
+fn pool(folder: &PathBuf) -> Pool {
+    let osdi = kit::locate("R").expect("kit").osdi;
+    Pool { jobs: 2, cache: folder.join("cache"), runs: folder.join("runs"), osdi, progress: false }
+}
+
+fn cell(name: &str, flavour: &str, folder: &PathBuf) -> CellSetup {
+    let kit = kit::locate(flavour).expect("kit");
+    setup(&format!("{name}_ASAP7_75t_{flavour}"), &kit, &folder.join("netlists")).expect("setup")
 }
 
 fn case(name: &str) -> String {
@@ -24,62 +30,159 @@ fn case(name: &str) -> String {
     std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }
 
-#[test]
-fn nand4_truth_table_converges_in_every_state() {
-    let folder = scratch("nand4");
-    let (nand4, pool) = cell("NAND4xp25_ASAP7_75t_R", &folder);
-    let job = nand4.truth_job().unwrap();
-    let (outcomes, _) = pool.run(std::slice::from_ref(&job)).expect("every operating point converges");
-    let truth = nand4.truth_table(&outcomes[0]).unwrap();
-    assert_eq!(truth.table.rows.len(), 16);
-    for (vector, high) in truth.table.rows.iter().enumerate() {
-        assert_eq!(*high, vector != 15, "vector {vector}");
-    }
-    for leakage in &truth.leakage {
-        assert!(leakage.value > 0.0, "{:?}", leakage);
-    }
-
-    // a long transient from rest reaches the same all-low state with no operating point, and its
-    // return current gives the leakage again
-    let sources = nand4.inputs.iter().map(|pin| format!("V{pin} {} 0 0", pin.to_lowercase())).collect::<Vec<_>>().join("\n");
-    let input_current: String = nand4.inputs.iter().map(|pin| format!(" + i(v{})", pin.to_lowercase())).collect();
-    let ports = nand4.netlist.ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" ");
+/// A long transient from rest that reaches one input state with no operating point, and gives its leakage
+/// as the truth deck reckons it, from the current returning through VSS and the input drivers.
+fn settle_job(setup: &CellSetup, vector: usize) -> Job {
+    let level = |bit: usize| if vector & (1 << bit) != 0 { setup.header.voltage } else { 0.0 };
+    let sources = setup
+        .inputs
+        .iter()
+        .enumerate()
+        .map(|(bit, pin)| format!("V{pin} {} 0 pwl(0 0 1n {})", pin.to_lowercase(), level(bit)))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let input_current: String = setup.inputs.iter().map(|pin| format!(" + i(v{})", pin.to_lowercase())).collect();
+    let input_power: String = setup.inputs.iter().map(|pin| format!(" - i(v{0}) * v({0})", pin.to_lowercase())).collect();
+    let ports = setup.netlist.ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" ");
     let deck = fill(
         &case("leakage_settle.sp"),
         &[
-            ("cell", nand4.cell.clone()),
-            ("temp", format!("{}", nand4.header.temperature)),
-            ("models", nand4.kit.models.display().to_string()),
-            ("netlist", nand4.netlist_path.display().to_string()),
-            ("vdd", format!("{}", nand4.header.voltage)),
+            ("cell", setup.cell.clone()),
+            ("temp", format!("{}", setup.header.temperature)),
+            ("models", setup.kit.models.display().to_string()),
+            ("netlist", setup.netlist_path.display().to_string()),
+            ("vdd", format!("{}", setup.header.voltage)),
             ("sources", sources),
             ("ports", ports),
             ("input_current", input_current),
+            ("input_power", input_power),
         ],
     )
     .unwrap();
-    let settle = Job {
-        label: "NAND4xp25 settled leakage".into(),
+    Job {
+        label: format!("{} settled leakage of vector {vector}", setup.cell),
         deck,
-        includes: vec![nand4.kit.models.clone(), nand4.kit.osdi.clone(), nand4.netlist_path.clone()],
+        includes: vec![setup.kit.models.clone(), setup.kit.osdi.clone(), setup.netlist_path.clone()],
         measures: vec!["settled".into(), "early".into()],
         outputs: vec![],
         retry: None,
+    }
+}
+
+/// NAND2x2 and NAND4xp25 of one flavour: the truth table in every state, and the leakage of each state
+/// whose operating point failed before the truth deck's VDD load against a transient settled from rest.
+/// Those are NAND2x2_ASAP7_75t_R and NAND4xp25_ASAP7_75t_L with every input low and NAND4xp25_ASAP7_75t_L
+/// with only D low, each checked in all three flavours.
+fn nand_truth_tables(flavour: &str) {
+    let folder = scratch(&format!("nand-{flavour}"));
+    let pool = pool(&folder);
+    let nand2 = cell("NAND2x2", flavour, &folder);
+    let nand4 = cell("NAND4xp25", flavour, &folder);
+    let jobs = [nand2.truth_job().unwrap(), nand4.truth_job().unwrap()];
+    let (outcomes, _) = pool.run(&jobs).expect("every operating point converges");
+    let mut truths: Vec<TruthRun> = Vec::new();
+    for (setup, outcome) in [&nand2, &nand4].into_iter().zip(&outcomes) {
+        let truth = setup.truth_table(outcome).unwrap();
+        let states = 1 << setup.inputs.len();
+        assert_eq!(truth.table.rows.len(), states, "{}", setup.cell);
+        for (vector, high) in truth.table.rows.iter().enumerate() {
+            assert_eq!(*high, vector != states - 1, "{} vector {vector}", setup.cell);
+        }
+        for leakage in &truth.leakage {
+            assert!(leakage.value > 0.0, "{}: {:?}", setup.cell, leakage);
+        }
+        truths.push(truth);
+    }
+
+    let recovered = [(&nand2, &truths[0], 0, "!B & !A"), (&nand4, &truths[1], 0, "!D & !C & !B & !A"), (&nand4, &truths[1], 14, "!D & C & B & A")];
+    let settles: Vec<Job> = recovered.iter().map(|(setup, _, vector, _)| settle_job(setup, *vector)).collect();
+    let (outcomes, _) = pool.run(&settles).unwrap();
+    for ((setup, truth, vector, condition), outcome) in recovered.iter().zip(&outcomes) {
+        let (settled, early) = (outcome.measures["settled"], outcome.measures["early"]);
+        assert!((early / settled - 1.0).abs() < 0.002, "{} {condition} not settled: {early:e} W then {settled:e} W", setup.cell);
+        assert_eq!(truth.leakage[*vector].when.as_deref(), Some(*condition));
+        let dc = truth.leakage[*vector].value * setup.header.leakage_power_unit;
+        println!("{} {condition}: operating point {dc:e} W, settled transient {settled:e} W, early {early:e} W", setup.cell);
+        assert!((dc / settled - 1.0).abs() < 0.01, "{} {condition}: operating point {dc:e} W, settled transient {settled:e} W", setup.cell);
+    }
+}
+
+#[test]
+fn nand_truth_tables_in_r() {
+    nand_truth_tables("R");
+}
+
+#[test]
+fn nand_truth_tables_in_l() {
+    nand_truth_tables("L");
+}
+
+#[test]
+fn nand_truth_tables_in_sl() {
+    nand_truth_tables("SL");
+}
+
+#[test]
+fn state_with_no_operating_point_fails_the_truth_deck_by_name() {
+    let folder = scratch("no-op");
+    let pool = pool(&folder);
+    let name = "NO_OP_FOLLOW";
+    let follower = CellSetup {
+        cell: name.into(),
+        kit: kit::locate("R").expect("kit"),
+        header: Header {
+            library: "no_op".into(),
+            time_unit: 1e-12,
+            capacitive_load_unit: 1e-15,
+            leakage_power_unit: 1e-12,
+            voltage: 0.7,
+            temperature: 25.0,
+            process: 1.0,
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 10.0,
+            slew_upper_threshold_pct_rise: 90.0,
+            slew_lower_threshold_pct_fall: 10.0,
+            slew_upper_threshold_pct_fall: 90.0,
+            slew_derate_from_library: 1.0,
+        },
+        grid: Grid { template: "t".into(), index_1: vec![2.0, 100.0], index_2: vec![1.0, 2.0] },
+        area: 1.0,
+        inputs: vec!["A".into()],
+        output: "Y".into(),
+        netlist: CellNetlist {
+            cell: name.into(),
+            ports: ["VSS", "VDD", "A", "Y"].map(String::from).to_vec(),
+            devices: vec![],
+            parasitics: vec![],
+            body: vec![],
+        },
+        netlist_path: PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/no_op_cell.sp"),
     };
-    let (outcomes, _) = pool.run(std::slice::from_ref(&settle)).unwrap();
-    let settled = outcomes[0].measures["settled"] * nand4.header.voltage;
-    let early = outcomes[0].measures["early"] * nand4.header.voltage;
-    assert!((early / settled - 1.0).abs() < 0.002, "not settled: {early:e} W then {settled:e} W");
-    let dc = truth.leakage[0].value * nand4.header.leakage_power_unit;
-    assert_eq!(truth.leakage[0].when.as_deref(), Some("!D & !C & !B & !A"));
-    println!("NAND4xp25 all low: operating point {dc:e} W, settled transient {settled:e} W, early {early:e} W");
-    assert!((dc / settled - 1.0).abs() < 0.01, "operating point {dc:e} W, settled transient {settled:e} W");
+    let job = follower.truth_job().unwrap();
+    assert!(job.deck.contains("\nILOAD vdd 0 dc 1u\n") && job.deck.contains("\n.option itl1=300\n"), "{}", job.deck);
+
+    let (mut results, _) = pool.run_all(std::slice::from_ref(&job)).unwrap();
+    let failure = results.remove(0).expect_err("A high has no operating point");
+    let line = follower.truth_failure(&failure);
+    assert!(line.starts_with("NO_OP_FOLLOW truth table: "), "{line}");
+    assert!(line.contains("could not be simulated"), "{line}");
+    assert!(line.ends_with("; no operating point in A"), "{line}");
+
+    // A low is solved in the same run
+    let log = std::fs::read_to_string(failure.folder.as_ref().expect("kept run folder").join("log.txt")).unwrap();
+    assert!(log.lines().any(|l| l.starts_with("ubage out_0 ") && l.split_whitespace().count() == 3), "{log}");
+    assert!(!log.contains("Transient op"), "{log}");
+    assert!(std::fs::read_dir(&pool.cache).map_or(true, |mut entries| entries.next().is_none()));
 }
 
 #[test]
 fn ao21_deck_that_stopped_agrees_with_a_second_simulation() {
     let folder = scratch("ao21");
-    let (ao21, pool) = cell("AO21x1_ASAP7_75t_R", &folder);
+    let pool = pool(&folder);
+    let ao21 = cell("AO21x1", "R", &folder);
     let truth_job = ao21.truth_job().unwrap();
     let (outcomes, _) = pool.run(std::slice::from_ref(&truth_job)).unwrap();
     let truth = ao21.truth_table(&outcomes[0]).unwrap();

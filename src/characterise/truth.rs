@@ -1,6 +1,7 @@
 use crate::deck::{self, fill};
+use crate::error::io_error;
 use crate::liberty::Leakage;
-use crate::pool::{Job, Outcome};
+use crate::pool::{Failure, Job, Outcome};
 use crate::{fail, Error, Result};
 
 use super::logic::{self, SideState, TruthTable};
@@ -89,15 +90,9 @@ impl CellSetup {
         let mut written = Vec::new();
         let mut total = 0.0;
         for (vector, watts) in &leakage {
-            let levels: Vec<(String, bool)> = self
-                .inputs
-                .iter()
-                .enumerate()
-                .map(|(bit, pin)| (pin.clone(), vector & (1 << bit) != 0))
-                .collect();
             let value = watts / self.header.leakage_power_unit;
             total += value;
-            written.push(Leakage { when: Some(logic::condition(&levels)), value });
+            written.push(Leakage { when: Some(self.vector_condition(*vector)), value });
         }
         written.push(Leakage { when: None, value: total / leakage.len() as f64 });
         Ok(TruthRun { table, leakage: written, supply })
@@ -125,6 +120,34 @@ impl CellSetup {
             .ok_or_else(|| Error(format!("{}: no supply current of vector {}", self.cell, self.vector_name(vector))))
     }
 
+    /// The failed truth deck's line for the list of failed decks, naming the input states that its kept log
+    /// prints with no output, because ngspice found no operating point there.
+    pub fn truth_failure(&self, failure: &Failure) -> String {
+        let brief = failure.brief();
+        let Some(folder) = &failure.folder else {
+            return brief;
+        };
+        let path = folder.join("log.txt");
+        let vectors = std::fs::read_to_string(&path)
+            .map_err(|e| io_error(&path, e))
+            .and_then(|log| unsolved_vectors(&log, 1 << self.inputs.len()));
+        match vectors {
+            Ok(vectors) if vectors.is_empty() => brief,
+            Ok(vectors) => {
+                let states: Vec<String> = vectors.iter().map(|vector| self.vector_condition(*vector)).collect();
+                format!("{brief}; no operating point in {}", states.join(", "))
+            }
+            Err(error) => format!("{brief}; states with no operating point not read: {}", error.0),
+        }
+    }
+
+    /// Liberty condition of an input vector, with the first input as the lowest bit.
+    fn vector_condition(&self, vector: usize) -> String {
+        let levels: Vec<(String, bool)> =
+            self.inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), vector & (1 << bit) != 0)).collect();
+        logic::condition(&levels)
+    }
+
     fn vector_name(&self, vector: usize) -> String {
         self.inputs
             .iter()
@@ -132,5 +155,50 @@ impl CellSetup {
             .map(|(bit, pin)| format!("{pin}={}", (vector >> bit) & 1))
             .collect::<Vec<_>>()
             .join(" ")
+    }
+}
+
+/// Input vectors whose output a truth deck's log prints with no value, in the order printed. A line of the
+/// deck that names no vector of the cell is an error.
+fn unsolved_vectors(log: &str, vectors: usize) -> Result<Vec<usize>> {
+    let mut unsolved = Vec::new();
+    for line in log.lines() {
+        let mut words = line.split_whitespace();
+        if words.next() != Some("ubage") {
+            continue;
+        }
+        let Some(number) = words.next().and_then(|name| name.strip_prefix("out_")) else {
+            continue;
+        };
+        let vector = match number.parse::<usize>() {
+            Ok(vector) if vector < vectors => vector,
+            _ => fail!("line `{}` names no input vector of {vectors}", line.trim()),
+        };
+        if words.next().is_none() {
+            unsolved.push(vector);
+        }
+    }
+    Ok(unsolved)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn outputs_with_no_value_are_unsolved() {
+        let log = "ubage out_0 0.7\nubage leakage_0 1e-11\nubage out_1 \nubage leakage_1 \nubage out_2 0.7\nubage out_3\n";
+        assert_eq!(unsolved_vectors(log, 4).unwrap(), [1, 3]);
+        assert_eq!(unsolved_vectors("ubage out_0 0.7\nubage out_1 0\n", 2).unwrap(), Vec::<usize>::new());
+        assert_eq!(unsolved_vectors("Error: The operating point could not be simulated successfully.\n", 2).unwrap(), Vec::<usize>::new());
+    }
+
+    #[test]
+    fn vector_outside_the_cell_or_garbled_is_an_error() {
+        assert!(unsolved_vectors("ubage out_3 \n", 4).is_ok());
+        for line in ["ubage out_4 \n", "ubage out_x \n", "ubage out_ 0.7\n", "ubage out_-1 \n"] {
+            let error = unsolved_vectors(line, 4).unwrap_err();
+            assert!(error.0.contains("names no input vector of 4"), "{line}: {}", error.0);
+        }
     }
 }

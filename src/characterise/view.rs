@@ -67,7 +67,7 @@ pub fn characterise_view(
     for (setup, result) in setups.iter().zip(&truth_results) {
         let truth = match result {
             Ok(outcome) => setup.truth_table(outcome).map_err(|e| first_line(&e.0)),
-            Err(failure) => Err(failure.brief()),
+            Err(failure) => Err(setup.truth_failure(failure)),
         };
         truths.push(truth.map_err(|line| failures.push(line)).ok());
     }

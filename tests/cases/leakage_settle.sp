@@ -1,17 +1,20 @@
-* second simulation: leakage of {cell} with every input low, settled by a long transient from rest
+* second simulation: leakage of {cell} in one input state, settled by a long transient from rest
 .temp {temp}
 .include {models}
 .include {netlist}
-* the supply ramps up from zero and the state settles with no operating point solved
+* the supply and the inputs ramp up from zero and the state settles with no operating point solved
 VDD vdd 0 pwl(0 0 1n {vdd})
 VSS vss 0 0
+* the truth deck's load: without it the transient of NAND2x2_ASAP7_75t_R with both inputs low had not
+* ended after twenty minutes
+ILOAD vdd 0 dc 1u
 {sources}
 X1 {ports} {cell}
 .control
 tran 100n 200u uic
-let return = i(vss){input_current}
-meas tran settled avg return from=100u to=200u
-meas tran early avg return from=50u to=100u
+let power = (i(vss){input_current}) * {vdd}{input_power}
+meas tran settled avg power from=100u to=200u
+meas tran early avg power from=50u to=100u
 echo "ubage settled $&settled"
 echo "ubage early $&early"
 .endc
