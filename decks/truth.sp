@@ -4,11 +4,8 @@
 .include {netlist}
 VDD vdd 0 {vdd}
 VSS vss 0 0
-* VDD reaches the cell through on PMOS in most states, and its branch current moves between Newton
-* iterations by more than ngspice's test of that branch lets pass (reltol of the current plus abstol,
-* 1 pA), so gmin and source stepping stalled. This load returns to ground and not through VSS, so it
-* changes no voltage and no current that the deck reads, and it lifts that test to 1 nA.
-ILOAD vdd 0 dc 1u
+* a bias from VDD to ground, outside the cell, so that the branch current of VDD passes ngspice's test
+{bias}
 * The solve that follows gmin stepping, with gmin taken away, needs more than ngspice's 100 iterations
 * in some states (about 205 in AND5x2_ASAP7_75t_R with only B high).
 .option itl1=300

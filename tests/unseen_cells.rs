@@ -70,7 +70,7 @@ fn settle_job(setup: &CellSetup, vector: usize) -> Job {
 }
 
 /// NAND2x2 and NAND4xp25 of one flavour: the truth table in every state, and the leakage of each state
-/// whose operating point failed before the truth deck's VDD load against a transient settled from rest.
+/// whose operating point failed before the supply bias against a transient settled from rest.
 /// Those are NAND2x2_ASAP7_75t_R and NAND4xp25_ASAP7_75t_L with every input low and NAND4xp25_ASAP7_75t_L
 /// with only D low, each checked in all three flavours.
 fn nand_truth_tables(flavour: &str) {
@@ -122,6 +122,41 @@ fn nand_truth_tables_in_sl() {
     nand_truth_tables("SL");
 }
 
+/// The capacitance decks of NAND2x2_ASAP7_75t_R pin B and NAND4xp25_ASAP7_75t_L pin D, and the delay deck
+/// of the latter at 5 ps, whose operating points failed before the supply bias. The delay deck of
+/// NAND2x2_ASAP7_75t_R pin B at 80 ps, whose transient barely advanced, is left to the build, because
+/// without the bias it would not end.
+#[test]
+fn pin_decks_of_the_states_that_failed() {
+    let folder = scratch("pin-decks");
+    let pool = pool(&folder);
+    for (name, flavour, pin) in [("NAND2x2", "R", "B"), ("NAND4xp25", "L", "D")] {
+        let setup = cell(name, flavour, &folder);
+        let (outcomes, _) = pool.run(&[setup.truth_job().unwrap()]).unwrap();
+        let truth = setup.truth_table(&outcomes[0]).unwrap();
+        let arcs = truth.table.arcs();
+        let arc = arcs.iter().find(|arc| arc.pin == pin).expect("arc");
+        assert_eq!(arc.states.len(), 1, "{}", setup.cell);
+        let state = &arc.states[0];
+
+        let mut jobs = vec![setup.capacitance_job(pin, state).unwrap()];
+        if pin == "D" {
+            jobs.push(setup.delay_job(pin, 0, state, 5.0).unwrap());
+        }
+        let (outcomes, _) = pool.run(&jobs).expect("every operating point converges");
+        let (rise, fall) = setup.capacitance(&outcomes[0], &jobs[0].label).unwrap();
+        println!("{} pin {pin}: {rise} fF rising, {fall} fF falling", setup.cell);
+        if let Some(outcome) = outcomes.get(1) {
+            let (delays, slews, energies) = setup.delay_row(outcome, &jobs[1].label, pin, state, 5.0, &truth.supply).unwrap();
+            assert_eq!(delays.len(), setup.grid.index_2.len());
+            for value in delays.iter().chain(&slews).flatten() {
+                assert!(*value > 0.0, "{}: {delays:?} {slews:?}", setup.cell);
+            }
+            assert!(energies.iter().all(|pair| pair.iter().all(|e| e.is_finite())), "{energies:?}");
+        }
+    }
+}
+
 #[test]
 fn state_with_no_operating_point_fails_the_truth_deck_by_name() {
     let folder = scratch("no-op");
@@ -162,7 +197,7 @@ fn state_with_no_operating_point_fails_the_truth_deck_by_name() {
         netlist_path: PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/no_op_cell.sp"),
     };
     let job = follower.truth_job().unwrap();
-    assert!(job.deck.contains("\nILOAD vdd 0 dc 1u\n") && job.deck.contains("\n.option itl1=300\n"), "{}", job.deck);
+    assert!(job.deck.contains("\nIBIAS vdd 0 dc 1.000000e-7\n") && job.deck.contains("\n.option itl1=300\n"), "{}", job.deck);
 
     let (mut results, _) = pool.run_all(std::slice::from_ref(&job)).unwrap();
     let failure = results.remove(0).expect_err("A high has no operating point");

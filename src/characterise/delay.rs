@@ -4,7 +4,7 @@ use crate::pool::{Job, Outcome};
 use crate::{fail, Error, Result};
 
 use super::logic::SideState;
-use super::setup::CellSetup;
+use super::setup::{CellSetup, SUPPLY_BIAS};
 
 /// Output settling allowed for the largest load of the cell's grid, scaled down with the load.
 /// Only the first load of a sweep uses it, because later loads follow the measured slew.
@@ -264,11 +264,12 @@ impl CellSetup {
             // On the edge that charges the load, the load's current is taken off the supply's at every
             // time point. Taking C V^2 off the integral instead left the integration error of the whole
             // load current in a small difference. Leakage comes from the DC run of the state after the
-            // edge, because the supply current at the end of a window still carries the edge's tail.
+            // edge, because the supply current at the end of a window still carries the edge's tail. The
+            // supply's bias is taken off with it.
             let energy = |which: &str, window: f64, charges_load: bool| -> Result<f64> {
                 let charge = if charges_load { "internal" } else { "charge" };
                 let supplied = -vdd * get(&format!("{charge}_{which}_{index}"))?;
-                let leakage = vdd * if which == "a" { leakage_a } else { leakage_b } * window;
+                let leakage = vdd * (if which == "a" { leakage_a } else { leakage_b } + SUPPLY_BIAS) * window;
                 Ok((supplied - leakage) / energy_unit)
             };
             let window_a = t2 - START;

@@ -10,6 +10,14 @@ use crate::deck::spice;
 use super::delay::START;
 use super::logic::{self, SideState};
 
+/// Amperes drawn from VDD to ground, outside the cell, in the truth, delay and capacitance decks. VDD
+/// reaches the cell through on PMOS in most states, and its branch current moves between Newton iterations
+/// by more than ngspice's test of that branch lets pass (reltol of the current plus abstol, 1 pA), so gmin
+/// and source stepping stalled and transients cut their step until they barely advanced. With the bias the
+/// test is 100 pA. It returns to ground and not through VSS, so it changes no node voltage and no current
+/// read through VSS or an input, and the delay deck's supply charge carries it as it carries leakage.
+pub const SUPPLY_BIAS: f64 = 100e-9;
+
 /// One cell of one flavour, with everything read from the kit.
 #[derive(Debug, Clone)]
 pub struct CellSetup {
@@ -253,9 +261,13 @@ impl CellSetup {
             ("slew", format!("{slew}")),
             ("t1", spice(START)),
             ("t1_end", spice(START + self.ramp(slew, true))),
-            ("sources", self.side_sources(pin, state)),
+            ("sources", [self.bias_source(), self.side_sources(pin, state)].join("\n").trim_end().to_string()),
         ]);
         values
+    }
+
+    pub(super) fn bias_source(&self) -> String {
+        format!("IBIAS vdd 0 dc {}", spice(SUPPLY_BIAS))
     }
 
     fn side_sources(&self, pin: &str, state: &SideState) -> String {

@@ -62,6 +62,7 @@ impl CellSetup {
             measures.push(format!("supply_{vector}"));
         }
         let mut values = self.common();
+        values.push(("bias", self.bias_source()));
         values.push(("sources", sources));
         values.push(("vectors", vectors));
         Ok(Job {

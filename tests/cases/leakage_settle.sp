@@ -5,9 +5,9 @@
 * the supply and the inputs ramp up from zero and the state settles with no operating point solved
 VDD vdd 0 pwl(0 0 1n {vdd})
 VSS vss 0 0
-* the truth deck's load: without it the transient of NAND2x2_ASAP7_75t_R with both inputs low had not
+* the truth deck's bias: without it the transient of NAND2x2_ASAP7_75t_R with both inputs low had not
 * ended after twenty minutes
-ILOAD vdd 0 dc 1u
+IBIAS vdd 0 dc 100n
 {sources}
 X1 {ports} {cell}
 .control
