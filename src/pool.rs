@@ -445,20 +445,26 @@ impl Pool {
         write_atomic(&folder.join("deck.sp"), deck.as_bytes()).map_err(plain)?;
         write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes()).map_err(plain)?;
 
-        // Both streams go to one file so that messages keep their order
+        // ngspice writes its messages and the deck's output to a log of its own (-o). With stdout and
+        // stderr sent to one file, a message on the unbuffered stderr could land inside a line of the
+        // buffered stdout, as it did in `ubage out_20` of the AOI221x1_ASAP7_75t_R truth deck. The streams
+        // keep what comes before the log opens.
         let log_path = folder.join("log.txt");
-        let log_file = File::create(&log_path).map_err(|e| plain(io_error(&log_path, e)))?;
-        let log_copy = log_file.try_clone().map_err(|e| plain(io_error(&log_path, e)))?;
+        let console_path = folder.join("console.txt");
+        let console = File::create(&console_path).map_err(|e| plain(io_error(&console_path, e)))?;
+        let console_copy = console.try_clone().map_err(|e| plain(io_error(&console_path, e)))?;
         let clock = Instant::now();
         let mut command = Command::new(ngspice);
         command
             .arg("-b")
             .arg("deck.sp")
+            .arg("-o")
+            .arg("log.txt")
             .current_dir(folder)
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
-            .stdout(Stdio::from(log_file))
-            .stderr(Stdio::from(log_copy));
+            .stdout(Stdio::from(console))
+            .stderr(Stdio::from(console_copy));
         let child = interrupt::spawn(&mut command)
             .map_err(|e| plain(Error(format!("cannot start {} in {}: {}", ngspice.display(), folder.display(), e))))?;
         *spawned = true;
@@ -467,7 +473,13 @@ impl Pool {
             child.wait().map_err(|e| plain(Error(format!("waiting for ngspice in {}: {}", folder.display(), e))))?;
         let wall_seconds = clock.elapsed().as_secs_f64();
 
-        let bytes = std::fs::read(&log_path).map_err(|e| plain(io_error(&log_path, e)))?;
+        let mut bytes = std::fs::read(&console_path).map_err(|e| plain(io_error(&console_path, e)))?;
+        match std::fs::read(&log_path) {
+            Ok(logged) => bytes.extend(logged),
+            // a run that stops before ngspice opens its log leaves the streams alone
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+            Err(error) => return Err(plain(io_error(&log_path, error))),
+        }
         let log = String::from_utf8_lossy(&bytes).into_owned();
         let failure = |reason: String, timestep: bool| Failure {
             label: job.label.clone(),

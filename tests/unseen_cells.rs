@@ -122,6 +122,37 @@ fn nand_truth_tables_in_sl() {
     nand_truth_tables("SL");
 }
 
+/// With stdout and stderr of ngspice in one file, a message of gmin stepping landed inside the line of
+/// `out_20` of this deck, which then failed as garbled.
+#[test]
+fn aoi221x1_truth_table_reads_every_line() {
+    let folder = scratch("aoi221-lines");
+    let pool = pool(&folder);
+    let aoi221 = cell("AOI221x1", "R", &folder);
+    let (outcomes, _) = pool.run(&[aoi221.truth_job().unwrap()]).expect("every line of the deck is read");
+    let truth = aoi221.truth_table(&outcomes[0]).unwrap();
+    assert_eq!(truth.table.rows.len(), 32);
+    assert_eq!(truth.table.rows.iter().filter(|high| **high).count(), 9, "{:?}", truth.table.rows);
+}
+
+/// With every input high the output is low and VSS reaches the cell through on NMOS, so the return current
+/// carries the rounding that the VDD branch carries in a state whose output is high.
+#[test]
+#[ignore = "listed miss: AOI221x1_ASAP7_75t_R with every input high gives 2.1 % less leakage at its operating point than a transient settled from rest"]
+fn leakage_with_the_output_low_agrees_with_a_settled_transient() {
+    let folder = scratch("aoi221");
+    let pool = pool(&folder);
+    let aoi221 = cell("AOI221x1", "R", &folder);
+    let vector = (1 << aoi221.inputs.len()) - 1;
+    let (outcomes, _) = pool.run(&[aoi221.truth_job().unwrap(), settle_job(&aoi221, vector)]).unwrap();
+    let truth = aoi221.truth_table(&outcomes[0]).unwrap();
+    assert!(!truth.table.rows[vector]);
+    let dc = truth.leakage[vector].value * aoi221.header.leakage_power_unit;
+    let (settled, early) = (outcomes[1].measures["settled"], outcomes[1].measures["early"]);
+    assert!((early / settled - 1.0).abs() < 0.002, "not settled: {early:e} W then {settled:e} W");
+    assert!((dc / settled - 1.0).abs() < 0.01, "operating point {dc:e} W, settled transient {settled:e} W");
+}
+
 /// The capacitance decks of NAND2x2_ASAP7_75t_R pin B and NAND4xp25_ASAP7_75t_L pin D, and the delay deck
 /// of the latter at 5 ps, whose operating points failed before the supply bias. The delay deck of
 /// NAND2x2_ASAP7_75t_R pin B at 80 ps, whose transient barely advanced, is left to the build, because

@@ -5,9 +5,10 @@
 * the supply and the inputs ramp up from zero and the state settles with no operating point solved
 VDD vdd 0 pwl(0 0 1n {vdd})
 VSS vss 0 0
-* the truth deck's bias: without it the transient of NAND2x2_ASAP7_75t_R with both inputs low had not
-* ended after twenty minutes
-IBIAS vdd 0 dc 100n
+* the bias of the truth deck, which ramps with the supply: without it the transient of
+* NAND2x2_ASAP7_75t_R with both inputs low had not ended after twenty minutes, and drawn from the start
+* it stopped AOI221x1_ASAP7_75t_R with every input high at 0.32 ns with a timestep too small
+IBIAS vdd 0 pwl(0 0 1n 100n)
 {sources}
 X1 {ports} {cell}
 .control
