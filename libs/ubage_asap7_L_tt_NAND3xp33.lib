@@ -63,7 +63,7 @@ library (ubage_asap7_L_tt) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 113.049;
+      value : 113.05;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -73,12 +73,12 @@ library (ubage_asap7_L_tt) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 280.711;
+      value : 280.714;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 115.776;
+      value : 115.777;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
@@ -123,8 +123,8 @@ library (ubage_asap7_L_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.496219;
-      rise_capacitance : 0.496219;
+      capacitance : 0.496217;
+      rise_capacitance : 0.496217;
       fall_capacitance : 0.48638;
       max_transition : 320;
     }
@@ -183,8 +183,8 @@ library (ubage_asap7_L_tt) {
           values ( \
             "12.3365, 17.772, 28.6286, 50.3495, 93.7964, 180.679, 354.489", \
             "12.8786, 18.0113, 28.6087, 50.3508, 93.7943, 180.69, 354.49", \
-            "14.9944, 19.7609, 29.761, 50.6675, 93.7886, 180.665, 354.471", \
-            "19.7352, 24.2971, 33.6419, 53.3739, 94.8246, 180.674, 354.467", \
+            "14.9943, 19.7609, 29.761, 50.6675, 93.7886, 180.665, 354.471", \
+            "19.7352, 24.2965, 33.6418, 53.3739, 94.8246, 180.674, 354.467", \
             "25.5934, 31.7136, 42.8043, 61.457, 100.654, 183.102, 354.449", \
             "36.9966, 44.0687, 56.4816, 78.4578, 116.966, 195.242, 359.74", \
             "57.1459, 66.0624, 80.9322, 106.256, 150.156, 228.069, 384.363" \
@@ -225,9 +225,9 @@ library (ubage_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.46086, 10.9779, 15.9242, 25.7231, 45.2652, 84.2856, 162.329", \
-            "9.19651, 11.7259, 16.6992, 26.5295, 46.085, 85.1287, 163.154", \
-            "10.4648, 13.247, 18.2315, 28.0828, 47.6594, 86.721, 164.761", \
+            "8.46085, 10.978, 15.9242, 25.7231, 45.2651, 84.2856, 162.329", \
+            "9.19646, 11.7258, 16.6992, 26.5295, 46.085, 85.1287, 163.154", \
+            "10.4648, 13.2469, 18.2315, 28.0827, 47.6594, 86.721, 164.761", \
             "12.1781, 15.4414, 21.1703, 31.2857, 50.867, 89.9187, 167.952", \
             "14.3322, 18.4752, 25.4503, 37.1456, 57.4553, 96.4553, 174.45", \
             "16.5884, 21.9675, 30.9611, 45.5197, 69.2274, 109.861, 187.701", \
@@ -239,11 +239,11 @@ library (ubage_asap7_L_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "12.3724, 17.7848, 28.6357, 50.3523, 93.7937, 180.684, 354.425", \
-            "12.7745, 18.0178, 28.6695, 50.3473, 93.7991, 180.689, 354.468", \
-            "14.2334, 19.2099, 29.5516, 50.7118, 93.7882, 180.696, 354.452", \
-            "18.0899, 22.8199, 32.3508, 52.6265, 94.7164, 180.72, 354.49", \
-            "24.3456, 29.6189, 39.8534, 58.7879, 98.8826, 182.707, 354.587", \
-            "36.3333, 42.2186, 52.9789, 73.2924, 111.602, 191.429, 358.608", \
+            "12.7745, 18.0177, 28.6695, 50.3473, 93.7991, 180.689, 354.468", \
+            "14.2333, 19.2099, 29.5516, 50.7117, 93.7882, 180.696, 354.452", \
+            "18.0899, 22.8199, 32.3509, 52.6265, 94.7164, 180.72, 354.49", \
+            "24.3456, 29.6189, 39.8534, 58.7879, 98.8825, 182.707, 354.587", \
+            "36.3333, 42.2186, 52.979, 73.2924, 111.602, 191.429, 358.608", \
             "56.6818, 64.1875, 76.9682, 99.1331, 140.14, 217.279, 376.509" \
           );
         }
@@ -274,7 +274,7 @@ library (ubage_asap7_L_tt) {
             "13.6067, 17.1801, 24.5885, 40.0817, 72.0167, 136.939, 266.927", \
             "18.3852, 21.7009, 28.4893, 42.9542, 73.5359, 137.145, 266.926", \
             "26.2267, 30.5391, 38.0034, 51.3878, 79.8908, 140.599, 267.443", \
-            "39.0944, 44.6306, 54.155, 70.0469, 97.2206, 153.783, 274.69", \
+            "39.0944, 44.6306, 54.155, 70.0471, 97.2206, 153.783, 274.69", \
             "61.043, 68.3046, 80.4842, 100.837, 134.007, 188.935, 301.739" \
           );
         }
@@ -282,7 +282,7 @@ library (ubage_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.80854, 11.3217, 16.2644, 26.0619, 45.5971, 84.6315, 162.66", \
+            "8.80854, 11.3217, 16.2644, 26.0619, 45.5971, 84.6318, 162.66", \
             "9.3874, 11.9177, 16.8898, 26.719, 46.2688, 85.3213, 163.356", \
             "10.2003, 12.8953, 17.8836, 27.7403, 47.3394, 86.4134, 164.43", \
             "11.1375, 14.0925, 19.5401, 29.6169, 49.2, 88.2658, 166.277", \
@@ -297,11 +297,11 @@ library (ubage_asap7_L_tt) {
           values ( \
             "12.3693, 17.7833, 28.6286, 50.3464, 93.7993, 180.698, 354.488", \
             "12.5837, 17.8992, 28.6547, 50.3524, 93.7894, 180.671, 354.491", \
-            "13.4955, 18.6462, 29.2003, 50.6078, 93.8057, 180.695, 354.492", \
+            "13.4954, 18.6462, 29.2003, 50.6078, 93.8057, 180.695, 354.492", \
             "16.1645, 21.1533, 31.0406, 51.8739, 94.4777, 180.781, 354.481", \
-            "21.705, 26.6809, 36.606, 56.2259, 97.3579, 182.223, 354.69", \
-            "33.5916, 38.6412, 48.3442, 67.864, 106.813, 188.38, 357.779", \
-            "54.446, 60.5964, 71.4935, 91.5232, 130.27, 208.183, 370.622" \
+            "21.705, 26.6809, 36.606, 56.2257, 97.3579, 182.223, 354.689", \
+            "33.5916, 38.6412, 48.3442, 67.8642, 106.813, 188.38, 357.779", \
+            "54.446, 60.5964, 71.4936, 91.5232, 130.27, 208.183, 370.622" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.279423, 0.28615, 0.293206, 0.296727, 0.301113, 0.302732, 0.30172", \
+            "0.279424, 0.286151, 0.293206, 0.296727, 0.301112, 0.302732, 0.30172", \
             "0.272755, 0.279382, 0.286768, 0.294552, 0.29966, 0.299716, 0.301425", \
-            "0.271113, 0.275046, 0.281832, 0.289523, 0.295548, 0.300887, 0.304633", \
-            "0.285139, 0.284169, 0.284923, 0.288483, 0.294394, 0.299406, 0.302856", \
-            "0.33205, 0.324481, 0.315802, 0.308399, 0.30483, 0.304016, 0.304417", \
+            "0.271113, 0.275046, 0.281831, 0.289523, 0.295548, 0.300888, 0.304633", \
+            "0.285139, 0.284169, 0.284923, 0.288484, 0.294394, 0.299406, 0.302856", \
+            "0.33205, 0.324481, 0.315802, 0.308398, 0.30483, 0.304016, 0.304418", \
             "0.44351, 0.429212, 0.408259, 0.382684, 0.35753, 0.337917, 0.324493", \
-            "0.68292, 0.661397, 0.627144, 0.578345, 0.518421, 0.456877, 0.404339" \
+            "0.682921, 0.661397, 0.627144, 0.578345, 0.518421, 0.456877, 0.404339" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0387284, -0.034414, -0.0303572, -0.0273052, -0.0254155, -0.0243645, -0.0239299", \
-            "-0.0440468, -0.0397077, -0.0346322, -0.0302764, -0.0272047, -0.0253334, -0.0243986", \
+            "-0.0387284, -0.034414, -0.0303572, -0.0273051, -0.0254155, -0.0243645, -0.0239303", \
+            "-0.0440468, -0.0397078, -0.0346322, -0.0302764, -0.0272047, -0.0253334, -0.0243988", \
             "-0.0440699, -0.0418572, -0.0380622, -0.0334278, -0.0294188, -0.0266733, -0.0251355", \
-            "-0.0300845, -0.0322881, -0.0332891, -0.0322592, -0.0297913, -0.0272975, -0.0255989", \
-            "0.0136613, 0.00522258, -0.00469835, -0.0136017, -0.0193437, -0.0219255, -0.0228781", \
-            "0.11906, 0.102403, 0.0794921, 0.052862, 0.027325, 0.00736847, -0.00590945", \
-            "0.350338, 0.323819, 0.283677, 0.230272, 0.169285, 0.109946, 0.0610945" \
+            "-0.0300845, -0.0322881, -0.0332891, -0.0322591, -0.0297913, -0.0272975, -0.0255983", \
+            "0.0136615, 0.00522259, -0.00469834, -0.0136017, -0.0193436, -0.0219255, -0.0228784", \
+            "0.11906, 0.102403, 0.0794921, 0.0528619, 0.0273255, 0.00736819, -0.00590889", \
+            "0.350338, 0.32382, 0.283677, 0.230272, 0.169285, 0.109946, 0.0610947" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.339527, 0.343702, 0.347011, 0.350283, 0.351951, 0.353768, 0.351206", \
+            "0.339526, 0.343702, 0.347011, 0.350283, 0.351952, 0.353768, 0.351206", \
             "0.334165, 0.338701, 0.342857, 0.347166, 0.349905, 0.352782, 0.353661", \
-            "0.333636, 0.336692, 0.340271, 0.344563, 0.34876, 0.351827, 0.352556", \
+            "0.333636, 0.336692, 0.340272, 0.344563, 0.348766, 0.351827, 0.352556", \
             "0.348643, 0.347987, 0.346843, 0.347524, 0.349718, 0.35185, 0.353389", \
-            "0.397534, 0.391165, 0.381373, 0.371706, 0.36436, 0.36044, 0.358565", \
-            "0.514446, 0.501805, 0.480234, 0.452453, 0.423563, 0.39918, 0.382273", \
-            "0.766314, 0.747131, 0.712722, 0.661524, 0.596454, 0.528171, 0.468905" \
+            "0.397534, 0.391127, 0.381426, 0.371706, 0.36436, 0.36044, 0.358565", \
+            "0.514446, 0.501806, 0.480234, 0.452453, 0.423564, 0.39918, 0.382273", \
+            "0.766317, 0.747133, 0.71272, 0.661527, 0.596454, 0.528171, 0.468905" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0323185, -0.0297915, -0.0274786, -0.0257291, -0.0246149, -0.0240982, -0.0238396", \
-            "-0.0369145, -0.0338812, -0.0305116, -0.0278753, -0.0258692, -0.0246907, -0.0241427", \
-            "-0.0390889, -0.0368271, -0.0336564, -0.0302235, -0.0275847, -0.025752, -0.0246779", \
-            "-0.030349, -0.0309121, -0.0307215, -0.029429, -0.027544, -0.0259568, -0.0248454", \
-            "0.00837408, 0.00168694, -0.00588249, -0.0126415, -0.0173932, -0.0201426, -0.0216232", \
-            "0.115285, 0.0989361, 0.0768856, 0.0520357, 0.0286162, 0.00983402, -0.00367308", \
-            "0.357413, 0.33051, 0.289337, 0.234724, 0.173443, 0.115002, 0.0664681" \
+            "-0.0323185, -0.0297915, -0.0274786, -0.025729, -0.0246149, -0.0240982, -0.02384", \
+            "-0.0369144, -0.0338812, -0.0305116, -0.0278753, -0.0258692, -0.0246907, -0.0241426", \
+            "-0.0390889, -0.0368271, -0.0336564, -0.0302235, -0.0275847, -0.0257519, -0.0246778", \
+            "-0.0303489, -0.0309121, -0.0307214, -0.0294289, -0.0275439, -0.0259563, -0.0248454", \
+            "0.00837429, 0.00168713, -0.00588235, -0.0126414, -0.0173932, -0.0201426, -0.021623", \
+            "0.115285, 0.0989364, 0.0768853, 0.0520357, 0.0286167, 0.0098343, -0.00367279", \
+            "0.357413, 0.330511, 0.289337, 0.234724, 0.173444, 0.115003, 0.0664683" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.400029, 0.40387, 0.405966, 0.407639, 0.410434, 0.412783, 0.411943", \
-            "0.396508, 0.400348, 0.403141, 0.406069, 0.409062, 0.411539, 0.412878", \
-            "0.397806, 0.400752, 0.402505, 0.404847, 0.408094, 0.410766, 0.41244", \
+            "0.400029, 0.40387, 0.405966, 0.407639, 0.410433, 0.412783, 0.411943", \
+            "0.396508, 0.400348, 0.40314, 0.406068, 0.409062, 0.41154, 0.412878", \
+            "0.397806, 0.400751, 0.402505, 0.404847, 0.408094, 0.410767, 0.41244", \
             "0.414472, 0.414473, 0.411864, 0.410698, 0.411098, 0.412409, 0.41358", \
             "0.466311, 0.461088, 0.450325, 0.438588, 0.428847, 0.423087, 0.41985", \
-            "0.5912, 0.579406, 0.556276, 0.526039, 0.493709, 0.465729, 0.446128", \
-            "0.862881, 0.843845, 0.806785, 0.750968, 0.679547, 0.604138, 0.53856" \
+            "0.5912, 0.579407, 0.556276, 0.526027, 0.493775, 0.46573, 0.446128", \
+            "0.862877, 0.843842, 0.806783, 0.750962, 0.679544, 0.604158, 0.538562" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.032123, -0.0297054, -0.0273672, -0.0256653, -0.024654, -0.024087, -0.0240205", \
-            "-0.0367951, -0.0336811, -0.0306222, -0.0277139, -0.0258243, -0.0246692, -0.0240785", \
-            "-0.0398958, -0.037424, -0.0340361, -0.0304194, -0.0276411, -0.0257788, -0.0247057", \
-            "-0.0335176, -0.03337, -0.0323596, -0.0303862, -0.0280276, -0.0262472, -0.0250163", \
-            "0.00235262, -0.00295474, -0.00894853, -0.0142218, -0.0177977, -0.0199501, -0.0213605", \
-            "0.112198, 0.096807, 0.0761335, 0.0527811, 0.0307403, 0.012579, -0.000977913", \
-            "0.374395, 0.347126, 0.305209, 0.249627, 0.187243, 0.127781, 0.0779272" \
+            "-0.032123, -0.0297054, -0.0273673, -0.0256653, -0.024654, -0.024087, -0.0240207", \
+            "-0.0367951, -0.0336811, -0.0306222, -0.0277139, -0.0258244, -0.0246693, -0.0240788", \
+            "-0.0398958, -0.0374241, -0.0340361, -0.0304194, -0.0276406, -0.0257788, -0.0247058", \
+            "-0.0335175, -0.03337, -0.0323596, -0.0303863, -0.0280276, -0.0262468, -0.0250165", \
+            "0.00235268, -0.00295464, -0.00894846, -0.0142218, -0.0177978, -0.0199502, -0.021361", \
+            "0.112198, 0.0968073, 0.0761332, 0.0527805, 0.0307402, 0.012579, -0.000977978", \
+            "0.374395, 0.347128, 0.305211, 0.249627, 0.187243, 0.127781, 0.0779272" \
           );
         }
       }

@@ -58,22 +58,22 @@ library (ubage_asap7_L_tt_eol_dc) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 44.4329;
+      value : 44.4339;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 62.7567;
+      value : 62.7582;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 64.0845;
+      value : 64.0869;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 146.718;
+      value : 146.719;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
@@ -83,7 +83,7 @@ library (ubage_asap7_L_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 150.218;
+      value : 150.216;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
@@ -184,8 +184,8 @@ library (ubage_asap7_L_tt_eol_dc) {
             "12.7008, 18.3273, 29.5719, 52.0609, 97.054, 187.034, 366.991", \
             "13.0962, 18.4637, 29.5591, 52.0611, 97.054, 187.011, 367.011", \
             "15.1085, 20.0589, 30.4915, 52.2418, 97.0523, 187.013, 366.965", \
-            "20.0157, 24.5092, 34.1914, 54.6674, 97.7647, 187.027, 367.01", \
-            "25.6428, 32.0973, 43.2345, 62.5126, 103.111, 188.887, 366.985", \
+            "20.0157, 24.5091, 34.1914, 54.6674, 97.7647, 187.027, 367.01", \
+            "25.6429, 32.0973, 43.2345, 62.5126, 103.111, 188.887, 366.985", \
             "36.0768, 43.7542, 56.9741, 79.7684, 119.172, 200.151, 371.173", \
             "53.9686, 63.742, 79.9138, 107.016, 152.707, 232.517, 394.218" \
           );
@@ -225,13 +225,13 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.93425, 11.5749, 16.7761, 27.0886, 47.6756, 88.8066, 171.024", \
-            "9.78415, 12.4404, 17.666, 28.0128, 48.6023, 89.7406, 171.982", \
-            "11.2988, 14.1345, 19.3801, 29.7561, 50.3811, 91.5259, 173.761", \
-            "13.2996, 16.7206, 22.7016, 33.2685, 53.9232, 95.0951, 177.347", \
-            "15.617, 20.1072, 27.5332, 39.8156, 61.0797, 102.284, 184.521", \
+            "8.93427, 11.5751, 16.7761, 27.0886, 47.6756, 88.8066, 171.024", \
+            "9.78412, 12.4402, 17.6661, 28.0128, 48.6023, 89.7407, 171.982", \
+            "11.2988, 14.1345, 19.38, 29.7561, 50.3811, 91.526, 173.761", \
+            "13.2996, 16.7207, 22.7017, 33.2685, 53.9233, 95.0951, 177.347", \
+            "15.617, 20.1072, 27.5333, 39.8156, 61.0797, 102.284, 184.521", \
             "17.5271, 23.5563, 33.4566, 49.1431, 74.1613, 116.766, 199.02", \
-            "17.903, 25.9272, 39.1735, 60.099, 92.3912, 142.944, 228.166" \
+            "17.903, 25.9272, 39.1736, 60.099, 92.3912, 142.945, 228.166" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -239,12 +239,12 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "12.7245, 18.3364, 29.5707, 52.0607, 97.0452, 187.036, 366.974", \
-            "13.0173, 18.4651, 29.5921, 52.0527, 97.0521, 187.01, 366.94", \
-            "14.331, 19.5537, 30.3211, 52.3212, 97.0345, 187.011, 366.999", \
-            "18.0766, 22.8481, 32.8855, 54.0162, 97.79, 187.041, 366.993", \
-            "23.8305, 29.5306, 40.1818, 59.7948, 101.524, 188.635, 366.982", \
-            "34.765, 41.1006, 52.7081, 73.9996, 113.622, 196.657, 370.396", \
-            "53.0665, 61.1367, 74.7806, 98.7865, 141.661, 221.446, 386.865" \
+            "13.0173, 18.4649, 29.5921, 52.0527, 97.0521, 187.01, 366.94", \
+            "14.331, 19.5536, 30.3209, 52.3212, 97.0345, 187.011, 366.999", \
+            "18.0766, 22.8479, 32.8854, 54.0162, 97.79, 187.041, 366.993", \
+            "23.8304, 29.5306, 40.1817, 59.7948, 101.524, 188.635, 366.982", \
+            "34.765, 41.1005, 52.708, 73.9996, 113.622, 196.657, 370.396", \
+            "53.0665, 61.1367, 74.7806, 98.7863, 141.661, 221.446, 386.865" \
           );
         }
       }
@@ -282,13 +282,13 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.30864, 11.9465, 17.1427, 27.4635, 48.0457, 89.1749, 171.401", \
-            "10.0276, 12.6824, 17.9084, 28.2491, 48.8352, 89.9898, 172.24", \
-            "11.1263, 13.9009, 19.1466, 29.5179, 50.1593, 91.3244, 173.567", \
-            "12.4271, 15.5338, 21.2444, 31.8001, 52.455, 93.6612, 175.894", \
-            "13.8058, 17.6083, 24.1899, 35.8183, 57.0217, 98.204, 180.471", \
-            "14.1139, 19.2663, 27.7126, 41.5008, 65.04, 107.486, 189.701", \
-            "11.5887, 18.558, 29.9894, 47.9278, 76.2314, 123.627, 208.464" \
+            "9.30858, 11.9465, 17.1426, 27.4634, 48.0456, 89.1749, 171.401", \
+            "10.0276, 12.6823, 17.9084, 28.249, 48.8351, 89.9897, 172.24", \
+            "11.1262, 13.9008, 19.1466, 29.5178, 50.1592, 91.3243, 173.567", \
+            "12.427, 15.5337, 21.2443, 31.8, 52.4549, 93.6611, 175.894", \
+            "13.8057, 17.6083, 24.1898, 35.8183, 57.0216, 98.2039, 180.471", \
+            "14.1138, 19.2662, 27.7126, 41.5008, 65.04, 107.486, 189.701", \
+            "11.5886, 18.558, 29.9894, 47.9277, 76.2313, 123.627, 208.464" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -296,12 +296,12 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "12.7222, 18.3391, 29.5666, 52.0593, 97.0433, 187.028, 366.963", \
-            "12.8639, 18.3879, 29.5854, 52.0608, 97.0366, 187.037, 367.01", \
+            "12.864, 18.3879, 29.5854, 52.0608, 97.0366, 187.037, 367.01", \
             "13.6688, 19.0615, 30.0397, 52.239, 97.0569, 187.014, 366.978", \
-            "16.1274, 21.2412, 31.6627, 53.361, 97.5831, 187.053, 366.978", \
-            "20.9059, 26.2636, 36.7966, 57.2497, 100.166, 188.31, 367.083", \
-            "31.1096, 36.6848, 47.3481, 68.0484, 108.767, 193.915, 369.748", \
-            "49.8531, 56.3638, 67.9788, 89.4671, 130.845, 211.96, 381.472" \
+            "16.1275, 21.2413, 31.6628, 53.361, 97.5831, 187.053, 366.978", \
+            "20.906, 26.2636, 36.7967, 57.2498, 100.166, 188.31, 367.083", \
+            "31.1098, 36.685, 47.3483, 68.0485, 108.767, 193.916, 369.748", \
+            "49.8532, 56.3639, 67.9789, 89.4672, 130.845, 211.96, 381.472" \
           );
         }
       }
@@ -312,12 +312,12 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.275622, 0.282557, 0.289631, 0.295575, 0.297197, 0.299257, 0.29769", \
-            "0.267136, 0.274376, 0.282896, 0.29057, 0.295675, 0.29832, 0.298152", \
-            "0.261034, 0.266588, 0.274942, 0.283788, 0.291561, 0.294173, 0.298547", \
-            "0.264762, 0.266198, 0.270397, 0.277533, 0.286088, 0.293037, 0.295209", \
-            "0.288683, 0.284933, 0.28167, 0.281015, 0.284911, 0.290065, 0.294672", \
-            "0.351179, 0.341922, 0.329435, 0.315752, 0.305199, 0.300421, 0.299363", \
+            "0.275621, 0.282557, 0.28963, 0.295576, 0.297197, 0.299257, 0.29769", \
+            "0.267136, 0.274376, 0.282896, 0.290571, 0.295675, 0.298321, 0.298152", \
+            "0.261034, 0.266588, 0.274942, 0.283787, 0.291561, 0.294173, 0.298547", \
+            "0.264762, 0.266198, 0.270399, 0.277533, 0.286089, 0.293037, 0.295209", \
+            "0.288683, 0.284933, 0.28167, 0.281016, 0.284911, 0.290065, 0.294672", \
+            "0.351179, 0.341922, 0.329435, 0.315752, 0.3052, 0.300421, 0.299363", \
             "0.490185, 0.474859, 0.451713, 0.420758, 0.385813, 0.354163, 0.331621" \
           );
         }
@@ -325,13 +325,13 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0354252, -0.0314903, -0.0279407, -0.0256214, -0.0237687, -0.0230314, -0.0225185", \
+            "-0.0354252, -0.0314903, -0.0279407, -0.0256213, -0.0237687, -0.0230314, -0.0225183", \
             "-0.0414995, -0.0369908, -0.0320389, -0.0282536, -0.0253362, -0.0237502, -0.0229931", \
-            "-0.0451335, -0.0417496, -0.0369722, -0.0317841, -0.0277843, -0.0251232, -0.0236514", \
-            "-0.0406264, -0.0403494, -0.038434, -0.0346474, -0.0303665, -0.0268663, -0.0247327", \
-            "-0.0187179, -0.0229428, -0.0270563, -0.0292669, -0.0288083, -0.026883, -0.0249096", \
-            "0.0391177, 0.0287948, 0.0155877, 0.00170982, -0.00960829, -0.0164335, -0.0196688", \
-            "0.171425, 0.15312, 0.126923, 0.0945224, 0.0604163, 0.0304151, 0.00865176" \
+            "-0.0451335, -0.0417495, -0.0369722, -0.0317841, -0.0277843, -0.0251232, -0.0236515", \
+            "-0.0406245, -0.0403494, -0.0384337, -0.0346473, -0.0303666, -0.0268663, -0.0247325", \
+            "-0.0187175, -0.0229428, -0.0270562, -0.0292666, -0.0288083, -0.026883, -0.0249098", \
+            "0.0391179, 0.0287949, 0.0155877, 0.00171003, -0.00960794, -0.0164336, -0.0196685", \
+            "0.171425, 0.15312, 0.126923, 0.0945224, 0.0604165, 0.0304149, 0.0086519" \
           );
         }
       }
@@ -342,12 +342,12 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.333581, 0.337572, 0.341075, 0.343844, 0.345912, 0.347711, 0.348363", \
-            "0.326946, 0.331841, 0.336556, 0.340946, 0.344331, 0.346763, 0.34763", \
+            "0.333581, 0.337573, 0.341075, 0.343844, 0.345912, 0.347711, 0.348363", \
+            "0.326946, 0.331841, 0.336556, 0.340946, 0.34433, 0.346764, 0.34763", \
             "0.322306, 0.326473, 0.331381, 0.336793, 0.34176, 0.345472, 0.346265", \
-            "0.326805, 0.328392, 0.330283, 0.334292, 0.338979, 0.343732, 0.345976", \
-            "0.35139, 0.348835, 0.344655, 0.341989, 0.342225, 0.344464, 0.346711", \
-            "0.415912, 0.408429, 0.395711, 0.380912, 0.367605, 0.358908, 0.354489", \
+            "0.326805, 0.328392, 0.330213, 0.334292, 0.33898, 0.343732, 0.345976", \
+            "0.35139, 0.348835, 0.344664, 0.341988, 0.342225, 0.344464, 0.346711", \
+            "0.415912, 0.408429, 0.395717, 0.380912, 0.367605, 0.358908, 0.354489", \
             "0.560055, 0.547135, 0.524221, 0.4922, 0.454722, 0.419146, 0.391912" \
           );
         }
@@ -355,13 +355,13 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0294559, -0.027309, -0.0254129, -0.0240017, -0.0231342, -0.0226787, -0.022674", \
-            "-0.0337109, -0.0309212, -0.0280469, -0.0256925, -0.0240723, -0.0231743, -0.0226179", \
-            "-0.0376043, -0.034967, -0.0316029, -0.0282327, -0.0257607, -0.0240946, -0.0231862", \
-            "-0.0368494, -0.0356929, -0.0335296, -0.0305852, -0.0275702, -0.0253173, -0.023942", \
-            "-0.0215368, -0.0237471, -0.0257017, -0.0265155, -0.0259399, -0.024755, -0.0235911", \
-            "0.0314641, 0.0225675, 0.0116574, 0.000690426, -0.0083167, -0.0143392, -0.0179847", \
-            "0.165578, 0.147405, 0.121613, 0.0905084, 0.0589727, 0.0315074, 0.0108923" \
+            "-0.0294559, -0.027309, -0.0254129, -0.0240017, -0.0231341, -0.0226787, -0.0226744", \
+            "-0.0337109, -0.0309212, -0.0280469, -0.0256925, -0.0240723, -0.0231742, -0.0226179", \
+            "-0.0376043, -0.034967, -0.0316029, -0.0282327, -0.0257607, -0.0240946, -0.023186", \
+            "-0.0368496, -0.0356929, -0.0335293, -0.0305852, -0.0275703, -0.0253173, -0.0239422", \
+            "-0.0215364, -0.0237474, -0.0257019, -0.0265156, -0.0259399, -0.0247551, -0.0235913", \
+            "0.0314637, 0.022567, 0.0116576, 0.000690314, -0.00831698, -0.0143392, -0.017985", \
+            "0.165577, 0.147405, 0.121612, 0.0905084, 0.0589727, 0.0315075, 0.0108925" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.391824, 0.395509, 0.397826, 0.399901, 0.402295, 0.404747, 0.40764", \
-            "0.387371, 0.391535, 0.394584, 0.397671, 0.400059, 0.403401, 0.404039", \
-            "0.384904, 0.388804, 0.391735, 0.39522, 0.398994, 0.402685, 0.404128", \
-            "0.390858, 0.393127, 0.393399, 0.395436, 0.398426, 0.401748, 0.4042", \
-            "0.416699, 0.415573, 0.410766, 0.406353, 0.404303, 0.404729, 0.406004", \
-            "0.484142, 0.478204, 0.465018, 0.449024, 0.433744, 0.422463, 0.416052", \
-            "0.636215, 0.624471, 0.600662, 0.566937, 0.526868, 0.48806, 0.457295" \
+            "0.391824, 0.395508, 0.397826, 0.399901, 0.402295, 0.404746, 0.40764", \
+            "0.387371, 0.391535, 0.394583, 0.397672, 0.400059, 0.403401, 0.404039", \
+            "0.384904, 0.388806, 0.391735, 0.39522, 0.398994, 0.402686, 0.404128", \
+            "0.390858, 0.393127, 0.393398, 0.395436, 0.398426, 0.40141, 0.4042", \
+            "0.416699, 0.415566, 0.410766, 0.406353, 0.404303, 0.404729, 0.406004", \
+            "0.484142, 0.478206, 0.465017, 0.449038, 0.433743, 0.422463, 0.416052", \
+            "0.636215, 0.624468, 0.600662, 0.566937, 0.526872, 0.488055, 0.457295" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.029287, -0.0271804, -0.0253521, -0.0239165, -0.0231112, -0.0226673, -0.0224379", \
-            "-0.0334859, -0.0306603, -0.0279264, -0.0256166, -0.0240381, -0.0231295, -0.0226727", \
-            "-0.0376624, -0.0349955, -0.0315801, -0.0281905, -0.0257222, -0.0240782, -0.0231766", \
-            "-0.0382434, -0.0367397, -0.0342266, -0.0309461, -0.0276929, -0.0254377, -0.0240249", \
-            "-0.0259989, -0.0272354, -0.0280638, -0.02786, -0.0265579, -0.025002, -0.0237129", \
-            "0.0235273, 0.0162138, 0.00719078, -0.0018996, -0.00932788, -0.0143556, -0.0175715", \
-            "0.161784, 0.144278, 0.119559, 0.0898933, 0.0599554, 0.0339194, 0.013797" \
+            "-0.0292869, -0.0271804, -0.0253521, -0.0239165, -0.0231112, -0.0226672, -0.0224378", \
+            "-0.0334859, -0.0306603, -0.0279264, -0.0256166, -0.0240381, -0.0231295, -0.0226725", \
+            "-0.0376624, -0.0349948, -0.0315801, -0.0281905, -0.0257222, -0.0240782, -0.0231769", \
+            "-0.0382431, -0.0367396, -0.034226, -0.030946, -0.0276928, -0.0254376, -0.0240249", \
+            "-0.0259974, -0.0272364, -0.0280632, -0.0278593, -0.0265576, -0.0250019, -0.0237127", \
+            "0.0235294, 0.0162157, 0.00719183, -0.00189859, -0.00932683, -0.0143549, -0.017571", \
+            "0.161788, 0.144281, 0.119562, 0.0898954, 0.0599577, 0.0339214, 0.0137974" \
           );
         }
       }

@@ -58,12 +58,12 @@ library (ubage_asap7_L_tt_eol_ids) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 73.871;
+      value : 73.8722;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 110.566;
+      value : 110.567;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -83,7 +83,7 @@ library (ubage_asap7_L_tt_eol_ids) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 280.146;
+      value : 280.147;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
@@ -168,7 +168,7 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.81136, 10.4231, 15.519, 25.5634, 45.5422, 85.4276, 165.143", \
+            "7.81136, 10.4231, 15.519, 25.5634, 45.5422, 85.4277, 165.143", \
             "8.76352, 11.3812, 16.5005, 26.5824, 46.5797, 86.4821, 166.222", \
             "10.6703, 13.5095, 18.6094, 28.6992, 48.7242, 88.6287, 168.361", \
             "13.0643, 16.7497, 22.8964, 33.1247, 53.1178, 93.0108, 172.739", \
@@ -184,7 +184,7 @@ library (ubage_asap7_L_tt_eol_ids) {
             "12.612, 18.1623, 29.2581, 51.4353, 95.8234, 184.585, 362.09", \
             "13.1203, 18.3803, 29.2312, 51.439, 95.8238, 184.557, 362.114", \
             "15.215, 20.0964, 30.346, 51.728, 95.8224, 184.562, 362.062", \
-            "20.0627, 24.6377, 34.1889, 54.387, 96.7897, 184.588, 362.115", \
+            "20.0627, 24.6371, 34.1888, 54.387, 96.7897, 184.588, 362.115", \
             "25.9415, 32.1757, 43.3721, 62.4262, 102.522, 186.887, 362.119", \
             "37.4508, 44.6495, 57.2198, 79.6058, 118.841, 198.796, 367.071", \
             "57.803, 66.982, 82.0574, 107.604, 152.325, 231.753, 391.568" \
@@ -225,12 +225,12 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.6342, 11.2022, 16.2523, 26.2618, 46.2213, 86.0936, 165.81", \
-            "9.37418, 11.9548, 17.0321, 27.0708, 47.0345, 86.9235, 166.653", \
-            "10.6586, 13.4786, 18.5686, 28.6269, 48.6314, 88.5229, 168.25", \
-            "12.3738, 15.6945, 21.5254, 31.833, 51.8351, 91.7375, 171.426", \
-            "14.4975, 18.719, 25.819, 37.7222, 58.4157, 98.2699, 177.954", \
-            "16.6123, 22.1092, 31.2849, 46.1172, 70.2508, 111.66, 191.187", \
+            "8.63419, 11.2023, 16.2523, 26.2618, 46.2213, 86.0936, 165.81", \
+            "9.37412, 11.9547, 17.0321, 27.0708, 47.0345, 86.9235, 166.653", \
+            "10.6585, 13.4786, 18.5686, 28.6267, 48.6314, 88.5229, 168.25", \
+            "12.3738, 15.6945, 21.5254, 31.833, 51.8351, 91.7374, 171.426", \
+            "14.4975, 18.719, 25.819, 37.7221, 58.4157, 98.2699, 177.954", \
+            "16.6123, 22.1092, 31.2849, 46.1172, 70.2508, 111.659, 191.187", \
             "17.7498, 24.9657, 37.0249, 56.3656, 86.7602, 135.403, 218.138" \
           );
         }
@@ -239,10 +239,10 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "12.6471, 18.1742, 29.2557, 51.4448, 95.81, 184.585, 362.085", \
-            "13.0299, 18.3841, 29.2902, 51.4446, 95.8173, 184.553, 362.047", \
-            "14.4682, 19.5666, 30.1379, 51.7791, 95.8248, 184.568, 362.105", \
+            "13.0298, 18.384, 29.2902, 51.4446, 95.8173, 184.553, 362.047", \
+            "14.4678, 19.5666, 30.1379, 51.779, 95.8248, 184.568, 362.105", \
             "18.3639, 23.1389, 32.9176, 53.65, 96.6975, 184.588, 362.112", \
-            "24.6155, 30.0279, 40.46, 59.7775, 100.789, 186.516, 362.241", \
+            "24.6155, 30.028, 40.46, 59.7775, 100.789, 186.516, 362.241", \
             "36.7106, 42.7028, 53.6306, 74.3712, 113.415, 195.089, 366.055", \
             "57.285, 64.9455, 77.82, 100.42, 142.207, 220.901, 383.594" \
           );
@@ -282,12 +282,12 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.99883, 11.5642, 16.608, 26.6127, 46.5786, 86.4398, 166.167", \
-            "9.58599, 12.1701, 17.2463, 27.2818, 47.2524, 87.1522, 166.869", \
-            "10.4258, 13.1643, 18.2581, 28.3251, 48.3298, 88.2422, 167.984", \
-            "11.3756, 14.3915, 19.9421, 30.2217, 50.2254, 90.1254, 169.852", \
-            "12.3088, 15.9673, 22.3087, 33.545, 54.1307, 93.9601, 173.649", \
-            "12.3181, 17.0938, 25.0692, 38.2393, 60.8867, 102.006, 181.482", \
+            "8.99886, 11.5642, 16.608, 26.6127, 46.5786, 86.4397, 166.167", \
+            "9.58596, 12.1701, 17.2462, 27.2818, 47.2524, 87.1522, 166.869", \
+            "10.4257, 13.1642, 18.2581, 28.3251, 48.3298, 88.2422, 167.984", \
+            "11.3756, 14.3914, 19.9421, 30.2217, 50.2253, 90.1253, 169.852", \
+            "12.3088, 15.9673, 22.3087, 33.5449, 54.1307, 93.96, 173.649", \
+            "12.3181, 17.0938, 25.0692, 38.2393, 60.8866, 102.006, 181.482", \
             "9.88336, 16.1307, 26.5726, 43.3584, 70.2649, 115.746, 197.851" \
           );
         }
@@ -299,8 +299,8 @@ library (ubage_asap7_L_tt_eol_ids) {
             "12.8441, 18.2744, 29.2776, 51.4468, 95.8194, 184.577, 362.118", \
             "13.7432, 19.0213, 29.8134, 51.6816, 95.8134, 184.559, 362.096", \
             "16.4201, 21.4785, 31.6211, 52.9208, 96.4868, 184.629, 362.046", \
-            "21.9282, 27.0338, 37.2094, 57.1996, 99.3101, 186.088, 362.346", \
-            "33.8235, 38.9942, 48.8953, 68.8573, 108.67, 192.153, 365.309", \
+            "21.9283, 27.0338, 37.2094, 57.1994, 99.3102, 186.088, 362.346", \
+            "33.8236, 38.9943, 48.8954, 68.8574, 108.67, 192.153, 365.309", \
             "54.8805, 61.1013, 72.1505, 92.5999, 132.3, 211.698, 378.015" \
           );
         }
@@ -312,26 +312,26 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.279492, 0.286253, 0.2934, 0.296698, 0.301165, 0.302983, 0.299788", \
-            "0.272625, 0.279217, 0.287565, 0.294646, 0.299741, 0.301115, 0.303629", \
-            "0.270445, 0.274715, 0.281392, 0.288853, 0.29552, 0.300921, 0.300273", \
-            "0.283276, 0.282607, 0.283763, 0.288129, 0.293536, 0.298288, 0.302628", \
-            "0.327707, 0.320531, 0.312301, 0.305806, 0.302801, 0.302878, 0.303691", \
-            "0.434103, 0.420258, 0.400121, 0.375778, 0.352069, 0.334063, 0.32195", \
-            "0.663325, 0.642311, 0.609018, 0.561787, 0.504222, 0.445656, 0.396151" \
+            "0.279492, 0.286253, 0.293399, 0.296698, 0.301165, 0.302983, 0.299788", \
+            "0.272625, 0.279216, 0.287565, 0.294646, 0.299741, 0.301116, 0.30363", \
+            "0.270445, 0.274715, 0.281392, 0.288854, 0.29552, 0.300922, 0.300273", \
+            "0.283276, 0.282607, 0.283761, 0.288385, 0.293536, 0.298288, 0.302628", \
+            "0.327707, 0.320531, 0.312301, 0.305806, 0.303096, 0.302878, 0.303691", \
+            "0.434103, 0.420258, 0.400121, 0.375778, 0.35207, 0.334063, 0.32195", \
+            "0.663324, 0.642314, 0.609018, 0.561787, 0.504222, 0.445656, 0.39615" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0380893, -0.0338786, -0.030002, -0.027063, -0.0253012, -0.0243509, -0.0236736", \
-            "-0.043478, -0.0391217, -0.0341272, -0.0299127, -0.026964, -0.0252063, -0.0243876", \
-            "-0.0440429, -0.0416159, -0.037675, -0.0329716, -0.0291176, -0.0264831, -0.0250116", \
-            "-0.0313231, -0.0331752, -0.033731, -0.0323423, -0.0296847, -0.0271523, -0.0255305", \
-            "0.00989806, 0.00188306, -0.00736161, -0.0153977, -0.0203083, -0.0224075, -0.0230825", \
-            "0.110233, 0.0940648, 0.0719852, 0.0466672, 0.0228097, 0.00448949, -0.0075686", \
-            "0.33136, 0.305369, 0.266181, 0.214486, 0.156095, 0.100063, 0.0544589" \
+            "-0.0380893, -0.0338786, -0.030002, -0.027063, -0.0253012, -0.0243508, -0.023674", \
+            "-0.043478, -0.0391217, -0.0341272, -0.0299128, -0.026964, -0.0252063, -0.0243876", \
+            "-0.0440429, -0.0416159, -0.037675, -0.0329716, -0.0291176, -0.0264831, -0.0250115", \
+            "-0.0313231, -0.0331752, -0.033731, -0.0323423, -0.0296847, -0.0271518, -0.0255307", \
+            "0.0098982, 0.00188306, -0.00736161, -0.0153974, -0.0203083, -0.0224075, -0.0230828", \
+            "0.110233, 0.0940644, 0.0719848, 0.0466674, 0.0228095, 0.00448975, -0.00756881", \
+            "0.33136, 0.30537, 0.266181, 0.214486, 0.156095, 0.100063, 0.0544586" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.339658, 0.34385, 0.347184, 0.349983, 0.352077, 0.353609, 0.351016", \
-            "0.334123, 0.338679, 0.342892, 0.346936, 0.35057, 0.352968, 0.354874", \
-            "0.333044, 0.336305, 0.340017, 0.344476, 0.348772, 0.351866, 0.35275", \
-            "0.346768, 0.346405, 0.34563, 0.346753, 0.349074, 0.351655, 0.354505", \
-            "0.392904, 0.386959, 0.3778, 0.368842, 0.362473, 0.359209, 0.357878", \
-            "0.504129, 0.491966, 0.471264, 0.44486, 0.417695, 0.395128, 0.379373", \
-            "0.744533, 0.725905, 0.692469, 0.643082, 0.580706, 0.515847, 0.459941" \
+            "0.339659, 0.34385, 0.347184, 0.349982, 0.352077, 0.353609, 0.351016", \
+            "0.334123, 0.338675, 0.343082, 0.346936, 0.35057, 0.352968, 0.354874", \
+            "0.333044, 0.336232, 0.340016, 0.344476, 0.348773, 0.351865, 0.35275", \
+            "0.346768, 0.346405, 0.345629, 0.346753, 0.349074, 0.351655, 0.354504", \
+            "0.392904, 0.386959, 0.3778, 0.368843, 0.362473, 0.359209, 0.357878", \
+            "0.504129, 0.491966, 0.471265, 0.44486, 0.417695, 0.395128, 0.379373", \
+            "0.744537, 0.725902, 0.69247, 0.64308, 0.580706, 0.515847, 0.459941" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0319117, -0.0294435, -0.0272325, -0.0255719, -0.0245395, -0.0239589, -0.0237956", \
-            "-0.0364651, -0.0334508, -0.0302122, -0.0275215, -0.0256627, -0.0246187, -0.0240797", \
-            "-0.0389231, -0.0365598, -0.0333373, -0.0299405, -0.0273539, -0.0255893, -0.0245989", \
-            "-0.0312269, -0.0315331, -0.0310346, -0.0295213, -0.0275013, -0.0258425, -0.0248369", \
-            "0.00471038, -0.00147009, -0.00838294, -0.0143421, -0.0184147, -0.0207129, -0.0218954", \
-            "0.105628, 0.089939, 0.0689822, 0.0456643, 0.023961, 0.00677037, -0.00546602", \
-            "0.336218, 0.309938, 0.269952, 0.217439, 0.159236, 0.104391, 0.0592146" \
+            "-0.0319117, -0.0294435, -0.0272325, -0.0255719, -0.0245395, -0.0239589, -0.0237958", \
+            "-0.0364651, -0.0334508, -0.0302122, -0.0275215, -0.0256627, -0.0246187, -0.0240795", \
+            "-0.0389231, -0.0365598, -0.0333373, -0.0299405, -0.0273532, -0.0255893, -0.0245992", \
+            "-0.0312269, -0.031533, -0.0310346, -0.0295213, -0.0275012, -0.0258419, -0.024837", \
+            "0.00471057, -0.00146988, -0.0083828, -0.014342, -0.0184146, -0.0207128, -0.0218956", \
+            "0.105629, 0.0899392, 0.068982, 0.0456648, 0.0239614, 0.00677009, -0.00546567", \
+            "0.336218, 0.309938, 0.269953, 0.21744, 0.159236, 0.104391, 0.0592146" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_L_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.400101, 0.404, 0.405715, 0.408258, 0.410584, 0.412974, 0.414593", \
-            "0.39643, 0.400366, 0.403208, 0.406136, 0.409063, 0.410693, 0.414067", \
-            "0.397196, 0.400404, 0.402257, 0.404888, 0.408045, 0.411033, 0.41247", \
-            "0.412476, 0.412847, 0.410562, 0.40988, 0.410337, 0.412187, 0.413606", \
-            "0.461168, 0.456517, 0.446321, 0.435473, 0.426883, 0.421575, 0.419192", \
-            "0.579354, 0.568172, 0.546138, 0.517443, 0.487165, 0.461201, 0.443114", \
-            "0.837343, 0.819058, 0.783222, 0.729673, 0.661556, 0.590343, 0.528813" \
+            "0.4001, 0.404, 0.405716, 0.408258, 0.410584, 0.412975, 0.414593", \
+            "0.39643, 0.400366, 0.403209, 0.406136, 0.409063, 0.410692, 0.414067", \
+            "0.397196, 0.400384, 0.402257, 0.4049, 0.408044, 0.411034, 0.41247", \
+            "0.412476, 0.412846, 0.410562, 0.40988, 0.410338, 0.412187, 0.413606", \
+            "0.461168, 0.456512, 0.446321, 0.435473, 0.426883, 0.421575, 0.419192", \
+            "0.579354, 0.568172, 0.546138, 0.517442, 0.487165, 0.461201, 0.443114", \
+            "0.837339, 0.819061, 0.783217, 0.72967, 0.661552, 0.590343, 0.528813" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0317225, -0.0292909, -0.0271547, -0.0254912, -0.0245381, -0.0240273, -0.0237888", \
-            "-0.0363373, -0.0332432, -0.0301168, -0.0274642, -0.02563, -0.0245574, -0.0240686", \
-            "-0.0396666, -0.0371119, -0.0336613, -0.0301127, -0.0274131, -0.0256197, -0.0246256", \
-            "-0.0342664, -0.0338947, -0.0326228, -0.030436, -0.0279343, -0.0261409, -0.0250048", \
-            "-0.00136623, -0.00617528, -0.0114932, -0.0160397, -0.0188706, -0.0206493, -0.0216417", \
-            "0.101265, 0.0867109, 0.0673283, 0.0456919, 0.0254847, 0.0090304, -0.00325987", \
-            "0.349305, 0.322832, 0.282459, 0.229507, 0.170769, 0.115371, 0.069286" \
+            "-0.0317224, -0.0292903, -0.0271547, -0.0254912, -0.0245381, -0.0240273, -0.0237888", \
+            "-0.0363373, -0.0332432, -0.0301168, -0.0274642, -0.0256299, -0.0245574, -0.0240685", \
+            "-0.0396665, -0.0371113, -0.0336612, -0.0301126, -0.0274131, -0.0256197, -0.0246258", \
+            "-0.0342662, -0.0338945, -0.0326227, -0.0304359, -0.0279342, -0.0261403, -0.0250046", \
+            "-0.00136571, -0.00617518, -0.0114929, -0.0160392, -0.0188704, -0.0206491, -0.0216418", \
+            "0.101266, 0.0867122, 0.0673291, 0.0456929, 0.0254847, 0.0090304, -0.00325986", \
+            "0.349305, 0.322832, 0.282461, 0.229507, 0.17077, 0.115372, 0.0692867" \
           );
         }
       }

@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3252;
+    cell_leakage_power : 33.3248;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -73,7 +73,7 @@ library (ubage_asap7_R_tt) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 31.872;
+      value : 31.8694;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
@@ -83,7 +83,7 @@ library (ubage_asap7_R_tt) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 33.9656;
+      value : 33.9646;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
@@ -98,15 +98,15 @@ library (ubage_asap7_R_tt) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 33.3252;
+      value : 33.3248;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.508031;
-      rise_capacitance : 0.508031;
+      capacitance : 0.508034;
+      rise_capacitance : 0.508034;
       fall_capacitance : 0.5072;
       max_transition : 320;
     }
@@ -114,8 +114,8 @@ library (ubage_asap7_R_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.463179;
-      rise_capacitance : 0.463179;
+      capacitance : 0.463181;
+      rise_capacitance : 0.463181;
       fall_capacitance : 0.450294;
       max_transition : 320;
     }
@@ -123,8 +123,8 @@ library (ubage_asap7_R_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.476569;
-      rise_capacitance : 0.476569;
+      capacitance : 0.476574;
+      rise_capacitance : 0.476574;
       fall_capacitance : 0.46215;
       max_transition : 320;
     }
@@ -168,10 +168,10 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.74787, 12.99, 19.326, 31.8382, 56.7648, 106.536, 206.048", \
+            "9.74796, 12.99, 19.326, 31.8382, 56.7648, 106.536, 206.048", \
             "10.907, 14.1852, 20.5716, 33.139, 58.082, 107.884, 207.401", \
             "13.4904, 16.7546, 23.1686, 35.7891, 60.7902, 110.595, 210.143", \
-            "17.734, 21.8636, 28.5689, 41.1988, 66.2476, 116.101, 215.636", \
+            "17.7341, 21.8636, 28.5689, 41.1988, 66.2476, 116.101, 215.636", \
             "23.3818, 29.0938, 38.2031, 52.2566, 77.2946, 127.179, 226.727", \
             "30.673, 38.5871, 51.2963, 70.6713, 99.6436, 149.508, 249.055", \
             "39.8737, 50.7174, 68.2748, 95.3231, 135.493, 194.346, 293.917" \
@@ -181,10 +181,10 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4741, 20.9883, 34.0098, 60.0494, 112.153, 216.359, 424.707", \
+            "14.4742, 20.9883, 34.0098, 60.0494, 112.153, 216.359, 424.707", \
             "14.522, 20.9716, 34.0067, 60.0565, 112.136, 216.338, 424.745", \
-            "16.0167, 21.9336, 34.3344, 60.0471, 112.152, 216.358, 424.761", \
-            "20.3597, 25.6966, 37.0913, 61.391, 112.252, 216.358, 424.74", \
+            "16.0164, 21.9336, 34.3344, 60.0471, 112.152, 216.358, 424.761", \
+            "20.3596, 25.6965, 37.0913, 61.391, 112.252, 216.358, 424.74", \
             "27.211, 34.1397, 45.2406, 67.6512, 115.641, 216.763, 424.74", \
             "37.8252, 46.3206, 60.5646, 84.2722, 128.893, 224.207, 425.881", \
             "55.1928, 66.3538, 84.3179, 113.862, 162.166, 251.489, 441.42" \
@@ -201,9 +201,9 @@ library (ubage_asap7_R_tt) {
           values ( \
             "8.51901, 10.7838, 15.2299, 24.0381, 41.5761, 76.5829, 146.584", \
             "10.0163, 12.3038, 16.7823, 25.6157, 43.1584, 78.1962, 148.194", \
-            "13.12, 15.4187, 19.9241, 28.7925, 46.371, 81.4127, 151.426", \
+            "13.12, 15.4187, 19.9241, 28.7918, 46.371, 81.4127, 151.426", \
             "18.3149, 21.3545, 26.2829, 35.1843, 52.8025, 87.8686, 157.869", \
-            "25.619, 30.0347, 37.1243, 47.9345, 65.7183, 100.836, 170.854", \
+            "25.619, 30.0346, 37.1243, 47.9345, 65.7183, 100.836, 170.854", \
             "35.6583, 42.0737, 52.4211, 68.1161, 90.9924, 126.789, 196.897", \
             "49.478, 58.5519, 73.461, 96.3793, 129.75, 176.976, 248.919" \
           );
@@ -214,37 +214,37 @@ library (ubage_asap7_R_tt) {
           values ( \
             "11.0093, 15.8, 25.3818, 44.5508, 82.8765, 159.522, 312.797", \
             "11.1903, 15.86, 25.3801, 44.5377, 82.8878, 159.504, 312.801", \
-            "12.7019, 16.9998, 25.9831, 44.6567, 82.8689, 159.543, 312.823", \
+            "12.7019, 16.9998, 25.9831, 44.6569, 82.8689, 159.543, 312.823", \
             "17.2619, 21.0269, 29.1225, 46.5815, 83.4092, 159.542, 312.833", \
-            "25.4621, 30.2924, 38.1231, 53.7823, 87.9781, 160.952, 312.739", \
-            "37.7848, 44.7165, 55.6485, 72.4395, 103.211, 170.836, 315.946", \
-            "56.1698, 66.1986, 82.0296, 105.71, 141.01, 202.316, 336.625" \
+            "25.4621, 30.2922, 38.1231, 53.7823, 87.9781, 160.952, 312.739", \
+            "37.7848, 44.7165, 55.6484, 72.4395, 103.211, 170.836, 315.946", \
+            "56.1698, 66.1985, 82.0296, 105.71, 141.01, 202.316, 336.625" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7175, 13.8989, 20.1717, 32.6544, 57.5576, 107.314, 206.815", \
-            "11.8769, 15.0827, 21.3975, 33.9072, 58.8156, 108.598, 208.092", \
-            "14.0796, 17.2979, 23.6336, 36.1796, 61.1292, 110.905, 210.419", \
-            "17.6281, 21.4253, 28.1139, 40.6965, 65.6921, 115.501, 215.024", \
-            "22.7973, 27.7329, 35.9248, 49.7547, 74.831, 124.705, 224.263", \
-            "29.2722, 36.2745, 47.4576, 64.8636, 92.955, 143.137, 242.752", \
-            "36.9743, 46.8319, 62.6085, 86.6659, 122.753, 179.463, 279.78" \
+            "10.7177, 13.8988, 20.1717, 32.6543, 57.5575, 107.314, 206.815", \
+            "11.8771, 15.0826, 21.3974, 33.9071, 58.8155, 108.598, 208.092", \
+            "14.0795, 17.2977, 23.6335, 36.1795, 61.1292, 110.905, 210.419", \
+            "17.6281, 21.4253, 28.1139, 40.6964, 65.6921, 115.501, 215.024", \
+            "22.7972, 27.7328, 35.9248, 49.7546, 74.8309, 124.705, 224.263", \
+            "29.2721, 36.2744, 47.4575, 64.8636, 92.955, 143.137, 242.752", \
+            "36.9742, 46.8318, 62.6085, 86.6658, 122.753, 179.463, 279.78" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4817, 20.9913, 34.0117, 60.0486, 112.158, 216.351, 424.758", \
-            "14.5227, 21.0032, 34.0119, 60.0581, 112.154, 216.357, 424.749", \
-            "15.4309, 21.6581, 34.3147, 60.0603, 112.145, 216.345, 424.714", \
+            "14.4818, 20.9913, 34.0117, 60.0486, 112.158, 216.351, 424.758", \
+            "14.5228, 21.0032, 34.0119, 60.0581, 112.154, 216.357, 424.749", \
+            "15.4305, 21.658, 34.3147, 60.0603, 112.145, 216.345, 424.714", \
             "18.3649, 24.0657, 36.1208, 61.1124, 112.341, 216.361, 424.725", \
-            "24.1817, 30.6075, 42.0379, 65.444, 114.791, 216.932, 424.718", \
-            "34.5561, 41.8733, 54.9083, 78.3565, 124.343, 222.162, 426.008", \
-            "52.6385, 61.6689, 77.1423, 103.693, 150.915, 242.44, 437.117" \
+            "24.1819, 30.6079, 42.0377, 65.444, 114.791, 216.932, 424.718", \
+            "34.5562, 41.8735, 54.9085, 78.3566, 124.343, 222.162, 426.008", \
+            "52.6386, 61.669, 77.1425, 103.693, 150.915, 242.44, 437.118" \
           );
         }
       }
@@ -282,13 +282,13 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.1767, 14.3639, 20.6466, 33.1189, 58.0174, 107.783, 207.272", \
+            "11.177, 14.3639, 20.6465, 33.1189, 58.0173, 107.783, 207.272", \
             "12.2563, 15.4602, 21.7711, 34.2873, 59.1847, 108.959, 208.461", \
-            "14.146, 17.3553, 23.6945, 36.229, 61.1741, 110.924, 210.484", \
-            "17.036, 20.5993, 27.2005, 39.7702, 64.7597, 114.594, 214.159", \
-            "21.3533, 25.5811, 33.0759, 46.563, 71.6796, 121.558, 221.157", \
-            "26.905, 32.6815, 42.1494, 57.8494, 85.1593, 135.414, 235.02", \
-            "32.7073, 41.1594, 54.5223, 75.0258, 107.399, 162.427, 262.938" \
+            "14.146, 17.3553, 23.6945, 36.229, 61.174, 110.924, 210.484", \
+            "17.036, 20.5993, 27.2005, 39.7702, 64.7596, 114.594, 214.159", \
+            "21.3533, 25.581, 33.0759, 46.563, 71.6796, 121.558, 221.157", \
+            "26.905, 32.6814, 42.1493, 57.8494, 85.1593, 135.414, 235.02", \
+            "32.7073, 41.1593, 54.5223, 75.0258, 107.399, 162.427, 262.938" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -296,12 +296,12 @@ library (ubage_asap7_R_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "14.4842, 20.9852, 34.0134, 60.0593, 112.154, 216.327, 424.699", \
-            "14.5007, 20.9929, 34.0129, 60.0598, 112.159, 216.351, 424.711", \
-            "15.0183, 21.3739, 34.1845, 60.0607, 112.159, 216.336, 424.766", \
-            "16.8459, 22.8362, 35.3139, 60.7643, 112.304, 216.323, 424.7", \
-            "21.0108, 27.29, 39.2845, 63.6326, 114.034, 216.879, 424.74", \
-            "29.6979, 36.3956, 48.9514, 72.935, 120.663, 220.77, 426.032", \
-            "46.7522, 54.3602, 68.0028, 93.031, 140.445, 235.138, 434.248" \
+            "14.5004, 20.9929, 34.0129, 60.0598, 112.159, 216.351, 424.711", \
+            "15.0174, 21.3739, 34.1845, 60.0607, 112.159, 216.336, 424.766", \
+            "16.8458, 22.8355, 35.3139, 60.7643, 112.304, 216.323, 424.7", \
+            "21.0109, 27.2901, 39.2844, 63.6326, 114.034, 216.879, 424.74", \
+            "29.698, 36.3957, 48.9515, 72.9351, 120.663, 220.77, 426.032", \
+            "46.7523, 54.3603, 68.0029, 93.0316, 140.445, 235.138, 434.248" \
           );
         }
       }
@@ -315,9 +315,9 @@ library (ubage_asap7_R_tt) {
             "0.274965, 0.281385, 0.286852, 0.290525, 0.292565, 0.293812, 0.300226", \
             "0.266575, 0.273619, 0.281592, 0.286814, 0.291503, 0.293493, 0.295157", \
             "0.25795, 0.264542, 0.273218, 0.28151, 0.288304, 0.289976, 0.293977", \
-            "0.253945, 0.257652, 0.264376, 0.273712, 0.282167, 0.289126, 0.290343", \
+            "0.253945, 0.257653, 0.264376, 0.273712, 0.282167, 0.289126, 0.290343", \
             "0.260073, 0.259999, 0.261693, 0.2672, 0.275217, 0.283695, 0.288529", \
-            "0.28428, 0.280181, 0.275811, 0.273097, 0.274356, 0.279694, 0.286412", \
+            "0.28428, 0.280181, 0.275811, 0.273096, 0.274356, 0.279694, 0.286412", \
             "0.343257, 0.334932, 0.323281, 0.309491, 0.297105, 0.290065, 0.289223" \
           );
         }
@@ -325,13 +325,13 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0336292, -0.0298725, -0.0266406, -0.0243308, -0.0229958, -0.0221533, -0.0220997", \
-            "-0.0403089, -0.0355556, -0.0307274, -0.0269224, -0.0243978, -0.0229667, -0.02223", \
-            "-0.0466801, -0.0421955, -0.0364998, -0.030977, -0.0269607, -0.0243523, -0.0229371", \
-            "-0.0492361, -0.0467077, -0.0422186, -0.0364109, -0.0307734, -0.026747, -0.0243774", \
-            "-0.0436138, -0.0440239, -0.0431389, -0.0399627, -0.0349155, -0.0299301, -0.026236", \
-            "-0.0221147, -0.0262527, -0.0307236, -0.0338596, -0.0339953, -0.0313338, -0.0279294", \
-            "0.0322503, 0.0229718, 0.0108462, -0.00246303, -0.0141349, -0.0213783, -0.0238499" \
+            "-0.0336292, -0.0298725, -0.0266406, -0.0243308, -0.0229958, -0.0221533, -0.0221", \
+            "-0.040309, -0.0355556, -0.0307274, -0.0269225, -0.0243978, -0.0229667, -0.0222302", \
+            "-0.0466801, -0.0421955, -0.0364998, -0.030977, -0.0269606, -0.0243523, -0.0229372", \
+            "-0.0492359, -0.0467075, -0.0422186, -0.0364109, -0.0307734, -0.026747, -0.0243771", \
+            "-0.0436136, -0.0440238, -0.0431387, -0.0399627, -0.0349155, -0.0299301, -0.0262359", \
+            "-0.0221145, -0.0262527, -0.0307234, -0.0338593, -0.0339953, -0.0313338, -0.0279296", \
+            "0.0322488, 0.0229717, 0.0108466, -0.00246285, -0.0141349, -0.0213782, -0.0238498" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.325325, 0.329177, 0.331417, 0.333203, 0.335809, 0.338102, 0.337986", \
-            "0.319127, 0.323778, 0.328047, 0.33174, 0.334561, 0.336533, 0.3409", \
-            "0.312484, 0.317351, 0.322414, 0.327888, 0.332328, 0.335326, 0.336358", \
-            "0.309573, 0.313105, 0.31714, 0.322819, 0.328436, 0.333404, 0.33562", \
-            "0.316014, 0.316987, 0.317641, 0.32049, 0.325548, 0.330369, 0.334558", \
-            "0.340457, 0.338225, 0.333642, 0.329846, 0.328823, 0.330711, 0.334453", \
-            "0.400352, 0.394305, 0.383038, 0.369057, 0.355375, 0.345698, 0.34132" \
+            "0.325324, 0.329176, 0.331418, 0.333203, 0.33581, 0.338103, 0.337986", \
+            "0.319127, 0.323778, 0.328047, 0.331739, 0.334561, 0.336533, 0.3409", \
+            "0.312484, 0.317352, 0.322413, 0.327913, 0.332344, 0.335326, 0.336358", \
+            "0.309573, 0.313105, 0.31714, 0.322818, 0.328436, 0.333404, 0.33562", \
+            "0.316014, 0.316986, 0.317585, 0.32041, 0.325549, 0.330369, 0.334558", \
+            "0.340457, 0.33823, 0.333641, 0.329842, 0.328823, 0.33071, 0.334454", \
+            "0.400352, 0.3943, 0.383038, 0.369057, 0.355375, 0.345698, 0.34132" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0278869, -0.0259817, -0.0243391, -0.0232852, -0.0223469, -0.0219965, -0.0217965", \
-            "-0.0318145, -0.0292867, -0.0266509, -0.0247116, -0.0231968, -0.0223927, -0.0219944", \
-            "-0.036233, -0.0334642, -0.0301253, -0.0269449, -0.0247244, -0.0232057, -0.0224012", \
-            "-0.0394608, -0.0373463, -0.0341718, -0.030519, -0.0270924, -0.0247377, -0.0233565", \
-            "-0.0384944, -0.0377201, -0.036128, -0.033326, -0.0298876, -0.0267348, -0.0245771", \
-            "-0.0252901, -0.0271475, -0.0289255, -0.0297923, -0.0291887, -0.0273076, -0.0252907", \
-            "0.0213207, 0.0137396, 0.00442605, -0.0051188, -0.0131906, -0.0184605, -0.0208693" \
+            "-0.0278869, -0.0259817, -0.0243391, -0.0232853, -0.0223469, -0.0219965, -0.0217962", \
+            "-0.0318145, -0.0292867, -0.0266509, -0.0247115, -0.0231968, -0.0223927, -0.0219943", \
+            "-0.036233, -0.0334642, -0.0301253, -0.0269449, -0.0247243, -0.0232057, -0.022401", \
+            "-0.0394607, -0.0373463, -0.0341718, -0.030519, -0.0270924, -0.0247377, -0.0233565", \
+            "-0.0384941, -0.0377199, -0.0361279, -0.0333259, -0.0298875, -0.0267343, -0.024577", \
+            "-0.0252892, -0.0271461, -0.0289251, -0.0297909, -0.0291882, -0.0273076, -0.0252907", \
+            "0.0213222, 0.0137402, 0.00442696, -0.00511797, -0.0131899, -0.0184601, -0.0208686" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.376806, 0.380839, 0.382692, 0.384621, 0.386909, 0.388416, 0.396414", \
-            "0.372615, 0.376807, 0.379774, 0.382615, 0.385396, 0.388023, 0.390273", \
-            "0.368394, 0.373054, 0.376286, 0.379867, 0.383644, 0.386172, 0.388741", \
-            "0.367296, 0.371255, 0.373691, 0.377473, 0.38159, 0.385326, 0.388659", \
-            "0.374673, 0.377024, 0.376822, 0.377881, 0.380808, 0.3844, 0.388011", \
-            "0.399825, 0.399384, 0.39473, 0.390177, 0.387461, 0.387489, 0.389392", \
-            "0.461449, 0.45716, 0.446094, 0.431912, 0.417361, 0.405795, 0.39932" \
+            "0.376806, 0.380839, 0.382691, 0.38462, 0.386909, 0.388416, 0.396414", \
+            "0.372615, 0.376931, 0.379774, 0.382615, 0.385396, 0.388023, 0.390273", \
+            "0.368394, 0.373054, 0.376286, 0.379867, 0.383644, 0.386171, 0.388741", \
+            "0.367296, 0.371253, 0.373691, 0.377473, 0.381589, 0.385326, 0.388659", \
+            "0.374673, 0.377024, 0.376822, 0.37788, 0.380808, 0.3844, 0.388011", \
+            "0.399825, 0.399384, 0.39473, 0.390173, 0.387462, 0.387489, 0.389392", \
+            "0.461449, 0.457159, 0.446082, 0.431911, 0.41738, 0.405795, 0.39932" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0277407, -0.0258684, -0.0242557, -0.0230456, -0.0223647, -0.0219892, -0.0215115", \
+            "-0.0277407, -0.0258684, -0.0242557, -0.0230456, -0.0223647, -0.0219892, -0.021512", \
             "-0.0315841, -0.0289539, -0.0265309, -0.024517, -0.0231441, -0.022375, -0.0220538", \
-            "-0.0359491, -0.033262, -0.0299556, -0.0268248, -0.0246585, -0.0232, -0.0223837", \
-            "-0.0394141, -0.0372677, -0.0341128, -0.0304227, -0.0271076, -0.0247633, -0.023324", \
-            "-0.039646, -0.0385807, -0.03664, -0.0336151, -0.0300075, -0.0267203, -0.0245973", \
-            "-0.0297839, -0.0307569, -0.0314863, -0.0313776, -0.0299849, -0.0276463, -0.0254416", \
-            "0.0112145, 0.00536353, -0.00189286, -0.00929175, -0.0154243, -0.0192484, -0.0209545" \
+            "-0.035949, -0.033262, -0.0299556, -0.0268249, -0.0246585, -0.0232, -0.0223835", \
+            "-0.0394138, -0.0372675, -0.0341128, -0.0304227, -0.0271076, -0.0247633, -0.0233243", \
+            "-0.0396459, -0.0385807, -0.03664, -0.0336151, -0.0300075, -0.0267203, -0.0245973", \
+            "-0.0297835, -0.0307567, -0.0314862, -0.031378, -0.0299845, -0.0276462, -0.0254418", \
+            "0.0112152, 0.00536262, -0.00189382, -0.00929154, -0.0154229, -0.0192478, -0.0209538" \
           );
         }
       }

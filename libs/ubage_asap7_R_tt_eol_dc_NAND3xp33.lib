@@ -46,7 +46,7 @@ library (ubage_asap7_R_tt_eol_dc) {
   }
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 21.3632;
+    cell_leakage_power : 21.3619;
     pg_pin (VDD) {
       direction : input;
       pg_type : primary_power;
@@ -63,7 +63,7 @@ library (ubage_asap7_R_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 16.6784;
+      value : 16.6733;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -73,7 +73,7 @@ library (ubage_asap7_R_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 22.5202;
+      value : 22.5108;
       when : "A & B & !C";
       related_pg_pin : VDD;
     }
@@ -83,7 +83,7 @@ library (ubage_asap7_R_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 24.4484;
+      value : 24.4523;
       when : "A & !B & C";
       related_pg_pin : VDD;
     }
@@ -98,15 +98,15 @@ library (ubage_asap7_R_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 21.3632;
+      value : 21.3619;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501021;
-      rise_capacitance : 0.501021;
+      capacitance : 0.501027;
+      rise_capacitance : 0.501027;
       fall_capacitance : 0.500146;
       max_transition : 320;
     }
@@ -114,8 +114,8 @@ library (ubage_asap7_R_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.455491;
-      rise_capacitance : 0.455491;
+      capacitance : 0.455496;
+      rise_capacitance : 0.455496;
       fall_capacitance : 0.442114;
       max_transition : 320;
     }
@@ -123,8 +123,8 @@ library (ubage_asap7_R_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.468403;
-      rise_capacitance : 0.468403;
+      capacitance : 0.46839;
+      rise_capacitance : 0.46839;
       fall_capacitance : 0.453956;
       max_transition : 320;
     }
@@ -168,12 +168,12 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3303, 13.7445, 20.4279, 33.6639, 60.0373, 112.723, 218.055", \
+            "10.3304, 13.7445, 20.4279, 33.6639, 60.0373, 112.723, 218.055", \
             "11.5578, 15.0125, 21.7524, 35.0317, 61.4273, 114.134, 219.481", \
             "14.2413, 17.7021, 24.4815, 37.8209, 64.2661, 116.978, 222.351", \
             "18.9792, 23.1871, 30.1089, 43.4823, 69.9873, 122.742, 228.12", \
-            "25.3627, 31.2741, 40.6069, 54.9886, 81.5124, 134.32, 239.695", \
-            "33.497, 41.9731, 55.2688, 75.211, 104.776, 157.588, 262.993", \
+            "25.3628, 31.2743, 40.6069, 54.9886, 81.5124, 134.32, 239.695", \
+            "33.497, 41.9731, 55.2689, 75.211, 104.776, 157.588, 262.993", \
             "43.1577, 55.2397, 74.3057, 102.859, 144.279, 204.356, 309.739" \
           );
         }
@@ -181,11 +181,11 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9952, 21.7817, 35.3529, 62.4959, 116.786, 225.372, 442.515", \
-            "14.9627, 21.77, 35.3502, 62.4946, 116.773, 225.341, 442.542", \
-            "16.232, 22.4872, 35.5305, 62.4893, 116.788, 225.372, 442.539", \
-            "20.3437, 25.9625, 37.9337, 63.468, 116.768, 225.354, 442.484", \
-            "27.7011, 34.6477, 45.7364, 69.1547, 119.539, 225.523, 442.459", \
+            "14.9953, 21.7817, 35.3529, 62.4959, 116.786, 225.372, 442.515", \
+            "14.9623, 21.77, 35.3502, 62.4946, 116.773, 225.341, 442.542", \
+            "16.2313, 22.4872, 35.5305, 62.4893, 116.788, 225.372, 442.539", \
+            "20.3434, 25.9625, 37.9337, 63.468, 116.768, 225.354, 442.484", \
+            "27.7012, 34.6479, 45.7363, 69.1547, 119.539, 225.523, 442.459", \
             "38.999, 47.5727, 61.7922, 85.4329, 131.86, 231.824, 443.037", \
             "57.3067, 68.8552, 87.082, 116.546, 164.688, 257.235, 456.455" \
           );
@@ -203,7 +203,7 @@ library (ubage_asap7_R_tt_eol_dc) {
             "11.0305, 13.5754, 18.5574, 28.3888, 47.9273, 86.9284, 164.892", \
             "14.3932, 16.9518, 21.9671, 31.84, 51.4117, 90.4204, 168.375", \
             "20.671, 23.7443, 28.8733, 38.7842, 58.4016, 97.441, 175.395", \
-            "30.0435, 34.5869, 41.801, 52.741, 72.4205, 111.513, 189.487", \
+            "30.0435, 34.5868, 41.801, 52.741, 72.4205, 111.513, 189.487", \
             "43.5956, 50.4549, 61.269, 77.3418, 100.463, 139.711, 217.75", \
             "62.9623, 73.1695, 89.4687, 113.71, 148.034, 195.83, 274.255" \
           );
@@ -216,7 +216,7 @@ library (ubage_asap7_R_tt_eol_dc) {
             "12.0204, 17.2258, 27.7295, 48.733, 90.7204, 174.693, 342.595", \
             "13.1637, 17.9913, 28.0228, 48.7377, 90.7341, 174.717, 342.65", \
             "17.1916, 21.4005, 30.5154, 50.007, 90.8269, 174.71, 342.625", \
-            "25.8257, 30.5374, 38.6151, 55.9873, 94.1764, 175.287, 342.652", \
+            "25.8257, 30.5365, 38.6151, 55.9873, 94.1764, 175.287, 342.652", \
             "39.3326, 46.0858, 56.6787, 73.3151, 107.31, 182.814, 344.193", \
             "59.7456, 69.9778, 85.6143, 108.612, 142.803, 210.019, 360.088" \
           );
@@ -225,26 +225,26 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.2972, 14.6503, 21.286, 34.4848, 60.8373, 113.512, 218.84", \
-            "12.5656, 15.949, 22.6186, 35.8536, 62.2112, 114.891, 220.233", \
-            "14.9445, 18.3402, 25.0349, 38.2956, 64.6955, 117.361, 222.705", \
-            "19.0054, 22.9213, 29.8335, 43.1347, 69.575, 122.296, 227.677", \
-            "25.096, 30.1402, 38.55, 52.8288, 79.3351, 132.121, 237.499", \
-            "32.9279, 40.2446, 51.804, 69.7128, 98.8021, 151.753, 257.22", \
-            "41.6481, 52.5074, 69.4594, 94.6895, 131.968, 190.727, 296.591" \
+            "11.2972, 14.6502, 21.2859, 34.4847, 60.8372, 113.512, 218.84", \
+            "12.5657, 15.9489, 22.6185, 35.8535, 62.2111, 114.891, 220.233", \
+            "14.9444, 18.34, 25.0348, 38.2955, 64.6954, 117.361, 222.705", \
+            "19.0053, 22.9212, 29.8334, 43.1346, 69.5749, 122.296, 227.677", \
+            "25.0959, 30.1401, 38.5499, 52.8287, 79.335, 132.121, 237.499", \
+            "32.9277, 40.2445, 51.8039, 69.7127, 98.8021, 151.753, 257.22", \
+            "41.6479, 52.5072, 69.4593, 94.6894, 131.968, 190.727, 296.591" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0016, 21.7861, 35.3483, 62.4976, 116.788, 225.366, 442.525", \
+            "15.0017, 21.7861, 35.3483, 62.4976, 116.788, 225.366, 442.525", \
             "15.0198, 21.7887, 35.3516, 62.4892, 116.773, 225.374, 442.513", \
-            "15.7687, 22.3006, 35.5428, 62.4988, 116.78, 225.374, 442.493", \
-            "18.3711, 24.4479, 37.1437, 63.3364, 116.852, 225.336, 442.548", \
-            "24.1905, 30.7935, 42.5966, 67.202, 118.962, 225.68, 442.537", \
-            "34.5135, 42.1006, 55.4983, 79.4701, 127.638, 230.217, 443.303", \
-            "52.851, 62.3997, 78.2298, 105.393, 153.321, 248.843, 452.994" \
+            "15.7681, 22.3005, 35.5429, 62.4988, 116.78, 225.374, 442.493", \
+            "18.371, 24.4479, 37.1438, 63.3364, 116.852, 225.336, 442.548", \
+            "24.1907, 30.7945, 42.5968, 67.202, 118.962, 225.68, 442.537", \
+            "34.5138, 42.1009, 55.4985, 79.47, 127.639, 230.217, 443.303", \
+            "52.8515, 62.4001, 78.2301, 105.393, 153.322, 248.843, 452.994" \
           );
         }
       }
@@ -262,7 +262,7 @@ library (ubage_asap7_R_tt_eol_dc) {
             "21.9386, 24.8118, 29.8777, 39.7961, 59.4106, 98.4449, 176.397", \
             "32.1592, 36.3624, 43.1838, 53.8218, 73.4971, 112.587, 190.558", \
             "47.0409, 53.3261, 63.5053, 78.978, 101.607, 140.817, 218.816", \
-            "68.4086, 77.7726, 93.0768, 116.328, 149.855, 197.045, 275.391" \
+            "68.4086, 77.7724, 93.077, 116.328, 149.855, 197.045, 275.391" \
           );
         }
         rise_transition (delay_template_7x7_0) {
@@ -273,35 +273,35 @@ library (ubage_asap7_R_tt_eol_dc) {
             "13.5785, 18.7686, 29.2424, 50.2104, 92.2039, 176.148, 344.137", \
             "14.5719, 19.4625, 29.51, 50.2092, 92.1879, 176.191, 344.16", \
             "18.262, 22.6432, 31.8845, 51.4462, 92.3494, 176.138, 344.081", \
-            "26.877, 31.4347, 39.5847, 57.2492, 95.5583, 176.629, 344.071", \
-            "40.7314, 47.2192, 57.5914, 74.2177, 108.493, 184.245, 345.695", \
-            "61.7864, 71.5664, 86.7765, 109.464, 143.679, 211.295, 361.536" \
+            "26.877, 31.4348, 39.5847, 57.2492, 95.5583, 176.629, 344.071", \
+            "40.7314, 47.219, 57.5916, 74.2177, 108.493, 184.245, 345.695", \
+            "61.7864, 71.5666, 86.7764, 109.464, 143.679, 211.295, 361.536" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.7782, 15.1418, 21.7839, 34.9771, 61.3309, 114, 219.329", \
-            "12.9814, 16.366, 23.0281, 36.2654, 62.6131, 115.299, 220.637", \
-            "15.0916, 18.4809, 25.1721, 38.4317, 64.8146, 117.463, 222.812", \
-            "18.5083, 22.223, 29.0884, 42.3801, 68.8218, 121.548, 226.846", \
-            "23.7639, 28.1238, 35.903, 49.9792, 76.469, 129.241, 234.641", \
-            "30.9838, 36.9343, 46.7148, 63.0257, 91.5447, 144.549, 250.016", \
-            "38.856, 47.8982, 62.0087, 83.407, 117.145, 174.656, 280.693" \
+            "11.7775, 15.1409, 21.783, 34.9762, 61.3302, 113.999, 219.328", \
+            "12.9805, 16.365, 23.027, 36.2644, 62.612, 115.298, 220.636", \
+            "15.0904, 18.4797, 25.1709, 38.4305, 64.8134, 117.461, 222.811", \
+            "18.5068, 22.2216, 29.0871, 42.3788, 68.8204, 121.547, 226.844", \
+            "23.762, 28.1221, 35.9014, 49.9778, 76.4676, 129.239, 234.639", \
+            "30.9812, 36.9321, 46.7129, 63.0241, 91.5433, 144.547, 250.014", \
+            "38.8527, 47.8955, 62.0063, 83.4052, 117.144, 174.655, 280.691" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0009, 21.7784, 35.3534, 62.4896, 116.791, 225.344, 442.441", \
-            "15.0102, 21.789, 35.3561, 62.4867, 116.776, 225.359, 442.49", \
-            "15.427, 22.0706, 35.4451, 62.5023, 116.767, 225.333, 442.551", \
-            "17.0182, 23.364, 36.4529, 63.0749, 116.868, 225.351, 442.552", \
-            "21.0211, 27.5506, 39.9925, 65.5831, 118.341, 225.668, 442.458", \
-            "29.3314, 36.3622, 49.4346, 74.2549, 124.361, 229.121, 443.324", \
-            "45.6593, 53.8518, 68.3282, 94.2828, 143.332, 242.315, 450.593" \
+            "15.0009, 21.7785, 35.3534, 62.4897, 116.791, 225.344, 442.441", \
+            "15.01, 21.789, 35.3561, 62.4866, 116.776, 225.359, 442.49", \
+            "15.4262, 22.0708, 35.4451, 62.5023, 116.767, 225.333, 442.551", \
+            "17.0187, 23.3644, 36.4532, 63.0751, 116.868, 225.351, 442.552", \
+            "21.0228, 27.5519, 39.9933, 65.5837, 118.341, 225.668, 442.458", \
+            "29.3347, 36.3648, 49.437, 74.2563, 124.362, 229.121, 443.324", \
+            "45.665, 53.8552, 68.3318, 94.2859, 143.333, 242.316, 450.594" \
           );
         }
       }
@@ -312,12 +312,12 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.272744, 0.278933, 0.28412, 0.287226, 0.289481, 0.289154, 0.291023", \
-            "0.264277, 0.271307, 0.279127, 0.284896, 0.288367, 0.287653, 0.292438", \
-            "0.254712, 0.261777, 0.270696, 0.278841, 0.285381, 0.286437, 0.290996", \
-            "0.247986, 0.252723, 0.260524, 0.270239, 0.27913, 0.284511, 0.286576", \
-            "0.247774, 0.249351, 0.253344, 0.260784, 0.27098, 0.279031, 0.284827", \
-            "0.257863, 0.256374, 0.255653, 0.257431, 0.263518, 0.272118, 0.280652", \
+            "0.272744, 0.27846, 0.28412, 0.287225, 0.289481, 0.289153, 0.291023", \
+            "0.264277, 0.271556, 0.279127, 0.284896, 0.288368, 0.287653, 0.292438", \
+            "0.254712, 0.261777, 0.270697, 0.278841, 0.285381, 0.286437, 0.290996", \
+            "0.247986, 0.252615, 0.260524, 0.270239, 0.279129, 0.284511, 0.286576", \
+            "0.247774, 0.249351, 0.253211, 0.260977, 0.27098, 0.279031, 0.284827", \
+            "0.257863, 0.256374, 0.255653, 0.257276, 0.263518, 0.272118, 0.280652", \
             "0.286684, 0.282018, 0.275957, 0.270129, 0.267053, 0.269308, 0.275613" \
           );
         }
@@ -325,13 +325,13 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0305364, -0.027272, -0.0245697, -0.0226837, -0.0215631, -0.0210243, -0.0204415", \
-            "-0.0366662, -0.0322953, -0.028075, -0.0248517, -0.022751, -0.0215757, -0.0210139", \
-            "-0.0434031, -0.0387907, -0.0333458, -0.028403, -0.0249563, -0.0227673, -0.0215954", \
-            "-0.0481989, -0.044826, -0.0396703, -0.0337476, -0.0286418, -0.02493, -0.0228561", \
-            "-0.048236, -0.0470063, -0.0441824, -0.0392876, -0.0333999, -0.0282504, -0.0248223", \
-            "-0.0396989, -0.0410785, -0.0418455, -0.0408041, -0.0372108, -0.032136, -0.0276078", \
-            "-0.0140941, -0.0188949, -0.0246245, -0.029919, -0.0329103, -0.0323923, -0.0293701" \
+            "-0.0305364, -0.027272, -0.0245697, -0.0226837, -0.0215631, -0.0210243, -0.0204413", \
+            "-0.0366662, -0.0322953, -0.028075, -0.0248517, -0.022751, -0.0215757, -0.0210141", \
+            "-0.0434031, -0.0387907, -0.0333458, -0.028403, -0.0249563, -0.0227673, -0.0215955", \
+            "-0.0481989, -0.044826, -0.0396703, -0.0337477, -0.0286418, -0.02493, -0.0228563", \
+            "-0.0482355, -0.0470059, -0.0441824, -0.0392876, -0.0333999, -0.0282501, -0.024822", \
+            "-0.0396987, -0.0410784, -0.0418453, -0.0408041, -0.0372108, -0.032136, -0.027608", \
+            "-0.0140939, -0.0188948, -0.0246245, -0.029919, -0.0329102, -0.0323925, -0.0293698" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.320729, 0.324231, 0.327037, 0.328932, 0.330757, 0.332058, 0.334967", \
+            "0.320729, 0.324232, 0.327037, 0.328932, 0.330757, 0.332058, 0.334967", \
             "0.31466, 0.319273, 0.323185, 0.326951, 0.329595, 0.330414, 0.331092", \
-            "0.307408, 0.312508, 0.317793, 0.322967, 0.327391, 0.329389, 0.331274", \
-            "0.302141, 0.306375, 0.311295, 0.317414, 0.323449, 0.327775, 0.331273", \
-            "0.30248, 0.304906, 0.30736, 0.312042, 0.318423, 0.324329, 0.328869", \
-            "0.312736, 0.312889, 0.311822, 0.312249, 0.315521, 0.320891, 0.326114", \
-            "0.341756, 0.339141, 0.333543, 0.327444, 0.323065, 0.322644, 0.325653" \
+            "0.307408, 0.312508, 0.317794, 0.322967, 0.327391, 0.329389, 0.331274", \
+            "0.302142, 0.306375, 0.311295, 0.317415, 0.323449, 0.327775, 0.331272", \
+            "0.30248, 0.304905, 0.307363, 0.312122, 0.318423, 0.324329, 0.328869", \
+            "0.312736, 0.312888, 0.311822, 0.312246, 0.315521, 0.320891, 0.326114", \
+            "0.341757, 0.33914, 0.333546, 0.327436, 0.323068, 0.322644, 0.325444" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0256695, -0.0240685, -0.0229195, -0.0216931, -0.0213978, -0.020836, -0.020986", \
-            "-0.0290465, -0.0269122, -0.0247264, -0.0229129, -0.0221232, -0.0211741, -0.0208273", \
-            "-0.0331211, -0.030543, -0.0275782, -0.0248892, -0.0232278, -0.0218182, -0.0211455", \
-            "-0.0367708, -0.0345781, -0.0314591, -0.0280567, -0.0250771, -0.0230995, -0.0219367", \
-            "-0.0386462, -0.0372449, -0.0349642, -0.0316706, -0.0280975, -0.0250664, -0.0231575", \
-            "-0.0360047, -0.0358238, -0.0351368, -0.0334968, -0.0307442, -0.0275, -0.0248104", \
-            "-0.0197056, -0.0222485, -0.024977, -0.0272061, -0.0281244, -0.0273925, -0.025544" \
+            "-0.0256693, -0.0240685, -0.0229195, -0.0216931, -0.0213978, -0.020836, -0.0209859", \
+            "-0.0290465, -0.0269122, -0.0247264, -0.0229128, -0.0221231, -0.0211741, -0.0208272", \
+            "-0.0331211, -0.030543, -0.0275782, -0.0248889, -0.0232278, -0.0218182, -0.0211454", \
+            "-0.0367705, -0.034578, -0.0314591, -0.0280567, -0.0250768, -0.0230995, -0.0219365", \
+            "-0.0386457, -0.037244, -0.0349642, -0.0316706, -0.0280975, -0.0250661, -0.0231575", \
+            "-0.036004, -0.0358238, -0.0351363, -0.0334967, -0.0307441, -0.0274999, -0.0248105", \
+            "-0.019704, -0.0222481, -0.0249753, -0.0272069, -0.0281237, -0.0273919, -0.0255436" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_R_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.370059, 0.374191, 0.375651, 0.377765, 0.380103, 0.382104, 0.385966", \
-            "0.366003, 0.37032, 0.373172, 0.375998, 0.378452, 0.380392, 0.383769", \
-            "0.361335, 0.366182, 0.369526, 0.373321, 0.376884, 0.379238, 0.381965", \
-            "0.358169, 0.36265, 0.365687, 0.370041, 0.374422, 0.378626, 0.381208", \
-            "0.359676, 0.363305, 0.364791, 0.367614, 0.372014, 0.376678, 0.380597", \
-            "0.370485, 0.372404, 0.37115, 0.370786, 0.372118, 0.375544, 0.379427", \
-            "0.400034, 0.399348, 0.39407, 0.387968, 0.382893, 0.380428, 0.381329" \
+            "0.370058, 0.374192, 0.375652, 0.377765, 0.380103, 0.382104, 0.385966", \
+            "0.366003, 0.37018, 0.373172, 0.375999, 0.378452, 0.380392, 0.383769", \
+            "0.361335, 0.366182, 0.369524, 0.37332, 0.376883, 0.379238, 0.381965", \
+            "0.358169, 0.362652, 0.365757, 0.369931, 0.374422, 0.378626, 0.381208", \
+            "0.359676, 0.363315, 0.364793, 0.367613, 0.372014, 0.376679, 0.380597", \
+            "0.370485, 0.372397, 0.371173, 0.370792, 0.372111, 0.375544, 0.379427", \
+            "0.400034, 0.399342, 0.394072, 0.387957, 0.382878, 0.380416, 0.381329" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0255492, -0.0239833, -0.0226425, -0.0216518, -0.0211272, -0.020831, -0.0209214", \
-            "-0.0288497, -0.0265516, -0.024511, -0.0228555, -0.0217216, -0.0211307, -0.0208215", \
-            "-0.032845, -0.0303559, -0.027427, -0.0248467, -0.0229828, -0.0217728, -0.0211063", \
-            "-0.0364858, -0.0343025, -0.0312563, -0.0278755, -0.0249775, -0.0230453, -0.0219488", \
-            "-0.0387084, -0.0372421, -0.0348907, -0.0316055, -0.028035, -0.0250828, -0.0231002", \
-            "-0.037536, -0.0369989, -0.0359062, -0.0339292, -0.030922, -0.027538, -0.0248096", \
-            "-0.0253489, -0.0268214, -0.0283436, -0.0293752, -0.0293507, -0.0279327, -0.0257325" \
+            "-0.0255492, -0.0239833, -0.0226425, -0.0216516, -0.0211272, -0.020831, -0.0209222", \
+            "-0.0288497, -0.0265516, -0.024511, -0.0228555, -0.0217216, -0.0211307, -0.0208216", \
+            "-0.032845, -0.0303559, -0.027427, -0.0248467, -0.0229828, -0.0217729, -0.0211062", \
+            "-0.0364855, -0.0343029, -0.0312562, -0.0278755, -0.0249772, -0.0230453, -0.0219491", \
+            "-0.0387078, -0.0372395, -0.0348873, -0.0316053, -0.0280348, -0.0250827, -0.0231001", \
+            "-0.0375328, -0.0369965, -0.0359045, -0.0339272, -0.0309216, -0.0275375, -0.0248096", \
+            "-0.0253391, -0.0268146, -0.0283364, -0.0293721, -0.0293475, -0.0279307, -0.0257315" \
           );
         }
       }

@@ -114,8 +114,8 @@ library (ubage_asap7_SL_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.502167;
-      rise_capacitance : 0.502167;
+      capacitance : 0.50217;
+      rise_capacitance : 0.50217;
       fall_capacitance : 0.498156;
       max_transition : 320;
     }
@@ -123,8 +123,8 @@ library (ubage_asap7_SL_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51599;
-      rise_capacitance : 0.51599;
+      capacitance : 0.515993;
+      rise_capacitance : 0.515993;
       fall_capacitance : 0.51007;
       max_transition : 320;
     }
@@ -183,8 +183,8 @@ library (ubage_asap7_SL_tt) {
           values ( \
             "11.2384, 16.0536, 25.7568, 45.1438, 83.9307, 161.509, 316.671", \
             "12.1982, 16.6805, 25.9715, 45.1426, 83.9351, 161.508, 316.631", \
-            "14.7324, 18.8653, 27.6369, 46.0005, 83.9925, 161.495, 316.679", \
-            "19.6324, 24.3219, 32.249, 49.6131, 86.0374, 161.817, 316.645", \
+            "14.7322, 18.8652, 27.6368, 46.0005, 83.9925, 161.495, 316.679", \
+            "19.6324, 24.3218, 32.2489, 49.6131, 86.0374, 161.817, 316.645", \
             "27.7207, 32.6803, 42.1104, 59.0089, 93.5541, 166.155, 317.416", \
             "43.8254, 49.5321, 59.4685, 77.906, 112.451, 181.574, 326.478", \
             "74.2047, 80.8218, 92.8806, 113.317, 149.886, 219.187, 357.592" \
@@ -225,10 +225,10 @@ library (ubage_asap7_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.06836, 9.21872, 13.4327, 21.7715, 38.3665, 71.5187, 137.777", \
-            "7.52441, 9.66075, 13.8779, 22.2304, 38.8398, 71.9947, 138.268", \
+            "7.06836, 9.21877, 13.4327, 21.7715, 38.3665, 71.5187, 137.777", \
+            "7.52443, 9.66078, 13.8779, 22.2304, 38.8398, 71.9947, 138.268", \
             "8.14069, 10.5629, 14.9268, 23.2308, 39.8084, 72.9453, 139.203", \
-            "9.12974, 11.8677, 16.7343, 25.54, 41.9819, 75.0014, 141.169", \
+            "9.12974, 11.8677, 16.7343, 25.5399, 41.9819, 75.0014, 141.17", \
             "10.2342, 13.5811, 19.3733, 29.2583, 46.7505, 79.5144, 145.4", \
             "10.7277, 14.9821, 22.2718, 34.3681, 54.3862, 89.2429, 154.649", \
             "9.11406, 14.5502, 23.9895, 39.4354, 64.3044, 104.688, 174.295" \
@@ -240,9 +240,9 @@ library (ubage_asap7_SL_tt) {
           values ( \
             "11.312, 16.1003, 25.7653, 45.1424, 83.9232, 161.513, 316.668", \
             "12.0434, 16.6451, 26.0447, 45.1708, 83.9373, 161.492, 316.667", \
-            "14.141, 18.3323, 27.2923, 45.9411, 84.1113, 161.519, 316.682", \
+            "14.141, 18.3322, 27.2923, 45.9411, 84.1113, 161.519, 316.682", \
             "18.7813, 23.205, 31.1298, 48.6723, 85.6672, 161.944, 316.647", \
-            "27.6239, 31.8261, 40.1378, 56.7421, 91.4806, 165.084, 317.511", \
+            "27.6239, 31.8261, 40.1378, 56.7422, 91.4806, 165.084, 317.511", \
             "44.5251, 49.2387, 57.8301, 74.4084, 107.872, 177.224, 324.079", \
             "76.9659, 81.8544, 91.7358, 109.772, 143.009, 209.847, 348.596" \
           );
@@ -283,7 +283,7 @@ library (ubage_asap7_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.32706, 9.47938, 13.6996, 22.0287, 38.6402, 71.7896, 138.036", \
-            "7.51081, 9.65917, 13.8823, 22.2407, 38.8602, 72.0263, 138.304", \
+            "7.51083, 9.65919, 13.8823, 22.2407, 38.8602, 72.0263, 138.304", \
             "7.58604, 9.88728, 14.2157, 22.5249, 39.1116, 72.2649, 138.522", \
             "7.58191, 10.1022, 14.6965, 23.2998, 39.7594, 72.7644, 138.943", \
             "6.9233, 9.92701, 15.217, 24.5128, 41.5375, 74.2706, 140.069", \
@@ -296,9 +296,9 @@ library (ubage_asap7_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.2855, 16.0995, 25.7617, 45.154, 83.9377, 161.515, 316.643", \
-            "11.7383, 16.428, 25.9397, 45.1689, 83.933, 161.49, 316.673", \
+            "11.738, 16.428, 25.9397, 45.1689, 83.933, 161.49, 316.673", \
             "13.2223, 17.5885, 26.7731, 45.6872, 84.0862, 161.519, 316.684", \
-            "17.1597, 21.3691, 29.745, 47.7059, 85.2342, 161.891, 316.674", \
+            "17.1597, 21.3691, 29.7446, 47.7059, 85.2342, 161.891, 316.674", \
             "26.2687, 29.9611, 37.7674, 54.3518, 89.7352, 164.342, 317.466", \
             "44.4052, 48.2062, 55.6758, 70.9178, 103.705, 173.948, 322.697", \
             "80.9973, 83.8141, 91.0152, 106.568, 137.21, 202.366, 342.344" \
@@ -313,25 +313,25 @@ library (ubage_asap7_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "0.288304, 0.294671, 0.301252, 0.305535, 0.309885, 0.311848, 0.310864", \
-            "0.288591, 0.292867, 0.298501, 0.304701, 0.309187, 0.311576, 0.310286", \
-            "0.304439, 0.303988, 0.305168, 0.307748, 0.310691, 0.31289, 0.310874", \
+            "0.288591, 0.292867, 0.298501, 0.3047, 0.309186, 0.311576, 0.310286", \
+            "0.304439, 0.303863, 0.305168, 0.307748, 0.310692, 0.31289, 0.310874", \
             "0.359111, 0.350758, 0.341098, 0.332684, 0.326654, 0.321594, 0.317869", \
-            "0.4939, 0.47601, 0.450351, 0.420093, 0.390161, 0.365157, 0.346279", \
-            "0.786226, 0.759462, 0.715972, 0.65443, 0.580938, 0.506568, 0.442046", \
-            "1.38996, 1.35503, 1.29497, 1.19956, 1.06511, 0.903985, 0.740064" \
+            "0.4939, 0.47601, 0.450352, 0.420093, 0.390161, 0.365157, 0.346279", \
+            "0.786223, 0.759461, 0.715975, 0.654433, 0.580938, 0.506568, 0.442046", \
+            "1.38996, 1.35504, 1.29497, 1.19955, 1.06511, 0.903985, 0.740064" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0417171, -0.0376542, -0.0335022, -0.0302231, -0.0280697, -0.0270676, -0.0270273", \
-            "-0.0410741, -0.0386977, -0.0352421, -0.0318666, -0.0292503, -0.0276746, -0.0271669", \
-            "-0.0246101, -0.0270208, -0.0284785, -0.0284487, -0.0277265, -0.0270415, -0.0268811", \
-            "0.0283415, 0.0179408, 0.00588543, -0.00518071, -0.0134572, -0.0189794, -0.0225421", \
-            "0.157597, 0.136789, 0.108027, 0.0748033, 0.0430267, 0.0173329, -0.00150163", \
+            "-0.0417171, -0.0376542, -0.0335022, -0.0302231, -0.0280697, -0.0270676, -0.0270267", \
+            "-0.0410741, -0.0386977, -0.0352421, -0.0318666, -0.0292503, -0.0276746, -0.0271666", \
+            "-0.0246101, -0.0270208, -0.0284785, -0.0284487, -0.0277265, -0.0270415, -0.0268808", \
+            "0.0283415, 0.0179409, 0.00588543, -0.00518068, -0.0134572, -0.0189794, -0.0225419", \
+            "0.157597, 0.136789, 0.108028, 0.0748031, 0.043027, 0.0173332, -0.00150142", \
             "0.441446, 0.408803, 0.358614, 0.291238, 0.2144, 0.140311, 0.0791032", \
-            "1.03486, 0.990003, 0.91609, 0.805371, 0.65939, 0.494532, 0.335292" \
+            "1.03485, 0.990007, 0.916085, 0.805368, 0.659388, 0.494532, 0.335292" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.355643, 0.359192, 0.362498, 0.365451, 0.367327, 0.368806, 0.367918", \
-            "0.356353, 0.35884, 0.361472, 0.36417, 0.366902, 0.368683, 0.369023", \
-            "0.37375, 0.372389, 0.370831, 0.370095, 0.370063, 0.370384, 0.368878", \
-            "0.432457, 0.424012, 0.411943, 0.399573, 0.389587, 0.382, 0.377123", \
-            "0.577615, 0.559899, 0.531765, 0.496563, 0.460396, 0.429724, 0.405584", \
-            "0.893998, 0.867527, 0.821105, 0.752967, 0.669265, 0.58355, 0.509957", \
-            "1.54901, 1.51423, 1.45094, 1.34786, 1.19838, 1.01588, 0.830286" \
+            "0.355642, 0.359192, 0.362499, 0.365451, 0.367328, 0.368806, 0.367918", \
+            "0.356353, 0.35884, 0.361472, 0.36417, 0.366901, 0.368683, 0.369023", \
+            "0.373751, 0.372389, 0.370832, 0.369936, 0.370063, 0.370384, 0.368878", \
+            "0.432456, 0.424012, 0.411943, 0.399573, 0.389579, 0.382, 0.377123", \
+            "0.577615, 0.559899, 0.531706, 0.496563, 0.460396, 0.429724, 0.405584", \
+            "0.893994, 0.867527, 0.821105, 0.752964, 0.669267, 0.58355, 0.509957", \
+            "1.54902, 1.51423, 1.45094, 1.34786, 1.19838, 1.01588, 0.83028" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0368697, -0.0338559, -0.0309644, -0.0287695, -0.0273533, -0.02684, -0.0266567", \
-            "-0.0385091, -0.0361076, -0.0330929, -0.0304672, -0.0285257, -0.0273491, -0.027176", \
-            "-0.0257818, -0.0270038, -0.0276186, -0.0273625, -0.0268936, -0.0265549, -0.0267065", \
-            "0.026046, 0.0167383, 0.00606413, -0.00398685, -0.0120013, -0.0178204, -0.0219641", \
-            "0.163654, 0.142447, 0.113307, 0.0799985, 0.0480818, 0.021733, 0.00186185", \
+            "-0.0368697, -0.0338559, -0.0309644, -0.0287695, -0.0273533, -0.0268399, -0.026656", \
+            "-0.0385091, -0.0361076, -0.0330929, -0.0304671, -0.0285257, -0.0273491, -0.0271761", \
+            "-0.0257818, -0.0270038, -0.0276185, -0.0273625, -0.0268936, -0.0265549, -0.0267067", \
+            "0.026046, 0.0167383, 0.00606413, -0.00398684, -0.0120013, -0.0178204, -0.0219641", \
+            "0.163654, 0.142447, 0.113307, 0.079999, 0.0480818, 0.0217332, 0.00186185", \
             "0.471476, 0.43765, 0.384936, 0.313798, 0.233109, 0.155641, 0.090926", \
-            "1.11622, 1.06998, 0.992545, 0.874968, 0.718598, 0.542251, 0.372775" \
+            "1.11621, 1.06998, 0.992544, 0.874971, 0.718597, 0.542252, 0.372776" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.423512, 0.426859, 0.4288, 0.430848, 0.432804, 0.43573, 0.433035", \
-            "0.425493, 0.427496, 0.428887, 0.430467, 0.431984, 0.433869, 0.434454", \
+            "0.423512, 0.426859, 0.4288, 0.430848, 0.432804, 0.435731, 0.433035", \
+            "0.425493, 0.427602, 0.428887, 0.430467, 0.431984, 0.433869, 0.434454", \
             "0.445125, 0.443768, 0.440211, 0.437579, 0.436462, 0.436288, 0.434965", \
-            "0.50925, 0.500864, 0.486436, 0.471269, 0.45846, 0.449281, 0.443162", \
-            "0.66882, 0.650481, 0.618758, 0.578317, 0.536293, 0.500762, 0.474218", \
-            "1.02026, 0.992223, 0.93947, 0.861587, 0.765543, 0.667797, 0.585298", \
-            "1.75172, 1.71412, 1.64208, 1.52361, 1.35116, 1.14121, 0.930292" \
+            "0.50925, 0.500864, 0.486436, 0.471269, 0.45846, 0.44928, 0.443162", \
+            "0.668819, 0.650481, 0.618757, 0.578317, 0.536293, 0.500762, 0.474218", \
+            "1.02026, 0.992224, 0.939472, 0.861584, 0.76554, 0.667796, 0.585299", \
+            "1.75172, 1.71412, 1.64208, 1.52361, 1.35117, 1.1412, 0.93029" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0368547, -0.0338019, -0.0309155, -0.0286832, -0.0273372, -0.0267765, -0.0268218", \
-            "-0.0397832, -0.0369584, -0.0337278, -0.0307471, -0.028675, -0.0274363, -0.0271726", \
-            "-0.0293931, -0.0297001, -0.0292968, -0.028312, -0.0274947, -0.027005, -0.0270465", \
-            "0.0222139, 0.0140842, 0.00469699, -0.00418464, -0.0114867, -0.0171455, -0.0214517", \
-            "0.171047, 0.149972, 0.121073, 0.0878897, 0.0556039, 0.0281648, 0.00679075", \
+            "-0.0368547, -0.0338019, -0.0309156, -0.0286832, -0.0273372, -0.0267765, -0.026822", \
+            "-0.0397832, -0.0369583, -0.0337278, -0.0307471, -0.0286749, -0.0274363, -0.0271725", \
+            "-0.0293931, -0.0297001, -0.0292968, -0.028312, -0.0274947, -0.027005, -0.0270462", \
+            "0.0222139, 0.0140842, 0.00469699, -0.00418465, -0.0114867, -0.0171455, -0.0214519", \
+            "0.171047, 0.149972, 0.121073, 0.0878894, 0.0556037, 0.0281649, 0.00679075", \
             "0.515197, 0.48006, 0.42499, 0.350176, 0.26488, 0.182271, 0.111878", \
-            "1.23898, 1.19156, 1.11042, 0.9855, 0.817302, 0.6259, 0.4405" \
+            "1.23898, 1.19156, 1.11042, 0.985496, 0.817306, 0.6259, 0.4405" \
           );
         }
       }

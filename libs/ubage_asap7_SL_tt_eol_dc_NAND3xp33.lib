@@ -63,7 +63,7 @@ library (ubage_asap7_SL_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 489.497;
+      value : 489.498;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -78,7 +78,7 @@ library (ubage_asap7_SL_tt_eol_dc) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 492.592;
+      value : 492.591;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
@@ -168,7 +168,7 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.80896, 9.08759, 13.5351, 22.3031, 39.7365, 74.5257, 144.057", \
+            "6.80903, 9.08759, 13.5351, 22.3031, 39.7365, 74.5257, 144.057", \
             "7.65714, 9.9214, 14.3741, 23.1608, 40.6069, 75.415, 144.963", \
             "8.98387, 11.7, 16.2169, 24.9786, 42.4176, 77.2241, 146.778", \
             "10.5376, 13.8569, 19.5119, 28.8328, 46.2096, 80.9514, 150.442", \
@@ -185,8 +185,8 @@ library (ubage_asap7_SL_tt_eol_dc) {
             "12.3243, 16.9802, 26.6081, 46.4499, 86.4134, 166.362, 326.246", \
             "14.7028, 19.0256, 28.1086, 47.1271, 86.4156, 166.364, 326.235", \
             "19.2456, 24.0894, 32.4677, 50.4748, 88.1902, 166.497, 326.246", \
-            "25.8754, 31.4331, 41.6634, 59.3092, 95.217, 170.311, 326.706", \
-            "38.9865, 45.3746, 56.4274, 76.678, 112.976, 184.705, 334.593", \
+            "25.8754, 31.4331, 41.6634, 59.309, 95.217, 170.311, 326.706", \
+            "38.9865, 45.3746, 56.4273, 76.678, 112.976, 184.705, 334.593", \
             "62.6382, 70.8374, 84.2274, 106.865, 147.039, 220.112, 363.781" \
           );
         }
@@ -225,10 +225,10 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.47873, 9.72463, 14.1374, 22.8744, 40.2867, 75.0756, 144.602", \
-            "8.00398, 10.2538, 14.6865, 23.4501, 40.8798, 75.6665, 145.225", \
-            "8.70845, 11.283, 15.8351, 24.5935, 42.0302, 76.8288, 146.348", \
-            "9.59127, 12.5607, 17.7909, 27.0681, 44.449, 79.1961, 148.696", \
+            "7.47873, 9.7247, 14.1374, 22.8744, 40.2867, 75.0756, 144.602", \
+            "8.00399, 10.2538, 14.6865, 23.4501, 40.8798, 75.6665, 145.225", \
+            "8.70845, 11.283, 15.835, 24.5935, 42.0302, 76.8288, 146.348", \
+            "9.59127, 12.5607, 17.7909, 27.068, 44.449, 79.1961, 148.696", \
             "10.3177, 14.0128, 20.3232, 30.9791, 49.5576, 84.1962, 153.558", \
             "9.94862, 14.6726, 22.7018, 35.8617, 57.4593, 94.5469, 163.725", \
             "6.34218, 12.4921, 22.954, 39.92, 66.9422, 110.471, 184.606" \
@@ -239,10 +239,10 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.5516, 16.5115, 26.4711, 46.4465, 86.4227, 166.345, 326.173", \
-            "12.1774, 16.9591, 26.6679, 46.4651, 86.4212, 166.365, 326.237", \
-            "14.01, 18.4421, 27.7884, 47.1087, 86.5088, 166.36, 326.226", \
-            "18.1066, 22.8053, 31.197, 49.5207, 87.8804, 166.643, 326.228", \
-            "25.3604, 30.0663, 39.2216, 56.7377, 93.0652, 169.448, 326.825", \
+            "12.1774, 16.9592, 26.6679, 46.4651, 86.4212, 166.365, 326.237", \
+            "14.01, 18.4421, 27.7883, 47.1087, 86.5088, 166.36, 326.226", \
+            "18.1066, 22.8053, 31.1968, 49.5207, 87.8804, 166.643, 326.228", \
+            "25.3604, 30.0663, 39.2216, 56.7377, 93.0651, 169.448, 326.825", \
             "39.0346, 44.3369, 53.9384, 72.2392, 107.773, 180.14, 332.54", \
             "63.2707, 69.9545, 81.4009, 101.472, 138.46, 209.579, 354.366" \
           );
@@ -282,13 +282,13 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.77212, 10.0217, 14.4342, 23.1656, 40.5904, 75.3708, 144.91", \
-            "8.06995, 10.3248, 14.7616, 23.5242, 40.9577, 75.748, 145.315", \
-            "8.27626, 10.7181, 15.2488, 24.0116, 41.4585, 76.2622, 145.792", \
-            "8.30423, 10.9886, 15.8856, 25.0198, 42.3992, 77.1609, 146.645", \
-            "7.57846, 10.829, 16.4691, 26.3731, 44.5389, 79.1883, 148.521", \
-            "4.70525, 8.80192, 15.8183, 27.5312, 47.5181, 83.6906, 152.786", \
-            "-3.37782, 1.90356, 10.9383, 25.7364, 49.7207, 89.9209, 162.108" \
+            "7.77213, 10.0217, 14.4342, 23.1656, 40.5905, 75.371, 144.91", \
+            "8.06995, 10.3248, 14.7616, 23.5242, 40.9578, 75.748, 145.315", \
+            "8.27627, 10.7181, 15.2488, 24.0116, 41.4585, 76.2622, 145.792", \
+            "8.30424, 10.9886, 15.8856, 25.0198, 42.3992, 77.1609, 146.645", \
+            "7.57847, 10.829, 16.4691, 26.3731, 44.5389, 79.1883, 148.521", \
+            "4.70525, 8.80193, 15.8183, 27.5312, 47.5181, 83.6906, 152.786", \
+            "-3.37782, 1.90356, 10.9382, 25.7364, 49.7207, 89.921, 162.108" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -299,8 +299,8 @@ library (ubage_asap7_SL_tt_eol_dc) {
             "11.9074, 16.7682, 26.5837, 46.4497, 86.4205, 166.368, 326.234", \
             "13.1262, 17.7277, 27.3209, 46.9024, 86.5163, 166.355, 326.254", \
             "16.2927, 20.883, 29.7358, 48.5463, 87.488, 166.641, 326.254", \
-            "23.3277, 27.5522, 36.3001, 54.0857, 91.1934, 168.686, 326.831", \
-            "37.4929, 41.9293, 50.4244, 67.539, 102.841, 176.486, 331.032", \
+            "23.3277, 27.5522, 36.3001, 54.0857, 91.1933, 168.686, 326.831", \
+            "37.4929, 41.9292, 50.4244, 67.539, 102.841, 176.486, 331.032", \
             "62.7221, 68.0145, 77.7021, 95.5364, 129.909, 200.239, 347.299" \
           );
         }
@@ -313,24 +313,24 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "0.281591, 0.288805, 0.295404, 0.302016, 0.305074, 0.308914, 0.307758", \
-            "0.277067, 0.283136, 0.290426, 0.298065, 0.301981, 0.307052, 0.304111", \
-            "0.281929, 0.284068, 0.28891, 0.295372, 0.301232, 0.305454, 0.304567", \
-            "0.31187, 0.307717, 0.304194, 0.3031, 0.305072, 0.307246, 0.307082", \
-            "0.393719, 0.381569, 0.36544, 0.348368, 0.334342, 0.325441, 0.318257", \
-            "0.577686, 0.557564, 0.526514, 0.485241, 0.439867, 0.398177, 0.365903", \
-            "0.963541, 0.935696, 0.889354, 0.819256, 0.726906, 0.623737, 0.526476" \
+            "0.277067, 0.283136, 0.290425, 0.298065, 0.301981, 0.307052, 0.304112", \
+            "0.281929, 0.284193, 0.28891, 0.295372, 0.301233, 0.305454, 0.304567", \
+            "0.311869, 0.307717, 0.304195, 0.3031, 0.305073, 0.307246, 0.307082", \
+            "0.393719, 0.381569, 0.36544, 0.348368, 0.334618, 0.325441, 0.318257", \
+            "0.577686, 0.557564, 0.526513, 0.485241, 0.439867, 0.398177, 0.365902", \
+            "0.963537, 0.935696, 0.889354, 0.819255, 0.726905, 0.623739, 0.526477" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0391525, -0.0350485, -0.0310653, -0.0280166, -0.0260416, -0.0249472, -0.0245211", \
-            "-0.0420336, -0.0385969, -0.0342934, -0.0304075, -0.0275659, -0.0257839, -0.0249267", \
-            "-0.0356191, -0.0353689, -0.0337828, -0.0310549, -0.028358, -0.0263914, -0.0253009", \
-            "-0.00647458, -0.0121499, -0.0177333, -0.0215782, -0.0233156, -0.0238486, -0.0240453", \
-            "0.0709873, 0.0570807, 0.0391606, 0.0202929, 0.0042391, -0.0072119, -0.0146116", \
-            "0.247691, 0.223624, 0.188464, 0.144436, 0.0979165, 0.0566577, 0.0252587", \
+            "-0.0391525, -0.0350485, -0.0310653, -0.0280166, -0.0260416, -0.0249472, -0.0245209", \
+            "-0.0420336, -0.0385969, -0.0342934, -0.0304075, -0.0275659, -0.0257839, -0.0249269", \
+            "-0.0356191, -0.0353689, -0.0337828, -0.0310549, -0.028358, -0.0263914, -0.0253012", \
+            "-0.00647378, -0.0121499, -0.0177333, -0.0215777, -0.0233156, -0.0238486, -0.024045", \
+            "0.0709873, 0.0570807, 0.0391606, 0.0202929, 0.0042395, -0.00721192, -0.0146124", \
+            "0.247691, 0.223624, 0.188464, 0.144435, 0.0979169, 0.0566582, 0.0252588", \
             "0.624497, 0.589211, 0.533227, 0.453908, 0.356438, 0.253966, 0.16189" \
           );
         }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.347256, 0.351513, 0.354734, 0.358173, 0.360398, 0.362137, 0.362545", \
-            "0.343637, 0.347563, 0.351496, 0.355701, 0.358429, 0.361185, 0.361769", \
+            "0.347256, 0.351513, 0.354734, 0.358173, 0.360397, 0.362137, 0.362545", \
+            "0.343637, 0.347563, 0.351496, 0.3557, 0.358429, 0.361185, 0.361769", \
             "0.349639, 0.350961, 0.352726, 0.355505, 0.35823, 0.361158, 0.362331", \
-            "0.381548, 0.377627, 0.372057, 0.367689, 0.365752, 0.364903, 0.364945", \
-            "0.468355, 0.456969, 0.439397, 0.419319, 0.40069, 0.387083, 0.376982", \
-            "0.664662, 0.645777, 0.612956, 0.568003, 0.516527, 0.467858, 0.429837", \
-            "1.07754, 1.05117, 1.00363, 0.929017, 0.827319, 0.711801, 0.602406" \
+            "0.381548, 0.377627, 0.372057, 0.367839, 0.365752, 0.364902, 0.364945", \
+            "0.468355, 0.45697, 0.439397, 0.419319, 0.400691, 0.387083, 0.376982", \
+            "0.664662, 0.645776, 0.612956, 0.568003, 0.516526, 0.467858, 0.429837", \
+            "1.07754, 1.05117, 1.00363, 0.929013, 0.827321, 0.711803, 0.602403" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0335853, -0.0308927, -0.0283926, -0.0264924, -0.0253077, -0.0247051, -0.024451", \
-            "-0.0373397, -0.0345107, -0.0312387, -0.0285059, -0.0265415, -0.0253084, -0.0247598", \
-            "-0.034327, -0.0333018, -0.0314254, -0.0290865, -0.0272502, -0.0258252, -0.0249489", \
-            "-0.00933694, -0.0134289, -0.0174219, -0.0203471, -0.0220366, -0.0229608, -0.0233961", \
-            "0.0688337, 0.055581, 0.0387961, 0.0213925, 0.00624042, -0.00523975, -0.0130879", \
-            "0.256648, 0.231983, 0.195816, 0.15088, 0.104132, 0.0625992, 0.0301806", \
-            "0.659901, 0.623768, 0.565546, 0.482216, 0.379725, 0.27308, 0.177542" \
+            "-0.0335853, -0.0308927, -0.0283925, -0.0264924, -0.0253077, -0.0247051, -0.0244508", \
+            "-0.0373397, -0.0345107, -0.0312387, -0.0285059, -0.0265415, -0.0253084, -0.0247596", \
+            "-0.034327, -0.0333018, -0.0314254, -0.0290865, -0.0272501, -0.0258252, -0.024949", \
+            "-0.00933696, -0.0134289, -0.0174219, -0.0203466, -0.0220366, -0.0229608, -0.0233957", \
+            "0.0688341, 0.0555811, 0.0387963, 0.0213925, 0.00624091, -0.00523976, -0.0130881", \
+            "0.256648, 0.231983, 0.195816, 0.15088, 0.104133, 0.0625997, 0.0301813", \
+            "0.659901, 0.62377, 0.565546, 0.482216, 0.379725, 0.27308, 0.177542" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.413058, 0.416781, 0.418984, 0.421295, 0.422768, 0.425795, 0.43044", \
-            "0.411124, 0.414391, 0.416837, 0.419514, 0.422218, 0.423888, 0.42578", \
+            "0.413058, 0.416781, 0.418985, 0.421296, 0.422768, 0.425795, 0.43044", \
+            "0.411124, 0.414391, 0.416837, 0.419514, 0.422218, 0.423889, 0.42578", \
             "0.418962, 0.420311, 0.420144, 0.420976, 0.422784, 0.424661, 0.425298", \
-            "0.453592, 0.450206, 0.44293, 0.436506, 0.432194, 0.429715, 0.429136", \
-            "0.547137, 0.536396, 0.516868, 0.493696, 0.471675, 0.454948, 0.443239", \
-            "0.760959, 0.74197, 0.705892, 0.655684, 0.59768, 0.542755, 0.499706", \
-            "1.21422, 1.18681, 1.13399, 1.05053, 0.936208, 0.806309, 0.684147" \
+            "0.453592, 0.450206, 0.442931, 0.436506, 0.432194, 0.429715, 0.429136", \
+            "0.547137, 0.536396, 0.516868, 0.493696, 0.471675, 0.454947, 0.44324", \
+            "0.760962, 0.741969, 0.705889, 0.655681, 0.597679, 0.542755, 0.499706", \
+            "1.21422, 1.18681, 1.134, 1.05053, 0.936209, 0.806305, 0.684149" \
           );
         }
         fall_power (power_template_7x7_0) {
@@ -386,12 +386,12 @@ library (ubage_asap7_SL_tt_eol_dc) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "-0.0334185, -0.0307435, -0.0282888, -0.0264251, -0.0252621, -0.024748, -0.0246113", \
-            "-0.0377277, -0.0346657, -0.0314048, -0.0285325, -0.0265549, -0.0253623, -0.0247146", \
-            "-0.0365378, -0.0349891, -0.0325578, -0.0297675, -0.0275633, -0.0261333, -0.0250962", \
-            "-0.0139945, -0.0169454, -0.0196916, -0.021535, -0.0224757, -0.0229437, -0.0232378", \
-            "0.0657237, 0.0535677, 0.0381347, 0.0220404, 0.00789761, -0.00346569, -0.0114766", \
-            "0.269908, 0.245001, 0.208482, 0.163013, 0.115571, 0.0728634, 0.0385292", \
-            "0.715744, 0.678701, 0.618303, 0.530913, 0.422693, 0.30961, 0.207691" \
+            "-0.0377277, -0.0346657, -0.0314048, -0.0285319, -0.0265549, -0.0253623, -0.0247149", \
+            "-0.0365379, -0.0349891, -0.0325579, -0.0297675, -0.0275633, -0.0261333, -0.0250959", \
+            "-0.0139946, -0.0169455, -0.0196917, -0.021535, -0.0224758, -0.0229437, -0.0232375", \
+            "0.065724, 0.0535675, 0.0381342, 0.0220403, 0.0078981, -0.00346573, -0.0114768", \
+            "0.269908, 0.245, 0.208482, 0.163012, 0.115571, 0.0728634, 0.0385293", \
+            "0.715747, 0.678699, 0.618304, 0.530913, 0.422693, 0.30961, 0.20769" \
           );
         }
       }

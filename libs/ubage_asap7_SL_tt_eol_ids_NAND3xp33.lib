@@ -58,12 +58,12 @@ library (ubage_asap7_SL_tt_eol_ids) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 652.809;
+      value : 652.808;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1047.88;
+      value : 1047.87;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -114,8 +114,8 @@ library (ubage_asap7_SL_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.502141;
-      rise_capacitance : 0.502141;
+      capacitance : 0.502143;
+      rise_capacitance : 0.502143;
       fall_capacitance : 0.49812;
       max_transition : 320;
     }
@@ -123,8 +123,8 @@ library (ubage_asap7_SL_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515984;
-      rise_capacitance : 0.515984;
+      capacitance : 0.515989;
+      rise_capacitance : 0.515989;
       fall_capacitance : 0.510021;
       max_transition : 320;
     }
@@ -183,8 +183,8 @@ library (ubage_asap7_SL_tt_eol_ids) {
           values ( \
             "11.4478, 16.3782, 26.2678, 46.0451, 85.5889, 164.682, 322.876", \
             "12.3965, 16.9809, 26.4628, 46.0322, 85.585, 164.683, 322.889", \
-            "14.9204, 19.1519, 28.1025, 46.8551, 85.6186, 164.69, 322.888", \
-            "19.8974, 24.5898, 32.715, 50.4388, 87.6153, 164.946, 322.887", \
+            "14.9202, 19.1519, 28.1025, 46.8551, 85.6186, 164.69, 322.888", \
+            "19.8974, 24.5897, 32.7149, 50.4388, 87.6153, 164.946, 322.887", \
             "27.9991, 33.0441, 42.658, 59.8394, 95.0993, 169.202, 323.569", \
             "44.1726, 49.9797, 60.065, 78.8936, 113.983, 184.537, 332.394", \
             "74.6221, 81.4636, 93.6659, 114.424, 151.736, 222.117, 363.227" \
@@ -225,8 +225,8 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.20724, 9.39667, 13.6935, 22.1941, 39.1181, 72.9128, 140.483", \
-            "7.65982, 9.83896, 14.1404, 22.6498, 39.5882, 73.3997, 140.969", \
+            "7.20724, 9.39674, 13.6935, 22.1941, 39.1181, 72.9128, 140.483", \
+            "7.65984, 9.83899, 14.1404, 22.6498, 39.5882, 73.3998, 140.969", \
             "8.27207, 10.7443, 15.1809, 23.65, 40.5623, 74.3463, 141.897", \
             "9.22191, 12.0139, 16.9757, 25.9396, 42.7157, 76.394, 143.874", \
             "10.2229, 13.6417, 19.552, 29.6306, 47.4575, 80.8723, 148.071", \
@@ -240,8 +240,8 @@ library (ubage_asap7_SL_tt_eol_ids) {
           values ( \
             "11.5335, 16.4256, 26.2822, 46.0399, 85.5912, 164.673, 322.831", \
             "12.2532, 16.9564, 26.5453, 46.0563, 85.5873, 164.69, 322.867", \
-            "14.329, 18.6197, 27.7725, 46.8041, 85.7428, 164.675, 322.889", \
-            "18.9926, 23.501, 31.5967, 49.5121, 87.2736, 165.089, 322.883", \
+            "14.329, 18.6196, 27.7724, 46.8041, 85.7428, 164.675, 322.889", \
+            "18.9925, 23.501, 31.5967, 49.5121, 87.2735, 165.089, 322.883", \
             "27.8341, 32.1013, 40.6325, 57.5663, 93.0365, 168.232, 323.676", \
             "44.7682, 49.5559, 58.3158, 75.2439, 109.368, 180.193, 330.175", \
             "77.0592, 82.1286, 92.3113, 110.683, 144.592, 212.731, 354.455" \
@@ -283,11 +283,11 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.4829, 9.67402, 13.9735, 22.4728, 39.3945, 73.1884, 140.767", \
-            "7.66939, 9.86119, 14.1669, 22.6816, 39.6309, 73.4467, 141.005", \
+            "7.66941, 9.86122, 14.1669, 22.6816, 39.6309, 73.4467, 141.005", \
             "7.74824, 10.0954, 14.5035, 22.9774, 39.895, 73.6906, 141.215", \
             "7.71822, 10.2848, 14.9686, 23.7395, 40.5244, 74.1919, 141.659", \
             "6.98556, 10.0536, 15.4506, 24.9301, 42.3024, 75.6973, 142.831", \
-            "4.21973, 7.99743, 14.6055, 25.8135, 44.9915, 79.5527, 146.077", \
+            "4.21973, 7.99743, 14.6056, 25.8135, 44.9915, 79.5527, 146.077", \
             "-3.57562, 1.21084, 9.54911, 23.5335, 46.5556, 85.1847, 154.114" \
           );
         }
@@ -296,11 +296,11 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.512, 16.4197, 26.2758, 46.0448, 85.5734, 164.683, 322.886", \
-            "11.9525, 16.7365, 26.4375, 46.0596, 85.5929, 164.691, 322.876", \
+            "11.9519, 16.7365, 26.4375, 46.0596, 85.5929, 164.691, 322.876", \
             "13.4095, 17.879, 27.2675, 46.5762, 85.724, 164.66, 322.863", \
-            "17.3223, 21.6225, 30.1539, 48.5046, 86.8222, 165.025, 322.852", \
+            "17.3223, 21.6225, 30.1533, 48.5046, 86.8222, 165.025, 322.852", \
             "26.3566, 30.1474, 38.1812, 55.1509, 91.2918, 167.458, 323.635", \
-            "44.4264, 48.3239, 55.984, 71.5826, 105.131, 176.912, 328.747", \
+            "44.4264, 48.3239, 55.9839, 71.5826, 105.131, 176.912, 328.747", \
             "80.5021, 83.5755, 91.1138, 107.085, 138.374, 205.011, 348.019" \
           );
         }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.288076, 0.29457, 0.301241, 0.307585, 0.307909, 0.312205, 0.313551", \
-            "0.28785, 0.292337, 0.298171, 0.304558, 0.309808, 0.311579, 0.310222", \
-            "0.302479, 0.302347, 0.303715, 0.306938, 0.310206, 0.312352, 0.31122", \
-            "0.354493, 0.346582, 0.337503, 0.330008, 0.324745, 0.321211, 0.317213", \
-            "0.483853, 0.466439, 0.441833, 0.412554, 0.384113, 0.361068, 0.342217", \
-            "0.765333, 0.738995, 0.696727, 0.636822, 0.566001, 0.494861, 0.433754", \
-            "1.34741, 1.31303, 1.25397, 1.16052, 1.02965, 0.874012, 0.716243" \
+            "0.288077, 0.29457, 0.301241, 0.307586, 0.307909, 0.312206, 0.313551", \
+            "0.28785, 0.292337, 0.298171, 0.304559, 0.309808, 0.311579, 0.310222", \
+            "0.302479, 0.302218, 0.303715, 0.306938, 0.310207, 0.312351, 0.31122", \
+            "0.354492, 0.346582, 0.337502, 0.33001, 0.324745, 0.321211, 0.317213", \
+            "0.483853, 0.466439, 0.441833, 0.412554, 0.384113, 0.361068, 0.342218", \
+            "0.765337, 0.738996, 0.696727, 0.636822, 0.566001, 0.494862, 0.433754", \
+            "1.34742, 1.31304, 1.25396, 1.16052, 1.02965, 0.874014, 0.716241" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0412368, -0.0372099, -0.033155, -0.0299779, -0.0279045, -0.0269698, -0.0267892", \
-            "-0.0410378, -0.038517, -0.0351344, -0.0316287, -0.029097, -0.0275788, -0.0270686", \
-            "-0.0258675, -0.0279233, -0.0289924, -0.0286601, -0.0277838, -0.027055, -0.0269476", \
-            "0.0243163, 0.0144012, 0.00312208, -0.00710377, -0.0146014, -0.0196269, -0.0229748", \
-            "0.148066, 0.127773, 0.0999647, 0.0682188, 0.0382212, 0.0142076, -0.00306386", \
-            "0.421012, 0.388857, 0.33966, 0.27415, 0.200217, 0.129791, 0.0721318", \
-            "0.992735, 0.948335, 0.875356, 0.766553, 0.624265, 0.46524, 0.31341" \
+            "-0.0412368, -0.0372099, -0.033155, -0.0299779, -0.0279045, -0.0269698, -0.0267885", \
+            "-0.0410378, -0.038517, -0.0351343, -0.0316287, -0.029097, -0.0275788, -0.0270686", \
+            "-0.0258675, -0.0279233, -0.0289924, -0.0286602, -0.0277838, -0.027055, -0.0269473", \
+            "0.0243163, 0.0144012, 0.00312209, -0.00710376, -0.0146014, -0.0196269, -0.0229751", \
+            "0.148066, 0.127774, 0.0999645, 0.0682192, 0.0382217, 0.0142083, -0.00306379", \
+            "0.421012, 0.388857, 0.33966, 0.27415, 0.200217, 0.129791, 0.0721311", \
+            "0.992739, 0.948336, 0.875355, 0.766558, 0.624266, 0.46524, 0.31341" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.355572, 0.359413, 0.362529, 0.365345, 0.365705, 0.368906, 0.368848", \
-            "0.355743, 0.358517, 0.361052, 0.364361, 0.366298, 0.368806, 0.369726", \
-            "0.371771, 0.370827, 0.369527, 0.369173, 0.369247, 0.370067, 0.368758", \
+            "0.355573, 0.359413, 0.362529, 0.365344, 0.365705, 0.368907, 0.368848", \
+            "0.355743, 0.358518, 0.361052, 0.364361, 0.366298, 0.368805, 0.369726", \
+            "0.371771, 0.370827, 0.369528, 0.369173, 0.369246, 0.370067, 0.368758", \
             "0.427444, 0.419427, 0.408055, 0.396798, 0.387571, 0.380751, 0.375523", \
-            "0.566296, 0.549141, 0.522002, 0.488508, 0.454083, 0.425287, 0.402731", \
-            "0.870015, 0.844217, 0.798933, 0.732901, 0.652325, 0.570568, 0.500801", \
-            "1.49969, 1.46548, 1.40363, 1.30278, 1.15752, 0.981453, 0.803645" \
+            "0.566296, 0.549141, 0.522061, 0.488508, 0.454083, 0.425287, 0.402731", \
+            "0.870018, 0.844217, 0.798929, 0.7329, 0.652323, 0.570568, 0.500801", \
+            "1.49968, 1.46548, 1.40363, 1.30278, 1.15752, 0.98145, 0.803648" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0364667, -0.0334998, -0.030692, -0.0285155, -0.0272547, -0.026697, -0.0267438", \
-            "-0.038381, -0.0359073, -0.032875, -0.0302612, -0.0283709, -0.0272315, -0.0270902", \
-            "-0.0268646, -0.027792, -0.0279927, -0.0275116, -0.027018, -0.0266916, -0.026753", \
-            "0.0217935, 0.0130591, 0.00315259, -0.00604945, -0.0133012, -0.0185968, -0.022374", \
-            "0.152793, 0.132273, 0.104335, 0.0727592, 0.0427693, 0.0181765, -0.000258348", \
-            "0.44778, 0.414562, 0.363104, 0.294304, 0.217099, 0.143686, 0.0828764", \
-            "1.06708, 1.0214, 0.945141, 0.829982, 0.678155, 0.508775, 0.347553" \
+            "-0.0364667, -0.0334997, -0.030692, -0.0285155, -0.0272546, -0.026697, -0.0267432", \
+            "-0.038381, -0.0359073, -0.032875, -0.0302612, -0.0283709, -0.0272316, -0.02709", \
+            "-0.0268646, -0.027792, -0.0279927, -0.0275116, -0.027018, -0.0266916, -0.0267532", \
+            "0.0217935, 0.013059, 0.00315255, -0.0060495, -0.0133012, -0.0185969, -0.0223743", \
+            "0.152793, 0.132273, 0.104335, 0.0727592, 0.04277, 0.0181765, -0.000258628", \
+            "0.44778, 0.414562, 0.363103, 0.294304, 0.217099, 0.143687, 0.0828764", \
+            "1.06708, 1.02141, 0.945143, 0.829982, 0.678157, 0.508775, 0.347553" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_ids) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.423441, 0.426673, 0.428967, 0.430956, 0.432884, 0.434778, 0.436368", \
-            "0.424883, 0.427186, 0.428636, 0.430354, 0.432338, 0.434082, 0.435304", \
-            "0.443002, 0.442076, 0.43889, 0.436681, 0.435932, 0.435879, 0.436048", \
-            "0.50356, 0.495742, 0.482128, 0.467883, 0.456058, 0.447832, 0.442661", \
-            "0.655451, 0.637998, 0.607511, 0.568995, 0.529308, 0.496068, 0.471198", \
-            "0.991222, 0.964078, 0.912914, 0.837909, 0.745881, 0.652936, 0.575136", \
-            "1.69126, 1.6547, 1.58424, 1.46914, 1.30245, 1.1009, 0.899794" \
+            "0.423441, 0.426673, 0.428966, 0.430956, 0.432883, 0.434778, 0.436368", \
+            "0.424883, 0.427062, 0.428636, 0.430354, 0.432338, 0.434082, 0.435305", \
+            "0.443002, 0.442076, 0.43889, 0.436681, 0.435933, 0.435878, 0.436048", \
+            "0.50356, 0.495742, 0.482128, 0.46788, 0.456058, 0.447702, 0.442661", \
+            "0.65545, 0.637997, 0.60751, 0.568995, 0.529308, 0.496068, 0.471198", \
+            "0.991226, 0.964076, 0.912915, 0.837909, 0.745881, 0.652937, 0.575133", \
+            "1.69126, 1.6547, 1.58424, 1.46915, 1.30245, 1.10089, 0.899795" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0364387, -0.0334654, -0.0306366, -0.028508, -0.0272197, -0.0266896, -0.0269013", \
-            "-0.0395813, -0.0366895, -0.033477, -0.0305368, -0.0285106, -0.0273284, -0.0270777", \
+            "-0.0364387, -0.0334654, -0.0306366, -0.028508, -0.0272198, -0.0266896, -0.0269013", \
+            "-0.0395813, -0.0366895, -0.033477, -0.0305368, -0.0285106, -0.0273284, -0.0270774", \
             "-0.0304015, -0.0304289, -0.029725, -0.0285605, -0.0275554, -0.0270208, -0.0267817", \
-            "0.0175959, 0.0100397, 0.00143953, -0.00658208, -0.0131474, -0.0182007, -0.0219746", \
-            "0.158229, 0.13805, 0.110628, 0.0794152, 0.049318, 0.0238485, 0.00407129", \
-            "0.48628, 0.451967, 0.398541, 0.326683, 0.245596, 0.167755, 0.101785", \
-            "1.17848, 1.13175, 1.05212, 0.930327, 0.767875, 0.584959, 0.409326" \
+            "0.0175959, 0.0100398, 0.00143956, -0.00658205, -0.0131474, -0.0182007, -0.0219748", \
+            "0.158229, 0.13805, 0.110628, 0.0794152, 0.0493182, 0.0238484, 0.00407122", \
+            "0.48628, 0.451967, 0.398539, 0.326682, 0.245596, 0.167755, 0.101785", \
+            "1.17848, 1.13175, 1.05212, 0.930327, 0.767876, 0.584959, 0.409326" \
           );
         }
       }

@@ -58,17 +58,17 @@ library (ubage_asap7_SL_tt_eol_step) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 440.767;
+      value : 440.765;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 675.093;
+      value : 675.092;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 694.523;
+      value : 694.521;
       when : "!A & B & !C";
       related_pg_pin : VDD;
     }
@@ -78,7 +78,7 @@ library (ubage_asap7_SL_tt_eol_step) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 757.798;
+      value : 757.801;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
@@ -183,8 +183,8 @@ library (ubage_asap7_SL_tt_eol_step) {
           values ( \
             "11.3323, 16.2449, 26.0767, 45.7264, 85.033, 163.649, 320.862", \
             "12.2665, 16.8242, 26.2647, 45.7246, 85.0344, 163.62, 320.869", \
-            "14.7238, 18.953, 27.8735, 46.5107, 85.0669, 163.636, 320.857", \
-            "19.3537, 24.2078, 32.3644, 50.0112, 87.0146, 163.9, 320.832", \
+            "14.7237, 18.953, 27.8735, 46.5107, 85.0669, 163.636, 320.857", \
+            "19.3537, 24.2078, 32.3642, 50.0112, 87.0146, 163.9, 320.832", \
             "26.5682, 31.8405, 41.736, 59.1412, 94.3272, 168.027, 321.546", \
             "40.8878, 46.942, 57.52, 76.9909, 112.513, 182.977, 330.178", \
             "67.149, 74.7451, 87.6227, 109.257, 147.913, 219.27, 360.344" \
@@ -225,10 +225,10 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.25608, 9.44623, 13.7431, 22.2492, 39.1898, 73.0334, 140.675", \
-            "7.74001, 9.92965, 14.2342, 22.7629, 39.7227, 73.569, 141.236", \
+            "7.25608, 9.44629, 13.7431, 22.2492, 39.1898, 73.0334, 140.675", \
+            "7.74002, 9.92967, 14.2342, 22.7629, 39.7227, 73.569, 141.236", \
             "8.36238, 10.8664, 15.3254, 23.8288, 40.7749, 74.6293, 142.268", \
-            "9.20512, 12.069, 17.1297, 26.1798, 43.0473, 76.8266, 144.431", \
+            "9.20512, 12.069, 17.1297, 26.1797, 43.0473, 76.8266, 144.431", \
             "9.93133, 13.4667, 19.5373, 29.8373, 47.8903, 81.5263, 148.938", \
             "9.60868, 14.1267, 21.812, 34.466, 55.3388, 91.3836, 158.503", \
             "6.19722, 12.0217, 22.0082, 38.2831, 64.3087, 106.393, 178.414" \
@@ -240,9 +240,9 @@ library (ubage_asap7_SL_tt_eol_step) {
           values ( \
             "11.4206, 16.2916, 26.0837, 45.7206, 85.0241, 163.647, 320.865", \
             "12.1063, 16.7879, 26.3267, 45.7452, 85.0346, 163.633, 320.833", \
-            "14.0616, 18.375, 27.5048, 46.4595, 85.1775, 163.651, 320.846", \
+            "14.0616, 18.3748, 27.5048, 46.4595, 85.1775, 163.651, 320.846", \
             "18.3439, 22.9666, 31.1247, 49.0164, 86.6341, 163.996, 320.831", \
-            "26.1911, 30.6847, 39.5078, 56.6474, 92.1158, 166.975, 321.567", \
+            "26.1911, 30.6848, 39.5078, 56.6474, 92.1158, 166.975, 321.567", \
             "41.0372, 46.1102, 55.3364, 72.9368, 107.468, 178.302, 327.662", \
             "68.0574, 74.1213, 85.1877, 104.248, 139.772, 209.103, 350.767" \
           );
@@ -283,7 +283,7 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.56608, 9.75747, 14.057, 22.557, 39.5086, 73.3425, 140.999", \
-            "7.8231, 10.0213, 14.3321, 22.8654, 39.8308, 73.6933, 141.35", \
+            "7.82312, 10.0213, 14.3321, 22.8654, 39.8308, 73.6933, 141.35", \
             "7.98256, 10.3583, 14.7777, 23.288, 40.2478, 74.106, 141.741", \
             "8.00474, 10.6085, 15.3598, 24.2225, 41.108, 74.8794, 142.489", \
             "7.31634, 10.4558, 15.93, 25.529, 43.1341, 76.7572, 144.135", \
@@ -296,12 +296,12 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.4004, 16.2868, 26.0897, 45.7317, 85.0346, 163.651, 320.841", \
-            "11.8078, 16.5712, 26.2187, 45.7302, 85.0312, 163.625, 320.885", \
+            "11.8078, 16.5713, 26.2187, 45.7302, 85.0312, 163.625, 320.885", \
             "13.118, 17.614, 26.9838, 46.2034, 85.1577, 163.652, 320.879", \
-            "16.5457, 20.993, 29.6062, 47.9803, 86.1975, 163.979, 320.876", \
-            "24.2724, 28.2816, 36.6567, 53.9393, 90.152, 166.168, 321.54", \
-            "39.6453, 43.8756, 52.0167, 68.3495, 102.649, 174.625, 326.112", \
-            "68.0564, 72.6766, 81.773, 98.8977, 131.697, 199.878, 343.603" \
+            "16.5457, 20.9929, 29.6062, 47.9803, 86.1975, 163.979, 320.876", \
+            "24.2723, 28.2816, 36.6567, 53.9393, 90.1519, 166.168, 321.54", \
+            "39.6453, 43.8756, 52.0166, 68.3495, 102.649, 174.625, 326.112", \
+            "68.0564, 72.6766, 81.773, 98.8976, 131.697, 199.878, 343.603" \
           );
         }
       }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.284111, 0.290698, 0.298167, 0.30399, 0.307212, 0.30937, 0.309884", \
+            "0.284111, 0.290698, 0.298167, 0.30399, 0.307211, 0.30937, 0.309884", \
             "0.281431, 0.286734, 0.293541, 0.300738, 0.305931, 0.308585, 0.308518", \
-            "0.29069, 0.291714, 0.295145, 0.300059, 0.305414, 0.306937, 0.30735", \
-            "0.330727, 0.324803, 0.318694, 0.314728, 0.313443, 0.312344, 0.311423", \
-            "0.434404, 0.419645, 0.399624, 0.376971, 0.356446, 0.340925, 0.328648", \
-            "0.663249, 0.64018, 0.603556, 0.553569, 0.496254, 0.441249, 0.39622", \
-            "1.13943, 1.10842, 1.05588, 0.97454, 0.86386, 0.736111, 0.611498" \
+            "0.29069, 0.291714, 0.295145, 0.300059, 0.305415, 0.306937, 0.30735", \
+            "0.330726, 0.324803, 0.318694, 0.314728, 0.313444, 0.312344, 0.311423", \
+            "0.434404, 0.419644, 0.399624, 0.376971, 0.356446, 0.340926, 0.328648", \
+            "0.663249, 0.64018, 0.603556, 0.553569, 0.496254, 0.441249, 0.396219", \
+            "1.13944, 1.10842, 1.05587, 0.974535, 0.863863, 0.736111, 0.611498" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0399899, -0.0359296, -0.0319062, -0.0287914, -0.0267347, -0.0256864, -0.0253083", \
-            "-0.0414074, -0.0384333, -0.0345101, -0.0308549, -0.0281059, -0.0263724, -0.0258311", \
-            "-0.0308954, -0.0317671, -0.0314587, -0.0298544, -0.0279658, -0.0264651, -0.0259594", \
-            "0.00798631, 0.000298094, -0.00799865, -0.014835, -0.0192171, -0.0217575, -0.0234294", \
-            "0.106801, 0.0898757, 0.0673159, 0.0424275, 0.0198961, 0.00271794, -0.00912403", \
-            "0.327937, 0.300019, 0.258233, 0.204146, 0.144917, 0.0901685, 0.0468086", \
-            "0.794762, 0.755141, 0.691093, 0.597846, 0.47945, 0.350738, 0.231107" \
+            "-0.0399899, -0.0359296, -0.0319062, -0.0287914, -0.0267348, -0.0256864, -0.0253082", \
+            "-0.0414074, -0.0384333, -0.0345101, -0.0308549, -0.0281058, -0.0263724, -0.0258312", \
+            "-0.0308954, -0.0317671, -0.0314583, -0.0298544, -0.0279658, -0.0264651, -0.0259591", \
+            "0.00798631, 0.000298059, -0.00799865, -0.0148346, -0.0192171, -0.0217574, -0.0234291", \
+            "0.106801, 0.089876, 0.0673159, 0.0424277, 0.0198966, 0.00271768, -0.0091241", \
+            "0.327937, 0.30002, 0.258233, 0.204146, 0.144917, 0.0901692, 0.046809", \
+            "0.794766, 0.755142, 0.691094, 0.597846, 0.47945, 0.350738, 0.231107" \
           );
         }
       }
@@ -344,24 +344,24 @@ library (ubage_asap7_SL_tt_eol_step) {
           values ( \
             "0.351132, 0.355031, 0.358744, 0.361851, 0.363825, 0.365695, 0.365734", \
             "0.349029, 0.352481, 0.355921, 0.359754, 0.362499, 0.363756, 0.366052", \
-            "0.359209, 0.359588, 0.360086, 0.361632, 0.363238, 0.365253, 0.366074", \
+            "0.359209, 0.359587, 0.360086, 0.361632, 0.363238, 0.365253, 0.366074", \
             "0.401137, 0.395456, 0.387385, 0.379992, 0.37512, 0.371834, 0.369197", \
             "0.509996, 0.496033, 0.474368, 0.448337, 0.42323, 0.403168, 0.38792", \
-            "0.751957, 0.729969, 0.691638, 0.637295, 0.573393, 0.510648, 0.459258", \
-            "1.25707, 1.2272, 1.17311, 1.08687, 0.966083, 0.82438, 0.685845" \
+            "0.751954, 0.729966, 0.691639, 0.637295, 0.573393, 0.510648, 0.459258", \
+            "1.25707, 1.22719, 1.17311, 1.08687, 0.966082, 0.824375, 0.685844" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0347955, -0.0319677, -0.0293155, -0.027322, -0.0260129, -0.0254528, -0.0249996", \
-            "-0.0378628, -0.0351685, -0.0319647, -0.0292304, -0.0272581, -0.0259908, -0.025491", \
-            "-0.0313548, -0.031146, -0.0301725, -0.0285765, -0.0270767, -0.0260817, -0.0255265", \
-            "0.00366145, -0.00245075, -0.00897642, -0.0145122, -0.0185047, -0.0210927, -0.0228675", \
-            "0.10452, 0.0879695, 0.066309, 0.0427969, 0.0213426, 0.00445556, -0.00768788", \
-            "0.33818, 0.309679, 0.266724, 0.211309, 0.151443, 0.09642, 0.0521476", \
-            "0.833647, 0.793339, 0.727142, 0.629731, 0.505624, 0.372008, 0.248634" \
+            "-0.0347955, -0.0319677, -0.0293155, -0.027322, -0.0260129, -0.0254528, -0.0249994", \
+            "-0.0378628, -0.0351685, -0.0319647, -0.0292304, -0.027258, -0.0259907, -0.0254913", \
+            "-0.0313543, -0.031146, -0.0301725, -0.0285765, -0.0270767, -0.0260817, -0.0255261", \
+            "0.0036622, -0.00245073, -0.00897642, -0.0145116, -0.0185047, -0.0210927, -0.0228677", \
+            "0.104521, 0.0879703, 0.0663087, 0.0427967, 0.0213431, 0.00445521, -0.00768821", \
+            "0.33818, 0.309679, 0.266725, 0.211309, 0.151443, 0.0964207, 0.0521478", \
+            "0.833644, 0.793336, 0.727145, 0.629732, 0.505625, 0.372008, 0.248634" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_step) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.418299, 0.421664, 0.424041, 0.425682, 0.428335, 0.430458, 0.431529", \
+            "0.418299, 0.421664, 0.42404, 0.425682, 0.428335, 0.430458, 0.431528", \
             "0.417564, 0.420457, 0.422688, 0.424865, 0.427712, 0.429332, 0.43042", \
             "0.429121, 0.429594, 0.428331, 0.42806, 0.428958, 0.430164, 0.431203", \
             "0.473214, 0.468204, 0.458432, 0.449267, 0.442253, 0.437797, 0.435133", \
-            "0.588197, 0.574869, 0.551157, 0.522296, 0.493686, 0.470917, 0.454654", \
-            "0.847097, 0.824878, 0.782922, 0.723379, 0.652697, 0.58374, 0.528093", \
-            "1.39179, 1.3608, 1.30105, 1.20521, 1.07076, 0.914123, 0.76299" \
+            "0.588197, 0.574869, 0.551157, 0.522296, 0.493686, 0.471081, 0.454654", \
+            "0.847094, 0.824875, 0.782924, 0.723379, 0.652694, 0.58374, 0.528093", \
+            "1.3918, 1.36081, 1.30105, 1.20521, 1.07076, 0.914123, 0.762988" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0346723, -0.0318473, -0.0292253, -0.0272123, -0.0261693, -0.0253777, -0.0251729", \
-            "-0.0386841, -0.0356619, -0.0323375, -0.0293771, -0.027483, -0.0260433, -0.0255111", \
-            "-0.0347829, -0.0337696, -0.0319291, -0.0296017, -0.0277461, -0.0264747, -0.0257473", \
-            "-0.00311024, -0.00775022, -0.012542, -0.0165817, -0.0193879, -0.02145, -0.0228389", \
-            "0.0992216, 0.0839642, 0.0639799, 0.0422499, 0.0223558, 0.00601513, -0.00603038", \
-            "0.349739, 0.321108, 0.277892, 0.222282, 0.162245, 0.106672, 0.0610286", \
-            "0.887141, 0.846182, 0.778334, 0.67762, 0.548547, 0.40927, 0.280249" \
+            "-0.0346723, -0.0318473, -0.0292253, -0.0272123, -0.0261692, -0.0253777, -0.0251731", \
+            "-0.0386841, -0.0356619, -0.0323375, -0.0293771, -0.0274831, -0.0260433, -0.0255114", \
+            "-0.0347825, -0.0337696, -0.0319291, -0.0296017, -0.0277461, -0.0264747, -0.0257473", \
+            "-0.0031096, -0.00775029, -0.012542, -0.0165811, -0.0193879, -0.02145, -0.0228386", \
+            "0.0992223, 0.0839645, 0.0639794, 0.0422501, 0.0223562, 0.006015, -0.00603022", \
+            "0.349739, 0.321109, 0.27789, 0.222282, 0.162245, 0.106672, 0.0610283", \
+            "0.887145, 0.846178, 0.778336, 0.677616, 0.548547, 0.40927, 0.280249" \
           );
         }
       }

@@ -58,12 +58,12 @@ library (ubage_asap7_SL_tt_eol_vth) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 437.168;
+      value : 437.169;
       when : "!A & !B & !C";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 668.414;
+      value : 668.415;
       when : "A & !B & !C";
       related_pg_pin : VDD;
     }
@@ -78,7 +78,7 @@ library (ubage_asap7_SL_tt_eol_vth) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 753.479;
+      value : 753.478;
       when : "!A & !B & C";
       related_pg_pin : VDD;
     }
@@ -143,7 +143,7 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "5.88858, 7.66993, 11.1287, 17.895, 31.3045, 58.0203, 111.396", \
-            "7.06031, 8.81324, 12.2634, 19.0464, 32.4687, 59.2074, 112.582", \
+            "7.06031, 8.81325, 12.2634, 19.0464, 32.4687, 59.2074, 112.582", \
             "9.00147, 11.1387, 14.6746, 21.4321, 34.8495, 61.5761, 114.979", \
             "11.8095, 14.5164, 19.066, 26.4178, 39.7593, 66.4425, 119.778", \
             "16.0795, 19.5988, 25.4368, 34.8799, 49.8982, 76.4126, 129.613", \
@@ -156,7 +156,7 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.59679, 11.3676, 18.9053, 33.993, 64.1526, 124.482, 245.198", \
-            "8.34433, 11.8392, 19.0724, 33.9955, 64.1557, 124.511, 245.165", \
+            "8.34433, 11.8392, 19.0723, 33.9955, 64.1557, 124.511, 245.165", \
             "10.6345, 13.7666, 20.491, 34.7466, 64.2476, 124.514, 245.197", \
             "15.3412, 18.8766, 24.9017, 38.0266, 66.1527, 124.918, 245.203", \
             "23.4608, 27.5985, 34.8574, 47.3612, 73.2909, 129.093, 246.21", \
@@ -183,8 +183,8 @@ library (ubage_asap7_SL_tt_eol_vth) {
           values ( \
             "11.3341, 16.249, 26.0812, 45.7387, 85.0536, 163.687, 320.956", \
             "12.2684, 16.8268, 26.27, 45.735, 85.0536, 163.667, 320.947", \
-            "14.7247, 18.9555, 27.8788, 46.5198, 85.0857, 163.68, 320.918", \
-            "19.3449, 24.2074, 32.3675, 50.0215, 87.033, 163.937, 320.923", \
+            "14.7245, 18.9555, 27.8788, 46.5198, 85.0857, 163.68, 320.918", \
+            "19.3449, 24.2074, 32.3674, 50.0215, 87.033, 163.937, 320.923", \
             "26.5241, 31.8157, 41.7247, 59.1455, 94.3452, 168.067, 321.615", \
             "40.778, 46.8545, 57.4544, 76.9644, 112.521, 183.013, 330.254", \
             "66.8892, 74.5475, 87.4322, 109.11, 147.846, 219.282, 360.412" \
@@ -225,13 +225,13 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.25956, 9.45024, 13.7481, 22.2553, 39.2041, 73.0586, 140.726", \
-            "7.7437, 9.93427, 14.2403, 22.7717, 39.7374, 73.5965, 141.286", \
+            "7.25956, 9.45031, 13.7481, 22.2553, 39.2041, 73.0586, 140.726", \
+            "7.74372, 9.9343, 14.2403, 22.7717, 39.7374, 73.5965, 141.286", \
             "8.36349, 10.8697, 15.3309, 23.8384, 40.7911, 74.6479, 142.317", \
             "9.19386, 12.0624, 17.1294, 26.1865, 43.0628, 76.8564, 144.486", \
             "9.89, 13.4327, 19.5141, 29.8291, 47.8987, 81.5536, 148.994", \
             "9.50293, 14.0311, 21.7333, 34.41, 55.3145, 91.3952, 158.554", \
-            "5.95473, 11.7993, 21.8086, 38.1143, 64.1875, 106.337, 178.432" \
+            "5.95474, 11.7993, 21.8086, 38.1143, 64.1875, 106.337, 178.432" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -239,10 +239,10 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.4227, 16.2952, 26.0877, 45.7389, 85.0484, 163.684, 320.932", \
-            "12.1077, 16.7904, 26.3324, 45.7557, 85.055, 163.678, 320.894", \
-            "14.0601, 18.3762, 27.5091, 46.4726, 85.1959, 163.688, 320.931", \
-            "18.3308, 22.9596, 31.1238, 49.0233, 86.6509, 164.039, 320.907", \
-            "26.1449, 30.6506, 39.4872, 56.643, 92.1289, 167.005, 321.63", \
+            "12.1078, 16.7904, 26.3324, 45.7557, 85.055, 163.678, 320.894", \
+            "14.0601, 18.376, 27.5091, 46.4726, 85.1959, 163.688, 320.931", \
+            "18.3308, 22.9596, 31.1237, 49.0233, 86.6509, 164.039, 320.907", \
+            "26.1449, 30.6506, 39.4872, 56.643, 92.1288, 167.005, 321.63", \
             "40.9194, 46.009, 55.2491, 72.8893, 107.457, 178.325, 327.738", \
             "67.7787, 73.8565, 84.9552, 104.074, 139.661, 209.077, 350.804" \
           );
@@ -283,7 +283,7 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.57121, 9.763, 14.0638, 22.5669, 39.5217, 73.3682, 141.05", \
-            "7.83027, 10.0291, 14.3412, 22.8773, 39.8484, 73.7228, 141.402", \
+            "7.83029, 10.0291, 14.3412, 22.8773, 39.8484, 73.7228, 141.402", \
             "7.99049, 10.3678, 14.789, 23.3031, 40.2691, 74.1384, 141.818", \
             "8.00783, 10.614, 15.368, 24.2394, 41.1336, 74.9173, 142.553", \
             "7.30475, 10.4479, 15.9296, 25.5387, 43.1599, 76.8028, 144.211", \
@@ -299,8 +299,8 @@ library (ubage_asap7_SL_tt_eol_vth) {
             "11.809, 16.5742, 26.2236, 45.7429, 85.0472, 163.672, 320.96", \
             "13.1156, 17.6141, 26.9873, 46.2113, 85.1776, 163.687, 320.924", \
             "16.5266, 20.9803, 29.6005, 47.9851, 86.2134, 164.017, 320.941", \
-            "24.2072, 28.2221, 36.6218, 53.9204, 90.1549, 166.199, 321.602", \
-            "39.4886, 43.7293, 51.897, 68.2662, 102.609, 174.626, 326.17", \
+            "24.2072, 28.2221, 36.6218, 53.9204, 90.1548, 166.199, 321.602", \
+            "39.4886, 43.7293, 51.8969, 68.2662, 102.609, 174.626, 326.17", \
             "67.6374, 72.3183, 81.4507, 98.6387, 131.5, 199.79, 343.598" \
           );
         }
@@ -312,26 +312,26 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.283929, 0.290919, 0.298035, 0.303935, 0.307108, 0.309273, 0.309733", \
-            "0.28113, 0.286479, 0.293322, 0.30057, 0.306387, 0.30785, 0.307368", \
-            "0.29014, 0.291231, 0.294748, 0.299755, 0.304754, 0.308378, 0.307708", \
+            "0.283928, 0.290919, 0.298035, 0.303935, 0.307107, 0.309273, 0.309733", \
+            "0.28113, 0.286479, 0.293514, 0.30057, 0.306387, 0.30785, 0.307368", \
+            "0.29014, 0.29123, 0.294748, 0.299755, 0.304754, 0.308379, 0.307708", \
             "0.329632, 0.323682, 0.31783, 0.314044, 0.312946, 0.312796, 0.31122", \
-            "0.432146, 0.417513, 0.397734, 0.375349, 0.354918, 0.340031, 0.328015", \
-            "0.658608, 0.635665, 0.599339, 0.549891, 0.493112, 0.438506, 0.393861", \
-            "1.13, 1.09913, 1.04692, 0.966135, 0.856386, 0.729948, 0.60682" \
+            "0.432146, 0.417512, 0.397734, 0.375348, 0.354917, 0.34003, 0.328015", \
+            "0.658608, 0.635665, 0.599338, 0.549891, 0.493113, 0.438506, 0.393861", \
+            "1.13, 1.09913, 1.04691, 0.966138, 0.856388, 0.729944, 0.606823" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0398891, -0.035834, -0.0318234, -0.0287193, -0.0266726, -0.0256262, -0.0253868", \
-            "-0.0413739, -0.0383811, -0.034449, -0.0307869, -0.0280447, -0.0263125, -0.0258172", \
-            "-0.0310766, -0.0318917, -0.0315226, -0.0298672, -0.0279499, -0.0264251, -0.0259513", \
-            "0.00728472, -0.000299359, -0.00845485, -0.0151382, -0.0193904, -0.0218292, -0.0234273", \
-            "0.104963, 0.088192, 0.065872, 0.041299, 0.0191088, 0.00222737, -0.00937665", \
-            "0.323745, 0.296017, 0.254567, 0.200999, 0.14244, 0.0884076, 0.045687", \
-            "0.785805, 0.746407, 0.682754, 0.59021, 0.472894, 0.345562, 0.227402" \
+            "-0.0398891, -0.035834, -0.0318234, -0.0287193, -0.0266726, -0.0256262, -0.0253867", \
+            "-0.0413739, -0.0383811, -0.0344491, -0.0307869, -0.0280448, -0.0263125, -0.0258169", \
+            "-0.0310766, -0.0318917, -0.0315222, -0.0298672, -0.0279499, -0.0264251, -0.0259512", \
+            "0.00728549, -0.000299346, -0.00845485, -0.0151377, -0.0193904, -0.0218292, -0.0234275", \
+            "0.104963, 0.0881918, 0.065872, 0.0412991, 0.0191093, 0.00222725, -0.0093765", \
+            "0.323745, 0.296018, 0.254567, 0.200999, 0.14244, 0.0884083, 0.0456874", \
+            "0.785809, 0.746406, 0.682757, 0.59021, 0.472894, 0.345562, 0.227402" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.350975, 0.355092, 0.358229, 0.361591, 0.363708, 0.365414, 0.365629", \
-            "0.348767, 0.352251, 0.355882, 0.359595, 0.362077, 0.364587, 0.364937", \
-            "0.358689, 0.359128, 0.359711, 0.36115, 0.363344, 0.364391, 0.364597", \
-            "0.400019, 0.394437, 0.386507, 0.379412, 0.374612, 0.371108, 0.368873", \
-            "0.507576, 0.493804, 0.472328, 0.446711, 0.421816, 0.402242, 0.387311", \
-            "0.746852, 0.724981, 0.687005, 0.633309, 0.57002, 0.508125, 0.457758", \
-            "1.24656, 1.21687, 1.16315, 1.07753, 0.957844, 0.817656, 0.68101" \
+            "0.350975, 0.355092, 0.35823, 0.361591, 0.363708, 0.365414, 0.365629", \
+            "0.348767, 0.352251, 0.355882, 0.359595, 0.362078, 0.364587, 0.364937", \
+            "0.358689, 0.359128, 0.359711, 0.36115, 0.363345, 0.364392, 0.364597", \
+            "0.400019, 0.394438, 0.386507, 0.379494, 0.374436, 0.371108, 0.368873", \
+            "0.507576, 0.493804, 0.472328, 0.446711, 0.421815, 0.402242, 0.387311", \
+            "0.746856, 0.724977, 0.687004, 0.633309, 0.570021, 0.508125, 0.457758", \
+            "1.24656, 1.21688, 1.16315, 1.07753, 0.957845, 0.817657, 0.681009" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0346941, -0.0318768, -0.0292674, -0.0272043, -0.0259535, -0.0253943, -0.0249347", \
-            "-0.0377976, -0.0350973, -0.0318983, -0.0291696, -0.027191, -0.0259308, -0.0254256", \
-            "-0.0314914, -0.0312374, -0.0302211, -0.0285916, -0.0270598, -0.0258483, -0.025456", \
-            "0.00294192, -0.00305527, -0.00943777, -0.0148254, -0.0186862, -0.0211739, -0.0228781", \
-            "0.102485, 0.0861511, 0.0647293, 0.0415689, 0.0204778, 0.00390793, -0.00798111", \
-            "0.333471, 0.30522, 0.262607, 0.207784, 0.148675, 0.0944397, 0.050863", \
-            "0.823556, 0.783496, 0.717735, 0.621105, 0.498221, 0.366132, 0.244423" \
+            "-0.0346941, -0.0318768, -0.0292674, -0.0272043, -0.0259535, -0.0253943, -0.0249344", \
+            "-0.0377976, -0.0350973, -0.0318983, -0.0291696, -0.0271909, -0.0259308, -0.0254258", \
+            "-0.0314914, -0.0312374, -0.0302211, -0.0285916, -0.0270598, -0.0258483, -0.0254558", \
+            "0.00294269, -0.00305525, -0.00943777, -0.0148249, -0.0186862, -0.0211739, -0.0228781", \
+            "0.102485, 0.0861511, 0.064729, 0.0415687, 0.0204784, 0.00390777, -0.00798076", \
+            "0.333471, 0.305219, 0.262607, 0.207784, 0.148676, 0.0944404, 0.0508631", \
+            "0.82356, 0.783492, 0.717735, 0.621104, 0.498221, 0.366133, 0.244423" \
           );
         }
       }
@@ -372,26 +372,26 @@ library (ubage_asap7_SL_tt_eol_vth) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.418148, 0.421732, 0.423965, 0.42613, 0.42752, 0.429244, 0.434036", \
+            "0.418148, 0.421732, 0.423965, 0.426129, 0.42752, 0.429244, 0.434035", \
             "0.417318, 0.420244, 0.42251, 0.424691, 0.427558, 0.429206, 0.430254", \
             "0.428597, 0.429135, 0.427948, 0.427763, 0.428727, 0.429986, 0.430227", \
-            "0.471993, 0.467102, 0.457583, 0.448504, 0.44157, 0.43744, 0.43489", \
-            "0.585408, 0.572215, 0.548898, 0.520338, 0.492365, 0.470096, 0.45402", \
-            "0.841029, 0.819027, 0.777479, 0.71865, 0.648848, 0.580805, 0.526181", \
-            "1.37909, 1.34838, 1.28907, 1.19407, 1.06109, 0.906332, 0.757337" \
+            "0.471993, 0.467102, 0.457583, 0.448504, 0.44157, 0.43744, 0.434889", \
+            "0.585408, 0.572215, 0.548898, 0.520338, 0.492366, 0.470096, 0.45402", \
+            "0.841025, 0.819025, 0.777479, 0.718648, 0.648849, 0.580805, 0.526181", \
+            "1.3791, 1.34838, 1.28907, 1.19407, 1.06109, 0.906334, 0.757343" \
           );
         }
         fall_power (power_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0345693, -0.0317563, -0.0291481, -0.0271544, -0.0261146, -0.0253194, -0.0251089", \
-            "-0.038603, -0.0355781, -0.0322584, -0.0293069, -0.0274417, -0.0259686, -0.0254454", \
-            "-0.0349005, -0.0338486, -0.0319652, -0.0296033, -0.0277226, -0.0264325, -0.0256341", \
-            "-0.00389041, -0.00841176, -0.0130763, -0.016936, -0.0196038, -0.0215551, -0.0228637", \
-            "0.0968154, 0.0818025, 0.0621123, 0.0407838, 0.0213046, 0.00532665, -0.00641575", \
-            "0.344, 0.315624, 0.272868, 0.217973, 0.158841, 0.104198, 0.0593824", \
-            "0.874789, 0.834093, 0.766767, 0.666988, 0.53938, 0.40198, 0.274926" \
+            "-0.0345693, -0.0317563, -0.0291481, -0.0271544, -0.0261147, -0.0253194, -0.0251089", \
+            "-0.038603, -0.0355781, -0.0322584, -0.0293069, -0.0274417, -0.0259686, -0.0254453", \
+            "-0.0349005, -0.0338486, -0.0319652, -0.0296033, -0.0277226, -0.0264325, -0.0256343", \
+            "-0.00389043, -0.00841176, -0.0130763, -0.0169354, -0.0196038, -0.0215551, -0.0228636", \
+            "0.0968154, 0.0818031, 0.062112, 0.0407839, 0.0213051, 0.00532637, -0.00641609", \
+            "0.344, 0.315623, 0.272867, 0.217974, 0.158842, 0.104198, 0.0593823", \
+            "0.874786, 0.834093, 0.766767, 0.666987, 0.53938, 0.40198, 0.274926" \
           );
         }
       }
