@@ -1,6 +1,6 @@
 # End-of-life views, L cells
 
-Written by `ubage report aged` at commit 0c51418 from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report aged` at commit dc3c59b from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour L --views tt_eol_step --liberty build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib --out reports/aged_tt_L.md
 
@@ -39,9 +39,9 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_step | first (cold) | 2 | 280 | 0 | 169.5 s | 87.0 s | 4.9 s | met |
-| tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.2 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 280 | 0 | 171.4 s | 87.4 s | 4.9 s | met |
+| tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.5 s | no delay run started | no run to judge |
 
-All 1 views, first (cold): 34 arcs and side states, 280 ngspice runs started and 0 from the cache, 169.5 s of ngspice CPU and 87.0 s of wall time.
+All 1 views, first (cold): 34 arcs and side states, 280 ngspice runs started and 0 from the cache, 171.4 s of ngspice CPU and 87.4 s of wall time.
 
-All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 280 from the cache, 0.0 s of ngspice CPU and 1.2 s of wall time.
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 280 from the cache, 0.0 s of ngspice CPU and 1.5 s of wall time.

@@ -1,6 +1,6 @@
 # End-of-life views, R cells
 
-Written by `ubage report aged` at commit 0c51418 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report aged` at commit dc3c59b from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report aged --signoff build/signoff/ubage --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --views tt_eol_vth,tt_eol_step,tt_eol_ids,tt_eol_dc --liberty build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib --out reports/aged_tt_R.md
 
@@ -81,15 +81,15 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_vth | first (cold) | 2 | 281 | 0 | 167.5 s | 87.5 s | 4.8 s | met |
-| tt_eol_vth | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.2 s | no delay run started | no run to judge |
-| tt_eol_step | first (cold) | 2 | 280 | 0 | 170.5 s | 87.7 s | 4.9 s | met |
+| tt_eol_vth | first (cold) | 2 | 281 | 0 | 161.6 s | 82.4 s | 4.7 s | met |
+| tt_eol_vth | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.3 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 280 | 0 | 165.8 s | 84.3 s | 4.8 s | met |
 | tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.2 s | no delay run started | no run to judge |
-| tt_eol_ids | first (cold) | 2 | 281 | 0 | 169.9 s | 87.1 s | 4.9 s | met |
+| tt_eol_ids | first (cold) | 2 | 280 | 0 | 173.2 s | 181.6 s | 5.0 s | met |
 | tt_eol_ids | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.2 s | no delay run started | no run to judge |
-| tt_eol_dc | first (cold) | 2 | 281 | 0 | 155.0 s | 79.0 s | 4.5 s | met |
+| tt_eol_dc | first (cold) | 2 | 281 | 0 | 172.6 s | 100.8 s | 5.0 s | met |
 | tt_eol_dc | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.2 s | no delay run started | no run to judge |
 
-All 4 views, first (cold): 136 arcs and side states, 1123 ngspice runs started and 0 from the cache, 662.9 s of ngspice CPU and 341.3 s of wall time.
+All 4 views, first (cold): 136 arcs and side states, 1122 ngspice runs started and 0 from the cache, 673.3 s of ngspice CPU and 449.1 s of wall time.
 
-All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1120 from the cache, 0.0 s of ngspice CPU and 4.7 s of wall time.
+All 4 views, rerun (warm): 136 arcs and side states, 0 ngspice runs started and 1120 from the cache, 0.0 s of ngspice CPU and 4.9 s of wall time.

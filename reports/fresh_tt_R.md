@@ -1,6 +1,6 @@
 # Fresh tt view, R cells
 
-Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit 0c51418. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
+Written by `ubage report fresh` from the `signoff run signoff/ubage.toml` of `make test` at commit dc3c59b. Every table was characterised by `ubage build` in ngspice on the kit's extracted netlists, and signoff simulated the same netlists again.
 
 The signoff verdict of that run was PASS, and its reference items were: tt/plain pass.
 
@@ -23,14 +23,14 @@ The kit median error of the library is 2.67 % over 4116 delay and slew entries (
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 281 | 0 | 163.1 s | 238 | 159.8 s | 83.5 s |
-| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.5 s |
+| first (cold) | 2 | 281 | 0 | 137.0 s | 238 | 134.3 s | 69.9 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.7 s |
 
 A delay run sweeps every load of one arc, side state and input slew, and gives one row of its rise and fall tables, so one arc and side state is 7 delay runs. The 34 arcs and side states of this view make 238 delay runs.
 
 | run | CPU per ngspice run | CPU per delay run | CPU per arc and side state | budget |
 |---|---|---|---|---|
-| first (cold) | 0.58 s | 0.67 s | 4.7 s | met (under 5 s) |
+| first (cold) | 0.49 s | 0.56 s | 3.9 s | met (under 5 s) |
 | rerun (warm) | no run started | no run started | 0.0 s from the cache | no run to judge (under 5 s) |
 
 ## Comparison with the previous decks

@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, L cells
 
-Written by `ubage report kit` at commit 0c51418 from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report kit` at commit dc3c59b from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report kit --signoff build/signoff/ubage-lsl --liberty build/lib/tt/ubage_asap7_{flavour}_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour L,SL --out reports/kit_tt_{flavour}.md --plots build/reports
 
@@ -15,11 +15,11 @@ The CSV `build/signoff/ubage-lsl/models/reference.tt.csv` holds 4116 entries of 
 | entries of L | 4116 |
 | median of L, our count | 2.163849 % |
 | entries of the whole CSV (L, SL) | 8232 |
-| median of the whole CSV, our count | 2.127121 % |
-| median of the whole CSV, signoff's `kit_median_error_tt_plain_pct` | 2.127121 % |
+| median of the whole CSV, our count | 2.127388 % |
+| median of the whole CSV, signoff's `kit_median_error_tt_plain_pct` | 2.127388 % |
 | bound for extracted netlists | 10 % |
 
-Our median of the whole CSV and signoff's differ by 2.2e-15 percentage points, within the 1e-6 allowed. The L median is within the bound of 10 % and the median of the whole CSV is within it, so the bound holds.
+Our median of the whole CSV and signoff's differ by 1.3e-15 percentage points, within the 1e-6 allowed. The L median is within the bound of 10 % and the median of the whole CSV is within it, so the bound holds.
 
 ## Error by arc class
 
@@ -36,10 +36,10 @@ An entry's class is its quantity (delay from `cell_rise` and `cell_fall`, slew f
 | slew | rise | inverting | 119 | 277 | 299 | 89 | 0 | 0 | 784 | 1.88 % |
 | slew | rise | non-inverting | 12 | 34 | 3 | 0 | 0 | 0 | 49 | 1.37 % |
 | slew | rise | non-unate | 56 | 95 | 41 | 4 | 0 | 0 | 196 | 1.55 % |
-| slew | fall | inverting | 247 | 143 | 382 | 12 | 0 | 0 | 784 | 2.01 % |
+| slew | fall | inverting | 247 | 144 | 381 | 12 | 0 | 0 | 784 | 2.01 % |
 | slew | fall | non-inverting | 5 | 11 | 31 | 2 | 0 | 0 | 49 | 2.39 % |
 | slew | fall | non-unate | 48 | 44 | 104 | 0 | 0 | 0 | 196 | 2.10 % |
-| library | | | 941 | 1000 | 1724 | 262 | 152 | 37 | 4116 | 2.16 % |
+| library | | | 941 | 1001 | 1723 | 262 | 152 | 37 | 4116 | 2.16 % |
 
 Each class with entries has a bar plot of the same bins:
 
@@ -75,7 +75,7 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 280 | 0 | 161.4 s | 238 | 158.1 s | 83.2 s |
-| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.4 s |
+| first (cold) | 2 | 280 | 0 | 153.7 s | 238 | 150.7 s | 78.8 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.6 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.

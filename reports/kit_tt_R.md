@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, R cells
 
-Written by `ubage report kit` at commit 0c51418 from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report kit` at commit dc3c59b from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report kit --signoff build/signoff/ubage --liberty build/lib/tt/ubage_asap7_R_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --out reports/kit_tt_R.md --plots build/reports
 
@@ -71,7 +71,7 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 281 | 0 | 163.1 s | 238 | 159.8 s | 83.5 s |
-| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.5 s |
+| first (cold) | 2 | 281 | 0 | 137.0 s | 238 | 134.3 s | 69.9 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.7 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.

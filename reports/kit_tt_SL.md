@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, SL cells
 
-Written by `ubage report kit` at commit 0c51418 from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report kit` at commit dc3c59b from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report kit --signoff build/signoff/ubage-lsl --liberty build/lib/tt/ubage_asap7_{flavour}_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour L,SL --out reports/kit_tt_{flavour}.md --plots build/reports
 
@@ -15,11 +15,11 @@ The CSV `build/signoff/ubage-lsl/models/reference.tt.csv` holds 4116 entries of 
 | entries of SL | 4116 |
 | median of SL, our count | 2.094502 % |
 | entries of the whole CSV (L, SL) | 8232 |
-| median of the whole CSV, our count | 2.127121 % |
-| median of the whole CSV, signoff's `kit_median_error_tt_plain_pct` | 2.127121 % |
+| median of the whole CSV, our count | 2.127388 % |
+| median of the whole CSV, signoff's `kit_median_error_tt_plain_pct` | 2.127388 % |
 | bound for extracted netlists | 10 % |
 
-Our median of the whole CSV and signoff's differ by 2.2e-15 percentage points, within the 1e-6 allowed. The SL median is within the bound of 10 % and the median of the whole CSV is within it, so the bound holds.
+Our median of the whole CSV and signoff's differ by 1.3e-15 percentage points, within the 1e-6 allowed. The SL median is within the bound of 10 % and the median of the whole CSV is within it, so the bound holds.
 
 ## Error by arc class
 
@@ -75,7 +75,7 @@ The table counts signoff's arcs items (delay, slew, capacitance, leakage and ene
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 280 | 0 | 157.3 s | 238 | 154.1 s | 84.5 s |
-| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.4 s |
+| first (cold) | 2 | 280 | 0 | 146.3 s | 238 | 143.2 s | 74.7 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.6 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.

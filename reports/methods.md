@@ -1,6 +1,6 @@
 # Aging methods against the stepped reference
 
-Written by `ubage report methods` at commit 0c51418 from `ubage methods` at commit 0c51418 (`build/methods/methods.json`) and `ubage methods-direct` (`build/methods/direct.json`, 15 ngspice runs, 2 from the cache, 12.5 s of CPU), with the command
+Written by `ubage report methods` at commit dc3c59b from `ubage methods` at commit dc3c59b (`build/methods/methods.json`) and `ubage methods-direct` (`build/methods/direct.json`, 15 ngspice runs, 2 from the cache, 12.3 s of CPU), with the command
 
     ubage report methods --summary build/methods/methods.json --direct build/methods/direct.json --out reports/methods.md
 
@@ -14,7 +14,7 @@ The coefficient set and the workload that aged every library are assumed, not me
 
 ## Flavours and methods of this run
 
-From `ubage methods` at commit 0c51418.
+From `ubage methods` at commit dc3c59b.
 
 | flavour | method | status | cells counted | entries |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ From `ubage methods` at commit 0c51418.
 
 ## Distance from the reference
 
-From `ubage methods` at commit 0c51418. The ps columns count every entry, and the % columns the entries whose fresh value is at least 5 ps.
+From `ubage methods` at commit dc3c59b. The ps columns count every entry, and the % columns the entries whose fresh value is at least 5 ps.
 
 ### R
 
@@ -47,14 +47,14 @@ From `ubage methods` at commit 0c51418. The ps columns count every entry, and th
 | delay, rise, non-unate | tt_eol_vth | 168 | +0.081 | 0.513 | +0.665 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 23.04 fF) | 168 | +0.185 | 0.349 | +0.711 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
 | delay, rise, non-unate | tt_eol_ids | 168 | -0.523 | 2.491 | -4.126 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 23.04 fF) | 168 | -1.150 | 5.520 | -11.027 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
 | delay, rise, non-unate | tt_eol_dc | 168 | +2.441 | 13.408 | +15.445 ps at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 23.04 fF) | 168 | +5.988 | 7.654 | +11.546 % at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) |
-| delay, fall, inverting | tt_eol_vth | 672 | +0.022 | 0.089 | +0.164 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (40 ps, 23.04 fF) | 672 | +0.051 | 0.110 | +0.189 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
-| delay, fall, inverting | tt_eol_ids | 672 | -0.298 | 1.786 | -2.179 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 23.04 fF) | 672 | -0.633 | 3.913 | -7.909 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
-| delay, fall, inverting | tt_eol_dc | 672 | +1.127 | 4.292 | +8.139 ps at NAND3xp33_ASAP7_75t_R A-Y cell_fall (160 ps, 23.04 fF) | 672 | +2.561 | 4.315 | +7.181 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| delay, fall, inverting | tt_eol_vth | 672 | +0.022 | 0.089 | +0.163 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (40 ps, 23.04 fF) | 672 | +0.051 | 0.110 | +0.190 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| delay, fall, inverting | tt_eol_ids | 672 | -0.298 | 1.786 | -2.177 ps at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 23.04 fF) | 672 | -0.631 | 3.913 | -7.909 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
+| delay, fall, inverting | tt_eol_dc | 672 | +1.127 | 4.292 | +8.139 ps at NAND3xp33_ASAP7_75t_R A-Y cell_fall (160 ps, 23.04 fF) | 672 | +2.561 | 4.315 | +7.180 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
 | delay, fall, non-inverting | tt_eol_vth | 42 | +0.134 | 0.284 | +0.380 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 368.64 fF) | 42 | +0.208 | 0.335 | +0.381 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
 | delay, fall, non-inverting | tt_eol_ids | 42 | -0.235 | 3.295 | -3.448 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) | 42 | -0.411 | 4.236 | -5.193 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
 | delay, fall, non-inverting | tt_eol_dc | 42 | +2.065 | 4.781 | +6.364 ps at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 368.64 fF) | 42 | +3.327 | 4.823 | +5.441 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
 | delay, fall, non-unate | tt_eol_vth | 168 | +0.059 | 0.241 | +0.337 ps at XNOR2xp5_ASAP7_75t_R A-Y when B cell_fall (160 ps, 23.04 fF) | 168 | +0.109 | 0.355 | +0.495 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
-| delay, fall, non-unate | tt_eol_ids | 168 | -0.611 | 3.526 | -3.964 ps at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 23.04 fF) | 168 | -1.165 | 5.745 | -7.576 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| delay, fall, non-unate | tt_eol_ids | 168 | -0.611 | 3.526 | -3.964 ps at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 23.04 fF) | 168 | -1.164 | 5.745 | -7.576 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
 | delay, fall, non-unate | tt_eol_dc | 168 | +1.290 | 3.811 | +6.018 ps at XNOR2xp5_ASAP7_75t_R A-Y when B cell_fall (160 ps, 23.04 fF) | 168 | +2.482 | 5.004 | +6.656 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
 | slew, rise, inverting | tt_eol_vth | 672 | +0.113 | 1.022 | +1.140 ps at INVx1_ASAP7_75t_R A-Y rise_transition (10 ps, 46.08 fF) | 672 | +0.241 | 0.269 | +0.288 % at NAND3xp33_ASAP7_75t_R C-Y rise_transition (10 ps, 11.52 fF) |
 | slew, rise, inverting | tt_eol_ids | 672 | +1.039 | 5.225 | +7.318 ps at INVx1_ASAP7_75t_R A-Y rise_transition (160 ps, 46.08 fF) | 672 | +1.718 | 2.983 | +3.926 % at OAI21xp5_ASAP7_75t_R B-Y rise_transition (20 ps, 0.36 fF) |
@@ -66,18 +66,18 @@ From `ubage methods` at commit 0c51418. The ps columns count every entry, and th
 | slew, rise, non-unate | tt_eol_ids | 168 | +0.642 | 4.117 | +4.482 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (160 ps, 23.04 fF) | 168 | +1.157 | 2.170 | +2.902 % at XNOR2xp5_ASAP7_75t_R A-Y when !B rise_transition (40 ps, 0.36 fF) |
 | slew, rise, non-unate | tt_eol_dc | 168 | +1.772 | 21.556 | +21.617 ps at XNOR2xp5_ASAP7_75t_R B-Y when !A rise_transition (5 ps, 23.04 fF) | 168 | +5.038 | 5.339 | +5.354 % at XNOR2xp5_ASAP7_75t_R B-Y when !A rise_transition (5 ps, 23.04 fF) |
 | slew, fall, inverting | tt_eol_vth | 672 | +0.014 | 0.121 | +0.187 ps at INVx1_ASAP7_75t_R A-Y fall_transition (20 ps, 46.08 fF) | 672 | +0.030 | 0.046 | -0.114 % at MAJIxp5_ASAP7_75t_R A-Y fall_transition (80 ps, 0.72 fF) |
-| slew, fall, inverting | tt_eol_ids | 672 | +0.442 | 1.764 | +3.056 ps at INVx1_ASAP7_75t_R A-Y fall_transition (160 ps, 46.08 fF) | 672 | +0.750 | 1.672 | +2.564 % at MAJIxp5_ASAP7_75t_R C-Y fall_transition (40 ps, 0.36 fF) |
+| slew, fall, inverting | tt_eol_ids | 672 | +0.442 | 1.764 | +3.056 ps at INVx1_ASAP7_75t_R A-Y fall_transition (160 ps, 46.08 fF) | 672 | +0.750 | 1.669 | +2.564 % at MAJIxp5_ASAP7_75t_R C-Y fall_transition (40 ps, 0.36 fF) |
 | slew, fall, inverting | tt_eol_dc | 672 | +0.669 | 5.686 | +10.033 ps at NAND3xp33_ASAP7_75t_R C-Y fall_transition (20 ps, 23.04 fF) | 672 | +1.499 | 2.296 | +2.362 % at NAND3xp33_ASAP7_75t_R C-Y fall_transition (20 ps, 23.04 fF) |
 | slew, fall, non-inverting | tt_eol_vth | 42 | +0.041 | 0.215 | +0.219 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (160 ps, 368.64 fF) | 42 | +0.071 | 0.145 | +0.170 % at BUFx8_ASAP7_75t_R A-Y fall_transition (5 ps, 5.76 fF) |
-| slew, fall, non-inverting | tt_eol_ids | 42 | +0.570 | 2.987 | +3.034 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 368.64 fF) | 42 | +1.029 | 2.556 | +2.781 % at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 5.76 fF) |
-| slew, fall, non-inverting | tt_eol_dc | 42 | +0.782 | 4.594 | +4.614 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (10 ps, 368.64 fF) | 42 | +1.441 | 2.546 | +2.578 % at BUFx8_ASAP7_75t_R A-Y fall_transition (5 ps, 5.76 fF) |
-| slew, fall, non-unate | tt_eol_vth | 168 | +0.023 | 0.164 | +0.168 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (20 ps, 23.04 fF) | 168 | +0.054 | 0.069 | +0.084 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (160 ps, 1.44 fF) |
+| slew, fall, non-inverting | tt_eol_ids | 42 | +0.570 | 2.988 | +3.034 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 368.64 fF) | 42 | +1.029 | 2.556 | +2.781 % at BUFx8_ASAP7_75t_R A-Y fall_transition (80 ps, 5.76 fF) |
+| slew, fall, non-inverting | tt_eol_dc | 42 | +0.782 | 4.592 | +4.614 ps at BUFx8_ASAP7_75t_R A-Y fall_transition (10 ps, 368.64 fF) | 42 | +1.441 | 2.546 | +2.578 % at BUFx8_ASAP7_75t_R A-Y fall_transition (5 ps, 5.76 fF) |
+| slew, fall, non-unate | tt_eol_vth | 168 | +0.023 | 0.164 | +0.169 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (20 ps, 23.04 fF) | 168 | +0.054 | 0.069 | +0.084 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (160 ps, 1.44 fF) |
 | slew, fall, non-unate | tt_eol_ids | 168 | +0.365 | 1.496 | +1.625 ps at XNOR2xp5_ASAP7_75t_R A-Y when !B fall_transition (160 ps, 23.04 fF) | 168 | +0.698 | 1.606 | +2.073 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (80 ps, 0.36 fF) |
-| slew, fall, non-unate | tt_eol_dc | 168 | +0.610 | 4.391 | +4.456 ps at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (40 ps, 23.04 fF) | 168 | +1.417 | 1.536 | +1.587 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (20 ps, 1.44 fF) |
+| slew, fall, non-unate | tt_eol_dc | 168 | +0.610 | 4.391 | +4.457 ps at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (40 ps, 23.04 fF) | 168 | +1.417 | 1.536 | +1.587 % at XNOR2xp5_ASAP7_75t_R A-Y when B fall_transition (20 ps, 1.44 fF) |
 
 ## Distance per cell
 
-From `ubage methods` at commit 0c51418, delay classes only (the slew classes of each cell are in `build/methods/methods.json`), in percent of the fresh delay.
+From `ubage methods` at commit dc3c59b, delay classes only (the slew classes of each cell are in `build/methods/methods.json`), in percent of the fresh delay.
 
 | cell | method | arc class | entries | median (%) | 95th percentile (%) | worst (%) |
 |---|---|---|---|---|---|---|
@@ -90,13 +90,13 @@ From `ubage methods` at commit 0c51418, delay classes only (the slew classes of 
 | XNOR2xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, non-unate | 168 | +0.185 | 0.349 | +0.711 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
 | XNOR2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, non-unate | 168 | +0.109 | 0.355 | +0.495 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
 | NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 126 | +0.302 | 0.514 | +0.696 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.040 | 0.101 | +0.189 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 126 | +0.040 | 0.102 | +0.190 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
 | BUFx8_ASAP7_75t_R | tt_eol_vth | delay, rise, non-inverting | 42 | +0.212 | 0.281 | +0.284 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
 | BUFx8_ASAP7_75t_R | tt_eol_vth | delay, fall, non-inverting | 42 | +0.208 | 0.335 | +0.381 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
 | INVx1_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 42 | +0.315 | 0.574 | +0.769 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
 | INVx1_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 42 | +0.072 | 0.137 | +0.139 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 1.44 fF) |
 | NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, rise, inverting | 84 | +0.307 | 0.545 | +0.725 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
-| NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 84 | +0.050 | 0.130 | +0.179 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
+| NAND2xp5_ASAP7_75t_R | tt_eol_vth | delay, fall, inverting | 84 | +0.051 | 0.130 | +0.179 % at NAND2xp5_ASAP7_75t_R A-Y cell_fall (160 ps, 0.36 fF) |
 | AOI22xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 168 | -1.494 | 7.439 | -11.873 % at AOI22xp5_ASAP7_75t_R A2-Y cell_rise (160 ps, 0.36 fF) |
 | AOI22xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 168 | -0.648 | 3.842 | -6.099 % at AOI22xp5_ASAP7_75t_R B1-Y cell_fall (160 ps, 0.36 fF) |
 | OAI21xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -1.515 | 8.611 | -12.837 % at OAI21xp5_ASAP7_75t_R A1-Y cell_rise (160 ps, 0.36 fF) |
@@ -104,9 +104,9 @@ From `ubage methods` at commit 0c51418, delay classes only (the slew classes of 
 | MAJIxp5_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -1.433 | 6.771 | -10.913 % at MAJIxp5_ASAP7_75t_R C-Y cell_rise (160 ps, 0.36 fF) |
 | MAJIxp5_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.712 | 3.424 | -6.461 % at MAJIxp5_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
 | XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, rise, non-unate | 168 | -1.150 | 5.520 | -11.027 % at XNOR2xp5_ASAP7_75t_R A-Y when !B cell_rise (160 ps, 0.36 fF) |
-| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, non-unate | 168 | -1.165 | 5.745 | -7.576 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
+| XNOR2xp5_ASAP7_75t_R | tt_eol_ids | delay, fall, non-unate | 168 | -1.164 | 5.745 | -7.576 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
 | NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 126 | -0.902 | 7.725 | -11.074 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.551 | 3.523 | -7.519 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_ids | delay, fall, inverting | 126 | -0.551 | 3.521 | -7.513 % at NAND3xp33_ASAP7_75t_R C-Y cell_fall (160 ps, 0.36 fF) |
 | BUFx8_ASAP7_75t_R | tt_eol_ids | delay, rise, non-inverting | 42 | -0.831 | 2.912 | -3.648 % at BUFx8_ASAP7_75t_R A-Y cell_rise (160 ps, 5.76 fF) |
 | BUFx8_ASAP7_75t_R | tt_eol_ids | delay, fall, non-inverting | 42 | -0.411 | 4.236 | -5.193 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
 | INVx1_ASAP7_75t_R | tt_eol_ids | delay, rise, inverting | 42 | -0.679 | 8.367 | -11.383 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
@@ -122,17 +122,17 @@ From `ubage methods` at commit 0c51418, delay classes only (the slew classes of 
 | XNOR2xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, non-unate | 168 | +5.988 | 7.654 | +11.546 % at XNOR2xp5_ASAP7_75t_R B-Y when !A cell_rise (160 ps, 0.36 fF) |
 | XNOR2xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, non-unate | 168 | +2.482 | 5.004 | +6.656 % at XNOR2xp5_ASAP7_75t_R B-Y when A cell_fall (160 ps, 0.36 fF) |
 | NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 126 | +4.279 | 6.882 | +9.085 % at NAND3xp33_ASAP7_75t_R A-Y cell_rise (160 ps, 0.36 fF) |
-| NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +3.300 | 5.294 | +7.181 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
+| NAND3xp33_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 126 | +3.300 | 5.294 | +7.180 % at NAND3xp33_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
 | BUFx8_ASAP7_75t_R | tt_eol_dc | delay, rise, non-inverting | 42 | +3.506 | 4.220 | +4.294 % at BUFx8_ASAP7_75t_R A-Y cell_rise (5 ps, 368.64 fF) |
 | BUFx8_ASAP7_75t_R | tt_eol_dc | delay, fall, non-inverting | 42 | +3.327 | 4.823 | +5.441 % at BUFx8_ASAP7_75t_R A-Y cell_fall (160 ps, 5.76 fF) |
 | INVx1_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 42 | +4.534 | 7.921 | +10.517 % at INVx1_ASAP7_75t_R A-Y cell_rise (160 ps, 0.72 fF) |
-| INVx1_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 42 | +1.762 | 3.729 | +4.513 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 0.72 fF) |
+| INVx1_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 42 | +1.761 | 3.729 | +4.513 % at INVx1_ASAP7_75t_R A-Y cell_fall (160 ps, 0.72 fF) |
 | NAND2xp5_ASAP7_75t_R | tt_eol_dc | delay, rise, inverting | 84 | +4.328 | 7.332 | +9.280 % at NAND2xp5_ASAP7_75t_R B-Y cell_rise (160 ps, 0.36 fF) |
 | NAND2xp5_ASAP7_75t_R | tt_eol_dc | delay, fall, inverting | 84 | +2.679 | 5.178 | +7.023 % at NAND2xp5_ASAP7_75t_R B-Y cell_fall (160 ps, 0.36 fF) |
 
 ## Derate under each method
 
-From `ubage methods` at commit 0c51418. Each derate is taken as `ubage derate` takes it, from the fresh library against the method's library over the cells counted for that method. The reference's derate is taken over the same cells, and the difference is the method's rounded derate less the reference's.
+From `ubage methods` at commit dc3c59b. Each derate is taken as `ubage derate` takes it, from the fresh library against the method's library over the cells counted for that method. The reference's derate is taken over the same cells, and the difference is the method's rounded derate less the reference's.
 
 | flavour | view | derate | unrounded | set by | median | 95th percentile | reference derate | difference |
 |---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ From `ubage methods` at commit 0c51418. Each derate is taken as `ubage derate` t
 
 ## Drift against R
 
-From `ubage methods` at commit 0c51418. At each delay entry of the same base cell and timing group the drift is the flavour's aged over fresh delay less R's, in percentage points, in the tt_eol_step view, where both fresh delays are at least 5 ps. A positive drift means the flavour ages that entry more than R.
+From `ubage methods` at commit dc3c59b. At each delay entry of the same base cell and timing group the drift is the flavour's aged over fresh delay less R's, in percentage points, in the tt_eol_step view, where both fresh delays are at least 5 ps. A positive drift means the flavour ages that entry more than R.
 
 | flavour | arc class | entries | median (pp) | 95th percentile (pp) | worst (pp) | below the floor |
 |---|---|---|---|---|---|---|
@@ -154,13 +154,13 @@ From `ubage methods` at commit 0c51418. At each delay entry of the same base cel
 | L against R | delay, rise, non-unate | 168 | -0.228 | 1.585 | -3.190 pp at XNOR2xp5_ASAP7_75t_L B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
 | L against R | delay, fall, inverting | 671 | -0.052 | 1.739 | -6.489 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 1 |
 | L against R | delay, fall, non-inverting | 42 | -0.127 | 1.050 | +1.246 pp at BUFx8_ASAP7_75t_L A-Y cell_fall (80 ps, 11.52 fF) | 0 |
-| L against R | delay, fall, non-unate | 168 | +0.019 | 1.123 | +2.651 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
+| L against R | delay, fall, non-unate | 168 | +0.020 | 1.123 | +2.651 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
 | SL against R | delay, rise, inverting | 670 | -0.298 | 2.768 | +8.648 pp at NAND3xp33_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 2 |
 | SL against R | delay, rise, non-inverting | 42 | -0.875 | 1.878 | -2.896 pp at BUFx8_ASAP7_75t_SL A-Y cell_rise (160 ps, 5.76 fF) | 0 |
 | SL against R | delay, rise, non-unate | 168 | -0.678 | 4.047 | -8.925 pp at XNOR2xp5_ASAP7_75t_SL B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
 | SL against R | delay, fall, inverting | 665 | -0.244 | 5.717 | -19.091 pp at NAND2xp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 7 |
 | SL against R | delay, fall, non-inverting | 42 | -0.439 | 1.156 | -1.601 pp at BUFx8_ASAP7_75t_SL A-Y cell_fall (5 ps, 5.76 fF) | 0 |
-| SL against R | delay, fall, non-unate | 167 | -0.095 | 2.664 | +10.365 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
+| SL against R | delay, fall, non-unate | 167 | -0.096 | 2.664 | +10.365 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
 
 Per base cell:
 
@@ -168,20 +168,20 @@ Per base cell:
 |---|---|---|---|---|---|---|---|
 | AOI22xp5 | L against R | delay, rise, inverting | 168 | -0.166 | 1.659 | -2.718 pp at AOI22xp5_ASAP7_75t_L B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
 | AOI22xp5 | L against R | delay, fall, inverting | 168 | -0.033 | 1.411 | -4.711 pp at AOI22xp5_ASAP7_75t_L A2-Y cell_fall (160 ps, 0.36 fF) | 0 |
-| OAI21xp5 | L against R | delay, rise, inverting | 126 | -0.072 | 1.863 | +2.093 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_rise (20 ps, 0.36 fF) | 0 |
+| OAI21xp5 | L against R | delay, rise, inverting | 126 | -0.072 | 1.863 | +2.094 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_rise (20 ps, 0.36 fF) | 0 |
 | OAI21xp5 | L against R | delay, fall, inverting | 126 | -0.090 | 2.414 | -5.373 pp at OAI21xp5_ASAP7_75t_L A1-Y cell_fall (160 ps, 0.36 fF) | 0 |
 | MAJIxp5 | L against R | delay, rise, inverting | 126 | -0.238 | 1.474 | -2.385 pp at MAJIxp5_ASAP7_75t_L B-Y cell_rise (160 ps, 0.36 fF) | 0 |
 | MAJIxp5 | L against R | delay, fall, inverting | 126 | -0.041 | 1.447 | -3.695 pp at MAJIxp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
 | XNOR2xp5 | L against R | delay, rise, non-unate | 168 | -0.228 | 1.585 | -3.190 pp at XNOR2xp5_ASAP7_75t_L B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
-| XNOR2xp5 | L against R | delay, fall, non-unate | 168 | +0.019 | 1.123 | +2.651 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
+| XNOR2xp5 | L against R | delay, fall, non-unate | 168 | +0.020 | 1.123 | +2.651 pp at XNOR2xp5_ASAP7_75t_L B-Y when !A cell_fall (160 ps, 0.36 fF) | 0 |
 | NAND3xp33 | L against R | delay, rise, inverting | 126 | -0.025 | 2.172 | +2.448 pp at NAND3xp33_ASAP7_75t_L A-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| NAND3xp33 | L against R | delay, fall, inverting | 126 | -0.072 | 1.907 | -6.489 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| NAND3xp33 | L against R | delay, fall, inverting | 126 | -0.072 | 1.908 | -6.489 pp at NAND3xp33_ASAP7_75t_L A-Y cell_fall (160 ps, 0.36 fF) | 0 |
 | BUFx8 | L against R | delay, rise, non-inverting | 42 | -0.220 | 0.705 | -0.773 pp at BUFx8_ASAP7_75t_L A-Y cell_rise (10 ps, 368.64 fF) | 0 |
 | BUFx8 | L against R | delay, fall, non-inverting | 42 | -0.127 | 1.050 | +1.246 pp at BUFx8_ASAP7_75t_L A-Y cell_fall (80 ps, 11.52 fF) | 0 |
 | INVx1 | L against R | delay, rise, inverting | 42 | -0.138 | 1.787 | +1.801 pp at INVx1_ASAP7_75t_L A-Y cell_rise (40 ps, 1.44 fF) | 0 |
 | INVx1 | L against R | delay, fall, inverting | 41 | -0.021 | 0.990 | -1.916 pp at INVx1_ASAP7_75t_L A-Y cell_fall (160 ps, 0.72 fF) | 1 |
 | NAND2xp5 | L against R | delay, rise, inverting | 84 | -0.079 | 1.716 | -2.288 pp at NAND2xp5_ASAP7_75t_L A-Y cell_rise (160 ps, 0.36 fF) | 0 |
-| NAND2xp5 | L against R | delay, fall, inverting | 84 | -0.021 | 1.671 | -6.215 pp at NAND2xp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
+| NAND2xp5 | L against R | delay, fall, inverting | 84 | -0.021 | 1.670 | -6.215 pp at NAND2xp5_ASAP7_75t_L B-Y cell_fall (160 ps, 0.36 fF) | 0 |
 | AOI22xp5 | SL against R | delay, rise, inverting | 168 | -0.408 | 2.518 | -5.347 pp at AOI22xp5_ASAP7_75t_SL B1-Y cell_rise (160 ps, 0.36 fF) | 0 |
 | AOI22xp5 | SL against R | delay, fall, inverting | 167 | -0.217 | 4.913 | -11.321 pp at AOI22xp5_ASAP7_75t_SL A2-Y cell_fall (160 ps, 0.36 fF) | 1 |
 | OAI21xp5 | SL against R | delay, rise, inverting | 125 | -0.104 | 2.689 | +6.784 pp at OAI21xp5_ASAP7_75t_SL A1-Y cell_rise (160 ps, 0.36 fF) | 1 |
@@ -189,7 +189,7 @@ Per base cell:
 | MAJIxp5 | SL against R | delay, rise, inverting | 126 | -0.565 | 1.908 | -4.928 pp at MAJIxp5_ASAP7_75t_SL B-Y cell_rise (160 ps, 0.36 fF) | 0 |
 | MAJIxp5 | SL against R | delay, fall, inverting | 126 | -0.212 | 3.979 | -9.235 pp at MAJIxp5_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 0 |
 | XNOR2xp5 | SL against R | delay, rise, non-unate | 168 | -0.678 | 4.047 | -8.925 pp at XNOR2xp5_ASAP7_75t_SL B-Y when A cell_rise (160 ps, 0.36 fF) | 0 |
-| XNOR2xp5 | SL against R | delay, fall, non-unate | 167 | -0.095 | 2.664 | +10.365 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
+| XNOR2xp5 | SL against R | delay, fall, non-unate | 167 | -0.096 | 2.664 | +10.365 pp at XNOR2xp5_ASAP7_75t_SL B-Y when !A cell_fall (160 ps, 0.72 fF) | 1 |
 | NAND3xp33 | SL against R | delay, rise, inverting | 126 | +0.097 | 3.872 | +8.648 pp at NAND3xp33_ASAP7_75t_SL A-Y cell_rise (160 ps, 0.36 fF) | 0 |
 | NAND3xp33 | SL against R | delay, fall, inverting | 125 | -0.302 | 6.945 | -15.739 pp at NAND3xp33_ASAP7_75t_SL B-Y cell_fall (160 ps, 0.36 fF) | 1 |
 | BUFx8 | SL against R | delay, rise, non-inverting | 42 | -0.875 | 1.878 | -2.896 pp at BUFx8_ASAP7_75t_SL A-Y cell_rise (160 ps, 5.76 fF) | 0 |
@@ -213,7 +213,7 @@ Per base cell:
 
 ## Shift levels
 
-From `ubage methods` at commit 0c51418, read from the shift tables of `ubage age`: the largest device shift magnitude of each cell under the method and under the reference, and for the drain-current method the largest Idsat loss, which is what its netlist carries.
+From `ubage methods` at commit dc3c59b, read from the shift tables of `ubage age`: the largest device shift magnitude of each cell under the method and under the reference, and for the drain-current method the largest Idsat loss, which is what its netlist carries.
 
 | cell | method | largest shift (mV) | reference largest shift (mV) | largest Idsat loss (%) |
 |---|---|---|---|---|
@@ -248,7 +248,7 @@ No `present` row of the pending list leaves a cell out of a view this run compar
 
 ## Plots
 
-From `ubage methods` at commit 0c51418: one scatter plot per method and arc class of the distance in ps against the fresh value, with every flavour compared and one mark per entry.
+From `ubage methods` at commit dc3c59b: one scatter plot per method and arc class of the distance in ps against the fresh value, with every flavour compared and one mark per entry.
 
 - `build/methods/plots/tt_eol_vth_delay_rise_inverting.svg` (tt_eol_vth, delay, rise, inverting, 672 entries)
 - `build/methods/plots/tt_eol_vth_delay_rise_non_inverting.svg` (tt_eol_vth, delay, rise, non-inverting, 42 entries)

@@ -1,6 +1,6 @@
 # Path bench stages
 
-Written by `scripts/path_stages.py` at commit 0c51418, with the command
+Written by `scripts/path_stages.py` at commit dc3c59b, with the command
 
     scripts/path_stages.py --causes --jobs 2 --out reports/paths.md
 
@@ -16,15 +16,15 @@ Each library is named with the first 16 hex digits of its SHA-256, which tell th
 
 | chain | view | library | SHA-256 |
 |---|---|---|---|
-| path_R | tt | `build/candidate/tt/ubage_asap7_R_tt.lib` | 9c7155d2da3b31aa |
-| path_L | tt | `build/candidate/tt/ubage_asap7_L_tt.lib` | d85031edf8b17d30 |
-| path_SL | tt | `build/candidate/tt/ubage_asap7_SL_tt.lib` | 521f6971e78f4ebb |
-| path_R | tt_eol_dc | `build/candidate/tt_eol_dc/ubage_asap7_R_tt_eol_dc.lib` | 1f92e22309fa89de |
-| path_R | tt_eol_ids | `build/candidate/tt_eol_ids/ubage_asap7_R_tt_eol_ids.lib` | 985f576e72ae919a |
-| path_R | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib` | 1f9530cdc416c5dc |
-| path_L | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_L_tt_eol_step.lib` | 87c065c1b15ad277 |
-| path_SL | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_SL_tt_eol_step.lib` | db60b3f62cade321 |
-| path_R | tt_eol_vth | `build/candidate/tt_eol_vth/ubage_asap7_R_tt_eol_vth.lib` | 4f62572852eecfc9 |
+| path_R | tt | `build/candidate/tt/ubage_asap7_R_tt.lib` | 46b78889b71cf3bc |
+| path_L | tt | `build/candidate/tt/ubage_asap7_L_tt.lib` | 0eb779e52ef54f1e |
+| path_SL | tt | `build/candidate/tt/ubage_asap7_SL_tt.lib` | af901b0293c8d8d2 |
+| path_R | tt_eol_dc | `build/candidate/tt_eol_dc/ubage_asap7_R_tt_eol_dc.lib` | 5cf589af0f6c735d |
+| path_R | tt_eol_ids | `build/candidate/tt_eol_ids/ubage_asap7_R_tt_eol_ids.lib` | f4c6a996f04222c5 |
+| path_R | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib` | 3921f0f1fd24e009 |
+| path_L | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_L_tt_eol_step.lib` | 49b1bde22bc8ade3 |
+| path_SL | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_SL_tt_eol_step.lib` | e37372b4bcb3fe16 |
+| path_R | tt_eol_vth | `build/candidate/tt_eol_vth/ubage_asap7_R_tt_eol_vth.lib` | e8c03087ee9cd070 |
 
 ## Paths
 
@@ -222,7 +222,7 @@ Every stage was run alone in ngspice, on the view's netlists, in four ways: driv
 | path_R | tt | rise | X8 | BUFx8_ASAP7_75t_R | 52.55 | 52.56 | none | 52.56 | none | 52.40 | 53.65 | 53.65 | 53.65 | -0.01 | +0.00 | +0.16 | -1.26 | +0.00 |
 | path_R | tt | fall | X1 | INVx1_ASAP7_75t_R | 12.34 | 12.24 | none | 12.24 | none | 12.24 | 12.24 | 10.89 | 10.89 | +0.11 | +0.00 | +0.00 | +0.00 | +1.35 |
 | path_R | tt | fall | X2 | NAND3xp33_ASAP7_75t_R | 12.71 | 12.69 | B=1 C=1 | 12.69 | B=1 C=1 | 12.43 | 12.40 | 11.81 | 11.81 | +0.02 | +0.00 | +0.26 | +0.03 | +0.60 |
-| path_R | tt | fall | X3 | AOI22xp5_ASAP7_75t_R | 16.40 | 16.49 | A2=1 B1=0 B2=1 | 13.52 | A2=1 B1=0 B2=0 | 13.61 | 13.98 | 13.13 | 13.13 | -0.09 | +2.97 | -0.08 | -0.37 | +0.85 |
+| path_R | tt | fall | X3 | AOI22xp5_ASAP7_75t_R | 16.40 | 16.49 | A2=1 B1=0 B2=1 | 13.52 | A2=1 B1=0 B2=0 | 13.60 | 13.98 | 13.13 | 13.13 | -0.09 | +2.97 | -0.08 | -0.37 | +0.85 |
 | path_R | tt | fall | X4 | OAI21xp5_ASAP7_75t_R | 13.67 | 13.68 | A2=0 B=1 | 13.68 | A2=0 B=1 | 12.57 | 12.93 | 11.63 | 11.63 | -0.01 | +0.00 | +1.10 | -0.36 | +1.30 |
 | path_R | tt | fall | X5 | MAJIxp5_ASAP7_75t_R | 18.66 | 18.65 | B=1 C=0 | 18.65 | B=1 C=0 | 18.25 | 18.98 | 17.56 | 17.56 | +0.01 | +0.00 | +0.40 | -0.73 | +1.42 |
 | path_R | tt | fall | X6 | XNOR2xp5_ASAP7_75t_R | 21.30 | 21.28 | B=1 | 21.28 | B=1 | 21.47 | 21.25 | 20.46 | 20.46 | +0.02 | +0.00 | -0.19 | +0.22 | +0.79 |
@@ -302,7 +302,7 @@ Every stage was run alone in ngspice, on the view's netlists, in four ways: driv
 | path_R | tt_eol_step | rise | X8 | BUFx8_ASAP7_75t_R | 55.64 | 55.65 | none | 55.65 | none | 55.49 | 56.87 | 56.87 | 56.86 | -0.01 | +0.00 | +0.16 | -1.38 | +0.00 |
 | path_R | tt_eol_step | fall | X1 | INVx1_ASAP7_75t_R | 13.44 | 13.34 | none | 13.34 | none | 13.34 | 13.34 | 11.97 | 11.98 | +0.10 | +0.00 | +0.00 | +0.00 | +1.37 |
 | path_R | tt_eol_step | fall | X2 | NAND3xp33_ASAP7_75t_R | 12.95 | 12.94 | B=1 C=1 | 12.94 | B=1 C=1 | 12.66 | 12.61 | 12.02 | 12.02 | +0.01 | +0.00 | +0.27 | +0.05 | +0.60 |
-| path_R | tt_eol_step | fall | X3 | AOI22xp5_ASAP7_75t_R | 17.59 | 17.68 | A2=1 B1=0 B2=1 | 14.46 | A2=1 B1=0 B2=0 | 14.53 | 15.07 | 14.18 | 14.18 | -0.10 | +3.23 | -0.07 | -0.54 | +0.89 |
+| path_R | tt_eol_step | fall | X3 | AOI22xp5_ASAP7_75t_R | 17.59 | 17.69 | A2=1 B1=0 B2=1 | 14.46 | A2=1 B1=0 B2=0 | 14.53 | 15.07 | 14.18 | 14.18 | -0.10 | +3.23 | -0.07 | -0.54 | +0.89 |
 | path_R | tt_eol_step | fall | X4 | OAI21xp5_ASAP7_75t_R | 14.17 | 14.20 | A2=0 B=1 | 14.20 | A2=0 B=1 | 13.01 | 13.35 | 12.02 | 12.02 | -0.02 | +0.00 | +1.19 | -0.34 | +1.33 |
 | path_R | tt_eol_step | fall | X5 | MAJIxp5_ASAP7_75t_R | 19.88 | 19.87 | B=1 C=0 | 19.87 | B=1 C=0 | 19.45 | 20.25 | 18.73 | 18.73 | +0.01 | +0.00 | +0.43 | -0.80 | +1.51 |
 | path_R | tt_eol_step | fall | X6 | XNOR2xp5_ASAP7_75t_R | 22.56 | 22.52 | B=1 | 22.52 | B=1 | 22.77 | 22.50 | 21.67 | 21.67 | +0.04 | +0.00 | -0.25 | +0.28 | +0.83 |
@@ -362,11 +362,11 @@ Summed over the stages of each path, in ps and in percent of ngspice's delay ove
 | chain | view | input | OpenSTA less ngspice (ps) | table | side state | input slew | waveform | load | alone less chain |
 |---|---|---|---|---|---|---|---|---|---|
 | path_R | tt | rise | +4.50 (+3.02 %) | -0.06 (-0.04 %) | +1.13 (+0.76 %) | +0.86 (+0.58 %) | -4.49 (-3.01 %) | +7.07 (+4.74 %) | -0.01 (-0.00 %) |
-| path_R | tt | fall | +11.67 (+7.86 %) | +0.16 (+0.11 %) | +2.97 (+2.00 %) | +4.12 (+2.77 %) | -3.24 (-2.19 %) | +7.68 (+5.18 %) | -0.01 (-0.00 %) |
+| path_R | tt | fall | +11.67 (+7.86 %) | +0.16 (+0.11 %) | +2.97 (+2.00 %) | +4.12 (+2.77 %) | -3.25 (-2.19 %) | +7.68 (+5.18 %) | -0.01 (-0.00 %) |
 | path_L | tt | rise | +5.14 (+4.36 %) | -0.05 (-0.04 %) | +0.69 (+0.58 %) | +0.63 (+0.54 %) | -1.92 (-1.63 %) | +5.80 (+4.92 %) | -0.01 (-0.01 %) |
 | path_L | tt | fall | +9.34 (+8.01 %) | -0.15 (-0.13 %) | +2.32 (+1.99 %) | +2.86 (+2.45 %) | -1.86 (-1.59 %) | +6.17 (+5.29 %) | -0.01 (-0.01 %) |
 | path_SL | tt | rise | +5.26 (+5.30 %) | -0.23 (-0.23 %) | +0.38 (+0.39 %) | +0.72 (+0.73 %) | -0.43 (-0.44 %) | +4.83 (+4.86 %) | -0.01 (-0.02 %) |
-| path_SL | tt | fall | +7.82 (+7.99 %) | -0.23 (-0.24 %) | +1.90 (+1.94 %) | +1.92 (+1.96 %) | -0.76 (-0.78 %) | +5.00 (+5.11 %) | -0.01 (-0.01 %) |
+| path_SL | tt | fall | +7.82 (+7.99 %) | -0.23 (-0.24 %) | +1.90 (+1.95 %) | +1.92 (+1.96 %) | -0.76 (-0.78 %) | +5.00 (+5.11 %) | -0.01 (-0.01 %) |
 | path_R | tt_eol_dc | rise | +3.96 (+2.42 %) | -0.12 (-0.08 %) | +1.18 (+0.72 %) | +1.05 (+0.64 %) | -5.70 (-3.48 %) | +7.55 (+4.61 %) | +0.00 (+0.00 %) |
 | path_R | tt_eol_dc | fall | +12.45 (+7.64 %) | +0.13 (+0.08 %) | +3.43 (+2.11 %) | +4.70 (+2.88 %) | -3.96 (-2.43 %) | +8.14 (+5.00 %) | +0.00 (+0.00 %) |
 | path_R | tt_eol_ids | rise | +4.61 (+2.94 %) | -0.08 (-0.05 %) | +1.16 (+0.74 %) | +0.90 (+0.58 %) | -4.76 (-3.04 %) | +7.40 (+4.72 %) | -0.00 (-0.00 %) |
