@@ -204,13 +204,13 @@ The kit median error of `signoff`'s reference check at tt, run with the tt corne
 
 ## Operating points and leakage
 
-Every operating point starts with gmin stepping (`noopiter`), then source stepping. Each step is capped at 50 iterations (`itl2`), and the solve after gmin stepping at 300 in the truth deck and 100 in the delay and capacitance decks (`itl1`). AND5x2_ASAP7_75t_R with only B high needs 205 to 210 iterations there. The pool's `.spiceinit` switches off the transient operating point that ngspice tries last (`optran 0 1 1 0 1n 0`), because it has no count of its own. A deck whose operating point is not found fails with its name, and a failed truth deck also names each input state that has none. Gmin stepping ends with the gmin taken away, so a node with no conductance at its operating point leaves a singular matrix there: the synthetic followers of `tests/cases/rc_cell.sp`, whose output is held only by `max()` sources, failed so until they were given a 1 TΩ leak, which every kit device has of its own. Newton first was dropped because on NAND4xp25 with all inputs low a failed first solve left the stepping where it did not recover, and the fixed-count gmin and source ladders (`gminsteps` and `srcsteps` above 1) were tried and failed on some of the eight R cells in probe runs, with NaN on AOI22xp5, BUFx8 and MAJIxp5. ngspice's own gmin and source stepping adapt their step and end on their own, but their number of steps is not a count that ubage sets (pending row `ubage-build:op-step-count`).
+Every operating point starts with gmin stepping (`noopiter`), then source stepping. Each step is capped at 50 iterations (`itl2`), and the solve after gmin stepping at 300 in the truth deck and 100 in the delay and capacitance decks (`itl1`). AND5x2_ASAP7_75t_R with only B high needed 205 to 210 iterations there in probe runs outside CI with the truth deck of 44f8870. The pool's `.spiceinit` switches off the transient operating point that ngspice tries last (`optran 0 1 1 0 1n 0`), because it has no count of its own. A deck whose operating point is not found fails with its name, and a failed truth deck also names each input state that has none. Gmin stepping ends with the gmin taken away, so a node with no conductance at its operating point leaves a singular matrix there: the synthetic followers of `tests/cases/rc_cell.sp`, whose output is held only by `max()` sources, failed so until they were given a 1 TΩ leak, which every kit device has of its own. Newton first was dropped because on NAND4xp25 with all inputs low a failed first solve left the stepping where it did not recover, and the fixed-count gmin and source ladders (`gminsteps` and `srcsteps` above 1) were tried and failed on some of the eight R cells in probe runs, with NaN on AOI22xp5, BUFx8 and MAJIxp5. ngspice's own gmin and source stepping adapt their step and end on their own, but their number of steps is not a count that ubage sets (pending row `ubage-build:op-step-count`).
 
 The truth, delay and capacitance decks draw a bias of 100 nA from VDD to ground, outside the cell. In most states VDD reaches the cell through PMOS with microvolts across them, and its branch current, which ngspice must converge like any other unknown, moved between Newton iterations by more than the 1 pA that `abstol` lets pass. Gmin and source stepping then stalled although the node voltages had settled: on NAND2x2_ASAP7_75t_R with both inputs low, and on NAND4xp25_ASAP7_75t_L with all inputs low and with only D low, and the delay and capacitance decks of those pins failed at their operating point or barely advanced in time. An ideal current source on an ideal supply moves no node voltage. No figure reads the VDD current except the delay deck's supply charge, from which the bias is taken off with the leakage. In probe runs outside CI, `abstol = 1e-11` or `reltol = 1e-2` also passed the three states and a 1 mA load on VSS did not, and in a survey of the truth decks of every single-output combinational kit cell (495 decks, 23586 states, outside CI with the decks of 6026e81) the bias solved every state but two. Those two are nine-input states of OA333x2_ASAP7_75t_R and OAI333xp33_ASAP7_75t_R, where gmin stepping stalls (pending row `ubage-build:op-nine-input`). `tests/unseen_cells.rs` builds the truth tables of NAND2x2 and NAND4xp25 in R, L and SL and the pin decks that failed, and compares the leakage of each state that failed with a settled transient, which must agree within 1 %.
 
 With the bias the VDD test in the delay deck is about 100 pA, so the integrated supply charge rounds differently. `scripts/compare_decks.sh 9440687 2` at 6026e81 (outside CI) moved 752 of the 6016 R entries, delay and slew by at most 0.008 % (0.007 ps) and internal energy by at most 0.344 % (0.005 fJ, BUFx8 `rise_power` at (20, 368.64)), and a diff of the L and SL libraries of the same run moved energy by at most 0.775 % (0.003 fJ, XNOR2xp5 A to Y `rise_power` at (5, 23.04)). Capacitance moved by at most 0.003 % and leakage by at most 0.012 % (MAJIxp5_ASAP7_75t_R with `!B & !C & A`).
 
-Leakage is the power of every source in each input state, and the supply current is read where it returns, through VSS and the input drivers. In a state whose output is high, the VDD branch runs through PMOS with microvolts across them, and the solver's tolerances leave its current uncertain. In probe runs of the NAND4xp25 truth deck with all inputs low (outside CI, with the decks of 0188543), four ways of solving the same operating point gave 2.1 to 3.3e-11 A from VDD, and the VDD current of a 4 ms transient from rest jumped between 2.5 and 3.8e-11 A, while the return current agreed across the four to four digits and with the settled transient (2.585e-11 A each). On the eight R cells the return current moved by at most 1.1 % between Newton first and gmin stepping first, and the VDD current by up to 39 % (NAND3xp33). Where the output is low, VSS reaches the cell through NMOS with microvolts across them and the return current has the same trouble: AOI221x1_ASAP7_75t_R with every input high leaks 2.1 % less at its operating point than after a settled transient (pending row `ubage-build:leakage-output-low`, a listed miss of `tests/unseen_cells.rs`), while on the project's cells the 109 states whose transient from rest settled agreed within 0.030 %.
+Leakage is the power of every source in each input state, and the supply current is read where it returns, through VSS and the input drivers. In a state whose output is high, the VDD branch runs through PMOS with microvolts across them, and the solver's tolerances leave its current uncertain. In probe runs of the NAND4xp25 truth deck with all inputs low (outside CI, with the decks of 0188543), four ways of solving the same operating point gave 2.1 to 3.3e-11 A from VDD, and the VDD current of a 4 ms transient from rest jumped between 2.5 and 3.8e-11 A, while the return current agreed across the four to four digits and with the settled transient (2.585e-11 A each). On the eight R cells the return current moved by at most 1.1 % between Newton first and gmin stepping first, and the VDD current by up to 39 % (NAND3xp33). Where the output is low, VSS reaches the cell through NMOS with microvolts across them and the return current has the same trouble: AOI221x1_ASAP7_75t_R with every input high leaks 2.1 % less at its operating point than after a settled transient (pending row `ubage-build:leakage-output-low`, a listed miss of `tests/unseen_cells.rs`), while on the project's cells the 109 states whose transient from rest settled agreed within 0.030 % (a survey outside CI with the decks of 6026e81).
 
 ngspice runs with a log of its own (`-o log.txt` in the run folder), and its console goes to `console.txt`. With both streams in one file, a message of gmin stepping landed inside a measurement line of the AOI221x1_ASAP7_75t_R truth deck, which then failed as garbled.
 
