@@ -152,7 +152,7 @@ CI builds the methods of R only, so `make test` runs `ubage methods --ci`, which
 
 One entry of each method's distance and of each drift is rerun in ngspice by `ubage methods-direct`, on every netlist the figure uses (fresh, method and reference for a distance, the fresh and reference netlists of both flavours for a drift), with the deck of `ubage derate-direct`. The entry is the one of largest magnitude, the figure from the direct delays must be within 0.5 percentage points of the table figure, sign included, and each table delay must equal the library's entry. The planted faults `methods_fresh_edge` and `methods_aged_edge` of `signoff/ubage.toml` take the fresh and the aged delays from the other edge, and the direct check must fail on them. A swapped fresh edge moves a distance only by the ratio of the two fresh delays, because the fresh delay cancels out of (method − fresh) − (reference − fresh), so at `tt_eol_vth`, where the distance is at most 0.7 %, the direct figure alone could not see it, and the check relies there on each table delay equalling its library entry. The drift and the other two methods see it in the direct figure as well (in a run outside CI, by 1.0 pp at `tt_eol_ids` and 4.9 pp at `tt_eol_dc`, and by 53 pp on the SL drift when SL's own fresh edge is swapped).
 
-In the `make release` run above (`build/release/methods.md`, written again at ddd3039 from the same build), one-shot threshold shifts (`tt_eol_vth`) give a derate above the reference's in every flavour, by 0.007 in R, 0.009 in L and 0.012 in SL, with delay distances whose medians run from +0.04 % to +0.29 % by arc class and whose worst is +1.22 % (OAI21xp5_ASAP7_75t_SL A1 to Y rising, 160 ps, 0.36 fF). DC stress (`tt_eol_dc`) gives 0.101 to 0.113 more than the reference, and drain-current scaling (`tt_eol_ids`) falls short by 0.101 to 0.176, so it ages the cells less than the reference does. Under the assumed coefficient set and workload, the team could ship the one-shot derate in place of the stepped one with about 1 % to spare.
+In the CI run at dc3c59b (`reports/methods.md`), which builds the method views of R alone, one-shot threshold shifts (`tt_eol_vth`) give R a derate of 1.184 against the reference's 1.175, 0.009 above it, with delay distances whose medians run from +0.05 % to +0.31 % by arc class and whose worst is +0.82 % (OAI21xp5_ASAP7_75t_R A1 to Y rising, 160 ps, 0.36 fF). In the same run DC stress (`tt_eol_dc`) gives R 0.111 more than the reference, and drain-current scaling (`tt_eol_ids`) falls 0.100 short, so it ages the cells less than the reference does. The L and SL figures of the `make release` build at 9ea0a83 do not hold for the delivered libraries, whose one-shot derates sit further above the reference; they are given again when `make release` compares them. Under the assumed coefficient set and workload, the team could ship the one-shot derate in place of the stepped one with about 1 % to spare.
 
 ## Whole-path bench
 
