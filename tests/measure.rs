@@ -150,6 +150,21 @@ fn pin_capacitance_of_a_plain_capacitor() {
     assert!((fall - 2.0).abs() < 0.005 * 2.0, "fall capacitance {fall} fF");
 }
 
+// The lagging node has moved by 2.2 mV when the rising input crosses 50 % (0.625 ps into a 1.25 ps ramp,
+// 0.35 V x 0.625 ps / 2 / 50 ps) and by 5.7 mV when the falling one crosses 30 % (1.167 ps into 1.667 ps),
+// so C2 adds 1.0063 and 1.0116 fF to C1's 1 fF. The whole edge would give 3 fF.
+#[test]
+fn pin_capacitance_stops_at_the_drivers_threshold() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let setup = setup("MILLER_CAP", &root);
+    let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
+    let job = setup.capacitance_job("A", &state).expect("deck");
+    let (outcomes, _) = pool("miller").run(std::slice::from_ref(&job)).expect("run");
+    let (rise, fall) = setup.capacitance(&outcomes[0], &job.label).expect("capacitance");
+    assert!((rise - 2.0063).abs() < 0.005 * 2.0, "rise capacitance {rise} fF");
+    assert!((fall - 2.0116).abs() < 0.005 * 2.0, "fall capacitance {fall} fF");
+}
+
 // a charge of the wrong sign on one edge is reported under that edge's name
 #[test]
 fn capacitance_names_the_edge_that_is_not_positive() {
@@ -159,17 +174,19 @@ fn capacitance_names_the_edge_that_is_not_positive() {
         measures: [("charge_rise".to_string(), rise), ("charge_fall".to_string(), fall)].into(),
         ..Outcome::default()
     };
-    let charge = 2e-15 * 0.7;
+    // up to the output thresholds of the header: 50 % of 0.7 V rising, 30 % falling
+    let charge_rise = 2e-15 * 0.35;
+    let charge_fall = 2e-15 * 0.49;
 
-    let (rise, fall) = setup.capacitance(&outcome(-charge, charge), "printed").expect("2 fF on both edges");
+    let (rise, fall) = setup.capacitance(&outcome(-charge_rise, charge_fall), "printed").expect("2 fF on both edges");
     assert!((rise - 2.0).abs() < 1e-12 && (fall - 2.0).abs() < 1e-12, "{rise} fF, {fall} fF");
     assert!(setup.capacitance(&outcome(-1e-30, 1e-30), "printed").is_ok());
 
     for (rise, fall, named, other) in [
-        (charge, charge, "rise", "fall"),
-        (0.0, charge, "rise", "fall"),
-        (-charge, -charge, "fall", "rise"),
-        (-charge, 0.0, "fall", "rise"),
+        (charge_rise, charge_fall, "rise", "fall"),
+        (0.0, charge_fall, "rise", "fall"),
+        (-charge_rise, -charge_fall, "fall", "rise"),
+        (-charge_rise, 0.0, "fall", "rise"),
     ] {
         let error = setup.capacitance(&outcome(rise, fall), "printed").unwrap_err().to_string();
         assert!(error.contains(&format!("{named} capacitance")), "{error}");

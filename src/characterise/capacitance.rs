@@ -2,23 +2,33 @@ use crate::deck::{self, fill, spice};
 use crate::pool::{Job, Outcome};
 use crate::{fail, Result};
 
-use super::delay::{LoadWindow, RETRY_REFINE};
+use super::delay::{LoadWindow, RETRY_REFINE, START};
 use super::logic::{self, SideState};
 use super::setup::CellSetup;
+
+/// Time steps over an input ramp. The charge up to the crossing is an integral over half a ramp or less,
+/// and a sixteenth of the ramp left it 0.5 to 1 % low against a 256th on kit cells.
+const STEPS_PER_RAMP: f64 = 64.0;
 
 impl CellSetup {
     pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
         let slew = self.grid.index_1[0];
         let load = self.grid.index_2[0];
-        let ramp = self.longest_ramp(slew);
         let LoadWindow { t2, stop, .. } = self.first_window(slew, 1.0);
+        let (rise_share, fall_share) = self.crossing_shares();
+        let rise_ramp = self.ramp(slew, true);
+        let fall_ramp = self.ramp(slew, false);
         let deck = |refine: f64| {
             let mut values = self.pin_values(pin, state, slew);
             values.extend([
+                ("t1_cross", spice(START + rise_share * rise_ramp)),
+                ("rise_cross", format!("{}", rise_share * self.vdd())),
                 ("t2", spice(t2)),
-                ("t2_end", spice(t2 + self.ramp(slew, false))),
+                ("t2_cross", spice(t2 + fall_share * fall_ramp)),
+                ("fall_cross", format!("{}", (1.0 - fall_share) * self.vdd())),
+                ("t2_end", spice(t2 + fall_ramp)),
                 ("stop", spice(stop)),
-                ("max_step", spice((ramp / 16.0 / refine).max(0.05e-12))),
+                ("max_step", spice((rise_ramp.min(fall_ramp) / STEPS_PER_RAMP / refine).max(0.02e-12))),
                 ("load", spice(load * self.header.capacitive_load_unit)),
             ]);
             fill(deck::CAPACITANCE, &values)
@@ -33,11 +43,22 @@ impl CellSetup {
         })
     }
 
+    /// The share of the swing that an input edge covers up to the output threshold of a driver's edge in the
+    /// same direction, rising and falling. A driver's delay ends there, so the charge drawn after it does
+    /// not slow the driver's delay.
+    fn crossing_shares(&self) -> (f64, f64) {
+        let h = &self.header;
+        (h.output_threshold_pct_rise / 100.0, 1.0 - h.output_threshold_pct_fall / 100.0)
+    }
+
+    /// Rise and fall capacitance from the charge an input draws up to a driver's output threshold, over the
+    /// swing it has covered by then.
     pub fn capacitance(&self, outcome: &Outcome, label: &str) -> Result<(f64, f64)> {
-        let vdd = self.vdd();
+        let (rise_share, fall_share) = self.crossing_shares();
+        let unit = self.header.capacitive_load_unit;
         // the source delivers charge into the pin on the rising edge, so its current is negative then
-        let rise = -outcome.measures["charge_rise"] / vdd / self.header.capacitive_load_unit;
-        let fall = outcome.measures["charge_fall"] / vdd / self.header.capacitive_load_unit;
+        let rise = -outcome.measures["charge_rise"] / (rise_share * self.vdd()) / unit;
+        let fall = outcome.measures["charge_fall"] / (fall_share * self.vdd()) / unit;
         for (name, value) in [("rise", rise), ("fall", fall)] {
             if !(value > 0.0 && value.is_finite()) {
                 fail!("{label}: {name} capacitance {value} fF is not a positive number");

@@ -48,3 +48,15 @@ R1 VDD VSS 7k
 R2 A VSS 70k
 R3 A Y 1k
 .ends
+
+* 1 fF to ground and 1 fF to a stiff node that swings the other way with a 50 ps lag, so that a fast input
+* edge has drawn about 2 fF of charge per volt at its threshold and 3 fF once the node has settled
+.subckt MILLER_CAP VSS VDD A Y
+C1 A VSS 1f
+C2 A X 1f
+E1 XD VSS VDD A 1
+R1 XD M 10k
+C3 M VSS 5f
+E2 X VSS M VSS 1
+R2 Y VSS 1k
+.ends
