@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.527467;
-      rise_capacitance : 0.527467;
-      fall_capacitance : 0.526646;
+      capacitance : 0.352126;
+      rise_capacitance : 0.331566;
+      fall_capacitance : 0.352126;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.483359;
-      rise_capacitance : 0.483359;
-      fall_capacitance : 0.474436;
+      capacitance : 0.36146;
+      rise_capacitance : 0.319154;
+      fall_capacitance : 0.36146;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.496217;
-      rise_capacitance : 0.496217;
-      fall_capacitance : 0.48638;
+      capacitance : 0.39518;
+      rise_capacitance : 0.348663;
+      fall_capacitance : 0.39518;
       max_transition : 320;
     }
     pin (Y) {

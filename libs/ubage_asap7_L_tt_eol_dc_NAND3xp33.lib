@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.518973;
-      rise_capacitance : 0.518973;
-      fall_capacitance : 0.518194;
+      capacitance : 0.344703;
+      rise_capacitance : 0.3262;
+      fall_capacitance : 0.344703;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47446;
-      rise_capacitance : 0.47446;
-      fall_capacitance : 0.464761;
+      capacitance : 0.354486;
+      rise_capacitance : 0.312531;
+      fall_capacitance : 0.354486;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.487417;
-      rise_capacitance : 0.487417;
-      fall_capacitance : 0.476699;
+      capacitance : 0.387806;
+      rise_capacitance : 0.339409;
+      fall_capacitance : 0.387806;
       max_transition : 320;
     }
     pin (Y) {

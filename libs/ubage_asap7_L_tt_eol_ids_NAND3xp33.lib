@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.527473;
-      rise_capacitance : 0.527473;
-      fall_capacitance : 0.526677;
+      capacitance : 0.351509;
+      rise_capacitance : 0.330877;
+      fall_capacitance : 0.351509;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.483391;
-      rise_capacitance : 0.483391;
-      fall_capacitance : 0.474403;
+      capacitance : 0.360974;
+      rise_capacitance : 0.318689;
+      fall_capacitance : 0.360974;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.496146;
-      rise_capacitance : 0.496146;
-      fall_capacitance : 0.48633;
+      capacitance : 0.394957;
+      rise_capacitance : 0.348151;
+      fall_capacitance : 0.394957;
       max_transition : 320;
     }
     pin (Y) {

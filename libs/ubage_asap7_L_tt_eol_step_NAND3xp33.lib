@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_step) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.522951;
-      rise_capacitance : 0.522951;
-      fall_capacitance : 0.522214;
+      capacitance : 0.347617;
+      rise_capacitance : 0.328657;
+      fall_capacitance : 0.347617;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.478617;
-      rise_capacitance : 0.478617;
-      fall_capacitance : 0.469156;
+      capacitance : 0.357186;
+      rise_capacitance : 0.315477;
+      fall_capacitance : 0.357186;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49067;
-      rise_capacitance : 0.49067;
-      fall_capacitance : 0.480479;
+      capacitance : 0.3904;
+      rise_capacitance : 0.342669;
+      fall_capacitance : 0.3904;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_vth) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.522796;
-      rise_capacitance : 0.522796;
-      fall_capacitance : 0.522061;
+      capacitance : 0.347449;
+      rise_capacitance : 0.328546;
+      fall_capacitance : 0.347449;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.478457;
-      rise_capacitance : 0.478457;
-      fall_capacitance : 0.468984;
+      capacitance : 0.357031;
+      rise_capacitance : 0.315363;
+      fall_capacitance : 0.357031;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.490486;
-      rise_capacitance : 0.490486;
-      fall_capacitance : 0.480284;
+      capacitance : 0.390231;
+      rise_capacitance : 0.342497;
+      fall_capacitance : 0.390231;
       max_transition : 320;
     }
     pin (Y) {

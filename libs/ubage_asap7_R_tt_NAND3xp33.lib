@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.508034;
-      rise_capacitance : 0.508034;
-      fall_capacitance : 0.5072;
+      capacitance : 0.337211;
+      rise_capacitance : 0.320211;
+      fall_capacitance : 0.337211;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.463181;
-      rise_capacitance : 0.463181;
-      fall_capacitance : 0.450294;
+      capacitance : 0.346291;
+      rise_capacitance : 0.304057;
+      fall_capacitance : 0.346291;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.476574;
-      rise_capacitance : 0.476574;
-      fall_capacitance : 0.46215;
+      capacitance : 0.377789;
+      rise_capacitance : 0.326154;
+      fall_capacitance : 0.377789;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501027;
-      rise_capacitance : 0.501027;
-      fall_capacitance : 0.500146;
+      capacitance : 0.332123;
+      rise_capacitance : 0.315391;
+      fall_capacitance : 0.332123;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.455496;
-      rise_capacitance : 0.455496;
-      fall_capacitance : 0.442114;
+      capacitance : 0.340969;
+      rise_capacitance : 0.299194;
+      fall_capacitance : 0.340969;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46839;
-      rise_capacitance : 0.46839;
-      fall_capacitance : 0.453956;
+      capacitance : 0.371654;
+      rise_capacitance : 0.32036;
+      fall_capacitance : 0.371654;
       max_transition : 320;
     }
     pin (Y) {

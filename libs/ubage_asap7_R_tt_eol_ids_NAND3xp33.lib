@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.508037;
-      rise_capacitance : 0.508037;
-      fall_capacitance : 0.507206;
+      capacitance : 0.33676;
+      rise_capacitance : 0.31958;
+      fall_capacitance : 0.33676;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.463134;
-      rise_capacitance : 0.463134;
-      fall_capacitance : 0.450246;
+      capacitance : 0.345891;
+      rise_capacitance : 0.30378;
+      fall_capacitance : 0.345891;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.476351;
-      rise_capacitance : 0.476351;
-      fall_capacitance : 0.46209;
+      capacitance : 0.377614;
+      rise_capacitance : 0.325929;
+      fall_capacitance : 0.377614;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_step) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.504324;
-      rise_capacitance : 0.504324;
-      fall_capacitance : 0.50344;
+      capacitance : 0.334306;
+      rise_capacitance : 0.317426;
+      fall_capacitance : 0.334306;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.458987;
-      rise_capacitance : 0.458987;
-      fall_capacitance : 0.4458;
+      capacitance : 0.343151;
+      rise_capacitance : 0.301209;
+      fall_capacitance : 0.343151;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47139;
-      rise_capacitance : 0.47139;
-      fall_capacitance : 0.45713;
+      capacitance : 0.373803;
+      rise_capacitance : 0.322471;
+      fall_capacitance : 0.373803;
       max_transition : 320;
     }
     pin (Y) {

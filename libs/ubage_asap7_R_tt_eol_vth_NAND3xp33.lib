@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_vth) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.5042;
-      rise_capacitance : 0.5042;
-      fall_capacitance : 0.503314;
+      capacitance : 0.334209;
+      rise_capacitance : 0.317311;
+      fall_capacitance : 0.334209;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.458851;
-      rise_capacitance : 0.458851;
-      fall_capacitance : 0.445661;
+      capacitance : 0.343054;
+      rise_capacitance : 0.3011;
+      fall_capacitance : 0.343054;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.471231;
-      rise_capacitance : 0.471231;
-      fall_capacitance : 0.456974;
+      capacitance : 0.37368;
+      rise_capacitance : 0.322346;
+      fall_capacitance : 0.37368;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.546809;
-      rise_capacitance : 0.546809;
-      fall_capacitance : 0.54609;
+      capacitance : 0.369223;
+      rise_capacitance : 0.34364;
+      fall_capacitance : 0.369223;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.50217;
-      rise_capacitance : 0.50217;
-      fall_capacitance : 0.498156;
+      capacitance : 0.376969;
+      rise_capacitance : 0.3407;
+      fall_capacitance : 0.376969;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515993;
-      rise_capacitance : 0.515993;
-      fall_capacitance : 0.51007;
+      capacitance : 0.411257;
+      rise_capacitance : 0.382846;
+      fall_capacitance : 0.411257;
       max_transition : 320;
     }
     pin (Y) {

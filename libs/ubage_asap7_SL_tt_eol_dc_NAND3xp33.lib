@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.536804;
-      rise_capacitance : 0.536804;
-      fall_capacitance : 0.536233;
+      capacitance : 0.358169;
+      rise_capacitance : 0.337629;
+      fall_capacitance : 0.358169;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.492057;
-      rise_capacitance : 0.492057;
-      fall_capacitance : 0.48683;
+      capacitance : 0.3675;
+      rise_capacitance : 0.331046;
+      fall_capacitance : 0.3675;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.506293;
-      rise_capacitance : 0.506293;
-      fall_capacitance : 0.49871;
+      capacitance : 0.402071;
+      rise_capacitance : 0.368257;
+      fall_capacitance : 0.402071;
       max_transition : 320;
     }
     pin (Y) {

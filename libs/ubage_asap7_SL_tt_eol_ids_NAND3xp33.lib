@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.546807;
-      rise_capacitance : 0.546807;
-      fall_capacitance : 0.546081;
+      capacitance : 0.368343;
+      rise_capacitance : 0.342931;
+      fall_capacitance : 0.368343;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.502143;
-      rise_capacitance : 0.502143;
-      fall_capacitance : 0.49812;
+      capacitance : 0.376343;
+      rise_capacitance : 0.339937;
+      fall_capacitance : 0.376343;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515989;
-      rise_capacitance : 0.515989;
-      fall_capacitance : 0.510021;
+      capacitance : 0.410957;
+      rise_capacitance : 0.38186;
+      fall_capacitance : 0.410957;
       max_transition : 320;
     }
     pin (Y) {

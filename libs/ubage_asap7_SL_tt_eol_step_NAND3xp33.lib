@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_step) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.541506;
-      rise_capacitance : 0.541506;
-      fall_capacitance : 0.540876;
+      capacitance : 0.362283;
+      rise_capacitance : 0.340566;
+      fall_capacitance : 0.362283;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49661;
-      rise_capacitance : 0.49661;
-      fall_capacitance : 0.491971;
+      capacitance : 0.371023;
+      rise_capacitance : 0.335554;
+      fall_capacitance : 0.371023;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.510049;
-      rise_capacitance : 0.510049;
-      fall_capacitance : 0.503136;
+      capacitance : 0.405306;
+      rise_capacitance : 0.373357;
+      fall_capacitance : 0.405306;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_vth) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.5413;
-      rise_capacitance : 0.5413;
-      fall_capacitance : 0.540677;
+      capacitance : 0.361986;
+      rise_capacitance : 0.340451;
+      fall_capacitance : 0.361986;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.496403;
-      rise_capacitance : 0.496403;
-      fall_capacitance : 0.491757;
+      capacitance : 0.370777;
+      rise_capacitance : 0.335414;
+      fall_capacitance : 0.370777;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.509829;
-      rise_capacitance : 0.509829;
-      fall_capacitance : 0.502893;
+      capacitance : 0.405066;
+      rise_capacitance : 0.373103;
+      fall_capacitance : 0.405066;
       max_transition : 320;
     }
     pin (Y) {
