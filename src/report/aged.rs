@@ -225,7 +225,7 @@ pub fn report(inputs: &Inputs) -> Result<String> {
 
     out.push_str("\n## Arcs items per view\n\n");
     out.push_str(
-        "Passed and failed count every arcs item of the cell (delay, slew, capacitance, leakage and energy). \
+        "Passed and failed count every arcs item of the cell (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states). \
          The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. \
          A cell left out of a view has no row there, and report.json was not read for it.\n",
     );

@@ -357,7 +357,7 @@ fn flavour_report(inputs: &KitInputs, flavour: &Flavour, others: &[(&Flavour, Pa
 
     out.push_str("\n## Arcs verdict per cell\n\n");
     out.push_str(&format!(
-        "The table counts signoff's arcs items (delay, slew, capacitance, leakage and energy) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was {arcs_status}.\n\n"
+        "The table counts signoff's arcs items (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was {arcs_status}.\n\n"
     ));
     out.push_str("| cell | arcs items passed | failed | kit entries | kit median error |\n|---|---|---|---|---|\n");
     for row in &cell_rows {

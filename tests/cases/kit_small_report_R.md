@@ -48,7 +48,7 @@ Each class with entries has a bar plot of the same bins:
 
 ## Arcs verdict per cell
 
-The table counts signoff's arcs items (delay, slew, capacitance, leakage and energy) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was pass.
+The table counts signoff's arcs items (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was pass.
 
 | cell | arcs items passed | failed | kit entries | kit median error |
 |---|---|---|---|---|
