@@ -96,6 +96,7 @@ test: unit proof calibrate age resolution sample
 	  --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_$$flavour.md || exit 1; done
 	$(UBAGE) report derate --out reports/derate.md
 	$(UBAGE) report methods --out reports/methods.md
+	scripts/short_report.py --signoff build/signoff/ubage --signoff build/signoff/ubage-lsl --out reports/short_paths.md
 
 # every cell in every view, with every signoff configuration run whole for a release; a configuration that
 # fails is recorded and the others still run
@@ -107,7 +108,9 @@ release: build
 	$(UBAGE) report methods --out build/release/methods.md
 	status=0; for config in ubage ubage-lsl ubage-lsl-methods; do \
 	  signoff run signoff/$$config.toml --release > build/release/$$config.out 2>&1 || status=1; \
-	  tail -n 1 build/release/$$config.out; done; exit $$status
+	  tail -n 1 build/release/$$config.out; done; \
+	scripts/short_report.py --signoff build/signoff/ubage --signoff build/signoff/ubage-lsl \
+	  --signoff build/signoff/ubage-lsl-methods --out build/release/short_paths.md || status=1; exit $$status
 
 clean:
 	rm -rf build
