@@ -77,17 +77,17 @@ def check_circuits(deck, paths, flavour):
     if strangers:
         raise ShortError(f"the deck loads path {strangers[0]}, which is not a {paths[0]['load']} path of the list")
     for path in paths:
-        number_ = path["path"]
+        index = path["path"]
         cell = f"{path['cell']}_ASAP7_75t_{flavour}"
-        under_test = [line.split() for line in lines if re.match(rf"\s*X{number_}\s", line, re.IGNORECASE)]
+        under_test = [line.split() for line in lines if re.match(rf"\s*X{index}\s", line, re.IGNORECASE)]
         if len(under_test) != 1 or under_test[0][-1].lower() != cell.lower():
-            raise ShortError(f"the deck does not hold {cell} as X{number_} once")
-        loads = [line for line in lines if re.match(rf"\s*X\S*\s+vss\s+vdd\s+y{number_}\s+\S+\s+{driver}\s*$", line, re.IGNORECASE)]
+            raise ShortError(f"the deck does not hold {cell} as X{index} once")
+        loads = [line for line in lines if re.match(rf"\s*X\S*\s+vss\s+vdd\s+y{index}\s+\S+\s+{driver}\s*$", line, re.IGNORECASE)]
         if len(loads) != path["inverters"]:
-            raise ShortError(f"path {number_} carries {len(loads)} load inverters in the deck, {path['inverters']} in the list")
-        wires = re.findall(rf"^\s*C\S*\s+y{number_}\s+0\s+'(\w+)'\s*$", deck, re.MULTILINE | re.IGNORECASE)
+            raise ShortError(f"path {index} carries {len(loads)} load inverters in the deck, {path['inverters']} in the list")
+        wires = re.findall(rf"^\s*C\S*\s+y{index}\s+0\s+'(\w+)'\s*$", deck, re.MULTILINE | re.IGNORECASE)
         if wires != [path["wire"]]:
-            raise ShortError(f"path {number_} has the wire {wires or 'none'} in the deck, {path['wire']} in the list")
+            raise ShortError(f"path {index} has the wire {wires or 'none'} in the deck, {path['wire']} in the list")
 
 
 def ngspice_values(log, paths):

@@ -19,8 +19,9 @@ BUFFER = "BUFx8"
 LOAD_CLASSES = ("light", "heavy")
 # Load inverters and wire (fF) on the output of the cell under test, the port's two edges and the end of the
 # run (ps), and the largest time step (ps), by load class. Each output settles to within 1 % of its rail
-# before the next edge. BSIM-CMG gives ngspice no truncation error, so the step is the largest step. Against
-# a step of 0.25 ps, no delay of R at tt moved by more than 0.05 % with these.
+# before the next edge. ngspice took the largest step nearly throughout, so the step sets both the cost and
+# the error: in runs outside CI of R at tt (both loads) and at tt_eol_dc (heavy), no delay moved by more than
+# 0.05 % against a step of 0.25 ps.
 LOADS = {
     "light": {"inverters": 1, "wire_ff": 0.2, "buffer_inverters": 4, "buffer_wire_ff": 2.0,
               "start_ps": 20, "second_ps": 270, "stop_ps": 520, "step_ps": 0.5},
@@ -32,6 +33,7 @@ SLEW_PS = 20
 COLUMNS = ("path", "load", "cell", "pin", "when", "group", "side", "inverters", "wire", "rise_out", "fall_out")
 EDGES = ("rise", "fall")
 OTHER = {"rise": "fall", "fall": "rise"}
+RAILS = {False: "vss", True: "vdd"}
 BRACES = re.compile(r"[{}]")
 
 
@@ -247,11 +249,11 @@ def list_text(flavour, paths):
     return "\n".join(lines) + "\n"
 
 
-def nodes(path, ports, flavour, level_nodes):
+def nodes(path, ports):
     """Subcircuit nodes of the cell under test, in the kit's port order."""
     mapping = {"VSS": "vss", "VDD": "vdd", path["pin"]: f"a{path['path']}", path["output"]: f"y{path['path']}"}
     for name, level in path["side"].items():
-        mapping[name] = level_nodes[level]
+        mapping[name] = RAILS[level]
     full = path["full"]
     missing = [port for port in ports[full] if port not in mapping]
     if missing:
@@ -268,6 +270,7 @@ def deck_text(flavour, load, paths, ports):
         f"* a {SLEW_PS} ps ramp into {DRIVER} and the cell under test, every timing group and side state of benches/short_{flavour}.tsv",
         f".param slew={SLEW_PS}p ramp='slew/0.8' start={settings['start_ps']:g}p second={settings['second_ps']:g}p "
         f"wire={settings['wire_ff']:g}f buffer_wire={settings['buffer_wire_ff']:g}f",
+        # KLU took a third less CPU than the default solver on a light deck of R at tt
         ".option klu",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
@@ -279,7 +282,7 @@ def deck_text(flavour, load, paths, ports):
             "",
             f"* path {number}: {path['cell']} {path['group']}, {side_text(path['side'])}",
             f"X{number}D vss vdd in a{number} {driver}",
-            f"X{number} {nodes(path, ports, flavour, {False: 'vss', True: 'vdd'})} {path['full']}",
+            f"X{number} {nodes(path, ports)} {path['full']}",
         ]
         lines += [f"X{number}L{index} vss vdd y{number} z{number}_{index} {driver}" for index in range(1, path["inverters"] + 1)]
         lines.append(f"C{number} y{number} 0 '{path['wire']}'")

@@ -116,7 +116,7 @@ class Kit(unittest.TestCase):
         # OAI21xp5's kit port order is A1 VSS VDD A2 B Y
         path = next(path for path in self.paths if path["cell"] == "OAI21xp5" and path["pin"] == "A2")
         self.assertEqual(self.ports[path["full"]], ["A1", "VSS", "VDD", "A2", "B", "Y"])
-        self.assertEqual(short_paths.nodes(path, self.ports, "R", {False: "vss", True: "vdd"}),
+        self.assertEqual(short_paths.nodes(path, self.ports),
                          f"vss vss vdd a{path['path']} vdd y{path['path']}")
 
     def test_committed_files_are_the_generators(self):
