@@ -2,6 +2,7 @@
 """Report of the two-stage timed paths from the runs that signoff made"""
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
@@ -154,6 +155,28 @@ def collect(folders, root):
     return runs, statuses
 
 
+def libraries(runs, root):
+    """{(flavour, view): (library, start of its SHA-256)} of the OpenSTA files that the runs compared with."""
+    found = {}
+    for flavour, view, _ in runs:
+        if (flavour, view) in found:
+            continue
+        sta_file = Path(root) / "build" / "short" / f"{flavour}_{view}.txt"
+        try:
+            names = [line.split("=", 1)[1].strip() for line in sta_file.read_text().splitlines()
+                     if line.split("=", 1)[0].strip() == "library"]
+        except OSError as error:
+            raise ReportError(f"no OpenSTA file of {flavour} at {view} ({error})") from None
+        if len(names) != 1:
+            raise ReportError(f"{sta_file} names {len(names)} libraries, not one")
+        try:
+            digest = hashlib.sha256((Path(root) / names[0]).read_bytes()).hexdigest()[:16]
+        except OSError as error:
+            raise ReportError(f"cannot read the library of {flavour} at {view} ({error})") from None
+        found[(flavour, view)] = (names[0], digest)
+    return found
+
+
 def commit(root):
     def git(*args):
         process = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
@@ -170,7 +193,7 @@ def signed(value, digits=2):
     return f"{value:+.{digits}f} %"
 
 
-def markdown(runs, statuses, folders, command, revision):
+def markdown(runs, statuses, libraries, folders, command, revision):
     flavours = [flavour for flavour in ("R", "L", "SL") if any(key[0] == flavour for key in runs)]
     views = list(dict.fromkeys(key[1] for key in runs))
     lines = [
@@ -190,6 +213,16 @@ def markdown(runs, statuses, folders, command, revision):
         "delivered library (`make path-sta`, `tcl/short.tcl`), and its arrival is the same for every state of a group. The "
         "error is 100 (OpenSTA - ngspice) / ngspice, and signoff bounds the worst of each flavour, view and load to 10 % either "
         "way. Every state's delay is in `short_paths.tsv` of each run folder.",
+        "",
+        "## Libraries",
+        "",
+        "Each library that OpenSTA read is named with the first 16 hex digits of its SHA-256, taken when this report was written.",
+        "",
+        "| flavour | view | library | SHA-256 |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {flavour} | {view} | `{name}` | {digest} |" for (flavour, view), (name, digest) in libraries.items()]
+    lines += [
         "",
         "## Signoff rows",
         "",
@@ -237,7 +270,8 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     try:
         runs, statuses = collect(args.signoff, ROOT)
-        text = markdown(runs, statuses, args.signoff, " ".join(["scripts/short_report.py"] + argv[1:]), commit(ROOT))
+        text = markdown(runs, statuses, libraries(runs, ROOT), args.signoff, " ".join(["scripts/short_report.py"] + argv[1:]),
+                        commit(ROOT))
     except ReportError as error:
         print(f"short_report.py: {error}", file=sys.stderr)
         return 1

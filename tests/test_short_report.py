@@ -102,13 +102,45 @@ class Collect(unittest.TestCase):
             self.collect(report="{")
 
 
+class Libraries(unittest.TestCase):
+    def libraries(self, sta_text=None, library=b"library (x) {}\n"):
+        with tempfile.TemporaryDirectory() as name:
+            root = Path(name)
+            (root / "build" / "short").mkdir(parents=True)
+            (root / "build" / "lib").mkdir(parents=True)
+            if library is not None:
+                (root / "build" / "lib" / "x.lib").write_bytes(library)
+            if sta_text is not None:
+                (root / "build" / "short" / "R_tt.txt").write_text(sta_text)
+            return short_report.libraries({("R", "tt", "light"): {}, ("R", "tt", "heavy"): {}}, root)
+
+    def test_library_and_its_digest(self):
+        # sha256sum of "library (x) {}\n"
+        found = self.libraries("flavour = R\nlibrary = build/lib/x.lib\n")
+        self.assertEqual(found, {("R", "tt"): ("build/lib/x.lib", "33c084f91c60f270")})
+
+    def test_missing_sta_file(self):
+        with self.assertRaisesRegex(short_report.ReportError, "no OpenSTA file of R at tt"):
+            self.libraries()
+
+    def test_sta_file_without_library(self):
+        with self.assertRaisesRegex(short_report.ReportError, "names 0 libraries"):
+            self.libraries("flavour = R\n")
+
+    def test_missing_library(self):
+        with self.assertRaisesRegex(short_report.ReportError, "cannot read the library of R at tt"):
+            self.libraries("library = build/lib/x.lib\n", library=None)
+
+
 class Markdown(unittest.TestCase):
     def test_worst_rows_and_paths(self):
         with tempfile.TemporaryDirectory() as name:
             root = Path(name)
             folder = signoff_folder(root)
             runs, statuses = short_report.collect([folder], root)
-        text = short_report.markdown(runs, statuses, ["build/signoff/ubage"], "scripts/short_report.py --out x.md", "abc1234")
+        libraries = {("R", "tt"): ("build/lib/tt/ubage_asap7_R_tt.lib", "0123456789abcdef")}
+        text = short_report.markdown(runs, statuses, libraries, ["build/signoff/ubage"], "scripts/short_report.py --out x.md", "abc1234")
+        self.assertIn("| R | tt | `build/lib/tt/ubage_asap7_R_tt.lib` | 0123456789abcdef |", text)
         self.assertIn("at commit abc1234, with the command\n\n    scripts/short_report.py --out x.md\n", text)
         self.assertIn("| R | tt | light | -7.00 % | NAND2xp5 | A | fall | B=1 | 25.00 | 23.25 |", text)
         self.assertIn("| R | tt_eol_step | heavy | +8.00 % | NAND2xp5 | A | rise | B=1 | 50.00 | 54.00 |", text)
