@@ -96,6 +96,7 @@ test: unit proof calibrate age resolution sample
 	  --first build/reports/first.json --rerun build/reports/rerun.json --out reports/aged_tt_$$flavour.md || exit 1; done
 	$(UBAGE) report derate --out reports/derate.md
 	$(UBAGE) report methods --out reports/methods.md
+	scripts/short_report.py --signoff build/signoff/ubage --signoff build/signoff/ubage-lsl --out reports/short_paths.md
 
 # every cell in every view, with every signoff configuration run whole for a release; a configuration that
 # fails is recorded and the others still run
@@ -107,22 +108,32 @@ release: build
 	$(UBAGE) report methods --out build/release/methods.md
 	status=0; for config in ubage ubage-lsl ubage-lsl-methods; do \
 	  signoff run signoff/$$config.toml --release > build/release/$$config.out 2>&1 || status=1; \
-	  tail -n 1 build/release/$$config.out; done; exit $$status
+	  tail -n 1 build/release/$$config.out; done; \
+	scripts/short_report.py --signoff build/signoff/ubage --signoff build/signoff/ubage-lsl \
+	  --signoff build/signoff/ubage-lsl-methods --out build/release/short_paths.md || status=1; exit $$status
 
 clean:
 	rm -rf build
 
-# OpenSTA's arrival over the path bench's chain, for every flavour and view with a candidate library; the
-# benches' post script compares it with ngspice
+# OpenSTA's arrival over the path bench's chain, for every flavour and view with a candidate library, and over
+# the two-stage paths of the short benches, for every flavour and view with a delivered library; the benches'
+# post scripts compare them with ngspice
 path-sta:
-	rm -rf build/path && mkdir -p build/path
+	rm -rf build/path build/short && mkdir -p build/path build/short
 	status=0; count=0; for dir in build/candidate/*/; do view=$$(basename $$dir); for flavour in R L SL; do \
 	  [ -f $$dir/ubage_asap7_$${flavour}_$$view.lib ] || continue; count=$$((count + 1)); \
 	  FLAVOUR=$$flavour VIEW=$$view sta -no_init -no_splash -exit tcl/path.tcl > build/path/$${flavour}_$$view.log 2>&1 \
 	    && tail -n 1 build/path/$${flavour}_$$view.log \
 	    || { status=1; tail -n 20 build/path/$${flavour}_$$view.log; echo "path-sta: $$flavour at $$view failed"; }; \
 	  done; done; \
-	[ $$count -gt 0 ] || { echo "path-sta: no candidate library under build/candidate"; status=1; }; exit $$status
+	[ $$count -gt 0 ] || { echo "path-sta: no candidate library under build/candidate"; status=1; }; \
+	count=0; for dir in build/lib/*/; do view=$$(basename $$dir); for flavour in R L SL; do \
+	  [ -f $$dir/ubage_asap7_$${flavour}_$$view.lib ] || continue; count=$$((count + 1)); \
+	  FLAVOUR=$$flavour VIEW=$$view sta -no_init -no_splash -exit tcl/short.tcl > build/short/$${flavour}_$$view.log 2>&1 \
+	    && tail -n 1 build/short/$${flavour}_$$view.log \
+	    || { status=1; tail -n 20 build/short/$${flavour}_$$view.log; echo "path-sta: short paths of $$flavour at $$view failed"; }; \
+	  done; done; \
+	[ $$count -gt 0 ] || { echo "path-sta: no delivered library under build/lib"; status=1; }; exit $$status
 
 # every stage of the path benches' chains in ngspice beside OpenSTA, and each stage run alone to split
 # OpenSTA's excess over ngspice by cause
