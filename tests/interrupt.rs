@@ -1,3 +1,4 @@
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Output, Stdio};
 use std::sync::{Mutex, MutexGuard};
@@ -50,6 +51,20 @@ impl Scratch {
         command.current_dir(&self.dir).arg("build").arg("--config").arg(&project).arg("--out").arg(self.out());
         command.arg("--pending").arg(&pending).arg("--summary").arg(self.summary()).arg("--jobs").arg(jobs.to_string());
         command.arg("--quiet").stdout(Stdio::piped()).stderr(Stdio::piped());
+
+        // A job started with & by a shell without job control inherits SIGINT ignored, and ubage keeps an
+        // ignored signal ignored, so the build is given the default action as a foreground job would be.
+        // SAFETY: signal() is async-signal-safe and the closure touches nothing else
+        unsafe {
+            command.pre_exec(|| {
+                for signal in [libc::SIGINT, libc::SIGTERM] {
+                    if libc::signal(signal, libc::SIG_DFL) == libc::SIG_ERR {
+                        return Err(std::io::Error::last_os_error());
+                    }
+                }
+                Ok(())
+            });
+        }
         command
     }
 
