@@ -51,6 +51,9 @@ enum Command {
         /// the pending list, whose `present` rows leave cells out of the delivered libraries
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// the derate's slew range, whose largest slew is the input slew of the capacitance decks
+        #[arg(long, default_value = "aging/derate.toml")]
+        range: PathBuf,
     },
     /// Prove the threshold-shift knob on the six device models and write its report
     ShiftProof {
@@ -442,9 +445,9 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Build { config, out, jobs, cells, views, ci, quiet, summary, files, pending } => {
+        Command::Build { config, out, jobs, cells, views, ci, quiet, summary, files, pending, range } => {
             let only = Only { cells, views, ci };
-            build(&config, &out, jobs, &only, quiet, &summary, &files, &pending)
+            build(&config, &out, jobs, &only, quiet, &summary, &files, &pending, &range)
         }
         Command::ShiftProof { out, jobs, report, quiet } => shift_proof(&out, jobs, &report, quiet),
         Command::ProbeIii { out, jobs, quiet } => {
@@ -849,12 +852,15 @@ fn build(
     summary: &Option<PathBuf>,
     files: &AgingFiles,
     pending: &Path,
+    range: &Path,
 ) -> Result<()> {
     use ubage::aging::cell::Method;
     use ubage::aging::workload::Workload;
     use ubage::liberty::comment::{library_comment, Aging};
 
     let summary_path = summary.clone().unwrap_or_else(|| out.join("reports").join("build.json"));
+    // the slowest edge that the derate and its SDC let a design present
+    let capacitance_slew_ps = ubage::derate::Range::load(range)?.max_slew_ps;
     let (project, chosen) = read_project(config, &only.cells)?;
     if !project.build.cells.contains(&project.build.sample) {
         return Err(Error(format!("{}: sample {} is not in [build] cells", config.display(), project.build.sample)));
@@ -916,7 +922,7 @@ fn build(
                 progress: !quiet,
             };
             let started = Instant::now();
-            let mut built = characterise_view(&cells, &kit, &out.join("netlists").join(view), file, &extra, &pool)?;
+            let mut built = characterise_view(&cells, &kit, &out.join("netlists").join(view), file, &extra, capacitance_slew_ps, &pool)?;
             for cell in &built.cells {
                 match logic.get(&cell.name) {
                     Some((first, reference)) if *reference != cell.logic() => built.failures.push(format!(

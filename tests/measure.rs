@@ -143,26 +143,32 @@ fn pin_capacitance_of_a_plain_capacitor() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let setup = setup("PLAIN_CAP", &root);
     let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
-    let job = setup.capacitance_job("A", &state).expect("deck");
-    let (outcomes, _) = pool("cap").run(std::slice::from_ref(&job)).expect("run");
-    let (rise, fall) = setup.capacitance(&outcomes[0], &job.label).expect("capacitance");
-    assert!((rise - 2.0).abs() < 0.005 * 2.0, "rise capacitance {rise} fF");
-    assert!((fall - 2.0).abs() < 0.005 * 2.0, "fall capacitance {fall} fF");
+    for slew in [2.0, 100.0] {
+        let job = setup.capacitance_job("A", &state, slew).expect("deck");
+        let (outcomes, _) = pool("cap").run(std::slice::from_ref(&job)).expect("run");
+        let (rise, fall) = setup.capacitance(&outcomes[0], &job.label).expect("capacitance");
+        assert!((rise - 2.0).abs() < 0.005 * 2.0, "slew {slew}: rise capacitance {rise} fF");
+        assert!((fall - 2.0).abs() < 0.005 * 2.0, "slew {slew}: fall capacitance {fall} fF");
+    }
 }
 
-// The lagging node has moved by 2.2 mV when the rising input crosses 50 % (0.625 ps into a 1.25 ps ramp,
-// 0.35 V x 0.625 ps / 2 / 50 ps) and by 5.7 mV when the falling one crosses 30 % (1.167 ps into 1.667 ps),
-// so C2 adds 1.0063 and 1.0116 fF to C1's 1 fF. The whole edge would give 3 fF.
+// The lagging node M follows VDD - A through 50 ps, so on a ramp of slope s it has moved by
+// s (t - 50 ps (1 - exp(-t / 50 ps))) at time t into the edge, and C2 draws C2 (1 + that / swing so far)
+// on top of C1's 1 fF. At 2 ps the rising edge crosses 50 % 0.625 ps into a 1.25 ps ramp and the falling
+// one 30 % 1.167 ps into 1.667 ps (2.2 and 5.7 mV); at 100 ps 31.25 ps into 62.5 ps and 58.33 ps into
+// 83.33 ps (89.7 and 200.8 mV). The whole edge would give 3 fF at either slew.
 #[test]
 fn pin_capacitance_stops_at_the_drivers_threshold() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let setup = setup("MILLER_CAP", &root);
     let state = SideState { levels: vec![], sense: Sense::PositiveUnate };
-    let job = setup.capacitance_job("A", &state).expect("deck");
-    let (outcomes, _) = pool("miller").run(std::slice::from_ref(&job)).expect("run");
-    let (rise, fall) = setup.capacitance(&outcomes[0], &job.label).expect("capacitance");
-    assert!((rise - 2.0063).abs() < 0.005 * 2.0, "rise capacitance {rise} fF");
-    assert!((fall - 2.0116).abs() < 0.005 * 2.0, "fall capacitance {fall} fF");
+    for (slew, hand_rise, hand_fall) in [(2.0, 2.0063, 2.0116), (100.0, 2.2564, 2.4098)] {
+        let job = setup.capacitance_job("A", &state, slew).expect("deck");
+        let (outcomes, _) = pool("miller").run(std::slice::from_ref(&job)).expect("run");
+        let (rise, fall) = setup.capacitance(&outcomes[0], &job.label).expect("capacitance");
+        assert!((rise - hand_rise).abs() < 0.005 * hand_rise, "slew {slew}: rise capacitance {rise} fF, hand {hand_rise} fF");
+        assert!((fall - hand_fall).abs() < 0.005 * hand_fall, "slew {slew}: fall capacitance {fall} fF, hand {hand_fall} fF");
+    }
 }
 
 // a charge of the wrong sign on one edge is reported under that edge's name

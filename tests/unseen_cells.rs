@@ -170,7 +170,7 @@ fn pin_decks_of_the_states_that_failed() {
         assert_eq!(arc.states.len(), 1, "{}", setup.cell);
         let state = &arc.states[0];
 
-        let mut jobs = vec![setup.capacitance_job(pin, state).unwrap()];
+        let mut jobs = vec![setup.capacitance_job(pin, state, 160.0).unwrap()];
         if pin == "D" {
             jobs.push(setup.delay_job(pin, 0, state, 5.0).unwrap());
         }

@@ -14,7 +14,8 @@ pub struct ArcPlan {
     pub capacitance_jobs: Vec<(usize, usize)>,
 }
 
-pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> Result<ArcPlan> {
+/// `capacitance_slew` is the input slew of every capacitance deck, in library time units.
+pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, capacitance_slew: f64, jobs: &mut Vec<Job>) -> Result<ArcPlan> {
     let arcs = table.arcs();
     let mut delay_jobs = Vec::new();
     let mut capacitance_jobs = Vec::new();
@@ -28,7 +29,7 @@ pub fn plan_arcs(setup: &CellSetup, table: &TruthTable, jobs: &mut Vec<Job>) -> 
     }
     for (pin_index, arc) in arcs.iter().enumerate() {
         for (state_index, state) in arc.states.iter().enumerate() {
-            jobs.push(setup.capacitance_job(&arc.pin, state)?);
+            jobs.push(setup.capacitance_job(&arc.pin, state, capacitance_slew)?);
             capacitance_jobs.push((pin_index, state_index));
         }
     }
@@ -172,13 +173,27 @@ mod tests {
     fn every_side_state_of_a_pin_gets_a_capacitance_run() {
         let xnor = table(&["A", "B"], |bit| bit(0) == bit(1));
         let mut jobs = Vec::new();
-        let plan = plan_arcs(&setup(&["A", "B"]), &xnor, &mut jobs).unwrap();
+        let plan = plan_arcs(&setup(&["A", "B"]), &xnor, 10.0, &mut jobs).unwrap();
         assert_eq!(plan.capacitance_jobs, vec![(0, 0), (0, 1), (1, 0), (1, 1)]);
         let decks: Vec<&str> = jobs[plan.delay_jobs.len()..].iter().map(|job| job.deck.as_str()).collect();
         assert_eq!(decks.len(), 4);
         for (deck, (pin, side, level)) in decks.iter().zip([("a", "B", "0"), ("a", "B", "0.7"), ("b", "A", "0"), ("b", "A", "0.7")]) {
             assert!(deck.contains(&format!("\nV{pin} {pin} 0 pwl(")), "{deck}");
             assert!(deck.contains(&format!("\nV{side} {} 0 dc {level}\n", side.to_lowercase())), "{deck}");
+            assert!(deck.lines().next().unwrap().ends_with("input slew 10 ps"), "{deck}");
+        }
+    }
+
+    #[test]
+    fn capacitance_slew_outside_the_grid_fails() {
+        let xnor = table(&["A", "B"], |bit| bit(0) == bit(1));
+        for (slew, passes) in [(5.0, true), (10.0, true), (4.999, false), (10.001, false), (f64::NAN, false)] {
+            let mut jobs = Vec::new();
+            let planned = plan_arcs(&setup(&["A", "B"]), &xnor, slew, &mut jobs);
+            assert_eq!(planned.is_ok(), passes, "slew {slew}");
+            if let Err(error) = planned {
+                assert!(error.to_string().contains("capacitance slew"), "{error}");
+            }
         }
     }
 

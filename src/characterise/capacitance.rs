@@ -11,8 +11,13 @@ use super::setup::CellSetup;
 const STEPS_PER_RAMP: f64 = 64.0;
 
 impl CellSetup {
-    pub fn capacitance_job(&self, pin: &str, state: &SideState) -> Result<Job> {
-        let slew = self.grid.index_1[0];
+    /// The capacitance deck of one pin and side state, with an input ramp of `slew` (library time units),
+    /// which must lie within the grid's slews.
+    pub fn capacitance_job(&self, pin: &str, state: &SideState, slew: f64) -> Result<Job> {
+        let (first, last) = (self.grid.index_1[0], self.grid.index_1[self.grid.index_1.len() - 1]);
+        if !(slew >= first && slew <= last) {
+            fail!("{}: capacitance slew {slew} lies outside the grid's slews ({first} to {last})", self.cell);
+        }
         let load = self.grid.index_2[0];
         let LoadWindow { t2, stop, .. } = self.first_window(slew, 1.0);
         let (rise_share, fall_share) = self.crossing_shares();

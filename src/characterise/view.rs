@@ -32,13 +32,15 @@ pub struct View {
 }
 
 /// Runs every cell of one flavour and view, on the netlists of `view_dir`. A failed deck leaves its cell out
-/// of `cells` and the other cells go on. `extra` holds the points added to a cell's grid, by full cell name.
+/// of `cells` and the other cells go on. `extra` holds the points added to a cell's grid, by full cell name,
+/// and `capacitance_slew_ps` is the input slew of every capacitance deck.
 pub fn characterise_view(
     cells: &[String],
     kit: &Kit,
     view_dir: &Path,
     file: NetlistFile,
     extra: &BTreeMap<String, ExtraPoints>,
+    capacitance_slew_ps: f64,
     pool: &Pool,
 ) -> Result<View> {
     let mut setups = Vec::new();
@@ -80,7 +82,7 @@ pub fn characterise_view(
             continue;
         };
         let start = jobs.len();
-        match plan_arcs(setup, &truth.table, &mut jobs) {
+        match plan_arcs(setup, &truth.table, capacitance_slew_ps * 1e-12 / setup.header.time_unit, &mut jobs) {
             Ok(plan) => plans.push(Some((start, jobs.len(), plan))),
             Err(error) => {
                 jobs.truncate(start);
