@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.352126;
-      rise_capacitance : 0.331566;
-      fall_capacitance : 0.352126;
+      capacitance : 0.438309;
+      rise_capacitance : 0.396917;
+      fall_capacitance : 0.438309;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.36146;
-      rise_capacitance : 0.319154;
-      fall_capacitance : 0.36146;
+      capacitance : 0.412526;
+      rise_capacitance : 0.412526;
+      fall_capacitance : 0.412089;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.39518;
-      rise_capacitance : 0.348663;
-      fall_capacitance : 0.39518;
+      capacitance : 0.449097;
+      rise_capacitance : 0.449097;
+      fall_capacitance : 0.421966;
       max_transition : 320;
     }
     pin (Y) {

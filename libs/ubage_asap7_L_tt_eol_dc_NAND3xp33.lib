@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.344703;
-      rise_capacitance : 0.3262;
-      fall_capacitance : 0.344703;
+      capacitance : 0.415303;
+      rise_capacitance : 0.389371;
+      fall_capacitance : 0.415303;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.354486;
-      rise_capacitance : 0.312531;
-      fall_capacitance : 0.354486;
+      capacitance : 0.403506;
+      rise_capacitance : 0.403506;
+      fall_capacitance : 0.394886;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.387806;
-      rise_capacitance : 0.339409;
-      fall_capacitance : 0.387806;
+      capacitance : 0.432663;
+      rise_capacitance : 0.432663;
+      fall_capacitance : 0.408257;
       max_transition : 320;
     }
     pin (Y) {

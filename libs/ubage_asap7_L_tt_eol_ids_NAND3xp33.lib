@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.351509;
-      rise_capacitance : 0.330877;
-      fall_capacitance : 0.351509;
+      capacitance : 0.436429;
+      rise_capacitance : 0.397631;
+      fall_capacitance : 0.436429;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.360974;
-      rise_capacitance : 0.318689;
-      fall_capacitance : 0.360974;
+      capacitance : 0.412723;
+      rise_capacitance : 0.412723;
+      fall_capacitance : 0.410923;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.394957;
-      rise_capacitance : 0.348151;
-      fall_capacitance : 0.394957;
+      capacitance : 0.449057;
+      rise_capacitance : 0.449057;
+      fall_capacitance : 0.421203;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_step) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.347617;
-      rise_capacitance : 0.328657;
-      fall_capacitance : 0.347617;
+      capacitance : 0.423623;
+      rise_capacitance : 0.395149;
+      fall_capacitance : 0.423623;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.357186;
-      rise_capacitance : 0.315477;
-      fall_capacitance : 0.357186;
+      capacitance : 0.40856;
+      rise_capacitance : 0.40856;
+      fall_capacitance : 0.401071;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.3904;
-      rise_capacitance : 0.342669;
-      fall_capacitance : 0.3904;
+      capacitance : 0.4398;
+      rise_capacitance : 0.4398;
+      fall_capacitance : 0.412969;
       max_transition : 320;
     }
     pin (Y) {

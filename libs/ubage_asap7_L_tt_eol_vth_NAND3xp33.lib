@@ -105,27 +105,27 @@ library (ubage_asap7_L_tt_eol_vth) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.347449;
-      rise_capacitance : 0.328546;
-      fall_capacitance : 0.347449;
+      capacitance : 0.423051;
+      rise_capacitance : 0.395206;
+      fall_capacitance : 0.423051;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.357031;
-      rise_capacitance : 0.315363;
-      fall_capacitance : 0.357031;
+      capacitance : 0.408457;
+      rise_capacitance : 0.408457;
+      fall_capacitance : 0.400651;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.390231;
-      rise_capacitance : 0.342497;
-      fall_capacitance : 0.390231;
+      capacitance : 0.43948;
+      rise_capacitance : 0.43948;
+      fall_capacitance : 0.412623;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.337211;
-      rise_capacitance : 0.320211;
-      fall_capacitance : 0.337211;
+      capacitance : 0.399926;
+      rise_capacitance : 0.364951;
+      fall_capacitance : 0.399926;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.346291;
-      rise_capacitance : 0.304057;
-      fall_capacitance : 0.346291;
+      capacitance : 0.382437;
+      rise_capacitance : 0.382437;
+      fall_capacitance : 0.381571;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.377789;
-      rise_capacitance : 0.326154;
-      fall_capacitance : 0.377789;
+      capacitance : 0.400814;
+      rise_capacitance : 0.400814;
+      fall_capacitance : 0.396434;
       max_transition : 320;
     }
     pin (Y) {

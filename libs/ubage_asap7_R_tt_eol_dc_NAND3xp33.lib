@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.332123;
-      rise_capacitance : 0.315391;
-      fall_capacitance : 0.332123;
+      capacitance : 0.386009;
+      rise_capacitance : 0.356526;
+      fall_capacitance : 0.386009;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.340969;
-      rise_capacitance : 0.299194;
-      fall_capacitance : 0.340969;
+      capacitance : 0.370326;
+      rise_capacitance : 0.361249;
+      fall_capacitance : 0.370326;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.371654;
-      rise_capacitance : 0.32036;
-      fall_capacitance : 0.371654;
+      capacitance : 0.386449;
+      rise_capacitance : 0.384397;
+      fall_capacitance : 0.386449;
       max_transition : 320;
     }
     pin (Y) {

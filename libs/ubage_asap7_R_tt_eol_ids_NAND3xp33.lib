@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.33676;
-      rise_capacitance : 0.31958;
-      fall_capacitance : 0.33676;
+      capacitance : 0.398946;
+      rise_capacitance : 0.364911;
+      fall_capacitance : 0.398946;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.345891;
-      rise_capacitance : 0.30378;
-      fall_capacitance : 0.345891;
+      capacitance : 0.38168;
+      rise_capacitance : 0.38168;
+      fall_capacitance : 0.380943;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.377614;
-      rise_capacitance : 0.325929;
-      fall_capacitance : 0.377614;
+      capacitance : 0.400446;
+      rise_capacitance : 0.400446;
+      fall_capacitance : 0.395971;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_step) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.334306;
-      rise_capacitance : 0.317426;
-      fall_capacitance : 0.334306;
+      capacitance : 0.391457;
+      rise_capacitance : 0.361174;
+      fall_capacitance : 0.391457;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.343151;
-      rise_capacitance : 0.301209;
-      fall_capacitance : 0.343151;
+      capacitance : 0.374597;
+      rise_capacitance : 0.373111;
+      fall_capacitance : 0.374597;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.373803;
-      rise_capacitance : 0.322471;
-      fall_capacitance : 0.373803;
+      capacitance : 0.39218;
+      rise_capacitance : 0.39218;
+      fall_capacitance : 0.389817;
       max_transition : 320;
     }
     pin (Y) {

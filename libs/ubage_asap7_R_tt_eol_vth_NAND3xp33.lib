@@ -105,27 +105,27 @@ library (ubage_asap7_R_tt_eol_vth) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.334209;
-      rise_capacitance : 0.317311;
-      fall_capacitance : 0.334209;
+      capacitance : 0.391169;
+      rise_capacitance : 0.361069;
+      fall_capacitance : 0.391169;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.343054;
-      rise_capacitance : 0.3011;
-      fall_capacitance : 0.343054;
+      capacitance : 0.374369;
+      rise_capacitance : 0.372871;
+      fall_capacitance : 0.374369;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37368;
-      rise_capacitance : 0.322346;
-      fall_capacitance : 0.37368;
+      capacitance : 0.391877;
+      rise_capacitance : 0.391877;
+      fall_capacitance : 0.3896;
       max_transition : 320;
     }
     pin (Y) {

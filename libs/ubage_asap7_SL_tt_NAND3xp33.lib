@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.369223;
-      rise_capacitance : 0.34364;
-      fall_capacitance : 0.369223;
+      capacitance : 0.485931;
+      rise_capacitance : 0.425351;
+      fall_capacitance : 0.485931;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.376969;
-      rise_capacitance : 0.3407;
-      fall_capacitance : 0.376969;
+      capacitance : 0.447069;
+      rise_capacitance : 0.436291;
+      fall_capacitance : 0.447069;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.411257;
-      rise_capacitance : 0.382846;
-      fall_capacitance : 0.411257;
+      capacitance : 0.495377;
+      rise_capacitance : 0.495377;
+      fall_capacitance : 0.448234;
       max_transition : 320;
     }
     pin (Y) {

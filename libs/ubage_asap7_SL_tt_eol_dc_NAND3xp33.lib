@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_dc) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.358169;
-      rise_capacitance : 0.337629;
-      fall_capacitance : 0.358169;
+      capacitance : 0.451257;
+      rise_capacitance : 0.421497;
+      fall_capacitance : 0.451257;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.3675;
-      rise_capacitance : 0.331046;
-      fall_capacitance : 0.3675;
+      capacitance : 0.429651;
+      rise_capacitance : 0.429651;
+      fall_capacitance : 0.422451;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.402071;
-      rise_capacitance : 0.368257;
-      fall_capacitance : 0.402071;
+      capacitance : 0.481463;
+      rise_capacitance : 0.481463;
+      fall_capacitance : 0.430149;
       max_transition : 320;
     }
     pin (Y) {

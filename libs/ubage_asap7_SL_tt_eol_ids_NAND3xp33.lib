@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_ids) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.368343;
-      rise_capacitance : 0.342931;
-      fall_capacitance : 0.368343;
+      capacitance : 0.482943;
+      rise_capacitance : 0.426963;
+      fall_capacitance : 0.482943;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.376343;
-      rise_capacitance : 0.339937;
-      fall_capacitance : 0.376343;
+      capacitance : 0.445286;
+      rise_capacitance : 0.437014;
+      fall_capacitance : 0.445286;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.410957;
-      rise_capacitance : 0.38186;
-      fall_capacitance : 0.410957;
+      capacitance : 0.4958;
+      rise_capacitance : 0.4958;
+      fall_capacitance : 0.44716;
       max_transition : 320;
     }
     pin (Y) {

@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_step) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.362283;
-      rise_capacitance : 0.340566;
-      fall_capacitance : 0.362283;
+      capacitance : 0.463549;
+      rise_capacitance : 0.426763;
+      fall_capacitance : 0.463549;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.371023;
-      rise_capacitance : 0.335554;
-      fall_capacitance : 0.371023;
+      capacitance : 0.434263;
+      rise_capacitance : 0.434263;
+      fall_capacitance : 0.431226;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.405306;
-      rise_capacitance : 0.373357;
-      fall_capacitance : 0.405306;
+      capacitance : 0.487623;
+      rise_capacitance : 0.487623;
+      fall_capacitance : 0.436491;
       max_transition : 320;
     }
     pin (Y) {

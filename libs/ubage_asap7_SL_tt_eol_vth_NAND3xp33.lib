@@ -105,27 +105,27 @@ library (ubage_asap7_SL_tt_eol_vth) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.361986;
-      rise_capacitance : 0.340451;
-      fall_capacitance : 0.361986;
+      capacitance : 0.462549;
+      rise_capacitance : 0.427057;
+      fall_capacitance : 0.462549;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.370777;
-      rise_capacitance : 0.335414;
-      fall_capacitance : 0.370777;
+      capacitance : 0.434314;
+      rise_capacitance : 0.434314;
+      fall_capacitance : 0.430531;
       max_transition : 320;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.405066;
-      rise_capacitance : 0.373103;
-      fall_capacitance : 0.405066;
+      capacitance : 0.487491;
+      rise_capacitance : 0.487491;
+      fall_capacitance : 0.435977;
       max_transition : 320;
     }
     pin (Y) {
