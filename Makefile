@@ -115,9 +115,8 @@ release: build
 clean:
 	rm -rf build
 
-# OpenSTA's arrival over the path bench's chain, for every flavour and view with a candidate library, and over
-# the two-stage paths of the short benches, for every flavour and view with a delivered library; the benches'
-# post scripts compare them with ngspice
+# OpenSTA's arrival over the path bench's chain and over the two-stage paths of the short benches, for every
+# flavour and view with a candidate library; the benches' post scripts compare them with ngspice
 path-sta:
 	rm -rf build/path build/short && mkdir -p build/path build/short
 	status=0; count=0; for dir in build/candidate/*/; do view=$$(basename $$dir); for flavour in R L SL; do \
@@ -127,13 +126,12 @@ path-sta:
 	    || { status=1; tail -n 20 build/path/$${flavour}_$$view.log; echo "path-sta: $$flavour at $$view failed"; }; \
 	  done; done; \
 	[ $$count -gt 0 ] || { echo "path-sta: no candidate library under build/candidate"; status=1; }; \
-	count=0; for dir in build/lib/*/; do view=$$(basename $$dir); for flavour in R L SL; do \
-	  [ -f $$dir/ubage_asap7_$${flavour}_$$view.lib ] || continue; count=$$((count + 1)); \
+	for dir in build/candidate/*/; do view=$$(basename $$dir); for flavour in R L SL; do \
+	  [ -f $$dir/ubage_asap7_$${flavour}_$$view.lib ] || continue; \
 	  FLAVOUR=$$flavour VIEW=$$view sta -no_init -no_splash -exit tcl/short.tcl > build/short/$${flavour}_$$view.log 2>&1 \
 	    && tail -n 1 build/short/$${flavour}_$$view.log \
 	    || { status=1; tail -n 20 build/short/$${flavour}_$$view.log; echo "path-sta: short paths of $$flavour at $$view failed"; }; \
-	  done; done; \
-	[ $$count -gt 0 ] || { echo "path-sta: no delivered library under build/lib"; status=1; }; exit $$status
+	  done; done; exit $$status
 
 # every stage of the path benches' chains in ngspice beside OpenSTA, and each stage run alone to split
 # OpenSTA's excess over ngspice by cause

@@ -247,9 +247,10 @@ and where a short simulation could show it, that run is named.
        NAND3xp33_ASAP7_75t_R with a row for it, which leaves the candidate library as it was and writes no
        delivered one, and without the row again, which brings the delivered library back.
 
-       ``make path-sta`` reads ``build/candidate/VIEW/``, and the ``[[spec]]`` rows ``path_FLAVOUR_rise``
-       and ``path_FLAVOUR_fall`` of each signoff configuration judge the chain in every view
-       (``reports/derate.md``).
+       ``make path-sta`` reads ``build/candidate/VIEW/`` for the chain and for the two-stage paths, and the
+       ``[[spec]]`` rows ``path_FLAVOUR_rise``, ``path_FLAVOUR_fall``, ``short_FLAVOUR_light`` and
+       ``short_FLAVOUR_heavy`` of each signoff configuration judge them in every view
+       (``reports/derate.md``, ``reports/short_paths.md``).
    * - 5
      - The corners that block a release do not fit in the planned CI
      - Fifteen views at three corners with the first build's costs come to about 77 minutes against 60.

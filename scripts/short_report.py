@@ -210,7 +210,8 @@ def markdown(runs, statuses, libraries, folders, command, revision):
         "0.2 fF of wire, the heavy load eight INVx1 inputs and 6 fF, and for BUFx8 four INVx1 and 2 fF, and sixteen INVx1 and "
         "80 fF. ngspice ran every side state that sensitises the pin on the view's netlists, and the delay given is that of the "
         "slowest state, from the port's 50 % point to the output's 50 % point. OpenSTA timed the same circuits on the view's "
-        "delivered library (`make path-sta`, `tcl/short.tcl`), and its arrival is the same for every state of a group. The "
+        "candidate library (`make path-sta`, `tcl/short.tcl`), which is the delivered library with any cell that a "
+        "`present` row leaves out, and its arrival is the same for every state of a group. The "
         "error is 100 (OpenSTA - ngspice) / ngspice, and signoff bounds the worst of each flavour, view and load to 10 % either "
         "way. Every state's delay is in `short_paths.tsv` of each run folder.",
         "",

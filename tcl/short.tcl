@@ -1,4 +1,4 @@
-# OpenSTA's arrival over every two-stage path of the short benches, for FLAVOUR at VIEW on the delivered library
+# OpenSTA's arrival over every two-stage path of the short benches, for FLAVOUR at VIEW on the candidate library
 source [file join [file dirname [info script]] path_report.tcl]
 source [file join [file dirname [info script]] short_report.tcl]
 
@@ -9,7 +9,7 @@ foreach name {FLAVOUR VIEW} {
 }
 set flavour $::env(FLAVOUR)
 set view $::env(VIEW)
-set library build/lib/$view/ubage_asap7_${flavour}_$view.lib
+set library build/candidate/$view/ubage_asap7_${flavour}_$view.lib
 set netlist benches/short_$flavour.v
 set out build/short/${flavour}_$view.txt
 

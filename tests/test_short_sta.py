@@ -126,7 +126,7 @@ class Deck(unittest.TestCase):
 
 def run_short(library="short_chain_R.lib", flavour="R", view="tt", stale=True, environment=True, verilog=None, heavy=None):
     """Runs tcl/short.tcl in OpenSTA in a project root of its own, holding the cases as the benches of flavour
-    and library as its delivered library at view, and returns the process and the arrival file's text
+    and library as its candidate library at view, and returns the process and the arrival file's text
     (None when there is none)."""
     with tempfile.TemporaryDirectory() as folder:
         root = Path(folder)
@@ -141,9 +141,9 @@ def run_short(library="short_chain_R.lib", flavour="R", view="tt", stale=True, e
         if stale:
             out.write_text("left from an earlier run\n")
         if library:
-            delivered = root / "build" / "lib" / view / f"ubage_asap7_{flavour}_{view}.lib"
-            delivered.parent.mkdir(parents=True)
-            delivered.write_text(library if "\n" in library else (CASES / library).read_text())
+            candidate = root / "build" / "candidate" / view / f"ubage_asap7_{flavour}_{view}.lib"
+            candidate.parent.mkdir(parents=True)
+            candidate.write_text(library if "\n" in library else (CASES / library).read_text())
         env = {key: value for key, value in os.environ.items() if key not in ("FLAVOUR", "VIEW")}
         if environment:
             env.update(FLAVOUR=flavour, VIEW=view)
@@ -178,7 +178,7 @@ class Script(unittest.TestCase):
         self.assertAlmostEqual(float(values["path1_rise_ps"]), 9.5556 + 13.0, delta=0.001)
         self.assertAlmostEqual(float(values["path1_fall_ps"]), 10.1667 + 11.2667, delta=0.001)
         self.assertEqual({key: values[key] for key in ("flavour", "view", "library", "slew_ps", "light_wire_ff", "heavy_wire_ff")},
-                         {"flavour": "R", "view": "tt", "library": "build/lib/tt/ubage_asap7_R_tt.lib", "slew_ps": "20",
+                         {"flavour": "R", "view": "tt", "library": "build/candidate/tt/ubage_asap7_R_tt.lib", "slew_ps": "20",
                           "light_wire_ff": "0.2", "heavy_wire_ff": "6"})
 
     def test_heavy_path_through_the_when_arc(self):
