@@ -859,8 +859,6 @@ fn build(
     use ubage::liberty::comment::{library_comment, Aging};
 
     let summary_path = summary.clone().unwrap_or_else(|| out.join("reports").join("build.json"));
-    // the slowest edge that the derate and its SDC let a design present
-    let capacitance_slew_ps = ubage::derate::Range::load(range)?.max_slew_ps;
     let (project, chosen) = read_project(config, &only.cells)?;
     if !project.build.cells.contains(&project.build.sample) {
         return Err(Error(format!("{}: sample {} is not in [build] cells", config.display(), project.build.sample)));
@@ -901,6 +899,8 @@ fn build(
     } else {
         None
     };
+    // the slowest edge that the derate and its SDC let a design present
+    let capacitance_slew_ps = ubage::derate::Range::load(range)?.max_slew_ps;
 
     let mut summaries = Vec::new();
     let mut failed = Vec::new();

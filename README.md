@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 | the main job: age every cell, then characterise and write every library of the TT study | `make build` |
 | the tests, as CI runs them | `.ci/run` |
 
-`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by two decks that do not go through ubage (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains in OpenSTA (`make path-sta`) and takes them apart stage by stage into `reports/paths.md` (`make path-stages`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md` and `reports/methods.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or one of those decks outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
+`make test` is the test command that `.ci/run` calls. It runs the unit and integration tests (Rust and Python), proves the threshold-shift knob with `ubage shift-proof` and probes the models' impact-ionisation current with `ubage probe-iii` (both written to `reports/shift_proof.md`), reruns the aging model's calibration and checks it by numpy and by two decks that do not go through ubage (`make calibrate`), ages every cell of the three flavours into its four end-of-life netlists and recomputes every shift and aged netlist with numpy (`make age`), runs the stress transient's step cap and the stepped extrapolation's step count against finer ones (`make resolution`, with the calibration written to `reports/calibration.md`), builds CI's sample of the libraries (`make sample`, below), maps a small design onto each delivered library with `tests/mapping.sh`, takes each flavour's timing derate and checks it (`make derate`, below), compares the aging methods with the reference (`make methods`, below), times the path benches' chains and the two-stage paths in OpenSTA (`make path-sta`) and takes them apart stage by stage into `reports/paths.md` (`make path-stages`), runs `signoff run signoff/ubage.toml` (the R cells in all five views, with the three planted faults of the aging model) and `signoff run signoff/ubage-lsl.toml` (the L and SL cells in `tt` and `tt_eol_step`), and writes `reports/fresh_tt_R.md`, `reports/kit_tt_FLAVOUR.md`, `reports/shifts_tt_FLAVOUR.md`, `reports/aged_tt_FLAVOUR.md`, `reports/derate.md`, `reports/methods.md` and `reports/short_paths.md` from their reports. A shift that misses its request by more than 2 mV fails `make test`, and so does a calibration that a rerun does not reproduce, a recomputed ten-year shift more than 1 % from the bisected one or one of those decks outside its bound, a step count whose stepped shifts lie more than 0.5 % from those of 24 steps, a cell's shift or aged netlist that numpy does not reproduce within 1 %, and so does a library that Yosys cannot map the design onto, a library median of the kit errors above 10 % or one that differs from signoff's own figure, and a derate that fails its floor, its direct run or a timed path, or a check point of the method comparison that its direct runs do not reproduce.
 
 Many Rust tests start a two-worker pool of ngspice runs, so `.cargo/config.toml` makes `cargo test` run the tests of a binary one at a time, and the tests never run more than two ngspice processes at once (`tests/pool.rs` fails without it).
 
@@ -54,6 +54,7 @@ Many Rust tests start a two-worker pool of ngspice runs, so `.cargo/config.toml`
 | `build/derate/direct.json`, `build/derate/paths.json`, `build/derate/paths/FLAVOUR/` | the direct ngspice runs of each setting arc, and the path check with its mapped design, OpenSTA scripts and output |
 | `build/methods/methods.json`, `build/methods/check_points.json`, `build/methods/direct.json`, `build/methods/plots/` | the method comparison's figures, its check points and their direct runs, and one scatter plot per method and arc class |
 | `build/path/FLAVOUR_VIEW.txt` | OpenSTA's arrival over the path bench's chain on the candidate library of a flavour and view |
+| `build/short/FLAVOUR_VIEW.txt` | OpenSTA's arrival over every two-stage path of the short benches on the candidate library of a flavour and view |
 | `build/path/stages/` | the stage breakdown's OpenSTA reports, chain deck, waveforms and each stage's own decks, per chain and view |
 | `build/signoff/CONFIG/` | each signoff configuration's report, with `report.json`, `models/reference.tt.csv` and the path benches' `spec/values.csv` |
 | `build/release/CONFIG.out` | the output of each configuration's `signoff run --release` in `make release` |
@@ -201,6 +202,16 @@ Before this rule the slew was the slowest state's own. MAJIxp5_ASAP7_75t_R A to 
 | BUFx8, INVx1, NAND2xp5, NAND3xp33, XNOR2xp5 | 1078 | 0 | 0 | 0 |
 
 The kit median error of `signoff`'s reference check at tt, run with the tt corner alone on those two libraries, went from 2.74 % to 2.67 %. The CI run at e8238b3, the first with this rule, gives 2.67 % (`reports/fresh_tt_R.md`), against 2.74 % at 11133e2.
+
+## Pin capacitance
+
+An input pin's `rise_capacitance` and `fall_capacitance` stand for the load that a driver's delay sees. The capacitance deck (`decks/capacitance.sp`) drives the pin with a linear ramp in each side state of the pin, with the output on the grid's smallest load, and integrates the pin current from the start of each edge to the point where a driver's output on that edge crosses the library's output threshold (50 % in the ASAP7 libraries). That charge over the swing covered by then is the capacitance of the edge, and a pin takes the largest over its side states, as the kit's Liberty gives the top of its range. `capacitance` is the larger of the two edges. The deck takes 64 time steps over the ramp, because 16 left the charge up to the threshold 0.5 to 1 % low against 256 on five pins of R at `tt` in probe runs outside CI.
+
+The charge drawn after the threshold comes through the gate-to-drain capacitance of the gate's devices as its own output switches, and the driver's delay has ended by then. Charge over the whole swing counts it, and it made OpenSTA 13 to 15 % slow on the light two-stage paths below (signoff runs of the spec check outside CI on the libraries built at 9d06856). The charge before the threshold grows with the input slew, because on a slow edge the gate switches before the edge reaches the threshold: for INVx1_ASAP7_75t_SL A rising it is 0.476 fF at 5 ps and 0.595 fF at 160 ps, against 0.661 fF over the whole swing (probe runs outside CI at `tt`). The ramp therefore has the largest slew of the derate's range (`max_slew_ps` of `aging/derate.toml`, 160 ps), which the SDC also sets as `set_max_transition`, so the written value is that of the slowest edge a design may present. `ubage build` reads it from that file. Taken at 5 ps, it left OpenSTA 12.6 to 15.7 % fast on the SL paths into eight INVx1 and 6 fF, whose load inverters see edges of 130 to 160 ps (signoff's spec check outside CI at 18e59af). In the build of every flavour and view at 942a77d the written value is 0.71 to 1.06 of charge over the whole swing over 570 pin edges.
+
+`tests/pin_load.rs` checks the value against a second simulation. An INVx1 with 16 fF beside the pin drives the real pin, and then capacitors 10 % either side of the written value, and the capacitor that gives the real pin's delay must lie within 3 % on each edge. NAND2xp5_ASAP7_75t_R B, whose edges differ by 8 %, and BUFx8_ASAP7_75t_R A lie within 2.1 %. INVx1_ASAP7_75t_SL A rising is 8.8 % under, 0.594 against 0.651 fF, because the driver's edge is slower near the threshold than a linear ramp, and it is a listed miss (`ubage-build:pin-load-sl-rise`). `MILLER_CAP` of `tests/cases/rc_cell.sp`, 1 fF to ground and 1 fF to a node that follows the inverse of the input 50 ps late, is checked against the hand figures at 2 and 100 ps.
+
+`signoff` compares pin capacitance with charge over the whole swing within a factor of 1.35. Each signoff configuration therefore states the definition, with the figures above, under `[models] differs`, and `signoff` does not compare capacitance.
 
 ## Operating points and leakage
 
