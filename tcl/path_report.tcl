@@ -51,9 +51,9 @@ proc path_expected {flavour edge} {
 }
 
 # Reads one path of report_checks -format full with the default fields, checks that it passes the
-# expected pins with the expected edges, and returns its data arrival time. Every line between the
-# first rule and the data arrival time must be one that we know.
-proc path_check_report {text flavour edge} {
+# expected pins, edges and cells ({pin mark cell} each), and returns its data arrival time. Every line
+# between the first rule and the data arrival time must be one that we know.
+proc path_check_points {text expected} {
   set number {-?[0-9]+\.[0-9]+}
   set lines [split $text "\n"]
   set first [lsearch -regexp $lines {^-+$}]
@@ -81,7 +81,6 @@ proc path_check_report {text flavour edge} {
     error "the report has no data arrival time"
   }
 
-  set expected [path_expected $flavour $edge]
   set taken {}
   foreach point $points {
     lappend taken [lrange $point 0 2]
@@ -101,6 +100,11 @@ proc path_check_report {text flavour edge} {
     error "the data arrival time $arrival ps is not that of the last pin ($previous ps)"
   }
   return $arrival
+}
+
+# the chain of the path bench for one input edge
+proc path_check_report {text flavour edge} {
+  return [path_check_points $text [path_expected $flavour $edge]]
 }
 
 # fails on any warning or error that OpenSTA printed

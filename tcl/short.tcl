@@ -51,7 +51,7 @@ foreach path $paths {
     set report [path_quiet {
       report_checks -${edge}_from [get_ports in] -to [get_ports y$number] -path_delay max -fields {input_pins} -digits 3
     }]
-    lappend lines "path${number}_${edge}_ps = [short_check_report $report [short_expected $flavour $path $edge]]"
+    lappend lines "path${number}_${edge}_ps = [path_check_points $report [short_expected $flavour $path $edge]]"
   }
 }
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
-PROCEDURES = ROOT / "tcl" / "short_report.tcl"
+PROCEDURES = [ROOT / "tcl" / "path_report.tcl", ROOT / "tcl" / "short_report.tcl"]
 XNOR_A_WHEN_B = "path 24 load light cell XNOR2xp5 pin A when B group {A when B} side B=1 inverters 1 wire wire rise_out fall fall_out rise"
 
 
@@ -16,7 +16,8 @@ def tcl(body):
     """Runs body in tclsh after the short procedures, and returns the process."""
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "test.tcl"
-        script.write_text(f"source {{{PROCEDURES}}}\n{body}\n")
+        sources = "".join(f"source {{{procedures}}}\n" for procedures in PROCEDURES)
+        script.write_text(f"{sources}{body}\n")
         return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
 
 
@@ -35,7 +36,7 @@ def on_file(proc, text, *arguments):
 
 
 def check_report(text, edge, path=XNOR_A_WHEN_B):
-    return on_file("short_check_report", text, f"[short_expected R {{{path}}} {edge}]")
+    return on_file("path_check_points", text, f"[short_expected R {{{path}}} {edge}]")
 
 
 class Report(unittest.TestCase):
