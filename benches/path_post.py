@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from sta_file import read_fields
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -48,20 +50,10 @@ def deck_stimulus(deck):
 
 def sta_arrivals(text, flavour, corner, slew, load):
     """The rise and fall arrivals (ps) of an OpenSTA file, which must be of this flavour, view and stimulus."""
-    fields = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise PathError(f"unread line in the OpenSTA file: '{line}'")
-        name, value = match.groups()
-        if name in fields:
-            raise PathError(f"the OpenSTA file gives {name} twice")
-        fields[name] = value
-    for name in ("flavour", "view", "slew_ps", "load_ff", "rise_ps", "fall_ps"):
-        if name not in fields:
-            raise PathError(f"the OpenSTA file has no {name}")
+    try:
+        fields = read_fields(text, ("flavour", "view", "slew_ps", "load_ff", "rise_ps", "fall_ps"))
+    except ValueError as error:
+        raise PathError(str(error)) from None
     if fields["flavour"] != flavour or fields["view"] != corner:
         raise PathError(f"the OpenSTA file is of {fields['flavour']} at {fields['view']}, not {flavour} at {corner}")
 

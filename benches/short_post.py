@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from sta_file import read_fields
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 COLUMNS = ("path", "load", "cell", "pin", "when", "group", "side", "inverters", "wire", "rise_out", "fall_out")
 LOADS = ("light", "heavy")
@@ -131,20 +133,10 @@ def check_levels(values, paths, vdd):
 
 def sta_arrivals(text, flavour, corner, load, stimulus, paths):
     """Arrivals (ps) of an OpenSTA file, which must be of this flavour, view and stimulus."""
-    fields = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ShortError(f"unread line in the OpenSTA file: '{line}'")
-        name, value = match.groups()
-        if name in fields:
-            raise ShortError(f"the OpenSTA file gives {name} twice")
-        fields[name] = value
-    for name in ("flavour", "view", "slew_ps", f"{load}_wire_ff", f"{load}_buffer_wire_ff"):
-        if name not in fields:
-            raise ShortError(f"the OpenSTA file has no {name}")
+    try:
+        fields = read_fields(text, ("flavour", "view", "slew_ps", f"{load}_wire_ff", f"{load}_buffer_wire_ff"))
+    except ValueError as error:
+        raise ShortError(str(error)) from None
     if fields["flavour"] != flavour or fields["view"] != corner:
         raise ShortError(f"the OpenSTA file is of {fields['flavour']} at {fields['view']}, not {flavour} at {corner}")
 

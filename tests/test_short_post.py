@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "short_post.py"
 
+# the post script imports its neighbour sta_file, as it does when signoff runs it from benches/
+sys.path.insert(0, str(POST.parent))
 spec = importlib.util.spec_from_file_location("short_post", POST)
 short_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(short_post)
