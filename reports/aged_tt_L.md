@@ -1,6 +1,6 @@
 # End-of-life views, L cells
 
-Written by `ubage report aged` at commit dc3c59b from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report aged` at commit 5483afd from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour L --views tt_eol_step --liberty build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib --out reports/aged_tt_L.md
 
@@ -10,20 +10,20 @@ The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.tom
 
 ## Arcs items per view
 
-Passed and failed count every arcs item of the cell (delay, slew, capacitance, leakage and energy). The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. A cell left out of a view has no row there, and report.json was not read for it.
+Passed and failed count every arcs item of the cell (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states). The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. A cell left out of a view has no row there, and report.json was not read for it.
 
 ### tt_eol_step
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_L | 41 | 0 | 16 | 1.00 % (slew/A2-Y/fall) | 0.97 ps (slew/A2-Y/fall) | 16 | 2.45 % (delay/B2-Y/fall/between) | 2.41 ps (delay/B2-Y/fall/between) |
-| OAI21xp5_ASAP7_75t_L | 32 | 0 | 12 | 0.93 % (slew/B-Y/fall) | 0.80 ps (slew/B-Y/fall) | 12 | 2.31 % (slew/B-Y/rise/between) | 1.16 ps (slew/A2-Y/rise/between) |
-| MAJIxp5_ASAP7_75t_L | 32 | 0 | 12 | 1.12 % (slew/B-Y/fall) | 1.69 ps (slew/C-Y/rise) | 12 | 2.71 % (delay/C-Y/rise/between) | 0.76 ps (slew/B-Y/fall/between) |
-| XNOR2xp5_ASAP7_75t_L | 38 | 0 | 16 | 1.15 % (slew/B-Y@A/rise) | 0.95 ps (slew/B-Y@!A/rise) | 16 | 1.72 % (delay/B-Y@!A/fall/between) | 0.36 ps (slew/B-Y@!A/fall/between) |
-| NAND3xp33_ASAP7_75t_L | 32 | 0 | 12 | 0.73 % (slew/A-Y/rise) | 0.60 ps (slew/C-Y/rise) | 12 | 1.77 % (delay/C-Y/rise/between) | 0.60 ps (delay/C-Y/rise/between) |
-| BUFx8_ASAP7_75t_L | 13 | 0 | 4 | 0.31 % (delay/A-Y/rise) | 0.39 ps (slew/A-Y/rise) | 4 | 1.18 % (delay/A-Y/fall/between) | 0.97 ps (delay/A-Y/fall/between) |
-| INVx1_ASAP7_75t_L | 13 | 0 | 4 | 0.50 % (slew/A-Y/rise) | 0.15 ps (slew/A-Y/rise) | 4 | 2.87 % (slew/A-Y/fall/between) | 0.81 ps (slew/A-Y/rise/between) |
-| NAND2xp5_ASAP7_75t_L | 23 | 0 | 8 | 1.06 % (slew/A-Y/rise) | 0.75 ps (slew/B-Y/rise) | 8 | 2.67 % (delay/B-Y/fall/between) | 2.42 ps (slew/B-Y/fall/between) |
+| AOI22xp5_ASAP7_75t_L | 37 | 0 | 16 | 1.00 % (slew/A2-Y/fall) | 0.97 ps (slew/A2-Y/fall) | 16 | 2.45 % (delay/B2-Y/fall/between) | 2.41 ps (delay/B2-Y/fall/between) |
+| OAI21xp5_ASAP7_75t_L | 29 | 0 | 12 | 0.93 % (slew/B-Y/fall) | 0.80 ps (slew/B-Y/fall) | 12 | 2.31 % (slew/B-Y/rise/between) | 1.16 ps (slew/A2-Y/rise/between) |
+| MAJIxp5_ASAP7_75t_L | 29 | 0 | 12 | 1.12 % (slew/B-Y/fall) | 1.69 ps (slew/C-Y/rise) | 12 | 2.71 % (delay/C-Y/rise/between) | 0.76 ps (slew/B-Y/fall/between) |
+| XNOR2xp5_ASAP7_75t_L | 36 | 0 | 16 | 1.15 % (slew/B-Y@A/rise) | 0.95 ps (slew/B-Y@!A/rise) | 16 | 1.72 % (delay/B-Y@!A/fall/between) | 0.36 ps (slew/B-Y@!A/fall/between) |
+| NAND3xp33_ASAP7_75t_L | 29 | 0 | 12 | 0.73 % (slew/A-Y/rise) | 0.60 ps (slew/C-Y/rise) | 12 | 1.77 % (delay/C-Y/rise/between) | 0.60 ps (delay/C-Y/rise/between) |
+| BUFx8_ASAP7_75t_L | 12 | 0 | 4 | 0.31 % (delay/A-Y/rise) | 0.39 ps (slew/A-Y/rise) | 4 | 1.18 % (delay/A-Y/fall/between) | 0.97 ps (delay/A-Y/fall/between) |
+| INVx1_ASAP7_75t_L | 12 | 0 | 4 | 0.50 % (slew/A-Y/rise) | 0.15 ps (slew/A-Y/rise) | 4 | 2.87 % (slew/A-Y/fall/between) | 0.81 ps (slew/A-Y/rise/between) |
+| NAND2xp5_ASAP7_75t_L | 21 | 0 | 8 | 1.06 % (slew/A-Y/rise) | 0.75 ps (slew/B-Y/rise) | 8 | 2.67 % (delay/B-Y/fall/between) | 2.42 ps (slew/B-Y/fall/between) |
 
 ## Cells left out
 
@@ -39,9 +39,9 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_step | first (cold) | 2 | 280 | 0 | 171.4 s | 87.4 s | 4.9 s | met |
-| tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.5 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 280 | 0 | 325.5 s | 167.0 s | 9.4 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 2.4 s | no delay run started | no run to judge |
 
-All 1 views, first (cold): 34 arcs and side states, 280 ngspice runs started and 0 from the cache, 171.4 s of ngspice CPU and 87.4 s of wall time.
+All 1 views, first (cold): 34 arcs and side states, 280 ngspice runs started and 0 from the cache, 325.5 s of ngspice CPU and 167.0 s of wall time.
 
-All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 280 from the cache, 0.0 s of ngspice CPU and 1.5 s of wall time.
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 280 from the cache, 0.0 s of ngspice CPU and 2.4 s of wall time.

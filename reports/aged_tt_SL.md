@@ -1,6 +1,6 @@
 # End-of-life views, SL cells
 
-Written by `ubage report aged` at commit dc3c59b from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report aged` at commit 5483afd from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report aged --signoff build/signoff/ubage-lsl --first build/reports/first.json --rerun build/reports/rerun.json --flavour SL --views tt_eol_step --liberty build/candidate/{view}/ubage_asap7_{flavour}_{view}.lib --out reports/aged_tt_SL.md
 
@@ -10,20 +10,20 @@ The coefficient set (`aging/coefficients.toml`, scaled by `aging/calibration.tom
 
 ## Arcs items per view
 
-Passed and failed count every arcs item of the cell (delay, slew, capacitance, leakage and energy). The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. A cell left out of a view has no row there, and report.json was not read for it.
+Passed and failed count every arcs item of the cell (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states). The worst errors are taken over the delay and slew items alone, on grid points and between them apart, and the worst in percent and the worst in ps may come from different items. A cell left out of a view has no row there, and report.json was not read for it.
 
 ### tt_eol_step
 
 | cell | passed | failed | items on grid | worst on grid in % | worst on grid in ps | items between | worst between in % | worst between in ps |
 |---|---|---|---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_SL | 41 | 0 | 16 | 0.97 % (slew/B2-Y/rise) | 0.49 ps (slew/B2-Y/fall) | 16 | 3.84 % (delay/B1-Y/fall/between) | 2.14 ps (delay/B2-Y/rise/between) |
-| OAI21xp5_ASAP7_75t_SL | 32 | 0 | 12 | 0.96 % (delay/A1-Y/fall) | 0.38 ps (delay/A1-Y/rise) | 12 | 2.49 % (delay/B-Y/fall/between) | 0.69 ps (slew/B-Y/fall/between) |
-| MAJIxp5_ASAP7_75t_SL | 32 | 0 | 12 | 0.89 % (slew/B-Y/fall) | 1.39 ps (slew/C-Y/rise) | 12 | 2.29 % (delay/A-Y/fall/between) | 0.95 ps (slew/A-Y/fall/between) |
-| XNOR2xp5_ASAP7_75t_SL | 39 | 0 | 16 | 0.51 % (slew/A-Y@!B/rise) | 0.83 ps (slew/A-Y@B/rise) | 16 | 1.92 % (delay/B-Y@!A/fall/between) | 0.98 ps (slew/B-Y@!A/rise/between) |
-| NAND3xp33_ASAP7_75t_SL | 31 | 0 | 12 | 1.04 % (slew/A-Y/rise) | 0.40 ps (slew/A-Y/rise) | 12 | 1.76 % (delay/A-Y/rise/between) | 0.96 ps (slew/A-Y/rise/between) |
-| BUFx8_ASAP7_75t_SL | 13 | 0 | 4 | 0.68 % (slew/A-Y/rise) | 0.35 ps (delay/A-Y/fall) | 4 | 0.42 % (delay/A-Y/fall/between) | 0.42 ps (delay/A-Y/rise/between) |
-| INVx1_ASAP7_75t_SL | 13 | 0 | 4 | 0.47 % (delay/A-Y/rise) | 0.73 ps (delay/A-Y/rise) | 4 | 2.45 % (delay/A-Y/fall/between) | 1.23 ps (slew/A-Y/fall/between) |
-| NAND2xp5_ASAP7_75t_SL | 23 | 0 | 8 | 1.10 % (slew/B-Y/rise) | 0.75 ps (slew/A-Y/rise) | 8 | 2.34 % (delay/B-Y/fall/between) | 0.69 ps (slew/B-Y/rise/between) |
+| AOI22xp5_ASAP7_75t_SL | 37 | 0 | 16 | 0.97 % (slew/B2-Y/rise) | 0.49 ps (slew/B2-Y/fall) | 16 | 3.84 % (delay/B1-Y/fall/between) | 2.14 ps (delay/B2-Y/rise/between) |
+| OAI21xp5_ASAP7_75t_SL | 29 | 0 | 12 | 0.96 % (delay/A1-Y/fall) | 0.38 ps (delay/A1-Y/rise) | 12 | 2.49 % (delay/B-Y/fall/between) | 0.69 ps (slew/B-Y/fall/between) |
+| MAJIxp5_ASAP7_75t_SL | 29 | 0 | 12 | 0.89 % (slew/B-Y/fall) | 1.39 ps (slew/C-Y/rise) | 12 | 2.29 % (delay/A-Y/fall/between) | 0.95 ps (slew/A-Y/fall/between) |
+| XNOR2xp5_ASAP7_75t_SL | 37 | 0 | 16 | 0.51 % (slew/A-Y@!B/rise) | 0.83 ps (slew/A-Y@B/rise) | 16 | 1.92 % (delay/B-Y@!A/fall/between) | 0.98 ps (slew/B-Y@!A/rise/between) |
+| NAND3xp33_ASAP7_75t_SL | 28 | 0 | 12 | 1.04 % (slew/A-Y/rise) | 0.40 ps (slew/A-Y/rise) | 12 | 1.76 % (delay/A-Y/rise/between) | 0.96 ps (slew/A-Y/rise/between) |
+| BUFx8_ASAP7_75t_SL | 12 | 0 | 4 | 0.68 % (slew/A-Y/rise) | 0.35 ps (delay/A-Y/fall) | 4 | 0.42 % (delay/A-Y/fall/between) | 0.42 ps (delay/A-Y/rise/between) |
+| INVx1_ASAP7_75t_SL | 12 | 0 | 4 | 0.47 % (delay/A-Y/rise) | 0.73 ps (delay/A-Y/rise) | 4 | 2.45 % (delay/A-Y/fall/between) | 1.23 ps (slew/A-Y/fall/between) |
+| NAND2xp5_ASAP7_75t_SL | 21 | 0 | 8 | 1.10 % (slew/B-Y/rise) | 0.75 ps (slew/A-Y/rise) | 8 | 2.34 % (delay/B-Y/fall/between) | 0.69 ps (slew/B-Y/rise/between) |
 
 ## Cells left out
 
@@ -39,9 +39,9 @@ The figures come from the build summaries `build/reports/first.json` (first run,
 
 | view | run | workers | ngspice runs started | from the cache | ngspice CPU time | wall time | CPU per arc and side state | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt_eol_step | first (cold) | 2 | 280 | 0 | 167.8 s | 88.9 s | 4.8 s | met |
-| tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 1.4 s | no delay run started | no run to judge |
+| tt_eol_step | first (cold) | 2 | 280 | 0 | 304.5 s | 156.2 s | 8.8 s | missed |
+| tt_eol_step | rerun (warm) | 2 | 0 | 280 | 0.0 s | 2.1 s | no delay run started | no run to judge |
 
-All 1 views, first (cold): 34 arcs and side states, 280 ngspice runs started and 0 from the cache, 167.8 s of ngspice CPU and 88.9 s of wall time.
+All 1 views, first (cold): 34 arcs and side states, 280 ngspice runs started and 0 from the cache, 304.5 s of ngspice CPU and 156.2 s of wall time.
 
-All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 280 from the cache, 0.0 s of ngspice CPU and 1.4 s of wall time.
+All 1 views, rerun (warm): 34 arcs and side states, 0 ngspice runs started and 280 from the cache, 0.0 s of ngspice CPU and 2.1 s of wall time.

@@ -1,6 +1,6 @@
 # Timing derate per flavour
 
-Written by `ubage report derate` at commit dc3c59b from `ubage derate` (build/derate/derate.json, commit dc3c59b), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
+Written by `ubage report derate` at commit 5483afd from `ubage derate` (build/derate/derate.json, commit 5483afd), `ubage derate-direct` (build/derate/direct.json), `ubage derate-paths` (build/derate/paths.json) and the path benches of the signoff runs in `build/signoff/ubage` and `build/signoff/ubage-lsl`, with the command
 
     ubage report derate --derates build/derate/derate.json --direct build/derate/direct.json --paths build/derate/paths.json --signoff build/signoff/ubage,build/signoff/ubage-lsl --out reports/derate.md
 
@@ -10,7 +10,7 @@ A flavour's derate is the largest ratio of its tt_eol_step delay to its tt delay
 
 ## Derates
 
-The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 4.1 s of CPU), and must match the unrounded derate within 0.5 %.
+The direct ratio is that of the slowest side state of the setting arc and point, run in ngspice on the tt and tt_eol_step netlists with a deck of its own (6 ngspice runs, 0 from the cache, 7.4 s of CPU), and must match the unrounded derate within 0.5 %.
 
 | flavour | derate | unrounded | set by | fresh / aged table (ps) | direct fresh / aged (ps) | direct ratio | difference | median | 95th percentile | ratios | cells counted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ The test design was mapped onto each flavour's delivered tt library with the cel
 
 | flavour | paths | tightest path | derated fresh (ps) | aged (ps) | margin (ps) | margin |
 |---|---|---|---|---|---|---|
-| R | 138 | c v > _47_/C v > _47_/Y ^ > _48_/A ^ > _48_/Y v > vote v | 76.41 | 71.80 | 4.61 | 6.42 % |
-| L | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 64.77 | 59.97 | 4.80 | 8.00 % |
-| SL | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 54.09 | 48.36 | 5.73 | 11.85 % |
+| R | 138 | c v > _47_/C v > _47_/Y ^ > _48_/A ^ > _48_/Y v > vote v | 72.97 | 68.62 | 4.35 | 6.34 % |
+| L | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 64.72 | 59.87 | 4.85 | 8.10 % |
+| SL | 138 | b[0] v > _49_/A2 v > _49_/Y ^ > _50_/B ^ > _50_/Y v > mixed v | 54.50 | 48.66 | 5.84 | 12.01 % |
 
 ## Whole-path error against ngspice
 
@@ -54,12 +54,12 @@ Each signoff configuration runs the path bench of its flavours at each of its vi
 
 | flavour | view | input rise | input fall | signoff run |
 |---|---|---|---|---|
-| L | tt | +4.36 % | +8.01 % | `build/signoff/ubage-lsl` |
-| L | tt_eol_step | +4.00 % | +7.94 % | `build/signoff/ubage-lsl` |
-| R | tt | +3.02 % | +7.87 % | `build/signoff/ubage` |
-| R | tt_eol_dc | +2.42 % | +7.65 % | `build/signoff/ubage` |
-| R | tt_eol_ids | +2.95 % | +7.93 % | `build/signoff/ubage` |
-| R | tt_eol_step | +2.64 % | +7.73 % | `build/signoff/ubage` |
-| R | tt_eol_vth | +2.63 % | +7.72 % | `build/signoff/ubage` |
-| SL | tt | +5.30 % | +7.98 % | `build/signoff/ubage-lsl` |
-| SL | tt_eol_step | +5.02 % | +7.81 % | `build/signoff/ubage-lsl` |
+| L | tt | +0.34 % | +3.46 % | `build/signoff/ubage-lsl` |
+| L | tt_eol_step | -0.23 % | +3.31 % | `build/signoff/ubage-lsl` |
+| R | tt | -1.71 % | +2.62 % | `build/signoff/ubage` |
+| R | tt_eol_dc | -2.51 % | +2.11 % | `build/signoff/ubage` |
+| R | tt_eol_ids | -1.81 % | +2.70 % | `build/signoff/ubage` |
+| R | tt_eol_step | -2.20 % | +2.34 % | `build/signoff/ubage` |
+| R | tt_eol_vth | -2.22 % | +2.33 % | `build/signoff/ubage` |
+| SL | tt | +2.24 % | +4.23 % | `build/signoff/ubage-lsl` |
+| SL | tt_eol_step | +1.68 % | +3.96 % | `build/signoff/ubage-lsl` |

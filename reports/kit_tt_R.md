@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, R cells
 
-Written by `ubage report kit` at commit dc3c59b from the signoff run in `build/signoff/ubage`, with the command
+Written by `ubage report kit` at commit 5483afd from the signoff run in `build/signoff/ubage`, with the command
 
     ubage report kit --signoff build/signoff/ubage --liberty build/lib/tt/ubage_asap7_R_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour R --out reports/kit_tt_R.md --plots build/reports
 
@@ -54,24 +54,24 @@ Each class with entries has a bar plot of the same bins:
 
 ## Arcs verdict per cell
 
-The table counts signoff's arcs items (delay, slew, capacitance, leakage and energy) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was pass.
+The table counts signoff's arcs items (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was pass.
 
 | cell | arcs items passed | failed | kit entries | kit median error |
 |---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | 41 | 0 | 784 | 2.31 % |
-| OAI21xp5_ASAP7_75t_R | 32 | 0 | 588 | 2.49 % |
-| MAJIxp5_ASAP7_75t_R | 31 | 0 | 588 | 2.50 % |
-| XNOR2xp5_ASAP7_75t_R | 39 | 0 | 784 | 2.88 % |
-| NAND3xp33_ASAP7_75t_R | 32 | 0 | 588 | 3.11 % |
-| BUFx8_ASAP7_75t_R | 13 | 0 | 196 | 2.73 % |
-| INVx1_ASAP7_75t_R | 13 | 0 | 196 | 2.64 % |
-| NAND2xp5_ASAP7_75t_R | 22 | 0 | 392 | 2.90 % |
+| AOI22xp5_ASAP7_75t_R | 37 | 0 | 784 | 2.31 % |
+| OAI21xp5_ASAP7_75t_R | 29 | 0 | 588 | 2.49 % |
+| MAJIxp5_ASAP7_75t_R | 28 | 0 | 588 | 2.50 % |
+| XNOR2xp5_ASAP7_75t_R | 37 | 0 | 784 | 2.88 % |
+| NAND3xp33_ASAP7_75t_R | 29 | 0 | 588 | 3.11 % |
+| BUFx8_ASAP7_75t_R | 12 | 0 | 196 | 2.73 % |
+| INVx1_ASAP7_75t_R | 12 | 0 | 196 | 2.64 % |
+| NAND2xp5_ASAP7_75t_R | 20 | 0 | 392 | 2.90 % |
 
 ## Build time
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 281 | 0 | 137.0 s | 238 | 134.3 s | 69.9 s |
-| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.7 s |
+| first (cold) | 2 | 281 | 0 | 342.6 s | 238 | 336.9 s | 178.4 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 2.8 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.

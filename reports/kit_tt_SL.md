@@ -1,6 +1,6 @@
 # Kit comparison of the tt view, SL cells
 
-Written by `ubage report kit` at commit dc3c59b from the signoff run in `build/signoff/ubage-lsl`, with the command
+Written by `ubage report kit` at commit 5483afd from the signoff run in `build/signoff/ubage-lsl`, with the command
 
     ubage report kit --signoff build/signoff/ubage-lsl --liberty build/lib/tt/ubage_asap7_{flavour}_tt.lib --first build/reports/first.json --rerun build/reports/rerun.json --flavour L,SL --out reports/kit_tt_{flavour}.md --plots build/reports
 
@@ -58,24 +58,24 @@ Each class with entries has a bar plot of the same bins:
 
 ## Arcs verdict per cell
 
-The table counts signoff's arcs items (delay, slew, capacitance, leakage and energy) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was pass.
+The table counts signoff's arcs items (delay, slew, leakage and energy, and no capacitance, whose definition the configuration states) of each cell, next to the cell's kit entries. Signoff's arcs check as a whole was pass.
 
 | cell | arcs items passed | failed | kit entries | kit median error |
 |---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_SL | 41 | 0 | 784 | 2.10 % |
-| OAI21xp5_ASAP7_75t_SL | 31 | 0 | 588 | 2.02 % |
-| MAJIxp5_ASAP7_75t_SL | 31 | 0 | 588 | 2.15 % |
-| XNOR2xp5_ASAP7_75t_SL | 38 | 0 | 784 | 2.08 % |
-| NAND3xp33_ASAP7_75t_SL | 32 | 0 | 588 | 2.23 % |
-| BUFx8_ASAP7_75t_SL | 13 | 0 | 196 | 1.65 % |
-| INVx1_ASAP7_75t_SL | 13 | 0 | 196 | 2.14 % |
-| NAND2xp5_ASAP7_75t_SL | 23 | 0 | 392 | 2.32 % |
+| AOI22xp5_ASAP7_75t_SL | 37 | 0 | 784 | 2.10 % |
+| OAI21xp5_ASAP7_75t_SL | 28 | 0 | 588 | 2.02 % |
+| MAJIxp5_ASAP7_75t_SL | 28 | 0 | 588 | 2.15 % |
+| XNOR2xp5_ASAP7_75t_SL | 36 | 0 | 784 | 2.08 % |
+| NAND3xp33_ASAP7_75t_SL | 29 | 0 | 588 | 2.23 % |
+| BUFx8_ASAP7_75t_SL | 12 | 0 | 196 | 1.65 % |
+| INVx1_ASAP7_75t_SL | 12 | 0 | 196 | 2.14 % |
+| NAND2xp5_ASAP7_75t_SL | 21 | 0 | 392 | 2.32 % |
 
 ## Build time
 
 | run | workers | ngspice runs started | from the cache | ngspice CPU time | delay runs started | their CPU time | wall time |
 |---|---|---|---|---|---|---|---|
-| first (cold) | 2 | 280 | 0 | 146.3 s | 238 | 143.2 s | 74.7 s |
-| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 1.6 s |
+| first (cold) | 2 | 280 | 0 | 309.4 s | 238 | 304.8 s | 159.1 s |
+| rerun (warm) | 2 | 0 | 280 | 0.0 s | 0 | 0.0 s | 2.9 s |
 
 The first build is cold only where `build/cache` was empty, which the started and cached counts show.

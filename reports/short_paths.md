@@ -1,12 +1,12 @@
 # Two-stage timed paths
 
-Written by `scripts/short_report.py` at commit 4456b9d, with the command
+Written by `scripts/short_report.py` at commit 5483afd, with the command
 
     scripts/short_report.py --signoff build/signoff/ubage --signoff build/signoff/ubage-lsl --out reports/short_paths.md
 
 from the runs that signoff left in `build/signoff/ubage`, `build/signoff/ubage-lsl`.
 
-Each path runs from an input port, driven by a 20 ps ramp (10 to 90 %), through an INVx1 into one input of the cell under test, whose side inputs are tied to the rails so that its output follows. The light load is one INVx1 input and 0.2 fF of wire, the heavy load eight INVx1 inputs and 6 fF, and for BUFx8 four INVx1 and 2 fF, and sixteen INVx1 and 80 fF. ngspice ran every side state that sensitises the pin on the view's netlists, and the delay given is that of the slowest state, from the port's 50 % point to the output's 50 % point. OpenSTA timed the same circuits on the view's delivered library (`make path-sta`, `tcl/short.tcl`), and its arrival is the same for every state of a group. The error is 100 (OpenSTA - ngspice) / ngspice, and signoff bounds the worst of each flavour, view and load to 10 % either way. Every state's delay is in `short_paths.tsv` of each run folder.
+Each path runs from an input port, driven by a 20 ps ramp (10 to 90 %), through an INVx1 into one input of the cell under test, whose side inputs are tied to the rails so that its output follows. The light load is one INVx1 input and 0.2 fF of wire, the heavy load eight INVx1 inputs and 6 fF, and for BUFx8 four INVx1 and 2 fF, and sixteen INVx1 and 80 fF. ngspice ran every side state that sensitises the pin on the view's netlists, and the delay given is that of the slowest state, from the port's 50 % point to the output's 50 % point. OpenSTA timed the same circuits on the view's candidate library (`make path-sta`, `tcl/short.tcl`), which is the delivered library with any cell that a `present` row leaves out, and its arrival is the same for every state of a group. The error is 100 (OpenSTA - ngspice) / ngspice, and signoff bounds the worst of each flavour, view and load to 10 % either way. Every state's delay is in `short_paths.tsv` of each run folder.
 
 ## Libraries
 
@@ -14,26 +14,26 @@ Each library that OpenSTA read is named with the first 16 hex digits of its SHA-
 
 | flavour | view | library | SHA-256 |
 |---|---|---|---|
-| R | tt | `build/lib/tt/ubage_asap7_R_tt.lib` | 46b78889b71cf3bc |
-| R | tt_eol_vth | `build/lib/tt_eol_vth/ubage_asap7_R_tt_eol_vth.lib` | e8c03087ee9cd070 |
-| R | tt_eol_step | `build/lib/tt_eol_step/ubage_asap7_R_tt_eol_step.lib` | 3921f0f1fd24e009 |
-| R | tt_eol_ids | `build/lib/tt_eol_ids/ubage_asap7_R_tt_eol_ids.lib` | f4c6a996f04222c5 |
-| R | tt_eol_dc | `build/lib/tt_eol_dc/ubage_asap7_R_tt_eol_dc.lib` | 5cf589af0f6c735d |
-| L | tt | `build/lib/tt/ubage_asap7_L_tt.lib` | 0eb779e52ef54f1e |
-| L | tt_eol_step | `build/lib/tt_eol_step/ubage_asap7_L_tt_eol_step.lib` | 49b1bde22bc8ade3 |
-| SL | tt | `build/lib/tt/ubage_asap7_SL_tt.lib` | af901b0293c8d8d2 |
-| SL | tt_eol_step | `build/lib/tt_eol_step/ubage_asap7_SL_tt_eol_step.lib` | e37372b4bcb3fe16 |
+| R | tt | `build/candidate/tt/ubage_asap7_R_tt.lib` | 2a63fd5d899fe459 |
+| R | tt_eol_vth | `build/candidate/tt_eol_vth/ubage_asap7_R_tt_eol_vth.lib` | eb991171b3dfa9c8 |
+| R | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_R_tt_eol_step.lib` | acc8dc65bd9316cb |
+| R | tt_eol_ids | `build/candidate/tt_eol_ids/ubage_asap7_R_tt_eol_ids.lib` | 35880f1ad76bba9f |
+| R | tt_eol_dc | `build/candidate/tt_eol_dc/ubage_asap7_R_tt_eol_dc.lib` | 6b94e57623284261 |
+| L | tt | `build/candidate/tt/ubage_asap7_L_tt.lib` | 328f89ae61cef731 |
+| L | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_L_tt_eol_step.lib` | 9cb0fd8ddbb7e1a6 |
+| SL | tt | `build/candidate/tt/ubage_asap7_SL_tt.lib` | 2e7bd5dd8a8abfe8 |
+| SL | tt_eol_step | `build/candidate/tt_eol_step/ubage_asap7_SL_tt_eol_step.lib` | 8d1a390f3f9e0f71 |
 
 ## Signoff rows
 
 | configuration | row | status | signoff's words |
 |---|---|---|---|
-| ubage | short_R_light | fail | 13.491 % (at least -10, at most 10) at tt; 5 values from 13.134 to 13.491, 5 outside |
-| ubage | short_R_heavy | fail | 11.128 % (at least -10, at most 10) at tt_eol_dc; 5 values from 10.244 to 11.128, 5 outside |
-| ubage-lsl | short_L_light | fail | 14.04 % (at least -10, at most 10) at tt; 2 values from 13.681 to 14.04, 2 outside |
-| ubage-lsl | short_L_heavy | pass | 9.962 % (at least -10, at most 10) at tt_eol_step; 2 values from 9.344 to 9.962 |
-| ubage-lsl | short_SL_light | fail | 14.962 % (at least -10, at most 10) at tt_eol_step; 2 values from 14.899 to 14.962, 2 outside |
-| ubage-lsl | short_SL_heavy | pass | 9.074 % (at least -10, at most 10) at tt_eol_step; 2 values from 8.259 to 9.074 |
+| ubage | short_R_light | pass | 6.251 % (at least -10, at most 10) at tt; 5 values from 5.472 to 6.251 |
+| ubage | short_R_heavy | pass | -1.691 % (at least -10, at most 10) at tt_eol_dc; 5 values from -1.691 to -1.483 |
+| ubage-lsl | short_L_light | pass | 6.375 % (at least -10, at most 10) at tt; 2 values from 6.157 to 6.375 |
+| ubage-lsl | short_L_heavy | pass | -4.607 % (at least -10, at most 10) at tt_eol_step; 2 values from -4.607 to -3.867 |
+| ubage-lsl | short_SL_light | pass | 8.641 % (at least -10, at most 10) at tt; 2 values from 7.874 to 8.641 |
+| ubage-lsl | short_SL_heavy | pass | -7.284 % (at least -10, at most 10) at tt_eol_step; 2 values from -7.284 to -5.355 |
 
 ## Worst paths
 
@@ -41,24 +41,24 @@ The worst path of each flavour, view and load is the one whose error is largest 
 
 | flavour | view | load | error | cell | group | port edge | slowest side state | ngspice (ps) | OpenSTA (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| R | tt | light | +13.49 % | NAND3xp33 | C | fall | A=1 B=1 | 23.23 | 26.37 |
-| R | tt | heavy | +10.24 % | AOI22xp5 | B1 | fall | A1=0 A2=1 B2=1 | 75.87 | 83.64 |
-| R | tt_eol_vth | light | +13.29 % | NAND3xp33 | C | fall | A=1 B=1 | 24.30 | 27.53 |
-| R | tt_eol_vth | heavy | +10.85 % | AOI22xp5 | B1 | fall | A1=0 A2=1 B2=1 | 77.85 | 86.30 |
-| R | tt_eol_step | light | +13.30 % | NAND3xp33 | C | fall | A=1 B=1 | 24.27 | 27.49 |
-| R | tt_eol_step | heavy | +10.83 % | AOI22xp5 | B1 | fall | A1=0 A2=1 B2=1 | 77.81 | 86.23 |
-| R | tt_eol_ids | light | +13.39 % | NAND3xp33 | C | fall | A=1 B=1 | 23.97 | 27.18 |
-| R | tt_eol_ids | heavy | +10.50 % | AOI22xp5 | B1 | fall | A1=0 A2=1 B2=1 | 77.92 | 86.11 |
-| R | tt_eol_dc | light | +13.13 % | NAND3xp33 | C | fall | A=1 B=1 | 25.07 | 28.36 |
-| R | tt_eol_dc | heavy | +11.13 % | AOI22xp5 | B1 | fall | A1=0 A2=0 B2=1 | 79.40 | 88.24 |
-| L | tt | light | +14.04 % | INVx1 | A | rise | - | 12.74 | 14.53 |
-| L | tt | heavy | +9.34 % | NAND2xp5 | B | fall | A=1 | 60.99 | 66.69 |
-| L | tt_eol_step | light | +13.68 % | NAND2xp5 | B | fall | A=1 | 16.00 | 18.18 |
-| L | tt_eol_step | heavy | +9.96 % | NAND2xp5 | B | fall | A=1 | 62.44 | 68.66 |
-| SL | tt | light | +14.90 % | INVx1 | A | rise | - | 10.52 | 12.09 |
-| SL | tt | heavy | +8.26 % | NAND2xp5 | B | fall | A=1 | 53.36 | 57.76 |
-| SL | tt_eol_step | light | +14.96 % | INVx1 | A | rise | - | 11.05 | 12.71 |
-| SL | tt_eol_step | heavy | +9.07 % | NAND2xp5 | B | fall | A=1 | 54.37 | 59.30 |
+| R | tt | light | +6.25 % | NAND3xp33 | C | fall | A=1 B=1 | 23.23 | 24.69 |
+| R | tt | heavy | -1.48 % | MAJIxp5 | C | rise | A=0 B=1 | 102.34 | 100.83 |
+| R | tt_eol_vth | light | +5.84 % | NAND3xp33 | C | fall | A=1 B=1 | 24.30 | 25.72 |
+| R | tt_eol_vth | heavy | -1.58 % | MAJIxp5 | C | rise | A=0 B=1 | 109.40 | 107.67 |
+| R | tt_eol_step | light | +5.87 % | NAND3xp33 | C | fall | A=1 B=1 | 24.27 | 25.69 |
+| R | tt_eol_step | heavy | -1.56 % | MAJIxp5 | C | rise | A=0 B=1 | 109.11 | 107.40 |
+| R | tt_eol_ids | light | +6.09 % | NAND3xp33 | C | fall | A=1 B=1 | 23.97 | 25.43 |
+| R | tt_eol_ids | heavy | -1.65 % | MAJIxp5 | C | rise | A=0 B=1 | 108.97 | 107.17 |
+| R | tt_eol_dc | light | +5.47 % | NAND3xp33 | C | fall | A=1 B=1 | 25.07 | 26.44 |
+| R | tt_eol_dc | heavy | -1.69 % | MAJIxp5 | C | rise | A=0 B=1 | 114.50 | 112.57 |
+| L | tt | light | +6.38 % | NAND2xp5 | B | rise | A=1 | 14.38 | 15.30 |
+| L | tt | heavy | -3.87 % | MAJIxp5 | C | rise | A=0 B=1 | 86.50 | 83.16 |
+| L | tt_eol_step | light | +6.16 % | NAND3xp33 | C | fall | A=1 B=1 | 19.46 | 20.66 |
+| L | tt_eol_step | heavy | -4.61 % | MAJIxp5 | C | rise | A=0 B=1 | 92.42 | 88.16 |
+| SL | tt | light | +8.64 % | NAND3xp33 | A | rise | B=1 C=1 | 12.50 | 13.58 |
+| SL | tt | heavy | -5.36 % | XNOR2xp5 | A when !B | rise | B=0 | 74.42 | 70.43 |
+| SL | tt_eol_step | light | +7.87 % | NAND2xp5 | B | rise | A=1 | 12.63 | 13.62 |
+| SL | tt_eol_step | heavy | -7.28 % | MAJIxp5 | C | rise | A=0 B=1 | 82.36 | 76.36 |
 
 ## Paths
 
@@ -66,421 +66,421 @@ The worst path of each flavour, view and load is the one whose error is largest 
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 24.02 | 25.80 | +7.44 % | 98.46 | 106.44 | +8.11 % |
-| AOI22xp5 | A1 | fall | 3 | 21.56 | 23.44 | +8.72 % | 77.18 | 84.30 | +9.22 % |
-| AOI22xp5 | A2 | rise | 3 | 23.39 | 25.49 | +8.98 % | 98.11 | 106.36 | +8.40 % |
-| AOI22xp5 | A2 | fall | 3 | 21.89 | 23.89 | +9.14 % | 77.67 | 84.85 | +9.25 % |
-| AOI22xp5 | B1 | rise | 3 | 23.33 | 25.70 | +10.17 % | 97.96 | 106.41 | +8.63 % |
-| AOI22xp5 | B1 | fall | 3 | 20.08 | 22.38 | +11.47 % | 75.87 | 83.64 | +10.24 % |
-| AOI22xp5 | B2 | rise | 3 | 22.62 | 25.24 | +11.58 % | 97.57 | 106.20 | +8.85 % |
-| AOI22xp5 | B2 | fall | 3 | 20.38 | 22.73 | +11.52 % | 76.37 | 84.11 | +10.14 % |
-| OAI21xp5 | A1 | rise | 1 | 21.45 | 23.70 | +10.47 % | 96.21 | 104.53 | +8.65 % |
-| OAI21xp5 | A1 | fall | 1 | 20.79 | 22.81 | +9.71 % | 76.34 | 83.69 | +9.62 % |
-| OAI21xp5 | A2 | rise | 1 | 21.19 | 23.88 | +12.70 % | 96.22 | 104.88 | +9.00 % |
-| OAI21xp5 | A2 | fall | 1 | 20.23 | 22.58 | +11.62 % | 76.04 | 83.65 | +10.01 % |
-| OAI21xp5 | B | rise | 3 | 17.45 | 19.11 | +9.54 % | 55.19 | 60.24 | +9.14 % |
-| OAI21xp5 | B | fall | 3 | 21.07 | 23.36 | +10.88 % | 76.86 | 84.32 | +9.70 % |
-| MAJIxp5 | A | rise | 2 | 22.90 | 25.56 | +11.61 % | 98.81 | 107.53 | +8.83 % |
-| MAJIxp5 | A | fall | 2 | 21.56 | 23.90 | +10.84 % | 78.15 | 85.92 | +9.94 % |
-| MAJIxp5 | B | rise | 2 | 28.30 | 30.73 | +8.58 % | 103.91 | 112.27 | +8.04 % |
-| MAJIxp5 | B | fall | 2 | 26.88 | 29.16 | +8.46 % | 83.30 | 90.78 | +8.97 % |
-| MAJIxp5 | C | rise | 2 | 26.94 | 28.44 | +5.55 % | 102.34 | 109.95 | +7.43 % |
-| MAJIxp5 | C | fall | 2 | 24.74 | 27.15 | +9.77 % | 81.08 | 88.90 | +9.64 % |
-| XNOR2xp5 | A when B | rise | 1 | 33.15 | 34.59 | +4.36 % | 89.44 | 96.06 | +7.41 % |
-| XNOR2xp5 | A when B | fall | 1 | 30.58 | 32.43 | +6.05 % | 68.89 | 74.07 | +7.52 % |
-| XNOR2xp5 | A when !B | rise | 1 | 25.23 | 27.09 | +7.40 % | 99.85 | 107.85 | +8.02 % |
-| XNOR2xp5 | A when !B | fall | 1 | 23.90 | 26.07 | +9.09 % | 79.61 | 87.12 | +9.44 % |
-| XNOR2xp5 | B when A | rise | 1 | 32.41 | 33.29 | +2.72 % | 87.51 | 93.36 | +6.68 % |
-| XNOR2xp5 | B when A | fall | 1 | 29.88 | 31.42 | +5.15 % | 67.91 | 72.79 | +7.19 % |
-| XNOR2xp5 | B when !A | rise | 1 | 24.53 | 26.63 | +8.56 % | 99.38 | 107.55 | +8.22 % |
-| XNOR2xp5 | B when !A | fall | 1 | 22.90 | 24.91 | +8.75 % | 78.76 | 86.20 | +9.45 % |
-| NAND3xp33 | A | rise | 1 | 18.70 | 20.92 | +11.85 % | 75.69 | 82.61 | +9.14 % |
-| NAND3xp33 | A | fall | 1 | 22.43 | 25.29 | +12.71 % | 102.84 | 112.87 | +9.75 % |
-| NAND3xp33 | B | rise | 1 | 19.43 | 21.41 | +10.17 % | 76.27 | 83.02 | +8.85 % |
-| NAND3xp33 | B | fall | 1 | 22.85 | 25.90 | +13.32 % | 103.02 | 113.31 | +9.99 % |
-| NAND3xp33 | C | rise | 1 | 20.36 | 22.26 | +9.34 % | 77.31 | 83.98 | +8.63 % |
-| NAND3xp33 | C | fall | 1 | 23.23 | 26.37 | +13.49 % | 103.40 | 113.77 | +10.03 % |
-| BUFx8 | A | rise | 1 | 35.78 | 37.39 | +4.50 % | 76.65 | 78.37 | +2.25 % |
-| BUFx8 | A | fall | 1 | 35.15 | 36.72 | +4.45 % | 82.03 | 83.86 | +2.24 % |
-| INVx1 | A | rise | 1 | 16.17 | 18.13 | +12.13 % | 54.14 | 59.35 | +9.63 % |
-| INVx1 | A | fall | 1 | 16.90 | 18.80 | +11.24 % | 48.77 | 53.44 | +9.58 % |
-| NAND2xp5 | A | rise | 1 | 18.88 | 20.81 | +10.25 % | 75.71 | 82.40 | +8.84 % |
-| NAND2xp5 | A | fall | 1 | 18.96 | 21.34 | +12.55 % | 74.56 | 82.11 | +10.13 % |
-| NAND2xp5 | B | rise | 1 | 18.08 | 20.33 | +12.47 % | 75.21 | 82.14 | +9.21 % |
-| NAND2xp5 | B | fall | 1 | 18.96 | 21.43 | +13.00 % | 74.80 | 82.35 | +10.09 % |
+| AOI22xp5 | A1 | rise | 3 | 24.02 | 24.49 | +1.97 % | 98.46 | 97.51 | -0.97 % |
+| AOI22xp5 | A1 | fall | 3 | 21.56 | 22.40 | +3.89 % | 77.18 | 77.43 | +0.32 % |
+| AOI22xp5 | A2 | rise | 3 | 23.39 | 23.92 | +2.26 % | 98.11 | 97.17 | -0.96 % |
+| AOI22xp5 | A2 | fall | 3 | 21.89 | 22.42 | +2.42 % | 77.67 | 77.54 | -0.16 % |
+| AOI22xp5 | B1 | rise | 3 | 23.33 | 24.04 | +3.04 % | 97.96 | 97.13 | -0.85 % |
+| AOI22xp5 | B1 | fall | 3 | 20.08 | 21.03 | +4.72 % | 75.87 | 76.46 | +0.77 % |
+| AOI22xp5 | B2 | rise | 3 | 22.62 | 23.37 | +3.34 % | 97.57 | 96.71 | -0.88 % |
+| AOI22xp5 | B2 | fall | 3 | 20.38 | 20.99 | +2.96 % | 76.37 | 76.53 | +0.21 % |
+| OAI21xp5 | A1 | rise | 1 | 21.45 | 22.17 | +3.31 % | 96.21 | 95.38 | -0.86 % |
+| OAI21xp5 | A1 | fall | 1 | 20.79 | 21.35 | +2.72 % | 76.34 | 76.40 | +0.08 % |
+| OAI21xp5 | A2 | rise | 1 | 21.19 | 21.99 | +3.78 % | 96.22 | 95.37 | -0.88 % |
+| OAI21xp5 | A2 | fall | 1 | 20.23 | 20.84 | +3.03 % | 76.04 | 76.07 | +0.05 % |
+| OAI21xp5 | B | rise | 3 | 17.45 | 18.00 | +3.15 % | 55.19 | 55.24 | +0.09 % |
+| OAI21xp5 | B | fall | 3 | 21.07 | 22.01 | +4.48 % | 76.86 | 77.14 | +0.36 % |
+| MAJIxp5 | A | rise | 2 | 22.90 | 23.66 | +3.28 % | 98.81 | 97.92 | -0.90 % |
+| MAJIxp5 | A | fall | 2 | 21.56 | 22.14 | +2.67 % | 78.15 | 78.24 | +0.12 % |
+| MAJIxp5 | B | rise | 2 | 28.30 | 28.57 | +0.94 % | 103.91 | 102.50 | -1.36 % |
+| MAJIxp5 | B | fall | 2 | 26.88 | 26.93 | +0.16 % | 83.30 | 82.72 | -0.70 % |
+| MAJIxp5 | C | rise | 2 | 26.94 | 27.02 | +0.30 % | 102.34 | 100.83 | -1.48 % |
+| MAJIxp5 | C | fall | 2 | 24.74 | 25.86 | +4.56 % | 81.08 | 81.70 | +0.76 % |
+| XNOR2xp5 | A when B | rise | 1 | 33.15 | 33.28 | +0.41 % | 89.44 | 88.97 | -0.52 % |
+| XNOR2xp5 | A when B | fall | 1 | 30.58 | 31.27 | +2.26 % | 68.89 | 69.11 | +0.31 % |
+| XNOR2xp5 | A when !B | rise | 1 | 25.23 | 25.61 | +1.51 % | 99.85 | 98.75 | -1.10 % |
+| XNOR2xp5 | A when !B | fall | 1 | 23.90 | 24.68 | +3.29 % | 79.61 | 79.92 | +0.39 % |
+| XNOR2xp5 | B when A | rise | 1 | 32.41 | 32.65 | +0.74 % | 87.51 | 86.92 | -0.68 % |
+| XNOR2xp5 | B when A | fall | 1 | 29.88 | 30.55 | +2.26 % | 67.91 | 68.12 | +0.31 % |
+| XNOR2xp5 | B when !A | rise | 1 | 24.53 | 25.69 | +4.75 % | 99.38 | 99.01 | -0.37 % |
+| XNOR2xp5 | B when !A | fall | 1 | 22.90 | 23.80 | +3.91 % | 78.76 | 79.28 | +0.67 % |
+| NAND3xp33 | A | rise | 1 | 18.70 | 19.44 | +3.93 % | 75.69 | 75.32 | -0.49 % |
+| NAND3xp33 | A | fall | 1 | 22.43 | 23.16 | +3.22 % | 102.84 | 102.34 | -0.48 % |
+| NAND3xp33 | B | rise | 1 | 19.43 | 20.16 | +3.74 % | 76.27 | 75.95 | -0.41 % |
+| NAND3xp33 | B | fall | 1 | 22.85 | 24.18 | +5.78 % | 103.02 | 103.19 | +0.17 % |
+| NAND3xp33 | C | rise | 1 | 20.36 | 21.02 | +3.23 % | 77.31 | 76.93 | -0.49 % |
+| NAND3xp33 | C | fall | 1 | 23.23 | 24.69 | +6.25 % | 103.40 | 103.70 | +0.29 % |
+| BUFx8 | A | rise | 1 | 35.78 | 35.89 | +0.32 % | 76.65 | 76.26 | -0.51 % |
+| BUFx8 | A | fall | 1 | 35.15 | 35.02 | -0.37 % | 82.03 | 81.39 | -0.78 % |
+| INVx1 | A | rise | 1 | 16.17 | 16.76 | +3.62 % | 54.14 | 54.10 | -0.08 % |
+| INVx1 | A | fall | 1 | 16.90 | 17.40 | +2.99 % | 48.77 | 48.72 | -0.10 % |
+| NAND2xp5 | A | rise | 1 | 18.88 | 19.57 | +3.66 % | 75.71 | 75.35 | -0.48 % |
+| NAND2xp5 | A | fall | 1 | 18.96 | 20.04 | +5.71 % | 74.56 | 74.99 | +0.57 % |
+| NAND2xp5 | B | rise | 1 | 18.08 | 18.83 | +4.15 % | 75.21 | 74.83 | -0.51 % |
+| NAND2xp5 | B | fall | 1 | 18.96 | 19.65 | +3.65 % | 74.80 | 74.74 | -0.09 % |
 
 ### R at tt_eol_vth
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 25.50 | 27.37 | +7.30 % | 105.34 | 114.13 | +8.35 % |
-| AOI22xp5 | A1 | fall | 3 | 22.59 | 24.52 | +8.59 % | 79.27 | 86.95 | +9.70 % |
-| AOI22xp5 | A2 | rise | 3 | 24.86 | 27.04 | +8.77 % | 105.00 | 114.06 | +8.63 % |
-| AOI22xp5 | A2 | fall | 3 | 22.91 | 24.95 | +8.91 % | 79.73 | 87.47 | +9.71 % |
-| AOI22xp5 | B1 | rise | 3 | 24.75 | 27.24 | +10.06 % | 104.78 | 114.08 | +8.87 % |
-| AOI22xp5 | B1 | fall | 3 | 21.11 | 23.48 | +11.23 % | 77.85 | 86.30 | +10.85 % |
-| AOI22xp5 | B2 | rise | 3 | 24.01 | 26.74 | +11.39 % | 104.37 | 113.85 | +9.09 % |
-| AOI22xp5 | B2 | fall | 3 | 21.40 | 23.79 | +11.19 % | 78.33 | 86.73 | +10.72 % |
-| OAI21xp5 | A1 | rise | 1 | 22.78 | 25.14 | +10.35 % | 102.90 | 112.08 | +8.92 % |
-| OAI21xp5 | A1 | fall | 1 | 21.78 | 23.84 | +9.44 % | 78.22 | 86.19 | +10.19 % |
-| OAI21xp5 | A2 | rise | 1 | 22.48 | 25.29 | +12.48 % | 102.90 | 112.41 | +9.24 % |
-| OAI21xp5 | A2 | fall | 1 | 21.24 | 23.64 | +11.29 % | 77.91 | 86.14 | +10.57 % |
-| OAI21xp5 | B | rise | 3 | 18.41 | 20.11 | +9.23 % | 58.52 | 63.99 | +9.33 % |
-| OAI21xp5 | B | fall | 3 | 22.11 | 24.47 | +10.71 % | 78.88 | 86.90 | +10.17 % |
-| MAJIxp5 | A | rise | 2 | 24.31 | 27.09 | +11.41 % | 105.70 | 115.28 | +9.06 % |
-| MAJIxp5 | A | fall | 2 | 22.62 | 25.01 | +10.57 % | 80.28 | 88.74 | +10.54 % |
-| MAJIxp5 | B | rise | 2 | 29.93 | 32.44 | +8.40 % | 110.87 | 120.04 | +8.27 % |
-| MAJIxp5 | B | fall | 2 | 28.10 | 30.46 | +8.39 % | 85.56 | 93.75 | +9.57 % |
-| MAJIxp5 | C | rise | 2 | 28.53 | 30.08 | +5.43 % | 109.40 | 117.74 | +7.62 % |
-| MAJIxp5 | C | fall | 2 | 25.89 | 28.43 | +9.79 % | 83.34 | 91.90 | +10.26 % |
-| XNOR2xp5 | A when B | rise | 1 | 34.77 | 36.21 | +4.14 % | 92.45 | 99.59 | +7.72 % |
-| XNOR2xp5 | A when B | fall | 1 | 32.25 | 34.20 | +6.04 % | 72.25 | 77.83 | +7.74 % |
-| XNOR2xp5 | A when !B | rise | 1 | 26.59 | 28.58 | +7.48 % | 106.01 | 114.83 | +8.32 % |
-| XNOR2xp5 | A when !B | fall | 1 | 25.09 | 27.39 | +9.16 % | 82.08 | 90.35 | +10.07 % |
-| XNOR2xp5 | B when A | rise | 1 | 34.04 | 34.88 | +2.47 % | 90.48 | 96.79 | +6.98 % |
-| XNOR2xp5 | B when A | fall | 1 | 31.54 | 33.10 | +4.94 % | 71.22 | 76.44 | +7.32 % |
-| XNOR2xp5 | B when !A | rise | 1 | 25.81 | 28.02 | +8.56 % | 105.47 | 114.44 | +8.50 % |
-| XNOR2xp5 | B when !A | fall | 1 | 24.09 | 26.20 | +8.79 % | 81.22 | 89.40 | +10.07 % |
-| NAND3xp33 | A | rise | 1 | 19.78 | 22.05 | +11.50 % | 80.29 | 87.81 | +9.37 % |
-| NAND3xp33 | A | fall | 1 | 23.46 | 26.37 | +12.41 % | 104.90 | 115.75 | +10.35 % |
-| NAND3xp33 | B | rise | 1 | 20.55 | 22.59 | +9.90 % | 80.94 | 88.30 | +9.09 % |
-| NAND3xp33 | B | fall | 1 | 23.88 | 27.00 | +13.04 % | 105.09 | 116.20 | +10.58 % |
-| NAND3xp33 | C | rise | 1 | 21.53 | 23.50 | +9.14 % | 82.06 | 89.35 | +8.88 % |
-| NAND3xp33 | C | fall | 1 | 24.30 | 27.53 | +13.29 % | 105.50 | 116.73 | +10.64 % |
-| BUFx8 | A | rise | 1 | 37.84 | 39.45 | +4.25 % | 80.08 | 81.83 | +2.18 % |
-| BUFx8 | A | fall | 1 | 37.25 | 38.84 | +4.26 % | 87.14 | 89.04 | +2.18 % |
-| INVx1 | A | rise | 1 | 17.05 | 19.05 | +11.72 % | 57.38 | 63.01 | +9.81 % |
-| INVx1 | A | fall | 1 | 17.91 | 19.84 | +10.80 % | 50.56 | 55.52 | +9.80 % |
-| NAND2xp5 | A | rise | 1 | 19.93 | 21.93 | +10.03 % | 80.30 | 87.60 | +9.09 % |
-| NAND2xp5 | A | fall | 1 | 19.97 | 22.40 | +12.18 % | 76.52 | 84.63 | +10.60 % |
-| NAND2xp5 | B | rise | 1 | 19.11 | 21.43 | +12.13 % | 79.83 | 87.37 | +9.45 % |
-| NAND2xp5 | B | fall | 1 | 19.95 | 22.46 | +12.56 % | 76.73 | 84.81 | +10.53 % |
+| AOI22xp5 | A1 | rise | 3 | 25.50 | 25.91 | +1.60 % | 105.34 | 104.28 | -1.01 % |
+| AOI22xp5 | A1 | fall | 3 | 22.59 | 23.43 | +3.72 % | 79.27 | 79.65 | +0.48 % |
+| AOI22xp5 | A2 | rise | 3 | 24.86 | 25.30 | +1.77 % | 105.00 | 103.92 | -1.03 % |
+| AOI22xp5 | A2 | fall | 3 | 22.91 | 23.39 | +2.11 % | 79.73 | 79.71 | -0.03 % |
+| AOI22xp5 | B1 | rise | 3 | 24.75 | 25.44 | +2.77 % | 104.78 | 103.87 | -0.87 % |
+| AOI22xp5 | B1 | fall | 3 | 21.11 | 22.02 | +4.33 % | 77.85 | 78.63 | +1.00 % |
+| AOI22xp5 | B2 | rise | 3 | 24.01 | 24.72 | +2.96 % | 104.37 | 103.42 | -0.91 % |
+| AOI22xp5 | B2 | fall | 3 | 21.40 | 21.93 | +2.51 % | 78.33 | 78.66 | +0.41 % |
+| OAI21xp5 | A1 | rise | 1 | 22.78 | 23.45 | +2.92 % | 102.90 | 101.99 | -0.88 % |
+| OAI21xp5 | A1 | fall | 1 | 21.78 | 22.30 | +2.38 % | 78.22 | 78.46 | +0.30 % |
+| OAI21xp5 | A2 | rise | 1 | 22.48 | 23.24 | +3.39 % | 102.90 | 101.97 | -0.91 % |
+| OAI21xp5 | A2 | fall | 1 | 21.24 | 21.79 | +2.58 % | 77.91 | 78.10 | +0.24 % |
+| OAI21xp5 | B | rise | 3 | 18.41 | 18.90 | +2.67 % | 58.52 | 58.54 | +0.02 % |
+| OAI21xp5 | B | fall | 3 | 22.11 | 23.01 | +4.11 % | 78.88 | 79.25 | +0.47 % |
+| MAJIxp5 | A | rise | 2 | 24.31 | 25.02 | +2.93 % | 105.70 | 104.72 | -0.93 % |
+| MAJIxp5 | A | fall | 2 | 22.62 | 23.13 | +2.23 % | 80.28 | 80.55 | +0.34 % |
+| MAJIxp5 | B | rise | 2 | 29.93 | 30.12 | +0.65 % | 110.87 | 109.34 | -1.38 % |
+| MAJIxp5 | B | fall | 2 | 28.10 | 28.06 | -0.14 % | 85.56 | 85.15 | -0.49 % |
+| MAJIxp5 | C | rise | 2 | 28.53 | 28.52 | -0.06 % | 109.40 | 107.67 | -1.58 % |
+| MAJIxp5 | C | fall | 2 | 25.89 | 27.03 | +4.38 % | 83.34 | 84.19 | +1.02 % |
+| XNOR2xp5 | A when B | rise | 1 | 34.77 | 34.81 | +0.10 % | 92.45 | 92.01 | -0.48 % |
+| XNOR2xp5 | A when B | fall | 1 | 32.25 | 32.92 | +2.08 % | 72.25 | 72.47 | +0.31 % |
+| XNOR2xp5 | A when !B | rise | 1 | 26.59 | 26.96 | +1.40 % | 106.01 | 104.88 | -1.06 % |
+| XNOR2xp5 | A when !B | fall | 1 | 25.09 | 25.87 | +3.12 % | 82.08 | 82.61 | +0.64 % |
+| XNOR2xp5 | B when A | rise | 1 | 34.04 | 34.11 | +0.20 % | 90.48 | 89.82 | -0.72 % |
+| XNOR2xp5 | B when A | fall | 1 | 31.54 | 32.14 | +1.91 % | 71.22 | 71.39 | +0.24 % |
+| XNOR2xp5 | B when !A | rise | 1 | 25.81 | 26.90 | +4.23 % | 105.47 | 105.00 | -0.45 % |
+| XNOR2xp5 | B when !A | fall | 1 | 24.09 | 24.99 | +3.76 % | 81.22 | 81.98 | +0.93 % |
+| NAND3xp33 | A | rise | 1 | 19.78 | 20.44 | +3.35 % | 80.29 | 79.86 | -0.53 % |
+| NAND3xp33 | A | fall | 1 | 23.46 | 24.12 | +2.81 % | 104.90 | 104.61 | -0.27 % |
+| NAND3xp33 | B | rise | 1 | 20.55 | 21.23 | +3.29 % | 80.94 | 80.58 | -0.44 % |
+| NAND3xp33 | B | fall | 1 | 23.88 | 25.14 | +5.26 % | 105.09 | 105.46 | +0.36 % |
+| NAND3xp33 | C | rise | 1 | 21.53 | 22.15 | +2.88 % | 82.06 | 81.65 | -0.50 % |
+| NAND3xp33 | C | fall | 1 | 24.30 | 25.72 | +5.84 % | 105.50 | 106.04 | +0.51 % |
+| BUFx8 | A | rise | 1 | 37.84 | 37.87 | +0.09 % | 80.08 | 79.59 | -0.61 % |
+| BUFx8 | A | fall | 1 | 37.25 | 37.02 | -0.61 % | 87.14 | 86.37 | -0.88 % |
+| INVx1 | A | rise | 1 | 17.05 | 17.57 | +3.04 % | 57.38 | 57.28 | -0.16 % |
+| INVx1 | A | fall | 1 | 17.91 | 18.34 | +2.39 % | 50.56 | 50.47 | -0.19 % |
+| NAND2xp5 | A | rise | 1 | 19.93 | 20.59 | +3.27 % | 80.30 | 79.91 | -0.49 % |
+| NAND2xp5 | A | fall | 1 | 19.97 | 20.98 | +5.05 % | 76.52 | 77.01 | +0.65 % |
+| NAND2xp5 | B | rise | 1 | 19.11 | 19.80 | +3.59 % | 79.83 | 79.39 | -0.55 % |
+| NAND2xp5 | B | fall | 1 | 19.95 | 20.57 | +3.11 % | 76.73 | 76.73 | -0.00 % |
 
 ### R at tt_eol_step
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 25.45 | 27.31 | +7.31 % | 105.05 | 113.83 | +8.36 % |
-| AOI22xp5 | A1 | fall | 3 | 22.55 | 24.49 | +8.60 % | 79.22 | 86.89 | +9.68 % |
-| AOI22xp5 | A2 | rise | 3 | 24.81 | 26.99 | +8.78 % | 104.72 | 113.76 | +8.63 % |
-| AOI22xp5 | A2 | fall | 3 | 22.87 | 24.91 | +8.92 % | 79.69 | 87.41 | +9.69 % |
-| AOI22xp5 | B1 | rise | 3 | 24.70 | 27.19 | +10.05 % | 104.50 | 113.78 | +8.88 % |
-| AOI22xp5 | B1 | fall | 3 | 21.07 | 23.44 | +11.24 % | 77.81 | 86.23 | +10.83 % |
-| AOI22xp5 | B2 | rise | 3 | 23.96 | 26.69 | +11.40 % | 104.08 | 113.55 | +9.10 % |
-| AOI22xp5 | B2 | fall | 3 | 21.36 | 23.75 | +11.21 % | 78.30 | 86.67 | +10.69 % |
-| OAI21xp5 | A1 | rise | 1 | 22.73 | 25.09 | +10.36 % | 102.62 | 111.78 | +8.93 % |
-| OAI21xp5 | A1 | fall | 1 | 21.74 | 23.80 | +9.45 % | 78.19 | 86.14 | +10.17 % |
-| OAI21xp5 | A2 | rise | 1 | 22.44 | 25.24 | +12.49 % | 102.62 | 112.11 | +9.25 % |
-| OAI21xp5 | A2 | fall | 1 | 21.20 | 23.60 | +11.31 % | 77.87 | 86.09 | +10.55 % |
-| OAI21xp5 | B | rise | 3 | 18.37 | 20.07 | +9.24 % | 58.38 | 63.83 | +9.33 % |
-| OAI21xp5 | B | fall | 3 | 22.07 | 24.43 | +10.72 % | 78.84 | 86.84 | +10.15 % |
-| MAJIxp5 | A | rise | 2 | 24.26 | 27.03 | +11.42 % | 105.42 | 114.98 | +9.07 % |
-| MAJIxp5 | A | fall | 2 | 22.59 | 24.98 | +10.58 % | 80.23 | 88.67 | +10.52 % |
-| MAJIxp5 | B | rise | 2 | 29.87 | 32.38 | +8.41 % | 110.58 | 119.73 | +8.27 % |
-| MAJIxp5 | B | fall | 2 | 28.06 | 30.41 | +8.39 % | 85.52 | 93.68 | +9.55 % |
-| MAJIxp5 | C | rise | 2 | 28.48 | 30.02 | +5.43 % | 109.11 | 117.44 | +7.64 % |
-| MAJIxp5 | C | fall | 2 | 25.85 | 28.38 | +9.80 % | 83.30 | 91.83 | +10.24 % |
-| XNOR2xp5 | A when B | rise | 1 | 34.72 | 36.16 | +4.15 % | 92.38 | 99.50 | +7.71 % |
-| XNOR2xp5 | A when B | fall | 1 | 32.20 | 34.14 | +6.04 % | 72.13 | 77.71 | +7.74 % |
-| XNOR2xp5 | A when !B | rise | 1 | 26.54 | 28.53 | +7.48 % | 105.77 | 114.58 | +8.32 % |
-| XNOR2xp5 | A when !B | fall | 1 | 25.05 | 27.34 | +9.16 % | 82.03 | 90.27 | +10.05 % |
-| XNOR2xp5 | B when A | rise | 1 | 33.99 | 34.83 | +2.48 % | 90.41 | 96.71 | +6.97 % |
-| XNOR2xp5 | B when A | fall | 1 | 31.48 | 33.04 | +4.95 % | 71.11 | 76.31 | +7.33 % |
-| XNOR2xp5 | B when !A | rise | 1 | 25.77 | 27.98 | +8.56 % | 105.24 | 114.19 | +8.50 % |
-| XNOR2xp5 | B when !A | fall | 1 | 24.04 | 26.16 | +8.80 % | 81.16 | 89.31 | +10.04 % |
-| NAND3xp33 | A | rise | 1 | 19.74 | 22.01 | +11.52 % | 80.08 | 87.59 | +9.38 % |
-| NAND3xp33 | A | fall | 1 | 23.43 | 26.34 | +12.42 % | 104.87 | 115.69 | +10.32 % |
-| NAND3xp33 | B | rise | 1 | 20.51 | 22.54 | +9.91 % | 80.73 | 88.07 | +9.09 % |
-| NAND3xp33 | B | fall | 1 | 23.85 | 26.96 | +13.06 % | 105.06 | 116.15 | +10.55 % |
-| NAND3xp33 | C | rise | 1 | 21.49 | 23.45 | +9.14 % | 81.85 | 89.13 | +8.89 % |
-| NAND3xp33 | C | fall | 1 | 24.27 | 27.49 | +13.30 % | 105.47 | 116.67 | +10.62 % |
-| BUFx8 | A | rise | 1 | 37.77 | 39.38 | +4.26 % | 79.97 | 81.72 | +2.19 % |
-| BUFx8 | A | fall | 1 | 37.17 | 38.76 | +4.26 % | 86.92 | 88.82 | +2.19 % |
-| INVx1 | A | rise | 1 | 17.02 | 19.02 | +11.73 % | 57.23 | 62.85 | +9.82 % |
-| INVx1 | A | fall | 1 | 17.87 | 19.80 | +10.82 % | 50.51 | 55.46 | +9.80 % |
-| NAND2xp5 | A | rise | 1 | 19.90 | 21.89 | +10.03 % | 80.09 | 87.38 | +9.10 % |
-| NAND2xp5 | A | fall | 1 | 19.93 | 22.36 | +12.20 % | 76.48 | 84.57 | +10.58 % |
-| NAND2xp5 | B | rise | 1 | 19.07 | 21.39 | +12.14 % | 79.62 | 87.15 | +9.45 % |
-| NAND2xp5 | B | fall | 1 | 19.92 | 22.42 | +12.57 % | 76.69 | 84.76 | +10.52 % |
+| AOI22xp5 | A1 | rise | 3 | 25.45 | 25.86 | +1.61 % | 105.05 | 104.00 | -0.99 % |
+| AOI22xp5 | A1 | fall | 3 | 22.55 | 23.39 | +3.73 % | 79.22 | 79.60 | +0.48 % |
+| AOI22xp5 | A2 | rise | 3 | 24.81 | 25.25 | +1.79 % | 104.72 | 103.65 | -1.02 % |
+| AOI22xp5 | A2 | fall | 3 | 22.87 | 23.36 | +2.12 % | 79.69 | 79.66 | -0.04 % |
+| AOI22xp5 | B1 | rise | 3 | 24.70 | 25.39 | +2.78 % | 104.50 | 103.60 | -0.86 % |
+| AOI22xp5 | B1 | fall | 3 | 21.07 | 21.99 | +4.34 % | 77.81 | 78.58 | +0.99 % |
+| AOI22xp5 | B2 | rise | 3 | 23.96 | 24.67 | +2.97 % | 104.08 | 103.15 | -0.89 % |
+| AOI22xp5 | B2 | fall | 3 | 21.36 | 21.90 | +2.53 % | 78.30 | 78.61 | +0.40 % |
+| OAI21xp5 | A1 | rise | 1 | 22.73 | 23.40 | +2.93 % | 102.62 | 101.73 | -0.87 % |
+| OAI21xp5 | A1 | fall | 1 | 21.74 | 22.26 | +2.39 % | 78.19 | 78.41 | +0.29 % |
+| OAI21xp5 | A2 | rise | 1 | 22.44 | 23.20 | +3.40 % | 102.62 | 101.70 | -0.90 % |
+| OAI21xp5 | A2 | fall | 1 | 21.20 | 21.75 | +2.59 % | 77.87 | 78.05 | +0.23 % |
+| OAI21xp5 | B | rise | 3 | 18.37 | 18.87 | +2.69 % | 58.38 | 58.40 | +0.03 % |
+| OAI21xp5 | B | fall | 3 | 22.07 | 22.98 | +4.13 % | 78.84 | 79.20 | +0.47 % |
+| MAJIxp5 | A | rise | 2 | 24.26 | 24.98 | +2.94 % | 105.42 | 104.44 | -0.92 % |
+| MAJIxp5 | A | fall | 2 | 22.59 | 23.09 | +2.25 % | 80.23 | 80.50 | +0.33 % |
+| MAJIxp5 | B | rise | 2 | 29.87 | 30.07 | +0.66 % | 110.58 | 109.06 | -1.37 % |
+| MAJIxp5 | B | fall | 2 | 28.06 | 28.02 | -0.12 % | 85.52 | 85.09 | -0.50 % |
+| MAJIxp5 | C | rise | 2 | 28.48 | 28.46 | -0.04 % | 109.11 | 107.40 | -1.56 % |
+| MAJIxp5 | C | fall | 2 | 25.85 | 26.98 | +4.39 % | 83.30 | 84.14 | +1.01 % |
+| XNOR2xp5 | A when B | rise | 1 | 34.72 | 34.76 | +0.12 % | 92.38 | 91.94 | -0.48 % |
+| XNOR2xp5 | A when B | fall | 1 | 32.20 | 32.87 | +2.08 % | 72.13 | 72.36 | +0.32 % |
+| XNOR2xp5 | A when !B | rise | 1 | 26.54 | 26.91 | +1.40 % | 105.77 | 104.66 | -1.06 % |
+| XNOR2xp5 | A when !B | fall | 1 | 25.05 | 25.83 | +3.13 % | 82.03 | 82.55 | +0.63 % |
+| XNOR2xp5 | B when A | rise | 1 | 33.99 | 34.06 | +0.23 % | 90.41 | 89.75 | -0.72 % |
+| XNOR2xp5 | B when A | fall | 1 | 31.48 | 32.08 | +1.91 % | 71.11 | 71.28 | +0.25 % |
+| XNOR2xp5 | B when !A | rise | 1 | 25.77 | 26.86 | +4.25 % | 105.24 | 104.79 | -0.43 % |
+| XNOR2xp5 | B when !A | fall | 1 | 24.04 | 24.95 | +3.77 % | 81.16 | 81.91 | +0.92 % |
+| NAND3xp33 | A | rise | 1 | 19.74 | 20.40 | +3.38 % | 80.08 | 79.66 | -0.52 % |
+| NAND3xp33 | A | fall | 1 | 23.43 | 24.09 | +2.83 % | 104.87 | 104.57 | -0.28 % |
+| NAND3xp33 | B | rise | 1 | 20.51 | 21.19 | +3.31 % | 80.73 | 80.38 | -0.43 % |
+| NAND3xp33 | B | fall | 1 | 23.85 | 25.11 | +5.28 % | 105.06 | 105.43 | +0.35 % |
+| NAND3xp33 | C | rise | 1 | 21.49 | 22.11 | +2.90 % | 81.85 | 81.45 | -0.49 % |
+| NAND3xp33 | C | fall | 1 | 24.27 | 25.69 | +5.87 % | 105.47 | 106.00 | +0.50 % |
+| BUFx8 | A | rise | 1 | 37.77 | 37.80 | +0.10 % | 79.97 | 79.48 | -0.60 % |
+| BUFx8 | A | fall | 1 | 37.17 | 36.95 | -0.61 % | 86.92 | 86.16 | -0.88 % |
+| INVx1 | A | rise | 1 | 17.02 | 17.54 | +3.06 % | 57.23 | 57.14 | -0.15 % |
+| INVx1 | A | fall | 1 | 17.87 | 18.30 | +2.40 % | 50.51 | 50.42 | -0.19 % |
+| NAND2xp5 | A | rise | 1 | 19.90 | 20.55 | +3.28 % | 80.09 | 79.70 | -0.48 % |
+| NAND2xp5 | A | fall | 1 | 19.93 | 20.95 | +5.08 % | 76.48 | 76.97 | +0.64 % |
+| NAND2xp5 | B | rise | 1 | 19.07 | 19.76 | +3.61 % | 79.62 | 79.19 | -0.54 % |
+| NAND2xp5 | B | fall | 1 | 19.92 | 20.54 | +3.13 % | 76.69 | 76.69 | -0.01 % |
 
 ### R at tt_eol_ids
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 25.17 | 27.03 | +7.39 % | 104.96 | 113.34 | +7.99 % |
-| AOI22xp5 | A1 | fall | 3 | 22.30 | 24.22 | +8.62 % | 79.39 | 86.76 | +9.28 % |
-| AOI22xp5 | A2 | rise | 3 | 24.51 | 26.69 | +8.90 % | 104.62 | 113.27 | +8.26 % |
-| AOI22xp5 | A2 | fall | 3 | 22.65 | 24.69 | +9.03 % | 79.89 | 87.34 | +9.32 % |
-| AOI22xp5 | B1 | rise | 3 | 24.44 | 26.90 | +10.08 % | 104.42 | 113.28 | +8.47 % |
-| AOI22xp5 | B1 | fall | 3 | 20.78 | 23.14 | +11.39 % | 77.92 | 86.11 | +10.50 % |
-| AOI22xp5 | B2 | rise | 3 | 23.67 | 26.39 | +11.48 % | 104.00 | 113.05 | +8.70 % |
-| AOI22xp5 | B2 | fall | 3 | 21.11 | 23.51 | +11.41 % | 78.46 | 86.60 | +10.38 % |
-| OAI21xp5 | A1 | rise | 1 | 22.43 | 24.77 | +10.44 % | 102.54 | 111.27 | +8.51 % |
-| OAI21xp5 | A1 | fall | 1 | 21.50 | 23.57 | +9.60 % | 78.38 | 86.09 | +9.84 % |
-| OAI21xp5 | A2 | rise | 1 | 22.14 | 24.93 | +12.61 % | 102.55 | 111.61 | +8.84 % |
-| OAI21xp5 | A2 | fall | 1 | 20.94 | 23.35 | +11.53 % | 78.06 | 86.05 | +10.23 % |
-| OAI21xp5 | B | rise | 3 | 18.15 | 19.87 | +9.46 % | 58.77 | 64.08 | +9.04 % |
-| OAI21xp5 | B | fall | 3 | 21.79 | 24.14 | +10.80 % | 79.04 | 86.75 | +9.75 % |
-| MAJIxp5 | A | rise | 2 | 23.98 | 26.73 | +11.49 % | 105.30 | 114.43 | +8.67 % |
-| MAJIxp5 | A | fall | 2 | 22.32 | 24.73 | +10.76 % | 80.31 | 88.52 | +10.21 % |
-| MAJIxp5 | B | rise | 2 | 29.63 | 32.14 | +8.48 % | 110.60 | 119.34 | +7.91 % |
-| MAJIxp5 | B | fall | 2 | 27.90 | 30.24 | +8.40 % | 85.73 | 93.64 | +9.23 % |
-| MAJIxp5 | C | rise | 2 | 28.18 | 29.75 | +5.57 % | 108.97 | 116.94 | +7.32 % |
-| MAJIxp5 | C | fall | 2 | 25.64 | 28.14 | +9.75 % | 83.42 | 91.66 | +9.88 % |
-| XNOR2xp5 | A when B | rise | 1 | 34.49 | 35.95 | +4.24 % | 92.51 | 99.36 | +7.41 % |
-| XNOR2xp5 | A when B | fall | 1 | 31.80 | 33.73 | +6.08 % | 72.25 | 77.67 | +7.50 % |
-| XNOR2xp5 | A when !B | rise | 1 | 26.30 | 28.25 | +7.42 % | 105.93 | 114.32 | +7.92 % |
-| XNOR2xp5 | A when !B | fall | 1 | 24.79 | 27.05 | +9.10 % | 82.05 | 90.00 | +9.68 % |
-| XNOR2xp5 | B when A | rise | 1 | 33.70 | 34.58 | +2.62 % | 90.47 | 96.51 | +6.68 % |
-| XNOR2xp5 | B when A | fall | 1 | 31.07 | 32.67 | +5.14 % | 71.23 | 76.33 | +7.16 % |
-| XNOR2xp5 | B when !A | rise | 1 | 25.55 | 27.74 | +8.57 % | 105.43 | 113.97 | +8.10 % |
-| XNOR2xp5 | B when !A | fall | 1 | 23.74 | 25.82 | +8.74 % | 81.16 | 89.02 | +9.68 % |
-| NAND3xp33 | A | rise | 1 | 19.51 | 21.81 | +11.76 % | 80.81 | 88.08 | +9.00 % |
-| NAND3xp33 | A | fall | 1 | 23.15 | 26.07 | +12.59 % | 105.35 | 115.72 | +9.85 % |
-| NAND3xp33 | B | rise | 1 | 20.31 | 22.36 | +10.09 % | 81.48 | 88.58 | +8.71 % |
-| NAND3xp33 | B | fall | 1 | 23.57 | 26.69 | +13.22 % | 105.52 | 116.17 | +10.10 % |
-| NAND3xp33 | C | rise | 1 | 21.31 | 23.28 | +9.24 % | 82.62 | 89.64 | +8.50 % |
-| NAND3xp33 | C | fall | 1 | 23.97 | 27.18 | +13.39 % | 105.90 | 116.65 | +10.16 % |
-| BUFx8 | A | rise | 1 | 37.55 | 39.19 | +4.37 % | 80.03 | 81.80 | +2.21 % |
-| BUFx8 | A | fall | 1 | 36.66 | 38.27 | +4.39 % | 86.79 | 88.69 | +2.19 % |
-| INVx1 | A | rise | 1 | 16.76 | 18.78 | +12.08 % | 57.60 | 63.09 | +9.52 % |
-| INVx1 | A | fall | 1 | 17.56 | 19.52 | +11.14 % | 50.58 | 55.41 | +9.56 % |
-| NAND2xp5 | A | rise | 1 | 19.70 | 21.70 | +10.19 % | 80.84 | 87.89 | +8.71 % |
-| NAND2xp5 | A | fall | 1 | 19.61 | 22.05 | +12.42 % | 76.63 | 84.45 | +10.21 % |
-| NAND2xp5 | B | rise | 1 | 18.84 | 21.18 | +12.41 % | 80.35 | 87.64 | +9.07 % |
-| NAND2xp5 | B | fall | 1 | 19.62 | 22.15 | +12.87 % | 76.88 | 84.69 | +10.15 % |
+| AOI22xp5 | A1 | rise | 3 | 25.17 | 25.63 | +1.82 % | 104.96 | 103.76 | -1.14 % |
+| AOI22xp5 | A1 | fall | 3 | 22.30 | 23.14 | +3.77 % | 79.39 | 79.65 | +0.33 % |
+| AOI22xp5 | A2 | rise | 3 | 24.51 | 25.02 | +2.08 % | 104.62 | 103.42 | -1.15 % |
+| AOI22xp5 | A2 | fall | 3 | 22.65 | 23.15 | +2.22 % | 79.89 | 79.76 | -0.17 % |
+| AOI22xp5 | B1 | rise | 3 | 24.44 | 25.14 | +2.88 % | 104.42 | 103.34 | -1.04 % |
+| AOI22xp5 | B1 | fall | 3 | 20.78 | 21.73 | +4.57 % | 77.92 | 78.66 | +0.94 % |
+| AOI22xp5 | B2 | rise | 3 | 23.67 | 24.42 | +3.17 % | 104.00 | 102.90 | -1.05 % |
+| AOI22xp5 | B2 | fall | 3 | 21.11 | 21.68 | +2.72 % | 78.46 | 78.73 | +0.35 % |
+| OAI21xp5 | A1 | rise | 1 | 22.43 | 23.14 | +3.16 % | 102.54 | 101.47 | -1.05 % |
+| OAI21xp5 | A1 | fall | 1 | 21.50 | 22.04 | +2.51 % | 78.38 | 78.54 | +0.20 % |
+| OAI21xp5 | A2 | rise | 1 | 22.14 | 22.94 | +3.61 % | 102.55 | 101.45 | -1.07 % |
+| OAI21xp5 | A2 | fall | 1 | 20.94 | 21.52 | +2.80 % | 78.06 | 78.19 | +0.17 % |
+| OAI21xp5 | B | rise | 3 | 18.15 | 18.69 | +2.97 % | 58.77 | 58.73 | -0.08 % |
+| OAI21xp5 | B | fall | 3 | 21.79 | 22.73 | +4.33 % | 79.04 | 79.31 | +0.35 % |
+| MAJIxp5 | A | rise | 2 | 23.98 | 24.72 | +3.10 % | 105.30 | 104.15 | -1.09 % |
+| MAJIxp5 | A | fall | 2 | 22.32 | 22.87 | +2.45 % | 80.31 | 80.54 | +0.28 % |
+| MAJIxp5 | B | rise | 2 | 29.63 | 29.87 | +0.81 % | 110.60 | 108.91 | -1.52 % |
+| MAJIxp5 | B | fall | 2 | 27.90 | 27.89 | -0.04 % | 85.73 | 85.25 | -0.56 % |
+| MAJIxp5 | C | rise | 2 | 28.18 | 28.25 | +0.24 % | 108.97 | 107.17 | -1.65 % |
+| MAJIxp5 | C | fall | 2 | 25.64 | 26.79 | +4.48 % | 83.42 | 84.19 | +0.92 % |
+| XNOR2xp5 | A when B | rise | 1 | 34.49 | 34.59 | +0.30 % | 92.51 | 92.00 | -0.55 % |
+| XNOR2xp5 | A when B | fall | 1 | 31.80 | 32.50 | +2.21 % | 72.25 | 72.41 | +0.22 % |
+| XNOR2xp5 | A when !B | rise | 1 | 26.30 | 26.68 | +1.44 % | 105.93 | 104.61 | -1.25 % |
+| XNOR2xp5 | A when !B | fall | 1 | 24.79 | 25.59 | +3.23 % | 82.05 | 82.50 | +0.55 % |
+| XNOR2xp5 | B when A | rise | 1 | 33.70 | 33.91 | +0.61 % | 90.47 | 89.82 | -0.72 % |
+| XNOR2xp5 | B when A | fall | 1 | 31.07 | 31.76 | +2.20 % | 71.23 | 71.38 | +0.22 % |
+| XNOR2xp5 | B when !A | rise | 1 | 25.55 | 26.72 | +4.59 % | 105.43 | 104.84 | -0.56 % |
+| XNOR2xp5 | B when !A | fall | 1 | 23.74 | 24.66 | +3.85 % | 81.16 | 81.84 | +0.83 % |
+| NAND3xp33 | A | rise | 1 | 19.51 | 20.24 | +3.72 % | 80.81 | 80.26 | -0.68 % |
+| NAND3xp33 | A | fall | 1 | 23.15 | 23.85 | +2.99 % | 105.35 | 104.85 | -0.47 % |
+| NAND3xp33 | B | rise | 1 | 20.31 | 21.03 | +3.55 % | 81.48 | 80.99 | -0.61 % |
+| NAND3xp33 | B | fall | 1 | 23.57 | 24.89 | +5.59 % | 105.52 | 105.73 | +0.20 % |
+| NAND3xp33 | C | rise | 1 | 21.31 | 21.96 | +3.04 % | 82.62 | 82.06 | -0.68 % |
+| NAND3xp33 | C | fall | 1 | 23.97 | 25.43 | +6.09 % | 105.90 | 106.26 | +0.34 % |
+| BUFx8 | A | rise | 1 | 37.55 | 37.64 | +0.25 % | 80.03 | 79.61 | -0.53 % |
+| BUFx8 | A | fall | 1 | 36.66 | 36.47 | -0.53 % | 86.79 | 86.04 | -0.86 % |
+| INVx1 | A | rise | 1 | 16.76 | 17.34 | +3.46 % | 57.60 | 57.46 | -0.24 % |
+| INVx1 | A | fall | 1 | 17.56 | 18.05 | +2.78 % | 50.58 | 50.47 | -0.21 % |
+| NAND2xp5 | A | rise | 1 | 19.70 | 20.38 | +3.48 % | 80.84 | 80.30 | -0.66 % |
+| NAND2xp5 | A | fall | 1 | 19.61 | 20.69 | +5.50 % | 76.63 | 77.06 | +0.57 % |
+| NAND2xp5 | B | rise | 1 | 18.84 | 19.59 | +3.96 % | 80.35 | 79.79 | -0.70 % |
+| NAND2xp5 | B | fall | 1 | 19.62 | 20.29 | +3.39 % | 76.88 | 76.79 | -0.11 % |
 
 ### R at tt_eol_dc
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 26.44 | 28.36 | +7.23 % | 110.41 | 119.70 | +8.42 % |
-| AOI22xp5 | A1 | fall | 3 | 23.20 | 25.16 | +8.45 % | 80.94 | 88.95 | +9.89 % |
-| AOI22xp5 | A2 | rise | 3 | 25.78 | 28.02 | +8.67 % | 110.03 | 119.60 | +8.70 % |
-| AOI22xp5 | A2 | fall | 3 | 23.56 | 25.61 | +8.69 % | 81.45 | 89.49 | +9.87 % |
-| AOI22xp5 | B1 | rise | 3 | 25.70 | 28.27 | +9.98 % | 109.86 | 119.68 | +8.95 % |
-| AOI22xp5 | B1 | fall | 3 | 21.71 | 24.12 | +11.09 % | 79.40 | 88.24 | +11.13 % |
-| AOI22xp5 | B2 | rise | 3 | 24.93 | 27.75 | +11.28 % | 109.43 | 119.44 | +9.15 % |
-| AOI22xp5 | B2 | fall | 3 | 22.04 | 24.45 | +10.95 % | 79.91 | 88.69 | +10.99 % |
-| OAI21xp5 | A1 | rise | 1 | 23.62 | 26.05 | +10.29 % | 107.87 | 117.58 | +9.00 % |
-| OAI21xp5 | A1 | fall | 1 | 22.45 | 24.51 | +9.17 % | 79.96 | 88.32 | +10.45 % |
-| OAI21xp5 | A2 | rise | 1 | 23.34 | 26.23 | +12.36 % | 107.90 | 117.95 | +9.31 % |
-| OAI21xp5 | A2 | fall | 1 | 21.92 | 24.33 | +11.00 % | 79.62 | 88.25 | +10.84 % |
-| OAI21xp5 | B | rise | 3 | 18.90 | 20.61 | +9.09 % | 60.41 | 66.10 | +9.43 % |
-| OAI21xp5 | B | fall | 3 | 22.74 | 25.15 | +10.58 % | 80.67 | 89.03 | +10.36 % |
-| MAJIxp5 | A | rise | 2 | 25.24 | 28.09 | +11.29 % | 110.77 | 120.88 | +9.13 % |
-| MAJIxp5 | A | fall | 2 | 23.26 | 25.66 | +10.35 % | 81.75 | 90.62 | +10.85 % |
-| MAJIxp5 | B | rise | 2 | 31.07 | 33.64 | +8.28 % | 116.29 | 125.98 | +8.33 % |
-| MAJIxp5 | B | fall | 2 | 28.85 | 31.25 | +8.32 % | 87.20 | 95.83 | +9.90 % |
-| MAJIxp5 | C | rise | 2 | 29.51 | 31.16 | +5.59 % | 114.50 | 123.31 | +7.69 % |
-| MAJIxp5 | C | fall | 2 | 26.57 | 29.16 | +9.76 % | 84.88 | 93.88 | +10.59 % |
-| XNOR2xp5 | A when B | rise | 1 | 35.64 | 37.07 | +4.00 % | 94.08 | 101.47 | +7.86 % |
-| XNOR2xp5 | A when B | fall | 1 | 33.55 | 35.56 | +5.99 % | 75.67 | 81.59 | +7.82 % |
-| XNOR2xp5 | A when !B | rise | 1 | 27.58 | 29.67 | +7.56 % | 111.71 | 121.12 | +8.42 % |
-| XNOR2xp5 | A when !B | fall | 1 | 25.75 | 28.11 | +9.15 % | 83.43 | 92.10 | +10.39 % |
-| XNOR2xp5 | B when A | rise | 1 | 34.88 | 35.69 | +2.32 % | 92.07 | 98.62 | +7.12 % |
-| XNOR2xp5 | B when A | fall | 1 | 32.91 | 34.45 | +4.71 % | 74.69 | 80.16 | +7.32 % |
-| XNOR2xp5 | B when !A | rise | 1 | 26.86 | 29.15 | +8.51 % | 111.24 | 120.78 | +8.57 % |
-| XNOR2xp5 | B when !A | fall | 1 | 24.74 | 26.91 | +8.75 % | 82.52 | 91.12 | +10.41 % |
-| NAND3xp33 | A | rise | 1 | 20.35 | 22.66 | +11.34 % | 83.01 | 90.89 | +9.49 % |
-| NAND3xp33 | A | fall | 1 | 24.30 | 27.24 | +12.10 % | 107.88 | 119.28 | +10.57 % |
-| NAND3xp33 | B | rise | 1 | 21.13 | 23.20 | +9.79 % | 83.64 | 91.34 | +9.20 % |
-| NAND3xp33 | B | fall | 1 | 24.68 | 27.85 | +12.85 % | 108.03 | 119.72 | +10.82 % |
-| NAND3xp33 | C | rise | 1 | 22.13 | 24.13 | +9.05 % | 84.78 | 92.40 | +8.99 % |
-| NAND3xp33 | C | fall | 1 | 25.07 | 28.36 | +13.13 % | 108.41 | 120.22 | +10.89 % |
-| BUFx8 | A | rise | 1 | 39.00 | 40.60 | +4.11 % | 81.94 | 83.68 | +2.12 % |
-| BUFx8 | A | fall | 1 | 38.45 | 40.03 | +4.13 % | 90.16 | 92.09 | +2.14 % |
-| INVx1 | A | rise | 1 | 17.52 | 19.54 | +11.53 % | 59.32 | 65.19 | +9.90 % |
-| INVx1 | A | fall | 1 | 18.46 | 20.40 | +10.50 % | 51.50 | 56.57 | +9.86 % |
-| NAND2xp5 | A | rise | 1 | 20.50 | 22.53 | +9.92 % | 83.03 | 90.67 | +9.20 % |
-| NAND2xp5 | A | fall | 1 | 20.59 | 23.05 | +11.94 % | 78.30 | 86.74 | +10.78 % |
-| NAND2xp5 | B | rise | 1 | 19.66 | 22.01 | +11.99 % | 82.50 | 90.38 | +9.55 % |
-| NAND2xp5 | B | fall | 1 | 20.62 | 23.13 | +12.19 % | 78.56 | 86.95 | +10.68 % |
+| AOI22xp5 | A1 | rise | 3 | 26.44 | 26.81 | +1.37 % | 110.41 | 109.20 | -1.09 % |
+| AOI22xp5 | A1 | fall | 3 | 23.20 | 24.02 | +3.52 % | 80.94 | 81.38 | +0.53 % |
+| AOI22xp5 | A2 | rise | 3 | 25.78 | 26.17 | +1.50 % | 110.03 | 108.81 | -1.11 % |
+| AOI22xp5 | A2 | fall | 3 | 23.56 | 23.98 | +1.80 % | 81.45 | 81.43 | -0.02 % |
+| AOI22xp5 | B1 | rise | 3 | 25.70 | 26.37 | +2.59 % | 109.86 | 108.83 | -0.93 % |
+| AOI22xp5 | B1 | fall | 3 | 21.71 | 22.59 | +4.06 % | 79.40 | 80.28 | +1.10 % |
+| AOI22xp5 | B2 | rise | 3 | 24.93 | 25.61 | +2.73 % | 109.43 | 108.35 | -0.98 % |
+| AOI22xp5 | B2 | fall | 3 | 22.04 | 22.51 | +2.13 % | 79.91 | 80.30 | +0.49 % |
+| OAI21xp5 | A1 | rise | 1 | 23.62 | 24.25 | +2.67 % | 107.87 | 106.84 | -0.95 % |
+| OAI21xp5 | A1 | fall | 1 | 22.45 | 22.91 | +2.03 % | 79.96 | 80.28 | +0.40 % |
+| OAI21xp5 | A2 | rise | 1 | 23.34 | 24.08 | +3.15 % | 107.90 | 106.85 | -0.97 % |
+| OAI21xp5 | A2 | fall | 1 | 21.92 | 22.39 | +2.15 % | 79.62 | 79.88 | +0.32 % |
+| OAI21xp5 | B | rise | 3 | 18.90 | 19.36 | +2.46 % | 60.41 | 60.40 | -0.01 % |
+| OAI21xp5 | B | fall | 3 | 22.74 | 23.62 | +3.84 % | 80.67 | 81.06 | +0.48 % |
+| MAJIxp5 | A | rise | 2 | 25.24 | 25.93 | +2.70 % | 110.77 | 109.66 | -1.00 % |
+| MAJIxp5 | A | fall | 2 | 23.26 | 23.70 | +1.88 % | 81.75 | 82.12 | +0.46 % |
+| MAJIxp5 | B | rise | 2 | 31.07 | 31.21 | +0.46 % | 116.29 | 114.61 | -1.44 % |
+| MAJIxp5 | B | fall | 2 | 28.85 | 28.74 | -0.38 % | 87.20 | 86.88 | -0.36 % |
+| MAJIxp5 | C | rise | 2 | 29.51 | 29.48 | -0.11 % | 114.50 | 112.57 | -1.69 % |
+| MAJIxp5 | C | fall | 2 | 26.57 | 27.68 | +4.16 % | 84.88 | 85.87 | +1.16 % |
+| XNOR2xp5 | A when B | rise | 1 | 35.64 | 35.62 | -0.07 % | 94.08 | 93.65 | -0.46 % |
+| XNOR2xp5 | A when B | fall | 1 | 33.55 | 34.18 | +1.87 % | 75.67 | 75.84 | +0.23 % |
+| XNOR2xp5 | A when !B | rise | 1 | 27.58 | 27.95 | +1.32 % | 111.71 | 110.46 | -1.12 % |
+| XNOR2xp5 | A when !B | fall | 1 | 25.75 | 26.50 | +2.92 % | 83.43 | 84.08 | +0.78 % |
+| XNOR2xp5 | B when A | rise | 1 | 34.88 | 34.80 | -0.23 % | 92.07 | 91.34 | -0.79 % |
+| XNOR2xp5 | B when A | fall | 1 | 32.91 | 33.42 | +1.55 % | 74.69 | 74.76 | +0.09 % |
+| XNOR2xp5 | B when !A | rise | 1 | 26.86 | 27.86 | +3.70 % | 111.24 | 110.56 | -0.61 % |
+| XNOR2xp5 | B when !A | fall | 1 | 24.74 | 25.63 | +3.60 % | 82.52 | 83.44 | +1.10 % |
+| NAND3xp33 | A | rise | 1 | 20.35 | 20.98 | +3.08 % | 83.01 | 82.55 | -0.56 % |
+| NAND3xp33 | A | fall | 1 | 24.30 | 24.88 | +2.38 % | 107.88 | 107.62 | -0.23 % |
+| NAND3xp33 | B | rise | 1 | 21.13 | 21.79 | +3.10 % | 83.64 | 83.26 | -0.46 % |
+| NAND3xp33 | B | fall | 1 | 24.68 | 25.84 | +4.73 % | 108.03 | 108.43 | +0.37 % |
+| NAND3xp33 | C | rise | 1 | 22.13 | 22.73 | +2.73 % | 84.78 | 84.34 | -0.52 % |
+| NAND3xp33 | C | fall | 1 | 25.07 | 26.44 | +5.47 % | 108.41 | 109.02 | +0.56 % |
+| BUFx8 | A | rise | 1 | 39.00 | 38.98 | -0.04 % | 81.94 | 81.39 | -0.67 % |
+| BUFx8 | A | fall | 1 | 38.45 | 38.14 | -0.81 % | 90.16 | 89.30 | -0.96 % |
+| INVx1 | A | rise | 1 | 17.52 | 18.00 | +2.76 % | 59.32 | 59.20 | -0.21 % |
+| INVx1 | A | fall | 1 | 18.46 | 18.82 | +1.98 % | 51.50 | 51.35 | -0.29 % |
+| NAND2xp5 | A | rise | 1 | 20.50 | 21.13 | +3.08 % | 83.03 | 82.60 | -0.52 % |
+| NAND2xp5 | A | fall | 1 | 20.59 | 21.53 | +4.55 % | 78.30 | 78.79 | +0.62 % |
+| NAND2xp5 | B | rise | 1 | 19.66 | 20.31 | +3.33 % | 82.50 | 82.01 | -0.59 % |
+| NAND2xp5 | B | fall | 1 | 20.62 | 21.15 | +2.60 % | 78.56 | 78.54 | -0.03 % |
 
 ### L at tt
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 19.11 | 20.53 | +7.47 % | 82.93 | 85.49 | +3.08 % |
-| AOI22xp5 | A1 | fall | 3 | 17.34 | 18.73 | +7.99 % | 63.01 | 68.17 | +8.19 % |
-| AOI22xp5 | A2 | rise | 3 | 18.49 | 20.20 | +9.24 % | 82.63 | 85.42 | +3.38 % |
-| AOI22xp5 | A2 | fall | 3 | 17.67 | 19.33 | +9.40 % | 63.46 | 68.83 | +8.47 % |
-| AOI22xp5 | B1 | rise | 3 | 18.57 | 20.50 | +10.41 % | 82.56 | 85.51 | +3.57 % |
-| AOI22xp5 | B1 | fall | 3 | 16.26 | 18.01 | +10.73 % | 62.14 | 67.68 | +8.92 % |
-| AOI22xp5 | B2 | rise | 3 | 17.92 | 20.09 | +12.06 % | 82.21 | 85.35 | +3.82 % |
-| AOI22xp5 | B2 | fall | 3 | 16.61 | 18.56 | +11.77 % | 62.60 | 68.28 | +9.07 % |
-| OAI21xp5 | A1 | rise | 1 | 16.86 | 18.67 | +10.73 % | 81.02 | 83.88 | +3.53 % |
-| OAI21xp5 | A1 | fall | 1 | 16.74 | 18.43 | +10.10 % | 62.45 | 67.86 | +8.66 % |
-| OAI21xp5 | A2 | rise | 1 | 16.70 | 18.94 | +13.41 % | 81.05 | 84.25 | +3.94 % |
-| OAI21xp5 | A2 | fall | 1 | 16.24 | 18.22 | +12.21 % | 62.19 | 67.82 | +9.05 % |
-| OAI21xp5 | B | rise | 3 | 13.92 | 15.41 | +10.73 % | 47.02 | 49.96 | +6.25 % |
-| OAI21xp5 | B | fall | 3 | 16.89 | 18.59 | +10.10 % | 62.72 | 68.15 | +8.66 % |
-| MAJIxp5 | A | rise | 2 | 18.19 | 20.39 | +12.10 % | 83.42 | 86.55 | +3.75 % |
-| MAJIxp5 | A | fall | 2 | 17.38 | 19.35 | +11.32 % | 64.01 | 69.75 | +8.96 % |
-| MAJIxp5 | B | rise | 2 | 22.92 | 24.95 | +8.85 % | 87.81 | 90.69 | +3.28 % |
-| MAJIxp5 | B | fall | 2 | 21.91 | 23.91 | +9.13 % | 68.41 | 73.95 | +8.10 % |
-| MAJIxp5 | C | rise | 2 | 21.73 | 22.89 | +5.33 % | 86.50 | 88.76 | +2.61 % |
-| MAJIxp5 | C | fall | 2 | 20.21 | 21.91 | +8.44 % | 66.62 | 72.10 | +8.22 % |
-| XNOR2xp5 | A when B | rise | 1 | 26.59 | 27.89 | +4.89 % | 72.83 | 77.90 | +6.97 % |
-| XNOR2xp5 | A when B | fall | 1 | 24.52 | 25.86 | +5.44 % | 58.12 | 60.90 | +4.78 % |
-| XNOR2xp5 | A when !B | rise | 1 | 20.32 | 21.73 | +6.91 % | 84.34 | 86.82 | +2.95 % |
-| XNOR2xp5 | A when !B | fall | 1 | 19.32 | 20.87 | +8.06 % | 65.17 | 70.50 | +8.18 % |
-| XNOR2xp5 | B when A | rise | 1 | 25.77 | 26.58 | +3.12 % | 71.07 | 75.44 | +6.14 % |
-| XNOR2xp5 | B when A | fall | 1 | 23.85 | 25.22 | +5.74 % | 57.24 | 60.04 | +4.89 % |
-| XNOR2xp5 | B when !A | rise | 1 | 19.70 | 21.40 | +8.65 % | 83.90 | 86.60 | +3.23 % |
-| XNOR2xp5 | B when !A | fall | 1 | 18.43 | 19.83 | +7.62 % | 64.44 | 69.69 | +8.14 % |
-| NAND3xp33 | A | rise | 1 | 14.92 | 16.85 | +12.95 % | 65.53 | 68.69 | +4.82 % |
-| NAND3xp33 | A | fall | 1 | 17.80 | 20.15 | +13.17 % | 82.53 | 89.96 | +9.01 % |
-| NAND3xp33 | B | rise | 1 | 15.59 | 17.30 | +10.98 % | 66.06 | 69.06 | +4.54 % |
-| NAND3xp33 | B | fall | 1 | 18.19 | 20.48 | +12.60 % | 82.74 | 90.17 | +8.98 % |
-| NAND3xp33 | C | rise | 1 | 16.44 | 18.05 | +9.77 % | 66.98 | 69.87 | +4.32 % |
-| NAND3xp33 | C | fall | 1 | 18.52 | 20.75 | +12.08 % | 83.07 | 90.45 | +8.89 % |
-| BUFx8 | A | rise | 1 | 28.27 | 29.73 | +5.18 % | 62.62 | 64.24 | +2.58 % |
-| BUFx8 | A | fall | 1 | 28.58 | 29.92 | +4.70 % | 68.00 | 69.38 | +2.03 % |
-| INVx1 | A | rise | 1 | 12.74 | 14.53 | +14.04 % | 46.05 | 49.16 | +6.75 % |
-| INVx1 | A | fall | 1 | 13.62 | 15.28 | +12.17 % | 40.95 | 44.62 | +8.96 % |
-| NAND2xp5 | A | rise | 1 | 15.13 | 16.79 | +11.02 % | 65.58 | 68.52 | +4.48 % |
-| NAND2xp5 | A | fall | 1 | 15.11 | 16.91 | +11.95 % | 60.80 | 66.30 | +9.05 % |
-| NAND2xp5 | B | rise | 1 | 14.38 | 16.34 | +13.61 % | 65.13 | 68.31 | +4.88 % |
-| NAND2xp5 | B | fall | 1 | 15.13 | 17.22 | +13.78 % | 60.99 | 66.69 | +9.34 % |
+| AOI22xp5 | A1 | rise | 3 | 19.11 | 19.70 | +3.12 % | 82.93 | 80.04 | -3.49 % |
+| AOI22xp5 | A1 | fall | 3 | 17.34 | 17.98 | +3.66 % | 63.01 | 63.14 | +0.22 % |
+| AOI22xp5 | A2 | rise | 3 | 18.49 | 19.21 | +3.90 % | 82.63 | 79.82 | -3.40 % |
+| AOI22xp5 | A2 | fall | 3 | 17.67 | 18.23 | +3.16 % | 63.46 | 63.45 | -0.01 % |
+| AOI22xp5 | B1 | rise | 3 | 18.57 | 19.35 | +4.20 % | 82.56 | 79.75 | -3.41 % |
+| AOI22xp5 | B1 | fall | 3 | 16.26 | 17.12 | +5.29 % | 62.14 | 62.54 | +0.65 % |
+| AOI22xp5 | B2 | rise | 3 | 17.92 | 18.81 | +4.97 % | 82.21 | 79.47 | -3.34 % |
+| AOI22xp5 | B2 | fall | 3 | 16.61 | 17.33 | +4.36 % | 62.60 | 62.80 | +0.30 % |
+| OAI21xp5 | A1 | rise | 1 | 16.86 | 17.70 | +5.00 % | 81.02 | 78.30 | -3.35 % |
+| OAI21xp5 | A1 | fall | 1 | 16.74 | 17.34 | +3.59 % | 62.45 | 62.50 | +0.07 % |
+| OAI21xp5 | A2 | rise | 1 | 16.70 | 17.62 | +5.52 % | 81.05 | 78.32 | -3.38 % |
+| OAI21xp5 | A2 | fall | 1 | 16.24 | 17.00 | +4.72 % | 62.19 | 62.33 | +0.22 % |
+| OAI21xp5 | B | rise | 3 | 13.92 | 14.61 | +4.97 % | 47.02 | 46.71 | -0.67 % |
+| OAI21xp5 | B | fall | 3 | 16.89 | 17.67 | +4.65 % | 62.72 | 62.95 | +0.37 % |
+| MAJIxp5 | A | rise | 2 | 18.19 | 19.06 | +4.79 % | 83.42 | 80.55 | -3.45 % |
+| MAJIxp5 | A | fall | 2 | 17.38 | 18.11 | +4.20 % | 64.01 | 64.17 | +0.26 % |
+| MAJIxp5 | B | rise | 2 | 22.92 | 23.40 | +2.08 % | 87.81 | 84.54 | -3.73 % |
+| MAJIxp5 | B | fall | 2 | 21.91 | 22.40 | +2.27 % | 68.41 | 68.19 | -0.33 % |
+| MAJIxp5 | C | rise | 2 | 21.73 | 21.96 | +1.08 % | 86.50 | 83.16 | -3.87 % |
+| MAJIxp5 | C | fall | 2 | 20.21 | 21.07 | +4.26 % | 66.62 | 66.92 | +0.45 % |
+| XNOR2xp5 | A when B | rise | 1 | 26.59 | 26.89 | +1.10 % | 72.83 | 72.65 | -0.24 % |
+| XNOR2xp5 | A when B | fall | 1 | 24.52 | 25.16 | +2.59 % | 58.12 | 57.79 | -0.57 % |
+| XNOR2xp5 | A when !B | rise | 1 | 20.32 | 20.74 | +2.04 % | 84.34 | 81.22 | -3.69 % |
+| XNOR2xp5 | A when !B | fall | 1 | 19.32 | 19.93 | +3.17 % | 65.17 | 65.29 | +0.19 % |
+| XNOR2xp5 | B when A | rise | 1 | 25.77 | 26.18 | +1.57 % | 71.07 | 70.79 | -0.40 % |
+| XNOR2xp5 | B when A | fall | 1 | 23.85 | 24.81 | +4.04 % | 57.24 | 57.22 | -0.03 % |
+| XNOR2xp5 | B when !A | rise | 1 | 19.70 | 20.94 | +6.30 % | 83.90 | 81.53 | -2.82 % |
+| XNOR2xp5 | B when !A | fall | 1 | 18.43 | 19.16 | +3.99 % | 64.44 | 64.77 | +0.50 % |
+| NAND3xp33 | A | rise | 1 | 14.92 | 15.86 | +6.29 % | 65.53 | 64.03 | -2.28 % |
+| NAND3xp33 | A | fall | 1 | 17.80 | 18.56 | +4.24 % | 82.53 | 82.34 | -0.23 % |
+| NAND3xp33 | B | rise | 1 | 15.59 | 16.45 | +5.49 % | 66.06 | 64.53 | -2.31 % |
+| NAND3xp33 | B | fall | 1 | 18.19 | 19.23 | +5.77 % | 82.74 | 82.90 | +0.19 % |
+| NAND3xp33 | C | rise | 1 | 16.44 | 17.17 | +4.47 % | 66.98 | 65.34 | -2.45 % |
+| NAND3xp33 | C | fall | 1 | 18.52 | 19.64 | +6.07 % | 83.07 | 83.30 | +0.29 % |
+| BUFx8 | A | rise | 1 | 28.27 | 28.51 | +0.87 % | 62.62 | 62.54 | -0.13 % |
+| BUFx8 | A | fall | 1 | 28.58 | 28.71 | +0.44 % | 68.00 | 67.66 | -0.50 % |
+| INVx1 | A | rise | 1 | 12.74 | 13.52 | +6.07 % | 46.05 | 45.70 | -0.77 % |
+| INVx1 | A | fall | 1 | 13.62 | 14.33 | +5.21 % | 40.95 | 41.12 | +0.42 % |
+| NAND2xp5 | A | rise | 1 | 15.13 | 15.92 | +5.21 % | 65.58 | 63.97 | -2.45 % |
+| NAND2xp5 | A | fall | 1 | 15.11 | 16.04 | +6.16 % | 60.80 | 61.15 | +0.58 % |
+| NAND2xp5 | B | rise | 1 | 14.38 | 15.30 | +6.38 % | 65.13 | 63.60 | -2.35 % |
+| NAND2xp5 | B | fall | 1 | 15.13 | 15.96 | +5.42 % | 60.99 | 61.15 | +0.26 % |
 
 ### L at tt_eol_step
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 20.30 | 21.82 | +7.49 % | 88.68 | 91.05 | +2.68 % |
-| AOI22xp5 | A1 | fall | 3 | 18.27 | 19.76 | +8.16 % | 64.61 | 70.29 | +8.80 % |
-| AOI22xp5 | A2 | rise | 3 | 19.66 | 21.47 | +9.20 % | 88.36 | 91.00 | +2.99 % |
-| AOI22xp5 | A2 | fall | 3 | 18.57 | 20.32 | +9.43 % | 65.02 | 70.91 | +9.07 % |
-| AOI22xp5 | B1 | rise | 3 | 19.68 | 21.72 | +10.38 % | 88.23 | 91.03 | +3.17 % |
-| AOI22xp5 | B1 | fall | 3 | 17.16 | 19.02 | +10.86 % | 63.69 | 69.80 | +9.59 % |
-| AOI22xp5 | B2 | rise | 3 | 18.99 | 21.27 | +11.98 % | 87.86 | 90.86 | +3.42 % |
-| AOI22xp5 | B2 | fall | 3 | 17.46 | 19.52 | +11.80 % | 64.12 | 70.36 | +9.73 % |
-| OAI21xp5 | A1 | rise | 1 | 17.92 | 19.85 | +10.76 % | 86.61 | 89.34 | +3.15 % |
-| OAI21xp5 | A1 | fall | 1 | 17.62 | 19.39 | +10.07 % | 63.91 | 69.85 | +9.29 % |
-| OAI21xp5 | A2 | rise | 1 | 17.69 | 20.05 | +13.32 % | 86.61 | 89.67 | +3.53 % |
-| OAI21xp5 | A2 | fall | 1 | 17.11 | 19.19 | +12.14 % | 63.64 | 69.81 | +9.69 % |
-| OAI21xp5 | B | rise | 3 | 14.71 | 16.26 | +10.53 % | 49.55 | 52.71 | +6.37 % |
-| OAI21xp5 | B | fall | 3 | 17.82 | 19.65 | +10.25 % | 64.25 | 70.22 | +9.29 % |
-| MAJIxp5 | A | rise | 2 | 19.27 | 21.59 | +12.02 % | 89.16 | 92.12 | +3.32 % |
-| MAJIxp5 | A | fall | 2 | 18.29 | 20.36 | +11.31 % | 65.66 | 71.97 | +9.60 % |
-| MAJIxp5 | B | rise | 2 | 24.19 | 26.30 | +8.71 % | 93.63 | 96.32 | +2.87 % |
-| MAJIxp5 | B | fall | 2 | 22.92 | 25.01 | +9.09 % | 70.16 | 76.24 | +8.67 % |
-| MAJIxp5 | C | rise | 2 | 23.02 | 24.25 | +5.33 % | 92.42 | 94.43 | +2.18 % |
-| MAJIxp5 | C | fall | 2 | 21.22 | 23.06 | +8.69 % | 68.37 | 74.45 | +8.89 % |
-| XNOR2xp5 | A when B | rise | 1 | 27.86 | 29.19 | +4.77 % | 74.99 | 80.54 | +7.39 % |
-| XNOR2xp5 | A when B | fall | 1 | 25.93 | 27.37 | +5.54 % | 60.76 | 63.80 | +5.00 % |
-| XNOR2xp5 | A when !B | rise | 1 | 21.46 | 22.97 | +7.03 % | 89.55 | 91.90 | +2.62 % |
-| XNOR2xp5 | A when !B | fall | 1 | 20.36 | 22.03 | +8.22 % | 67.08 | 72.98 | +8.80 % |
-| XNOR2xp5 | B when A | rise | 1 | 27.03 | 27.84 | +2.99 % | 73.19 | 78.00 | +6.57 % |
-| XNOR2xp5 | B when A | fall | 1 | 25.20 | 26.63 | +5.66 % | 59.80 | 62.82 | +5.05 % |
-| XNOR2xp5 | B when !A | rise | 1 | 20.71 | 22.50 | +8.67 % | 89.00 | 91.57 | +2.88 % |
-| XNOR2xp5 | B when !A | fall | 1 | 19.46 | 20.98 | +7.83 % | 66.34 | 72.17 | +8.79 % |
-| NAND3xp33 | A | rise | 1 | 15.77 | 17.79 | +12.81 % | 69.17 | 72.45 | +4.75 % |
-| NAND3xp33 | A | fall | 1 | 18.66 | 21.13 | +13.22 % | 84.01 | 92.18 | +9.73 % |
-| NAND3xp33 | B | rise | 1 | 16.49 | 18.28 | +10.87 % | 69.77 | 72.86 | +4.43 % |
-| NAND3xp33 | B | fall | 1 | 19.08 | 21.52 | +12.77 % | 84.24 | 92.42 | +9.71 % |
-| NAND3xp33 | C | rise | 1 | 17.38 | 19.07 | +9.73 % | 70.76 | 73.73 | +4.20 % |
-| NAND3xp33 | C | fall | 1 | 19.46 | 21.86 | +12.37 % | 84.62 | 92.78 | +9.65 % |
-| BUFx8 | A | rise | 1 | 29.75 | 31.27 | +5.12 % | 65.18 | 66.83 | +2.54 % |
-| BUFx8 | A | fall | 1 | 30.24 | 31.66 | +4.71 % | 71.85 | 73.30 | +2.01 % |
-| INVx1 | A | rise | 1 | 13.49 | 15.32 | +13.54 % | 48.52 | 51.85 | +6.87 % |
-| INVx1 | A | fall | 1 | 14.52 | 16.26 | +11.95 % | 42.35 | 46.33 | +9.38 % |
-| NAND2xp5 | A | rise | 1 | 15.98 | 17.73 | +10.91 % | 69.22 | 72.26 | +4.40 % |
-| NAND2xp5 | A | fall | 1 | 16.02 | 17.95 | +12.03 % | 62.28 | 68.33 | +9.71 % |
-| NAND2xp5 | B | rise | 1 | 15.20 | 17.24 | +13.45 % | 68.78 | 72.06 | +4.78 % |
-| NAND2xp5 | B | fall | 1 | 16.00 | 18.18 | +13.68 % | 62.44 | 68.66 | +9.96 % |
+| AOI22xp5 | A1 | rise | 3 | 20.30 | 20.89 | +2.91 % | 88.68 | 84.96 | -4.19 % |
+| AOI22xp5 | A1 | fall | 3 | 18.27 | 18.96 | +3.77 % | 64.61 | 64.87 | +0.41 % |
+| AOI22xp5 | A2 | rise | 3 | 19.66 | 20.35 | +3.51 % | 88.36 | 84.71 | -4.12 % |
+| AOI22xp5 | A2 | fall | 3 | 18.57 | 19.16 | +3.18 % | 65.02 | 65.13 | +0.17 % |
+| AOI22xp5 | B1 | rise | 3 | 19.68 | 20.46 | +3.98 % | 88.23 | 84.61 | -4.11 % |
+| AOI22xp5 | B1 | fall | 3 | 17.16 | 18.05 | +5.18 % | 63.69 | 64.23 | +0.84 % |
+| AOI22xp5 | B2 | rise | 3 | 18.99 | 19.86 | +4.58 % | 87.86 | 84.29 | -4.07 % |
+| AOI22xp5 | B2 | fall | 3 | 17.46 | 18.21 | +4.28 % | 64.12 | 64.44 | +0.50 % |
+| OAI21xp5 | A1 | rise | 1 | 17.92 | 18.75 | +4.64 % | 86.61 | 83.09 | -4.07 % |
+| OAI21xp5 | A1 | fall | 1 | 17.62 | 18.25 | +3.58 % | 63.91 | 64.09 | +0.28 % |
+| OAI21xp5 | A2 | rise | 1 | 17.69 | 18.61 | +5.17 % | 86.61 | 83.06 | -4.10 % |
+| OAI21xp5 | A2 | fall | 1 | 17.11 | 17.89 | +4.58 % | 63.64 | 63.90 | +0.41 % |
+| OAI21xp5 | B | rise | 3 | 14.71 | 15.37 | +4.48 % | 49.55 | 49.11 | -0.90 % |
+| OAI21xp5 | B | fall | 3 | 17.82 | 18.66 | +4.72 % | 64.25 | 64.62 | +0.57 % |
+| MAJIxp5 | A | rise | 2 | 19.27 | 20.13 | +4.47 % | 89.16 | 85.44 | -4.18 % |
+| MAJIxp5 | A | fall | 2 | 18.29 | 19.03 | +4.05 % | 65.66 | 65.94 | +0.43 % |
+| MAJIxp5 | B | rise | 2 | 24.19 | 24.61 | +1.76 % | 93.63 | 89.49 | -4.42 % |
+| MAJIxp5 | B | fall | 2 | 22.92 | 23.37 | +1.95 % | 70.16 | 69.98 | -0.25 % |
+| MAJIxp5 | C | rise | 2 | 23.02 | 23.21 | +0.83 % | 92.42 | 88.16 | -4.61 % |
+| MAJIxp5 | C | fall | 2 | 21.22 | 22.16 | +4.43 % | 68.37 | 68.85 | +0.70 % |
+| XNOR2xp5 | A when B | rise | 1 | 27.86 | 28.09 | +0.83 % | 74.99 | 74.83 | -0.21 % |
+| XNOR2xp5 | A when B | fall | 1 | 25.93 | 26.62 | +2.65 % | 60.76 | 60.41 | -0.57 % |
+| XNOR2xp5 | A when !B | rise | 1 | 21.46 | 21.88 | +1.94 % | 89.55 | 85.69 | -4.32 % |
+| XNOR2xp5 | A when !B | fall | 1 | 20.36 | 21.01 | +3.22 % | 67.08 | 67.33 | +0.38 % |
+| XNOR2xp5 | B when A | rise | 1 | 27.03 | 27.39 | +1.32 % | 73.19 | 72.93 | -0.35 % |
+| XNOR2xp5 | B when A | fall | 1 | 25.20 | 26.16 | +3.82 % | 59.80 | 59.73 | -0.13 % |
+| XNOR2xp5 | B when !A | rise | 1 | 20.71 | 21.97 | +6.07 % | 89.00 | 85.91 | -3.48 % |
+| XNOR2xp5 | B when !A | fall | 1 | 19.46 | 20.23 | +3.96 % | 66.34 | 66.80 | +0.70 % |
+| NAND3xp33 | A | rise | 1 | 15.77 | 16.66 | +5.69 % | 69.17 | 67.27 | -2.74 % |
+| NAND3xp33 | A | fall | 1 | 18.66 | 19.47 | +4.31 % | 84.01 | 84.02 | +0.01 % |
+| NAND3xp33 | B | rise | 1 | 16.49 | 17.32 | +5.08 % | 69.77 | 67.84 | -2.76 % |
+| NAND3xp33 | B | fall | 1 | 19.08 | 20.20 | +5.86 % | 84.24 | 84.61 | +0.44 % |
+| NAND3xp33 | C | rise | 1 | 17.38 | 18.12 | +4.23 % | 70.76 | 68.71 | -2.89 % |
+| NAND3xp33 | C | fall | 1 | 19.46 | 20.66 | +6.16 % | 84.62 | 85.07 | +0.54 % |
+| BUFx8 | A | rise | 1 | 29.75 | 29.96 | +0.70 % | 65.18 | 65.01 | -0.26 % |
+| BUFx8 | A | fall | 1 | 30.24 | 30.36 | +0.41 % | 71.85 | 71.44 | -0.56 % |
+| INVx1 | A | rise | 1 | 13.49 | 14.21 | +5.29 % | 48.52 | 48.03 | -1.01 % |
+| INVx1 | A | fall | 1 | 14.52 | 15.23 | +4.87 % | 42.35 | 42.53 | +0.43 % |
+| NAND2xp5 | A | rise | 1 | 15.98 | 16.77 | +4.89 % | 69.22 | 67.24 | -2.86 % |
+| NAND2xp5 | A | fall | 1 | 16.02 | 17.00 | +6.11 % | 62.28 | 62.77 | +0.79 % |
+| NAND2xp5 | B | rise | 1 | 15.20 | 16.09 | +5.84 % | 68.78 | 66.84 | -2.81 % |
+| NAND2xp5 | B | fall | 1 | 16.00 | 16.86 | +5.37 % | 62.44 | 62.72 | +0.44 % |
 
 ### SL at tt
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 15.85 | 16.95 | +6.97 % | 73.14 | 72.33 | -1.11 % |
-| AOI22xp5 | A1 | fall | 3 | 14.69 | 15.72 | +7.02 % | 55.09 | 58.91 | +6.93 % |
-| AOI22xp5 | A2 | rise | 3 | 15.28 | 16.64 | +8.88 % | 72.88 | 72.27 | -0.83 % |
-| AOI22xp5 | A2 | fall | 3 | 15.05 | 16.49 | +9.56 % | 55.55 | 59.71 | +7.48 % |
-| AOI22xp5 | B1 | rise | 3 | 15.51 | 17.09 | +10.19 % | 72.90 | 72.47 | -0.59 % |
-| AOI22xp5 | B1 | fall | 3 | 13.90 | 15.20 | +9.38 % | 54.47 | 58.52 | +7.44 % |
-| AOI22xp5 | B2 | rise | 3 | 14.95 | 16.73 | +11.91 % | 72.61 | 72.34 | -0.37 % |
-| AOI22xp5 | B2 | fall | 3 | 14.26 | 15.93 | +11.72 % | 54.93 | 59.27 | +7.91 % |
-| OAI21xp5 | A1 | rise | 1 | 13.91 | 15.33 | +10.23 % | 71.52 | 70.93 | -0.82 % |
-| OAI21xp5 | A1 | fall | 1 | 14.21 | 15.69 | +10.43 % | 54.68 | 58.85 | +7.62 % |
-| OAI21xp5 | A2 | rise | 1 | 13.88 | 15.74 | +13.42 % | 71.61 | 71.38 | -0.33 % |
-| OAI21xp5 | A2 | fall | 1 | 13.77 | 15.48 | +12.46 % | 54.46 | 58.80 | +7.96 % |
-| OAI21xp5 | B | rise | 3 | 11.56 | 12.89 | +11.46 % | 42.27 | 43.56 | +3.05 % |
-| OAI21xp5 | B | fall | 3 | 14.27 | 15.54 | +8.93 % | 54.83 | 58.83 | +7.29 % |
-| MAJIxp5 | A | rise | 2 | 15.19 | 17.01 | +11.97 % | 73.76 | 73.44 | -0.44 % |
-| MAJIxp5 | A | fall | 2 | 14.80 | 16.50 | +11.45 % | 56.09 | 60.52 | +7.88 % |
-| MAJIxp5 | B | rise | 2 | 19.38 | 21.12 | +8.98 % | 77.55 | 77.14 | -0.54 % |
-| MAJIxp5 | B | fall | 2 | 18.78 | 20.50 | +9.12 % | 59.92 | 64.18 | +7.11 % |
-| MAJIxp5 | C | rise | 2 | 18.14 | 19.13 | +5.42 % | 76.34 | 75.33 | -1.32 % |
-| MAJIxp5 | C | fall | 2 | 17.21 | 18.35 | +6.66 % | 58.31 | 62.24 | +6.74 % |
-| XNOR2xp5 | A when B | rise | 1 | 22.45 | 23.65 | +5.32 % | 63.33 | 67.34 | +6.32 % |
-| XNOR2xp5 | A when B | fall | 1 | 20.63 | 21.54 | +4.43 % | 51.69 | 52.67 | +1.89 % |
-| XNOR2xp5 | A when !B | rise | 1 | 16.98 | 18.08 | +6.45 % | 74.42 | 73.53 | -1.19 % |
-| XNOR2xp5 | A when !B | fall | 1 | 16.32 | 17.44 | +6.92 % | 56.88 | 60.78 | +6.87 % |
-| XNOR2xp5 | B when A | rise | 1 | 21.65 | 22.37 | +3.30 % | 61.75 | 65.09 | +5.41 % |
-| XNOR2xp5 | B when A | fall | 1 | 20.08 | 21.23 | +5.74 % | 50.96 | 52.17 | +2.38 % |
-| XNOR2xp5 | B when !A | rise | 1 | 16.55 | 17.96 | +8.54 % | 74.11 | 73.48 | -0.85 % |
-| XNOR2xp5 | B when !A | fall | 1 | 15.53 | 16.54 | +6.54 % | 56.24 | 60.09 | +6.86 % |
-| NAND3xp33 | A | rise | 1 | 12.50 | 14.15 | +13.22 % | 59.78 | 60.21 | +0.71 % |
-| NAND3xp33 | A | fall | 1 | 15.06 | 17.04 | +13.15 % | 71.57 | 77.20 | +7.87 % |
-| NAND3xp33 | B | rise | 1 | 13.12 | 14.56 | +10.95 % | 60.29 | 60.56 | +0.44 % |
-| NAND3xp33 | B | fall | 1 | 15.39 | 17.09 | +11.05 % | 71.79 | 77.21 | +7.55 % |
-| NAND3xp33 | C | rise | 1 | 13.88 | 15.20 | +9.48 % | 61.09 | 61.25 | +0.27 % |
-| NAND3xp33 | C | fall | 1 | 15.67 | 17.17 | +9.59 % | 72.06 | 77.32 | +7.29 % |
-| BUFx8 | A | rise | 1 | 23.82 | 25.10 | +5.37 % | 54.17 | 55.65 | +2.73 % |
-| BUFx8 | A | fall | 1 | 24.75 | 25.81 | +4.28 % | 59.35 | 60.33 | +1.66 % |
-| INVx1 | A | rise | 1 | 10.52 | 12.09 | +14.90 % | 41.35 | 42.82 | +3.55 % |
-| INVx1 | A | fall | 1 | 11.46 | 12.84 | +12.02 % | 36.42 | 39.38 | +8.12 % |
-| NAND2xp5 | A | rise | 1 | 12.69 | 14.11 | +11.19 % | 59.83 | 60.06 | +0.39 % |
-| NAND2xp5 | A | fall | 1 | 12.70 | 14.05 | +10.62 % | 53.16 | 57.19 | +7.60 % |
-| NAND2xp5 | B | rise | 1 | 12.02 | 13.70 | +13.98 % | 59.45 | 59.87 | +0.71 % |
-| NAND2xp5 | B | fall | 1 | 12.75 | 14.58 | +14.38 % | 53.36 | 57.76 | +8.26 % |
+| AOI22xp5 | A1 | rise | 3 | 15.85 | 16.46 | +3.89 % | 73.14 | 69.37 | -5.16 % |
+| AOI22xp5 | A1 | fall | 3 | 14.69 | 15.17 | +3.27 % | 55.09 | 55.07 | -0.04 % |
+| AOI22xp5 | A2 | rise | 3 | 15.28 | 16.09 | +5.30 % | 72.88 | 69.26 | -4.97 % |
+| AOI22xp5 | A2 | fall | 3 | 15.05 | 15.64 | +3.95 % | 55.55 | 55.58 | +0.04 % |
+| AOI22xp5 | B1 | rise | 3 | 15.51 | 16.31 | +5.19 % | 72.90 | 69.23 | -5.03 % |
+| AOI22xp5 | B1 | fall | 3 | 13.90 | 14.72 | +5.88 % | 54.47 | 54.75 | +0.52 % |
+| AOI22xp5 | B2 | rise | 3 | 14.95 | 15.92 | +6.49 % | 72.61 | 69.07 | -4.88 % |
+| AOI22xp5 | B2 | fall | 3 | 14.26 | 15.12 | +6.01 % | 54.93 | 55.17 | +0.45 % |
+| OAI21xp5 | A1 | rise | 1 | 13.91 | 14.80 | +6.40 % | 71.52 | 67.93 | -5.02 % |
+| OAI21xp5 | A1 | fall | 1 | 14.21 | 14.86 | +4.56 % | 54.68 | 54.73 | +0.08 % |
+| OAI21xp5 | A2 | rise | 1 | 13.88 | 14.86 | +7.03 % | 71.61 | 68.03 | -5.00 % |
+| OAI21xp5 | A2 | fall | 1 | 13.77 | 14.68 | +6.57 % | 54.46 | 54.70 | +0.43 % |
+| OAI21xp5 | B | rise | 3 | 11.56 | 12.35 | +6.78 % | 42.27 | 41.66 | -1.45 % |
+| OAI21xp5 | B | fall | 3 | 14.27 | 14.91 | +4.50 % | 54.83 | 54.91 | +0.14 % |
+| MAJIxp5 | A | rise | 2 | 15.19 | 16.12 | +6.08 % | 73.76 | 70.04 | -5.04 % |
+| MAJIxp5 | A | fall | 2 | 14.80 | 15.65 | +5.73 % | 56.09 | 56.33 | +0.43 % |
+| MAJIxp5 | B | rise | 2 | 19.38 | 20.03 | +3.35 % | 77.55 | 73.59 | -5.10 % |
+| MAJIxp5 | B | fall | 2 | 18.78 | 19.55 | +4.09 % | 59.92 | 59.97 | +0.07 % |
+| MAJIxp5 | C | rise | 2 | 18.14 | 18.57 | +2.33 % | 76.34 | 72.28 | -5.33 % |
+| MAJIxp5 | C | fall | 2 | 17.21 | 17.74 | +3.09 % | 58.31 | 58.30 | -0.02 % |
+| XNOR2xp5 | A when B | rise | 1 | 22.45 | 22.84 | +1.70 % | 63.33 | 63.25 | -0.13 % |
+| XNOR2xp5 | A when B | fall | 1 | 20.63 | 21.18 | +2.69 % | 51.69 | 50.96 | -1.41 % |
+| XNOR2xp5 | A when !B | rise | 1 | 16.98 | 17.44 | +2.68 % | 74.42 | 70.43 | -5.36 % |
+| XNOR2xp5 | A when !B | fall | 1 | 16.32 | 16.81 | +3.06 % | 56.88 | 56.88 | -0.01 % |
+| XNOR2xp5 | B when A | rise | 1 | 21.65 | 22.14 | +2.28 % | 61.75 | 61.60 | -0.24 % |
+| XNOR2xp5 | B when A | fall | 1 | 20.08 | 21.17 | +5.44 % | 50.96 | 50.77 | -0.37 % |
+| XNOR2xp5 | B when !A | rise | 1 | 16.55 | 17.86 | +7.94 % | 74.11 | 70.91 | -4.33 % |
+| XNOR2xp5 | B when !A | fall | 1 | 15.53 | 16.18 | +4.25 % | 56.24 | 56.46 | +0.40 % |
+| NAND3xp33 | A | rise | 1 | 12.50 | 13.58 | +8.64 % | 59.78 | 57.59 | -3.66 % |
+| NAND3xp33 | A | fall | 1 | 15.06 | 15.81 | +5.01 % | 71.57 | 71.40 | -0.23 % |
+| NAND3xp33 | B | rise | 1 | 13.12 | 14.03 | +6.92 % | 60.29 | 57.98 | -3.83 % |
+| NAND3xp33 | B | fall | 1 | 15.39 | 16.15 | +4.92 % | 71.79 | 71.69 | -0.14 % |
+| NAND3xp33 | C | rise | 1 | 13.88 | 14.62 | +5.30 % | 61.09 | 58.63 | -4.03 % |
+| NAND3xp33 | C | fall | 1 | 15.67 | 16.42 | +4.81 % | 72.06 | 72.00 | -0.10 % |
+| BUFx8 | A | rise | 1 | 23.82 | 24.13 | +1.29 % | 54.17 | 54.28 | +0.21 % |
+| BUFx8 | A | fall | 1 | 24.75 | 25.03 | +1.11 % | 59.35 | 59.26 | -0.14 % |
+| INVx1 | A | rise | 1 | 10.52 | 11.37 | +8.07 % | 41.35 | 40.74 | -1.48 % |
+| INVx1 | A | fall | 1 | 11.46 | 12.24 | +6.76 % | 36.42 | 36.76 | +0.93 % |
+| NAND2xp5 | A | rise | 1 | 12.69 | 13.52 | +6.50 % | 59.83 | 57.42 | -4.03 % |
+| NAND2xp5 | A | fall | 1 | 12.70 | 13.49 | +6.23 % | 53.16 | 53.35 | +0.36 % |
+| NAND2xp5 | B | rise | 1 | 12.02 | 13.04 | +8.50 % | 59.45 | 57.17 | -3.83 % |
+| NAND2xp5 | B | fall | 1 | 12.75 | 13.69 | +7.37 % | 53.36 | 53.59 | +0.43 % |
 
 ### SL at tt_eol_step
 
 | cell | group | port edge | states | light ngspice (ps) | light OpenSTA (ps) | light error | heavy ngspice (ps) | heavy OpenSTA (ps) | heavy error |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | A1 | rise | 3 | 16.79 | 17.97 | +7.02 % | 78.93 | 76.65 | -2.90 % |
-| AOI22xp5 | A1 | fall | 3 | 15.45 | 16.56 | +7.18 % | 56.26 | 60.60 | +7.72 % |
-| AOI22xp5 | A2 | rise | 3 | 16.19 | 17.64 | +8.94 % | 78.67 | 76.61 | -2.62 % |
-| AOI22xp5 | A2 | fall | 3 | 15.77 | 17.26 | +9.45 % | 56.67 | 61.34 | +8.23 % |
-| AOI22xp5 | B1 | rise | 3 | 16.34 | 18.00 | +10.13 % | 78.61 | 76.69 | -2.43 % |
-| AOI22xp5 | B1 | fall | 3 | 14.63 | 16.05 | +9.66 % | 55.59 | 60.20 | +8.30 % |
-| AOI22xp5 | B2 | rise | 3 | 15.74 | 17.61 | +11.89 % | 78.30 | 76.57 | -2.22 % |
-| AOI22xp5 | B2 | fall | 3 | 14.96 | 16.70 | +11.64 % | 56.01 | 60.89 | +8.71 % |
-| OAI21xp5 | A1 | rise | 1 | 14.71 | 16.25 | +10.43 % | 77.19 | 75.17 | -2.61 % |
-| OAI21xp5 | A1 | fall | 1 | 14.92 | 16.44 | +10.20 % | 55.72 | 60.40 | +8.39 % |
-| OAI21xp5 | A2 | rise | 1 | 14.61 | 16.57 | +13.35 % | 77.23 | 75.54 | -2.19 % |
-| OAI21xp5 | A2 | fall | 1 | 14.47 | 16.25 | +12.29 % | 55.49 | 60.35 | +8.77 % |
-| OAI21xp5 | B | rise | 3 | 12.17 | 13.54 | +11.29 % | 44.54 | 45.67 | +2.54 % |
-| OAI21xp5 | B | fall | 3 | 15.03 | 16.40 | +9.12 % | 55.94 | 60.49 | +8.14 % |
-| MAJIxp5 | A | rise | 2 | 16.00 | 17.91 | +11.89 % | 79.56 | 77.72 | -2.31 % |
-| MAJIxp5 | A | fall | 2 | 15.54 | 17.31 | +11.35 % | 57.29 | 62.26 | +8.68 % |
-| MAJIxp5 | B | rise | 2 | 20.39 | 22.18 | +8.76 % | 83.45 | 81.52 | -2.31 % |
-| MAJIxp5 | B | fall | 2 | 19.64 | 21.45 | +9.23 % | 61.26 | 66.07 | +7.85 % |
-| MAJIxp5 | C | rise | 2 | 19.23 | 20.22 | +5.20 % | 82.36 | 79.79 | -3.13 % |
-| MAJIxp5 | C | fall | 2 | 18.10 | 19.36 | +7.01 % | 59.66 | 64.18 | +7.58 % |
-| XNOR2xp5 | A when B | rise | 1 | 23.44 | 24.67 | +5.25 % | 64.91 | 69.41 | +6.93 % |
-| XNOR2xp5 | A when B | fall | 1 | 21.82 | 22.82 | +4.57 % | 54.13 | 55.00 | +1.60 % |
-| XNOR2xp5 | A when !B | rise | 1 | 17.92 | 19.09 | +6.52 % | 79.83 | 77.52 | -2.90 % |
-| XNOR2xp5 | A when !B | fall | 1 | 17.21 | 18.43 | +7.14 % | 58.36 | 62.82 | +7.65 % |
-| XNOR2xp5 | B when A | rise | 1 | 22.62 | 23.36 | +3.25 % | 63.28 | 67.07 | +6.00 % |
-| XNOR2xp5 | B when A | fall | 1 | 21.19 | 22.38 | +5.62 % | 53.33 | 54.37 | +1.96 % |
-| XNOR2xp5 | B when !A | rise | 1 | 17.32 | 18.79 | +8.46 % | 79.39 | 77.30 | -2.63 % |
-| XNOR2xp5 | B when !A | fall | 1 | 16.40 | 17.51 | +6.73 % | 57.69 | 62.11 | +7.65 % |
-| NAND3xp33 | A | rise | 1 | 13.15 | 14.87 | +13.04 % | 63.53 | 63.09 | -0.70 % |
-| NAND3xp33 | A | fall | 1 | 15.72 | 17.79 | +13.18 % | 72.51 | 78.88 | +8.78 % |
-| NAND3xp33 | B | rise | 1 | 13.80 | 15.31 | +10.90 % | 64.08 | 63.46 | -0.97 % |
-| NAND3xp33 | B | fall | 1 | 16.09 | 17.93 | +11.39 % | 72.75 | 78.95 | +8.52 % |
-| NAND3xp33 | C | rise | 1 | 14.61 | 15.99 | +9.47 % | 64.95 | 64.20 | -1.15 % |
-| NAND3xp33 | C | fall | 1 | 16.42 | 18.10 | +10.23 % | 73.08 | 79.16 | +8.31 % |
-| BUFx8 | A | rise | 1 | 24.85 | 26.20 | +5.42 % | 56.16 | 57.71 | +2.77 % |
-| BUFx8 | A | fall | 1 | 26.05 | 27.17 | +4.30 % | 62.55 | 63.51 | +1.54 % |
-| INVx1 | A | rise | 1 | 11.05 | 12.71 | +14.96 % | 43.58 | 44.90 | +3.04 % |
-| INVx1 | A | fall | 1 | 12.21 | 13.66 | +11.95 % | 37.49 | 40.74 | +8.68 % |
-| NAND2xp5 | A | rise | 1 | 13.35 | 14.82 | +11.03 % | 63.59 | 62.92 | -1.05 % |
-| NAND2xp5 | A | fall | 1 | 13.44 | 14.89 | +10.82 % | 54.22 | 58.82 | +8.49 % |
-| NAND2xp5 | B | rise | 1 | 12.63 | 14.38 | +13.93 % | 63.19 | 62.75 | -0.70 % |
-| NAND2xp5 | B | fall | 1 | 13.45 | 15.33 | +14.00 % | 54.37 | 59.30 | +9.07 % |
+| AOI22xp5 | A1 | rise | 3 | 16.79 | 17.42 | +3.73 % | 78.93 | 73.36 | -7.05 % |
+| AOI22xp5 | A1 | fall | 3 | 15.45 | 15.95 | +3.25 % | 56.26 | 56.33 | +0.14 % |
+| AOI22xp5 | A2 | rise | 3 | 16.19 | 16.99 | +4.92 % | 78.67 | 73.22 | -6.92 % |
+| AOI22xp5 | A2 | fall | 3 | 15.77 | 16.36 | +3.75 % | 56.67 | 56.78 | +0.19 % |
+| AOI22xp5 | B1 | rise | 3 | 16.34 | 17.15 | +4.92 % | 78.61 | 73.12 | -6.98 % |
+| AOI22xp5 | B1 | fall | 3 | 14.63 | 15.47 | +5.69 % | 55.59 | 55.97 | +0.69 % |
+| AOI22xp5 | B2 | rise | 3 | 15.74 | 16.69 | +6.04 % | 78.30 | 72.92 | -6.88 % |
+| AOI22xp5 | B2 | fall | 3 | 14.96 | 15.81 | +5.67 % | 56.01 | 56.34 | +0.60 % |
+| OAI21xp5 | A1 | rise | 1 | 14.71 | 15.61 | +6.10 % | 77.19 | 71.81 | -6.97 % |
+| OAI21xp5 | A1 | fall | 1 | 14.92 | 15.56 | +4.27 % | 55.72 | 55.86 | +0.24 % |
+| OAI21xp5 | A2 | rise | 1 | 14.61 | 15.58 | +6.62 % | 77.23 | 71.83 | -6.99 % |
+| OAI21xp5 | A2 | fall | 1 | 14.47 | 15.37 | +6.19 % | 55.49 | 55.82 | +0.59 % |
+| OAI21xp5 | B | rise | 3 | 12.17 | 12.92 | +6.18 % | 44.54 | 43.56 | -2.20 % |
+| OAI21xp5 | B | fall | 3 | 15.03 | 15.71 | +4.51 % | 55.94 | 56.15 | +0.38 % |
+| MAJIxp5 | A | rise | 2 | 16.00 | 16.92 | +5.70 % | 79.56 | 73.96 | -7.04 % |
+| MAJIxp5 | A | fall | 2 | 15.54 | 16.38 | +5.39 % | 57.29 | 57.62 | +0.58 % |
+| MAJIxp5 | B | rise | 2 | 20.39 | 20.98 | +2.87 % | 83.45 | 77.60 | -7.00 % |
+| MAJIxp5 | B | fall | 2 | 19.64 | 20.39 | +3.85 % | 61.26 | 61.36 | +0.16 % |
+| MAJIxp5 | C | rise | 2 | 19.23 | 19.57 | +1.78 % | 82.36 | 76.36 | -7.28 % |
+| MAJIxp5 | C | fall | 2 | 18.10 | 18.70 | +3.35 % | 59.66 | 59.81 | +0.25 % |
+| XNOR2xp5 | A when B | rise | 1 | 23.44 | 23.76 | +1.36 % | 64.91 | 64.84 | -0.10 % |
+| XNOR2xp5 | A when B | fall | 1 | 21.82 | 22.44 | +2.84 % | 54.13 | 53.17 | -1.77 % |
+| XNOR2xp5 | A when !B | rise | 1 | 17.92 | 18.37 | +2.54 % | 79.83 | 74.10 | -7.18 % |
+| XNOR2xp5 | A when !B | fall | 1 | 17.21 | 17.75 | +3.13 % | 58.36 | 58.47 | +0.19 % |
+| XNOR2xp5 | B when A | rise | 1 | 22.62 | 23.02 | +1.75 % | 63.28 | 63.09 | -0.31 % |
+| XNOR2xp5 | B when A | fall | 1 | 21.19 | 22.28 | +5.17 % | 53.33 | 52.83 | -0.93 % |
+| XNOR2xp5 | B when !A | rise | 1 | 17.32 | 18.59 | +7.28 % | 79.39 | 74.38 | -6.31 % |
+| XNOR2xp5 | B when !A | fall | 1 | 16.40 | 17.08 | +4.10 % | 57.69 | 58.02 | +0.57 % |
+| NAND3xp33 | A | rise | 1 | 13.15 | 14.17 | +7.74 % | 63.53 | 60.16 | -5.31 % |
+| NAND3xp33 | A | fall | 1 | 15.72 | 16.50 | +4.93 % | 72.51 | 72.51 | +0.00 % |
+| NAND3xp33 | B | rise | 1 | 13.80 | 14.69 | +6.45 % | 64.08 | 60.61 | -5.42 % |
+| NAND3xp33 | B | fall | 1 | 16.09 | 16.91 | +5.07 % | 72.75 | 72.86 | +0.15 % |
+| NAND3xp33 | C | rise | 1 | 14.61 | 15.35 | +5.04 % | 64.95 | 61.32 | -5.58 % |
+| NAND3xp33 | C | fall | 1 | 16.42 | 17.27 | +5.16 % | 73.08 | 73.25 | +0.23 % |
+| BUFx8 | A | rise | 1 | 24.85 | 25.11 | +1.02 % | 56.16 | 56.19 | +0.05 % |
+| BUFx8 | A | fall | 1 | 26.05 | 26.31 | +1.01 % | 62.55 | 62.34 | -0.32 % |
+| INVx1 | A | rise | 1 | 11.05 | 11.90 | +7.62 % | 43.58 | 42.60 | -2.24 % |
+| INVx1 | A | fall | 1 | 12.21 | 12.99 | +6.41 % | 37.49 | 37.83 | +0.90 % |
+| NAND2xp5 | A | rise | 1 | 13.35 | 14.16 | +6.09 % | 63.59 | 60.03 | -5.60 % |
+| NAND2xp5 | A | fall | 1 | 13.44 | 14.27 | +6.16 % | 54.22 | 54.54 | +0.60 % |
+| NAND2xp5 | B | rise | 1 | 12.63 | 13.62 | +7.87 % | 63.19 | 59.75 | -5.45 % |
+| NAND2xp5 | B | fall | 1 | 13.45 | 14.39 | +7.01 % | 54.37 | 54.71 | +0.64 % |
