@@ -153,7 +153,7 @@ CI builds the methods of R only, so `make test` runs `ubage methods --ci`, which
 
 One entry of each method's distance and of each drift is rerun in ngspice by `ubage methods-direct`, on every netlist the figure uses (fresh, method and reference for a distance, the fresh and reference netlists of both flavours for a drift), with the deck of `ubage derate-direct`. The entry is the one of largest magnitude, the figure from the direct delays must be within 0.5 percentage points of the table figure, sign included, and each table delay must equal the library's entry. The planted faults `methods_fresh_edge` and `methods_aged_edge` of `signoff/ubage.toml` take the fresh and the aged delays from the other edge, and the direct check must fail on them. A swapped fresh edge moves a distance only by the ratio of the two fresh delays, because the fresh delay cancels out of (method − fresh) − (reference − fresh), so at `tt_eol_vth`, where the distance is at most 0.7 %, the direct figure alone could not see it, and the check relies there on each table delay equalling its library entry. The drift and the other two methods see it in the direct figure as well (in a run outside CI, by 1.0 pp at `tt_eol_ids` and 4.9 pp at `tt_eol_dc`, and by 53 pp on the SL drift when SL's own fresh edge is swapped).
 
-In the CI run at dc3c59b (`reports/methods.md`), which builds the method views of R alone, one-shot threshold shifts (`tt_eol_vth`) give R a derate of 1.184 against the reference's 1.175, 0.009 above it, with delay distances whose medians run from +0.05 % to +0.31 % by arc class and whose worst is +0.82 % (OAI21xp5_ASAP7_75t_R A1 to Y rising, 160 ps, 0.36 fF). In the same run DC stress (`tt_eol_dc`) gives R 0.111 more than the reference, and drain-current scaling (`tt_eol_ids`) falls 0.100 short, so it ages the cells less than the reference does. The L and SL figures of the `make release` build at 9ea0a83 do not hold for the delivered libraries, whose one-shot derates sit further above the reference; they are given again when `make release` compares them. Under the assumed coefficient set and workload, the team could ship the one-shot derate in place of the stepped one with about 1 % to spare.
+In the CI run at 5483afd (`reports/methods.md`), which builds the method views of R alone, one-shot threshold shifts (`tt_eol_vth`) give R a derate of 1.184 against the reference's 1.175, 0.009 above it, with delay distances whose medians run from +0.05 % to +0.31 % by arc class and whose worst is +0.82 % (OAI21xp5_ASAP7_75t_R A1 to Y rising, 160 ps, 0.36 fF). In the same run DC stress (`tt_eol_dc`) gives R 0.111 more than the reference, and drain-current scaling (`tt_eol_ids`) falls 0.100 short, so it ages the cells less than the reference does. The L and SL figures of the `make release` build at 9ea0a83 do not hold for the delivered libraries, whose one-shot derates sit further above the reference; they are given again when `make release` compares them. Under the assumed coefficient set and workload, the team could ship the one-shot derate in place of the stepped one with about 1 % to spare.
 
 ## Whole-path bench
 
@@ -161,19 +161,31 @@ The specification asks that OpenSTA's delay over a whole path is within 10 % of 
 
 `make path-stages` (`scripts/path_stages.py` with `tcl/path_stages.tcl`, run by `make test`) takes every chain apart. It runs the bench's chain in ngspice on the view's netlists and times it in OpenSTA on the candidate library, and gives each stage's delay and output slew at the library's own thresholds side by side, with the charge that the next pin draws. It then runs every stage alone in four ways (a ramp of OpenSTA's slew into OpenSTA's load in the slowest and in the chain's side state, a ramp of the chain's slew, the chain's own waveform into a capacitor, and the chain's own waveform into the rest of the chain) and splits OpenSTA's excess over ngspice into five terms. The last of those runs must give the chain's delay within 0.1 ps, and every OpenSTA delay must agree with the library's table within 0.001 ps, or the report is not written. `reports/paths.md` gives every stage of every flavour and view.
 
-OpenSTA is slower than ngspice on every chain, by 2.4 to 5.3 % on the rising input and by 7.6 to 8.0 % on the falling one, in the CI run at 0c51418 (`reports/paths.md`). On the falling input of R at `tt` (+7.86 %) the terms are, as parts of the ngspice path delay:
+In the CI run at 5483afd (`reports/paths.md`) OpenSTA lies within −2.5 to +2.2 % of ngspice on the rising input of every chain and is slower by +2.1 to +4.2 % on the falling one. On the falling input of R at `tt` (+2.62 %) the terms are, as parts of the ngspice path delay:
 
 | term | share | what it is |
 |---|---|---|
-| load | +5.18 % | a gate input draws about three quarters of its charge before its driver crosses 50 %, and the rest later through its gate-to-drain capacitance, so a lumped pin capacitance is slower than the real pin |
-| input slew | +2.77 % | OpenSTA's propagated slews against the chain's |
-| side state | +2.00 % | the table holds the slowest side state |
-| table | +0.11 % | interpolation, and the table's edge that starts from a settled one |
-| ramp | −2.19 % | a linear ramp against the chain's waveform of the same slew |
+| side state | +1.90 % | the table holds the slowest side state |
+| load | +1.46 % | a capacitor of the written pin capacitance against the next stage itself |
+| input slew | +0.91 % | OpenSTA's propagated slews against the chain's |
+| table | +0.31 % | interpolation, and the table's edge that starts from a settled one |
+| waveform | −1.96 % | a linear ramp against the chain's waveform of the same slew |
 
-Every one of these belongs to the method (a lumped pin capacitance, a linear ramp, the slowest side state with its largest slew) or to OpenSTA, and the tables agree with runs of their own kind. NAND2xp5's falling stage takes 13.39 ps in OpenSTA against 10.18 ps in the chain. Driven alone by a ramp of OpenSTA's slew (19.17 ps) into OpenSTA's load (0.838 fF) it takes 13.25 ps, so the table is right and the 0.14 ps left is the edge that went before. The input slew gives +1.93 ps: OpenSTA gives XNOR2xp5's output the slew of its `when !B` arc (19.17 ps), while the arc the path takes gives 10.51 ps and ngspice measures 10.53 ps, because OpenSTA's delay calculation takes the largest slew over the arcs into a pin, including one whose `when` a tied side input makes false. BUFx8's input gives +1.38 ps: it draws 0.840 fF over the whole edge, against 0.838 fF written, but only 0.621 fF before NAND2xp5's output crosses 50 %. The ramp takes 0.24 ps off. AOI22xp5's table holds A2 high, B1 low and B2 high, which gives 16.49 ps at OpenSTA's slew and load, while the chain holds B1 and B2 low, which gives 13.52 ps, and its largest output slew (19.66 ps against 15.80 ps in the chain) adds 1.10 ps to OAI21xp5 through the input slew. The margin to the 10 % bound on the falling chains is therefore about two points at TT, before the FF and SS corners.
+Every one of these belongs to the method (a lumped pin capacitance, a linear ramp, the slowest side state with its largest slew) or to OpenSTA, and the tables agree with runs of their own kind. AOI22xp5's table holds A2 high, B1 low and B2 high, which gives 15.55 ps at OpenSTA's slew and load, while the chain holds B1 and B2 low, which gives 12.72 ps. NAND2xp5's input slew adds 1.64 ps, because OpenSTA gives XNOR2xp5's output the slew of its `when !B` arc (17.90 ps), while the arc the path takes gives 9.86 ps and ngspice measures 10.53 ps. OpenSTA's delay calculation takes the largest slew over the arcs into a pin, including one whose `when` a tied side input makes false. The load term is positive at every stage, because the pin capacitance is that of the slowest edge the SDC allows (below): BUFx8's input is written as 0.643 fF, and draws 0.621 fF before NAND2xp5's output crosses 50 % in the chain.
 
-The one part that was ours is the pin capacitance rule. XNOR2xp5's A took the capacitance of its first side state (B low) and drew 5.6 to 6.9 % less than with B high, and the kit gives the top of that range. A pin's capacitance on each edge is now the largest over its side states. That raised the path errors by about 0.4 points, from +2.58 to +3.02 % on the rising and from +7.45 to +7.86 % on the falling input of R at `tt`, in a run of `make path-stages` outside CI on libraries built at 08579b0 and in the CI run at 0c51418. No bound moved.
+## Two-stage paths
+
+The path bound has no floor and no least number of stages, so each signoff configuration also runs two benches per flavour, `benches/short_FLAVOUR_light.sp` and `benches/short_FLAVOUR_heavy.sp`. In each path an input port, driven by a 20 ps ramp, drives an INVx1, which drives one input of the cell under test, whose side inputs are tied so that the output follows. There is a path for each of the 21 timing groups of the eight cells and each of the 34 side states that sensitise a pin, timed on both edges of the port. The light load is one INVx1 and 0.2 fF, and the heavy load eight INVx1 and 6 fF (for BUFx8, four INVx1 and 2 fF, and sixteen INVx1 and 80 fF). `scripts/short_paths.py` writes the decks, the Verilog (`benches/short_FLAVOUR.v`) and the list of paths (`benches/short_FLAVOUR.tsv`) from the kit's netlists and Liberty. `make path-sta` times every path on each candidate library with `tcl/short.tcl`, which fails when a stage takes an arc other than the one its side inputs select. `benches/short_post.py` takes the slowest side state of each group and edge in ngspice, and the rows `short_FLAVOUR_light` and `short_FLAVOUR_heavy` bound the worst error of each flavour, view and load to 10 % either way. They are accuracy gates and never stand on the pending list. `reports/short_paths.md` gives every path of the CI sample.
+
+| flavour | views | light | heavy | run |
+|---|---|---|---|---|
+| R | all five | +5.47 to +6.25 % | −1.69 to −1.48 % | CI at 5483afd |
+| L | `tt`, `tt_eol_step` | +6.16 to +6.38 % | −4.61 to −3.87 % | CI at 5483afd |
+| SL | `tt`, `tt_eol_step` | +7.87 to +8.64 % | −7.28 to −5.36 % | CI at 5483afd |
+| L | `tt_eol_vth`, `tt_eol_ids`, `tt_eol_dc` | +6.15 to +6.17 % | −5.44 to −4.39 % | `signoff run signoff/ubage-lsl-methods.toml` outside CI on the build at 942a77d, SIGNOFF PASS |
+| SL | `tt_eol_vth`, `tt_eol_ids`, `tt_eol_dc` | +7.51 to +8.33 % | −8.88 to −5.98 % | the same run |
+
+Each figure is the worst error of a view, and the range runs over the views. OpenSTA is slower than ngspice on the light paths, where a fast edge meets a pin capacitance taken on a slow one, and faster on the heavy paths, where the load inverters see slow edges (157 ps from OAI21xp5_ASAP7_75t_SL at `tt_eol_dc` in a probe run outside CI) and switch before the edge reaches 50 %. The 10 % bound is therefore shown on these two-stage paths and on the eight-stage chains, in every flavour and view at TT with a 20 ps or 30 ps ramp at the port. It is not shown on paths with wire resistance, on fanouts other than these loads, or at the FF and SS corners, which are not built yet. The SL heavy paths at `tt_eol_dc` lie nearest the bound.
 
 ## Delay decks
 
@@ -207,7 +219,7 @@ The kit median error of `signoff`'s reference check at tt, run with the tt corne
 
 An input pin's `rise_capacitance` and `fall_capacitance` stand for the load that a driver's delay sees. The capacitance deck (`decks/capacitance.sp`) drives the pin with a linear ramp in each side state of the pin, with the output on the grid's smallest load, and integrates the pin current from the start of each edge to the point where a driver's output on that edge crosses the library's output threshold (50 % in the ASAP7 libraries). That charge over the swing covered by then is the capacitance of the edge, and a pin takes the largest over its side states, as the kit's Liberty gives the top of its range. `capacitance` is the larger of the two edges. The deck takes 64 time steps over the ramp, because 16 left the charge up to the threshold 0.5 to 1 % low against 256 on five pins of R at `tt` in probe runs outside CI.
 
-The charge drawn after the threshold comes through the gate-to-drain capacitance of the gate's devices as its own output switches, and the driver's delay has ended by then. Charge over the whole swing counts it, and it made OpenSTA 13 to 15 % slow on the light two-stage paths below (signoff runs of the spec check outside CI on the libraries built at 9d06856). The charge before the threshold grows with the input slew, because on a slow edge the gate switches before the edge reaches the threshold: for INVx1_ASAP7_75t_SL A rising it is 0.476 fF at 5 ps and 0.595 fF at 160 ps, against 0.661 fF over the whole swing (probe runs outside CI at `tt`). The ramp therefore has the largest slew of the derate's range (`max_slew_ps` of `aging/derate.toml`, 160 ps), which the SDC also sets as `set_max_transition`, so the written value is that of the slowest edge a design may present. `ubage build` reads it from that file. Taken at 5 ps, it left OpenSTA 12.6 to 15.7 % fast on the SL paths into eight INVx1 and 6 fF, whose load inverters see edges of 130 to 160 ps (signoff's spec check outside CI at 18e59af). In the build of every flavour and view at 942a77d the written value is 0.71 to 1.06 of charge over the whole swing over 570 pin edges.
+The charge drawn after the threshold comes through the gate-to-drain capacitance of the gate's devices as its own output switches, and the driver's delay has ended by then. Charge over the whole swing counts it, and it made OpenSTA 13 to 15 % slow on the light two-stage paths above (signoff runs of the spec check outside CI on the libraries built at 9d06856). The charge before the threshold grows with the input slew, because on a slow edge the gate switches before the edge reaches the threshold: for INVx1_ASAP7_75t_SL A rising it is 0.476 fF at 5 ps and 0.595 fF at 160 ps, against 0.661 fF over the whole swing (probe runs outside CI at `tt`). The ramp therefore has the largest slew of the derate's range (`max_slew_ps` of `aging/derate.toml`, 160 ps), which the SDC also sets as `set_max_transition`, so the written value is that of the slowest edge a design may present. `ubage build` reads it from that file. Taken at 5 ps, it left OpenSTA 12.6 to 15.7 % fast on the SL paths into eight INVx1 and 6 fF, whose load inverters see slow edges and switch before they reach 50 % (signoff's spec check outside CI at 18e59af). In the build of every flavour and view at 942a77d the written value is 0.71 to 1.06 of charge over the whole swing over 570 pin edges. The capacitance and truth decks of R at `tt` cost 5.6 s of ngspice CPU, against 336.9 s for its delay decks, in the CI run at 5483afd (`build/reports/first.json`).
 
 `tests/pin_load.rs` checks the value against a second simulation. An INVx1 with 16 fF beside the pin drives the real pin, and then capacitors 10 % either side of the written value, and the capacitor that gives the real pin's delay must lie within 3 % on each edge. NAND2xp5_ASAP7_75t_R B, whose edges differ by 8 %, and BUFx8_ASAP7_75t_R A lie within 2.1 %. INVx1_ASAP7_75t_SL A rising is 8.8 % under, 0.594 against 0.651 fF, because the driver's edge is slower near the threshold than a linear ramp, and it is a listed miss (`ubage-build:pin-load-sl-rise`). `MILLER_CAP` of `tests/cases/rc_cell.sp`, 1 fF to ground and 1 fF to a node that follows the inverse of the input 50 ps late, is checked against the hand figures at 2 and 100 ps.
 
