@@ -6,8 +6,9 @@ use super::delay::{LoadWindow, RETRY_REFINE, START};
 use super::logic::{self, SideState};
 use super::setup::CellSetup;
 
-/// Time steps over an input ramp. The charge up to the crossing is an integral over half a ramp or less,
-/// and a sixteenth of the ramp left it 0.5 to 1 % low against a 256th on kit cells.
+/// Time steps over an input ramp. The charge up to the crossing is an integral over half a ramp or less;
+/// on kit cells a sixteenth of a 5 ps ramp left it 0.5 to 1 % low against a 256th, and a 64th of a 160 ps
+/// ramp is within 0.2 % of a 1024th.
 const STEPS_PER_RAMP: f64 = 64.0;
 
 impl CellSetup {

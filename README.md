@@ -217,7 +217,7 @@ The kit median error of `signoff`'s reference check at tt, run with the tt corne
 
 ## Pin capacitance
 
-An input pin's `rise_capacitance` and `fall_capacitance` stand for the load that a driver's delay sees. The capacitance deck (`decks/capacitance.sp`) drives the pin with a linear ramp in each side state of the pin, with the output on the grid's smallest load, and integrates the pin current from the start of each edge to the point where a driver's output on that edge crosses the library's output threshold (50 % in the ASAP7 libraries). That charge over the swing covered by then is the capacitance of the edge, and a pin takes the largest over its side states, as the kit's Liberty gives the top of its range. `capacitance` is the larger of the two edges. The deck takes 64 time steps over the ramp, because 16 left the charge up to the threshold 0.5 to 1 % low against 256 on five pins of R at `tt` in probe runs outside CI.
+An input pin's `rise_capacitance` and `fall_capacitance` stand for the load that a driver's delay sees. The capacitance deck (`decks/capacitance.sp`) drives the pin with a linear ramp in each side state of the pin, with the output on the grid's smallest load, and integrates the pin current from the start of each edge to the point where a driver's output on that edge crosses the library's output threshold (50 % in the ASAP7 libraries). That charge over the swing covered by then is the capacitance of the edge, and a pin takes the largest over its side states, as the kit's Liberty gives the top of its range. `capacitance` is the larger of the two edges. The deck takes 64 time steps over the ramp. In probe runs outside CI on five pins at `tt`, 16 left the charge up to the threshold 0.5 to 1 % low against 256 at 5 ps (R), and 64 lies within 0.2 % of 1024 at 160 ps (SL).
 
 The charge drawn after the threshold comes through the gate-to-drain capacitance of the gate's devices as its own output switches, and the driver's delay has ended by then. Charge over the whole swing counts it, and it made OpenSTA 13 to 15 % slow on the light two-stage paths above (signoff runs of the spec check outside CI on the libraries built at 9d06856). The charge before the threshold grows with the input slew, because on a slow edge the gate switches before the edge reaches the threshold: for INVx1_ASAP7_75t_SL A rising it is 0.476 fF at 5 ps and 0.595 fF at 160 ps, against 0.661 fF over the whole swing (probe runs outside CI at `tt`). The ramp therefore has the largest slew of the derate's range (`max_slew_ps` of `aging/derate.toml`, 160 ps), which the SDC also sets as `set_max_transition`, so the written value is that of the slowest edge a design may present. `ubage build` reads it from that file. Taken at 5 ps, it left OpenSTA 12.6 to 15.7 % fast on the SL paths into eight INVx1 and 6 fF, whose load inverters see slow edges and switch before they reach 50 % (signoff's spec check outside CI at 18e59af). In the build of every flavour and view at 942a77d the written value is 0.71 to 1.06 of charge over the whole swing over 570 pin edges. The capacitance and truth decks of R at `tt` cost 5.6 s of ngspice CPU, against 336.9 s for its delay decks, in the CI run at 5483afd (`build/reports/first.json`).
 
